@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# spine.py   jitter amplification, duty cycle and power of the spine
+# ===========================================================================
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from mamspineclock import measure, spice, waveform  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+CLOCK_GHZ      = [5.0, 5.5, 6.0, 6.5]
+TONE_BINS      = [1, 3, 5, 7, 9, 11, 13, 15]     # tones at k/32 of the clock
+TONE_GRID      = 32
+TONE_PS        = 0.5                             # each tone, peak
+WINDOW_CYCLES  = 64
+WARM_CYCLES    = 6
+STEP_PS        = 1.0
+SOURCE_OHM     = 200
+EDGE_GAIN      = 4                               # tanh slope of the source
+STAGE_NFIN     = 4                               # DCO output stage stand-in
+TAP_FF         = 4
+REQUEST_OHM    = 1000
+POWER_GHZ      = 6.5
+
+SEEDS          = list(range(1, 21))
+SIGMA_VT       = 0.010
+DUTY_CYCLES    = 4
+DUTY_START_PS  = 800
+DUTY_RAMP_PS   = 20
+DUTY_STEP_PS   = 1.0
+FINE_MID       = 256
+# Band codes nearest 5.0 and 6.5 GHz at fine code 256, found by a DCO scan
+DUTY_BANDS     = {
+    "tt_0p70v_25c":   {"5p0": 40, "6p5": 49},
+    "ss_0p665v_125c": {"5p0": 56, "6p5": 62},
+    "ff_0p735v_m40c": {"5p0":  8, "6p5": 25},
+}
+
+WORKERS        = min(4, spice.workers(0.5))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Spine under test
+# ---------------------------------------------------------------------------
+
+def spine_lines(source, supply):
+    """Splitter to far-end receivers, gate enabled, requests on resistors."""
+    return """
+Xspl     %(src)s  split_p  split_n  %(sup)s  0  splitter
+Xgate    split_p  split_n  en_req  regen_req  gate_p  gate_n  regen_en  %(sup)s  0  gate
+Xdrv     gate_p   gate_n   line_p  line_n  %(sup)s  0  spine_driver
+Xlinep   line_p   far_p    0  spine_line
+Xlinen   line_n   far_n    0  spine_line
+Xpair    far_p    far_n    regen_en  %(sup)s  0  farend_pair
+Xrxp     far_p    rx_p     %(sup)s  0  farend_rx
+Xrxn     far_n    rx_n     %(sup)s  0  farend_rx
+Ctapp    rx_p     0  {%(tap)gf*cscale}
+Ctapn    rx_n     0  {%(tap)gf*cscale}
+Ren      %(sup)s  en_req     %(req)d
+""" % {"src": source, "sup": supply, "tap": TAP_FF, "req": REQUEST_OHM}
+
+
+def whole_ps(seconds):
+    # tran_end is echoed to six digits, so the stop time must fit in them
+    return np.ceil(seconds / 1e-12) * 1e-12
+
+
+def regen_line(regen, supply):
+    return "Rregen   %s  regen_req  %d\n" % (supply if regen else "0", REQUEST_OHM)
+
+
+def control(name, vectors, before="", after=""):
+    return """
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+%s
+run
+%s
+wrdata %s.txt %s
+%s
+.endc
+.end
+""" % (before, after, name, " ".join(vectors), spice.tran_end_lines())
+
+
+# ---------------------------------------------------------------------------
+# Jitter transfer
+# ---------------------------------------------------------------------------
+
+def jitter_deck(corner, clock_hz, regen, name):
+    period = 1.0 / clock_hz
+    stop = whole_ps((WARM_CYCLES + WINDOW_CYCLES + 2) * period)
+    omega = 2 * np.pi * clock_hz
+    phase = " + ".join("%.6e*sin(%.10e*time + %.3f)"
+                       % (TONE_PS * 1e-12, omega * bin_ / TONE_GRID, 0.7 * index)
+                       for index, bin_ in enumerate(TONE_BINS))
+    window = (WARM_CYCLES * period, (WARM_CYCLES + WINDOW_CYCLES) * period)
+    deck = """* spine jitter transfer at %(ghz).2f GHz, far-end pair %(mode)s
+%(inc)s
+Vsrc     vsrc  0  {vdd}
+Vspine   vsp   0  {vdd}
+Bclk     clk   0  V = {vdd}/2*(1 + tanh(%(gain)g*sin(%(omega).10e*(time + %(phase)s))))
+Rclk     clk   clk_r  %(ohm)d
+Nmp0     dco   clk_r  vsrc  vsrc  pmos_lvt  nfin=%(nfin)d
+Nmn0     dco   clk_r  0     0     nmos_lvt  nfin=%(nfin)d
+Cdco     dco   0  {0.15f*cscale}
+%(spine)s%(regen)s
+.tran %(step)gp %(stop).6e 0 %(step)gp
+""" % {"ghz": clock_hz / 1e9, "mode": "on" if regen else "off", "inc": corner.includes(),
+       "gain": EDGE_GAIN, "omega": omega, "phase": phase, "ohm": SOURCE_OHM,
+       "nfin": STAGE_NFIN, "spine": spine_lines("dco", "vsp"), "regen": regen_line(regen, "vsp"),
+       "step": STEP_PS, "stop": stop}
+    measures = ("meas tran spine_current avg i(vspine) from=%.6e to=%.6e\n"
+                "echo \"spine_current_a = $&spine_current\"" % window)
+    deck += control(name, ["v(clk)", "v(rx_p)", "v(rx_n)"], after=measures)
+    return deck, stop
+
+
+def tone_amplitudes(edges, rising, frequencies, period):
+    """Peak amplitude of each tone in the TIE of both edge types at once.
+
+    Every tone is fitted jointly with a constant and a rise-fall offset, so
+    the tones on the TONE_GRID bins do not leak into one another.
+    """
+    steps = np.round((edges - edges[0]) / (period / 2))
+    error = edges - edges[0] - steps * period / 2
+    columns = [np.ones_like(edges), rising.astype(float)]
+    for frequency in frequencies:
+        columns += [np.sin(2 * np.pi * frequency * edges), np.cos(2 * np.pi * frequency * edges)]
+    basis = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(basis, error, rcond=None)
+    if rank < basis.shape[1]:
+        raise BenchError("tone fit is rank deficient")
+    return np.hypot(solution[2::2], solution[3::2])
+
+
+def edges_in_window(time, value, level, start, stop, cycles):
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    rises = rises[(rises >= start) & (rises < stop)]
+    falls = falls[(falls >= start) & (falls < stop)]
+    if abs(len(rises) - cycles) > 1 or abs(len(falls) - cycles) > 1:
+        raise BenchError("%d rises and %d falls in a window of %d cycles"
+                         % (len(rises), len(falls), cycles))
+    edges = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(len(rises)), np.zeros(len(falls))])
+    order = np.argsort(edges)
+    return edges[order], rising[order]
+
+
+def jitter_result(corner, clock_hz, name):
+    data = waveform.read_wrdata(corner.workdir / ("%s.txt" % name), ["v(clk)", "v(rx_p)", "v(rx_n)"])
+    period = 1.0 / clock_hz
+    tones = [clock_hz * bin_ / TONE_GRID for bin_ in TONE_BINS]
+    start = WARM_CYCLES * period
+    stop = start + WINDOW_CYCLES * period
+    level = corner.vdd / 2
+
+    # the output window is shifted by about one spine delay
+    edges, rising = edges_in_window(data["time"], data["v(clk)"], level, start, stop, WINDOW_CYCLES)
+    amplitude_in = tone_amplitudes(edges, rising, tones, period)
+    if np.any(amplitude_in < 0.5 * TONE_PS * 1e-12):
+        raise BenchError("%s: source tones not found" % name)
+    gains = []
+    for vector in ("v(rx_p)", "v(rx_n)"):
+        delay = measure.crossings(data["time"], data[vector], level, "rise")
+        delay = delay[delay >= start][0] - start
+        edges, rising = edges_in_window(data["time"], data[vector], level, start + delay,
+                                        stop + delay, WINDOW_CYCLES)
+        gains.append(tone_amplitudes(edges, rising, tones, period) / amplitude_in)
+    return np.max(gains, axis=0)
+
+
+# ---------------------------------------------------------------------------
+# Duty cycle under mismatch, transistor DCO
+# ---------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Devices and instances of every subcircuit in a netlist."""
+    cells = {}
+    current = None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(fields[1].lower(), {"devices": [], "instances": []})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("n"):
+            current["devices"].append(keyword)
+        elif current is not None and keyword.startswith("x"):
+            cell = [field for field in fields[1:] if "=" not in field][-1].lower()
+            current["instances"].append((keyword, cell))
+    return cells
+
+
+def device_paths(cells, instances, prefix=""):
+    paths = []
+    for instance, cell in instances:
+        if cell not in cells:
+            raise BenchError("no subcircuit %s in the netlist" % cell)
+        path = prefix + instance + "."
+        paths += [path + device for device in cells[cell]["devices"]]
+        paths += device_paths(cells, cells[cell]["instances"], path)
+    return paths
+
+
+def duty_deck(corner, band, seed, name, paths):
+    stop = whole_ps(DUTY_START_PS * 1e-12 + (DUTY_CYCLES + 1) / 4.5e9)
+    codes = [(band >> bit) & 1 for bit in range(5, -1, -1)]
+    fine = [(FINE_MID >> bit) & 1 for bit in range(8, -1, -1)]
+    code_lines = "".join("Rband%d   %s  band%d  %d\n" % (5 - index, "vsup" if bit else "0", 5 - index, REQUEST_OHM)
+                         for index, bit in enumerate(codes))
+    code_lines += "".join("Rfine%d   %s  fine%d  %d\n" % (8 - index, "vsup" if bit else "0", 8 - index, REQUEST_OHM)
+                          for index, bit in enumerate(fine))
+    ports = " ".join(["band%d" % bit for bit in range(5, -1, -1)] + ["fine%d" % bit for bit in range(8, -1, -1)])
+
+    # every device gets its own threshold offset, fixed by the seed
+    shifts = np.random.default_rng(seed).normal(0.0, SIGMA_VT, len(paths))
+    alters = "\n".join("alter @n.%s[delvtrand] = %.6f" % (path, shift) for path, shift in zip(paths, shifts))
+
+    # The supply ramps from zero so that the ring leaves its metastable
+    # operating point on the first step.
+    deck = """* spine duty cycle, band %(band)d, seed %(seed)d
+%(inc)s
+Vsup     vsup  0  pwl(0 0 %(ramp)gp {vdd})
+Rbiasen  vsup  bias_en  %(req)d
+Xbias    bias_en  vbp  vsup  0  bias
+%(codes)sRprop    0  prop  %(req)d
+Xdco     vbp  %(ports)s  prop  dco  tap  vsup  0  dco
+Ctap     tap  0  {0.15f*cscale}
+%(spine)s%(regen)s
+.tran %(step)gp %(stop).6e uic
+""" % {"band": band, "seed": seed, "inc": corner.includes(), "ramp": DUTY_RAMP_PS,
+       "req": REQUEST_OHM, "codes": code_lines, "ports": ports, "spine": spine_lines("dco", "vsup"),
+       "regen": regen_line(True, "vsup"), "step": DUTY_STEP_PS, "stop": stop}
+    deck += control(name, ["v(rx_p)", "v(rx_n)"], before=alters)
+    return deck, stop
+
+
+def duty_result(corner, name):
+    """Mean duty cycle of each receiver output, and the clock frequency."""
+    data = waveform.read_wrdata(corner.workdir / ("%s.txt" % name), ["v(rx_p)", "v(rx_n)"])
+    keep = data["time"] >= DUTY_START_PS * 1e-12
+    time = data["time"][keep]
+    duties = []
+    for vector in ("v(rx_p)", "v(rx_n)"):
+        cycles = measure.duty_cycles(time, data[vector][keep], corner.vdd / 2)
+        if len(cycles) < DUTY_CYCLES - 1:
+            raise BenchError("%s: %d whole cycles at %s" % (name, len(cycles), vector))
+        duties.append(float(np.mean(cycles)))
+    rises = measure.crossings(time, data["v(rx_p)"][keep], corner.vdd / 2, "rise")
+    return duties, measure.frequency(rises)
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def main():
+    corner = spice.Corner.from_env()
+    folder = corner.workdir
+
+    # jitter transfer and power
+    jobs, keys = [], []
+    for clock_ghz in CLOCK_GHZ:
+        for regen in (True, False):
+            name = "ja_%s_%s" % ("regen" if regen else "plain", ("%.1f" % clock_ghz).replace(".", "p"))
+            deck, stop = jitter_deck(corner, clock_ghz * 1e9, regen, name)
+            jobs.append((deck, name, folder, stop))
+            keys.append((clock_ghz, regen, name))
+
+    # duty over seeds
+    cells = subcircuits(corner.netlist.read_text())
+    top = [("xbias", "bias"), ("xdco", "dco"), ("xspl", "splitter"), ("xgate", "gate"),
+           ("xdrv", "spine_driver"), ("xpair", "farend_pair"), ("xrxp", "farend_rx"),
+           ("xrxn", "farend_rx")]
+    paths = device_paths(cells, top)
+    if corner.name not in DUTY_BANDS:
+        raise BenchError("no band codes for corner %s" % corner.name)
+    duty_names = {}
+    for label, band in DUTY_BANDS[corner.name].items():
+        for seed in SEEDS:
+            name = "duty_%s_seed%d" % (label, seed)
+            deck, stop = duty_deck(corner, band, seed, name, paths)
+            jobs.append((deck, name, folder, stop))
+            duty_names.setdefault(label, []).append(name)
+
+    results = spice.run_many(jobs, WORKERS)
+    figures = {job[1]: result[0] for job, result in zip(jobs, results)}
+
+    peaks = {True: 0.0, False: 0.0}
+    for clock_ghz, regen, name in keys:
+        gain = float(np.max(jitter_result(corner, clock_ghz * 1e9, name)))
+        spice.report(name, gain, 4)
+        peaks[regen] = max(peaks[regen], gain)
+        if regen and clock_ghz == POWER_GHZ:
+            current = figures[name].get("spine_current_a")
+            if current is None:
+                raise BenchError("%s: no supply current" % name)
+            power_mw = -current * corner.vdd * 1e3
+    spice.report("ja_peak_regen", peaks[True], 4)
+    spice.report("ja_peak_plain", peaks[False], 4)
+
+    duties = []
+    for label, names in duty_names.items():
+        clocks = []
+        for name in names:
+            pair, clock = duty_result(corner, name)
+            duties += pair
+            clocks.append(clock)
+        spice.report("duty_clock_%s_ghz" % label, np.mean(clocks) / 1e9, 4)
+    if max(duties) - min(duties) < 1e-3:
+        raise BenchError("every seed gave the same duty cycle, mismatch not applied")
+    spice.report("duty_min_pct", min(duties), 4)
+    spice.report("duty_max_pct", max(duties), 4)
+    print("mismatch seeds %s, %d devices each at %g mV sigma"
+          % (" ".join(str(seed) for seed in SEEDS), len(paths), SIGMA_VT * 1e3))
+    spice.report("spine_power_mw", power_mw, 4)
+
+    times = os.times()
+    spice.report("cpu_seconds", times.children_user + times.children_system, 4)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, BenchError, waveform.WaveformError, ValueError) as error:
+        print("spine bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,36 @@
+* ============================================================================
+* farend_pair.sp   switchable back-to-back pair across the line ends
+* ============================================================================
+.subckt farend_pair linep linen regen_en vdd vss
+
+* ---------------------------------------------------------------------------
+* Enable complement
+* ---------------------------------------------------------------------------
+Nmp1   enb    regen_en  vdd   vdd   pmos_lvt  nfin=1   $ static control, smallest device
+Nmn1   enb    regen_en  vss   vss   nmos_lvt  nfin=1   $ static control, smallest device
+
+* ---------------------------------------------------------------------------
+* Inverter driving linen
+* ---------------------------------------------------------------------------
+Nmp2   hdn    enb       vdd   vdd   pmos_lvt  nfin=16  $ header twice the inverter, small series drop
+Nmp3   linen  linep     hdn   vdd   pmos_lvt  nfin=8   $ a ninth of the line driver, sharpens without fighting it
+Nmn3   linen  linep     ftn   vss   nmos_lvt  nfin=8   $ matches Nmp3
+Nmn2   ftn    regen_en  vss   vss   nmos_lvt  nfin=16  $ footer twice the inverter, small series drop
+
+* ---------------------------------------------------------------------------
+* Inverter driving linep
+* ---------------------------------------------------------------------------
+Nmp4   hdp    enb       vdd   vdd   pmos_lvt  nfin=16  $ mirror of Nmp2
+Nmp5   linep  linen     hdp   vdd   pmos_lvt  nfin=8   $ mirror of Nmp3
+Nmn5   linep  linen     ftp   vss   nmos_lvt  nfin=8   $ mirror of Nmn3
+Nmn4   ftp    regen_en  vss   vss   nmos_lvt  nfin=16  $ mirror of Nmn2
+
+* ---------------------------------------------------------------------------
+* Local-net loads
+* ---------------------------------------------------------------------------
+Cenb   enb    vss   {0.15f*cscale}
+Chdn   hdn    vss   {0.15f*cscale}
+Cftn   ftn    vss   {0.15f*cscale}
+Chdp   hdp    vss   {0.15f*cscale}
+Cftp   ftp    vss   {0.15f*cscale}
+.ends farend_pair

@@ -1,0 +1,39 @@
+* ============================================================================
+* splitter.sp   complementary pair from the single-ended DCO output
+* ============================================================================
+.subckt splitter in outp outn vdd vss
+
+* ---------------------------------------------------------------------------
+* True path, two inverters
+* ---------------------------------------------------------------------------
+Nmp1   mid   in    vdd   vdd   pmos_lvt  nfin=2   $ light load on the DCO output stage
+Nmn1   mid   in    vss   vss   nmos_lvt  nfin=2   $ matches Nmp1, lvt n and p are balanced
+Nmp2   outp  mid   vdd   vdd   pmos_lvt  nfin=4   $ fanout 2 into the gate inputs
+Nmn2   outp  mid   vss   vss   nmos_lvt  nfin=4   $ matches Nmp2
+
+* ---------------------------------------------------------------------------
+* Complement path, pass gate and one inverter
+* ---------------------------------------------------------------------------
+* The always-on pass gate stands in for the first inverter of the true path,
+* so both outputs switch one gate delay apart at most before the latch below.
+Nmp3   pass  vss   in    vdd   pmos_lvt  nfin=2   $ same input load as Nmp1
+Nmn3   pass  vdd   in    vss   nmos_lvt  nfin=2   $ same input load as Nmn1
+Nmp4   outn  pass  vdd   vdd   pmos_lvt  nfin=4   $ same drive as Nmp2
+Nmn4   outn  pass  vss   vss   nmos_lvt  nfin=4   $ same drive as Nmn2
+
+* ---------------------------------------------------------------------------
+* Output cross-coupling
+* ---------------------------------------------------------------------------
+Nmp5   outn  outp  vdd   vdd   pmos_lvt  nfin=1   $ a quarter of the output drive, aligns without latching
+Nmn5   outn  outp  vss   vss   nmos_lvt  nfin=1   $ matches Nmp5
+Nmp6   outp  outn  vdd   vdd   pmos_lvt  nfin=1   $ mirror of Nmp5
+Nmn6   outp  outn  vss   vss   nmos_lvt  nfin=1   $ mirror of Nmn5
+
+* ---------------------------------------------------------------------------
+* Local-net loads
+* ---------------------------------------------------------------------------
+Cmid   mid   vss   {0.15f*cscale}
+Cpass  pass  vss   {0.15f*cscale}
+Coutp  outp  vss   {0.15f*cscale}
+Coutn  outn  vss   {0.15f*cscale}
+.ends splitter

@@ -1,0 +1,291 @@
+# ===========================================================================
+# measure.py   clock, jitter and loop measurements
+# ===========================================================================
+import math
+
+import numpy as np
+
+
+def _series(*arrays, minimum=1):
+    result = [np.asarray(array, dtype=float) for array in arrays]
+    for array in result:
+        if array.ndim != 1:
+            raise ValueError("expected a 1-D series, got shape %s" % (array.shape,))
+        if not np.all(np.isfinite(array)):
+            raise ValueError("series holds a non-finite value")
+    if len({len(array) for array in result}) > 1:
+        raise ValueError("series lengths differ: %s" % [len(array) for array in result])
+    if len(result[0]) < minimum:
+        raise ValueError("need at least %d points, got %d" % (minimum, len(result[0])))
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Edges and frequency
+# ---------------------------------------------------------------------------
+
+def crossings(time, value, level, edge="rise"):
+    """Linearly interpolated times at which value crosses level."""
+    if edge not in ("rise", "fall"):
+        raise ValueError("edge must be 'rise' or 'fall', not %r" % (edge,))
+    time, value = _series(time, value, minimum=2)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+
+    # A sample exactly on the level belongs to the segment that ends on it,
+    # so a crossing through a sample is counted once.
+    before, after = value[:-1], value[1:]
+    if edge == "rise":
+        index = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        index = np.nonzero((before > level) & (after <= level))[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def periods(edges):
+    (edges,) = _series(edges, minimum=2)
+    return np.diff(edges)
+
+
+def fit_edges(edges):
+    """Least-squares clock through the edges.
+
+    Returns (period, first edge time, standard error of the period).
+    """
+    (edges,) = _series(edges, minimum=2)
+    count = len(edges)
+    index = np.arange(count, dtype=float)
+    centre = index.mean()
+    spread = np.sum((index - centre) ** 2)
+    period = np.sum((index - centre) * (edges - edges.mean())) / spread
+    start = edges.mean() - period * centre
+    if count > 2:
+        residual = edges - (start + period * index)
+        error = math.sqrt(np.sum(residual ** 2) / (count - 2) / spread)
+    else:
+        error = math.inf
+    if period <= 0:
+        raise ValueError("edges do not increase")
+    return period, start, error
+
+
+def frequency(edges):
+    """Frequency from the slope of edge time against edge index."""
+    period, _, _ = fit_edges(edges)
+    return 1.0 / period
+
+
+def frequency_resolution(edges):
+    """Standard error of frequency(edges), in hertz."""
+    period, _, error = fit_edges(edges)
+    return error / period ** 2
+
+
+# ---------------------------------------------------------------------------
+# Duty cycle
+# ---------------------------------------------------------------------------
+
+def duty_cycles(time, value, level):
+    """High time as a percentage of each whole period, rise to next rise."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if len(rises) < 2:
+        raise ValueError("no whole period: %d rising edges" % len(rises))
+    result = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if len(inside) != 1:
+            raise ValueError("%d falling edges between rises at %.6g and %.6g s"
+                             % (len(inside), start, stop))
+        result.append(100.0 * (inside[0] - start) / (stop - start))
+    return np.array(result)
+
+
+def duty_cycle(time, value, level):
+    """Mean duty cycle in percent over the whole periods of the record."""
+    return float(np.mean(duty_cycles(time, value, level)))
+
+
+def pulse_widths(time, value, level):
+    """Widths of the complete high pulses and low pulses, in seconds."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    high = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    low = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
+    return np.array(high), np.array(low)
+
+
+# ---------------------------------------------------------------------------
+# Jitter
+# ---------------------------------------------------------------------------
+
+def tie(edges, period=None):
+    """Time interval error against the least-squares ideal clock.
+
+    With a period given, only the ideal clock's phase is fitted.
+    """
+    (edges,) = _series(edges, minimum=2)
+    index = np.arange(len(edges), dtype=float)
+    if period is None:
+        period, start, _ = fit_edges(edges)
+    else:
+        start = np.mean(edges - period * index)
+    return edges - (start + period * index)
+
+
+def sine_amplitude(time, value, frequency):
+    """Amplitude and phase of a tone of known frequency.
+
+    The tone is fitted by least squares together with an offset and a
+    linear trend, as value = A cos(2 pi f t + phase).
+    """
+    time, value = _series(time, value, minimum=5)
+    if frequency <= 0:
+        raise ValueError("tone frequency must be positive")
+    if (time[-1] - time[0]) * frequency < 1.0:
+        raise ValueError("record holds less than one period of the %.6g Hz tone" % frequency)
+    omega = 2 * math.pi * frequency
+    centred = time - time.mean()
+    basis = np.column_stack([np.ones_like(time), centred,
+                             np.cos(omega * time), np.sin(omega * time)])
+    coefficients, _, _, _ = np.linalg.lstsq(basis, value, rcond=None)
+    cosine, sine = coefficients[2], coefficients[3]
+    return math.hypot(cosine, sine), math.atan2(-sine, cosine)
+
+
+def jitter_transfer(edges_in, edges_out, jitter_frequency, settle=0):
+    """Ratio of output to input sinusoidal TIE at the jitter tone.
+
+    Edges are paired by order after the first settle edges of each list
+    are dropped, so both lists must start at corresponding edges.
+    """
+    (edges_in,) = _series(edges_in)
+    (edges_out,) = _series(edges_out)
+    edges_in, edges_out = edges_in[settle:], edges_out[settle:]
+    count = min(len(edges_in), len(edges_out))
+    if count < 5:
+        raise ValueError("only %d paired edges after settling" % count)
+    edges_in, edges_out = edges_in[:count], edges_out[:count]
+
+    period_in, _, _ = fit_edges(edges_in)
+    period_out, _, _ = fit_edges(edges_out)
+    if abs(period_out / period_in - 1) > 0.01:
+        raise ValueError("periods differ (%.6g s in, %.6g s out), edges lost or extra"
+                         % (period_in, period_out))
+
+    amplitude_in, _ = sine_amplitude(edges_in, tie(edges_in), jitter_frequency)
+    amplitude_out, _ = sine_amplitude(edges_out, tie(edges_out), jitter_frequency)
+    if amplitude_in == 0:
+        raise ValueError("no input jitter at %.6g Hz" % jitter_frequency)
+    return amplitude_out / amplitude_in
+
+
+# ---------------------------------------------------------------------------
+# Loop behaviour
+# ---------------------------------------------------------------------------
+
+def runs(decisions):
+    """Runs of equal values as (value, first index, length)."""
+    decisions = list(decisions)
+    result = []
+    start = 0
+    for index in range(1, len(decisions) + 1):
+        if index == len(decisions) or decisions[index] != decisions[start]:
+            result.append((decisions[start], start, index - start))
+            start = index
+    return result
+
+
+def longest_run(decisions):
+    """Length of the longest run of equal values, 0 for an empty sequence."""
+    return max((length for _, _, length in runs(decisions)), default=0)
+
+
+def settle_index(error, band, hold=None):
+    """First index from which |error| stays within band.
+
+    With hold given it must stay there for hold samples, otherwise to the
+    end of the record. Returns None when it never settles.
+    """
+    (error,) = _series(error)
+    if band < 0:
+        raise ValueError("band must not be negative")
+    inside = np.abs(error) <= band
+    count = len(error)
+    if hold is not None and hold < 1:
+        raise ValueError("hold must be at least 1")
+
+    # length of the in-band run starting at each index
+    length = np.zeros(count + 1, dtype=int)
+    for index in range(count - 1, -1, -1):
+        length[index] = length[index + 1] + 1 if inside[index] else 0
+    for index in range(count):
+        if hold is None:
+            if length[index] == count - index:
+                return index
+        elif length[index] >= hold:
+            return index
+    return None
+
+
+def limit_cycle_window(count, settle, step=None, resettle=None, minimum=12):
+    """Window (start, stop) of a per-cycle series for the limit cycle.
+
+    The window starts at the settle index and ends before a step that
+    comes after it. When the loop has settled again after the step
+    (resettle), the longer of the two quiet stretches is used.
+    """
+    if settle is None:
+        raise ValueError("the loop never settled, no limit-cycle window")
+    if not 0 <= settle <= count:
+        raise ValueError("settle index %d outside 0..%d" % (settle, count))
+    candidates = []
+    if step is not None and settle < step < count:
+        candidates.append((settle, step))
+        if resettle is not None:
+            if resettle < step:
+                raise ValueError("resettle %d comes before the step at %d" % (resettle, step))
+            candidates.append((resettle, count))
+    else:
+        candidates.append((settle, count))
+    start, stop = max(candidates, key=lambda window: window[1] - window[0])
+    if stop - start < minimum:
+        raise ValueError("limit-cycle window %d..%d is shorter than %d cycles"
+                         % (start, stop, minimum))
+    return start, stop
+
+
+def limit_cycle_pp(series, start=0, stop=None):
+    """Peak-to-peak of a per-cycle series over [start, stop)."""
+    (series,) = _series(series)
+    stop = len(series) if stop is None else stop
+    if not 0 <= start < stop <= len(series) or stop - start < 2:
+        raise ValueError("window %s..%s does not fit %d samples" % (start, stop, len(series)))
+    return float(np.ptp(series[start:stop]))
+
+
+# ---------------------------------------------------------------------------
+# Worst case
+# ---------------------------------------------------------------------------
+
+def worst(values, kind):
+    """Worst value and its index (sequence) or key (mapping).
+
+    kind is "max" or "min". Ties go to the first.
+    """
+    if kind not in ("max", "min"):
+        raise ValueError("kind must be 'max' or 'min', not %r" % (kind,))
+    if hasattr(values, "keys"):
+        keys = list(values.keys())
+        numbers = [float(values[key]) for key in keys]
+    else:
+        numbers = [float(value) for value in values]
+        keys = list(range(len(numbers)))
+    if not numbers:
+        raise ValueError("no values")
+    if any(math.isnan(number) for number in numbers):
+        raise ValueError("a value is NaN")
+    pick = max if kind == "max" else min
+    position = pick(range(len(numbers)), key=lambda index: numbers[index])
+    return numbers[position], keys[position]

@@ -1,0 +1,149 @@
+# ===========================================================================
+# spice.py   ngspice runs for the benches
+# ===========================================================================
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "blocks"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Corner from the signoff environment
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_env(cls):
+        need = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"]
+        missing = [key for key in need if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+        corner = cls(
+            name=os.environ["SIGNOFF_CORNER"],
+            process=os.environ["SIGNOFF_PROCESS"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            rscale=float(os.environ.get("SIGNOFF_RSCALE", "1")),
+            cscale=float(os.environ.get("SIGNOFF_CSCALE", "1")),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            workdir=Path(os.environ["SIGNOFF_DIR"]),
+        )
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SimulationError("missing %s" % path)
+        return corner
+
+    def includes(self, *blocks):
+        """Deck lines for the corner header, the leaf cells and upper levels."""
+        lines = [".include %s" % self.header, ".include %s" % self.netlist]
+        lines += [".include %s" % (BLOCKS / ("%s.sp" % block)) for block in blocks]
+        return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# One ngspice run
+# ---------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+QUIT = re.compile(r"^\s*quit\s*$", re.MULTILINE)
+FATAL = re.compile(r"(^error|\berror:|timestep too small|aborted|singular matrix|"
+                   r"no such (vector|command)|fatal)", re.IGNORECASE | re.MULTILINE)
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError("missing %s" % osdi)
+    text = "set num_threads=1\nset ng_nomodcheck\nosdi %s\n" % osdi
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def run_deck(deck, name, folder, stop_time=None, extra_init=""):
+    """Run one deck in batch mode and return its printed figures and log.
+
+    The deck's control block must echo 'tran_end = <last time>' when a
+    stop time is given, because an aborted transient still exits 0.
+    """
+    if ".control" in deck and ".meas" in deck.lower() and not QUIT.search(deck):
+        raise SimulationError("%s: end the .control block with 'quit', because batch mode "
+                              "runs the analysis a second time for .meas lines" % name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    if extra_init:
+        with open(folder / ".spiceinit", "a") as handle:
+            handle.write(extra_init)
+    path = folder / ("%s.sp" % name)
+    path.write_text(deck)
+    log = folder / ("%s.log" % name)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (name, result.returncode, log))
+    bad = FATAL.search(result.stdout)
+    if bad:
+        raise SimulationError("%s: '%s' in %s" % (name, bad.group(0), log))
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if stop_time is not None:
+        end = figures.get("tran_end")
+        if end is None or end < stop_time * (1 - 1e-6):
+            raise SimulationError("%s: transient stopped at %s of %g s" % (name, end, stop_time))
+    return figures, result.stdout
+
+
+def run_many(jobs, workers):
+    """Run (deck, name, folder, stop_time) tuples, each in one ngspice thread."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run_deck, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def workers(share):
+    """ngspice processes that a bench may run at once, as a share of the cores."""
+    return max(1, int((os.cpu_count() or 1) * share))
+
+
+def tran_end_lines():
+    return "let tran_last = time[length(time)-1]\necho \"tran_end = $&tran_last\""
+
+
+# ---------------------------------------------------------------------------
+# Figures out
+# ---------------------------------------------------------------------------
+
+def report(name, value, digits=6):
+    """Print one figure for signoff, refusing a value that is not a number."""
+    value = float(value)
+    if value != value or value in (float("inf"), float("-inf")):
+        raise SimulationError("figure %s is not a number" % name)
+    print("%s = %.*g" % (name, digits, value))
+    sys.stdout.flush()

@@ -1,0 +1,215 @@
+// ===========================================================================
+// pll_logic.sv   loop logic top at the reference rate
+// ===========================================================================
+`timescale 1ps/1fs
+
+module pll_logic #(
+    parameter logic [5:0]  CONTROL_RESET    = 6'b010001,
+    parameter logic [4:0]  DIVIDE_RESET     = 5'd24,
+    parameter logic [5:0]  BAND_RESET       = 6'd32,
+    parameter logic [16:0] INTEGRATOR_RESET = 17'h10000,
+    parameter logic        CELL_RESET       = 1'b0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        fb,
+    input  logic        early,
+    input  logic        late,
+    input  logic        reg_write,
+    input  logic [3:0]  reg_address,
+    input  logic [15:0] reg_data,
+    output logic [15:0] reg_read_data,
+    output logic [5:0]  band,
+    output logic [8:0]  fine,
+    output logic        prop,
+    output logic [3:0]  p,
+    output logic        restart,
+    output logic        en_req,
+    output logic        regen_req,
+    output logic        lock,
+    output logic        cal_fail,
+    output logic        decision,
+    output logic        decision_valid,
+    output logic        track,
+    output logic        lol_event,
+    output logic [3:0]  state,
+    output logic [16:0] integrator
+);
+
+    // -----------------------------------------------------------------------
+    // Detector decision
+    // -----------------------------------------------------------------------
+    // The SAFF output is registered on the falling REF edge, half a period
+    // after the comparison, to stay clear of the latch transition.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            decision       <= 1'b0;
+            decision_valid <= 1'b0;
+        end else begin
+            decision       <= late;
+            decision_valid <= late ^ early;
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Registers
+    // -----------------------------------------------------------------------
+    logic        run;
+    logic        preset_start;
+    logic        preset_track;
+    logic        hold_restart;
+    logic        gate_allow;
+    logic        regen;
+    logic        reload;
+    logic        divide_error;
+    logic [5:0]  preset_band;
+    logic [16:0] preset_integrator;
+    logic        preset_cell;
+    logic [9:0]  fine_offset;
+    logic        lol_seen;
+    logic [15:0] status;
+
+    assign status = {8'd0, state, lol_seen, divide_error, cal_fail, lock};
+
+    registers #(
+        .CONTROL_RESET    (CONTROL_RESET),
+        .DIVIDE_RESET     (DIVIDE_RESET),
+        .BAND_RESET       (BAND_RESET),
+        .INTEGRATOR_RESET (INTEGRATOR_RESET),
+        .CELL_RESET       (CELL_RESET)
+    ) registers (
+        .clk               (clk),
+        .rst_n             (rst_n),
+        .write             (reg_write),
+        .address           (reg_address),
+        .data              (reg_data),
+        .status            (status),
+        .read_data         (reg_read_data),
+        .run               (run),
+        .preset_start      (preset_start),
+        .preset_track      (preset_track),
+        .hold_restart      (hold_restart),
+        .gate_allow        (gate_allow),
+        .regen             (regen),
+        .reload            (reload),
+        .p                 (p),
+        .divide_error      (divide_error),
+        .preset_band       (preset_band),
+        .preset_integrator (preset_integrator),
+        .preset_cell       (preset_cell),
+        .fine_offset       (fine_offset)
+    );
+
+    // -----------------------------------------------------------------------
+    // FB count and lock detection
+    // -----------------------------------------------------------------------
+    logic [7:0] fb_count;
+    logic       detect_clear;
+    logic       window_done;
+    logic       count_ok;
+    logic       count_off;
+    logic       run_ok;
+    logic [6:0] run_length;
+
+    fb_counter fb_counter (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .fb    (fb),
+        .count (fb_count)
+    );
+
+    lock_detect lock_detect (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .clear          (detect_clear),
+        .decision_valid (decision_valid),
+        .decision       (decision),
+        .fb_count       (fb_count),
+        .window_done    (window_done),
+        .count_ok       (count_ok),
+        .count_off      (count_off),
+        .run_ok         (run_ok),
+        .run_length     (run_length)
+    );
+
+    // -----------------------------------------------------------------------
+    // Sequencer
+    // -----------------------------------------------------------------------
+    logic        filter_enable;
+    logic        filter_load;
+    logic [16:0] load_integrator;
+    logic        load_cell;
+    logic        load_mean;
+    logic        rail_high;
+    logic        rail_low;
+
+    sequencer #(
+        .BAND_RESET (BAND_RESET)
+    ) sequencer (
+        .clk               (clk),
+        .rst_n             (rst_n),
+        .run               (run),
+        .preset_start      (preset_start),
+        .preset_track      (preset_track),
+        .hold_restart      (hold_restart),
+        .reload            (reload),
+        .preset_band       (preset_band),
+        .preset_integrator (preset_integrator),
+        .preset_cell       (preset_cell),
+        .fb_count          (fb_count),
+        .decision_valid    (decision_valid),
+        .decision          (decision),
+        .rail_high         (rail_high),
+        .rail_low          (rail_low),
+        .window_done       (window_done),
+        .count_ok          (count_ok),
+        .count_off         (count_off),
+        .run_ok            (run_ok),
+        .run_length        (run_length),
+        .band              (band),
+        .filter_enable     (filter_enable),
+        .track             (track),
+        .filter_load       (filter_load),
+        .load_integrator   (load_integrator),
+        .load_cell         (load_cell),
+        .load_mean         (load_mean),
+        .detect_clear      (detect_clear),
+        .restart           (restart),
+        .lock              (lock),
+        .cal_fail          (cal_fail),
+        .lol_event         (lol_event),
+        .lol_seen          (lol_seen),
+        .state             (state)
+    );
+
+    // -----------------------------------------------------------------------
+    // Loop filter
+    // -----------------------------------------------------------------------
+    loop_filter #(
+        .INTEGRATOR_RESET (INTEGRATOR_RESET),
+        .CELL_RESET       (CELL_RESET)
+    ) loop_filter (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .enable          (filter_enable && decision_valid),
+        .track           (track),
+        .decision        (decision),
+        .load            (filter_load),
+        .load_integrator (load_integrator),
+        .load_cell       (load_cell),
+        .load_mean       (load_mean),
+        .fine_offset     (fine_offset),
+        .fine            (fine),
+        .prop            (prop),
+        .integrator      (integrator),
+        .rail_high       (rail_high),
+        .rail_low        (rail_low)
+    );
+
+    // -----------------------------------------------------------------------
+    // Gate and mode requests
+    // -----------------------------------------------------------------------
+    assign en_req    = lock && gate_allow;
+    assign regen_req = regen;
+
+endmodule
