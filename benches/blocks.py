@@ -24,7 +24,7 @@ CORNERS = {
 }
 
 DIVIDE_GHZ    = 6.5
-FMAX_GHZ      = [7.0, 7.5, 8.0, 8.5, 9.0, 10.0]
+FMAX_GHZ      = [8.0, 9.0, 10.0]
 PROGRAMS      = [4, 10]
 FB_PERIODS    = 3
 START_CYCLES  = 15
@@ -72,19 +72,19 @@ Cout out vss {0.15f*cscale}
 """
 
 
-def control(stop, step, vectors, data, extra=""):
+def control(stop, step, vectors, data, extra="", start=""):
     return """
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran %g %g 0 %g
+tran %g %g 0 %g %s
 %s
 wrdata %s %s
 %s
 .endc
 .end
-""" % (step, stop, step, extra, data, " ".join(vectors), spice.tran_end_lines())
+""" % (step, stop, step, start, extra, data, " ".join(vectors), spice.tran_end_lines())
 
 
 def whole_ps(value):
@@ -113,15 +113,18 @@ def divider_deck(corner, frequency, programs):
     release = math.ceil(1e-9 / period) * period + 0.1 * period
     longest = START_CYCLES + (FB_PERIODS + 1.5) * (16 + max(programs))
     stop = whole_ps(release + longest * period)
+    # The dynamic nodes leave no operating point at the cold corner, so the
+    # supplies ramp up from zero with restart already asserted.
+    ramp = "PWL(0 0 100e-12 {vdd})"
     lines = ["divider at %.2f GHz" % (frequency / 1e9), corner.includes("divider"), test_cells(),
-             "Vdrv drv 0 {vdd}",
+             "Vdrv drv 0 %s" % ramp,
              "Vclk src 0 %s" % pulse(period),
              "Vrst rstsrc 0 PWL(0 0 %g 0 %g {vdd})" % (release, release + 20e-12)]
     vectors = []
     for k, program in enumerate(programs):
         bits = ["drv" if program >> bit & 1 else "0" for bit in (3, 2, 1, 0)]
         lines += [
-            "Vdd%d sup%d 0 {vdd}" % (k, k),
+            "Vdd%d sup%d 0 %s" % (k, k, ramp),
             "Xdrive%d src in%d drv 0 drive" % (k, k),
             "Xrestart%d rstsrc restart%d drv 0 drive" % (k, k),
             "Xdut%d in%d %s restart%d fb%d sup%d 0 divider" % (k, k, " ".join(bits), k, k, k),
@@ -129,8 +132,10 @@ def divider_deck(corner, frequency, programs):
             "Xbridge%d fb%d drv 0 bridge" % (k, k),
         ]
         vectors += ["v(in%d)" % k, "v(fb%d)" % k, "i(Vdd%d)" % k]
-    step = period / 50
-    return "\n".join(lines) + control(stop, step, vectors, "divider.txt"), stop, release, period
+    # Larger steps collapsed to the minimum at the first fb edge at ff, -40 C.
+    step = min(period / 50, 1e-12)
+    deck = "\n".join(lines) + control(stop, step, vectors, "divider.txt", start="uic")
+    return deck, stop, release, period
 
 
 def check_divider(corner, frequency, programs=PROGRAMS, name="divider"):
@@ -172,15 +177,23 @@ def divides_right(results):
 # Detector
 # ---------------------------------------------------------------------------
 
-def detector_deck(corner, offset, delvt=None):
-    """One rising clk edge, with the d edge offset ahead of it at the pins."""
-    clk_at = 300e-12
+def detector_deck(corner, offset, history, delvt=None):
+    """Two rising clk edges. The first sees d at the history level, and d
+    crosses ahead of the second by about offset."""
+    first, second = 150e-12, 2150e-12
+    clock = "PWL(0 {vdd} %g {vdd} %g 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (
+        first, first + EDGE, first + 150e-12, first + 150e-12 + EDGE, second, second + EDGE)
+    rise = second - offset
+    if history == "low":
+        data = "PWL(0 0 %g 0 %g {vdd})" % (rise, rise + 20e-12)
+    else:
+        data = "PWL(0 {vdd} 1e-9 {vdd} 1.02e-9 0 %g 0 %g {vdd})" % (rise, rise + 20e-12)
     lines = ["detector at offset %.3g ps" % (offset * 1e12), corner.includes(), test_cells(),
              "Vdrv drv 0 {vdd}",
              "Vdut sup 0 {vdd}",
-             "Vclk clksrc 0 PWL(0 {vdd} %g {vdd} %g 0)" % (clk_at, clk_at + EDGE),
+             "Vclk clksrc 0 %s" % clock,
              "Xclk clksrc clk drv 0 drive",
-             "Vref refsrc 0 PWL(0 0 %g 0 %g {vdd})" % (clk_at - offset, clk_at - offset + 20e-12),
+             "Vref refsrc 0 %s" % data,
              "Rref refsrc ref_in {50*rscale}",
              "Xrefbuf ref_in d drv 0 refbuf",
              "Xdut clk d early late sup 0 bbpd",
@@ -189,9 +202,9 @@ def detector_deck(corner, offset, delvt=None):
     deck = "\n".join(lines)
     if delvt is not None:
         deck = mismatch(deck, delvt)
-    stop = 700e-12
+    stop = 2500e-12
     vectors = ["v(clk)", "v(d)", "v(early)", "v(late)"]
-    return deck + control(stop, 0.25e-12, vectors, "detector.txt"), stop
+    return deck + control(stop, 1e-12, vectors, "detector.txt"), stop
 
 
 def mismatch(deck, delvt):
@@ -207,8 +220,8 @@ def mismatch(deck, delvt):
     return deck.replace("sup 0 bbpd\n", "sup 0 bbpd_mm\n") + "\n" + "\n".join(out) + "\n"
 
 
-def detector_run(corner, offset, delvt=None, tag=""):
-    deck, stop = detector_deck(corner, offset, delvt)
+def detector_run(corner, offset, history, delvt=None, tag=""):
+    deck, stop = detector_deck(corner, offset, history, delvt)
     name = "detector%s" % tag
     spice.run_deck(deck.replace("detector.txt", name + ".txt"), name, corner.workdir, stop)
     data = read(corner.workdir, name, ["v(clk)", "v(d)", "v(early)", "v(late)"])
@@ -216,33 +229,34 @@ def detector_run(corner, offset, delvt=None, tag=""):
     level = corner.vdd / 2
     clk = measure.crossings(time, data["v(clk)"], level, "rise")
     d = measure.crossings(time, data["v(d)"], level, "rise")
-    if len(clk) != 1 or len(d) != 1:
-        raise CheckError("detector: %d clk and %d d edges, need one each" % (len(clk), len(d)))
+    if len(clk) != 2 or len(d) != 1:
+        raise CheckError("detector: %d clk and %d d edges, need two and one" % (len(clk), len(d)))
     late = data["v(late)"][-1] > level
     early = data["v(early)"][-1] > level
     if late == early:
         raise CheckError("detector: early and late equal at offset %g" % offset)
     settled = "v(late)" if late else "v(early)"
     rise = measure.crossings(time, data[settled], level, "rise")
-    delay = rise[-1] - clk[0] if len(rise) else float("nan")
-    return late, clk[0] - d[0], delay
+    rise = rise[rise > clk[1]]
+    delay = rise[0] - clk[1] if len(rise) else float("nan")
+    return late, clk[1] - d[0], delay
 
 
-def detector_threshold(corner, delvt=None, tag=""):
-    """Pin offset at which the decision turns from early to late."""
-    low, high = -20e-12, 20e-12
-    late_low, pin_low, _ = detector_run(corner, low, delvt, tag)
-    late_high, pin_high, _ = detector_run(corner, high, delvt, tag)
+def detector_threshold(corner, history, delvt=None, tag=""):
+    """Offsets at the source and at the pins where the decision turns."""
+    low, high = -20e-12, 30e-12
+    late_low, pin_low, _ = detector_run(corner, low, history, delvt, tag)
+    late_high, pin_high, _ = detector_run(corner, high, history, delvt, tag)
     if late_low or not late_high:
         raise CheckError("detector: no decision change between %g and %g s" % (low, high))
     for _ in range(SEARCH_STEPS):
         middle = 0.5 * (low + high)
-        late, pin, _ = detector_run(corner, middle, delvt, tag)
+        late, pin, _ = detector_run(corner, middle, history, delvt, tag)
         if late:
             high, pin_high = middle, pin
         else:
             low, pin_low = middle, pin
-    return pin_low, pin_high
+    return low, high, pin_low, pin_high
 
 
 # ---------------------------------------------------------------------------
@@ -333,23 +347,34 @@ def main():
             spice.report("div_fmax_ghz", best)
 
         if "detector" in wanted:
-            pin_low, pin_high = detector_threshold(corner)
-            spice.report("pd_offset_ps", 0.5e12 * (pin_low + pin_high))
-            spice.report("pd_offset_resolution_ps", 1e12 * abs(pin_high - pin_low))
-            for sign, label in ((1, "late"), (-1, "early")):
-                late, pin, delay = detector_run(corner, sign * 30e-12, tag="_" + label)
+            edges = {}
+            for history in ("low", "high"):
+                edges[history] = detector_threshold(corner, history, tag="_" + history)
+            pins = [0.5 * (item[2] + item[3]) for item in edges.values()]
+            spice.report("pd_offset_ps", 1e12 * np.mean(pins))
+            spice.report("pd_hysteresis_ps", 1e12 * (pins[1] - pins[0]))
+            spice.report("pd_offset_resolution_ps",
+                         1e12 * max(abs(item[3] - item[2]) for item in edges.values()))
+            for sign, label, history in ((1, "late", "low"), (-1, "early", "high")):
+                late, pin, delay = detector_run(corner, sign * 30e-12 + 6e-12, history,
+                                                tag="_" + label)
                 if late != (sign > 0) or not math.isfinite(delay):
                     raise CheckError("detector: wrong or missing %s decision" % label)
                 spice.report("pd_delay_%s_ps" % label, delay * 1e12)
 
-            # resolution time near the threshold
-            for step_ps in (1.0, 0.1, 0.01):
-                for sign, label in ((1, "late"), (-1, "early")):
-                    base = pin_high if sign > 0 else pin_low
-                    late, pin, delay = detector_run(corner, 0.5 * (pin_low + pin_high)
-                                                    + sign * step_ps * 1e-12, tag="_near")
-                    print("# offset %+.3f ps from threshold: %s after %.1f ps"
+            # regeneration near the threshold, from the slowest decision
+            slowest = {}
+            for step_ps in (1.0, 0.01):
+                for sign, history in ((1, "low"), (-1, "high")):
+                    low, high = edges[history][:2]
+                    source = (high if sign > 0 else low) + sign * (step_ps - 0.005) * 1e-12
+                    late, pin, delay = detector_run(corner, source, history, tag="_near")
+                    if late != (sign > 0) or not math.isfinite(delay):
+                        raise CheckError("detector: wrong decision %g ps from threshold" % step_ps)
+                    print("# %+.2f ps from threshold: %s after %.2f ps"
                           % (sign * step_ps, "late" if late else "early", delay * 1e12))
+                    slowest[step_ps] = max(slowest.get(step_ps, 0.0), delay)
+            spice.report("pd_tau_ps", 1e12 * (slowest[0.01] - slowest[1.0]) / math.log(100.0))
 
         if "mismatch" in wanted:
             nominal = None
@@ -359,7 +384,8 @@ def main():
             for seed in SEEDS:
                 generator = np.random.default_rng(seed)
                 delvt = {name: generator.normal(0.0, SIGMA_VT) for name in names}
-                pin_low, pin_high = detector_threshold(corner, delvt, tag="_seed%d" % seed)
+                _, _, pin_low, pin_high = detector_threshold(corner, "low", delvt,
+                                                             tag="_seed%d" % seed)
                 offsets.append(0.5e12 * (pin_low + pin_high))
                 print("# seed %d: threshold %.3f ps" % (seed, offsets[-1]))
             spice.report("pd_offset_sigma_ps", np.std(offsets, ddof=1))

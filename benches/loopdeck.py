@@ -1,14 +1,13 @@
 # ===========================================================================
 # loopdeck.py   closed-loop deck and co-simulation build
 # ===========================================================================
-import math
 import os
 import resource
 import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -69,6 +68,8 @@ class LoopSetup:
     max_step: float = None
     bridge_delay: float = 2e-12
     code_edge: float = 10e-12
+    ref_shift: float = 0.0
+    calibrate: bool = False
 
     def __post_init__(self):
         unknown = set(self.transistor) - set(LOOP_BLOCKS)
@@ -80,8 +81,10 @@ class LoopSetup:
         if self.integrator is None:
             fine = self.fit.fine_for(target, self.band)
             self.integrator = min(0x1ffff, max(0, round(fine * 256)))
+        # Behavioural edges reach the logic through adc_bridge at time points,
+        # so a behavioural DCO or divider keeps a finer step.
         if self.max_step is None:
-            self.max_step = 1e-12 if self.transistor else 0.5e-12
+            self.max_step = 1e-12 if {"dco", "divider"} <= set(self.transistor) else 0.5e-12
 
     @property
     def stop_time(self):
@@ -225,7 +228,11 @@ class Nets:
             if domain == "d":
                 self.lines.append("abridge_%s [%s] [%s_d] bridge_in" % (name, name, name))
             else:
-                self.lines.append("abridge_%s [%s_d] [%s] bridge_out" % (name, name, name))
+                # A bridge straight onto gates alone aborted with a time step
+                # too small, so it drives through 1 kOhm into 2 fF of line.
+                self.lines += ["abridge_%s [%s_d] [%s_source] bridge_out" % (name, name, name),
+                               "rline_%s %s_source %s 1k" % (name, name, name),
+                               "cline_%s %s 0 2f" % (name, name)]
         return name if domain == "a" else name + "_d"
 
 
@@ -268,7 +275,8 @@ def deck_text(setup, corner=None, vdd=0.7):
     # Reference and reset
     target = s.n / REF_PERIOD
     first_edge = DCO_START + 0.25 / target
-    ref_delay = REF_PERIOD + first_edge + s.bridge_delay - 10e-12 - s.phase_error_ps * 1e-12
+    ref_delay = (REF_PERIOD + first_edge + s.bridge_delay - 10e-12 - s.phase_error_ps * 1e-12
+                 + s.ref_shift)
     body += ["* reference with real edges",
              "vref ref_src 0 pulse(0 {vdd} %.6gp 20p 20p 1.98n 4n)" % (ref_delay * 1e12),
              "rref ref_src ref_in 50",
@@ -292,7 +300,13 @@ def deck_text(setup, corner=None, vdd=0.7):
     code_nodes = " ".join(nets.want(name, "a") for name in CODE_BUS)
     if "dco" in s.transistor:
         body += ["xbias vdd vbp vdd 0 bias",
-                 "xdco vbp %s out tap vdd 0 dco" % code_nodes]
+                 "xdco vbp %s out tap vdd 0 dco" % code_nodes,
+                 ".ic v(xdco.ring1)=0",
+                 ".options reltol=1e-4 abstol=1e-10 chgtol=1e-16"]
+        if "divider" not in s.transistor:
+            body += ["Ndivp divck tap vdd vdd pmos_lvt nfin=6 $ divider clock gate, as in the dco bench",
+                     "Ndivn divck tap 0   0   nmos_lvt nfin=6 $ matches Ndivp",
+                     "cdivck divck 0 {0.15f*cscale}"]
     else:
         body += [".model dco_model dco f_center=%g band_step=%g lsb=%g prop_step=%g phase0=0.75 t_start=%g"
                  % (s.fit.f_center, s.fit.band_step, s.fit.lsb, s.fit.prop_step, DCO_START),
@@ -332,13 +346,17 @@ def deck_text(setup, corner=None, vdd=0.7):
                  "xgate sp sn %s %s gp gn regen_en vdd 0 gate"
                  % (nets.want("en_req", "a"), nets.want("regen_req", "a")),
                  "xdriver gp gn np nn vdd 0 spine_driver",
-                 "xlinep np fp vdd 0 spine_line",
-                 "xlinen nn fn vdd 0 spine_line",
+                 "xlinep np fp 0 spine_line",
+                 "xlinen nn fn 0 spine_line",
                  "xpair fp fn regen_en vdd 0 farend_pair",
                  "xrxp fp tapp vdd 0 farend_rx",
                  "xrxn fn tapn vdd 0 farend_rx",
                  "ctapp tapp 0 {4f*cscale}",
                  "ctapn tapn 0 {4f*cscale}"]
+    elif "dco" in s.transistor:
+        body += ["Nsplp split out vdd vdd pmos_lvt nfin=4 $ splitter input, as in the dco bench",
+                 "Nspln split out 0   0   nmos_lvt nfin=4 $ matches Nsplp",
+                 "csplit split 0 {0.15f*cscale}"]
     else:
         body.append("cout out 0 {1f*cscale}")
 
@@ -354,12 +372,14 @@ def deck_text(setup, corner=None, vdd=0.7):
                ".model bridge_out dac_bridge out_low=0 out_high=%g out_undef=%g "
                "t_rise=%g t_fall=%g" % (vdd, half, s.code_edge, s.code_edge)]
 
-    # Edge times by interpolated crossings, for the phase offset per cycle
+    # FB offset per cycle by interpolated crossings. A trig-targ delay keeps
+    # its resolution late in the run, where an absolute edge time printed
+    # with seven digits would be rounded to the picosecond.
     ref_probe = "ref" if "refbuf" in s.transistor else "ref_in"
     if "divider" in s.transistor:
-        fb_measure = "meas tran fb_edge when v(fb)=%g rise=1 td=$&window" % half
+        target = "v(fb) val=%g td=$&window rise=1" % half
     else:
-        fb_measure = "meas tran fb_edge when v(tap)=%g rise=$&fb_rise" % half
+        target = "v(tap) val=%g rise=$&fb_rise" % half
     control = [".control",
                "set num_threads=1",
                "tran 1p %g 0 %g" % (s.stop_time, s.max_step),
@@ -370,8 +390,9 @@ def deck_text(setup, corner=None, vdd=0.7):
                "  meas tran ref_edge when v(%s)=%g rise=$&k" % (ref_probe, half),
                "  let window = ref_edge - %g" % (REF_PERIOD / 2),
                "  let fb_rise = 1 + %d * k" % s.n,
-               "  " + fb_measure,
-               "  let offset = (fb_edge - ref_edge) * 1e12",
+               "  meas tran fb_delay trig v(%s) val=%g rise=$&k targ %s"
+               % (ref_probe, half, target),
+               "  let offset = fb_delay * 1e12",
                '  echo "edges $&k $&ref_edge $&offset"',
                "  let k = k + 1",
                "end",
@@ -412,7 +433,7 @@ def read_edges(log):
     return edges
 
 
-def run(folder, setup, corner=None):
+def simulate(folder, setup, corner=None):
     """Build, write and run one loop. Returns rows, build seconds, CPU seconds."""
     folder = Path(folder)
     if folder.exists():
@@ -423,16 +444,38 @@ def run(folder, setup, corner=None):
     deck = deck_text(setup, corner, vdd)
     extra = "" if "dco" in setup.transistor else "osdi %s\n" % (folder / "dco.osdi")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures, log = run_deck(deck, "loop", folder, setup.stop_time, extra_init=extra)
+    run_deck(deck, "loop", folder, setup.stop_time, extra_init=extra)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     rows = read_cycles(folder / "loop_cycles.txt")
-    edges = read_edges(log)
+    edges = read_edges((folder / "loop.log").read_text())
     for row in rows:
         ref_time = row["ref_ns"] * 1e-9
         nearest = min(edges, key=lambda edge: abs(edge[0] - ref_time))
         row["phase_ps"] = nearest[1] if abs(nearest[0] - ref_time) < 100e-12 else float("nan")
     return rows, build_seconds, cpu
+
+
+def run(folder, setup, corner=None):
+    """One loop run, after an open-loop pre-run that sets the start phase.
+
+    The logic is still loading presets in the first two cycles, so the
+    offset of cycle 2 in a short run is the open-loop start phase. The
+    reference is shifted by its distance from the requested phase error.
+    """
+    folder = Path(folder)
+    cpu_total = 0.0
+    if setup.calibrate:
+        short = replace(setup, cycles=2, calibrate=False)
+        rows, _, cpu = simulate(folder / "calibrate", short, corner)
+        cpu_total += cpu
+        measured = rows[-1]["phase_ps"]
+        if measured != measured:
+            raise SimulationError("no start phase in the calibration run")
+        setup = replace(setup, calibrate=False,
+                        ref_shift=setup.ref_shift + (measured - setup.phase_error_ps) * 1e-12)
+    rows, build_seconds, cpu = simulate(folder / "loop", setup, corner)
+    return rows, build_seconds, cpu_total + cpu
 
 
 def settle_and_limit(rows, window=30):

@@ -3,7 +3,6 @@
 # spine.py   jitter amplification, duty cycle and power of the spine
 # ===========================================================================
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -16,35 +15,34 @@ from mamspineclock import measure, spice, waveform  # noqa: E402
 # Settings
 # ---------------------------------------------------------------------------
 
-CLOCK_GHZ      = [5.0, 5.5, 6.0, 6.5]
-TONE_BINS      = [1, 3, 5, 7, 9, 11, 13, 15]     # tones at k/32 of the clock
-TONE_GRID      = 32
-TONE_PS        = 0.5                             # each tone, peak
-WINDOW_CYCLES  = 64
-WARM_CYCLES    = 6
-STEP_PS        = 1.0
-SOURCE_OHM     = 200
-EDGE_GAIN      = 4                               # tanh slope of the source
-STAGE_NFIN     = 4                               # DCO output stage stand-in
-TAP_FF         = 4
-REQUEST_OHM    = 1000
-POWER_GHZ      = 6.5
+CLOCK_GHZ        = [5.0, 5.5, 6.0, 6.5]
+TONE_BINS        = [1, 3, 5, 7, 9, 11, 13, 15]     # whole periods in the window
+TONE_GRID        = 32
+TONE_PS          = 0.5                             # each tone, peak
+WINDOW_CYCLES    = 32
+WARM_CYCLES      = 6
+STEP_PS          = 1.0
+SOURCE_OHM       = 200
+EDGE_GAIN        = 4                               # tanh slope of the source
+STAGE_NFIN       = 4                               # DCO output stage stand-in
+TAP_FF           = 4
+REQUEST_OHM      = 1000
+POWER_GHZ        = 6.5
 
-SEEDS          = list(range(1, 21))
-SIGMA_VT       = 0.010
-DUTY_CYCLES    = 4
-DUTY_START_PS  = 800
-DUTY_RAMP_PS   = 20
-DUTY_STEP_PS   = 1.0
-FINE_MID       = 256
-# Band codes nearest 5.0 and 6.5 GHz at fine code 256, found by a DCO scan
-DUTY_BANDS     = {
-    "tt_0p70v_25c":   {"5p0": 40, "6p5": 49},
-    "ss_0p665v_125c": {"5p0": 56, "6p5": 62},
-    "ff_0p735v_m40c": {"5p0":  8, "6p5": 25},
-}
+SEEDS            = list(range(1, 21))
+SIGMA_VT         = 0.010
+DUTY_CYCLES      = 4
+DUTY_START_PS    = 800
+DUTY_RAMP_PS     = 20
+DUTY_STEP_PS     = 1.0
+DUTY_GHZ         = {"5p0": 5.0, "6p5": 6.5}
+FINE_MID         = 256
+PROBE_BANDS      = [32, 56]
+PROBE_ROUNDS     = 4
+PROBE_PS         = 2000
+PROBE_SETTLE_PS  = 300
 
-WORKERS        = min(4, spice.workers(0.5))
+WORKERS          = 2
 
 
 class BenchError(RuntimeError):
@@ -222,50 +220,107 @@ def device_paths(cells, instances, prefix=""):
     return paths
 
 
+def dco_lines(band):
+    """Bias, DCO with its codes on resistors, and the out and tap loads."""
+    pins = ["band%d" % bit for bit in range(5, -1, -1)] + ["fine%d" % bit for bit in range(8, -1, -1)]
+    levels = [(band >> bit) & 1 for bit in range(5, -1, -1)] + [(FINE_MID >> bit) & 1 for bit in range(8, -1, -1)]
+    lines = ["Rbiasen  vsup  bias_en  %d" % REQUEST_OHM,
+             "Xbias    bias_en  vbp  vsup  0  bias"]
+    lines += ["Rcode_%s  %s  %s  %d" % (pin, "vsup" if level else "0", pin, REQUEST_OHM)
+              for pin, level in zip(pins, levels)]
+    lines += ["Rprop    0  prop  %d" % REQUEST_OHM,
+              "Xdco     vbp  %s  prop  dco  tap  vsup  0  dco" % "  ".join(pins),
+              "Ctap     tap  0  {0.15f*cscale}"]
+    return "\n".join(lines) + "\n"
+
+
+# The supply ramps from zero so that the ring leaves its metastable
+# operating point on the first step.
+SUPPLY_RAMP = "Vsup     vsup  0  pwl(0 0 %gp {vdd})\n" % DUTY_RAMP_PS
+
+
+def probe_deck(corner, band, name):
+    stop = PROBE_PS * 1e-12
+    deck = """* DCO probe, band %d
+%s
+%s%sXspl     dco  split_p  split_n  vsup  0  splitter
+.tran %gp %.6e uic
+""" % (band, corner.includes(), SUPPLY_RAMP, dco_lines(band), DUTY_STEP_PS, stop)
+    return deck + control(name, ["v(dco)"]), stop
+
+
+def probe_periods(corner, folder, bands, periods):
+    """Add the DCO period of each new band to periods."""
+    bands = sorted(set(bands) - set(periods))
+    jobs = []
+    for band in bands:
+        deck, stop = probe_deck(corner, band, "probe_band%d" % band)
+        jobs.append((deck, "probe_band%d" % band, folder, stop))
+    spice.run_many(jobs, WORKERS)
+    for band in bands:
+        data = waveform.read_wrdata(folder / ("probe_band%d.txt" % band), ["v(dco)"])
+        keep = data["time"] >= PROBE_SETTLE_PS * 1e-12
+        rises = measure.crossings(data["time"][keep], data["v(dco)"][keep], corner.vdd / 2, "rise")
+        periods[band] = 1.0 / measure.frequency(rises)
+
+
+def duty_bands(corner, folder):
+    """Probed bands nearest the duty frequencies, found by secant steps.
+
+    The ring period falls with the band code but not in a straight line,
+    so each step interpolates between the two probed bands nearest in period.
+    """
+    periods = {}
+    probe_periods(corner, folder, PROBE_BANDS, periods)
+    targets = [1e-9 / ghz for ghz in DUTY_GHZ.values()]
+    for _ in range(PROBE_ROUNDS):
+        estimates = set()
+        for target in targets:
+            low, high = sorted(sorted(periods, key=lambda band: abs(periods[band] - target))[:2])
+            slope = (periods[high] - periods[low]) / (high - low)
+            if slope >= 0:
+                raise BenchError("DCO period does not fall with the band code")
+            estimates.add(int(min(63, max(0, round(low + (target - periods[low]) / slope)))))
+        if estimates <= set(periods):
+            break
+        probe_periods(corner, folder, estimates, periods)
+    return {label: min(periods, key=lambda band: abs(periods[band] - 1e-9 / ghz))
+            for label, ghz in DUTY_GHZ.items()}
+
+
 def duty_deck(corner, band, seed, name, paths):
     stop = whole_ps(DUTY_START_PS * 1e-12 + (DUTY_CYCLES + 1) / 4.5e9)
-    codes = [(band >> bit) & 1 for bit in range(5, -1, -1)]
-    fine = [(FINE_MID >> bit) & 1 for bit in range(8, -1, -1)]
-    code_lines = "".join("Rband%d   %s  band%d  %d\n" % (5 - index, "vsup" if bit else "0", 5 - index, REQUEST_OHM)
-                         for index, bit in enumerate(codes))
-    code_lines += "".join("Rfine%d   %s  fine%d  %d\n" % (8 - index, "vsup" if bit else "0", 8 - index, REQUEST_OHM)
-                          for index, bit in enumerate(fine))
-    ports = " ".join(["band%d" % bit for bit in range(5, -1, -1)] + ["fine%d" % bit for bit in range(8, -1, -1)])
 
     # every device gets its own threshold offset, fixed by the seed
     shifts = np.random.default_rng(seed).normal(0.0, SIGMA_VT, len(paths))
     alters = "\n".join("alter @n.%s[delvtrand] = %.6f" % (path, shift) for path, shift in zip(paths, shifts))
 
-    # The supply ramps from zero so that the ring leaves its metastable
-    # operating point on the first step.
     deck = """* spine duty cycle, band %(band)d, seed %(seed)d
 %(inc)s
-Vsup     vsup  0  pwl(0 0 %(ramp)gp {vdd})
-Rbiasen  vsup  bias_en  %(req)d
-Xbias    bias_en  vbp  vsup  0  bias
-%(codes)sRprop    0  prop  %(req)d
-Xdco     vbp  %(ports)s  prop  dco  tap  vsup  0  dco
-Ctap     tap  0  {0.15f*cscale}
-%(spine)s%(regen)s
+%(supply)s%(dco)s%(spine)s%(regen)s
 .tran %(step)gp %(stop).6e uic
-""" % {"band": band, "seed": seed, "inc": corner.includes(), "ramp": DUTY_RAMP_PS,
-       "req": REQUEST_OHM, "codes": code_lines, "ports": ports, "spine": spine_lines("dco", "vsup"),
+""" % {"band": band, "seed": seed, "inc": corner.includes(), "supply": SUPPLY_RAMP,
+       "dco": dco_lines(band), "spine": spine_lines("dco", "vsup"),
        "regen": regen_line(True, "vsup"), "step": DUTY_STEP_PS, "stop": stop}
-    deck += control(name, ["v(rx_p)", "v(rx_n)"], before=alters)
+    deck += control(name, ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)"], before=alters)
     return deck, stop
 
 
 def duty_result(corner, name):
-    """Mean duty cycle of each receiver output, and the clock frequency."""
-    data = waveform.read_wrdata(corner.workdir / ("%s.txt" % name), ["v(rx_p)", "v(rx_n)"])
+    """Receiver and line-differential duty cycles, and the clock frequency."""
+    vectors = ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)"]
+    data = waveform.read_wrdata(corner.workdir / ("%s.txt" % name), vectors)
     keep = data["time"] >= DUTY_START_PS * 1e-12
     time = data["time"][keep]
-    duties = []
-    for vector in ("v(rx_p)", "v(rx_n)"):
-        cycles = measure.duty_cycles(time, data[vector][keep], corner.vdd / 2)
+    signals = {"rx_p": (data["v(rx_p)"][keep], corner.vdd / 2),
+               "rx_n": (data["v(rx_n)"][keep], corner.vdd / 2),
+               "line": (data["v(far_p)"][keep] - data["v(far_n)"][keep], 0.0)}
+    duties = {}
+    for label, (value, level) in signals.items():
+        cycles = measure.duty_cycles(time, value, level)
         if len(cycles) < DUTY_CYCLES - 1:
-            raise BenchError("%s: %d whole cycles at %s" % (name, len(cycles), vector))
-        duties.append(float(np.mean(cycles)))
+            raise BenchError("%s: %d whole cycles at %s" % (name, len(cycles), label))
+        duties[label] = float(np.mean(cycles))
     rises = measure.crossings(time, data["v(rx_p)"][keep], corner.vdd / 2, "rise")
     return duties, measure.frequency(rises)
 
@@ -293,10 +348,9 @@ def main():
            ("xdrv", "spine_driver"), ("xpair", "farend_pair"), ("xrxp", "farend_rx"),
            ("xrxn", "farend_rx")]
     paths = device_paths(cells, top)
-    if corner.name not in DUTY_BANDS:
-        raise BenchError("no band codes for corner %s" % corner.name)
+    bands = duty_bands(corner, folder)
     duty_names = {}
-    for label, band in DUTY_BANDS[corner.name].items():
+    for label, band in bands.items():
         for seed in SEEDS:
             name = "duty_%s_seed%d" % (label, seed)
             deck, stop = duty_deck(corner, band, seed, name, paths)
@@ -319,18 +373,22 @@ def main():
     spice.report("ja_peak_regen", peaks[True], 4)
     spice.report("ja_peak_plain", peaks[False], 4)
 
-    duties = []
+    receiver, line = [], []
     for label, names in duty_names.items():
         clocks = []
         for name in names:
-            pair, clock = duty_result(corner, name)
-            duties += pair
+            duties, clock = duty_result(corner, name)
+            receiver += [duties["rx_p"], duties["rx_n"]]
+            line.append(duties["line"])
             clocks.append(clock)
+        spice.report("duty_band_%s" % label, bands[label])
         spice.report("duty_clock_%s_ghz" % label, np.mean(clocks) / 1e9, 4)
-    if max(duties) - min(duties) < 1e-3:
+    if max(receiver) - min(receiver) < 1e-3:
         raise BenchError("every seed gave the same duty cycle, mismatch not applied")
-    spice.report("duty_min_pct", min(duties), 4)
-    spice.report("duty_max_pct", max(duties), 4)
+    spice.report("duty_min_pct", min(receiver), 4)
+    spice.report("duty_max_pct", max(receiver), 4)
+    spice.report("duty_line_min_pct", min(line), 4)
+    spice.report("duty_line_max_pct", max(line), 4)
     print("mismatch seeds %s, %d devices each at %g mV sigma"
           % (" ".join(str(seed) for seed in SEEDS), len(paths), SIGMA_VT * 1e3))
     spice.report("spine_power_mw", power_mw, 4)

@@ -12,13 +12,15 @@ Nmn1   db     d      vss    vss   nmos_lvt  nfin=2   $ matches Nmp1 so db switch
 * ---------------------------------------------------------------------------
 * StrongARM latch
 * ---------------------------------------------------------------------------
-* The internal nodes are not precharged. The data is full swing, so the
-* small history charge left on them cannot flip a decision.
+* nl and nr are linked by an always-on device. When d moves during the
+* evaluation, the side that has started to fall keeps a path to the tail,
+* and the latch regenerates instead of hanging half-way.
 Nmn2   tail   clk    vss    vss   nmos_lvt  nfin=4   $ twice an input device, fast first integration
 Nmn3   nl     d      tail   vss   nmos_lvt  nfin=2   $ input pair, sets the regeneration current
 Nmn4   nr     db     tail   vss   nmos_lvt  nfin=2   $ matches Nmn3
 Nmn5   sl     sr     nl     vss   nmos_lvt  nfin=2   $ cross-coupled, as wide as the input pair
 Nmn6   sr     sl     nr     vss   nmos_lvt  nfin=2   $ matches Nmn5
+Nmn11  nl     vdd    nr     vss   nmos_lvt  nfin=1   $ always-on link, weaker than the input pair
 Nmp2   sl     sr     vdd    vdd   pmos_lvt  nfin=1   $ cross-coupled, only restores the high side
 Nmp3   sr     sl     vdd    vdd   pmos_lvt  nfin=1   $ matches Nmp2
 Nmp4   sl     clk    vdd    vdd   pmos_lvt  nfin=1   $ precharge during the 3.8 ns clock-low phase

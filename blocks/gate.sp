@@ -2,23 +2,6 @@
 * gate.sp   DCO-clocked glitch-free clock gate and mode switch
 * ============================================================================
 
-* ---------------------------------------------------------------------------
-* Transmission-gate latch, transparent while clk is high
-* ---------------------------------------------------------------------------
-.subckt gate_latch d q qb clk clkb vdd vss
-Nmn1   x     clk   d     vss   nmos_lvt  nfin=1   $ minimum, the request is static for many cycles
-Nmp1   x     clkb  d     vdd   pmos_lvt  nfin=1   $ minimum, the request is static for many cycles
-Nmp2   qb    x     vdd   vdd   pmos_lvt  nfin=1   $ drives one inverter and a pass gate
-Nmn2   qb    x     vss   vss   nmos_lvt  nfin=1   $ drives one inverter and a pass gate
-Nmp3   q     qb    vdd   vdd   pmos_lvt  nfin=1   $ drives the next latch or two gate inputs
-Nmn3   q     qb    vss   vss   nmos_lvt  nfin=1   $ drives the next latch or two gate inputs
-Nmn4   x     clkb  q     vss   nmos_lvt  nfin=1   $ keeper pass gate, minimum
-Nmp4   x     clk   q     vdd   pmos_lvt  nfin=1   $ keeper pass gate, minimum
-Cx     x     vss   {0.15f*cscale}
-Cq     q     vss   {0.15f*cscale}
-Cqb    qb    vss   {0.15f*cscale}
-.ends gate_latch
-
 .subckt gate inp inn en_req regen_req outp outn regen_en vdd vss
 
 * ---------------------------------------------------------------------------
@@ -29,7 +12,13 @@ Cqb    qb    vss   {0.15f*cscale}
 * while both gated outputs are parked.
 Xen1   en_req  en1  en1b  inn  inp  vdd  vss  gate_latch
 Xen2   en1     en2  en2b  inp  inn  vdd  vss  gate_latch
-Xen3   en2     eng  engb  inn  inp  vdd  vss  gate_latch
+Xen3   en2     en3  en3b  inn  inp  vdd  vss  gate_latch
+
+* enable buffers
+Nmp10  engb  en3   vdd   vdd   pmos_lvt  nfin=2   $ fanout 3 from the minimum latch
+Nmn10  engb  en3   vss   vss   nmos_lvt  nfin=2   $ fanout 3 from the minimum latch
+Nmp11  eng   engb  vdd   vdd   pmos_lvt  nfin=4   $ settles eng within a half period at ss
+Nmn11  eng   engb  vss   vss   nmos_lvt  nfin=4   $ drives four NAND inputs
 
 * ---------------------------------------------------------------------------
 * Mode synchroniser
@@ -43,8 +32,8 @@ Xrg2   rg1        regen_en  rg2b  inn  inp  vdd  vss  gate_latch
 * ---------------------------------------------------------------------------
 Nmp1   pa    inp   vdd   vdd   pmos_lvt  nfin=2   $ NAND half of the output pair
 Nmp2   pa    eng   vdd   vdd   pmos_lvt  nfin=2   $ NAND half of the output pair
-Nmn1   pa    inp   pst   vss   nmos_lvt  nfin=4   $ stacked pair sized up to match Nmp1
-Nmn2   pst   eng   vss   vss   nmos_lvt  nfin=4   $ stacked pair sized up to match Nmp1
+Nmn1   pa    inp   pst   vss   nmos_lvt  nfin=3   $ stack slowed to cancel the NAND-INV duty skew
+Nmn2   pst   eng   vss   vss   nmos_lvt  nfin=3   $ same as Nmn1
 Nmp3   outp  pa    vdd   vdd   pmos_lvt  nfin=4   $ fanout 2 into the spine driver
 Nmn3   outp  pa    vss   vss   nmos_lvt  nfin=4   $ fanout 2 into the spine driver
 
@@ -57,8 +46,8 @@ Nmp4   na    inn   vdd   vdd   pmos_lvt  nfin=2   $ same input load as the true 
 Nmn4   na    inn   vss   vss   nmos_lvt  nfin=2   $ same input load as the true NAND
 Nmp5   outn  na    vdd   vdd   pmos_lvt  nfin=4   $ drives the spine driver like Nmp3
 Nmp6   outn  eng   vdd   vdd   pmos_lvt  nfin=4   $ drives the spine driver like Nmp3
-Nmn5   outn  na    nst   vss   nmos_lvt  nfin=8   $ stacked pair sized up to match Nmp5
-Nmn6   nst   eng   vss   vss   nmos_lvt  nfin=8   $ stacked pair sized up to match Nmp5
+Nmn5   outn  na    nst   vss   nmos_lvt  nfin=6   $ stack slowed to cancel the INV-NAND duty skew
+Nmn6   nst   eng   vss   vss   nmos_lvt  nfin=6   $ same as Nmn5
 
 * ---------------------------------------------------------------------------
 * Output cross-coupling
@@ -71,16 +60,9 @@ Nmn8   outp  outn  vss   vss   nmos_lvt  nfin=1   $ mirror of Nmn7
 * ---------------------------------------------------------------------------
 * Local-net loads
 * ---------------------------------------------------------------------------
-Cen1   en1       vss   {0.15f*cscale}
-Cen1b  en1b      vss   {0.15f*cscale}
-Cen2   en2       vss   {0.15f*cscale}
-Cen2b  en2b      vss   {0.15f*cscale}
+* Latch outputs carry their load inside gate_latch.
 Ceng   eng       vss   {0.15f*cscale}
 Cengb  engb      vss   {0.15f*cscale}
-Crg1   rg1       vss   {0.15f*cscale}
-Crg1b  rg1b      vss   {0.15f*cscale}
-Crg2b  rg2b      vss   {0.15f*cscale}
-Cregen regen_en  vss   {0.15f*cscale}
 Cpa    pa        vss   {0.15f*cscale}
 Cpst   pst       vss   {0.15f*cscale}
 Cna    na        vss   {0.15f*cscale}
@@ -88,3 +70,20 @@ Cnst   nst       vss   {0.15f*cscale}
 Coutp  outp      vss   {0.15f*cscale}
 Coutn  outn      vss   {0.15f*cscale}
 .ends gate
+
+* ---------------------------------------------------------------------------
+* Transmission-gate latch, transparent while clk is high
+* ---------------------------------------------------------------------------
+.subckt gate_latch d q qb clk clkb vdd vss
+Nmn1   x     clk   d     vss   nmos_lvt  nfin=1   $ minimum, the request is static for many cycles
+Nmp1   x     clkb  d     vdd   pmos_lvt  nfin=1   $ minimum, the request is static for many cycles
+Nmp2   qb    x     vdd   vdd   pmos_lvt  nfin=1   $ drives one inverter and a pass gate
+Nmn2   qb    x     vss   vss   nmos_lvt  nfin=1   $ drives one inverter and a pass gate
+Nmp3   q     qb    vdd   vdd   pmos_lvt  nfin=1   $ drives the next latch, a buffer or the pair enable
+Nmn3   q     qb    vss   vss   nmos_lvt  nfin=1   $ drives the next latch, a buffer or the pair enable
+Nmn4   x     clkb  q     vss   nmos_lvt  nfin=1   $ keeper pass gate, minimum
+Nmp4   x     clk   q     vdd   pmos_lvt  nfin=1   $ keeper pass gate, minimum
+Cx     x     vss   {0.15f*cscale}
+Cq     q     vss   {0.15f*cscale}
+Cqb    qb    vss   {0.15f*cscale}
+.ends gate_latch

@@ -1,8 +1,8 @@
 * ============================================================================
 * spine_line.sp   one 500 um spine line, 20 RC segments
 * ============================================================================
-* Uniform ladder: each 25 um segment is a series resistor followed by its
-* whole capacitance at the segment's far node, so node b carries 5 fF.
+* Uniform ladder. Each 25 um segment is a series resistor with its whole
+* capacitance at its far node, so node b carries 5 fF and node a none.
 .subckt spine_line a b vss
 Rseg1   a     n1    {12.5*rscale}
 Cseg1   n1    vss   {5f*cscale}

@@ -14,8 +14,8 @@ Nmn2   outp  mid   vss   vss   nmos_lvt  nfin=4   $ matches Nmp2
 * ---------------------------------------------------------------------------
 * Complement path, pass gate and one inverter
 * ---------------------------------------------------------------------------
-* The always-on pass gate stands in for the first inverter of the true path,
-* so both outputs switch one gate delay apart at most before the latch below.
+* The always-on pass gate matches the delay of the first inverter of the
+* true path, and the weak cross-coupled pair below aligns what is left.
 Nmp3   pass  vss   in    vdd   pmos_lvt  nfin=2   $ same input load as Nmp1
 Nmn3   pass  vdd   in    vss   nmos_lvt  nfin=2   $ same input load as Nmn1
 Nmp4   outn  pass  vdd   vdd   pmos_lvt  nfin=4   $ same drive as Nmp2

@@ -19,9 +19,10 @@ class FitError(ValueError):
 class BandFit:
     """f = 1 / (a + b * code) for one band, code being the fine code."""
 
-    def __init__(self, a, b):
+    def __init__(self, a, b, b_error=0.0):
         self.a = float(a)
         self.b = float(b)
+        self.b_error = float(b_error)
 
     def frequency(self, code):
         return 1.0 / (self.a + self.b * np.asarray(code, dtype=float))
@@ -36,17 +37,22 @@ class BandFit:
         """Frequency step of one fine code at the given frequency."""
         return abs(self.b) * frequency ** 2
 
+    def lsb_error(self, frequency):
+        """Standard error of lsb(frequency) from the measurement errors."""
+        return self.b_error * frequency ** 2
+
     def span(self):
         """Lowest and highest frequency over the fine codes."""
         ends = self.frequency([0, FINE_CODES - 1])
         return float(min(ends)), float(max(ends))
 
 
-def fit_band(codes, frequencies):
+def fit_band(codes, frequencies, errors=None):
     """Least-squares fit of the period against the fine code.
 
-    Needs at least three distinct codes, positive frequencies, and a
-    frequency that rises with the code.
+    errors are the standard errors of the frequencies, carried into the
+    error of the slope. Needs at least three distinct codes, positive
+    frequencies, and a frequency that rises with the code.
     """
     codes = np.asarray(codes, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
@@ -59,7 +65,17 @@ def fit_band(codes, frequencies):
     b, a = np.polyfit(codes, 1.0 / frequencies, 1)
     if b >= 0:
         raise FitError("frequency does not rise with the fine code")
-    return BandFit(a, b)
+
+    # slope error from the period errors
+    b_error = 0.0
+    if errors is not None:
+        errors = np.asarray(errors, dtype=float)
+        if errors.shape != codes.shape or np.any(errors < 0) or not np.all(np.isfinite(errors)):
+            raise FitError("errors must be finite, non-negative and one per code")
+        spread = codes - codes.mean()
+        period_errors = errors / frequencies ** 2
+        b_error = math.sqrt(np.sum((spread * period_errors) ** 2)) / np.sum(spread ** 2)
+    return BandFit(a, b, b_error)
 
 
 # ---------------------------------------------------------------------------

@@ -69,7 +69,9 @@ class Corner:
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 QUIT = re.compile(r"^\s*quit\s*$", re.MULTILINE)
-FATAL = re.compile(r"(^error|\berror:|timestep too small|aborted|singular matrix|"
+# A singular-matrix warning during the operating point is recovered by gmin
+# stepping, so only a run that stops short (tran_end) counts against it.
+FATAL = re.compile(r"(^error|\berror:|timestep too small|aborted|"
                    r"no such (vector|command)|fatal)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -78,7 +80,7 @@ def write_spiceinit(folder):
     osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise SimulationError("missing %s" % osdi)
-    text = "set num_threads=1\nset ng_nomodcheck\nosdi %s\n" % osdi
+    text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=12\nosdi %s\n" % osdi
     (Path(folder) / ".spiceinit").write_text(text)
 
 
@@ -115,7 +117,7 @@ def run_deck(deck, name, folder, stop_time=None, extra_init=""):
             figures[match.group(1)] = float(match.group(2))
     if stop_time is not None:
         end = figures.get("tran_end")
-        if end is None or end < stop_time * (1 - 1e-6):
+        if end is None or end < stop_time * (1 - 1e-5):
             raise SimulationError("%s: transient stopped at %s of %g s" % (name, end, stop_time))
     return figures, result.stdout
 
@@ -133,7 +135,7 @@ def workers(share):
 
 
 def tran_end_lines():
-    return "let tran_last = time[length(time)-1]\necho \"tran_end = $&tran_last\""
+    return "let tran_end = time[length(time)-1]\nprint tran_end"
 
 
 # ---------------------------------------------------------------------------

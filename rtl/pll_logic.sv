@@ -136,6 +136,7 @@ module pll_logic #(
     // Sequencer
     // -----------------------------------------------------------------------
     logic        filter_enable;
+    logic        restart_pulse;
     logic        filter_load;
     logic [16:0] load_integrator;
     logic        load_cell;
@@ -174,7 +175,7 @@ module pll_logic #(
         .load_cell         (load_cell),
         .load_mean         (load_mean),
         .detect_clear      (detect_clear),
-        .restart           (restart),
+        .restart           (restart_pulse),
         .lock              (lock),
         .cal_fail          (cal_fail),
         .lol_event         (lol_event),
@@ -207,8 +208,11 @@ module pll_logic #(
     );
 
     // -----------------------------------------------------------------------
-    // Gate and mode requests
+    // Divider restart, gate and mode requests
     // -----------------------------------------------------------------------
+    // The divider is held in restart while the logic is in reset, so that
+    // its first FB edge follows a known DCO edge.
+    assign restart   = restart_pulse || !rst_n;
     assign en_req    = lock && gate_allow;
     assign regen_req = regen;
 

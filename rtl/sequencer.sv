@@ -72,7 +72,10 @@ module sequencer #(
     logic       lost;
 
     assign window_count = fb_count - window_start;
-    assign railed       = (rail_high || rail_low) && run_length >= 7'd32;
+    // The load and clear from ACQUIRE_GO land at the end of the first
+    // acquisition cycle, so the rail is ignored until the second.
+    assign railed       = (rail_high || rail_low) && run_length >= 7'd32
+                          && timer >= 10'd2;
     assign lost         = (window_done && count_off) || run_length >= 7'd64
                           || rail_high || rail_low;
 

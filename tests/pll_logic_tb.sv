@@ -70,8 +70,10 @@ module pll_logic_tb;
         dco_period = dco_period * 1e12 / TARGET_SCALE;
     end
 
+    // The half period is held above 10 ps, so that unknown codes before
+    // reset cannot stall time.
     always begin
-        #(dco_period / 2.0) dco = ~dco;
+        #((dco_period > 20.0 ? dco_period : 20.0) / 2.0) dco = ~dco;
     end
 
     always @(posedge dco or posedge restart) begin
@@ -109,7 +111,7 @@ module pll_logic_tb;
             // Divide ratio writes
             write_register(4'd0, 16'h0000);
             write_register(4'd1, 16'd27);
-            check(p == 4'd8 && reg_read_data == 16'd0, "N = 27 rejected");
+            check(p == 4'd8 && reg_read_data == 16'd24, "N = 27 rejected");
             reg_address = 4'd6;
             #1 check(reg_read_data[2], "N = 27 flagged");
             write_register(4'd1, 16'd20);
@@ -122,44 +124,52 @@ module pll_logic_tb;
             write_register(4'd3, 16'd300);
             write_register(4'd4, 16'h0040);
             write_register(4'd0, 16'h004f);
-            repeat (3) @(posedge clk);
-            check(band == 6'd40 && track, "preset band in tracking gear");
+            wait (track);
+            #1 check(band == 6'd40, "preset band in tracking gear");
             check(integrator == 17'd76864, "preset integrator and fraction");
 
             // Latency and tracking step
-            @(negedge clk) forced_late = 1'b1;
+            @(posedge clk) #100 forced_late = 1'b1;
             start_integrator = integrator;
             @(posedge clk) #1;
-            check(prop == 1'b1, "late decision sets the cell one edge later");
+            check(prop == 1'b1, "late decision sets the cell at the next rising edge");
             check(integrator == start_integrator + 2, "tracking integral step");
-            @(negedge clk) forced_late = 1'b0;
+            #100 forced_late = 1'b0;
             @(posedge clk) #1;
             check(prop == 1'b0, "early decision clears the cell");
 
             // Sigma-delta average with alternating decisions
             fine_sum = 0.0;
             for (int i = 0; i < 256; i++) begin
-                @(negedge clk) forced_late = ~forced_late;
-                @(posedge clk) #1 fine_sum += real'(fine);
+                @(posedge clk) #100 forced_late = ~forced_late;
+                fine_sum += real'(fine);
             end
             check(fine_sum / 256.0 > 300.15 && fine_sum / 256.0 < 300.35,
                   "fine code averages the fraction");
 
-            // Acquisition gear with clamp
+            // Acquisition gear up to a repeated rail
             write_register(4'd0, 16'h004b);
-            repeat (3) @(posedge clk);
-            forced_late = 1'b1;
-            repeat (500) @(posedge clk);
-            #1 check(integrator == 17'h1ffff && fine == 9'd511, "integrator clamps at the top rail");
+            wait (state == 4'd5);
+            @(posedge clk) #100 forced_late = 1'b1;
+            start_integrator = integrator;
+            @(posedge clk) #1;
+            check(integrator == start_integrator + 128, "acquisition integral step");
+            check(fine == integrator[16:8] + 9'd4 || fine == integrator[16:8] + 9'd5,
+                  "acquisition proportional step");
+            wait (restart);
+            #1 check(band == 6'd41, "rail steps the band up");
+            wait (cal_fail);
+            #1 check(integrator == 17'h1ffff && fine == 9'd511 && !en_req,
+                     "repeated rail ends in cal_fail at the clamp");
 
             $display("case 0: %0d passed, %0d failed", checks - failures, failures);
         end else begin
             // Cold start around the behavioural loop
             open_loop = 1'b0;
-            write_register(4'd0, 16'h0049);
-            lock_time = 0;
+            write_register(4'd1, 16'd26);
+            write_register(4'd0, 16'h0059);
             for (int i = 0; i < 1500 && !lock && !cal_fail; i++)
-                @(posedge clk);
+                @(posedge clk) #1;
             lock_time = $time;
             if (CASE == 1) begin
                 check(lock && !cal_fail && en_req, "cold start locks with the gate open");

@@ -1,0 +1,202 @@
+Loop logic and closed loop: notes
+=================================
+
+1 Loop logic
+------------
+
+The logic runs on the buffered reference. The detector output is registered
+on the falling REF edge, and the codes change on the next rising edge, so a
+decision reaches the DCO one reference cycle after the comparison. A late
+decision (FB after REF) raises the DCO frequency: the cell is set, the
+integrator steps up, and in acquisition gear the fine code also gains 4 LSB,
+against 4 LSB below for an early decision. Higher band, fine and prop codes
+all mean a faster DCO, which matches ``blocks/dco.sp``.
+
+The loop gains are given in the following table, in fine LSB at the
+integrator (8 fractional bits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gear
+     - proportional path
+     - integral step a cycle
+   * - acquisition
+     - cell plus 8 LSB between early and late
+     - 128/256 LSB
+   * - tracking
+     - cell only
+     - 2/256 LSB, about 1/32 of a 0.25 MHz cell at a 1 MHz LSB
+
+The registers are listed below. Register 6 is read only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - bits
+     - content
+   * - 0
+     - 0 run, 1 preset start, 2 preset into tracking, 3 hold loss-of-lock
+       restart, 4 gate allowed, 5 regeneration, 6 reload (strobe)
+     - control
+   * - 1
+     - 4:0
+     - N, written only for 20 to 26, otherwise the divide error flag is set
+   * - 2
+     - 5:0
+     - preset band
+   * - 3
+     - 8:0
+     - preset integrator, whole LSB
+   * - 4
+     - 7:0 fraction, 8 cell
+     - preset integrator fraction and cell state
+   * - 5
+     - 9:0
+     - signed fine code offset, for a frequency step
+   * - 6
+     - 0 lock, 1 cal_fail, 2 divide error, 3 loss of lock seen, 7:4 state
+     - status
+
+The reset values of registers 0 to 4 are parameters of ``pll_logic``, and
+the loop filter resets to the same integrator and cell. A run that starts
+from preset codes therefore has the right codes from the moment reset is
+asserted, before the first reference edge.
+
+2 Co-simulation
+---------------
+
+The logic runs in Icarus Verilog through d_cosim (``simulation="ivlng"``).
+``benches/loopdeck.py`` writes a wrapper, ``loop_top.sv``, into the run
+folder. It has one input vector (ref, rst, fb, early, late) and one output
+vector (band, fine, prop, p, restart, en_req, regen_req, lock, cal_fail), and
+carries the run's presets as parameter values and its register writes as a
+table by cycle. It also writes one line per reference cycle to
+``loop_cycles.txt``. The build is
+``iverilog -g2012 -o loop_top -s loop_top loop_top.sv rtl/*.sv`` plus
+``openvaf models/dco.va -o dco.osdi`` when the DCO is behavioural. It took
+0.3 to 0.8 s in a clean run folder. Vectors map MSB first: the node list
+``[a b c]`` is ``vector[2:0]``.
+
+The phase offset of each cycle is measured in ngspice from interpolated
+crossings, as a trig-targ delay from the REF edge (``ref_in``, or ``ref``
+when the buffer is transistors) to the DCO edge that the divider passes on
+(``tap``), or to ``fb`` when the divider is transistors. With
+``calibrate`` set, a two-cycle run first measures the open-loop start
+phase, and the reference is shifted so that the run starts at the
+requested phase error.
+
+3 Behavioural closed loop
+-------------------------
+
+The loop was closed at N = 26 on the Verilog-A DCO, a d_fdiv divider and a
+d_dff detector, started in tracking gear from band 37 and integrator
+60072 (234.66 LSB) with a 10 ps phase error, loss-of-lock restart held. The
+command was ``python3 behavioural.py 400`` in a scratch folder, which calls
+``loopdeck.run``. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - phase error at start (cycle 4)
+     - 10.0 ps
+   * - first zero crossing
+     - cycle 49
+   * - largest overshoot
+     - -7.6 ps near cycle 90
+   * - settle cycle (inside the band of the last 30 cycles)
+     - 240
+   * - lock asserted
+     - cycle 260
+   * - limit cycle, last 30 cycles
+     - 0.83 ps peak-to-peak
+   * - longest run of equal decisions
+     - 83 in the transient, 4 after lock
+   * - loss-of-lock events
+     - none
+   * - CPU time
+     - 313 s for 1604 ns, 0.195 s/ns
+
+The mean offset in lock is -2.3 ps. The behavioural FB edge reaches the
+detector 4 ps after the DCO crossing (adc_bridge and d_fdiv) and REF 2 ps
+after its crossing, so the detector balances near -2 ps.
+
+The settling is slow because the tracking proportional path is one cell.
+At 6.5 GHz the cell moves the phase by about 0.09 ps a reference cycle
+either side of the centre, so a 10 ps error cannot be removed by the
+proportional path in under about 110 cycles, and the integrator winds up
+while it slews. A settling within 30 cycles from a 10 ps start is not possible with these
+gains.
+
+4 Block swaps
+-------------
+
+Blocks were swapped from behavioural to transistors one at a time at
+tt_0p70v_25c. The time step is 0.5 ps while the DCO or the divider is
+behavioural, because their edges reach the logic through adc_bridge at
+time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistors
+     - run
+     - result
+     - CPU s/ns
+   * - none
+     - 400 cycles from 10 ps
+     - see section 3
+     - 0.195
+
+5 Design failures
+-----------------
+
+5.1 Codes arrived 1 ns late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first closed run started 590 ps off. d_cosim has its own output
+``delay``, 1 ns by default, so every code change and the first valid codes
+came 1 ns late. The model line now sets ``delay`` to 2 ps.
+
+5.2 Reset never reached the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+d_cosim starts its inputs at 0, and a variable that starts low gives no
+falling edge, so the asynchronous reset was never applied and the codes
+stayed unknown until the first REF edge. The deck now drives rst high, low
+from 15 to 30 ps and high again. The testbench does the same.
+
+5.3 Behavioural DCO ran on empty codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the codes were valid the Verilog-A DCO ran near 2.6 GHz and lost an
+unknown phase. Its phase node is now held at ``phase0`` until ``t_start``
+(50 ps).
+
+5.4 Phase error read in the wrong unit and resolution
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``$realtime`` in a 1 ps time unit is already in ps, and the first log
+scaled it again. The times that Icarus sees are also rounded to ngspice
+time points (0.5 ps steps). Absolute edge times from ``meas`` came back
+with seven digits, which rounds them to 1 ps after 1 us. The offset is now
+a trig-targ delay in ngspice.
+
+5.5 A band step after a rail ended in cal_fail at once
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found by the testbench. The mid-scale load and the run-length clear that
+follow a band step are registered, so in the first acquisition cycle the
+old rail and run were still seen, and the second rail was declared at once.
+The rail check now waits for the second acquisition cycle.
+
+5.6 Transistor divider had no known start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This was found while the divider swap was prepared, before a run. A preset
+start issues no restart, so a transistor divider would begin from whatever
+state its TSPC nodes settled in. ``restart`` is now also asserted
+while the logic is in reset.

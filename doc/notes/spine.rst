@@ -1,0 +1,95 @@
+============================
+Spine path design failures
+============================
+
+Each entry gives what failed, why, and what was changed. Unless another
+source is named, the figures come from scratch runs of the spine chain
+(splitter, gate, spine driver, two lines, far-end pair, receivers into
+4 fF) fed by a sinusoidally phase-modulated source through an inverter of
+the DCO output stage's size.
+
+1 Jitter amplification at the slow corner
+=========================================
+
+The first cut (driver chain of 6, 20 and 72 fins, receiver of 4 fins)
+gave a peak jitter amplification of 1.34 with the far-end pair on and 1.37
+with it off at ss_0p665v_125c and 6.5 GHz. At typical it gave 1.03 and
+1.04.
+
+The receiver drove its 4 fF at a fanout near 10 and swung only from 0.04
+to 0.62 V at 0.665 V, so every edge started from a level left by the one
+before. The 72-fin driver also stopped 20 to 50 mV short of the rails at
+the line's near end.
+
+The receiver was raised to 16 fins and the driver chain to 8, 32 and 128
+fins, which gave 1.062 (pair on) and 1.067 (pair off) in the same run.
+
+2 Mismatch seeds gave identical duty cycles
+===========================================
+
+Six seeds of the duty run returned the same duty cycle to four digits.
+The delvtrand alter commands had been written after ``run`` in the control
+block, so they reached the devices only after the transient. They now come
+before ``run``, and the bench fails when every seed gives the same duty
+cycle.
+
+3 Finished transient rejected as stopped early
+==============================================
+
+A jitter run that had finished was rejected with "transient stopped at
+1.10769e-08 of 1.10769e-08 s". The echoed ``tran_end`` has six significant
+digits, and a stop time of a whole number of clock periods needs more, so
+the echoed value fell short of the stop time by 2e-6 of it. Every stop
+time in the bench is now rounded up to a whole picosecond.
+
+4 Systematic duty error in the gate and the driver
+==================================================
+
+From a 50 % source the gate added 0.6 % to the differential duty cycle at
+all three corners. At ss_0p665v_125c and 6.5 GHz both lines also reached
+the receivers with their high time 1.3 % short, so the receiver outputs
+sat at 51.9 % and 50.7 %.
+
+In the gate the rising input edge passes the NAND pull-down stack on both
+outputs, and those stacks were faster than the single pull-up device that
+the falling edge passes. In the driver the pmos loses more drive than the
+nmos at the slow corner, so the lines rise slower than they fall.
+
+The NAND stacks were cut from 4 to 3 fins (true output) and from 8 to
+6 fins (complement), which leaves the gate's differential skew at -0.1 %.
+The driver pmos were raised to 36 and 148 fins against nmos of 32 and 128,
+which holds the sum of the two receiver duty cycles within 100 ± 0.7 % at
+all three corners.
+
+5 Far-end duty cycle under mismatch
+===================================
+
+With the transistor DCO and 20 seeds the receiver outputs spanned 46.62 to
+53.33 % at typical, against 47 to 53 %. The duty cycle of the line
+differential spanned 47.15 to 50.76 %.
+
+Runs with the offsets applied to one group of devices at a time (typical,
+6 seeds at 5.0 GHz and 10 seeds at 6.5 GHz) split the spread as follows.
+
+============================  ==========================  ==================
+devices with offsets          effect on duty cycle        standard deviation
+============================  ==========================  ==================
+bias and DCO                  DCO output, both lines      0.8 to 1.0 %
+splitter and gate             both lines                  0.2 %
+spine driver                  each line                   0.2 to 0.3 %
+receivers                     each receiver output        0.45 to 0.6 %
+far-end pair                  each receiver output        below 0.05 %
+============================  ==========================  ==================
+
+The DCO output also carries a systematic +1.4 % at every corner, because
+the ring's starved pull-up keeps its nodes high for less than half the
+period and the output inverter has equal fins. A copy of the DCO with the
+output inverter at 3 pmos and 4 nmos fins ran at 50.1 % (typical, band 40),
+49.5 % (ss, band 56) and 50.5 % (ff, band 8). With that copy the receiver
+outputs still spanned 46.37 to 53.38 % over the same 20 seeds at typical,
+because the random part alone reaches ±3.4 %.
+
+The receivers see the line's far-end slope of about 22 mV/ps, which a
+far-end pair of 24 or 48 fins raised only to 23 or 24 mV/ps, so their
+threshold offsets cannot be made smaller by sizing. No fix inside the
+spine path was found, and the miss stands.

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# plots.py   tuning-curve and lock-transient figures
+# ===========================================================================
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        sys.exit("plots: missing %s" % path)
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit("plots: no rows in %s" % path)
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Tuning curves
+# ---------------------------------------------------------------------------
+
+def tuning(run, out, label):
+    rows = [row for row in read_rows(Path(run) / "dco_tuning.csv") if int(row["prop"]) == 0]
+    curves = {}
+    for row in rows:
+        curves.setdefault(int(row["band"]), []).append((int(row["fine"]), float(row["f_hz"]) / 1e9))
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=110)
+    for band, points in sorted(curves.items()):
+        points.sort()
+        axis.plot([p[0] for p in points], [p[1] for p in points], lw=0.8,
+                  color=plt.cm.viridis(band / 63))
+    axis.axhspan(5.0, 6.5, color="0.85", zorder=0)
+    axis.set_xlabel("fine code")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("DCO tuning, 64 bands, %s" % label, fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(out) / "dco_tuning.png")
+
+
+# ---------------------------------------------------------------------------
+# Lock transient
+# ---------------------------------------------------------------------------
+
+def lock(run, out, label):
+    rows = read_rows(Path(run) / "loop_settle.csv")
+    cycle = [int(row["cycle"]) for row in rows]
+    error = [float(row["phase_error_ps"]) for row in rows]
+    fine = [float(row["fine"]) + 0.5 * float(row["prop"]) for row in rows]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=110, sharex=True)
+    top.plot(cycle, error, ".-", lw=0.8, ms=3)
+    top.axhline(0, color="0.5", lw=0.5)
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title("Lock transient at N = 26, %s" % label, fontsize=9)
+    top.grid(alpha=0.3)
+    bottom.step(cycle, fine, where="post", lw=0.8)
+    bottom.set_ylabel("fine + prop/2 (LSB)")
+    bottom.set_xlabel("reference cycle")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(out) / "lock_transient.png")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dco", help="run folder of the dco bench")
+    parser.add_argument("--loop", help="run folder of the loop bench")
+    parser.add_argument("--label", default="transistors, tt_0p70v_25c")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    if args.dco:
+        tuning(args.dco, args.out, args.label)
+    if args.loop:
+        lock(args.loop, args.out, args.label)
+
+
+if __name__ == "__main__":
+    main()
