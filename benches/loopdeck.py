@@ -215,6 +215,7 @@ class Nets:
         self.native = {}
         self.lines = []
         self.made = set()
+        self.bridge_loads = {"ref", "fb", "early", "late"}
 
     def produce(self, name, domain):
         self.native[name] = domain
@@ -227,6 +228,11 @@ class Nets:
             self.made.add((name, domain))
             if domain == "d":
                 self.lines.append("abridge_%s [%s] [%s_d] bridge_in" % (name, name, name))
+                if name in self.bridge_loads:
+                    self.lines += [
+                        "Nbridgep_%s %s_gate %s vdd vdd pmos_lvt nfin=1 $ logic bridge input" % (name, name, name),
+                        "Nbridgen_%s %s_gate %s 0   0   nmos_lvt nfin=1 $ matches Nbridgep" % (name, name, name),
+                        "cbridge_%s %s_gate 0 {0.15f*cscale}" % (name, name)]
             else:
                 # A bridge straight onto gates alone aborted with a time step
                 # too small, so it drives through 1 kOhm into 2 fF of line.
@@ -301,8 +307,7 @@ def deck_text(setup, corner=None, vdd=0.7):
     if "dco" in s.transistor:
         body += ["xbias vdd vbp vdd 0 bias",
                  "xdco vbp %s out tap vdd 0 dco" % code_nodes,
-                 ".ic v(xdco.ring1)=0",
-                 ".options reltol=1e-4 abstol=1e-10 chgtol=1e-16"]
+                 ".ic v(xdco.ring1)=0"]
         if "divider" not in s.transistor:
             body += ["Ndivp divck tap vdd vdd pmos_lvt nfin=6 $ divider clock gate, as in the dco bench",
                      "Ndivn divck tap 0   0   nmos_lvt nfin=6 $ matches Ndivp",
@@ -322,8 +327,8 @@ def deck_text(setup, corner=None, vdd=0.7):
         nets.produce("fb", "a")
     else:
         body += ["adivider %s fb_d divider_model" % nets.want("tap", "d"),
-                 ".model divider_model d_fdiv div_factor=%d high_cycles=%d i_count=0 "
-                 "rise_delay=%g fall_delay=%g" % (s.n, s.n // 2, s.bridge_delay, s.bridge_delay)]
+                 ".model divider_model d_fdiv div_factor=%d high_cycles=4 i_count=0 "
+                 "rise_delay=%g fall_delay=%g" % (s.n, s.bridge_delay, s.bridge_delay)]
         nets.produce("fb", "d")
 
     # Detector
@@ -380,9 +385,18 @@ def deck_text(setup, corner=None, vdd=0.7):
         target = "v(fb) val=%g td=$&window rise=1" % half
     else:
         target = "v(tap) val=%g rise=$&fb_rise" % half
+    # The TSPC divider has no operating point. It starts from zero and is
+    # held in restart until the logic leaves reset.
+    start = " uic" if "divider" in s.transistor else ""
+
+    # The DCO bench and the detector swap both stopped with a time step too
+    # small at the default tolerances.
+    if s.transistor:
+        body.append(".options reltol=1e-4 abstol=1e-10 chgtol=1e-16")
+
     control = [".control",
                "set num_threads=1",
-               "tran 1p %g 0 %g" % (s.stop_time, s.max_step),
+               "tran 1p %g 0 %g%s" % (s.stop_time, s.max_step, start),
                "let tran_last = time[length(time)-1]",
                'echo "tran_end = $&tran_last"',
                "let k = 1",

@@ -128,24 +128,6 @@ Cdco     dco   0  {0.15f*cscale}
     return deck, stop
 
 
-def tone_amplitudes(edges, rising, frequencies, period):
-    """Peak amplitude of each tone in the TIE of both edge types at once.
-
-    Every tone is fitted jointly with a constant and a rise-fall offset, so
-    the tones on the TONE_GRID bins do not leak into one another.
-    """
-    steps = np.round((edges - edges[0]) / (period / 2))
-    error = edges - edges[0] - steps * period / 2
-    columns = [np.ones_like(edges), rising.astype(float)]
-    for frequency in frequencies:
-        columns += [np.sin(2 * np.pi * frequency * edges), np.cos(2 * np.pi * frequency * edges)]
-    basis = np.column_stack(columns)
-    solution, _, rank, _ = np.linalg.lstsq(basis, error, rcond=None)
-    if rank < basis.shape[1]:
-        raise BenchError("tone fit is rank deficient")
-    return np.hypot(solution[2::2], solution[3::2])
-
-
 def edges_in_window(time, value, level, start, stop, cycles):
     rises = measure.crossings(time, value, level, "rise")
     falls = measure.crossings(time, value, level, "fall")
@@ -161,7 +143,7 @@ def edges_in_window(time, value, level, start, stop, cycles):
 
 
 def jitter_result(corner, clock_hz, name):
-    data = waveform.read_wrdata(corner.workdir / ("%s.txt" % name), ["v(clk)", "v(rx_p)", "v(rx_n)"])
+    data = waveform.read_wrdata(corner.workdir / name / ("%s.txt" % name), ["v(clk)", "v(rx_p)", "v(rx_n)"])
     period = 1.0 / clock_hz
     tones = [clock_hz * bin_ / TONE_GRID for bin_ in TONE_BINS]
     start = WARM_CYCLES * period
@@ -170,7 +152,7 @@ def jitter_result(corner, clock_hz, name):
 
     # the output window is shifted by about one spine delay
     edges, rising = edges_in_window(data["time"], data["v(clk)"], level, start, stop, WINDOW_CYCLES)
-    amplitude_in = tone_amplitudes(edges, rising, tones, period)
+    amplitude_in = measure.tone_amplitudes(edges, rising, tones, period)
     if np.any(amplitude_in < 0.5 * TONE_PS * 1e-12):
         raise BenchError("%s: source tones not found" % name)
     gains = []
@@ -179,7 +161,7 @@ def jitter_result(corner, clock_hz, name):
         delay = delay[delay >= start][0] - start
         edges, rising = edges_in_window(data["time"], data[vector], level, start + delay,
                                         stop + delay, WINDOW_CYCLES)
-        gains.append(tone_amplitudes(edges, rising, tones, period) / amplitude_in)
+        gains.append(measure.tone_amplitudes(edges, rising, tones, period) / amplitude_in)
     return np.max(gains, axis=0)
 
 
@@ -255,10 +237,10 @@ def probe_periods(corner, folder, bands, periods):
     jobs = []
     for band in bands:
         deck, stop = probe_deck(corner, band, "probe_band%d" % band)
-        jobs.append((deck, "probe_band%d" % band, folder, stop))
+        jobs.append((deck, "probe_band%d" % band, folder / ("probe_band%d" % band), stop))
     spice.run_many(jobs, WORKERS)
     for band in bands:
-        data = waveform.read_wrdata(folder / ("probe_band%d.txt" % band), ["v(dco)"])
+        data = waveform.read_wrdata(folder / ("probe_band%d" % band) / ("probe_band%d.txt" % band), ["v(dco)"])
         keep = data["time"] >= PROBE_SETTLE_PS * 1e-12
         rises = measure.crossings(data["time"][keep], data["v(dco)"][keep], corner.vdd / 2, "rise")
         periods[band] = 1.0 / measure.frequency(rises)
@@ -309,7 +291,7 @@ def duty_deck(corner, band, seed, name, paths):
 def duty_result(corner, name):
     """Receiver and line-differential duty cycles, and the clock frequency."""
     vectors = ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)"]
-    data = waveform.read_wrdata(corner.workdir / ("%s.txt" % name), vectors)
+    data = waveform.read_wrdata(corner.workdir / name / ("%s.txt" % name), vectors)
     keep = data["time"] >= DUTY_START_PS * 1e-12
     time = data["time"][keep]
     signals = {"rx_p": (data["v(rx_p)"][keep], corner.vdd / 2),
@@ -334,12 +316,14 @@ def main():
     folder = corner.workdir
 
     # jitter transfer and power
+    # Each run gets its own folder, because run_deck rewrites .spiceinit
+    # and a parallel ngspice can read it half written.
     jobs, keys = [], []
     for clock_ghz in CLOCK_GHZ:
         for regen in (True, False):
             name = "ja_%s_%s" % ("regen" if regen else "plain", ("%.1f" % clock_ghz).replace(".", "p"))
             deck, stop = jitter_deck(corner, clock_ghz * 1e9, regen, name)
-            jobs.append((deck, name, folder, stop))
+            jobs.append((deck, name, folder / name, stop))
             keys.append((clock_ghz, regen, name))
 
     # duty over seeds
@@ -354,7 +338,7 @@ def main():
         for seed in SEEDS:
             name = "duty_%s_seed%d" % (label, seed)
             deck, stop = duty_deck(corner, band, seed, name, paths)
-            jobs.append((deck, name, folder, stop))
+            jobs.append((deck, name, folder / name, stop))
             duty_names.setdefault(label, []).append(name)
 
     results = spice.run_many(jobs, WORKERS)

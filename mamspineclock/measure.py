@@ -289,3 +289,22 @@ def worst(values, kind):
     pick = max if kind == "max" else min
     position = pick(range(len(numbers)), key=lambda index: numbers[index])
     return numbers[position], keys[position]
+
+
+def tone_amplitudes(edges, rising, frequencies, period):
+    """Peak amplitude of each tone in the TIE of both edge types at once.
+
+    Every tone is fitted jointly with a constant and a rise-fall offset, so
+    tones on whole bins of the record do not leak into one another. Edges
+    alternate rise and fall, half a period apart.
+    """
+    steps = np.round((edges - edges[0]) / (period / 2))
+    error = edges - edges[0] - steps * period / 2
+    columns = [np.ones_like(edges), rising.astype(float)]
+    for frequency in frequencies:
+        columns += [np.sin(2 * np.pi * frequency * edges), np.cos(2 * np.pi * frequency * edges)]
+    basis = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(basis, error, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("tone fit is rank deficient")
+    return np.hypot(solution[2::2], solution[3::2])

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -81,7 +82,14 @@ def write_spiceinit(folder):
     if not osdi.is_file():
         raise SimulationError("missing %s" % osdi)
     text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=12\nosdi %s\n" % osdi
-    (Path(folder) / ".spiceinit").write_text(text)
+    target = Path(folder) / ".spiceinit"
+    if target.is_file() and target.read_text() == text:
+        return
+
+    # Parallel runs may share a folder, so the file is replaced whole.
+    scratch = target.with_name(".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
+    scratch.write_text(text)
+    os.replace(scratch, target)
 
 
 def run_deck(deck, name, folder, stop_time=None, extra_init=""):

@@ -287,3 +287,40 @@ def test_worst_rejects_bad_input():
         measure.worst([1, float("nan")], "max")
     with pytest.raises(ValueError, match="no values"):
         measure.worst([], "min")
+
+
+# ---------------------------------------------------------------------------
+# Joint tone fit
+# ---------------------------------------------------------------------------
+
+def _modulated_edges(period, tones, amplitudes, count, duty_offset=0.0):
+    index = np.arange(2 * count)
+    ideal = index * period / 2
+    shift = sum(a * np.sin(2 * np.pi * f * ideal) for f, a in zip(tones, amplitudes))
+    rising = (index % 2 == 0)
+    return ideal + shift + np.where(rising, 0.0, duty_offset), rising
+
+
+def test_tone_amplitudes_recovers_each_tone():
+    period = 1 / 6.0e9
+    tones = [k / 32 / period for k in (1, 3, 5, 7)]
+    amplitudes = [0.5e-12, 1.0e-12, 0.25e-12, 2.0e-12]
+    edges, rising = _modulated_edges(period, tones, amplitudes, 64, duty_offset=3e-12)
+    found = measure.tone_amplitudes(edges, rising, tones, period)
+    assert np.allclose(found, amplitudes, rtol=1e-3)
+
+
+def test_tone_amplitudes_order_follows_frequencies():
+    period = 1 / 5.0e9
+    tones = [3 / 32 / period, 11 / 32 / period]
+    edges, rising = _modulated_edges(period, tones, [2e-12, 0.5e-12], 64)
+    swapped = measure.tone_amplitudes(edges, rising, tones[::-1], period)
+    assert swapped[0] == pytest.approx(0.5e-12, rel=1e-3)
+    assert swapped[1] == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_tone_amplitudes_rejects_a_degenerate_fit():
+    period = 1 / 5.0e9
+    edges, rising = _modulated_edges(period, [1 / 32 / period], [1e-12], 64)
+    with pytest.raises(ValueError):
+        measure.tone_amplitudes(edges, rising, [1 / 32 / period, 1 / 32 / period], period)

@@ -78,7 +78,7 @@ def test_wrapper_carries_presets():
 def test_deck_sets_every_digital_delay():
     deck = loopdeck.deck_text(loopdeck.LoopSetup(n=26, cycles=5))
     assert re.search(r"d_cosim .*delay=2e-12", deck)
-    assert "d_fdiv div_factor=26" in deck
+    assert "d_fdiv div_factor=26 high_cycles=4" in deck
     for model in ("adc_bridge", "dac_bridge", "d_dff", "d_fdiv"):
         line = next(line for line in deck.splitlines() if " %s " % model in line)
         assert "1e-9" not in line and ("delay" in line or "t_rise" in line)

@@ -200,3 +200,42 @@ This was found while the divider swap was prepared, before a run. A preset
 start issues no restart, so a transistor divider would begin from whatever
 state its TSPC nodes settled in. ``restart`` is now also asserted
 while the logic is in reset.
+
+5.7 Detector swap aborted on a bridge output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run with the transistor detector stopped at 6.08 ns with
+"Timestep too small" on the dac_bridge that drove its data input, a node
+with only gate capacitance. Every dac_bridge now drives through 1 kOhm into
+2 fF of line, as in the DCO bench.
+
+5.8 Detector swap aborted where clock and data fell together
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the line in place the run stopped at 122.09 ns with "Timestep too
+small" on the supply branch, on a falling REF edge. The behavioural divider
+held fb high for 13 of 26 DCO cycles, so fb fell 2.000 ns after its rise,
+within about a picosecond of the REF fall, and the detector saw its clock
+and data fall together. The behavioural fb pulse is now 4 DCO cycles wide.
+Each adc_bridge input from a transistor block also carries a 1-fin inverter,
+the logic bridge load that the blocks were sized for.
+
+5.9 Detector swap aborted near balance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After fix 5.8 the run stopped at 160.09 ns, on a rising REF edge, with
+"Timestep too small" on the supply branch. FB was then within about 2 ps of
+REF at the detector, so the latch was resolving a near-balanced decision.
+The DCO bench met the same abort and cured it with reltol 1e-4, abstol
+1e-10 and chgtol 1e-16. Every deck with a transistor block now uses those
+settings, and the 60-cycle run completed.
+
+5.10 No operating point with the transistor divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first divider swap failed before the transient: gmin and source
+stepping and the transient operating point all failed. The TSPC cells have
+dynamic nodes with no DC solution. The deck now starts from zero with
+``uic`` when the divider is transistors, as the divider bench does. The
+divider is held in restart until the logic leaves reset, so its state is
+defined from 35 ps on.

@@ -64,9 +64,21 @@ all three corners.
 5 Far-end duty cycle under mismatch
 ===================================
 
-With the transistor DCO and 20 seeds the receiver outputs spanned 46.62 to
-53.33 % at typical, against 47 to 53 %. The duty cycle of the line
-differential spanned 47.15 to 50.76 %.
+With the transistor DCO and 20 seeds at 5.0 and 6.5 GHz the receiver
+outputs missed 47 to 53 % at every corner. The duty cycle of the line
+differential, which leaves out the receivers, is given beside them.
+
+==================  ====================  ==================
+corner              receiver outputs      line differential
+==================  ====================  ==================
+tt_0p70v_25c        46.62 to 53.33 %      47.15 to 50.76 %
+ss_0p665v_125c      46.68 to 54.96 %      46.84 to 51.76 %
+ff_0p735v_m40c      46.69 to 53.01 %      47.15 to 50.33 %
+==================  ====================  ==================
+
+At ss_0p665v_125c the two receiver duty cycles also add to 100.9 % (5.0 GHz)
+and 101.6 % (6.5 GHz) on average, so the driver's pmos margin is not yet
+enough at that corner.
 
 Runs with the offsets applied to one group of devices at a time (typical,
 6 seeds at 5.0 GHz and 10 seeds at 6.5 GHz) split the spread as follows.
@@ -93,3 +105,24 @@ The receivers see the line's far-end slope of about 22 mV/ps, which a
 far-end pair of 24 or 48 fins raised only to 23 or 24 mV/ps, so their
 threshold offsets cannot be made smaller by sizing. No fix inside the
 spine path was found, and the miss stands.
+
+6 Band probe with too few edges
+===============================
+
+The first ss_0p665v_125c run of the bench stopped with "need at least 2
+points, got 1". The band probe at code 24 ran near 1.4 GHz at that corner,
+so it left one rising edge in its window, and a straight line through two
+probes could not have found the bands anyway, because the period is far
+from linear in the code at the low end. The probes now start at codes 32
+and 56, run for 2 ns, and are followed by secant steps between the two
+nearest probed bands. At ss_0p665v_125c they settle on bands 56 and 62
+after four probes.
+
+7 Model not found in a parallel run
+===================================
+
+One jitter run at ss_0p665v_125c failed with "Unknown model type
+bsimcmg_va". All runs shared one folder, and run_deck rewrites .spiceinit
+there before each run, so an ngspice that started at that moment read an
+empty file and never loaded the OSDI library. Each run now has its own
+folder.
