@@ -19,6 +19,10 @@ MODELS = ROOT / "models"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
 
 REF_PERIOD = 4e-9
+CALIBRATION_CYCLES = 4
+OFFSET_ADDRESS = 5
+# Logic at 250 MHz, the plan's estimate until the flow gives its power
+LOGIC_POWER_ESTIMATE = 0.5e-3
 DCO_START = 50e-12
 LOOP_BLOCKS = ("refbuf", "dco", "divider", "bbpd", "spine")
 LOGIC_INPUTS = ["ref", "rst", "fb", "early", "late"]
@@ -69,7 +73,10 @@ class LoopSetup:
     bridge_delay: float = 2e-12
     code_edge: float = 10e-12
     ref_shift: float = 0.0
+    lsb_hz: float = 1.17e6
     calibrate: bool = False
+    frozen: bool = False
+    prop_step_lsb: float = 0.8
 
     def __post_init__(self):
         unknown = set(self.transistor) - set(LOOP_BLOCKS)
@@ -91,7 +98,7 @@ class LoopSetup:
         return (self.cycles + 1) * REF_PERIOD
 
     def control_word(self):
-        bits = [True, self.preset_start, self.track, self.hold_restart,
+        bits = [not self.frozen, self.preset_start, self.track, self.hold_restart,
                 self.gate_allow, self.regen]
         return sum(1 << i for i, bit in enumerate(bits) if bit)
 
@@ -397,8 +404,11 @@ def deck_text(setup, corner=None, vdd=0.7):
     control = [".control",
                "set num_threads=1",
                "tran 1p %g 0 %g%s" % (s.stop_time, s.max_step, start),
-               "let tran_last = time[length(time)-1]",
-               'echo "tran_end = $&tran_last"',
+               "let tran_end = time[length(time)-1]",
+               "print tran_end",
+               "meas tran supply_current avg i(vdd) from=%g to=%g" % (2 * REF_PERIOD, s.stop_time),
+               "let supply_ma = -supply_current * 1e3",
+               "print supply_ma",
                "let k = 1",
                "while k <= %d" % s.cycles,
                "  meas tran ref_edge when v(%s)=%g rise=$&k" % (ref_probe, half),
@@ -458,7 +468,10 @@ def simulate(folder, setup, corner=None):
     deck = deck_text(setup, corner, vdd)
     extra = "" if "dco" in setup.transistor else "osdi %s\n" % (folder / "dco.osdi")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_deck(deck, "loop", folder, setup.stop_time, extra_init=extra)
+    figures, _ = run_deck(deck, "loop", folder, setup.stop_time, extra_init=extra)
+    if "supply_ma" not in figures:
+        raise SimulationError("no supply current in %s" % folder)
+    (folder / "supply_ma.txt").write_text("%.9g\n" % figures["supply_ma"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     rows = read_cycles(folder / "loop_cycles.txt")
@@ -471,36 +484,42 @@ def simulate(folder, setup, corner=None):
 
 
 def run(folder, setup, corner=None):
-    """One loop run, after an open-loop pre-run that sets the start phase.
+    """One loop run, after a frozen pre-run that sets frequency and phase.
 
-    The logic is still loading presets in the first two cycles, so the
-    offset of cycle 2 in a short run is the open-loop start phase. The
-    reference is shifted by its distance from the requested phase error.
+    The pre-run holds the loop (run bit low), so the fine code is the
+    integer part of the preset and the cell is off. The drift of the FB
+    offset per cycle gives the frequency error in this very deck, and the
+    integrator is moved so that the toggling cell centres on the target.
+    The reference is then shifted by the distance of the start phase from
+    the requested error.
     """
     folder = Path(folder)
     cpu_total = 0.0
     if setup.calibrate:
-        short = replace(setup, cycles=2, calibrate=False)
+        short = replace(setup, cycles=CALIBRATION_CYCLES, calibrate=False, frozen=True,
+                        cell=0, writes=[])
         rows, _, cpu = simulate(folder / "calibrate", short, corner)
         cpu_total += cpu
-        measured = rows[-1]["phase_ps"]
-        if measured != measured:
-            raise SimulationError("no start phase in the calibration run")
+        phases = [row["phase_ps"] for row in rows[1:]]
+        if len(phases) < 3 or any(phase != phase for phase in phases):
+            raise SimulationError("no FB offsets in the calibration run")
+        drift = (phases[-1] - phases[0]) / (len(phases) - 1)
+        lsb_ps = setup.lsb_hz / (setup.n / REF_PERIOD) * REF_PERIOD * 1e12
+        code = (setup.integrator >> 8) + drift / lsb_ps - setup.prop_step_lsb / 2
+        start = phases[0] - drift * (rows[1]["cycle"])
         setup = replace(setup, calibrate=False,
-                        ref_shift=setup.ref_shift + (measured - setup.phase_error_ps) * 1e-12)
+                        integrator=min(0x1ffff, max(0, round(code * 256))),
+                        ref_shift=setup.ref_shift + (start - setup.phase_error_ps) * 1e-12)
+        (folder / "calibration.txt").write_text(
+            "drift_ps_per_cycle %.5f\nintegrator %d\nstart_ps %.4f\n"
+            % (drift, setup.integrator, start))
     rows, build_seconds, cpu = simulate(folder / "loop", setup, corner)
-    return rows, build_seconds, cpu_total + cpu
+    return rows, build_seconds, cpu_total + cpu, setup
 
 
-def settle_and_limit(rows, window=30):
-    """Settle cycle and limit-cycle peak-to-peak (ps) over the last window."""
-    offsets = [row["phase_ps"] for row in rows if row["phase_ps"] == row["phase_ps"]]
-    if len(offsets) < window + 1:
-        raise SimulationError("only %d cycles logged" % len(offsets))
-    tail = offsets[-window:]
-    low, high = min(tail), max(tail)
-    margin = 0.1 * (high - low) + 0.1
-    settle = len(offsets) - window
-    while settle > 0 and low - margin <= offsets[settle - 1] <= high + margin:
-        settle -= 1
-    return settle + 1, high - low
+def supply_power(folder, vdd):
+    """Mean supply power (W) of the main run in folder."""
+    path = Path(folder) / "loop" / "supply_ma.txt"
+    if not path.is_file():
+        raise SimulationError("missing %s" % path)
+    return float(path.read_text().split()[0]) * 1e-3 * vdd

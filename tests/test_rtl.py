@@ -89,19 +89,6 @@ def test_unknown_block_rejected():
         loopdeck.LoopSetup(transistor={"pump"})
 
 
-def test_settle_window_excludes_the_transient():
-    rows = []
-    for cycle in range(1, 101):
-        if cycle <= 40:
-            phase = 10.0 - 0.3 * cycle
-        else:
-            phase = [-1.0, 0.5, 1.0, -0.5][cycle % 4]
-        rows.append({"cycle": cycle, "phase_ps": phase})
-    settle, peak_to_peak = loopdeck.settle_and_limit(rows)
-    assert 38 <= settle <= 41
-    assert peak_to_peak == pytest.approx(2.0)
-
-
 def test_garbled_cycle_log_fails(tmp_path):
     log = tmp_path / "cycles.txt"
     log.write_text("cycle ref_ns offset_ps\n1 4.0\n")

@@ -64,6 +64,28 @@ the loop filter resets to the same integrator and cell. A run that starts
 from preset codes therefore has the right codes from the moment reset is
 asserted, before the first reference edge.
 
+The testbench ``tests/pll_logic_tb.sv`` runs in Icarus under pytest
+(``tests/test_rtl.py``), with a behavioural DCO, divider and detector in
+Verilog. Its three cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - checks
+     - result
+   * - 0
+     - no unknown output after reset, N writes of 27 and 20, preset into
+       tracking, one-edge latency of the cell, tracking and acquisition
+       steps, sigma-delta average, rail, band step and cal_fail at the clamp
+     - 15 passed
+   * - 1
+     - cold start at N = 26 with band search
+     - lock at 2.83 us on band 37, fine 235, gate open, held 200 cycles
+   * - 2
+     - every DCO frequency scaled by 0.4, no code reaches the target
+     - cal_fail with lock low and the gate closed, band 63
+
 2 Co-simulation
 ---------------
 
@@ -76,7 +98,7 @@ table by cycle. It also writes one line per reference cycle to
 ``loop_cycles.txt``. The build is
 ``iverilog -g2012 -o loop_top -s loop_top loop_top.sv rtl/*.sv`` plus
 ``openvaf models/dco.va -o dco.osdi`` when the DCO is behavioural. It took
-0.3 to 0.8 s in a clean run folder. Vectors map MSB first: the node list
+0.28 to 0.78 s in a clean run folder, and 0.05 s without the OpenVAF step. Vectors map MSB first: the node list
 ``[a b c]`` is ``vector[2:0]``.
 
 The phase offset of each cycle is measured in ngspice from interpolated
@@ -135,9 +157,11 @@ gains.
 -------------
 
 Blocks were swapped from behavioural to transistors one at a time at
-tt_0p70v_25c. The time step is 0.5 ps while the DCO or the divider is
-behavioural, because their edges reach the logic through adc_bridge at
-time points.
+tt_0p70v_25c, with the scratch header (7nm_TT.pm, 25 C, vdd 0.7 V). The time
+step is 0.5 ps while the DCO or the divider is behavioural, because their
+edges reach the logic through adc_bridge at time points. Every swap run
+started from a two-cycle calibration run, whose CPU time is included. The
+runs are compared below with behavioural runs from the same start.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +172,44 @@ time points.
      - CPU s/ns
    * - none
      - 400 cycles from 10 ps
-     - see section 3
+     - section 3
      - 0.195
+   * - none
+     - 60 cycles from 2 ps
+     - late until cycle 32, then early, -2.7 ps at cycle 60
+     - 0.232
+   * - refbuf
+     - 300 cycles from 10 ps
+     - lock at cycle 260, settle cycle 250, limit cycle 0.83 ps pp, mean
+       -2.27 ps, longest run 83, no loss of lock
+     - 0.496
+   * - bbpd
+     - 60 cycles from 2 ps
+     - late until cycle 43, then early, -7.6 ps at cycle 60
+     - 1.39
+   * - divider
+     - 20 cycles from 2 ps
+     - divides by 26, trajectory within 0.05 ps of the behavioural run,
+       0.41 ps at cycle 20
+     - 7.26
+   * - dco
+     - 20 cycles from 2 ps
+     - late throughout, phase falls to -0.3 ps at cycle 8, then rises
+       to 4.6 ps at cycle 20 (fix 5.11)
+     - 5.82
+
+The refbuf run was made before fixes 5.7 to 5.9, without the bridge loads.
+The detector swap switches to early decisions about 3 ps lower than the
+behavioural detector. Its clock and data come from dac_bridge lines of
+1 kOhm, and the clock input carries more gate load than the data input, so
+part of that shift is the stand-in drive and not the detector. None of the
+swap runs is long enough to settle, because the tracking loop needs about
+240 cycles from these starts (section 3).
+
+The transistor DCO was measured open loop first (60 cycles each, reltol
+1e-4, 2 fF loads). Band 49 ran at 6.464 GHz at fine 256 and 6.500 GHz at
+fine 289, band 50 at 6.678 GHz at fine 256, and the fine LSB of band 50 was
+1.17 MHz. The DCO swap starts from band 49 and integrator 73882 (288.6 LSB).
 
 5 Design failures
 -----------------
@@ -239,3 +299,17 @@ dynamic nodes with no DC solution. The deck now starts from zero with
 ``uic`` when the divider is transistors, as the divider bench does. The
 divider is held in restart until the logic leaves reset, so its state is
 defined from 35 ps on.
+
+5.11 DCO swap drifted away from its start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the transistor DCO the phase fell by 4 ps over the first eight
+cycles, while the ring and its decoupled supply settled, and then rose by
+about 0.4 ps a cycle with every decision late. The DCO ran about 0.8 MHz
+below the target with the cell on, so the preset was about 0.7 LSB low. It
+came from open-loop runs with 2 fF loads and ideal code sources, while the
+loop has inverter loads and 1 kOhm code lines. The tracking integrator
+moves 2/256 LSB a cycle, so it needs about 90 cycles to recover that error.
+Not fixed yet. The preset must come from the DCO bench with the loop's
+loads, or the calibration run must also measure the frequency error and
+correct the integrator before the run starts.
