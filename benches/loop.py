@@ -19,7 +19,11 @@ import loopdeck  # noqa: E402
 from mamspineclock import dcofit, measure, spice  # noqa: E402
 
 N               = 26
-CYCLES          = 60
+MODEL_CYCLES    = 60
+HOLD_CYCLES     = 40
+STEP_CYCLES     = 30
+CHECK_CYCLES    = 10
+TRANSISTOR_RELTOL = 1e-3
 START_ERROR_PS  = 10.0
 SETTLE_LIMIT    = 30
 STEP_CYCLE      = 10
@@ -32,8 +36,8 @@ PRESET_CYCLES   = 16
 PRESET_SETTLE   = 2
 ALL_BLOCKS      = {"refbuf", "dco", "divider", "bbpd", "spine"}
 
-# A slice of the run keeps its cycle count from the environment, so that the
-# CPU cost of a corner can be measured on a few cycles outside CI.
+# A slice of the transistor run keeps its cycle count from the environment,
+# so that the CPU cost of a corner can be measured outside CI.
 SLICE = os.environ.get("LOOP_SLICE_CYCLES")
 
 
@@ -78,25 +82,36 @@ def preset_codes(corner, target):
     if not 0 <= code <= 511:
         raise BenchError("band %d needs fine code %.1f for %.4g Hz" % (band, code, target))
     step = found[(band, 256, 1)] - found[(band, 256, 0)]
-    return band, code, fit.lsb(target), step
+    return band, code, fit.lsb(target), step, found[(band, 256, 0)]
 
 
 # ---------------------------------------------------------------------------
 # Loop runs
 # ---------------------------------------------------------------------------
 
-def setups(band, code, lsb, prop_step, cycles):
-    integrator = int(round(code * 256))
-    base = loopdeck.LoopSetup(n=N, band=band, integrator=integrator, cell=0, track=True,
-                              hold_restart=True, cycles=cycles, transistor=set(ALL_BLOCKS),
-                              calibrate=True, lsb_hz=lsb, prop_step_lsb=prop_step / lsb)
-    settle = replace(base, phase_error_ps=START_ERROR_PS)
-    # The step is a code offset written inside the logic, so that the loop
-    # and not the bench applies it.
-    offset = loopdeck.OFFSET_ADDRESS
-    step = replace(base, phase_error_ps=0.0,
-                   writes=[(STEP_CYCLE, offset, STEP_LSB & 0x3ff)])
-    return settle, step
+def transistor_setup(band, code, lsb, prop_step, cycles, **extra):
+    return loopdeck.LoopSetup(n=N, band=band, integrator=int(round(code * 256)), cell=0,
+                              track=True, hold_restart=True, cycles=cycles,
+                              transistor=set(ALL_BLOCKS), lsb_hz=lsb,
+                              prop_step_lsb=prop_step / lsb, reltol=TRANSISTOR_RELTOL, **extra)
+
+
+def model_setup(band, lsb, prop_step, f_mid, target):
+    """Behavioural DCO and divider fitted to this corner's DCO runs.
+
+    The model's f_center is placed so that the preset band at mid-scale
+    gives the measured frequency, and its LSB and cell step are those
+    measured at the target.
+    """
+    spacing = loopdeck.DcoFit().band_step
+    centre = f_mid - (band - 32) * spacing
+    scale = (centre / target) ** 2
+    fit = loopdeck.DcoFit(f_center=centre, band_step=spacing, lsb=lsb * scale,
+                          prop_step=prop_step * scale)
+    return loopdeck.LoopSetup(n=N, band=band, cell=0, track=True, hold_restart=True,
+                              cycles=MODEL_CYCLES, transistor={"refbuf", "bbpd"}, fit=fit,
+                              phase_error_ps=START_ERROR_PS, calibrate=True, lsb_hz=lsb,
+                              prop_step_lsb=prop_step / lsb)
 
 
 def run_pair(corner, pair):
@@ -174,6 +189,39 @@ def step_figures(rows, lsb_hz, target):
             "longest_run_step": measure.longest_run([int(row["late"]) for row in rows])}
 
 
+def hold_figures(rows):
+    """Count, correction sign and limit cycle of the transistor run in lock.
+
+    The count is right when every REF cycle has its FB edge and the offset
+    never moves by a DCO period or more. The correction has the right sign
+    when the offset grows less after a late decision than after an early
+    one, two cycles on, which is the loop's latency.
+    """
+    error = phase_series(rows)
+    decisions = [int(row["late"]) for row in rows]
+    period_ps = loopdeck.REF_PERIOD / N * 1e12
+    steps = [b - a for a, b in zip(error, error[1:])]
+    count_ok = int(len(error) == len(rows) and max(abs(step) for step in steps) < period_ps / 2)
+    check = slice(0, CHECK_CYCLES)
+    after_late = [steps[k + 1] for k in range(len(steps) - 1)[check] if decisions[k] == 1]
+    after_early = [steps[k + 1] for k in range(len(steps) - 1)[check] if decisions[k] == 0]
+    if not after_late or not after_early:
+        raise BenchError("no decision of one sign in the first %d cycles" % CHECK_CYCLES)
+    late_mean = sum(after_late) / len(after_late)
+    early_mean = sum(after_early) / len(after_early)
+    start, stop = measure.limit_cycle_window(len(error), CHECK_CYCLES, minimum=3 * 4)
+    return {"count_ok": count_ok,
+            "sign_ok": int(late_mean < early_mean),
+            "step_after_late_ps": late_mean,
+            "step_after_early_ps": early_mean,
+            "dj_pp_ps": measure.limit_cycle_pp(error, start, stop),
+            "window_start": rows[start]["cycle"],
+            "window_stop": rows[stop - 1]["cycle"],
+            "longest_run_hold": measure.longest_run(decisions),
+            "lol_events_hold": sum(int(row["lol"]) for row in rows),
+            "max_offset_ps": max(abs(e) for e in error)}
+
+
 def write_cycles(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -199,49 +247,63 @@ def main():
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     target = N / loopdeck.REF_PERIOD
-    cycles = int(SLICE) if SLICE else CYCLES
 
-    band, code, lsb, prop_step = preset_codes(corner, target)
+    # presets and the frozen transistor pre-run
+    band, code, lsb, prop_step, f_mid = preset_codes(corner, target)
     spice.report("preset_band", band)
     spice.report("preset_fine", code)
     spice.report("fine_lsb_mhz", lsb / 1e6)
     spice.report("prop_step_mhz", prop_step / 1e6)
-    preset_cpu = cpu_seconds()
+    hold_cycles = int(SLICE) if SLICE else HOLD_CYCLES
+    hold = transistor_setup(band, code, lsb, prop_step, hold_cycles)
+    hold, _, drift = loopdeck.calibrate(corner.workdir / "calibrate", hold, corner)
+    spice.report("calibration_drift_ps", drift)
+    spice.report("start_integrator", hold.integrator)
+    spice.report("cpu_seconds_preset", cpu_seconds())
 
-    settle, step = setups(band, code, lsb, prop_step, cycles)
-    results = run_pair(corner, {"settle": settle, "step": step})
-    rows_settle, _, cpu_settle, used = results["settle"]
-    rows_step, _, cpu_step, _ = results["step"]
-    spice.report("start_integrator", used.integrator)
-    spice.report("start_error_ps", rows_settle[0]["phase_ps"])
-    write_cycles(corner.workdir / "loop_settle.csv", rows_settle)
-    write_cycles(corner.workdir / "loop_step.csv", rows_step)
-
-    simulated_ns = (cycles + 1) * loopdeck.REF_PERIOD * 1e9
-    spice.report("cpu_s_per_ns", cpu_settle / simulated_ns)
-    spice.report("cpu_seconds_preset", preset_cpu)
-    spice.report("cpu_seconds_settle", cpu_settle)
-    spice.report("cpu_seconds_step", cpu_step)
-    spice.report("cycles", cycles)
+    # model settle, transistor hold and transistor step, side by side
+    step = replace(hold, cycles=STEP_CYCLES,
+                   writes=[(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & 0x3ff)])
+    runs = {"hold": hold}
+    if not SLICE:
+        runs.update(model=model_setup(band, lsb, prop_step, f_mid, target), step=step)
+    results = run_pair(corner, runs)
+    rows_hold, _, cpu_hold, _ = results["hold"]
+    write_cycles(corner.workdir / "loop_hold.csv", rows_hold)
+    simulated_ns = (hold_cycles + 1) * loopdeck.REF_PERIOD * 1e9
+    spice.report("cpu_s_per_ns", cpu_hold / simulated_ns)
+    spice.report("cpu_seconds_hold", cpu_hold)
     if SLICE:
         return 0
 
-    figures, window = lock_figures(rows_settle)
-    for name in ("locked", "settle_cycle", "longest_run", "lol_events", "cal_fail",
-                 "lock_centre_ps"):
-        spice.report(name, figures[name])
-    if window is not None:
-        for name in ("window_start", "window_stop", "longest_run_locked", "dj_pp_ps"):
-            spice.report(name, figures[name])
-    power = loopdeck.supply_power(corner.workdir / "settle", corner.vdd)
+    # settling run on the fitted model
+    rows_model, _, cpu_model, _ = results["model"]
+    write_cycles(corner.workdir / "loop_settle.csv", rows_model)
+    settle, _ = lock_figures(rows_model)
+    for name in ("locked", "settle_cycle", "longest_run", "lol_events", "cal_fail"):
+        spice.report("%s_model" % name, settle[name])
+    spice.report("start_error_ps_model", rows_model[0]["phase_ps"])
+    spice.report("cpu_seconds_model", cpu_model)
+
+    # transistor run started in lock
+    held = hold_figures(rows_hold)
+    for name, value in held.items():
+        spice.report(name, value)
+    locked = (settle["locked"] == 1 and held["count_ok"] == 1 and held["sign_ok"] == 1
+              and held["lol_events_hold"] == 0 and held["longest_run_hold"] <= RUN_LIMIT)
+    spice.report("locked", int(locked))
+    power = loopdeck.supply_power(corner.workdir / "hold", corner.vdd)
     spice.report("power_analog_mw", power * 1e3)
     spice.report("power_logic_estimate_mw", loopdeck.LOGIC_POWER_ESTIMATE * 1e3)
     spice.report("power_mw", (power + loopdeck.LOGIC_POWER_ESTIMATE) * 1e3)
 
-    steps = step_figures(rows_step, lsb, target)
-    for name, value in steps.items():
+    # transistor step run
+    rows_step, _, cpu_step, _ = results["step"]
+    write_cycles(corner.workdir / "loop_step.csv", rows_step)
+    for name, value in step_figures(rows_step, lsb, target).items():
         spice.report(name, value)
     spice.report("lol_events_step", sum(int(row["lol"]) for row in rows_step))
+    spice.report("cpu_seconds_step", cpu_step)
     return 0
 
 

@@ -19,7 +19,7 @@ MODELS = ROOT / "models"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
 
 REF_PERIOD = 4e-9
-CALIBRATION_CYCLES = 4
+CALIBRATION_CYCLES = 5
 OFFSET_ADDRESS = 5
 # Logic at 250 MHz, the plan's estimate until the flow gives its power
 LOGIC_POWER_ESTIMATE = 0.5e-3
@@ -70,6 +70,7 @@ class LoopSetup:
     writes: list = field(default_factory=list)
     fit: DcoFit = field(default_factory=DcoFit)
     max_step: float = None
+    reltol: float = 1e-4
     bridge_delay: float = 2e-12
     code_edge: float = 10e-12
     ref_shift: float = 0.0
@@ -399,7 +400,7 @@ def deck_text(setup, corner=None, vdd=0.7):
     # The DCO bench and the detector swap both stopped with a time step too
     # small at the default tolerances.
     if s.transistor:
-        body.append(".options reltol=1e-4 abstol=1e-10 chgtol=1e-16")
+        body.append(".options reltol=%g abstol=1e-10 chgtol=1e-16" % s.reltol)
 
     control = [".control",
                "set num_threads=1",
@@ -483,36 +484,42 @@ def simulate(folder, setup, corner=None):
     return rows, build_seconds, cpu
 
 
-def run(folder, setup, corner=None):
-    """One loop run, after a frozen pre-run that sets frequency and phase.
+def calibrate(folder, setup, corner=None):
+    """Frozen pre-run that sets the integrator and the start phase.
 
     The pre-run holds the loop (run bit low), so the fine code is the
     integer part of the preset and the cell is off. The drift of the FB
     offset per cycle gives the frequency error in this very deck, and the
     integrator is moved so that the toggling cell centres on the target.
     The reference is then shifted by the distance of the start phase from
-    the requested error.
+    the requested error. Returns the new setup and the CPU seconds.
     """
+    folder = Path(folder)
+    short = replace(setup, cycles=CALIBRATION_CYCLES, calibrate=False, frozen=True,
+                    cell=0, writes=[])
+    rows, _, cpu = simulate(folder, short, corner)
+    phases = [row["phase_ps"] for row in rows[1:]]
+    if len(phases) < 3 or any(phase != phase for phase in phases):
+        raise SimulationError("no FB offsets in the calibration run")
+    drift = (phases[-1] - phases[0]) / (len(phases) - 1)
+    lsb_ps = setup.lsb_hz / (setup.n / REF_PERIOD) * REF_PERIOD * 1e12
+    code = (setup.integrator >> 8) + drift / lsb_ps - setup.prop_step_lsb / 2
+    start = phases[0] - drift * rows[1]["cycle"]
+    tuned = replace(setup, calibrate=False,
+                    integrator=min(0x1ffff, max(0, round(code * 256))),
+                    ref_shift=setup.ref_shift + (start - setup.phase_error_ps) * 1e-12)
+    (folder / "calibration.txt").write_text(
+        "drift_ps_per_cycle %.5f\nintegrator %d\nstart_ps %.4f\n"
+        % (drift, tuned.integrator, start))
+    return tuned, cpu, drift
+
+
+def run(folder, setup, corner=None):
+    """One loop run, after the frozen pre-run when setup.calibrate is set."""
     folder = Path(folder)
     cpu_total = 0.0
     if setup.calibrate:
-        short = replace(setup, cycles=CALIBRATION_CYCLES, calibrate=False, frozen=True,
-                        cell=0, writes=[])
-        rows, _, cpu = simulate(folder / "calibrate", short, corner)
-        cpu_total += cpu
-        phases = [row["phase_ps"] for row in rows[1:]]
-        if len(phases) < 3 or any(phase != phase for phase in phases):
-            raise SimulationError("no FB offsets in the calibration run")
-        drift = (phases[-1] - phases[0]) / (len(phases) - 1)
-        lsb_ps = setup.lsb_hz / (setup.n / REF_PERIOD) * REF_PERIOD * 1e12
-        code = (setup.integrator >> 8) + drift / lsb_ps - setup.prop_step_lsb / 2
-        start = phases[0] - drift * (rows[1]["cycle"])
-        setup = replace(setup, calibrate=False,
-                        integrator=min(0x1ffff, max(0, round(code * 256))),
-                        ref_shift=setup.ref_shift + (start - setup.phase_error_ps) * 1e-12)
-        (folder / "calibration.txt").write_text(
-            "drift_ps_per_cycle %.5f\nintegrator %d\nstart_ps %.4f\n"
-            % (drift, setup.integrator, start))
+        setup, cpu_total, _ = calibrate(folder / "calibrate", setup, corner)
     rows, build_seconds, cpu = simulate(folder / "loop", setup, corner)
     return rows, build_seconds, cpu_total + cpu, setup
 

@@ -47,62 +47,62 @@ Nbn0    bandn0 band0 vss vss         nmos_lvt nfin=2 $ static, switches the gate
 * units on ring1
 Cb1_5   ring1 xb1_5                  {150.4f*cscale} $ 5.1 ps of period a band step, binary
 Nsb1_5  xb1_5 bandn5 vss vss         nmos_lvt nfin=301 $ one fin per 0.5 fF, open residue 5 %
-Rb1_5   xb1_5 band5                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb1_5   xb1_5 band5                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb1_4   ring1 xb1_4                  {75.2f*cscale} $ 5.1 ps of period a band step, binary
 Nsb1_4  xb1_4 bandn4 vss vss         nmos_lvt nfin=150 $ one fin per 0.5 fF, open residue 5 %
-Rb1_4   xb1_4 band4                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb1_4   xb1_4 band4                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb1_3   ring1 xb1_3                  {37.6f*cscale} $ 5.1 ps of period a band step, binary
 Nsb1_3  xb1_3 bandn3 vss vss         nmos_lvt nfin=75 $ one fin per 0.5 fF, open residue 5 %
-Rb1_3   xb1_3 band3                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb1_3   xb1_3 band3                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb1_2   ring1 xb1_2                  {18.8f*cscale} $ 5.1 ps of period a band step, binary
 Nsb1_2  xb1_2 bandn2 vss vss         nmos_lvt nfin=38 $ one fin per 0.5 fF, open residue 5 %
-Rb1_2   xb1_2 band2                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb1_2   xb1_2 band2                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb1_1   ring1 xb1_1                  {9.4f*cscale} $ 5.1 ps of period a band step, binary
 Nsb1_1  xb1_1 bandn1 vss vss         nmos_lvt nfin=19 $ one fin per 0.5 fF, open residue 5 %
-Rb1_1   xb1_1 band1                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb1_1   xb1_1 band1                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb1_0   ring1 xb1_0                  {4.7f*cscale} $ 5.1 ps of period a band step, binary
 Nsb1_0  xb1_0 bandn0 vss vss         nmos_lvt nfin=9 $ one fin per 0.5 fF, open residue 5 %
-Rb1_0   xb1_0 band0                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb1_0   xb1_0 band0                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 
 * units on ring2
 Cb2_5   ring2 xb2_5                  {150.4f*cscale} $ 5.1 ps of period a band step, binary
 Nsb2_5  xb2_5 bandn5 vss vss         nmos_lvt nfin=301 $ one fin per 0.5 fF, open residue 5 %
-Rb2_5   xb2_5 band5                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb2_5   xb2_5 band5                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb2_4   ring2 xb2_4                  {75.2f*cscale} $ 5.1 ps of period a band step, binary
 Nsb2_4  xb2_4 bandn4 vss vss         nmos_lvt nfin=150 $ one fin per 0.5 fF, open residue 5 %
-Rb2_4   xb2_4 band4                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb2_4   xb2_4 band4                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb2_3   ring2 xb2_3                  {37.6f*cscale} $ 5.1 ps of period a band step, binary
 Nsb2_3  xb2_3 bandn3 vss vss         nmos_lvt nfin=75 $ one fin per 0.5 fF, open residue 5 %
-Rb2_3   xb2_3 band3                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb2_3   xb2_3 band3                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb2_2   ring2 xb2_2                  {18.8f*cscale} $ 5.1 ps of period a band step, binary
 Nsb2_2  xb2_2 bandn2 vss vss         nmos_lvt nfin=38 $ one fin per 0.5 fF, open residue 5 %
-Rb2_2   xb2_2 band2                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb2_2   xb2_2 band2                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb2_1   ring2 xb2_1                  {9.4f*cscale} $ 5.1 ps of period a band step, binary
 Nsb2_1  xb2_1 bandn1 vss vss         nmos_lvt nfin=19 $ one fin per 0.5 fF, open residue 5 %
-Rb2_1   xb2_1 band1                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb2_1   xb2_1 band1                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb2_0   ring2 xb2_0                  {4.7f*cscale} $ 5.1 ps of period a band step, binary
 Nsb2_0  xb2_0 bandn0 vss vss         nmos_lvt nfin=9 $ one fin per 0.5 fF, open residue 5 %
-Rb2_0   xb2_0 band0                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb2_0   xb2_0 band0                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 
 * units on ring3
 Cb3_5   ring3 xb3_5                  {150.4f*cscale} $ 5.1 ps of period a band step, binary
 Nsb3_5  xb3_5 bandn5 vss vss         nmos_lvt nfin=301 $ one fin per 0.5 fF, open residue 5 %
-Rb3_5   xb3_5 band5                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb3_5   xb3_5 band5                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb3_4   ring3 xb3_4                  {75.2f*cscale} $ 5.1 ps of period a band step, binary
 Nsb3_4  xb3_4 bandn4 vss vss         nmos_lvt nfin=150 $ one fin per 0.5 fF, open residue 5 %
-Rb3_4   xb3_4 band4                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb3_4   xb3_4 band4                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb3_3   ring3 xb3_3                  {37.6f*cscale} $ 5.1 ps of period a band step, binary
 Nsb3_3  xb3_3 bandn3 vss vss         nmos_lvt nfin=75 $ one fin per 0.5 fF, open residue 5 %
-Rb3_3   xb3_3 band3                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb3_3   xb3_3 band3                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb3_2   ring3 xb3_2                  {18.8f*cscale} $ 5.1 ps of period a band step, binary
 Nsb3_2  xb3_2 bandn2 vss vss         nmos_lvt nfin=38 $ one fin per 0.5 fF, open residue 5 %
-Rb3_2   xb3_2 band2                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb3_2   xb3_2 band2                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb3_1   ring3 xb3_1                  {9.4f*cscale} $ 5.1 ps of period a band step, binary
 Nsb3_1  xb3_1 bandn1 vss vss         nmos_lvt nfin=19 $ one fin per 0.5 fF, open residue 5 %
-Rb3_1   xb3_1 band1                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb3_1   xb3_1 band1                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 Cb3_0   ring3 xb3_0                  {4.7f*cscale} $ 5.1 ps of period a band step, binary
 Nsb3_0  xb3_0 bandn0 vss vss         nmos_lvt nfin=9 $ one fin per 0.5 fF, open residue 5 %
-Rb3_0   xb3_0 band0                  {100k*rscale} $ 0.5 to 15 ns, far slower than the ring
+Rb3_0   xb3_0 band0                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 
 * ---------------------------------------------------------------------------
 * Fine bank and prop cell

@@ -26,7 +26,7 @@ integrator (8 fractional bits).
      - 128/256 LSB
    * - tracking
      - cell only
-     - 2/256 LSB, about 1/32 of a 0.25 MHz cell at a 1 MHz LSB
+     - 6/256 LSB, about 1/32 of the 0.8 LSB cell
 
 The registers are listed below. Register 6 is read only.
 
@@ -310,6 +310,43 @@ below the target with the cell on, so the preset was about 0.7 LSB low. It
 came from open-loop runs with 2 fF loads and ideal code sources, while the
 loop has inverter loads and 1 kOhm code lines. The tracking integrator
 moves 2/256 LSB a cycle, so it needs about 90 cycles to recover that error.
-Not fixed yet. The preset must come from the DCO bench with the loop's
-loads, or the calibration run must also measure the frequency error and
-correct the integrator before the run starts.
+The fix is a frozen pre-run of the same deck with the run bit low: the drift
+of the FB offset over cycles 2 to 5 gives the frequency error in the loop's
+own environment, and the integrator is moved so that the toggling cell
+centres on the target.
+
+5.12 Tracking gear could not settle a 10 ps start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The behavioural loop took 240 cycles to settle from a 10 ps phase error,
+because a 0.25 MHz cell moves the edge by only 0.08 ps a cycle either way.
+A cycle-level model of the loop with one cycle of latency gave a settle
+cycle of 15 to 20 and 1.0 to 1.5 ps of limit cycle for a cell of 0.8 to
+1.0 LSB with ki at 1/32 to 1/64 of it. The cell was raised to 0.8 fine LSB
+(0.80 MHz at 6.5 GHz, about 0.25 ps a cycle each way) and the tracking
+integral step to 6/256 LSB. This also follows the noise estimate of the
+plan's second review, which asks for about 0.3 ps a cycle.
+
+5.13 DCO frequency crept for 40 ns after start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The frozen pre-run saw the FB offset drift by -3.2, -2.4 and -1.9 ps in
+successive cycles. A DCO-only run from zero (band 49, fine 292, reltol
+1e-3) fell from 6.5044 to 6.5010 GHz between 4 and 60 ns with a time
+constant near 12 ns. The open band-switch nodes charge through their
+100 kOhm hold resistors into about 165 fF. The resistors are now 10 kOhm,
+which settles the nodes within 2 ns and still loads them with six times
+their reactance at 6.5 GHz.
+
+5.14 The whole transistor loop is too slow for one run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole transistor deck (about 300 devices) ran at 21.6 CPU seconds a
+simulated nanosecond at reltol 1e-4 with a 1 ps step cap, so a 60-cycle run
+needs about 88 minutes. Loose charge tolerance (chgtol 1e-14) cut it to 3.1
+s/ns but moved the first FB edge by 2 ps after 21 DCO cycles, a frequency
+error of 6e-4. reltol 1e-3 with abstol 1e-10, chgtol 1e-16 and the 1 ps cap
+moved it by 0.04 ps and ran at 13.4 s/ns (four runs sharing the machine).
+The loop bench therefore takes the specification's two-run form: the
+settling run uses the behavioural DCO and divider fitted at the corner, and
+the transistor runs start in lock at reltol 1e-3.
