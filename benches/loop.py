@@ -92,7 +92,7 @@ def preset_codes(corner, target):
 def transistor_setup(band, code, lsb, prop_step, cycles, **extra):
     return loopdeck.LoopSetup(n=N, band=band, integrator=int(round(code * 256)), cell=0,
                               track=True, hold_restart=True, cycles=cycles,
-                              transistor=set(ALL_BLOCKS), lsb_hz=lsb,
+                              transistor=set(ALL_BLOCKS), lsb_hz=lsb, phase_error_ps=0.0,
                               prop_step_lsb=prop_step / lsb, reltol=TRANSISTOR_RELTOL, **extra)
 
 

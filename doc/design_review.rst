@@ -112,8 +112,8 @@ that is still listed in signoff/pending.
 ===========================
 
 A second reading of the plan and the specification found six more cases.
-Nothing was simulated for them. Each is entered here with what was run on
-the design and what became of it.
+Nothing was simulated for them at the time. Each is entered here with what
+was run on the design since and what became of it.
 
 .. list-table::
    :header-rows: 1
@@ -128,40 +128,55 @@ the design and what became of it.
      - DCO noise gives about 3 ps rms at the detector. A 0.25 MHz
        proportional step corrects only 0.08 ps a cycle, so runs of equal
        decisions exceed 16 and lock is refused. Noiseless transients never
-       show this.
+       show this, and a 10 ps start cannot settle in 30 cycles.
      - high
-     - pending
-     - pending
+     - Held in simulation for the settling part: the behavioural loop with a
+       0.25 MHz cell took 240 cycles to settle from 10 ps. The cell is now
+       0.8 fine LSB (about 0.25 ps a cycle each way at 6.5 GHz) and the
+       tracking integral 6/256 LSB. Run limits set from simulated noise and
+       noisy model cases are not built yet.
+     - loop bench settling run (exists); noisy lock and hold cases in the
+       model bench (to come).
    * - S2
      - A slow supply drift from 0.735 to 0.665 V after lock moves the ring
        by about 9.5 %, more than half the fine bank, which rails the fine
        code and restarts the search.
      - high
-     - pending
-     - pending
+     - Held: at typical, band 47 moved by 933 MHz (about 950 fine LSB) over
+       the supply range. A regulated ring rail cut this to 32 MHz in a
+       scratch study but is not adopted because of its noise. Still open.
+     - model case that drifts after lock (to come).
    * - S3
      - A 100 MHz search residual slips cycles in acquisition gear and
        neither locks nor rails, so cal_fail never sets.
      - high
-     - pending
-     - pending
+     - Not checked yet. The acquisition gear and band search are first cuts.
+     - model cold starts with residuals across a whole band at every N (to
+       come).
    * - S4
      - A one-count error in a 16-cycle search window discards the right half
        of the band range and ends in cal_fail on a healthy part.
      - high
-     - pending
-     - pending
+     - Not checked yet. A band correction from the last long count is
+       planned with the full start-up sequence.
+     - model cold starts at every N with trial bands near the target (to
+       come).
    * - S5
      - The spine bench measures duty from a clean source and leaves out
        the DCO output stage, splitter and gate, which create much of the
        duty error.
      - medium
-     - pending
-     - pending
+     - Held: the spine bench now measures duty with the transistor DCO,
+       splitter, gate and spine, with mismatch on every device, at 5.0 and
+       6.5 GHz. The far-end duty then misses 47 to 53 %, and the rows stay
+       open.
+     - spine bench duty_min_pct and duty_max_pct (exists).
    * - S6
      - A 2-LSB step in tracking gear is mostly the imposed ramp, so a loop
        with a dead proportional cell and integrator still agrees with the
        model within 20 %.
      - medium
-     - pending
-     - pending
+     - The loop bench's step run prints the correction left after the
+       open-loop ramp is taken off. The comparison with the model and a run
+       with a dead cell come with the model bench.
+     - loop bench step_correction_ps (exists); model comparison (to come).

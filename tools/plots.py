@@ -41,7 +41,7 @@ def tuning(run, out, label):
     axis.axhspan(5.0, 6.5, color="0.85", zorder=0)
     axis.set_xlabel("fine code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("DCO tuning, 64 bands, %s" % label, fontsize=9)
+    axis.set_title("DCO tuning, 64 bands, transistors, %s" % label, fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(Path(out) / "dco_tuning.png")
@@ -52,20 +52,23 @@ def tuning(run, out, label):
 # ---------------------------------------------------------------------------
 
 def lock(run, out, label):
-    rows = read_rows(Path(run) / "loop_settle.csv")
-    cycle = [int(row["cycle"]) for row in rows]
-    error = [float(row["phase_error_ps"]) for row in rows]
-    fine = [float(row["fine"]) + 0.5 * float(row["prop"]) for row in rows]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=110, sharex=True)
-    top.plot(cycle, error, ".-", lw=0.8, ms=3)
-    top.axhline(0, color="0.5", lw=0.5)
-    top.set_ylabel("fb - ref (ps)")
-    top.set_title("Lock transient at N = 26, %s" % label, fontsize=9)
-    top.grid(alpha=0.3)
-    bottom.step(cycle, fine, where="post", lw=0.8)
-    bottom.set_ylabel("fine + prop/2 (LSB)")
-    bottom.set_xlabel("reference cycle")
-    bottom.grid(alpha=0.3)
+    runs = [("loop_settle.csv", "settling run, fitted model DCO and divider"),
+            ("loop_hold.csv", "run started in lock, all transistors")]
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.8), dpi=110, sharex=True)
+    for axis, (name, title) in zip(axes, runs):
+        rows = read_rows(Path(run) / name)
+        cycle = [int(row["cycle"]) for row in rows]
+        error = [float(row["phase_error_ps"]) for row in rows]
+        code = [float(row["fine"]) + float(row["prop"]) for row in rows]
+        axis.plot(cycle, error, ".-", lw=0.8, ms=3, label="fb - ref (ps)")
+        axis.axhline(0, color="0.5", lw=0.5)
+        axis.set_ylabel("fb - ref (ps)")
+        axis.set_title("%s, N = 26, %s" % (title, label), fontsize=8)
+        axis.grid(alpha=0.3)
+        twin = axis.twinx()
+        twin.step(cycle, code, where="post", lw=0.6, color="tab:orange")
+        twin.set_ylabel("fine + prop", fontsize=8, color="tab:orange")
+    axes[-1].set_xlabel("reference cycle")
     figure.tight_layout()
     figure.savefig(Path(out) / "lock_transient.png")
 
@@ -74,7 +77,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dco", help="run folder of the dco bench")
     parser.add_argument("--loop", help="run folder of the loop bench")
-    parser.add_argument("--label", default="transistors, tt_0p70v_25c")
+    parser.add_argument("--label", default="tt_0p70v_25c")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     Path(args.out).mkdir(parents=True, exist_ok=True)
