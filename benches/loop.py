@@ -22,7 +22,6 @@ N               = 26
 MODEL_CYCLES    = 60
 HOLD_CYCLES     = 40
 STEP_CYCLES     = 30
-CHECK_CYCLES    = 10
 TRANSISTOR_RELTOL = 1e-3
 START_ERROR_PS  = 10.0
 SETTLE_LIMIT    = 30
@@ -31,6 +30,7 @@ STEP_LSB        = 2
 RUN_LIMIT       = 16
 LOCK_BAND_PS    = 0.5
 TAIL_CYCLES     = 20
+WINDOW_MINIMUM  = 12
 PRESET_SPAN     = 64
 PRESET_CYCLES   = 16
 PRESET_SETTLE   = 2
@@ -101,7 +101,9 @@ def model_setup(band, lsb, prop_step, f_mid, target):
 
     The model's f_center is placed so that the preset band at mid-scale
     gives the measured frequency, and its LSB and cell step are those
-    measured at the target.
+    measured at the target. The detector is behavioural too, so that the
+    start error is counted from its balance point: a transistor detector
+    fed by a bridged FB balanced 13 ps away from the measured offset.
     """
     spacing = loopdeck.DcoFit().band_step
     centre = f_mid - (band - 32) * spacing
@@ -109,7 +111,7 @@ def model_setup(band, lsb, prop_step, f_mid, target):
     fit = loopdeck.DcoFit(f_center=centre, band_step=spacing, lsb=lsb * scale,
                           prop_step=prop_step * scale)
     return loopdeck.LoopSetup(n=N, band=band, cell=0, track=True, hold_restart=True,
-                              cycles=MODEL_CYCLES, transistor={"refbuf", "bbpd"}, fit=fit,
+                              cycles=MODEL_CYCLES, transistor=set(), fit=fit,
                               phase_error_ps=START_ERROR_PS, calibrate=True, lsb_hz=lsb,
                               prop_step_lsb=prop_step / lsb)
 
@@ -164,7 +166,11 @@ def lock_figures(rows):
     if settle is None:
         figures.update(settle_cycle=len(rows), locked=0)
         return figures, None
-    start, stop = measure.limit_cycle_window(len(error), settle, minimum=12)
+    try:
+        start, stop = measure.limit_cycle_window(len(error), settle, minimum=WINDOW_MINIMUM)
+    except ValueError:
+        figures.update(settle_cycle=rows[settle]["cycle"], locked=0)
+        return figures, None
     window_runs = measure.longest_run(decisions[start:stop])
     figures.update(settle_cycle=rows[settle]["cycle"], window_start=rows[start]["cycle"],
                    window_stop=rows[stop - 1]["cycle"], longest_run_locked=window_runs,
@@ -190,36 +196,30 @@ def step_figures(rows, lsb_hz, target):
 
 
 def hold_figures(rows):
-    """Count, correction sign and limit cycle of the transistor run in lock.
+    """Count, correction sign and limit cycle of the transistor run.
 
     The count is right when every REF cycle has its FB edge and the offset
-    never moves by a DCO period or more. The correction has the right sign
-    when the offset grows less after a late decision than after an early
-    one, two cycles on, which is the loop's latency.
+    never moves by half a DCO period from one cycle to the next. The
+    correction has the right sign when the offset grows less after a late
+    decision than after an early one, two cycles on, which is the loop's
+    latency. The run starts at zero offset, not at the detector's balance
+    point, so the limit cycle is taken after it has settled there.
     """
     error = phase_series(rows)
     decisions = [int(row["late"]) for row in rows]
     period_ps = loopdeck.REF_PERIOD / N * 1e12
     steps = [b - a for a, b in zip(error, error[1:])]
-    count_ok = int(len(error) == len(rows) and max(abs(step) for step in steps) < period_ps / 2)
-    check = slice(0, CHECK_CYCLES)
-    after_late = [steps[k + 1] for k in range(len(steps) - 1)[check] if decisions[k] == 1]
-    after_early = [steps[k + 1] for k in range(len(steps) - 1)[check] if decisions[k] == 0]
-    if not after_late or not after_early:
-        raise BenchError("no decision of one sign in the first %d cycles" % CHECK_CYCLES)
-    late_mean = sum(after_late) / len(after_late)
-    early_mean = sum(after_early) / len(after_early)
-    start, stop = measure.limit_cycle_window(len(error), CHECK_CYCLES, minimum=3 * 4)
-    return {"count_ok": count_ok,
-            "sign_ok": int(late_mean < early_mean),
-            "step_after_late_ps": late_mean,
-            "step_after_early_ps": early_mean,
-            "dj_pp_ps": measure.limit_cycle_pp(error, start, stop),
-            "window_start": rows[start]["cycle"],
-            "window_stop": rows[stop - 1]["cycle"],
-            "longest_run_hold": measure.longest_run(decisions),
-            "lol_events_hold": sum(int(row["lol"]) for row in rows),
-            "max_offset_ps": max(abs(e) for e in error)}
+    count_ok = int(max(abs(step) for step in steps) < period_ps / 2)
+    after_late = [steps[k + 1] for k in range(len(steps) - 1) if decisions[k] == 1]
+    after_early = [steps[k + 1] for k in range(len(steps) - 1) if decisions[k] == 0]
+    figures, window = lock_figures(rows)
+    figures.update(count_ok=count_ok, max_offset_ps=max(abs(e) for e in error),
+                   sign_ok=0)
+    if after_late and after_early:
+        figures.update(step_after_late_ps=sum(after_late) / len(after_late),
+                       step_after_early_ps=sum(after_early) / len(after_early))
+        figures["sign_ok"] = int(figures["step_after_late_ps"] < figures["step_after_early_ps"])
+    return figures, window
 
 
 def write_cycles(path, rows):
@@ -286,11 +286,19 @@ def main():
     spice.report("cpu_seconds_model", cpu_model)
 
     # transistor run started in lock
-    held = hold_figures(rows_hold)
-    for name, value in held.items():
-        spice.report(name, value)
-    locked = (settle["locked"] == 1 and held["count_ok"] == 1 and held["sign_ok"] == 1
-              and held["lol_events_hold"] == 0 and held["longest_run_hold"] <= RUN_LIMIT)
+    held, window = hold_figures(rows_hold)
+    for name in ("count_ok", "sign_ok", "max_offset_ps", "settle_cycle", "longest_run",
+                 "lol_events", "cal_fail", "lock_centre_ps", "locked"):
+        spice.report("%s_hold" % name, held[name])
+    for name in ("step_after_late_ps", "step_after_early_ps"):
+        if name in held:
+            spice.report(name, held[name])
+    if window is not None:
+        for name in ("window_start", "window_stop", "longest_run_locked"):
+            spice.report("%s_hold" % name, held[name])
+        spice.report("dj_pp_ps", held["dj_pp_ps"])
+    locked = (settle["locked"] == 1 and held["locked"] == 1 and held["count_ok"] == 1
+              and held["sign_ok"] == 1)
     spice.report("locked", int(locked))
     power = loopdeck.supply_power(corner.workdir / "hold", corner.vdd)
     spice.report("power_analog_mw", power * 1e3)

@@ -90,3 +90,58 @@ def test_step_correction_against_the_open_loop_ramp():
     figures = loop.step_figures(rows_from(half), lsb, target)
     assert figures["step_correction_ps"] == pytest.approx(figures["step_ramp_ps"] / 2)
     assert figures["step_correction_ps"] > 0
+
+
+# ---------------------------------------------------------------------------
+# Transistor run started in lock
+# ---------------------------------------------------------------------------
+
+def bang_bang(count=41, start=0.0, balance=-2.6, step=0.25, sign=1):
+    """Offsets of a first-order loop whose correction lags a cycle."""
+    phases, decisions = [start], []
+    for k in range(count):
+        decisions.append(int(phases[-1] > balance))
+        previous = decisions[k - 1] if k else decisions[0]
+        move = -step if previous else step
+        phases.append(phases[-1] + sign * move)
+    return phases[:count], decisions
+
+
+def test_hold_right_sign_and_count():
+    phases, decisions = bang_bang()
+    figures, window = loop.hold_figures(rows_from(phases, decisions))
+    assert figures["count_ok"] == 1
+    assert figures["sign_ok"] == 1
+    assert figures["step_after_late_ps"] < 0 < figures["step_after_early_ps"]
+    assert figures["locked"] == 1
+    assert window is not None
+
+
+def imposed(sign):
+    """Offsets whose step two cycles on follows a fixed decision pattern."""
+    decisions = [(k * 7 + k // 3) % 2 for k in range(41)]
+    phases = [0.0, 0.0]
+    for k in range(39):
+        phases.append(phases[-1] + sign * (-0.25 if decisions[k] else 0.25))
+    return phases, decisions
+
+
+def test_hold_sign_follows_the_decisions_in_both_orders():
+    right, decisions = imposed(1)
+    wrong, _ = imposed(-1)
+    assert loop.hold_figures(rows_from(right, decisions))[0]["sign_ok"] == 1
+    assert loop.hold_figures(rows_from(wrong, decisions))[0]["sign_ok"] == 0
+
+
+def test_hold_slip_breaks_the_count():
+    phases, decisions = bang_bang()
+    for cycle in range(25, 41):
+        phases[cycle] += 4e-9 / 26 * 1e12
+    figures, _ = loop.hold_figures(rows_from(phases, decisions))
+    assert figures["count_ok"] == 0
+
+
+def test_hold_with_one_decision_sign_has_no_verdict():
+    phases = [2.0 - 0.01 * cycle for cycle in range(41)]
+    figures, _ = loop.hold_figures(rows_from(phases, [1] * 41))
+    assert figures["sign_ok"] == 0
