@@ -507,11 +507,25 @@ def calibrate(folder, setup, corner=None):
     start = phases[0] - drift * rows[1]["cycle"]
     tuned = replace(setup, calibrate=False,
                     integrator=min(0x1ffff, max(0, round(code * 256))),
-                    ref_shift=setup.ref_shift + (start - setup.phase_error_ps) * 1e-12)
+                    ref_shift=setup.ref_shift + (start - setup.phase_error_ps
+                                                 - balance_ps(setup)) * 1e-12)
     (folder / "calibration.txt").write_text(
         "drift_ps_per_cycle %.5f\nintegrator %d\nstart_ps %.4f\n"
         % (drift, tuned.integrator, start))
     return tuned, cpu, drift
+
+
+def balance_ps(setup):
+    """Offset at which the behavioural detector balances, as the deck measures it.
+
+    FB passes one more bridge than REF before the flip-flop (the divider's
+    own delay), so a behavioural detector balances with FB that much early.
+    The transistor detector's balance is not known here, and runs that use
+    it settle to it.
+    """
+    if "bbpd" in setup.transistor or "divider" in setup.transistor:
+        return 0.0
+    return -setup.bridge_delay * 1e12
 
 
 def run(folder, setup, corner=None):

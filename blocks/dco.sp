@@ -162,7 +162,7 @@ Cfp0    xf0 vss                      {0.025f*cscale} $ Cp of 0.175 fF with the l
 Nsf0    xf0 finen0 vss vss           nmos_lvt nfin=1 $ binary with the unit, RC under 2 ps
 
 * prop unit on ring3
-Cpu     ring3 xp                     {0.16f*cscale} $ 0.8 fine LSB, about 0.27 ps a cycle each way
+Cpu     ring3 xp                     {0.21f*cscale} $ 1.2 fine LSB, about 0.4 ps a cycle each way at 6.5 GHz
 Cpp     xp vss                       {0.025f*cscale} $ Cp of 0.175 fF with the local net, as fine bit 0
 Nsp     xp propn vss vss             nmos_lvt nfin=1 $ minimum, unit is tiny
 

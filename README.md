@@ -43,7 +43,18 @@ Rows that are not met, or not yet measured, are listed in signoff/pending.
 
 | figure | value | limit | bench, run |
 |---|---|---|---|
-RESULTS_TABLE
+| dco.f_low_ghz, lowest band at its slowest code | 2.461 / 1.421 / 4.420 | at most 5.0 | dco bench, transistors, tt / ss / ff |
+| dco.f_high_ghz, highest band at its fastest code | 12.54 / 7.751 / 20.42 | at least 6.5 | dco bench, transistors, tt / ss / ff |
+| dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 58.8 / 53.1 / 51.0 | at least 10 | dco bench, transistors, tt / ss / ff |
+| fine LSB over the bands in use (MHz) | 0.65 to 1.17 / 0.98 to 1.60 / 0.41 to 0.71 | | dco bench, transistors, tt / ss / ff |
+| proportional cell step over the bands in use (MHz) | 0.53 to 0.94 / 0.78 to 1.21 / 0.31 to 0.56 | | dco bench, transistors, tt / ss / ff |
+| DCO and bias power near 6.5 GHz (mW) | 1.26 / 0.79 / 2.00 | | dco bench, transistors, tt / ss / ff |
+| spine.ja_peak_regen, far-end pair on | 1.006 / 1.056 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors, tt / ss / ff |
+| spine.ja_peak_plain, far-end pair off | 1.012 / 1.062 / 1.001 | printed beside it | spine bench, transistors, tt / ss / ff |
+| spine.duty_min_pct, 20 mismatch seeds, DCO to receivers | 46.45 / 46.32 / 46.50 | at least 47, not met | spine bench, transistors, tt / ss / ff |
+| spine.duty_max_pct, 20 mismatch seeds, DCO to receivers | 53.55 / 55.50 / 53.16 | at most 53, not met | spine bench, transistors, tt / ss / ff |
+| spine path power at 6.5 GHz (mW) | 0.93 | | spine bench, transistors, tt |
+LOOP_ROWS
 
 ## 3 Building and testing
 
