@@ -5,7 +5,6 @@
 import csv
 import math
 import os
-import resource
 import sys
 import threading
 from dataclasses import replace
@@ -233,10 +232,7 @@ def write_cycles(path, rows):
                              int(row["lock"]), int(row["lol"])])
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+cpu_seconds = dco_bench.cpu_seconds
 
 
 # ---------------------------------------------------------------------------

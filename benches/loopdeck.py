@@ -374,7 +374,16 @@ def deck_text(setup, corner=None, vdd=0.7):
         body.append("cout out 0 {1f*cscale}")
 
     # Logic
-    inputs = " ".join(nets.want(name, "d") for name in LOGIC_INPUTS)
+    inputs = [nets.want(name, "d") for name in LOGIC_INPUTS]
+
+    # A behavioural divider and detector balance with FB and REF changing in
+    # the same instant, and the co-simulation then stalled at the logic's
+    # inputs. FB reaches the FB counter 50 ps later, which it does not mind.
+    if "divider" not in s.transistor and "bbpd" not in s.transistor:
+        body += ["afbcount fb_d fb_count_d fb_count_delay",
+                 ".model fb_count_delay d_buffer rise_delay=50p fall_delay=50p"]
+        inputs[LOGIC_INPUTS.index("fb")] = "fb_count_d"
+    inputs = " ".join(inputs)
     outputs = " ".join(name + "_d" for name in LOGIC_OUTPUTS)
     body += ["alogic [%s] [%s] logic_model" % (inputs, outputs),
              '.model logic_model d_cosim simulation="ivlng" sim_args=["loop_top"] delay=%g'

@@ -131,9 +131,10 @@ was run on the design since and what became of it.
        show this, and a 10 ps start cannot settle in 30 cycles.
      - high
      - Held in simulation for the settling part: the behavioural loop with a
-       0.25 MHz cell took 240 cycles to settle from 10 ps. The cell is now
-       0.8 fine LSB (about 0.25 ps a cycle each way at 6.5 GHz) and the
-       tracking integral 6/256 LSB. Run limits set from simulated noise and
+       0.25 MHz cell took 240 cycles to settle from 10 ps, and with a 0.8
+       LSB cell it still took over 30. The cell is now 1.2 fine LSB (about
+       0.4 ps a cycle each way at 6.5 GHz) and the tracking integral
+       4/256 LSB. Run limits set from simulated noise and
        noisy model cases are not built yet.
      - loop bench settling run (exists); noisy lock and hold cases in the
        model bench (to come).

@@ -8,7 +8,7 @@ module loop_filter #(
     parameter logic        CELL_RESET       = 1'b0,
     parameter int          KP_ACQUIRE_HALF  = 4,
     parameter int          KI_ACQUIRE       = 128,
-    parameter int          KI_TRACK         = 6
+    parameter int          KI_TRACK         = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,

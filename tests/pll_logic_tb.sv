@@ -133,7 +133,7 @@ module pll_logic_tb;
             start_integrator = integrator;
             @(posedge clk) #1;
             check(prop == 1'b1, "late decision sets the cell at the next rising edge");
-            check(integrator == start_integrator + 6, "tracking integral step");
+            check(integrator == start_integrator + 4, "tracking integral step");
             #100 forced_late = 1'b0;
             @(posedge clk) #1;
             check(prop == 1'b0, "early decision clears the cell");

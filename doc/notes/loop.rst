@@ -26,7 +26,7 @@ integrator (8 fractional bits).
      - 128/256 LSB
    * - tracking
      - cell only
-     - 6/256 LSB, about 1/32 of the 0.8 LSB cell
+     - 4/256 LSB, about 1/77 of the 1.2 LSB cell
 
 The registers are listed below. Register 6 is read only.
 
@@ -105,8 +105,9 @@ The phase offset of each cycle is measured in ngspice from interpolated
 crossings, as a trig-targ delay from the REF edge (``ref_in``, or ``ref``
 when the buffer is transistors) to the DCO edge that the divider passes on
 (``tap``), or to ``fb`` when the divider is transistors. With
-``calibrate`` set, a two-cycle run first measures the open-loop start
-phase, and the reference is shifted so that the run starts at the
+``calibrate`` set, a frozen five-cycle run of the same deck first measures
+the frequency error and the start phase (section 5.11), the integrator is
+corrected, and the reference is shifted so that the run starts at the
 requested phase error.
 
 3 Behavioural closed loop
@@ -150,8 +151,8 @@ The settling is slow because the tracking proportional path is one cell.
 At 6.5 GHz the cell moves the phase by about 0.09 ps a reference cycle
 either side of the centre, so a 10 ps error cannot be removed by the
 proportional path in under about 110 cycles, and the integrator winds up
-while it slews. A settling within 30 cycles from a 10 ps start is not possible with these
-gains.
+while it slews. A settling within 30 cycles from a 10 ps start was not
+possible with that first cell (section 5.12).
 
 4 Block swaps
 -------------
@@ -321,11 +322,17 @@ centres on the target.
 The behavioural loop took 240 cycles to settle from a 10 ps phase error,
 because a 0.25 MHz cell moves the edge by only 0.08 ps a cycle either way.
 A cycle-level model of the loop with one cycle of latency gave a settle
-cycle of 15 to 20 and 1.0 to 1.5 ps of limit cycle for a cell of 0.8 to
-1.0 LSB with ki at 1/32 to 1/64 of it. The cell was raised to 0.8 fine LSB
-(0.80 MHz at 6.5 GHz, about 0.25 ps a cycle each way) and the tracking
-integral step to 6/256 LSB. This also follows the noise estimate of the
-plan's second review, which asks for about 0.3 ps a cycle.
+cycle of 15 to 20 for a cell of 0.8 to 1.0 LSB, and the cell was raised to
+0.8 fine LSB with a tracking integral step of 6/256 LSB. The fitted model
+run at typical then crossed the balance point only at cycle 32, overshot
+to -3 ps while the integrator unwound, and did not settle within 30
+cycles. The cell is now 1.2 fine LSB (about 1.3 MHz and 0.4 ps a cycle each
+way at 6.5 GHz). In the fitted model at typical a step of 6/256 settled at
+cycle 23 with 2.1 ps of limit cycle, and a step of 4/256 at cycle 26 to 27
+with 1.3 to 2.2 ps. The integral step is 4/256 (section 5.16). The
+second review of the plan asked for about 0.3 ps a cycle from the ring's
+noise, and the tracking bandwidth with this cell is checked by the model
+bench.
 
 5.13 DCO frequency crept for 40 ns after start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -350,3 +357,26 @@ moved it by 0.04 ps and ran at 13.4 s/ns (four runs sharing the machine).
 The loop bench therefore takes the specification's two-run form: the
 settling run uses the behavioural DCO and divider fitted at the corner, and
 the transistor runs start in lock at reltol 1e-3.
+
+5.15 Start error counted from the wrong point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck measures the offset between the REF and FB crossings, but a
+detector balances elsewhere. FB reaches a behavioural detector through one
+more bridge than REF, and a transistor detector fed by a bridged FB
+balanced 13 ps from the measured offset. A 10 ps request was therefore a
+12 to 23 ps start. The settling run now uses the behavioural detector, and
+its start is placed 10 ps from the detector's balance. The transistor run
+starts at zero offset and settles to its own detector's balance, about
+-2.6 ps at typical.
+
+5.16 Fitted-model run stalled at typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 1.2 LSB cell and an integral step of 6/256 the fitted-model run
+at typical wrote 36 cycles in its first minute and then made no progress
+for over ten minutes, while the simulator kept one core busy, mostly in
+the handshake with the co-simulated logic. The same deck at the slow and
+fast corners and with a step of 4/256 at all three corners ran to the end.
+The cause was not found. The integral step is 4/256, and the loop bench's
+time limit turns a stall into a failed run.
