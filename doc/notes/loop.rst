@@ -329,7 +329,7 @@ to -3 ps while the integrator unwound, and did not settle within 30
 cycles. The cell is now 1.2 fine LSB (about 1.3 MHz and 0.4 ps a cycle each
 way at 6.5 GHz). In the fitted model at typical a step of 6/256 settled at
 cycle 23 with 2.1 ps of limit cycle, and a step of 4/256 at cycle 26 to 27
-with 1.3 to 2.2 ps. The integral step is 4/256 (section 5.16). The
+with 1.3 to 2.2 ps. The integral step is 4/256, which overshoots less. The
 second review of the plan asked for about 0.3 ps a cycle from the ring's
 noise, and the tracking bandwidth with this cell is checked by the model
 bench.
@@ -370,13 +370,16 @@ its start is placed 10 ps from the detector's balance. The transistor run
 starts at zero offset and settles to its own detector's balance, about
 -2.6 ps at typical.
 
-5.16 Fitted-model run stalled at typical
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+5.16 Fitted-model run stalled near balance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the 1.2 LSB cell and an integral step of 6/256 the fitted-model run
-at typical wrote 36 cycles in its first minute and then made no progress
-for over ten minutes, while the simulator kept one core busy, mostly in
-the handshake with the co-simulated logic. The same deck at the slow and
-fast corners and with a step of 4/256 at all three corners ran to the end.
-The cause was not found. The integral step is 4/256, and the loop bench's
-time limit turns a stall into a failed run.
+The fitted-model run wrote 36 cycles at typical (integral step 6/256) and
+38 at the slow corner (4/256) in its first minute and then made no
+progress, while the simulator kept a core busy in the handshake with the
+co-simulated logic. The slow-corner deck stalled again at the same cycle
+when it was rerun alone, so the stall is deterministic. With a behavioural
+divider and detector the loop balances with FB and REF changing in the same
+instant, and both are inputs of the logic. FB now reaches the logic's FB
+counter through a 50 ps buffer, and the same deck ran to its 60th cycle.
+The transistor runs are not changed, because their detector balances a few
+picoseconds away from coincidence.

@@ -40,6 +40,19 @@ The table below holds the figures of the last whole sign-off run, at the
 typical corner unless a corner is named. Each figure names the bench that
 made it and whether it comes from transistors or from the behavioural model.
 Rows that are not met, or not yet measured, are listed in signoff/pending.
+The dco and spine figures come from one whole `signoff run` of the project at
+the three corners, and the loop figures from `signoff sim` of the loop bench
+at the three corners after the last change to the loop.
+
+The loop bench takes the specification's two-run form, because a 60-cycle
+run of the whole transistor deck needs about 90 CPU minutes at the bench's
+tolerances. The settling run starts 10 ps from lock on the behavioural DCO
+and divider, fitted to the DCO runs of the same corner, with the logic
+co-simulated. The transistor runs start in lock from codes that a frozen
+five-cycle run of the whole deck has measured, one for 40 cycles that gives
+the count, the sign of the correction and the limit cycle, and one with a
+2-LSB step at cycle 10. Every analog block, the spine with its far-end pair,
+and the logic through d_cosim are in the transistor runs.
 
 | figure | value | limit | bench, run |
 |---|---|---|---|
@@ -54,7 +67,13 @@ Rows that are not met, or not yet measured, are listed in signoff/pending.
 | spine.duty_min_pct, 20 mismatch seeds, DCO to receivers | 46.45 / 46.32 / 46.50 | at least 47, not met | spine bench, transistors, tt / ss / ff |
 | spine.duty_max_pct, 20 mismatch seeds, DCO to receivers | 53.55 / 55.50 / 53.16 | at most 53, not met | spine bench, transistors, tt / ss / ff |
 | spine path power at 6.5 GHz (mW) | 0.93 | | spine bench, transistors, tt |
-LOOP_ROWS
+| loop.locked, settling and holding at N = 26 | LOCKED_TT | at least 1 | loop bench, tt: fitted-model settling run and transistor run in lock |
+| settle cycle from a 10 ps start | SETTLE_MODEL | within 30 | loop bench, tt, settling run on the fitted model DCO and divider |
+| settle cycle and longest run, run in lock | SETTLE_HOLD | within 30, run of at most 16 | loop bench, tt, transistors |
+| loop.dj_pp_ps, limit cycle in tracking gear | DJ_TT | at most 10 | loop bench, tt, transistors |
+| loop.power_mw, PLL and spine at 6.5 GHz | POWER_TT | at most 36 | loop bench, tt, transistors, with 0.5 mW for the logic as an estimate |
+| correction of a 2-LSB step after 20 cycles (open-loop ramp) | STEP_TT | | loop bench, tt, transistors |
+| CPU seconds a simulated ns, whole transistor deck | CPU_TT | | loop bench, tt and ff, transistors, other benches sharing the machine |
 
 ## 3 Building and testing
 
@@ -75,6 +94,13 @@ RTL (`make build`), prints signoff/pending and calls `make test`. `make` runs
 the transistor loop at the typical corner and redraws the plots in
 doc/figures. `make dco-corners` runs the dco bench at the slow and fast
 corners.
+
+On the 8-core machine of the last whole run, the dco and spine benches of all
+three corners finished within 30 minutes, while the loop benches ran beside
+them. The loop bench of one corner took about 50 minutes of wall time with
+the three corners running together, most of it in the 40-cycle transistor
+run. The wall time of a whole `.ci/run` with the final loop bench has not
+been measured yet.
 
 | tool | use |
 |---|---|
