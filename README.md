@@ -70,10 +70,10 @@ and the logic through d_cosim are in the transistor runs.
 | loop.locked, settling and holding at N = 26 | 1 | at least 1 | loop bench, tt: fitted-model settling run and transistor run in lock |
 | settle cycle from a 10 ps start | cycle 25 (start 10 ps from balance) | within 30 | loop bench, tt, settling run on the fitted model DCO and divider |
 | settle cycle and longest run, run in lock | cycle 11, longest run 6 after it | within 30, run of at most 16 | loop bench, tt, transistors |
-| loop.dj_pp_ps, limit cycle in tracking gear | 2.52 (ss 2.66 from the same bench) | at most 10 | loop bench, tt, transistors |
+| loop.dj_pp_ps, limit cycle in tracking gear | 2.52 (ss 2.66, ff 1.96 from the same bench) | at most 10 | loop bench, tt, transistors |
 | loop.power_mw, PLL and spine at 6.5 GHz | 1.77 | at most 36 | loop bench, tt, transistors, with 0.5 mW for the logic as an estimate; the gate stays closed in this run, so the spine's 0.93 mW from the spine bench is not in it |
 | correction of a 2-LSB step after 20 cycles (open-loop ramp) | 7.1 ps of a 24.5 ps ramp corrected | | loop bench, tt, transistors |
-| CPU seconds a simulated ns, whole transistor deck | 24.5 at tt | | loop bench, tt and ff, transistors, other benches sharing the machine |
+| CPU seconds a simulated ns, whole transistor deck | 24.5 at tt, 28.4 at ff | | loop bench, tt and ff, transistors, other benches sharing the machine |
 
 ## 3 Building and testing
 
