@@ -3,23 +3,28 @@
 # ===========================================================================
 CONFIG  := signoff/mamspineclock.toml
 TYPICAL := tt_0p70v_25c
+SIM     := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all build test pytest signoff loop plots dco-corners crossings clean
+.PHONY: all build test pytest signoff loop dco-corners crossings clean
 
 # ---------------------------------------------------------------------------
 # Main job: the transistor loop at typical and its plots
 # ---------------------------------------------------------------------------
 
-all: loop plots
+# signoff sim exits non-zero while a row of the bench is open, so every step
+# runs and the first failing status is returned once the plots are drawn.
+all:
+	@status=0; \
+	signoff sim $(CONFIG) loop --corner $(TYPICAL) || status=$$?; \
+	signoff sim $(CONFIG) dco --corner $(TYPICAL) || [ $$status -ne 0 ] || status=$$?; \
+	$(PYTHON) tools/plots.py --dco $(SIM)/mamspineclock.sim.dco/spec/dco/$(TYPICAL) \
+	    --loop $(SIM)/mamspineclock.sim.loop/spec/loop/$(TYPICAL) --out doc/figures \
+	    || [ $$status -ne 0 ] || status=$$?; \
+	exit $$status
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(TYPICAL)
-
-plots:
-	signoff sim $(CONFIG) dco --corner $(TYPICAL)
-	$(PYTHON) tools/plots.py --dco build/signoff/mamspineclock.sim.dco/spec/dco/$(TYPICAL) \
-	    --loop build/signoff/mamspineclock.sim.loop/spec/loop/$(TYPICAL) --out doc/figures
 
 # ---------------------------------------------------------------------------
 # Build from source

@@ -1,46 +1,78 @@
 // ===========================================================================
-// loop_filter.sv   bang-bang loop filter with two gears
+// loop_filter.sv   bang-bang loop filter with three gears
 // ===========================================================================
 `timescale 1ps/1fs
 
 module loop_filter #(
     parameter logic [16:0] INTEGRATOR_RESET = 17'h10000,
     parameter logic        CELL_RESET       = 1'b0,
-    parameter int          KP_ACQUIRE_HALF  = 4,
-    parameter int          KI_ACQUIRE       = 128,
-    parameter int          KI_TRACK         = 4
+    parameter int          KP_ACQUIRE       = 6,
+    parameter int          KP_MIDDLE        = 1,
+    parameter int          KI_ACQUIRE       = 96,
+    parameter int          KI_MIDDLE        = 16,
+    parameter int          KI_TRACK         = 1
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
-    input  logic        track,
+    input  logic [1:0]  gear,
     input  logic        decision,
+    input  logic [3:0]  setting,
     input  logic        load,
     input  logic [16:0] load_integrator,
     input  logic        load_cell,
     input  logic        load_mean,
+    input  logic [16:0] mean,
     input  logic [9:0]  fine_offset,
     output logic [8:0]  fine,
-    output logic        prop,
+    output logic        cell_on,
     output logic [16:0] integrator,
     output logic        rail_high,
-    output logic        rail_low
+    output logic        rail_low,
+    output logic signed [18:0] applied
 );
+
+    // -----------------------------------------------------------------------
+    // Gains by gear
+    // -----------------------------------------------------------------------
+    // Proportional gains are whole fine LSB and integral steps 1/256 LSB,
+    // each a multiple of the bank setting, so that their edge move in ps
+    // follows the cell's over bands and corners.
+    localparam logic [1:0] ACQUIRE = 2'd0;
+    localparam logic [1:0] MIDDLE  = 2'd1;
+
+    logic [7:0]  kp;
+    logic [11:0] ki;
+
+    always_comb begin
+        case (gear)
+            ACQUIRE: begin
+                kp = 8'(KP_ACQUIRE) * 8'(setting);
+                ki = 12'(KI_ACQUIRE) * 12'(setting);
+            end
+            MIDDLE: begin
+                kp = 8'(KP_MIDDLE) * 8'(setting);
+                ki = 12'(KI_MIDDLE) * 12'(setting);
+            end
+            default: begin
+                kp = 8'd0;
+                ki = 12'(KI_TRACK) * 12'(setting);
+            end
+        endcase
+    end
 
     // -----------------------------------------------------------------------
     // Integral path
     // -----------------------------------------------------------------------
     localparam logic [16:0] TOP = 17'h1ffff;
 
-    logic [17:0] step;
     logic [17:0] raised;
     logic [17:0] lowered;
     logic [16:0] integrator_next;
 
     always_comb begin
-        step    = track ? 18'(KI_TRACK) : 18'(KI_ACQUIRE);
-        raised  = {1'b0, integrator} + step;
-        lowered = {1'b0, integrator} - step;
+        raised  = {1'b0, integrator} + 18'(ki);
+        lowered = {1'b0, integrator} - 18'(ki);
         if (decision)
             integrator_next = raised[17] ? TOP : raised[16:0];
         else
@@ -51,38 +83,18 @@ module loop_filter #(
     assign rail_low  = (integrator == 17'd0);
 
     // -----------------------------------------------------------------------
-    // Block mean for the gear shift
+    // Applied code, with the proportional path
     // -----------------------------------------------------------------------
-    // The mean of the last complete block of 8 cycles stands in for a
-    // sliding mean, which would need 8 stored integrator values.
-    logic [2:0]  block_count;
-    logic [19:0] block_sum;
-    logic [16:0] integrator_mean;
+    logic signed [18:0] proportional;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            block_count     <= 3'd0;
-            block_sum       <= 20'd0;
-            integrator_mean <= INTEGRATOR_RESET;
-        end else if (!enable) begin
-            block_count     <= 3'd0;
-            block_sum       <= 20'd0;
-        end else begin
-            block_count <= block_count + 3'd1;
-            if (block_count == 3'd7) begin
-                integrator_mean <= 17'((block_sum + 20'(integrator)) >> 3);
-                block_sum       <= 20'd0;
-            end else begin
-                block_sum <= block_sum + 20'(integrator);
-            end
-        end
-    end
+    assign proportional = decision ? $signed({3'b000, kp, 8'd0}) : -$signed({3'b000, kp, 8'd0});
+    assign applied      = $signed({2'b00, integrator_next}) + proportional;
 
     // -----------------------------------------------------------------------
     // Sigma-delta on the fraction
     // -----------------------------------------------------------------------
-    logic [7:0]  sigma;
-    logic [8:0]  sigma_sum;
+    logic [7:0] sigma;
+    logic [8:0] sigma_sum;
 
     assign sigma_sum = {1'b0, sigma} + {1'b0, integrator_next[7:0]};
 
@@ -90,16 +102,9 @@ module loop_filter #(
     // Fine code
     // -----------------------------------------------------------------------
     logic signed [11:0] code;
-    logic signed [11:0] proportional;
 
-    always_comb begin
-        if (track)
-            proportional = 12'sd0;
-        else
-            proportional = decision ? 12'(KP_ACQUIRE_HALF) : -12'(KP_ACQUIRE_HALF);
-        code = $signed({3'b000, integrator_next[16:8]}) + $signed({11'd0, sigma_sum[8]})
-             + proportional + $signed({{2{fine_offset[9]}}, fine_offset});
-    end
+    assign code = $signed({applied[18], applied[18:8]}) + $signed({11'd0, sigma_sum[8]})
+                + $signed({{2{fine_offset[9]}}, fine_offset});
 
     // -----------------------------------------------------------------------
     // State
@@ -108,17 +113,17 @@ module loop_filter #(
         if (!rst_n) begin
             integrator <= INTEGRATOR_RESET;
             sigma      <= 8'd0;
-            prop       <= CELL_RESET;
+            cell_on    <= CELL_RESET;
             fine       <= INTEGRATOR_RESET[16:8];
         end else if (load || load_mean) begin
-            integrator <= load ? load_integrator : integrator_mean;
+            integrator <= load ? load_integrator : mean;
             sigma      <= 8'd0;
-            prop       <= load ? load_cell : prop;
-            fine       <= load ? load_integrator[16:8] : integrator_mean[16:8];
+            cell_on    <= load ? load_cell : cell_on;
+            fine       <= load ? load_integrator[16:8] : mean[16:8];
         end else if (enable) begin
             integrator <= integrator_next;
             sigma      <= sigma_sum[7:0];
-            prop       <= decision;
+            cell_on    <= decision;
             if (code < 0)
                 fine <= 9'd0;
             else if (code > 12'sd511)

@@ -21,7 +21,7 @@ module pll_logic #(
     output logic [15:0] reg_read_data,
     output logic [5:0]  band,
     output logic [8:0]  fine,
-    output logic        prop,
+    output logic [3:0]  prop,
     output logic [3:0]  p,
     output logic        restart,
     output logic        en_req,
@@ -66,10 +66,15 @@ module pll_logic #(
     logic [16:0] preset_integrator;
     logic        preset_cell;
     logic [9:0]  fine_offset;
+    logic [3:0]  setting_offset;
     logic        lol_seen;
+    logic        rail_used;
+    logic        timeout_used;
+    logic [3:0]  setting;
+    logic [7:0]  counts_a_band;
     logic [15:0] status;
 
-    assign status = {8'd0, state, lol_seen, divide_error, cal_fail, lock};
+    assign status = {6'd0, timeout_used, rail_used, state, lol_seen, divide_error, cal_fail, lock};
 
     registers #(
         .CONTROL_RESET    (CONTROL_RESET),
@@ -84,6 +89,7 @@ module pll_logic #(
         .address           (reg_address),
         .data              (reg_data),
         .status            (status),
+        .table_entry       ({counts_a_band, setting}),
         .read_data         (reg_read_data),
         .run               (run),
         .preset_start      (preset_start),
@@ -97,8 +103,28 @@ module pll_logic #(
         .preset_band       (preset_band),
         .preset_integrator (preset_integrator),
         .preset_cell       (preset_cell),
-        .fine_offset       (fine_offset)
+        .fine_offset       (fine_offset),
+        .setting_offset    (setting_offset)
     );
+
+    // -----------------------------------------------------------------------
+    // Band table and bank setting
+    // -----------------------------------------------------------------------
+    // The register offset moves every band's setting alike and is clamped
+    // to 1..15, so that the cell never drops out.
+    logic [3:0]        table_setting;
+    logic signed [5:0] offset_setting;
+
+    band_table band_table (
+        .band          (band),
+        .setting       (table_setting),
+        .counts_a_band (counts_a_band)
+    );
+
+    assign offset_setting = $signed({2'b00, table_setting})
+                          + $signed({{2{setting_offset[3]}}, setting_offset});
+    assign setting        = (offset_setting < 6'sd1) ? 4'd1
+                          : (offset_setting > 6'sd15) ? 4'd15 : offset_setting[3:0];
 
     // -----------------------------------------------------------------------
     // FB count and lock detection
@@ -109,7 +135,8 @@ module pll_logic #(
     logic       count_ok;
     logic       count_off;
     logic       run_ok;
-    logic [6:0] run_length;
+    logic       run_over;
+    logic [7:0] run_length;
 
     fb_counter fb_counter (
         .clk   (clk),
@@ -129,6 +156,7 @@ module pll_logic #(
         .count_ok       (count_ok),
         .count_off      (count_off),
         .run_ok         (run_ok),
+        .run_over       (run_over),
         .run_length     (run_length)
     );
 
@@ -136,6 +164,7 @@ module pll_logic #(
     // Sequencer
     // -----------------------------------------------------------------------
     logic        filter_enable;
+    logic [1:0]  gear;
     logic        restart_pulse;
     logic        filter_load;
     logic [16:0] load_integrator;
@@ -143,6 +172,10 @@ module pll_logic #(
     logic        load_mean;
     logic        rail_high;
     logic        rail_low;
+    logic        shift;
+    logic [16:0] mean;
+    logic signed [18:0] applied;
+    logic        cell_on;
 
     sequencer #(
         .BAND_RESET (BAND_RESET)
@@ -158,17 +191,19 @@ module pll_logic #(
         .preset_integrator (preset_integrator),
         .preset_cell       (preset_cell),
         .fb_count          (fb_count),
-        .decision_valid    (decision_valid),
-        .decision          (decision),
+        .counts_a_band     (counts_a_band),
         .rail_high         (rail_high),
         .rail_low          (rail_low),
+        .shift             (shift),
         .window_done       (window_done),
         .count_ok          (count_ok),
         .count_off         (count_off),
         .run_ok            (run_ok),
+        .run_over          (run_over),
         .run_length        (run_length),
         .band              (band),
         .filter_enable     (filter_enable),
+        .gear              (gear),
         .track             (track),
         .filter_load       (filter_load),
         .load_integrator   (load_integrator),
@@ -180,6 +215,8 @@ module pll_logic #(
         .cal_fail          (cal_fail),
         .lol_event         (lol_event),
         .lol_seen          (lol_seen),
+        .rail_used         (rail_used),
+        .timeout_used      (timeout_used),
         .state             (state)
     );
 
@@ -193,25 +230,45 @@ module pll_logic #(
         .clk             (clk),
         .rst_n           (rst_n),
         .enable          (filter_enable && decision_valid),
-        .track           (track),
+        .gear            (gear),
         .decision        (decision),
+        .setting         (setting),
         .load            (filter_load),
         .load_integrator (load_integrator),
         .load_cell       (load_cell),
         .load_mean       (load_mean),
+        .mean            (mean),
         .fine_offset     (fine_offset),
         .fine            (fine),
-        .prop            (prop),
+        .cell_on         (cell_on),
         .integrator      (integrator),
         .rail_high       (rail_high),
-        .rail_low        (rail_low)
+        .rail_low        (rail_low),
+        .applied         (applied)
     );
 
     // -----------------------------------------------------------------------
-    // Divider restart, gate and mode requests
+    // Gear shift
+    // -----------------------------------------------------------------------
+    gear_shift gear_shift (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .clear      (detect_clear),
+        .enable     (decision_valid && (gear != 2'd2) && filter_enable),
+        .middle     (gear == 2'd1),
+        .applied    (applied),
+        .run_length (run_length),
+        .fb_count   (fb_count),
+        .shift      (shift),
+        .mean       (mean)
+    );
+
+    // -----------------------------------------------------------------------
+    // Bank code, divider restart, gate and mode requests
     // -----------------------------------------------------------------------
     // The divider is held in restart while the logic is in reset, so that
     // its first FB edge follows a known DCO edge.
+    assign prop      = cell_on ? setting : 4'd0;
     assign restart   = restart_pulse || !rst_n;
     assign en_req    = lock && gate_allow;
     assign regen_req = regen;

@@ -16,6 +16,7 @@ module registers #(
     input  logic [3:0]  address,
     input  logic [15:0] data,
     input  logic [15:0] status,
+    input  logic [11:0] table_entry,
     output logic [15:0] read_data,
     output logic        run,
     output logic        preset_start,
@@ -29,7 +30,8 @@ module registers #(
     output logic [5:0]  preset_band,
     output logic [16:0] preset_integrator,
     output logic        preset_cell,
-    output logic [9:0]  fine_offset
+    output logic [9:0]  fine_offset,
+    output logic [3:0]  setting_offset
 );
 
     // -----------------------------------------------------------------------
@@ -42,6 +44,8 @@ module registers #(
     localparam logic [3:0] FRACTION   = 4'd4;
     localparam logic [3:0] OFFSET     = 4'd5;
     localparam logic [3:0] STATUS     = 4'd6;
+    localparam logic [3:0] SETTING    = 4'd7;
+    localparam logic [3:0] ENTRY      = 4'd8;
 
     logic [5:0] control;
     logic [4:0] divide;
@@ -67,6 +71,7 @@ module registers #(
             preset_integrator <= INTEGRATOR_RESET;
             preset_cell       <= CELL_RESET;
             fine_offset       <= 10'd0;
+            setting_offset    <= 4'd0;
         end else begin
             reload <= write && address == CONTROL && data[6];
             if (write) begin
@@ -84,6 +89,7 @@ module registers #(
                     INTEGER:  preset_integrator[16:8] <= data[8:0];
                     FRACTION: {preset_cell, preset_integrator[7:0]} <= data[8:0];
                     OFFSET:   fine_offset             <= data[9:0];
+                    SETTING:  setting_offset          <= data[3:0];
                     default: ;
                 endcase
             end
@@ -102,6 +108,8 @@ module registers #(
             FRACTION: read_data = {7'd0, preset_cell, preset_integrator[7:0]};
             OFFSET:   read_data = {6'd0, fine_offset};
             STATUS:   read_data = status;
+            SETTING:  read_data = {12'd0, setting_offset};
+            ENTRY:    read_data = {4'd0, table_entry};
             default:  read_data = 16'd0;
         endcase
     end

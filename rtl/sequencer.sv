@@ -4,7 +4,9 @@
 `timescale 1ps/1fs
 
 module sequencer #(
-    parameter logic [5:0] BAND_RESET = 6'd32
+    parameter logic [5:0] BAND_RESET = 6'd32,
+    parameter int         TIMEOUT    = 512,
+    parameter int         END_MARGIN = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,17 +19,19 @@ module sequencer #(
     input  logic [16:0] preset_integrator,
     input  logic        preset_cell,
     input  logic [7:0]  fb_count,
-    input  logic        decision_valid,
-    input  logic        decision,
+    input  logic [7:0]  counts_a_band,
     input  logic        rail_high,
     input  logic        rail_low,
+    input  logic        shift,
     input  logic        window_done,
     input  logic        count_ok,
     input  logic        count_off,
     input  logic        run_ok,
-    input  logic [6:0]  run_length,
+    input  logic        run_over,
+    input  logic [7:0]  run_length,
     output logic [5:0]  band,
     output logic        filter_enable,
+    output logic [1:0]  gear,
     output logic        track,
     output logic        filter_load,
     output logic [16:0] load_integrator,
@@ -39,45 +43,40 @@ module sequencer #(
     output logic        cal_fail,
     output logic        lol_event,
     output logic        lol_seen,
+    output logic        rail_used,
+    output logic        timeout_used,
     output logic [3:0]  state
 );
 
     // -----------------------------------------------------------------------
     // States
     // -----------------------------------------------------------------------
-    localparam logic [3:0] IDLE        = 4'd0;
-    localparam logic [3:0] LOAD        = 4'd1;
-    localparam logic [3:0] SETTLE      = 4'd2;
-    localparam logic [3:0] SEARCH      = 4'd3;
-    localparam logic [3:0] ACQUIRE_GO  = 4'd4;
-    localparam logic [3:0] ACQUIRE     = 4'd5;
-    localparam logic [3:0] SHIFT       = 4'd6;
-    localparam logic [3:0] TRACK       = 4'd7;
-    localparam logic [3:0] LOCKED      = 4'd8;
-    localparam logic [3:0] FAIL        = 4'd9;
+    localparam logic [3:0] IDLE    = 4'd0;
+    localparam logic [3:0] LOAD    = 4'd1;
+    localparam logic [3:0] SETTLE  = 4'd2;
+    localparam logic [3:0] SEARCH  = 4'd3;
+    localparam logic [3:0] CORRECT = 4'd4;
+    localparam logic [3:0] RESTART = 4'd5;
+    localparam logic [3:0] ACQUIRE = 4'd6;
+    localparam logic [3:0] MIDDLE  = 4'd7;
+    localparam logic [3:0] TRACK   = 4'd8;
+    localparam logic [3:0] LOCKED  = 4'd9;
+    localparam logic [3:0] FAIL    = 4'd10;
 
     localparam logic [16:0] MID_SCALE  = 17'h10000;
+    localparam logic [5:0]  MID_BAND   = 6'd32;
+    localparam logic [7:0]  LONG_COUNT = 8'd128;
 
-    logic [9:0] timer;
-    logic [2:0] bit_index;
-    logic       settling;
-    logic [7:0] window_start;
-    logic [7:0] window_count;
-    logic [7:0] window_length;
-    logic [3:0] sign_changes;
-    logic       last_decision;
-    logic       rail_used;
-    logic [3:0] windows_failed;
-    logic       railed;
-    logic       lost;
+    logic [9:0]  timer;
+    logic [2:0]  bit_index;
+    logic        settling;
+    logic [7:0]  window_start;
+    logic [7:0]  window_count;
+    logic [7:0]  window_length;
+    logic        keep_integrator;
+    logic        recovery_armed;
 
     assign window_count = fb_count - window_start;
-    // The load and clear from ACQUIRE_GO land at the end of the first
-    // acquisition cycle, so the rail is ignored until the second.
-    assign railed       = (rail_high || rail_low) && run_length >= 7'd32
-                          && timer >= 10'd2;
-    assign lost         = (window_done && count_off) || run_length >= 7'd64
-                          || rail_high || rail_low;
 
     always_comb begin
         case (bit_index)
@@ -88,8 +87,53 @@ module sequencer #(
         endcase
     end
 
-    assign filter_enable = (state == ACQUIRE) || (state == TRACK) || (state == LOCKED);
-    assign track         = (state == TRACK) || (state == LOCKED) || (state == SHIFT);
+    // -----------------------------------------------------------------------
+    // Band correction from the last long count
+    // -----------------------------------------------------------------------
+    // round(error / counts a band) by repeated subtraction, one band a cycle.
+    // The remainder carries the 4 fraction bits of the table's counts. A band
+    // more than END_MARGIN past an end stop fails at once, because the fine
+    // bank reaches only about a band and a half beyond the last band.
+    logic [5:0]         measured_band;
+    logic               too_fast;
+    logic signed [13:0] remainder;
+    logic [5:0]         steps;
+    logic [8:0]         count_error;
+    logic [7:0]         error_size;
+    logic               subtract;
+    logic signed [7:0]  corrected;
+    logic               beyond;
+
+    assign count_error = {1'b0, window_count} - {1'b0, LONG_COUNT};
+    assign error_size  = count_error[8] ? 8'(-count_error) : count_error[7:0];
+    assign subtract    = ($signed({remainder, 1'b0}) >= $signed({7'd0, counts_a_band})) && steps != 6'd63;
+    assign corrected   = too_fast ? $signed({2'b00, measured_band}) - $signed({2'b00, steps})
+                                  : $signed({2'b00, measured_band}) + $signed({2'b00, steps});
+    assign beyond      = (corrected < -$signed(8'(END_MARGIN)))
+                         || (corrected > 8'sd63 + $signed(8'(END_MARGIN)));
+
+    // -----------------------------------------------------------------------
+    // Rails, timeout and loss of lock
+    // -----------------------------------------------------------------------
+    // The load and clear from RESTART land at the end of the first
+    // acquisition cycle, so the rail is ignored until the second. Rail steps
+    // and the timeout are disarmed in a preset tracking run and after a held
+    // loss of lock, so that the band never moves there.
+    logic railed;
+    logic timed_out;
+    logic lost;
+
+    assign railed    = recovery_armed && (rail_high || rail_low) && run_length >= 8'd32 && timer >= 10'd2;
+    assign timed_out = recovery_armed && timer == 10'(TIMEOUT - 1);
+    assign lost      = (window_done && count_off) || run_over || rail_high || rail_low;
+
+    // -----------------------------------------------------------------------
+    // Outputs by state
+    // -----------------------------------------------------------------------
+    assign filter_enable = (state == ACQUIRE) || (state == MIDDLE) || (state == TRACK)
+                           || (state == LOCKED);
+    assign gear          = (state == ACQUIRE) ? 2'd0 : (state == MIDDLE) ? 2'd1 : 2'd2;
+    assign track         = (state == TRACK) || (state == LOCKED);
     assign lock          = (state == LOCKED);
     assign cal_fail      = (state == FAIL);
 
@@ -104,10 +148,14 @@ module sequencer #(
             bit_index       <= 3'd5;
             settling        <= 1'b1;
             window_start    <= 8'd0;
-            sign_changes    <= 4'd0;
-            last_decision   <= 1'b0;
+            measured_band   <= BAND_RESET;
+            too_fast        <= 1'b0;
+            remainder       <= 14'sd0;
+            steps           <= 6'd0;
+            keep_integrator <= 1'b0;
+            recovery_armed  <= 1'b0;
             rail_used       <= 1'b0;
-            windows_failed  <= 4'd0;
+            timeout_used    <= 1'b0;
             filter_load     <= 1'b0;
             load_integrator <= MID_SCALE;
             load_cell       <= 1'b0;
@@ -135,28 +183,32 @@ module sequencer #(
                             state <= preset_start ? LOAD : SETTLE;
                         timer           <= 10'd0;
                         rail_used       <= 1'b0;
+                        timeout_used    <= 1'b0;
                         filter_load     <= 1'b1;
                         load_integrator <= preset_start ? preset_integrator : MID_SCALE;
                         load_cell       <= preset_start ? preset_cell : 1'b0;
-                        band            <= preset_start ? preset_band : 6'd32;
+                        band            <= preset_start ? preset_band : MID_BAND;
                     end
 
                     LOAD: begin
-                        detect_clear   <= 1'b1;
-                        windows_failed <= 4'd0;
-                        timer          <= 10'd0;
-                        sign_changes   <= 4'd0;
-                        state          <= preset_track ? TRACK : ACQUIRE;
+                        detect_clear    <= 1'b1;
+                        timer           <= 10'd0;
+                        keep_integrator <= 1'b1;
+                        recovery_armed  <= !preset_track;
+                        state           <= preset_track ? TRACK : RESTART;
                     end
 
-                    // Codes at mid-scale while the bias settles
+                    // Codes at mid-scale while the bias settles. A restart
+                    // of the search enters with the timer at its end.
                     SETTLE: begin
                         filter_load     <= 1'b1;
                         load_integrator <= MID_SCALE;
                         load_cell       <= 1'b0;
-                        band            <= 6'd32;
+                        band            <= MID_BAND;
                         bit_index       <= 3'd5;
                         settling        <= 1'b1;
+                        keep_integrator <= 1'b0;
+                        recovery_armed  <= 1'b1;
                         if (timer == 10'd15) begin
                             timer <= 10'd0;
                             state <= SEARCH;
@@ -177,70 +229,77 @@ module sequencer #(
                             if (window_count > window_length)
                                 band[bit_index] <= 1'b0;
                             if (bit_index == 3'd0) begin
-                                state     <= ACQUIRE_GO;
-                                rail_used <= 1'b0;
+                                measured_band <= band;
+                                too_fast      <= count_error[8] == 1'b0 && count_error != 9'd0;
+                                remainder     <= $signed({2'b00, error_size, 4'd0});
+                                steps         <= 6'd0;
+                                state         <= CORRECT;
                             end else begin
-                                bit_index            <= bit_index - 3'd1;
-                                band[bit_index - 1]  <= 1'b1;
+                                bit_index           <= bit_index - 3'd1;
+                                band[bit_index - 1] <= 1'b1;
                             end
                         end
                     end
 
-                    // Divider restart on a REF edge
-                    ACQUIRE_GO: begin
-                        restart         <= 1'b1;
-                        filter_load     <= 1'b1;
-                        load_integrator <= MID_SCALE;
-                        load_cell       <= 1'b0;
-                        detect_clear    <= 1'b1;
-                        sign_changes    <= 4'd0;
-                        timer           <= 10'd0;
-                        state           <= ACQUIRE;
+                    // Band from the last 128-cycle count
+                    CORRECT: begin
+                        if (subtract) begin
+                            remainder <= remainder - $signed({6'd0, counts_a_band});
+                            steps     <= steps + 6'd1;
+                        end else if (beyond) begin
+                            state <= FAIL;
+                        end else begin
+                            if (corrected < 0)
+                                band <= 6'd0;
+                            else if (corrected > 8'sd63)
+                                band <= 6'd63;
+                            else
+                                band <= corrected[5:0];
+                            state <= RESTART;
+                        end
                     end
 
-                    // Acquisition gear
-                    ACQUIRE: begin
-                        if (decision_valid) begin
-                            last_decision <= decision;
-                            if (decision != last_decision && sign_changes != 4'd15)
-                                sign_changes <= sign_changes + 4'd1;
+                    // Divider restart on a REF edge
+                    RESTART: begin
+                        restart      <= 1'b1;
+                        detect_clear <= 1'b1;
+                        timer        <= 10'd0;
+                        if (!keep_integrator) begin
+                            filter_load     <= 1'b1;
+                            load_integrator <= MID_SCALE;
+                            load_cell       <= 1'b0;
                         end
+                        state <= ACQUIRE;
+                    end
+
+                    // Acquisition, middle and tracking gears
+                    ACQUIRE, MIDDLE, TRACK: begin
                         if (railed) begin
                             if (rail_used || (rail_high && band == 6'd63)
                                           || (rail_low && band == 6'd0)) begin
                                 state <= FAIL;
                             end else begin
-                                rail_used <= 1'b1;
-                                band      <= rail_high ? band + 6'd1 : band - 6'd1;
-                                state     <= ACQUIRE_GO;
+                                rail_used       <= 1'b1;
+                                keep_integrator <= 1'b0;
+                                band            <= rail_high ? band + 6'd1 : band - 6'd1;
+                                state           <= RESTART;
                             end
-                        end else if (timer[4:0] == 5'd0) begin
-                            window_start <= fb_count;
-                            if (timer != 10'd0 && sign_changes >= 4'd8
-                                && window_count >= 8'd31 && window_count <= 8'd33)
-                                state <= SHIFT;
-                        end else if (timer == 10'd1023) begin
-                            state <= FAIL;
-                        end
-                    end
-
-                    // Gear shift onto the block mean
-                    SHIFT: begin
-                        load_mean      <= 1'b1;
-                        detect_clear   <= 1'b1;
-                        windows_failed <= 4'd0;
-                        state          <= TRACK;
-                    end
-
-                    // Tracking gear, lock window
-                    TRACK: begin
-                        if (window_done) begin
-                            if (count_ok && run_ok)
-                                state <= LOCKED;
-                            else if (windows_failed == 4'd15)
+                        end else if (timed_out) begin
+                            if (timeout_used) begin
                                 state <= FAIL;
-                            else
-                                windows_failed <= windows_failed + 4'd1;
+                            end else begin
+                                timeout_used <= 1'b1;
+                                timer        <= 10'd15;
+                                state        <= SETTLE;
+                            end
+                        end else if (state != TRACK) begin
+                            if (shift) begin
+                                load_mean    <= 1'b1;
+                                detect_clear <= 1'b1;
+                                state        <= (state == ACQUIRE) ? MIDDLE : TRACK;
+                            end
+                        end else if (window_done && count_ok && run_ok) begin
+                            state <= LOCKED;
                         end
                     end
 
@@ -249,9 +308,15 @@ module sequencer #(
                         if (lost) begin
                             lol_event <= 1'b1;
                             lol_seen  <= 1'b1;
-                            if (!hold_restart) begin
-                                timer <= 10'd0;
-                                state <= SETTLE;
+                            if (hold_restart) begin
+                                detect_clear   <= 1'b1;
+                                recovery_armed <= 1'b0;
+                                state          <= TRACK;
+                            end else begin
+                                rail_used    <= 1'b0;
+                                timeout_used <= 1'b0;
+                                timer        <= 10'd15;
+                                state        <= SETTLE;
                             end
                         end
                     end

@@ -4,87 +4,13 @@ Loop logic and closed loop: notes
 1 Loop logic
 ------------
 
-The logic runs on the buffered reference. The detector output is registered
-on the falling REF edge, and the codes change on the next rising edge, so a
-decision reaches the DCO one reference cycle after the comparison. A late
-decision (FB after REF) raises the DCO frequency: the cell is set, the
-integrator steps up, and in acquisition gear the fine code also gains 4 LSB,
-against 4 LSB below for an early decision. Higher band, fine and prop codes
-all mean a faster DCO, which matches ``blocks/dco.sp``.
-
-The loop gains are given in the following table, in fine LSB at the
-integrator (8 fractional bits).
-
-.. list-table::
-   :header-rows: 1
-
-   * - gear
-     - proportional path
-     - integral step a cycle
-   * - acquisition
-     - cell plus 8 LSB between early and late
-     - 128/256 LSB
-   * - tracking
-     - cell only
-     - 4/256 LSB, about 1/77 of the 1.2 LSB cell
-
-The registers are listed below. Register 6 is read only.
-
-.. list-table::
-   :header-rows: 1
-
-   * - address
-     - bits
-     - content
-   * - 0
-     - 0 run, 1 preset start, 2 preset into tracking, 3 hold loss-of-lock
-       restart, 4 gate allowed, 5 regeneration, 6 reload (strobe)
-     - control
-   * - 1
-     - 4:0
-     - N, written only for 20 to 26, otherwise the divide error flag is set
-   * - 2
-     - 5:0
-     - preset band
-   * - 3
-     - 8:0
-     - preset integrator, whole LSB
-   * - 4
-     - 7:0 fraction, 8 cell
-     - preset integrator fraction and cell state
-   * - 5
-     - 9:0
-     - signed fine code offset, for a frequency step
-   * - 6
-     - 0 lock, 1 cal_fail, 2 divide error, 3 loss of lock seen, 7:4 state
-     - status
-
-The reset values of registers 0 to 4 are parameters of ``pll_logic``, and
-the loop filter resets to the same integrator and cell. A run that starts
-from preset codes therefore has the right codes from the moment reset is
-asserted, before the first reference edge.
-
-The testbench ``tests/pll_logic_tb.sv`` runs in Icarus under pytest
-(``tests/test_rtl.py``), with a behavioural DCO, divider and detector in
-Verilog. Its three cases are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - case
-     - checks
-     - result
-   * - 0
-     - no unknown output after reset, N writes of 27 and 20, preset into
-       tracking, one-edge latency of the cell, tracking and acquisition
-       steps, sigma-delta average, rail, band step and cal_fail at the clamp
-     - 15 passed
-   * - 1
-     - cold start at N = 26 with band search
-     - lock at 2.83 us on band 37, fine 235, gate open, held 200 cycles
-   * - 2
-     - every DCO frequency scaled by 0.4, no code reaches the target
-     - cal_fail with lock low and the gate closed, band 63
+The loop logic, with its sequence, gears, lock rules, registers and its own
+bench, is described in the notes Loop logic. Two of its properties matter
+for the co-simulated runs below. A decision is registered on the falling
+REF edge and the codes change on the next rising edge, one reference cycle
+after the comparison. The reset values of registers 0 to 4 are parameters
+of ``pll_logic``, so a run that starts from preset codes has them from the
+moment reset is asserted.
 
 2 Co-simulation
 ---------------

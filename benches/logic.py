@@ -1,0 +1,743 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# logic.py   closed-loop logic bench and reset test
+# ===========================================================================
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from functools import partial
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+SOURCES = ROOT / "benches" / "logic"
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+CASES_FOLDER      = ROOT / "tests" / "cases"
+CASES_VARIABLE    = "LOGIC_MODEL_CASES"
+CORNERS           = {"tt": "tt_0p70v_25c", "ss": "ss_0p665v_125c", "ff": "ff_0p735v_m40c"}
+TIMING            = ("ref_ps", "divider_ps", "balance_ps", "decision_ps", "window_ps", "noise_ps")
+BANDS             = 64
+DIVIDES           = range(20, 27)
+LOCK_LIMIT_US     = 4.0
+PHASE_LIMIT_PS    = 100.0
+HOLD_CYCLES       = 100000
+STATISTICS_CYCLES = 1000000
+START_PHASES      = ((0.0, 0.0), (1000.3, 0.25), (2000.7, 0.5), (3000.1, 0.75))
+RESIDUALS         = (0.0, 0.25, -0.25, 0.45, -0.45)
+FINE_RESIDUALS    = (160, -160, 250, -250)
+JUMP_CYCLE        = 900
+JUMP_BANDS        = 3
+
+# Middle of each search window, in cycles from the start of the search, by
+# the band bit that the window decides. The slips tried are one count in the
+# 64-, 32- and 16-cycle windows of bits 1 to 3, then two counts.
+WINDOW_MIDDLE     = {3: 52, 2: 80, 1: 132}
+SLIPS             = ((1, 1), (2, 1), (3, 1), (1, 2), (2, 2), (3, 2))
+
+# register map, control and status bits, state codes
+CONTROL, DIVIDE, BAND, INTEGER, FRACTION, OFFSET, STATUS = range(7)
+RUN, PRESET, TRACK, HOLD, GATE, REGEN, RELOAD = (1 << bit for bit in range(7))
+COLD              = RUN | GATE | RELOAD
+PRESET_ACQUIRE    = RUN | PRESET | GATE | RELOAD
+DIVIDE_ERROR      = 1 << 2
+LOSS_SEEN         = 1 << 3
+TIMEOUT_USED      = 1 << 9
+MIDDLE_STATE      = 7
+TIMEOUT_CYCLES    = 512
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Model case files
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Model:
+    corner: str
+    timing: dict
+    bands: list
+    path: Path = None
+
+    def period(self, band, fine=256, prop=0):
+        a, b, unit = self.bands[band]
+        return a + b * fine - unit * prop
+
+    def nearest_band(self, period):
+        return min(range(BANDS), key=lambda band: abs(self.period(band) - period))
+
+    def band_step(self, band):
+        below = band if band < BANDS - 1 else band - 1
+        return self.period(below + 1) - self.period(below)
+
+    def shortest(self):
+        return min(self.period(band, 511, 15) for band in range(BANDS))
+
+    def longest(self):
+        return max(self.period(band, 0, 0) for band in range(BANDS))
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError("%s: garbled number %r" % (where, text)) from None
+    if not math.isfinite(value):
+        raise BenchError("%s: %r is not finite" % (where, text))
+    return value
+
+
+def read_model(path, corner=None):
+    """One corner's model case file, checked: every item, every band, no garbled line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError("missing model case file: %s" % path)
+    items, bands = {}, {}
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        where = "%s:%d" % (path, line_number)
+        name = fields[0]
+        if name == "band":
+            if len(fields) != 5:
+                raise BenchError("%s: garbled band line, 4 values expected" % where)
+            band = number(fields[1], where)
+            if band != int(band) or not 0 <= band < BANDS or int(band) in bands:
+                raise BenchError("%s: band %s out of range or repeated" % (where, fields[1]))
+            a, b, unit = (number(value, where) for value in fields[2:])
+            if a <= 0 or b >= 0 or unit <= 0:
+                raise BenchError("%s: band %s needs a_ps > 0, b_ps < 0 and unit_ps > 0"
+                                 % (where, fields[1]))
+            bands[int(band)] = (a, b, unit)
+        elif name == "corner" or name in TIMING:
+            if len(fields) != 2 or name in items:
+                raise BenchError("%s: garbled or repeated %s" % (where, name))
+            items[name] = fields[1] if name == "corner" else number(fields[1], where)
+        else:
+            raise BenchError("%s: unknown item %s" % (where, name))
+
+    missing = [name for name in ("corner",) + TIMING if name not in items]
+    if missing:
+        raise BenchError("%s: missing %s" % (path, ", ".join(missing)))
+    absent = sorted(set(range(BANDS)) - set(bands))
+    if absent:
+        raise BenchError("%s: bands missing: %s" % (path, " ".join(map(str, absent))))
+    if corner and items["corner"] != corner:
+        raise BenchError("%s: corner %s, expected %s" % (path, items["corner"], corner))
+    for name in ("ref_ps", "decision_ps"):
+        if items[name] <= 0:
+            raise BenchError("%s: %s must be positive" % (path, name))
+    for name in ("divider_ps", "window_ps", "noise_ps"):
+        if items[name] < 0:
+            raise BenchError("%s: %s must not be negative" % (path, name))
+
+    model = Model(items["corner"], {name: items[name] for name in TIMING},
+                  [bands[band] for band in range(BANDS)], path)
+    for band in range(1, BANDS):
+        if model.period(band) >= model.period(band - 1):
+            raise BenchError("%s: band %d is not faster than band %d" % (path, band, band - 1))
+    return model
+
+
+def parameter_text(model):
+    """Bare numbers for the harness, in the order that it reads them."""
+    values = [model.timing[name] for name in TIMING]
+    for band in model.bands:
+        values += list(band)
+    return " ".join(repr(float(value)) for value in values) + "\n"
+
+
+def load_models(folder):
+    return {key: read_model(Path(folder) / ("model_%s.txt" % key), corner)
+            for key, corner in CORNERS.items()}
+
+
+# ---------------------------------------------------------------------------
+# Build and run
+# ---------------------------------------------------------------------------
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_tool(command, what, **options):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, **options)
+    except OSError as error:
+        raise BenchError("%s cannot run: %s" % (what, error)) from None
+    if result.returncode != 0:
+        tail = "\n".join((result.stderr or result.stdout).strip().splitlines()[-12:])
+        raise BenchError("%s failed (exit %d):\n%s" % (what, result.returncode, tail))
+    return result
+
+
+def rtl_sources():
+    return sorted(str(path) for path in RTL.glob("*.sv"))
+
+
+def build_harness(folder):
+    """Verilates the logic with the phase-domain harness; returns the binary."""
+    if shutil.which("verilator") is None:
+        raise BenchError("verilator not found")
+    objects = folder / "harness_build"
+    if objects.exists():
+        shutil.rmtree(objects)
+    run_tool(["verilator", "--cc", "--exe", "--build", "-j", "2", "-O2", "--top-module",
+              "pll_logic", "-Wno-fatal", "--Mdir", str(objects), "-o", "harness",
+              "-CFLAGS", "-O2 -std=c++17"] + rtl_sources() + [str(SOURCES / "harness.cpp")],
+             "verilator build")
+    binary = objects / "harness"
+    if not binary.is_file():
+        raise BenchError("verilator build left no harness")
+    return binary
+
+
+def run_harness(binary, runs):
+    """Runs every case line through one harness process; returns results by name."""
+    text = "".join(run.line() + "\n" for run in runs)
+    result = run_tool([str(binary)], "harness", input=text)
+    found = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        values = {}
+        for item in fields[1:]:
+            key, _, value = item.partition("=")
+            values[key] = value if key == "histogram" else float(value)
+        found[fields[0]] = values
+    missing = [run.name for run in runs if run.name not in found]
+    if missing:
+        raise BenchError("harness gave no result for %s" % ", ".join(missing[:5]))
+    return found
+
+
+def reset_test(folder):
+    """Icarus reset test; returns the number of outputs that were ever unknown."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError("%s not found" % tool)
+    binary = folder / "reset_tb"
+    run_tool(["iverilog", "-g2012", "-o", str(binary), "-s", "reset_tb",
+              str(SOURCES / "reset_tb.sv")] + rtl_sources(), "iverilog build of the reset test")
+    result = run_tool(["vvp", "-n", str(binary)], "reset test")
+    found = re.findall(r"^reset_unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
+    checks = re.findall(r"^checks = (\d+)$", result.stdout, re.MULTILINE)
+    if len(found) != 1 or not checks or int(checks[0]) == 0:
+        raise BenchError("reset test printed no result:\n%s" % result.stdout[-2000:])
+    for line in result.stdout.splitlines():
+        if line.startswith("unknown output"):
+            print("# reset test: %s" % line)
+    return int(found[0])
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    name: str
+    model: str
+    cycles: int
+    writes: list
+    seed: int
+    ref_offset: float = 0.0
+    dco_phase: float = 0.0
+    scale: float = 1.0
+    offset: float = 0.0
+    noise: bool = True
+    extra: list = field(default_factory=list)
+    tag: dict = field(default_factory=dict)
+
+    def line(self):
+        items = ["name=%s" % self.name, "model=%s" % self.model, "cycles=%d" % self.cycles,
+                 "ref_offset=%r" % self.ref_offset, "dco_phase=%r" % self.dco_phase,
+                 "scale=%r" % self.scale, "offset=%r" % self.offset,
+                 "noise=%d" % self.noise, "seed=%d" % self.seed]
+        items += ["write=%d:%d:%d" % write for write in self.writes]
+        return " ".join(items + self.extra)
+
+
+@dataclass
+class Case:
+    name: str
+    runs: list
+    judge: object
+
+
+def cold_writes(n, control=COLD):
+    return [(1, DIVIDE, n), (2, CONTROL, control)]
+
+
+def preset_writes(n, band, whole):
+    return [(1, DIVIDE, n), (2, BAND, band), (3, INTEGER, whole), (4, FRACTION, 0),
+            (5, CONTROL, PRESET_ACQUIRE)]
+
+
+def target_period(model, n):
+    return model.timing["ref_ps"] / n
+
+
+def residual_offset(model, n, fraction):
+    """Period offset that puts the target a fraction of a band step from a band centre."""
+    target = target_period(model, n)
+    band = model.nearest_band(target)
+    return target - model.period(band) - fraction * model.band_step(band), band
+
+
+def locked_right(result):
+    """Locked at the end, at the right frequency, never lost, gate only in lock."""
+    return (result["lock"] == 1 and result["lol_events"] == 0 and result["slips"] == 0
+            and result["worst_phase_ps"] < PHASE_LIMIT_PS and result["en_unlocked"] == 0)
+
+
+def locked_in_time(result):
+    return (locked_right(result) and 0 <= result["lock_us"] <= LOCK_LIMIT_US
+            and result["cal_fail"] == 0)
+
+
+def status(result, bit):
+    return int(bool(int(result["status"]) & bit))
+
+
+def side(value):
+    return "plus" if value > 0 else "minus"
+
+
+# ---------------------------------------------------------------------------
+# Cold start and search
+# ---------------------------------------------------------------------------
+
+def judge_cold(results, runs):
+    good = [locked_in_time(result) for result in results]
+    worst = max(range(len(results)), key=lambda index: (not good[index], results[index]["lock_us"]))
+    result = results[worst]
+    return all(good), ("lock %.3f us worst of %d start phases (phase %d), band %d fine %d, lol %d"
+                       % (result["lock_us"], len(results), runs[worst].tag["phase"], result["band"],
+                          result["fine"], result["lol_events"]))
+
+
+def cold_cases(models):
+    cases = []
+    for key in models:
+        for n in DIVIDES:
+            runs = [Run("cold_%s_n%d_p%d" % (key, n, index), key, 1300, cold_writes(n),
+                        1000 + 10 * n + index, ref_offset=phase[0], dco_phase=phase[1],
+                        tag={"phase": index})
+                    for index, phase in enumerate(START_PHASES)]
+            cases.append(Case("cold_%s_n%d" % (key, n), runs, judge_cold))
+    return cases
+
+
+def judge_residual(results, runs):
+    good, figures = [], []
+    for result, run in zip(results, runs):
+        moved = result["band"] - run.tag["band"]
+        good.append(locked_in_time(result) and abs(moved) <= 1)
+        figures.append("%+.2f:%s%.2f" % (run.tag["fraction"], "" if good[-1] else "FAIL ",
+                                         result["lock_us"]))
+    residual = max(abs(result["fine"] - 256) for result in results)
+    slowest = max(result["lock_us"] for result in results)
+    return all(good), ("lock %.3f us worst, fine residual %d LSB, by residual %s"
+                       % (slowest, residual, " ".join(figures)))
+
+
+def residual_cases(models):
+    cases = []
+    for key, model in models.items():
+        for n in DIVIDES:
+            runs = []
+            for index, fraction in enumerate(RESIDUALS):
+                offset, band = residual_offset(model, n, fraction)
+                runs.append(Run("residual_%s_n%d_r%d" % (key, n, index), key, 1300, cold_writes(n),
+                                2000 + 10 * n + index, ref_offset=700.0 * index, offset=offset,
+                                tag={"band": band, "fraction": fraction}))
+            cases.append(Case("residual_%s_n%d" % (key, n), runs, judge_residual))
+    return cases
+
+
+def judge_slip(results, runs, direction):
+    """The first run whose last search window sits a band off the unforced result."""
+    unforced = {run.tag["fraction"]: result for result, run in zip(results, runs)
+                if run.tag["window"] is None}
+    for result, run in zip(results, runs):
+        base = unforced[run.tag["fraction"]]
+        off = result["measured_band"] - base["band"]
+        if off * direction < 1:
+            continue
+        if run.tag["window"] is None:
+            forcing = "no slip"
+        else:
+            forcing = "%d count slip in the bit %d window" % (run.tag["counts"], run.tag["window"])
+        good = locked_in_time(result) and result["corrected_band"] == base["band"]
+        return good, ("last window on band %d, %+d from %d (%s), corrected to %d, lock %.3f us"
+                      % (result["measured_band"], off, base["band"], forcing,
+                         result["corrected_band"], result["lock_us"]))
+    return False, "no slip tried moved the last window %s" % ("up" if direction > 0 else "down")
+
+
+def slip_cases(models):
+    """The search one band off each way, forced by a count slip where needed."""
+    cases = []
+    for key, n in (("ss", 26), ("ff", 20)):
+        model = models[key]
+        for name, direction in (("high", 1), ("low", -1)):
+            runs = []
+            for index, fraction in enumerate(RESIDUALS):
+                offset, _ = residual_offset(model, n, fraction)
+                for window, counts in [(None, 0)] + list(SLIPS):
+                    # a lost count reads slow and pushes the search up
+                    extra = []
+                    if window is not None:
+                        slip = -counts if direction > 0 else counts
+                        extra = ["search_slip=%d:%d" % (WINDOW_MIDDLE[window], slip)]
+                    label = "slip_%s_n%d_%s_r%d_w%s_%d" % (key, n, name, index, window, counts)
+                    runs.append(Run(label, key, 1300, cold_writes(n), 3000 + index, offset=offset,
+                                    extra=extra,
+                                    tag={"fraction": fraction, "window": window, "counts": counts}))
+            cases.append(Case("search_slip_%s_n%d_%s" % (key, n, name), runs,
+                              partial(judge_slip, direction=direction)))
+    return cases
+
+
+# ---------------------------------------------------------------------------
+# Acquisition
+# ---------------------------------------------------------------------------
+
+def judge_fine_residual(results, runs):
+    good = [locked_right(result) and result["cal_fail"] == 0 for result in results]
+    slowest = max(result["lock_us"] if result["lock_us"] >= 0 else math.inf for result in results)
+    retries = sum(status(result, TIMEOUT_USED) for result in results)
+    slips = sum(result["slips"] for result in results)
+    return all(good), ("lock %.3f us worst of N = 20, 23, 26, timeout retries %d, "
+                       "cycle slips in lock %d" % (slowest, retries, slips))
+
+
+def fine_residual_cases(models):
+    """Large residuals at the start of acquisition: lock only at the right frequency."""
+    cases = []
+    for key, model in models.items():
+        for residual in FINE_RESIDUALS:
+            runs = []
+            for n in (20, 23, 26):
+                offset, band = residual_offset(model, n, 0.0)
+                a, b, _ = model.bands[band]
+                whole = int(round((target_period(model, n) - offset - a) / b)) + residual
+                runs.append(Run("fine_%s_%+d_n%d" % (key, residual, n), key, 2500,
+                                preset_writes(n, band, max(0, min(511, whole))), 4000 + n,
+                                ref_offset=1234.5, offset=offset))
+            cases.append(Case("fine_residual_%s_%s%d" % (key, side(residual), abs(residual)), runs,
+                              judge_fine_residual))
+    return cases
+
+
+def judge_far_band(results, runs, band):
+    result = results[0]
+    good = (locked_right(result) and status(result, TIMEOUT_USED)
+            and result["middle_cycle"] > TIMEOUT_CYCLES and abs(result["band"] - band) <= 1)
+    return bool(good), ("first gear shift at cycle %d, timeout retry %d, lock %.3f us, band %d"
+                        % (result["middle_cycle"], status(result, TIMEOUT_USED), result["lock_us"],
+                           result["band"]))
+
+
+def far_band_cases(models):
+    """A preset band far off slips, with no gear shift, until the timeout's retry searches."""
+    model = models["tt"]
+    band = model.nearest_band(target_period(model, 23))
+    cases = []
+    for moved in (6, -6):
+        run = Run("far_%+d" % moved, "tt", 1800, preset_writes(23, band + moved, 256), 9500 + moved)
+        cases.append(Case("far_band_tt_%s6" % side(moved), [run],
+                          partial(judge_far_band, band=band)))
+    return cases
+
+
+def judge_shift(results, runs):
+    result = results[0]
+    return locked_in_time(result), ("lock %.3f us, longest run before lock %d, lol %d"
+                                    % (result["lock_us"], result["longest_track"],
+                                       result["lol_events"]))
+
+
+def shift_cases(models):
+    """A fine-code step of 10 LSB written as the acquisition gear hands over."""
+    cases = []
+    for key in models:
+        for step in (10, -10):
+            run = Run("shift_%s_%+d" % (key, step), key, 1300, cold_writes(26), 9000 + step,
+                      extra=["on_state=%d:%d:%d" % (MIDDLE_STATE, OFFSET, step & 0x3ff)])
+            cases.append(Case("shift_residual_%s_%s10" % (key, side(step)), [run], judge_shift))
+    return cases
+
+
+# ---------------------------------------------------------------------------
+# Failures, registers and loss of lock
+# ---------------------------------------------------------------------------
+
+def judge_out_of_range(results, runs):
+    result = results[0]
+    good = (result["cal_fail"] == 1 and result["lock_cycle"] < 0 and result["en_cycles"] == 0
+            and result["moved_after_fail"] == 0 and result["fail_cycle"] > 0)
+    return good, ("cal_fail %d at %.3f us, never locked %d, gate open %d cycles, "
+                  "codes moved %d, band %d"
+                  % (result["cal_fail"], result["fail_cycle"] * 4e-3, result["lock_cycle"] < 0,
+                     result["en_cycles"], result["moved_after_fail"], result["band"]))
+
+
+def out_of_range_cases(models):
+    """Every DCO frequency scaled so that the target lies 10 % outside the range."""
+    cases = []
+    for key, model in models.items():
+        for end, n in (("high", 26), ("low", 20)):
+            target = target_period(model, n)
+            if end == "high":
+                scale = 1.1 * target / model.shortest()
+            else:
+                scale = target / (1.1 * model.longest())
+            run = Run("range_%s_%s" % (key, end), key, 1500, cold_writes(n), 5000, scale=scale)
+            cases.append(Case("out_of_range_%s_%s" % (key, end), [run], judge_out_of_range))
+    return cases
+
+
+def judge_divide(results, runs):
+    result = results[0]
+    good = (status(result, DIVIDE_ERROR) and result["divide"] == 24 and result["p"] == 8
+            and locked_right(result))
+    return bool(good), ("flagged %d, N read %d, p %d, still locked %d"
+                        % (status(result, DIVIDE_ERROR), result["divide"], result["p"],
+                           result["lock"]))
+
+
+def judge_gate(results, runs):
+    allowed, barred = results
+    good = (locked_right(allowed) and allowed["en_cycles"] == allowed["locked_cycles"]
+            and barred["lock"] == 1 and barred["en_cycles"] == 0)
+    return good, ("gate open %d of %d locked cycles, %d before lock; barred %d of %d"
+                  % (allowed["en_cycles"], allowed["locked_cycles"], allowed["en_unlocked"],
+                     barred["en_cycles"], barred["locked_cycles"]))
+
+
+def judge_regen(results, runs):
+    on, off = results
+    return (on["regen_req"] == 1 and off["regen_req"] == 0,
+            "regen_req %d with the bit, %d without" % (on["regen_req"], off["regen_req"]))
+
+
+def register_cases(models):
+    cases = []
+    for value in (31, 19):
+        run = Run("divide_%d" % value, "tt", 1200, cold_writes(24) + [(800, DIVIDE, value)],
+                  6000 + value)
+        cases.append(Case("illegal_n_%d" % value, [run], judge_divide))
+    gate = [Run("gate_allowed", "tt", 1000, cold_writes(23, COLD), 6100),
+            Run("gate_barred", "tt", 1000, cold_writes(23, RUN | RELOAD), 6101)]
+    cases.append(Case("gate_after_lock", gate, judge_gate))
+    regen = [Run("regen_on", "tt", 100, cold_writes(23, COLD | REGEN), 6200),
+             Run("regen_off", "tt", 100, cold_writes(23, COLD), 6201)]
+    cases.append(Case("regen_request", regen, judge_regen))
+    return cases
+
+
+def judge_jump(results, runs, band):
+    result = results[0]
+    relock_us = (result["relock_cycle"] - JUMP_CYCLE) * 4e-3 if result["relock_cycle"] > 0 else -1
+    good = (result["lol_events"] >= 1 and result["first_lol"] > JUMP_CYCLE and result["lock"] == 1
+            and 0 < relock_us <= LOCK_LIMIT_US and abs(result["band"] - (band - JUMP_BANDS)) <= 1
+            and result["cal_fail"] == 0 and result["en_unlocked"] == 0)
+    return good, ("loss of lock %d cycles after the jump, relock %.3f us after it, band %d to %d"
+                  % (result["first_lol"] - JUMP_CYCLE, relock_us, band, result["band"]))
+
+
+def judge_held(results, runs, band):
+    result = results[0]
+    good = (result["lol_events"] >= 1 and status(result, LOSS_SEEN) and result["band"] == band
+            and result["search_cycle"] < JUMP_CYCLE and result["lock"] == 0
+            and result["en_req"] == 0)
+    return bool(good), ("loss of lock seen %d, band held %d, lock %d, gate %d"
+                        % (status(result, LOSS_SEEN), result["band"], result["lock"],
+                           result["en_req"]))
+
+
+def loss_of_lock_cases(models):
+    """The DCO jumps by three bands after lock."""
+    cases = []
+    for key, model in models.items():
+        band = model.nearest_band(target_period(model, 23))
+        jump = "jump=%d:%r" % (JUMP_CYCLE, JUMP_BANDS * model.band_step(band))
+        run = Run("jump_%s" % key, key, JUMP_CYCLE + 1100, cold_writes(23), 7000, extra=[jump])
+        cases.append(Case("loss_of_lock_%s" % key, [run], partial(judge_jump, band=band)))
+        if key == "tt":
+            held = Run("jump_held", key, JUMP_CYCLE + 600, cold_writes(23, COLD | HOLD), 7100,
+                       extra=[jump])
+            cases.append(Case("loss_of_lock_held", [held], partial(judge_held, band=band)))
+    return cases
+
+
+def judge_hold(results, runs, noise_ps):
+    good = [locked_right(result) and result["locked_cycles"] >= HOLD_CYCLES
+            and result["lock_drops"] == 0 for result in results]
+    longest = max(range(len(results)), key=lambda index: results[index]["longest_locked"])
+    return all(good), ("held %d cycles at least, lol %d, longest run %d at N = %d, noise %.2f ps"
+                       % (min(result["locked_cycles"] for result in results),
+                          sum(result["lol_events"] for result in results),
+                          results[longest]["longest_locked"], runs[longest].tag["n"], noise_ps))
+
+
+def hold_cases(models):
+    cases = []
+    for key, model in models.items():
+        runs = [Run("hold_%s_n%d" % (key, n), key, 1000 + HOLD_CYCLES, cold_writes(n), 8000 + n,
+                    tag={"n": n})
+                for n in DIVIDES]
+        cases.append(Case("noisy_hold_%s" % key, runs,
+                          partial(judge_hold, noise_ps=model.timing["noise_ps"])))
+    return cases
+
+
+def all_cases(models):
+    return (cold_cases(models) + residual_cases(models) + slip_cases(models)
+            + fine_residual_cases(models) + far_band_cases(models) + shift_cases(models)
+            + out_of_range_cases(models) + register_cases(models) + loss_of_lock_cases(models)
+            + hold_cases(models))
+
+
+# ---------------------------------------------------------------------------
+# Run-length statistics of the noisy locked loop
+# ---------------------------------------------------------------------------
+
+def rtl_parameter(name):
+    text = (RTL / "lock_detect.sv").read_text()
+    found = re.search(r"parameter int %s\s*=\s*(\d+)" % name, text)
+    if not found:
+        raise BenchError("no parameter %s in rtl/lock_detect.sv" % name)
+    return int(found[1])
+
+
+def histogram(text):
+    counts = {}
+    if text != "none":
+        for item in text.split(","):
+            length, count = item.split(":")
+            counts[int(length)] = int(count)
+    return counts
+
+
+def statistics(binary, models, parameters):
+    runs = [Run("runs_%s_n%d" % (key, n), parameters[key], 1000 + STATISTICS_CYCLES, cold_writes(n),
+                100 + n, extra=["histogram=1", "record_from=1000"])
+            for key in models for n in DIVIDES]
+    results = run_harness(binary, runs)
+    lock_run, loss_run = rtl_parameter("LOCK_RUN"), rtl_parameter("LOSS_RUN")
+    print("# run limits of rtl/lock_detect.sv: lock %d, loss of lock %d" % (lock_run, loss_run))
+    print("# runs over a limit, in a 64-cycle lock window or 1e5 locked cycles: counted (>16),")
+    print("# or extrapolated from an exponential fit to the tail of runs of 20 and more")
+    print("%-8s %8s %7s %4s %6s %5s %5s %7s %8s %9s %9s %9s"
+          % ("run", "cycles", "runs", "max", ">=30", ">=40", ">=50", "e-fold", ">16/win", "lock/win",
+             ">64/1e5", "loss/1e5"))
+    for run in runs:
+        counts = histogram(results[run.name]["histogram"])
+        if not counts:
+            raise BenchError("%s recorded no runs in lock" % run.name)
+        cycles = sum(length * count for length, count in counts.items())
+
+        def at_least(limit):
+            return sum(count for length, count in counts.items() if length >= limit)
+
+        tail = [(length, math.log(at_least(length))) for length in range(20, max(counts) + 1)
+                if at_least(length) >= 5]
+        if len(tail) < 3:
+            raise BenchError("%s has too short a tail to fit" % run.name)
+        mean_x = sum(x for x, _ in tail) / len(tail)
+        mean_y = sum(y for _, y in tail) / len(tail)
+        slope = (sum((x - mean_x) * (y - mean_y) for x, y in tail)
+                 / sum((x - mean_x) ** 2 for x, _ in tail))
+
+        def over(limit):
+            return math.exp(mean_y + slope * (limit + 1 - mean_x)) / cycles
+
+        print("%-8s %8d %7d %4d %6d %5d %5d %7.2f %8.3f %9.2e %9.2e %9.2e"
+              % (run.name[5:], cycles, sum(counts.values()), max(counts), at_least(30),
+                 at_least(40), at_least(50), -1 / slope, 64 * at_least(17) / cycles,
+                 64 * over(lock_run), 1e5 * over(64), 1e5 * over(loss_run)))
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Closed-loop logic bench and reset test.")
+    parser.add_argument("--cases", type=Path, default=None,
+                        help="folder of model_tt.txt, model_ss.txt and model_ff.txt "
+                             "(default: $%s, else tests/cases)" % CASES_VARIABLE)
+    parser.add_argument("--statistics", action="store_true",
+                        help="run lengths over %d locked cycles at each corner and N"
+                             % STATISTICS_CYCLES)
+    parser.add_argument("--reset", action="store_true", help="the reset test alone")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    cases_folder = args.cases or Path(os.environ.get(CASES_VARIABLE) or CASES_FOLDER)
+    try:
+        start = child_cpu()
+        unknown = reset_test(folder)
+        print("reset_unknown_outputs = %d" % unknown)
+        print("cpu_seconds_reset = %.2f" % (child_cpu() - start))
+        if args.reset:
+            return 1 if unknown else 0
+
+        models = load_models(cases_folder)
+        parameters = {}
+        for key, model in models.items():
+            print("# %s parameters from %s" % (model.corner, model.path))
+            parameters[key] = str(folder / ("parameters_%s.txt" % key))
+            Path(parameters[key]).write_text(parameter_text(model))
+
+        start = child_cpu()
+        binary = build_harness(folder)
+        print("cpu_seconds_build = %.2f" % (child_cpu() - start))
+        if args.statistics:
+            statistics(binary, models, parameters)
+            return 0
+
+        cases = all_cases(models)
+        runs = [run for case in cases for run in case.runs]
+        for run in runs:
+            run.model = parameters[run.model]
+        start = child_cpu()
+        results = run_harness(binary, runs)
+        cases_cpu = child_cpu() - start
+    except BenchError as error:
+        print("logic bench cannot run: %s" % error, file=sys.stderr)
+        return 1
+
+    failures = 0
+    for case in cases:
+        passed, figure = case.judge([results[run.name] for run in case.runs], case.runs)
+        failures += not passed
+        print("%-28s = %d   %s" % (case.name, passed, figure))
+    print("cases = %d" % len(cases))
+    print("failures = %d" % failures)
+    print("runs = %d" % len(runs))
+    print("cpu_seconds_cases = %.2f" % cases_cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

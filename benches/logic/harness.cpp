@@ -1,0 +1,556 @@
+// ===========================================================================
+// harness.cpp   phase-domain loop around the Verilated logic
+// ===========================================================================
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <memory>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "Vpll_logic.h"
+#include "verilated.h"
+
+// ---------------------------------------------------------------------------
+// Parameters of one corner
+// ---------------------------------------------------------------------------
+
+struct Model {
+    double ref_ps = 0, divider_ps = 0, balance_ps = 0, decision_ps = 0, window_ps = 0, noise_ps = 0;
+    double a[64] = {}, b[64] = {}, unit[64] = {};
+};
+
+// The bench hands over a checked parameter file as bare numbers: the six
+// timing figures, then a, b and unit of each band.
+static bool read_model(const std::string &path, Model &model) {
+    std::ifstream in(path);
+    double *timing[] = {&model.ref_ps, &model.divider_ps, &model.balance_ps,
+                        &model.decision_ps, &model.window_ps, &model.noise_ps};
+    for (double *value : timing)
+        if (!(in >> *value))
+            return false;
+    for (int band = 0; band < 64; band++)
+        if (!(in >> model.a[band] >> model.b[band] >> model.unit[band]))
+            return false;
+    std::string extra;
+    return !(in >> extra);
+}
+
+// ---------------------------------------------------------------------------
+// Case description
+// ---------------------------------------------------------------------------
+
+struct Write { long cycle; int address; int data; };
+struct StateWrite { int state; int address; int data; };
+struct Slip { long cycle; int counts; };
+struct Jump { long cycle; double period_ps; };
+
+struct Case {
+    std::string name, model;
+    long cycles = 1500;
+    double ref_offset_ps = 0, dco_phase = 0, scale = 1, offset_ps = 0;
+    bool noise = false, histogram = false, trace = false;
+    unsigned long seed = 1;
+    long record_from = 0;
+    std::vector<Write> writes;
+    std::vector<StateWrite> state_writes;
+    std::vector<Slip> slips, search_slips;
+    std::vector<Jump> jumps;
+};
+
+static std::vector<std::string> split(const std::string &text, char separator) {
+    std::vector<std::string> parts;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, separator))
+        parts.push_back(item);
+    return parts;
+}
+
+static bool parse_case(const std::string &line, Case &spec) {
+    std::stringstream stream(line);
+    std::string token;
+    try {
+        while (stream >> token) {
+            size_t equal = token.find('=');
+            if (equal == std::string::npos)
+                return false;
+            std::string key = token.substr(0, equal), value = token.substr(equal + 1);
+            std::vector<std::string> parts = split(value, ':');
+            if (key == "name") spec.name = value;
+            else if (key == "model") spec.model = value;
+            else if (key == "cycles") spec.cycles = std::stol(value);
+            else if (key == "ref_offset") spec.ref_offset_ps = std::stod(value);
+            else if (key == "dco_phase") spec.dco_phase = std::stod(value);
+            else if (key == "scale") spec.scale = std::stod(value);
+            else if (key == "offset") spec.offset_ps = std::stod(value);
+            else if (key == "noise") spec.noise = std::stol(value) != 0;
+            else if (key == "histogram") spec.histogram = std::stol(value) != 0;
+            else if (key == "trace") spec.trace = std::stol(value) != 0;
+            else if (key == "seed") spec.seed = std::stoul(value);
+            else if (key == "record_from") spec.record_from = std::stol(value);
+            else if (key == "write" && parts.size() == 3)
+                spec.writes.push_back({std::stol(parts[0]), std::stoi(parts[1]), std::stoi(parts[2])});
+            else if (key == "on_state" && parts.size() == 3)
+                spec.state_writes.push_back(
+                    {std::stoi(parts[0]), std::stoi(parts[1]), std::stoi(parts[2])});
+            else if (key == "slip" && parts.size() == 2)
+                spec.slips.push_back({std::stol(parts[0]), std::stoi(parts[1])});
+            else if (key == "search_slip" && parts.size() == 2)
+                spec.search_slips.push_back({std::stol(parts[0]), std::stoi(parts[1])});
+            else if (key == "jump" && parts.size() == 2)
+                spec.jumps.push_back({std::stol(parts[0]), std::stod(parts[1])});
+            else
+                return false;
+        }
+    } catch (const std::exception &) {
+        return false;
+    }
+    return !spec.name.empty() && !spec.model.empty() && spec.cycles > 0;
+}
+
+// ---------------------------------------------------------------------------
+// Closed loop
+// ---------------------------------------------------------------------------
+
+class Loop {
+  public:
+    Loop(const Case &spec, const Model &model, VerilatedContext *context)
+        : spec(spec), model(model), logic(new Vpll_logic{context}),
+          noise_draw(spec.seed), detector_draw(spec.seed * 2654435761UL + 7) {}
+
+    void run();
+    std::string report() const;
+
+  private:
+    static constexpr double NEVER = 1e300;
+    enum State { SEARCH = 3, CORRECT = 4, RESTART = 5, MIDDLE = 7, TRACK = 8 };
+    enum Event { RISE, FALL, COUNT, ARRIVE, FB_LOW, DECIDE, SLIP, SLIP_LOW, EVENTS };
+
+    const Case &spec;
+    const Model &model;
+    std::unique_ptr<Vpll_logic> logic;
+    std::mt19937_64 noise_draw;
+    std::mt19937_64 detector_draw;
+    std::normal_distribution<double> gaussian{0.0, 1.0};
+    double when[EVENTS];
+
+    // DCO and divider
+    double now = 0, dco_time = 0, dco_phase = 0, period = 200, offset = 0;
+    double count_target = NEVER;
+    bool divider_held = true;
+    int band = -1, fine = -1, prop = -1;
+
+    // Detector and FB pulse
+    int pending_decision = 0, dropped = 0;
+    size_t next_slip = 0;
+    std::vector<Slip> slips;
+    std::vector<StateWrite> state_writes;
+
+    // Observations
+    double release = 0, phase_ps = 0, worst_phase = 0, locked_phase = NEVER;
+    long cycle = 0, search_cycle = -1, lock_cycle = -1, relock_cycle = -1, fail_cycle = -1;
+    long middle_cycle = -1, track_cycle = -1;
+    long lol_events = 0, first_lol = -1, lock_drops = 0, en_unlocked = 0, en_cycles = 0;
+    long locked_cycles = 0, cycle_slips = 0, moved_after_fail = 0;
+    long run_length = 0, longest_locked = 0, longest_track = 0;
+    int last_decision = -1, measured_band = -1, search_band = -1, corrected_band = -1;
+    int fail_band = -1, fail_fine = -1, fail_prop = -1;
+    bool last_lock = false;
+    int status_word = 0, divide_word = 0, entry_word = 0, regen = 0;
+    std::vector<long> histogram = std::vector<long>(257, 0);
+
+    double period_of(int b, int f, int p) const {
+        return spec.scale * (model.a[b] + model.b[b] * f - model.unit[b] * p) + offset;
+    }
+    void advance_dco() {
+        dco_phase += (now - dco_time) / period;
+        dco_time = now;
+    }
+    double count_edge() const {
+        return count_target >= NEVER ? NEVER : dco_time + (count_target - dco_phase) * period;
+    }
+    void eval() {
+        logic->eval();
+        follow_outputs();
+    }
+    void follow_outputs();
+    void rising_edge();
+    void falling_edge();
+    void arrive();
+    void slip();
+    void aim_slip();
+    void observe();
+    int read_register(int address) {
+        logic->reg_address = address;
+        logic->eval();
+        int value = logic->reg_read_data;
+        logic->reg_address = 6;
+        logic->eval();
+        return value;
+    }
+};
+
+// Codes and restart reach the DCO model as soon as the logic drives them.
+void Loop::follow_outputs() {
+    int new_band = logic->band, new_fine = logic->fine, new_prop = logic->prop;
+    if (new_band != band || new_fine != fine || new_prop != prop) {
+        advance_dco();
+        band = new_band;
+        fine = new_fine;
+        prop = new_prop;
+        period = period_of(band, fine, prop);
+    }
+    bool held = logic->restart;
+    if (held && !divider_held) {
+        divider_held = true;
+        count_target = NEVER;
+    } else if (!held && divider_held) {
+        // the first DCO edge after the release counts as one
+        advance_dco();
+        divider_held = false;
+        count_target = std::ceil(dco_phase) + 16 + logic->p - 1;
+    }
+}
+
+void Loop::rising_edge() {
+    // white frequency noise, a random step of the DCO's timing each cycle
+    advance_dco();
+    if (spec.noise)
+        dco_phase -= model.noise_ps * gaussian(noise_draw) / period;
+    for (const Jump &jump : spec.jumps)
+        if (jump.cycle == cycle + 1) {
+            offset += jump.period_ps;
+            period = period_of(band, fine, prop);
+        }
+
+    // register writes taken by this edge
+    logic->reg_write = 0;
+    for (const Write &write : spec.writes)
+        if (write.cycle == cycle + 1) {
+            logic->reg_write = 1;
+            logic->reg_address = write.address;
+            logic->reg_data = write.data & 0xffff;
+        }
+    for (StateWrite &write : state_writes)
+        if (write.state >= 0 && logic->state == write.state) {
+            logic->reg_write = 1;
+            logic->reg_address = write.address;
+            logic->reg_data = write.data & 0xffff;
+            write.state = -1;
+        }
+
+    logic->clk = 1;
+    eval();
+    logic->reg_write = 0;
+    logic->reg_address = 6;
+    eval();
+    cycle++;
+    observe();
+    if (spec.trace)
+        std::fprintf(stderr, "%ld %d %d %d %d %d %d %.2f\n", cycle, (int)logic->state, band, fine,
+                     prop, (int)logic->integrator, (int)logic->decision, phase_ps);
+}
+
+void Loop::falling_edge() {
+    logic->clk = 0;
+    eval();
+    if (!logic->decision_valid)
+        return;
+    int decision = logic->decision;
+    bool recording = logic->lock && cycle >= spec.record_from;
+    if (decision == last_decision) {
+        run_length++;
+    } else {
+        if (recording && last_decision >= 0 && spec.histogram)
+            histogram[std::min<long>(run_length, 256)]++;
+        run_length = 1;
+    }
+    last_decision = decision;
+    if (recording)
+        longest_locked = std::max(longest_locked, run_length);
+    if (logic->track && !logic->lock)
+        longest_track = std::max(longest_track, run_length);
+}
+
+// FB edge at the detector and the FB counter
+void Loop::arrive() {
+    double x = std::fmod(now - model.balance_ps - spec.ref_offset_ps, model.ref_ps);
+    if (x < 0)
+        x += model.ref_ps;
+    double half = model.ref_ps / 2;
+    phase_ps = x < half ? x : x - model.ref_ps;
+    int late = x < half;
+    if (std::min({x, std::fabs(x - half), model.ref_ps - x}) < model.window_ps / 2)
+        late = (int)(detector_draw() & 1);
+    pending_decision = late;
+    when[DECIDE] = now + model.decision_ps;
+    // A phase step of a quarter period between two FB edges in lock is a
+    // cycle slip, the sign of a lock at the wrong frequency.
+    if (logic->lock) {
+        if (locked_phase < NEVER && std::fabs(phase_ps - locked_phase) > model.ref_ps / 4)
+            cycle_slips++;
+        locked_phase = phase_ps;
+        if (cycle > lock_cycle + 64)
+            worst_phase = std::max(worst_phase, std::fabs(phase_ps));
+    } else {
+        locked_phase = NEVER;
+    }
+    if (dropped > 0) {
+        dropped--;
+        return;
+    }
+    logic->fb = 1;
+    eval();
+    when[FB_LOW] = now + 4 * period;
+}
+
+// A count added or lost between the divider and the FB counter, half a
+// cycle after the rising edge of its cycle
+void Loop::aim_slip() {
+    when[SLIP] = next_slip < slips.size()
+        ? spec.ref_offset_ps + model.ref_ps * slips[next_slip].cycle + model.ref_ps / 2 : NEVER;
+}
+
+void Loop::slip() {
+    const Slip &item = slips[next_slip];
+    if (item.counts < 0) {
+        dropped += -item.counts;
+    } else if (logic->fb) {
+        when[SLIP] = when[FB_LOW] + 50;
+        return;
+    } else {
+        logic->fb = 1;
+        eval();
+        when[SLIP_LOW] = now + 100;
+    }
+    next_slip++;
+    aim_slip();
+}
+
+void Loop::observe() {
+    bool lock = logic->lock;
+    int state = logic->state;
+    if (state == SEARCH && search_cycle < 0) {
+        search_cycle = cycle;
+        for (const Slip &item : spec.search_slips)
+            slips.push_back({cycle + item.cycle, item.counts});
+        std::sort(slips.begin() + next_slip, slips.end(),
+                  [](const Slip &one, const Slip &other) { return one.cycle < other.cycle; });
+        aim_slip();
+    }
+    if (state == SEARCH && search_band < 0)
+        measured_band = logic->band;
+    if (state == CORRECT && search_band < 0)
+        search_band = logic->band;
+    if (state == RESTART && search_band >= 0 && corrected_band < 0)
+        corrected_band = logic->band;
+    if (state == MIDDLE && middle_cycle < 0)
+        middle_cycle = cycle;
+    if (state == TRACK && track_cycle < 0)
+        track_cycle = cycle;
+    if (lock && lock_cycle < 0)
+        lock_cycle = cycle;
+    if (!lock && last_lock)
+        lock_drops++;
+    if (lock && !last_lock && lol_events > 0 && relock_cycle < 0)
+        relock_cycle = cycle;
+    last_lock = lock;
+    if (logic->lol_event && ++lol_events == 1)
+        first_lol = cycle;
+    if (logic->en_req) {
+        en_cycles++;
+        en_unlocked += !lock;
+    }
+    locked_cycles += lock;
+    if (logic->cal_fail) {
+        if (fail_cycle < 0) {
+            fail_cycle = cycle;
+            fail_band = logic->band;
+            fail_fine = logic->fine;
+            fail_prop = logic->prop;
+        } else if (logic->band != fail_band || logic->fine != fail_fine || logic->prop != fail_prop) {
+            moved_after_fail++;
+        }
+    }
+}
+
+void Loop::run() {
+    state_writes = spec.state_writes;
+    slips = spec.slips;
+    std::sort(slips.begin(), slips.end(),
+              [](const Slip &one, const Slip &other) { return one.cycle < other.cycle; });
+    dco_phase = spec.dco_phase;
+    offset = spec.offset_ps;
+
+    // reset, released a quarter period after time zero
+    logic->clk = 0;
+    logic->rst_n = 1;
+    logic->fb = 0;
+    logic->early = 0;
+    logic->late = 0;
+    logic->reg_write = 0;
+    logic->reg_address = 6;
+    logic->reg_data = 0;
+    logic->eval();
+    logic->rst_n = 0;
+    eval();
+    now = spec.ref_offset_ps + model.ref_ps / 4;
+    advance_dco();
+    logic->rst_n = 1;
+    eval();
+    release = now;
+
+    for (double &time : when)
+        time = NEVER;
+    when[RISE] = spec.ref_offset_ps + model.ref_ps;
+    when[FALL] = when[RISE] + model.ref_ps / 2;
+    aim_slip();
+
+    while (cycle < spec.cycles) {
+        when[COUNT] = count_edge();
+        int next = 0;
+        for (int event = 1; event < EVENTS; event++)
+            if (when[event] < when[next])
+                next = event;
+        now = when[next];
+        switch (next) {
+        case RISE:
+            rising_edge();
+            when[RISE] += model.ref_ps;
+            break;
+        case FALL:
+            falling_edge();
+            when[FALL] += model.ref_ps;
+            break;
+        case COUNT:
+            advance_dco();
+            dco_phase = count_target;
+            count_target += 16 + logic->p;
+            when[ARRIVE] = now + model.divider_ps;
+            break;
+        case ARRIVE:
+            when[ARRIVE] = NEVER;
+            arrive();
+            break;
+        case FB_LOW:
+        case SLIP_LOW:
+            when[next] = NEVER;
+            logic->fb = 0;
+            eval();
+            break;
+        case DECIDE:
+            when[DECIDE] = NEVER;
+            logic->late = pending_decision;
+            logic->early = !pending_decision;
+            eval();
+            break;
+        case SLIP:
+            slip();
+            break;
+        }
+    }
+
+    status_word = read_register(6);
+    divide_word = read_register(1);
+    entry_word = read_register(8);
+    regen = logic->regen_req;
+}
+
+std::string Loop::report() const {
+    std::ostringstream out;
+    auto item = [&](const char *name, double value) { out << ' ' << name << '=' << value; };
+    out << spec.name;
+    item("cycles", cycle);
+    item("lock_cycle", lock_cycle);
+    item("lock_us", lock_cycle < 0 ? -1.0
+         : (spec.ref_offset_ps + model.ref_ps * lock_cycle - release) * 1e-6);
+    item("relock_cycle", relock_cycle);
+    item("lock", logic->lock);
+    item("cal_fail", logic->cal_fail);
+    item("fail_cycle", fail_cycle);
+    item("moved_after_fail", moved_after_fail);
+    item("lol_events", lol_events);
+    item("first_lol", first_lol);
+    item("lock_drops", lock_drops);
+    item("en_req", logic->en_req);
+    item("en_cycles", en_cycles);
+    item("en_unlocked", en_unlocked);
+    item("regen_req", regen);
+    item("locked_cycles", locked_cycles);
+    item("slips", cycle_slips);
+    item("worst_phase_ps", worst_phase);
+    item("longest_locked", longest_locked);
+    item("longest_track", longest_track);
+    item("middle_cycle", middle_cycle);
+    item("track_cycle", track_cycle);
+    item("search_cycle", search_cycle);
+    item("measured_band", measured_band);
+    item("search_band", search_band);
+    item("corrected_band", corrected_band);
+    item("band", logic->band);
+    item("fine", logic->fine);
+    item("prop", logic->prop);
+    item("p", logic->p);
+    item("state", logic->state);
+    item("status", status_word);
+    item("divide", divide_word);
+    item("entry", entry_word);
+    item("period_ps", period);
+    if (spec.histogram) {
+        out << " histogram=";
+        bool first = true;
+        for (size_t length = 1; length < histogram.size(); length++)
+            if (histogram[length]) {
+                out << (first ? "" : ",") << length << ':' << histogram[length];
+                first = false;
+            }
+        if (first)
+            out << "none";
+    }
+    return out.str();
+}
+
+// ---------------------------------------------------------------------------
+// Main: one case a line on standard input, one result a line out
+// ---------------------------------------------------------------------------
+
+int main(int argc, char **argv) {
+    std::unique_ptr<VerilatedContext> context(new VerilatedContext);
+    context->commandArgs(argc, argv);
+    std::vector<std::pair<std::string, Model>> models;
+    std::string line;
+    long number = 0;
+    std::cout.precision(8);
+    while (std::getline(std::cin, line)) {
+        number++;
+        if (line.empty() || line[0] == '#')
+            continue;
+        Case spec;
+        if (!parse_case(line, spec)) {
+            std::fprintf(stderr, "harness: line %ld is not a case: %s\n", number, line.c_str());
+            return 2;
+        }
+        auto found = std::find_if(models.begin(), models.end(),
+                                  [&](const std::pair<std::string, Model> &entry) {
+                                      return entry.first == spec.model;
+                                  });
+        if (found == models.end()) {
+            Model model;
+            if (!read_model(spec.model, model)) {
+                std::fprintf(stderr, "harness: cannot read parameters %s\n", spec.model.c_str());
+                return 2;
+            }
+            models.emplace_back(spec.model, model);
+            found = models.end() - 1;
+        }
+        Loop loop(spec, found->second, context.get());
+        loop.run();
+        std::cout << loop.report() << std::endl;
+    }
+    return 0;
+}

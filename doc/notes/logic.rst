@@ -1,0 +1,567 @@
+Loop logic
+==========
+
+The loop logic is synthesisable SystemVerilog in ``rtl/``, one module a file,
+clocked by the buffered 250 MHz reference. It searches the band, acquires
+and tracks the DCO with a bang-bang loop filter in three gears, detects lock
+and loss of lock, and raises the gate and mode requests. A part with no
+presets starts, calibrates and locks by itself after reset.
+
+1 Design
+--------
+
+The modules are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - content
+   * - ``pll_logic``
+     - top, detector decision register, bank code, requests
+   * - ``registers``
+     - register file, N check
+   * - ``fb_counter``
+     - 8-bit Gray FB counter in the FB domain, two-flop synchroniser
+   * - ``lock_detect``
+     - run of equal decisions, 64-cycle FB count window
+   * - ``sequencer``
+     - start-up, band search and correction, gears, lock, rails, timeout,
+       cal_fail
+   * - ``loop_filter``
+     - integrator with clamp, proportional path, sigma-delta, fine code, cell
+   * - ``gear_shift``
+     - gear-shift test and mean of the applied code
+   * - ``band_table``
+     - bank setting and counts a band of each band, generated
+
+The detector output is registered on the falling REF edge, half a period
+after the comparison, and the codes change on the next rising edge. A
+decision therefore reaches the DCO one reference cycle after the FB edge
+that made it. A late decision (FB after REF) makes the DCO faster: the cell
+is switched on, the integrator steps up and, in the acquisition and middle
+gears, the proportional step is added to the fine code. Higher band, fine
+and bank codes all mean a faster DCO.
+
+The proportional bank code on ``prop`` is the bank setting of the present
+band while the cell is on and 0 while it is off. The fine code is the
+integer part of the integrator plus the carry of a first-order sigma-delta
+on its 8 fraction bits, plus the proportional step, plus the signed offset
+of register 5, clamped to 0 to 511.
+
+The ports of ``pll_logic`` are given below. The co-simulation wrapper
+carries clk, rst_n, fb, early and late in, and band, fine, prop, p,
+restart, en_req, regen_req, lock and cal_fail out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction, width
+     - content
+   * - clk, rst_n
+     - in
+     - buffered REF, asynchronous reset (low)
+   * - fb, early, late
+     - in
+     - divider output, detector outputs
+   * - reg_write, reg_address, reg_data
+     - in, 1, 4, 16
+     - register write, sampled on the rising REF edge
+   * - reg_read_data
+     - out, 16
+     - register at reg_address, combinational
+   * - band, fine, prop
+     - out, 6, 9, 4
+     - DCO codes
+   * - p, restart
+     - out, 4, 1
+     - divider modulus N - 16, divider restart (also while in reset)
+   * - en_req, regen_req
+     - out
+     - gate request (lock and control bit 4), regeneration (control bit 5)
+   * - lock, cal_fail
+     - out
+     - locked, calibration failed
+   * - decision, decision_valid, track, lol_event, state, integrator
+     - out, 1, 1, 1, 1, 4, 17
+     - observation for benches
+
+2 Start-up and lock time
+------------------------
+
+After reset, or a reload strobe, the sequencer runs the steps below. The
+cycles are reference cycles of the logic bench's run cold_tt_n26 with start
+phase 2 (section 8), counted from the release of reset, which includes
+three cycles of register writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - state
+     - action
+     - cycles
+   * - 1
+     - SETTLE
+     - codes at mid-scale (band 32, fine 256, cell off) while the bias settles
+     - 16
+   * - 2
+     - SEARCH
+     - binary search over 6 bits, FB edges counted in windows of 16, 16, 16,
+       32, 64 and 128 cycles, 4 cycles of settling before each
+     - 296
+   * - 3
+     - CORRECT
+     - band from the last 128-cycle count
+     - 1 to 3
+   * - 4
+     - RESTART
+     - divider restart on a REF edge, integrator to mid-scale
+     - 1
+   * - 5
+     - ACQUIRE
+     - acquisition gear until a quiet span of 32 decisions (section 3)
+     - 64
+   * - 6
+     - MIDDLE
+     - middle gear until a quiet span of 64 decisions
+     - 66
+   * - 7
+     - TRACK
+     - tracking gear, 64-cycle lock windows until one passes (section 4)
+     - 66
+   * - 8
+     - LOCKED
+     - lock asserted, gate request raised if control bit 4 is set
+     -
+
+That cold start locked at cycle 516 (2.06 us). Over the logic bench's cold
+starts and search residuals the latest lock was 2.90 us (section 8).
+
+The band correction uses the count C of the last search window, taken on
+the band m that the window measured. The band becomes
+m - round((C - 128) / counts a band), with the counts a band of band m
+from the band table. This replaces the decision of the last bit, and it
+undoes a search that an early short window sent one or more bands the
+wrong way. A corrected band more than 2 bands past band 0 or 63 sets
+cal_fail at once, because the fine bank reaches only about a band and a
+half beyond the last band. A band past an end stop by 1 or 2 is clamped
+to the end stop, and acquisition decides.
+
+Acquisition, the middle gear and tracking share a timeout of 512 cycles
+from RESTART to lock. The first timeout restarts the band search, and the
+second sets cal_fail. A timeout retry adds about 512 + 300 + 200 cycles, so
+a part that needs it locks after about 4 us.
+
+3 Gears and gains
+-----------------
+
+The gains scale with the bank setting S of the band in use. The setting is
+chosen for an edge step of about 0.45 ps a reference cycle, so S is
+inversely proportional to the unit's edge step, and a gain of k S fine LSB
+moves the edge by the same number of picoseconds a cycle at every band and
+corner. The gains are parameters of ``loop_filter`` and are given below.
+The edge moves in ps assume the planned bank unit of about 0.12 fine LSB,
+for which one fine LSB moves the edge by about 3.75 / S ps a cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gear
+     - proportional path
+     - integral step a cycle
+     - at S = 6
+     - edge move a cycle
+   * - acquisition
+     - cell plus 6 S fine LSB
+     - 96 S / 256 LSB
+     - 36 LSB, 2.25 LSB
+     - 22.5 ps, 1.4 ps
+   * - middle
+     - cell plus S fine LSB
+     - 16 S / 256 LSB
+     - 6 LSB, 0.38 LSB
+     - 3.75 ps, 0.23 ps
+   * - tracking
+     - cell only (bank setting S)
+     - S / 256 LSB
+     - 0.72 LSB, 0.023 LSB
+     - 0.45 ps, 0.015 ps
+
+The tracking integral step follows the setting, so ki/kp stays near 1/31.
+The integrator has 9 integer and 8 fraction bits of fine LSB and is clamped
+at 0 and 511 + 255/256.
+
+A gear shifts when a span of quiet 16-decision blocks has passed, two
+blocks in acquisition and four in the middle gear. A block is quiet when
+no run of equal decisions in it exceeds 6. The FB count over the span must
+also be its length ±1. A slipping loop fails one of the two tests at any
+frequency error: its runs stay at 6 or less only when the error is above
+about 8 %, and then the count is off by 2 or more. A span restarts after a
+noisy block or a failed count.
+
+At the shift the integrator is loaded with the mean of the applied code
+over the span, proportional steps included. The acquisition limit cycle
+has a period of about 6 cycles, so a shorter mean, or one of the
+integrator alone, would leave several LSB of error (section 9.2). With a
+span of 64 decisions the middle gear hands over within about 0.3 LSB,
+which the cell holds.
+
+A rail is counted when the integrator sits at a clamp through 32 equal
+decisions. It moves the band one step toward the rail and repeats
+acquisition from mid-scale. A second rail, or a rail at band 0 or 63, sets
+cal_fail. Rail steps and the timeout are disarmed after a preset into
+tracking and after a held loss of lock, so the band never moves there.
+
+4 Lock and loss of lock
+-----------------------
+
+Lock is declared at the end of a 64-cycle window in tracking gear whose FB
+count is 64 ±1 and in which no run of equal decisions exceeds 48. Loss of
+lock is armed only in lock, and is any of: a 64-cycle count off by 2 or
+more, a run of more than 128 equal decisions, or the integrator at a clamp.
+It restarts the sequence at the band search, or, with control bit 3 set,
+drops lock and returns to tracking with the band held. Status bit 3 records
+that it happened.
+
+Both run limits were set from the run lengths of the noisy model. The DCO
+carries white frequency noise of 0.59 ps rms a reference cycle
+(-85 dBc/Hz at 1 MHz from 6 GHz), drawn from fixed seeds. The statistics
+were made by ``python3 benches/logic.py --statistics`` with the model case
+files of section 8: a cold start at each corner and N from 20 to 26,
+followed by 10\ :sup:`6` locked cycles with the run lengths recorded. The
+tail of the run-length distribution is exponential, and a fit to the runs
+of 20 and more extrapolates it. The worst N of each corner is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - longest run in 10\ :sup:`6` cycles
+     - tail e-folding (runs)
+     - run over 48 in a lock window
+     - runs over 64 in 10\ :sup:`5` cycles
+     - runs over 128 in 10\ :sup:`5` cycles
+   * - tt_0p70v_25c
+     - 72 (N = 25)
+     - 4.50 to 5.46
+     - 3.2e-3 (N = 25)
+     - 0.25 (N = 25)
+     - 1.8e-6 (N = 22)
+   * - ss_0p665v_125c
+     - 68 (N = 24)
+     - 4.39 to 5.65
+     - 4.1e-3 (N = 23)
+     - 0.38 (N = 23)
+     - 4.5e-6 (N = 23)
+   * - ff_0p735v_m40c
+     - 70 (N = 24)
+     - 4.24 to 5.13
+     - 2.1e-3 (N = 24)
+     - 0.14 (N = 22)
+     - 5.3e-7 (N = 22)
+
+A loss-of-lock limit of 64 would trip up to 0.38 times in 10\ :sup:`5`
+locked cycles. A lock limit of 16 would refuse about half of the lock
+windows, because a 64-cycle window holds 0.52 to 0.76 runs over 16 on
+average over the corners and N. A limit of 128 leaves 4.5e-6 expected
+trips in 10\ :sup:`5` cycles at the worst corner, and 48 refuses at most
+0.4 % of lock windows. The worst corner is
+the one whose setting leaves the smallest edge step (ss, band 59, 0.40 ps
+in the present table). A slipping loop cannot pass the lock window, because
+the gear-shift test hands over only a loop whose frequency is within the
+middle gear's hold.
+
+5 Failure flags and requests
+----------------------------
+
+cal_fail is set, lock is held low, the gate request is closed and every
+code is held when a rail repeats, when the timeout repeats, or when the
+corrected band lies more than 2 bands past an end stop. Only reset or the
+reload strobe leaves it.
+
+en_req is lock and control bit 4, so the gate opens only in lock and only
+if allowed. regen_req is control bit 5. A write of N outside 20 to 26
+leaves N unchanged and sets status bit 2, which a legal write clears.
+
+6 Band table
+------------
+
+``rtl/band_table.sv`` is generated by ``python3 tools/band_table.py``,
+which reads the band_table.csv that the dco bench writes at each corner.
+For each band it picks the setting from 4 to 15 whose edge step
+(setting × unit_edge_ps) is nearest 0.45 ps in the worst of the corners
+where the band is in use, and the counts a band in a 128-cycle window
+(128 × band_step_hz / f_mid_hz, the mean over those corners) with 4
+fraction bits. A band that no corner uses takes the values of all three.
+The generator fails on a missing file, a missing band, a garbled row, or
+a unit_edge_ps that disagrees with unit_hz and f_mid_hz.
+
+The present table is provisional. It was generated from band tables
+derived from the first-loop figures (mamspineclock architecture, section 8:
+a cell of 1.2 fine LSB with a bank unit of a tenth of it, edge steps of
+0.61 to 0.86 ps at tt, 0.92 to 1.15 ps at ss and 0.38 to 0.52 ps at ff over
+5.0 to 6.5 GHz), because the dco bench did not yet write band_table.csv.
+With it the chosen edge step spans 0.41 to 0.48 ps at tt, 0.40 to 0.50 ps
+at ss and 0.43 to 0.47 ps at ff. It must be regenerated from the dco
+bench's tables, and the logic bench rerun, before the logic is signed off.
+
+The table is a ROM, not a register file. A writable table of 64 entries of
+12 bits would take 768 flip-flops, more than twice the 292 of the whole
+logic. The setting follows a ratio of capacitances, which moves alike for
+every band, so a correction after silicon would be common to all bands.
+Register 7 adds a signed offset to every band's setting (the result is
+clamped to 1 to 15), and register 8 reads back the entry in use.
+
+7 Registers
+-----------
+
+The registers are listed below. Writes take effect on the next rising REF
+edge. The reset values of registers 0 to 4 are parameters of
+``pll_logic``, and the loop filter resets to the same integrator and cell,
+so that a co-simulated run that starts from preset codes has them from the
+moment reset is asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - bits
+     - content
+     - reset value
+   * - 0
+     - 0 run, 1 preset start, 2 preset into tracking, 3 hold loss-of-lock
+       restart, 4 gate allowed, 5 regeneration, 6 reload (strobe)
+     - control
+     - CONTROL_RESET (run, gate allowed)
+   * - 1
+     - 4:0
+     - N, written only for 20 to 26
+     - DIVIDE_RESET (24)
+   * - 2
+     - 5:0
+     - preset band
+     - BAND_RESET (32)
+   * - 3
+     - 8:0
+     - preset integrator, whole LSB
+     - INTEGRATOR_RESET[16:8] (256)
+   * - 4
+     - 7:0 fraction, 8 cell
+     - preset integrator fraction and cell state
+     - INTEGRATOR_RESET[7:0], CELL_RESET (0, off)
+   * - 5
+     - 9:0
+     - signed fine-code offset
+     - 0
+   * - 6
+     - 0 lock, 1 cal_fail, 2 N rejected, 3 loss of lock seen, 7:4 state,
+       8 rail step taken, 9 timeout retry taken
+     - status, read only
+     -
+   * - 7
+     - 3:0
+     - signed offset added to the bank setting of every band
+     - 0
+   * - 8
+     - 3:0 setting in use, 11:4 counts a band (4 fraction bits)
+     - band table entry of the present band, read only
+     -
+
+The state codes on ``state`` and in status bits 7:4 are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - state
+     - code
+     - state
+   * - 0
+     - IDLE
+     - 6
+     - ACQUIRE
+   * - 1
+     - LOAD (preset)
+     - 7
+     - MIDDLE
+   * - 2
+     - SETTLE
+     - 8
+     - TRACK
+   * - 3
+     - SEARCH
+     - 9
+     - LOCKED
+   * - 4
+     - CORRECT
+     - 10
+     - FAIL
+   * - 5
+     - RESTART
+     -
+     -
+
+A preset start loads the preset band, integrator and cell. With bit 2 it
+enters tracking gear at once, with no divider restart and with rail steps
+and the timeout disarmed, as the co-simulated loop runs need. Without it
+the preset integrator goes through RESTART into acquisition.
+
+8 Verification
+--------------
+
+The logic bench, ``python3 benches/logic.py``, Verilates ``pll_logic`` with
+a C++ harness (``benches/logic/harness.cpp``) that closes the loop around
+the model's equations, event by event in time.
+
+* The DCO is a phase integrator whose period at band b, fine code c and
+  bank code s is a_ps + b_ps c - unit_ps s, with the curves of each corner.
+  It takes the codes at the instant the logic drives them.
+* The divider gives an FB edge every N DCO periods, divider_ps after the
+  edge that ends the count, and restarts on the logic's restart.
+* The detector decides late when FB arrives more than balance_ps after REF
+  (within half a period), decision_ps after the FB edge, and at random
+  inside the metastable window.
+* Every closed-loop run carries white frequency noise of noise_ps rms a
+  reference cycle. Noise, detector and start phases use fixed seeds.
+
+The parameters come from the model case files ``model_tt.txt``,
+``model_ss.txt`` and ``model_ff.txt``, in ``tests/cases/`` unless
+``--cases`` or the variable ``LOGIC_MODEL_CASES`` names another folder.
+The bench exits non-zero when a file is missing or garbled, or when the
+build, a run or the reset test cannot run. It prints one line a case with
+its result (1 or 0) and key figure, then ``cases``, ``failures`` and
+``reset_unknown_outputs``.
+
+The model case files of ``tests/cases/`` are written by
+``tools/model_cases.py`` from the model bench, and did not yet exist when
+this section was written. The bench therefore cannot run in signoff until
+they do. The results below come from a run with provisional model case
+files derived from the first-loop figures (the curves behind the
+provisional band table of section 6, divider 30 to 70 ps, balance -2 to
+-3.5 ps, decision 20 to 50 ps, window 0.4 to 0.8 ps, noise 0.59 ps), with
+the provisional band table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cases
+     - runs
+     - content
+     - result
+   * - cold_CORNER_nN (21)
+     - 4 start phases each
+     - cold start at every corner and N from 20 to 26, lock within 4 us,
+       held to the end at the right frequency
+     - all pass, latest lock 2.26 us at tt, 2.70 us at ss, 2.39 us at ff
+   * - residual_CORNER_nN (21)
+     - 5 each
+     - target 0, ±0.25 and ±0.45 of a band step from a band centre
+     - all pass, latest lock 2.39 us at tt, 2.90 us at ss, 2.38 us at ff,
+       fine residual up to 173 LSB
+   * - search_slip (4)
+     - up to 35 each
+     - last search window one band off each way at ss N = 26 and ff N = 20
+       (a count slip in the bit 1 or bit 2 window where needed), corrected
+     - all pass, corrected to the band of the unforced run
+   * - fine_residual (12)
+     - N = 20, 23, 26
+     - preset ±160 and ±250 fine LSB from the right code into acquisition
+     - all pass with no false lock; tt ±250 and ss ±160 and ±250 lock only
+       after a timeout retry, at 3.9 to 4.3 us
+   * - far_band_tt (2)
+     - 1 each
+     - preset band 6 away into acquisition
+     - pass, no gear shift before the timeout, lock after the search retry
+       at 4.01 and 4.07 us
+   * - shift_residual (6)
+     - 1 each
+     - fine offset of ±10 LSB written as acquisition hands over
+     - all pass, lock by 2.32 us, no loss of lock
+   * - out_of_range (6)
+     - 1 each
+     - every DCO frequency scaled so that the target is 10 % outside the range
+     - all pass, cal_fail at 1.28 to 1.31 us, never locked, gate closed,
+       codes held
+   * - illegal_n_31, illegal_n_19
+     - 1 each
+     - N written in lock
+     - pass, rejected, flagged, still locked
+   * - gate_after_lock, regen_request
+     - 2 each
+     - gate request only in lock and when allowed, regen_req from bit 5
+     - pass
+   * - loss_of_lock (4)
+     - 1 each
+     - DCO three bands faster after lock, and once with the restart held
+     - pass, loss of lock after 16 to 48 cycles, relock 2.12 to 2.38 us after
+       the jump; held: band kept, lock low
+   * - noisy_hold (3)
+     - N = 20 to 26
+     - noisy cold start and 10\ :sup:`5` locked cycles at each corner
+     - all pass, no loss of lock, longest run 64
+
+Of the 83 cases none failed. The bench took 21.9 CPU seconds to build (two
+jobs) and 3.2 CPU seconds for the 410 runs.
+
+The reset test (``benches/logic/reset_tb.sv``) runs in Icarus with three
+instances: the default cold start, a preset start, and a preset into
+tracking with the cell on. It checks every output of each for unknown
+bits in reset, at release and after every edge of the next 48 cycles while
+FB and the detector toggle, and prints ``reset_unknown_outputs`` (0, in
+0.15 CPU seconds). ``python3 benches/logic.py --reset`` runs it alone and
+exits non-zero on any unknown output.
+
+Synthesis with Yosys (generic cells, not the kit's flow) gave 292
+flip-flops, of which 8 are in the FB domain and 10 on the falling REF
+edge, and about 2070 gates.
+
+9 Design failures
+-----------------
+
+9.1 Band correction ran away
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found by the bench. At tt N = 22 and at four other points the part set
+cal_fail right after the search. The remainder of the division was compared
+as a concatenation, which is unsigned, so a negative remainder looked large
+and the subtraction ran to 63 bands. The comparison is now signed.
+
+9.2 Tracking ran one way after the gear shift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a mean over the last 16-decision block at each shift, tracking began
+2 to 7 LSB off, ran up to 156 equal decisions, and at tt N = 23 timed out
+and locked at 4.56 us. The limit cycle of the acquisition and middle gears
+has a period of about 6 cycles, which a 16-cycle block does not divide.
+The shift now loads the mean of the applied code over a span of 32 or 64
+decisions, and the middle gear's proportional step was lowered to S fine
+LSB.
+
+9.3 Timeout retry could not recover a wrong band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A preset 4 to 12 bands from the target slipped through acquisition without
+railing, because a slipping loop's decisions almost balance. The timeout
+retried acquisition on the same band and then set cal_fail. The retry now
+restarts the band search.
+
+9.4 Cycle slips counted at the lock boundaries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found in the bench itself. Slips were counted as FB edges minus REF cycles
+in lock, which read -1 or -2 in good locks because the two counts start and
+end on different edges. A slip is now a phase step of more than a quarter
+period between two FB edges in lock.
+
+9.5 Large residuals outlast the timeout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A slipping bang-bang loop pulls in at about ki kp / Δ a cycle, where Δ is
+the frequency error as edge move a cycle. At ss a start 250 LSB off is
+215 ps a cycle against a proportional step of 21 ps, which needs about 860
+cycles, more than the 512 of the timeout. Such a part locks after the
+timeout's search retry, at 3.9 to 4.3 us. A cold start leaves at most
+about 175 LSB after the band correction, well inside one timeout. This is
+accepted and not changed.
