@@ -154,6 +154,20 @@ def sine_amplitude(time, value, frequency):
     return math.hypot(cosine, sine), math.atan2(-sine, cosine)
 
 
+def tone_residual(time, value, frequency):
+    """value less its least-squares offset, linear trend and tone at frequency."""
+    time, value = _series(time, value, minimum=5)
+    if frequency <= 0:
+        raise ValueError("tone frequency must be positive")
+    if (time[-1] - time[0]) * frequency < 1.0:
+        raise ValueError("record holds less than one period of the %.6g Hz tone" % frequency)
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.ones_like(time), time - time.mean(),
+                             np.cos(omega * time), np.sin(omega * time)])
+    coefficients, _, _, _ = np.linalg.lstsq(basis, value, rcond=None)
+    return value - basis @ coefficients
+
+
 def jitter_transfer(edges_in, edges_out, jitter_frequency, settle=0):
     """Ratio of output to input sinusoidal TIE at the jitter tone.
 

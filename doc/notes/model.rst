@@ -1,0 +1,520 @@
+Behavioural loop model
+======================
+
+The behavioural loop is the whole PLL in ngspice with its DCO, divider and
+detector replaced by models, and with the loop logic of ``rtl/``
+co-simulated in Icarus through d_cosim, as in the transistor loop. Every
+parameter of the models is measured at the corner of the run, from the
+transistor blocks and through the corner's own header and netlist. The
+model bench (``benches/model.py``) makes these block measurements, writes
+them to ``model_fit.csv`` in its run folder, and runs the loop for the
+specification's lock time from cold start and its tracking bandwidth. The
+block measurements themselves are in ``benches/blockfit.py``, which the
+loop bench and the crossing runs can import.
+
+1 Model
+-------
+
+The parts of the model and the block measurements behind them are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - model
+     - parameters, all measured at the corner
+   * - DCO
+     - Verilog-A (``models/dco.va``), built by OpenVAF in each run folder
+     - period a + b·fine − unit·bank of each of the 64 bands
+   * - divider
+     - divided phase inside the Verilog-A DCO, FB taken from it
+     - start count after restart, delay from the DCO edge to FB
+   * - reference buffer
+     - REF edges placed at the detector pins
+     - delay
+   * - detector
+     - XSPICE ``d_dff``, clocked by FB, data REF
+     - balance point, decision delay
+   * - logic
+     - ``rtl/`` in Icarus through d_cosim, wrapper written by
+       ``benches/loopdeck.py``
+     - none, the RTL as it stands
+   * - ring noise
+     - seeded frequency offset into the DCO, one value a reference cycle
+     - 0.59 ps rms phase a reference cycle
+
+1.1 DCO and divider
+~~~~~~~~~~~~~~~~~~~
+
+The Verilog-A DCO reads its band, fine and bank codes from the logic's
+bridges and takes the period of the band in use from 192 parameters
+(``a_00`` to ``u_63``). Its phase node integrates the frequency, scaled by
+one plus the noise input. A second node holds the divided phase in FB
+cycles. It is held while ``restart`` is high, so that the first FB edge
+comes the divider's start count, less half a cycle (the mean DCO phase at
+the release), after the release, and it then advances at the DCO frequency
+over 16 + p, where p comes from the logic. FB rises where
+the divided phase is whole and stays high for a quarter of its cycle. The
+DCO-rate outputs ``out`` and ``tap`` are held low unless a transistor
+divider or spine is attached (``edges=1``), so ngspice steps at the
+reference rate. Each step is bounded so that one time point lands 0.05 ps
+before every FB crossing and the next 0.025 ps after it.
+
+1.2 Reference, detector and logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+REF is a PWL source whose rising crossings are the reference edges at the
+detector pins, placed one reference buffer delay after the source edges and
+then earlier by the divider delay less the balance point. The ``d_dff`` then
+decides at zero offset, and the phase that the bench reports (FB crossing
+less REF crossing) is the offset at the detector pins less the balance
+point. Its clock-to-output delay is the measured decision delay. The logic
+sees FB through a 50 ps buffer, which keeps the FB counter clear of REF,
+and its outputs change 10 ps after REF (ngspice traps met in this design,
+section 9).
+
+The wrapper has one input vector {clk, rst_n, fb, early, late} and one
+output vector of 28 bits, {band, fine, prop[3:0], p, restart, en_req,
+regen_req, lock, cal_fail}.
+
+1.3 Noise
+~~~~~~~~~
+
+White frequency noise of c = 8.8e-17 s (-85 dBc/Hz at 1 MHz from 6 GHz)
+gives 0.59 ps rms of random phase a reference cycle. The bench draws one
+fractional frequency offset a reference cycle, N(0, 0.59 ps / 4 ns), from a
+fixed seed for each run, and the DCO holds it from one REF edge to the
+next, so that in lock each FB interval carries one value whole. The rms of
+the drawn values is printed (``noise_ps_drawn``).
+
+2 Block measurements
+--------------------
+
+The block measurements are listed below. The DCO runs use the dco bench's
+deck (``benches/dco.py``), and the others are the divider, detector and
+reference buffer checks that were run by hand before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - runs
+     - method
+   * - tuning curve of each band
+     - 64 bands at fine 0, 256 and 511, bank 0, 2 cycles after 2 of settling
+     - f = 1/(a + b·code) by least squares on the period
+   * - bank unit
+     - bank codes 0, 1, 2, 4, 8 and 15 at fine 256, 16 cycles after 2, at the
+       bands that serve 5.0, 5.75 and 6.5 GHz
+     - period step against code 0 fitted as unit × code by weighted least
+       squares, and each single bit's step in units of the fit (its binary
+       weight, printed)
+   * - divider delay and start count
+     - N = 20 at 5.0 GHz and N = 26 at 6.5 GHz, two FB periods after restart
+     - FB crossing less the clock crossing before it, clock from a 4-fin
+       inverter, FB loaded by a detector and a bridge
+   * - balance point
+     - bisection of the data offset over 12 steps, once after a low and once
+       after a high decision
+     - FB minus REF crossing at the pins, mean of the two histories
+   * - decision delay
+     - offsets of 36 ps late and 24 ps early
+     - clock crossing to the rising output, the slower of the two
+   * - metastable window
+     - offsets 1 ps and 0.01 ps from each threshold
+     - history span plus twice the offset at which the decision takes twice
+       the far delay, from tau of the two near points
+   * - reference buffer delay
+     - 20 ps and 50 ps source edges through 50 Ohm
+     - source crossing to buffer crossing, 20 ps case used
+
+The bank unit of every band is the mean ratio of the measured unit to the
+fine slope of its band (the magnitude of b), times that band's slope. Both
+are series units on the same ring node, so the ratio holds over the bands,
+and the printed ratio of each measured band shows how well. No constant of
+the first loop (a band step of 105 MHz or an LSB of 1 MHz) is left in the
+model.
+
+3 Model runs
+------------
+
+The bench runs the loop as listed below, at most three ngspice processes at
+once, each in its own folder under ``loops``. Every run has the noise on
+with its own seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - start
+     - length
+     - figure
+   * - cold start, N = 20 to 26, REF source edges at 1, 2.33 and 3.67 ns
+       (three start phases)
+     - reset, no presets, the logic's own sequence with loss-of-lock
+       restart armed
+     - 1100 reference cycles (4.4 us)
+     - ``lock_time_us``
+   * - jitter transfer, N = 20, 23 and 26, tones of 1.5, 3, 5, 8, 13, 21 and
+       35 MHz at 1.5 ps peak on REF
+     - preset codes in tracking gear, loss-of-lock restart held
+     - 1100 reference cycles, fitted after cycle 160
+     - ``track_bw_mhz``
+
+The lock time of a run is the REF edge at which lock rose for the last time
+and then held to the end of the run. A run that ends out of lock counts as
+its length. Each run prints its lock time, band, cal_fail, loss-of-lock
+events, the first cycle in tracking gear and the longest run of equal
+decisions there. ``lock_time_us`` is the worst run, printed with its N and
+phase.
+
+The jitter transfer at each tone is the ratio of the tone in the FB edge
+times to the tone in the REF edge times, both fitted with an offset and a
+trend. The bandwidth is the half-power crossing, interpolated in dB against
+log frequency, and the peaking is the largest gain. A transfer above half
+power at every tone gives the highest tone as a lower bound, and one below
+half power at the lowest tone stops the bench. The detector-input jitter
+printed beside it is the rms phase at the detector with the tone's own part
+fitted out, the median over the tones (``detector_jitter_ps_n*``), and the
+largest rms with the tone in (``detector_jitter_tone_ps_n*``).
+
+4 Agreement checks
+------------------
+
+The FB and REF edges that the logic logs are compared with the interpolated
+crossings of the same run, less the known bridge and buffer delays. Every
+run must agree to 0.2 ps, otherwise the bench fails. An FB event logged
+less than 15 ps after a REF edge is not compared, because d_cosim hands it
+over at the REF edge's time (ngspice traps met in this design, section 9).
+The detector itself is an XSPICE flip-flop and sees the bridge events at
+their own times. In a two-edge bench it decided right down to 0.01 ps of
+separation.
+
+5 Results
+---------
+
+The figures below come from ``signoff sim signoff/mamspineclock.toml model
+--corner NAME`` at the three corners, in runs that ended at 00:42 (tt),
+00:55 (ss) and 01:06 (ff) on 21 December, with the logic at commit f4f1f75
+and the DCO with its 4-bit proportional bank. The block figures are given
+first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - fine LSB at band 0 and band 63 (MHz)
+     - 0.213, 2.699
+     - 0.124, 1.684
+     - 0.376, 4.157
+   * - bands of the bank runs
+     - 40, 45, 49
+     - 56, 59, 61
+     - 8, 18, 25
+   * - bank unit at those bands (fs of period)
+     - 3.07, 2.98, 2.83
+     - 4.45, 4.11, 3.87
+     - 1.74, 1.86, 1.66
+   * - its resolution (fs)
+     - 0.08, 0.06, 0.13
+     - 0.74, 0.77, 0.83
+     - 0.04, 0.05, 0.05
+   * - unit over fine slope, mean of the bands
+     - 0.1031
+     - 0.1074
+     - 0.0973
+   * - single-bit steps over their binary weight
+     - 0.96 to 1.18
+     - 0.95 to 1.12
+     - 0.76 to 1.08
+   * - divider delay (ps)
+     - 25.92
+     - 37.54
+     - 18.65
+   * - divider start count (DCO edges)
+     - 15
+     - 15
+     - 15
+   * - balance point, FB minus REF (ps)
+     - -2.567
+     - -4.012
+     - -1.800
+   * - history span of the threshold (ps)
+     - -0.99
+     - -1.05
+     - -1.00
+   * - decision delay (ps)
+     - 18.58
+     - 27.03
+     - 13.41
+   * - regeneration time constant (ps)
+     - 4.18
+     - 5.06
+     - 2.41
+   * - metastable window (ps)
+     - 1.05
+     - 1.09
+     - 1.02
+   * - reference buffer delay and duty, 20 ps edges
+     - 10.93 ps, 50.03 %
+     - 13.72 ps, 50.04 %
+     - 8.86 ps, 50.03 %
+
+The divider delays of N = 20 at 5.0 GHz and N = 26 at 6.5 GHz agreed to
+0.06 ps at every corner. The smallest single-bit step at ff (0.76 of its
+weight, bit 0 at band 8) lies well outside its resolution, and it is
+printed and not corrected, because the model uses the fitted unit.
+
+The loop figures of the same runs follow. Lock times are the worst of the
+21 cold starts, bandwidths the worst of N = 20, 23 and 26.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - ``lock_time_us``
+     - 2.757 (N = 22, 0 deg)
+     - 2.950 (N = 25, 120 deg)
+     - 2.380 (N = 21, 240 deg)
+   * - lock times of the 21 runs (us)
+     - 2.18 to 2.76
+     - 2.18 to 2.95
+     - 2.18 to 2.38
+   * - bands at lock
+     - 40 to 49
+     - 56 to 61
+     - 8 to 25
+   * - cal_fail and loss-of-lock events
+     - none
+     - none
+     - none
+   * - longest run of equal decisions in tracking gear
+     - 49
+     - 49
+     - 48
+   * - ``track_bw_mhz``
+     - 6.68 (N = 23)
+     - 6.25 (N = 26)
+     - 6.69 (N = 23)
+   * - bandwidth at N = 20, 23, 26 (MHz)
+     - 4.37, 6.68, 6.04
+     - 4.73, 6.16, 6.25
+     - 5.66, 6.69, 6.54
+   * - peaking at N = 20, 23, 26 (dB)
+     - 0.0, 1.8, 1.7
+     - 0.6, 2.5, 1.6
+     - 1.8, 1.6, 2.0
+   * - detector-input jitter, tone fitted out (ps rms)
+     - 1.87, 1.82, 1.80
+     - 1.77, 1.91, 1.68
+     - 1.69, 1.86, 1.68
+   * - largest rms at the detector with the tone (ps)
+     - 2.35, 3.08, 3.01
+     - 2.34, 3.84, 2.96
+     - 2.24, 2.89, 3.01
+   * - FB and REF event times against crossings (ps)
+     - 0.025, 0.010
+     - 0.025, 0.010
+     - 0.025, 0.010
+   * - drawn noise (ps rms a reference cycle)
+     - 0.587
+     - 0.587
+     - 0.587
+
+The tone is 1.5 ps peak. Two seeds of the same tone agreed to within 12 %
+in trial runs (section 9.7), so the gains scatter by about 1 dB from tone
+to tone, and the peaking figures carry that scatter.
+
+6 CPU time
+----------
+
+Every run of the loop and of the divider, detector and reference buffer
+reports the CPU time of its own ngspice process, from wait4. The DCO decks
+run through the dco bench's runner, so their time is the child time of the
+bench process over the phase, with no other ngspice run of the bench alive.
+The CPU seconds of the runs of section 5 are given below. Other work shared
+the eight cores, so the same runs vary by about 20 % between corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - runs
+     - tt
+     - ss
+     - ff
+   * - tuning curves
+     - 192 runs in 16 decks
+     - 486
+     - 589
+     - 711
+   * - bank
+     - 18 runs in 3 decks
+     - 234
+     - 178
+     - 206
+   * - divider
+     - 2
+     - 181
+     - 177
+     - 120
+   * - detector
+     - 34
+     - 66
+     - 77
+     - 57
+   * - reference buffer
+     - 2
+     - 11
+     - 12
+     - 9
+   * - cold starts, largest run
+     - 21 of 1100 cycles
+     - 292, 15.2
+     - 268, 15.6
+     - 227, 11.7
+   * - jitter transfer, largest run
+     - 21 of 1100 cycles
+     - 250, 13.7
+     - 278, 15.4
+     - 204, 11.9
+   * - whole bench
+     -
+     - 1520 (25.3 min)
+     - 1577 (26.3 min)
+     - 1534 (25.6 min)
+
+A behavioural run costs about 12 ms of CPU a reference cycle (about 85
+time points a cycle), against 0.8 s a cycle (0.195 s a simulated ns) for the
+first behavioural loop, which stepped at the DCO rate. The counts were set
+from these costs to keep the bench near 25 CPU minutes a corner on three
+workers, which took 11 to 13 minutes of wall time. The loop bench's own fit
+of one band and its two runs took 274 s and 2.1 s of CPU at tt.
+
+7 Case files and the loop bench
+-------------------------------
+
+``tools/model_cases.py`` writes ``tests/cases/model_tt.txt``,
+``model_ss.txt`` and ``model_ff.txt`` from the ``model_fit.csv`` of a model
+bench run folder (``python3 tools/model_cases.py FOLDER ...``). The first
+lines of each file name the tool, the run folder, the commit and the time
+of the run. A band line holds a_ps, b_ps and unit_ps, and the period at band
+b, fine code c and bank code s is a_ps + b_ps·c − unit_ps·s.
+
+The loop bench calls the model bench's functions for its settling run.
+``model.band_fit`` repeats the block measurements for the band that serves
+the target only (a binary search at mid-scale, the curves of that band and
+the one below it, the bank at the chosen band, the divider, detector and
+reference buffer). ``model.settling_phases`` runs from preset codes in
+tracking gear with a phase error for 200 cycles, long enough for the 64-cycle
+lock window, and ``model.step_phases`` runs from lock with the 2-LSB code
+offset at cycle 10, and both return the phase of each cycle.
+
+8 Open items
+------------
+
+The following are not done or not in the model, with their reasons.
+
+* The figures of section 5 come from the logic and the DCO as they stood at
+  those runs, and must be run again when either changes.
+* The detector model decides at zero offset. Its 1 ps history dependence
+  and the metastable window are measured, printed and written to the case
+  files, but they are not in the model.
+* The cold-start sweep with targets at 0, ±0.25 and ±0.45 of a band step
+  from mid-scale (mamspineclock design review record, R3) is not run. The
+  targets are those that N gives on the fitted curves, and the sweep would
+  take another 30 to 60 CPU minutes a corner.
+* At ss the bank runs resolve a single unit to 17 to 19 %, so the
+  single-bit weights there show nothing finer than that.
+* The tuning curves come from open-loop runs of 2 cycles with the dco
+  bench's code lines. The model's agreement with the transistor loop is
+  the loop bench's figure (``loop.model_step_error_pct``), and the model
+  bench does not print it.
+* The random-jitter estimate (``model.rj_rms_ps``) is not part of this bench.
+
+9 Design failures
+-----------------
+
+9.1 Behavioural edges skipped by long steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bounded DCO set a 0.1 ps step only inside a window 20 ps before
+each edge. Once the steps had grown to 100 ps, one step jumped the whole
+window and the edge, so the bridge saw it up to a step late. The bound is
+now taken at every time point from the time to the next FB crossing
+(ngspice traps met in this design, section 7).
+
+9.2 FB glitched at every divider restart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cold starts at tt showed five FB crossings within 6 ps at each
+restart, and the logic's FB time missed the crossing by 0.12 ps there. The
+held divided phase swept through whole cycles in the 1 ps that it took to
+reach the hold value. FB is now held low while restart is asserted.
+
+9.3 A code change moved an FB edge on its way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The FB delay was a phase offset taken at the instantaneous frequency. In a
+cold start at tt (N = 21) a 38-LSB step of the middle gear, 7 ps before an
+FB edge, moved that edge by 0.26 ps in one time step, and the logic's FB
+time missed the interpolated crossing by 0.262 ps. The divider delay and
+the balance point are now taken off the REF edges, and the Verilog-A delay
+of the mixed decks is taken at the locked FB period.
+
+9.4 d_cosim lost and moved inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In acquisition the logic logged an FB edge at the time of the REF edge,
+0.25 ps before it came. A bench of two PWL edges into d_cosim, with the
+logic's output following one of them, lost every edge 0.1 to 1 ps after it
+with a 2 ps output delay. d_cosim cuts the time step when an output
+changes in the past and drops the later inputs of that step (ngspice traps
+met in this design, section 9). The behavioural loop's logic delay is
+10 ps, which the REF corners keep above the length of that step, and
+nothing is lost. An input in the same
+step still arrives at the REF edge's time, in order, so the timing check
+skips FB events within 15 ps after REF.
+
+9.5 The divider check took four minutes a deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check of the hand-run bench ran two dividers for three FB periods at
+each of 5.0 and 6.5 GHz, at 231 s and 184 s of CPU. Its delays agreed to
+0.02 ps between the programs and the frequencies. It now runs one divider
+a deck, at the N of its frequency, for two FB periods, in 60 to 94 s.
+
+9.6 Cold starts cost 20 s at a 200 ps step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each breakpoint restarts the step small, and at a maximum step of 200 ps a
+cold start took 85 points a cycle and 20 s of CPU. A 1 ns maximum step ran
+the same trajectory in 15.7 s (ngspice traps met in this design, section
+11).
+
+9.7 Jitter transfer lost in the noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 1 ps tone and 900 cycles the same tone at N = 23 and tt gave 1.31
+and 2.20 at 2 MHz and 0.27 and 0.62 at 8 MHz for two seeds, with 2.4 ps rms
+at the detector (a trial bank unit of 0.065 fine LSB). With 1.5 ps and
+1100 cycles two seeds agreed to within 12 % (0.82 and 0.93 at 5 MHz, 0.38
+and 0.43 at 10 MHz, 0.256 and 0.253 at 16 MHz, trial unit 0.12 LSB). A
+larger tone would lower the bang-bang gain and the bandwidth with it.
+
+9.8 The first DCO's single cell behind the bank table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs made while the DCO still had its single cell of 1.19 fine LSB took
+the logic's bank settings of 4 to 15 as multiples of that cell. The
+transfer stayed above half power up to 35 MHz, with 5 to 6 dB of peaking,
+at tt and ss, and the bench printed 35 MHz as a lower bound, which fails
+the specification's 25 MHz. The settings belong to the 4-bit bank of about
+0.1 fine LSB a unit, with which the runs of section 5 were made.

@@ -1,0 +1,325 @@
+# ===========================================================================
+# test_model_fit.py   block measurements and the fitted model
+# ===========================================================================
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blockfit  # noqa: E402
+from mamspineclock import dcofit, spice  # noqa: E402
+
+VDD = 0.7
+STEP = 0.2e-12
+
+
+def trapezoid(edges, width, stop, edge=10e-12, step=STEP):
+    """Pulses of the given width from each rising crossing, 50 % crossings exact."""
+    corners_t, corners_v = [0.0], [0.0]
+    for rise in edges:
+        fall = rise + width
+        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    time = np.arange(0.0, stop, step)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+# ---------------------------------------------------------------------------
+# Divider
+# ---------------------------------------------------------------------------
+
+def divider_data(ratio, delay, period=200e-12, release=1.02e-9, first=15, fb_count=5):
+    stop = release + (first + fb_count * ratio + 3) * period
+    clock = np.arange(math.ceil(release / period), stop / period) * period
+    clock = clock[clock > release]
+    fb = [clock[first - 1 + k * ratio] + delay for k in range(fb_count)]
+    time, clock_wave = trapezoid(clock, period / 2, stop)
+    _, fb_wave = trapezoid(fb, 4 * period, stop)
+    return {"time": time, "v(in0)": clock_wave, "v(fb0)": fb_wave,
+            "i(Vdd0)": np.full(len(time), -1e-4)}, release
+
+
+def test_divider_delay_count_and_start():
+    data, release = divider_data(20, 37e-12)
+    item = blockfit.divider_edges(data, VDD, [4], release)[0]
+    assert item["counts"] == [20] * blockfit.FB_PERIODS
+    assert item["first"] == 15
+    assert item["delay"] == pytest.approx(37e-12, abs=0.05e-12)
+    assert item["power"] == pytest.approx(1e-4 * VDD, rel=1e-6)
+
+
+def test_divider_delay_is_not_halved_or_doubled():
+    short = blockfit.divider_edges(*divider_data(20, 30e-12)[:1], VDD, [4],
+                                   divider_data(20, 30e-12)[1])[0]["delay"]
+    long = blockfit.divider_edges(*divider_data(20, 60e-12)[:1], VDD, [4],
+                                  divider_data(20, 60e-12)[1])[0]["delay"]
+    assert long / short == pytest.approx(2.0, rel=1e-3)
+
+
+def test_divider_figures_refuse_a_miscount_and_disagreeing_delays():
+    good = blockfit.divider_edges(*divider_data(26, 40e-12)[:1], VDD, [10],
+                                  divider_data(26, 40e-12)[1])
+    figures = blockfit.divider_figures([(5e9, good), (6.5e9, good)])
+    assert figures["delay"] == pytest.approx(40e-12, abs=0.05e-12)
+    assert figures["start_cycles"] == 15
+    wrong = blockfit.divider_edges(*divider_data(25, 40e-12)[:1], VDD, [10],
+                                   divider_data(25, 40e-12)[1])
+    with pytest.raises(blockfit.CheckError):
+        blockfit.divider_figures([(5e9, wrong)])
+    shifted = [dict(item, delay=item["delay"] + 100e-12) for item in good]
+    with pytest.raises(blockfit.CheckError):
+        blockfit.divider_figures([(5e9, good), (6.5e9, shifted)])
+    with pytest.raises(blockfit.CheckError):
+        blockfit.divider_figures([])
+
+
+def test_divider_without_fb_edges_fails():
+    data, release = divider_data(20, 37e-12)
+    data["v(fb0)"] = np.zeros_like(data["time"])
+    with pytest.raises(blockfit.CheckError):
+        blockfit.divider_edges(data, VDD, [4], release)
+
+
+# ---------------------------------------------------------------------------
+# Detector
+# ---------------------------------------------------------------------------
+
+def detector_data(offset, late, delay):
+    """Second clk edge at 2.15 ns, d ahead of it by offset, output after delay."""
+    stop = 2.5e-9
+    clk_time, clk = trapezoid([150e-12, 2150e-12], 150e-12, stop)
+    _, d = trapezoid([2150e-12 - offset], 1e-9, stop)
+    _, out = trapezoid([2150e-12 + delay], 1e-9, stop)
+    quiet = np.zeros_like(out)
+    return {"time": clk_time, "v(clk)": clk, "v(d)": d,
+            "v(late)": out if late else quiet, "v(early)": quiet if late else out}
+
+
+def test_detector_decision_offset_and_delay():
+    late, pin, delay = blockfit.detector_decision(detector_data(12e-12, True, 31e-12), VDD)
+    assert late is True
+    assert pin == pytest.approx(12e-12, abs=0.05e-12)
+    assert delay == pytest.approx(31e-12, abs=0.05e-12)
+    late, pin, delay = blockfit.detector_decision(detector_data(-8e-12, False, 45e-12), VDD)
+    assert late is False
+    assert pin == pytest.approx(-8e-12, abs=0.05e-12)
+    assert delay == pytest.approx(45e-12, abs=0.05e-12)
+
+
+def test_detector_without_a_decision_fails():
+    data = detector_data(12e-12, True, 31e-12)
+    data["v(early)"] = data["v(late)"]
+    with pytest.raises(blockfit.CheckError):
+        blockfit.detector_decision(data, VDD)
+
+
+def test_metastable_window_from_two_near_decisions():
+    tau, far = 5e-12, 30e-12
+
+    def delay(distance):
+        return 25e-12 + tau * math.log(1e-12 / distance)
+
+    near = [(1e-12, delay(1e-12)), (0.01e-12, delay(0.01e-12))]
+    window, found = blockfit.metastable_window(0.8e-12, far, near)
+    distance = 1e-12 * math.exp(-(2 * far - 25e-12) / tau)
+    assert found == pytest.approx(tau, rel=1e-9)
+    assert window == pytest.approx(0.8e-12 + 2 * distance, rel=1e-9)
+    assert blockfit.metastable_window(-0.8e-12, far, near[::-1])[0] == pytest.approx(window)
+
+
+def test_metastable_window_refuses_a_decision_that_gets_faster():
+    with pytest.raises(blockfit.CheckError):
+        blockfit.metastable_window(0.0, 30e-12, [(1e-12, 40e-12), (0.01e-12, 30e-12)])
+    with pytest.raises(blockfit.CheckError):
+        blockfit.metastable_window(0.0, 30e-12, [(1e-12, 40e-12)])
+
+
+# ---------------------------------------------------------------------------
+# Reference buffer
+# ---------------------------------------------------------------------------
+
+def test_refbuf_delay_and_duty():
+    stop = 8.5e-9
+    edges = np.array([0.5e-9, 4.5e-9])
+    time, source = trapezoid(edges, 2e-9, stop)
+    _, out = trapezoid(edges + 17e-12, 0.46 * 4e-9, stop, edge=20e-12)
+    data = {"time": time, "v(ref_in)": source, "v(ref)": out, "i(Vdut)": np.full(len(time), -2e-6)}
+    item = blockfit.refbuf_edges(data, VDD)
+    assert item["delay"] == pytest.approx(17e-12, abs=0.05e-12)
+    assert item["duty"] == pytest.approx(46.0, abs=0.01)
+    assert item["rise"] == pytest.approx(0.6 * 20e-12, abs=0.2e-12)
+    assert item["fall"] == pytest.approx(0.6 * 20e-12, abs=0.2e-12)
+    data["v(ref)"] = np.zeros_like(out)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.refbuf_edges(data, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Proportional bank
+# ---------------------------------------------------------------------------
+
+def bank_frequencies(settings, unit=3e-15, period=160e-12, weights=None):
+    weights = weights or {}
+    result = []
+    for setting in settings:
+        units = sum(weights.get(1 << bit, 1.0) * (1 << bit) for bit in range(4) if setting >> bit & 1)
+        result.append(1 / (period - unit * units))
+    return result
+
+
+def test_bank_settings_cover_each_bit_and_the_whole_bank():
+    assert blockfit.bank_settings(4) == [0, 1, 2, 4, 8, 15]
+    assert blockfit.bank_settings(1) == [0, 1]
+
+
+def test_unit_step_known_answer():
+    settings = blockfit.bank_settings(4)
+    unit, error, weights = blockfit.unit_step(settings, bank_frequencies(settings),
+                                              [1e3] * len(settings))
+    assert unit == pytest.approx(3e-15, rel=1e-6)
+    assert error > 0
+    assert all(weight == pytest.approx(1.0, rel=1e-6) for weight, _ in weights.values())
+
+
+def test_unit_step_catches_a_double_bit():
+    settings = blockfit.bank_settings(4)
+    frequencies = bank_frequencies(settings, weights={4: 2.0})
+    _, _, weights = blockfit.unit_step(settings, frequencies, [1e3] * len(settings))
+    assert weights[4][0] > 1.5
+    assert weights[1][0] < 1.0
+
+
+def test_unit_step_refuses_a_slower_bank_and_missing_zero():
+    settings = blockfit.bank_settings(4)
+    slower = bank_frequencies(settings, unit=-3e-15)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.unit_step(settings, slower, [1e3] * len(settings))
+    with pytest.raises(blockfit.CheckError):
+        blockfit.unit_step(settings[1:], bank_frequencies(settings[1:]), [1e3] * 5)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.unit_step(settings, bank_frequencies(settings)[:-1], [1e3] * 5)
+
+
+# ---------------------------------------------------------------------------
+# Fitted model
+# ---------------------------------------------------------------------------
+
+def model_fit(**changes):
+    values = dict(corner="tt_test", a=[(300 - 3 * band) * 1e-12 for band in range(64)],
+                  b=[-30e-15] * 64, unit=[3e-15] * 64, divider=60e-12, balance=-2.5e-12,
+                  decision=32e-12, window=1.1e-12, refbuf=14e-12, refbuf_duty=49.5,
+                  start_cycles=15, unit_ratio=0.1)
+    values.update(changes)
+    return blockfit.ModelFit(**values)
+
+
+def test_band_tables_fill_from_the_nearest_fit():
+    fits = {10: dcofit.BandFit(200e-12, -30e-15), 20: dcofit.BandFit(150e-12, -20e-15)}
+    a, b, unit = blockfit.band_tables(fits, 0.1)
+    assert len(a) == 64
+    assert a[0] == a[15] == 200e-12
+    assert a[16] == a[63] == 150e-12
+    assert unit[10] == pytest.approx(3e-15)
+    assert unit[20] == pytest.approx(2e-15)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.band_tables(fits, -0.1)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.band_tables({}, 0.1)
+
+
+def test_period_code_and_preset():
+    fit = model_fit()
+    assert fit.period(10, 100, 2) == pytest.approx((270 - 3.0 - 0.006) * 1e-12)
+    target = 1 / 250e-12
+    band, code = fit.preset(target)
+    assert fit.period(band, code) == pytest.approx(250e-12)
+    assert abs(code - 255.5) <= 50
+    assert fit.code(target, band, 4) - fit.code(target, band) == pytest.approx(-0.4)
+    assert fit.lsb(band) == pytest.approx(30e-15 * fit.frequency(band, 256) ** 2)
+    with pytest.raises(blockfit.CheckError):
+        fit.preset(1 / 50e-12)
+
+
+def test_model_card_holds_every_band():
+    card = model_fit().model_card("dco_model", fb_delay="6e-11")
+    for band in (0, 37, 63):
+        assert "a_%02d=" % band in card and "b_%02d=" % band in card and "u_%02d=" % band in card
+    assert "fb_delay=6e-11" in card
+    assert all(line.startswith("+ ") for line in card.splitlines()[1:])
+
+
+def test_fit_refuses_bad_tables():
+    with pytest.raises(blockfit.CheckError):
+        model_fit(b=[30e-15] * 64)
+    with pytest.raises(blockfit.CheckError):
+        model_fit(a=[200e-12] * 63)
+    with pytest.raises(blockfit.CheckError):
+        model_fit(unit=[-1e-15] * 64)
+
+
+def test_fit_file_round_trip(tmp_path):
+    fit = model_fit(run={"commit": "abc1234"})
+    path = tmp_path / "model_fit.csv"
+    fit.write_csv(path)
+    back = blockfit.ModelFit.read_csv(path)
+    assert back.corner == "tt_test"
+    assert back.run["commit"] == "abc1234"
+    assert back.a == pytest.approx(fit.a)
+    assert back.unit == pytest.approx(fit.unit)
+    assert back.balance == pytest.approx(fit.balance)
+    assert back.start_cycles == 15
+
+
+@pytest.mark.parametrize("damage", ["drop_band", "garble", "drop_scalar", "repeat", "no_corner"])
+def test_fit_file_damage_fails(tmp_path, damage):
+    path = tmp_path / "model_fit.csv"
+    model_fit().write_csv(path)
+    lines = path.read_text().splitlines()
+    if damage == "drop_band":
+        lines = [line for line in lines if not line.startswith("unit_ps,40,")]
+    elif damage == "garble":
+        lines = [line.replace("b_ps,12,", "b_ps,12,x") for line in lines]
+    elif damage == "drop_scalar":
+        lines = [line for line in lines if not line.startswith("balance_ps")]
+    elif damage == "repeat":
+        lines.append(next(line for line in lines if line.startswith("a_ps,3,")))
+    else:
+        lines = [line for line in lines if not line.startswith("# corner")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(blockfit.CheckError):
+        blockfit.ModelFit.read_csv(path)
+
+
+# ---------------------------------------------------------------------------
+# Timed ngspice run
+# ---------------------------------------------------------------------------
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+
+
+@needs_ngspice
+def test_timed_run_reports_its_own_cpu(tmp_path):
+    deck = "rc\nv1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nr1 a b 1k\nc1 b 0 1p\n" \
+           ".control\ntran 1p 20n\n" + spice.tran_end_lines() + "\n.endc\n.end\n"
+    try:
+        figures, _, cpu = blockfit.run_timed(deck, "rc", tmp_path, 20e-9)
+    except spice.SimulationError as error:
+        if "missing" in str(error):
+            pytest.skip(str(error))
+        raise
+    assert figures["tran_end"] == pytest.approx(20e-9)
+    assert 0 < cpu < 30
+
+
+@needs_ngspice
+def test_timed_run_that_stops_short_fails(tmp_path):
+    deck = "rc\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1p 1n\n" + spice.tran_end_lines() \
+           + "\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        blockfit.run_timed(deck, "short", tmp_path, 2e-9)
