@@ -3,7 +3,8 @@ Divider, detector and reference buffer: design failures
 
 Each entry gives what failed in simulation, the cause and the fix that is
 now in the netlist. The runs were made at tt_0p70v_25c with
-``benches/blockfit.py`` (the block measurements that the model bench runs).
+the block checks that now form part of the model bench's block
+measurements (``benches/blockfit.py``).
 
 1. Modulus pulse collapsed in the slow cells
 --------------------------------------------
