@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ===========================================================================
-# dco.py   DCO range, band overlap, fine and prop steps
+# dco.py   DCO range, overlap, fine and bank steps, band table
 # ===========================================================================
 import csv
+import math
 import resource
 import sys
 from pathlib import Path
@@ -19,7 +20,7 @@ from mamspineclock import dcofit, measure, spice, waveform
 
 BANDS           = 64
 FINE_CODES      = (0, 128, 256, 384, 511)
-PROP_FINE       = 256
+PROP_FINE       = dcofit.MID_CODE
 RANGE_HZ        = (5.0e9, 6.5e9)
 PRESET_HZ       = (5.0e9, 6.5e9)
 SOURCE_OHMS     = 1000
@@ -31,21 +32,42 @@ BANDS_PER_DECK  = 4
 WORKERS         = 3
 
 # A run of about 7 cycles costs 4 to 5 s of CPU at typical, so the tuning
-# curves take short runs and only the prop step of the bands in use gets
-# the long ones that resolve it.
+# curves take short runs.
 CURVE_SETTLE    = 2
 CURVE_CYCLES    = 3
-PROP_SETTLE     = 2
-PROP_CYCLES     = 16
+
+# Proportional bank and its table
+PROP_BITS       = 4
+PROP_FULL       = (1 << PROP_BITS) - 1
+SETTINGS        = (4, 15)
+TARGET_EDGE_PS  = 0.45
+REF_HZ          = 250e6
+DIVIDES         = range(20, 27)
+
+# Code sequences run at these presets, one deck a band. The first holds
+# 150 ns after the 255 to 256 carry for the drift. At reltol 1e-4 the time
+# steps of a settled ring never repeat and 10 ns windows wander by up to
+# 180 kHz at ff; at 3e-5 they lock, for 1.4 times the CPU.
+PROBE_HZ        = (5.0e9, 5.75e9, 6.5e9)
+SEQUENCE_RELTOL = 3e-5
+START_CYCLES    = 70
+BANK_SETTLE     = 3
+FINE_SETTLE     = 8
+SEGMENT_CYCLES  = 12
+DRIFT_SPAN      = 150e-9
+DRIFT_CYCLES    = 25
+BANK_CODES      = (1, 2, 4, 8, PROP_FULL)
+CARRIES         = ((127, 128), (255, 256))
 
 # Period of band b at fine code 0 is about TOP + STEP * (63 - b) at
-# typical. It only sets the time step and the stop time.
+# typical. It only sets the time step and the stop time of the curves.
 PERIOD_TOP     = 95e-12
 PERIOD_STEP    = 5.1e-12
 PROCESS_FACTOR = {"tt": 1.0, "ss": 1.65, "ff": 0.6}
 
 CODE_PINS = (["band%d" % bit for bit in range(5, -1, -1)]
-             + ["fine%d" % bit for bit in range(8, -1, -1)] + ["prop"])
+             + ["fine%d" % bit for bit in range(8, -1, -1)]
+             + ["prop%d" % bit for bit in range(PROP_BITS - 1, -1, -1)])
 
 
 # ---------------------------------------------------------------------------
@@ -53,9 +75,12 @@ CODE_PINS = (["band%d" % bit for bit in range(5, -1, -1)]
 # ---------------------------------------------------------------------------
 
 def pin_levels(band, fine, prop):
+    if not (0 <= band < BANDS and 0 <= fine < dcofit.FINE_CODES and 0 <= prop <= PROP_FULL):
+        raise ValueError("code out of range: band %d fine %d prop %d" % (band, fine, prop))
     bits = [(band >> bit) & 1 for bit in range(5, -1, -1)]
     bits += [(fine >> bit) & 1 for bit in range(8, -1, -1)]
-    return dict(zip(CODE_PINS, bits + [prop]))
+    bits += [(prop >> bit) & 1 for bit in range(PROP_BITS - 1, -1, -1)]
+    return dict(zip(CODE_PINS, bits))
 
 
 def estimated_period(corner, band):
@@ -64,11 +89,11 @@ def estimated_period(corner, band):
 
 
 def run_file(band, fine, prop):
-    return "b%02d_f%03d_p%d.dat" % (band, fine, prop)
+    return "b%02d_f%03d_p%02d.dat" % (band, fine, prop)
 
 
-def deck(corner, title, runs, cycles):
-    """One deck that runs each (band, fine, prop) in turn by altering sources."""
+def fixture(corner, title, sources, reltol=RELTOL):
+    """Supplies, code pins from the given sources, the DCO and its loads."""
     vdd = corner.vdd
     lines = [title,
              corner.includes(),
@@ -80,7 +105,7 @@ def deck(corner, title, runs, cycles):
              "",
              "* code levels through the source impedance"]
     for pin in CODE_PINS:
-        lines.append("V%-6s s%-6s 0 0" % (pin, pin))
+        lines.append("V%-6s s%-6s 0 %s" % (pin, pin, sources[pin]))
         lines.append("R%-6s s%-6s %-6s %d" % (pin, pin, pin, SOURCE_OHMS))
         lines.append("C%-6s %-6s 0 %gf" % (pin, pin, LINE_FF))
     lines += ["",
@@ -100,12 +125,19 @@ def deck(corner, title, runs, cycles):
               ".ic v(xdco.ring1)=0",
               "",
               "* abstol and chgtol avoid the timestep-too-small aborts seen at looser settings",
-              ".options reltol=%g method=trap abstol=1e-10 chgtol=1e-16" % RELTOL,
+              ".options reltol=%g method=trap abstol=1e-10 chgtol=1e-16" % reltol,
               "",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=12"]
+    return lines
+
+
+def deck(corner, title, runs, cycles):
+    """One deck that runs each (band, fine, prop) in turn by altering sources."""
+    vdd = corner.vdd
+    lines = fixture(corner, title, {pin: "0" for pin in CODE_PINS})
     stops = []
     for index, (band, fine, prop) in enumerate(runs):
         period = estimated_period(corner, band)
@@ -144,6 +176,110 @@ def simulate(corner, name, groups, cycles):
 
 
 # ---------------------------------------------------------------------------
+# Code sequences
+# ---------------------------------------------------------------------------
+
+def sequence(drift):
+    """Segments (fine, prop, settle cycles) of one band's sequence run.
+
+    Every bank code sits between two runs at code 0, and each fine carry is
+    taken from its lower code to the upper one. The drift band steps every
+    bank bit and both carries, and then holds the 255 to 256 carry. The
+    other bands take the full-scale code and that carry only.
+    """
+    codes = BANK_CODES if drift else BANK_CODES[-1:]
+    carries = CARRIES if drift else CARRIES[-1:]
+    segments = [(PROP_FINE, 0, 0)]
+    for code in codes:
+        segments += [(PROP_FINE, code, BANK_SETTLE), (PROP_FINE, 0, BANK_SETTLE)]
+    for low, high in carries:
+        segments += [(low, 0, FINE_SETTLE), (high, 0, FINE_SETTLE)]
+    return segments
+
+
+def schedule(segments, period, drift):
+    """Start and end time of each segment, and the stop time of the run."""
+    times, start = [], START_CYCLES * period
+    for index, (_, _, settle) in enumerate(segments):
+        length = (settle + SEGMENT_CYCLES) * period
+        if index == 0:
+            times.append((0.0, start))
+            continue
+        times.append((start, start + length))
+        start += length
+    if drift:
+        last = times[-1][0]
+        times[-1] = (last, last + DRIFT_SPAN + 2 * period)
+    stop = float("%.4g" % (times[-1][1] + 2 * period))
+    return times, stop
+
+
+def sequence_deck(corner, title, band, segments, times, period, stop, name):
+    """A deck whose code pins step through the segments at the given times."""
+    vdd = corner.vdd
+    sources = {}
+    for pin in CODE_PINS:
+        levels = [pin_levels(band, fine, prop)[pin] for fine, prop, _ in segments]
+        points = ["0 %g" % (vdd * levels[0])]
+        for (start, _), before, after in zip(times[1:], levels[:-1], levels[1:]):
+            if before != after:
+                points += ["%.6g %g" % (start, vdd * before), "%.6g %g" % (start + 20e-12, vdd * after)]
+        sources[pin] = "pwl(%s)" % " ".join(points) if len(points) > 1 else "%g" % (vdd * levels[0])
+    step = period / STEPS_PER_CYCLE
+    lines = fixture(corner, title, sources, SEQUENCE_RELTOL)
+    lines += ["tran %.4g %.6g 0 %.4g" % (step, stop, step),
+              "wrdata %s v(out)" % name,
+              "let tran_last = time[length(time)-1]",
+              "echo \"tran_end = $&tran_last\"",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window(edges, start, stop, what):
+    """Frequency, resolution and mid time of the edges inside start..stop."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < SEGMENT_CYCLES // 2:
+        raise spice.SimulationError("%s: %d edges in %.4g..%.4g s" % (what, len(inside), start, stop))
+    return (float(inside.mean()), measure.frequency(inside), measure.frequency_resolution(inside))
+
+
+def run_sequences(corner, probes, periods):
+    """Frequency of every segment of every probe band's sequence run."""
+    jobs, plans = [], []
+    for index, band in enumerate(probes):
+        segments = sequence(index == 0)
+        times, stop = schedule(segments, periods[band], index == 0)
+        name = "sequence_b%02d" % band
+        text = sequence_deck(corner, "dco bench sequence band %d" % band, band, segments,
+                             times, periods[band], stop, name + ".dat")
+        jobs.append((text, name, corner.workdir, stop))
+        plans.append((band, segments, times, name))
+    spice.run_many(jobs, WORKERS)
+
+    results = {}
+    for index, (band, segments, times, name) in enumerate(plans):
+        data = waveform.read_wrdata(corner.workdir / (name + ".dat"), ["out"])
+        edges = measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")
+        period = periods[band]
+        found = []
+        for number, ((fine, prop, settle), (start, end)) in enumerate(zip(segments, times)):
+            what = "band %d segment %d" % (band, number)
+            if number == 0:
+                found.append(window(edges, end - SEGMENT_CYCLES * period, end, what))
+            elif index == 0 and number == len(segments) - 1:
+                first = start + settle * period
+                found.append(window(edges, first, first + DRIFT_CYCLES * period, what))
+                starts = np.arange(first, start + DRIFT_SPAN - DRIFT_CYCLES * period / 2,
+                                   DRIFT_CYCLES * period)
+                results["drift"] = [window(edges, time, time + DRIFT_CYCLES * period, what)
+                                    for time in starts]
+            else:
+                found.append(window(edges, start + settle * period, end, what))
+        results[band] = list(zip(segments, found))
+    return results
+
+
+# ---------------------------------------------------------------------------
 # Measurement
 # ---------------------------------------------------------------------------
 
@@ -174,6 +310,32 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def bank_steps(segments):
+    """Bank steps against the code-0 runs on either side, keyed by code."""
+    bank = [(prop, found) for (fine, prop, _), found in segments if fine == PROP_FINE]
+    steps = {}
+    for index, (prop, found) in enumerate(bank):
+        if prop == 0:
+            continue
+        if not (0 < index < len(bank) - 1 and bank[index - 1][0] == 0 and bank[index + 1][0] == 0):
+            raise spice.SimulationError("bank code %d is not between two runs at code 0" % prop)
+        steps[prop] = dcofit.bracketed_step(bank[index - 1][1], bank[index + 1][1], found)
+    return steps
+
+
+def carry_steps(segments, fit):
+    """Single-code steps of the fine carries, in LSB, with resolution."""
+    codes = {(fine, prop): found for (fine, prop, _), found in segments}
+    steps = {}
+    for low, high in CARRIES:
+        if (low, 0) not in codes:
+            continue
+        (_, f_low, r_low), (_, f_high, r_high) = codes[(low, 0)], codes[(high, 0)]
+        lsb = fit.lsb((f_low + f_high) / 2)
+        steps[(low, high)] = ((f_high - f_low) / lsb, math.hypot(r_low, r_high) / lsb)
+    return steps
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -181,6 +343,7 @@ def cpu_seconds():
 def main():
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
+    cpu_start = cpu_seconds()
 
     # tuning curves of every band
     curve_runs = [(band, fine, 0) for band in range(BANDS) for fine in FINE_CODES]
@@ -192,18 +355,37 @@ def main():
         runs = [(band, fine, 0) for fine in FINE_CODES]
         fits[band] = dcofit.fit_band(FINE_CODES, [results[run][0] for run in runs],
                                      [results[run][1] for run in runs])
-
-    # prop step of the bands in use
     in_use = [band for band in range(BANDS) if dcofit.reaches(fits[band].span(), *RANGE_HZ)]
     if not in_use:
         raise spice.SimulationError("no band reaches %g to %g Hz" % RANGE_HZ)
-    prop_runs = [(band, PROP_FINE, prop) for band in in_use for prop in (0, 1)]
-    simulate(corner, "prop", grouped(prop_runs, 2 * BANDS_PER_DECK), PROP_SETTLE + PROP_CYCLES)
-    steps = {}
-    for band in in_use:
-        low = measure_run(corner, (band, PROP_FINE, 0), PROP_SETTLE, PROP_CYCLES)
-        high = measure_run(corner, (band, PROP_FINE, 1), PROP_SETTLE, PROP_CYCLES)
-        steps[band] = (high[0] - low[0], np.hypot(high[1], low[1]), low[0])
+    cpu_curves = cpu_seconds() - cpu_start
+
+    # bank and carries at the probe presets
+    probes = []
+    for target in PROBE_HZ:
+        band, _ = dcofit.preset(fits, target)
+        if band not in probes:
+            probes.append(band)
+    periods = {band: 1.0 / float(fits[band].frequency(PROP_FINE)) for band in probes}
+    sequences = run_sequences(corner, probes, periods)
+    cpu_sequences = cpu_seconds() - cpu_start - cpu_curves
+
+    # bank unit against the fine LSB
+    ratios, weights, carries = {}, {}, {}
+    for band in probes:
+        steps = bank_steps(sequences[band])
+        unit, unit_resolution, weights[band] = dcofit.bank_unit(steps, PROP_BITS)
+        lsb = fits[band].lsb(float(fits[band].frequency(PROP_FINE)))
+        ratios[band] = (unit / lsb, unit_resolution / lsb, unit, unit_resolution)
+        carries[band] = carry_steps(sequences[band], fits[band])
+    ratio = float(np.mean([value[0] for value in ratios.values()]))
+    ratio_resolution = math.sqrt(sum(value[1] ** 2 for value in ratios.values())) / len(ratios)
+    unit_hz = {band: ratio * fits[band].lsb(float(fits[band].frequency(PROP_FINE)))
+               for band in range(BANDS)}
+
+    # band table
+    table = dcofit.band_table(fits, unit_hz, *RANGE_HZ, 1.0 / REF_HZ)
+    dcofit.write_band_table(corner.workdir / "band_table.csv", table)
 
     # tuning curves for plotting
     with open(corner.workdir / "dco_tuning.csv", "w", newline="") as handle:
@@ -211,11 +393,12 @@ def main():
         writer.writerow(["band", "fine", "prop", "f_hz"])
         for run in curve_runs:
             writer.writerow(list(run) + ["%.9e" % results[run][0]])
-        for band in in_use:
-            writer.writerow([band, PROP_FINE, 1, "%.9e" % (steps[band][2] + steps[band][0])])
+        for band in probes:
+            for (fine, prop, _), (_, frequency, _) in sequences[band]:
+                if prop:
+                    writer.writerow([band, fine, prop, "%.9e" % frequency])
 
     # range and overlap
-    spans = [fits[band].span() for band in range(BANDS)]
     measured = [results[run][0] for run in curve_runs]
     spice.report("f_low_ghz", min(measured) / 1e9)
     spice.report("f_high_ghz", max(measured) / 1e9)
@@ -223,20 +406,81 @@ def main():
     spice.report("overlap_min_pct", overlap)
     spice.report("bands_in_use", len(in_use))
 
-    # fine and prop steps
+    # fine steps
     lsb = {}
     for band in range(BANDS):
         middle = float(fits[band].frequency(PROP_FINE))
         lsb[band] = fits[band].lsb(middle)
         spice.report("fine_lsb_mhz_b%02d" % band, lsb[band] / 1e6)
         spice.report("fine_lsb_res_mhz_b%02d" % band, fits[band].lsb_error(middle) / 1e6)
-    for band in in_use:
-        spice.report("prop_step_mhz_b%02d" % band, steps[band][0] / 1e6)
-        spice.report("prop_step_res_mhz_b%02d" % band, steps[band][1] / 1e6)
     spice.report("fine_lsb_min_mhz", measure.worst({b: lsb[b] for b in in_use}, "min")[0] / 1e6)
     spice.report("fine_lsb_max_mhz", measure.worst({b: lsb[b] for b in in_use}, "max")[0] / 1e6)
-    spice.report("prop_step_min_mhz", min(steps[b][0] for b in in_use) / 1e6)
-    spice.report("prop_step_max_mhz", max(steps[b][0] for b in in_use) / 1e6)
+    largest = None
+    for band in probes:
+        for (low, high), (step, resolution) in carries[band].items():
+            spice.report("fine_step_lsb_b%02d_c%03d" % (band, high), step)
+            spice.report("fine_step_res_lsb_b%02d_c%03d" % (band, high), resolution)
+            if largest is None or abs(step) > abs(largest[0]):
+                largest = (step, resolution)
+    spice.report("fine_step_max_lsb", largest[0])
+    spice.report("fine_step_max_res_lsb", largest[1])
+
+    # drift after the carry, from a line through the hold's windows
+    drift_band = probes[0]
+    times, frequencies, _ = zip(*sequences["drift"])
+    slope, slope_error = dcofit.linear_drift(times, frequencies)
+    drift, drift_resolution = slope * DRIFT_SPAN, slope_error * DRIFT_SPAN
+    spice.report("drift_band", drift_band)
+    spice.report("drift_after_carry_mhz", drift / 1e6)
+    spice.report("drift_after_carry_res_mhz", drift_resolution / 1e6)
+    spice.report("drift_after_carry_lsb", drift / lsb[drift_band])
+
+    # bank unit and weights at the probe bands
+    for band in probes:
+        value, resolution, unit, unit_resolution = ratios[band]
+        spice.report("bank_measured_unit_mhz_b%02d" % band, unit / 1e6)
+        spice.report("bank_measured_unit_res_mhz_b%02d" % band, unit_resolution / 1e6)
+        spice.report("bank_measured_unit_lsb_b%02d" % band, value)
+        for bit, (weight, error) in sorted(weights[band].items()):
+            spice.report("bank_bit%d_units_b%02d" % (bit, band), weight)
+            spice.report("bank_bit%d_res_units_b%02d" % (bit, band), error)
+    spice.report("bank_unit_lsb", ratio)
+    spice.report("bank_unit_lsb_res", ratio_resolution)
+    spice.report("bank_unit_lsb_spread_pct", dcofit.spread_pct([value[0] for value in ratios.values()]))
+
+    # proportional step of the chosen setting and its edge step at every N
+    rows = {row["band"]: row for row in table}
+    edges, settings = [], {}
+    spice.report("edge_step_target_ps", TARGET_EDGE_PS)
+    for band in in_use:
+        row = rows[band]
+        settings[band] = dcofit.bank_setting(row["unit_edge_ps"], TARGET_EDGE_PS, *SETTINGS)
+        step = settings[band] * row["unit_hz"]
+        spice.report("bank_unit_mhz_b%02d" % band, row["unit_hz"] / 1e6)
+        spice.report("bank_setting_b%02d" % band, settings[band])
+        spice.report("prop_step_mhz_b%02d" % band, step / 1e6)
+        spice.report("prop_step_res_mhz_b%02d" % band,
+                     step * math.hypot(ratio_resolution / ratio,
+                                       fits[band].lsb_error(row["f_mid_hz"]) / lsb[band]) / 1e6)
+        low, high = fits[band].span()
+        for divide in DIVIDES:
+            frequency = divide * REF_HZ
+            if low <= frequency <= high:
+                edge = dcofit.edge_step_ps(settings[band], row["unit_edge_ps"], row["f_mid_hz"], frequency)
+                spice.report("edge_step_ps_b%02d_n%d" % (band, divide), edge)
+                edges.append(edge)
+    if not edges:
+        raise spice.SimulationError("no band in use reaches N = %d to %d" % (DIVIDES[0], DIVIDES[-1]))
+    steps = [settings[band] * rows[band]["unit_hz"] for band in in_use]
+    spice.report("prop_step_min_mhz", min(steps) / 1e6)
+    spice.report("prop_step_max_mhz", max(steps) / 1e6)
+    spice.report("bank_setting_min", min(settings.values()))
+    spice.report("bank_setting_max", max(settings.values()))
+    spice.report("edge_step_min_ps", min(edges))
+    spice.report("edge_step_max_ps", max(edges))
+    spice.report("edge_step_spread_pct", dcofit.spread_pct(edges))
+    spice.report("edge_step_target_error_pct",
+                 100 * max(abs(edge / TARGET_EDGE_PS - 1) for edge in edges))
 
     # preset codes
     for target in PRESET_HZ:
@@ -251,12 +495,12 @@ def main():
     spice.report("dco_power_mw", results[(band, nearest, 0)][2] * 1e3)
 
     # cost
-    total = cpu_seconds()
-    count = len(curve_runs) + len(prop_runs)
-    spice.report("cpu_seconds", total)
+    spice.report("cpu_seconds", cpu_seconds() - cpu_start)
+    spice.report("cpu_seconds_curves", cpu_curves)
+    spice.report("cpu_seconds_sequences", cpu_sequences)
     spice.report("curve_cycles", CURVE_CYCLES)
-    spice.report("prop_cycles", PROP_CYCLES)
-    spice.report("runs", count)
+    spice.report("segment_cycles", SEGMENT_CYCLES)
+    spice.report("runs", len(curve_runs) + len(probes))
 
 
 if __name__ == "__main__":

@@ -210,8 +210,9 @@ def dco_lines(band):
              "Xbias    bias_en  vbp  vsup  0  bias"]
     lines += ["Rcode_%s  %s  %s  %d" % (pin, "vsup" if level else "0", pin, REQUEST_OHM)
               for pin, level in zip(pins, levels)]
-    lines += ["Rprop    0  prop  %d" % REQUEST_OHM,
-              "Xdco     vbp  %s  prop  dco  tap  vsup  0  dco" % "  ".join(pins),
+    props = ["prop%d" % bit for bit in range(3, -1, -1)]
+    lines += ["R%-7s 0  %s  %d" % (pin, pin, REQUEST_OHM) for pin in props]
+    lines += ["Xdco     vbp  %s  %s  dco  tap  vsup  0  dco" % ("  ".join(pins), "  ".join(props)),
               "Ctap     tap  0  {0.15f*cscale}"]
     return "\n".join(lines) + "\n"
 

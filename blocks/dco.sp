@@ -1,7 +1,7 @@
 * ===========================================================================
 * dco.sp   three-stage ring DCO with band, fine and prop banks
 * ===========================================================================
-.subckt dco vbp band5 band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop out tap vdd vss
+.subckt dco vbp band5 band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop3 prop2 prop1 prop0 out tap vdd vss
 
 * ---------------------------------------------------------------------------
 * Ring
@@ -105,66 +105,142 @@ Nsb3_0  xb3_0 bandn0 vss vss         nmos_lvt nfin=9 $ one fin per 0.5 fF, open 
 Rb3_0   xb3_0 band0                  {10k*rscale}  $ settles the open node within 2 ns, 6x its reactance at 6.5 GHz
 
 * ---------------------------------------------------------------------------
-* Fine bank and prop cell
+* Hold rail
 * ---------------------------------------------------------------------------
-* Series units: the step is Cu^2/(Cu + Cp), so the 0.15 fF on each switched
-* node is counted inside Cp and every bit keeps an exact binary weight.
+* Both nodes of every fine and prop switch sit at vhold, open or closed, so
+* a code change moves no charge onto ring3. A node held at vdd instead dumps
+* its charge when the switch closes, 33 fC and a 9 to 13 ps phase step on
+* the 255 to 256 carry. vhold stays above the 0.2 V swing of an open node,
+* which keeps the open switch off.
+Rht     vdd vhold                    {7.7k*rscale} $ 0.35 vdd, 2.7 kOhm source settles the rail in 3 ns
+Rhb     vhold vss                    {4.15k*rscale} $ 0.35 vdd, 2.7 kOhm source settles the rail in 3 ns
+Chold   vhold vss                    {0.5p*cscale} $ takes the gate kicks of a carry
+
+* ---------------------------------------------------------------------------
+* Fine bank
+* ---------------------------------------------------------------------------
+* Series units: the step is Cu^2/(Cu + Cp) less Cu/(M + 1), where M*Cu is
+* the decap on the switch's far node. Each local net is counted inside its
+* Cp or decap, so every bit keeps an exact binary weight.
 
 * code drivers
-Nfp8    finen8 fine8 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn8    finen8 fine8 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfp7    finen7 fine7 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn7    finen7 fine7 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfp6    finen6 fine6 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn6    finen6 fine6 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfp5    finen5 fine5 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn5    finen5 fine5 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfp4    finen4 fine4 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn4    finen4 fine4 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfp3    finen3 fine3 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn3    finen3 fine3 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfp2    finen2 fine2 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn2    finen2 fine2 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfp1    finen1 fine1 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn1    finen1 fine1 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfp0    finen0 fine0 vdd vdd         pmos_lvt nfin=2 $ settles well inside a reference cycle
-Nfn0    finen0 fine0 vss vss         nmos_lvt nfin=2 $ settles well inside a reference cycle
-Npp     propn prop vdd vdd           pmos_lvt nfin=1 $ one switch gate, minimum
-Npn     propn prop vss vss           nmos_lvt nfin=1 $ one switch gate, minimum
+Nfp8    finen8 fine8 vdd vdd          pmos_lvt nfin=128 $ holds the switch gate still against the node ripple
+Nfn8    finen8 fine8 vss vss          nmos_lvt nfin=128 $ holds the switch gate still against the node ripple
+Nfp7    finen7 fine7 vdd vdd          pmos_lvt nfin=64 $ holds the switch gate still against the node ripple
+Nfn7    finen7 fine7 vss vss          nmos_lvt nfin=64 $ holds the switch gate still against the node ripple
+Nfp6    finen6 fine6 vdd vdd          pmos_lvt nfin=32 $ holds the switch gate still against the node ripple
+Nfn6    finen6 fine6 vss vss          nmos_lvt nfin=32 $ holds the switch gate still against the node ripple
+Nfp5    finen5 fine5 vdd vdd          pmos_lvt nfin=16 $ holds the switch gate still against the node ripple
+Nfn5    finen5 fine5 vss vss          nmos_lvt nfin=16 $ holds the switch gate still against the node ripple
+Nfp4    finen4 fine4 vdd vdd          pmos_lvt nfin=8 $ holds the switch gate still against the node ripple
+Nfn4    finen4 fine4 vss vss          nmos_lvt nfin=8 $ holds the switch gate still against the node ripple
+Nfp3    finen3 fine3 vdd vdd          pmos_lvt nfin=4 $ holds the switch gate still against the node ripple
+Nfn3    finen3 fine3 vss vss          nmos_lvt nfin=4 $ holds the switch gate still against the node ripple
+Nfp2    finen2 fine2 vdd vdd          pmos_lvt nfin=2 $ settles well inside a reference cycle
+Nfn2    finen2 fine2 vss vss          nmos_lvt nfin=2 $ settles well inside a reference cycle
+Nfp1    finen1 fine1 vdd vdd          pmos_lvt nfin=2 $ settles well inside a reference cycle
+Nfn1    finen1 fine1 vss vss          nmos_lvt nfin=2 $ settles well inside a reference cycle
+Nfp0    finen0 fine0 vdd vdd          pmos_lvt nfin=2 $ settles well inside a reference cycle
+Nfn0    finen0 fine0 vss vss          nmos_lvt nfin=2 $ settles well inside a reference cycle
 
-* fine units on ring3
-Cfu8    ring3 xf8                    {47.616f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp8    xf8 vss                      {44.65f*cscale} $ Cp of 44.8 fF with the local net
-Nsf8    xf8 finen8 vss vss           nmos_lvt nfin=256 $ binary with the unit, RC under 2 ps
-Cfu7    ring3 xf7                    {23.808f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp7    xf7 vss                      {22.25f*cscale} $ Cp of 22.4 fF with the local net
-Nsf7    xf7 finen7 vss vss           nmos_lvt nfin=128 $ binary with the unit, RC under 2 ps
-Cfu6    ring3 xf6                    {11.904f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp6    xf6 vss                      {11.05f*cscale} $ Cp of 11.2 fF with the local net
-Nsf6    xf6 finen6 vss vss           nmos_lvt nfin=64 $ binary with the unit, RC under 2 ps
-Cfu5    ring3 xf5                    {5.952f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp5    xf5 vss                      {5.45f*cscale} $ Cp of 5.6 fF with the local net
-Nsf5    xf5 finen5 vss vss           nmos_lvt nfin=32 $ binary with the unit, RC under 2 ps
-Cfu4    ring3 xf4                    {2.976f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp4    xf4 vss                      {2.65f*cscale} $ Cp of 2.8 fF with the local net
-Nsf4    xf4 finen4 vss vss           nmos_lvt nfin=16 $ binary with the unit, RC under 2 ps
-Cfu3    ring3 xf3                    {1.488f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp3    xf3 vss                      {1.25f*cscale} $ Cp of 1.4 fF with the local net
-Nsf3    xf3 finen3 vss vss           nmos_lvt nfin=8 $ binary with the unit, RC under 2 ps
-Cfu2    ring3 xf2                    {0.744f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp2    xf2 vss                      {0.55f*cscale} $ Cp of 0.7 fF with the local net
-Nsf2    xf2 finen2 vss vss           nmos_lvt nfin=4 $ binary with the unit, RC under 2 ps
-Cfu1    ring3 xf1                    {0.372f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp1    xf1 vss                      {0.2f*cscale} $ Cp of 0.35 fF with the local net
-Nsf1    xf1 finen1 vss vss           nmos_lvt nfin=2 $ binary with the unit, RC under 2 ps
-Cfu0    ring3 xf0                    {0.186f*cscale} $ 1.0 MHz LSB at 6 GHz, binary
-Cfp0    xf0 vss                      {0.025f*cscale} $ Cp of 0.175 fF with the local net
-Nsf0    xf0 finen0 vss vss           nmos_lvt nfin=1 $ binary with the unit, RC under 2 ps
+* units on ring3
+Cfu8    ring3 xf8                    {61.44f*cscale} $ 256 LSB of 0.096 fF, binary
+Cfp8    xf8 vss                      {40.81f*cscale} $ Cp of 40.96 fF with the local net
+Nsf8    xf8 finen8 sf8 vss           nmos_lvt nfin=256 $ one fin an LSB, binary with the unit
+Cfs8    sf8 vss                      {245.61f*cscale} $ M = 4, 245.76 fF with the local net
+Rfx8    xf8 vhold                    {3.90625k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs8    sf8 vhold                    {3.90625k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu7    ring3 xf7                    {30.72f*cscale} $ 128 LSB of 0.096 fF, binary
+Cfp7    xf7 vss                      {20.33f*cscale} $ Cp of 20.48 fF with the local net
+Nsf7    xf7 finen7 sf7 vss           nmos_lvt nfin=128 $ one fin an LSB, binary with the unit
+Cfs7    sf7 vss                      {122.73f*cscale} $ M = 4, 122.88 fF with the local net
+Rfx7    xf7 vhold                    {7.8125k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs7    sf7 vhold                    {7.8125k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu6    ring3 xf6                    {15.36f*cscale} $ 64 LSB of 0.096 fF, binary
+Cfp6    xf6 vss                      {10.09f*cscale} $ Cp of 10.24 fF with the local net
+Nsf6    xf6 finen6 sf6 vss           nmos_lvt nfin=64 $ one fin an LSB, binary with the unit
+Cfs6    sf6 vss                      {61.29f*cscale} $ M = 4, 61.44 fF with the local net
+Rfx6    xf6 vhold                    {15.625k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs6    sf6 vhold                    {15.625k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu5    ring3 xf5                    {7.68f*cscale} $ 32 LSB of 0.096 fF, binary
+Cfp5    xf5 vss                      {4.97f*cscale} $ Cp of 5.12 fF with the local net
+Nsf5    xf5 finen5 sf5 vss           nmos_lvt nfin=32 $ one fin an LSB, binary with the unit
+Cfs5    sf5 vss                      {30.57f*cscale} $ M = 4, 30.72 fF with the local net
+Rfx5    xf5 vhold                    {31.25k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs5    sf5 vhold                    {31.25k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu4    ring3 xf4                    {3.84f*cscale} $ 16 LSB of 0.096 fF, binary
+Cfp4    xf4 vss                      {2.41f*cscale} $ Cp of 2.56 fF with the local net
+Nsf4    xf4 finen4 sf4 vss           nmos_lvt nfin=16 $ one fin an LSB, binary with the unit
+Cfs4    sf4 vss                      {15.21f*cscale} $ M = 4, 15.36 fF with the local net
+Rfx4    xf4 vhold                    {62.5k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs4    sf4 vhold                    {62.5k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu3    ring3 xf3                    {1.92f*cscale} $ 8 LSB of 0.096 fF, binary
+Cfp3    xf3 vss                      {1.13f*cscale} $ Cp of 1.28 fF with the local net
+Nsf3    xf3 finen3 sf3 vss           nmos_lvt nfin=8 $ one fin an LSB, binary with the unit
+Cfs3    sf3 vss                      {7.53f*cscale} $ M = 4, 7.68 fF with the local net
+Rfx3    xf3 vhold                    {125k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs3    sf3 vhold                    {125k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu2    ring3 xf2                    {0.96f*cscale} $ 4 LSB of 0.096 fF, binary
+Cfp2    xf2 vss                      {0.49f*cscale} $ Cp of 0.64 fF with the local net
+Nsf2    xf2 finen2 sf2 vss           nmos_lvt nfin=4 $ one fin an LSB, binary with the unit
+Cfs2    sf2 vss                      {3.69f*cscale} $ M = 4, 3.84 fF with the local net
+Rfx2    xf2 vhold                    {250k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs2    sf2 vhold                    {250k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu1    ring3 xf1                    {0.48f*cscale} $ 2 LSB of 0.096 fF, binary
+Cfp1    xf1 vss                      {0.17f*cscale} $ Cp of 0.32 fF with the local net
+Nsf1    xf1 finen1 sf1 vss           nmos_lvt nfin=2 $ one fin an LSB, binary with the unit
+Cfs1    sf1 vss                      {1.77f*cscale} $ M = 4, 1.92 fF with the local net
+Rfx1    xf1 vhold                    {500k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs1    sf1 vhold                    {500k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu0    ring3 xf0                    {0.24f*cscale} $ 1 LSB of 0.096 fF, binary
+Cfp0    xf0 vss                      {0.01f*cscale} $ Cp of 0.16 fF with the local net
+Nsf0    xf0 finen0 sf0 vss           nmos_lvt nfin=1 $ one fin an LSB, binary with the unit
+Cfs0    sf0 vss                      {0.81f*cscale} $ M = 4, 0.96 fF with the local net
+Rfx0    xf0 vhold                    {1meg*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs0    sf0 vhold                    {1meg*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
 
-* prop unit on ring3
-Cpu     ring3 xp                     {0.21f*cscale} $ 1.2 fine LSB, about 0.4 ps a cycle each way at 6.5 GHz
-Cpp     xp vss                       {0.025f*cscale} $ Cp of 0.175 fF with the local net, as fine bit 0
-Nsp     xp propn vss vss             nmos_lvt nfin=1 $ minimum, unit is tiny
+* ---------------------------------------------------------------------------
+* Proportional bank
+* ---------------------------------------------------------------------------
+* Four binary bits in the fine bank's form. A unit steps 0.01 fF, a tenth of
+* a fine LSB and 0.087 of the former single cell, so that settings 4 to 15
+* hold 0.45 ps a reference cycle over the corners.
+
+* code drivers
+Npp3    propn3 prop3 vdd vdd         pmos_lvt nfin=4 $ half the switch fins, as the fine drivers
+Npn3    propn3 prop3 vss vss         nmos_lvt nfin=4 $ half the switch fins, as the fine drivers
+Npp2    propn2 prop2 vdd vdd         pmos_lvt nfin=2 $ half the switch fins, as the fine drivers
+Npn2    propn2 prop2 vss vss         nmos_lvt nfin=2 $ half the switch fins, as the fine drivers
+Npp1    propn1 prop1 vdd vdd         pmos_lvt nfin=1 $ half the switch fins, as the fine drivers
+Npn1    propn1 prop1 vss vss         nmos_lvt nfin=1 $ half the switch fins, as the fine drivers
+Npp0    propn0 prop0 vdd vdd         pmos_lvt nfin=1 $ minimum, drives one switch fin
+Npn0    propn0 prop0 vss vss         nmos_lvt nfin=1 $ minimum, drives one switch fin
+
+* units on ring3
+Cpu3    ring3 xp3                    {0.456f*cscale} $ 8 units, binary
+Cpp3    xp3 vss                      {1.45f*cscale} $ Cp of 1.6 fF with the local net
+Nsp3    xp3 propn3 sp3 vss           nmos_lvt nfin=8 $ one fin a unit, binary with the unit
+Cps3    sp3 vss                      {8.97f*cscale} $ M = 20, 9.12 fF with the local net
+Rpx3    xp3 vhold                    {125k*rscale} $ 1 MOhm a unit, 7.5x the reactance of Cp at 6 GHz
+Rps3    sp3 vhold                    {125k*rscale} $ 1 MOhm a unit, 43x the reactance of the decap at 6 GHz
+Cpu2    ring3 xp2                    {0.228f*cscale} $ 4 units, binary
+Cpp2    xp2 vss                      {0.65f*cscale} $ Cp of 0.8 fF with the local net
+Nsp2    xp2 propn2 sp2 vss           nmos_lvt nfin=4 $ one fin a unit, binary with the unit
+Cps2    sp2 vss                      {4.41f*cscale} $ M = 20, 4.56 fF with the local net
+Rpx2    xp2 vhold                    {250k*rscale} $ 1 MOhm a unit, 7.5x the reactance of Cp at 6 GHz
+Rps2    sp2 vhold                    {250k*rscale} $ 1 MOhm a unit, 43x the reactance of the decap at 6 GHz
+Cpu1    ring3 xp1                    {0.114f*cscale} $ 2 units, binary
+Cpp1    xp1 vss                      {0.25f*cscale} $ Cp of 0.4 fF with the local net
+Nsp1    xp1 propn1 sp1 vss           nmos_lvt nfin=2 $ one fin a unit, binary with the unit
+Cps1    sp1 vss                      {2.13f*cscale} $ M = 20, 2.28 fF with the local net
+Rpx1    xp1 vhold                    {500k*rscale} $ 1 MOhm a unit, 7.5x the reactance of Cp at 6 GHz
+Rps1    sp1 vhold                    {500k*rscale} $ 1 MOhm a unit, 43x the reactance of the decap at 6 GHz
+Cpu0    ring3 xp0                    {0.057f*cscale} $ 1 unit, binary
+Cpp0    xp0 vss                      {0.05f*cscale} $ Cp of 0.2 fF with the local net
+Nsp0    xp0 propn0 sp0 vss           nmos_lvt nfin=1 $ one fin a unit, binary with the unit
+Cps0    sp0 vss                      {0.99f*cscale} $ M = 20, 1.14 fF with the local net
+Rpx0    xp0 vhold                    {1meg*rscale} $ 1 MOhm a unit, 7.5x the reactance of Cp at 6 GHz
+Rps0    sp0 vhold                    {1meg*rscale} $ 1 MOhm a unit, 43x the reactance of the decap at 6 GHz
 
 * ---------------------------------------------------------------------------
 * Outputs
@@ -223,8 +299,27 @@ Cxf3     xf3    vss {0.15f*cscale}
 Cxf2     xf2    vss {0.15f*cscale}
 Cxf1     xf1    vss {0.15f*cscale}
 Cxf0     xf0    vss {0.15f*cscale}
-Cpropn   propn  vss {0.15f*cscale}
-Cxp      xp     vss {0.15f*cscale}
+Csf8     sf8    vss {0.15f*cscale}
+Csf7     sf7    vss {0.15f*cscale}
+Csf6     sf6    vss {0.15f*cscale}
+Csf5     sf5    vss {0.15f*cscale}
+Csf4     sf4    vss {0.15f*cscale}
+Csf3     sf3    vss {0.15f*cscale}
+Csf2     sf2    vss {0.15f*cscale}
+Csf1     sf1    vss {0.15f*cscale}
+Csf0     sf0    vss {0.15f*cscale}
+Cpropn3  propn3 vss {0.15f*cscale}
+Cpropn2  propn2 vss {0.15f*cscale}
+Cpropn1  propn1 vss {0.15f*cscale}
+Cpropn0  propn0 vss {0.15f*cscale}
+Cxp3     xp3    vss {0.15f*cscale}
+Cxp2     xp2    vss {0.15f*cscale}
+Cxp1     xp1    vss {0.15f*cscale}
+Cxp0     xp0    vss {0.15f*cscale}
+Csp3     sp3    vss {0.15f*cscale}
+Csp2     sp2    vss {0.15f*cscale}
+Csp1     sp1    vss {0.15f*cscale}
+Csp0     sp0    vss {0.15f*cscale}
 Cout     out    vss {0.15f*cscale}
 Ctap     tap    vss {0.15f*cscale}
 .ends dco

@@ -1,11 +1,13 @@
 # ===========================================================================
 # dcofit.py   DCO tuning fit and preset codes
 # ===========================================================================
+import csv
 import math
 
 import numpy as np
 
 FINE_CODES = 512
+MID_CODE   = 256
 
 
 class FitError(ValueError):
@@ -140,3 +142,157 @@ def preset(fits, frequency):
         raise FitError("no band reaches %.6g Hz" % frequency)
     band, code = best
     return band, int(min(FINE_CODES - 1, max(0, math.floor(code + 0.5))))
+
+
+# ---------------------------------------------------------------------------
+# Proportional bank
+# ---------------------------------------------------------------------------
+
+def bracketed_step(before, after, segment):
+    """Frequency step of a segment against a reference measured around it.
+
+    Each argument is (time, frequency, resolution). The reference is taken
+    on the straight line through the two reference runs at the segment's
+    time, so a linear drift cancels. The resolution holds the three fit
+    errors and half the reference's own change, which bounds the drift that
+    a straight line leaves.
+    """
+    for item in (before, after, segment):
+        if len(item) != 3 or not all(math.isfinite(value) for value in item):
+            raise FitError("each run must be (time, frequency, resolution), finite")
+        if item[1] <= 0 or item[2] < 0:
+            raise FitError("frequency must be positive and resolution non-negative")
+    (time_a, freq_a, res_a), (time_b, freq_b, res_b) = before, after
+    time, frequency, resolution = segment
+    if not time_a < time < time_b:
+        raise FitError("segment at %g s is not between its references" % time)
+    share = (time - time_a) / (time_b - time_a)
+    reference = freq_a + share * (freq_b - freq_a)
+    spread = math.hypot(res_a * (1 - share), res_b * share)
+    return frequency - reference, math.sqrt(resolution ** 2 + spread ** 2 + ((freq_b - freq_a) / 2) ** 2)
+
+
+def bank_unit(steps, bits):
+    """Unit step and bit weights of a binary bank.
+
+    steps maps a bank code to (step_hz, resolution_hz) against code 0. The
+    unit is the full-scale step over its units; each single-bit step found
+    in steps is returned as a weight in units with its resolution.
+    """
+    full = (1 << bits) - 1
+    if full not in steps:
+        raise FitError("the full-scale code %d was not measured" % full)
+    step, resolution = steps[full]
+    if not (math.isfinite(step) and math.isfinite(resolution)) or step <= 0:
+        raise FitError("full-scale step %r must be positive" % (step,))
+    unit, unit_resolution = step / full, resolution / full
+    weights = {}
+    for bit in range(bits):
+        if (1 << bit) in steps:
+            value, error = steps[1 << bit]
+            if not (math.isfinite(value) and math.isfinite(error)):
+                raise FitError("step of code %d is not finite" % (1 << bit))
+            weight = value / unit
+            weights[bit] = (weight, math.hypot(error / unit, weight * unit_resolution / unit))
+    return unit, unit_resolution, weights
+
+
+def unit_edge_ps(unit_hz, f_mid_hz, ref_period):
+    """Edge move a reference cycle of one bank unit, in ps."""
+    if unit_hz <= 0 or f_mid_hz <= 0 or ref_period <= 0:
+        raise FitError("unit, frequency and reference period must be positive")
+    return ref_period * unit_hz / f_mid_hz * 1e12
+
+
+def bank_setting(unit_edge, target, low, high):
+    """Bank code nearest the target edge step, held to low..high."""
+    if not unit_edge > 0 or not target > 0:
+        raise FitError("unit edge and target must be positive")
+    return int(min(high, max(low, math.floor(target / unit_edge + 0.5))))
+
+
+def edge_step_ps(setting, unit_edge, f_mid_hz, frequency):
+    """Edge step of a bank setting at a frequency inside the band.
+
+    The bank moves the period by a fixed amount, so the step grows in
+    proportion to the frequency from its value at the band's middle.
+    """
+    if f_mid_hz <= 0 or frequency <= 0:
+        raise FitError("frequencies must be positive")
+    return setting * unit_edge * frequency / f_mid_hz
+
+
+def linear_drift(times, values):
+    """Slope of a straight line through (time, value) and its standard error.
+
+    The error comes from the scatter about the line, so a wander that a
+    short window cannot resolve widens it.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1 or len(times) < 3:
+        raise FitError("need at least three (time, value) pairs")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise FitError("times and values must be finite")
+    spread = np.sum((times - times.mean()) ** 2)
+    if spread <= 0:
+        raise FitError("times must differ")
+    slope = np.sum((times - times.mean()) * (values - values.mean())) / spread
+    residual = values - values.mean() - slope * (times - times.mean())
+    return float(slope), float(math.sqrt(np.sum(residual ** 2) / (len(times) - 2) / spread))
+
+
+def spread_pct(values):
+    """Worst deviation from the mean, in percent of the mean."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise FitError("need a 1-D list of finite values")
+    mean = values.mean()
+    if mean <= 0:
+        raise FitError("mean must be positive")
+    return float(100.0 * np.max(np.abs(values - mean)) / mean)
+
+
+# ---------------------------------------------------------------------------
+# Band table
+# ---------------------------------------------------------------------------
+
+BAND_TABLE_COLUMNS = ("band", "f_mid_hz", "fine_lsb_hz", "band_step_hz", "unit_hz",
+                      "unit_edge_ps", "in_use")
+
+
+def band_table(fits, unit_hz, low, high, ref_period):
+    """One row a band: middle frequency, fine LSB, band step and bank unit.
+
+    fits maps every band from 0 up to a BandFit, unit_hz maps every band to
+    its bank unit at fine code MID_CODE. The band step of the top band is
+    None. A band is in use when its span reaches into low..high.
+    """
+    bands = sorted(fits)
+    if not bands or bands != list(range(len(bands))):
+        raise FitError("bands must run from 0 without a gap")
+    if set(unit_hz) != set(bands):
+        raise FitError("a bank unit is needed for every band")
+    middles = [float(fits[band].frequency(MID_CODE)) for band in bands]
+    rows = []
+    for band, middle in zip(bands, middles):
+        step = middles[band + 1] - middle if band + 1 < len(bands) else None
+        if step is not None and step <= 0:
+            raise FitError("band %d is not faster than band %d" % (band + 1, band))
+        rows.append(dict(band=band, f_mid_hz=middle, fine_lsb_hz=fits[band].lsb(middle),
+                         band_step_hz=step, unit_hz=unit_hz[band],
+                         unit_edge_ps=unit_edge_ps(unit_hz[band], middle, ref_period),
+                         in_use=int(reaches(fits[band].span(), low, high))))
+    return rows
+
+
+def write_band_table(path, rows):
+    """band_table.csv with a header line and one row a band."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(BAND_TABLE_COLUMNS)
+        for row in rows:
+            step = "" if row["band_step_hz"] is None else "%.9e" % row["band_step_hz"]
+            writer.writerow([row["band"], "%.9e" % row["f_mid_hz"], "%.9e" % row["fine_lsb_hz"],
+                             step, "%.9e" % row["unit_hz"], "%.6f" % row["unit_edge_ps"],
+                             row["in_use"]])

@@ -3,9 +3,9 @@
 // ===========================================================================
 // Bank setting and counts a band of each band, for an edge step of
 // 0.450 ps a reference cycle, from these band tables:
-//   tt_0p70v_25c     /tmp/mamspine/rtl_work/band_table_tt.csv (sha256 83d4d33b792b)
-//   ss_0p665v_125c   /tmp/mamspine/rtl_work/band_table_ss.csv (sha256 3958c1bf136a)
-//   ff_0p735v_m40c   /tmp/mamspine/rtl_work/band_table_ff.csv (sha256 f31946057157)
+//   tt_0p70v_25c     build/signoff/mamspineclock.sim.dco/spec/dco/tt_0p70v_25c/band_table.csv (sha256 a9b0bdb88fe0)
+//   ss_0p665v_125c   build/signoff/mamspineclock.sim.dco/spec/dco/ss_0p665v_125c/band_table.csv (sha256 cc73fe9a2ac9)
+//   ff_0p735v_m40c   build/signoff/mamspineclock.sim.dco/spec/dco/ff_0p735v_m40c/band_table.csv (sha256 d607cfe97ba1)
 // Each line ends with the counts a band, the setting's worst edge-step
 // error over the corners that use the band, and those corners.
 `timescale 1ps/1fs
@@ -19,70 +19,70 @@ module band_table (
     // Counts a band carry 4 fraction bits.
     always_comb begin
         case (band)
-            6'd0:  begin setting = 4'd15; counts_a_band = 8'd26;  end  //  1.62 counts, 14.1 %, none
-            6'd1:  begin setting = 4'd15; counts_a_band = 8'd26;  end  //  1.64 counts, 15.5 %, none
-            6'd2:  begin setting = 4'd14; counts_a_band = 8'd27;  end  //  1.66 counts, 15.0 %, none
-            6'd3:  begin setting = 4'd14; counts_a_band = 8'd27;  end  //  1.68 counts, 13.9 %, none
-            6'd4:  begin setting = 4'd14; counts_a_band = 8'd27;  end  //  1.70 counts, 12.8 %, none
-            6'd5:  begin setting = 4'd14; counts_a_band = 8'd28;  end  //  1.72 counts, 13.6 %, none
-            6'd6:  begin setting = 4'd14; counts_a_band = 8'd28;  end  //  1.75 counts, 15.1 %, none
-            6'd7:  begin setting = 4'd13; counts_a_band = 8'd28;  end  //  1.77 counts, 15.7 %, none
-            6'd8:  begin setting = 4'd13; counts_a_band = 8'd29;  end  //  1.80 counts, 14.5 %, none
-            6'd9:  begin setting = 4'd13; counts_a_band = 8'd29;  end  //  1.82 counts, 13.3 %, none
-            6'd10: begin setting = 4'd13; counts_a_band = 8'd30;  end  //  1.85 counts, 13.0 %, none
-            6'd11: begin setting = 4'd11; counts_a_band = 8'd30;  end  //  1.88 counts,  3.0 %, ff
-            6'd12: begin setting = 4'd11; counts_a_band = 8'd30;  end  //  1.90 counts,  1.6 %, ff
-            6'd13: begin setting = 4'd11; counts_a_band = 8'd31;  end  //  1.93 counts,  0.2 %, ff
-            6'd14: begin setting = 4'd11; counts_a_band = 8'd31;  end  //  1.96 counts,  1.4 %, ff
-            6'd15: begin setting = 4'd11; counts_a_band = 8'd32;  end  //  1.99 counts,  2.9 %, ff
-            6'd16: begin setting = 4'd11; counts_a_band = 8'd32;  end  //  2.02 counts,  4.5 %, ff
-            6'd17: begin setting = 4'd10; counts_a_band = 8'd33;  end  //  2.06 counts,  3.5 %, ff
-            6'd18: begin setting = 4'd10; counts_a_band = 8'd33;  end  //  2.09 counts,  1.9 %, ff
-            6'd19: begin setting = 4'd10; counts_a_band = 8'd34;  end  //  2.12 counts,  0.3 %, ff
-            6'd20: begin setting = 4'd10; counts_a_band = 8'd35;  end  //  2.16 counts,  1.3 %, ff
-            6'd21: begin setting = 4'd10; counts_a_band = 8'd35;  end  //  2.20 counts,  3.0 %, ff
-            6'd22: begin setting = 4'd10; counts_a_band = 8'd36;  end  //  2.24 counts,  4.8 %, ff
-            6'd23: begin setting = 4'd9;  counts_a_band = 8'd36;  end  //  2.28 counts,  4.0 %, ff
-            6'd24: begin setting = 4'd9;  counts_a_band = 8'd37;  end  //  2.32 counts,  2.3 %, ff
-            6'd25: begin setting = 4'd9;  counts_a_band = 8'd38;  end  //  2.36 counts,  0.6 %, ff
-            6'd26: begin setting = 4'd9;  counts_a_band = 8'd38;  end  //  2.40 counts,  1.3 %, ff
-            6'd27: begin setting = 4'd9;  counts_a_band = 8'd39;  end  //  2.45 counts,  3.2 %, ff
-            6'd28: begin setting = 4'd9;  counts_a_band = 8'd40;  end  //  2.50 counts,  5.1 %, ff
-            6'd29: begin setting = 4'd8;  counts_a_band = 8'd41;  end  //  2.55 counts,  4.7 %, ff
-            6'd30: begin setting = 4'd9;  counts_a_band = 8'd42;  end  //  2.60 counts, 14.9 %, none
-            6'd31: begin setting = 4'd9;  counts_a_band = 8'd42;  end  //  2.65 counts, 13.2 %, none
-            6'd32: begin setting = 4'd9;  counts_a_band = 8'd43;  end  //  2.71 counts, 13.9 %, none
-            6'd33: begin setting = 4'd9;  counts_a_band = 8'd44;  end  //  2.77 counts, 16.3 %, none
-            6'd34: begin setting = 4'd8;  counts_a_band = 8'd45;  end  //  2.83 counts, 17.8 %, none
-            6'd35: begin setting = 4'd8;  counts_a_band = 8'd46;  end  //  2.89 counts, 16.0 %, none
-            6'd36: begin setting = 4'd8;  counts_a_band = 8'd47;  end  //  2.96 counts, 14.1 %, none
-            6'd37: begin setting = 4'd8;  counts_a_band = 8'd48;  end  //  3.03 counts, 12.9 %, none
-            6'd38: begin setting = 4'd8;  counts_a_band = 8'd50;  end  //  3.10 counts, 15.6 %, none
-            6'd39: begin setting = 4'd7;  counts_a_band = 8'd51;  end  //  3.18 counts,  0.2 %, tt
-            6'd40: begin setting = 4'd7;  counts_a_band = 8'd52;  end  //  3.26 counts,  2.7 %, tt
-            6'd41: begin setting = 4'd7;  counts_a_band = 8'd54;  end  //  3.35 counts,  5.3 %, tt
-            6'd42: begin setting = 4'd6;  counts_a_band = 8'd55;  end  //  3.44 counts,  7.4 %, tt
-            6'd43: begin setting = 4'd6;  counts_a_band = 8'd56;  end  //  3.53 counts,  4.9 %, tt
-            6'd44: begin setting = 4'd6;  counts_a_band = 8'd58;  end  //  3.63 counts,  2.3 %, tt
-            6'd45: begin setting = 4'd6;  counts_a_band = 8'd60;  end  //  3.74 counts,  0.5 %, tt
-            6'd46: begin setting = 4'd6;  counts_a_band = 8'd62;  end  //  3.85 counts,  3.4 %, tt
-            6'd47: begin setting = 4'd6;  counts_a_band = 8'd63;  end  //  3.97 counts,  6.5 %, tt
-            6'd48: begin setting = 4'd5;  counts_a_band = 8'd66;  end  //  4.10 counts,  8.5 %, tt
-            6'd49: begin setting = 4'd5;  counts_a_band = 8'd68;  end  //  4.23 counts,  5.5 %, tt
-            6'd50: begin setting = 4'd5;  counts_a_band = 8'd70;  end  //  4.38 counts,  2.4 %, tt
-            6'd51: begin setting = 4'd5;  counts_a_band = 8'd72;  end  //  4.53 counts, 18.8 %, none
-            6'd52: begin setting = 4'd5;  counts_a_band = 8'd75;  end  //  4.70 counts, 15.9 %, none
-            6'd53: begin setting = 4'd5;  counts_a_band = 8'd78;  end  //  4.88 counts, 12.8 %, none
-            6'd54: begin setting = 4'd5;  counts_a_band = 8'd81;  end  //  5.07 counts, 16.3 %, none
-            6'd55: begin setting = 4'd5;  counts_a_band = 8'd84;  end  //  5.28 counts, 20.9 %, none
-            6'd56: begin setting = 4'd5;  counts_a_band = 8'd88;  end  //  5.50 counts,  2.0 %, ss
-            6'd57: begin setting = 4'd5;  counts_a_band = 8'd92;  end  //  5.75 counts,  2.2 %, ss
-            6'd58: begin setting = 4'd5;  counts_a_band = 8'd96;  end  //  6.02 counts,  6.8 %, ss
-            6'd59: begin setting = 4'd4;  counts_a_band = 8'd101; end  //  6.32 counts, 10.6 %, ss
-            6'd60: begin setting = 4'd4;  counts_a_band = 8'd106; end  //  6.65 counts,  6.2 %, ss
-            6'd61: begin setting = 4'd4;  counts_a_band = 8'd112; end  //  7.01 counts,  1.3 %, ss
-            6'd62: begin setting = 4'd4;  counts_a_band = 8'd119; end  //  7.42 counts,  4.1 %, ss
-            6'd63: begin setting = 4'd4;  counts_a_band = 8'd112; end  //  7.01 counts, 10.2 %, ss
+            6'd0:  begin setting = 4'd13; counts_a_band = 8'd14;  end  //  0.88 counts,  5.1 %, none
+            6'd1:  begin setting = 4'd13; counts_a_band = 8'd31;  end  //  1.96 counts,  5.7 %, none
+            6'd2:  begin setting = 4'd13; counts_a_band = 8'd15;  end  //  0.93 counts,  7.7 %, none
+            6'd3:  begin setting = 4'd12; counts_a_band = 8'd47;  end  //  2.96 counts,  8.7 %, none
+            6'd4:  begin setting = 4'd12; counts_a_band = 8'd16;  end  //  0.98 counts,  8.1 %, none
+            6'd5:  begin setting = 4'd12; counts_a_band = 8'd33;  end  //  2.09 counts,  6.8 %, none
+            6'd6:  begin setting = 4'd12; counts_a_band = 8'd17;  end  //  1.03 counts,  5.5 %, none
+            6'd7:  begin setting = 4'd13; counts_a_band = 8'd43;  end  //  2.71 counts,  3.8 %, ff
+            6'd8:  begin setting = 4'd13; counts_a_band = 8'd19;  end  //  1.21 counts,  4.0 %, ff
+            6'd9:  begin setting = 4'd12; counts_a_band = 8'd35;  end  //  2.18 counts,  2.6 %, ff
+            6'd10: begin setting = 4'd12; counts_a_band = 8'd20;  end  //  1.27 counts,  1.3 %, ff
+            6'd11: begin setting = 4'd12; counts_a_band = 8'd44;  end  //  2.78 counts,  0.3 %, ff
+            6'd12: begin setting = 4'd12; counts_a_band = 8'd21;  end  //  1.34 counts,  1.0 %, ff
+            6'd13: begin setting = 4'd12; counts_a_band = 8'd37;  end  //  2.31 counts,  2.6 %, ff
+            6'd14: begin setting = 4'd12; counts_a_band = 8'd23;  end  //  1.41 counts,  4.0 %, ff
+            6'd15: begin setting = 4'd11; counts_a_band = 8'd38;  end  //  2.35 counts,  3.2 %, ff
+            6'd16: begin setting = 4'd11; counts_a_band = 8'd23;  end  //  1.46 counts,  3.1 %, ff
+            6'd17: begin setting = 4'd11; counts_a_band = 8'd39;  end  //  2.43 counts,  1.4 %, ff
+            6'd18: begin setting = 4'd11; counts_a_band = 8'd25;  end  //  1.55 counts,  0.1 %, ff
+            6'd19: begin setting = 4'd11; counts_a_band = 8'd47;  end  //  2.93 counts,  1.6 %, ff
+            6'd20: begin setting = 4'd11; counts_a_band = 8'd26;  end  //  1.63 counts,  2.3 %, ff
+            6'd21: begin setting = 4'd11; counts_a_band = 8'd41;  end  //  2.59 counts,  4.1 %, ff
+            6'd22: begin setting = 4'd10; counts_a_band = 8'd28;  end  //  1.73 counts,  4.0 %, ff
+            6'd23: begin setting = 4'd10; counts_a_band = 8'd46;  end  //  2.87 counts,  2.3 %, ff
+            6'd24: begin setting = 4'd10; counts_a_band = 8'd29;  end  //  1.81 counts,  2.0 %, ff
+            6'd25: begin setting = 4'd10; counts_a_band = 8'd44;  end  //  2.74 counts,  0.1 %, ff
+            6'd26: begin setting = 4'd10; counts_a_band = 8'd31;  end  //  1.92 counts,  1.3 %, ff
+            6'd27: begin setting = 4'd9;  counts_a_band = 8'd57;  end  //  3.54 counts,  7.1 %, none
+            6'd28: begin setting = 4'd9;  counts_a_band = 8'd31;  end  //  1.92 counts,  6.4 %, none
+            6'd29: begin setting = 4'd9;  counts_a_band = 8'd49;  end  //  3.09 counts,  8.1 %, none
+            6'd30: begin setting = 4'd9;  counts_a_band = 8'd33;  end  //  2.06 counts, 10.0 %, none
+            6'd31: begin setting = 4'd8;  counts_a_band = 8'd35;  end  //  2.22 counts, 12.2 %, none
+            6'd32: begin setting = 4'd8;  counts_a_band = 8'd34;  end  //  2.15 counts, 11.8 %, none
+            6'd33: begin setting = 4'd8;  counts_a_band = 8'd53;  end  //  3.30 counts, 10.0 %, none
+            6'd34: begin setting = 4'd8;  counts_a_band = 8'd37;  end  //  2.31 counts,  8.6 %, none
+            6'd35: begin setting = 4'd8;  counts_a_band = 8'd61;  end  //  3.84 counts,  6.7 %, none
+            6'd36: begin setting = 4'd8;  counts_a_band = 8'd39;  end  //  2.46 counts,  7.3 %, none
+            6'd37: begin setting = 4'd8;  counts_a_band = 8'd57;  end  //  3.58 counts,  9.8 %, none
+            6'd38: begin setting = 4'd8;  counts_a_band = 8'd42;  end  //  2.65 counts, 11.8 %, none
+            6'd39: begin setting = 4'd7;  counts_a_band = 8'd60;  end  //  3.72 counts,  5.6 %, tt
+            6'd40: begin setting = 4'd7;  counts_a_band = 8'd46;  end  //  2.86 counts,  5.0 %, tt
+            6'd41: begin setting = 4'd7;  counts_a_band = 8'd62;  end  //  3.89 counts,  2.7 %, tt
+            6'd42: begin setting = 4'd7;  counts_a_band = 8'd49;  end  //  3.09 counts,  1.1 %, tt
+            6'd43: begin setting = 4'd7;  counts_a_band = 8'd68;  end  //  4.25 counts,  1.4 %, tt
+            6'd44: begin setting = 4'd7;  counts_a_band = 8'd53;  end  //  3.31 counts,  2.5 %, tt
+            6'd45: begin setting = 4'd7;  counts_a_band = 8'd68;  end  //  4.27 counts,  5.0 %, tt
+            6'd46: begin setting = 4'd7;  counts_a_band = 8'd57;  end  //  3.58 counts,  6.8 %, tt
+            6'd47: begin setting = 4'd6;  counts_a_band = 8'd56;  end  //  3.49 counts,  6.1 %, tt
+            6'd48: begin setting = 4'd6;  counts_a_band = 8'd61;  end  //  3.82 counts,  5.1 %, tt
+            6'd49: begin setting = 4'd6;  counts_a_band = 8'd75;  end  //  4.71 counts,  2.7 %, tt
+            6'd50: begin setting = 4'd6;  counts_a_band = 8'd66;  end  //  4.16 counts,  0.9 %, tt
+            6'd51: begin setting = 4'd6;  counts_a_band = 8'd79;  end  //  4.96 counts,  8.1 %, none
+            6'd52: begin setting = 4'd6;  counts_a_band = 8'd71;  end  //  4.44 counts,  9.2 %, none
+            6'd53: begin setting = 4'd6;  counts_a_band = 8'd84;  end  //  5.27 counts, 12.2 %, none
+            6'd54: begin setting = 4'd6;  counts_a_band = 8'd78;  end  //  4.85 counts, 14.1 %, none
+            6'd55: begin setting = 4'd5;  counts_a_band = 8'd86;  end  //  5.36 counts,  2.5 %, ss
+            6'd56: begin setting = 4'd5;  counts_a_band = 8'd89;  end  //  5.53 counts,  1.4 %, ss
+            6'd57: begin setting = 4'd5;  counts_a_band = 8'd104; end  //  6.53 counts,  1.1 %, ss
+            6'd58: begin setting = 4'd5;  counts_a_band = 8'd98;  end  //  6.13 counts,  2.6 %, ss
+            6'd59: begin setting = 4'd5;  counts_a_band = 8'd108; end  //  6.77 counts,  4.9 %, ss
+            6'd60: begin setting = 4'd5;  counts_a_band = 8'd108; end  //  6.72 counts,  6.0 %, ss
+            6'd61: begin setting = 4'd5;  counts_a_band = 8'd121; end  //  7.55 counts,  7.8 %, ss
+            6'd62: begin setting = 4'd5;  counts_a_band = 8'd119; end  //  7.41 counts,  8.7 %, ss
+            6'd63: begin setting = 4'd5;  counts_a_band = 8'd103; end  //  6.43 counts,  9.9 %, none
             default: begin setting = 4'd8; counts_a_band = 8'd64; end
         endcase
     end

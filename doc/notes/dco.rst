@@ -79,3 +79,208 @@ printed resolution is the standard error of the edge fit and does not hold
 the integration error that fails to cancel between the two codes. The prop
 step at that corner is not resolved by the bench as it stands, and a run
 with more steps a cycle or a tighter reltol is needed to bound it.
+The cell has since given way to the prop bank of section 14, whose steps
+are measured inside one run at a tighter reltol (section 13).
+
+8 Open fine units pump after a code change
+------------------------------------------
+
+The switch node of a fine unit had no DC path. In scratch runs of the dco
+block alone at tt, band 40, the node of the unit opened by the 255 to 256
+carry started at 0 V, and the ring swing took it below ground, so the open
+switch conducted on each low swing. It reached 0.08 V within a cycle and
+crept on from there, and the nodes opened long before sat at 0.15 V. The
+carry read 1.54 and 1.98 MHz (2.2 and 2.8 LSB) in two repeats of the same
+code sequence, depending on how far the nodes had pumped. Every open node
+now has a DC level through a hold resistor, arranged as in section 9.
+
+9 Hold at the code pin kicks the phase on every carry
+-----------------------------------------------------
+
+The first hold tied each switch node to its own code pin through 1 MOhm an
+LSB, as the band bank does. The drift went, and the carries read 0.96 LSB,
+but an open node then sat at vdd and a closing switch dumped its charge
+onto ring3 at once, while an opening node charged through the resistor
+over about a nanosecond. In scratch runs at tt, band 40, the phase of the
+ring stepped by the amounts in the table below at each code change,
+against 1.7, -0.8 and 2.2 ps for the floating units of section 8.
+
+.. list-table:: Phase step at a fine code change, scratch runs at tt, band 40
+   :header-rows: 1
+
+   * - change
+     - hold at the code pin (ps)
+     - hold rail (ps)
+   * - 256 to 127
+     - -10.7
+     - -0.1
+   * - 127 to 128
+     - 5.1
+     - -1.2
+   * - 255 to 256
+     - -8.8, 13.5
+     - 0.8, -1.9
+   * - 256 to 255
+     - 7.0
+     - -1.9
+
+With the loop dithering across the 255 to 256 carry, a step of 9 to 13 ps
+on every toggle is far beyond the limit-cycle budget. The switch now closes
+onto a node held at vhold (0.35 vdd) by its own decap of M times Cu, and
+the open node is held at vhold too, so neither node moves when the code
+changes. vhold stays above the open node's swing (0.2 V for the fine bank,
+0.07 V for the prop bank), which keeps the open switch off. What is left is
+the gate's own coupling onto the node. The decap costs a step of Cu/(M+1),
+so Cu grew from 0.186 to 0.24 fF an LSB with M = 4 for the fine bank, and
+the prop bank uses M = 20.
+
+10 Switch gates ride on the node ripple
+---------------------------------------
+
+With the hold rail and the 2-fin code drivers of the first cut, the 255 to
+256 carry read -0.19 MHz (-0.25 LSB, not monotonic) and 127 to 128 read
+0.22 LSB at tt, band 40. A closed switch now carries the ripple of its node
+(ring3 through Cu and the decap), which couples into the switch gate, and a
+2-fin driver holds a 256-fin gate far less firmly than a 1-fin one. Each
+driver now has half the fins of its switch (at least 2), and the carries
+read 0.93 to 1.02 LSB.
+
+11 A weak hold rail drifts for microseconds
+-------------------------------------------
+
+A first rail of 1 uA (159 kOhm source, 2 pF) moved 2 mV when the ring
+started and returns with a time constant of 0.4 us. vhold sets the
+overdrive of every closed switch, and at ss_0p665v_125c the ring moves by
+about 100 kHz for each mV of vhold (-116 kHz for -1.14 mV between two
+windows of a scratch run at band 56), so a slow rail leaves the ring
+drifting long after a start or a disturbance. The rail now has a 2.7 kOhm
+source (59 uA, 41 uW) and 0.5 pF. It settles with a time constant of 3 ns
+at tt and 5.4 ns at ss, which the 70-cycle start of the sequence runs
+covers. Its 10 ns average moved by 0.03 mV across the 255 to 256 carry in
+a scratch run at ff, band 8.
+
+12 Bank bits read from a ring that had not settled
+--------------------------------------------------
+
+In the first sequence run at tt, band 40, bit 0 of the prop bank read 1.37
+units. The code-0 run that opened the sequence ended 8 ns after the start,
+while the band bank's hold nodes and the rail were still settling, and the
+first reference lay 20 kHz from the second. Two code-1 runs in one scratch
+deck read 112 and 76 kHz. With a start of 70 cycles and the five bank codes
+in a row between two code-0 runs, a whole bench run at tt still read bit 0
+as 0.65 +- 0.08 units, because what is left of the start is not a straight
+line over the 30 ns of the codes. Each bank code now sits between two
+code-0 runs of its own.
+
+13 Frequency wander in the sequence runs
+----------------------------------------
+
+At reltol 1e-4 the time steps of a settled ring did not repeat from cycle
+to cycle, and the frequency of 10 ns windows wandered while every internal
+node held within 10 uV. In 200 ns runs at ff_0p735v_m40c, band 8, with no
+code change, the windows moved by up to 180 kHz (0.4 LSB), and the netlist
+with the hold at the code pins wandered by up to 80 kHz in the same run.
+The first whole bench runs therefore read the prop bits at ss and ff with
+resolutions near a whole unit and the drift after the carry at ff as
+-0.22 LSB. At reltol 3e-5 the same ff run locked within 1 kHz after 20 ns
+for 1.4 times the CPU, so the sequence runs use 3e-5 while the tuning
+curves keep 1e-4. The steps are taken between code-0 runs on either side,
+the printed resolution holds half the change between those two runs, and
+the drift after the carry is the slope of a line through 25-cycle windows
+over the 150 ns, with the scatter about the line as its resolution.
+
+14 Proportional bank sizing
+---------------------------
+
+The first loop used a single cell of about 1.2 fine LSB, whose edge step
+a reference cycle (4 ns x delta f / f) spanned 0.38 to 1.15 ps over the
+corners, bands in use and N. The bank replaces it with four binary bits of
+a unit at 0.087 of that cell (0.01 fF of step, 0.10 fine LSB), so that a
+setting of 4 to 15 holds 0.45 ps within 15 % everywhere. The setting of a
+band is round(0.45 ps / unit edge) held to 4..15, where the unit edge is
+4 ns x unit_hz / f_mid. A unit of 0.087 cell puts the slow corner's
+largest unit edge near 0.45/5 and the fast corner's smallest near 0.45/15,
+which keeps the rounding error and the move of the edge step across a band
+(f_N / f_mid) inside the window at both ends.
+
+The bank unit is measured at three presets (5.0, 5.75 and 6.5 GHz) as the
+step of code 15 over 15, bracketed by code 0. Its ratio to the fine LSB is
+a ratio of two capacitor steps on ring3 and stays within 0.9 % over the
+three bands at every corner, so the unit of every band is that ratio times
+the band's fitted LSB at fine code 256. The bits are stepped one at a time
+at the 5.0 GHz preset to check the binary weights. The table below gives
+the figures of the dco bench at each corner (signoff sim of the dco bench,
+this netlist with the hold rail and the scaled drivers, sequence runs at
+reltol 3e-5 with each bank code between two code-0 runs).
+
+.. list-table:: Prop bank and fine steps, dco bench
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - bands in use
+     - 12 (39 to 50)
+     - 8 (55 to 62)
+     - 20 (7 to 26)
+   * - settings chosen
+     - 6 to 7
+     - 5
+     - 10 to 13
+   * - unit over the bands in use (kHz)
+     - 74 to 125
+     - 106 to 167
+     - 44 to 76
+   * - unit over fine LSB at the three presets
+     - 0.101 to 0.102
+     - 0.105 to 0.106
+     - 0.097 to 0.099
+   * - bits 0 to 3 at the 5.0 GHz preset (units)
+     - 0.81, 1.81, 4.25, 7.89
+     - 0.82, 1.91, 3.96, 7.97
+     - 1.00, 2.00, 4.00, 8.00
+   * - their printed resolution (units)
+     - 0.20, 0.07, 0.04, 0.07
+     - 0.62, 0.36, 0.08, 0.08
+     - 0.01 or less
+   * - edge step of the chosen setting (ps)
+     - 0.414 to 0.492
+     - 0.432 to 0.491
+     - 0.428 to 0.478
+   * - worst deviation from the mean (%)
+     - 10.3
+     - 6.8
+     - 5.8
+   * - worst deviation from 0.45 ps (%)
+     - 9.3
+     - 9.1
+     - 6.2
+   * - fine carries 127 to 128 and 255 to 256 (LSB)
+     - 0.94 to 1.06
+     - 0.83 to 1.03
+     - 0.97 to 1.02
+   * - drift 150 ns after the 255 to 256 carry (kHz)
+     - 17 +- 7 (0.023 LSB)
+     - 22 +- 8 (0.021 LSB)
+     - -0.3 +- 0.2 (0.001 LSB)
+   * - CPU of the curves and of the sequence runs (min)
+     - 22.4 and 17.3
+     - 19.7 and 13.8
+     - 26.9 and 17.2
+
+Every edge step over the three corners lies between 0.410 and 0.492 ps,
+within 9.3 % of 0.45 ps. At ff the time steps of the sequence runs lock and
+the bits read binary to 0.01 units. At tt and ss they do not lock fully
+even at 3e-5, and the bits scatter by up to 0.25 units about their binary
+values, more than the printed resolution, which holds only the fit errors
+and the change between the bracketing runs. The largest single-code step of
+the fine bank is 1.06 LSB (tt, 255 to 256 at band 40) and the smallest
+0.83 LSB (ss, band 61).
+
+The bench took 33.5 to 44.1 CPU minutes a corner on a machine shared with
+other benches. The same 20 curve runs at tt took 82.6 s of CPU with this
+netlist and 73.5 s with the netlist of the single cell, so the hold rail,
+its decaps and the bank cost about 12 % more CPU in every transistor deck
+of the DCO.
+

@@ -1,0 +1,95 @@
+# ===========================================================================
+# test_dco_bench.py   code pins, sequences and steps of the dco bench
+# ===========================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import dco  # noqa: E402
+from mamspineclock import dcofit  # noqa: E402
+
+PERIOD = 200e-12
+
+
+# ---------------------------------------------------------------------------
+# Code pins
+# ---------------------------------------------------------------------------
+
+def test_pins_follow_the_dco_port_order():
+    assert dco.CODE_PINS[:6] == ["band5", "band4", "band3", "band2", "band1", "band0"]
+    assert dco.CODE_PINS[-4:] == ["prop3", "prop2", "prop1", "prop0"]
+    assert len(dco.CODE_PINS) == 19
+
+
+def test_bank_code_is_binary_with_prop3_on_top():
+    levels = dco.pin_levels(40, 256, 8)
+    assert [levels["prop%d" % bit] for bit in (3, 2, 1, 0)] == [1, 0, 0, 0]
+    levels = dco.pin_levels(40, 256, 5)
+    assert [levels["prop%d" % bit] for bit in (3, 2, 1, 0)] == [0, 1, 0, 1]
+    assert levels["fine8"] == 1 and levels["band5"] == 1 and levels["band3"] == 1
+
+
+@pytest.mark.parametrize("code", [(64, 0, 0), (0, 512, 0), (0, 0, 16), (0, 0, -1)])
+def test_codes_out_of_range_are_refused(code):
+    with pytest.raises(ValueError):
+        dco.pin_levels(*code)
+
+
+# ---------------------------------------------------------------------------
+# Sequences
+# ---------------------------------------------------------------------------
+
+def test_drift_sequence_brackets_the_bank_and_ends_on_the_carry():
+    segments = dco.sequence(True)
+    assert [prop for fine, prop, _ in segments[:11]] == [0, 1, 0, 2, 0, 4, 0, 8, 0, 15, 0]
+    assert [fine for fine, _, _ in segments[11:]] == [127, 128, 255, 256]
+    short = dco.sequence(False)
+    assert [(fine, prop) for fine, prop, _ in short] == [(256, 0), (256, 15), (256, 0), (255, 0), (256, 0)]
+
+
+def test_schedule_holds_the_drift_span_after_the_carry():
+    segments = dco.sequence(True)
+    times, stop = dco.schedule(segments, PERIOD, True)
+    assert times[0] == (0.0, dco.START_CYCLES * PERIOD)
+    assert times[1][0] == pytest.approx(times[0][1])
+    carry = times[-1][0]
+    assert times[-1][1] - carry == pytest.approx(dco.DRIFT_SPAN + 2 * PERIOD)
+    assert stop >= times[-1][1]
+    assert float("%.4g" % stop) == stop
+
+
+def sequence_results(unit, lsb, drift=0.0):
+    """Segment results of a DCO whose bank and fine steps are known."""
+    found = []
+    for number, (fine, prop, _) in enumerate(dco.sequence(True)):
+        time = number * 4e-9
+        found.append((time, 5e9 + drift * time + (fine - 256) * lsb + prop * unit, 1e3))
+    return list(zip(dco.sequence(True), found))
+
+
+def test_bank_steps_known_answer_under_drift():
+    steps = dco.bank_steps(sequence_results(76e3, 0.75e6, drift=2e12))
+    assert sorted(steps) == [1, 2, 4, 8, 15]
+    assert steps[8][0] == pytest.approx(8 * 76e3, rel=1e-6)
+    assert steps[15][0] == pytest.approx(15 * 76e3, rel=1e-6)
+    unit, _, weights = dcofit.bank_unit(steps, dco.PROP_BITS)
+    assert unit == pytest.approx(76e3, rel=1e-6)
+
+
+def test_carry_steps_in_lsb_keep_their_sign():
+    fit = dcofit.BandFit(a=1 / 5e9, b=-0.75e6 / 25e18)
+    steps = dco.carry_steps(sequence_results(76e3, 0.75e6), fit)
+    assert steps[(255, 256)][0] == pytest.approx(1.0, rel=0.01)
+    flipped = [((fine, prop, settle), (time, 2 * 5e9 - frequency, error))
+               for (fine, prop, settle), (time, frequency, error) in sequence_results(76e3, 0.75e6)]
+    assert dco.carry_steps(flipped, fit)[(255, 256)][0] == pytest.approx(-1.0, rel=0.01)
+
+
+def test_bank_steps_need_a_reference_on_each_side():
+    results = sequence_results(76e3, 0.75e6)
+    opening = [item for item in results if item[0][1] != 0]
+    with pytest.raises(dco.spice.SimulationError):
+        dco.bank_steps(opening)
