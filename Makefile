@@ -57,5 +57,28 @@ dco-corners:
 	signoff sim $(CONFIG) dco --corner ss_0p665v_125c
 	signoff sim $(CONFIG) dco --corner ff_0p735v_m40c
 
+# Each crossing is a CI corner with its temperature, supply or passives
+# moved. signoff sim also exits non-zero for a row that is open or missed,
+# so every run is made and the table script decides the status: 1 when a
+# bench failed, 2 when a log is missing or garbled, 0 with missed rows shown.
+crossings:
+	@names=""; \
+	for crossing in \
+	    "ss_0p665v_m40c_rc1p2  ss_0p665v_125c  temp=-40            rscale=1.2  cscale=1.2" \
+	    "ff_0p665v_125c_rc0p8  ff_0p735v_m40c  vdd=0.665 temp=125  rscale=0.8  cscale=0.8" \
+	    "ss_0p665v_125c_rc0p8  ss_0p665v_125c                      rscale=0.8  cscale=0.8" \
+	    "ff_0p735v_m40c_rc1p2  ff_0p735v_m40c                      rscale=1.2  cscale=1.2"; do \
+	    set -- $$crossing; name=$$1; base=$$2; shift 2; \
+	    settings=""; for item in "$$@"; do settings="$$settings --at $$item"; done; \
+	    mkdir -p build/crossings/$$name; \
+	    for bench in model spine; do \
+	        echo "crossing $$name: $$bench bench"; \
+	        MODEL_SCOPE=blocks signoff sim $(CONFIG) $$bench --corner $$base $$settings \
+	            --out build/crossings/$$name/$$bench > build/crossings/$$name/$$bench.log 2>&1 || true; \
+	    done; \
+	    names="$$names $$name"; \
+	done; \
+	$(PYTHON) tools/crossings.py --root build/crossings --out build/crossings/table.txt $$names
+
 clean:
 	rm -rf build

@@ -1,42 +1,58 @@
 #!/usr/bin/env python3
 # ===========================================================================
-# loop.py   closed loop on transistors at N = 26
+# loop.py   closed loop at N = 26, fitted model and transistors
 # ===========================================================================
 import csv
+import json
 import math
 import os
+import subprocess
 import sys
 import threading
+import time
 from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import dco as dco_bench  # noqa: E402
+import blockfit  # noqa: E402
 import loopdeck  # noqa: E402
+import model  # noqa: E402
 from mamspineclock import dcofit, measure, spice  # noqa: E402
 
-N               = 26
-MODEL_CYCLES    = 60
-HOLD_CYCLES     = 40
-STEP_CYCLES     = 30
-TRANSISTOR_RELTOL = 1e-3
-START_ERROR_PS  = 10.0
-SETTLE_LIMIT    = 30
-STEP_CYCLE      = 10
-STEP_LSB        = 2
-RUN_LIMIT       = 16
-LOCK_BAND_PS    = 0.5
-TAIL_CYCLES     = 20
-WINDOW_MINIMUM  = 12
-PRESET_SPAN     = 64
-PRESET_CYCLES   = 16
-PRESET_SETTLE   = 2
-ALL_BLOCKS      = {"refbuf", "dco", "divider", "bbpd", "spine"}
+N                   = 26
+TRANSISTOR_RELTOL   = 1e-3
+ALL_BLOCKS          = {"refbuf", "dco", "divider", "bbpd", "spine"}
 
-# A slice of the transistor run keeps its cycle count from the environment,
-# so that the CPU cost of a corner can be measured outside CI.
+# settling run on the fitted model, ring noise on
+SETTLE_CYCLES       = 320
+SETTLE_ERROR_PS     = 10.0
+SETTLE_NOISE_SEED   = 2601
+LOCK_HOLD_CYCLES    = 128
+
+# transistor runs, started at the detector's balance
+PRE_RUN_CYCLES      = 6
+RAMP_CYCLES         = 6
+HOLD_CYCLES         = 40
+STEP_CYCLES         = 40
+MODEL_STEP_CYCLES   = model.STEP_CYCLES
+STEP_CYCLE          = model.STEP_CYCLE
+STEP_LSB            = model.STEP_LSB
+PRE_STEP_SKIP       = 2
+
+# settle criterion and limit-cycle window
+LOCK_BAND_PS        = 0.5
+TAIL_CYCLES         = 20
+WINDOW_MINIMUM      = 12
+LIMIT_CYCLE_PERIODS = 3
+
+# A correction under the phase resolution counts as that resolution, so
+# that a loop which does not correct at all gives a large finite error.
+CORRECTION_FLOOR_PS = 0.01
+
+# A slice of the hold run keeps its cycle count from the environment, so
+# that the CPU cost of a corner can be measured outside CI.
 SLICE = os.environ.get("LOOP_SLICE_CYCLES")
 
 
@@ -44,176 +60,335 @@ class BenchError(RuntimeError):
     pass
 
 
+class StepError(BenchError):
+    """The step runs cannot be compared, so the agreement is not printed."""
+
+
 # ---------------------------------------------------------------------------
-# Preset codes from the DCO at this corner
+# Fitted model, made in processes of their own
 # ---------------------------------------------------------------------------
 
-def dco_frequency(corner, name, runs, cycles):
-    """Frequency of each (band, fine, prop) run of the dco bench's deck."""
-    dco_bench.simulate(corner, name, [runs], PRESET_SETTLE + cycles)
-    return {run: dco_bench.measure_run(corner, run, PRESET_SETTLE, cycles)[0] for run in runs}
+def part_main(part):
+    """One part of the fit into PART/figures.json: the DCO curves or the block timing."""
+    corner = spice.Corner.from_env()
+    corner = replace(corner, workdir=corner.workdir / part)
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    cpu = blockfit.CpuLog()
+    if part == "curves":
+        fits, bank = model.band_curves(corner, cpu, N / loopdeck.REF_PERIOD)
+        figures = {"curves": {str(band): [fit.a, fit.b] for band, fit in fits.items()},
+                   "unit_ratio": bank["ratio"],
+                   "bank": {str(band): [item["unit"], item["error"]]
+                            for band, item in bank["bands"].items()}}
+    elif part == "blocks":
+        _, divider, detector, refbuf = model.block_figures(corner, cpu)
+        buffer = refbuf[min(refbuf)]
+        figures = {"divider": divider["delay"], "start_cycles": divider["start_cycles"],
+                   "balance": detector["balance"], "decision": detector["decision"],
+                   "window": detector["window"], "refbuf": buffer["delay"],
+                   "refbuf_duty": buffer["duty"]}
+    else:
+        raise BenchError("no fit part %s" % part)
+    (corner.workdir / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    return 0
 
 
-def preset_codes(corner, target):
-    """Band by binary search at mid-scale, then the fine code with fraction.
+def run_part(corner, part):
+    """Figures and CPU seconds of one fit part, run by this script in a child.
 
-    The fine code is set where the mean of the prop = 0 and prop = 1
-    frequencies meets the target, so that the toggling cell centres on it.
+    The part runs many ngspice decks from a thread pool, and the child's
+    wait4 usage counts them all and nothing else.
     """
-    low, high = 0, dco_bench.BANDS - 1
-    while low < high:
-        band = (low + high) // 2
-        f = dco_frequency(corner, "band_%02d" % band, [(band, 256, 0)], 4)[(band, 256, 0)]
-        if f < target:
-            low = band + 1
-        else:
-            high = band
-    candidates = [band for band in (low - 1, low) if 0 <= band < dco_bench.BANDS]
-    probes = dco_frequency(corner, "band_pick", [(band, 256, 0) for band in candidates], 4)
-    band = min(candidates, key=lambda b: abs(probes[(b, 256, 0)] - target))
+    log = corner.workdir / ("%s.log" % part)
+    with open(log, "w") as handle:
+        process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "fit", part],
+                                   cwd=spice.ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise BenchError("the %s part of the fit failed, see %s" % (part, log))
+    path = corner.workdir / part / "figures.json"
+    try:
+        figures = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError("%s: %s" % (path, error)) from None
+    return figures, usage.ru_utime + usage.ru_stime
 
-    codes = (256 - PRESET_SPAN, 256, 256 + PRESET_SPAN)
-    runs = [(band, code, prop) for code in codes for prop in (0, 1)]
-    found = dco_frequency(corner, "fine", runs, PRESET_CYCLES)
-    means = [(found[(band, code, 0)] + found[(band, code, 1)]) / 2 for code in codes]
-    fit = dcofit.fit_band(codes, means)
-    code = fit.code(target)
-    if not 0 <= code <= 511:
-        raise BenchError("band %d needs fine code %.1f for %.4g Hz" % (band, code, target))
-    step = found[(band, 256, 1)] - found[(band, 256, 0)]
-    return band, code, fit.lsb(target), step, found[(band, 256, 0)]
+
+def number(figures, key):
+    value = figures.get(key) if isinstance(figures, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError("fit figure %s missing or not a number" % key)
+    return float(value)
+
+
+def band_curves(curves):
+    """{band: BandFit} and the bank unit ratio of the curves part."""
+    table = curves.get("curves") if isinstance(curves, dict) else None
+    if not isinstance(table, dict) or not table:
+        raise BenchError("the fit has no tuning curves")
+    fits = {}
+    for key, pair in table.items():
+        if not key.isdigit() or not 0 <= int(key) < blockfit.BANDS:
+            raise BenchError("the fit has a curve for band %r" % key)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise BenchError("the curve of band %s is garbled" % key)
+        fits[int(key)] = dcofit.BandFit(number({"a": pair[0]}, "a"), number({"b": pair[1]}, "b"))
+    return fits, number(curves, "unit_ratio")
+
+
+def preset_codes(curves, settings, target):
+    """Preset band, its bank setting, integrator, LSB and cell from the curves alone.
+
+    Only bands with a curve of their own are candidates. The band whose
+    code for the target, with the cell centred, lies nearest mid-scale is
+    taken, and the integrator is that code, as the model's tracking runs
+    place it.
+    """
+    fits, ratio = band_curves(curves)
+    middle = (dcofit.FINE_CODES - 1) / 2
+    best = None
+    for band, fit in sorted(fits.items()):
+        unit = ratio * abs(fit.b)
+        code = (1 / target - fit.a + unit * settings[band] / 2) / fit.b
+        if 0 <= code <= dcofit.FINE_CODES - 1 and (best is None or abs(code - middle) < abs(best[1] - middle)):
+            best = (band, code)
+    if best is None:
+        raise BenchError("no fitted band reaches %.6g Hz" % target)
+    band, code = best
+    return {"band": band, "setting": settings[band], "code": code,
+            "integrator": min(0x1ffff, max(0, round(code * 256))),
+            "lsb_hz": abs(fits[band].b) * target ** 2,
+            "cell_lsb": settings[band] * ratio, "unit_s": ratio * abs(fits[band].b)}
+
+
+def assembled(corner, curves, blocks):
+    """ModelFit of the corner from both parts, as the model bench builds it."""
+    fits, ratio = band_curves(curves)
+    for key in ("divider", "start_cycles", "balance", "decision", "window", "refbuf",
+                "refbuf_duty"):
+        number(blocks, key)
+    return model.assemble(corner, fits, {"ratio": ratio},
+                          {"delay": blocks["divider"], "start_cycles": int(blocks["start_cycles"])},
+                          blocks, {0: {"delay": blocks["refbuf"], "duty": blocks["refbuf_duty"]}})
+
+
+def centred(fit, band, setting, integrator, target):
+    """Fit whose band is centred on target at the given integrator, cell toggling.
+
+    Only the band's offset a moves, so that the model starts its step run
+    from the very codes that the frozen pre-run gave the transistors. Its
+    fine slope and bank unit, which set the step response, stay as fitted.
+    """
+    a = list(fit.a)
+    a[band] = 1 / target - fit.b[band] * integrator / 256 + fit.unit[band] * setting / 2
+    return replace(fit, a=a)
 
 
 # ---------------------------------------------------------------------------
-# Loop runs
+# Runs
 # ---------------------------------------------------------------------------
 
-def transistor_setup(band, code, lsb, prop_step, cycles, **extra):
-    return loopdeck.LoopSetup(n=N, band=band, integrator=int(round(code * 256)), cell=0,
+def transistor_setup(preset, cycles, fit=None, **extra):
+    """Whole transistor deck from the preset codes, loss-of-lock restart held."""
+    return loopdeck.LoopSetup(n=N, band=preset["band"], integrator=preset["integrator"], cell=0,
                               track=True, hold_restart=True, cycles=cycles,
-                              transistor=set(ALL_BLOCKS), lsb_hz=lsb, phase_error_ps=0.0,
-                              prop_step_lsb=prop_step / lsb, reltol=TRANSISTOR_RELTOL, **extra)
+                              transistor=set(ALL_BLOCKS), fit=fit, lsb_hz=preset["lsb_hz"],
+                              phase_error_ps=0.0, prop_step_lsb=preset["cell_lsb"],
+                              reltol=TRANSISTOR_RELTOL, **extra)
 
 
-def model_setup(band, lsb, prop_step, f_mid, target):
-    """Behavioural DCO and divider fitted to this corner's DCO runs.
-
-    The model's f_center is placed so that the preset band at mid-scale
-    gives the measured frequency, and its LSB and cell step are those
-    measured at the target. The detector is behavioural too, so that the
-    start error is counted from its balance point: a transistor detector
-    fed by a bridged FB balanced 13 ps away from the measured offset.
-    """
-    spacing = loopdeck.DcoFit().band_step
-    centre = f_mid - (band - 32) * spacing
-    scale = (centre / target) ** 2
-    fit = loopdeck.DcoFit(f_center=centre, band_step=spacing, lsb=lsb * scale,
-                          prop_step=prop_step * scale)
-    return loopdeck.LoopSetup(n=N, band=band, cell=0, track=True, hold_restart=True,
-                              cycles=MODEL_CYCLES, transistor=set(), fit=fit,
-                              phase_error_ps=START_ERROR_PS, calibrate=True, lsb_hz=lsb,
-                              prop_step_lsb=prop_step / lsb)
-
-
-def run_pair(corner, pair):
+def concurrently(tasks):
+    """Run {name: callable} in threads and return {name: result}."""
     results, errors = {}, {}
 
-    def work(name, setup):
+    def work(name, task):
         try:
-            results[name] = loopdeck.run(corner.workdir / name, setup, corner)
+            results[name] = task()
         except Exception as error:  # noqa: BLE001
             errors[name] = error
 
-    threads = [threading.Thread(target=work, args=item) for item in pair.items()]
+    threads = [threading.Thread(target=work, args=item) for item in tasks.items()]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
     if errors:
-        raise BenchError("; ".join("%s: %s" % item for item in errors.items()))
+        raise BenchError("; ".join("%s: %s" % item for item in sorted(errors.items())))
     return results
 
 
+def loop_runs(corner, jobs):
+    """Run {name: setup} at once, each in its own folder: {name: (rows, CPU s)}.
+
+    Each CPU figure is the wait4 usage of that run's own ngspice process.
+    """
+    def task(name, setup):
+        return lambda: loopdeck.simulate(corner.workdir / name, setup, corner)[::2]
+
+    return concurrently({name: task(name, setup) for name, setup in jobs.items()})
+
+
+def simulated_ns(setup):
+    return setup.stop_time * 1e9
+
+
 # ---------------------------------------------------------------------------
-# Figures of one run
+# Lock as the logic reports it
+# ---------------------------------------------------------------------------
+
+def lock_verdict(rows, hold=LOCK_HOLD_CYCLES):
+    """Lock of a run from the logic's own lock and loss-of-lock outputs.
+
+    Locked means that lock rose once and stayed asserted to the end of the
+    run, for at least hold cycles, with no loss-of-lock event and no
+    cal_fail anywhere in the run.
+    """
+    if not rows:
+        raise BenchError("empty cycle log")
+    for key in ("lock", "lol", "cal_fail", "late", "cycle"):
+        if any(key not in row for row in rows):
+            raise BenchError("cycle log has no %s column" % key)
+    locks = [int(row["lock"]) for row in rows]
+    if any(value not in (0, 1) for value in locks):
+        raise BenchError("lock is not 0 or 1 in the cycle log")
+    rises = [k for k in range(len(locks)) if locks[k] and (k == 0 or not locks[k - 1])]
+    drops = [k for k in range(1, len(locks)) if locks[k - 1] and not locks[k]]
+    events = [int(row["cycle"]) for row in rows if int(row["lol"])]
+    decisions = [int(row["late"]) for row in rows]
+    figures = {"lock_cycle": int(rows[rises[0]]["cycle"]) if rises else None,
+               "lock_drops": len(drops), "lol_cycles": events, "lol_events": len(events),
+               "cal_fail": max(int(row["cal_fail"]) for row in rows),
+               "held_cycles": len(locks) - rises[-1] if rises and locks[-1] else 0,
+               "longest_run": measure.longest_run(decisions),
+               "longest_run_locked": measure.longest_run(decisions[rises[0]:]) if rises else 0}
+    figures["locked"] = int(len(rises) == 1 and not drops and not events
+                            and not figures["cal_fail"] and figures["held_cycles"] >= hold)
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Settling and limit cycle from the phase
 # ---------------------------------------------------------------------------
 
 def phase_series(rows):
     series = [row["phase_ps"] for row in rows]
-    missing = [row["cycle"] for row in rows if not math.isfinite(row["phase_ps"])]
+    missing = [int(row["cycle"]) for row in rows if not math.isfinite(row["phase_ps"])]
     if missing:
         raise BenchError("no FB edge measured in cycles %s" % missing[:5])
     return series
 
 
-def lock_figures(rows):
-    """Settle cycle, limit cycle and the lock verdict of the settling run."""
+def start_match(rows_transistor, centre_transistor, rows_model):
+    """Phase error that starts the model step run where the transistors start.
+
+    Both starts are taken from the centre of each loop's own limit cycle.
+    rows_model is a model run from phase error 0, and its first offset less
+    its centre is what that start gives.
+    """
+    model_start = phase_series(rows_model)[0] - settle_figures(rows_model)[0]["lock_centre_ps"]
+    return phase_series(rows_transistor)[0] - centre_transistor - model_start
+
+
+def model_frozen_drift(fit, band, setting, integrator):
+    """Drift a cycle (ps) of the model held at integrator with the cell off.
+
+    The held loop applies the integrator's whole part and no bank code, so
+    the model runs slower than its centre by the fraction and half the cell.
+    """
+    held = fit.period(band, integrator >> 8, 0)
+    centre = fit.period(band, integrator / 256, setting / 2)
+    return N * (held - centre) * 1e12
+
+
+def model_offsets(rows_frozen, model_drift, count):
+    """Frequency offsets that give the model the transistor deck's frequency.
+
+    rows_frozen is the frozen run of the transistor deck at the calibrated
+    codes. Its drift in each cycle less the model's drift at the same codes
+    is the deck's start-up creep and its centring error, and the last one
+    holds on. Offset k acts from REF edge k - 1 to REF edge k, and the
+    first FB edge is placed by the start match instead.
+    """
+    phases = phase_series(rows_frozen)
+    if len(phases) < 2:
+        raise BenchError("the frozen run is too short for the model's offsets")
+    excess = [b - a - model_drift for a, b in zip(phases, phases[1:])]
+    excess += [excess[-1]] * max(0, count - 1 - len(excess))
+    return tuple([0.0] + [-value * 1e-12 / loopdeck.REF_PERIOD for value in excess[:count - 1]])
+
+
+def balance_cycle(rows):
+    """First cycle at which the phase reaches the balance from its start side.
+
+    With ring noise on, the phase wanders by a few ps in lock, so this
+    crossing stands for the settle cycle of the noisy settling run.
+    """
+    error = phase_series(rows)
+    side = math.copysign(1.0, error[0])
+    for row, value in zip(rows, error):
+        if value * side <= 0:
+            return int(row["cycle"])
+    return None
+
+
+def limit_cycle_periods(decisions):
+    """Whole periods of a bang-bang limit cycle: two decision changes each."""
+    changes = sum(1 for a, b in zip(decisions, decisions[1:]) if a != b)
+    return changes // 2
+
+
+def settle_figures(rows):
+    """Settle cycle and the limit cycle after it.
+
+    Settled means inside the envelope of the last cycles, widened by half
+    its own size, so that the window that follows holds no settling ramp.
+    The limit cycle counts only over at least LIMIT_CYCLE_PERIODS periods.
+    """
     error = phase_series(rows)
     decisions = [int(row["late"]) for row in rows]
     if any(int(row["late"]) == int(row["early"]) for row in rows[2:]):
         raise BenchError("detector gave no decision in some cycle")
-    # Settled means inside the envelope of the last cycles, widened by half
-    # its own size, so the window that follows holds no settling ramp.
     tail = error[-TAIL_CYCLES:]
     centre = (max(tail) + min(tail)) / 2
     band = max(LOCK_BAND_PS, 0.75 * (max(tail) - min(tail)))
     settle = measure.settle_index([e - centre for e in error], band)
-    figures = {"lol_events": sum(int(row["lol"]) for row in rows),
-               "cal_fail": max(int(row["cal_fail"]) for row in rows),
-               "longest_run": measure.longest_run(decisions),
-               "lock_centre_ps": centre}
+    figures = {"lock_centre_ps": centre, "longest_run": measure.longest_run(decisions),
+               "settle_cycle": rows[settle]["cycle"] if settle is not None else None}
     if settle is None:
-        figures.update(settle_cycle=len(rows), locked=0)
         return figures, None
     try:
         start, stop = measure.limit_cycle_window(len(error), settle, minimum=WINDOW_MINIMUM)
     except ValueError:
-        figures.update(settle_cycle=rows[settle]["cycle"], locked=0)
         return figures, None
-    window_runs = measure.longest_run(decisions[start:stop])
-    figures.update(settle_cycle=rows[settle]["cycle"], window_start=rows[start]["cycle"],
-                   window_stop=rows[stop - 1]["cycle"], longest_run_locked=window_runs,
-                   dj_pp_ps=measure.limit_cycle_pp(error, start, stop))
-    locked = (figures["settle_cycle"] <= SETTLE_LIMIT and figures["lol_events"] == 0
-              and figures["cal_fail"] == 0 and window_runs <= RUN_LIMIT)
-    figures["locked"] = int(locked)
+    figures.update(window_start=rows[start]["cycle"], window_stop=rows[stop - 1]["cycle"],
+                   longest_run_window=measure.longest_run(decisions[start:stop]),
+                   periods=limit_cycle_periods(decisions[start:stop]))
+    if figures["periods"] < LIMIT_CYCLE_PERIODS:
+        return figures, None
+    figures["dj_pp_ps"] = measure.limit_cycle_pp(error, start, stop)
     return figures, (start, stop)
 
 
-def step_figures(rows, lsb_hz, target):
-    """Correction of the loop to the code step, against the open-loop ramp."""
-    error = phase_series(rows)
-    index = [i for i, row in enumerate(rows) if row["cycle"] >= STEP_CYCLE + 2]
-    if len(index) < 10:
-        raise BenchError("step run too short")
-    first, last = index[0], index[-1]
-    cycles = last - first
-    ramp = STEP_LSB * lsb_hz / target * loopdeck.REF_PERIOD * 1e12 * cycles
-    drift = error[last] - error[first]
-    return {"step_drift_ps": drift, "step_ramp_ps": ramp, "step_correction_ps": ramp + drift,
-            "longest_run_step": measure.longest_run([int(row["late"]) for row in rows])}
-
-
 def hold_figures(rows):
-    """Count, correction sign and limit cycle of the transistor run.
+    """Count, correction sign and limit cycle of the transistor hold run.
 
     The count is right when every REF cycle has its FB edge and the offset
     never moves by half a DCO period from one cycle to the next. The
     correction has the right sign when the offset grows less after a late
     decision than after an early one, two cycles on, which is the loop's
-    latency. The run starts at zero offset, not at the detector's balance
-    point, so the limit cycle is taken after it has settled there.
+    latency.
     """
     error = phase_series(rows)
     decisions = [int(row["late"]) for row in rows]
     period_ps = loopdeck.REF_PERIOD / N * 1e12
     steps = [b - a for a, b in zip(error, error[1:])]
-    count_ok = int(max(abs(step) for step in steps) < period_ps / 2)
     after_late = [steps[k + 1] for k in range(len(steps) - 1) if decisions[k] == 1]
     after_early = [steps[k + 1] for k in range(len(steps) - 1) if decisions[k] == 0]
-    figures, window = lock_figures(rows)
-    figures.update(count_ok=count_ok, max_offset_ps=max(abs(e) for e in error),
-                   sign_ok=0)
+    figures, window = settle_figures(rows)
+    figures.update(count_ok=int(max(abs(step) for step in steps) < period_ps / 2),
+                   max_offset_ps=max(abs(e) for e in error), sign_ok=0,
+                   lol_events=sum(int(row["lol"]) for row in rows),
+                   cal_fail=max(int(row["cal_fail"]) for row in rows))
     if after_late and after_early:
         figures.update(step_after_late_ps=sum(after_late) / len(after_late),
                        step_after_early_ps=sum(after_early) / len(after_early))
@@ -221,18 +396,114 @@ def hold_figures(rows):
     return figures, window
 
 
+# ---------------------------------------------------------------------------
+# Response to the 2-LSB frequency step
+# ---------------------------------------------------------------------------
+
+def offset_row(rows, offset=STEP_LSB):
+    """First row whose fine code carries the register offset.
+
+    In tracking gear the fine code is the integrator's whole part, plus
+    the sigma-delta carry (0 or 1), plus the offset, so the offset shows as
+    fine less the whole part reaching offset.
+    """
+    for index, row in enumerate(rows):
+        if int(row["fine"]) - (int(row["integrator"]) >> 8) >= offset:
+            return index
+    raise BenchError("the fine-code offset never reached the fine code")
+
+
+def ramp_per_cycle(low, high):
+    """Open-loop drift a cycle of the offset, from frozen runs at code c and c + offset."""
+    drift_low, _ = loopdeck.frozen_drift(low)
+    drift_high, _ = loopdeck.frozen_drift(high)
+    ramp = drift_high - drift_low
+    if not ramp < 0:
+        raise BenchError("a higher fine code did not make FB earlier (%.4f ps a cycle)" % ramp)
+    return ramp
+
+
+def model_ramp_per_cycle(fit, band, offset=STEP_LSB):
+    """Open-loop drift a cycle of the offset on the behavioural DCO (ps)."""
+    return N * offset * fit.b[band] * 1e12
+
+
+def correction(rows, start, width, ramp):
+    """Phase the loop wins back over width cycles from row start.
+
+    The drift of the FB offset over the window less the open-loop drift of
+    the step (ramp a cycle, signed) is what the loop corrected. A loop that
+    does nothing gives zero, and a correction against the step is positive.
+    """
+    error = phase_series(rows)
+    if width < 1 or start + width >= len(error):
+        raise BenchError("step window of %d cycles from row %d does not fit %d rows"
+                         % (width, start, len(error)))
+    drift = error[start + width] - error[start]
+    return {"drift_ps": drift, "open_loop_ps": ramp * width, "correction_ps": drift - ramp * width}
+
+
+def step_error_pct(model_correction, transistor_correction):
+    """Disagreement of the model's correction with the transistors', in percent."""
+    reference = max(abs(transistor_correction), CORRECTION_FLOOR_PS)
+    return abs(model_correction - transistor_correction) / reference * 100
+
+
+def toggles_before(rows, start, skip=PRE_STEP_SKIP):
+    """Decision changes between row skip and the row where the offset arrives."""
+    decisions = [int(row["late"]) for row in rows[skip:start]]
+    return sum(1 for a, b in zip(decisions, decisions[1:]) if a != b)
+
+
+def step_figures(rows_model, rows_transistor, ramp_model, ramp_transistor):
+    """Corrections of both runs over the same window after the offset.
+
+    The window starts at the row whose code first carries the offset,
+    which must be the same cycle in both runs, and ends with the
+    transistor run. A loop whose decisions did not change before the
+    offset was still slewing, its cell already off, and its response
+    would say nothing about the cell, so both runs must have toggled.
+    """
+    start = offset_row(rows_transistor)
+    if int(rows_model[offset_row(rows_model)]["cycle"]) != int(rows_transistor[start]["cycle"]):
+        raise BenchError("the offset reached the model and the transistors in different cycles")
+    for name, rows in (("transistor", rows_transistor), ("model", rows_model)):
+        if toggles_before(rows, start) == 0:
+            raise StepError("the %s run made one decision from cycle %d to the offset, "
+                            "so it was not in lock at the step" % (name, PRE_STEP_SKIP + 1))
+    width = len(rows_transistor) - 1 - start
+    model_part = correction(rows_model, start, width, ramp_model)
+    transistor_part = correction(rows_transistor, start, width, ramp_transistor)
+    return {"window_start": int(rows_transistor[start]["cycle"]),
+            "window_stop": int(rows_transistor[start + width]["cycle"]), "window_cycles": width,
+            "ramp_ps_model": -model_part["open_loop_ps"],
+            "ramp_ps": -transistor_part["open_loop_ps"],
+            "drift_ps_model": model_part["drift_ps"], "drift_ps": transistor_part["drift_ps"],
+            "correction_ps_model": model_part["correction_ps"],
+            "correction_ps": transistor_part["correction_ps"],
+            "error_pct": step_error_pct(model_part["correction_ps"],
+                                        transistor_part["correction_ps"])}
+
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
 def write_cycles(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "phase_error_ps", "late", "fine", "prop", "integrator",
-                         "lock", "lol"])
+                         "state", "lock", "lol"])
         for row in rows:
             writer.writerow([int(row["cycle"]), "%.4f" % row["phase_ps"], int(row["late"]),
                              int(row["fine"]), int(row["prop"]), int(row["integrator"]),
-                             int(row["lock"]), int(row["lol"])])
+                             int(row["state"]), int(row["lock"]), int(row["lol"])])
 
 
-cpu_seconds = dco_bench.cpu_seconds
+def report_cpu(name, seconds, setup=None):
+    spice.report("cpu_seconds_%s" % name, seconds)
+    if setup is not None:
+        spice.report("cpu_s_per_ns_%s" % name, seconds / simulated_ns(setup))
 
 
 # ---------------------------------------------------------------------------
@@ -240,80 +511,163 @@ cpu_seconds = dco_bench.cpu_seconds
 # ---------------------------------------------------------------------------
 
 def main():
+    began = time.monotonic()
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     target = N / loopdeck.REF_PERIOD
 
-    # presets and the frozen transistor pre-run
-    band, code, lsb, prop_step, f_mid = preset_codes(corner, target)
-    spice.report("preset_band", band)
-    spice.report("preset_fine", code)
-    spice.report("fine_lsb_mhz", lsb / 1e6)
-    spice.report("prop_step_mhz", prop_step / 1e6)
-    hold_cycles = int(SLICE) if SLICE else HOLD_CYCLES
-    hold = transistor_setup(band, code, lsb, prop_step, hold_cycles)
-    hold, _, drift = loopdeck.calibrate(corner.workdir / "calibrate", hold, corner)
+    # DCO curves and preset codes
+    curves, cpu_curves = run_part(corner, "curves")
+    preset = preset_codes(curves, model.logic_settings(), target)
+    band = preset["band"]
+    hold = transistor_setup(preset, int(SLICE) if SLICE else HOLD_CYCLES)
+    for name in ("band", "setting", "code", "integrator"):
+        spice.report("preset_%s" % name, preset[name])
+    spice.report("fine_lsb_mhz", preset["lsb_hz"] / 1e6)
+    spice.report("cell_lsb", preset["cell_lsb"])
+    spice.report("cell_edge_ps", preset["setting"] * preset["unit_s"] * N * 1e12)
+
+    # frozen pre-run, beside the block timing and the two model runs
+    def model_part():
+        blocks, cpu_blocks = run_part(corner, "blocks")
+        fit = assembled(corner, curves, blocks)
+        fit.write_csv(corner.workdir / "model_fit.csv")
+        jobs = {"model_settle": model.settling_setup(fit, N, SETTLE_ERROR_PS, SETTLE_CYCLES,
+                                                     noise=True, seed=SETTLE_NOISE_SEED,
+                                                     band=band)}
+        if jobs["model_settle"].integrator != preset["integrator"]:
+            raise BenchError("the model and the transistors start from different codes")
+        return fit, cpu_blocks, jobs, ({} if SLICE else loop_runs(corner, jobs))
+
+    calibration = loopdeck.frozen_setup(hold, cycles=PRE_RUN_CYCLES)
+    first = concurrently({"calibrate": lambda: loop_runs(corner, {"calibrate": calibration}),
+                          "model": model_part})
+    rows, cpu = first["calibrate"]["calibrate"]
+    fit, cpu_blocks, model_jobs, model_runs = first["model"]
+    report_cpu("fit", cpu_curves + cpu_blocks)
+    report_cpu("fit_curves", cpu_curves)
+    report_cpu("fit_blocks", cpu_blocks)
+    spice.report("balance_ps", fit.balance * 1e12)
+    spice.report("divider_ps", fit.divider * 1e12)
+    spice.report("decision_ps", fit.decision * 1e12)
+    drift, second = loopdeck.frozen_drift(rows)
+    hold = loopdeck.calibrated(replace(hold, fit=fit), drift, second)
+    report_cpu("calibrate", cpu, calibration)
     spice.report("calibration_drift_ps", drift)
     spice.report("start_integrator", hold.integrator)
-    spice.report("cpu_seconds_preset", cpu_seconds())
+    spice.report("calibration_lsb", (hold.integrator - preset["integrator"]) / 256)
 
-    # model settle, transistor hold and transistor step, side by side
+    # hold and step runs, and the frozen runs that give the step's ramp
     step = replace(hold, cycles=STEP_CYCLES,
                    writes=[(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & 0x3ff)])
-    runs = {"hold": hold}
+    jobs = {"hold": hold}
     if not SLICE:
-        runs.update(model=model_setup(band, lsb, prop_step, f_mid, target), step=step)
-    results = run_pair(corner, runs)
-    rows_hold, _, cpu_hold, _ = results["hold"]
+        jobs.update(step=step, ramp_low=loopdeck.frozen_setup(hold, cycles=RAMP_CYCLES),
+                    ramp_high=loopdeck.frozen_setup(hold, STEP_LSB, RAMP_CYCLES))
+    runs = loop_runs(corner, jobs)
+    rows_hold, cpu_hold = runs["hold"]
     write_cycles(corner.workdir / "loop_hold.csv", rows_hold)
-    simulated_ns = (hold_cycles + 1) * loopdeck.REF_PERIOD * 1e9
-    spice.report("cpu_s_per_ns", cpu_hold / simulated_ns)
-    spice.report("cpu_seconds_hold", cpu_hold)
+    report_cpu("hold", cpu_hold, hold)
     if SLICE:
         return 0
+    for name in ("step", "ramp_low", "ramp_high"):
+        report_cpu(name, runs[name][1], jobs[name])
 
     # settling run on the fitted model
-    rows_model, _, cpu_model, _ = results["model"]
-    write_cycles(corner.workdir / "loop_settle.csv", rows_model)
-    settle, _ = lock_figures(rows_model)
-    for name in ("locked", "settle_cycle", "longest_run", "lol_events", "cal_fail"):
-        spice.report("%s_model" % name, settle[name])
-    spice.report("start_error_ps_model", rows_model[0]["phase_ps"])
-    spice.report("cpu_seconds_model", cpu_model)
+    settling = model_jobs["model_settle"]
+    rows_settle, cpu_settle = model_runs["model_settle"]
+    write_cycles(corner.workdir / "loop_settle.csv", rows_settle)
+    verdict = lock_verdict(rows_settle)
+    for cycle in verdict["lol_cycles"]:
+        print("# settling run: loss of lock at cycle %d" % cycle)
+    spice.report("noise_seed_model", SETTLE_NOISE_SEED)
+    spice.report("noise_ps_model", settling.noise_ps)
+    spice.report("start_error_ps_model", rows_settle[0]["phase_ps"])
+    spice.report("settle_cycle_model", balance_cycle(rows_settle) or len(rows_settle))
+    spice.report("lock_cycle_model", verdict["lock_cycle"] or 0)
+    spice.report("lock_held_cycles_model", verdict["held_cycles"])
+    spice.report("lol_events_model", verdict["lol_events"])
+    spice.report("lock_drops_model", verdict["lock_drops"])
+    spice.report("cal_fail_model", verdict["cal_fail"])
+    spice.report("longest_run_model", verdict["longest_run"])
+    spice.report("longest_run_locked_model", verdict["longest_run_locked"])
+    spice.report("locked_model", verdict["locked"])
+    report_cpu("model_settle", cpu_settle)
 
-    # transistor run started in lock
+    # transistor run started at balance
     held, window = hold_figures(rows_hold)
-    for name in ("count_ok", "sign_ok", "max_offset_ps", "settle_cycle", "longest_run",
-                 "lol_events", "cal_fail", "lock_centre_ps", "locked"):
-        spice.report("%s_hold" % name, held[name])
+    spice.report("count_ok", held["count_ok"])
+    spice.report("sign_ok", held["sign_ok"])
     for name in ("step_after_late_ps", "step_after_early_ps"):
         if name in held:
             spice.report(name, held[name])
-    if window is not None:
-        for name in ("window_start", "window_stop", "longest_run_locked"):
+    for name in ("max_offset_ps", "lock_centre_ps", "longest_run", "lol_events", "cal_fail"):
+        spice.report("%s_hold" % name, held[name])
+    spice.report("settle_cycle_hold", held["settle_cycle"] or len(rows_hold))
+    for name in ("window_start", "window_stop", "longest_run_window", "periods"):
+        if name in held:
             spice.report("%s_hold" % name, held[name])
+    if window is not None:
         spice.report("dj_pp_ps", held["dj_pp_ps"])
-    locked = (settle["locked"] == 1 and held["locked"] == 1 and held["count_ok"] == 1
-              and held["sign_ok"] == 1)
-    spice.report("locked", int(locked))
+    else:
+        print("# hold run: no limit-cycle window of %d periods after settling" % LIMIT_CYCLE_PERIODS)
+    spice.report("locked", int(verdict["locked"] and held["count_ok"] and held["sign_ok"]))
     power = loopdeck.supply_power(corner.workdir / "hold", corner.vdd)
     spice.report("power_analog_mw", power * 1e3)
     spice.report("power_logic_estimate_mw", loopdeck.LOGIC_POWER_ESTIMATE * 1e3)
     spice.report("power_mw", (power + loopdeck.LOGIC_POWER_ESTIMATE) * 1e3)
 
-    # transistor step run
-    rows_step, _, cpu_step, _ = results["step"]
+    # model hold and step runs from the transistors' codes, frequency and start
+    rows_step, _ = runs["step"]
+    same = centred(fit, band, preset["setting"], hold.integrator, target)
+    held_drift = model_frozen_drift(same, band, preset["setting"], hold.integrator)
+    offsets = model_offsets(runs["ramp_low"][0], held_drift, MODEL_STEP_CYCLES + 2)
+    model_hold = replace(model.settling_setup(same, N, 0.0, HOLD_CYCLES, band=band),
+                         frequency_offsets=offsets)
+    if model_hold.integrator != hold.integrator:
+        raise BenchError("the model does not start from the calibrated codes")
+    rows_model_hold, cpu_model_hold = loop_runs(corner, {"model_hold": model_hold})["model_hold"]
+    error = start_match(rows_step, held["lock_centre_ps"], rows_model_hold)
+    model_step = replace(model.step_setup(same, N, MODEL_STEP_CYCLES, band=band),
+                         phase_error_ps=error, frequency_offsets=offsets)
+    rows_model_step, cpu_model_step = loop_runs(corner, {"model_step": model_step})["model_step"]
+    print("# model offsets from the frozen run, ps a cycle: %s"
+          % " ".join("%.3f" % (-value * loopdeck.REF_PERIOD * 1e12) for value in offsets[1:RAMP_CYCLES]))
+    spice.report("centring_error_ps", -offsets[-1] * loopdeck.REF_PERIOD * 1e12)
+    spice.report("start_ps_step", rows_step[0]["phase_ps"] - held["lock_centre_ps"])
+    spice.report("start_ps_model_step", rows_model_step[0]["phase_ps"]
+                 - settle_figures(rows_model_hold)[0]["lock_centre_ps"])
+    report_cpu("model_hold", cpu_model_hold)
+
+    # frequency step, model against transistors
     write_cycles(corner.workdir / "loop_step.csv", rows_step)
-    for name, value in step_figures(rows_step, lsb, target).items():
-        spice.report(name, value)
+    write_cycles(corner.workdir / "loop_model_step.csv", rows_model_step)
+    report_cpu("model_step", cpu_model_step)
     spice.report("lol_events_step", sum(int(row["lol"]) for row in rows_step))
-    spice.report("cpu_seconds_step", cpu_step)
+    spice.report("longest_run_step", measure.longest_run([int(row["late"]) for row in rows_step]))
+    spice.report("centring_drift_ps", loopdeck.frozen_drift(runs["ramp_low"][0])[0])
+    spice.report("centring_drift_ps_model", held_drift)
+    ramp = ramp_per_cycle(runs["ramp_low"][0], runs["ramp_high"][0])
+    ramp_model = model_ramp_per_cycle(fit, band)
+    spice.report("ramp_ps_per_cycle", -ramp)
+    spice.report("ramp_ps_per_cycle_model", -ramp_model)
+    try:
+        stepped = step_figures(rows_model_step, rows_step, ramp_model, ramp)
+    except StepError as error:
+        print("# no model_step_error_pct: %s" % error)
+    else:
+        for name in ("window_start", "window_stop", "window_cycles", "ramp_ps", "ramp_ps_model",
+                     "drift_ps", "drift_ps_model", "correction_ps", "correction_ps_model"):
+            spice.report("step_%s" % name, stepped[name])
+        spice.report("model_step_error_pct", stepped["error_pct"])
+    spice.report("wall_minutes", (time.monotonic() - began) / 60)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (spice.SimulationError, BenchError, dcofit.FitError, ValueError) as error:
+        sys.exit(part_main(sys.argv[2]) if sys.argv[1:2] == ["fit"] else main())
+    except (spice.SimulationError, BenchError, dcofit.FitError, blockfit.CheckError,
+            model.BenchError, ValueError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,7 @@
 # ===========================================================================
 # loopdeck.py   closed-loop deck and co-simulation build
 # ===========================================================================
-import os
-import resource
+import math
 import shutil
 import subprocess
 import sys
@@ -10,48 +9,51 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mamspineclock.spice import BLOCKS, ROOT, SimulationError, run_deck  # noqa: E402
+import blockfit  # noqa: E402
+from mamspineclock import measure, waveform  # noqa: E402
+from mamspineclock.spice import BLOCKS, ROOT, SimulationError  # noqa: E402
 
 RTL = ROOT / "rtl"
 MODELS = ROOT / "models"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
+KIT = blockfit.KIT
 
 REF_PERIOD = 4e-9
-CALIBRATION_CYCLES = 5
+REF_EDGE = 20e-12
+CALIBRATION_CYCLES = 6
+DRIFT_ROWS = 3
 OFFSET_ADDRESS = 5
+MID_SCALE = 1 << 16
+BAND_MIDDLE = 32
 # Logic at 250 MHz, the plan's estimate until the flow gives its power
 LOGIC_POWER_ESTIMATE = 0.5e-3
 DCO_START = 50e-12
+FB_COUNT_DELAY = 50e-12
+MODEL_MAX_STEP = 1e-9
+# d_cosim drops an input that arrives in the same time step as an earlier
+# input which changed an output, unless the step ends within its output
+# delay. The REF corners bound that step to 10 ps in the behavioural loop.
+MODEL_LOGIC_DELAY = 10e-12
+SNAP_WINDOW = 15e-12
 LOOP_BLOCKS = ("refbuf", "dco", "divider", "bbpd", "spine")
 LOGIC_INPUTS = ["ref", "rst", "fb", "early", "late"]
 CODE_BUS = (["band%d" % i for i in range(5, -1, -1)]
-            + ["fine%d" % i for i in range(8, -1, -1)] + ["prop"])
-LOGIC_OUTPUTS = (CODE_BUS + ["p%d" % i for i in range(3, -1, -1)]
-                 + ["restart", "en_req", "regen_req", "lock", "cal_fail"])
+            + ["fine%d" % i for i in range(8, -1, -1)]
+            + ["prop%d" % i for i in range(3, -1, -1)])
+DIVIDE_BUS = ["p%d" % i for i in range(3, -1, -1)]
+LOGIC_OUTPUTS = CODE_BUS + DIVIDE_BUS + ["restart", "en_req", "regen_req", "lock", "cal_fail"]
+CYCLE_COLUMNS = ("cycle", "ref_ns", "late", "early", "band", "fine", "prop", "integrator",
+                 "state", "lock", "cal_fail", "lol")
+FLAG_COLUMNS = ("late", "early", "lock", "cal_fail", "lol")
 
 
 # ---------------------------------------------------------------------------
 # Run description
 # ---------------------------------------------------------------------------
-
-@dataclass
-class DcoFit:
-    f_center: float = 6.0e9
-    band_step: float = 105e6
-    lsb: float = 1.0e6
-    prop_step: float = 0.25e6
-
-    def band_for(self, freq):
-        return min(63, max(0, round((freq - self.f_center) / self.band_step) + 32))
-
-    def fine_for(self, freq, band):
-        """Fine code, with fraction, that centres the toggling cell on freq."""
-        middle = self.f_center + (band - 32) * self.band_step
-        shift = (1 / middle - 1 / freq) * self.f_center ** 2
-        return 256 + (shift - 0.5 * self.prop_step) / self.lsb
-
 
 @dataclass
 class LoopSetup:
@@ -68,7 +70,8 @@ class LoopSetup:
     cycles: int = 100
     transistor: set = field(default_factory=set)
     writes: list = field(default_factory=list)
-    fit: DcoFit = field(default_factory=DcoFit)
+    fit: object = None
+    bank: float = 0.0
     max_step: float = None
     reltol: float = 1e-4
     bridge_delay: float = 2e-12
@@ -78,21 +81,48 @@ class LoopSetup:
     calibrate: bool = False
     frozen: bool = False
     prop_step_lsb: float = 0.8
+    noise_ps: float = 0.0
+    noise_seed: int = 1
+    ref_start: float = None
+    tone: tuple = None
+    logic_delay: float = None
+    frequency_offsets: tuple = ()
 
     def __post_init__(self):
         unknown = set(self.transistor) - set(LOOP_BLOCKS)
         if unknown:
             raise ValueError("no such loop block: %s" % ", ".join(sorted(unknown)))
-        target = self.n / REF_PERIOD
-        if self.band is None:
-            self.band = self.fit.band_for(target)
-        if self.integrator is None:
-            fine = self.fit.fine_for(target, self.band)
-            self.integrator = min(0x1ffff, max(0, round(fine * 256)))
-        # Behavioural edges reach the logic through adc_bridge at time points,
-        # so a behavioural DCO or divider keeps a finer step.
+        if "dco" not in self.transistor and self.fit is None:
+            raise ValueError("a behavioural DCO needs the fitted model")
+        if self.band is None or self.integrator is None:
+            if not self.preset_start:
+                self.band, self.integrator = BAND_MIDDLE, MID_SCALE
+            elif self.fit is None:
+                raise ValueError("a preset start needs band and integrator, or a fit")
+            else:
+                if self.band is None:
+                    self.band = self.fit.preset(self.n / REF_PERIOD, self.bank)[0]
+                if self.integrator is None:
+                    code = self.fit.code(self.n / REF_PERIOD, self.band, self.bank)
+                    self.integrator = min(0x1ffff, max(0, round(code * 256)))
+        if self.logic_delay is None:
+            self.logic_delay = MODEL_LOGIC_DELAY if self.model else self.bridge_delay
+        if self.tone is not None and len(self.tone) != 2:
+            raise ValueError("tone is (amplitude, frequency)")
         if self.max_step is None:
-            self.max_step = 1e-12 if {"dco", "divider"} <= set(self.transistor) else 0.5e-12
+            if self.model:
+                self.max_step = MODEL_MAX_STEP
+            elif {"dco", "divider"} <= set(self.transistor):
+                self.max_step = 1e-12
+            else:
+                # Behavioural edges reach the logic through adc_bridge at
+                # time points, so a behavioural DCO or divider keeps a finer step.
+                self.max_step = 0.5e-12
+
+    @property
+    def model(self):
+        """Behavioural DCO with its own divider and a behavioural detector."""
+        return not {"dco", "divider", "bbpd"} & set(self.transistor)
 
     @property
     def stop_time(self):
@@ -121,7 +151,7 @@ def wrapper_text(setup):
 
 module loop_top (
     input  logic [4:0]  in_vector,
-    output logic [24:0] out_vector
+    output logic [27:0] out_vector
 );
 
     logic        clk, rst_n, fb, early, late;
@@ -131,7 +161,7 @@ module loop_top (
     logic [15:0] reg_read_data;
     logic [5:0]  band;
     logic [8:0]  fine;
-    logic        prop;
+    logic [3:0]  prop;
     logic [3:0]  p;
     logic        restart, en_req, regen_req, lock, cal_fail;
     logic        decision, decision_valid, track, lol_event;
@@ -171,7 +201,7 @@ module loop_top (
         reg_address = 4'd0;
         reg_data    = 16'd0;
         log_file    = $fopen("loop_cycles.txt", "w");
-        $fwrite(log_file, "cycle ref_ns offset_ps late early band fine prop integrator state lock cal_fail lol\\n");
+        $fwrite(log_file, "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator state lock cal_fail lol\\n");
     end
 
     always @(posedge clk) ref_time = $realtime;
@@ -181,9 +211,9 @@ module loop_top (
     // decision registered on that edge.
     always @(negedge clk) if (cycle > 0) begin
         #1;
-        $fwrite(log_file, "%%0d %%.6f %%.4f %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d\\n",
-                cycle, ref_time * 1e-3, fb_time - ref_time, late, early, band, fine,
-                prop, integrator, state, lock, cal_fail, lol_event);
+        $fwrite(log_file, "%%0d %%.6f %%.4f %%.4f %%.4f %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d\\n",
+                cycle, ref_time * 1e-3, ref_time, fb_time, fb_time - ref_time, late, early, band,
+                fine, prop, integrator, state, lock, cal_fail, lol_event);
         $fflush(log_file);
     end
 
@@ -212,21 +242,134 @@ def build(folder, setup):
 
 
 # ---------------------------------------------------------------------------
+# Reference and noise of the behavioural loop
+# ---------------------------------------------------------------------------
+
+def first_fb_time(setup):
+    """Time of the first FB crossing of a preset run on the behavioural DCO.
+
+    The divider leaves restart before the DCO starts, so its first edge
+    comes start_cycles DCO periods (less half a period, the mean of the
+    phase at release) after DCO_START, plus the FB delay.
+    """
+    fit = setup.fit
+    period = fit.period(setup.band, setup.integrator >> 8, setup.bank)
+    return DCO_START + (fit.start_cycles - 0.5) * period + fb_delay(setup)
+
+
+def fb_delay(setup):
+    """DCO edge to FB crossing of the Verilog-A divider.
+
+    The behavioural loop takes the divider delay and the detector's balance
+    point off its REF edges instead (detector_shift), so its detector
+    compares crossings at zero offset.
+    """
+    return 0.0 if setup.model else setup.fit.divider
+
+
+def detector_shift(setup):
+    """How much earlier the behavioural loop's REF edges are placed."""
+    return setup.fit.divider - setup.fit.balance if setup.model else 0.0
+
+
+def reference_edges(setup):
+    """Rising REF crossings of the deck, with the jitter tone.
+
+    ref_start is the source's first edge, which reaches the detector one
+    reference buffer delay later and is then moved by detector_shift.
+    Without it the first edge is placed phase_error_ps ahead of the first
+    FB edge.
+    """
+    if setup.ref_start is not None:
+        start = setup.ref_start + setup.fit.refbuf - detector_shift(setup)
+    else:
+        start = first_fb_time(setup) - setup.phase_error_ps * 1e-12
+    ideal = start + setup.ref_shift + np.arange(setup.cycles + 2) * REF_PERIOD
+    if setup.tone is None:
+        return ideal
+    amplitude, frequency = setup.tone
+    return ideal + amplitude * np.sin(2 * np.pi * frequency * ideal)
+
+
+def reference_source(edges, vdd, name="vref", node="ref_in"):
+    """PWL source with a corner just past each rising crossing.
+
+    The corner makes a time point 0.01 ps after the crossing, so the bridge
+    event and the interpolated crossing agree to that.
+    """
+    half = REF_EDGE / 2
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - half, 0.0), (edge + 0.01e-12, vdd * (0.5 + 0.01e-12 / REF_EDGE)),
+                   (edge + half, vdd), (edge + REF_PERIOD / 2 - half, vdd),
+                   (edge + REF_PERIOD / 2 + half, 0.0)]
+    if edges[0] - half <= 0:
+        raise ValueError("first REF edge at %.3g s is too early" % edges[0])
+    return pwl_lines(name, node, points)
+
+
+def noise_values(setup):
+    """Fractional frequency offset of each reference cycle.
+
+    The seeded ring noise, plus the given offsets of the first cycles
+    (frequency_offsets[k] from REF edge k - 1 to REF edge k).
+    """
+    count = setup.cycles + 2
+    values = np.zeros(count)
+    if setup.noise_ps > 0:
+        generator = np.random.default_rng(setup.noise_seed)
+        values = generator.normal(0.0, setup.noise_ps * 1e-12 / REF_PERIOD, count)
+    offsets = np.asarray(setup.frequency_offsets, dtype=float)[:count]
+    values[:len(offsets)] += offsets
+    return values
+
+
+def noise_source(edges, values, name="vnoise", node="noise"):
+    """Piecewise-constant frequency offset that steps at each REF edge.
+
+    values[0] holds until the first REF edge and values[k + 1] from REF edge
+    k to REF edge k + 1. In lock the FB edges sit at the REF edges, so each
+    FB interval carries one value whole and the phase steps of successive
+    cycles are independent.
+    """
+    if len(values) != len(edges):
+        raise ValueError("one noise value a REF edge")
+    if not np.any(values):
+        return ["%s %s 0 0" % (name, node)]
+    half = REF_EDGE / 2
+    points = [(0.0, values[0])]
+    for k, edge in enumerate(edges[:-1]):
+        points += [(edge - half, values[k]), (edge + half, values[k + 1])]
+    return pwl_lines(name, node, points)
+
+
+def pwl_lines(name, node, points):
+    lines = ["%s %s 0 pwl(" % (name, node)]
+    for start in range(0, len(points), 4):
+        lines.append("+ " + " ".join("%.6fp %.9g" % (t * 1e12, v) for t, v in points[start:start + 4]))
+    lines.append("+ )")
+    return lines
+
+
+# ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
 class Nets:
     """Analog and digital views of each loop net, with bridges on demand."""
 
-    def __init__(self, setup):
-        self.setup = setup
+    def __init__(self, lines=True):
         self.native = {}
+        self.loaded = set()
         self.lines = []
         self.made = set()
-        self.bridge_loads = {"ref", "fb", "early", "late"}
+        self.code_lines = lines
 
-    def produce(self, name, domain):
+    def produce(self, name, domain, load=False):
+        """load: a transistor block drives the net, so its bridge gets a gate load."""
         self.native[name] = domain
+        if load:
+            self.loaded.add(name)
 
     def want(self, name, domain):
         native = self.native[name]
@@ -236,17 +379,19 @@ class Nets:
             self.made.add((name, domain))
             if domain == "d":
                 self.lines.append("abridge_%s [%s] [%s_d] bridge_in" % (name, name, name))
-                if name in self.bridge_loads:
+                if name in self.loaded:
                     self.lines += [
                         "Nbridgep_%s %s_gate %s vdd vdd pmos_lvt nfin=1 $ logic bridge input" % (name, name, name),
                         "Nbridgen_%s %s_gate %s 0   0   nmos_lvt nfin=1 $ matches Nbridgep" % (name, name, name),
                         "cbridge_%s %s_gate 0 {0.15f*cscale}" % (name, name)]
-            else:
+            elif self.code_lines:
                 # A bridge straight onto gates alone aborted with a time step
                 # too small, so it drives through 1 kOhm into 2 fF of line.
                 self.lines += ["abridge_%s [%s_d] [%s_source] bridge_out" % (name, name, name),
                                "rline_%s %s_source %s 1k" % (name, name, name),
                                "cline_%s %s 0 2f" % (name, name)]
+            else:
+                self.lines.append("abridge_%s [%s_d] [%s] bridge_out" % (name, name, name))
         return name if domain == "a" else name + "_d"
 
 
@@ -282,28 +427,37 @@ def block_includes(setup, corner):
 
 def deck_text(setup, corner=None, vdd=0.7):
     s = setup
-    nets = Nets(s)
+    nets = Nets(lines=not s.model)
     half = vdd / 2
     body = []
 
     # Reference and reset
-    target = s.n / REF_PERIOD
-    first_edge = DCO_START + 0.25 / target
-    ref_delay = (REF_PERIOD + first_edge + s.bridge_delay - 10e-12 - s.phase_error_ps * 1e-12
-                 + s.ref_shift)
-    body += ["* reference with real edges",
-             "vref ref_src 0 pulse(0 {vdd} %.6gp 20p 20p 1.98n 4n)" % (ref_delay * 1e12),
-             "rref ref_src ref_in 50",
-             "vrst rst 0 pwl(0 {vdd} 10p {vdd} 15p 0 30p 0 35p {vdd})"]
+    if s.model:
+        edges = reference_edges(s)
+        body += ["* reference at the detector pins, less the FB delay and the balance offset"]
+        body += reference_source(edges, vdd)
+        body += ["* frequency noise of the ring"] + noise_source(edges, noise_values(s))
+    else:
+        target = s.n / REF_PERIOD
+        first_edge = DCO_START + 0.25 / target
+        ref_delay = (REF_PERIOD + first_edge + s.bridge_delay - 10e-12 - s.phase_error_ps * 1e-12
+                     + s.ref_shift)
+        body += ["* reference with real edges",
+                 "vref ref_src 0 pulse(0 {vdd} %.6gp 20p 20p 1.98n 4n)" % (ref_delay * 1e12),
+                 "rref ref_src ref_in 50"]
+        if "dco" not in s.transistor:
+            body.append("vnoise noise 0 0")
+    body.append("vrst rst 0 pwl(0 {vdd} 10p {vdd} 15p 0 30p 0 35p {vdd})")
     nets.produce("rst", "a")
 
     # refbuf
     if "refbuf" in s.transistor:
         body.append("xrefbuf ref_in ref vdd 0 refbuf")
-        nets.produce("ref", "a")
+        nets.produce("ref", "a", load=True)
     else:
-        body += ["cref ref_in 0 1f",
-                 "arefbuf [ref_in] [ref_d] bridge_in"]
+        if not s.model:
+            body.append("cref ref_in 0 1f")
+        body.append("arefbuf [ref_in] [ref_d] bridge_in")
         nets.produce("ref", "d")
 
     # Codes, divide ratio and restart leave the logic as digital nets
@@ -316,14 +470,20 @@ def deck_text(setup, corner=None, vdd=0.7):
         body += ["xbias vdd vbp vdd 0 bias",
                  "xdco vbp %s out tap vdd 0 dco" % code_nodes,
                  ".ic v(xdco.ring1)=0"]
+        body += [".ic v(xdco.%s)={%.6f*vdd}" % item for item in hold_rail_levels()]
         if "divider" not in s.transistor:
             body += ["Ndivp divck tap vdd vdd pmos_lvt nfin=6 $ divider clock gate, as in the dco bench",
                      "Ndivn divck tap 0   0   nmos_lvt nfin=6 $ matches Ndivp",
                      "cdivck divck 0 {0.15f*cscale}"]
     else:
-        body += [".model dco_model dco f_center=%g band_step=%g lsb=%g prop_step=%g phase0=0.75 t_start=%g"
-                 % (s.fit.f_center, s.fit.band_step, s.fit.lsb, s.fit.prop_step, DCO_START),
-                 "Ndco vbp %s out tap vdd 0 dco_model" % code_nodes,
+        divided = " ".join(nets.want(name, "a") for name in DIVIDE_BUS + ["restart"])
+        fb_node = "fb_model" if "divider" in s.transistor else "fb"
+        edges_on = int("divider" in s.transistor or "spine" in s.transistor)
+        card = s.fit.model_card("dco_model", fb_delay="%.9e" % fb_delay(s),
+                                start_cycles="%.3f" % (s.fit.start_cycles - 0.5),
+                                t_start="%g" % DCO_START, edges=edges_on)
+        body += [card,
+                 "Ndco vbp %s out tap %s %s noise vdd 0 dco_model" % (code_nodes, divided, fb_node),
                  "rbp vbp 0 1meg"]
     nets.produce("tap", "a")
     nets.produce("out", "a")
@@ -332,24 +492,27 @@ def deck_text(setup, corner=None, vdd=0.7):
     if "divider" in s.transistor:
         ratio = " ".join(nets.want("p%d" % i, "a") for i in range(3, -1, -1))
         body.append("xdivider tap %s %s fb vdd 0 divider" % (ratio, nets.want("restart", "a")))
-        nets.produce("fb", "a")
-    else:
+        nets.produce("fb", "a", load=True)
+    elif "dco" in s.transistor:
         body += ["adivider %s fb_d divider_model" % nets.want("tap", "d"),
                  ".model divider_model d_fdiv div_factor=%d high_cycles=4 i_count=0 "
                  "rise_delay=%g fall_delay=%g" % (s.n, s.bridge_delay, s.bridge_delay)]
         nets.produce("fb", "d")
+    else:
+        nets.produce("fb", "a")
 
     # Detector
     if "bbpd" in s.transistor:
         body.append("xbbpd %s %s early late vdd 0 bbpd"
                     % (nets.want("fb", "a"), nets.want("ref", "a")))
-        nets.produce("early", "a")
-        nets.produce("late", "a")
+        nets.produce("early", "a", load=True)
+        nets.produce("late", "a", load=True)
     else:
+        clk_delay = s.fit.decision if s.model else s.bridge_delay
         body += ["abbpd %s %s null null late_d early_d detector_model"
                  % (nets.want("ref", "d"), nets.want("fb", "d")),
                  ".model detector_model d_dff clk_delay=%g set_delay=%g reset_delay=%g "
-                 "rise_delay=%g fall_delay=%g" % ((s.bridge_delay,) * 5)]
+                 "rise_delay=%g fall_delay=%g" % ((clk_delay,) + (s.bridge_delay,) * 4)]
         nets.produce("early", "d")
         nets.produce("late", "d")
 
@@ -381,22 +544,93 @@ def deck_text(setup, corner=None, vdd=0.7):
     # inputs. FB reaches the FB counter 50 ps later, which it does not mind.
     if "divider" not in s.transistor and "bbpd" not in s.transistor:
         body += ["afbcount fb_d fb_count_d fb_count_delay",
-                 ".model fb_count_delay d_buffer rise_delay=50p fall_delay=50p"]
+                 ".model fb_count_delay d_buffer rise_delay=%g fall_delay=%g"
+                 % (FB_COUNT_DELAY, FB_COUNT_DELAY)]
         inputs[LOGIC_INPUTS.index("fb")] = "fb_count_d"
     inputs = " ".join(inputs)
     outputs = " ".join(name + "_d" for name in LOGIC_OUTPUTS)
     body += ["alogic [%s] [%s] logic_model" % (inputs, outputs),
              '.model logic_model d_cosim simulation="ivlng" sim_args=["loop_top"] delay=%g'
-             % s.bridge_delay]
+             % s.logic_delay]
 
     bridges = [".model bridge_in adc_bridge in_low=%g in_high=%g rise_delay=%g fall_delay=%g"
                % (half, half, s.bridge_delay, s.bridge_delay),
                ".model bridge_out dac_bridge out_low=0 out_high=%g out_undef=%g "
                "t_rise=%g t_fall=%g" % (vdd, half, s.code_edge, s.code_edge)]
 
-    # FB offset per cycle by interpolated crossings. A trig-targ delay keeps
-    # its resolution late in the run, where an absolute edge time printed
-    # with seven digits would be rounded to the picosecond.
+    if s.model:
+        control = [".control",
+                   "set num_threads=1",
+                   "set wr_singlescale",
+                   "set wr_vecnames",
+                   "option numdgt=12",
+                   "tran 10p %g 0 %g" % (s.stop_time, s.max_step),
+                   "wrdata waves.txt v(ref_in) v(fb)",
+                   "let tran_end = time[length(time)-1]",
+                   "print tran_end",
+                   ".endc"]
+    else:
+        control = transistor_control(s, half)
+    lines = (["mamspineclock closed loop"] + header_lines(corner)
+             + block_includes(s, corner)
+             + ["vdd vdd 0 {vdd}"] + body + nets.lines + bridges + control + [".end"])
+    return "\n".join(lines) + "\n"
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9}
+
+
+def resistance(text):
+    """Ohms of a resistor value such as 7.7k or {4.15k*rscale}, scale left out."""
+    value = text.strip("{}").split("*")[0].lower()
+    for suffix in sorted(SUFFIX, key=len, reverse=True):
+        if value.endswith(suffix):
+            return float(value[:-len(suffix)]) * SUFFIX[suffix]
+    return float(value)
+
+
+def hold_rail_levels(path=None):
+    """Nodes of the DCO's hold rail and their settled level as a share of vdd.
+
+    The rail is a divider from vdd to vss, and the switch nodes hang on it
+    through resistors. A transistor run starts with uic, and from 0 V the
+    rail and its nodes take tens of nanoseconds to charge while the ring's
+    frequency creeps, so the deck starts them at the divider's level. A
+    DCO without such a rail gives no nodes.
+    """
+    text = Path(path or BLOCKS / "dco.sp").read_text()
+    ports, resistors = None, []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == "dco":
+            ports = fields[2:]
+        elif ports is not None and fields and fields[0].lower() == ".ends":
+            break
+        elif ports is not None and len(fields) > 3 and fields[0][0] in "Rr":
+            resistors.append((fields[1], fields[2], fields[3]))
+    if ports is None:
+        raise SimulationError("no dco subcircuit in %s" % (path or BLOCKS / "dco.sp"))
+    supply, ground = ports[-2], ports[-1]
+    for node in sorted({a for a, _, _ in resistors} | {b for _, b, _ in resistors}):
+        top = [value for a, b, value in resistors if {a, b} == {node, supply}]
+        bottom = [value for a, b, value in resistors if {a, b} == {node, ground}]
+        if len(top) == 1 and len(bottom) == 1:
+            upper, lower = resistance(top[0]), resistance(bottom[0])
+            level = lower / (upper + lower)
+            tied = sorted({b if a == node else a for a, b, _ in resistors if node in (a, b)}
+                          - {supply, ground})
+            return [(node, level)] + [(other, level) for other in tied]
+    return []
+
+
+def transistor_control(s, half):
+    """Per-cycle FB offset from interpolated crossings in ngspice.
+
+    A trig-targ delay keeps its resolution late in the run, where an
+    absolute edge time printed with seven digits would be rounded to the
+    picosecond.
+    """
     ref_probe = "ref" if "refbuf" in s.transistor else "ref_in"
     if "divider" in s.transistor:
         target = "v(fb) val=%g td=$&window rise=1" % half
@@ -408,33 +642,29 @@ def deck_text(setup, corner=None, vdd=0.7):
 
     # The DCO bench and the detector swap both stopped with a time step too
     # small at the default tolerances.
+    lines = []
     if s.transistor:
-        body.append(".options reltol=%g abstol=1e-10 chgtol=1e-16" % s.reltol)
-
-    control = [".control",
-               "set num_threads=1",
-               "tran 1p %g 0 %g%s" % (s.stop_time, s.max_step, start),
-               "let tran_end = time[length(time)-1]",
-               "print tran_end",
-               "meas tran supply_current avg i(vdd) from=%g to=%g" % (2 * REF_PERIOD, s.stop_time),
-               "let supply_ma = -supply_current * 1e3",
-               "print supply_ma",
-               "let k = 1",
-               "while k <= %d" % s.cycles,
-               "  meas tran ref_edge when v(%s)=%g rise=$&k" % (ref_probe, half),
-               "  let window = ref_edge - %g" % (REF_PERIOD / 2),
-               "  let fb_rise = 1 + %d * k" % s.n,
-               "  meas tran fb_delay trig v(%s) val=%g rise=$&k targ %s"
-               % (ref_probe, half, target),
-               "  let offset = fb_delay * 1e12",
-               '  echo "edges $&k $&ref_edge $&offset"',
-               "  let k = k + 1",
-               "end",
-               ".endc"]
-    lines = (["mamspineclock closed loop"] + header_lines(corner)
-             + block_includes(s, corner)
-             + ["vdd vdd 0 {vdd}"] + body + nets.lines + bridges + control + [".end"])
-    return "\n".join(lines) + "\n"
+        lines.append(".options reltol=%g abstol=1e-10 chgtol=1e-16" % s.reltol)
+    return lines + [
+        ".control",
+        "set num_threads=1",
+        "tran 1p %g 0 %g%s" % (s.stop_time, s.max_step, start),
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        "meas tran supply_current avg i(vdd) from=%g to=%g" % (2 * REF_PERIOD, s.stop_time),
+        "let supply_ma = -supply_current * 1e3",
+        "print supply_ma",
+        "let k = 1",
+        "while k <= %d" % s.cycles,
+        "  meas tran ref_edge when v(%s)=%g rise=$&k" % (ref_probe, half),
+        "  let window = ref_edge - %g" % (REF_PERIOD / 2),
+        "  let fb_rise = 1 + %d * k" % s.n,
+        "  meas tran fb_delay trig v(%s) val=%g rise=$&k targ %s" % (ref_probe, half, target),
+        "  let offset = fb_delay * 1e12",
+        '  echo "edges $&k $&ref_edge $&offset"',
+        "  let k = k + 1",
+        "end",
+        ".endc"]
 
 
 # ---------------------------------------------------------------------------
@@ -442,16 +672,38 @@ def deck_text(setup, corner=None, vdd=0.7):
 # ---------------------------------------------------------------------------
 
 def read_cycles(path):
+    """Rows of the logic's cycle log, one a reference cycle.
+
+    A log without the columns that the benches read, with a flag that is
+    not 0 or 1, or with a cycle missing or repeated is refused.
+    """
     rows = []
-    lines = Path(path).read_text().splitlines()
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("no cycle log %s" % path)
+    lines = path.read_text().splitlines()
     if not lines:
         raise SimulationError("empty cycle log %s" % path)
     keys = lines[0].split()
+    missing = [key for key in CYCLE_COLUMNS if key not in keys]
+    if missing:
+        raise SimulationError("cycle log %s has no column %s" % (path, ", ".join(missing)))
     for line in lines[1:]:
         values = line.split()
         if len(values) != len(keys):
             raise SimulationError("garbled cycle log line: %r" % line)
-        rows.append({key: float(value) for key, value in zip(keys, values)})
+        try:
+            row = {key: float(value) for key, value in zip(keys, values)}
+        except ValueError:
+            raise SimulationError("garbled cycle log line: %r" % line) from None
+        if any(row[key] not in (0.0, 1.0) for key in FLAG_COLUMNS):
+            raise SimulationError("cycle log flag not 0 or 1: %r" % line)
+        if rows and row["cycle"] != rows[-1]["cycle"] + 1:
+            raise SimulationError("cycle log jumps from cycle %d to %d"
+                                  % (rows[-1]["cycle"], row["cycle"]))
+        rows.append(row)
+    if not rows:
+        raise SimulationError("no cycles in %s" % path)
     return rows
 
 
@@ -467,8 +719,105 @@ def read_edges(log):
     return edges
 
 
+def pair_edges(ref, fb, limit=REF_PERIOD / 2):
+    """FB crossing nearest each REF crossing: (ref time, offset) in s.
+
+    A REF edge with no FB edge within limit gets a NaN offset.
+    """
+    ref = np.asarray(ref, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if len(ref) == 0:
+        raise SimulationError("no REF edges")
+    offsets = np.full(len(ref), np.nan)
+    if len(fb) > 0:
+        closest = nearest(fb, ref)
+        inside = np.abs(closest - ref) <= limit
+        offsets[inside] = closest[inside] - ref[inside]
+    return ref, offsets
+
+
+def nearest(values, targets):
+    """Element of the sorted array values nearest each target."""
+    values = np.asarray(values, dtype=float)
+    targets = np.asarray(targets, dtype=float)
+    if len(values) == 0:
+        return np.full(len(targets), np.nan)
+    index = np.clip(np.searchsorted(values, targets), 1, max(1, len(values) - 1))
+    below = values[index - 1]
+    above = values[np.minimum(index, len(values) - 1)]
+    return np.where(np.abs(targets - below) <= np.abs(above - targets), below, above)
+
+
+def attach_phases(rows, ref, fb, ref_delay=0.0, fb_delay=0.0):
+    """Give each logged cycle its phase and the error of the logic's edge times.
+
+    phase_ps is the FB crossing nearest the cycle's REF crossing, less that
+    REF crossing. ref_error_ps and fb_error_ps are the REF and FB event
+    times that the logic logged minus the nearest
+    interpolated crossings, with the known digital delays taken off.
+
+    d_cosim hands the logic an input that follows a REF edge within the
+    same time step at the REF edge's time, in the right order. An FB event
+    logged less than SNAP_WINDOW after REF is therefore not compared.
+    """
+    ref = np.asarray(ref, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    paired, offsets = pair_edges(ref, fb)
+    for row in rows:
+        ref_time = row["ref_ns"] * 1e-9
+        k = int(np.argmin(np.abs(paired - ref_time)))
+        if abs(paired[k] - ref_time) < 100e-12 and np.isfinite(offsets[k]):
+            row["phase_ps"] = offsets[k] * 1e12
+        else:
+            row["phase_ps"] = float("nan")
+        row["ref_error_ps"] = row["fb_error_ps"] = float("nan")
+        if "ref_ps" in row and "fb_ps" in row:
+            seen_ref = row["ref_ps"] * 1e-12 - ref_delay
+            row["ref_error_ps"] = (seen_ref - nearest(ref, [seen_ref])[0]) * 1e12
+            if row["fb_ps"] > 0 and not 0 <= (row["fb_ps"] - row["ref_ps"]) * 1e-12 < SNAP_WINDOW:
+                seen_fb = row["fb_ps"] * 1e-12 - fb_delay
+                row["fb_error_ps"] = (seen_fb - nearest(fb, [seen_fb])[0]) * 1e12
+    return rows
+
+
+def model_crossings(folder, vdd):
+    """Interpolated rising REF and FB crossings of a behavioural loop run.
+
+    They are read from the run's waveforms once and kept in crossings.txt,
+    and the waveforms, about 5 MB a run, are then removed.
+    """
+    folder = Path(folder)
+    kept = folder / "crossings.txt"
+    if kept.is_file():
+        edges = {"ref": [], "fb": []}
+        for number, line in enumerate(kept.read_text().splitlines(), 1):
+            fields = line.split()
+            if len(fields) != 2 or fields[0] not in edges:
+                raise SimulationError("%s line %d: garbled" % (kept, number))
+            edges[fields[0]].append(float(fields[1]))
+        return np.array(edges["ref"]), np.array(edges["fb"])
+    data = waveform.read_wrdata(folder / "waves.txt", ["v(ref_in)", "v(fb)"])
+    ref = measure.crossings(data["time"], data["v(ref_in)"], vdd / 2, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    kept.write_text("".join("ref %.17e\n" % edge for edge in ref)
+                    + "".join("fb %.17e\n" % edge for edge in fb))
+    (folder / "waves.txt").unlink()
+    return ref, fb
+
+
+def model_phases(folder, rows, vdd, bridge_delay):
+    ref, fb = model_crossings(folder, vdd)
+    # The logic sees REF through a bridge, and FB through a bridge and the
+    # counter's buffer.
+    return (attach_phases(rows, ref, fb, bridge_delay, bridge_delay + FB_COUNT_DELAY),
+            (ref, fb))
+
+
 def simulate(folder, setup, corner=None):
-    """Build, write and run one loop. Returns rows, build seconds, CPU seconds."""
+    """Build, write and run one loop. Returns rows, build seconds, CPU seconds.
+
+    The CPU seconds are those of this ngspice process alone.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -477,62 +826,118 @@ def simulate(folder, setup, corner=None):
     vdd = corner.vdd if corner is not None else 0.7
     deck = deck_text(setup, corner, vdd)
     extra = "" if "dco" in setup.transistor else "osdi %s\n" % (folder / "dco.osdi")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures, _ = run_deck(deck, "loop", folder, setup.stop_time, extra_init=extra)
+    figures, log, cpu = blockfit.run_timed(deck, "loop", folder, setup.stop_time, extra_init=extra)
+    rows = read_cycles(folder / "loop_cycles.txt")
+    if setup.model:
+        rows, _ = model_phases(folder, rows, vdd, setup.bridge_delay)
+        values = noise_values(setup)
+        (folder / "noise.txt").write_text("\n".join("%.9e" % value for value in values) + "\n")
+        return rows, build_seconds, cpu
     if "supply_ma" not in figures:
         raise SimulationError("no supply current in %s" % folder)
     (folder / "supply_ma.txt").write_text("%.9g\n" % figures["supply_ma"])
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    rows = read_cycles(folder / "loop_cycles.txt")
-    edges = read_edges((folder / "loop.log").read_text())
+    return transistor_phases(rows, read_edges(log)), build_seconds, cpu
+
+
+def transistor_phases(rows, edges):
+    """Give each logged cycle the FB offset that ngspice measured at its REF edge."""
     for row in rows:
         ref_time = row["ref_ns"] * 1e-9
         nearest = min(edges, key=lambda edge: abs(edge[0] - ref_time))
         row["phase_ps"] = nearest[1] if abs(nearest[0] - ref_time) < 100e-12 else float("nan")
-    return rows, build_seconds, cpu
+    return rows
+
+
+def read_transistor_run(folder):
+    """Rows with phases of a finished transistor run, from its folder."""
+    folder = Path(folder)
+    log = folder / "loop.log"
+    if not log.is_file():
+        raise SimulationError("no ngspice log in %s" % folder)
+    return transistor_phases(read_cycles(folder / "loop_cycles.txt"),
+                             read_edges(log.read_text(errors="replace")))
+
+
+def frozen_setup(setup, offset_lsb=0, cycles=CALIBRATION_CYCLES):
+    """Pre-run of the same deck with the loop held (run bit low).
+
+    The fine code is then the integer part of the preset integrator, moved
+    by offset_lsb, and the cell is off.
+    """
+    integrator = setup.integrator + (offset_lsb << 8)
+    if not 0 <= integrator <= 0x1ffff:
+        raise ValueError("frozen code %d outside the fine bank" % (integrator >> 8))
+    return replace(setup, cycles=cycles, calibrate=False, frozen=True, cell=0,
+                   writes=[], integrator=integrator)
+
+
+def frozen_drift(rows, span=DRIFT_ROWS):
+    """Drift of the FB offset a cycle (ps) and the offset of the second cycle.
+
+    The drift is taken over the last span rows only, because the ring's
+    frequency creeps for the first few cycles after the start. Most of the
+    creep falls in the first cycle, so the start is placed by the second.
+    """
+    phases = [row["phase_ps"] for row in rows]
+    if len(phases) < max(span, 2) + 1 or not all(math.isfinite(phase) for phase in phases):
+        raise SimulationError("no FB offsets in the frozen run")
+    drift = (phases[-1] - phases[-span]) / (rows[-1]["cycle"] - rows[-span]["cycle"])
+    return drift, phases[1]
+
+
+def lsb_edge_ps(setup):
+    """Edge move a reference cycle of one fine LSB, at the setup's LSB."""
+    return setup.lsb_hz / (setup.n / REF_PERIOD) * REF_PERIOD * 1e12
+
+
+def calibrated(setup, drift, second):
+    """Setup whose integrator centres the toggling cell on the target.
+
+    drift and second come from the frozen run at the setup's integrator.
+    The reference is shifted so that the second FB edge of the run lands
+    phase_error_ps from the detector's balance. That edge follows the
+    divider's start count of DCO edges and one FB period, all at the new
+    whole code with the cell off, so its offset moves by that code change
+    over those edges.
+    """
+    code = (setup.integrator >> 8) + drift / lsb_edge_ps(setup) - setup.prop_step_lsb / 2
+    integrator = min(0x1ffff, max(0, round(code * 256)))
+    advance = 1 + (setup.fit.start_cycles / setup.n if setup.fit is not None else 0.0)
+    start = second - ((integrator >> 8) - (setup.integrator >> 8)) * lsb_edge_ps(setup) * advance
+    shift = (start - setup.phase_error_ps - balance_ps(setup)) * 1e-12
+    return replace(setup, calibrate=False, integrator=integrator,
+                   ref_shift=setup.ref_shift + shift)
 
 
 def calibrate(folder, setup, corner=None):
     """Frozen pre-run that sets the integrator and the start phase.
 
-    The pre-run holds the loop (run bit low), so the fine code is the
-    integer part of the preset and the cell is off. The drift of the FB
-    offset per cycle gives the frequency error in this very deck, and the
-    integrator is moved so that the toggling cell centres on the target.
-    The reference is then shifted by the distance of the start phase from
-    the requested error. Returns the new setup and the CPU seconds.
+    Returns the new setup, the CPU seconds of the pre-run and its drift.
     """
     folder = Path(folder)
-    short = replace(setup, cycles=CALIBRATION_CYCLES, calibrate=False, frozen=True,
-                    cell=0, writes=[])
-    rows, _, cpu = simulate(folder, short, corner)
-    phases = [row["phase_ps"] for row in rows[1:]]
-    if len(phases) < 3 or any(phase != phase for phase in phases):
-        raise SimulationError("no FB offsets in the calibration run")
-    drift = (phases[-1] - phases[0]) / (len(phases) - 1)
-    lsb_ps = setup.lsb_hz / (setup.n / REF_PERIOD) * REF_PERIOD * 1e12
-    code = (setup.integrator >> 8) + drift / lsb_ps - setup.prop_step_lsb / 2
-    start = phases[0] - drift * rows[1]["cycle"]
-    tuned = replace(setup, calibrate=False,
-                    integrator=min(0x1ffff, max(0, round(code * 256))),
-                    ref_shift=setup.ref_shift + (start - setup.phase_error_ps
-                                                 - balance_ps(setup)) * 1e-12)
+    rows, _, cpu = simulate(folder, frozen_setup(setup), corner)
+    drift, second = frozen_drift(rows)
+    tuned = calibrated(setup, drift, second)
     (folder / "calibration.txt").write_text(
-        "drift_ps_per_cycle %.5f\nintegrator %d\nstart_ps %.4f\n"
-        % (drift, tuned.integrator, start))
+        "drift_ps_per_cycle %.5f\nintegrator %d\nsecond_ps %.4f\n"
+        % (drift, tuned.integrator, second))
     return tuned, cpu, drift
 
 
 def balance_ps(setup):
-    """Offset at which the behavioural detector balances, as the deck measures it.
+    """Offset at which the detector balances, as the deck measures it.
 
-    FB passes one more bridge than REF before the flip-flop (the divider's
-    own delay), so a behavioural detector balances with FB that much early.
-    The transistor detector's balance is not known here, and runs that use
-    it settle to it.
+    The behavioural loop measures its offset from the balance point itself.
+    On a transistor DCO with the d_fdiv divider, FB passes one more bridge
+    than REF before the flip-flop, so a behavioural detector balances with
+    FB that much early. The transistor detector balances where its own
+    bench found it, which the fit carries.
     """
-    if "bbpd" in setup.transistor or "divider" in setup.transistor:
+    if setup.model:
+        return 0.0
+    if "bbpd" in setup.transistor:
+        return setup.fit.balance * 1e12 if setup.fit is not None else 0.0
+    if "divider" in setup.transistor:
         return 0.0
     return -setup.bridge_delay * 1e12
 
@@ -548,8 +953,8 @@ def run(folder, setup, corner=None):
 
 
 def supply_power(folder, vdd):
-    """Mean supply power (W) of the main run in folder."""
-    path = Path(folder) / "loop" / "supply_ma.txt"
+    """Mean supply power (W) of the transistor run in folder."""
+    path = Path(folder) / "supply_ma.txt"
     if not path.is_file():
         raise SimulationError("missing %s" % path)
     return float(path.read_text().split()[0]) * 1e-3 * vdd

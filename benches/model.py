@@ -3,6 +3,7 @@
 # model.py   fitted behavioural loop, lock time and tracking bandwidth
 # ===========================================================================
 import math
+import os
 import re
 import subprocess
 import sys
@@ -194,16 +195,18 @@ def cold_setup(fit, n, phase, seed):
 
 
 def tracking_setup(fit, n, settings, cycles, phase_error_ps=0.0, noise=True, seed=1,
-                   tone=None, writes=()):
+                   tone=None, writes=(), band=None):
     """Preset codes in tracking gear, loss-of-lock restart held.
 
     The integrator is placed so that the cell, toggling between 0 and the
-    logic's setting for the band, centres on the target.
+    logic's setting for the band, centres on the target. Without a band
+    the one whose code lies nearest mid-scale is taken.
     """
     target = n / REF_PERIOD
-    band, _ = fit.preset(target)
-    bank = settings[band] / 2
-    band, _ = fit.preset(target, bank)
+    if band is None:
+        band, _ = fit.preset(target)
+        bank = settings[band] / 2
+        band, _ = fit.preset(target, bank)
     bank = settings[band] / 2
     return loopdeck.LoopSetup(n=n, fit=fit, band=band, bank=bank, cell=0, preset_start=True,
                               track=True, hold_restart=True, cycles=cycles,
@@ -343,9 +346,21 @@ def bandwidth(frequencies, gains):
 def band_fit(corner, cpu, target):
     """Model fitted at the band that serves target only, with its neighbour.
 
-    The band is found by a binary search at mid-scale. The other bands take
-    the nearest fitted band's curve, which a run from preset codes in
-    tracking gear never uses.
+    The other bands take the nearest fitted band's curve, which a run from
+    preset codes in tracking gear never uses.
+    """
+    fits, bank = band_curves(corner, cpu, target)
+    divider_runs, divider, detector, refbuf = block_figures(corner, cpu)
+    fit = assemble(corner, fits, bank, divider, detector, refbuf)
+    return fit, {"fits": fits, "bank": bank, "divider_runs": divider_runs, "divider": divider,
+                 "detector": detector, "refbuf": refbuf}
+
+
+def band_curves(corner, cpu, target):
+    """Curves of the band that serves target and the one below, and the bank.
+
+    The band is found by a binary search at mid-scale, and the bank is
+    measured at the band whose code lies nearest mid-scale.
     """
     low, high = 0, blockfit.BANDS - 1
     while low < high:
@@ -366,21 +381,21 @@ def band_fit(corner, cpu, target):
     chosen = dcofit.preset(fits, target)[0]
     bank, seconds = blockfit.phase_cpu(bank_figures, corner, fits, [chosen])
     cpu.add("model_bank", seconds)
-    divider_runs, divider, detector, refbuf = block_figures(corner, cpu)
-    fit = assemble(corner, fits, bank, divider, detector, refbuf)
-    return fit, {"fits": fits, "bank": bank, "divider_runs": divider_runs, "divider": divider,
-                 "detector": detector, "refbuf": refbuf}
+    return fits, bank
 
 
-def settling_setup(fit, n, phase_error_ps=10.0, cycles=SETTLE_CYCLES, noise=False):
+def settling_setup(fit, n, phase_error_ps=10.0, cycles=SETTLE_CYCLES, noise=False, seed=1,
+                   band=None):
     """Preset codes in tracking gear, started phase_error_ps from balance."""
-    return tracking_setup(fit, n, logic_settings(), cycles, phase_error_ps, noise)
+    return tracking_setup(fit, n, logic_settings(), cycles, phase_error_ps, noise, seed,
+                          band=band)
 
 
-def step_setup(fit, n, cycles=STEP_CYCLES, noise=False):
+def step_setup(fit, n, cycles=STEP_CYCLES, noise=False, band=None):
     """Started in lock, with a fine-code offset of STEP_LSB at STEP_CYCLE."""
     writes = [(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & 0x3ff)]
-    return tracking_setup(fit, n, logic_settings(), cycles, 0.0, noise, writes=writes)
+    return tracking_setup(fit, n, logic_settings(), cycles, 0.0, noise, writes=writes,
+                          band=band)
 
 
 def phase_run(corner, folder, setup):
@@ -531,12 +546,58 @@ def loop_figures(corner, fit, cpu):
 # Bench
 # ---------------------------------------------------------------------------
 
+def block_scope(corner, cpu, scope):
+    """Block measurements alone, with no loop run.
+
+    "blocks" runs every block and adds the dco bench's range figures,
+    taken from the fitted curves. "timing" leaves the DCO out, for runs
+    made while its netlist is still changing.
+    """
+    if scope == "blocks":
+        fit = fitted_model(corner, cpu)
+        fits = {band: dcofit.BandFit(fit.a[band], fit.b[band]) for band in range(blockfit.BANDS)}
+        spans = [fits[band].span() for band in range(blockfit.BANDS)]
+        low, high = blockfit.dco_bench.RANGE_HZ
+        overlap, band = dcofit.least_overlap(fits, low, high)
+        spice.report("f_low_ghz", min(span[0] for span in spans) / 1e9)
+        spice.report("f_high_ghz", max(span[1] for span in spans) / 1e9)
+        spice.report("overlap_min_pct", overlap)
+        spice.report("overlap_min_band", band)
+        spice.report("bands_in_use", sum(dcofit.reaches(span, low, high) for span in spans))
+        return
+    if scope != "timing":
+        raise BenchError("MODEL_SCOPE=%s: use blocks or timing" % scope)
+
+    divider_runs, divider, detector, refbuf = block_figures(corner, cpu)
+    for frequency, results in divider_runs:
+        for item in results:
+            spice.report("divider_ps_%dmhz_p%d" % (round(frequency / 1e6), item["program"]),
+                         item["delay"] * 1e12)
+    spice.report("divider_ps", divider["delay"] * 1e12)
+    spice.report("divider_spread_ps", divider["delay_spread"] * 1e12)
+    spice.report("divider_start_cycles", divider["start_cycles"])
+    for name, key in (("balance_ps", "balance"), ("detector_history_ps", "hysteresis"),
+                      ("decision_ps", "decision"), ("detector_tau_ps", "tau"),
+                      ("window_ps", "window")):
+        spice.report(name, detector[key] * 1e12)
+    for edge, item in sorted(refbuf.items()):
+        tag = "%dps" % round(edge * 1e12)
+        spice.report("refbuf_delay_ps_%s" % tag, item["delay"] * 1e12)
+        spice.report("refbuf_duty_pct_%s" % tag, item["duty"])
+
+
 def main():
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     cpu = blockfit.CpuLog()
-    fit = fitted_model(corner, cpu)
-    loop_figures(corner, fit, cpu)
+
+    # MODEL_SCOPE=blocks or timing stops before the loop runs
+    scope = os.environ.get("MODEL_SCOPE", "")
+    if scope:
+        block_scope(corner, cpu, scope)
+    else:
+        fit = fitted_model(corner, cpu)
+        loop_figures(corner, fit, cpu)
     spice.report("cpu_seconds", cpu.total())
     return 0
 

@@ -33,7 +33,7 @@ SEEDS            = list(range(1, 21))
 SIGMA_VT         = 0.010
 DUTY_CYCLES      = 4
 DUTY_START_PS    = 800
-DUTY_RAMP_PS     = 20
+RAMP_PS          = 20
 DUTY_STEP_PS     = 1.0
 DUTY_GHZ         = {"5p0": 5.0, "6p5": 6.5}
 FINE_MID         = 256
@@ -75,6 +75,10 @@ def whole_ps(seconds):
     return np.ceil(seconds / 1e-12) * 1e-12
 
 
+def supply_ramp(name, node):
+    return "%-8s %s  0  pwl(0 0 %gp {vdd})\n" % (name, node, RAMP_PS)
+
+
 def regen_line(regen, supply):
     return "Rregen   %s  regen_req  %d\n" % (supply if regen else "0", REQUEST_OHM)
 
@@ -107,18 +111,22 @@ def jitter_deck(corner, clock_hz, regen, name):
                        % (TONE_PS * 1e-12, omega * bin_ / TONE_GRID, 0.7 * index)
                        for index, bin_ in enumerate(TONE_BINS))
     window = (WARM_CYCLES * period, (WARM_CYCLES + WINDOW_CYCLES) * period)
+
+    # The supplies ramp from zero and the run skips the operating point. The
+    # source starts near its threshold, which leaves the latches and coupled
+    # pairs near balance, and at ff, 0.735 V, -40 C with passives at +20 %
+    # Newton reached NaN from there. The warm-up cycles cover the power-up.
     deck = """* spine jitter transfer at %(ghz).2f GHz, far-end pair %(mode)s
 %(inc)s
-Vsrc     vsrc  0  {vdd}
-Vspine   vsp   0  {vdd}
-Bclk     clk   0  V = {vdd}/2*(1 + tanh(%(gain)g*sin(%(omega).10e*(time + %(phase)s))))
+%(supply)sBclk     clk   0  V = {vdd}/2*(1 + tanh(%(gain)g*sin(%(omega).10e*(time + %(phase)s))))
 Rclk     clk   clk_r  %(ohm)d
 Nmp0     dco   clk_r  vsrc  vsrc  pmos_lvt  nfin=%(nfin)d
 Nmn0     dco   clk_r  0     0     nmos_lvt  nfin=%(nfin)d
 Cdco     dco   0  {0.15f*cscale}
 %(spine)s%(regen)s
-.tran %(step)gp %(stop).6e 0 %(step)gp
+.tran %(step)gp %(stop).6e 0 %(step)gp uic
 """ % {"ghz": clock_hz / 1e9, "mode": "on" if regen else "off", "inc": corner.includes(),
+       "supply": supply_ramp("Vsrc", "vsrc") + supply_ramp("Vspine", "vsp"),
        "gain": EDGE_GAIN, "omega": omega, "phase": phase, "ohm": SOURCE_OHM,
        "nfin": STAGE_NFIN, "spine": spine_lines("dco", "vsp"), "regen": regen_line(regen, "vsp"),
        "step": STEP_PS, "stop": stop}
@@ -219,7 +227,7 @@ def dco_lines(band):
 
 # The supply ramps from zero so that the ring leaves its metastable
 # operating point on the first step.
-SUPPLY_RAMP = "Vsup     vsup  0  pwl(0 0 %gp {vdd})\n" % DUTY_RAMP_PS
+SUPPLY_RAMP = supply_ramp("Vsup", "vsup")
 
 
 def probe_deck(corner, band, name):

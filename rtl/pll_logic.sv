@@ -121,6 +121,19 @@ module pll_logic #(
         .counts_a_band (counts_a_band)
     );
 
+    // second read port for the band correction's walk
+    logic [5:0] walk_band;
+    logic [7:0] walk_counts;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [3:0] walk_setting;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    band_table walk_table (
+        .band          (walk_band),
+        .setting       (walk_setting),
+        .counts_a_band (walk_counts)
+    );
+
     assign offset_setting = $signed({2'b00, table_setting})
                           + $signed({{2{setting_offset[3]}}, setting_offset});
     assign setting        = (offset_setting < 6'sd1) ? 4'd1
@@ -191,7 +204,7 @@ module pll_logic #(
         .preset_integrator (preset_integrator),
         .preset_cell       (preset_cell),
         .fb_count          (fb_count),
-        .counts_a_band     (counts_a_band),
+        .walk_counts       (walk_counts),
         .rail_high         (rail_high),
         .rail_low          (rail_low),
         .shift             (shift),
@@ -202,6 +215,7 @@ module pll_logic #(
         .run_over          (run_over),
         .run_length        (run_length),
         .band              (band),
+        .walk_band         (walk_band),
         .filter_enable     (filter_enable),
         .gear              (gear),
         .track             (track),

@@ -19,7 +19,7 @@ module sequencer #(
     input  logic [16:0] preset_integrator,
     input  logic        preset_cell,
     input  logic [7:0]  fb_count,
-    input  logic [7:0]  counts_a_band,
+    input  logic [7:0]  walk_counts,
     input  logic        rail_high,
     input  logic        rail_low,
     input  logic        shift,
@@ -30,6 +30,7 @@ module sequencer #(
     input  logic        run_over,
     input  logic [7:0]  run_length,
     output logic [5:0]  band,
+    output logic [5:0]  walk_band,
     output logic        filter_enable,
     output logic [1:0]  gear,
     output logic        track,
@@ -90,8 +91,11 @@ module sequencer #(
     // -----------------------------------------------------------------------
     // Band correction from the last long count
     // -----------------------------------------------------------------------
-    // round(error / counts a band) by repeated subtraction, one band a cycle.
-    // The remainder carries the 4 fraction bits of the table's counts. A band
+    // The error is walked off one band a cycle, each band crossed taking its
+    // own counts from the table (walk_band addresses it), and the walk stops
+    // once less than half the next band's counts remains. The band steps are
+    // uneven, so one band's counts would misjudge a walk of two or more. The
+    // remainder carries the 4 fraction bits of the table's counts. A band
     // more than END_MARGIN past an end stop fails at once, because the fine
     // bank reaches only about a band and a half beyond the last band.
     logic [5:0]         measured_band;
@@ -103,12 +107,15 @@ module sequencer #(
     logic               subtract;
     logic signed [7:0]  corrected;
     logic               beyond;
+    logic signed [7:0]  walked;
 
     assign count_error = {1'b0, window_count} - {1'b0, LONG_COUNT};
     assign error_size  = count_error[8] ? 8'(-count_error) : count_error[7:0];
-    assign subtract    = ($signed({remainder, 1'b0}) >= $signed({7'd0, counts_a_band})) && steps != 6'd63;
+    assign subtract    = ($signed({remainder, 1'b0}) >= $signed({7'd0, walk_counts})) && steps != 6'd63;
     assign corrected   = too_fast ? $signed({2'b00, measured_band}) - $signed({2'b00, steps})
                                   : $signed({2'b00, measured_band}) + $signed({2'b00, steps});
+    assign walked      = too_fast ? corrected - 8'sd1 : corrected;
+    assign walk_band   = (walked < 8'sd0) ? 6'd0 : (walked > 8'sd63) ? 6'd63 : walked[5:0];
     assign beyond      = (corrected < -$signed(8'(END_MARGIN)))
                          || (corrected > 8'sd63 + $signed(8'(END_MARGIN)));
 
@@ -244,7 +251,7 @@ module sequencer #(
                     // Band from the last 128-cycle count
                     CORRECT: begin
                         if (subtract) begin
-                            remainder <= remainder - $signed({6'd0, counts_a_band});
+                            remainder <= remainder - $signed({6'd0, walk_counts});
                             steps     <= steps + 6'd1;
                         end else if (beyond) begin
                             state <= FAIL;

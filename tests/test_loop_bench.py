@@ -1,5 +1,5 @@
 # ===========================================================================
-# test_loop_bench.py   lock verdict and step figures of the loop bench
+# test_loop_bench.py   lock verdict, limit cycle and step figures
 # ===========================================================================
 import math
 import sys
@@ -9,18 +9,116 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import blockfit  # noqa: E402
 import loop  # noqa: E402
+import loopdeck  # noqa: E402
 
 
-def rows_from(phases, decisions=None, lol=None):
+def rows_from(phases, decisions=None, lol=None, lock=None, fine=None, integrator=None):
     rows = []
     for index, phase in enumerate(phases):
         late = decisions[index] if decisions is not None else int(phase > 0)
         rows.append({"cycle": index + 1, "phase_ps": phase, "late": late, "early": 1 - late,
                      "lol": 0 if lol is None else lol[index], "cal_fail": 0,
-                     "fine": 256, "prop": late, "integrator": 65536, "lock": 0})
+                     "fine": 256 if fine is None else fine[index], "prop": 6 * late,
+                     "integrator": 65536 if integrator is None else integrator[index],
+                     "state": 8, "lock": 0 if lock is None else lock[index]})
     return rows
 
+
+def fitted(**changes):
+    """Band b runs at 1 / (300 ps - 3 ps b - 30 fs fine), unit 3 fs."""
+    values = dict(corner="tt_test", a=[(300 - 3 * band) * 1e-12 for band in range(64)],
+                  b=[-30e-15] * 64, unit=[3e-15] * 64, divider=26e-12, balance=-2.5e-12,
+                  decision=18e-12, window=1e-12, refbuf=11e-12, refbuf_duty=50.0,
+                  start_cycles=15)
+    values.update(changes)
+    return blockfit.ModelFit(**values)
+
+
+# ---------------------------------------------------------------------------
+# Lock from the logic's outputs
+# ---------------------------------------------------------------------------
+
+def lock_trace(count=320, rise=67, drop=None, again=None):
+    lock = [0] * count
+    for k in range(rise - 1, count):
+        lock[k] = 1
+    if drop is not None:
+        for k in range(drop - 1, (again or count + 1) - 1):
+            lock[k] = 0
+    return lock
+
+
+def test_lock_asserted_and_held_is_locked():
+    rows = rows_from([0.0] * 320, [k % 2 for k in range(320)], lock=lock_trace())
+    verdict = loop.lock_verdict(rows)
+    assert verdict["locked"] == 1
+    assert verdict["lock_cycle"] == 67
+    assert verdict["held_cycles"] == 254
+    assert verdict["lol_events"] == 0 and verdict["lock_drops"] == 0
+
+
+def test_lock_never_asserted_is_not_locked():
+    verdict = loop.lock_verdict(rows_from([0.0] * 320, lock=[0] * 320))
+    assert verdict["locked"] == 0
+    assert verdict["lock_cycle"] is None
+
+
+def test_loss_of_lock_event_refuses_lock():
+    lol = [0] * 320
+    lol[199] = 1
+    verdict = loop.lock_verdict(rows_from([0.0] * 320, lol=lol, lock=lock_trace()))
+    assert verdict["lol_cycles"] == [200]
+    assert verdict["locked"] == 0
+
+
+def test_lock_dropped_and_regained_is_not_locked():
+    verdict = loop.lock_verdict(rows_from([0.0] * 320, lock=lock_trace(drop=150, again=160)))
+    assert verdict["lock_drops"] == 1
+    assert verdict["locked"] == 0
+
+
+def test_lock_held_too_briefly_is_not_locked():
+    short = loop.lock_verdict(rows_from([0.0] * 320, lock=lock_trace(rise=320 - 126)))
+    assert short["held_cycles"] == 127 and short["locked"] == 0
+    enough = loop.lock_verdict(rows_from([0.0] * 320, lock=lock_trace(rise=320 - 127)))
+    assert enough["held_cycles"] == 128 and enough["locked"] == 1
+
+
+def test_cal_fail_refuses_lock():
+    rows = rows_from([0.0] * 320, lock=lock_trace())
+    rows[5]["cal_fail"] = 1
+    assert loop.lock_verdict(rows)["locked"] == 0
+
+
+def test_longest_run_after_lock_in_both_orders():
+    decisions = [k % 2 for k in range(320)]
+    early = list(decisions)
+    early[10:40] = [1] * 30
+    late = list(decisions)
+    late[100:120] = [0] * 20
+    before = loop.lock_verdict(rows_from([0.0] * 320, early, lock=lock_trace()))
+    after = loop.lock_verdict(rows_from([0.0] * 320, late, lock=lock_trace()))
+    assert before["longest_run"] == 31 and before["longest_run_locked"] == 1
+    assert after["longest_run"] == 21 and after["longest_run_locked"] == 21
+
+
+def test_garbled_lock_column_fails():
+    rows = rows_from([0.0] * 320, lock=lock_trace())
+    rows[100]["lock"] = 2
+    with pytest.raises(loop.BenchError):
+        loop.lock_verdict(rows)
+    del rows[100]["lock"]
+    with pytest.raises(loop.BenchError):
+        loop.lock_verdict(rows)
+    with pytest.raises(loop.BenchError):
+        loop.lock_verdict([])
+
+
+# ---------------------------------------------------------------------------
+# Settling and limit cycle
+# ---------------------------------------------------------------------------
 
 def settling_trace(settle=20, count=60, pp=1.2):
     """Ramp from 10 ps to the lock point, then a 4-cycle limit cycle."""
@@ -34,62 +132,40 @@ def settling_trace(settle=20, count=60, pp=1.2):
     return phases
 
 
-def test_settled_trace_is_locked_with_the_true_limit_cycle():
-    figures, window = loop.lock_figures(rows_from(settling_trace()))
-    assert figures["locked"] == 1
+def test_settled_trace_gives_the_true_limit_cycle():
+    figures, window = loop.settle_figures(rows_from(settling_trace()))
     assert window[0] >= 18
     assert figures["dj_pp_ps"] == pytest.approx(1.2)
     assert 19 <= figures["settle_cycle"] <= 21
+    assert figures["periods"] >= loop.LIMIT_CYCLE_PERIODS
 
 
-def test_late_settling_is_not_locked():
-    figures, _ = loop.lock_figures(rows_from(settling_trace(settle=40)))
-    assert figures["settle_cycle"] > loop.SETTLE_LIMIT
-    assert figures["locked"] == 0
+def test_limit_cycle_periods():
+    assert loop.limit_cycle_periods([1, 1, 0, 0] * 4) == 3
+    assert loop.limit_cycle_periods([1, 0] * 5) == 4
+    assert loop.limit_cycle_periods([1] * 12) == 0
+
+
+def test_too_few_periods_give_no_limit_cycle():
+    phases = settling_trace(settle=20, count=40)
+    decisions = [1] * 20 + [1] * 7 + [0] * 7 + [1] * 6
+    figures, window = loop.settle_figures(rows_from(phases, decisions))
+    assert window is None
+    assert "dj_pp_ps" not in figures
 
 
 def test_drifting_trace_never_settles():
     phases = [10.0 - 0.2 * cycle for cycle in range(60)]
-    figures, _ = loop.lock_figures(rows_from(phases))
-    assert figures["settle_cycle"] > loop.SETTLE_LIMIT
-    assert figures["locked"] == 0
-
-
-def test_long_run_after_settling_refuses_lock():
-    phases = settling_trace()
-    decisions = [int(p > 0) for p in phases]
-    for cycle in range(30, 50):
-        decisions[cycle] = 1
-    figures, _ = loop.lock_figures(rows_from(phases, decisions))
-    assert figures["longest_run_locked"] >= 20
-    assert figures["locked"] == 0
-
-
-def test_loss_of_lock_event_refuses_lock():
-    lol = [0] * 60
-    lol[45] = 1
-    figures, _ = loop.lock_figures(rows_from(settling_trace(), lol=lol))
-    assert figures["lol_events"] == 1
-    assert figures["locked"] == 0
+    figures, window = loop.settle_figures(rows_from(phases))
+    assert figures["settle_cycle"] > 30
+    assert window is None or figures["dj_pp_ps"] > 1.2
 
 
 def test_missing_edge_fails():
     phases = settling_trace()
     phases[33] = math.nan
     with pytest.raises(loop.BenchError):
-        loop.lock_figures(rows_from(phases))
-
-
-def test_step_correction_against_the_open_loop_ramp():
-    lsb, target = 1.2e6, 6.5e9
-    per_cycle = loop.STEP_LSB * lsb / target * 4e-9 * 1e12
-    dead = [0.0] * (loop.STEP_CYCLE + 1) + [-per_cycle * k for k in range(1, 50)]
-    figures = loop.step_figures(rows_from(dead), lsb, target)
-    assert figures["step_correction_ps"] == pytest.approx(0.0, abs=1e-9)
-    half = [0.0] * (loop.STEP_CYCLE + 1) + [-0.5 * per_cycle * k for k in range(1, 50)]
-    figures = loop.step_figures(rows_from(half), lsb, target)
-    assert figures["step_correction_ps"] == pytest.approx(figures["step_ramp_ps"] / 2)
-    assert figures["step_correction_ps"] > 0
+        loop.settle_figures(rows_from(phases))
 
 
 # ---------------------------------------------------------------------------
@@ -113,7 +189,6 @@ def test_hold_right_sign_and_count():
     assert figures["count_ok"] == 1
     assert figures["sign_ok"] == 1
     assert figures["step_after_late_ps"] < 0 < figures["step_after_early_ps"]
-    assert figures["locked"] == 1
     assert window is not None
 
 
@@ -145,3 +220,252 @@ def test_hold_with_one_decision_sign_has_no_verdict():
     phases = [2.0 - 0.01 * cycle for cycle in range(41)]
     figures, _ = loop.hold_figures(rows_from(phases, [1] * 41))
     assert figures["sign_ok"] == 0
+
+
+# ---------------------------------------------------------------------------
+# Frequency step
+# ---------------------------------------------------------------------------
+
+RAMP = -1.44
+
+
+def stepped(count, offset_at=12, cell=0.225, integral=0.017, ramp=RAMP):
+    """Run with a 2-LSB offset from row offset_at: ramp plus a known correction.
+
+    The loop wins back cell ps a cycle and integral ps a cycle squared
+    (halved), so that the correction after k cycles is
+    cell k + integral k (k + 1) / 2.
+    """
+    phases, fine, integrator = [], [], []
+    for index in range(count):
+        k = index - offset_at
+        won = cell * k + integral * k * (k + 1) / 2 if k > 0 else 0.0
+        phases.append((ramp * k if k > 0 else 0.0) + won + 0.3 * (index % 2))
+        whole = 270 + index // 40
+        integrator.append(whole * 256 + 64)
+        fine.append(whole + (index % 2) + (2 if index >= offset_at else 0))
+    return rows_from(phases, fine=fine, integrator=integrator)
+
+
+def known_correction(width, cell=0.225, integral=0.017):
+    return cell * width + integral * width * (width + 1) / 2
+
+
+def test_offset_row_from_the_fine_code():
+    assert loop.offset_row(stepped(30)) == 12
+    assert loop.offset_row(stepped(30, offset_at=5)) == 5
+    with pytest.raises(loop.BenchError):
+        loop.offset_row(stepped(30, offset_at=40))
+
+
+def test_correction_takes_the_ramp_off():
+    rows = stepped(30)
+    width = 29 - 12
+    part = loop.correction(rows, 12, width, RAMP)
+    assert part["open_loop_ps"] == pytest.approx(RAMP * width)
+    assert part["correction_ps"] == pytest.approx(known_correction(width) + 0.3 * (29 % 2), abs=1e-9)
+
+
+def test_dead_loop_corrects_nothing_and_fails():
+    dead = stepped(30, cell=0.0, integral=0.0)
+    figures = loop.step_figures(stepped(60), dead, RAMP, RAMP)
+    assert figures["correction_ps"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["error_pct"] > 1000
+
+
+def test_total_drift_would_hide_a_dead_cell():
+    """A dead cell and integrator leave the total drift within 20 % of the
+    model's, while the correction itself disagrees completely."""
+    model_rows = stepped(60, cell=0.1, integral=0.008)
+    dead = stepped(30, cell=0.0, integral=0.0)
+    figures = loop.step_figures(model_rows, dead, RAMP, RAMP)
+    assert abs(figures["drift_ps_model"] - figures["drift_ps"]) / abs(figures["drift_ps"]) < 0.2
+    assert figures["error_pct"] > 20
+
+
+def test_dead_cell_with_live_integrator_fails():
+    figures = loop.step_figures(stepped(60), stepped(30, cell=0.0), RAMP, RAMP)
+    assert figures["error_pct"] > 20
+
+
+def test_step_window_and_agreement():
+    figures = loop.step_figures(stepped(60), stepped(30), RAMP, RAMP)
+    assert figures["window_start"] == 13 and figures["window_stop"] == 30
+    assert figures["window_cycles"] == 17
+    assert figures["ramp_ps"] == pytest.approx(-RAMP * 17)
+    assert figures["correction_ps"] == pytest.approx(figures["correction_ps_model"])
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_catches_a_factor_of_two_and_a_swapped_sign():
+    assert loop.step_error_pct(8.0, 4.0) == pytest.approx(100.0)
+    assert loop.step_error_pct(4.0, 8.0) == pytest.approx(50.0)
+    assert loop.step_error_pct(8.0, -8.0) == pytest.approx(200.0)
+    assert loop.step_error_pct(8.0, 7.0) == pytest.approx(100 / 7)
+    assert loop.step_error_pct(8.0, 0.0) == pytest.approx(8.0 / loop.CORRECTION_FLOOR_PS * 100)
+
+
+def test_step_ramp_error_moves_the_correction():
+    """A transistor ramp taken 10 % too steep reads as 2.4 ps more correction."""
+    figures = loop.step_figures(stepped(60), stepped(30), RAMP, RAMP * 1.1)
+    assert figures["correction_ps"] == pytest.approx(figures["correction_ps_model"] - RAMP * 0.1 * 17)
+    assert figures["error_pct"] > 20
+
+
+def test_step_in_different_cycles_fails():
+    with pytest.raises(loop.BenchError):
+        loop.step_figures(stepped(60, offset_at=13), stepped(30), RAMP, RAMP)
+
+
+def test_short_model_run_fails():
+    with pytest.raises(loop.BenchError):
+        loop.step_figures(stepped(25), stepped(30), RAMP, RAMP)
+
+
+def frozen(drift, count=6, start=-3.0):
+    return rows_from([start + drift * k for k in range(count)])
+
+
+def test_ramp_from_the_frozen_runs():
+    assert loop.ramp_per_cycle(frozen(0.22), frozen(-1.22)) == pytest.approx(-1.44)
+    with pytest.raises(loop.BenchError):
+        loop.ramp_per_cycle(frozen(-1.22), frozen(0.22))
+    broken = frozen(-1.22)
+    broken[3]["phase_ps"] = math.nan
+    with pytest.raises(loopdeck.SimulationError):
+        loop.ramp_per_cycle(frozen(0.22), broken)
+
+
+def test_model_ramp_from_the_fine_slope():
+    fit = fitted(b=[-27.7e-15] * 64)
+    assert loop.model_ramp_per_cycle(fit, 40) == pytest.approx(-26 * 2 * 27.7e-3)
+
+
+# ---------------------------------------------------------------------------
+# Preset codes
+# ---------------------------------------------------------------------------
+
+def curves_part(bands=(46, 47), ratio=0.1):
+    return {"curves": {str(band): [(300 - 3 * band) * 1e-12, -30e-15] for band in bands},
+            "unit_ratio": ratio, "bank": {}}
+
+
+BLOCKS = {"divider": 26e-12, "start_cycles": 15, "balance": -2.5e-12, "decision": 18e-12,
+          "window": 1e-12, "refbuf": 11e-12, "refbuf_duty": 50.0}
+
+
+def test_preset_codes_centre_the_cell():
+    target = 26 / 4e-9
+    settings = {band: 6 for band in range(64)}
+    preset = loop.preset_codes(curves_part(), settings, target)
+    code = (1 / target - (300 - 3 * preset["band"]) * 1e-12 + 3e-15 * 3) / -30e-15
+    assert preset["code"] == pytest.approx(code)
+    assert preset["integrator"] == round(code * 256)
+    assert preset["cell_lsb"] == pytest.approx(0.6)
+    assert preset["lsb_hz"] == pytest.approx(30e-15 * target ** 2)
+    assert 0 <= code <= 511
+
+
+def test_preset_band_nearest_mid_scale_in_both_orders():
+    target = 26 / 4e-9
+    settings = {band: 6 for band in range(64)}
+    codes = {band: (1 / target - (300 - 3 * band) * 1e-12 + 9e-15) / -30e-15 for band in range(64)}
+    inside = sorted((band for band in codes if 0 <= codes[band] <= 511),
+                    key=lambda band: abs(codes[band] - 255.5))
+    best, other = inside[0], inside[1]
+    assert loop.preset_codes(curves_part((best, other)), settings, target)["band"] == best
+    assert loop.preset_codes(curves_part((other, best)), settings, target)["band"] == best
+    with pytest.raises(loop.BenchError):
+        loop.preset_codes(curves_part((0,)), settings, target)
+
+
+def test_garbled_fit_parts_fail():
+    for broken in ({}, {"curves": {}, "unit_ratio": 0.1}, {"curves": {"x": [1, 2]}, "unit_ratio": 0.1},
+                   {"curves": {"40": [3e-10]}, "unit_ratio": 0.1},
+                   {"curves": {"40": [3e-10, -3e-14]}}, {"curves": {"70": [3e-10, -3e-14]},
+                                                         "unit_ratio": 0.1}):
+        with pytest.raises(loop.BenchError):
+            loop.band_curves(broken)
+    for key in BLOCKS:
+        partial = dict(BLOCKS)
+        del partial[key]
+        with pytest.raises(loop.BenchError):
+            loop.assembled(None, curves_part(), partial)
+    with pytest.raises(loop.BenchError):
+        loop.assembled(None, curves_part(), dict(BLOCKS, balance="x"))
+
+
+def test_assembled_fit_matches_the_parts():
+    class Corner:
+        name = "tt_test"
+        workdir = Path(".")
+
+    fit = loop.assembled(Corner, curves_part(), BLOCKS)
+    assert fit.a[46] == pytest.approx(162e-12) and fit.b[47] == pytest.approx(-30e-15)
+    assert fit.unit[46] == pytest.approx(3e-15)
+    assert fit.a[0] == fit.a[46] and fit.a[63] == fit.a[47]
+    assert fit.balance == -2.5e-12 and fit.start_cycles == 15 and fit.refbuf == 11e-12
+
+
+def test_transistor_setup_carries_the_cell_and_lsb():
+    preset = loop.preset_codes(curves_part(), {band: 6 for band in range(64)}, 26 / 4e-9)
+    setup = loop.transistor_setup(preset, 40, fit=fitted())
+    assert setup.prop_step_lsb == pytest.approx(0.6)
+    assert setup.lsb_hz == pytest.approx(preset["lsb_hz"])
+    assert setup.band == preset["band"] and setup.integrator == preset["integrator"]
+    assert setup.transistor == loop.ALL_BLOCKS and setup.hold_restart and setup.track
+    assert loopdeck.balance_ps(setup) == pytest.approx(-2.5)
+    assert loopdeck.balance_ps(loop.transistor_setup(preset, 40)) == 0.0
+
+
+def test_model_start_matched_to_the_transistors():
+    phases, decisions = bang_bang(start=-1.0, balance=-2.6)
+    transistor = rows_from(phases, decisions)
+    centre = loop.settle_figures(transistor)[0]["lock_centre_ps"]
+    quiet, quiet_decisions = bang_bang(start=0.7, balance=0.0)
+    model_centre = loop.settle_figures(rows_from(quiet, quiet_decisions))[0]["lock_centre_ps"]
+    error = loop.start_match(transistor, centre, rows_from(quiet, quiet_decisions))
+    assert error == pytest.approx((-1.0 - centre) - (0.7 - model_centre))
+    early = loop.start_match(rows_from([p - 0.5 for p in phases], decisions), centre,
+                             rows_from(quiet, quiet_decisions))
+    assert early == pytest.approx(error - 0.5)
+
+
+def test_step_needs_a_loop_in_lock_before_the_offset():
+    slewing = stepped(30)
+    for row in slewing[:12]:
+        row["late"], row["early"] = 0, 1
+    with pytest.raises(loop.StepError):
+        loop.step_figures(stepped(60), slewing, RAMP, RAMP)
+    model_slewing = stepped(60)
+    for row in model_slewing[2:12]:
+        row["late"], row["early"] = 1, 0
+    with pytest.raises(loop.StepError):
+        loop.step_figures(model_slewing, stepped(30), RAMP, RAMP)
+    assert loop.toggles_before(stepped(30), 12) == 9
+
+
+# ---------------------------------------------------------------------------
+# Model on the transistor deck's frequency
+# ---------------------------------------------------------------------------
+
+def test_model_frozen_drift_counts_fraction_and_half_cell():
+    fit = fitted()
+    drift = loop.model_frozen_drift(fit, 40, 6, 270 * 256 + 64)
+    assert drift == pytest.approx(26 * (30e-15 * 0.25 + 3e-15 * 3) * 1e12)
+
+
+def test_model_offsets_carry_the_creep_and_the_centring():
+    frozen = rows_from([-3.0, -3.5, -3.2, -3.1, -3.05, -3.0])
+    offsets = loop.model_offsets(frozen, 0.05, 10)
+    excess = [-0.5 - 0.05, 0.3 - 0.05, 0.1 - 0.05, 0.05 - 0.05, 0.05 - 0.05]
+    assert len(offsets) == 10 and offsets[0] == 0.0
+    assert offsets[1:6] == pytest.approx([-value / 4000 for value in excess])
+    assert offsets[6:] == pytest.approx([0.0] * 4)
+    slow = loop.model_offsets(rows_from([0.0, 0.2, 0.4]), 0.0, 6)
+    assert slow[1:] == pytest.approx([-0.2 / 4000] * 5)
+    with pytest.raises(loop.BenchError):
+        loop.model_offsets(rows_from([0.0]), 0.0, 6)
+    broken = rows_from([0.0, math.nan, 0.4])
+    with pytest.raises(loop.BenchError):
+        loop.model_offsets(broken, 0.0, 6)

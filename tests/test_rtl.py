@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -82,7 +83,7 @@ def test_wrapper_vectors_follow_the_interface():
 
 def test_deck_sets_every_digital_delay():
     deck = loopdeck.deck_text(loopdeck.LoopSetup(n=26, cycles=5, fit=fitted()))
-    assert re.search(r"d_cosim .*delay=2e-12", deck)
+    assert re.search(r"d_cosim .*delay=1e-11", deck)
     for model in ("adc_bridge", "dac_bridge", "d_dff", "d_buffer"):
         line = next(line for line in deck.splitlines() if " %s " % model in line)
         assert "1e-9" not in line and ("delay" in line or "t_rise" in line)
@@ -90,6 +91,7 @@ def test_deck_sets_every_digital_delay():
     mixed = loopdeck.deck_text(loopdeck.LoopSetup(n=26, cycles=5, band=37, integrator=60000,
                                                   transistor={"dco"}))
     assert "d_fdiv div_factor=26 high_cycles=4" in mixed
+    assert re.search(r"d_cosim .*delay=2e-12", mixed)
 
 
 def test_unknown_block_rejected():
@@ -110,3 +112,143 @@ def test_garbled_cycle_log_fails(tmp_path):
         loopdeck.read_cycles(log)
     with pytest.raises(SimulationError):
         loopdeck.read_cycles(tmp_path / "none.txt")
+
+
+HEADER = "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator state lock cal_fail lol\n"
+
+
+def cycle_line(cycle, late=1, lock=0):
+    return "%d %.6f 0 0 0 %d %d 40 270 6 69000 8 %d 0 0\n" % (cycle, 4.0 * cycle, late, 1 - late, lock)
+
+
+def test_cycle_log_reads_back(tmp_path):
+    log = tmp_path / "cycles.txt"
+    log.write_text(HEADER + cycle_line(1) + cycle_line(2, 0, 1))
+    rows = loopdeck.read_cycles(log)
+    assert [row["cycle"] for row in rows] == [1, 2]
+    assert rows[1]["lock"] == 1 and rows[1]["late"] == 0 and rows[0]["fine"] == 270
+
+
+def test_cycle_log_without_a_column_or_with_bad_flags_fails(tmp_path):
+    log = tmp_path / "cycles.txt"
+    log.write_text(HEADER.replace(" lock", "") + cycle_line(1).replace(" 8 0 ", " 8 "))
+    with pytest.raises(SimulationError):
+        loopdeck.read_cycles(log)
+    log.write_text(HEADER + cycle_line(1, lock=2))
+    with pytest.raises(SimulationError):
+        loopdeck.read_cycles(log)
+    log.write_text(HEADER + cycle_line(1) + cycle_line(3))
+    with pytest.raises(SimulationError):
+        loopdeck.read_cycles(log)
+    log.write_text(HEADER + cycle_line(1).replace("270", "x70"))
+    with pytest.raises(SimulationError):
+        loopdeck.read_cycles(log)
+    log.write_text(HEADER)
+    with pytest.raises(SimulationError):
+        loopdeck.read_cycles(log)
+
+
+# ---------------------------------------------------------------------------
+# Frozen pre-run and calibration
+# ---------------------------------------------------------------------------
+
+def transistor_setup(**changes):
+    values = dict(n=26, band=40, integrator=270 * 256 + 128, transistor=set(loopdeck.LOOP_BLOCKS),
+                  fit=fitted(), lsb_hz=1.3e6, prop_step_lsb=0.6, phase_error_ps=0.0, cycles=40)
+    values.update(changes)
+    return loopdeck.LoopSetup(**values)
+
+
+def test_frozen_setup_holds_the_loop():
+    frozen = loopdeck.frozen_setup(transistor_setup(writes=[(10, 5, 2)]), 2)
+    assert frozen.frozen and frozen.control_word() & 1 == 0
+    assert frozen.cycles == loopdeck.CALIBRATION_CYCLES and frozen.writes == []
+    assert frozen.integrator == 272 * 256 + 128 and frozen.cell == 0
+    with pytest.raises(ValueError):
+        loopdeck.frozen_setup(transistor_setup(integrator=510 * 256), 2)
+
+
+def test_frozen_drift_from_the_last_rows():
+    rows = [{"cycle": k, "phase_ps": (9.0 + k if k < 3 else -3.0 + 0.4 * k)} for k in range(1, 7)]
+    drift, second = loopdeck.frozen_drift(rows)
+    assert drift == pytest.approx(0.4)
+    assert second == 11.0
+    assert loopdeck.frozen_drift(rows, span=5)[0] == pytest.approx((-0.6 - 11.0) / 4)
+    rows[4]["phase_ps"] = float("nan")
+    with pytest.raises(SimulationError):
+        loopdeck.frozen_drift(rows)
+    with pytest.raises(SimulationError):
+        loopdeck.frozen_drift(rows[3:])
+
+
+def test_calibration_centres_the_cell_and_starts_at_balance():
+    setup = transistor_setup()
+    lsb_ps = 1.3e6 / (26 / 4e-9) * 4e-9 * 1e12
+    advance = (1 + 15 / 26) * lsb_ps
+    assert loopdeck.lsb_edge_ps(setup) == pytest.approx(lsb_ps)
+    tuned = loopdeck.calibrated(setup, 2 * lsb_ps, -1.0)
+    assert tuned.integrator == round((270 + 2 - 0.3) * 256)
+    assert tuned.ref_shift == pytest.approx((-1.0 - advance + 2.5) * 1e-12)
+    slow = loopdeck.calibrated(setup, -lsb_ps, -1.0)
+    assert slow.integrator == round((270 - 1 - 0.3) * 256)
+    assert slow.ref_shift == pytest.approx((-1.0 + 2 * advance + 2.5) * 1e-12)
+    shifted = loopdeck.calibrated(transistor_setup(phase_error_ps=10.0), 0.0, -1.0)
+    assert shifted.integrator == round((270 - 0.3) * 256)
+    assert shifted.ref_shift == pytest.approx((-1.0 + advance - 10.0 + 2.5) * 1e-12)
+
+
+def test_transistor_run_reads_back(tmp_path):
+    (tmp_path / "loop_cycles.txt").write_text(HEADER + cycle_line(1) + cycle_line(2, 0))
+    (tmp_path / "loop.log").write_text("edges 1 4.0000E-09 -2.5\nedges 2 8.0001E-09 -2.1\n")
+    rows = loopdeck.read_transistor_run(tmp_path)
+    assert [row["phase_ps"] for row in rows] == [-2.5, -2.1]
+    (tmp_path / "loop.log").write_text("edges 1 4.0000E-09 -2.5\n")
+    rows = loopdeck.read_transistor_run(tmp_path)
+    assert rows[0]["phase_ps"] == -2.5 and rows[1]["phase_ps"] != rows[1]["phase_ps"]
+    (tmp_path / "loop.log").write_text("no edges here\n")
+    with pytest.raises(SimulationError):
+        loopdeck.read_transistor_run(tmp_path)
+    (tmp_path / "loop.log").unlink()
+    with pytest.raises(SimulationError):
+        loopdeck.read_transistor_run(tmp_path)
+
+
+def test_supply_power_of_a_run(tmp_path):
+    (tmp_path / "supply_ma.txt").write_text("2.5\n")
+    assert loopdeck.supply_power(tmp_path, 0.7) == pytest.approx(1.75e-3)
+    with pytest.raises(SimulationError):
+        loopdeck.supply_power(tmp_path / "none", 0.7)
+
+
+def test_hold_rail_levels_from_the_netlist(tmp_path):
+    netlist = tmp_path / "dco.sp"
+    netlist.write_text(".subckt dco vbp band0 fine0 out tap vdd vss\n"
+                       "Rht vdd vhold {7.7k*rscale}\nRhb vhold vss {4.15k*rscale}\n"
+                       "Rfx0 xf0 vhold {1meg*rscale}\nRfs0 sf0 vhold 1meg\n"
+                       "Rb0 xb0 band0 10k\n.ends dco\n")
+    levels = dict(loopdeck.hold_rail_levels(netlist))
+    assert set(levels) == {"vhold", "xf0", "sf0"}
+    assert levels["vhold"] == pytest.approx(4.15 / 11.85)
+    assert loopdeck.resistance("{1meg*rscale}") == pytest.approx(1e6)
+    assert loopdeck.resistance("2.7k") == pytest.approx(2700)
+    netlist.write_text(".subckt dco vbp out tap vdd vss\nRb0 xb0 vbp 10k\n.ends dco\n")
+    assert loopdeck.hold_rail_levels(netlist) == []
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(SimulationError):
+        loopdeck.hold_rail_levels(netlist)
+
+
+def test_transistor_deck_starts_the_hold_rail_at_its_level():
+    deck = loopdeck.deck_text(transistor_setup(cycles=3))
+    lines = [line for line in deck.splitlines() if line.startswith(".ic v(xdco.")]
+    assert ".ic v(xdco.ring1)=0" in lines
+    assert any(line.startswith(".ic v(xdco.vhold)={0.35") for line in lines)
+
+
+def test_given_frequency_offsets_add_to_the_noise():
+    setup = loopdeck.LoopSetup(n=26, fit=fitted(), cycles=6, frequency_offsets=(0.0, 1e-4, -2e-4))
+    values = loopdeck.noise_values(setup)
+    assert list(values) == pytest.approx([0.0, 1e-4, -2e-4, 0.0, 0.0, 0.0, 0.0, 0.0])
+    noisy = loopdeck.noise_values(replace(setup, noise_ps=0.59, frequency_offsets=()))
+    both = loopdeck.noise_values(replace(setup, noise_ps=0.59))
+    assert both - noisy == pytest.approx([0.0, 1e-4, -2e-4, 0.0, 0.0, 0.0, 0.0, 0.0])

@@ -51,23 +51,39 @@ def tuning(run, out, label):
 # Lock transient
 # ---------------------------------------------------------------------------
 
+def lock_cycle(rows):
+    """First cycle of the last stretch in which the logic held lock, or None."""
+    flags = [int(row["lock"]) for row in rows]
+    if not flags[-1]:
+        return None
+    first = len(flags) - 1
+    while first > 0 and flags[first - 1]:
+        first -= 1
+    return int(rows[first]["cycle"])
+
+
 def lock(run, out, label):
-    runs = [("loop_settle.csv", "settling run, fitted model DCO and divider"),
-            ("loop_hold.csv", "run started in lock, all transistors")]
-    figure, axes = plt.subplots(2, 1, figsize=(6, 4.8), dpi=110, sharex=True)
+    runs = [("loop_settle.csv", "settling run, fitted model DCO and divider, ring noise on"),
+            ("loop_hold.csv", "hold run started at balance, all transistors")]
+    figure, axes = plt.subplots(2, 1, figsize=(6, 5.2), dpi=110)
     for axis, (name, title) in zip(axes, runs):
         rows = read_rows(Path(run) / name)
         cycle = [int(row["cycle"]) for row in rows]
         error = [float(row["phase_error_ps"]) for row in rows]
-        code = [float(row["fine"]) + float(row["prop"]) for row in rows]
+        code = [float(row["fine"]) + float(row["prop"]) / 10 for row in rows]
         axis.plot(cycle, error, ".-", lw=0.8, ms=3, label="fb - ref (ps)")
         axis.axhline(0, color="0.5", lw=0.5)
+        asserted = lock_cycle(rows)
+        if asserted is not None:
+            axis.axvline(asserted, color="tab:green", lw=1.0, ls="--",
+                         label="lock asserted, cycle %d" % asserted)
+            axis.legend(fontsize=7, loc="upper right")
         axis.set_ylabel("fb - ref (ps)")
         axis.set_title("%s, N = 26, %s" % (title, label), fontsize=8)
         axis.grid(alpha=0.3)
         twin = axis.twinx()
         twin.step(cycle, code, where="post", lw=0.6, color="tab:orange")
-        twin.set_ylabel("fine + prop", fontsize=8, color="tab:orange")
+        twin.set_ylabel("fine + bank / 10", fontsize=8, color="tab:orange")
     axes[-1].set_xlabel("reference cycle")
     figure.tight_layout()
     figure.savefig(Path(out) / "lock_transient.png")

@@ -317,7 +317,7 @@ void Loop::aim_slip() {
 }
 
 void Loop::slip() {
-    const Slip &item = slips[next_slip];
+    Slip &item = slips[next_slip];
     if (item.counts < 0) {
         dropped += -item.counts;
     } else if (logic->fb) {
@@ -327,6 +327,12 @@ void Loop::slip() {
         logic->fb = 1;
         eval();
         when[SLIP_LOW] = now + 100;
+
+        // one extra FB pulse each 200 ps until the slip's counts are in
+        if (--item.counts > 0) {
+            when[SLIP] = now + 200;
+            return;
+        }
     }
     next_slip++;
     aim_slip();

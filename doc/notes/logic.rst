@@ -136,15 +136,15 @@ three cycles of register writes.
      - lock asserted, gate request raised if control bit 4 is set
      -
 
-That cold start locked at cycle 516 (2.06 us). Over the logic bench's cold
-starts and search residuals the latest lock was 2.90 us (section 8).
+Over the logic bench's cold starts and search residuals the latest lock
+was 2.65 us (section 8).
 
 The band correction uses the count C of the last search window, taken on
-the band m that the window measured. The band becomes
-m - round((C - 128) / counts a band), with the counts a band of band m
-from the band table. This replaces the decision of the last bit, and it
-undoes a search that an early short window sent one or more bands the
-wrong way. A corrected band more than 2 bands past band 0 or 63 sets
+the band m that the window measured. The error C - 128 is walked off one
+band a cycle from band m, each band crossed taking its own counts a band
+from the band table, until less than half of the next band's counts
+remains. This replaces the decision of the last bit, and it undoes a
+search that an early short window sent one or more bands the wrong way. A corrected band more than 2 bands past band 0 or 63 sets
 cal_fail at once, because the fine bank reaches only about a band and a
 half beyond the last band. A band past an end stop by 1 or 2 is clamped
 to the end stop, and acquisition decides.
@@ -298,14 +298,16 @@ fraction bits. A band that no corner uses takes the values of all three.
 The generator fails on a missing file, a missing band, a garbled row, or
 a unit_edge_ps that disagrees with unit_hz and f_mid_hz.
 
-The present table is provisional. It was generated from band tables
-derived from the first-loop figures (mamspineclock architecture, section 8:
-a cell of 1.2 fine LSB with a bank unit of a tenth of it, edge steps of
-0.61 to 0.86 ps at tt, 0.92 to 1.15 ps at ss and 0.38 to 0.52 ps at ff over
-5.0 to 6.5 GHz), because the dco bench did not yet write band_table.csv.
-With it the chosen edge step spans 0.41 to 0.48 ps at tt, 0.40 to 0.50 ps
-at ss and 0.43 to 0.47 ps at ff. It must be regenerated from the dco
-bench's tables, and the logic bench rerun, before the logic is signed off.
+The table in the tree was generated from the band tables of the dco bench
+runs at the three corners on the final DCO netlist (``signoff sim`` of the
+dco bench, run folders build/signoff/mamspineclock.sim.dco/spec/dco/CORNER,
+whose paths and hashes the file's header gives). With it the chosen edge
+step spans 0.422 to 0.481 ps at tt (12 bands in use), 0.439 to 0.489 ps at
+ss (8 bands) and 0.432 to 0.468 ps at ff (20 bands), and the worst
+deviation from 0.45 ps over the bands in use is 8.7 % (band 62, setting 5,
+ss). The counts a band run from 0.9 to 3.0 at ff and up to 7.6 at ss,
+unevenly from band to band, because the band bank's bits are not exact
+binary multiples.
 
 The table is a ROM, not a register file. A writable table of 64 entries of
 12 bits would take 768 flip-flops, more than twice the 292 of the whole
@@ -435,13 +437,11 @@ its result (1 or 0) and key figure, then ``cases``, ``failures`` and
 ``reset_unknown_outputs``.
 
 The model case files of ``tests/cases/`` are written by
-``tools/model_cases.py`` from the model bench, and did not yet exist when
-this section was written. The bench therefore cannot run in signoff until
-they do. The results below come from a run with provisional model case
-files derived from the first-loop figures (the curves behind the
-provisional band table of section 6, divider 30 to 70 ps, balance -2 to
--3.5 ps, decision 20 to 50 ps, window 0.4 to 0.8 ps, noise 0.59 ps), with
-the provisional band table.
+``tools/model_cases.py`` from the model bench runs at the three corners
+(run folders build/runs/model_CORNER, final DCO netlist). The results
+below come from the logic bench run
+``signoff sim signoff/mamspineclock.toml logic --out build/runs/logic``
+with those files and the band table of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -454,35 +454,35 @@ the provisional band table.
      - 4 start phases each
      - cold start at every corner and N from 20 to 26, lock within 4 us,
        held to the end at the right frequency
-     - all pass, latest lock 2.26 us at tt, 2.70 us at ss, 2.39 us at ff
+     - all pass, latest lock 2.32 us at tt, 2.45 us at ss, 2.20 us at ff
    * - residual_CORNER_nN (21)
      - 5 each
      - target 0, ±0.25 and ±0.45 of a band step from a band centre
-     - all pass, latest lock 2.39 us at tt, 2.90 us at ss, 2.38 us at ff,
-       fine residual up to 173 LSB
+     - all pass, latest lock 2.33 us at tt, 2.65 us at ss, 2.27 us at ff,
+       fine residual up to 127 LSB
    * - search_slip (4)
      - up to 35 each
      - last search window one band off each way at ss N = 26 and ff N = 20
-       (a count slip in the bit 1 or bit 2 window where needed), corrected
-     - all pass, corrected to the band of the unforced run
+       (a count slip in the bit 1, 2 or 3 window where needed), corrected
+     - 3 pass; search_slip_ss_n26_high fails (section 9.8)
    * - fine_residual (12)
      - N = 20, 23, 26
      - preset ±160 and ±250 fine LSB from the right code into acquisition
-     - all pass with no false lock; tt ±250 and ss ±160 and ±250 lock only
-       after a timeout retry, at 3.9 to 4.3 us
+     - all pass with no false lock; tt and ss ±250 lock only after timeout
+       retries, at 4.07 to 4.14 us
    * - far_band_tt (2)
      - 1 each
      - preset band 6 away into acquisition
      - pass, no gear shift before the timeout, lock after the search retry
-       at 4.01 and 4.07 us
+       at 4.01 and 4.14 us
    * - shift_residual (6)
      - 1 each
      - fine offset of ±10 LSB written as acquisition hands over
-     - all pass, lock by 2.32 us, no loss of lock
+     - all pass, lock by 2.26 us, no loss of lock
    * - out_of_range (6)
      - 1 each
      - every DCO frequency scaled so that the target is 10 % outside the range
-     - all pass, cal_fail at 1.28 to 1.31 us, never locked, gate closed,
+     - all pass, cal_fail at 1.28 to 1.34 us, never locked, gate closed,
        codes held
    * - illegal_n_31, illegal_n_19
      - 1 each
@@ -495,15 +495,16 @@ the provisional band table.
    * - loss_of_lock (4)
      - 1 each
      - DCO three bands faster after lock, and once with the restart held
-     - pass, loss of lock after 16 to 48 cycles, relock 2.12 to 2.38 us after
+     - pass, loss of lock after 48 to 81 cycles, relock 2.25 to 2.83 us after
        the jump; held: band kept, lock low
    * - noisy_hold (3)
      - N = 20 to 26
      - noisy cold start and 10\ :sup:`5` locked cycles at each corner
-     - all pass, no loss of lock, longest run 64
+     - all pass, no loss of lock, longest run 62
 
-Of the 83 cases none failed. The bench took 21.9 CPU seconds to build (two
-jobs) and 3.2 CPU seconds for the 410 runs.
+Of the 83 cases one failed (search_slip_ss_n26_high), and it is listed in
+signoff/pending. The bench took 28.6 CPU seconds to build (two jobs) and
+2.7 CPU seconds for the 410 runs.
 
 The reset test (``benches/logic/reset_tb.sv``) runs in Icarus with three
 instances: the default cold start, a preset start, and a preset into
@@ -565,3 +566,34 @@ cycles, more than the 512 of the timeout. Such a part locks after the
 timeout's search retry, at 3.9 to 4.3 us. A cold start leaves at most
 about 175 LSB after the band correction, well inside one timeout. This is
 accepted and not changed.
+
+9.6 Extra FB pulses of a search slip were lost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found in the bench itself. The harness placed one extra FB pulse for a
+positive search slip, whatever its count, so a slip of two or more counts
+that should read fast added only one, and no slip moved the ss N = 26
+search down a band. The harness now adds one pulse every 200 ps until the
+slip's counts are in.
+
+9.7 One band's counts misjudged a walk over uneven bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the band table of the final DCO the counts a band change by up to a
+factor of 3 from one band to the next, because the band bank's bits are
+not exact binary multiples. Dividing the whole count error by the counts a
+band of the measured band misplaced a correction of two bands. The
+correction now walks band by band, each band crossed taking its own counts
+from a second read port of the band table.
+
+9.8 Search one band high at ss N = 26 corrects to the neighbour
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Open. In search_slip_ss_n26_high the target lies 0.45 of a band step above
+band 61, a 2-count slip in the bit 1 window sends the last window to
+band 63, and the correction lands on band 62 instead of 61. The model
+gives a count error of 11.6 at band 63, and the walk needs 11.2 for the
+second band, while the 128-cycle count reads whole counts, so the target
+lies within one count of the rounding point between the two bands. The part
+still locks, on band 62, at 2.84 us, inside the 4 us of the specification,
+but the case asks for the unforced run's band and stays a listed miss.
