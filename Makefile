@@ -61,6 +61,8 @@ dco-corners:
 # moved. signoff sim also exits non-zero for a row that is open or missed,
 # so every run is made and the table script decides the status: 1 when a
 # bench failed, 2 when a log is missing or garbled, 0 with missed rows shown.
+# Each bench's folder is cleared first, so a killed run leaves no old log
+# for the table to read.
 crossings:
 	@names=""; \
 	for crossing in \
@@ -73,6 +75,7 @@ crossings:
 	    mkdir -p build/crossings/$$name; \
 	    for bench in model spine; do \
 	        echo "crossing $$name: $$bench bench"; \
+	        rm -rf build/crossings/$$name/$$bench; \
 	        MODEL_SCOPE=blocks signoff sim $(CONFIG) $$bench --corner $$base $$settings \
 	            --out build/crossings/$$name/$$bench > build/crossings/$$name/$$bench.log 2>&1 || true; \
 	    done; \

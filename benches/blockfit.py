@@ -4,7 +4,6 @@
 import csv
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -55,45 +54,7 @@ class CheckError(RuntimeError):
 # ngspice runs with their own CPU time
 # ---------------------------------------------------------------------------
 
-def run_timed(deck, name, folder, stop_time=None, extra_init=""):
-    """One ngspice run in batch mode: (figures, log, CPU seconds).
-
-    The CPU time is the rusage that wait4 returns for this ngspice process
-    alone, so runs started from parallel threads do not count each other.
-    """
-    if ".control" in deck and ".meas" in deck.lower() and not spice.QUIT.search(deck):
-        raise spice.SimulationError("%s: end the .control block with 'quit'" % name)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(folder)
-    if extra_init:
-        with open(folder / ".spiceinit", "a") as handle:
-            handle.write(extra_init)
-    path = folder / ("%s.sp" % name)
-    path.write_text(deck)
-    log = folder / ("%s.log" % name)
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
-                                   stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise spice.SimulationError("%s: ngspice exit %d, see %s" % (name, process.returncode, log))
-    bad = spice.FATAL.search(text)
-    if bad:
-        raise spice.SimulationError("%s: '%s' in %s" % (name, bad.group(0), log))
-    figures = {}
-    for line in text.splitlines():
-        match = spice.FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if stop_time is not None:
-        end = figures.get("tran_end")
-        if end is None or end < stop_time * (1 - 1e-5):
-            raise spice.SimulationError("%s: transient stopped at %s of %g s" % (name, end, stop_time))
-    return figures, text, cpu
+run_timed = spice.run_deck_timed
 
 
 def run_many_timed(jobs, workers=WORKERS):

@@ -19,7 +19,7 @@ from mamspineclock import dcofit, measure, spice, waveform
 # ---------------------------------------------------------------------------
 
 BANDS           = 64
-FINE_CODES      = (0, 128, 256, 384, 511)
+FINE_CODES      = (0, 256, 511)
 PROP_FINE       = dcofit.MID_CODE
 RANGE_HZ        = (5.0e9, 6.5e9)
 PRESET_HZ       = (5.0e9, 6.5e9)
@@ -64,6 +64,7 @@ CARRIES         = ((127, 128), (255, 256))
 PERIOD_TOP     = 95e-12
 PERIOD_STEP    = 5.1e-12
 PROCESS_FACTOR = {"tt": 1.0, "ss": 1.65, "ff": 0.6}
+CORNER_CSCALE  = {"tt": 1.0, "ss": 1.2, "ff": 0.8}
 
 CODE_PINS = (["band%d" % bit for bit in range(5, -1, -1)]
              + ["fine%d" % bit for bit in range(8, -1, -1)]
@@ -84,7 +85,11 @@ def pin_levels(band, fine, prop):
 
 
 def estimated_period(corner, band):
-    factor = PROCESS_FACTOR.get(corner.process.lower(), 1.8)
+    # The process factors hold each CI corner's own passives. A run with
+    # the passives moved against the devices (a crossing) is scaled by the
+    # capacitors, so that its runs still hold their edges.
+    process = corner.process.lower()
+    factor = PROCESS_FACTOR.get(process, 1.8) * corner.cscale / CORNER_CSCALE.get(process, 1.0)
     return (PERIOD_TOP + PERIOD_STEP * (BANDS - 1 - band)) * factor
 
 

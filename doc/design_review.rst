@@ -28,14 +28,17 @@ that is still listed in signoff/pending.
      - high
      - Range of 3.3 to 9.5 GHz at typical with a 6-bit band bank.
      - dco bench at all three corners in CI (exists); the crossing runs at
-       ss 0.665 V -40 C and ff 0.665 V 125 C (to come).
+       ss 0.665 V -40 C and ff 0.665 V 125 C, and with the passives moved
+       against the devices, from the model bench's block measurements
+       (exists, design notes Crossings).
    * - R2
      - A whole fine LSB as the proportional step gives 36 to 50 MHz of
        tracking bandwidth with up to 4.5 dB of peaking.
      - high
      - Separate proportional cell, ki/kp near 1/32, sigma-delta on the
        integral fraction, detector-input jitter stated.
-     - model.track_bw_mhz at N = 20, 23, 26 (to come, model bench).
+     - model.track_bw_mhz at N = 20, 23, 26 at every corner, with the
+       detector-input jitter printed beside it (exists, model bench).
    * - R3
      - Acquisition overshoot rails an in-range fine code at N = 24 and
        about 30 % of cold starts end in cal_fail.
@@ -43,8 +46,10 @@ that is still listed in signoff/pending.
      - Divider restart on a REF edge, clamped integrator, rail only after
        32 equal decisions at the clamp, fine bank of ±256 LSB, lower
        acquisition gains, 627/877-cycle budget.
-     - model cold-start sweep and a logic-bench case with the target
-       between band centres (to come).
+     - model.lock_time_us, cold starts at N = 20 to 26 with three start
+       phases and ring noise (exists, model bench); logic-bench cases
+       residual_CORNER_nN with the target at 0, ±0.25 and ±0.45 of a band
+       step at every N and corner (exists).
    * - R4
      - The gear shift lands on a sign change with the integral 3 to 4 LSB
        off its mean, tracking then runs 45 to 60 equal decisions and loss of
@@ -53,17 +58,18 @@ that is still listed in signoff/pending.
      - Integrator loaded with its mean over the last 8 cycles at the shift,
        loss of lock armed only after lock and defined by a 64-cycle count
        off by 2, a 64-decision run or a railed code.
-     - model cold start printing the shift, the longest run and loss-of-lock
-       events, and a logic-bench case with a ±10 LSB residual (to come).
+     - model cold starts printing the longest run in tracking and
+       loss-of-lock events (exists, model bench); logic-bench cases
+       shift_residual with a ±10 LSB residual at the shift (exists).
    * - R5
      - Cycle slips supply the sign changes that look like lock, so an
        impossible calibration hangs or locks at the wrong frequency.
      - high
      - Lock needs a 64-cycle FB count of 64 ±1; cal_fail at an end stop or
        a repeated rail; N outside 20 to 26 rejected and flagged.
-     - logic-bench cases with ±160 and ±250 LSB residuals, a target 10 %
-       out of range and an illegal N (to come); model cold start at ff with
-       N = 20 (to come).
+     - logic-bench cases fine_residual (±160 and ±250 LSB), out_of_range
+       (target 10 % outside the range) and illegal_n (exists); model cold
+       starts at ff with N = 20 (exists, model bench).
    * - R6
      - The planned 100-cycle transistor run settles late, trips loss of
        lock and reads 14 to 63 ps pp against a true limit cycle of 2 to
@@ -81,8 +87,9 @@ that is still listed in signoff/pending.
      - high
      - Two 60-cycle runs side by side, CPU seconds per simulated
        nanosecond measured, the two-run form where a run passes 30 minutes.
-     - loop bench printing cpu_s_per_ns (exists); CI wall time in the
-       README (exists).
+     - loop bench printing the CPU seconds of each run from its own
+       process, and CPU seconds a simulated nanosecond (exists); wall time
+       of a whole CI run in the README (exists).
    * - R8
      - 25 um segments were given 25 ohm instead of 12.5 ohm, which alone
        gives about 1.15 of jitter amplification at ss and 6.5 GHz.
@@ -106,7 +113,8 @@ that is still listed in signoff/pending.
      - medium
      - Crossing runs at ss 0.665 V -40 C and ff 0.665 V 125 C before the
        corners close.
-     - crossing runs of each block's shortest bench (to come).
+     - crossing runs of each block's shortest bench, ``make crossings``
+       (exists, design notes Crossings).
 
 2 Second review of the plan
 ===========================
@@ -130,14 +138,15 @@ was run on the design since and what became of it.
        decisions exceed 16 and lock is refused. Noiseless transients never
        show this, and a 10 ps start cannot settle in 30 cycles.
      - high
-     - Held in simulation for the settling part: the behavioural loop with a
-       0.25 MHz cell took 240 cycles to settle from 10 ps, and with a 0.8
-       LSB cell it still took over 30. The cell is now 1.2 fine LSB (about
-       0.4 ps a cycle each way at 6.5 GHz) and the tracking integral
-       4/256 LSB. Run limits set from simulated noise and
-       noisy model cases are not built yet.
-     - loop bench settling run (exists); noisy lock and hold cases in the
-       model bench (to come).
+     - Held in simulation: with a 0.25 MHz cell the behavioural loop took
+       240 cycles to settle from 10 ps. The cell is now a 4-bit bank whose
+       edge step is held near 0.45 ps a cycle at every corner, and the run
+       limits of lock (48) and loss of lock (128) were set from the run
+       lengths of 10\ :sup:`6` noisy cycles of the logic bench's model
+       with the ring noise of the plan.
+     - logic-bench cases noisy_hold (10\ :sup:`5` locked cycles at every
+       corner, no loss of lock) and the loop bench's settling run with ring
+       noise (exists).
    * - S2
      - A slow supply drift from 0.735 to 0.665 V after lock moves the ring
        by about 9.5 %, more than half the fine bank, which rails the fine
@@ -151,17 +160,19 @@ was run on the design since and what became of it.
      - A 100 MHz search residual slips cycles in acquisition gear and
        neither locks nor rails, so cal_fail never sets.
      - high
-     - Not checked yet. The acquisition gear and band search are first cuts.
-     - model cold starts with residuals across a whole band at every N (to
-       come).
+     - Acquisition, middle and tracking gears share a 512-cycle timeout. The
+       first timeout restarts the band search and the second sets cal_fail.
+     - logic-bench cases residual_CORNER_nN across a whole band at every N,
+       fine_residual and out_of_range (exists).
    * - S4
      - A one-count error in a 16-cycle search window discards the right half
        of the band range and ends in cal_fail on a healthy part.
      - high
-     - Not checked yet. A band correction from the last long count is
-       planned with the full start-up sequence.
-     - model cold starts at every N with trial bands near the target (to
-       come).
+     - The band is corrected from the last 128-cycle count, walking band by
+       band with each band's counts from the band table.
+     - logic-bench cases search_slip at ss N = 26 and ff N = 20, one band
+       off each way (exists; search_slip_ss_n26_high is a listed miss,
+       design notes Loop logic, section 9.8).
    * - S5
      - The spine bench measures duty from a clean source and leaves out
        the DCO output stage, splitter and gate, which create much of the
@@ -177,7 +188,98 @@ was run on the design since and what became of it.
        with a dead proportional cell and integrator still agrees with the
        model within 20 %.
      - medium
-     - The loop bench's step run prints the correction left after the
-       open-loop ramp is taken off. The comparison with the model and a run
-       with a dead cell come with the model bench.
-     - loop bench step_correction_ps (exists); model comparison (to come).
+     - The loop bench compares the correction left after the open-loop ramp
+       is taken off, model against transistors. A scratch run with the
+       cell's codes cut between the logic and the DCO showed the row
+       failing (design notes Loop bench).
+     - loop.model_step_error_pct at every corner (exists); the dead cell as
+       a planted fault (to come with the fault bench).
+
+3 Review of the first loop
+==========================
+
+The first closed loop was read against the specification, and one further
+reader then worked its cases by hand. L9 was shown in a transient of the
+DCO alone, the others by reading and arithmetic. The table gives the case,
+its severity, what was done and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - L1
+     - loop.power_mw comes from a transistor run in which lock never
+       asserts, so the gate stays closed and the spine's 0.93 mW is not in
+       the PLL-plus-spine figure.
+     - medium
+     - Not done yet. A run started with lock asserted by preset needs a new
+       control bit, which comes with the spine on the loop.
+     - loop.power_mw with the spine switching (to come, listed in
+       signoff/pending).
+   * - L2
+     - The settling run was judged locked by a bench constant (phase band
+       within 30 cycles), not by the lock detector.
+     - high
+     - loop.locked is now the logic's own lock output, asserted and held for
+       128 cycles with no loss-of-lock event or cal_fail in a 320-cycle
+       settling run, together with the transistor run's count and sign.
+     - loop.locked at every corner, with the lock cycle and every
+       loss-of-lock event printed (exists, loop bench).
+   * - L3
+     - The settling model used a constant band step of 105 MHz and a
+       detector balance 13 ps from the transistor detector's.
+     - high
+     - The model bench fits all 64 tuning curves, the bank unit, the
+       divider delay and the detector's balance, decision delay and window
+       at its own corner, and the loop bench fits the bands it uses the
+       same way.
+     - model bench printing every fitted figure; loop.model_step_error_pct
+       (exists).
+   * - L4
+     - Cell steps spread by three over the corners (0.38 to 1.15 ps a
+       cycle), which a 2-bit bank cannot hold within ±15 %.
+     - high
+     - A 4-bit binary bank with a unit of about 0.01 fF, settings 4 to 15
+       from the band table, and the tracking integral step scaled with the
+       setting.
+     - dco bench edge step at every band in use and N (exists: 0.414 to
+       0.492 ps at tt, 0.432 to 0.491 ps at ss, 0.428 to 0.478 ps at ff);
+       lock_corners; model.track_bw_mhz.
+   * - L5
+     - Drift after lock rails the fine code even with a regulated rail.
+     - high
+     - Open until every row of the specification is built.
+     - a logic-bench drift case (to come, listed in signoff/pending as the
+       supply drift after lock).
+   * - L6
+     - A slow regulator behind a large rail capacitor breaks start-up.
+     - high
+     - No regulator is adopted yet, so the case does not arise. It returns
+       with the fix of L5.
+     - a rail start-up row (to come with the regulator).
+   * - L7
+     - The band correction assumed two counts a band, while a band is 2 to
+       6 counts over the corners.
+     - high
+     - The correction walks the count error off band by band with each
+       band's counts from the band table.
+     - logic-bench cases search_slip at ss N = 26 and ff N = 20 (exists;
+       one listed miss, design notes Loop logic, section 9.8).
+   * - L8
+     - The CPU time of a run was counted with the runs that ended inside it.
+     - medium
+     - Every run is measured by wait4 of its own ngspice process, and each
+       fit part by wait4 of its own child process.
+     - loop bench cpu_seconds of every run (exists); the README's sizing.
+   * - L9
+     - Open fine units floated and pumped after a code change, about a
+       third of an LSB over 100 ns.
+     - medium
+     - The open fine and bank units hang on a hold rail at 0.35 vdd.
+     - dco bench drift after the 255 to 256 carry (0.023 LSB at tt) and the
+       fine bank's largest step (1.06 LSB at tt) (exists).

@@ -134,28 +134,8 @@ def tie(edges, period=None):
     return edges - (start + period * index)
 
 
-def sine_amplitude(time, value, frequency):
-    """Amplitude and phase of a tone of known frequency.
-
-    The tone is fitted by least squares together with an offset and a
-    linear trend, as value = A cos(2 pi f t + phase).
-    """
-    time, value = _series(time, value, minimum=5)
-    if frequency <= 0:
-        raise ValueError("tone frequency must be positive")
-    if (time[-1] - time[0]) * frequency < 1.0:
-        raise ValueError("record holds less than one period of the %.6g Hz tone" % frequency)
-    omega = 2 * math.pi * frequency
-    centred = time - time.mean()
-    basis = np.column_stack([np.ones_like(time), centred,
-                             np.cos(omega * time), np.sin(omega * time)])
-    coefficients, _, _, _ = np.linalg.lstsq(basis, value, rcond=None)
-    cosine, sine = coefficients[2], coefficients[3]
-    return math.hypot(cosine, sine), math.atan2(-sine, cosine)
-
-
-def tone_residual(time, value, frequency):
-    """value less its least-squares offset, linear trend and tone at frequency."""
+def _tone_fit(time, value, frequency):
+    """Least-squares offset, linear trend and tone: (series, basis, coefficients)."""
     time, value = _series(time, value, minimum=5)
     if frequency <= 0:
         raise ValueError("tone frequency must be positive")
@@ -165,6 +145,23 @@ def tone_residual(time, value, frequency):
     basis = np.column_stack([np.ones_like(time), time - time.mean(),
                              np.cos(omega * time), np.sin(omega * time)])
     coefficients, _, _, _ = np.linalg.lstsq(basis, value, rcond=None)
+    return value, basis, coefficients
+
+
+def sine_amplitude(time, value, frequency):
+    """Amplitude and phase of a tone of known frequency.
+
+    The tone is fitted by least squares together with an offset and a
+    linear trend, as value = A cos(2 pi f t + phase).
+    """
+    _, _, coefficients = _tone_fit(time, value, frequency)
+    cosine, sine = coefficients[2], coefficients[3]
+    return math.hypot(cosine, sine), math.atan2(-sine, cosine)
+
+
+def tone_residual(time, value, frequency):
+    """value less its least-squares offset, linear trend and tone at frequency."""
+    value, basis, coefficients = _tone_fit(time, value, frequency)
     return value - basis @ coefficients
 
 

@@ -92,11 +92,13 @@ def write_spiceinit(folder):
     os.replace(scratch, target)
 
 
-def run_deck(deck, name, folder, stop_time=None, extra_init=""):
-    """Run one deck in batch mode and return its printed figures and log.
+def run_deck_timed(deck, name, folder, stop_time=None, extra_init=""):
+    """Run one deck in batch mode: (figures, log text, CPU seconds).
 
     The deck's control block must echo 'tran_end = <last time>' when a
-    stop time is given, because an aborted transient still exits 0.
+    stop time is given, because an aborted transient still exits 0. The CPU
+    time is the rusage that wait4 returns for this ngspice process alone,
+    so runs started from parallel threads do not count each other.
     """
     if ".control" in deck and ".meas" in deck.lower() and not QUIT.search(deck):
         raise SimulationError("%s: end the .control block with 'quit', because batch mode "
@@ -110,16 +112,19 @@ def run_deck(deck, name, folder, stop_time=None, extra_init=""):
     path = folder / ("%s.sp" % name)
     path.write_text(deck)
     log = folder / ("%s.log" % name)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError("%s: ngspice exit %d, see %s" % (name, result.returncode, log))
-    bad = FATAL.search(result.stdout)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (name, code, log))
+    bad = FATAL.search(text)
     if bad:
         raise SimulationError("%s: '%s' in %s" % (name, bad.group(0), log))
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
@@ -127,7 +132,13 @@ def run_deck(deck, name, folder, stop_time=None, extra_init=""):
         end = figures.get("tran_end")
         if end is None or end < stop_time * (1 - 1e-5):
             raise SimulationError("%s: transient stopped at %s of %g s" % (name, end, stop_time))
-    return figures, result.stdout
+    return figures, text, usage.ru_utime + usage.ru_stime
+
+
+def run_deck(deck, name, folder, stop_time=None, extra_init=""):
+    """Run one deck in batch mode and return its printed figures and log."""
+    figures, text, _ = run_deck_timed(deck, name, folder, stop_time, extra_init)
+    return figures, text
 
 
 def run_many(jobs, workers):

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dco  # noqa: E402
-from mamspineclock import dcofit  # noqa: E402
+from mamspineclock import dcofit, spice  # noqa: E402
 
 PERIOD = 200e-12
 
@@ -93,3 +93,26 @@ def test_bank_steps_need_a_reference_on_each_side():
     opening = [item for item in results if item[0][1] != 0]
     with pytest.raises(dco.spice.SimulationError):
         dco.bank_steps(opening)
+
+
+# ---------------------------------------------------------------------------
+# Stop-time estimate
+# ---------------------------------------------------------------------------
+
+def corner_of(process, cscale):
+    return spice.Corner(name="check", process=process, vdd=0.7, temp=25.0, rscale=cscale,
+                        cscale=cscale, header=Path("h"), netlist=Path("n"), workdir=Path("w"))
+
+
+def test_estimated_period_keeps_the_ci_corners():
+    top = dco.PERIOD_TOP + dco.PERIOD_STEP * (dco.BANDS - 1)
+    assert dco.estimated_period(corner_of("tt", 1.0), 0) == pytest.approx(top)
+    assert dco.estimated_period(corner_of("ss", 1.2), 0) == pytest.approx(top * 1.65)
+    assert dco.estimated_period(corner_of("ff", 0.8), 0) == pytest.approx(top * 0.6)
+
+
+def test_estimated_period_follows_the_passives_at_a_crossing():
+    slow = dco.estimated_period(corner_of("ff", 1.2), 0)
+    assert slow == pytest.approx(dco.estimated_period(corner_of("ff", 0.8), 0) * 1.5)
+    fast = dco.estimated_period(corner_of("ss", 0.8), 63)
+    assert fast == pytest.approx(dco.PERIOD_TOP * 1.65 * 0.8 / 1.2)

@@ -12,20 +12,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import blockfit  # noqa: E402
 import loopdeck  # noqa: E402
 import model  # noqa: E402
+from synthetic import fitted  # noqa: E402
 
 T_REF = loopdeck.REF_PERIOD
-
-
-def fitted(**changes):
-    values = dict(corner="tt_test", a=[(300 - 3 * band) * 1e-12 for band in range(64)],
-                  b=[-30e-15] * 64, unit=[3e-15] * 64, divider=26e-12, balance=-2.5e-12,
-                  decision=18e-12, window=1e-12, refbuf=11e-12, refbuf_duty=50.0,
-                  start_cycles=15)
-    values.update(changes)
-    return blockfit.ModelFit(**values)
 
 
 def pwl_points(lines):

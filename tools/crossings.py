@@ -32,11 +32,14 @@ FIGURES = [
     ("spine",     "spine", "ja_peak_plain",        "spine.ja_peak_plain",   "ps/ps"),
     ("spine",     "spine", "duty_min_pct",         "spine.duty_min_pct",    "%"),
     ("spine",     "spine", "duty_max_pct",         "spine.duty_max_pct",    "%"),
+    ("spine",     "spine", "duty_line_min_pct",    None,                    "%"),
+    ("spine",     "spine", "duty_line_max_pct",    None,                    "%"),
     ("spine",     "spine", "spine_power_mw",       None,                    "mW"),
 ]
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
 FAILED_LINE = re.compile(r"^\w+ bench failed: (.*)$")
+NAME = re.compile(r"^(tt|ss|ff)_(\d+p\d+)v_(m?\d+)c_rc(\d+p\d+)$")
 HEADER_ITEMS = {
     "process": re.compile(r"^\.include\s+\S*7nm_(\w+)\.pm\s*$", re.MULTILINE),
     "temp":    re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE),
@@ -75,12 +78,30 @@ def read_limits(path=LIMITS):
         entry = limits.setdefault(row["figure"], {"binding": {}, "stretch": {}})
         for side in ("min", "max"):
             if side in row:
+                bound = row[side]
+                if isinstance(bound, bool) or not isinstance(bound, (int, float)):
+                    raise InputError("%s: row %s has %s = %r"
+                                     % (path, row.get("name"), side, bound))
                 entry[kind][side] = float(row[side])
+
+    # a limited figure without its row would print as unlimited
+    absent = sorted({item[3] for item in FIGURES if item[3]} - set(limits))
+    if absent:
+        raise InputError("%s: no row for %s" % (path, ", ".join(absent)))
     return limits
 
 
 def meets(value, bounds):
     return bounds.get("min", -math.inf) <= value <= bounds.get("max", math.inf)
+
+
+def margin(value, entry):
+    """Distance inside the nearer bound, negative outside it.
+
+    The binding bounds are used where the row has them, else the stretch ones.
+    """
+    bounds = entry["binding"] or entry["stretch"]
+    return min(value - bounds.get("min", -math.inf), bounds.get("max", math.inf) - value)
 
 
 def limit_text(entry):
@@ -122,8 +143,25 @@ def read_header(path):
         match = pattern.search(text)
         if not match:
             raise InputError("%s: no %s line" % (path, key))
-        found[key] = match.group(1).lower() if key == "process" else float(match.group(1))
+        if key == "process":
+            found[key] = match.group(1).lower()
+            continue
+        try:
+            found[key] = float(match.group(1))
+        except ValueError:
+            raise InputError("%s: %s '%s' is not a number" % (path, key, match.group(1))) from None
     return found
+
+
+def name_conditions(name):
+    """Conditions that a crossing's name states, for example ss_0p665v_m40c_rc1p2."""
+    match = NAME.match(name)
+    if not match:
+        raise InputError("%s: not a crossing name of the form ss_0p665v_m40c_rc1p2" % name)
+    process, volts, temp, scale = match.groups()
+    scale = float(scale.replace("p", "."))
+    return {"process": process, "vdd": float(volts.replace("p", ".")),
+            "temp": float(temp.replace("m", "-")), "rscale": scale, "cscale": scale}
 
 
 def read_log(path):
@@ -141,6 +179,8 @@ def read_log(path):
         failed = FAILED_LINE.match(line)
         if failed:
             failure = failed.group(1)
+            continue
+        if line.startswith("#"):
             continue
         match = FIGURE_LINE.match(line)
         if not match:
@@ -162,15 +202,14 @@ def read_log(path):
 
 def read_crossing(root, name):
     """Conditions, figures and failures of one crossing's bench runs."""
-    crossing = {"name": name, "figures": {}, "failures": {}, "cpu": {}, "conditions": None}
+    stated = name_conditions(name)
+    crossing = {"name": name, "figures": {}, "failures": {}, "cpu": {}, "conditions": stated}
     for bench in BENCHES:
         run = run_folder(Path(root) / name / bench, bench)
         conditions = read_header(run / "header.spice")
-        if crossing["conditions"] is None:
-            crossing["conditions"] = conditions
-        elif conditions != crossing["conditions"]:
-            raise InputError("%s: benches ran at different conditions, %s and %s"
-                             % (name, crossing["conditions"], conditions))
+        if conditions != stated:
+            raise InputError("%s: bench %s ran at %s, not at the crossing's %s"
+                             % (name, bench, condition_text(conditions), condition_text(stated)))
         figures, failure = read_log(run / "command.log")
         if failure is not None:
             crossing["failures"][bench] = failure
@@ -187,6 +226,21 @@ def read_crossing(root, name):
 # ---------------------------------------------------------------------------
 # Table
 # ---------------------------------------------------------------------------
+
+def worst(crossings, bench, name, entry):
+    """Crossing and value with the least margin to the limit.
+
+    Ties go to the first name in sorted order, so the pick does not depend
+    on the order of the crossings on the command line.
+    """
+    measured = [(margin(crossing["figures"][bench][name], entry), crossing["name"],
+                 crossing["figures"][bench][name])
+                for crossing in crossings if bench not in crossing["failures"]]
+    if not measured:
+        return None
+    _, label, value = min(measured)
+    return label, value
+
 
 def cells(crossings, limits):
     """Rows of text cells and the count of binding misses."""
@@ -206,6 +260,13 @@ def cells(crossings, limits):
             elif entry and not meets(value, entry["stretch"]):
                 text += " (stretch missed)"
             row.append(text)
+        pick = worst(crossings, bench, name, entry) if entry else None
+        if pick:
+            failed = sum(bench in crossing["failures"] for crossing in crossings)
+            note = " (%d failed)" % failed if failed else ""
+            row.append("%.4g at %s%s" % (pick[1], pick[0], note))
+        else:
+            row.append("")
         rows.append(row)
     return rows, misses
 
@@ -225,12 +286,13 @@ def layout(header, rows):
 
 def render(crossings, limits):
     rows, misses = cells(crossings, limits)
-    header = ["block", "figure", "unit", "limit"] + [crossing["name"] for crossing in crossings]
+    header = (["block", "figure", "unit", "limit"] + [crossing["name"] for crossing in crossings]
+              + ["worst"])
     rows.insert(0, ["", "conditions", "", ""]
-                + [condition_text(crossing["conditions"]) for crossing in crossings])
-    rows.append(["", "cpu minutes", "", ""]
+                + [condition_text(crossing["conditions"]) for crossing in crossings] + [""])
+    rows.append(["", "cpu minutes", "", " + ".join(BENCHES)]
                 + [" + ".join("%.1f" % crossing["cpu"][bench] if bench in crossing["cpu"] else "-"
-                              for bench in BENCHES) for crossing in crossings])
+                              for bench in BENCHES) for crossing in crossings] + [""])
     lines = [layout(header, rows), ""]
     for crossing in crossings:
         for bench, reason in crossing["failures"].items():
@@ -249,6 +311,9 @@ def main(argv=None):
     parser.add_argument("--out", help="also write the table to this file")
     args = parser.parse_args(argv)
     try:
+        repeated = sorted({name for name in args.crossings if args.crossings.count(name) > 1})
+        if repeated:
+            raise InputError("crossing %s named twice" % ", ".join(repeated))
         limits = read_limits(args.limits)
         crossings = [read_crossing(args.root, name) for name in args.crossings]
     except InputError as error:

@@ -284,3 +284,9 @@ netlist and 73.5 s with the netlist of the single cell, so the hold rail,
 its decaps and the bank cost about 12 % more CPU in every transistor deck
 of the DCO.
 
+The figures above were taken with the tuning curves at five fine codes
+(0, 128, 256, 384 and 511). The bench now takes them at 0, 256 and 511,
+the three that the fit of 1/(a + b code) needs, which cuts the curves' CPU
+by about 40 % so that a whole CI run keeps within its time. The range rows
+use codes 0 and 511 and do not change with it.
+

@@ -126,3 +126,36 @@ bsimcmg_va". All runs shared one folder, and run_deck rewrites .spiceinit
 there before each run, so an ngspice that started at that moment read an
 empty file and never loaded the OSDI library. Each run now has its own
 folder.
+
+8 Jitter run with no operating point at a crossing
+==================================================
+
+At the crossing of fast devices, 0.735 V, -40 C and passives at +20 %
+(ff_0p735v_m40c with rscale and cscale at 1.2), the 6.0 GHz jitter run with
+the far-end pair on stopped at its first time point with "Timestep too
+small; initial timepoint: trouble with node dco". Dynamic gmin stepping,
+true gmin stepping and source stepping had all failed before it, and the
+other seven jitter runs of that crossing needed gmin stepping. The jitter
+deck alone, run in one ngspice process, repeats the failure in 5 CPU
+seconds, and its operating point ends with every node but the source
+nodes at NaN.
+
+The jitter runs started from a DC operating point taken with the source
+at its value at t = 0, which is 0.385 V at 6.0 GHz and 0.735 V, close to
+the stand-in inverter's threshold. Every latch and cross-coupled pair of
+the splitter, the gate and the far-end pair is then near balance, and with
+the gain of fast devices at -40 C Newton's iteration ran into NaN. The
+circuit has a valid operating point there: the same deck converges at once
+with the source replaced by a constant of the same value, or with its
+expression written out to the same value, and with the source at either
+rail. A part on silicon never sits there, because its supply comes up from
+zero.
+
+The jitter decks now ramp both supplies from zero in 20 ps and start the
+transient with ``uic``, as the duty and probe decks already did, so no
+operating point is solved. The six warm-up cycles before the window cover
+the power-up. The failing deck then finished at the crossing with a peak
+gain of 1.010. At tt_0p70v_25c the 6.0 GHz and 6.5 GHz runs with the pair
+on gave peak gains of 1.0041 and 1.0065 against 1.0043 and 1.0064 before,
+and a spine power of 0.9253 mW at 6.5 GHz in both, which is the same to
+the four digits that the bench prints.
