@@ -207,7 +207,7 @@ module loop_top (
     always @(posedge clk) ref_time = $realtime;
     always @(posedge fb) fb_time = $realtime;
 
-    // The line is written 1 fs after the falling edge, so that it holds the
+    // The line is written 1 ps after the falling edge, so that it holds the
     // decision registered on that edge.
     always @(negedge clk) if (cycle > 0) begin
         #1;

@@ -343,19 +343,6 @@ def bandwidth(frequencies, gains):
 # Runs for the loop bench
 # ---------------------------------------------------------------------------
 
-def band_fit(corner, cpu, target):
-    """Model fitted at the band that serves target only, with its neighbour.
-
-    The other bands take the nearest fitted band's curve, which a run from
-    preset codes in tracking gear never uses.
-    """
-    fits, bank = band_curves(corner, cpu, target)
-    divider_runs, divider, detector, refbuf = block_figures(corner, cpu)
-    fit = assemble(corner, fits, bank, divider, detector, refbuf)
-    return fit, {"fits": fits, "bank": bank, "divider_runs": divider_runs, "divider": divider,
-                 "detector": detector, "refbuf": refbuf}
-
-
 def band_curves(corner, cpu, target):
     """Curves of the band that serves target and the one below, and the bank.
 
@@ -402,26 +389,6 @@ def phase_run(corner, folder, setup):
     """One behavioural run: per-cycle rows (with phase_ps) and CPU seconds."""
     rows, _, seconds = loopdeck.simulate(folder, setup, corner)
     return rows, seconds
-
-
-def phases_of(rows):
-    phases = [row["phase_ps"] for row in rows]
-    missing = [int(row["cycle"]) for row in rows if not math.isfinite(row["phase_ps"])]
-    if missing:
-        raise BenchError("no FB edge near REF in cycles %s" % missing[:5])
-    return phases
-
-
-def settling_phases(corner, folder, fit, n, phase_error_ps=10.0, cycles=SETTLE_CYCLES):
-    """Per-cycle phase (ps from balance), rows and CPU of a settling run."""
-    rows, seconds = phase_run(corner, folder, settling_setup(fit, n, phase_error_ps, cycles))
-    return phases_of(rows), rows, seconds
-
-
-def step_phases(corner, folder, fit, n, cycles=STEP_CYCLES):
-    """Per-cycle phase, rows and CPU of the 2-LSB step at STEP_CYCLE."""
-    rows, seconds = phase_run(corner, folder, step_setup(fit, n, cycles))
-    return phases_of(rows), rows, seconds
 
 
 # ---------------------------------------------------------------------------

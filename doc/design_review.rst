@@ -89,7 +89,8 @@ that is still listed in signoff/pending.
        nanosecond measured, the two-run form where a run passes 30 minutes.
      - loop bench printing the CPU seconds of each run from its own
        process, and CPU seconds a simulated nanosecond (exists); wall time
-       of a whole CI run in the README (exists).
+       of a whole CI run in the README (exists: 85 minutes, over the 75
+       that the project allows, listed in signoff/pending).
    * - R8
      - 25 um segments were given 25 ohm instead of 12.5 ohm, which alone
        gives about 1.15 of jitter amplification at ss and 6.5 GHz.

@@ -150,22 +150,25 @@ metastable window is widest at X2 (1.175 ps against 1.091 ps at ss).
 3.5 Spine
 ---------
 
-The spine's figures are given in the following table. No spine bench run
-on the final DCO netlist exists at the CI corners yet, so their figures
-come from the next whole run.
+The spine's figures are given in the following table. The CI corners'
+figures come from the spine bench of the whole CI run of commit 4b8062d
+(build/signoff/mamspineclock/spec/spine/CORNER).
 
-=========================  ===========  ===========  ===========  ===========  ===========
-figure                     limit        X1           X2           X3           X4
-=========================  ===========  ===========  ===========  ===========  ===========
-peak JA, pair on           max 1.15     1.035        1.003        1.005        1.015
-peak JA, pair off          max 1.15 *   1.042        1.004        1.008        1.024
-least duty cycle (%)       min 47       46.62 miss   45.12 miss   45.25 miss   45.59 miss
-greatest duty cycle (%)    max 53       52.49        54.69 miss   55.46 miss   52.70
-line duty, least (%)                    47.44        45.29        45.14        46.63
-line duty, greatest (%)                 50.99        48.34        48.94        49.16
-bands of 5.0 / 6.5 GHz                  53 / 59      25 / 38      46 / 54      31 / 42
-spine power (mW)                        0.888        0.7717       0.7014       1.209
-=========================  ===========  ===========  ===========  ===========  ===========
+=======================  ==========  ======  ======  ======  ======  ======  ======  ======
+figure                   limit       X1      X2      X3      X4      tt      ss      ff
+=======================  ==========  ======  ======  ======  ======  ======  ======  ======
+peak JA, pair on         max 1.15    1.035   1.003   1.005   1.015   1.006   1.056   1.004
+peak JA, pair off        max 1.15 *  1.042   1.004   1.008   1.024   1.012   1.061   1.003
+least duty cycle (%)     min 47      46.62   45.12   45.25   45.59   46.06   46.11   46.04
+greatest duty cycle (%)  max 53      52.49   54.69   55.46   52.70   53.19   55.15   53.16
+line duty, least (%)                 47.44   45.29   45.14   46.63   46.56   45.94   46.53
+line duty, greatest (%)              50.99   48.34   48.94   49.16   49.40   50.06   48.83
+bands of 5.0 / 6.5 GHz               53/59   25/38   46/54   31/42   40/49   56/61   8/25
+spine power (mW)                     0.888   0.7717  0.7014  1.209   0.9253  0.8977  0.9148
+=======================  ==========  ======  ======  ======  ======  ======  ======  ======
+
+The least duty cycle misses its limit at every crossing and every CI
+corner, and the greatest at X2, X3 and all three CI corners.
 
 The pair-off row is a stretch row (marked \*). The stretch target of
 1.0 for the peak JA with the pair on is missed at all four crossings, while

@@ -1,5 +1,14 @@
-Loop logic and closed loop: notes
-=================================
+Loop bench
+==========
+
+The closed loop is simulated at N = 26 (6.5 GHz) with every analog block as
+transistors and the loop logic of ``rtl/`` co-simulated in Icarus through
+d_cosim. The reference buffer, bias cell, DCO, TSPC divider, sense-amplifier
+detector and the spine with its far-end pair and receivers are the corner's
+netlists. Lock itself is judged on the behavioural loop fitted at the same
+corner, because a transistor run long enough for the logic's lock window
+costs hours of CPU (section 3). The loop bench (``benches/loop.py``, signoff
+bench ``loop``) makes every run of one corner and prints its figures.
 
 1 Loop logic
 ------------
@@ -15,29 +24,610 @@ moment reset is asserted.
 2 Co-simulation
 ---------------
 
-The logic runs in Icarus Verilog through d_cosim (``simulation="ivlng"``).
-``benches/loopdeck.py`` writes a wrapper, ``loop_top.sv``, into the run
-folder. It has one input vector (ref, rst, fb, early, late) and one output
-vector (band, fine, prop, p, restart, en_req, regen_req, lock, cal_fail), and
-carries the run's presets as parameter values and its register writes as a
-table by cycle. It also writes one line per reference cycle to
-``loop_cycles.txt``. The build is
-``iverilog -g2012 -o loop_top -s loop_top loop_top.sv rtl/*.sv`` plus
-``openvaf models/dco.va -o dco.osdi`` when the DCO is behavioural. It took
-0.28 to 0.78 s in a clean run folder, and 0.05 s without the OpenVAF step. Vectors map MSB first: the node list
-``[a b c]`` is ``vector[2:0]``.
+``benches/loopdeck.py`` writes the deck and a wrapper, ``loop_top.sv``,
+into the run folder. The wrapper has one input vector {clk, rst_n, fb,
+early, late} and one output vector of 28 bits {band, fine, prop[3:0], p,
+restart, en_req, regen_req, lock, cal_fail}. It carries the run's presets
+as parameter values of ``pll_logic`` and its register writes as a table by
+cycle. The build is ``iverilog -g2012 -o loop_top -s loop_top loop_top.sv
+rtl/*.sv``, plus ``openvaf models/dco.va -o dco.osdi`` when the DCO is
+behavioural. Vectors map MSB first, so the node list ``[a b c]`` is
+``vector[2:0]``.
 
-The phase offset of each cycle is measured in ngspice from interpolated
-crossings, as a trig-targ delay from the REF edge (``ref_in``, or ``ref``
-when the buffer is transistors) to the DCO edge that the divider passes on
-(``tap``), or to ``fb`` when the divider is transistors. With
-``calibrate`` set, a frozen five-cycle run of the same deck first measures
-the frequency error and the start phase (section 5.11), the integrator is
-corrected, and the reference is shifted so that the run starts at the
-requested phase error.
+The connections of the transistor deck are listed below.
 
-3 Behavioural closed loop
--------------------------
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - connection
+   * - reference
+     - pulse source with 20 ps edges through 50 Ohm into the reference
+       buffer
+   * - logic outputs to the blocks
+     - dac_bridge through 1 kOhm into 2 fF of line at each code, ratio,
+       restart and request pin
+   * - blocks to the logic inputs
+     - adc_bridge at vdd/2, with a 1-fin inverter on the node as the logic's
+       input load
+   * - reset
+     - rst high, low from 15 to 30 ps, high again from 35 ps
+   * - tolerances
+     - reltol 1e-3, abstol 1e-10, chgtol 1e-16, time step at most 1 ps
+   * - start
+     - from zero with ``uic``, the ring's first node at 0 and the DCO's
+       hold rail and switch nodes at the rail's divider level
+
+The wrapper writes one line a reference cycle to ``loop_cycles.txt``, 1 ps
+after the falling REF edge, so that the line holds the decision registered
+on that edge. The bench reads the decision, the band, fine and bank codes,
+the integrator, the sequencer state, lock, loss of lock and cal_fail from
+it. A log that lacks one of these columns, holds a flag other than 0 or 1,
+or skips or repeats a cycle is refused.
+
+In a transistor run the phase of each cycle is a trig-targ delay in
+ngspice from the buffered REF (``ref``, the detector's data pin) to the
+divider output (``fb``, its clock pin), between interpolated crossings. It
+is the offset at the detector pins, which balances at the detector bench's
+balance point (-2.57 ps at typical). In a behavioural run the REF edges
+are placed so that the phase counts from the balance point itself (the
+notes Behavioural loop model, section 1.2).
+
+Every ngspice run reports the CPU time of its own process from wait4. The
+two parts of the fit run many decks from thread pools, so each part is run
+by the loop bench's script in a child process, and its CPU time is that
+child's wait4 usage, which counts its own ngspice runs and nothing else.
+
+3 Two-run form
+--------------
+
+The logic declares lock at the end of its first passing 64-cycle window in
+tracking gear, which in the settling runs of section 6 was cycle 68 at
+every corner. A single run of the whole transistor deck from a 10 ps start
+to that point needs 68 reference cycles (276 ns of simulated time). At the
+13.7 to 16.2 CPU seconds a simulated nanosecond of the hold runs of
+section 5, that is 63 to 75 CPU minutes, over the specification's 30
+minutes a corner. A run that also holds lock for the bench's 128 cycles
+after it (196 cycles, 788 ns) needs three to three and a half CPU hours.
+The bench therefore takes the specification's two-run form. Lock is judged
+in a settling run on the behavioural DCO and divider fitted at the corner,
+and transistor runs of 40 cycles started in lock give the count, the sign
+of the correction, the limit cycle, the power and the step response. Each
+figure names its run.
+
+3.1 Runs
+~~~~~~~~
+
+The runs of one corner are listed below in the order in which they start.
+Each run has its own folder, named after it, in the bench's run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - deck
+     - start
+     - cycles
+     - gives
+   * - curves
+     - dco bench deck, child process
+     - band search at fine 256 and bank 0, curves of the band found and
+       the one below, bank at the chosen band
+     -
+     - preset codes, model DCO
+   * - blocks
+     - divider, detector and reference buffer checks, child process
+     -
+     -
+     - model timing, detector balance
+   * - calibrate
+     - whole transistor deck, loop held (run bit low)
+     - preset codes
+     - 6
+     - frequency error and start phase
+   * - model_settle
+     - behavioural loop
+     - preset codes in tracking gear, 10 ps from balance, ring noise of
+       0.59 ps rms a cycle (seed 2601)
+     - 320
+     - lock verdict, settle cycle
+   * - hold
+     - whole transistor deck
+     - calibrated codes, second FB edge at balance
+     - 40
+     - count, sign, limit cycle, power
+   * - step
+     - as hold, fine-code offset of 2 written to register 5 at cycle 10
+     - as hold
+     - 40
+     - step response
+   * - ramp_low, ramp_high
+     - whole transistor deck, loop held
+     - calibrated whole code, and 2 codes above it
+     - 6 each
+     - open-loop ramp of the offset, start-up drift of the deck
+   * - model_hold
+     - behavioural loop on the transistor deck's frequency, no ring noise
+     - calibrated codes
+     - 40
+     - the model's own limit-cycle centre
+   * - model_step
+     - as model_hold, offset written at cycle 10
+     - calibrated codes, start matched to the step run
+     - 60
+     - step response of the model
+
+The curves part runs first. The calibrate run goes beside the blocks part
+and the settling run that follows it. The hold, step and both ramp runs go
+side by side, four ngspice processes, and the two model runs come last.
+Loss-of-lock restart is held through control bit 3 in every loop run. The
+transistor runs never reach lock, because they are shorter than the
+64-cycle lock window, so en_req stays low, the gate stays closed and the
+spine does not switch in them.
+
+3.2 Preset codes and the frozen pre-run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The preset band is the fitted band whose code for 6.5 GHz lies nearest
+mid-scale with the cell toggling between 0 and the band table's setting S
+of that band (a mean bank code of S/2). Only the two bands with curves of
+their own are candidates. The preset integrator is that code with its
+fraction, and the settling run starts from these codes. The presets of the
+three corners are given below, from the runs of section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - preset band, setting S
+     - 49, 6
+     - 61, 5
+     - 25, 10
+   * - preset code (fine LSB)
+     - 274.06
+     - 303.15
+     - 268.82
+   * - fine LSB at 6.5 GHz (MHz)
+     - 1.167
+     - 1.509
+     - 0.745
+   * - setting S in fine LSB
+     - 0.614
+     - 0.541
+     - 0.940
+   * - edge step of setting S (ps a cycle)
+     - 0.441
+     - 0.503
+     - 0.431
+   * - drift of the frozen pre-run (ps a cycle)
+     - 2.035
+     - -2.275
+     - 1.945
+   * - calibrated integrator, change from the preset (LSB)
+     - 70791, 2.46
+     - 76871, -2.87
+     - 69574, 2.96
+
+The frozen pre-run holds the loop, so the fine code is the whole part of
+the preset and the bank code is 0. The drift d of its FB offset a cycle is
+taken over its last three cycles, and the integrator is moved by d over the
+edge move of one LSB, less half the setting S in LSB, so that the toggling
+cell centres on the target. The reference is then shifted so that the
+second FB edge lands at the detector bench's balance point. That edge
+follows the divider's start count (15 DCO edges) and one FB period, all at
+the new whole code with the cell off, and the shift includes what that code
+change does to it.
+
+A transistor run starts from zero with ``uic``, because the TSPC divider
+has no operating point. The DCO's hold rail and the switch nodes that hang
+on it are started at the rail's divider level (0.35 vdd), which the deck
+takes from ``blocks/dco.sp``. The ring's frequency still creeps over the
+first cycles. Against the last cycle of the calibrate runs of section 6,
+the FB offset moved by 2.8 ps (tt), 8.7 ps (ss) and 0.1 ps (ff) more in
+the first cycle and by 0.45, 2.1 and 0.02 ps more in the second. At tt
+and ff the last three cycles agree within 0.1 ps, while at ss the offset
+still moved 0.6 and 0.17 ps more in the third and fourth (section 8.17).
+This is why the drift is taken over the last cycles and the start is
+placed by the second edge. The second FB edge of the hold runs landed 0.20
+(tt), 0.10 (ss) and 0.19 ps (ff) before the balance point.
+
+3.3 Lock
+~~~~~~~~
+
+``locked`` is 1 when all of the following hold.
+
+* In the settling run the logic's lock output rises once and stays
+  asserted to the end of the run, for at least 128 cycles (two of the
+  logic's 64-cycle count windows), with no loss-of-lock event and no
+  cal_fail in the whole run.
+* In the hold run every REF cycle has its FB edge, and the offset never
+  moves by half a DCO period from one cycle to the next (``count_ok``).
+* In the hold run the offset moves less over the second cycle after a
+  late decision than over the second cycle after an early one, which
+  allows for the logic's cycle of latency (``sign_ok``).
+
+The rule of lock is the logic's (the notes Loop logic, section 4). The
+bench reads lock and loss of lock from the cycle log and applies no
+threshold of its own to the phase. It prints the cycle of lock, every
+loss-of-lock event, the longest run of equal decisions (in the whole run
+and from lock on), and the settle cycle. The ring noise moves the phase by
+a few picoseconds in lock, so the settle cycle of the settling run is the
+first cycle at which the phase reaches the balance from its start side.
+
+3.4 Limit cycle
+~~~~~~~~~~~~~~~
+
+``dj_pp_ps`` is the peak-to-peak FB offset of the hold run from its settle
+cycle to its end. The run has settled from the first cycle after which the
+offset stays inside the envelope of the last 20 cycles, widened by half its
+own size (at least 0.5 ps). The window must hold at least 12 cycles and
+three periods of the limit cycle, two decision changes each, or no figure
+is printed.
+
+4 Step response and model agreement
+-----------------------------------
+
+The step run writes a signed offset of 2 into register 5 at cycle 10, and
+the offset reaches the fine code at cycle 13, the first row whose fine
+code less the integrator's whole part is 2 or more. The response is
+measured from there to the end of the transistor run, 27 cycles, in both
+the model and the transistor run. From cycle 15 on, every decision of the
+six step runs of section 6 is early, so the cell stays off and the
+integrator descends by S/256 LSB a cycle. The loop wins back half the
+cell's edge step every cycle, plus the integrator's growing share, against
+an open-loop ramp of 25 ps (ff) to 52 ps (ss) over the window.
+
+The correction is the drift of the FB offset over the window less the
+open-loop drift of the offset over the same cycles. A correction against
+the step is positive, and a loop that does not correct has none. The
+transistors' open-loop drift a cycle is the difference of the drifts of
+the two frozen runs at the calibrated whole code and 2 codes above it. The
+model's is N times 2 times the fine slope of the band.
+``model_step_error_pct`` is ``100 * abs(c_model - c_transistor) /
+abs(c_transistor)``, with the transistors' correction taken as at least
+0.01 ps in magnitude, and the specification bounds it at 20 %. A total
+drift compared in the same way would hide a dead cell, because the ramp
+dominates it.
+
+The correction depends on the state of the loop at the step. In scratch
+runs of the model step at typical, on a fit made before the present band
+table (band 49, setting 5), integrator fractions of 0 to 230/256 moved the
+correction over 27 cycles between 5.5 and 7.4 ps, and starts 0.2 ps apart
+moved it by up to 10 %. The model step run therefore starts from the
+transistors' calibrated codes exactly, on a fit whose band offset a is
+moved so that these codes centre it. It carries, as a frequency offset of
+each cycle, what the frozen ramp_low run measured beyond the model's own
+drift at those codes, that is the deck's start-up creep and its centring
+error. Its start, taken from the centre of its own limit cycle (the
+model_hold run), is placed where the step run starts from the centre of
+the hold run's. The fine slope and the bank unit of the model, which set
+the response, stay as fitted.
+
+A loop that made one decision from cycle 3 to the step was still slewing,
+with its cell already off, and its response would say nothing about the
+cell. Both step runs must therefore change decision at least once in
+those cycles, otherwise ``model_step_error_pct`` is not printed and the
+bench says why.
+
+4.1 Dead proportional cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agreement must fail when the proportional bank does not act, because
+a loop with a dead cell still has its integrator, and the ramp dominates
+the total drift (the design review record, S6). In a scratch copy of the
+project, a patch whose first lines mark it as a deliberate test bug ties
+the DCO's prop3 to prop0 pins to ground in the transistor deck that
+``benches/loopdeck.py`` writes. The logic still drives its prop outputs
+into their bridges and code lines. The behavioural DCO of the model runs
+and the dco bench deck of the fit keep the working bank, so the fit and the
+model are those of a clean run. The bench was run in the copy with
+``signoff sim signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, run
+folder ``/tmp/mamspine/deadcell/run``. Its figures are compared below with
+the clean run at the same corner (``build/runs/loop_tt_0p70v_25c``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - bank tied low
+     - working bank
+   * - ``locked``
+     - model_settle, hold
+     - 0
+     - 1
+   * - lock asserted, held to the end of the run
+     - model_settle
+     - cycle 68, 253 cycles
+     - cycle 68, 253 cycles
+   * - ``count_ok``
+     - hold
+     - 1
+     - 1
+   * - ``sign_ok``, offset move after a late and after an early decision
+       (ps)
+     - hold
+     - 0, -0.04 and -0.14
+     - 1, -0.19 and +0.22
+   * - longest run, limit-cycle periods
+     - hold
+     - 29, 0
+     - 8, 3
+   * - ``dj_pp_ps``
+     - hold
+     - not printed
+     - 2.49
+   * - decision changes from cycle 3 to the offset
+     - step
+     - 0
+     - 2
+   * - ``model_step_error_pct``
+     - step, model_step
+     - not printed
+     - 15.55
+   * - correction, transistors and model, from the run folder without the
+       decision check (ps)
+     - step, model_step
+     - 6.01 and 8.62 (43.5 %)
+     - 10.33 and 11.93 (15.6 %)
+   * - ``power_mw``
+     - hold
+     - 1.817
+     - 1.817
+
+With the bank dead, the hold run made late decisions from cycle 1 to 29
+while the integrator alone turned the offset, and early ones from then on,
+so sign_ok, and with it ``locked``, is 0 and no limit-cycle window exists.
+The step run made only late decisions from cycle 1 to the offset. The
+bench then withholds the agreement (section 4), so model_agreement fails
+because no figure is printed, not because a figure exceeds 20 %.
+dj_limit_cycle is not measured either, and lock_typical and lock_corners
+are missed. The corrections of the table were computed from the run
+folder's step files and ramp runs with the bench's own functions and
+window, leaving out only the decision check, and the same computation on
+the three clean corner runs gives exactly the printed figures. With the
+bank dead the transistors correct 6.01 ps against the model's 8.62 ps, an
+error of 43.5 %.
+
+The patch is to become the planted circuit fault that moves a row of the
+model, with the fault bench, which is not built yet. As the bench stands,
+that fault would be caught by a missing agreement figure, a missing
+limit-cycle figure and ``locked`` = 0, not by an agreement figure over
+the limit.
+
+5 CPU time
+----------
+
+Each figure below is the wait4 usage of the run's own process
+(section 2), printed by the bench as ``cpu_seconds_RUN`` and, for the
+transistor runs, ``cpu_s_per_ns_RUN`` over the run's simulated time. The
+three corners ran at the same time as a scratch run of the same bench
+(section 4.1) and other benches, with about 16 busy processes on the eight
+cores for most of the hour, so the figures include that sharing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - simulated
+     - tt_0p70v_25c, s (s/ns)
+     - ss_0p665v_125c, s (s/ns)
+     - ff_0p735v_m40c, s (s/ns)
+   * - fit, curves part
+     -
+     - 107.8
+     - 100.1
+     - 115.5
+   * - fit, blocks part
+     -
+     - 258.1
+     - 262.2
+     - 258.8
+   * - calibrate
+     - 28 ns
+     - 396.5 (14.16)
+     - 388.2 (13.86)
+     - 458.4 (16.37)
+   * - model_settle
+     - 1284 ns
+     - 3.7
+     - 3.1
+     - 4.0
+   * - hold
+     - 164 ns
+     - 2361.0 (14.40)
+     - 2246.2 (13.70)
+     - 2663.2 (16.24)
+   * - step
+     - 164 ns
+     - 2345.4 (14.30)
+     - 2258.6 (13.77)
+     - 2674.2 (16.31)
+   * - ramp_low
+     - 28 ns
+     - 419.7 (14.99)
+     - 411.2 (14.68)
+     - 493.5 (17.62)
+   * - ramp_high
+     - 28 ns
+     - 419.9 (15.00)
+     - 407.7 (14.56)
+     - 491.3 (17.55)
+   * - model_hold
+     - 164 ns
+     - 0.6
+     - 0.4
+     - 0.5
+   * - model_step
+     - 244 ns
+     - 1.0
+     - 0.7
+     - 0.9
+   * - all runs
+     -
+     - 6313 (105 min)
+     - 6078 (101 min)
+     - 7160 (119 min)
+   * - wall time of the bench
+     -
+     - 70.5 min
+     - 68.6 min
+     - 76.9 min
+
+The hold and step runs, side by side with the two ramps, set the wall
+time. With a core for each run, the bench would take the curves part and
+the calibrate run (8 to 10 minutes) plus the hold or step run (37 to 45
+minutes). A behavioural run costs 10 to 12 ms of CPU a reference cycle,
+so the model runs are negligible. The whole transistor deck ran at 13.7 to
+17.6 s/ns at reltol 1e-3, against 13.4 s/ns for the earlier deck in
+section 8.14.
+
+6 Results
+---------
+
+The figures below come from ``signoff sim signoff/mamspineclock.toml loop
+--corner NAME`` at the three corners, run folders
+``build/runs/loop_tt_0p70v_25c``, ``build/runs/loop_ss_0p665v_125c`` and
+``build/runs/loop_ff_0p735v_m40c``, with the bench of commit e9cb217 and
+the DCO of commit 44853f1. The logic was changed at e9cb217 while the first
+runs of each corner were under way, so the calibrate and settling runs
+compiled the logic before it and the later runs after it. The change is in
+the band correction that follows the search, which a preset start into
+tracking gear never reaches, and the frozen runs of the scratch run of
+section 4.1, made wholly with the earlier logic, gave the same edges as the
+clean run at typical to 1e-6 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - ``locked`` (the specification's lock rows, at least 1)
+     - model_settle, hold
+     - 1
+     - 1
+     - 1
+   * - start, ps from balance
+     - model_settle
+     - 10.12
+     - 10.13
+     - 10.11
+   * - balance first reached (settle cycle)
+     - model_settle
+     - 23
+     - 23
+     - 24
+   * - lock asserted, held to the end of the run
+     - model_settle
+     - cycle 68, 253 cycles
+     - cycle 68, 253 cycles
+     - cycle 68, 253 cycles
+   * - loss-of-lock events, lock drops, cal_fail
+     - model_settle
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - longest run of equal decisions, whole run and from lock on
+     - model_settle
+     - 45, 45
+     - 32, 27
+     - 33, 33
+   * - ``count_ok``
+     - hold
+     - 1
+     - 1
+     - 1
+   * - ``sign_ok``, offset move after a late and after an early decision
+       (ps)
+     - hold
+     - 1, -0.19 and +0.22
+     - 1, -0.16 and +0.37
+     - 1, -0.24 and +0.25
+   * - settle cycle, longest run
+     - hold
+     - 2, 8
+     - 2, 24
+     - 1, 9
+   * - limit-cycle periods from the settle cycle to cycle 40
+     - hold
+     - 3
+     - 1
+     - 2
+   * - ``dj_pp_ps`` (the specification's at most 10 ps)
+     - hold
+     - 2.49
+     - not printed (section 8.17)
+     - not printed (section 8.18)
+   * - open-loop ramp over cycles 13 to 40, transistors and model (ps)
+     - ramp_low, ramp_high, fit
+     - 40.69, 38.79
+     - 52.17, 50.13
+     - 25.69, 24.76
+   * - step start from the limit-cycle centre (ps)
+     - step
+     - 1.92
+     - 7.76
+     - -0.84
+   * - correction, transistors (ps)
+     - step
+     - 10.33
+     - 18.56
+     - 11.26
+   * - correction, model (ps)
+     - model_step
+     - 11.93
+     - 15.05
+     - 12.08
+   * - ``model_step_error_pct`` (the specification's at most 20 %)
+     - step, model_step
+     - 15.55
+     - 18.89
+     - 7.24
+   * - ``power_mw``, analog part plus 0.5 mW logic estimate (the
+       specification's at most 36 mW at typical)
+     - hold
+     - 1.817 (1.317 + 0.5)
+     - 1.337 (0.837 + 0.5)
+     - 2.582 (2.082 + 0.5)
+
+The lock rows, model_agreement and power are met wherever they apply.
+dj_limit_cycle is met at typical and is not measured at ss and ff, because
+the hold run there holds fewer than three limit-cycle periods after its
+settle cycle, and a row that prints no figure fails. Over the same
+windows the offset of those hold runs spanned 4.04 ps at ss and 2.18 ps at
+ff, which are not limit-cycle figures, since the ss run was still
+slewing. At typical the window held exactly three periods, so the margin
+of that figure is nil.
+
+The logic's lock is never asserted in the 40-cycle hold run, so en_req
+stays low, the gate stays closed and the spine does not switch. power_mw
+is therefore the PLL with the spine idle plus the logic's estimate, and the
+spine's own power from the spine bench is not in it. The case is open in
+the design review record (L1).
+
+At ss the agreement lies 1.1 points inside the limit, with the
+transistors correcting 3.5 ps more than the model. The ss deck was still
+slowing at the end of its ramp_low run (its drift beyond the model's rose
+from 0.04 to 0.19 ps a cycle over the last two cycles), and the model holds
+the last value on from there. A deck that keeps slowing adds to the
+transistors' correction, which fits the sign of the difference, but no run
+has separated the two.
+
+7 Earlier runs
+--------------
+
+The runs of this section were made with earlier versions of the deck and
+the logic, which had a single proportional cell in place of the bank, and
+they are not repeated. The design failures of section 8 refer to them.
+
+7.1 First behavioural closed loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop was closed at N = 26 on the Verilog-A DCO, a d_fdiv divider and a
 d_dff detector, started in tracking gear from band 37 and integrator
@@ -69,23 +659,22 @@ command was ``python3 behavioural.py 400`` in a scratch folder, which calls
    * - CPU time
      - 313 s for 1604 ns, 0.195 s/ns
 
-The mean offset in lock is -2.3 ps. The behavioural FB edge reaches the
+The mean offset in lock was -2.3 ps. The behavioural FB edge reached the
 detector 4 ps after the DCO crossing (adc_bridge and d_fdiv) and REF 2 ps
-after its crossing, so the detector balances near -2 ps.
+after its crossing, so the detector balanced near -2 ps.
 
-The settling is slow because the tracking proportional path is one cell.
-At 6.5 GHz the cell moves the phase by about 0.09 ps a reference cycle
-either side of the centre, so a 10 ps error cannot be removed by the
-proportional path in under about 110 cycles, and the integrator winds up
-while it slews. A settling within 30 cycles from a 10 ps start was not
-possible with that first cell (section 5.12).
+The settling was slow because the tracking proportional path was one cell.
+At 6.5 GHz the cell moved the phase by about 0.09 ps a reference cycle
+either side of the centre, so a 10 ps error could not be removed by the
+proportional path in under about 110 cycles, and the integrator wound up
+while it slewed (section 8.12).
 
-4 Block swaps
--------------
+7.2 Block swaps
+~~~~~~~~~~~~~~~
 
 Blocks were swapped from behavioural to transistors one at a time at
 tt_0p70v_25c, with the scratch header (7nm_TT.pm, 25 C, vdd 0.7 V). The time
-step is 0.5 ps while the DCO or the divider is behavioural, because their
+step was 0.5 ps while the DCO or the divider was behavioural, because their
 edges reach the logic through adc_bridge at time points. Every swap run
 started from a two-cycle calibration run, whose CPU time is included. The
 runs are compared below with behavioural runs from the same start.
@@ -99,7 +688,7 @@ runs are compared below with behavioural runs from the same start.
      - CPU s/ns
    * - none
      - 400 cycles from 10 ps
-     - section 3
+     - section 7.1
      - 0.195
    * - none
      - 60 cycles from 2 ps
@@ -122,33 +711,36 @@ runs are compared below with behavioural runs from the same start.
    * - dco
      - 20 cycles from 2 ps
      - late throughout, phase falls to -0.3 ps at cycle 8, then rises
-       to 4.6 ps at cycle 20 (fix 5.11)
+       to 4.6 ps at cycle 20 (section 8.11)
      - 5.82
 
-The refbuf run was made before fixes 5.7 to 5.9, without the bridge loads.
-The detector swap switches to early decisions about 3 ps lower than the
-behavioural detector. Its clock and data come from dac_bridge lines of
+The refbuf run was made before fixes 8.7 to 8.9, without the bridge loads.
+The detector swap switched to early decisions about 3 ps lower than the
+behavioural detector. Its clock and data came from dac_bridge lines of
 1 kOhm, and the clock input carries more gate load than the data input, so
-part of that shift is the stand-in drive and not the detector. None of the
-swap runs is long enough to settle, because the tracking loop needs about
-240 cycles from these starts (section 3).
+part of that shift was the stand-in drive and not the detector. None of
+the swap runs was long enough to settle, because the tracking loop then
+needed about 240 cycles from these starts (section 7.1).
 
 The transistor DCO was measured open loop first (60 cycles each, reltol
 1e-4, 2 fF loads). Band 49 ran at 6.464 GHz at fine 256 and 6.500 GHz at
 fine 289, band 50 at 6.678 GHz at fine 256, and the fine LSB of band 50 was
-1.17 MHz. The DCO swap starts from band 49 and integrator 73882 (288.6 LSB).
+1.17 MHz. The DCO swap started from band 49 and integrator 73882 (288.6
+LSB).
 
-5 Design failures
+8 Design failures
 -----------------
 
-5.1 Codes arrived 1 ns late
+8.1 Codes arrived 1 ns late
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first closed run started 590 ps off. d_cosim has its own output
 ``delay``, 1 ns by default, so every code change and the first valid codes
-came 1 ns late. The model line now sets ``delay`` to 2 ps.
+came 1 ns late. The model line now sets ``delay`` to 2 ps in the
+transistor decks and to 10 ps in the behavioural loop (the notes
+Behavioural loop model, section 9.4).
 
-5.2 Reset never reached the logic
+8.2 Reset never reached the logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 d_cosim starts its inputs at 0, and a variable that starts low gives no
@@ -156,14 +748,14 @@ falling edge, so the asynchronous reset was never applied and the codes
 stayed unknown until the first REF edge. The deck now drives rst high, low
 from 15 to 30 ps and high again. The testbench does the same.
 
-5.3 Behavioural DCO ran on empty codes
+8.3 Behavioural DCO ran on empty codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Before the codes were valid the Verilog-A DCO ran near 2.6 GHz and lost an
 unknown phase. Its phase node is now held at ``phase0`` until ``t_start``
 (50 ps).
 
-5.4 Phase error read in the wrong unit and resolution
+8.4 Phase error read in the wrong unit and resolution
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``$realtime`` in a 1 ps time unit is already in ps, and the first log
@@ -172,7 +764,7 @@ time points (0.5 ps steps). Absolute edge times from ``meas`` came back
 with seven digits, which rounds them to 1 ps after 1 us. The offset is now
 a trig-targ delay in ngspice.
 
-5.5 A band step after a rail ended in cal_fail at once
+8.5 A band step after a rail ended in cal_fail at once
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Found by the testbench. The mid-scale load and the run-length clear that
@@ -180,7 +772,7 @@ follow a band step are registered, so in the first acquisition cycle the
 old rail and run were still seen, and the second rail was declared at once.
 The rail check now waits for the second acquisition cycle.
 
-5.6 Transistor divider had no known start
+8.6 Transistor divider had no known start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 This was found while the divider swap was prepared, before a run. A preset
@@ -188,7 +780,7 @@ start issues no restart, so a transistor divider would begin from whatever
 state its TSPC nodes settled in. ``restart`` is now also asserted
 while the logic is in reset.
 
-5.7 Detector swap aborted on a bridge output
+8.7 Detector swap aborted on a bridge output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first run with the transistor detector stopped at 6.08 ns with
@@ -196,7 +788,7 @@ The first run with the transistor detector stopped at 6.08 ns with
 with only gate capacitance. Every dac_bridge now drives through 1 kOhm into
 2 fF of line, as in the DCO bench.
 
-5.8 Detector swap aborted where clock and data fell together
+8.8 Detector swap aborted where clock and data fell together
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the line in place the run stopped at 122.09 ns with "Timestep too
@@ -207,17 +799,18 @@ and data fall together. The behavioural fb pulse is now 4 DCO cycles wide.
 Each adc_bridge input from a transistor block also carries a 1-fin inverter,
 the logic bridge load that the blocks were sized for.
 
-5.9 Detector swap aborted near balance
+8.9 Detector swap aborted near balance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After fix 5.8 the run stopped at 160.09 ns, on a rising REF edge, with
+After fix 8.8 the run stopped at 160.09 ns, on a rising REF edge, with
 "Timestep too small" on the supply branch. FB was then within about 2 ps of
 REF at the detector, so the latch was resolving a near-balanced decision.
 The DCO bench met the same abort and cured it with reltol 1e-4, abstol
-1e-10 and chgtol 1e-16. Every deck with a transistor block now uses those
-settings, and the 60-cycle run completed.
+1e-10 and chgtol 1e-16, and the 60-cycle run completed with them. Every
+deck with a transistor block now uses abstol 1e-10 and chgtol 1e-16, and
+the loop bench's transistor runs use reltol 1e-3 (section 8.14).
 
-5.10 No operating point with the transistor divider
+8.10 No operating point with the transistor divider
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first divider swap failed before the transient: gmin and source
@@ -227,7 +820,7 @@ dynamic nodes with no DC solution. The deck now starts from zero with
 divider is held in restart until the logic leaves reset, so its state is
 defined from 35 ps on.
 
-5.11 DCO swap drifted away from its start
+8.11 DCO swap drifted away from its start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the transistor DCO the phase fell by 4 ps over the first eight
@@ -237,12 +830,13 @@ below the target with the cell on, so the preset was about 0.7 LSB low. It
 came from open-loop runs with 2 fF loads and ideal code sources, while the
 loop has inverter loads and 1 kOhm code lines. The tracking integrator
 moves 2/256 LSB a cycle, so it needs about 90 cycles to recover that error.
-The fix is a frozen pre-run of the same deck with the run bit low: the drift
-of the FB offset over cycles 2 to 5 gives the frequency error in the loop's
-own environment, and the integrator is moved so that the toggling cell
-centres on the target.
+The fix is a frozen pre-run of the same deck with the run bit low. The
+drift of its FB offset gives the frequency error in the loop's own
+environment, and the integrator is moved so that the toggling cell centres
+on the target. The pre-run is now six cycles long and its drift is taken
+over the last three (section 3.2).
 
-5.12 Tracking gear could not settle a 10 ps start
+8.12 Tracking gear could not settle a 10 ps start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The behavioural loop took 240 cycles to settle from a 10 ps phase error,
@@ -255,12 +849,16 @@ to -3 ps while the integrator unwound, and did not settle within 30
 cycles. The cell is now 1.2 fine LSB (about 1.3 MHz and 0.4 ps a cycle each
 way at 6.5 GHz). In the fitted model at typical a step of 6/256 settled at
 cycle 23 with 2.1 ps of limit cycle, and a step of 4/256 at cycle 26 to 27
-with 1.3 to 2.2 ps. The integral step is 4/256, which overshoots less. The
-second review of the plan asked for about 0.3 ps a cycle from the ring's
-noise, and the tracking bandwidth with this cell is checked by the model
-bench.
+with 1.3 to 2.2 ps. The integral step was set to 4/256, which overshoots
+less. The second review of the plan asked for about 0.3 ps a cycle from the
+ring's noise. The single cell has since been replaced by the 4-bit
+proportional bank, whose band-table setting moves the edge by 0.43 to
+0.50 ps a cycle at the preset bands of the three corners (section 3.2),
+with a tracking integral step of S/256 LSB (the notes Loop logic,
+section 3). The settling runs of section 6 reach the balance at cycle 23
+or 24. The tracking bandwidth is checked by the model bench.
 
-5.13 DCO frequency crept for 40 ns after start
+8.13 DCO frequency crept for 40 ns after start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The frozen pre-run saw the FB offset drift by -3.2, -2.4 and -1.9 ps in
@@ -271,7 +869,7 @@ constant near 12 ns. The open band-switch nodes charge through their
 which settles the nodes within 2 ns and still loads them with six times
 their reactance at 6.5 GHz.
 
-5.14 The whole transistor loop is too slow for one run
+8.14 The whole transistor loop is too slow for one run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole transistor deck (about 300 devices) ran at 21.6 CPU seconds a
@@ -284,7 +882,7 @@ The loop bench therefore takes the specification's two-run form: the
 settling run uses the behavioural DCO and divider fitted at the corner, and
 the transistor runs start in lock at reltol 1e-3.
 
-5.15 Start error counted from the wrong point
+8.15 Start error counted from the wrong point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The deck measures the offset between the REF and FB crossings, but a
@@ -292,11 +890,11 @@ detector balances elsewhere. FB reaches a behavioural detector through one
 more bridge than REF, and a transistor detector fed by a bridged FB
 balanced 13 ps from the measured offset. A 10 ps request was therefore a
 12 to 23 ps start. The settling run now uses the behavioural detector, and
-its start is placed 10 ps from the detector's balance. The transistor run
-starts at zero offset and settles to its own detector's balance, about
--2.6 ps at typical.
+its start is placed 10 ps from the detector's balance. The transistor runs
+place their second FB edge at the balance point that the detector bench
+measured at the corner (section 3.2).
 
-5.16 Fitted-model run stalled near balance
+8.16 Fitted-model run stalled near balance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The fitted-model run wrote 36 cycles at typical (integral step 6/256) and
@@ -309,3 +907,46 @@ instant, and both are inputs of the logic. FB now reaches the logic's FB
 counter through a 50 ps buffer, and the same deck ran to its 60th cycle.
 The transistor runs are not changed, because their detector balances a few
 picoseconds away from coincidence.
+
+8.17 The ring still crept at the end of the slow corner's pre-run (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the calibrate run at ss_0p665v_125c the FB offset moved by -10.90,
+-4.31, -2.79, -2.36 and -2.19 ps in its five cycle steps, still changing by
+0.17 ps a cycle at the end, where tt and ff had settled to 0.03 and 0.01
+ps. The drift over the last three cycles (-2.275 ps a cycle) therefore
+left the integrator slow. The ramp_low run at the calibrated code ended
+0.19 ps a cycle slower than the model at the same codes
+(``centring_error_ps``, 0.02 at tt and 0.01 at ff), against a half cell
+step of 0.25 ps a cycle at ss. In the hold run the offset moved by only
+0.2 ps from cycle 11 to 20 with the cell on, and then fell at the
+integrator's pace of 5/256 LSB a cycle, in one run of 24 late decisions
+from cycle 9 to 32. One limit-cycle period fitted into the rest of the run,
+and no ``dj_pp_ps`` was printed (run folder
+``build/runs/loop_ss_0p665v_125c``). The model_hold run at ss, which
+carries the same frequency offsets, made 17 early and then 22 late
+decisions. The ring's start-up creep at ss is 8.7 ps in the first cycle,
+against 2.8 ps at tt and 0.1 ps at ff, and it shrinks to about a quarter
+each cycle. Open. A longer pre-run, or a drift with the creep's decay
+fitted out, would centre the cell, and a hold run that is judged from a
+later cycle would give the limit cycle room.
+
+8.18 The fast corner's limit cycle was too slow for the hold run (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_0p735v_m40c the hold run's decisions came in runs of 7 to 9, a
+limit-cycle period of about 17 cycles, so the 40 cycles from its settle
+cycle held two periods, and no ``dj_pp_ps`` was printed (run folder
+``build/runs/loop_ff_0p735v_m40c``). At tt the runs were 4 to 8 long and
+the window held exactly three periods. The model_hold run at ff, which
+carries the deck's measured frequency offsets, made runs of 1 to 4 once its
+start was worked off (from cycle 16). In the ff hold run a decision stayed
+early with the offset up to 0.38 ps above the detector bench's balance
+point, and stayed late down to 0.28 ps below it, so the offset had to cross
+a band of at least 0.6 ps, at about 0.2 ps a cycle, before a decision
+changed. The transistor detector's threshold moves by about 1 ps with its
+last decision (the notes Divider, detector and reference buffer: design
+failures, section 5), which the model's detector does not have, and that is
+the likely cause. Open. A hold run of about 60 cycles (half as much CPU
+again) would hold three such periods, and a detector without the history
+dependence would shorten them.

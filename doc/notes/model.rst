@@ -194,11 +194,12 @@ separation.
 5 Results
 ---------
 
-The figures below come from ``signoff sim signoff/mamspineclock.toml model
---corner NAME`` at the three corners, in runs that ended at 00:42 (tt),
-00:55 (ss) and 01:06 (ff) on 21 December, with the logic at commit f4f1f75
-and the DCO with its 4-bit proportional bank. The block figures are given
-first.
+The figures below come from the whole CI run (``.ci/run``) of commit
+4b8062d on a clean clone, run folders
+``build/signoff/mamspineclock/spec/model/CORNER``, with the final DCO and
+the logic whose band correction walks band by band. The block figures are
+given first. Earlier runs on the same block netlists gave the same block
+figures to every printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -280,13 +281,13 @@ The loop figures of the same runs follow. Lock times are the worst of the
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - ``lock_time_us``
-     - 2.757 (N = 22, 0 deg)
-     - 2.950 (N = 25, 120 deg)
-     - 2.380 (N = 21, 240 deg)
+     - 2.438 (N = 25, 120 deg)
+     - 2.694 (N = 25, 120 deg)
+     - 2.316 (N = 21, 240 deg)
    * - lock times of the 21 runs (us)
-     - 2.18 to 2.76
-     - 2.18 to 2.95
-     - 2.18 to 2.38
+     - 2.18 to 2.44
+     - 2.18 to 2.69
+     - 2.18 to 2.32
    * - bands at lock
      - 40 to 49
      - 56 to 61
@@ -296,29 +297,29 @@ The loop figures of the same runs follow. Lock times are the worst of the
      - none
      - none
    * - longest run of equal decisions in tracking gear
+     - 43
      - 49
-     - 49
-     - 48
+     - 60
    * - ``track_bw_mhz``
-     - 6.68 (N = 23)
-     - 6.25 (N = 26)
-     - 6.69 (N = 23)
+     - 8.16 (N = 23)
+     - 7.92 (N = 23)
+     - 7.12 (N = 23)
    * - bandwidth at N = 20, 23, 26 (MHz)
-     - 4.37, 6.68, 6.04
-     - 4.73, 6.16, 6.25
-     - 5.66, 6.69, 6.54
+     - 4.37, 8.16, 6.71
+     - 4.73, 7.92, 7.07
+     - 5.66, 7.12, 6.82
    * - peaking at N = 20, 23, 26 (dB)
-     - 0.0, 1.8, 1.7
-     - 0.6, 2.5, 1.6
-     - 1.8, 1.6, 2.0
+     - 0.0, 2.4, 2.2
+     - 0.6, 1.7, 2.1
+     - 1.8, 2.2, 1.9
    * - detector-input jitter, tone fitted out (ps rms)
-     - 1.87, 1.82, 1.80
-     - 1.77, 1.91, 1.68
-     - 1.69, 1.86, 1.68
+     - 1.87, 1.86, 1.55
+     - 1.77, 1.75, 1.51
+     - 1.69, 1.84, 1.62
    * - largest rms at the detector with the tone (ps)
-     - 2.35, 3.08, 3.01
-     - 2.34, 3.84, 2.96
-     - 2.24, 2.89, 3.01
+     - 2.35, 2.35, 2.94
+     - 2.34, 2.80, 2.63
+     - 2.24, 2.62, 2.86
    * - FB and REF event times against crossings (ps)
      - 0.025, 0.010
      - 0.025, 0.010
@@ -339,8 +340,9 @@ Every run of the loop and of the divider, detector and reference buffer
 reports the CPU time of its own ngspice process, from wait4. The DCO decks
 run through the dco bench's runner, so their time is the child time of the
 bench process over the phase, with no other ngspice run of the bench alive.
-The CPU seconds of the runs of section 5 are given below. Other work shared
-the eight cores, so the same runs vary by about 20 % between corners.
+The CPU seconds of the runs of section 5 are given below. The whole CI run
+shared the eight cores, so the same runs vary by about 20 % between
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -352,51 +354,52 @@ the eight cores, so the same runs vary by about 20 % between corners.
      - ff
    * - tuning curves
      - 192 runs in 16 decks
-     - 486
-     - 589
-     - 711
+     - 692
+     - 632
+     - 783
    * - bank
      - 18 runs in 3 decks
-     - 234
-     - 178
-     - 206
+     - 184
+     - 142
+     - 250
    * - divider
      - 2
+     - 180
+     - 163
      - 181
-     - 177
-     - 120
    * - detector
      - 34
-     - 66
-     - 77
-     - 57
+     - 55
+     - 70
+     - 69
    * - reference buffer
      - 2
+     - 10
+     - 10
      - 11
-     - 12
-     - 9
-   * - cold starts, largest run
+   * - cold starts
      - 21 of 1100 cycles
-     - 292, 15.2
-     - 268, 15.6
-     - 227, 11.7
-   * - jitter transfer, largest run
+     - 250
+     - 225
+     - 254
+   * - jitter transfer
      - 21 of 1100 cycles
-     - 250, 13.7
-     - 278, 15.4
-     - 204, 11.9
+     - 224
+     - 220
+     - 197
    * - whole bench
      -
-     - 1520 (25.3 min)
-     - 1577 (26.3 min)
-     - 1534 (25.6 min)
+     - 1596 (26.6 min)
+     - 1462 (24.4 min)
+     - 1744 (29.1 min)
 
 A behavioural run costs about 12 ms of CPU a reference cycle (about 85
 time points a cycle), against 0.8 s a cycle (0.195 s a simulated ns) for the
 first behavioural loop, which stepped at the DCO rate. The counts were set
 from these costs to keep the bench near 25 CPU minutes a corner on three
-workers, which took 11 to 13 minutes of wall time. The loop bench's own fit
-of one band and its two runs took 274 s and 2.1 s of CPU at tt.
+workers, which took 11 to 13 minutes of wall time when the bench ran
+alone. The loop bench's own fit of two bands and the block timing took 362
+to 374 CPU seconds a corner (notes Loop bench, section 5).
 
 7 Case files and the loop bench
 -------------------------------
@@ -408,14 +411,14 @@ lines of each file name the tool, the run folder, the commit and the time
 of the run. A band line holds a_ps, b_ps and unit_ps, and the period at band
 b, fine code c and bank code s is a_ps + b_ps·c − unit_ps·s.
 
-The loop bench calls the model bench's functions for its settling run.
-``model.band_fit`` repeats the block measurements for the band that serves
-the target only (a binary search at mid-scale, the curves of that band and
-the one below it, the bank at the chosen band, the divider, detector and
-reference buffer). ``model.settling_phases`` runs from preset codes in
-tracking gear with a phase error for 200 cycles, long enough for the 64-cycle
-lock window, and ``model.step_phases`` runs from lock with the 2-LSB code
-offset at cycle 10, and both return the phase of each cycle.
+The loop bench calls the model bench's functions for its behavioural runs.
+``model.band_curves`` measures the curves of the band that serves the
+target and of the one below it (a binary search at mid-scale) and the bank
+at the chosen band, and ``model.block_figures`` the divider, detector and
+reference buffer. ``model.settling_setup`` and ``model.step_setup`` give
+the settling run from preset codes in tracking gear with a phase error, and
+the step run from lock with the 2-LSB code offset at cycle 10. The loop
+bench's own notes (Loop bench) give the run lengths.
 
 8 Open items
 ------------
@@ -423,14 +426,15 @@ offset at cycle 10, and both return the phase of each cycle.
 The following are not done or not in the model, with their reasons.
 
 * The figures of section 5 come from the logic and the DCO as they stood at
-  those runs, and must be run again when either changes.
+  that run, and must be run again when either changes.
 * The detector model decides at zero offset. Its 1 ps history dependence
   and the metastable window are measured, printed and written to the case
   files, but they are not in the model.
 * The cold-start sweep with targets at 0, ±0.25 and ±0.45 of a band step
-  from mid-scale (mamspineclock design review record, R3) is not run. The
-  targets are those that N gives on the fitted curves, and the sweep would
-  take another 30 to 60 CPU minutes a corner.
+  (mamspineclock design review record, R3) is run in the logic bench on the
+  fitted curves (its residual cases), not in this bench, whose targets are
+  those that N gives on the fitted curves. Here it would take another 30 to
+  60 CPU minutes a corner.
 * At ss the bank runs resolve a single unit to 17 to 19 %, so the
   single-bit weights there show nothing finer than that.
 * The tuning curves come from open-loop runs of 2 cycles with the dco

@@ -36,50 +36,63 @@ SystemVerilog that ngspice co-simulates through d_cosim.
 
 ## 2 Results
 
-The table below holds the figures of the last whole sign-off run, at the
-typical corner unless a corner is named. Each figure names the bench that
-made it and whether it comes from transistors or from the behavioural model.
-Rows that are not met, or not yet measured, are listed in signoff/pending.
-The dco and spine figures come from one whole `signoff run` of the project at
-the three corners, and the loop figures from `signoff sim` of the loop bench
-at the three corners after the last change to the loop.
+The table below holds the figures of one whole `.ci/run` of commit 4b8062d
+on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
+Each figure names the bench that made it and whether it comes from
+transistors or from the behavioural model fitted to the corner's own
+blocks, and the three values are those of tt_0p70v_25c, ss_0p665v_125c and
+ff_0p735v_m40c. Rows that are not met, or not built yet, are listed in
+signoff/pending, which CI prints.
 
-The loop bench takes the specification's two-run form, because a 60-cycle
-run of the whole transistor deck needs about 90 CPU minutes at the bench's
-tolerances. The settling run starts 10 ps from lock on the behavioural DCO
-and divider, fitted to the DCO runs of the same corner, with the logic
-co-simulated. The transistor runs start in lock from codes that a frozen
-five-cycle run of the whole deck has measured, one for 40 cycles that gives
-the count, the sign of the correction and the limit cycle, and one with a
-2-LSB step at cycle 10. Every analog block, the spine with its far-end pair,
-and the logic through d_cosim are in the transistor runs.
+The loop bench takes the specification's two-run form. Lock is judged in a
+320-cycle settling run of the behavioural loop fitted at the corner, with
+the logic co-simulated and ring noise on, by the logic's own lock output.
+Transistor runs of the whole deck start at the detector's balance from
+codes that a frozen six-cycle run has measured: a 40-cycle hold run gives
+the count, the sign of the correction, the limit cycle and the power, and
+a step run with a 2-LSB fine-code offset at cycle 10 is compared with the
+same step on the model, after the open-loop ramp is taken off. Every
+analog block, the spine with its far-end pair, and the logic through
+d_cosim are in the transistor runs.
 
-| figure | value | limit | bench, run |
+| figure | value, tt / ss / ff | limit | bench and run |
 |---|---|---|---|
-| dco.f_low_ghz, lowest band at its slowest code | 2.461 / 1.421 / 4.420 | at most 5.0 | dco bench, transistors, tt / ss / ff |
-| dco.f_high_ghz, highest band at its fastest code | 12.54 / 7.751 / 20.42 | at least 6.5 | dco bench, transistors, tt / ss / ff |
-| dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 58.8 / 53.1 / 51.0 | at least 10 | dco bench, transistors, tt / ss / ff |
-| fine LSB over the bands in use (MHz) | 0.65 to 1.17 / 0.98 to 1.60 / 0.41 to 0.71 | | dco bench, transistors, tt / ss / ff |
-| proportional cell step over the bands in use (MHz) | 0.53 to 0.94 / 0.78 to 1.21 / 0.31 to 0.56 | | dco bench, transistors, tt / ss / ff |
-| DCO and bias power near 6.5 GHz (mW) | 1.26 / 0.79 / 2.00 | | dco bench, transistors, tt / ss / ff |
-| spine.ja_peak_regen, far-end pair on | 1.006 / 1.056 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors, tt / ss / ff |
-| spine.ja_peak_plain, far-end pair off | 1.012 / 1.062 / 1.001 | printed beside it | spine bench, transistors, tt / ss / ff |
-| spine.duty_min_pct, 20 mismatch seeds, DCO to receivers | 46.45 / 46.32 / 46.50 | at least 47, not met | spine bench, transistors, tt / ss / ff |
-| spine.duty_max_pct, 20 mismatch seeds, DCO to receivers | 53.55 / 55.50 / 53.16 | at most 53, not met | spine bench, transistors, tt / ss / ff |
-| spine path power at 6.5 GHz (mW) | 0.93 | | spine bench, transistors, tt |
-| loop.locked, settling and holding at N = 26 | 1 | at least 1 | loop bench, tt: fitted-model settling run and transistor run in lock |
-| settle cycle from a 10 ps start | cycle 25 (start 10 ps from balance) | within 30 | loop bench, tt, settling run on the fitted model DCO and divider |
-| settle cycle and longest run, run in lock | cycle 11, longest run 6 after it | within 30, run of at most 16 | loop bench, tt, transistors |
-| loop.dj_pp_ps, limit cycle in tracking gear | 2.52 (ss 2.66, ff 1.96 from the same bench) | at most 10 | loop bench, tt, transistors |
-| loop.power_mw, PLL and spine at 6.5 GHz | 1.77 | at most 36 | loop bench, tt, transistors, with 0.5 mW for the logic as an estimate; the gate stays closed in this run, so the spine's 0.93 mW from the spine bench is not in it |
-| correction of a 2-LSB step after 20 cycles (open-loop ramp) | 7.1 ps of a 24.5 ps ramp corrected | | loop bench, tt, transistors |
-| CPU seconds a simulated ns, whole transistor deck | 24.5 at tt, 28.4 at ff | | loop bench, tt and ff, transistors, other benches sharing the machine |
+| dco.f_low_ghz, lowest band at its slowest code | 2.447 / 1.414 / 4.394 | at most 5.0 | dco bench, transistors |
+| dco.f_high_ghz, highest band at its fastest code | 12.40 / 7.670 / 20.19 | at least 6.5 | dco bench, transistors |
+| dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 61.57 / 53.10 / 55.76 | at least 10 | dco bench, transistors |
+| fine LSB over the bands in use (MHz) | 0.73 to 1.23 / 1.01 to 1.58 / 0.45 to 0.77 | | dco bench, transistors |
+| bank setting and its step over the bands in use (MHz) | 6 to 7, 0.52 to 0.75 / 5, 0.53 to 0.83 / 10 to 13, 0.55 to 0.76 | | dco bench, transistors |
+| edge step of the bank setting, every band in use and N (ps a cycle) | 0.414 to 0.491 / 0.430 to 0.488 / 0.428 to 0.478 | within ±15 % of 0.45 | dco bench, transistors |
+| frequency drift 150 ns after the 255 to 256 carry (LSB) | 0.022 / 0.009 / -0.001 | under 0.1 | dco bench, transistors |
+| largest single-code step of the fine bank (LSB) | 1.05 / 1.06 / 1.02 | | dco bench, transistors |
+| DCO and bias power near 6.5 GHz (mW) | 1.30 / 0.82 / 2.05 | | dco bench, transistors |
+| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 2.44 / 2.69 / 2.32 | at most 4.0 | model bench, fitted behavioural loop with the logic and ring noise |
+| model.track_bw_mhz, tracking gear, worst of N = 20, 23, 26 | 8.16 / 7.92 / 7.12 | at most 25 | model bench, fitted behavioural loop |
+| detector-input jitter behind that bandwidth, tone fitted out (ps rms) | 1.55 to 1.87 / 1.51 to 1.77 / 1.62 to 1.84 | | model bench, fitted behavioural loop |
+| logic.failures and logic.cases | 1 of 83 (search_slip_ss_n26_high) | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
+| logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
+| spine.ja_peak_regen, far-end pair on | 1.006 / 1.056 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors |
+| spine.ja_peak_plain, far-end pair off | 1.012 / 1.061 / 1.003 | printed beside it | spine bench, transistors |
+| spine.duty_min_pct, 20 mismatch seeds, DCO to receivers | 46.06 / 46.11 / 46.04 | at least 47, not met | spine bench, transistors |
+| spine.duty_max_pct, 20 mismatch seeds, DCO to receivers | 53.19 / 55.15 / 53.16 | at most 53, not met | spine bench, transistors |
+| spine path power at 6.5 GHz (mW) | 0.925 / 0.898 / 0.915 | | spine bench, transistors |
+| loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the fitted model, hold run on transistors |
+| settling run from 10 ps: balance reached, lock asserted, cycles held, loss-of-lock events | cycle 23, 68, 253, 0 / 23, 68, 253, 0 / 24, 68, 253, 0 | held at least 128 | loop bench, fitted behavioural loop with the logic and ring noise |
+| loop.dj_pp_ps, limit cycle in tracking gear | 2.49 / not printed / not printed | at most 10 | loop bench, transistor hold run; ss and ff hold fewer than three limit-cycle periods in 40 cycles (listed) |
+| loop.model_step_error_pct, 2-LSB step, correction after the open-loop ramp | 15.5 / 18.9 / 7.2 | at most 20 | loop bench, transistor step run against the fitted model |
+| step correction over 27 cycles, transistors and model (ps) | 10.33 and 11.93 / 18.56 and 15.05 / 11.26 and 12.08 | | loop bench, transistors and fitted model |
+| loop.power_mw, PLL at 6.5 GHz | 1.82 / 1.34 / 2.58 | at most 36 at tt | loop bench, transistor hold run with 0.5 mW for the logic as an estimate; the gate stays closed, so the spine's switching power is not in it (listed) |
+| CPU seconds a simulated ns, hold and step runs | 13.9 and 13.8 / 13.3 and 13.1 / 15.7 and 15.7 | | loop bench, wait4 of each run's own ngspice process |
+
+The tuning curves (doc/figures/dco_tuning.png) and the lock transient
+(doc/figures/lock_transient.png) are drawn by tools/plots.py from the tt
+runs of the dco and loop benches of the same CI run.
 
 ## 3 Building and testing
 
-The project needs the `signoff` command, which is installed on the machine and
-is the sign-off of this design. Only `SIGNOFF PASS` on the last line of its
-output is signed off; `SIGNOFF OPEN` means that every failure is on the
+The project needs the `signoff` command, which is installed on the machine
+and is the sign-off of this design. Only `SIGNOFF PASS` on the last line of
+its output is signed off; `SIGNOFF OPEN` means that every failure is on the
 pending list, and the design is not signed off while one is.
 
 The test command is
@@ -89,27 +102,47 @@ make test
 ```
 
 which runs the pytest suite and then `signoff run signoff/mamspineclock.toml`.
-`.ci/run` installs the packages first, builds the Verilog-A model and lints the
-RTL (`make build`), prints signoff/pending and calls `make test`. `make` runs
-the transistor loop at the typical corner and redraws the plots in
-doc/figures. `make dco-corners` runs the dco bench at the slow and fast
-corners.
+`.ci/run` installs the packages first, builds the Verilog-A model and lints
+the RTL (`make build`), prints signoff/pending and calls `make test`.
 
-On the 8-core machine of the last whole run, the dco and spine benches of all
-three corners finished within 30 minutes, while the loop benches ran beside
-them. The loop bench of one corner took about 50 minutes of wall time with
-the three corners running together, most of it in the 40-cycle transistor
-run. The wall time of a whole `.ci/run` with the final loop bench has not
-been measured yet.
+`make` runs the transistor loop and the dco bench at the typical corner,
+redraws the plots in doc/figures and prints every figure, and only then
+exits non-zero if a bench failed or a row that it prints was missed.
+`make dco-corners` runs the dco bench at the slow and fast corners, and
+`make crossings` runs the block benches once at the four crossings of
+supply, temperature and passives (design notes Crossings), outside CI.
+
+The whole `.ci/run` of commit 4b8062d on a clean clone, with an empty HOME,
+took 85 minutes on the 8-core machine, over the 75 minutes that the
+project allows itself. signoff starts eight bench jobs at once (here the
+dco and model benches at the three corners and the loop bench at tt and
+ss), and the loop bench's fast corner started only when the first of them
+ended, 23 minutes in. Its fit and calibrate runs then took 23 minutes in
+the crowd, and its two 40-cycle transistor runs about 42 more. The loop
+bench is 96 to 115 CPU minutes a corner, 60 % of the whole run's CPU, most
+of it in the hold and step runs at 13 to 16 CPU seconds a simulated
+nanosecond (each measured by wait4 of its own ngspice process). The
+overrun is listed in signoff/pending until the loop's transistor runs are
+made shorter or fewer.
+
+The CPU minutes of each bench and corner in that run are given below.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| dco | 29.5 | 25.6 | 34.6 |
+| model | 26.6 | 24.4 | 29.1 |
+| spine | 12.1 | 11.7 | 12.1 |
+| loop | 100.4 | 96.1 | 114.9 |
+| logic (no corner) | 0.5 | | |
 
 | tool | use |
 |---|---|
 | signoff | sign-off, runs every bench at every corner |
 | ngspice 45 | all circuit simulation, with the kit's BSIM-CMG model through OSDI |
-| Icarus Verilog | the loop logic inside ngspice (d_cosim) and the RTL testbench |
+| Icarus Verilog | the loop logic inside ngspice (d_cosim) and the reset test |
 | OpenVAF | the behavioural DCO of the model runs |
-| Verilator | RTL lint |
-| Python 3 with numpy and scipy | benches and the measurement library |
+| Verilator with g++ | RTL lint and the logic bench's closed-loop harness |
+| Python 3 with numpy and scipy | benches, tools and the measurement library |
 
 ## 4 Layout of the project
 
@@ -118,9 +151,10 @@ been measured yet.
 | blocks/ | one SPICE subcircuit a block |
 | rtl/ | loop logic, one module a file |
 | models/ | behavioural DCO in Verilog-A |
-| benches/ | bench scripts (dco, spine, loop) and the closed-loop deck writer |
+| benches/ | bench scripts (dco, spine, model, logic, loop), the block fits and the closed-loop deck writer |
 | mamspineclock/ | measurement library, DCO fit and ngspice runner |
 | sizing/ | gm/ID and inverter delay tables of the kit, and their generator |
-| tests/ | pytest suite and the RTL testbench |
+| tools/ | generators of the band table and the model case files, the crossing table, the plots |
+| tests/ | pytest suite; tests/cases holds the model case files that the logic bench reads |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review record, design notes and figures |
