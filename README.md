@@ -107,7 +107,10 @@ the RTL (`make build`), prints signoff/pending and calls `make test`.
 
 `make` runs the transistor loop and the dco bench at the typical corner,
 redraws the plots in doc/figures and prints every figure, and only then
-exits non-zero if a bench failed or a row that it prints was missed.
+exits non-zero if a bench failed or a row that it prints was missed. On a
+fresh clone of commit 56155cb it took 55 minutes on the otherwise idle
+machine, met every row that the two benches print at tt, redrew both plots
+and exited 0.
 `make dco-corners` runs the dco bench at the slow and fast corners, and
 `make crossings` runs the block benches once at the four crossings of
 supply, temperature and passives (design notes Crossings), outside CI.
