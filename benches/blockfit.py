@@ -88,7 +88,7 @@ def scratch_corner(name, process, vdd, temp, scale, folder, leaves):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.sp"
-    header.write_text(".include %s\n.temp %g\n.param vdd=%g rscale=%g cscale=%g\n"
+    header.write_text(".include %s\n.temp %g\n.param vdd=%g rscale=%g cscale=%g wire=1\n"
                       % (KIT / ("7nm_%s.pm" % process.upper()), temp, vdd, scale, scale))
     netlist = folder / "cells.sp"
     netlist.write_text("\n".join((spice.BLOCKS / ("%s.sp" % leaf)).read_text() for leaf in leaves))

@@ -397,9 +397,9 @@ class Nets:
 
 def header_lines(corner):
     if corner is not None:
-        return [".include %s" % corner.header, ".include %s" % corner.netlist]
+        return corner.header_lines()
     return [".include %s" % (KIT / "7nm_TT.pm"), ".temp 25",
-            ".param vdd=0.7 rscale=1 cscale=1"]
+            ".param vdd=0.7 rscale=1 cscale=1 wire=1"]
 
 
 def block_includes(setup, corner):

@@ -42,14 +42,14 @@ Nmn10  s2     late   vss    vss   nmos_lvt  nfin=2   $ mirror of Nmn8
 * ---------------------------------------------------------------------------
 * Local-net loads
 * ---------------------------------------------------------------------------
-Cdb     db     vss  {0.15f*cscale}
-Ctail   tail   vss  {0.15f*cscale}
-Cnl     nl     vss  {0.15f*cscale}
-Cnr     nr     vss  {0.15f*cscale}
-Csl     sl     vss  {0.15f*cscale}
-Csr     sr     vss  {0.15f*cscale}
-Cs1     s1     vss  {0.15f*cscale}
-Cs2     s2     vss  {0.15f*cscale}
-Cearly  early  vss  {0.15f*cscale}
-Clate   late   vss  {0.15f*cscale}
+Cdb     db     vss  {0.15f*wire*cscale}
+Ctail   tail   vss  {0.15f*wire*cscale}
+Cnl     nl     vss  {0.15f*wire*cscale}
+Cnr     nr     vss  {0.15f*wire*cscale}
+Csl     sl     vss  {0.15f*wire*cscale}
+Csr     sr     vss  {0.15f*wire*cscale}
+Cs1     s1     vss  {0.15f*wire*cscale}
+Cs2     s2     vss  {0.15f*wire*cscale}
+Cearly  early  vss  {0.15f*wire*cscale}
+Clate   late   vss  {0.15f*wire*cscale}
 .ends bbpd

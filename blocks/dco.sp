@@ -253,73 +253,73 @@ Ntn     tap ring2 vss vss            nmos_lvt nfin=4 $ drives a 6-fin divider cl
 * ---------------------------------------------------------------------------
 * Local nets
 * ---------------------------------------------------------------------------
-Cvring   vring  vss {0.15f*cscale}
-Cring1   ring1  vss {0.15f*cscale}
-Cring2   ring2  vss {0.15f*cscale}
-Cring3   ring3  vss {0.15f*cscale}
-Cbandn5  bandn5 vss {0.15f*cscale}
-Cbandn4  bandn4 vss {0.15f*cscale}
-Cbandn3  bandn3 vss {0.15f*cscale}
-Cbandn2  bandn2 vss {0.15f*cscale}
-Cbandn1  bandn1 vss {0.15f*cscale}
-Cbandn0  bandn0 vss {0.15f*cscale}
-Cxb1_5   xb1_5  vss {0.15f*cscale}
-Cxb1_4   xb1_4  vss {0.15f*cscale}
-Cxb1_3   xb1_3  vss {0.15f*cscale}
-Cxb1_2   xb1_2  vss {0.15f*cscale}
-Cxb1_1   xb1_1  vss {0.15f*cscale}
-Cxb1_0   xb1_0  vss {0.15f*cscale}
-Cxb2_5   xb2_5  vss {0.15f*cscale}
-Cxb2_4   xb2_4  vss {0.15f*cscale}
-Cxb2_3   xb2_3  vss {0.15f*cscale}
-Cxb2_2   xb2_2  vss {0.15f*cscale}
-Cxb2_1   xb2_1  vss {0.15f*cscale}
-Cxb2_0   xb2_0  vss {0.15f*cscale}
-Cxb3_5   xb3_5  vss {0.15f*cscale}
-Cxb3_4   xb3_4  vss {0.15f*cscale}
-Cxb3_3   xb3_3  vss {0.15f*cscale}
-Cxb3_2   xb3_2  vss {0.15f*cscale}
-Cxb3_1   xb3_1  vss {0.15f*cscale}
-Cxb3_0   xb3_0  vss {0.15f*cscale}
-Cfinen8  finen8 vss {0.15f*cscale}
-Cfinen7  finen7 vss {0.15f*cscale}
-Cfinen6  finen6 vss {0.15f*cscale}
-Cfinen5  finen5 vss {0.15f*cscale}
-Cfinen4  finen4 vss {0.15f*cscale}
-Cfinen3  finen3 vss {0.15f*cscale}
-Cfinen2  finen2 vss {0.15f*cscale}
-Cfinen1  finen1 vss {0.15f*cscale}
-Cfinen0  finen0 vss {0.15f*cscale}
-Cxf8     xf8    vss {0.15f*cscale}
-Cxf7     xf7    vss {0.15f*cscale}
-Cxf6     xf6    vss {0.15f*cscale}
-Cxf5     xf5    vss {0.15f*cscale}
-Cxf4     xf4    vss {0.15f*cscale}
-Cxf3     xf3    vss {0.15f*cscale}
-Cxf2     xf2    vss {0.15f*cscale}
-Cxf1     xf1    vss {0.15f*cscale}
-Cxf0     xf0    vss {0.15f*cscale}
-Csf8     sf8    vss {0.15f*cscale}
-Csf7     sf7    vss {0.15f*cscale}
-Csf6     sf6    vss {0.15f*cscale}
-Csf5     sf5    vss {0.15f*cscale}
-Csf4     sf4    vss {0.15f*cscale}
-Csf3     sf3    vss {0.15f*cscale}
-Csf2     sf2    vss {0.15f*cscale}
-Csf1     sf1    vss {0.15f*cscale}
-Csf0     sf0    vss {0.15f*cscale}
-Cpropn3  propn3 vss {0.15f*cscale}
-Cpropn2  propn2 vss {0.15f*cscale}
-Cpropn1  propn1 vss {0.15f*cscale}
-Cpropn0  propn0 vss {0.15f*cscale}
-Cxp3     xp3    vss {0.15f*cscale}
-Cxp2     xp2    vss {0.15f*cscale}
-Cxp1     xp1    vss {0.15f*cscale}
-Cxp0     xp0    vss {0.15f*cscale}
-Csp3     sp3    vss {0.15f*cscale}
-Csp2     sp2    vss {0.15f*cscale}
-Csp1     sp1    vss {0.15f*cscale}
-Csp0     sp0    vss {0.15f*cscale}
-Cout     out    vss {0.15f*cscale}
-Ctap     tap    vss {0.15f*cscale}
+Cvring   vring  vss {0.15f*wire*cscale}
+Cring1   ring1  vss {0.15f*wire*cscale}
+Cring2   ring2  vss {0.15f*wire*cscale}
+Cring3   ring3  vss {0.15f*wire*cscale}
+Cbandn5  bandn5 vss {0.15f*wire*cscale}
+Cbandn4  bandn4 vss {0.15f*wire*cscale}
+Cbandn3  bandn3 vss {0.15f*wire*cscale}
+Cbandn2  bandn2 vss {0.15f*wire*cscale}
+Cbandn1  bandn1 vss {0.15f*wire*cscale}
+Cbandn0  bandn0 vss {0.15f*wire*cscale}
+Cxb1_5   xb1_5  vss {0.15f*wire*cscale}
+Cxb1_4   xb1_4  vss {0.15f*wire*cscale}
+Cxb1_3   xb1_3  vss {0.15f*wire*cscale}
+Cxb1_2   xb1_2  vss {0.15f*wire*cscale}
+Cxb1_1   xb1_1  vss {0.15f*wire*cscale}
+Cxb1_0   xb1_0  vss {0.15f*wire*cscale}
+Cxb2_5   xb2_5  vss {0.15f*wire*cscale}
+Cxb2_4   xb2_4  vss {0.15f*wire*cscale}
+Cxb2_3   xb2_3  vss {0.15f*wire*cscale}
+Cxb2_2   xb2_2  vss {0.15f*wire*cscale}
+Cxb2_1   xb2_1  vss {0.15f*wire*cscale}
+Cxb2_0   xb2_0  vss {0.15f*wire*cscale}
+Cxb3_5   xb3_5  vss {0.15f*wire*cscale}
+Cxb3_4   xb3_4  vss {0.15f*wire*cscale}
+Cxb3_3   xb3_3  vss {0.15f*wire*cscale}
+Cxb3_2   xb3_2  vss {0.15f*wire*cscale}
+Cxb3_1   xb3_1  vss {0.15f*wire*cscale}
+Cxb3_0   xb3_0  vss {0.15f*wire*cscale}
+Cfinen8  finen8 vss {0.15f*wire*cscale}
+Cfinen7  finen7 vss {0.15f*wire*cscale}
+Cfinen6  finen6 vss {0.15f*wire*cscale}
+Cfinen5  finen5 vss {0.15f*wire*cscale}
+Cfinen4  finen4 vss {0.15f*wire*cscale}
+Cfinen3  finen3 vss {0.15f*wire*cscale}
+Cfinen2  finen2 vss {0.15f*wire*cscale}
+Cfinen1  finen1 vss {0.15f*wire*cscale}
+Cfinen0  finen0 vss {0.15f*wire*cscale}
+Cxf8     xf8    vss {0.15f*wire*cscale}
+Cxf7     xf7    vss {0.15f*wire*cscale}
+Cxf6     xf6    vss {0.15f*wire*cscale}
+Cxf5     xf5    vss {0.15f*wire*cscale}
+Cxf4     xf4    vss {0.15f*wire*cscale}
+Cxf3     xf3    vss {0.15f*wire*cscale}
+Cxf2     xf2    vss {0.15f*wire*cscale}
+Cxf1     xf1    vss {0.15f*wire*cscale}
+Cxf0     xf0    vss {0.15f*wire*cscale}
+Csf8     sf8    vss {0.15f*wire*cscale}
+Csf7     sf7    vss {0.15f*wire*cscale}
+Csf6     sf6    vss {0.15f*wire*cscale}
+Csf5     sf5    vss {0.15f*wire*cscale}
+Csf4     sf4    vss {0.15f*wire*cscale}
+Csf3     sf3    vss {0.15f*wire*cscale}
+Csf2     sf2    vss {0.15f*wire*cscale}
+Csf1     sf1    vss {0.15f*wire*cscale}
+Csf0     sf0    vss {0.15f*wire*cscale}
+Cpropn3  propn3 vss {0.15f*wire*cscale}
+Cpropn2  propn2 vss {0.15f*wire*cscale}
+Cpropn1  propn1 vss {0.15f*wire*cscale}
+Cpropn0  propn0 vss {0.15f*wire*cscale}
+Cxp3     xp3    vss {0.15f*wire*cscale}
+Cxp2     xp2    vss {0.15f*wire*cscale}
+Cxp1     xp1    vss {0.15f*wire*cscale}
+Cxp0     xp0    vss {0.15f*wire*cscale}
+Csp3     sp3    vss {0.15f*wire*cscale}
+Csp2     sp2    vss {0.15f*wire*cscale}
+Csp1     sp1    vss {0.15f*wire*cscale}
+Csp0     sp0    vss {0.15f*wire*cscale}
+Cout     out    vss {0.15f*wire*cscale}
+Ctap     tap    vss {0.15f*wire*cscale}
 .ends dco

@@ -30,15 +30,15 @@ Nmn3   fb   fbb   vss  vss  nmos_lvt  nfin=4   $ matches Nmp3
 * ---------------------------------------------------------------------------
 * Local-net loads
 * ---------------------------------------------------------------------------
-Crestartb  restartb  vss  {0.15f*cscale}
-Cmod1      mod1      vss  {0.15f*cscale}
-Cmod2      mod2      vss  {0.15f*cscale}
-Cmod3      mod3      vss  {0.15f*cscale}
-Cck1       ck1       vss  {0.15f*cscale}
-Cck2       ck2       vss  {0.15f*cscale}
-Cck3       ck3       vss  {0.15f*cscale}
-Cck4       ck4       vss  {0.15f*cscale}
-Cmod0      mod0      vss  {0.15f*cscale}
-Cfbb       fbb       vss  {0.15f*cscale}
-Cfb        fb        vss  {0.15f*cscale}
+Crestartb  restartb  vss  {0.15f*wire*cscale}
+Cmod1      mod1      vss  {0.15f*wire*cscale}
+Cmod2      mod2      vss  {0.15f*wire*cscale}
+Cmod3      mod3      vss  {0.15f*wire*cscale}
+Cck1       ck1       vss  {0.15f*wire*cscale}
+Cck2       ck2       vss  {0.15f*wire*cscale}
+Cck3       ck3       vss  {0.15f*wire*cscale}
+Cck4       ck4       vss  {0.15f*wire*cscale}
+Cmod0      mod0      vss  {0.15f*wire*cscale}
+Cfbb       fbb       vss  {0.15f*wire*cscale}
+Cfb        fb        vss  {0.15f*wire*cscale}
 .ends divider

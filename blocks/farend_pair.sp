@@ -28,9 +28,9 @@ Nmn4   ftp    regen_en  vss   vss   nmos_lvt  nfin=16  $ mirror of Nmn2
 * ---------------------------------------------------------------------------
 * Local-net loads
 * ---------------------------------------------------------------------------
-Cenb   enb    vss   {0.15f*cscale}
-Chdn   hdn    vss   {0.15f*cscale}
-Cftn   ftn    vss   {0.15f*cscale}
-Chdp   hdp    vss   {0.15f*cscale}
-Cftp   ftp    vss   {0.15f*cscale}
+Cenb   enb    vss   {0.15f*wire*cscale}
+Chdn   hdn    vss   {0.15f*wire*cscale}
+Cftn   ftn    vss   {0.15f*wire*cscale}
+Chdp   hdp    vss   {0.15f*wire*cscale}
+Cftp   ftp    vss   {0.15f*wire*cscale}
 .ends farend_pair

@@ -4,5 +4,5 @@
 .subckt farend_rx in out vdd vss
 Nmp1   out   in    vdd   vdd   pmos_lvt  nfin=16  $ fanout 2.5 into the 4 fF of taps
 Nmn1   out   in    vss   vss   nmos_lvt  nfin=16  $ matches Nmp1
-Cout   out   vss   {0.15f*cscale}
+Cout   out   vss   {0.15f*wire*cscale}
 .ends farend_rx

@@ -61,14 +61,14 @@ Nmn8   outp  outn  vss   vss   nmos_lvt  nfin=1   $ mirror of Nmn7
 * Local-net loads
 * ---------------------------------------------------------------------------
 * Latch outputs carry their load inside gate_latch.
-Ceng   eng       vss   {0.15f*cscale}
-Cengb  engb      vss   {0.15f*cscale}
-Cpa    pa        vss   {0.15f*cscale}
-Cpst   pst       vss   {0.15f*cscale}
-Cna    na        vss   {0.15f*cscale}
-Cnst   nst       vss   {0.15f*cscale}
-Coutp  outp      vss   {0.15f*cscale}
-Coutn  outn      vss   {0.15f*cscale}
+Ceng   eng       vss   {0.15f*wire*cscale}
+Cengb  engb      vss   {0.15f*wire*cscale}
+Cpa    pa        vss   {0.15f*wire*cscale}
+Cpst   pst       vss   {0.15f*wire*cscale}
+Cna    na        vss   {0.15f*wire*cscale}
+Cnst   nst       vss   {0.15f*wire*cscale}
+Coutp  outp      vss   {0.15f*wire*cscale}
+Coutn  outn      vss   {0.15f*wire*cscale}
 .ends gate
 
 * ---------------------------------------------------------------------------
@@ -83,7 +83,7 @@ Nmp3   q     qb    vdd   vdd   pmos_lvt  nfin=1   $ drives the next latch, a buf
 Nmn3   q     qb    vss   vss   nmos_lvt  nfin=1   $ drives the next latch, a buffer or the pair enable
 Nmn4   x     clkb  q     vss   nmos_lvt  nfin=1   $ keeper pass gate, minimum
 Nmp4   x     clk   q     vdd   pmos_lvt  nfin=1   $ keeper pass gate, minimum
-Cx     x     vss   {0.15f*cscale}
-Cq     q     vss   {0.15f*cscale}
-Cqb    qb    vss   {0.15f*cscale}
+Cx     x     vss   {0.15f*wire*cscale}
+Cq     q     vss   {0.15f*wire*cscale}
+Cqb    qb    vss   {0.15f*wire*cscale}
 .ends gate_latch

@@ -26,10 +26,10 @@ Nmn6   linen  n2    vss   vss   nmos_lvt  nfin=128  $ mirror of Nmn3
 * ---------------------------------------------------------------------------
 * Local-net loads
 * ---------------------------------------------------------------------------
-Cp1    p1     vss   {0.15f*cscale}
-Cp2    p2     vss   {0.15f*cscale}
-Cn1    n1     vss   {0.15f*cscale}
-Cn2    n2     vss   {0.15f*cscale}
-Clinep linep  vss   {0.15f*cscale}
-Clinen linen  vss   {0.15f*cscale}
+Cp1    p1     vss   {0.15f*wire*cscale}
+Cp2    p2     vss   {0.15f*wire*cscale}
+Cn1    n1     vss   {0.15f*wire*cscale}
+Cn2    n2     vss   {0.15f*wire*cscale}
+Clinep linep  vss   {0.15f*wire*cscale}
+Clinen linen  vss   {0.15f*wire*cscale}
 .ends spine_driver

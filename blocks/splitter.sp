@@ -32,8 +32,8 @@ Nmn6   outp  outn  vss   vss   nmos_lvt  nfin=1   $ mirror of Nmn5
 * ---------------------------------------------------------------------------
 * Local-net loads
 * ---------------------------------------------------------------------------
-Cmid   mid   vss   {0.15f*cscale}
-Cpass  pass  vss   {0.15f*cscale}
-Coutp  outp  vss   {0.15f*cscale}
-Coutn  outn  vss   {0.15f*cscale}
+Cmid   mid   vss   {0.15f*wire*cscale}
+Cpass  pass  vss   {0.15f*wire*cscale}
+Coutp  outp  vss   {0.15f*wire*cscale}
+Coutn  outn  vss   {0.15f*wire*cscale}
 .ends splitter

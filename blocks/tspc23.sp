@@ -57,21 +57,21 @@ Nmn15  modout modoutb  vss    vss   nmos_lvt  nfin=1   $ matches Nmp15
 * ---------------------------------------------------------------------------
 * Local-net loads
 * ---------------------------------------------------------------------------
-Ca1      a1       vss  {0.15f*cscale}
-Ca2      a2       vss  {0.15f*cscale}
-Ca3      a3       vss  {0.15f*cscale}
-Ca4      a4       vss  {0.15f*cscale}
-Ca5      a5       vss  {0.15f*cscale}
-Ca6      a6       vss  {0.15f*cscale}
-Cm1      m1       vss  {0.15f*cscale}
-Cm2      m2       vss  {0.15f*cscale}
-Cxa      xa       vss  {0.15f*cscale}
-Cya      ya       vss  {0.15f*cscale}
-Cxm      xm       vss  {0.15f*cscale}
-Cym      ym       vss  {0.15f*cscale}
-Cfoot    foot     vss  {0.15f*cscale}
-Cq       q        vss  {0.15f*cscale}
-Cmodoutb modoutb  vss  {0.15f*cscale}
-Cout     out      vss  {0.15f*cscale}
-Cmodout  modout   vss  {0.15f*cscale}
+Ca1      a1       vss  {0.15f*wire*cscale}
+Ca2      a2       vss  {0.15f*wire*cscale}
+Ca3      a3       vss  {0.15f*wire*cscale}
+Ca4      a4       vss  {0.15f*wire*cscale}
+Ca5      a5       vss  {0.15f*wire*cscale}
+Ca6      a6       vss  {0.15f*wire*cscale}
+Cm1      m1       vss  {0.15f*wire*cscale}
+Cm2      m2       vss  {0.15f*wire*cscale}
+Cxa      xa       vss  {0.15f*wire*cscale}
+Cya      ya       vss  {0.15f*wire*cscale}
+Cxm      xm       vss  {0.15f*wire*cscale}
+Cym      ym       vss  {0.15f*wire*cscale}
+Cfoot    foot     vss  {0.15f*wire*cscale}
+Cq       q        vss  {0.15f*wire*cscale}
+Cmodoutb modoutb  vss  {0.15f*wire*cscale}
+Cout     out      vss  {0.15f*wire*cscale}
+Cmodout  modout   vss  {0.15f*wire*cscale}
 .ends tspc23

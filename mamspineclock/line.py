@@ -97,19 +97,19 @@ def _statements(path):
 
 
 def _parameters(tokens, parameters):
-    # First definition wins, so the caller's rscale and cscale override a
+    # First definition wins, so the caller's rscale, cscale and wire override a
     # .param of the same name in the file.
     text = " ".join(tokens)
     for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", text):
         parameters.setdefault(name.lower(), evaluate(value, parameters))
 
 
-def read_ladder(path, subckt, rscale=1.0, cscale=1.0):
-    """R and C elements of one subcircuit, values evaluated."""
+def read_ladder(path, subckt, rscale=1.0, cscale=1.0, wire=1.0):
+    """R and C elements of one subcircuit, values evaluated at a wire-load scale."""
     path = Path(path)
     if not path.is_file():
         raise ValueError("%s: no such file" % path)
-    parameters = {"rscale": float(rscale), "cscale": float(cscale)}
+    parameters = {"rscale": float(rscale), "cscale": float(cscale), "wire": float(wire)}
     ladder = None
     for statement in _statements(path):
         tokens = TOKEN.findall(statement)

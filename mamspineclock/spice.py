@@ -33,6 +33,7 @@ class Corner:
     header: Path
     netlist: Path
     workdir: Path
+    wire: float = 1.0
 
     @classmethod
     def from_env(cls):
@@ -51,15 +52,26 @@ class Corner:
             header=Path(os.environ["SIGNOFF_HEADER"]),
             netlist=Path(os.environ["SIGNOFF_NETLIST"]),
             workdir=Path(os.environ["SIGNOFF_DIR"]),
+            wire=float(os.environ.get("SIGNOFF_WIRE", "1")),
         )
         for path in (corner.header, corner.netlist):
             if not path.is_file():
                 raise SimulationError("missing %s" % path)
         return corner
 
+    def header_lines(self):
+        """Corner header and leaf cells, with the wire-load scale of the run.
+
+        The blocks scale every local-net load and the spine line's R and C
+        by wire. signoff puts it in the header only when a run sets it (the
+        doubled wire-load study), so it is given here for every run.
+        """
+        return [".include %s" % self.header, ".param wire=%g" % self.wire,
+                ".include %s" % self.netlist]
+
     def includes(self, *blocks):
         """Deck lines for the corner header, the leaf cells and upper levels."""
-        lines = [".include %s" % self.header, ".include %s" % self.netlist]
+        lines = self.header_lines()
         lines += [".include %s" % (BLOCKS / ("%s.sp" % block)) for block in blocks]
         return "\n".join(lines)
 

@@ -124,13 +124,21 @@ def test_spine_line(rscale, cscale):
     assert result.elmore == pytest.approx(SPINE_ELMORE * rscale * cscale, rel=1e-12)
 
 
+def test_spine_line_doubled_wire_load():
+    ladder = read_ladder(SPINE_LINE, "spine_line", wire=2.0)
+    result = line_rc(ladder, "a", "b")
+    assert result.resistance == pytest.approx(500.0, rel=1e-12)
+    assert result.capacitance == pytest.approx(200e-15, rel=1e-12)
+    assert result.elmore == pytest.approx(4 * SPINE_ELMORE, rel=1e-12)
+
+
 def test_spine_line_elmore_matches_ngspice(tmp_path):
     """Low-frequency group delay of the open line equals its Elmore delay."""
     assert shutil.which("ngspice"), "ngspice is needed for this check"
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / "line.sp").write_text(
         "spine line group delay\n"
-        ".param rscale=1.2 cscale=0.8\n"
+        ".param rscale=1.2 cscale=0.8 wire=1\n"
         ".include %s\n"
         "V1 a 0 DC 0 AC 1\n"
         "X1 a b 0 spine_line\n"
