@@ -6,7 +6,7 @@ TYPICAL := tt_0p70v_25c
 SIM     := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all build test pytest signoff loop dco-corners crossings clean
+.PHONY: all build test pytest signoff loop dco-corners crossings wire-loads clean
 
 # ---------------------------------------------------------------------------
 # Main job: the transistor loop at typical and its plots
@@ -82,6 +82,31 @@ crossings:
 	    names="$$names $$name"; \
 	done; \
 	$(PYTHON) tools/crossings.py --root build/crossings --out build/crossings/table.txt $$names
+
+# Nothing analog is drawn on ASAP7, so the doubled wire-load study stands in
+# for layout. Each bench with analog rows is rerun with wire=2 at typical and
+# at the worst corner of each of its rows, which the script takes from the
+# nominal whole run of the same commit before any run starts. The runs go
+# side by side, as in signoff run, and every run is made even when one
+# fails. The script then writes the note and exits 1 when
+# a run is missing or garbled or the nominal run is of other block netlists,
+# and 0 with missed rows listed.
+NOMINAL   := $(SIM)/mamspineclock/spec/values.csv
+WIRELOADS := build/wireloads
+
+wire-loads:
+	@runs=$$($(PYTHON) tools/wire_loads.py --nominal $(NOMINAL) corners) || exit 1; \
+	mkdir -p $(WIRELOADS); \
+	for run in $$runs; do \
+	    bench=$${run%%/*}; corner=$${run#*/}; folder=$(WIRELOADS)/$${bench}_$$corner; \
+	    echo "wire=2: $$bench bench at $$corner"; \
+	    rm -rf $$folder; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --at wire=2 --out $$folder \
+	        < /dev/null > $$folder.log 2>&1 & \
+	done; \
+	wait; \
+	$(PYTHON) tools/wire_loads.py --nominal $(NOMINAL) table --root $(WIRELOADS) \
+	    --commit $$(git rev-parse --short HEAD) --out doc/notes/wire_loads.rst
 
 clean:
 	rm -rf build

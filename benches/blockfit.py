@@ -24,6 +24,7 @@ FINE_MIDDLE   = 256
 CURVE_CODES   = (0, 256, 511)
 CURVE_SETTLE  = 2
 CURVE_CYCLES  = 2
+STEP_SETTLE   = 1
 BANK_SETTLE   = 2
 BANK_CYCLES   = 16
 BANK_TARGETS  = (5.0e9, 5.75e9, 6.5e9)
@@ -34,6 +35,8 @@ REF_PERIOD    = 4e-9
 EDGE          = 15e-12
 START_CYCLES  = 15
 FB_PERIODS    = 2
+# clock periods after the last counted one, for the FB delay and a late edge
+DIVIDER_TAIL  = 3
 # N = 20 at 5.0 GHz and N = 26 at 6.5 GHz, one divider a deck
 DIVIDER_CASES = ((5.0e9, (4,)), (6.5e9, (10,)))
 SEARCH_STEPS  = 12
@@ -41,9 +44,10 @@ SLOW_FACTOR   = 2.0
 SEEDS         = [1, 2, 3, 4, 5]
 SIGMA_VT      = 0.010
 
-# White frequency noise of the ring, -85 dBc/Hz at 1 MHz from 6 GHz
-# (c = 8.8e-17 s), as rms phase a reference cycle.
-NOISE_RMS     = 0.59e-12
+# White frequency noise of the ring as rms phase a reference cycle, from
+# the worst corner's jitter estimate (-86.17 dBc/Hz at 1 MHz from 6 GHz):
+# model bench, ss_0p665v_125c, run folder /tmp/mamspine/s5/jitter/model_ss.
+NOISE_RMS     = 0.518e-12
 
 
 class CheckError(RuntimeError):
@@ -154,7 +158,7 @@ def divider_deck(corner, frequency, programs, name):
     period = 1.0 / frequency
     # release while in is low, so the next rising in edge is the first counted
     release = math.ceil(1e-9 / period) * period + 0.1 * period
-    longest = START_CYCLES + (FB_PERIODS + 1.5) * (16 + max(programs))
+    longest = START_CYCLES + FB_PERIODS * (16 + max(programs)) + DIVIDER_TAIL
     stop = whole_ps(release + longest * period)
     # The dynamic nodes leave no operating point at the cold corner, so the
     # supplies ramp up from zero with restart already asserted.
@@ -528,17 +532,11 @@ def phase_cpu(function, *args):
                     + (after.children_system - before.children_system))
 
 
-def curve_runs(bands, codes=CURVE_CODES):
-    return [(band, code, 0) for band in bands for code in codes]
-
-
 def measure_curves(corner, bands=range(BANDS), codes=CURVE_CODES):
-    """Fit f = 1 / (a + b code) of each band from the dco bench's deck."""
+    """Fit f = 1 / (a + b code) of each band from the dco bench's staircase."""
     bands = list(bands)
-    runs = curve_runs(bands, codes)
-    groups = dco_bench.grouped(runs, BANDS_PER_DECK * len(codes))
-    dco_bench.simulate(corner, "model_curve", groups, CURVE_SETTLE + CURVE_CYCLES)
-    results = {run: dco_bench.measure_run(corner, run, CURVE_SETTLE, CURVE_CYCLES) for run in runs}
+    results = dco_bench.run_curves(corner, "model_curve", bands, codes, CURVE_SETTLE, CURVE_CYCLES,
+                                   STEP_SETTLE, CURVE_CYCLES)
     fits = {}
     for band in bands:
         points = [results[(band, code, 0)] for code in codes]
@@ -555,11 +553,18 @@ def bank_pins():
     return pins
 
 
-def bank_settings(bits):
-    """Bank codes that measure each bit alone and the whole bank."""
+def bank_settings(bits, single_bits=True):
+    """Bank codes that measure each bit alone and the whole bank.
+
+    Without single_bits only code 0 and the whole bank are run, which is
+    all that the unit needs.
+    """
+    full = (1 << bits) - 1
+    if not single_bits:
+        return [0, full]
     settings = [0] + [1 << bit for bit in range(bits)]
     if bits > 1:
-        settings.append((1 << bits) - 1)
+        settings.append(full)
     return settings
 
 

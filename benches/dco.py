@@ -6,6 +6,7 @@ import csv
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,7 @@ from mamspineclock import dcofit, measure, spice, waveform
 # ---------------------------------------------------------------------------
 
 BANDS           = 64
-FINE_CODES      = (0, 256, 511)
+FINE_CODES      = (0, 511)
 PROP_FINE       = dcofit.MID_CODE
 RANGE_HZ        = (5.0e9, 6.5e9)
 PRESET_HZ       = (5.0e9, 6.5e9)
@@ -28,13 +29,19 @@ LINE_FF         = 2
 STEPS_PER_CYCLE = 50
 RELTOL          = 1e-4
 TIME_MARGIN     = 1.2
-BANDS_PER_DECK  = 4
-WORKERS         = 3
+# The drift deck alone sets the bench's wall time, so a third worker
+# would only crowd the shared cores.
+WORKERS         = 2
 
-# A run of about 7 cycles costs 4 to 5 s of CPU at typical, so the tuning
-# curves take short runs.
+# Tuning curves run one transient a band, the fine code stepping from
+# code to code. Only the first code carries the start-up, and a code
+# change settles within a cycle. A cycle costs about 0.5 s of CPU.
 CURVE_SETTLE    = 2
 CURVE_CYCLES    = 3
+STEP_SETTLE     = 1
+STEP_CYCLES     = 2
+STEP_MARGIN     = 1.1
+CODE_EDGE       = 20e-12
 
 # Proportional bank and its table
 PROP_BITS       = 4
@@ -48,7 +55,7 @@ DIVIDES         = range(20, 27)
 # 150 ns after the 255 to 256 carry for the drift. At reltol 1e-4 the time
 # steps of a settled ring never repeat and 10 ns windows wander by up to
 # 180 kHz at ff; at 3e-5 they lock, for 1.4 times the CPU.
-PROBE_HZ        = (5.0e9, 5.75e9, 6.5e9)
+PROBE_HZ        = (5.0e9, 6.5e9)
 SEQUENCE_RELTOL = 3e-5
 START_CYCLES    = 70
 BANK_SETTLE     = 3
@@ -164,6 +171,16 @@ def deck(corner, title, runs, cycles):
     return "\n".join(lines), stops
 
 
+def run_decks(jobs):
+    """Run (deck, name, folder, stop_time) tuples, printing each run's own CPU."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda job: spice.run_deck_timed(*job), jobs))
+    for (_, name, _, _), (_, _, seconds) in zip(jobs, results):
+        print("# cpu %s %.2f s" % (name, seconds))
+    sys.stdout.flush()
+    return [(figures, text) for figures, text, _ in results]
+
+
 def simulate(corner, name, groups, cycles):
     """Run the groups of runs, one deck each, and check every stop time."""
     jobs, stops = [], []
@@ -171,13 +188,135 @@ def simulate(corner, name, groups, cycles):
         text, stop = deck(corner, "dco bench %s %d" % (name, number), runs, cycles)
         jobs.append((text, "%s_%02d" % (name, number), corner.workdir, stop[-1]))
         stops.append(stop)
-    results = spice.run_many(jobs, WORKERS)
+    results = run_decks(jobs)
     for (figures, _), stop, (_, deck_name, _, _) in zip(results, stops, jobs):
         for index, wanted in enumerate(stop):
             end = figures.get("tran_end_%d" % index)
             if end is None or end < wanted * (1 - 1e-6):
                 raise spice.SimulationError("%s run %d stopped at %s of %g s"
                                             % (deck_name, index, end, wanted))
+
+
+# ---------------------------------------------------------------------------
+# Tuning curves
+# ---------------------------------------------------------------------------
+
+def code_sources(vdd, codes, changes):
+    """PWL source of each code pin: codes[0] from 0, codes[k] from changes[k-1]."""
+    if len(changes) != len(codes) - 1 or list(changes) != sorted(changes):
+        raise ValueError("need one rising change time for each code after the first")
+    sources = {}
+    for pin in CODE_PINS:
+        levels = [code[pin] for code in codes]
+        points = ["0 %g" % (vdd * levels[0])]
+        for start, before, after in zip(changes, levels[:-1], levels[1:]):
+            if before != after:
+                points += ["%.6g %g" % (start, vdd * before),
+                           "%.6g %g" % (start + CODE_EDGE, vdd * after)]
+        sources[pin] = "pwl(%s)" % " ".join(points) if len(points) > 1 else "%g" % (vdd * levels[0])
+    return sources
+
+
+def staircase(period, count, settle=CURVE_SETTLE, cycles=CURVE_CYCLES,
+              step_settle=STEP_SETTLE, step_cycles=STEP_CYCLES):
+    """Change times of a staircase of count codes and its stop time.
+
+    The first code holds the start-up, its settling and its cycles with the
+    margin of a single run. Each later code holds its own settling and
+    cycles with STEP_MARGIN, because the estimated period is that of the
+    slowest code.
+    """
+    if count < 1:
+        raise ValueError("a staircase needs at least one code")
+    changes, time = [], (settle + cycles + 1) * period * TIME_MARGIN
+    for _ in range(count - 1):
+        changes.append(float("%.6g" % time))
+        time += (step_settle + step_cycles + 1) * period * STEP_MARGIN
+    return changes, float("%.4g" % time)
+
+
+def staircase_deck(corner, title, band, codes, changes, stop, name):
+    """One transient of a band whose fine code steps through codes."""
+    sources = code_sources(corner.vdd, [pin_levels(band, code, 0) for code in codes], changes)
+    step = estimated_period(corner, band) / STEPS_PER_CYCLE
+    lines = fixture(corner, title, sources)
+    lines += ["tran %.4g %.6g 0 %.4g" % (step, stop, step),
+              "let ivdd = -i(Vdd)",
+              "wrdata %s v(out) ivdd" % name,
+              "let tran_last = time[length(time)-1]",
+              "echo \"tran_end = $&tran_last\"",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def staircase_figures(time, out, current, level, changes, settle=CURVE_SETTLE,
+                      cycles=CURVE_CYCLES, step_settle=STEP_SETTLE, step_cycles=STEP_CYCLES):
+    """Frequency, its standard error and the supply current of each code.
+
+    The first code is read from edge settle on, as a single run is. A later
+    code is read from the rising edges after its change has settled, and
+    every edge used must come before the next change.
+    """
+    edges = measure.crossings(time, out, level, "rise")
+    ends = list(changes) + [time[-1]]
+    starts = [None] + list(changes)
+    found = []
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        if start is None:
+            skip, count, inside = settle, cycles, edges
+        else:
+            skip, count = step_settle, step_cycles
+            inside = edges[edges > start + CODE_EDGE]
+        chosen = inside[skip:skip + count + 1]
+        if len(chosen) < count + 1 or chosen[-1] >= end:
+            raise spice.SimulationError("code %d of the staircase: %d edges before %.4g s"
+                                        % (index, int(np.sum(inside[skip:] < end)), end))
+        window = (time >= chosen[0]) & (time <= chosen[-1])
+        span = time[window][-1] - time[window][0]
+        charge = np.sum((current[window][1:] + current[window][:-1]) * np.diff(time[window])) / 2
+        found.append((measure.frequency(chosen), measure.frequency_resolution(chosen), charge / span))
+    return found
+
+
+def run_curves(corner, name, bands, codes, settle=CURVE_SETTLE, cycles=CURVE_CYCLES,
+               step_settle=STEP_SETTLE, step_cycles=STEP_CYCLES):
+    """Frequency, its standard error and the supply power of every band and code."""
+    jobs, plans = [], []
+    for band in bands:
+        changes, stop = staircase(estimated_period(corner, band), len(codes), settle, cycles,
+                                  step_settle, step_cycles)
+        deck_name = "%s_b%02d" % (name, band)
+        text = staircase_deck(corner, "dco bench %s band %d" % (name, band), band, codes,
+                              changes, stop, deck_name + ".dat")
+        jobs.append((text, deck_name, corner.workdir, stop))
+        plans.append((band, changes, deck_name))
+    run_decks(jobs)
+
+    results = {}
+    for band, changes, deck_name in plans:
+        data = waveform.read_wrdata(corner.workdir / (deck_name + ".dat"), ["out", "ivdd"])
+        found = staircase_figures(data["time"], data["out"], data["ivdd"], corner.vdd / 2,
+                                  changes, settle, cycles, step_settle, step_cycles)
+        for code, (frequency, resolution, current) in zip(codes, found):
+            results[(band, code, 0)] = (frequency, resolution, corner.vdd * current)
+    return results
+
+
+def band_line(codes, frequencies, errors):
+    """Period line of one band. Two codes give it exactly, more by least squares."""
+    if len(codes) != 2:
+        return dcofit.fit_band(codes, frequencies, errors)
+    (low, high), (f_low, f_high), (e_low, e_high) = codes, frequencies, errors
+    values = (f_low, f_high, e_low, e_high)
+    if not high > low or not all(math.isfinite(value) for value in values):
+        raise dcofit.FitError("need two rising codes and finite frequencies")
+    if min(f_low, f_high) <= 0 or min(e_low, e_high) < 0:
+        raise dcofit.FitError("frequencies must be positive and errors non-negative")
+    slope = (1 / f_high - 1 / f_low) / (high - low)
+    if slope >= 0:
+        raise dcofit.FitError("frequency does not rise with the fine code")
+    error = math.hypot(e_low / f_low ** 2, e_high / f_high ** 2) / (high - low)
+    return dcofit.BandFit(1 / f_low - slope * low, slope, error)
 
 
 # ---------------------------------------------------------------------------
@@ -221,15 +360,8 @@ def schedule(segments, period, drift):
 
 def sequence_deck(corner, title, band, segments, times, period, stop, name):
     """A deck whose code pins step through the segments at the given times."""
-    vdd = corner.vdd
-    sources = {}
-    for pin in CODE_PINS:
-        levels = [pin_levels(band, fine, prop)[pin] for fine, prop, _ in segments]
-        points = ["0 %g" % (vdd * levels[0])]
-        for (start, _), before, after in zip(times[1:], levels[:-1], levels[1:]):
-            if before != after:
-                points += ["%.6g %g" % (start, vdd * before), "%.6g %g" % (start + 20e-12, vdd * after)]
-        sources[pin] = "pwl(%s)" % " ".join(points) if len(points) > 1 else "%g" % (vdd * levels[0])
+    codes = [pin_levels(band, fine, prop) for fine, prop, _ in segments]
+    sources = code_sources(corner.vdd, codes, [start for start, _ in times[1:]])
     step = period / STEPS_PER_CYCLE
     lines = fixture(corner, title, sources, SEQUENCE_RELTOL)
     lines += ["tran %.4g %.6g 0 %.4g" % (step, stop, step),
@@ -259,7 +391,7 @@ def run_sequences(corner, probes, periods):
                              times, periods[band], stop, name + ".dat")
         jobs.append((text, name, corner.workdir, stop))
         plans.append((band, segments, times, name))
-    spice.run_many(jobs, WORKERS)
+    run_decks(jobs)
 
     results = {}
     for index, (band, segments, times, name) in enumerate(plans):
@@ -352,14 +484,12 @@ def main():
 
     # tuning curves of every band
     curve_runs = [(band, fine, 0) for band in range(BANDS) for fine in FINE_CODES]
-    groups = grouped(curve_runs, BANDS_PER_DECK * len(FINE_CODES))
-    simulate(corner, "curve", groups, CURVE_SETTLE + CURVE_CYCLES)
-    results = {run: measure_run(corner, run, CURVE_SETTLE, CURVE_CYCLES) for run in curve_runs}
+    results = run_curves(corner, "curve", range(BANDS), FINE_CODES)
     fits = {}
     for band in range(BANDS):
         runs = [(band, fine, 0) for fine in FINE_CODES]
-        fits[band] = dcofit.fit_band(FINE_CODES, [results[run][0] for run in runs],
-                                     [results[run][1] for run in runs])
+        fits[band] = band_line(FINE_CODES, [results[run][0] for run in runs],
+                               [results[run][1] for run in runs])
     in_use = [band for band in range(BANDS) if dcofit.reaches(fits[band].span(), *RANGE_HZ)]
     if not in_use:
         raise spice.SimulationError("no band reaches %g to %g Hz" % RANGE_HZ)
@@ -496,8 +626,8 @@ def main():
 
     # power near the top of the range
     band, fine = dcofit.preset(fits, PRESET_HZ[1])
-    nearest = min(FINE_CODES, key=lambda code: abs(code - fine))
-    spice.report("dco_power_mw", results[(band, nearest, 0)][2] * 1e3)
+    power = np.interp(fine, FINE_CODES, [results[(band, code, 0)][2] for code in FINE_CODES])
+    spice.report("dco_power_mw", power * 1e3)
 
     # cost
     spice.report("cpu_seconds", cpu_seconds() - cpu_start)
@@ -505,7 +635,7 @@ def main():
     spice.report("cpu_seconds_sequences", cpu_sequences)
     spice.report("curve_cycles", CURVE_CYCLES)
     spice.report("segment_cycles", SEGMENT_CYCLES)
-    spice.report("runs", len(curve_runs) + len(probes))
+    spice.report("runs", BANDS + len(probes))
 
 
 if __name__ == "__main__":

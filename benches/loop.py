@@ -19,10 +19,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blockfit  # noqa: E402
 import loopdeck  # noqa: E402
 import model  # noqa: E402
-from mamspineclock import dcofit, measure, spice  # noqa: E402
+from mamspineclock import dcofit, farend, measure, spice  # noqa: E402
 
 N                   = 26
 TRANSISTOR_RELTOL   = 1e-3
+# ngspice would cut trtol to 1 for the XSPICE devices. At 1 the deck ran
+# 25 % slower with the spine switching and drifted 0.05 ps a cycle from the
+# same deck with the gate closed, at 7 the two agree within 0.02 ps.
+XSPICE_TRTOL        = 7
 ALL_BLOCKS          = {"refbuf", "dco", "divider", "bbpd", "spine"}
 
 # settling run on the fitted model, ring noise on
@@ -189,12 +193,16 @@ def centred(fit, band, setting, integrator, target):
 # ---------------------------------------------------------------------------
 
 def transistor_setup(preset, cycles, fit=None, **extra):
-    """Whole transistor deck from the preset codes, loss-of-lock restart held."""
+    """Whole transistor deck from the preset codes, loss-of-lock restart held.
+
+    Lock is preset, so that the gate opens and the spine switches. The lock
+    and loss-of-lock detection still run.
+    """
     return loopdeck.LoopSetup(n=N, band=preset["band"], integrator=preset["integrator"], cell=0,
-                              track=True, hold_restart=True, cycles=cycles,
+                              track=True, preset_lock=True, hold_restart=True, cycles=cycles,
                               transistor=set(ALL_BLOCKS), fit=fit, lsb_hz=preset["lsb_hz"],
                               phase_error_ps=0.0, prop_step_lsb=preset["cell_lsb"],
-                              reltol=TRANSISTOR_RELTOL, **extra)
+                              reltol=TRANSISTOR_RELTOL, xspice_trtol=XSPICE_TRTOL, **extra)
 
 
 def concurrently(tasks):
@@ -217,15 +225,24 @@ def concurrently(tasks):
     return results
 
 
-def loop_runs(corner, jobs):
-    """Run {name: setup} at once, each in its own folder: {name: (rows, CPU s)}.
+def loop_runs(corner, jobs, chains=()):
+    """Run {name: setup}, each in its own folder: {name: (rows, CPU s)}.
 
-    Each CPU figure is the wait4 usage of that run's own ngspice process.
+    The runs named in one chain go one after another in one thread, and the
+    rest side by side. Each CPU figure is the wait4 usage of that run's own
+    ngspice process.
     """
-    def task(name, setup):
-        return lambda: loopdeck.simulate(corner.workdir / name, setup, corner)[::2]
+    def run(name):
+        return loopdeck.simulate(corner.workdir / name, jobs[name], corner)[::2]
 
-    return concurrently({name: task(name, setup) for name, setup in jobs.items()})
+    chained = {name for chain in chains for name in chain}
+    tasks = {name: (lambda name=name: {name: run(name)}) for name in jobs if name not in chained}
+    for chain in chains:
+        tasks[chain[0]] = lambda chain=chain: {name: run(name) for name in chain}
+    results = {}
+    for group in concurrently(tasks).values():
+        results.update(group)
+    return results
 
 
 def simulated_ns(setup):
@@ -397,6 +414,29 @@ def hold_figures(rows):
 
 
 # ---------------------------------------------------------------------------
+# Spine in the hold run
+# ---------------------------------------------------------------------------
+
+def gate_open_cycle(rows, opened):
+    """REF cycle in which the gate opened: the last logged REF edge before it."""
+    before = [int(row["cycle"]) for row in rows if row["ref_ns"] * 1e-9 <= opened]
+    if not before:
+        raise BenchError("the gate opened at %.4g s, before the first REF edge" % opened)
+    return max(before)
+
+
+def spine_run(folder, rows, setup):
+    """Far-end clock and switching check of a run with the spine on."""
+    try:
+        edges = farend.read_edges(Path(folder) / loopdeck.FAREND_EDGES)
+        figures = farend.spine_figures(edges, setup.stop_time, loopdeck.REF_PERIOD / setup.n)
+    except farend.FarEndError as error:
+        raise BenchError("%s: %s" % (folder, error)) from None
+    figures["gate_open_cycle"] = gate_open_cycle(rows, figures["gate_open"])
+    return figures
+
+
+# ---------------------------------------------------------------------------
 # Response to the 2-LSB frequency step
 # ---------------------------------------------------------------------------
 
@@ -500,6 +540,15 @@ def write_cycles(path, rows):
                              int(row["state"]), int(row["lock"]), int(row["lol"])])
 
 
+def write_spine(path, figures):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["name", "value"])
+        for name in ("gate_open_cycle", "gate_open", "far_edges", "dco_edges", "period_mean",
+                     "period_rms", "period_pp", "duty_pct", "delay"):
+            writer.writerow([name, "%.9g" % figures[name]])
+
+
 def report_cpu(name, seconds, setup=None):
     spice.report("cpu_seconds_%s" % name, seconds)
     if setup is not None:
@@ -558,13 +607,15 @@ def main():
     spice.report("calibration_lsb", (hold.integrator - preset["integrator"]) / 256)
 
     # hold and step runs, and the frozen runs that give the step's ramp
+    # The two short ramp runs take turns beside the hold and step runs, so
+    # that three ngspice processes run at once and the hold run still ends last.
     step = replace(hold, cycles=STEP_CYCLES,
                    writes=[(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & 0x3ff)])
     jobs = {"hold": hold}
     if not SLICE:
         jobs.update(step=step, ramp_low=loopdeck.frozen_setup(hold, cycles=RAMP_CYCLES),
                     ramp_high=loopdeck.frozen_setup(hold, STEP_LSB, RAMP_CYCLES))
-    runs = loop_runs(corner, jobs)
+    runs = loop_runs(corner, jobs, chains=[] if SLICE else [("ramp_low", "ramp_high")])
     rows_hold, cpu_hold = runs["hold"]
     write_cycles(corner.workdir / "loop_hold.csv", rows_hold)
     report_cpu("hold", cpu_hold, hold)
@@ -612,10 +663,28 @@ def main():
     else:
         print("# hold run: no limit-cycle window of %d periods after settling" % LIMIT_CYCLE_PERIODS)
     spice.report("locked", int(verdict["locked"] and held["count_ok"] and held["sign_ok"]))
-    power = loopdeck.supply_power(corner.workdir / "hold", corner.vdd)
+
+    # spine switching in the hold run, power and far-end clock
+    spine = spine_run(corner.workdir / "hold", rows_hold, hold)
+    write_spine(corner.workdir / "loop_hold_spine.csv", spine)
+    spice.report("lock_cycles_hold", sum(int(row["lock"]) for row in rows_hold))
+    spice.report("gate_open_cycle", spine["gate_open_cycle"])
+    spice.report("gate_open_ns", spine["gate_open"] * 1e9)
+    spice.report("farend_edges", spine["far_edges"])
+    spice.report("farend_dco_edges", spine["dco_edges"])
+    power, start, stop = loopdeck.switching_power(corner.workdir / "hold", corner.vdd)
+    spice.report("power_window_ns", (stop - start) * 1e9)
     spice.report("power_analog_mw", power * 1e3)
+    # The logic's share is an estimate until the OpenROAD flow gives its power.
     spice.report("power_logic_estimate_mw", loopdeck.LOGIC_POWER_ESTIMATE * 1e3)
     spice.report("power_mw", (power + loopdeck.LOGIC_POWER_ESTIMATE) * 1e3)
+    # A noiseless run, so the period spread is deterministic jitter
+    spice.report("farend_period_mean_ps", spine["period_mean"] * 1e12)
+    spice.report("farend_period_rms_ps", spine["period_rms"] * 1e12)
+    spice.report("farend_period_pp_ps", spine["period_pp"] * 1e12)
+    spice.report("farend_periods", spine["periods"])
+    spice.report("farend_duty_pct", spine["duty_pct"])
+    spice.report("farend_delay_ps", spine["delay"] * 1e12)
 
     # model hold and step runs from the transistors' codes, frequency and start
     rows_step, _ = runs["step"]

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockfit  # noqa: E402
-from mamspineclock import measure, waveform  # noqa: E402
+from mamspineclock import farend, measure, waveform  # noqa: E402
 from mamspineclock.spice import BLOCKS, ROOT, SimulationError  # noqa: E402
 
 RTL = ROOT / "rtl"
@@ -39,6 +39,8 @@ MODEL_MAX_STEP = 1e-9
 # delay. The REF corners bound that step to 10 ps in the behavioural loop.
 MODEL_LOGIC_DELAY = 10e-12
 SNAP_WINDOW = 15e-12
+FAREND_WAVES = "farend.txt"
+FAREND_EDGES = "farend_edges.txt"
 LOOP_BLOCKS = ("refbuf", "dco", "divider", "bbpd", "spine")
 LOGIC_INPUTS = ["ref", "rst", "fb", "early", "late"]
 CODE_BUS = (["band%d" % i for i in range(5, -1, -1)]
@@ -63,6 +65,7 @@ class LoopSetup:
     cell: int = 0
     preset_start: bool = True
     track: bool = True
+    preset_lock: bool = False
     hold_restart: bool = True
     gate_allow: bool = True
     regen: bool = True
@@ -74,6 +77,7 @@ class LoopSetup:
     bank: float = 0.0
     max_step: float = None
     reltol: float = 1e-4
+    xspice_trtol: float = None
     bridge_delay: float = 2e-12
     code_edge: float = 10e-12
     ref_shift: float = 0.0
@@ -125,12 +129,18 @@ class LoopSetup:
         return not {"dco", "divider", "bbpd"} & set(self.transistor)
 
     @property
+    def spine_switching(self):
+        """Lock preset, gate allowed and the loop running: the spine switches."""
+        return "spine" in self.transistor and self.preset_lock and self.gate_allow and not self.frozen
+
+    @property
     def stop_time(self):
         return (self.cycles + 1) * REF_PERIOD
 
     def control_word(self):
+        # Bit 6 is the reload strobe, never part of the reset word.
         bits = [not self.frozen, self.preset_start, self.track, self.hold_restart,
-                self.gate_allow, self.regen]
+                self.gate_allow, self.regen, False, self.preset_lock]
         return sum(1 << i for i, bit in enumerate(bits) if bit)
 
 
@@ -172,7 +182,7 @@ module loop_top (
     assign out_vector = {band, fine, prop, p, restart, en_req, regen_req, lock, cal_fail};
 
     pll_logic #(
-        .CONTROL_RESET    (6'd%(control)d),
+        .CONTROL_RESET    (8'd%(control)d),
         .DIVIDE_RESET     (5'd%(n)d),
         .BAND_RESET       (6'd%(band)d),
         .INTEGRATOR_RESET (17'd%(integrator)d),
@@ -645,15 +655,18 @@ def transistor_control(s, half):
     lines = []
     if s.transistor:
         lines.append(".options reltol=%g abstol=1e-10 chgtol=1e-16" % s.reltol)
+    # ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices unless
+    # xtrtol is set.
+    trtol = [] if s.xspice_trtol is None else ["set xtrtol=%g" % s.xspice_trtol]
     return lines + [
         ".control",
-        "set num_threads=1",
+        "set num_threads=1"] + trtol + [
         "tran 1p %g 0 %g%s" % (s.stop_time, s.max_step, start),
         "let tran_end = time[length(time)-1]",
         "print tran_end",
         "meas tran supply_current avg i(vdd) from=%g to=%g" % (2 * REF_PERIOD, s.stop_time),
         "let supply_ma = -supply_current * 1e3",
-        "print supply_ma",
+        "print supply_ma"] + switching_lines(s, ref_probe, half) + [
         "let k = 1",
         "while k <= %d" % s.cycles,
         "  meas tran ref_edge when v(%s)=%g rise=$&k" % (ref_probe, half),
@@ -665,6 +678,31 @@ def transistor_control(s, half):
         "  let k = k + 1",
         "end",
         ".endc"]
+
+
+def switching_lines(s, ref_probe, half):
+    """Supply current over whole REF cycles after the gate opens, and the waves.
+
+    The window runs from the first REF edge after the true gate output
+    first rises to the last REF edge of the run. The far-end waves are read
+    back and removed by simulate.
+    """
+    if not s.spine_switching:
+        return []
+    return ["meas tran gate_open when v(gp)=%g rise=1" % half,
+            "meas tran on_start when v(%s)=%g rise=1 td=$&gate_open" % (ref_probe, half),
+            "meas tran on_stop when v(%s)=%g rise=last" % (ref_probe, half),
+            "meas tran switching_current avg i(vdd) from=$&on_start to=$&on_stop",
+            "let switching_ma = -switching_current * 1e3",
+            "print switching_ma",
+            "let switching_from_ns = on_start * 1e9",
+            "let switching_to_ns = on_stop * 1e9",
+            "print switching_from_ns",
+            "print switching_to_ns",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "wrdata %s %s" % (FAREND_WAVES, " ".join(farend.VECTORS))]
 
 
 # ---------------------------------------------------------------------------
@@ -836,7 +874,39 @@ def simulate(folder, setup, corner=None):
     if "supply_ma" not in figures:
         raise SimulationError("no supply current in %s" % folder)
     (folder / "supply_ma.txt").write_text("%.9g\n" % figures["supply_ma"])
+    if setup.spine_switching:
+        keep_farend(folder, figures, vdd)
     return transistor_phases(rows, read_edges(log)), build_seconds, cpu
+
+
+def keep_farend(folder, figures, vdd):
+    """Supply current after the gate opened, and the far-end edges of a run.
+
+    The waves, about 20 MB a run, are reduced to their interpolated edges
+    in farend_edges.txt and then removed.
+    """
+    folder = Path(folder)
+    for name in ("switching_ma", "switching_from_ns", "switching_to_ns"):
+        if name not in figures:
+            raise SimulationError("no %s in %s: the gate did not open" % (name, folder))
+    (folder / "switching_ma.txt").write_text(
+        "%.9g %.6f %.6f\n" % (figures["switching_ma"], figures["switching_from_ns"],
+                              figures["switching_to_ns"]))
+    waves = folder / FAREND_WAVES
+    farend.write_edges(folder / FAREND_EDGES, farend.edges_from_wrdata(waves, vdd))
+    waves.unlink()
+
+
+def switching_power(folder, vdd):
+    """Mean supply power (W) after the gate opened, and that window (s)."""
+    path = Path(folder) / "switching_ma.txt"
+    if not path.is_file():
+        raise SimulationError("missing %s" % path)
+    try:
+        current, start, stop = (float(value) for value in path.read_text().split())
+    except ValueError:
+        raise SimulationError("garbled %s" % path) from None
+    return current * 1e-3 * vdd, start * 1e-9, stop * 1e-9
 
 
 def transistor_phases(rows, edges):

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockfit  # noqa: E402
 import loopdeck  # noqa: E402
+import noise  # noqa: E402
 from mamspineclock import dcofit, measure, spice, waveform  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -111,7 +112,8 @@ def run_stamp(corner):
 def bank_figures(corner, fits, bands):
     """Unit of the proportional bank at bands, as a ratio to the fine slope."""
     bits = len(blockfit.bank_pins())
-    settings = blockfit.bank_settings(bits)
+    # The dco bench steps each bit alone, so here the unit takes the whole bank.
+    settings = blockfit.bank_settings(bits, single_bits=False)
     results = blockfit.measure_bank(corner, bands, settings)
     figures = {"bits": bits, "settings": settings, "bands": {}}
     for band in bands:
@@ -553,17 +555,35 @@ def block_scope(corner, cpu, scope):
         spice.report("refbuf_duty_pct_%s" % tag, item["duty"])
 
 
+def jitter_budget(corner, fit, cpu, linearity=False):
+    """Random-jitter estimate at 6.0 GHz, printed, with phase_noise.csv."""
+    return noise.run_budget(corner, fit, logic_settings(), cpu, run_stamp(corner), linearity)
+
+
 def main():
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     cpu = blockfit.CpuLog()
 
-    # MODEL_SCOPE=blocks or timing stops before the loop runs
+    # MODEL_SCOPE=blocks or timing stops before the loop runs. MODEL_SCOPE=jitter
+    # runs the budget alone on the fit in MODEL_FIT, a model_fit.csv of an
+    # earlier run at the same corner, with the kick linearity check.
     scope = os.environ.get("MODEL_SCOPE", "")
-    if scope:
+    if scope == "jitter":
+        fit = blockfit.ModelFit.read_csv(os.environ.get("MODEL_FIT", ""))
+        if fit.corner != corner.name:
+            raise BenchError("MODEL_FIT is of corner %s, not %s" % (fit.corner, corner.name))
+        jitter_budget(corner, fit, cpu, linearity=True)
+    elif scope:
         block_scope(corner, cpu, scope)
     else:
         fit = fitted_model(corner, cpu)
+
+        # The noisy loop runs take white frequency noise with the same
+        # free-running phase noise at 1 MHz as the estimate.
+        fit.noise = jitter_budget(corner, fit, cpu).white_fm()
+        fit.write_csv(corner.workdir / "model_fit.csv")
+        spice.report("noise_ps", fit.noise * 1e12)
         loop_figures(corner, fit, cpu)
     spice.report("cpu_seconds", cpu.total())
     return 0
@@ -573,6 +593,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, BenchError, blockfit.CheckError, dcofit.FitError,
-            waveform.WaveformError, ValueError) as error:
+            waveform.WaveformError, noise.NoiseError, ValueError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -4,6 +4,7 @@
 # ===========================================================================
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,7 @@ DUTY_START_PS    = 800
 RAMP_PS          = 20
 DUTY_STEP_PS     = 1.0
 DUTY_GHZ         = {"5p0": 5.0, "6p5": 6.5}
+DUTY_VECTORS     = ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)", "v(dco)"]
 FINE_MID         = 256
 PROBE_BANDS      = [32, 56]
 PROBE_ROUNDS     = 4
@@ -279,33 +281,35 @@ def duty_bands(corner, folder):
             for label, ghz in DUTY_GHZ.items()}
 
 
-def duty_deck(corner, band, seed, name, paths):
-    stop = whole_ps(DUTY_START_PS * 1e-12 + (DUTY_CYCLES + 1) / 4.5e9)
-
-    # every device gets its own threshold offset, fixed by the seed
+def seed_offsets(seed, paths):
+    """Threshold offset of every device, fixed by the seed."""
     shifts = np.random.default_rng(seed).normal(0.0, SIGMA_VT, len(paths))
-    alters = "\n".join("alter @n.%s[delvtrand] = %.6f" % (path, shift) for path, shift in zip(paths, shifts))
+    return list(zip(paths, shifts))
 
-    deck = """* spine duty cycle, band %(band)d, seed %(seed)d
+
+def duty_deck(corner, band, name, offsets, title):
+    stop = whole_ps(DUTY_START_PS * 1e-12 + (DUTY_CYCLES + 1) / 4.5e9)
+    alters = "\n".join("alter @n.%s[delvtrand] = %.6f" % (path, shift) for path, shift in offsets)
+    deck = """* spine duty cycle, band %(band)d, %(title)s
 %(inc)s
 %(supply)s%(dco)s%(spine)s%(regen)s
 .tran %(step)gp %(stop).6e uic
-""" % {"band": band, "seed": seed, "inc": corner.includes(), "supply": SUPPLY_RAMP,
+""" % {"band": band, "title": title, "inc": corner.includes(), "supply": SUPPLY_RAMP,
        "dco": dco_lines(band), "spine": spine_lines("dco", "vsup"),
        "regen": regen_line(True, "vsup"), "step": DUTY_STEP_PS, "stop": stop}
-    deck += control(name, ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)"], before=alters)
+    deck += control(name, DUTY_VECTORS, before=alters)
     return deck, stop
 
 
 def duty_result(corner, name):
-    """Receiver and line-differential duty cycles, and the clock frequency."""
-    vectors = ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)"]
-    data = waveform.read_wrdata(corner.workdir / name / ("%s.txt" % name), vectors)
+    """Receiver, line-differential and DCO duty cycles, and the clock frequency."""
+    data = waveform.read_wrdata(corner.workdir / name / ("%s.txt" % name), DUTY_VECTORS)
     keep = data["time"] >= DUTY_START_PS * 1e-12
     time = data["time"][keep]
     signals = {"rx_p": (data["v(rx_p)"][keep], corner.vdd / 2),
                "rx_n": (data["v(rx_n)"][keep], corner.vdd / 2),
-               "line": (data["v(far_p)"][keep] - data["v(far_n)"][keep], 0.0)}
+               "line": (data["v(far_p)"][keep] - data["v(far_n)"][keep], 0.0),
+               "dco": (data["v(dco)"][keep], corner.vdd / 2)}
     duties = {}
     for label, (value, level) in signals.items():
         cycles = measure.duty_cycles(time, value, level)
@@ -317,12 +321,118 @@ def duty_result(corner, name):
 
 
 # ---------------------------------------------------------------------------
+# Duty budget by device, a study outside CI
+# ---------------------------------------------------------------------------
+
+BUDGET_OFFSET    = 0.010
+BUDGET_SIGNALS   = ["dco", "line", "rx_p", "rx_n"]
+RING_DEVICES     = ["nhdr", "nmp1", "nmn1", "nmp2", "nmn2", "nmp3", "nmn3"]
+STAGE_PREFIXES   = [("xbias.", "bias"), ("xspl.", "splitter"), ("xgate.", "gate"),
+                    ("xdrv.", "driver"), ("xpair.", "pair"), ("xrxp.", "receiver"),
+                    ("xrxn.", "receiver")]
+
+
+def device_stage(path):
+    """Stage of a device path, or None for the DCO's code banks."""
+    if path.startswith("xdco."):
+        device = path[len("xdco."):]
+        if device in RING_DEVICES:
+            return "ring"
+        if device in ("nop", "non"):
+            return "dco output"
+        if device in ("ntp", "ntn"):
+            return "dco tap"
+        return None
+    for prefix, stage in STAGE_PREFIXES:
+        if path.startswith(prefix):
+            return stage
+    raise BenchError("device %s is in no stage" % path)
+
+
+def stage_rss(changes, stages, sigma, offset):
+    """Root-sum-square duty spread of each stage and of all, at the given sigma.
+
+    changes holds each device's duty change for an offset of `offset`, and
+    the spread scales linearly to `sigma`.
+    """
+    if len(changes) != len(stages) or not len(changes):
+        raise ValueError("%d changes for %d stages" % (len(changes), len(stages)))
+    changes = np.asarray(changes, dtype=float)
+    if not np.all(np.isfinite(changes)):
+        raise ValueError("duty change is not a number")
+    scale = sigma / offset
+    result = {}
+    for stage in dict.fromkeys(stages):
+        picked = changes[[index for index, name in enumerate(stages) if name == stage]]
+        result[stage] = scale * float(np.sqrt(np.sum(picked ** 2)))
+    result["all"] = scale * float(np.sqrt(np.sum(changes ** 2)))
+    return result
+
+
+def budget(corner, labels):
+    """Duty change at the far end for +10 mV on one device at a time."""
+    folder = corner.workdir
+    paths = device_paths(subcircuits(corner.netlist.read_text()), TOP)
+    studied = [path for path in paths if device_stage(path)]
+    bands = duty_bands(corner, folder)
+    jobs, keys = [], []
+    for label in labels:
+        for path in [None] + studied:
+            name = "budget_%s_%s" % (label, (path or "none").replace(".", "_"))
+            offsets = [(path, BUDGET_OFFSET)] if path else []
+            deck, stop = duty_deck(corner, bands[label], name, offsets,
+                                   "%s at %+g mV" % (path, BUDGET_OFFSET * 1e3) if path else "no offset")
+            jobs.append((deck, name, folder / name, stop))
+            keys.append((label, path))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        cpu = [future.result()[2] for future in [pool.submit(spice.run_deck_timed, *job) for job in jobs]]
+
+    rows, nominal = [], {}
+    for (label, path), job, seconds in zip(keys, jobs, cpu):
+        duties, clock = duty_result(corner, job[1])
+        if path is None:
+            nominal[label] = duties
+            spice.report("budget_clock_%s_ghz" % label, clock / 1e9, 4)
+            for signal in BUDGET_SIGNALS:
+                spice.report("budget_nominal_%s_%s_pct" % (label, signal), duties[signal], 5)
+            continue
+        rows.append([label, path, device_stage(path)]
+                    + [duties[signal] - nominal[label][signal] for signal in BUDGET_SIGNALS] + [seconds])
+
+    with open(folder / "budget.csv", "w") as handle:
+        handle.write("clock,device,stage,%s,cpu_s\n" % ",".join("d_%s_pct" % s for s in BUDGET_SIGNALS))
+        for row in rows:
+            handle.write("%s,%s,%s,%s,%.2f\n" % (row[0], row[1], row[2],
+                                                 ",".join("%.5f" % value for value in row[3:-1]), row[-1]))
+    for label in labels:
+        picked = [row for row in rows if row[0] == label]
+        stages = [row[2] for row in picked]
+        for index, signal in enumerate(BUDGET_SIGNALS):
+            spread = stage_rss([row[3 + index] for row in picked], stages, SIGMA_VT, BUDGET_OFFSET)
+            for stage, value in spread.items():
+                spice.report("budget_rss_%s_%s_%s_pct" % (label, signal, stage.replace(" ", "_")), value, 4)
+    spice.report("budget_runs", len(jobs))
+    spice.report("budget_cpu_seconds_max", max(cpu), 4)
+    spice.report("budget_cpu_seconds", sum(cpu), 4)
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
+
+TOP = [("xbias", "bias"), ("xdco", "dco"), ("xspl", "splitter"), ("xgate", "gate"),
+       ("xdrv", "spine_driver"), ("xpair", "farend_pair"), ("xrxp", "farend_rx"),
+       ("xrxn", "farend_rx")]
+
 
 def main():
     corner = spice.Corner.from_env()
     folder = corner.workdir
+
+    # The budget study runs only when SPINE_BUDGET names the clocks (6p5,5p0).
+    if os.environ.get("SPINE_BUDGET"):
+        budget(corner, os.environ["SPINE_BUDGET"].split(","))
+        return
 
     # jitter transfer and power
     # Each run gets its own folder, because run_deck rewrites .spiceinit
@@ -337,16 +447,13 @@ def main():
 
     # duty over seeds
     cells = subcircuits(corner.netlist.read_text())
-    top = [("xbias", "bias"), ("xdco", "dco"), ("xspl", "splitter"), ("xgate", "gate"),
-           ("xdrv", "spine_driver"), ("xpair", "farend_pair"), ("xrxp", "farend_rx"),
-           ("xrxn", "farend_rx")]
-    paths = device_paths(cells, top)
+    paths = device_paths(cells, TOP)
     bands = duty_bands(corner, folder)
     duty_names = {}
     for label, band in bands.items():
         for seed in SEEDS:
             name = "duty_%s_seed%d" % (label, seed)
-            deck, stop = duty_deck(corner, band, seed, name, paths)
+            deck, stop = duty_deck(corner, band, name, seed_offsets(seed, paths), "seed %d" % seed)
             jobs.append((deck, name, folder / name, stop))
             duty_names.setdefault(label, []).append(name)
 

@@ -4,7 +4,7 @@
 `timescale 1ps/1fs
 
 module pll_logic #(
-    parameter logic [5:0]  CONTROL_RESET    = 6'b010001,
+    parameter logic [7:0]  CONTROL_RESET    = 8'b00010001,
     parameter logic [4:0]  DIVIDE_RESET     = 5'd24,
     parameter logic [5:0]  BAND_RESET       = 6'd32,
     parameter logic [16:0] INTEGRATOR_RESET = 17'h10000,
@@ -60,6 +60,7 @@ module pll_logic #(
     logic        hold_restart;
     logic        gate_allow;
     logic        regen;
+    logic        preset_lock;
     logic        reload;
     logic        divide_error;
     logic [5:0]  preset_band;
@@ -97,6 +98,7 @@ module pll_logic #(
         .hold_restart      (hold_restart),
         .gate_allow        (gate_allow),
         .regen             (regen),
+        .preset_lock       (preset_lock),
         .reload            (reload),
         .p                 (p),
         .divide_error      (divide_error),
@@ -198,6 +200,7 @@ module pll_logic #(
         .run               (run),
         .preset_start      (preset_start),
         .preset_track      (preset_track),
+        .preset_lock       (preset_lock),
         .hold_restart      (hold_restart),
         .reload            (reload),
         .preset_band       (preset_band),

@@ -4,7 +4,7 @@
 `timescale 1ps/1fs
 
 module registers #(
-    parameter logic [5:0]  CONTROL_RESET    = 6'b010001,
+    parameter logic [7:0]  CONTROL_RESET    = 8'b00010001,
     parameter logic [4:0]  DIVIDE_RESET     = 5'd24,
     parameter logic [5:0]  BAND_RESET       = 6'd32,
     parameter logic [16:0] INTEGRATOR_RESET = 17'h10000,
@@ -24,6 +24,7 @@ module registers #(
     output logic        hold_restart,
     output logic        gate_allow,
     output logic        regen,
+    output logic        preset_lock,
     output logic        reload,
     output logic [3:0]  p,
     output logic        divide_error,
@@ -47,7 +48,7 @@ module registers #(
     localparam logic [3:0] SETTING    = 4'd7;
     localparam logic [3:0] ENTRY      = 4'd8;
 
-    logic [5:0] control;
+    logic [7:0] control;
     logic [4:0] divide;
 
     assign run          = control[0];
@@ -56,6 +57,7 @@ module registers #(
     assign hold_restart = control[3];
     assign gate_allow   = control[4];
     assign regen        = control[5];
+    assign preset_lock  = control[7];
     assign p            = 4'(divide - 5'd16);
 
     // -----------------------------------------------------------------------
@@ -76,7 +78,8 @@ module registers #(
             reload <= write && address == CONTROL && data[6];
             if (write) begin
                 case (address)
-                    CONTROL:  control <= data[5:0];
+                    // Bit 6 is the reload strobe and is not stored.
+                    CONTROL:  control <= {data[7], 1'b0, data[5:0]};
                     DIVIDE: begin
                         if (data[4:0] >= 5'd20 && data[4:0] <= 5'd26 && data[15:5] == 11'd0) begin
                             divide       <= data[4:0];
@@ -101,7 +104,7 @@ module registers #(
     // -----------------------------------------------------------------------
     always_comb begin
         case (address)
-            CONTROL:  read_data = {10'd0, control};
+            CONTROL:  read_data = {8'd0, control};
             DIVIDE:   read_data = {11'd0, divide};
             BAND:     read_data = {10'd0, preset_band};
             INTEGER:  read_data = {7'd0, preset_integrator[16:8]};

@@ -13,6 +13,7 @@ module sequencer #(
     input  logic        run,
     input  logic        preset_start,
     input  logic        preset_track,
+    input  logic        preset_lock,
     input  logic        hold_restart,
     input  logic        reload,
     input  logic [5:0]  preset_band,
@@ -184,10 +185,19 @@ module sequencer #(
             end else begin
                 case (state)
 
-                    // Preset or cold start
+                    // Preset or cold start. A preset into lock goes straight
+                    // to LOCKED, so that lock is asserted from the first REF
+                    // edge. The filter's load still wins over its first
+                    // decision, as it does through LOAD and TRACK.
                     IDLE: begin
-                        if (run)
+                        if (run && preset_start && preset_track && preset_lock) begin
+                            detect_clear    <= 1'b1;
+                            keep_integrator <= 1'b1;
+                            recovery_armed  <= 1'b0;
+                            state           <= LOCKED;
+                        end else if (run) begin
                             state <= preset_start ? LOAD : SETTLE;
+                        end
                         timer           <= 10'd0;
                         rail_used       <= 1'b0;
                         timeout_used    <= 1'b0;

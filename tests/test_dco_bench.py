@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -36,6 +37,78 @@ def test_bank_code_is_binary_with_prop3_on_top():
 def test_codes_out_of_range_are_refused(code):
     with pytest.raises(ValueError):
         dco.pin_levels(*code)
+
+
+# ---------------------------------------------------------------------------
+# Tuning-curve staircase
+# ---------------------------------------------------------------------------
+
+def staircase_wave(periods, changes, stop, step=0.5e-12):
+    """Sine that runs at periods[k] from change k on, drawing k + 1 uA."""
+    time = np.arange(0.0, stop, step)
+    bounds = [0.0] + list(changes) + [stop]
+    phase, current = np.zeros_like(time), np.zeros_like(time)
+    start_phase = 0.0
+    for index, period in enumerate(periods):
+        inside = (time >= bounds[index]) & (time < bounds[index + 1])
+        phase[inside] = start_phase + (time[inside] - bounds[index]) / period
+        current[inside] = (index + 1) * 1e-6
+        start_phase += (bounds[index + 1] - bounds[index]) / period
+    out = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    return time, out, current
+
+
+def test_staircase_reads_each_code_known_answer():
+    periods = (200e-12, 190e-12)
+    changes, stop = dco.staircase(200e-12, 2)
+    assert changes == [pytest.approx(6 * 200e-12 * dco.TIME_MARGIN, rel=1e-5)]
+    time, out, current = staircase_wave(periods, changes, stop)
+    found = dco.staircase_figures(time, out, current, 0.35, changes)
+    assert [item[0] for item in found] == [pytest.approx(1 / period, rel=1e-4) for period in periods]
+    assert [item[2] for item in found] == [pytest.approx(1e-6), pytest.approx(2e-6)]
+
+
+def test_staircase_keeps_the_order_of_the_codes():
+    periods = (190e-12, 200e-12)
+    changes, stop = dco.staircase(200e-12, 2)
+    found = dco.staircase_figures(*staircase_wave(periods, changes, stop), 0.35, changes)
+    assert found[0][0] > found[1][0]
+
+
+def test_staircase_too_slow_for_its_schedule_fails():
+    changes, stop = dco.staircase(200e-12, 2)
+    time, out, current = staircase_wave((200e-12, 320e-12), changes, stop)
+    with pytest.raises(spice.SimulationError):
+        dco.staircase_figures(time, out, current, 0.35, changes)
+
+
+def test_staircase_without_edges_fails():
+    changes, stop = dco.staircase(200e-12, 2)
+    time = np.arange(0.0, stop, 1e-12)
+    with pytest.raises(spice.SimulationError):
+        dco.staircase_figures(time, np.zeros_like(time), np.zeros_like(time), 0.35, changes)
+
+
+def test_code_sources_step_only_the_pins_that_change():
+    codes = [dco.pin_levels(40, 0, 0), dco.pin_levels(40, 511, 0)]
+    sources = dco.code_sources(0.7, codes, [1e-9])
+    assert sources["band5"] == "0.7" and sources["prop0"] == "0"
+    assert sources["fine0"] == "pwl(0 0 1e-09 0 1.02e-09 0.7)"
+    with pytest.raises(ValueError):
+        dco.code_sources(0.7, codes, [])
+
+
+def test_band_line_through_two_codes_known_answer():
+    a, b = 190e-12, -30e-15
+    fit = dco.band_line((0, 511), (1 / a, 1 / (a + 511 * b)), (1e3, 1e3))
+    assert fit.a == pytest.approx(a, rel=1e-9) and fit.b == pytest.approx(b, rel=1e-9)
+    assert fit.b_error > 0
+
+
+@pytest.mark.parametrize("frequencies", [(5.4e9, 5.2e9), (5.4e9, float("nan")), (0.0, 5.2e9)])
+def test_band_line_refuses_a_falling_or_garbled_curve(frequencies):
+    with pytest.raises(dcofit.FitError):
+        dco.band_line((0, 511), frequencies, (1e3, 1e3))
 
 
 # ---------------------------------------------------------------------------

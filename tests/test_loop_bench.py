@@ -3,14 +3,17 @@
 # ===========================================================================
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
+from mamspineclock import farend  # noqa: E402
 from synthetic import fitted  # noqa: E402
 
 
@@ -404,6 +407,8 @@ def test_transistor_setup_carries_the_cell_and_lsb():
     assert setup.lsb_hz == pytest.approx(preset["lsb_hz"])
     assert setup.band == preset["band"] and setup.integrator == preset["integrator"]
     assert setup.transistor == loop.ALL_BLOCKS and setup.hold_restart and setup.track
+    assert setup.preset_lock and setup.spine_switching and setup.control_word() >> 7 == 1
+    assert not loopdeck.frozen_setup(setup).spine_switching
     assert loopdeck.balance_ps(setup) == pytest.approx(-2.5)
     assert loopdeck.balance_ps(loop.transistor_setup(preset, 40)) == 0.0
 
@@ -459,3 +464,98 @@ def test_model_offsets_carry_the_creep_and_the_centring():
     broken = rows_from([0.0, math.nan, 0.4])
     with pytest.raises(loop.BenchError):
         loop.model_offsets(broken, 0.0, 6)
+
+
+# ---------------------------------------------------------------------------
+# Spine in the hold run
+# ---------------------------------------------------------------------------
+
+def timed_rows(count=40, first=2.4):
+    rows = rows_from([0.0] * count)
+    for row in rows:
+        row["ref_ns"] = first + 4.0 * (row["cycle"] - 1)
+    return rows
+
+
+def test_gate_open_cycle_from_the_ref_edges():
+    rows = timed_rows()
+    assert loop.gate_open_cycle(rows, 2.9e-9) == 1
+    assert loop.gate_open_cycle(rows, 6.41e-9) == 2
+    assert loop.gate_open_cycle(rows, 13.0e-9) == 3
+    with pytest.raises(loop.BenchError):
+        loop.gate_open_cycle(rows, 1.0e-9)
+
+
+def spine_edges(stop=164e-9, period=4e-9 / 26, opened=2.9e-9, delay=70e-12, dead=False):
+    dco = np.arange(0.5e-9, stop, period)
+    far = np.array([]) if dead else dco[dco >= opened] + delay
+    far = far[far < stop]
+    return {"dco": dco, "gate": np.array([opened + 10e-12]), "far_rise": far,
+            "far_fall": far + 0.48 * period}
+
+
+def test_spine_run_reads_the_far_end(tmp_path):
+    setup = loop.transistor_setup(loop.preset_codes(curves_part(), {b: 6 for b in range(64)},
+                                                    26 / 4e-9), 40)
+    farend.write_edges(tmp_path / loopdeck.FAREND_EDGES, spine_edges())
+    figures = loop.spine_run(tmp_path, timed_rows(), setup)
+    assert figures["gate_open_cycle"] == 1
+    assert figures["delay"] == pytest.approx(70e-12, abs=1e-15)
+    assert figures["duty_pct"] == pytest.approx(48.0, abs=1e-6)
+    assert figures["period_mean"] == pytest.approx(4e-9 / 26, rel=1e-9)
+    assert figures["far_edges"] >= figures["dco_edges"] > 1000
+
+
+def test_spine_run_fails_on_a_dead_far_end_or_no_file(tmp_path):
+    setup = loop.transistor_setup(loop.preset_codes(curves_part(), {b: 6 for b in range(64)},
+                                                    26 / 4e-9), 40)
+    with pytest.raises(loop.BenchError):
+        loop.spine_run(tmp_path, timed_rows(), setup)
+    farend.write_edges(tmp_path / loopdeck.FAREND_EDGES, spine_edges(dead=True))
+    with pytest.raises(loop.BenchError):
+        loop.spine_run(tmp_path, timed_rows(), setup)
+    closed = spine_edges()
+    closed["gate"] = np.array([])
+    farend.write_edges(tmp_path / loopdeck.FAREND_EDGES, closed)
+    with pytest.raises(loop.BenchError):
+        loop.spine_run(tmp_path, timed_rows(), setup)
+
+
+def test_switching_power_and_its_window(tmp_path):
+    (tmp_path / "switching_ma.txt").write_text("2.5 6.4 162.4\n")
+    power, start, stop = loopdeck.switching_power(tmp_path, 0.7)
+    assert power == pytest.approx(1.75e-3) and start == pytest.approx(6.4e-9)
+    assert stop == pytest.approx(162.4e-9)
+    (tmp_path / "switching_ma.txt").write_text("2.5\n")
+    with pytest.raises(loopdeck.SimulationError):
+        loopdeck.switching_power(tmp_path, 0.7)
+
+
+def test_switching_deck_measures_after_the_gate_opens():
+    preset = loop.preset_codes(curves_part(), {b: 6 for b in range(64)}, 26 / 4e-9)
+    setup = loop.transistor_setup(preset, 40, fit=fitted())
+    text = "\n".join(loopdeck.transistor_control(setup, 0.35))
+    assert "meas tran gate_open when v(gp)=0.35 rise=1" in text
+    assert "from=$&on_start to=$&on_stop" in text
+    assert "wrdata farend.txt v(out) v(gp) v(fp) v(fn)" in text
+    closed = "\n".join(loopdeck.transistor_control(replace(setup, gate_allow=False), 0.35))
+    assert "gate_open" not in closed and "wrdata" not in closed
+
+
+def test_ramp_runs_take_turns_beside_the_others(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(folder, setup, corner):
+        calls.append(Path(folder).name)
+        return [{"cycle": 1}], 0.0, float(len(calls))
+
+    monkeypatch.setattr(loopdeck, "simulate", simulate)
+
+    class Corner:
+        workdir = tmp_path
+
+    runs = loop.loop_runs(Corner, {"hold": 1, "step": 2, "ramp_low": 3, "ramp_high": 4},
+                          chains=[("ramp_low", "ramp_high")])
+    assert set(runs) == {"hold", "step", "ramp_low", "ramp_high"}
+    assert calls.index("ramp_low") < calls.index("ramp_high")
+    assert all(len(value) == 2 for value in runs.values())

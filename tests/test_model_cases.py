@@ -40,7 +40,7 @@ def test_case_file_known_answer(tmp_path):
     assert items["ref_ps"] == 4000
     assert items["divider_ps"] == pytest.approx(31.2)
     assert items["balance_ps"] == pytest.approx(-2.9)
-    assert items["noise_ps"] == pytest.approx(0.59)
+    assert items["noise_ps"] == pytest.approx(0.518)
     assert bands[10] == pytest.approx((360.0, -0.030, 0.0025), rel=1e-5)
     period = bands[10][0] + bands[10][1] * 256 - bands[10][2] * 9
     assert period * 1e-12 == pytest.approx(fit.period(10, 256, 9), rel=1e-6)

@@ -176,6 +176,18 @@ def bank_frequencies(settings, unit=3e-15, period=160e-12, weights=None):
 def test_bank_settings_cover_each_bit_and_the_whole_bank():
     assert blockfit.bank_settings(4) == [0, 1, 2, 4, 8, 15]
     assert blockfit.bank_settings(1) == [0, 1]
+    assert blockfit.bank_settings(4, single_bits=False) == [0, 15]
+
+
+def test_unit_step_of_the_whole_bank_alone():
+    settings = blockfit.bank_settings(4, single_bits=False)
+    unit, error, weights = blockfit.unit_step(settings, bank_frequencies(settings),
+                                              [1e3] * len(settings))
+    assert unit == pytest.approx(3e-15, rel=1e-6)
+    assert error > 0 and weights == {}
+    slower = bank_frequencies(settings, unit=-3e-15)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.unit_step(settings, slower, [1e3] * len(settings))
 
 
 def test_unit_step_known_answer():

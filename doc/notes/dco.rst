@@ -285,8 +285,162 @@ its decaps and the bank cost about 12 % more CPU in every transistor deck
 of the DCO.
 
 The figures above were taken with the tuning curves at five fine codes
-(0, 128, 256, 384 and 511). The bench now takes them at 0, 256 and 511,
-the three that the fit of 1/(a + b code) needs, which cuts the curves' CPU
-by about 40 % so that a whole CI run keeps within its time. The range rows
-use codes 0 and 511 and do not change with it.
+(0, 128, 256, 384 and 511) and the bank at three presets. The bench now
+takes the curves at codes 0 and 511 and the bank at 5.0 and 6.5 GHz
+(section 15).
 
+
+15 Tuning curves read during the start-up
+-----------------------------------------
+
+Each point of the tuning curves was a run of its own from the operating
+point, read over cycles 3 to 5 of the start, and the ring had not settled
+by then. The table below compares those readings with the mean period of
+cycles 15 to 40 of 40-cycle runs (scratch runs at tt, folder
+/tmp/mamspine/s5/cpu/exp4). The error at code 511 was of the other sign
+and about four times that at code 0, so the fine LSB of band 40 read
+0.8 % low and f_high read 0.16 % low.
+
+.. list-table:: Period at tt (ps), 40-cycle runs against the curve readings
+   :header-rows: 1
+
+   * - band, code
+     - cycles 15 to 40
+     - cycles 3 to 5 from the start (CI run of 4b8062d)
+     - staircase of this bench
+   * - 40, 0
+     - 205.929
+     - 205.905
+     - 205.905 (from the start)
+   * - 40, 511
+     - 190.614
+     - 190.705
+     - 190.635
+   * - 63, 0
+     - 90.887
+     - 90.850
+     - 90.850 (from the start)
+   * - 63, 511
+     - 80.547
+     - 80.675
+     - 80.537
+
+The curves now run as one transient a band. Code 0 starts the run and is
+read as before, and the code steps to 511 after 7.2 estimated periods. The
+period that holds the change is off by up to 0.8 ps, so code 511 is read
+over the two cycles after it, which lie within 0.02 ps of the settled
+period. Code 0 keeps the error of the start (-0.024 ps at band 40, -0.037
+ps at band 63), as the range rows had it before.
+
+The period is fitted as a straight line in the code, which the two end
+codes fix. The least-squares line through codes 0, 256 and 511 missed the
+middle point by a third of the bow of the curve (0.07 to 0.25 ps at tt,
+0.13 to 0.45 ps at ss and 0.05 to 0.14 ps at ff). Refitted through codes 0
+and 511 alone, the curves of the CI run of 4b8062d moved the least overlap
+by at most 0.015 percentage points, the fine LSB by at most 0.21 % and
+the preset codes by 1 to 5 codes, with the same preset bands. The DCO
+power near 6.5 GHz is interpolated in the code between the two ends.
+
+The bank unit is taken at the 5.0 and 6.5 GHz presets only. In the CI run
+of 4b8062d the ratio at 5.75 GHz lay 0.47 % (tt), 1.19 % (ss) and 0.03 %
+(ff) from the mean of the other two, so leaving it out moves the mean by a
+third of that. The drift deck at 5.0 GHz sets the bench's wall time, and
+the bench runs two decks at once.
+
+The CPU of each part before and after is given below, with the figures of
+the same runs (signoff sim of the dco bench, run folders
+/tmp/mamspine/s5/cpu/runs/dco_CORNER against the CI run of 4b8062d). The
+bench prints the CPU of every ngspice process from its own wait4.
+
+.. list-table:: dco bench CPU (s) and figures, CI run of 4b8062d and this bench
+   :header-rows: 1
+
+   * - figure
+     - tt, CI
+     - tt, now
+     - ff, CI
+     - ff, now
+   * - CPU of the curves
+     - 806 (192 runs)
+     - 444 (64 runs)
+     - 907
+     - 508 (64 runs, 4.8 to 9.9 each)
+   * - CPU of the sequences
+     - 961 (3 runs)
+     - 841 (2 runs)
+     - 1171
+     - 1102 (978 at 5.0 GHz, 123 at 6.5 GHz)
+   * - CPU of the bench
+     - 1767 (29.5 min)
+     - 1285 (21.4 min)
+     - 2078 (34.6 min)
+     - 1611 (26.8 min)
+   * - f_low_ghz
+     - 2.44718
+     - 2.44718
+     - 4.39417
+     - 4.39417
+   * - f_high_ghz
+     - 12.3955
+     - 12.4166
+     - 20.1875
+     - 20.2051
+   * - overlap_min_pct
+     - 61.57
+     - 61.75
+     - 55.76
+     - 55.79
+   * - fine LSB over the bands in use (MHz)
+     - 0.730 to 1.226
+     - 0.734 to 1.238
+     - 0.447 to 0.769
+     - 0.448 to 0.769
+   * - bank unit over fine LSB
+     - 0.10175 +- 0.00079
+     - 0.10049 +- 0.00106
+     - 0.09815 +- 0.00009
+     - 0.09819 +- 0.00022
+   * - bank setting over the bands in use
+     - 6 to 7
+     - 6 to 7
+     - 10 to 13
+     - 10 to 13
+   * - edge step over the bands in use and N (ps)
+     - 0.414 to 0.491
+     - 0.411 to 0.488
+     - 0.428 to 0.478
+     - 0.428 to 0.478
+   * - drift 150 ns after the 255 to 256 carry (LSB)
+     - 0.022 +- 0.010
+     - 0.023 +- 0.011
+     - -0.0007 +- 0.0004
+     - -0.0007 +- 0.0004
+   * - largest single-code step of the fine bank (LSB)
+     - 1.047
+     - 1.036
+     - 1.016
+     - 1.014
+   * - 127 to 128 carry at the 5.0 GHz preset (LSB)
+     - 0.945 +- 0.004
+     - 0.934 +- 0.003
+     - 1.013 +- 0.007
+     - 0.890 +- 0.010
+
+Code 0 reads the same in both runs, since its part of the transient is
+unchanged. Code 511 and with it f_high, the overlap and the fine LSB moved
+towards the settled periods. The edge step stays within 8.8 % (tt) and
+6.3 % (ff) of 0.45 ps.
+
+The 127 to 128 carry at ff read 0.890 +- 0.010 LSB, against 1.013 +- 0.007
+in the CI run. The only change to that deck is the period of band 8 that
+places its segments, which the new fit moves by 0.025 %, so the carry at
+ff scatters by about 0.12 LSB with the time grid, far beyond its printed
+resolution, as the bits do at tt and ss (section 14).
+
+The bench stays above 15 CPU minutes a corner. The drift deck alone took
+978 s at ff, and the 150 ns hold after the carry is about 750 of its 1050
+cycles. The hold needs reltol 3e-5. At 1e-4 the 25-cycle windows of the
+same hold wandered by up to 97 kHz at tt, and the drift read -46 +- 11 kHz
+(scratch run at tt, band 40, folder /tmp/mamspine/s5/cpu/exp3) against
+16 +- 8 kHz at 3e-5 in the CI run. The 15 minutes can only be met with the
+drift measured outside this bench or over a shorter hold.

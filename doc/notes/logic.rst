@@ -225,14 +225,17 @@ It restarts the sequence at the band search, or, with control bit 3 set,
 drops lock and returns to tracking with the band held. Status bit 3 records
 that it happened.
 
-Both run limits were set from the run lengths of the noisy model. The DCO
-carries white frequency noise of 0.59 ps rms a reference cycle
-(-85 dBc/Hz at 1 MHz from 6 GHz), drawn from fixed seeds. The statistics
+Both run limits were set from the run lengths of the noisy model, first
+with the plan's -85 dBc/Hz at 1 MHz (0.59 ps rms a reference cycle) and
+now with the random-jitter estimate of each corner (the notes Random-jitter
+estimate). The DCO carries white frequency noise of 0.345, 0.518 and 0.244 ps rms a
+reference cycle at tt, ss and ff, drawn from fixed seeds. The statistics
 were made by ``python3 benches/logic.py --statistics`` with the model case
 files of section 8: a cold start at each corner and N from 20 to 26,
 followed by 10\ :sup:`6` locked cycles with the run lengths recorded. The
 tail of the run-length distribution is exponential, and a fit to the runs
-of 20 and more extrapolates it. The worst N of each corner is given below.
+of 20 and more extrapolates it. The worst N of each corner is given below
+(run folder /tmp/mamspine/s5/jitter/stats_after).
 
 .. list-table::
    :header-rows: 1
@@ -244,34 +247,36 @@ of 20 and more extrapolates it. The worst N of each corner is given below.
      - runs over 64 in 10\ :sup:`5` cycles
      - runs over 128 in 10\ :sup:`5` cycles
    * - tt_0p70v_25c
-     - 72 (N = 25)
-     - 4.50 to 5.46
-     - 3.2e-3 (N = 25)
-     - 0.25 (N = 25)
-     - 1.8e-6 (N = 22)
+     - 36 (N = 21)
+     - 1.96 to 2.52
+     - 4.1e-7 (N = 20)
+     - 1.1e-6 (N = 20)
+     - 1.1e-17 (N = 20)
    * - ss_0p665v_125c
-     - 68 (N = 24)
-     - 4.39 to 5.65
-     - 4.1e-3 (N = 23)
-     - 0.38 (N = 23)
-     - 4.5e-6 (N = 23)
+     - 55 (N = 20)
+     - 3.30 to 4.00
+     - 2.2e-4 (N = 20)
+     - 6.3e-3 (N = 20)
+     - 7.2e-10 (N = 20)
    * - ff_0p735v_m40c
-     - 70 (N = 24)
-     - 4.24 to 5.13
-     - 2.1e-3 (N = 24)
-     - 0.14 (N = 22)
-     - 5.3e-7 (N = 22)
+     - not fitted
+     - not fitted
+     - not fitted
+     - not fitted
+     - not fitted
 
-A loss-of-lock limit of 64 would trip up to 0.38 times in 10\ :sup:`5`
-locked cycles. A lock limit of 16 would refuse about half of the lock
-windows, because a 64-cycle window holds 0.52 to 0.76 runs over 16 on
-average over the corners and N. A limit of 128 leaves 4.5e-6 expected
-trips in 10\ :sup:`5` cycles at the worst corner, and 48 refuses at most
-0.4 % of lock windows. The worst corner is
-the one whose setting leaves the smallest edge step (ss, band 59, 0.40 ps
-in the present table). A slipping loop cannot pass the lock window, because
-the gear-shift test hands over only a loop whose frequency is within the
-middle gear's hold.
+At ff the statistics stopped at N = 20, because fewer than three run lengths
+of 20 and more occurred five times or more in 10\ :sup:`6` cycles, so no
+tail could be fitted there and that check did not run. The logic bench's
+noisy_hold_ff held 100452 cycles with no loss of lock and a longest run of 32.
+With less noise the proportional cell holds the phase closer, and the runs
+are shorter than with the plan's figure, whose worst corner gave 4.5e-6
+expected trips of the limit of 128 in 10\ :sup:`5` cycles and refused
+0.4 % of lock windows at 48. Both limits stay as they are. A limit of 128
+leaves 7.2e-10 expected trips in 10\ :sup:`5` locked cycles at the worst
+corner, and 48 refuses at most 0.03 % of lock windows. A slipping loop
+cannot pass the lock window, because the gear-shift test hands over only a
+loop whose frequency is within the middle gear's hold.
 
 5 Failure flags and requests
 ----------------------------
@@ -334,7 +339,8 @@ moment reset is asserted.
      - reset value
    * - 0
      - 0 run, 1 preset start, 2 preset into tracking, 3 hold loss-of-lock
-       restart, 4 gate allowed, 5 regeneration, 6 reload (strobe)
+       restart, 4 gate allowed, 5 regeneration, 6 reload (strobe, not
+       stored), 7 preset into lock
      - control
      - CONTROL_RESET (run, gate allowed)
    * - 1
@@ -408,7 +414,12 @@ The state codes on ``state`` and in status bits 7:4 are given below.
 A preset start loads the preset band, integrator and cell. With bit 2 it
 enters tracking gear at once, with no divider restart and with rail steps
 and the timeout disarmed, as the co-simulated loop runs need. Without it
-the preset integrator goes through RESTART into acquisition.
+the preset integrator goes through RESTART into acquisition. With bits 2
+and 7 the sequencer goes from IDLE straight to LOCKED, so that lock and the
+gate request are asserted from the first REF edge. The loop filter still
+loads the preset codes before its first decision, as through LOAD, and the
+FB count window and the decision run keep watching, so a real loss of lock
+drops lock as in any locked state.
 
 8 Verification
 --------------

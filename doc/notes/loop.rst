@@ -132,17 +132,17 @@ Each run has its own folder, named after it, in the bench's run folder.
      - 320
      - lock verdict, settle cycle
    * - hold
-     - whole transistor deck
+     - whole transistor deck, lock preset, spine switching
      - calibrated codes, second FB edge at balance
      - 40
-     - count, sign, limit cycle, power
+     - count, sign, limit cycle, power, far-end clock
    * - step
      - as hold, fine-code offset of 2 written to register 5 at cycle 10
      - as hold
      - 40
      - step response
    * - ramp_low, ramp_high
-     - whole transistor deck, loop held
+     - whole transistor deck, loop held, one after the other
      - calibrated whole code, and 2 codes above it
      - 6 each
      - open-loop ramp of the offset, start-up drift of the deck
@@ -158,12 +158,15 @@ Each run has its own folder, named after it, in the bench's run folder.
      - step response of the model
 
 The curves part runs first. The calibrate run goes beside the blocks part
-and the settling run that follows it. The hold, step and both ramp runs go
-side by side, four ngspice processes, and the two model runs come last.
-Loss-of-lock restart is held through control bit 3 in every loop run. The
-transistor runs never reach lock, because they are shorter than the
-64-cycle lock window, so en_req stays low, the gate stays closed and the
-spine does not switch in them.
+and the settling run that follows it. The hold and step runs go side by
+side with the two ramp runs, which take turns, so that three ngspice
+processes run at once. The two model runs come last. Loss-of-lock restart
+is held through control bit 3 in every loop run. The hold and step runs
+set control bit 7 (preset into lock), so lock and en_req are asserted from
+the first REF edge, the gate opens through its synchroniser and the spine
+switches (section 3.5). The frozen runs hold the loop in IDLE, where lock is
+low, so the gate stays closed and the spine is idle in them. Lock preset
+does not enter ``locked``, which is judged in the settling run alone.
 
 3.2 Preset codes and the frozen pre-run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -266,6 +269,123 @@ offset stays inside the envelope of the last 20 cycles, widened by half its
 own size (at least 0.5 ps). The window must hold at least 12 cycles and
 three periods of the limit cycle, two decision changes each, or no figure
 is printed.
+
+3.5 Spine in the hold run
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With lock preset, lock and en_req are high from the first REF edge. The
+gate samples en_req through its three latches on the DCO's own clock and
+opens within a few DCO cycles, and from then on the driver, both 500 um
+lines, the far-end pair and both receivers switch at 6.5 GHz. The lock
+detection keeps running, so a count window that fails, a run of more than
+128 equal decisions or a rail drops lock and closes the gate, as in any
+locked state. In 40 cycles no count window ends.
+
+The deck measures in ngspice the time at which the true gate output
+first rises, and the mean supply current over whole REF cycles from the
+first REF edge after it to the last REF edge of the run. It writes the DCO
+output, the true gate output and both far-end lines with wrdata, and
+``mamspineclock/farend.py`` reduces them to interpolated edges in
+``farend_edges.txt`` of the run folder, after which the waves are removed.
+The spine driver inverts, so the far-end differential (fp less fn) rises
+on the DCO's falling edge, and the delay is taken from that edge. The
+first four far-end edges after the gate opens are left out of the clock
+figures. The figures printed from the hold run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``lock_cycles_hold``
+     - cycles of the hold run with lock asserted
+   * - ``gate_open_cycle``, ``gate_open_ns``
+     - REF cycle and time at which the true gate output first rises
+   * - ``farend_edges``, ``farend_dco_edges``
+     - rising far-end edges after the gate opened, and the DCO edges that
+       had time to reach the far end before the run ended. Fewer far-end
+       edges than DCO edges, or a gate that never opens, fails the bench.
+   * - ``power_window_ns``, ``power_analog_mw``
+     - supply power of the whole deck over whole REF cycles after the gate
+       opened, and that window
+   * - ``power_logic_estimate_mw``, ``power_mw``
+     - the logic's share, 0.5 mW, an estimate until the OpenROAD flow gives
+       it, and the sum
+   * - ``farend_period_mean_ps``, ``farend_period_rms_ps``,
+       ``farend_period_pp_ps``, ``farend_periods``
+     - mean, rms about the mean and peak-to-peak of the far-end
+       differential period, and the number of periods
+   * - ``farend_duty_pct``
+     - mean high time of the far-end differential over whole periods
+   * - ``farend_delay_ps``
+     - mean delay from the DCO's falling output edge to the rising far-end
+       differential edge
+
+The runs have no noise, so the spread of the far-end period is
+deterministic jitter. It holds the loop's limit cycle, which moves the
+DCO period by the cell and the fine code, and the code-line edges at each
+REF edge.
+
+The bench was run once with the spine switching, ``signoff sim
+signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, run folder
+``/tmp/mamspine/s5/loop/tt1/spec/loop/tt_0p70v_25c``, with the blocks and
+fit of the working tree at the time (preset band 49, integrator 69805,
+calibrated to 70792). Its figures are listed below. ss and ff have not been
+run with the spine switching. The lock transient
+(doc/figures/lock_transient.png) is drawn from this run by
+``python3 tools/plots.py --loop RUN --label tt_0p70v_25c --out
+doc/figures``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - limit
+   * - ``locked`` (settling run, with count_ok and sign_ok of the hold run)
+     - 1
+     - at least 1
+   * - ``lock_cycles_hold``, ``lol_events_hold``
+     - 40, 0
+     -
+   * - ``gate_open_cycle``, ``gate_open_ns``
+     - 1, 2.620
+     -
+   * - ``farend_edges``, ``farend_dco_edges``
+     - 1049, 1048
+     -
+   * - ``power_analog_mw`` over ``power_window_ns`` of 156
+     - 2.230
+     -
+   * - ``power_mw`` (with 0.5 mW for the logic, an estimate)
+     - 2.730
+     - at most 36
+   * - ``farend_period_mean_ps``
+     - 153.846
+     -
+   * - ``farend_period_rms_ps``, ``farend_period_pp_ps`` (deterministic,
+       1044 periods)
+     - 0.0177, 0.149
+     -
+   * - ``farend_duty_pct``, no mismatch
+     - 48.35
+     -
+   * - ``farend_delay_ps``
+     - 55.71
+     -
+   * - ``dj_pp_ps``
+     - 2.088
+     - at most 10
+   * - ``model_step_error_pct`` (corrections 10.44 ps transistors, 12.08
+       ps model)
+     - 15.64
+     - at most 20
+
+The analog power rose from 1.317 mW with the spine idle (CI run of commit
+4b8062d) to 2.230 mW, close to the 0.925 mW of the spine path that the
+spine bench gives at tt. The far-end duty without mismatch, 48.35 %, lies
+inside the specification's 47 to 53 %, and the mismatch spread of the spine
+bench comes on top of it.
 
 4 Step response and model agreement
 -----------------------------------
@@ -485,6 +605,128 @@ so the model runs are negligible. The whole transistor deck ran at 13.7 to
 17.6 s/ns at reltol 1e-3, against 13.4 s/ns for the earlier deck in
 section 8.14.
 
+5.1 Spine switching and the cost of a corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cost of the switching spine was measured on slices of the tt hold deck
+of the CI run of commit 4b8062d (its run folder
+``build/signoff/mamspineclock/spec/loop/tt_0p70v_25c/hold``), with the
+logic of bit 7 compiled in and the run cut to 8 cycles (36 ns). Each slice
+ran in its own ngspice process, three at a time beside other benches, run
+folders ``/tmp/mamspine/s5/loop/dev/NAME``. The slices are compared below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice (NAME)
+     - control word
+     - trtol
+     - CPU s
+     - s/ns
+     - FB offset at cycle 8 (ps)
+   * - gate closed (lockgateoff)
+     - 175
+     - 1
+     - 532.7
+     - 14.80
+     - -2.607
+   * - spine switching (lockon)
+     - 191
+     - 1
+     - 667.7
+     - 18.55
+     - -2.979
+   * - gate closed (gateoff_x7)
+     - 175
+     - 7
+     - 493.1
+     - 13.70
+     - -2.595
+   * - spine switching (lockon_x7)
+     - 191
+     - 7
+     - 531.4
+     - 14.76
+     - -2.589
+
+At trtol 1 the switching spine costs a quarter more CPU and moves the DCO
+away from the gate-closed deck, which the frozen runs calibrate. At trtol 7
+it costs 8 % more than the closed gate and the two decks agree (section
+8.20), so the transistor runs keep trtol at 7. A slice at reltol 1e-4 and a
+0.5 ps step, which would show which of the two switching runs lies nearer
+the exact answer, was stopped at its third cycle to stay within three
+ngspice processes and has not been made.
+
+Three other cuts were judged on the recorded runs of the same CI run, with
+no new simulation, and none is taken.
+
+* One frozen run that writes the offset at mid-run, in place of the two
+  ramp runs. The two ramp runs start alike, so the ring's start-up creep
+  cancels in their difference. In one run it does not. The recorded ss
+  calibrate run still moved by -2.79, -2.36 and -2.19 ps in its last three
+  cycle steps, so the creep changes by 0.2 to 0.4 ps a cycle there,
+  against a ramp of 1.93 ps a cycle that enters the correction 27 times.
+  In a frozen run the logic also reloads the preset integrator every
+  cycle, so the offset would have to be written to register 3.
+* A calibrate run of 5 cycles. Its drift moves from -2.275 to -2.575 ps a
+  cycle at ss (0.4 LSB), from 2.035 to 1.990 at tt and from 1.945 to 1.950
+  at ff, and the ss corner is already left slow (section 8.17).
+* A shorter step run. The recorded step runs, cut at 35, 32 and 30 cycles,
+  give model_step_error_pct of 22.6, 15.8 and 20.4 % at tt, 14.7, 14.8 and
+  14.9 % at ss and 4.4, 5.7 and 15.2 % at ff, against 15.5, 18.9 and 7.2 %
+  at 40 cycles. The figure moves with the phase of the limit cycle at the
+  end of the window, and two of the cuts miss at tt.
+
+The two ramp runs now take turns in one thread beside the hold and step
+runs, so three ngspice processes run at once rather than four. They still
+end long before the hold run, which sets the wall time with the calibrate
+run before it.
+
+The CPU of each run of the tt corner, before (CI run of commit 4b8062d,
+spine idle, trtol 1) and after (the run of section 3.5, spine switching in
+the hold and step runs, trtol 7), is listed below. The two runs shared the
+machine with different loads, so a difference of a few percent between
+them says little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before, s (s/ns)
+     - after, s (s/ns)
+   * - fit, curves and blocks parts
+     - 362.5
+     - 266.9
+   * - calibrate
+     - 340.3 (12.16)
+     - 391.3 (13.98)
+   * - hold
+     - 2272.4 (13.86)
+     - 2297.8 (14.01)
+   * - step
+     - 2258.3 (13.77)
+     - 2349.8 (14.33)
+   * - ramp_low, ramp_high
+     - 386.4 (13.80), 399.9 (14.28)
+     - 388.8 (13.88), 385.7 (13.78)
+   * - model runs
+     - 3.7
+     - 5.5
+   * - all runs
+     - 6023 (100 min)
+     - 6086 (101 min)
+   * - wall time of the bench
+     - 67.7 min
+     - 49.6 min
+
+The spine now switches in the hold and step runs at the CPU that the idle
+spine cost before, because trtol 7 takes back the quarter that the
+switching adds. The bench does not reach 75 CPU minutes a corner. The
+transistor runs cost about 14 s/ns, and the runs that remain (6 + 40 + 40
++ 6 + 6 cycles, 412 ns) need about 96 minutes at that rate before the fit. None of the
+cuts above keeps the met rows, and a hold run under 40 cycles is not
+allowed, so the aim stays open.
+
 6 Results
 ---------
 
@@ -608,8 +850,9 @@ of that figure is nil.
 The logic's lock is never asserted in the 40-cycle hold run, so en_req
 stays low, the gate stays closed and the spine does not switch. power_mw
 is therefore the PLL with the spine idle plus the logic's estimate, and the
-spine's own power from the spine bench is not in it. The case is open in
-the design review record (L1).
+spine's own power from the spine bench is not in it. The case was open in
+the design review record (L1). The hold and step runs now preset lock and
+the spine switches in them (section 3.5).
 
 At ss the agreement lies 1.1 points inside the limit, with the
 transistors correcting 3.5 ps more than the model. The ss deck was still
@@ -950,3 +1193,29 @@ failures, section 5), which the model's detector does not have, and that is
 the likely cause. Open. A hold run of about 60 cycles (half as much CPU
 again) would hold three such periods, and a detector without the history
 dependence would shorten them.
+
+8.19 Lock never asserted in the transistor runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold and step runs started in tracking gear from preset codes, and the
+logic declares lock only at the end of a passing 64-cycle count window, so
+lock never rose in 40 cycles. en_req (lock and control bit 4) stayed low,
+the gate stayed closed and the spine idled, and ``power_mw`` held no
+switching power of the spine (the design review record, L1). Control bit 7
+now presets lock. With bits 0, 1, 2 and 7 the sequencer goes from IDLE
+straight to LOCKED on the first REF edge, while the loop filter still loads
+the preset codes before its first decision, as it does through LOAD. Bit 6
+is the reload strobe, so the new bit is bit 7. The lock detection is not
+changed, so a loss of lock still drops lock.
+
+8.20 XSPICE devices cut the time-step tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices and says so
+in the log ("Reducing trtol to 1 for xspice 'A' devices"). With the spine
+switching, the slice of section 5.1 ran at 18.55 s/ns against 14.80 s/ns
+with the gate closed, and its FB offset drifted from the gate-closed run by
+about 0.05 ps a cycle. The transistor runs now set ``xtrtol=7`` in their
+control block, which keeps trtol at 7. The spine-on slice then ran at 14.76
+s/ns and stayed within 0.02 ps of the gate-closed run, and the gate-closed
+run stayed within 0.016 ps of its trtol 1 twin over the 8 cycles.

@@ -102,16 +102,17 @@ reference buffer checks that were run by hand before.
      - runs
      - method
    * - tuning curve of each band
-     - 64 bands at fine 0, 256 and 511, bank 0, 2 cycles after 2 of settling
+     - one transient a band at bank 0, the fine code stepping from 0 to 256
+       and 511, code 0 read over 2 cycles after 2 of start-up and each later
+       code over 2 cycles after 1 of settling
      - f = 1/(a + b·code) by least squares on the period
    * - bank unit
-     - bank codes 0, 1, 2, 4, 8 and 15 at fine 256, 16 cycles after 2, at the
-       bands that serve 5.0, 5.75 and 6.5 GHz
-     - period step against code 0 fitted as unit × code by weighted least
-       squares, and each single bit's step in units of the fit (its binary
-       weight, printed)
+     - bank codes 0 and 15 at fine 256, 16 cycles after 2, at the bands that
+       serve 5.0, 5.75 and 6.5 GHz
+     - period step of code 15 against code 0, over 15
    * - divider delay and start count
-     - N = 20 at 5.0 GHz and N = 26 at 6.5 GHz, two FB periods after restart
+     - N = 20 at 5.0 GHz and N = 26 at 6.5 GHz, two FB periods after restart,
+       the run ending 3 clock periods after the last counted one
      - FB crossing less the clock crossing before it, clock from a 4-fin
        inverter, FB loaded by a detector and a bridge
    * - balance point
@@ -338,9 +339,10 @@ to tone, and the peaking figures carry that scatter.
 
 Every run of the loop and of the divider, detector and reference buffer
 reports the CPU time of its own ngspice process, from wait4. The DCO decks
-run through the dco bench's runner, so their time is the child time of the
-bench process over the phase, with no other ngspice run of the bench alive.
-The CPU seconds of the runs of section 5 are given below. The whole CI run
+run through the dco bench's runner, which prints the CPU of each deck from
+its own wait4, and the phase is the child time of the bench process, with
+no other ngspice run of the bench alive. The CPU seconds of the runs of
+section 5 are given below. The whole CI run
 shared the eight cores, so the same runs vary by about 20 % between
 corners.
 
@@ -401,6 +403,75 @@ workers, which took 11 to 13 minutes of wall time when the bench ran
 alone. The loop bench's own fit of two bands and the block timing took 362
 to 374 CPU seconds a corner (notes Loop bench, section 5).
 
+The block measurements have since been cut as listed below (section 9.9).
+
+* The tuning curves run as one transient a band, the fine code stepping
+  from 0 to 256 and 511, in place of a run from the operating point for
+  each code. 14.8 estimated periods a band are simulated in place of 18.
+* The bank runs take codes 0 and 15 alone, 6 runs in place of 18. The
+  dco bench still steps each bit alone at reltol 3e-5.
+* The divider runs end 3 clock periods after the second counted FB period,
+  in place of 1.5 FB periods after it. The printed divider figures did not
+  move in any digit.
+
+The table below gives the CPU seconds of the block measurements before
+and after, the latter from MODEL_SCOPE=blocks runs of the model bench on
+the shared machine (signoff sim, run folders
+/tmp/mamspine/s5/cpu/runs/model_CORNER).
+
+.. list-table:: Block measurements, CPU seconds
+   :header-rows: 1
+
+   * - part
+     - tt, CI run of 4b8062d
+     - tt, now
+     - ff, CI run of 4b8062d
+     - ff, now
+     - ss, CI run of 4b8062d
+     - ss, now
+   * - tuning curves
+     - 692 (192 runs)
+     - 532 (64 runs)
+     - 783
+     - 600 (64 runs, 5.8 to 12.7 each)
+     - 632
+     - 503 (64 runs, 4.8 to 10.4 each)
+   * - bank
+     - 184 (18 runs)
+     - 68 (6 runs)
+     - 250
+     - 98 (6 runs)
+     - 142
+     - 57 (6 runs)
+   * - divider
+     - 180
+     - 124 (60 and 64)
+     - 181
+     - 131 (63 and 68)
+     - 164
+     - 136 (67 and 70)
+   * - detector
+     - 55
+     - 69
+     - 69
+     - 70
+     - 69
+     - 84
+   * - reference buffer
+     - 10
+     - 10
+     - 11
+     - 11
+     - 10
+     - 12
+   * - block measurements
+     - 1122 (18.7 min)
+     - 804 (13.4 min)
+     - 1294 (21.6 min)
+     - 910 (15.2 min)
+     - 1017 (16.9 min)
+     - 792 (13.2 min)
+
 7 Case files and the loop bench
 -------------------------------
 
@@ -435,10 +506,11 @@ The following are not done or not in the model, with their reasons.
   fitted curves (its residual cases), not in this bench, whose targets are
   those that N gives on the fitted curves. Here it would take another 30 to
   60 CPU minutes a corner.
-* At ss the bank runs resolve a single unit to 17 to 19 %, so the
-  single-bit weights there show nothing finer than that.
-* The tuning curves come from open-loop runs of 2 cycles with the dco
-  bench's code lines. The model's agreement with the transistor loop is
+* At ss the bank runs resolve a single unit to 17 to 19 %. The single
+  bits are no longer run here, and their weights are checked in the dco
+  bench only.
+* The tuning curves come from open-loop runs of 2 cycles a code with the
+  dco bench's code lines. The model's agreement with the transistor loop is
   the loop bench's figure (``loop.model_step_error_pct``), and the model
   bench does not print it.
 * The random-jitter estimate (``model.rj_rms_ps``) is not part of this bench.
@@ -522,3 +594,60 @@ transfer stayed above half power up to 35 MHz, with 5 to 6 dB of peaking,
 at tt and ss, and the bench printed 35 MHz as a lower bound, which fails
 the specification's 25 MHz. The settings belong to the 4-bit bank of about
 0.1 fine LSB a unit, with which the runs of section 5 were made.
+
+9.9 Tuning curves read during the start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each code of the tuning curves was a run of its own, read over cycles 3
+and 4 of the start, while the ring was still settling. In the dco bench's
+runs of the same kind at band 40 and tt, code 511 read 0.09 ps longer than
+over cycles 15 to 40 of a 40-cycle run, and code 0 read 0.024 ps shorter
+(DCO and bias design notes, section 15).
+The curves now run as one transient a band, and codes 256 and 511 are read
+after a code change, within 0.02 ps of the settled period. Code 0 is read
+from the start as before. In the MODEL_SCOPE=blocks run at tt (run folder
+/tmp/mamspine/s5/cpu/runs/model_tt) the fitted a of every band moved by at
+most 0.020 ps (0.012 ps rms) from the case file of the CI run, b by at most
+0.99 % (0.46 % rms), the fine LSB of bands 40 to 49 by 0.36 to 0.73 %, and
+the bank unit over the fine slope from 0.10306 to 0.10279, against a
+resolution of 2 to 5 % a band. The divider, detector and reference buffer
+figures did not move in any printed digit. At ff (run folder
+/tmp/mamspine/s5/cpu/runs/model_ff) a moved by at most 0.011 ps, b by at
+most 0.61 %, and the unit over the fine slope from 0.09731 to 0.09803. At
+ss (run folder /tmp/mamspine/s5/cpu/runs/model_ss) a moved by at most
+0.036 ps, b by at most 2.3 % (0.94 % rms), and the unit over the fine
+slope from 0.10738 to 0.10572, against a resolution of 17 to 19 % a band.
+
+The block measurements stay above 12 CPU minutes a corner (13.4 at tt,
+13.2 at ss and 15.2 at ff). The tuning curves are two thirds of them, and each band still
+needs its start-up, two cycles of each of three codes and a settling cycle
+after each change.
+
+The loop runs of section 3 on that fit (run outside signoff with two
+workers, folder /tmp/mamspine/s5/cpu/runs/loops_tt) gave the figures
+below. The bandwidth at N = 23 moved by 8 %, inside the 12 % by which two
+noise seeds of one tone differed (section 9.7), and the worst lock time
+moved by 16 reference cycles with the same worst N and phase. The loop
+runs were not repeated at ss or ff.
+
+.. list-table:: Loop figures at tt on the fit of the CI run and on the new fit
+   :header-rows: 1
+
+   * - figure
+     - CI run of 4b8062d
+     - new fit
+   * - ``lock_time_us``
+     - 2.438 (N = 25, 120 deg)
+     - 2.374 (N = 25, 120 deg)
+   * - ``track_bw_mhz``
+     - 8.16 (N = 23)
+     - 7.51 (N = 23)
+   * - bandwidth at N = 20 and 26 (MHz)
+     - 4.37, 6.71
+     - 4.46, 6.76
+   * - peaking at N = 20, 23, 26 (dB)
+     - 0.0, 2.4, 2.2
+     - 0.4, 2.2, 1.7
+   * - CPU of the 42 loop runs (s)
+     - 474
+     - 497

@@ -104,7 +104,8 @@ because the random part alone reaches ±3.4 %.
 The receivers see the line's far-end slope of about 22 mV/ps, which a
 far-end pair of 24 or 48 fins raised only to 23 or 24 mV/ps, so their
 threshold offsets cannot be made smaller by sizing. No fix inside the
-spine path was found, and the miss stands.
+spine path was found at the time. Section 9 splits the spread by
+device, and section 10 gives the fix that met the rows.
 
 6 Band probe with too few edges
 ===============================
@@ -159,3 +160,210 @@ gain of 1.010. At tt_0p70v_25c the 6.0 GHz and 6.5 GHz runs with the pair
 on gave peak gains of 1.0041 and 1.0065 against 1.0043 and 1.0064 before,
 and a spine power of 0.9253 mW at 6.5 GHz in both, which is the same to
 the four digits that the bench prints.
+
+9 Duty budget by device
+=======================
+
+The far-end duty cycle under mismatch was split by device in a study run
+of the spine bench that CI does not start. With ``SPINE_BUDGET=6p5`` set,
+the bench builds the duty deck of the seed runs (bias, transistor DCO,
+splitter, gate, driver, both lines, far-end pair on, receivers into 4 fF)
+at the band nearest 6.5 GHz and gives one device at a time a delvtrand of
++10 mV, with no offset anywhere else. Each run is 1.912 ns long, and the
+duty cycle is the mean over the whole cycles after 800 ps (six at
+6.49 GHz). The run was made at tt_0p70v_25c on band 49 (6.491 GHz) before
+any circuit change, in /tmp/mamspine/s5/duty/budget_tt, which holds
+budget.csv. Its 112 runs (one without offsets and 111 devices) took 10.2
+to 14.8 CPU seconds each and 1403 CPU seconds in all. The 5.0 GHz half
+of the study was not run.
+
+Without offsets the DCO output was high for 51.20 % of the period, the
+line differential for 48.60 %, and the receiver outputs rx_p and rx_n
+for 51.08 % and 48.30 %.
+
+The duty change in percent for +10 mV is given below for the 55 devices
+that moved any of the four signals by 0.01 % or more. The other 56 (the
+bias, the divider tap stage of the DCO, the gate's enable and mode
+latches with their buffers, the far-end pair's enable devices, headers
+and footers, and the gate's Nmp2 and Nmp6) moved none by more than
+0.0015 %. The DCO's band, fine and proportional units were not run.
+
+==================  ============  ==========  ==========  ==========  ==========
+device              stage         DCO out     line        rx_p        rx_n
+==================  ============  ==========  ==========  ==========  ==========
+xdco.nhdr           ring          -0.035      +0.036      -0.026      +0.036
+xdco.nmp1           ring          -0.240      +0.250      -0.239      +0.250
+xdco.nmn1           ring          +0.352      -0.368      +0.379      -0.369
+xdco.nmp2           ring          -0.363      +0.367      -0.356      +0.366
+xdco.nmn2           ring          +0.392      -0.402      +0.412      -0.403
+xdco.nmp3           ring          +0.433      -0.443      +0.454      -0.443
+xdco.nmn3           ring          -0.349      +0.353      -0.343      +0.352
+xdco.nop            dco output    +0.404      -0.426      +0.425      -0.426
+xdco.non            dco output    -0.460      +0.486      -0.486      +0.486
+xspl.nmp1           splitter      +0.005      +0.093      -0.114      +0.072
+xspl.nmn1           splitter      -0.005      -0.077      +0.096      -0.056
+xspl.nmp2           splitter      -0.000      -0.057      +0.072      -0.042
+xspl.nmn2           splitter      +0.000      +0.061      -0.076      +0.047
+xspl.nmp3           splitter      +0.004      -0.013      +0.009      -0.017
+xspl.nmn3           splitter      +0.009      -0.010      +0.010      -0.011
+xspl.nmp4           splitter      +0.000      +0.082      -0.057      +0.106
+xspl.nmn4           splitter      -0.001      -0.091      +0.067      -0.115
+xspl.nmp5           splitter      -0.000      +0.013      -0.009      +0.017
+xspl.nmn5           splitter      +0.000      -0.013      +0.009      -0.018
+xspl.nmp6           splitter      -0.000      -0.011      +0.014      -0.007
+xspl.nmn6           splitter      +0.000      +0.012      -0.015      +0.008
+xgate.nmp1          gate          +0.000      +0.062      -0.088      +0.037
+xgate.nmn1          gate          +0.000      -0.047      +0.067      -0.027
+xgate.nmn2          gate          +0.000      -0.009      +0.013      -0.005
+xgate.nmp3          gate          +0.000      -0.072      +0.105      -0.037
+xgate.nmn3          gate          +0.000      +0.064      -0.092      +0.036
+xgate.nmp4          gate          +0.000      -0.064      +0.037      -0.091
+xgate.nmn4          gate          -0.000      +0.054      -0.028      +0.079
+xgate.nmp5          gate          -0.000      +0.067      -0.032      +0.100
+xgate.nmn5          gate          +0.000      -0.067      +0.037      -0.096
+xgate.nmn6          gate          +0.000      -0.009      +0.004      -0.014
+xgate.nmp7          gate          -0.000      +0.013      -0.006      +0.020
+xgate.nmn7          gate          +0.000      -0.013      +0.005      -0.020
+xgate.nmp8          gate          +0.000      -0.012      +0.019      -0.006
+xgate.nmn8          gate          -0.000      +0.012      -0.019      +0.006
+xdrv.nmp1           driver        +0.000      +0.078      -0.138      +0.019
+xdrv.nmn1           driver        +0.000      -0.069      +0.119      -0.017
+xdrv.nmp2           driver        +0.000      -0.092      +0.159      -0.023
+xdrv.nmn2           driver        +0.000      +0.086      -0.152      +0.021
+xdrv.nmp3           driver        +0.000      +0.089      -0.166      +0.022
+xdrv.nmn3           driver        +0.000      -0.085      +0.152      -0.021
+xdrv.nmp4           driver        +0.000      -0.085      +0.020      -0.152
+xdrv.nmn4           driver        -0.000      +0.071      -0.018      +0.124
+xdrv.nmp5           driver        -0.000      +0.091      -0.023      +0.160
+xdrv.nmn5           driver        +0.000      -0.086      +0.021      -0.153
+xdrv.nmp6           driver        +0.000      -0.088      +0.021      -0.166
+xdrv.nmn6           driver        -0.000      +0.084      -0.021      +0.153
+xpair.nmp3          pair          +0.000      -0.015      +0.004      -0.037
+xpair.nmn3          pair          +0.000      +0.018      -0.004      +0.046
+xpair.nmp5          pair          -0.000      +0.015      -0.038      +0.004
+xpair.nmn5          pair          +0.000      -0.018      +0.046      -0.004
+xrxp.nmp1           receiver      +0.000      +0.001      +0.332      +0.000
+xrxp.nmn1           receiver      +0.000      -0.001      -0.350      -0.000
+xrxn.nmp1           receiver      -0.000      -0.001      +0.000      +0.334
+xrxn.nmn1           receiver      -0.000      +0.001      -0.000      -0.350
+==================  ============  ==========  ==========  ==========  ==========
+
+The root-sum-square of each stage at 10 mV sigma is given below in
+percent of duty cycle.
+
+==============  ==========  ==========  ==========  ==========
+stage           DCO out     line        rx_p        rx_n
+==============  ==========  ==========  ==========  ==========
+ring            0.882       0.904       0.907       0.904
+DCO output      0.613       0.647       0.646       0.646
+splitter        0.012       0.194       0.204       0.195
+gate            0.000       0.179       0.193       0.199
+driver          0.000       0.291       0.367       0.376
+far-end pair    0.000       0.033       0.060       0.060
+receivers       0.000       0.003       0.483       0.484
+all             1.074       1.179       1.300       1.300
+==============  ==========  ==========  ==========  ==========
+
+The ring (header and the six ring devices) and the first row of the DCO
+output stage (Nop and Non, whose gates sit on ring1) are the dominant
+stages, 1.07 % of the 1.30 % at the receivers. Their sizes and their
+load on the ring are fixed by the band table and the model cases, so
+their share cannot be changed in this block. Each ring offset moves the
+ratio of the ring's pull-up and pull-down delays, and each output-row
+offset moves the threshold at which the slow ring1 edge is read, and both
+carry through every later stage unchanged at typical. The driver of one
+line moves that line's receiver by about twice as much as the line
+differential, because the far-end pair shares only part of each edge
+between the lines.
+
+The 20 seeds of the spine bench at the same corner, before any change
+(/tmp/mamspine/s5/duty/base_tt), spread by a standard deviation of
+0.86 % at rx_p and 0.79 % at rx_n at 6.5 GHz, and 0.74 % and 0.67 % at
+5.0 GHz, below the 1.30 % that the budget gives for an unbounded set of
+draws. The sum of each seed's offsets weighted by the table predicts its
+rx_p duty cycle at 6.5 GHz within 0.12 % for all 20 seeds (correlation
+0.999), so the budget is linear at 10 mV and these 20 seeds happen to
+spread less than the average draw. The rows were missed because the
+systematic part (rx_p 1.08 % high and rx_n 1.70 % low) was added to a
+random part of up to 2.1 % at tt.
+
+The same one-device runs on the nine ring and output-row devices at
+ss_0p665v_125c (scratch runs in /tmp/mamspine/s5/duty/tune/dcobud/ss,
+bands 56 and 61) gave 0.24 to 0.64 % each (0.05 to 0.07 % for the
+header), and about 15 % more at the line than at the DCO output at 6.5
+GHz, because the slower stages at ss stretch a duty error on its way.
+Weighted by the 20 seeds, the DCO's share alone moves rx_p between -1.03
+and +2.36 % and rx_n between -2.37 and +0.97 % at 6.5 GHz. A far-end
+duty within 47 to 53 % at ss therefore needs the systematic part within
+about 0.6 % of 50 % there.
+
+10 Duty fix
+===========
+
+The ring and the output row of the DCO cannot be changed, so the fix was
+taken downstream on the part that does not depend on the seed. Without
+offsets (scratch runs in /tmp/mamspine/s5/duty/tune/base and the budget
+run above) the DCO output was high for 50.8 to 51.7 % of the period at
+the three corners, and the line differential reached the far end at 48.2
+to 48.7 %. The receivers added their own part, which follows the corner:
+the sum of the two receiver duty cycles was 99.4 % at tt_0p70v_25c and
+ff_0p735v_m40c and 101.3 % at ss_0p665v_125c and 6.5 GHz, where the line
+rises slower than it falls.
+
+Attempt 1 skewed the splitter's output stages and the receivers. In the
+splitter Nmn2 and Nmp4 went from 4 to 5 fins and Nmn4 from 4 to 3 fins,
+which ends the high time of the true output and the low time of the
+complement earlier. In the receiver the pmos went from 16 to 15 fins,
+which shortens the receiver's high time most at ss_0p665v_125c. The
+sizes were chosen from scratch runs without offsets at the three corners
+and both bands (/tmp/mamspine/s5/duty/tune, variants A to I). A stronger
+skew (Nmp2 also at 3 fins and Nmn4 at 3) put the line at 51.7 % at
+ss_0p665v_125c and 6.5 GHz, and a far-end pair of 24 fins moved the
+nominal duty cycles by less than 0.2 %.
+
+The spine bench with 20 seeds at 5.0 and 6.5 GHz then met 47 to 53 % at
+every corner. Its figures are given below, with those of the CI run of
+commit 4b8062d before the change.
+
+==============  ==============  ==============  ==============  ========  ========  ===========================
+corner          duty, before    duty, after     line, after     JA regen  JA plain  run folder
+==============  ==============  ==============  ==============  ========  ========  ===========================
+tt_0p70v_25c    46.06 to 53.19  47.19 to 51.95  47.70 to 50.85  1.007     1.012     /tmp/mamspine/s5/duty/a1_tt
+ss_0p665v_125c  46.11 to 55.15  47.49 to 52.82  47.78 to 52.27  1.057     1.062     /tmp/mamspine/s5/duty/a1_ss
+ff_0p735v_m40c  46.04 to 53.16  47.11 to 52.23  47.50 to 49.96  1.004     1.003     /tmp/mamspine/s5/duty/a1_ff
+==============  ==============  ==============  ==============  ========  ========  ===========================
+
+The spine power at 6.5 GHz was 0.925, 0.896 and 0.914 mW at tt, ss and
+ff, against 0.925 mW at tt before, and each bench took 705, 675 and 729
+CPU seconds against 729 at tt before (/tmp/mamspine/s5/duty/base_tt).
+The bench's edge checks passed at every corner (one fall between each
+pair of rises at both receivers, and the expected number of edges in
+every jitter window), so the far-end pulses are clean. The margins are small:
+0.18 % at ss_0p665v_125c (rx_n of seed 5 at 6.5 GHz, 52.82 %), 0.11 %
+at ff_0p735v_m40c and 0.19 % at tt_0p70v_25c (rx_n of seed 16 at
+5.0 GHz). The random part at ss_0p665v_125c is 1.32 % at rx_p and 6.5 GHz,
+against 0.85 % at tt, so that corner leaves almost no room for a
+systematic error.
+
+At the crossing of slow devices, 0.665 V, -40 C and passives at +20 %
+(ss_0p665v_125c with temp=-40, rscale and cscale at 1.2,
+/tmp/mamspine/s5/duty/a1_x_ss_m40c) the far-end duty spanned 46.10 to
+52.11 %, so the lower limit was missed by 0.90 %. There the splitter skew
+put the line differential at 51.1 % on average at 6.5 GHz, and the two
+receivers summed to 98.5 %, so both corrections pushed rx_p low
+together. JA was 1.035 with the pair on and 1.043 with it off, and the
+spine power 0.887 mW.
+
+At the crossing of fast devices, 0.665 V, 125 C and passives at -20 %
+(ff_0p735v_m40c with vdd=0.665, temp=125, rscale and cscale at 0.8,
+/tmp/mamspine/s5/duty/a1_x_ff_0p665v_125c) the far-end duty spanned 46.30
+to 53.49 %, missing both limits by up to 0.70 %. The line differential
+averaged 48.3 % at 5.0 GHz and 48.8 % at 6.5 GHz, so there the splitter
+skew was too weak. JA was 1.001 with the pair on and 1.002 with it off,
+and the spine power 0.771 mW.
+
+The two crossings show the limit of a fixed skew. The splitter's skew is
+a delay difference that grows with slow devices and cold, while the
+DCO's duty error follows the ring's pull-up starvation, and the two do
+not track across supply, temperature and process. Both crossings stay
+listed as missed.
