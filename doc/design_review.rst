@@ -141,13 +141,16 @@ was run on the design since and what became of it.
      - high
      - Held in simulation: with a 0.25 MHz cell the behavioural loop took
        240 cycles to settle from 10 ps. The cell is now a 4-bit bank whose
-       edge step is held near 0.45 ps a cycle at every corner, and the run
-       limits of lock (48) and loss of lock (128) were set from the run
-       lengths of 10\ :sup:`6` noisy cycles of the logic bench's model
-       with the ring noise of the plan.
+       edge step is held near 0.45 ps a cycle at every corner. The run
+       limits of lock (48) and loss of lock (128) were first set from
+       10\ :sup:`6` noisy cycles of the logic bench's model with the ring
+       noise of the plan, and were checked again with the random-jitter
+       estimate of each corner (0.345, 0.518 and 0.244 ps rms a reference
+       cycle at tt, ss and ff, in place of the plan's 0.59 ps). The longest
+       run in 10\ :sup:`6` cycles is 55 at ss, so both limits stand.
      - logic-bench cases noisy_hold (10\ :sup:`5` locked cycles at every
-       corner, no loss of lock) and the loop bench's settling run with ring
-       noise (exists).
+       corner, no loss of lock, with the estimate's noise) and the loop
+       bench's settling run with the slow corner's noise (exists).
    * - S2
      - A slow supply drift from 0.735 to 0.665 V after lock moves the ring
        by about 9.5 %, more than half the fine bank, which rails the fine
@@ -179,11 +182,18 @@ was run on the design since and what became of it.
        the DCO output stage, splitter and gate, which create much of the
        duty error.
      - medium
-     - Held: the spine bench now measures duty with the transistor DCO,
+     - Held: the spine bench measures duty with the transistor DCO,
        splitter, gate and spine, with mismatch on every device, at 5.0 and
-       6.5 GHz. The far-end duty then misses 47 to 53 %, and the rows stay
-       open.
-     - spine bench duty_min_pct and duty_max_pct (exists).
+       6.5 GHz. A budget by device (one device at a time offset by 10 mV)
+       showed the ring and the DCO's output row as the largest random
+       stages and a fixed error of the ring's output duty (50.8 to 51.7 %).
+       The splitter's output stages and the receiver are skewed against
+       that fixed part, which meets 47 to 53 % at the three corners with
+       thin margins (design notes Spine, sections 9 and 10). Two crossings
+       still miss, because a fixed skew does not follow the ring's error
+       over supply and temperature.
+     - spine bench duty_min_pct and duty_max_pct at every corner (exists);
+       the crossings are listed in signoff/pending (crossing_duty).
    * - S6
      - A 2-LSB step in tracking gear is mostly the imposed ramp, so a loop
        with a dead proportional cell and integrator still agrees with the
@@ -218,10 +228,15 @@ its severity, what was done and the test or run that covers it.
        asserts, so the gate stays closed and the spine's 0.93 mW is not in
        the PLL-plus-spine figure.
      - medium
-     - Not done yet. A run started with lock asserted by preset needs a new
-       control bit, which comes with the spine on the loop.
-     - loop.power_mw with the spine switching (to come, listed in
-       signoff/pending).
+     - A control bit (CONTROL bit 7) presets the logic into lock, so the
+       transistor hold and step runs start with lock and en_req asserted,
+       the gate opens through its synchroniser and the spine switches at
+       6.5 GHz. loop.power_mw is the supply power after the gate opens,
+       plus the logic's share, which stays an estimate until the logic's
+       flow gives it.
+     - loop.power_mw with the spine switching, with the far-end period
+       jitter, duty and delay printed from the same run (exists, loop
+       bench, design notes Loop bench, section 3.5).
    * - L2
      - The settling run was judged locked by a bench constant (phase band
        within 30 cycles), not by the lock detector.

@@ -128,7 +128,7 @@ Each run has its own folder, named after it, in the bench's run folder.
    * - model_settle
      - behavioural loop
      - preset codes in tracking gear, 10 ps from balance, ring noise of
-       0.59 ps rms a cycle (seed 2601)
+       0.518 ps rms a cycle, the slow corner's estimate (seed 2601)
      - 320
      - lock verdict, settle cycle
    * - hold

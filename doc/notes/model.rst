@@ -42,7 +42,8 @@ the following table.
      - none, the RTL as it stands
    * - ring noise
      - seeded frequency offset into the DCO, one value a reference cycle
-     - 0.59 ps rms phase a reference cycle
+     - the corner's random-jitter estimate, 0.345, 0.518 and 0.244 ps rms
+       phase a reference cycle at tt, ss and ff
 
 1.1 DCO and divider
 ~~~~~~~~~~~~~~~~~~~
@@ -81,12 +82,14 @@ regen_req, lock, cal_fail}.
 1.3 Noise
 ~~~~~~~~~
 
-White frequency noise of c = 8.8e-17 s (-85 dBc/Hz at 1 MHz from 6 GHz)
-gives 0.59 ps rms of random phase a reference cycle. The bench draws one
-fractional frequency offset a reference cycle, N(0, 0.59 ps / 4 ns), from a
-fixed seed for each run, and the DCO holds it from one REF edge to the
-next, so that in lock each FB interval carries one value whole. The rms of
-the drawn values is printed (``noise_ps_drawn``).
+The ring carries white frequency noise that matches the corner's
+random-jitter estimate at 1 MHz (the notes Random-jitter estimate). The
+constant c = L(1 MHz)·(1 MHz)²/f0² gives √(c·4 ns) of random phase a
+reference cycle, 0.345, 0.518 and 0.244 ps rms at tt, ss and ff, where the
+plan's -85 dBc/Hz gave 0.59 ps. The bench draws one fractional frequency
+offset a reference cycle, N(0, σ / 4 ns), from a fixed seed for each run,
+and the DCO holds it from one REF edge to the next, so that in lock each
+FB interval carries one value whole. The rms of the drawn values is printed (``noise_ps_drawn``).
 
 2 Block measurements
 --------------------
