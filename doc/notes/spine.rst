@@ -367,3 +367,144 @@ a delay difference that grows with slow devices and cold, while the
 DCO's duty error follows the ring's pull-up starvation, and the two do
 not track across supply, temperature and process. Both crossings stay
 listed as missed.
+
+11 Self-biased splitter input (attempt 2)
+=========================================
+
+Attempt 2 put an AC-coupled, self-biased inverter in front of the
+splitter, so that the correction would follow the DCO's duty error over
+supply and temperature instead of adding a fixed skew. The DCO output is
+coupled through Cc onto node x, which drives a 4-fin inverter, and Rf
+feeds the splitter's true output back onto x. The coupling capacitor
+blocks the DC path, so the mean of the true output settles at the bias of
+x, which sits near the inverter's trip point. The two paths of the
+splitter were then driven from the inverter's output, and attempt 1's skew
+of the splitter's output stages was taken out (Nmn2, Nmp4 and Nmn4 back at
+4 fins), because the new stage removes the DCO error that it was sized
+against. The receivers kept their 15-fin pmos.
+
+The parts of the input stage are listed below.
+
+==========  ===============  ===========================================
+part        value            role
+==========  ===============  ===========================================
+Cc          6 fF             DCO output to x
+Cg          2 fF             x to ground, with Cc sets the swing at x
+Rf          30 kOhm          true output to x, sets the bias of x
+Rt          600 kOhm         x to ground, centres the duty cycle
+Nip, Nin    4 and 4 fins     inverter on x, drives both splitter paths
+==========  ===============  ===========================================
+
+The swing at x was about 0.0 to 0.62 V at tt_0p70v_25c. Rf with the
+capacitance on x gives a time constant of at least 0.24 ns. At
+tt_0p70v_25c the mean of x over each period reached 0.187 V in the second
+period of the 6.5 GHz duty deck, came within 5 mV of its final 0.325 V at
+771 ps and settled at 1.2 ns (scratch run without offsets, band 49,
+/tmp/mamspine/s5/duty2/tune/a2chk). The start-up was not measured at the
+other corners. With the new stage the DCO ran 0.1 to 0.2 % slower at
+ss_0p665v_125c (5.068 and 6.451 GHz against 5.077 and 6.458 GHz in attempt
+1) and within 0.04 % of attempt 1 at tt_0p70v_25c, so the stage loads the
+DCO output slightly more than the 2 + 2 fins of attempt 1's splitter
+input.
+
+11.1 Sizing
+-----------
+
+The stage was sized in scratch runs of the duty deck without offsets at
+the three corners and the two crossings of section 10, with bands taken
+from attempt 1's bench runs (folders under /tmp/mamspine/s5/duty2/tune,
+one for each variant). The variants and what they showed are given below.
+
+=======  ==========================================  ==============================================
+variant  input stage                                 result
+=======  ==========================================  ==============================================
+v1       Cc 10 fF, Rf 100 kOhm to the stage output    line 50.2 to 51.9 %, a third of the DCO error
+                                                     removed or less, bias still moving at 1.9 ns
+v3, v5   Cc 3 fF, Cg 6 fF, Rf 100 kOhm                bias not settled in the deck, line 45.5 to
+                                                     47.4 % at ss_0p665v_125c
+v6       Cc 3 fF, Cg 6 fF, Rf 30 kOhm to outp         line 50.8 to 51.8 % with the window moved to
+                                                     2.5 ns, almost independent of the DCO
+v8, v9   v6 with Nip at 5 and 6 fins                  5 fins moved the line 1.4 % at ss and 0.7 % at ff
+v10      Cc 6 fF, Cg 2 fF, Rf 30 kOhm to outp         line 50.7 to 52.0 %, 0.6 of the DCO's spread left
+v11      v10 with Rt 600 kOhm, receivers at 15 fins   line 49.9 to 51.3 %, the design of the bench runs
+=======  ==========================================  ==============================================
+
+The figures of v11 at 6.5 GHz are given below. At 5.0 GHz each differs
+from these by 0.4 % or less.
+
+====================================  ==========  ==========  ==========  ==========
+corner or crossing                    DCO out     line        rx_p        rx_n
+====================================  ==========  ==========  ==========  ==========
+tt_0p70v_25c                          51.36       50.67       48.70       50.07
+ss_0p665v_125c                        50.98       49.87       50.33       49.98
+ff_0p735v_m40c                        51.74       51.18       48.31       50.67
+ss, 0.665 V, -40 C, passives +20 %    50.31       49.98       49.30       49.17
+ff, 0.665 V, 125 C, passives -20 %    52.42       51.29       48.42       50.98
+====================================  ==========  ==========  ==========  ==========
+
+Over the five, the DCO output spans 2.1 % and the line 1.4 %, so the stage
+follows the DCO's error in part. What is left follows the inverter's trip
+point, which sits lower against vdd/2 at ss_0p665v_125c than at
+ff_0p735v_m40c.
+
+Scratch runs of 20 seeds at 6.5 GHz showed the random part. With the
+strongest correction (v8, /tmp/mamspine/s5/duty2/tune/v8s) the standard
+deviation of rx_p was 0.94 % at tt_0p70v_25c and 1.52 % at ss_0p665v_125c,
+against 0.85 % and 1.32 % in attempt 1's bench runs. A fit of each seed's
+line duty cycle to the offsets of Nip and Nin and to the DCO output's duty
+cycle gave 0.4 to 0.7 % for 10 mV on Nip or Nin, and the two devices alone
+spread the line by 0.61 % at tt_0p70v_25c and 0.91 % at ss_0p665v_125c,
+while the DCO's share fell to almost nothing. With half the correction
+(v10, /tmp/mamspine/s5/duty2/tune/v10s) rx_p spread by 1.37 % at
+ss_0p665v_125c.
+
+11.2 Results
+------------
+
+The spine bench with 20 seeds at 5.0 and 6.5 GHz gave the figures below
+for v11. Attempt 1's figures from section 10 are given beside them.
+
+==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
+corner          duty, attempt 1     duty, attempt 2     line            JA regen  JA plain  power mW  CPU s     run folder
+==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
+tt_0p70v_25c    47.19 to 51.95      46.70 to 52.14      50.02 to 52.81  1.001     1.004     0.935     695       /tmp/mamspine/s5/duty2/a2_tt
+ss_0p665v_125c  47.49 to 52.82      47.34 to 53.19      48.76 to 52.95  1.048     1.054     0.905     698       /tmp/mamspine/s5/duty2/a2_ss
+ff_0p735v_m40c  47.11 to 52.23      46.65 to 52.05      50.73 to 52.84  1.001     1.001     0.927     720       /tmp/mamspine/s5/duty2/a2_ff
+==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
+
+Attempt 2 missed one row at each corner, by 0.30 % at tt_0p70v_25c (lower
+limit), 0.19 % at ss_0p665v_125c (upper limit) and 0.35 % at
+ff_0p735v_m40c (lower limit), where attempt 1 met all six. The bench's
+edge checks passed at every corner, JA stayed at 1.054 or less, and the
+spine power rose by 0.010 to 0.013 mW at tt_0p70v_25c and ff_0p735v_m40c
+and by 0.009 mW at ss_0p665v_125c.
+
+The random part was no smaller than in attempt 1. At tt_0p70v_25c and 6.5
+GHz rx_p spread by 0.83 % (attempt 1: 0.85 %) and the line by 0.63 % (0.74
+%), and at ss_0p665v_125c rx_p spread by 1.38 % (1.32 %) and the line by
+0.95 % (1.09 %). The rows were missed on the centring instead. At
+tt_0p70v_25c rx_p averaged 48.2 % and rx_n 50.4 to 50.6 %, because the
+line sat at 51.0 % on average, 0.3 % above the run without offsets, and at
+ff_0p735v_m40c rx_p averaged 47.9 to 48.1 % with the line at 51.4 %.
+
+11.3 Cause and outcome
+----------------------
+
+A self-biased inverter holds the mean of the output that it feeds back at
+its own trip point, so the duty cycle follows the trip point as a fraction
+of the supply. At 10 mV sigma on every device, the trip point of its two
+devices moves the duty cycle about as much as the ring and the DCO output
+row whose error it removes. Its offset from vdd/2 also moves with process
+and temperature (without offsets the line sat 1.3 % lower at
+ss_0p665v_125c than at ff_0p735v_m40c), and a fixed centring has to split
+that difference. The stage therefore trades the DCO's error for its own
+and brings no margin at the far end, where the receivers' own spread adds
+to both (about 1 % at ss_0p665v_125c, from the difference between the rx_p
+and line spreads of v8).
+
+Attempt 2 was worse than attempt 1 at all three corners, so attempt 1's
+block files were restored unchanged and attempt 1 remains the design.
+Attempt 2's block files are kept with its runs in
+/tmp/mamspine/s5/duty2/a2blocks. The two crossings were run for attempt 2
+only without offsets (the table in 11.1), not with the bench's 20 seeds,
+and they stay listed as missed.
