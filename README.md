@@ -48,12 +48,17 @@ The loop bench takes the specification's two-run form. Lock is judged in a
 320-cycle settling run of the behavioural loop fitted at the corner, with
 the logic co-simulated and ring noise on, by the logic's own lock output.
 Transistor runs of the whole deck start at the detector's balance from
-codes that a frozen six-cycle run has measured: a 40-cycle hold run gives
-the count, the sign of the correction, the limit cycle and the power, and
-a step run with a 2-LSB fine-code offset at cycle 10 is compared with the
-same step on the model, after the open-loop ramp is taken off. Every
-analog block, the spine with its far-end pair, and the logic through
-d_cosim are in the transistor runs.
+codes that a frozen six-cycle run has measured, with lock preset through
+a control bit, so that the gate opens and the spine switches from the
+first cycles. A 40-cycle hold run gives the count, the sign of the
+correction, the limit cycle, the power of PLL and spine, and the far-end
+clock's period jitter, duty and delay, and a step run with a 2-LSB
+fine-code offset at cycle 10 is compared with the same step on the model,
+after the open-loop ramp is taken off. Every analog block, the spine with
+its far-end pair, and the logic through d_cosim are in the transistor
+runs. The random jitter is an estimate from the ring's impulse sensitivity
+and .noise of every block at its bias points, closed around the linearised
+loop by the model bench (design notes Random-jitter estimate).
 
 | figure | value, tt / ss / ff | limit | bench and run |
 |---|---|---|---|
@@ -111,9 +116,12 @@ exits non-zero if a bench failed or a row that it prints was missed. On a
 fresh clone of commit 56155cb it took 55 minutes on the otherwise idle
 machine, met every row that the two benches print at tt, redrew both plots
 and exited 0.
-`make dco-corners` runs the dco bench at the slow and fast corners, and
+`make dco-corners` runs the dco bench at the slow and fast corners,
 `make crossings` runs the block benches once at the four crossings of
-supply, temperature and passives (design notes Crossings), outside CI.
+supply, temperature and passives (design notes Crossings), and
+`make wire-loads` reruns the dco, spine, model and loop benches with every
+wire load doubled and writes the table of the design notes Doubled wire
+loads from them and a whole run's figures, all outside CI.
 
 The whole `.ci/run` of commit 4b8062d on a clean clone, with an empty HOME,
 took 85 minutes on the 8-core machine, over the 75 minutes that the
@@ -157,7 +165,7 @@ The CPU minutes of each bench and corner in that run are given below.
 | benches/ | bench scripts (dco, spine, model, logic, loop), the block fits and the closed-loop deck writer |
 | mamspineclock/ | measurement library, DCO fit and ngspice runner |
 | sizing/ | gm/ID and inverter delay tables of the kit, and their generator |
-| tools/ | generators of the band table and the model case files, the crossing table, the plots |
+| tools/ | generators of the band table and the model case files, the crossing and wire-load tables, the plots |
 | tests/ | pytest suite; tests/cases holds the model case files that the logic bench reads |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review record, design notes and figures |
