@@ -834,7 +834,7 @@ def model_crossings(folder, vdd):
                 raise SimulationError("%s line %d: garbled" % (kept, number))
             edges[fields[0]].append(float(fields[1]))
         return np.array(edges["ref"]), np.array(edges["fb"])
-    data = waveform.read_wrdata(folder / "waves.txt", ["v(ref_in)", "v(fb)"])
+    data = waveform.read_wrdata(folder / "waves.txt", ["v(ref_in)", "v(fb)"], merge_repeats=True)
     ref = measure.crossings(data["time"], data["v(ref_in)"], vdd / 2, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     kept.write_text("".join("ref %.17e\n" % edge for edge in ref)

@@ -128,7 +128,7 @@ def edges_from_wrdata(path, vdd):
     The spine driver inverts, so the far-end differential rises on the
     DCO's falling edge, and the falling DCO edges are kept.
     """
-    data = waveform.read_wrdata(path, list(VECTORS))
+    data = waveform.read_wrdata(path, list(VECTORS), merge_repeats=True)
     time = data["time"]
     return {"dco": measure.crossings(time, data["v(out)"], vdd / 2, "fall"),
             "gate": measure.crossings(time, data["v(gp)"], vdd / 2, "rise"),

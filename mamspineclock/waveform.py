@@ -19,12 +19,17 @@ def _key(name):
     return name
 
 
-def read_wrdata(path, names, scale="time"):
+def read_wrdata(path, names, scale="time", merge_repeats=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of float arrays keyed by the scale ("time", or
     "v-sweep" for a DC sweep) and by each name as given. Node names match
     with or without v(), case-blind.
+
+    ngspice prints the scale with numdgt digits, and where a transient
+    cuts its step far below that resolution, successive rows print the
+    same time. With merge_repeats, each run of rows at one printed time is
+    kept as its last row. A scale that goes back still fails.
     """
     path = Path(path)
     if isinstance(names, str):
@@ -78,6 +83,11 @@ def read_wrdata(path, names, scale="time"):
     data = np.array(rows)
 
     # scale must increase
+    if merge_repeats:
+        last = np.append(data[1:, 0] != data[:-1, 0], True)
+        kept = [number for (number, _), keep in zip(lines[1:], last) if keep]
+        data = data[last]
+        lines = lines[:1] + [(number, "") for number in kept]
     axis = data[:, 0]
     steps = np.diff(axis)
     if np.any(steps <= 0):

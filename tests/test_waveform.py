@@ -72,6 +72,18 @@ def test_faulty_file_is_rejected(name, message):
         read_wrdata(CASES / name, ["v(clk)"])
 
 
+def test_repeated_time_kept_as_its_last_row():
+    data = read_wrdata(CASES / "wrdata_time_repeat.txt", ["v(clk)", "v(out)"], merge_repeats=True)
+    assert list(data["time"]) == [0.0, 1e-11, 3e-11]
+    assert list(data["v(clk)"]) == [0.0, 0.7, 0.7]
+    assert list(data["v(out)"]) == [0.7, 0.35, 0.0]
+
+
+def test_time_going_back_fails_even_when_repeats_merge():
+    with pytest.raises(WaveformError, match="line 4: time"):
+        read_wrdata(CASES / "wrdata_time_back.txt", ["v(clk)"], merge_repeats=True)
+
+
 def test_missing_file():
     with pytest.raises(WaveformError, match="no such file"):
         read_wrdata(CASES / "absent.txt", ["v(clk)"])

@@ -1219,3 +1219,19 @@ about 0.05 ps a cycle. The transistor runs now set ``xtrtol=7`` in their
 control block, which keeps trtol at 7. The spine-on slice then ran at 14.76
 s/ns and stayed within 0.02 ps of the gate-closed run, and the gate-closed
 run stayed within 0.016 ps of its trtol 1 twin over the 8 cycles.
+
+8.21 Repeated time in the far-end waveform
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench at ss_0p665v_125c with every wire load doubled (make
+wire-loads, build/wireloads/loop_ss_0p665v_125c in a clone of commit
+1bd5fbe) failed after both transistor runs had finished, because the
+far-end waveform (farend.txt) printed the time 12.45288 ns on three
+successive rows. ngspice had cut its step to about 1e-21 s there, far
+below the 13 digits that wrdata prints. The reader now keeps the last row
+of each run of rows at one printed time for the loop deck's waveforms
+(``read_wrdata(..., merge_repeats=True)``), and a time that goes back
+still fails. Read again with that reader, the run's far-end file gives
+1049 rising and 1050 falling far-end edges against 1066 DCO edges. The
+doubled run itself was not repeated, so the wire-load table has no loop
+figure at ss.
