@@ -238,3 +238,11 @@ def test_nominal_run_with_settings_fails(tmp_path, capsys):
     status, _ = run_table(folder)
     assert status == 1
     assert "expected settings none" in capsys.readouterr().err
+
+
+def test_failure_line_of_a_run(tmp_path):
+    folder = tmp_path / "loop_tt_0p70v_25c" / "spec" / "loop" / "tt_0p70v_25c_wire_2.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("locked = 1\nloop bench failed: hold: no edge\n")
+    assert wire_loads.failure_line(tmp_path, "loop", "tt_0p70v_25c") == "loop bench failed: hold: no edge"
+    assert wire_loads.failure_line(tmp_path, "loop", "ss_0p665v_125c") is None

@@ -407,7 +407,17 @@ def result_cells(line):
             status(line)]
 
 
-def render(setup, nominal_folder, commit, changed, root, runs, empty, lines, absent):
+def failure_line(root, bench, corner):
+    """Last 'BENCH bench failed:' line of a run's command log, or None."""
+    found = []
+    for log in sorted((run_folder(root, bench, corner) / "spec" / bench).glob("*/command.log")):
+        found += [line.strip() for line in log.read_text(errors="replace").splitlines()
+                  if line.startswith("%s bench failed:" % bench)]
+    return found[-1] if found else None
+
+
+def render(setup, nominal_folder, commit, changed, root, runs, empty, lines, absent,
+           doubled_commit=None):
     text = title("Doubled wire loads", "=", over=True)
     text += paragraph(
         "Nothing analog is drawn on ASAP7, so there is no extracted netlist to simulate. "
@@ -464,6 +474,8 @@ def render(setup, nominal_folder, commit, changed, root, runs, empty, lines, abs
     text += paragraph(
         "The nominal figures come from the whole signoff run in %s, taken as a run of "
         "commit %s." % (nominal_folder, commit))
+    if doubled_commit and doubled_commit != commit:
+        text += paragraph("The doubled runs were made from commit %s." % doubled_commit)
     if changed:
         text += paragraph(
             "The block netlists that its report records differ from those of the project "
@@ -498,6 +510,11 @@ def render(setup, nominal_folder, commit, changed, root, runs, empty, lines, abs
         cells.append([bench, corner, str(folder), result])
     text += simple_table(["bench", "corner", "run folder", "result"], cells)
     text.append("")
+    for bench, corner in empty:
+        reason = failure_line(root, bench, corner)
+        if reason:
+            text += paragraph("The %s bench at %s printed no figure. Its output ends with: %s"
+                              % (bench, corner, reason))
 
     text += title("4 Failed and missing rows", "=")
     binding, stretch = failures(lines)
@@ -579,7 +596,7 @@ def write_table(args):
     lines, absent = compare(setup, nominal, runs, doubled, empty, missing)
 
     Path(args.out).write_text(render(setup, nominal_folder, args.commit, changed, args.root,
-                                     runs, empty, lines, absent))
+                                     runs, empty, lines, absent, args.doubled_commit))
     binding, _ = failures(lines)
     print("wire loads: %d runs, %d rows missed, %d without a doubled figure, written to %s"
           % (len(runs), len(binding), len(absent), args.out))
@@ -602,6 +619,7 @@ def main(argv=None):
     table = commands.add_parser("table", help="write the document from the doubled runs")
     table.add_argument("--root", default=RUNS, help="folder of the BENCH_CORNER runs")
     table.add_argument("--commit", required=True, help="commit of the nominal run")
+    table.add_argument("--doubled-commit", help="commit of the doubled runs, when it differs")
     table.add_argument("--out", default=DOCUMENT)
     args = parser.parse_args(argv)
     try:
