@@ -202,7 +202,11 @@ was run on the design since and what became of it.
      - The loop bench compares the correction left after the open-loop ramp
        is taken off, model against transistors. A scratch run with the
        cell's codes cut between the logic and the DCO showed the row
-       failing (design notes Loop bench).
+       failing (design notes Loop bench). The figure also moves with the
+       limit-cycle phase at which the model starts: at tt in the whole
+       run of commit 633d5af it reached 26.4 %, against 15.6 % before the
+       splitter was skewed for duty, with the transistor correction
+       unchanged (design notes Loop bench, entry 8.22, open).
      - loop.model_step_error_pct at every corner (exists); the dead cell as
        a planted fault (to come with the fault bench).
 

@@ -325,7 +325,7 @@ def compare(setup, nominal, runs, doubled, empty, missing):
                 else:
                     why = "the %s bench did not print %s at %s" % (row.bench, row.figure, corner)
                     if before is None:
-                        why += ", nor in the nominal run"
+                        why += ", and the nominal values.csv has no figure for the row there"
             if why is not None:
                 absent.append((row, corner, why))
             lines.append({"row": row, "corner": corner, "worst": corner == worst,

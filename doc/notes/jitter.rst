@@ -330,7 +330,12 @@ at 1 MHz meets the plan's -85 dBc/Hz. The three ring stages carry 59 to
 detector's own quantisation 10 to 31 %. The blocks outside the ring are
 below 0.2 %. The closed-loop bandwidth of the estimate is wider
 than the model bench's ``track_bw_mhz``, which is measured with 1.5 ps
-tones that raise the detector-input jitter and lower its gain.
+tones that raise the detector-input jitter and lower its gain. The two
+agree with a gain that scales as 1/σ (31.2 MHz × 0.62 / 1.7 ps is about
+11 MHz at tt). As a bound by hand from the printed figures, the ring's
+1/f² noise at ss (-86.2 dBc/Hz at 1 MHz) left unsuppressed above the
+model's 8.15 MHz integrates to 0.64 ps rms at 6.0 GHz, so the estimate
+stays well inside 5 ps even at the narrower bandwidth.
 
 Figure ``doc/figures/phase_noise.png`` shows the phase noise by source,
 free-running and closed, from ``phase_noise.csv`` of the ss_0p665v_125c run

@@ -1235,3 +1235,26 @@ still fails. Read again with that reader, the run's far-end file gives
 1049 rising and 1050 falling far-end edges against 1066 DCO edges. The
 doubled run itself was not repeated, so the wire-load table has no loop
 figure at ss.
+
+8.22 Model agreement at tt moved with the start phase (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole CI run of commit 633d5af gave loop.model_step_error_pct =
+26.44 % at tt_0p70v_25c against at most 20 % (5.95 % at ss and 0.51 % at
+ff), where the loop bench at tt a few hours earlier, before the splitter
+and receiver were skewed for duty (/tmp/mamspine/s5/loop/tt1), gave
+15.64 %. The transistor step runs of the two agree within 0.03 ps in every
+cycle up to cycle 24, and their corrections are 10.47 and 10.44 ps. The
+model's correction moved from 12.08 to 13.24 ps. The model step run starts
+at the transistor's offset from the centre of the transistor hold run's
+limit cycle, and that centre moved with the splitter, so the model started
+0.26 ps away from the earlier run (1.60 against 1.85 ps at cycle 1). Its
+decisions before the step then differ (cycles 4 and 7 to 12), its
+integrator reaches the step in another state, and its correction over the
+27-cycle window changes by 1.17 ps. The figure therefore depends on the
+limit-cycle phase at which the model starts by more than its margin to
+20 % at tt. The row fails CI until this is mended. Two ways are open and
+neither is done: start the model at the step from the transistor run's own
+phase and integrator at that cycle, or take the model's correction as the
+mean over starts spread across its limit cycle. Either must still fail the
+dead-cell case of section 4.1.

@@ -36,13 +36,15 @@ SystemVerilog that ngspice co-simulates through d_cosim.
 
 ## 2 Results
 
-The table below holds the figures of one whole `.ci/run` of commit 4b8062d
+The table below holds the figures of one whole `.ci/run` of commit 633d5af
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
-Each figure names the bench that made it and whether it comes from
-transistors or from the behavioural model fitted to the corner's own
-blocks, and the three values are those of tt_0p70v_25c, ss_0p665v_125c and
-ff_0p735v_m40c. Rows that are not met, or not built yet, are listed in
-signoff/pending, which CI prints.
+That run ended in SIGNOFF FAIL, because loop.model_step_error_pct reached
+26.4 % at tt against at most 20 % (design notes Loop bench, entry 8.22);
+every other failure in it is on the pending list. Each figure names the
+bench that made it and whether it comes from transistors or from the
+behavioural model fitted to the corner's own blocks, and the three values
+are those of tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. Rows that are
+not met, or not built yet, are listed in signoff/pending, which CI prints.
 
 The loop bench takes the specification's two-run form. Lock is judged in a
 320-cycle settling run of the behavioural loop fitted at the corner, with
@@ -63,35 +65,43 @@ loop by the model bench (design notes Random-jitter estimate).
 | figure | value, tt / ss / ff | limit | bench and run |
 |---|---|---|---|
 | dco.f_low_ghz, lowest band at its slowest code | 2.447 / 1.414 / 4.394 | at most 5.0 | dco bench, transistors |
-| dco.f_high_ghz, highest band at its fastest code | 12.40 / 7.670 / 20.19 | at least 6.5 | dco bench, transistors |
-| dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 61.57 / 53.10 / 55.76 | at least 10 | dco bench, transistors |
-| fine LSB over the bands in use (MHz) | 0.73 to 1.23 / 1.01 to 1.58 / 0.45 to 0.77 | | dco bench, transistors |
-| bank setting and its step over the bands in use (MHz) | 6 to 7, 0.52 to 0.75 / 5, 0.53 to 0.83 / 10 to 13, 0.55 to 0.76 | | dco bench, transistors |
-| edge step of the bank setting, every band in use and N (ps a cycle) | 0.414 to 0.491 / 0.430 to 0.488 / 0.428 to 0.478 | within ±15 % of 0.45 | dco bench, transistors |
-| frequency drift 150 ns after the 255 to 256 carry (LSB) | 0.022 / 0.009 / -0.001 | under 0.1 | dco bench, transistors |
-| largest single-code step of the fine bank (LSB) | 1.05 / 1.06 / 1.02 | | dco bench, transistors |
-| DCO and bias power near 6.5 GHz (mW) | 1.30 / 0.82 / 2.05 | | dco bench, transistors |
-| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 2.44 / 2.69 / 2.32 | at most 4.0 | model bench, fitted behavioural loop with the logic and ring noise |
-| model.track_bw_mhz, tracking gear, worst of N = 20, 23, 26 | 8.16 / 7.92 / 7.12 | at most 25 | model bench, fitted behavioural loop |
-| detector-input jitter behind that bandwidth, tone fitted out (ps rms) | 1.55 to 1.87 / 1.51 to 1.77 / 1.62 to 1.84 | | model bench, fitted behavioural loop |
+| dco.f_high_ghz, highest band at its fastest code | 12.42 / 7.694 / 20.21 | at least 6.5 | dco bench, transistors |
+| dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 61.75 / 54.19 / 55.79 | at least 10 | dco bench, transistors |
+| fine LSB over the bands in use (MHz) | 0.73 to 1.24 / 1.02 to 1.62 / 0.45 to 0.77 | | dco bench, transistors |
+| bank setting and its step over the bands in use (MHz) | 6 to 7, 0.52 to 0.75 / 5, 0.53 to 0.83 / 10 to 13, 0.54 to 0.76 | | dco bench, transistors |
+| edge step of the bank setting, every band in use and N (ps a cycle) | 0.411 to 0.488 / 0.427 to 0.504 / 0.428 to 0.478 | within ±15 % of 0.45 | dco bench, transistors |
+| frequency drift 150 ns after the 255 to 256 carry (LSB) | 0.023 / -0.014 / -0.001 | under 0.1 | dco bench, transistors |
+| largest single-code step of the fine bank (LSB) | 1.04 / 1.10 / 1.01 | | dco bench, transistors |
+| DCO and bias power near 6.5 GHz (mW) | 1.29 / 0.81 / 2.05 | | dco bench, transistors |
+| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 2.44 / 2.63 / 2.38 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
+| model.track_bw_mhz, tracking gear, worst of N = 20, 23, 26 | 9.74 / 8.15 / 10.56 | at most 25 | model bench, fitted behavioural loop |
+| detector-input jitter behind that bandwidth, tone fitted out (ps rms) | 0.88 to 0.98 / 1.28 to 1.45 / 0.64 to 0.72 | | model bench, fitted behavioural loop |
+| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate | 0.616 / 1.048 / 0.444 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
+| free-running phase noise at 1 MHz, an estimate (dBc/Hz) | -89.7 / -86.2 / -92.7 | | model bench, same estimate |
 | logic.failures and logic.cases | 1 of 83 (search_slip_ss_n26_high) | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
-| spine.ja_peak_regen, far-end pair on | 1.006 / 1.056 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors |
-| spine.ja_peak_plain, far-end pair off | 1.012 / 1.061 / 1.003 | printed beside it | spine bench, transistors |
-| spine.duty_min_pct, 20 mismatch seeds, DCO to receivers | 46.06 / 46.11 / 46.04 | at least 47, not met | spine bench, transistors |
-| spine.duty_max_pct, 20 mismatch seeds, DCO to receivers | 53.19 / 55.15 / 53.16 | at most 53, not met | spine bench, transistors |
-| spine path power at 6.5 GHz (mW) | 0.925 / 0.898 / 0.915 | | spine bench, transistors |
+| spine.ja_peak_regen, far-end pair on | 1.007 / 1.057 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors |
+| spine.ja_peak_plain, far-end pair off | 1.012 / 1.062 / 1.003 | printed beside it | spine bench, transistors |
+| spine.duty_min_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 47.19 / 47.49 / 47.11 | at least 47 | spine bench, transistors |
+| spine.duty_max_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 51.95 / 52.82 / 52.23 | at most 53 | spine bench, transistors |
+| spine path power at 6.5 GHz (mW) | 0.925 / 0.896 / 0.914 | | spine bench, transistors |
 | loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the fitted model, hold run on transistors |
-| settling run from 10 ps: balance reached, lock asserted, cycles held, loss-of-lock events | cycle 23, 68, 253, 0 / 23, 68, 253, 0 / 24, 68, 253, 0 | held at least 128 | loop bench, fitted behavioural loop with the logic and ring noise |
-| loop.dj_pp_ps, limit cycle in tracking gear | 2.49 / not printed / not printed | at most 10 | loop bench, transistor hold run; ss and ff hold fewer than three limit-cycle periods in 40 cycles (listed) |
-| loop.model_step_error_pct, 2-LSB step, correction after the open-loop ramp | 15.5 / 18.9 / 7.2 | at most 20 | loop bench, transistor step run against the fitted model |
-| step correction over 27 cycles, transistors and model (ps) | 10.33 and 11.93 / 18.56 and 15.05 / 11.26 and 12.08 | | loop bench, transistors and fitted model |
-| loop.power_mw, PLL at 6.5 GHz | 1.82 / 1.34 / 2.58 | at most 36 at tt | loop bench, transistor hold run with 0.5 mW for the logic as an estimate; the gate stays closed, so the spine's switching power is not in it (listed) |
-| CPU seconds a simulated ns, hold and step runs | 13.9 and 13.8 / 13.3 and 13.1 / 15.7 and 15.7 | | loop bench, wait4 of each run's own ngspice process |
+| settling run from 10 ps: balance reached, lock asserted, cycles held, loss-of-lock events | cycle 25, 68, 253, 0 / 24, 68, 253, 0 / 24, 68, 253, 0 | held at least 128 | loop bench, fitted behavioural loop with the logic and ring noise |
+| loop.dj_pp_ps, limit cycle in tracking gear | 2.56 / not printed / 2.21 | at most 10 | loop bench, transistor hold run; ss holds two limit-cycle periods in 40 cycles (listed) |
+| loop.model_step_error_pct, 2-LSB step, correction after the open-loop ramp | 26.4 / 5.9 / 0.5 | at most 20, missed at tt | loop bench, transistor step run against the fitted model |
+| step correction over 27 cycles, transistors and model (ps) | 10.47 and 13.24 / 15.77 and 14.83 / 12.00 and 12.06 | | loop bench, transistors and fitted model |
+| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 2.73 / 2.22 / 3.48 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with 0.5 mW for the logic as an estimate |
+| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.018, 0.151, 49.79, 54.9 / 0.040, 0.438, 50.18, 75.7 / 0.015, 0.104, 49.35, 40.5 | | loop bench, transistor hold run |
+| CPU seconds a simulated ns, hold and step runs | 8.97 and 8.93 / 8.69 and 8.66 / 8.95 and 8.86 | | loop bench, wait4 of each run's own ngspice process |
 
-The tuning curves (doc/figures/dco_tuning.png) and the lock transient
-(doc/figures/lock_transient.png) are drawn by tools/plots.py from the tt
-runs of the dco and loop benches of the same CI run.
+The tuning curves (doc/figures/dco_tuning.png) are drawn by tools/plots.py
+from the tt run of the dco bench of the CI run of 4b8062d, whose curves
+match those above within 0.2 %. The lock transient with the spine switching
+(doc/figures/lock_transient.png) is drawn from the loop bench at tt in
+/tmp/mamspine/s5/loop/tt1, and the phase noise by source
+(doc/figures/phase_noise.png) from the model bench at ss in
+/tmp/mamspine/s5/jitter/model_ss; each figure names its run. The doubled
+wire-load study is in the design notes Doubled wire loads.
 
 ## 3 Building and testing
 
@@ -123,28 +133,25 @@ supply, temperature and passives (design notes Crossings), and
 wire load doubled and writes the table of the design notes Doubled wire
 loads from them and a whole run's figures, all outside CI.
 
-The whole `.ci/run` of commit 4b8062d on a clean clone, with an empty HOME,
-took 85 minutes on the 8-core machine, over the 75 minutes that the
-project allows itself. signoff starts eight bench jobs at once (here the
-dco and model benches at the three corners and the loop bench at tt and
-ss), and the loop bench's fast corner started only when the first of them
-ended, 23 minutes in. Its fit and calibrate runs then took 23 minutes in
-the crowd, and its two 40-cycle transistor runs about 42 more. The loop
-bench is 96 to 115 CPU minutes a corner, 60 % of the whole run's CPU, most
-of it in the hold and step runs at 13 to 16 CPU seconds a simulated
-nanosecond (each measured by wait4 of its own ngspice process). The
-overrun is listed in signoff/pending until the loop's transistor runs are
-made shorter or fewer.
+The whole `.ci/run` of commit 633d5af on a clean clone, with an empty HOME,
+took 59 minutes (3515 s) on the otherwise idle 8-core machine, within the
+75 minutes that the project allows itself. signoff starts eight bench jobs
+at once (the dco and model benches at the three corners and the loop bench
+at tt and ss), and the loop bench's fast corner started when the first of
+them ended, 23 minutes in, and took 35 minutes. The transistor runs of the
+loop now cost about 9 CPU seconds a simulated nanosecond, with the
+time-step tolerance that the XSPICE devices had cut restored (design notes
+Loop bench, entry 8.20).
 
 The CPU minutes of each bench and corner in that run are given below.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 29.5 | 25.6 | 34.6 |
-| model | 26.6 | 24.4 | 29.1 |
-| spine | 12.1 | 11.7 | 12.1 |
-| loop | 100.4 | 96.1 | 114.9 |
-| logic (no corner) | 0.5 | | |
+| dco | 21.0 | 18.3 | 24.1 |
+| model | 24.5 | 22.7 | 26.6 |
+| spine | 8.4 | 8.0 | 7.9 |
+| loop | 70.2 | 68.5 | 64.6 |
+| logic (no corner) | 0.4 | | |
 
 | tool | use |
 |---|---|
