@@ -45,6 +45,14 @@ STEP_CYCLE          = model.STEP_CYCLE
 STEP_LSB            = model.STEP_LSB
 PRE_STEP_SKIP       = 2
 
+# model step starts, scanned for the transistors' state at the step: a
+# 0.05 ps grid over +-4 ps around the start match, in runs that end a few
+# cycles after the offset arrives, three ngspice at a time
+SCAN_SPAN_PS        = 4.0
+SCAN_STEP_PS        = 0.05
+SCAN_CYCLES         = STEP_CYCLE + 6
+SCAN_CHAINS         = 3
+
 # settle criterion and limit-cycle window
 LOCK_BAND_PS        = 0.5
 TAIL_CYCLES         = 20
@@ -304,6 +312,52 @@ def start_match(rows_transistor, centre_transistor, rows_model):
     """
     model_start = phase_series(rows_model)[0] - settle_figures(rows_model)[0]["lock_centre_ps"]
     return phase_series(rows_transistor)[0] - centre_transistor - model_start
+
+
+def step_state(rows):
+    """Where the offset arrives: the row, the integrator there, and the
+    decisions of that row and the one before, which set the cell in the
+    first two cycles of the step window."""
+    start = offset_row(rows)
+    if start < 1:
+        raise BenchError("the offset arrived in the first row, with no decision before it")
+    return start, int(rows[start]["integrator"]), tuple(int(row["late"])
+                                                        for row in rows[start - 1:start + 1])
+
+
+def scan_starts(centre, span=SCAN_SPAN_PS, step=SCAN_STEP_PS):
+    """Model starts on a grid of step over centre +- span (ps)."""
+    count = int(round(span / step))
+    return [centre + k * step for k in range(-count, count + 1)]
+
+
+def matched_run(scans, rows_transistor, centre_transistor, centre_model):
+    """Model step run whose state at the step is the transistors'.
+
+    scans is a list of (start ps, rows) of model step runs. The response
+    to the step depends on the loop's state when the offset arrives, so a
+    run matches when the offset reaches it in the same cycle, with the same
+    integrator and the same two decisions there. Of those, the one whose
+    phase at that row, from its own limit-cycle centre, lies nearest the
+    transistors' is taken, the lower start on a tie. Only rows up to the
+    offset decide; the window after it is never looked at. No match raises
+    StepError, so the agreement is not printed.
+    """
+    start, integrator, decisions = step_state(rows_transistor)
+    phase = phase_series(rows_transistor)[start] - centre_transistor
+    best = None
+    for begin, rows in scans:
+        row, held, made = step_state(rows)
+        if (int(rows[row]["cycle"]), held, made) != (int(rows_transistor[start]["cycle"]),
+                                                     integrator, decisions):
+            continue
+        distance = abs(phase_series(rows)[row] - centre_model - phase)
+        if best is None or (distance, begin) < best[:2]:
+            best = (distance, begin, rows)
+    if best is None:
+        raise StepError("no model start of the %d scanned reached the step with the transistors' "
+                        "integrator %d and decisions %s" % (len(scans), integrator, decisions))
+    return best[1], best[2], best[0]
 
 
 def model_frozen_drift(fit, band, setting, integrator):
@@ -696,22 +750,28 @@ def main():
     if model_hold.integrator != hold.integrator:
         raise BenchError("the model does not start from the calibrated codes")
     rows_model_hold, cpu_model_hold = loop_runs(corner, {"model_hold": model_hold})["model_hold"]
+    centre_model = settle_figures(rows_model_hold)[0]["lock_centre_ps"]
     error = start_match(rows_step, held["lock_centre_ps"], rows_model_hold)
     model_step = replace(model.step_setup(same, N, MODEL_STEP_CYCLES, band=band),
-                         phase_error_ps=error, frequency_offsets=offsets)
-    rows_model_step, cpu_model_step = loop_runs(corner, {"model_step": model_step})["model_step"]
+                         frequency_offsets=offsets)
+    starts = scan_starts(error)
+    scan_jobs = {"model_scan/%03d" % k: replace(model_step, phase_error_ps=value,
+                                                 cycles=SCAN_CYCLES)
+                 for k, value in enumerate(starts)}
+    names = sorted(scan_jobs)
+    scanned = loop_runs(corner, scan_jobs, chains=[tuple(names[k::SCAN_CHAINS])
+                                                   for k in range(SCAN_CHAINS)])
+    report_cpu("model_scan", sum(cpu for _, cpu in scanned.values()))
+    spice.report("start_match_ps_model", error)
+    spice.report("scan_starts_model", len(starts))
     print("# model offsets from the frozen run, ps a cycle: %s"
           % " ".join("%.3f" % (-value * loopdeck.REF_PERIOD * 1e12) for value in offsets[1:RAMP_CYCLES]))
     spice.report("centring_error_ps", -offsets[-1] * loopdeck.REF_PERIOD * 1e12)
     spice.report("start_ps_step", rows_step[0]["phase_ps"] - held["lock_centre_ps"])
-    spice.report("start_ps_model_step", rows_model_step[0]["phase_ps"]
-                 - settle_figures(rows_model_hold)[0]["lock_centre_ps"])
     report_cpu("model_hold", cpu_model_hold)
 
     # frequency step, model against transistors
     write_cycles(corner.workdir / "loop_step.csv", rows_step)
-    write_cycles(corner.workdir / "loop_model_step.csv", rows_model_step)
-    report_cpu("model_step", cpu_model_step)
     spice.report("lol_events_step", sum(int(row["lol"]) for row in rows_step))
     spice.report("longest_run_step", measure.longest_run([int(row["late"]) for row in rows_step]))
     spice.report("centring_drift_ps", loopdeck.frozen_drift(runs["ramp_low"][0])[0])
@@ -721,6 +781,21 @@ def main():
     spice.report("ramp_ps_per_cycle", -ramp)
     spice.report("ramp_ps_per_cycle_model", -ramp_model)
     try:
+        if toggles_before(rows_step, offset_row(rows_step)) == 0:
+            raise StepError("the transistor run made one decision from cycle %d to the offset, "
+                            "so it was not in lock at the step" % (PRE_STEP_SKIP + 1))
+        chosen, _, distance = matched_run(
+            [(scan_jobs[name].phase_error_ps, scanned[name][0]) for name in names],
+            rows_step, held["lock_centre_ps"], centre_model)
+        spice.report("start_error_ps_model_step", chosen)
+        spice.report("step_state_phase_gap_ps", distance)
+        # the chosen start again, whole, which must reach the same state
+        rows_model_step, cpu_model_step = loop_runs(corner, {"model_step": replace(
+            model_step, phase_error_ps=chosen)})["model_step"]
+        report_cpu("model_step", cpu_model_step)
+        matched_run([(chosen, rows_model_step)], rows_step, held["lock_centre_ps"], centre_model)
+        write_cycles(corner.workdir / "loop_model_step.csv", rows_model_step)
+        spice.report("start_ps_model_step", rows_model_step[0]["phase_ps"] - centre_model)
         stepped = step_figures(rows_model_step, rows_step, ramp_model, ramp)
     except StepError as error:
         print("# no model_step_error_pct: %s" % error)

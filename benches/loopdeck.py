@@ -5,6 +5,7 @@ import math
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -232,22 +233,51 @@ endmodule
            integrator=setup.integrator, cell=setup.cell, writes=write_cases)
 
 
+# Compiled logic and DCO by their inputs, so that runs that differ only in
+# their deck (a scan of start phases) compile once: {key: folder}
+_BUILT = {}
+_BUILT_LOCK = threading.Lock()
+
+
+def build_key(setup, wrapper):
+    """What the compiled files depend on: the wrapper and each source as it stands."""
+    sources = sorted(RTL.glob("*.sv"))
+    if "dco" not in setup.transistor:
+        sources.append(MODELS / "dco.va")
+    return (wrapper, "dco" in setup.transistor,
+            tuple((str(path), path.stat().st_mtime_ns, path.stat().st_size) for path in sources))
+
+
 def build(folder, setup):
-    """Compile the logic and the behavioural DCO into the run folder."""
+    """Compile the logic and the behavioural DCO into the run folder.
+
+    Files compiled before from the same inputs are copied instead.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "loop_top.sv").write_text(wrapper_text(setup))
+    wrapper = wrapper_text(setup)
+    (folder / "loop_top.sv").write_text(wrapper)
+    outputs = ["loop_top"] + ([] if "dco" in setup.transistor else ["dco.osdi"])
+    key = build_key(setup, wrapper)
+    start = time.monotonic()
+    with _BUILT_LOCK:
+        earlier = _BUILT.get(key)
+    if earlier is not None and all((earlier / name).is_file() for name in outputs):
+        for name in outputs:
+            shutil.copy2(earlier / name, folder / name)
+        return time.monotonic() - start
     sources = sorted(str(path) for path in RTL.glob("*.sv"))
     commands = [["iverilog", "-g2012", "-o", "loop_top", "-s", "loop_top", "loop_top.sv"]
                 + sources]
     if "dco" not in setup.transistor:
         commands.append(["openvaf", str(MODELS / "dco.va"), "-o", "dco.osdi"])
-    start = time.monotonic()
     for command in commands:
         result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True)
         if result.returncode != 0:
             raise SimulationError("%s failed:\n%s" % (command[0], result.stdout))
+    with _BUILT_LOCK:
+        _BUILT[key] = folder
     return time.monotonic() - start
 
 

@@ -440,6 +440,61 @@ def test_step_needs_a_loop_in_lock_before_the_offset():
     assert loop.toggles_before(stepped(30), 12) == 9
 
 
+def scanned(rows, integrator_shift=0, decisions=None, phase_shift=0.0):
+    """Copy of a step run with its state at the offset row changed."""
+    copy = [dict(row) for row in rows]
+    start = loop.offset_row(copy)
+    copy[start]["integrator"] += integrator_shift
+    if decisions is not None:
+        for row, late in zip(copy[start - 1:start + 1], decisions):
+            row["late"], row["early"] = late, 1 - late
+    copy[start]["phase_ps"] += phase_shift
+    return copy
+
+
+def test_scan_starts_on_a_grid_round_the_match():
+    assert loop.scan_starts(1.0, span=0.1, step=0.05) == pytest.approx([0.9, 0.95, 1.0, 1.05, 1.1])
+    assert len(loop.scan_starts(0.0)) == 161
+
+
+def test_step_state_at_the_offset_row():
+    rows = stepped(30)
+    rows[11]["late"], rows[12]["late"] = 1, 0
+    assert loop.step_state(rows) == (12, 270 * 256 + 64, (1, 0))
+    with pytest.raises(loop.BenchError):
+        loop.step_state(stepped(30, offset_at=0))
+
+
+def test_matched_run_takes_the_transistors_state():
+    transistor = stepped(30)
+    other_integrator = scanned(stepped(60), integrator_shift=6)
+    other_decisions = scanned(stepped(60), decisions=(1, 1))
+    near = scanned(stepped(60), phase_shift=0.1)
+    far = scanned(stepped(60), phase_shift=-0.4)
+    scans = [(0.0, other_integrator), (0.1, far), (0.2, other_decisions), (0.3, near)]
+    begin, rows, gap = loop.matched_run(scans, transistor, 0.0, 0.0)
+    assert (begin, gap) == (0.3, pytest.approx(0.1))
+    begin, _, gap = loop.matched_run(list(reversed(scans)), transistor, 0.0, 0.0)
+    assert (begin, gap) == (0.3, pytest.approx(0.1))
+    assert loop.matched_run(scans, transistor, 0.0, -0.5)[0] == 0.1
+
+
+def test_matched_run_centres_each_loop_and_ties_to_the_lower_start():
+    transistor = scanned(stepped(30), phase_shift=-2.0)
+    begin, _, gap = loop.matched_run([(0.5, stepped(60)), (0.4, stepped(60))], transistor,
+                                     -2.0, 0.0)
+    assert (begin, gap) == (0.4, pytest.approx(0.0, abs=1e-12))
+
+
+def test_matched_run_without_a_match_gives_no_agreement():
+    transistor = stepped(30)
+    with pytest.raises(loop.StepError):
+        loop.matched_run([(0.0, scanned(stepped(60), integrator_shift=-6)),
+                          (0.1, scanned(stepped(60), decisions=(0, 1)))], transistor, 0.0, 0.0)
+    with pytest.raises(loop.StepError):
+        loop.matched_run([(0.0, stepped(60, offset_at=13))], transistor, 0.0, 0.0)
+
+
 # ---------------------------------------------------------------------------
 # Model on the transistor deck's frequency
 # ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ===========================================================================
 import math
 import shutil
+from dataclasses import replace
 import sys
 from pathlib import Path
 
@@ -195,3 +196,30 @@ def test_behavioural_loop_edges_agree_with_crossings(tmp_path):
     errors = model.timing_errors(rows)
     assert errors["ref_error_ps"] < model.TIMING_LIMIT_PS
     assert errors["fb_error_ps"] < model.TIMING_LIMIT_PS
+
+
+def test_build_compiles_once_for_runs_that_differ_in_their_deck(monkeypatch, tmp_path):
+    compiled = []
+
+    def run(command, cwd, **_):
+        compiled.append(command[0])
+        Path(cwd, command[command.index("-o") + 1]).write_text(command[0])
+
+        class Result:
+            returncode, stdout = 0, ""
+        return Result
+
+    monkeypatch.setattr(loopdeck.subprocess, "run", run)
+    monkeypatch.setattr(loopdeck, "_BUILT", {})
+    fit = fitted()
+    setup = loopdeck.LoopSetup(n=26, fit=fit, phase_error_ps=1.0, cycles=20)
+    loopdeck.build(tmp_path / "a", setup)
+    loopdeck.build(tmp_path / "b", replace(setup, phase_error_ps=2.0))
+    assert compiled == ["iverilog", "openvaf"]
+    assert (tmp_path / "b" / "loop_top").read_text() == "iverilog"
+    assert (tmp_path / "b" / "dco.osdi").read_text() == "openvaf"
+    loopdeck.build(tmp_path / "c", replace(setup, n=20))
+    assert compiled == ["iverilog", "openvaf"] * 2
+    shutil.rmtree(tmp_path / "a")
+    loopdeck.build(tmp_path / "d", replace(setup, n=20, phase_error_ps=3.0))
+    assert compiled == ["iverilog", "openvaf"] * 2
