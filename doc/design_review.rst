@@ -202,11 +202,11 @@ was run on the design since and what became of it.
      - The loop bench compares the correction left after the open-loop ramp
        is taken off, model against transistors. A scratch run with the
        cell's codes cut between the logic and the DCO showed the row
-       failing (design notes Loop bench). The figure also moves with the
-       limit-cycle phase at which the model starts: at tt in the whole
-       run of commit 633d5af it reached 26.4 %, against 15.6 % before the
-       splitter was skewed for duty, with the transistor correction
-       unchanged (design notes Loop bench, entry 8.22, open).
+       failing (design notes Loop bench). The figure also moved with the
+       limit-cycle phase at which the model started (26.4 % at tt in the
+       whole run of commit 633d5af), so the model step now starts from a
+       scan that gives it the transistors' integrator and decisions at the
+       step (design notes Loop bench, section 4 and entry 8.22).
      - loop.model_step_error_pct at every corner (exists); the dead cell as
        a planted fault (to come with the fault bench).
 

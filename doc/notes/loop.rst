@@ -421,10 +421,22 @@ transistors' calibrated codes exactly, on a fit whose band offset a is
 moved so that these codes centre it. It carries, as a frequency offset of
 each cycle, what the frozen ramp_low run measured beyond the model's own
 drift at those codes, that is the deck's start-up creep and its centring
-error. Its start, taken from the centre of its own limit cycle (the
-model_hold run), is placed where the step run starts from the centre of
-the hold run's. The fine slope and the bank unit of the model, which set
-the response, stay as fitted.
+error. The fine slope and the bank unit of the model, which set the
+response, stay as fitted.
+
+The response also depends on the loop's state when the offset arrives,
+that is the integrator and the two decisions before it, which set the
+cell in the first two cycles of the window. The bench therefore runs the
+model step 161 times, from starts 0.05 ps apart over 4 ps either side of
+the transistor run's start (both taken from the centre of each loop's own
+limit cycle, the model's from its model_hold run). Each of these runs
+ends six cycles after the offset is written. Of the runs that reach the
+offset row with the transistor run's integrator and decisions, the one
+whose phase there, from its own centre, lies nearest the transistors' is
+run again whole and compared. Only rows up to the offset row choose it.
+If no start matches, the agreement is not printed. The scan costs about
+33 CPU seconds a corner, because the logic and the DCO model are compiled
+once for all its runs.
 
 A loop that made one decision from cycle 3 to the step was still slewing,
 with its cell already off, and its response would say nothing about the
@@ -1236,8 +1248,8 @@ still fails. Read again with that reader, the run's far-end file gives
 doubled run itself was not repeated, so the wire-load table has no loop
 figure at ss.
 
-8.22 Model agreement at tt moved with the start phase (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+8.22 Model agreement at tt moved with the start phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole CI run of commit 633d5af gave loop.model_step_error_pct =
 26.44 % at tt_0p70v_25c against at most 20 % (5.95 % at ss and 0.51 % at
@@ -1253,8 +1265,23 @@ decisions before the step then differ (cycles 4 and 7 to 12), its
 integrator reaches the step in another state, and its correction over the
 27-cycle window changes by 1.17 ps. The figure therefore depends on the
 limit-cycle phase at which the model starts by more than its margin to
-20 % at tt. The row fails CI until this is mended. Two ways are open and
-neither is done: start the model at the step from the transistor run's own
-phase and integrator at that cycle, or take the model's correction as the
-mean over starts spread across its limit cycle. Either must still fail the
-dead-cell case of section 4.1.
+20 % at tt.
+
+At the step of that run the transistors had made late decisions for four
+cycles, with the integrator at 70797, while the model had made early ones
+since cycle 10, with the integrator at 70785. Over a scan of model starts
+on the same run folder, the model's correction ranged from 7.7 to 14.5 ps
+and followed its integrator and decisions at the step. The model now
+starts from a scan that matches that state (section 4). Replayed on the
+transistor runs of the same CI run with the bench's own functions, the
+figures became 4.09 % at tt (10.90 against 10.47 ps), 18.32 % at ss (12.88
+against 15.77 ps) and 0.48 % at ff (12.05 against 12.00 ps). The model
+and the transistors then take the same integrator and codes in every
+cycle of the window. At tt the rest is the model's fine slope, 4 % under
+the transistors' ramp. At ss the transistors lose 0.08 ps a cycle less
+than the model at the same code, because the ring still creeps after the
+six cycles of the frozen run whose drift the model carries (entry 8.17),
+which adds up to 2.1 ps over the window. The dead-cell case of section 4.1
+still gives no figure, because the transistor run makes one decision from
+cycle 3 to the offset and is refused before the scan. The whole CI run of
+commit 9da702c, the first with the scan, printed the same three figures.

@@ -36,11 +36,10 @@ SystemVerilog that ngspice co-simulates through d_cosim.
 
 ## 2 Results
 
-The table below holds the figures of one whole `.ci/run` of commit 633d5af
+The table below holds the figures of one whole `.ci/run` of commit 9da702c
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
-That run ended in SIGNOFF FAIL, because loop.model_step_error_pct reached
-26.4 % at tt against at most 20 % (design notes Loop bench, entry 8.22);
-every other failure in it is on the pending list. Each figure names the
+That run ended in SIGNOFF OPEN, with every failure on the pending list.
+Each figure names the
 bench that made it and whether it comes from transistors or from the
 behavioural model fitted to the corner's own blocks, and the three values
 are those of tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. Rows that are
@@ -88,11 +87,11 @@ loop by the model bench (design notes Random-jitter estimate).
 | loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the fitted model, hold run on transistors |
 | settling run from 10 ps: balance reached, lock asserted, cycles held, loss-of-lock events | cycle 25, 68, 253, 0 / 24, 68, 253, 0 / 24, 68, 253, 0 | held at least 128 | loop bench, fitted behavioural loop with the logic and ring noise |
 | loop.dj_pp_ps, limit cycle in tracking gear | 2.56 / not printed / 2.21 | at most 10 | loop bench, transistor hold run; ss holds two limit-cycle periods in 40 cycles (listed) |
-| loop.model_step_error_pct, 2-LSB step, correction after the open-loop ramp | 26.4 / 5.9 / 0.5 | at most 20, missed at tt | loop bench, transistor step run against the fitted model |
-| step correction over 27 cycles, transistors and model (ps) | 10.47 and 13.24 / 15.77 and 14.83 / 12.00 and 12.06 | | loop bench, transistors and fitted model |
+| loop.model_step_error_pct, 2-LSB step, correction after the open-loop ramp | 4.1 / 18.3 / 0.5 | at most 20 | loop bench, transistor step run against the fitted model started from the transistors' state at the step |
+| step correction over 27 cycles, transistors and model (ps) | 10.47 and 10.90 / 15.77 and 12.88 / 12.00 and 12.05 | | loop bench, transistors and fitted model |
 | loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 2.73 / 2.22 / 3.48 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with 0.5 mW for the logic as an estimate |
 | far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.018, 0.151, 49.79, 54.9 / 0.040, 0.438, 50.18, 75.7 / 0.015, 0.104, 49.35, 40.5 | | loop bench, transistor hold run |
-| CPU seconds a simulated ns, hold and step runs | 8.97 and 8.93 / 8.69 and 8.66 / 8.95 and 8.86 | | loop bench, wait4 of each run's own ngspice process |
+| CPU seconds a simulated ns, hold and step runs | 9.80 and 10.14 / 9.20 and 9.59 / 12.06 and 11.42 | | loop bench, wait4 of each run's own ngspice process |
 
 The tuning curves (doc/figures/dco_tuning.png) are drawn by tools/plots.py
 from the tt run of the dco bench of the CI run of 4b8062d, whose curves
@@ -133,24 +132,26 @@ supply, temperature and passives (design notes Crossings), and
 wire load doubled and writes the table of the design notes Doubled wire
 loads from them and a whole run's figures, all outside CI.
 
-The whole `.ci/run` of commit 633d5af on a clean clone, with an empty HOME,
-took 59 minutes (3515 s) on the otherwise idle 8-core machine, within the
+The whole `.ci/run` of commit 9da702c on a clean clone, with an empty HOME,
+took 61 minutes (3647 s) on the otherwise idle 8-core machine, within the
 75 minutes that the project allows itself. signoff starts eight bench jobs
 at once (the dco and model benches at the three corners and the loop bench
 at tt and ss), and the loop bench's fast corner started when the first of
-them ended, 23 minutes in, and took 35 minutes. The transistor runs of the
-loop now cost about 9 CPU seconds a simulated nanosecond, with the
-time-step tolerance that the XSPICE devices had cut restored (design notes
-Loop bench, entry 8.20).
+them ended, 16 minutes in, and took 45 minutes. The model bench now
+compiles its logic and DCO model once for all runs that share them, which
+brought that start forward from 23 minutes, but the fast corner's loop then
+shared the cores with the other benches and its transistor runs cost 12
+CPU seconds a simulated nanosecond, against about 9 when they run with
+fewer neighbours (design notes Loop bench, entry 8.20).
 
 The CPU minutes of each bench and corner in that run are given below.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 21.0 | 18.3 | 24.1 |
-| model | 24.5 | 22.7 | 26.6 |
-| spine | 8.4 | 8.0 | 7.9 |
-| loop | 70.2 | 68.5 | 64.6 |
+| dco | 16.2 | 13.8 | 19.1 |
+| model | 18.9 | 17.2 | 21.6 |
+| spine | 8.9 | 8.6 | 7.9 |
+| loop | 72.2 | 68.7 | 83.1 |
 | logic (no corner) | 0.4 | | |
 
 | tool | use |
