@@ -6,7 +6,7 @@ TYPICAL := tt_0p70v_25c
 SIM     := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all build test pytest signoff loop dco-corners crossings wire-loads clean
+.PHONY: all build test pytest signoff loop dco-corners crossings wire-loads spine-modes clean
 
 # ---------------------------------------------------------------------------
 # Main job: the transistor loop at typical and its plots
@@ -46,8 +46,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Sixteen jobs start every bench and corner at once on the eight cores, so
+# that the loop bench's three corners, the longest, begin at the start. The
+# other benches run at the lowest priority (signoff/mamspineclock.toml).
+JOBS := 16
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 # ---------------------------------------------------------------------------
 # Runs outside CI, recorded in the datasheet
@@ -110,3 +115,16 @@ wire-loads:
 
 clean:
 	rm -rf build
+
+# Both spine modes from 5.0 to 6.5 GHz. Jitter amplification is read from
+# the spine bench of a whole run, and nominal decks of both modes, at the
+# bands that the bench's own probe finds, give the far-end figures. The
+# decks include that run's header and cells, so the script refuses a run
+# whose spine blocks differ from the tree's. The run is taken to be of HEAD
+# unless MODES_COMMIT names it.
+MODES_RUN    := $(SIM)/mamspineclock
+MODES_OUT    := build/spine_modes
+MODES_COMMIT ?= $$(git rev-parse --short HEAD)
+
+spine-modes:
+	$(PYTHON) tools/spine_modes.py --run $(MODES_RUN) --commit $(MODES_COMMIT) --out $(MODES_OUT)

@@ -52,7 +52,7 @@ REF_HZ          = 250e6
 DIVIDES         = range(20, 27)
 
 # Code sequences run at these presets, one deck a band. The first holds
-# 150 ns after the 255 to 256 carry for the drift. At reltol 1e-4 the time
+# 60 ns after the 255 to 256 carry for the drift. At reltol 1e-4 the time
 # steps of a settled ring never repeat and 10 ns windows wander by up to
 # 180 kHz at ff; at 3e-5 they lock, for 1.4 times the CPU.
 PROBE_HZ        = (5.0e9, 6.5e9)
@@ -61,7 +61,7 @@ START_CYCLES    = 70
 BANK_SETTLE     = 3
 FINE_SETTLE     = 8
 SEGMENT_CYCLES  = 12
-DRIFT_SPAN      = 150e-9
+DRIFT_SPAN      = 60e-9
 DRIFT_CYCLES    = 25
 BANK_CODES      = (1, 2, 4, 8, PROP_FULL)
 CARRIES         = ((127, 128), (255, 256))

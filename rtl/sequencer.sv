@@ -67,14 +67,16 @@ module sequencer #(
 
     localparam logic [16:0] MID_SCALE  = 17'h10000;
     localparam logic [5:0]  MID_BAND   = 6'd32;
-    localparam logic [7:0]  LONG_COUNT = 8'd128;
+    localparam logic [9:0]  LONG_COUNT = 10'd256;
 
     logic [9:0]  timer;
     logic [2:0]  bit_index;
     logic        settling;
     logic [7:0]  window_start;
     logic [7:0]  window_count;
-    logic [7:0]  window_length;
+    logic [8:0]  window_length;
+    logic [7:0]  first_half;
+    logic        window_fast;
     logic        keep_integrator;
     logic        recovery_armed;
 
@@ -82,16 +84,21 @@ module sequencer #(
 
     always_comb begin
         case (bit_index)
-            3'd5, 3'd4, 3'd3: window_length = 8'd16;
-            3'd2:             window_length = 8'd32;
-            3'd1:             window_length = 8'd64;
-            default:          window_length = 8'd128;
+            3'd5, 3'd4, 3'd3: window_length = 9'd16;
+            3'd2:             window_length = 9'd32;
+            3'd1:             window_length = 9'd64;
+            default:          window_length = 9'd256;
         endcase
     end
 
     // -----------------------------------------------------------------------
     // Band correction from the last long count
     // -----------------------------------------------------------------------
+    // The last window is 256 cycles, so that a target near the rounding
+    // point between two bands is judged to half a count of 128 cycles. It is
+    // counted in two halves of 128, because the FB counter has 8 bits, and
+    // the remainder stays in sixteenths of a 128-cycle count, the unit of the
+    // table's counts a band.
     // The error is walked off one band a cycle, each band crossed taking its
     // own counts from the table (walk_band addresses it), and the walk stops
     // once less than half the next band's counts remains. The band steps are
@@ -103,15 +110,19 @@ module sequencer #(
     logic               too_fast;
     logic signed [13:0] remainder;
     logic [5:0]         steps;
-    logic [8:0]         count_error;
-    logic [7:0]         error_size;
+    logic [8:0]         long_count;
+    logic [9:0]         count_error;
+    logic [8:0]         error_size;
     logic               subtract;
     logic signed [7:0]  corrected;
     logic               beyond;
     logic signed [7:0]  walked;
 
-    assign count_error = {1'b0, window_count} - {1'b0, LONG_COUNT};
-    assign error_size  = count_error[8] ? 8'(-count_error) : count_error[7:0];
+    assign long_count  = {1'b0, first_half} + {1'b0, window_count};
+    assign count_error = {1'b0, long_count} - LONG_COUNT;
+    assign error_size  = count_error[9] ? 9'(-count_error) : count_error[8:0];
+    assign window_fast = (bit_index == 3'd0) ? count_error[9] == 1'b0 && count_error != 10'd0
+                                             : {1'b0, window_count} > window_length;
     assign subtract    = ($signed({remainder, 1'b0}) >= $signed({7'd0, walk_counts})) && steps != 6'd63;
     assign corrected   = too_fast ? $signed({2'b00, measured_band}) - $signed({2'b00, steps})
                                   : $signed({2'b00, measured_band}) + $signed({2'b00, steps});
@@ -156,6 +167,7 @@ module sequencer #(
             bit_index       <= 3'd5;
             settling        <= 1'b1;
             window_start    <= 8'd0;
+            first_half      <= 8'd0;
             measured_band   <= BAND_RESET;
             too_fast        <= 1'b0;
             remainder       <= 14'sd0;
@@ -240,15 +252,18 @@ module sequencer #(
                                 settling     <= 1'b0;
                                 window_start <= fb_count;
                             end
+                        end else if (bit_index == 3'd0 && timer == 10'd127) begin
+                            first_half   <= window_count;
+                            window_start <= fb_count;
                         end else if (timer == 10'(window_length) - 10'd1) begin
                             timer    <= 10'd0;
                             settling <= 1'b1;
-                            if (window_count > window_length)
+                            if (window_fast)
                                 band[bit_index] <= 1'b0;
                             if (bit_index == 3'd0) begin
                                 measured_band <= band;
-                                too_fast      <= count_error[8] == 1'b0 && count_error != 9'd0;
-                                remainder     <= $signed({2'b00, error_size, 4'd0});
+                                too_fast      <= window_fast;
+                                remainder     <= $signed({2'b00, error_size, 3'd0});
                                 steps         <= 6'd0;
                                 state         <= CORRECT;
                             end else begin
@@ -258,7 +273,7 @@ module sequencer #(
                         end
                     end
 
-                    // Band from the last 128-cycle count
+                    // Band from the last 256-cycle count
                     CORRECT: begin
                         if (subtract) begin
                             remainder <= remainder - $signed({6'd0, walk_counts});

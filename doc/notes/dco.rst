@@ -444,3 +444,18 @@ same hold wandered by up to 97 kHz at tt, and the drift read -46 +- 11 kHz
 (scratch run at tt, band 40, folder /tmp/mamspine/s5/cpu/exp3) against
 16 +- 8 kHz at 3e-5 in the CI run. The 15 minutes can only be met with the
 drift measured outside this bench or over a shorter hold.
+
+16 Shorter drift hold
+---------------------
+
+The hold after the 255 to 256 carry was cut from 150 ns to 60 ns, which
+takes about 55 % of the drift deck's CPU away (the hold was about 750 of
+its 1050 cycles at ff) and so about 5 CPU minutes from each corner. The
+figure is now the drift over 60 ns, the slope of the line through the
+25-cycle windows times 60 ns, and its resolution grows by about
+(150 / 60)^1.5, or four times, against the 150 ns hold. The 150 ns runs
+read 0.023, -0.014 and -0.001 LSB at tt, ss and ff with resolutions of
+0.011, 0.006 and 0.0004 LSB (CI run of 9da702c), well inside the 0.1 LSB
+that the loop's hold can carry, so the shorter hold still resolves a drift
+that matters. The figures of the shorter hold are those of the README's
+results table.

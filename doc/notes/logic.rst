@@ -92,8 +92,8 @@ restart, en_req, regen_req, lock and cal_fail out.
 
 After reset, or a reload strobe, the sequencer runs the steps below. The
 cycles are reference cycles of the logic bench's run cold_tt_n26 with start
-phase 2 (section 8), counted from the release of reset, which includes
-three cycles of register writes.
+phase 2 (section 8, run folder /tmp/mamspine/s7/logic/attempt2), counted
+from the release of reset, which includes three cycles of register writes.
 
 .. list-table::
    :header-rows: 1
@@ -109,11 +109,11 @@ three cycles of register writes.
    * - 2
      - SEARCH
      - binary search over 6 bits, FB edges counted in windows of 16, 16, 16,
-       32, 64 and 128 cycles, 4 cycles of settling before each
-     - 296
+       32, 64 and 256 cycles, 4 cycles of settling before each
+     - 424
    * - 3
      - CORRECT
-     - band from the last 128-cycle count
+     - band from the last 256-cycle count
      - 1 to 3
    * - 4
      - RESTART
@@ -122,11 +122,11 @@ three cycles of register writes.
    * - 5
      - ACQUIRE
      - acquisition gear until a quiet span of 32 decisions (section 3)
-     - 64
+     - 34
    * - 6
      - MIDDLE
      - middle gear until a quiet span of 64 decisions
-     - 66
+     - 82
    * - 7
      - TRACK
      - tracking gear, 64-cycle lock windows until one passes (section 4)
@@ -136,23 +136,29 @@ three cycles of register writes.
      - lock asserted, gate request raised if control bit 4 is set
      -
 
-Over the logic bench's cold starts and search residuals the latest lock
-was 2.65 us (section 8).
+Over the logic bench's cold starts, search residuals and search slips the
+latest lock was 3.03 us (section 8).
 
-The band correction uses the count C of the last search window, taken on
-the band m that the window measured. The error C - 128 is walked off one
-band a cycle from band m, each band crossed taking its own counts a band
-from the band table, until less than half of the next band's counts
-remains. This replaces the decision of the last bit, and it undoes a
-search that an early short window sent one or more bands the wrong way. A corrected band more than 2 bands past band 0 or 63 sets
-cal_fail at once, because the fine bank reaches only about a band and a
-half beyond the last band. A band past an end stop by 1 or 2 is clamped
-to the end stop, and acquisition decides.
+The band correction uses the count C of the last search window, 256 cycles
+long, taken on the band m that the window measured. The error (C - 256) / 2,
+in counts of a 128-cycle window, is walked off one band a cycle from band m,
+each band crossed taking its own counts a band from the band table, until
+less than half of the next band's counts remains. This replaces the
+decision of the last bit, and it undoes a search that an early short window
+sent one or more bands the wrong way. The last window is 256 cycles rather
+than 128 so that the error is read to half a count, which a target near
+the rounding point between two bands needs (section 9.8). It is counted in
+two halves of 128 cycles, because the FB counter has 8 bits.
+
+A corrected band more than 2 bands past band 0 or 63 sets cal_fail at
+once, because the fine bank reaches only about a band and a half beyond
+the last band. A band past an end stop by 1 or 2 is clamped to the end
+stop, and acquisition decides.
 
 Acquisition, the middle gear and tracking share a timeout of 512 cycles
 from RESTART to lock. The first timeout restarts the band search, and the
-second sets cal_fail. A timeout retry adds about 512 + 300 + 200 cycles, so
-a part that needs it locks after about 4 us.
+second sets cal_fail. A timeout retry adds about 512 + 430 + 200 cycles, so
+a part that needs it locks after about 4.6 us.
 
 3 Gears and gains
 -----------------
@@ -268,7 +274,8 @@ of 20 and more extrapolates it. The worst N of each corner is given below
 At ff the statistics stopped at N = 20, because fewer than three run lengths
 of 20 and more occurred five times or more in 10\ :sup:`6` cycles, so no
 tail could be fitted there and that check did not run. The logic bench's
-noisy_hold_ff held 100452 cycles with no loss of lock and a longest run of 32.
+noisy_hold_ff held 100340 cycles with no loss of lock and a longest run of 24
+(run folder /tmp/mamspine/s7/logic/attempt2).
 With less noise the proportional cell holds the phase closer, and the runs
 are shorter than with the plan's figure, whose worst corner gave 4.5e-6
 expected trips of the limit of 128 in 10\ :sup:`5` cycles and refused
@@ -451,7 +458,7 @@ The model case files of ``tests/cases/`` are written by
 ``tools/model_cases.py`` from the model bench runs at the three corners
 (run folders build/runs/model_CORNER, final DCO netlist). The results
 below come from the logic bench run
-``signoff sim signoff/mamspineclock.toml logic --out build/runs/logic``
+``signoff sim signoff/mamspineclock.toml logic --out /tmp/mamspine/s7/logic/attempt2``
 with those files and the band table of section 6.
 
 .. list-table::
@@ -465,35 +472,35 @@ with those files and the band table of section 6.
      - 4 start phases each
      - cold start at every corner and N from 20 to 26, lock within 4 us,
        held to the end at the right frequency
-     - all pass, latest lock 2.32 us at tt, 2.45 us at ss, 2.20 us at ff
+     - all pass, latest lock 2.77 us at tt, 2.90 us at ss, 3.03 us at ff
    * - residual_CORNER_nN (21)
      - 5 each
      - target 0, ±0.25 and ±0.45 of a band step from a band centre
-     - all pass, latest lock 2.33 us at tt, 2.65 us at ss, 2.27 us at ff,
-       fine residual up to 127 LSB
+     - all pass, latest lock 2.77 us at tt, 3.03 us at ss, 2.77 us at ff,
+       fine residual up to 113 LSB
    * - search_slip (4)
      - up to 35 each
      - last search window one band off each way at ss N = 26 and ff N = 20
        (a count slip in the bit 1, 2 or 3 window where needed), corrected
-     - 3 pass; search_slip_ss_n26_high fails (section 9.8)
+     - all pass, latest lock 3.03 us (section 9.8)
    * - fine_residual (12)
      - N = 20, 23, 26
      - preset ±160 and ±250 fine LSB from the right code into acquisition
-     - all pass with no false lock; tt and ss ±250 lock only after timeout
-       retries, at 4.07 to 4.14 us
+     - all pass with no false lock; tt and ss ±250 and ss -160 lock only
+       after timeout retries, at 4.58 to 4.65 us
    * - far_band_tt (2)
      - 1 each
      - preset band 6 away into acquisition
      - pass, no gear shift before the timeout, lock after the search retry
-       at 4.01 and 4.14 us
+       at 4.58 us
    * - shift_residual (6)
      - 1 each
      - fine offset of ±10 LSB written as acquisition hands over
-     - all pass, lock by 2.26 us, no loss of lock
+     - all pass, lock by 2.77 us, no loss of lock
    * - out_of_range (6)
      - 1 each
      - every DCO frequency scaled so that the target is 10 % outside the range
-     - all pass, cal_fail at 1.28 to 1.34 us, never locked, gate closed,
+     - all pass, cal_fail at 1.79 to 1.86 us, never locked, gate closed,
        codes held
    * - illegal_n_31, illegal_n_19
      - 1 each
@@ -506,28 +513,29 @@ with those files and the band table of section 6.
    * - loss_of_lock (4)
      - 1 each
      - DCO three bands faster after lock, and once with the restart held
-     - pass, loss of lock after 48 to 81 cycles, relock 2.25 to 2.83 us after
+     - pass, loss of lock after 16 to 65 cycles, relock 2.57 to 2.82 us after
        the jump; held: band kept, lock low
    * - noisy_hold (3)
      - N = 20 to 26
      - noisy cold start and 10\ :sup:`5` locked cycles at each corner
-     - all pass, no loss of lock, longest run 62
+     - all pass, no loss of lock, longest run 50
 
-Of the 83 cases one failed (search_slip_ss_n26_high), and it is listed in
-signoff/pending. The bench took 28.6 CPU seconds to build (two jobs) and
-2.7 CPU seconds for the 410 runs.
+All 83 cases passed. The bench took 23.0 CPU seconds to build (two jobs)
+and 3.4 CPU seconds for the 410 runs.
 
 The reset test (``benches/logic/reset_tb.sv``) runs in Icarus with three
 instances: the default cold start, a preset start, and a preset into
 tracking with the cell on. It checks every output of each for unknown
 bits in reset, at release and after every edge of the next 48 cycles while
 FB and the detector toggle, and prints ``reset_unknown_outputs`` (0, in
-0.15 CPU seconds). ``python3 benches/logic.py --reset`` runs it alone and
+0.11 CPU seconds). ``python3 benches/logic.py --reset`` runs it alone and
 exits non-zero on any unknown output.
 
-Synthesis with Yosys (generic cells, not the kit's flow) gave 292
-flip-flops, of which 8 are in the FB domain and 10 on the falling REF
-edge, and about 2070 gates.
+Synthesis with Yosys (``read_slang`` and ``synth``, generic cells, not the
+kit's flow, run folder /tmp/mamspine/s7/logic/yosys) gave 301 flip-flops,
+of which 8 are in the FB domain and 10 on the falling REF edge, and 2376
+other cells. The first half of the last search window's count takes 8 of
+the flip-flops.
 
 9 Design failures
 -----------------
@@ -597,14 +605,96 @@ band of the measured band misplaced a correction of two bands. The
 correction now walks band by band, each band crossed taking its own counts
 from a second read port of the band table.
 
-9.8 Search one band high at ss N = 26 corrects to the neighbour
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+9.8 Search one band high at ss N = 26 corrected to the neighbour
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Open. In search_slip_ss_n26_high the target lies 0.45 of a band step above
+In search_slip_ss_n26_high the target lies 0.45 of a band step above
 band 61, a 2-count slip in the bit 1 window sends the last window to
-band 63, and the correction lands on band 62 instead of 61. The model
+band 63, and the correction landed on band 62 instead of 61. The model
 gives a count error of 11.6 at band 63, and the walk needs 11.2 for the
-second band, while the 128-cycle count reads whole counts, so the target
-lies within one count of the rounding point between the two bands. The part
-still locks, on band 62, at 2.84 us, inside the 4 us of the specification,
-but the case asks for the unforced run's band and stays a listed miss.
+second band, while the 128-cycle count read whole counts, so the target
+lay within one count of the rounding point between the two bands. The part
+still locked, on band 62, at 2.77 us (logic bench, run folder
+/tmp/mamspine/s7/logic/base, 82 of 83 cases passed).
+
+The fix was made in two attempts, both in the band search of the
+sequencer, and both are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - cases
+     - run folder
+   * - attempt 1
+     - last search window 256 cycles, counted in two halves of 128, with the
+       remainder in the table's unit; decision of bit 0 left to the walk
+     - 83 of 83 pass, but the out_of_range low cases hold band 1 in cal_fail
+       instead of band 0
+     - /tmp/mamspine/s7/logic/attempt1
+   * - attempt 2
+     - as attempt 1, with the decision of bit 0 taken from the 256-cycle count
+     - 83 of 83 pass, out_of_range cases hold band 0 and 63 as before
+     - /tmp/mamspine/s7/logic/attempt2
+
+Attempt 1 doubles the resolution of the count that the walk uses. At band
+63 the error of 23.3 counts in 256 cycles reads 23 or 24 against a
+threshold of 22.4 for the second band, and the unforced run's error of
+-6.3 at band 61 reads -6 or -7 against 7.6, so both runs land on band 61 at
+any start phase. With bit 0 no longer decided at the end of the window, a
+search that fails the end-stop test held band 1, not 0, which the bench
+accepts but which changes the held codes. Attempt 2 restores that decision
+and is kept.
+
+The same 2-count slip was also run with 40 other seeds and start phases at
+each of the five residuals, through the harness of each run folder
+(results in /tmp/mamspine/s7/logic/probe). Before the change the slip moved
+the last window up in 40 runs, and 29 of them corrected to another band
+than the unforced run. With attempt 2 it moved the last window up in 80
+runs, and none did.
+
+The search takes 128 cycles more, 424 instead of 296. The worst lock time
+of each group of cases that runs the band search is given below, before
+(run folder /tmp/mamspine/s7/logic/base) and after (attempt 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cases
+     - before (us)
+     - after (us)
+   * - cold_CORNER_nN (21)
+     - 2.45
+     - 3.03
+   * - residual_CORNER_nN (21)
+     - 2.64
+     - 3.03
+   * - search_slip_ss_n26_high
+     - 2.77 (fails)
+     - 3.03
+   * - search_slip_ss_n26_low
+     - 2.14
+     - 2.52
+   * - search_slip_ff_n20_high
+     - 1.94
+     - 2.64
+   * - search_slip_ff_n20_low
+     - 2.00
+     - 2.64
+   * - shift_residual (6)
+     - 2.26
+     - 2.77
+   * - loss_of_lock relock (3)
+     - 2.31
+     - 2.82
+   * - fine_residual after a timeout retry (5)
+     - 4.14
+     - 4.65
+   * - far_band_tt (2)
+     - 4.20
+     - 4.58
+
+Every cold start stays inside the 4.0 us of the specification. The cases
+that need a timeout retry were already past 4 us and stay accepted as in
+section 9.5.

@@ -508,3 +508,111 @@ Attempt 2's block files are kept with its runs in
 /tmp/mamspine/s5/duty2/a2blocks. The two crossings were run for attempt 2
 only without offsets (the table in 11.1), not with the bench's 20 seeds,
 and they stay listed as missed.
+
+12 Both modes across the range
+==============================
+
+The far-end pair is switched by regen_en, which the gate's mode
+synchroniser takes from regen_req, so the spine runs either regenerating
+(pair on) or as the plain tapered chain (pair off). Both modes were
+compared at 5.0, 5.5, 6.0 and 6.5 GHz at the three corners.
+
+Jitter amplification is that of the spine bench in the whole CI run of
+commit 9da702c, in which eight sinusoidal tones of 0.5 ps are put on a
+source behind the stand-in for the DCO output stage and the largest of the
+eight gains is printed. The other figures come from nominal decks without
+mismatch that ``make spine-modes`` builds from the spine bench's own duty
+deck. These run the transistor DCO at fine code 256 in the band that the
+bench's probe finds nearest each clock, and give the spine path (splitter
+to receivers and taps) a supply of its own. regen_req is tied to the spine
+supply or to ground through 1 kOhm. The decks include the header and cells
+of the whole run, copied from its run folders, and the script checked that
+the run's spine blocks are those of the tree. At 5.0 and 6.5 GHz the probe
+found the bands of the whole run's duty runs at every corner. The figures
+are taken over the ten whole cycles of rx_p that follow its first rising
+edge after 800 ps, and each duty cycle over the whole cycles of its own
+signal from that edge on.
+
+The figures of the mode decks are defined below.
+
+=============  ==============================================================
+figure         definition
+=============  ==============================================================
+duty           mean high time of each receiver output at vdd/2, or of
+               far_p - far_n at 0 V (line), in percent of the period
+swing          peak-to-peak of far_p - far_n
+high min       narrowest high pulse of rx_p and rx_n at vdd/2, in percent
+               of the output's own period
+low min        narrowest low pulse, in the same way
+power          mean power delivered by the spine path's supply
+=============  ==============================================================
+
+The figures of both modes at each corner and clock are given below. The
+clock is the target of the band probe, and measured is the frequency of
+rx_p in the mode deck.
+
+==============  =====  ====  ========  ====  =====  =========  =========  =========  =====  ========  =======  =====
+corner          clock  band  measured  pair  JA     rx_p duty  rx_n duty  line duty  swing  high min  low min  power
+                GHz          GHz             ps/ps  %          %          %          mV     %         %        mW
+==============  =====  ====  ========  ====  =====  =========  =========  =========  =====  ========  =======  =====
+tt_0p70v_25c    5.0    40    5.048     on    1.001  50.18      49.20      49.51      1409   49.17     49.80    0.723
+tt_0p70v_25c    5.0    40    5.048     off   1.003  50.19      49.17      49.49      1404   49.14     49.80    0.710
+tt_0p70v_25c    5.5    43    5.444     on    1.002  50.17      49.17      49.51      1407   49.14     49.82    0.779
+tt_0p70v_25c    5.5    43    5.444     off   1.007  50.18      49.14      49.48      1400   49.11     49.80    0.764
+tt_0p70v_25c    6.0    46    5.962     on    1.003  49.98      49.30      49.66      1402   49.27     50.00    0.851
+tt_0p70v_25c    6.0    46    5.962     off   1.009  50.00      49.27      49.64      1391   49.23     49.98    0.833
+tt_0p70v_25c    6.5    49    6.488     on    1.007  49.61      49.62      50.00      1396   49.46     50.21    0.923
+tt_0p70v_25c    6.5    49    6.488     off   1.012  49.63      49.59      49.98      1379   49.47     50.24    0.902
+ss_0p665v_125c  5.0    56    5.071     on    1.019  50.24      50.20      49.98      1294   49.90     49.27    0.730
+ss_0p665v_125c  5.0    56    5.071     off   1.023  50.38      50.29      49.95      1271   50.04     49.33    0.710
+ss_0p665v_125c  5.5    58    5.560     on    1.029  50.10      50.48      50.19      1271   49.73     49.12    0.791
+ss_0p665v_125c  5.5    58    5.560     off   1.035  50.26      50.60      50.17      1243   49.89     48.84    0.766
+ss_0p665v_125c  6.0    60    6.130     on    1.042  49.79      51.01      50.62      1240   49.45     48.64    0.857
+ss_0p665v_125c  6.0    60    6.130     off   1.049  49.97      51.15      50.60      1206   49.63     48.34    0.828
+ss_0p665v_125c  6.5    61    6.453     on    1.057  49.71      51.22      50.76      1220   49.36     48.41    0.892
+ss_0p665v_125c  6.5    61    6.453     off   1.062  49.91      51.38      50.74      1183   49.55     48.09    0.860
+ff_0p735v_m40c  5.0    8     4.992     on    1.001  50.61      48.82      49.10      1488   48.82     49.38    0.702
+ff_0p735v_m40c  5.0    8     4.992     off   1.001  50.60      48.79      49.09      1489   48.78     49.39    0.692
+ff_0p735v_m40c  5.5    15    5.500     on    1.002  50.62      48.76      49.07      1488   48.75     49.38    0.774
+ff_0p735v_m40c  5.5    15    5.500     off   1.001  50.60      48.72      49.06      1489   48.72     49.39    0.762
+ff_0p735v_m40c  6.0    20    5.977     on    1.003  50.38      48.95      49.28      1488   48.94     49.62    0.841
+ff_0p735v_m40c  6.0    20    5.977     off   1.003  50.36      48.91      49.27      1488   48.90     49.63    0.828
+ff_0p735v_m40c  6.5    25    6.489     on    1.004  50.27      49.00      49.36      1488   48.99     49.73    0.913
+ff_0p735v_m40c  6.5    25    6.489     off   1.002  50.25      48.95      49.35      1487   48.95     49.74    0.898
+==============  =====  ====  ========  ====  =====  =========  =========  =========  =====  ========  =======  =====
+
+Jitter amplification is 0.002 to 0.007 lower with the pair on than with it
+off at tt_0p70v_25c and ss_0p665v_125c. At ff_0p735v_m40c the two modes
+agree within 0.002, which is close to the 0.001 that the bench prints,
+and the pair off reads lower at 5.5 and 6.5 GHz. Both modes rise with the
+clock and peak at ss_0p665v_125c and 6.5 GHz, at 1.057 with the pair on and
+1.062 with it off, under the specification's 1.15 in both modes. Neither
+mode meets the stretch limit of 1.0 at any corner or clock.
+
+The pair keeps the far-end swing up where the line is slowest. At
+ss_0p665v_125c the differential swing is 23 to 37 mV larger with the pair
+on (1220 mV against 1183 mV at 6.5 GHz, 92 % and 89 % of twice the
+supply), at tt_0p70v_25c 5 to 16 mV larger, and at ff_0p735v_m40c the
+modes agree within 1 mV. At ff_0p735v_m40c the line ends pass each rail by
+about 5 mV in both modes, so the swing is 1488 mV against a supply of
+0.735 V. The cause of that overshoot was not examined.
+
+The pair costs 0.011 to 0.032 mW of the spine supply (1.6 to 3.7 %), most
+at ss_0p665v_125c and 6.5 GHz (0.892 mW against 0.860 mW). Duty cycle and
+pulse width hardly depend on the mode. The receiver duty cycles of the two
+modes differ by 0.20 % at most (rx_p at ss_0p665v_125c and 6.5 GHz) and
+the line duty cycles by 0.03 % at most. The narrowest pulse in either mode
+is 48.09 % of the period (low pulse of rx_n at ss_0p665v_125c and 6.5 GHz,
+pair off), well above the 40 % of the specification. These are steady
+clocks without mismatch. The far-end duty cycle under mismatch was run
+with the pair on only (section 10), and the pulses at gating and mode
+changes are not part of these runs.
+
+The mode decks and band probes are in /tmp/mamspine/s7/modes/CORNER, and
+the jitter amplification is read from
+/tmp/mamspine/ci3/build/signoff/mamspineclock/spec/spine/CORNER/command.log.
+The figures are written with the command that made them to
+doc/notes/spine_modes.csv, and doc/figures/spine_modes.png plots the
+jitter amplification of both modes against the clock at the three
+corners. The 24 mode decks took 11.7 to 21.5 CPU seconds each, 393 in
+all, and the 18 band probes 4.6 to 7.0 CPU seconds each, 104 in all.
