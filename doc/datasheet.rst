@@ -1,0 +1,658 @@
+=======================
+mamspineclock datasheet
+=======================
+
+1 Description and block diagram
+===============================
+
+mamspineclock is the clock source of a wide stacked-memory PHY. A bang-bang
+digital PLL synthesises 5.0 to 6.5 GHz from a 250 MHz reference (N = 20 to
+26) with a three-stage ring DCO that runs directly at the output frequency.
+A sense-amplifier bang-bang detector compares the buffered reference with
+the divider output, and a digital loop filter that runs at the reference
+rate steers the DCO's band, fine and proportional banks. The DCO output is
+split into a complementary pair, gated glitch-free, and driven down a 500 um
+differential spine by tapered inverter chains. A back-to-back inverter pair
+across the far ends of the two spine lines regenerates the edges. A
+register bit switches the pair, and with the pair off the spine runs as a
+plain tapered chain.
+
+The loop logic is synthesisable SystemVerilog, clocked by the buffered
+reference. It contains the digital loop filter with gear shifting, the
+start-up sequencer with binary band search, lock and loss-of-lock
+detection, the requests to the gate and mode switch, and a small register
+block. A part with no presets starts, calibrates and locks by itself after
+reset. Digital codes cross from the logic to the analog blocks through
+transistor code drivers.
+
+The design is pre-layout on the ASAP7 predictive models. Every analog block
+is a hand-written SPICE subcircuit, and every figure of this datasheet
+comes from the schematic, from a behavioural model fitted to it, from an
+estimate, from the RTL or from the OpenROAD flow, as each table states.
+
+The signal flow is shown below.
+
+::
+
+    REF 250 MHz ─► refbuf ──┬──────────────────────────────► logic clock
+                            │ d
+                       ┌────▼────┐ early/late ┌───────────────────────────────┐
+                fb ───►│  bbpd   ├───────────►│ loop logic (rtl/)             │
+                       │  SAFF   │            │ loop filter, gears, sequencer,│
+                       └─────────┘            │ lock detect, registers        │
+                            ▲ fb              └──┬──────┬──────┬──────┬──────┘
+                       ┌────┴─────┐  p, restart  │ band │ fine │ prop │ en_req, regen_req
+                       │ divider  │◄─────────────┘      ▼      ▼      ▼      │
+                       │ 4 x 2/3  │   ┌──────┐  ┌─────────────────────┐      │
+                       └────▲─────┘   │ bias ├─►│ dco (3-stage ring)  │      │
+                            └── tap ◄─┴──────┘  └─────────┬───────────┘      │
+                                                    out   ▼                  ▼
+                            ┌──────────┐   ┌───────────────────┐   ┌──────────────┐
+                            │ splitter ├──►│ gate, mode switch ├──►│ spine driver │
+                            └──────────┘   └───────────────────┘   └──────┬───────┘
+                                          2 x 20-segment RC line, 500 um  │
+                                                                          ▼
+                                          far-end pair (regen_en), receivers, 4 fF taps
+
+The gate takes the logic's gate request (en_req) through a synchroniser
+of three latches on the DCO's own clock, and its gating latch is open only
+while the true input clock is low, so the enable settles while both gated
+outputs are parked. The mode switch takes regen_req through a synchroniser
+of two latches and drives regen_en of the far-end pair.
+
+2 Ports
+=======
+
+2.1 Analog and clock ports
+--------------------------
+
+The analog and clock ports of the IP are given below. Every block is
+supplied from vdd and vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - port
+     - direction
+     - content
+   * - ref_in
+     - in
+     - 250 MHz reference, input of the reference buffer (refbuf), whose
+       output clocks the logic and is the detector's data input
+   * - vdd
+     - supply
+     - 0.70 V ±5 %, every block
+   * - vss
+     - supply
+     - ground, every block
+   * - tapp, tapn
+     - out
+     - far-end clock taps, the outputs of the two far-end receivers
+       (farend_rx), true and complement, each loaded with 4 fF that
+       represents the taps (rx_p and rx_n in the spine and gate benches)
+
+The spine driver inverts, so the far-end differential rises on the DCO's
+falling edge.
+
+The DCO's code ports, between the logic and the DCO, are listed below for
+reference. They are driven by the logic's outputs of the same name and
+reach the ring through inverter code drivers inside the dco block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - DCO port
+     - width
+     - content
+   * - band5 to band0
+     - 6
+     - band bank, higher code faster
+   * - fine8 to fine0
+     - 9
+     - fine bank (integral path), higher code faster
+   * - prop3 to prop0
+     - 4
+     - proportional bank, the bank setting of the present band while the
+       proportional cell is on, 0 while it is off
+
+2.2 Logic ports
+---------------
+
+The ports of the loop logic (``pll_logic``) are given below. The logic is
+clocked by the buffered reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - port
+     - direction, width
+     - content
+   * - clk, rst_n
+     - in
+     - buffered REF, asynchronous reset (low)
+   * - fb, early, late
+     - in
+     - divider output, detector outputs
+   * - reg_write, reg_address, reg_data
+     - in, 1, 4, 16
+     - register write, sampled on the rising REF edge
+   * - reg_read_data
+     - out, 16
+     - register at reg_address, combinational
+   * - band, fine, prop
+     - out, 6, 9, 4
+     - DCO codes
+   * - p, restart
+     - out, 4, 1
+     - divider modulus N - 16, divider restart (also while in reset)
+   * - en_req, regen_req
+     - out
+     - gate request (lock and control bit 4), regeneration (control bit 5)
+   * - lock, cal_fail
+     - out
+     - locked, calibration failed
+   * - decision, decision_valid, track, lol_event, state, integrator
+     - out, 1, 1, 1, 1, 4, 17
+     - observation for benches
+
+A detector decision is registered on the falling REF edge and the codes
+change on the next rising edge, so a decision reaches the DCO one
+reference cycle after the FB edge that made it.
+
+3 Registers
+===========
+
+The registers are listed below. Writes take effect on the next rising REF
+edge. The reset values of registers 0 to 4 are parameters of ``pll_logic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 25 25
+
+   * - address
+     - bits
+     - content
+     - reset value
+   * - 0
+     - 0 run, 1 preset start, 2 preset into tracking, 3 hold loss-of-lock
+       restart, 4 gate allowed, 5 regeneration, 6 reload (strobe, not
+       stored), 7 preset into lock
+     - control
+     - CONTROL_RESET (run, gate allowed)
+   * - 1
+     - 4:0
+     - N, written only for 20 to 26
+     - DIVIDE_RESET (24)
+   * - 2
+     - 5:0
+     - preset band
+     - BAND_RESET (32)
+   * - 3
+     - 8:0
+     - preset integrator, whole LSB
+     - INTEGRATOR_RESET[16:8] (256)
+   * - 4
+     - 7:0 fraction, 8 cell
+     - preset integrator fraction and cell state
+     - INTEGRATOR_RESET[7:0], CELL_RESET (0, off)
+   * - 5
+     - 9:0
+     - signed fine-code offset
+     - 0
+   * - 6
+     - 0 lock, 1 cal_fail, 2 N rejected, 3 loss of lock seen, 7:4 state,
+       8 rail step taken, 9 timeout retry taken
+     - status, read only
+     -
+   * - 7
+     - 3:0
+     - signed offset added to the bank setting of every band
+     - 0
+   * - 8
+     - 3:0 setting in use, 11:4 counts a band (4 fraction bits)
+     - band table entry of the present band, read only
+     -
+
+A write of N outside 20 to 26 leaves N unchanged and sets status bit 2,
+which a legal write clears. The bank setting of register 7 is clamped to 1
+to 15 after the offset is added.
+
+The state codes on ``state`` and in status bits 7:4 are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - state
+     - code
+     - state
+   * - 0
+     - IDLE
+     - 6
+     - ACQUIRE
+   * - 1
+     - LOAD (preset)
+     - 7
+     - MIDDLE
+   * - 2
+     - SETTLE
+     - 8
+     - TRACK
+   * - 3
+     - SEARCH
+     - 9
+     - LOCKED
+   * - 4
+     - CORRECT
+     - 10
+     - FAIL
+   * - 5
+     - RESTART
+     -
+     -
+
+After reset the sequencer goes from SETTLE through the band search and its
+correction, restarts the divider, and acquires through the acquisition,
+middle and tracking gears until a lock window passes. A preset start loads
+the preset band, integrator and cell. With control bit 2 it enters
+tracking gear at once, and with bits 2 and 7 it goes from IDLE straight to
+LOCKED, so that lock and the gate request are asserted from the first REF
+edge. cal_fail is set, lock held low, the gate closed and every code held
+when calibration cannot succeed. Only reset or the reload strobe leaves
+FAIL. The sequence and its timing are described in the design notes Loop
+logic, sections 2 to 5.
+
+4 Operating conditions
+======================
+
+The operating conditions of the specification are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - condition
+     - value
+   * - supply
+     - 0.70 V ±5 % (0.665 to 0.735 V)
+   * - temperature
+     - -40 to 125 C
+   * - reference
+     - 250 MHz
+   * - divide ratio
+     - N = 20 to 26 (integer)
+   * - output
+     - 5.0 to 6.5 GHz in 250 MHz steps
+   * - process
+     - ASAP7 predictive models (BSIM-CMG)
+   * - layout
+     - pre-layout, schematic with estimated wire loads
+   * - passives
+     - ideal resistors and capacitors, spread 20 % either way over corners
+   * - local-net load
+     - 0.15 fF on every local net
+   * - spine line
+     - 20 distributed RC segments a line, 0.5 ohm/um and 0.2 fF/um
+   * - mismatch
+     - threshold offset of 10 mV sigma a device
+
+The benches run at the three sign-off corners of the locked limits, which
+are given below. The passives scale multiplies every resistor
+(rscale) and capacitor (cscale), the spine wire and the local-net loads
+included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - temperature (C)
+     - passives scale (rscale, cscale)
+   * - tt_0p70v_25c
+     - tt
+     - 0.70
+     - 25
+     - 1.0, 1.0
+   * - ss_0p665v_125c
+     - ss
+     - 0.665
+     - 125
+     - 1.2, 1.2
+   * - ff_0p735v_m40c
+     - ff
+     - 0.735
+     - -40
+     - 0.8, 0.8
+
+The crossings that the ranges allow beyond these corners (slow and cold,
+fast and hot at low supply, passives against transistors) are run outside
+sign-off and are reported in the design notes Crossings.
+
+5 Performance
+=============
+
+The performance table is generated from the figures of a whole sign-off
+run by ``python3 tools/datasheet.py --run RUN --commit COMMIT``, which
+names the run and its commit at the head of the table. Each row of the
+specification is given once, stretch rows included and marked. A stretch
+row is printed and gates nothing.
+
+The worst figure of a row is the one with the least margin over the corners
+that judge it, and the worst corner is where it occurs, a tie going to the
+earlier corner of the limits. The margin is the distance from the worst
+figure to the limit in the row's unit, positive when the row is met, and is
+also given in percent of the limit, except where the limit is 0. Rows
+judged at the typical corner only say so, with their reason. A row with no
+value in the run is printed as not measured, with the reason that the
+pending list gives for it.
+
+The run column gives the kind of run that made the figure, as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - run
+     - figures
+   * - transistors
+     - the dco, spine and gate benches, and the transistor runs of the
+       loop bench, with every block in the run as the corner's schematic
+   * - model fitted to the corner's transistor blocks
+     - lock time and tracking bandwidth, from the behavioural loop of the
+       model bench, whose DCO, divider and detector parameters are measured
+       on the transistor blocks at the same corner, with the logic
+       co-simulated
+   * - estimate
+     - random jitter, from the ring's impulse sensitivity and ``.noise`` of
+       every block at its bias points, closed around the linearised loop
+   * - model against transistors
+     - the agreement of the fitted model with the transistor loop on the
+       correction after a 2-LSB fine-code step
+   * - RTL
+     - the logic bench and the reset test of the loop logic
+   * - OpenROAD
+     - the flow of the loop logic on the kit's stock flow
+
+The random jitter is an estimate in every row and figure where it appears.
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the jitter of a noiseless run is never given as random
+jitter (design notes Random-jitter estimate). The deterministic jitter of
+the limit cycle (``dj_limit_cycle``) is the peak-to-peak FB offset of the
+loop bench's 40-cycle transistor hold run in tracking gear, taken from its
+settle cycle to its end over at least three periods of the limit cycle
+(design notes Loop bench, section 3.4). Lock (``lock_typical`` and
+``lock_corners``) is judged in the specification's two-run form, by the
+logic's own lock output in a settling run of the behavioural loop fitted at
+the corner, together with the count and the sign of the correction in the
+transistor hold run (design notes Loop bench, section 3.3).
+
+.. include:: datasheet_performance.rst
+
+6 Wire loads
+============
+
+Nothing analog is drawn on ASAP7, so the layout step is replaced by a study
+that doubles every local-net load and the spine's R and C a micrometre,
+reruns the benches with analog rows at the typical corner and at each row's
+worst corner, and reports how every margin moves (design notes Doubled wire
+loads). The study's table is given below as those notes give it, with the
+nominal and doubled figure of each row, their margins and the change. The
+corner marked * is the row's worst corner in the nominal run, and the
+notes' section 3 names the run folders and commits of both.
+
+.. include:: notes/wire_loads.rst
+   :start-after: Figures are rounded to four digits.
+   :end-before: 3 Runs
+
+The rows that the doubled loads move past their limit, and the reason for
+each row without a doubled figure, are listed in the design notes Doubled
+wire loads, section 4.
+
+7 Plots
+=======
+
+The tuning curves of the 64 bands are shown below.
+
+.. figure:: figures/dco_tuning.png
+   :width: 90 %
+
+   DCO tuning curves of the 64 bands against the fine code, transistor DCO
+   at tt_0p70v_25c, proportional bank off. The grey band is 5.0 to 6.5 GHz.
+   Drawn by tools/plots.py from the tt run of the dco bench in the CI run
+   of commit 4b8062d.
+
+The lock transient is shown below.
+
+.. figure:: figures/lock_transient.png
+   :width: 90 %
+
+   FB offset from REF at N = 26 and tt_0p70v_25c. The upper panel is the
+   transistor hold run with lock preset and the spine switching, and the
+   lower panel the settling run on the fitted model DCO and divider with
+   ring noise on, with the cycle at which the logic asserts lock. Drawn by
+   tools/plots.py from the loop bench at tt in /tmp/mamspine/s5/loop/tt1.
+
+The phase noise by source is shown below.
+
+.. figure:: figures/phase_noise.png
+   :width: 90 %
+
+   Phase noise by source at 6.0 GHz (N = 24) at ss_0p665v_125c, free-running
+   (upper) and in closed loop (lower), an estimate from the ring's impulse
+   sensitivity and ``.noise`` of each block. Drawn by tools/plots.py from
+   the model bench at ss in /tmp/mamspine/s5/jitter/model_ss.
+
+The jitter amplification of both spine modes against the clock is shown
+below.
+
+.. figure:: figures/spine_modes.png
+   :width: 90 %
+
+   Peak jitter amplification of eight sinusoidal tones against the clock,
+   far-end pair on and off, at the three corners (transistors). Drawn by
+   tools/spine_modes.py from the spine bench of the whole run of commit
+   9da702c (/tmp/mamspine/ci3/build/signoff/mamspineclock/spec/spine/CORNER)
+   and the nominal decks of both modes that it runs
+   (/tmp/mamspine/s7/modes/CORNER).
+
+8 Spine modes
+=============
+
+The logic's regen_req follows control bit 5. With the bit set the far-end
+pair is on and the spine regenerates its edges, and with it clear the pair
+is off and the spine is the plain tapered chain. The bit is clear after
+reset (CONTROL_RESET). The spine bench measures the jitter amplification of
+both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
+prints the largest gain of each run. The figures below come from the spine
+bench of the whole CI run of commit 9da702c, read from the command logs in
+/tmp/mamspine/ci3/build/signoff/mamspineclock/spec/spine/CORNER.
+
+The jitter amplification of both modes is given below (ps/ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mode
+     - 5.0 GHz
+     - 5.5 GHz
+     - 6.0 GHz
+     - 6.5 GHz
+   * - tt_0p70v_25c
+     - regenerating
+     - 1.001
+     - 1.002
+     - 1.003
+     - 1.007
+   * - tt_0p70v_25c
+     - plain
+     - 1.003
+     - 1.007
+     - 1.009
+     - 1.012
+   * - ss_0p665v_125c
+     - regenerating
+     - 1.019
+     - 1.029
+     - 1.042
+     - 1.057
+   * - ss_0p665v_125c
+     - plain
+     - 1.023
+     - 1.035
+     - 1.049
+     - 1.062
+   * - ff_0p735v_m40c
+     - regenerating
+     - 1.001
+     - 1.002
+     - 1.003
+     - 1.004
+   * - ff_0p735v_m40c
+     - plain
+     - 1.001
+     - 1.001
+     - 1.003
+     - 1.002
+
+At tt_0p70v_25c and ss_0p665v_125c the far-end pair lowers the jitter
+amplification by 0.002 to 0.007 at every clock. At ff_0p735v_m40c the two
+modes agree within 0.002, and the plain mode reads lower at 5.5 and
+6.5 GHz. Both modes rise with the clock and peak at ss_0p665v_125c and
+6.5 GHz, 1.057 in the regenerating mode and 1.062 in the plain mode, both
+under 1.15, the limit of the regenerating mode and of the plain mode's
+stretch row. Neither mode meets the stretch limit of 1.0 at any corner or
+clock.
+
+The same logs hold the far-end duty cycle under mismatch and the spine
+path's power for the regenerating mode only. The duty cycle at the
+receivers over 20 mismatch seeds at 5.0 and 6.5 GHz spans 47.19 to
+51.95 % at tt_0p70v_25c, 47.49 to 52.82 % at ss_0p665v_125c and 47.11 to
+52.23 % at ff_0p735v_m40c. The spine path draws 0.9247, 0.8958 and
+0.9144 mW at 6.5 GHz at the three corners. The plain mode's duty cycle and
+power are not in these logs. Both modes' duty cycle, narrowest pulse,
+swing and power from nominal decks without mismatch are given in the
+design notes Spine, section 12.
+
+9 Verification
+==============
+
+9.1 Sign-off
+------------
+
+Sign-off is the ``signoff`` command, run from the project's root as
+``signoff run signoff/mamspineclock.toml`` (``make test`` runs the pytest
+suite and then this command). It runs every bench at every corner that
+its rows need and holds each figure to the locked limits. The last line of
+its output is the verdict. Only ``SIGNOFF PASS`` is signed off.
+``SIGNOFF OPEN`` means that every failure is on the pending list
+(signoff/pending), which lists what stays open with its reason, and the
+design is not signed off while a row stands there. ``SIGNOFF FAIL`` is any
+other failure. A check that cannot run fails. One bench is run at one
+corner with ``signoff sim signoff/mamspineclock.toml BENCH --corner
+CORNER``.
+
+9.2 Benches
+-----------
+
+The benches are Python scripts that write plain ngspice decks, or run the
+logic's own tools, and print their figures as ``name = number``. They are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 15 25
+
+   * - bench
+     - runs
+     - corners
+     - figures
+   * - dco
+     - transistor DCO and bias, tuning curves of the 64 bands over the fine
+       code, the proportional bank's edge step at every band in use and N,
+       drift after a fine-code carry
+     - tt, ss, ff
+     - ``f_low_ghz``, ``f_high_ghz``, ``overlap_min_pct``
+   * - spine
+     - jitter transfer at 5.0, 5.5, 6.0 and 6.5 GHz in both modes, with
+       eight sinusoidal tones on a source behind a stand-in for the DCO
+       output stage, through the splitter, gate, driver, lines, pair and
+       receivers, and the duty cycle from the transistor DCO to the
+       receivers over 20 mismatch seeds at 5.0 and 6.5 GHz
+     - tt, ss, ff
+     - ``ja_peak_regen``, ``ja_peak_plain``, ``duty_min_pct``,
+       ``duty_max_pct``
+   * - gate
+     - transistor DCO and spine at 6.5 GHz, gate and mode requests toggled
+       at 16 phases of the DCO clock
+     - tt, ss, ff
+     - ``min_pulse_pct``
+   * - model
+     - block measurements of the corner, fitted behavioural loop with the
+       logic co-simulated, cold starts with band search, tone runs in
+       tracking gear, random-jitter estimate
+     - tt, ss, ff
+     - ``lock_time_us``, ``track_bw_mhz``, ``rj_rms_ps``
+   * - loop
+     - settling run of the loop fitted at the corner with ring noise,
+       transistor hold and step runs of the whole loop with the spine
+       switching, and the same step on the model
+     - tt, ss, ff
+     - ``locked``, ``dj_pp_ps``, ``model_step_error_pct``, ``power_mw``
+   * - logic
+     - self-checking bench of the loop logic closed around the model's
+       equations with each corner's fitted parameters, a case where
+       calibration cannot succeed among them, and a reset test in Icarus
+     - none, judged at tt
+     - ``failures``, ``cases``, ``reset_unknown_outputs``
+   * - flow
+     - the loop logic through the kit's stock OpenROAD flow, timed at its
+       slow and fast corners with a 5 % derate
+     - none, judged at tt
+     - ``route_violations``, ``setup_slack_slow_ns``,
+       ``hold_slack_slow_ns``, ``setup_slack_fast_ns``,
+       ``hold_slack_fast_ns``
+
+9.3 Planted faults
+------------------
+
+Each planted fault is a patch that is applied to a copy of the project,
+and whose first lines say that it is a deliberate test bug. None is part of
+the design. The faults and the rows that catch them are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 40 20
+
+   * - fault
+     - file
+     - effect
+     - row
+   * - proportional cell of the DCO that never switches
+     - blocks/dco.sp
+     - the gate of the bit-3 switch of the proportional bank is wired to
+       the hold rail, so the 8 units of bit 3 never switch and the bank
+       steps 7 units at full scale instead of 15
+     - the model bench's rows ``lock_time``, ``tracking_bandwidth`` and
+       ``rj_integrated``
+   * - clock-gate latch on the wrong phase
+     - blocks/gate.sp
+     - the third latch of the enable synchroniser has its clock pins
+       swapped, so it is transparent while the true input clock is high,
+       and the first and last pulses of a gated burst are cut short
+     - ``min_pulse`` (gate bench)
+   * - count-error scale in the band search's last window
+     - rtl/sequencer.sv
+     - the 256-cycle last window's count error is scaled as for a 128-cycle
+       window, so the band correction walks off twice the count error
+     - ``logic_bench`` (logic bench)
+   * - clock period in the wrong unit in the flow's constraints
+     - flow/pll_logic.sdc
+     - a clock period is written in ns, while the constraints' times are
+       in ps, the unit of the kit's Liberty
+     - ``flow_setup_slow`` and ``flow_setup_fast`` (flow bench)
