@@ -181,7 +181,7 @@ edge. The reset values of registers 0 to 4 are parameters of ``pll_logic``.
        restart, 4 gate allowed, 5 regeneration, 6 reload (strobe, not
        stored), 7 preset into lock
      - control
-     - CONTROL_RESET (run, gate allowed)
+     - CONTROL_RESET (run, gate allowed, regeneration)
    * - 1
      - 4:0
      - N, written only for 20 to 26
@@ -465,8 +465,8 @@ below.
 
 The logic's regen_req follows control bit 5. With the bit set the far-end
 pair is on and the spine regenerates its edges, and with it clear the pair
-is off and the spine is the plain tapered chain. The bit is clear after
-reset (CONTROL_RESET). The spine bench measures the jitter amplification of
+is off and the spine is the plain tapered chain. The bit is set after
+reset (CONTROL_RESET), so the spine starts in the regenerating mode. The spine bench measures the jitter amplification of
 both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
 prints the largest gain of each run. The figures below come from the spine
 bench of the whole CI run of commit 9da702c, read from the command logs in

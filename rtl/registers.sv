@@ -4,7 +4,7 @@
 `timescale 1ps/1fs
 
 module registers #(
-    parameter logic [7:0]  CONTROL_RESET    = 8'b00010001,
+    parameter logic [7:0]  CONTROL_RESET    = 8'b00110001,
     parameter logic [4:0]  DIVIDE_RESET     = 5'd24,
     parameter logic [5:0]  BAND_RESET       = 6'd32,
     parameter logic [16:0] INTEGRATOR_RESET = 17'h10000,

@@ -349,7 +349,7 @@ moment reset is asserted.
        restart, 4 gate allowed, 5 regeneration, 6 reload (strobe, not
        stored), 7 preset into lock
      - control
-     - CONTROL_RESET (run, gate allowed)
+     - CONTROL_RESET (run, gate allowed, regeneration)
    * - 1
      - 4:0
      - N, written only for 20 to 26
