@@ -137,7 +137,7 @@ def test_plan_from_the_nominal_run(setup):
 
 def test_project_configuration_reruns_the_analog_benches():
     setup = wire_loads.read_setup()
-    assert wire_loads.rerun_benches(setup) == ["dco", "spine", "model", "loop"]
+    assert wire_loads.rerun_benches(setup) == ["dco", "spine", "gate", "model", "loop"]
     assert setup.benches["logic"] is not None
     assert setup.typical == TT
 
