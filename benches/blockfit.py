@@ -154,11 +154,11 @@ def read(folder, name, vectors):
 # Divider
 # ---------------------------------------------------------------------------
 
-def divider_deck(corner, frequency, programs, name):
+def divider_deck(corner, frequency, programs, name, fb_periods=FB_PERIODS):
     period = 1.0 / frequency
     # release while in is low, so the next rising in edge is the first counted
     release = math.ceil(1e-9 / period) * period + 0.1 * period
-    longest = START_CYCLES + FB_PERIODS * (16 + max(programs)) + DIVIDER_TAIL
+    longest = START_CYCLES + fb_periods * (16 + max(programs)) + DIVIDER_TAIL
     stop = whole_ps(release + longest * period)
     # The dynamic nodes leave no operating point at the cold corner, so the
     # supplies ramp up from zero with restart already asserted.
@@ -185,15 +185,15 @@ def divider_deck(corner, frequency, programs, name):
     return deck, stop, release
 
 
-def divider_result(corner, name, programs, release):
+def divider_result(corner, name, programs, release, fb_periods=FB_PERIODS):
     names = []
     for k in range(len(programs)):
         names += ["v(in%d)" % k, "v(fb%d)" % k, "i(Vdd%d)" % k]
     data = read(corner.workdir, name, names)
-    return divider_edges(data, corner.vdd, programs, release)
+    return divider_edges(data, corner.vdd, programs, release, fb_periods)
 
 
-def divider_edges(data, vdd, programs, release):
+def divider_edges(data, vdd, programs, release, fb_periods=FB_PERIODS):
     """Counts, start count, power and clock-to-FB delay of each program."""
     time = data["time"]
     level = vdd / 2
@@ -203,23 +203,23 @@ def divider_edges(data, vdd, programs, release):
         fb = measure.crossings(time, data["v(fb%d)" % k], level, "rise")
         if np.any(fb < release):
             raise CheckError("fb%d toggled while restart was high" % k)
-        if len(fb) < FB_PERIODS + 1:
-            raise CheckError("fb%d: %d edges, need %d" % (k, len(fb), FB_PERIODS + 1))
+        if len(fb) < fb_periods + 1:
+            raise CheckError("fb%d: %d edges, need %d" % (k, len(fb), fb_periods + 1))
         counts = [int(np.sum((clock > a) & (clock <= b))) for a, b in zip(fb, fb[1:])]
-        counts = counts[:FB_PERIODS]
+        counts = counts[:fb_periods]
         after = clock[clock > release + 25e-12]
         first = int(np.sum(after < fb[0]))
         if first < 1:
             raise CheckError("fb%d rose before the first clock edge" % k)
 
         # power over whole fb periods
-        window = (time >= fb[0]) & (time <= fb[FB_PERIODS])
+        window = (time >= fb[0]) & (time <= fb[fb_periods])
         current = (-np.trapezoid(data["i(Vdd%d)" % k][window], time[window])
-                   / (fb[FB_PERIODS] - fb[0]))
+                   / (fb[fb_periods] - fb[0]))
 
         # delay from the clock edge that ends each count
-        ends = [clock[clock < edge][-1] for edge in fb[:FB_PERIODS + 1]]
-        delays = np.array(fb[:FB_PERIODS + 1]) - np.array(ends)
+        ends = [clock[clock < edge][-1] for edge in fb[:fb_periods + 1]]
+        delays = np.array(fb[:fb_periods + 1]) - np.array(ends)
         results.append({"program": program, "counts": counts, "first": first,
                         "power": current * vdd, "delay": float(np.mean(delays)),
                         "delay_spread": float(np.ptp(delays))})
@@ -484,17 +484,17 @@ def refbuf_figures(corner, cpu, edges=(20e-12, 50e-12)):
     return results
 
 
-def divider_runs(corner, cpu, cases=DIVIDER_CASES):
+def divider_runs(corner, cpu, cases=DIVIDER_CASES, fb_periods=FB_PERIODS):
     jobs, keys = [], []
     for frequency, programs in cases:
         name = "divider_%dmhz" % round(frequency / 1e6)
-        deck, stop, release = divider_deck(corner, frequency, programs, name)
+        deck, stop, release = divider_deck(corner, frequency, programs, name, fb_periods)
         jobs.append((deck, name, corner.workdir, stop))
         keys.append((frequency, programs, release, name))
     measured = []
     for (frequency, programs, release, name), (_, _, seconds) in zip(keys, run_many_timed(jobs, 2)):
         cpu.add(name, seconds)
-        measured.append((frequency, divider_result(corner, name, programs, release)))
+        measured.append((frequency, divider_result(corner, name, programs, release, fb_periods)))
     return measured
 
 
@@ -543,6 +543,112 @@ def measure_curves(corner, bands=range(BANDS), codes=CURVE_CODES):
         fits[band] = dcofit.fit_band(codes, [point[0] for point in points],
                                      [point[1] for point in points])
     return fits, results
+
+
+# ---------------------------------------------------------------------------
+# Band rule for the model bench
+# ---------------------------------------------------------------------------
+
+# The low band bits' step grows with the ring's speed, because each open
+# unit still loads the ring through its 10 kOhm hold resistor, so plain
+# superposition of single bits misses by up to 323 LSB. Chunk ends are
+# measured instead, and the inner bands of one chunk near 5.75 GHz.
+CHUNK_SIZE       = 8
+TOP_BAND         = BANDS - 1
+ANCHOR_TARGET    = 5.75e9
+CHECK_TARGETS    = (5.0e9, 6.5e9)
+RULE_LIMIT_LSB   = 64.0
+RULE_LIMIT_PCT   = 4.0
+
+
+def chunk_ends(size=CHUNK_SIZE):
+    return sorted(set(range(0, BANDS, size)) | {TOP_BAND})
+
+
+def anchor_chunk(band, size=CHUNK_SIZE):
+    """Chunk whose inner bands are measured, never the last (it has no top end)."""
+    if not 0 <= band < BANDS:
+        raise CheckError("band %d out of range" % band)
+    return min(band // size, (BANDS - 1) // size - 1)
+
+
+def nearest_band(fits, target, bands=None):
+    """Band whose mid-scale frequency lies nearest target, among bands."""
+    bands = sorted(fits if bands is None else bands)
+    if not bands:
+        raise CheckError("no band to choose from")
+    return min(bands, key=lambda band: (abs(float(fits[band].frequency(FINE_MIDDLE)) - target), band))
+
+
+def check_bands(fits, measured, targets=CHECK_TARGETS):
+    """Bands held out of the rule: at each target, the band nearest it that
+    was not measured for the rule."""
+    free = [band for band in range(BANDS) if band not in measured]
+    return sorted({nearest_band(fits, target, free) for target in targets})
+
+
+def chunk_periods(periods, anchor, size=CHUNK_SIZE):
+    """Period of every band at one fine code from the measured bands.
+
+        T(s h + l) = T(s h) + w(l) [T(s h + s) - T(s h)]
+        w(l)       = [T(s g + l) - T(s g)] / [T(s g + s) - T(s g)]
+
+    with s the chunk size and g the anchor chunk. The last chunk ends at
+    band 63, one short of a whole chunk, so its share is w(l) / w(s - 1).
+    periods maps a band to its measured period.
+    """
+    needed = chunk_ends(size) + [anchor * size + l for l in range(1, size)]
+    missing = [band for band in needed if band not in periods]
+    if missing:
+        raise CheckError("band rule needs bands %s" % missing)
+    values = [periods[band] for band in needed]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise CheckError("band rule needs positive, finite periods")
+    low, high = periods[anchor * size], periods[anchor * size + size]
+    if not high < low:
+        raise CheckError("band %d is not faster than band %d" % (anchor * size + size, anchor * size))
+    share = [0.0] + [(periods[anchor * size + l] - low) / (high - low) for l in range(1, size)]
+    result = []
+    for band in range(BANDS):
+        start, inner = band - band % size, band % size
+        end = start + size
+        if end > TOP_BAND:
+            end, weight = TOP_BAND, share[inner] / share[TOP_BAND - start]
+        else:
+            weight = share[inner]
+        result.append(periods[start] + weight * (periods[end] - periods[start]))
+    return result
+
+
+def rule_fits(results, anchor, codes=CURVE_CODES):
+    """BandFit of every band from the rule's periods at each code."""
+    columns = []
+    for code in codes:
+        periods = {band: 1.0 / item[0] for (band, fine, _), item in results.items() if fine == code}
+        columns.append(chunk_periods(periods, anchor))
+    return {band: dcofit.fit_band(codes, [1.0 / column[band] for column in columns])
+            for band in range(BANDS)}
+
+
+def rule_error(fits, measured, codes=CURVE_CODES):
+    """Worst miss of the rule at the measured check bands.
+
+    Returns (lsb, band, pct, band): the largest period miss over the codes
+    in fine LSB of the measured band, and the largest slope miss in
+    percent, each with its band.
+    """
+    if not measured:
+        raise CheckError("no check band for the band rule")
+    worst_lsb, worst_pct = {}, {}
+    for band, fit in measured.items():
+        if band not in fits:
+            raise CheckError("band rule has no curve for band %d" % band)
+        misses = [abs(fits[band].a + fits[band].b * code - fit.a - fit.b * code) for code in codes]
+        worst_lsb[band] = max(misses) / abs(fit.b)
+        worst_pct[band] = 100.0 * abs(fits[band].b / fit.b - 1.0)
+    lsb, lsb_band = measure.worst(worst_lsb, "max")
+    pct, pct_band = measure.worst(worst_pct, "max")
+    return lsb, lsb_band, pct, pct_band
 
 
 def bank_pins():

@@ -29,14 +29,21 @@ REF_PERIOD      = loopdeck.REF_PERIOD
 DIVIDE_RANGE    = range(20, 27)
 WORKERS         = 3
 
+# One FB period a program still checks the count, and the delay spread
+# between FB edges is 0.02 ps.
+DIVIDER_PERIODS = 1
+
 # cold starts
 COLD_PHASES     = (0.0, 1 / 3, 2 / 3)
-COLD_CYCLES     = 1100
+# A run that ends out of lock counts as its length, 4.004 us, which is
+# already over the 4.0 us limit.
+COLD_CYCLES     = 1000
 COLD_FIRST_EDGE = 1e-9
 
 # jitter transfer in tracking gear
 BANDWIDTH_N     = (20, 23, 26)
 TONES_HZ        = (1.5e6, 3e6, 5e6, 8e6, 13e6, 21e6, 35e6)
+FIRST_TONES     = (2, 3, 4)
 TONE_PS         = 1.5
 TRANSFER_SETTLE = 160
 TRANSFER_CYCLES = 1100
@@ -397,11 +404,45 @@ def phase_run(corner, folder, setup):
 # Model bench
 # ---------------------------------------------------------------------------
 
+def rule_curves(corner, cpu):
+    """Curves of all bands from the band rule, checked at held-out bands."""
+    # chunk ends
+    ends = blockfit.chunk_ends()
+    (coarse, results), seconds = blockfit.phase_cpu(blockfit.measure_curves, corner, ends)
+    cpu.add("model_curves", seconds)
+
+    # inner bands of the anchor chunk
+    anchor = blockfit.anchor_chunk(blockfit.nearest_band(coarse, blockfit.ANCHOR_TARGET))
+    inner = [anchor * blockfit.CHUNK_SIZE + l for l in range(1, blockfit.CHUNK_SIZE)]
+    (_, more), seconds = blockfit.phase_cpu(blockfit.measure_curves, corner, inner)
+    cpu.add("model_curves", seconds)
+    results.update(more)
+    fits = blockfit.rule_fits(results, anchor)
+
+    # held-out check bands
+    checks = blockfit.check_bands(fits, set(ends) | set(inner))
+    (measured, _), seconds = blockfit.phase_cpu(blockfit.measure_curves, corner, checks)
+    cpu.add("model_curves", seconds)
+    lsb, lsb_band, pct, pct_band = blockfit.rule_error(fits, measured)
+    spice.report("curve_runs", len(ends) + len(inner) + len(checks))
+    spice.report("curve_rule_anchor_band", anchor * blockfit.CHUNK_SIZE)
+    for band in checks:
+        spice.report("curve_check_band", band)
+    spice.report("curve_rule_error_lsb", lsb)
+    spice.report("curve_rule_error_lsb_band", lsb_band)
+    spice.report("curve_rule_slope_error_pct", pct)
+    spice.report("curve_rule_slope_error_pct_band", pct_band)
+    if lsb > blockfit.RULE_LIMIT_LSB or pct > blockfit.RULE_LIMIT_PCT:
+        raise BenchError("band rule misses band %d by %.1f LSB and band %d's slope by %.2f %%, "
+                         "limits %g LSB and %g %%" % (lsb_band, lsb, pct_band, pct,
+                                                      blockfit.RULE_LIMIT_LSB,
+                                                      blockfit.RULE_LIMIT_PCT))
+    return fits
+
+
 def fitted_model(corner, cpu):
     """Block measurements at the corner, printed and written to model_fit.csv."""
-    # tuning curves of every band
-    (fits, _), seconds = blockfit.phase_cpu(blockfit.measure_curves, corner)
-    cpu.add("model_curves", seconds)
+    fits = rule_curves(corner, cpu)
 
     # proportional bank at the bands of 5.0, 5.75 and 6.5 GHz
     bands = blockfit.bank_targets_bands(fits)
@@ -409,7 +450,10 @@ def fitted_model(corner, cpu):
     cpu.add("model_bank", seconds)
 
     # divider, detector and reference buffer
-    divider_runs, divider, detector, refbuf = block_figures(corner, cpu)
+    divider_runs = blockfit.divider_runs(corner, cpu, fb_periods=DIVIDER_PERIODS)
+    divider = blockfit.divider_figures(divider_runs)
+    detector = blockfit.detector_figures(corner, cpu)
+    refbuf = blockfit.refbuf_figures(corner, cpu)
     fit = assemble(corner, fits, bank, divider, detector, refbuf)
     fit.write_csv(corner.workdir / "model_fit.csv")
     report_blocks(fits, bank, divider_runs, divider, detector, refbuf)
@@ -424,23 +468,65 @@ def loadtxt(path):
     return np.loadtxt(path)
 
 
+def tone_job(fit, settings, n, index):
+    return ("tone_n%d_t%d" % (n, index),
+            tracking_setup(fit, n, settings, TRANSFER_CYCLES, seed=600 + 10 * n + index,
+                           tone=(TONE_PS * 1e-12, TONES_HZ[index])))
+
+
 def loop_jobs(fit, settings):
     jobs = []
     for n in DIVIDE_RANGE:
         for index, phase in enumerate(COLD_PHASES):
             jobs.append(("cold_n%d_p%d" % (n, index), cold_setup(fit, n, phase, 100 * n + index)))
     for n in BANDWIDTH_N:
-        for index, tone in enumerate(TONES_HZ):
-            jobs.append(("tone_n%d_t%d" % (n, index),
-                         tracking_setup(fit, n, settings, TRANSFER_CYCLES, seed=600 + 10 * n + index,
-                                        tone=(TONE_PS * 1e-12, tone))))
+        for index in FIRST_TONES:
+            jobs.append(tone_job(fit, settings, n, index))
     return jobs
+
+
+def next_tones(gains, count=len(TONES_HZ)):
+    """Tone indices to run next for one N, from the gains of those run.
+
+    The sweep widens by one tone below while its lowest tone is under half
+    power and by one above while its highest is at or over it. For a
+    transfer that stays above half power below its crossing, the crossing
+    pair is the one that the whole sweep would give.
+    """
+    if not gains:
+        raise BenchError("no tone gains")
+    run = sorted(gains)
+    if run != list(range(run[0], run[-1] + 1)) or run[0] < 0 or run[-1] >= count:
+        raise BenchError("tones run %s are not a contiguous part of the sweep" % run)
+    extra = []
+    if gains[run[0]] < HALF_POWER and run[0] > 0:
+        extra.append(run[0] - 1)
+    if gains[run[-1]] >= HALF_POWER and run[-1] < count - 1:
+        extra.append(run[-1] + 1)
+    return extra
 
 
 def loop_figures(corner, fit, cpu):
     """Cold starts and jitter transfer of the fitted behavioural loop."""
-    jobs = loop_jobs(fit, logic_settings())
+    settings = logic_settings()
+    jobs = loop_jobs(fit, settings)
     results = run_loops(corner, jobs, cpu)
+
+    # widen each tone sweep until it holds the half-power crossing
+    tones = {n: {} for n in BANDWIDTH_N}
+    while True:
+        for n in BANDWIDTH_N:
+            for index in range(len(TONES_HZ)):
+                name = "tone_n%d_t%d" % (n, index)
+                if name in results and index not in tones[n]:
+                    ref, fb = loopdeck.model_crossings(corner.workdir / "loops" / name, corner.vdd)
+                    tones[n][index] = transfer(ref, fb, TONES_HZ[index])
+        extra = [tone_job(fit, settings, n, index) for n in BANDWIDTH_N
+                 for index in next_tones({k: item[0] for k, item in tones[n].items()})]
+        if not extra:
+            break
+        results.update(run_loops(corner, extra, cpu))
+        jobs += extra
 
     # edge timing seen by the logic
     worst = {"ref_error_ps": 0.0, "fb_error_ps": 0.0}
@@ -485,17 +571,17 @@ def loop_figures(corner, fit, cpu):
     # jitter transfer
     widths = {}
     for n in BANDWIDTH_N:
-        gains, rms, quiet = [], [], []
-        for index, tone in enumerate(TONES_HZ):
-            folder = corner.workdir / "loops" / ("tone_n%d_t%d" % (n, index))
-            ref, fb = loopdeck.model_crossings(folder, corner.vdd)
-            gain, error, residual = transfer(ref, fb, tone)
+        gains, rms, quiet, run = [], [], [], []
+        for index in sorted(tones[n]):
+            tone = TONES_HZ[index]
+            gain, error, residual = tones[n][index]
+            run.append(tone)
             gains.append(gain)
             rms.append(error)
             quiet.append(residual)
             spice.report("transfer_db_n%d_%smhz" % (n, ("%g" % (tone / 1e6)).replace(".", "p")),
                          20 * math.log10(gain))
-        width, peaking, bounded = bandwidth(TONES_HZ, gains)
+        width, peaking, bounded = bandwidth(run, gains)
         widths[n] = width
         if bounded:
             print("# N = %d: transfer above half power at every tone, so %g MHz is a lower bound"

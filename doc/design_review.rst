@@ -254,10 +254,16 @@ its severity, what was done and the test or run that covers it.
      - The settling model used a constant band step of 105 MHz and a
        detector balance 13 ps from the transistor detector's.
      - high
-     - The model bench fits all 64 tuning curves, the bank unit, the
-       divider delay and the detector's balance, decision delay and window
-       at its own corner, and the loop bench fits the bands it uses the
-       same way.
+     - The model bench fits a tuning curve for every one of the 64 bands
+       at its own corner, the bank unit, the divider delay and the
+       detector's balance, decision delay and window. To save CI time the
+       curves come from 18 measured bands (both ends of every 8-band chunk
+       and the inside of one chunk near 5.75 GHz, whose shape the other
+       chunks take), and two bands that the rule did not use are measured
+       as a check that fails the bench beyond 64 fine LSB or 4 % of slope
+       (design notes Behavioural loop model, section 10). The dco bench still
+       measures all 64 bands, and the loop bench measures the two bands it
+       uses.
      - model bench printing every fitted figure; loop.model_step_error_pct
        (exists).
    * - L4
@@ -289,7 +295,8 @@ its severity, what was done and the test or run that covers it.
      - The correction walks the count error off band by band with each
        band's counts from the band table.
      - logic-bench cases search_slip at ss N = 26 and ff N = 20 (exists;
-       one listed miss, design notes Loop logic, section 9.8).
+       all four pass since the last window counts 256 cycles, design notes
+       Loop logic, section 9.8).
    * - L8
      - The CPU time of a run was counted with the runs that ended inside it.
      - medium

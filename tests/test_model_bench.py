@@ -209,3 +209,28 @@ def test_tone_residual_leaves_only_the_noise():
         measure.tone_residual(time[:10], value[:10], 7e6)
     with pytest.raises(ValueError):
         measure.tone_residual(time, value, -7e6)
+
+
+# ---------------------------------------------------------------------------
+# Tone sweep
+# ---------------------------------------------------------------------------
+
+def test_tone_sweep_stops_once_it_holds_the_crossing():
+    assert model.next_tones({2: 1.2, 3: 0.9, 4: 0.5}) == []
+    assert model.next_tones({2: 1.2, 3: 0.6, 4: 0.4}) == []
+
+
+def test_tone_sweep_widens_toward_the_crossing():
+    assert model.next_tones({2: 0.6, 3: 0.5, 4: 0.3}) == [1]
+    assert model.next_tones({2: 1.2, 3: 1.0, 4: 0.8}) == [5]
+    assert model.next_tones({0: 0.6, 1: 0.5}) == []
+    assert model.next_tones({5: 0.9, 6: 0.8}) == []
+
+
+def test_tone_sweep_refuses_a_gap_or_no_gains():
+    with pytest.raises(model.BenchError):
+        model.next_tones({2: 1.0, 4: 0.5})
+    with pytest.raises(model.BenchError):
+        model.next_tones({})
+    with pytest.raises(model.BenchError):
+        model.next_tones({6: 1.0, 7: 0.5})

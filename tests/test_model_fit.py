@@ -54,6 +54,15 @@ def test_divider_delay_count_and_start():
     assert item["power"] == pytest.approx(1e-4 * VDD, rel=1e-6)
 
 
+def test_divider_over_one_fb_period():
+    data, release = divider_data(20, 37e-12, fb_count=2)
+    item = blockfit.divider_edges(data, VDD, [4], release, fb_periods=1)[0]
+    assert item["counts"] == [20]
+    assert item["delay"] == pytest.approx(37e-12, abs=0.05e-12)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.divider_edges(data, VDD, [4], release, fb_periods=2)
+
+
 def test_divider_delay_is_not_halved_or_doubled():
     short = blockfit.divider_edges(*divider_data(20, 30e-12)[:1], VDD, [4],
                                    divider_data(20, 30e-12)[1])[0]["delay"]
@@ -335,3 +344,107 @@ def test_timed_run_that_stops_short_fails(tmp_path):
            + "\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         blockfit.run_timed(deck, "short", tmp_path, 2e-9)
+
+
+# ---------------------------------------------------------------------------
+# Band rule
+# ---------------------------------------------------------------------------
+
+SHARES = (0.0, 0.1, 0.25, 0.3, 0.5, 0.6, 0.8, 0.9)
+ANCHOR = 2
+INNER  = [17, 18, 19, 20, 21, 22, 23]
+
+
+def rule_periods(code=0, top=70e-12):
+    """Periods that follow the chunk rule exactly, uneven inside each chunk."""
+    size = blockfit.CHUNK_SIZE
+    ends = [400e-12 / (1 + 0.25 * h) - 30e-15 * code for h in range(8)]
+    periods = {}
+    for band in range(56):
+        h, inner = divmod(band, size)
+        periods[band] = ends[h] + SHARES[inner] * (ends[h + 1] - ends[h])
+    last = top - 30e-15 * code
+    for inner in range(size):
+        periods[56 + inner] = ends[7] + SHARES[inner] / SHARES[7] * (last - ends[7])
+    return periods
+
+
+def rule_results(code_periods):
+    return {(band, code, 0): (1.0 / period, 0.0, 0.0)
+            for code, periods in code_periods.items() for band, period in periods.items()}
+
+
+def test_band_rule_rebuilds_periods_that_follow_it():
+    assert blockfit.CHUNK_SIZE == 8
+    periods = rule_periods()
+    measured = {band: periods[band] for band in blockfit.chunk_ends() + INNER}
+    rebuilt = blockfit.chunk_periods(measured, anchor=ANCHOR)
+    assert rebuilt == pytest.approx([periods[band] for band in range(blockfit.BANDS)],
+                                    rel=1e-12, abs=0)
+    # band 19 takes 0.3 of its chunk's step, not the 3/8 of a straight line
+    assert rebuilt[19] != pytest.approx(0.625 * periods[16] + 0.375 * periods[24], rel=1e-3, abs=0)
+
+
+def test_band_rule_fits_and_its_error_at_check_bands():
+    truth = {code: rule_periods(code) for code in blockfit.CURVE_CODES}
+    fits = blockfit.rule_fits(rule_results(truth), anchor=ANCHOR)
+    assert fits[37].b == pytest.approx(-30e-15, rel=1e-9)
+    measured = {band: dcofit.fit_band(blockfit.CURVE_CODES,
+                                      [1 / truth[code][band] for code in blockfit.CURVE_CODES])
+                for band in (37, 50, 60)}
+    lsb, _, pct, _ = blockfit.rule_error(fits, measured)
+    assert lsb < 1e-6 and pct < 1e-6
+
+
+def test_band_rule_error_fails_the_bound_by_a_known_miss():
+    truth = {code: rule_periods(code) for code in blockfit.CURVE_CODES}
+    fits = blockfit.rule_fits(rule_results(truth), anchor=ANCHOR)
+    # band 37 measured 100 LSB slower at every code, band 50 exact
+    measured = {37: dcofit.BandFit(fits[37].a + 100 * 30e-15, fits[37].b),
+                50: dcofit.BandFit(fits[50].a, fits[50].b)}
+    lsb, band, pct, _ = blockfit.rule_error(fits, measured)
+    assert lsb == pytest.approx(100.0, rel=1e-6) and band == 37
+    assert lsb > blockfit.RULE_LIMIT_LSB
+    measured[50] = dcofit.BandFit(fits[50].a, fits[50].b * 1.1)
+    _, _, pct, band = blockfit.rule_error(fits, measured)
+    assert pct == pytest.approx(100 * (1 - 1 / 1.1), rel=1e-6) and band == 50
+    assert pct > blockfit.RULE_LIMIT_PCT
+
+
+def test_band_rule_picks_the_worst_check_band_in_both_orders():
+    fits = {10: dcofit.BandFit(300e-12, -30e-15), 20: dcofit.BandFit(250e-12, -30e-15)}
+    near = dcofit.BandFit(300e-12 + 5 * 30e-15, -30e-15)
+    far = dcofit.BandFit(250e-12 - 40 * 30e-15, -31.5e-15)
+    for measured in ({10: near, 20: far}, {20: far, 10: near}):
+        lsb, lsb_band, pct, pct_band = blockfit.rule_error(fits, measured)
+        assert lsb_band == 20 and lsb == pytest.approx((40 * 30 + 511 * 1.5) / 31.5, rel=1e-6)
+        assert pct_band == 20 and pct == pytest.approx(100 * (1 - 30 / 31.5), rel=1e-6)
+
+
+def test_band_rule_refuses_missing_or_garbled_bands():
+    periods = rule_periods()
+    measured = {band: periods[band] for band in blockfit.chunk_ends() + INNER}
+    with pytest.raises(blockfit.CheckError):
+        blockfit.chunk_periods({k: v for k, v in measured.items() if k != 8}, anchor=ANCHOR)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.chunk_periods(measured, anchor=3)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.chunk_periods(dict(measured) | {19: float("nan")}, anchor=ANCHOR)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.chunk_periods(dict(measured) | {24: periods[16]}, anchor=ANCHOR)
+    with pytest.raises(blockfit.CheckError):
+        blockfit.rule_error({}, {})
+    with pytest.raises(blockfit.CheckError):
+        blockfit.rule_error({}, {3: dcofit.BandFit(300e-12, -30e-15)})
+
+
+def test_anchor_and_check_bands():
+    assert blockfit.anchor_chunk(45) == 5
+    assert blockfit.anchor_chunk(62) == 6
+    with pytest.raises(blockfit.CheckError):
+        blockfit.anchor_chunk(64)
+    fits = {band: dcofit.BandFit(400e-12 - 5e-12 * band, -30e-15) for band in range(blockfit.BANDS)}
+    measured = set(blockfit.chunk_ends())
+    checks = blockfit.check_bands(fits, measured, targets=(5.0e9, 6.5e9))
+    # 5.0 GHz lies between bands 38 and 39, 6.5 GHz between 47 and 48 (measured)
+    assert checks == [38, 47]

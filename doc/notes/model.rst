@@ -105,17 +105,20 @@ reference buffer checks that were run by hand before.
      - runs
      - method
    * - tuning curve of each band
-     - one transient a band at bank 0, the fine code stepping from 0 to 256
-       and 511, code 0 read over 2 cycles after 2 of start-up and each later
-       code over 2 cycles after 1 of settling
-     - f = 1/(a + b·code) by least squares on the period
+     - one transient a band at bank 0 for 18 of the 64 bands (section 10.1),
+       the fine code stepping from 0 to 256 and 511, code 0 read over 2
+       cycles after 2 of start-up and each later code over 2 cycles after 1
+       of settling
+     - period of the other bands from the band rule of section 10.1, then
+       f = 1/(a + b·code) by least squares on the period
    * - bank unit
      - bank codes 0 and 15 at fine 256, 16 cycles after 2, at the bands that
        serve 5.0, 5.75 and 6.5 GHz
      - period step of code 15 against code 0, over 15
    * - divider delay and start count
-     - N = 20 at 5.0 GHz and N = 26 at 6.5 GHz, two FB periods after restart,
-       the run ending 3 clock periods after the last counted one
+     - N = 20 at 5.0 GHz and N = 26 at 6.5 GHz, one FB period after restart
+       (two in the loop bench), the run ending 3 clock periods after the
+       last counted one
      - FB crossing less the clock crossing before it, clock from a 4-fin
        inverter, FB loaded by a detector and a bridge
    * - balance point
@@ -158,30 +161,32 @@ with its own seed.
        (three start phases)
      - reset, no presets, the logic's own sequence with loss-of-lock
        restart armed
-     - 1100 reference cycles (4.4 us)
+     - 1000 reference cycles (4.0 us)
      - ``lock_time_us``
-   * - jitter transfer, N = 20, 23 and 26, tones of 1.5, 3, 5, 8, 13, 21 and
-       35 MHz at 1.5 ps peak on REF
+   * - jitter transfer, N = 20, 23 and 26, tones of 5, 8 and 13 MHz at 1.5 ps
+       peak on REF, widened one tone at a time over 1.5, 3, 21 and 35 MHz
+       until the sweep holds the half-power crossing
      - preset codes in tracking gear, loss-of-lock restart held
      - 1100 reference cycles, fitted after cycle 160
      - ``track_bw_mhz``
 
 The lock time of a run is the REF edge at which lock rose for the last time
 and then held to the end of the run. A run that ends out of lock counts as
-its length. Each run prints its lock time, band, cal_fail, loss-of-lock
-events, the first cycle in tracking gear and the longest run of equal
-decisions there. ``lock_time_us`` is the worst run, printed with its N and
-phase.
+its length, 4.004 us, which is over the 4.0 us limit. Each run prints its
+lock time, band, cal_fail, loss-of-lock events, the first cycle in tracking
+gear and the longest run of equal decisions there. ``lock_time_us`` is the
+worst run, printed with its N and phase.
 
 The jitter transfer at each tone is the ratio of the tone in the FB edge
 times to the tone in the REF edge times, both fitted with an offset and a
 trend. The bandwidth is the half-power crossing, interpolated in dB against
-log frequency, and the peaking is the largest gain. A transfer above half
-power at every tone gives the highest tone as a lower bound, and one below
-half power at the lowest tone stops the bench. The detector-input jitter
-printed beside it is the rms phase at the detector with the tone's own part
-fitted out, the median over the tones (``detector_jitter_ps_n*``), and the
-largest rms with the tone in (``detector_jitter_tone_ps_n*``).
+log frequency, and the peaking is the largest gain over the tones run. A
+transfer above half power at every tone gives the highest tone as a lower
+bound, and one below half power at the lowest tone stops the bench. The
+detector-input jitter printed beside it is the rms phase at the detector
+with the tone's own part fitted out, the median over the tones
+(``detector_jitter_ps_n*``), and the largest rms with the tone in
+(``detector_jitter_tone_ps_n*``).
 
 4 Agreement checks
 ------------------
@@ -654,3 +659,270 @@ runs were not repeated at ss or ff.
    * - CPU of the 42 loop runs (s)
      - 474
      - 497
+
+10 Shorter model bench
+----------------------
+
+A planted fault reruns the model bench at all three corners after the rest
+of CI, so the bench was cut from the 1136, 1032 and 1296 CPU s of the whole
+CI run of 9da702c at tt, ss and ff (run folders
+/tmp/mamspine/ci3/build/signoff/mamspineclock/spec/model/CORNER). Two thirds
+of the block measurements were the 64 tuning-curve runs. The cuts change no
+limit or definition of ``lock_time_us``, ``track_bw_mhz`` or ``rj_rms_ps``,
+and every limit is still a count of runs, codes or cycles.
+
+10.1 Band rule
+~~~~~~~~~~~~~~
+
+The band bank is binary (band5 to band0), a switched capacitor on each ring
+node for every bit. Plain superposition, in which a band's period is that
+of band 0 less the step of each bit set alone, misses the measured curves
+by up to 323 fine LSB, and its fine slope misses by up to 45 % at ss. The
+step of a low bit grows with the speed of the ring (bit 0 steps the period
+by 2.76 ps from band 0 but by 4.59 ps from band 62 at tt, code 256),
+because an open unit still loads the ring through its 10 kOhm hold
+resistor, and at 4.7 fF its time constant is 47 ps, a fraction of a
+period. The bench therefore measures a band at each end of every chunk of
+eight bands and interpolates the bands inside a chunk with the shares that
+one measured chunk gives:
+
+.. code-block:: text
+
+   T(8h + l) = T(8h) + w(l) [T(8h + 8) - T(8h)]
+   w(l)      = [T(8g + l) - T(8g)] / [T(8g + 8) - T(8g)]
+
+T is the period at one fine code (0, 256 and 511 in turn), h the chunk, l
+the band inside it and g the anchor chunk. The last chunk ends at band 63,
+one band short, so its share is w(l) / w(7). The anchor chunk starts at
+the chunk end nearest 5.75 GHz at mid-scale and is never the last. The
+curve of every band is then fitted to the three rule periods as before.
+
+The runs are the nine chunk ends (bands 0, 8, ..., 56 and 63), the seven
+inner bands of the anchor chunk and two check bands, 18 in all against 64.
+The check bands are the bands nearest 5.0 and 6.5 GHz that the rule did
+not use. The bench prints the rule's worst period miss there in fine LSB of
+the measured band (``curve_rule_error_lsb``) and its worst slope miss
+(``curve_rule_slope_error_pct``), each with its band, and fails when the
+miss exceeds 64 LSB or 4 %.
+
+The rule was first checked against the 64 measured curves of the whole CI
+run of 9da702c, as the following table gives. A band is in use when its
+span reaches into 5.0 to 6.5 GHz.
+
+.. list-table:: Band rule against the 64 measured curves of the CI run
+   :header-rows: 1
+
+   * - corner
+     - anchor chunk
+     - check bands, worst miss
+     - bands in use, worst miss
+     - all bands, worst miss
+     - plain superposition, all bands
+   * - tt_0p70v_25c
+     - 48 to 55
+     - 39 and 49, 36.4 LSB, 1.00 %
+     - 39 to 50, 36.4 LSB, 1.00 %
+     - 123.6 LSB, 1.59 %
+     - 280 LSB
+   * - ss_0p665v_125c
+     - 48 to 55
+     - 55 and 61, 12.9 LSB, 0.39 %
+     - 55 to 62, 24.9 LSB, 1.27 %
+     - 165.4 LSB, 1.80 %
+     - 287 LSB
+   * - ff_0p735v_m40c
+     - 16 to 23
+     - 7 and 25, 38.8 LSB, 0.32 %
+     - 7 to 26, 38.8 LSB, 0.40 %
+     - 79.1 LSB, 2.34 %
+     - 323 LSB
+
+The far bands miss by up to 165 LSB, under one band step, which the band
+search only passes through on its way. An anchor chunk away from the bands
+in use misses them by up to 224 LSB, which is why the check bands sit at
+the ends of the range in use.
+
+10.2 Other cuts
+~~~~~~~~~~~~~~~
+
+The other parts were shortened as the following table gives.
+
+.. list-table:: Cuts other than the tuning curves
+   :header-rows: 1
+
+   * - part
+     - before
+     - now
+     - why the figure keeps its meaning
+   * - cold starts
+     - 1100 reference cycles
+     - 1000 reference cycles
+     - a run that ends out of lock counts as 4.004 us, which still fails
+       the 4.0 us limit
+   * - jitter transfer
+     - 7 tones at each N
+     - 5, 8 and 13 MHz, widened one tone at a time until the lowest tone is
+       at or above half power and the highest below it
+     - the bandwidth is interpolated between the last tone above half
+       power and the first below, which the whole sweep also uses; the
+       peaking is taken over the tones run
+   * - divider
+     - two FB periods a program
+     - one FB period a program, the loop bench still two
+     - the count is checked on every FB period, and the delay of the FB
+       edges of one run spread by 0.02 ps
+
+The proportional bank is still measured at the bands of 5.0, 5.75 and
+6.5 GHz. The unit ratio of the middle band alone was 6.4 % above the mean
+of the three at ff in the CI run (0.1043 against 0.0980), three times its
+resolution, so one band is not enough.
+
+The loop bench keeps its own path. ``band_curves`` and ``block_figures``
+are unchanged, and ``measure_curves`` and the divider runs keep their
+defaults.
+
+10.3 Cost and figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The following table compares the whole CI run of 9da702c with the model
+bench as it now stands, run by signoff one corner at a time (run folders
+/tmp/mamspine/s7/model/tt1, ss1 and ff1). The two runs differ in their logic,
+because the band search took a 256-cycle last window after 9da702c, which
+starts tracking about 128 reference cycles later. Other long runs shared the
+eight cores during the new runs, and the same deck cost up to 70 % more CPU
+than in the CI run (``noise_kicks`` 232 s against 143 s at tt).
+
+.. list-table:: Model bench figures and CPU seconds, CI run of 9da702c and now
+   :header-rows: 1
+
+   * - figure
+     - tt, CI run
+     - tt, now
+     - ss, CI run
+     - ss, now
+     - ff, CI run
+     - ff, now
+   * - ``lock_time_us``
+     - 2.440
+     - 2.952
+     - 2.632
+     - 3.268
+     - 2.380
+     - 2.824
+   * - ``track_bw_mhz``
+     - 9.74
+     - 9.22
+     - 8.15
+     - 7.87
+     - 10.56
+     - 10.40
+   * - ``rj_rms_ps``
+     - 0.616
+     - 0.618
+     - 1.048
+     - 1.100
+     - 0.444
+     - 0.444
+   * - ``curve_rule_error_lsb``, band
+     - none
+     - 36.4, 39
+     - none
+     - 17.7, 57
+     - none
+     - 16.0, 25
+   * - tuning-curve runs, CPU s
+     - 64, 425
+     - 18, 154
+     - 64, 377
+     - 18, 123
+     - 64, 498
+     - 18, 198
+   * - ``cpu_seconds_blocks``
+     - 610
+     - 374
+     - 552
+     - 344
+     - 689
+     - 490
+   * - ``cpu_seconds_jitter``
+     - 164
+     - 258
+     - 132
+     - 204
+     - 207
+     - 339
+   * - ``cpu_seconds_loops``, loop runs
+     - 362, 42
+     - 301, 30
+     - 348, 42
+     - 340, 30
+     - 399, 42
+     - 397, 30
+   * - ``cpu_seconds``
+     - 1136
+     - 933
+     - 1032
+     - 888
+     - 1296
+     - 1227
+
+The rule missed its check bands by 36.4, 17.7 and 16.0 LSB at tt, ss and
+ff (bands 39 and 47, 57 and 61, 9 and 25), where the bench chose other
+check bands than the offline check at ss and ff. At the bands that the
+tracking runs use at tt (40, 45 and 49) the new fit's slope is within
+0.31 % of the CI run's measured slope and its unit ratio within 0.1 %.
+
+The lock time moved with the new band search. In the cold starts at tt
+tracking began 96 to 160 cycles later than in the CI run, 128 in 13 of
+the 21. The bandwidth moved by 5.4 % at tt, 3.5 % at ss and 1.5 % at ff,
+inside the 12 % by which two noise seeds of one tone differed (section
+9.7). The random jitter moved by 0.5 % at tt, 4.9 % at ss and less than
+0.1 % at ff. At ss the estimate ran at the same band and at fine code 172
+against 173, and its free-running phase noise at 1 MHz read -85.93
+against -86.17 dBc/Hz. The old bench was not rerun on the present logic,
+so the share of each change in these moves was not measured.
+
+The CPU seconds of the two runs are not alike. The same kick transient
+cost 232 s against 143 s at tt and 314 s against 192 s at ff, so the new
+runs cost about 1.3 to 1.7 times the CI run's seconds for the same work.
+At the CI run's cost of each deck the bench comes to about 740 s at tt,
+against a goal of about 550 s. The rest is the 21 cold starts of 1000
+cycles (about 170 s), the jitter estimate of ``benches/noise.py`` (132 to
+207 s), which this bench does not set, and the bank at three bands (82 to
+129 s).
+
+10.4 Design failures
+~~~~~~~~~~~~~~~~~~~~
+
+Plain superposition of single band bits missed the measured curves by up
+to 323 LSB and the fine slope by up to 45 %, from the open units' load
+through their hold resistors (section 10.1). A quadratic in the
+superposed period, fitted through band 63, still missed by 104 to 199 LSB.
+Both were dropped before any run, from the 64 curves of the CI run.
+
+A chunk of four bands (22 runs) missed the bands in use by 44.5 LSB at tt,
+7.3 LSB at ss and 22.4 LSB at ff, and a chunk of eight (18 runs) by 36.4,
+24.9 and 38.8 LSB. The chunk of eight was kept for its four runs fewer.
+
+The bank at the 5.75 GHz band alone was tried first, on the CI run's
+ratios of 0.1023 to 0.1036 at tt. At ff its band read 6.4 % above the mean
+of three, so the three bands were kept. Two tt runs of these earlier
+versions were stopped before their loop runs, and their figures are not
+used.
+
+10.5 Planted fault
+~~~~~~~~~~~~~~~~~~
+
+The planted fault wires the gates of the bank's bit-3 and bit-2 switches
+to the hold rail, so that 12 of the 15 units never switch. At tt (run
+folder /tmp/mamspine/s7/model/fault2_tt, in a patched copy of the
+repository) the bank's unit ratio read 0.0195 against 0.1027, one cold
+start (N = 21, 240 deg) ended out of lock in band 40 instead of 42, and
+``lock_time_us`` read 4.004 against the 4.0 us limit. The other 20 cold
+starts locked by 2.89 us. ``track_bw_mhz`` read 4.06 and ``rj_rms_ps``
+3.06, both inside their limits. The fault was not run at ss or ff.
+
+A first fault wired the bit-3 gate alone (run folder
+/tmp/mamspine/s7/model/fault_tt). Its unit ratio read 0.0471, and the
+loop still locked by 3.65 us, with a bandwidth of 6.02 MHz and a random
+jitter of 0.93 ps, so no row failed and the fault was widened to two bits.
