@@ -618,6 +618,7 @@ def main():
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     target = N / loopdeck.REF_PERIOD
+    logic_power = loopdeck.logic_power()
 
     # DCO curves and preset codes
     curves, cpu_curves = run_part(corner, "curves")
@@ -729,9 +730,9 @@ def main():
     power, start, stop = loopdeck.switching_power(corner.workdir / "hold", corner.vdd)
     spice.report("power_window_ns", (stop - start) * 1e9)
     spice.report("power_analog_mw", power * 1e3)
-    # The logic's share is an estimate until the OpenROAD flow gives its power.
-    spice.report("power_logic_estimate_mw", loopdeck.LOGIC_POWER_ESTIMATE * 1e3)
-    spice.report("power_mw", (power + loopdeck.LOGIC_POWER_ESTIMATE) * 1e3)
+    # The logic's share is the flow's power at 250 MHz, recorded by the flow bench.
+    spice.report("power_logic_mw", logic_power * 1e3)
+    spice.report("power_mw", (power + logic_power) * 1e3)
     # A noiseless run, so the period spread is deterministic jitter
     spice.report("farend_period_mean_ps", spine["period_mean"] * 1e12)
     spice.report("farend_period_rms_ps", spine["period_rms"] * 1e12)

@@ -30,8 +30,7 @@ DRIFT_ROWS = 3
 OFFSET_ADDRESS = 5
 MID_SCALE = 1 << 16
 BAND_MIDDLE = 32
-# Logic at 250 MHz, the plan's estimate until the flow gives its power
-LOGIC_POWER_ESTIMATE = 0.5e-3
+LOGIC_POWER_FILE = ROOT / "flow" / "logic_power.txt"
 DCO_START = 50e-12
 FB_COUNT_DELAY = 50e-12
 MODEL_MAX_STEP = 1e-9
@@ -773,6 +772,24 @@ def read_cycles(path):
     if not rows:
         raise SimulationError("no cycles in %s" % path)
     return rows
+
+
+def logic_power(path=LOGIC_POWER_FILE):
+    """The logic's power at 250 MHz (W), as the flow bench recorded it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("no logic power file %s" % path)
+    found = [line.split("=", 1)[1].strip() for line in path.read_text().splitlines()
+             if line.split("=", 1)[0].strip() == "power_mw"]
+    if len(found) != 1:
+        raise SimulationError("%s holds no single power_mw line" % path)
+    try:
+        power = float(found[0]) * 1e-3
+    except ValueError:
+        raise SimulationError("garbled power_mw %r in %s" % (found[0], path)) from None
+    if not math.isfinite(power) or power <= 0:
+        raise SimulationError("power_mw %r in %s is not a positive number" % (found[0], path))
+    return power
 
 
 def read_edges(log):

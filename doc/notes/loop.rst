@@ -308,9 +308,9 @@ figures. The figures printed from the hold run are listed below.
    * - ``power_window_ns``, ``power_analog_mw``
      - supply power of the whole deck over whole REF cycles after the gate
        opened, and that window
-   * - ``power_logic_estimate_mw``, ``power_mw``
-     - the logic's share, 0.5 mW, an estimate until the OpenROAD flow gives
-       it, and the sum
+   * - ``power_logic_mw``, ``power_mw``
+     - the logic's power at 250 MHz from the OpenROAD flow, as the flow
+       bench records it in flow/logic_power.txt, and the sum
    * - ``farend_period_mean_ps``, ``farend_period_rms_ps``,
        ``farend_period_pp_ps``, ``farend_periods``
      - mean, rms about the mean and peak-to-peak of the far-end
@@ -1285,3 +1285,22 @@ which adds up to 2.1 ps over the window. The dead-cell case of section 4.1
 still gives no figure, because the transistor run makes one decision from
 cycle 3 to the offset and is refused before the scan. The whole CI run of
 commit 9da702c, the first with the scan, printed the same three figures.
+
+8.23 A 2 ps step cap lost lock before the step at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole CI run was over its time, and the transistor runs are most of
+it, so a 2 ps cap on the time step of the transistor runs was tried. Frozen
+six-cycle runs of the calibrate decks of the CI run of 9da702c, rerun with
+only the cap changed (folders /tmp/mamspine/s7/cal2_CORNER), took 200 and
+205 CPU s at ss and tt against 265 and 280 s. Their FB offset grew by a
+constant 1.53 ps a cycle more at ss and 1.49 ps more at tt (a frequency
+error of about 380 ppm), and after that offset was taken off, the creep of
+the first cycles matched the 1 ps runs within 0.05 ps. The whole loop
+bench at ss with the 2 ps cap (folder /tmp/mamspine/s7/val2ps/ss) then
+took 1198 and 1182 CPU s for the hold and step runs against 1509 and 1573
+s, but the hold run settled only at cycle 18 against cycle 5, held one
+limit-cycle period, and the step run made one decision from cycle 3 to the
+offset, so it printed no model agreement. The d_cosim bridges delay their
+inputs by 2 ps, as long as one step under the new cap, which may let the
+logic take an edge a step late. The cap stays at 1 ps.

@@ -1,0 +1,53 @@
+# ===========================================================================
+# config.mk   OpenROAD flow settings of the loop logic
+# ===========================================================================
+
+export FLOW_DIR            := $(realpath $(dir $(DESIGN_CONFIG)))
+export RTL_DIR             := $(realpath $(FLOW_DIR)/../rtl)
+
+# ---------------------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------------------
+
+export PLATFORM            = asap7
+export DESIGN_NAME         = pll_logic
+export DESIGN_NICKNAME     = pll_logic
+export VERILOG_FILES       = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SYNTH_HDL_FRONTEND  = slang
+export ABC_AREA            = 1
+export SDC_FILE            = $(FLOW_DIR)/pll_logic.sdc
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+# Synthesis maps to the slow Liberty, and every later repair sees both ends.
+export CORNER              = WC
+export CORNERS             = slow fast
+export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
+
+# ---------------------------------------------------------------------------
+# Floorplan and placement
+# ---------------------------------------------------------------------------
+
+export CORE_UTILIZATION    = 40
+export CORE_ASPECT_RATIO   = 1
+export CORE_MARGIN         = 2
+export PLACE_DENSITY       = 0.60
+
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Global routing used M6 and M7 for nothing, and detailed routing takes
+# most of the run, so signals stop at M5.
+export MAX_ROUTING_LAYER   = M5
+
+# ---------------------------------------------------------------------------
+# Repair and run
+# ---------------------------------------------------------------------------
+
+export HOLD_SLACK_MARGIN   = 20
+export SETUP_SLACK_MARGIN  = 20
+export NUM_CORES           = 4
+export SKIP_LAST_GASP      = 1

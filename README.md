@@ -170,10 +170,11 @@ The CPU minutes of each bench and corner in that run are given below.
 | blocks/ | one SPICE subcircuit a block |
 | rtl/ | loop logic, one module a file |
 | models/ | behavioural DCO in Verilog-A |
-| benches/ | bench scripts (dco, spine, model, logic, loop), the block fits and the closed-loop deck writer |
+| benches/ | bench scripts (dco, spine, gate, model, logic, flow, loop), the block fits and the closed-loop deck writer |
 | mamspineclock/ | measurement library, DCO fit and ngspice runner |
 | sizing/ | gm/ID and inverter delay tables of the kit, and their generator |
-| tools/ | generators of the band table and the model case files, the crossing and wire-load tables, the plots |
-| tests/ | pytest suite; tests/cases holds the model case files that the logic bench reads |
+| flow/ | OpenROAD flow settings and constraints of the loop logic on the asap7 platform, and the logic power that the flow bench records |
+| tools/ | generators of the band table and the model case files, the crossing and wire-load tables, the datasheet's performance table, the plots |
+| tests/ | pytest suite; tests/cases holds the inputs that the project writes for its tests and the model case files that the logic bench reads; tests/faults holds the planted faults |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review record, design notes and figures |
+| doc/ | datasheet, design review record, design notes and figures |
