@@ -633,13 +633,12 @@ the design. The faults and the rows that catch them are given below.
      - file
      - effect
      - row
-   * - proportional cell of the DCO that never switches
+   * - proportional cells of the DCO that never switch
      - blocks/dco.sp
-     - the gate of the bit-3 switch of the proportional bank is wired to
-       the hold rail, so the 8 units of bit 3 never switch and the bank
-       steps 7 units at full scale instead of 15
-     - the model bench's rows ``lock_time``, ``tracking_bandwidth`` and
-       ``rj_integrated``
+     - the gates of the bit-3 and bit-2 switches of the proportional bank
+       are wired to the hold rail, so 12 of the bank's 15 units never
+       switch and the bank steps 3 units at full scale
+     - ``lock_time`` (model bench)
    * - clock-gate latch on the wrong phase
      - blocks/gate.sp
      - the third latch of the enable synchroniser has its clock pins
@@ -653,6 +652,7 @@ the design. The faults and the rows that catch them are given below.
      - ``logic_bench`` (logic bench)
    * - clock period in the wrong unit in the flow's constraints
      - flow/pll_logic.sdc
-     - a clock period is written in ns, while the constraints' times are
-       in ps, the unit of the kit's Liberty
-     - ``flow_setup_slow`` and ``flow_setup_fast`` (flow bench)
+     - the FB clock's period is written in ns (3.077), while the
+       constraints' times are in ps, the unit of the kit's Liberty, so the
+       Gray counter is timed at 3.077 ps
+     - ``flow_setup_slow`` (flow bench)

@@ -3,22 +3,22 @@
 # datasheet.py   performance table of the datasheet from a run
 # ===========================================================================
 import argparse
-import csv
 import fnmatch
-import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mamspineclock.limits import InputError, Row, read_limits, read_values  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "mamspineclock.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 OUTPUT = ROOT / "doc" / "datasheet_performance.rst"
 VALUES = Path("spec") / "values.csv"
 DESIGN = "mamspineclock"
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 COMMIT = re.compile(r"^[0-9a-f]{7,40}$")
 
 TRANSISTORS = "transistors (%s bench)"
@@ -33,47 +33,6 @@ FIGURE_KINDS = {"model.lock_time_us":        FITTED,
                 "model.track_bw_mhz":        FITTED,
                 "model.rj_rms_ps":           "estimate (model bench)",
                 "loop.model_step_error_pct": "model against transistors (loop bench)"}
-
-
-class InputError(RuntimeError):
-    pass
-
-
-@dataclass
-class Row:
-    name: str
-    figure: str
-    low: float = None
-    high: float = None
-    unit: str = ""
-    stretch: bool = False
-    corners: tuple = None
-    reason: str = ""
-    about: str = ""
-
-    def margin(self, value):
-        """Distance to the nearer bound in the row's unit, positive when met."""
-        sides = []
-        if self.low is not None:
-            sides.append(value - self.low)
-        if self.high is not None:
-            sides.append(self.high - value)
-        return min(sides)
-
-    def nearer_limit(self, value):
-        if self.low is None:
-            return self.high
-        if self.high is None:
-            return self.low
-        return self.low if value - self.low < self.high - value else self.high
-
-    def limit_text(self):
-        words = []
-        if self.low is not None:
-            words.append("at least %s" % quantity(self.low, self.unit))
-        if self.high is not None:
-            words.append("at most %s" % quantity(self.high, self.unit))
-        return " and ".join(words)
 
 
 @dataclass
@@ -104,17 +63,8 @@ class Result:
 
 
 # ---------------------------------------------------------------------------
-# Limits
+# Kind of run and pending rows
 # ---------------------------------------------------------------------------
-
-def bound(path, entry, side):
-    if side not in entry:
-        return None
-    value = entry[side]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise InputError("%s: row %s has %s = %r, not a number" % (path, entry.get("name"), side, value))
-    return float(value)
-
 
 def kind_of(figure):
     if figure in FIGURE_KINDS:
@@ -123,95 +73,6 @@ def kind_of(figure):
     if bench not in BENCH_KINDS:
         raise InputError("figure %s: no kind of run is known for it" % figure)
     return BENCH_KINDS[bench]
-
-
-def read_limits(path):
-    """Corner names in order and the spec rows of a limits file."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError("%s: no such file" % path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise InputError("%s: %s" % (path, error)) from None
-
-    corners = []
-    for entry in data.get("corner", []):
-        if not isinstance(entry.get("name"), str):
-            raise InputError("%s: corner without a name" % path)
-        corners.append(entry["name"])
-    if not corners:
-        raise InputError("%s: no [[corner]]" % path)
-
-    rows = []
-    for entry in data.get("spec", []):
-        name, figure = entry.get("name"), entry.get("figure")
-        if not isinstance(name, str) or not isinstance(figure, str) or "." not in figure:
-            raise InputError("%s: spec row %r needs a name and a figure BENCH.NAME" % (path, name))
-        low, high = bound(path, entry, "min"), bound(path, entry, "max")
-        if low is None and high is None:
-            raise InputError("%s: row %s has neither min nor max" % (path, name))
-        listed = entry.get("corners")
-        if listed is not None:
-            unknown = [corner for corner in listed if corner not in corners]
-            if unknown:
-                raise InputError("%s: row %s names corner %s, which is not a [[corner]]"
-                                 % (path, name, ", ".join(map(str, unknown))))
-            listed = tuple(listed)
-        rows.append(Row(name, figure, low, high, entry.get("unit", ""),
-                        bool(entry.get("stretch", False)), listed,
-                        entry.get("reason", ""), entry.get("about", "")))
-    if not rows:
-        raise InputError("%s: no [[spec]] row" % path)
-
-    names = [row.name for row in rows]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise InputError("%s: row %s given twice" % (path, ", ".join(repeated)))
-    return corners, rows
-
-
-# ---------------------------------------------------------------------------
-# Values and pending rows
-# ---------------------------------------------------------------------------
-
-def read_values(path, corners, rows):
-    """{(row, corner): value} of a whole run's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError("%s: no such file" % path)
-    known = {row.name: row for row in rows}
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != COLUMNS:
-        raise InputError("%s: header is not %s" % (path, ",".join(COLUMNS)))
-
-    values = {}
-    for number, cells in enumerate(lines[1:], 2):
-        if len(cells) != len(COLUMNS):
-            raise InputError("%s line %d: %d cells, expected %d" % (path, number, len(cells), len(COLUMNS)))
-        name, where, text, unit, _ = cells
-        if name not in known:
-            raise InputError("%s line %d: no row %s in the limits" % (path, number, name))
-        row = known[name]
-        if where not in corners:
-            raise InputError("%s line %d: '%s' is not a corner of the limits" % (path, number, where))
-        if row.corners is not None and where not in row.corners:
-            raise InputError("%s line %d: row %s is not judged at %s" % (path, number, name, where))
-        try:
-            value = float(text)
-        except ValueError:
-            raise InputError("%s line %d: value '%s' of row %s is not a number"
-                             % (path, number, text, name)) from None
-        if not math.isfinite(value):
-            raise InputError("%s line %d: value of row %s is not finite" % (path, number, name))
-        if unit != row.unit:
-            raise InputError("%s line %d: unit '%s' for row %s, the limits give '%s'"
-                             % (path, number, unit, name, row.unit))
-        if (name, where) in values:
-            raise InputError("%s line %d: row %s at %s given twice" % (path, number, name, where))
-        values[(name, where)] = value
-    return values
 
 
 def read_pending(path):
@@ -268,11 +129,19 @@ def quantity(value, unit):
     return number(value) + (" " + unit if unit else "")
 
 
+def nearer_limit(row, value):
+    if row.low is None:
+        return row.high
+    if row.high is None:
+        return row.low
+    return row.low if value - row.low < row.high - value else row.high
+
+
 def margin_text(result):
     row, worst = result.row, result.worst
     margin = row.margin(worst)
     text = ("%+.4g" % margin) + (" " + row.unit if row.unit else "")
-    limit = row.nearer_limit(worst)
+    limit = nearer_limit(row, worst)
     if limit == 0:
         return [text]
     return [text, "%+.1f %% of the limit" % (100 * margin / abs(limit))]
@@ -317,7 +186,8 @@ def cells(result, rows):
     else:
         body = [[quantity(result.worst, row.unit)], margin_text(result), [result.worst_corner],
                 [result.kind]]
-    return [parameter_text(result, rows), [row.limit_text()]] + body + [[note_text(result)]]
+    limit = row.limit_text(lambda value: quantity(value, row.unit))
+    return [parameter_text(result, rows), [limit]] + body + [[note_text(result)]]
 
 
 def list_table(header, table, widths):

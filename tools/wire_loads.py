@@ -3,61 +3,23 @@
 # wire_loads.py   doubled wire-load study against the nominal run
 # ===========================================================================
 import argparse
-import csv
 import hashlib
 import json
-import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mamspineclock import limits  # noqa: E402
+from mamspineclock.limits import InputError  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "mamspineclock.toml"
 NOMINAL = "build/signoff/mamspineclock/spec/values.csv"
 RUNS = "build/wireloads"
 DOCUMENT = "doc/notes/wire_loads.rst"
 WIRE = 2.0
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
-
-
-class InputError(RuntimeError):
-    pass
-
-
-@dataclass
-class Row:
-    name: str
-    figure: str
-    bench: str
-    low: float = None
-    high: float = None
-    unit: str = ""
-    stretch: bool = False
-    corners: tuple = None
-
-    def applies(self, corner):
-        return self.corners is None or corner in self.corners
-
-    def margin(self, value):
-        """Distance to the limit in the row's unit, positive when met.
-
-        A row with both bounds takes the nearer one.
-        """
-        sides = []
-        if self.low is not None:
-            sides.append(value - self.low)
-        if self.high is not None:
-            sides.append(self.high - value)
-        return min(sides)
-
-    def limit_text(self):
-        words = []
-        if self.low is not None:
-            words.append("at least %g" % self.low)
-        if self.high is not None:
-            words.append("at most %g" % self.high)
-        return " and ".join(words)
 
 
 @dataclass
@@ -77,12 +39,7 @@ def load_toml(path, seen):
     if path in seen:
         raise InputError("%s: included twice" % path)
     seen.add(path)
-    if not path.is_file():
-        raise InputError("%s: no such file" % path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise InputError("%s: %s" % (path, error)) from None
+    data = limits.read_toml(path)
     parts = [(path, data)]
     include = data.get("include", [])
     for name in [include] if isinstance(include, str) else include:
@@ -95,18 +52,10 @@ def project_root(config):
     return Path(config).resolve().parent.parent
 
 
-def bound(path, entry, side):
-    if side not in entry:
-        return None
-    value = entry[side]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise InputError("%s: row %s has %s = %r" % (path, entry.get("name"), side, value))
-    return float(value)
-
-
 def read_setup(config=CONFIG):
+    parts = load_toml(config, set())
     corners, rows, benches = [], [], {}
-    for path, data in load_toml(config, set()):
+    for path, data in parts:
         for entry in data.get("corner", []):
             if "name" not in entry or "process" not in entry:
                 raise InputError("%s: corner without name or process" % path)
@@ -115,23 +64,13 @@ def read_setup(config=CONFIG):
             if "name" not in entry:
                 raise InputError("%s: bench without a name" % path)
             benches[entry["name"]] = entry.get("no_corners")
-        for entry in data.get("spec", []):
-            name, figure = entry.get("name"), entry.get("figure")
-            if not name or not figure or "." not in figure:
-                raise InputError("%s: spec row %r needs a name and a figure BENCH.NAME"
-                                 % (path, name))
-            low, high = bound(path, entry, "min"), bound(path, entry, "max")
-            if low is None and high is None:
-                raise InputError("%s: row %s has neither min nor max" % (path, name))
-            listed = entry.get("corners")
-            rows.append(Row(name, figure, figure.split(".")[0], low, high,
-                            entry.get("unit", ""), bool(entry.get("stretch", False)),
-                            tuple(listed) if listed is not None else None))
 
-    names = [row.name for row in rows]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise InputError("%s: row %s given twice" % (config, ", ".join(repeated)))
+    # rows after every part's corners, since a row may name a corner of an included file
+    names = [name for name, _ in corners]
+    for path, data in parts:
+        rows += limits.spec_rows(path, data.get("spec", []), names)
+    limits.check_names(config, rows)
+
     typical = [name for name, process in corners if process == "tt"]
     if not typical:
         raise InputError("%s: no typical (tt) corner" % config)
@@ -145,69 +84,10 @@ def read_setup(config=CONFIG):
 # Values
 # ---------------------------------------------------------------------------
 
-def parse_where(text, path, number):
-    """Corner and settings of a 'where' cell, for example 'tt_0p70v_25c wire=2.0'."""
-    words = text.split()
-    if not words:
-        raise InputError("%s line %d: empty corner" % (path, number))
-    settings = {}
-    for word in words[1:]:
-        key, equals, text = word.partition("=")
-        try:
-            value = float(text) if key and equals else None
-        except ValueError:
-            value = None
-        if value is None:
-            raise InputError("%s line %d: setting '%s' is not KEY=NUMBER" % (path, number, word))
-        settings[key] = value
-    return words[0], settings
-
-
 def read_values(path, setup, settings):
-    """Values of a values.csv as {(row, corner): value}.
-
-    Every line must name a row of the limits, a corner of the limits with
-    exactly the settings given, a finite value and the row's unit.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise InputError("%s: no such file" % path)
-    rows = {row.name: row for row in setup.rows}
-    values = {}
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != COLUMNS:
-        raise InputError("%s: header is not %s" % (path, ",".join(COLUMNS)))
-    for number, cells in enumerate(lines[1:], 2):
-        if len(cells) != len(COLUMNS):
-            raise InputError("%s line %d: %d cells, expected %d"
-                             % (path, number, len(cells), len(COLUMNS)))
-        name, where, text, unit, _ = cells
-        if name not in rows:
-            raise InputError("%s line %d: no row %s in the limits" % (path, number, name))
-        corner, found = parse_where(where, path, number)
-        if corner not in setup.corners:
-            raise InputError("%s line %d: no corner %s in the limits" % (path, number, corner))
-        if found != settings:
-            raise InputError("%s line %d: run at '%s', expected settings %s"
-                             % (path, number, where, settings_text(settings)))
-        try:
-            value = float(text)
-        except ValueError:
-            raise InputError("%s line %d: '%s' is not a number" % (path, number, text)) from None
-        if not math.isfinite(value):
-            raise InputError("%s line %d: %s is not finite" % (path, number, name))
-        if unit != rows[name].unit:
-            raise InputError("%s line %d: unit '%s' for row %s, the limits give '%s'"
-                             % (path, number, unit, name, rows[name].unit))
-        if (name, corner) in values:
-            raise InputError("%s line %d: row %s at %s given twice" % (path, number, name, corner))
-        values[(name, corner)] = value
-    return values
-
-
-def settings_text(settings):
-    return " ".join("%s=%g" % item for item in sorted(settings.items())) or "none"
+    # The study's shorter message for a value that is not a number is kept, since its tests match on it.
+    return limits.read_values(path, setup.corners, setup.rows, settings,
+                              not_a_number="'{text}' is not a number")
 
 
 def changed_blocks(folder, root=ROOT):
