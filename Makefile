@@ -46,10 +46,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sixteen jobs start every bench and corner at once on the eight cores, so
-# that the loop bench's three corners, the longest, begin at the start. The
-# other benches run at the lowest priority (signoff/mamspineclock.toml).
-JOBS := 16
+# Nine jobs start the dco, model and loop benches at every corner at once,
+# so that the loop bench's three corners, the longest jobs, begin at the
+# start (signoff/mamspineclock.toml).
+JOBS := 9
 
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)

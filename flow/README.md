@@ -132,7 +132,7 @@ The flow steps before routing take 4.6 minutes in record1, about 9 s of
 each for reading the two corners' Liberty. The sim1 run met a loaded
 machine (load average above 6 on 8 cores) and got 0.9 to 1.5 cores. The
 10-minute wall time is not met. The flow now runs detailed routing on four
-threads (NUM_CORES), which the run after record1 had not been measured
-with, and in a whole run the bench starts with every other bench at the
-lowest priority behind the loop bench, so its bound in the sign-off
-configuration is 60 minutes.
+threads (NUM_CORES). In the whole run of commit 93fa2bb the bench ran at
+the lowest priority behind the loop bench's transistor runs, reached
+detailed routing only after 53 minutes and passed its 60-minute bound
+there, so it now keeps the normal priority.
