@@ -539,11 +539,105 @@ power are not in these logs. Both modes' duty cycle, narrowest pulse,
 swing and power from nominal decks without mismatch are given in the
 design notes Spine, section 12.
 
-9 Verification
-==============
+The two modes compare as follows in those nominal decks (tools/spine_modes.py,
+run folders /tmp/mamspine/s7/modes/CORNER). The far-end pair holds the
+far-end swing up where the line is slowest, by 23 to 37 mV at
+ss_0p665v_125c, and changes it by 1 mV or less at ff_0p735v_m40c. It costs
+0.011 to 0.032 mW of spine supply power, 1.6 to 3.7 %. The receivers' duty
+cycles of the two modes differ by 0.20 % at most, and the narrowest
+far-end pulse of either mode is 48.1 % of the period. The plain mode is
+therefore a usable fallback that gives up a little jitter amplification
+and, at the slow corner, some far-end swing.
 
-9.1 Sign-off
-------------
+8.1 Gating and mode switching
+-----------------------------
+
+The gate takes each request through latches clocked by the DCO's own
+output, so that the gated outputs change only while they are parked (true
+output low, complement high). The gate bench runs the transistor DCO at
+the band nearest 6.5 GHz through the splitter, gate, driver, both lines,
+the far-end pair and the receivers. It toggles the enable, the
+regeneration and both together, on and off, at 16 request phases spread
+over one DCO period (96 events), with each request driven through 1 kOhm
+with a 20 ps edge, and it measures every high and low pulse at both
+receivers from interpolated crossings. A pulse under 25 % of the period
+or a lost edge counts as 0 %. The figures of the whole CI run of commit
+cfdadc8 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - narrowest far-end pulse (% of the period)
+     - 48.94
+     - 47.97
+     - 48.68
+   * - narrowest and widest pulse (ps)
+     - 75.59, 78.59
+     - 74.62, 80.18
+     - 75.03, 79.02
+   * - runts and lost edges
+     - 0
+     - 0
+     - 0
+   * - pulses measured
+     - 960
+     - 960
+     - 968
+
+No event produced a runt or a lost edge. At tt_0p70v_25c and
+ff_0p735v_m40c the narrowest pulse follows a request that turns both off,
+and at ss_0p665v_125c it is the first low pulse at the complement receiver
+after an enable (Gate and mode switch design notes).
+
+9 Logic implementation
+======================
+
+The loop logic goes through the kit's stock OpenROAD flow on the asap7
+platform (flow/config.mk and flow/pll_logic.sdc). Synthesis maps to the
+slow Liberty, and placement, clock tree and routing repair both the slow
+and the fast Liberty corners. The constraints are in ps and fF. REF clocks
+the logic at 4000 ps, and FB, which clocks the Gray counter, is
+constrained at 3077 ps (6.5 GHz divided by 20). The Gray count reaches the
+REF domain through a two-flop synchroniser and is bounded at 1000 ps
+without a hold check, and every path carries a 5 % derate, early and
+late. The flow bench times the routed design with its own parasitics one
+Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
+250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
+flow/logic_power.txt, and the loop bench adds it to the power of the
+analog blocks. The figures of the flow bench in the whole CI run of commit
+cfdadc8 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+given below. They equal those of the bench's run record1 (Layout flow of
+the loop logic, section 3), and the run took 915 s of wall time and 1452
+CPU s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - cells, of which flip-flops
+     - 3307, 301
+   * - area
+     - 387 um2
+   * - routing violations
+     - 0
+   * - worst setup and hold slack, slow corner
+     - 0.158 ns, 0.042 ns
+   * - worst setup and hold slack, fast corner
+     - 0.623 ns, 0.025 ns
+   * - power at 250 MHz, typical corner
+     - 0.622 mW
+
+10 Verification
+===============
+
+10.1 Sign-off
+-------------
 
 Sign-off is the ``signoff`` command, run from the project's root as
 ``signoff run signoff/mamspineclock.toml`` (``make test`` runs the pytest
@@ -557,8 +651,8 @@ other failure. A check that cannot run fails. One bench is run at one
 corner with ``signoff sim signoff/mamspineclock.toml BENCH --corner
 CORNER``.
 
-9.2 Benches
------------
+10.2 Benches
+------------
 
 The benches are Python scripts that write plain ngspice decks, or run the
 logic's own tools, and print their figures as ``name = number``. They are
@@ -618,8 +712,8 @@ listed below.
        ``hold_slack_slow_ns``, ``setup_slack_fast_ns``,
        ``hold_slack_fast_ns``
 
-9.3 Planted faults
-------------------
+10.3 Planted faults
+-------------------
 
 Each planted fault is a patch that is applied to a copy of the project,
 and whose first lines say that it is a deliberate test bug. None is part of

@@ -10,6 +10,11 @@ predictive models at 0.70 V ±5 % from -40 to 125 C. Every analog block is a
 hand-written SPICE subcircuit, and the loop logic is synthesisable
 SystemVerilog that ngspice co-simulates through d_cosim.
 
+The datasheet (doc/datasheet.rst) gives the ports, registers, operating
+conditions and every row of the specification with its margin, worst
+corner and the kind of run that made it. Section 2 below keeps the main
+figures in a short table of its own.
+
 ## 1 Block diagram
 
 ```
@@ -36,14 +41,15 @@ SystemVerilog that ngspice co-simulates through d_cosim.
 
 ## 2 Results
 
-The table below holds the figures of one whole `.ci/run` of commit 9da702c
+The table below holds the figures of the whole `.ci/run` of commit cfdadc8
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
-That run ended in SIGNOFF OPEN, with every failure on the pending list.
-Each figure names the
-bench that made it and whether it comes from transistors or from the
-behavioural model fitted to the corner's own blocks, and the three values
-are those of tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. Rows that are
-not met, or not built yet, are listed in signoff/pending, which CI prints.
+Its benches met every row but dj_limit_cycle at ss, which is on the
+pending list, and section 3 gives the verdict and time of the whole run.
+Each figure names the bench that made it and whether it comes from
+transistors, from the behavioural model fitted to the corner's own blocks
+or from the logic's flow, and the three values are those of tt_0p70v_25c,
+ss_0p665v_125c and ff_0p735v_m40c. Rows that are not met are listed in
+signoff/pending, which CI prints.
 
 The loop bench takes the specification's two-run form. Lock is judged in a
 320-cycle settling run of the behavioural loop fitted at the corner, with
@@ -66,32 +72,31 @@ loop by the model bench (design notes Random-jitter estimate).
 | dco.f_low_ghz, lowest band at its slowest code | 2.447 / 1.414 / 4.394 | at most 5.0 | dco bench, transistors |
 | dco.f_high_ghz, highest band at its fastest code | 12.42 / 7.694 / 20.21 | at least 6.5 | dco bench, transistors |
 | dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 61.75 / 54.19 / 55.79 | at least 10 | dco bench, transistors |
-| fine LSB over the bands in use (MHz) | 0.73 to 1.24 / 1.02 to 1.62 / 0.45 to 0.77 | | dco bench, transistors |
-| bank setting and its step over the bands in use (MHz) | 6 to 7, 0.52 to 0.75 / 5, 0.53 to 0.83 / 10 to 13, 0.54 to 0.76 | | dco bench, transistors |
+| bank setting and its step over the bands in use (MHz) | 6 to 7, 0.52 to 0.75 / 5 to 5, 0.53 to 0.83 / 10 to 13, 0.54 to 0.76 |  | dco bench, transistors |
 | edge step of the bank setting, every band in use and N (ps a cycle) | 0.411 to 0.488 / 0.427 to 0.504 / 0.428 to 0.478 | within ±15 % of 0.45 | dco bench, transistors |
-| frequency drift 150 ns after the 255 to 256 carry (LSB) | 0.023 / -0.014 / -0.001 | under 0.1 | dco bench, transistors |
-| largest single-code step of the fine bank (LSB) | 1.04 / 1.10 / 1.01 | | dco bench, transistors |
-| DCO and bias power near 6.5 GHz (mW) | 1.29 / 0.81 / 2.05 | | dco bench, transistors |
-| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 2.44 / 2.63 / 2.38 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
-| model.track_bw_mhz, tracking gear, worst of N = 20, 23, 26 | 9.74 / 8.15 / 10.56 | at most 25 | model bench, fitted behavioural loop |
-| detector-input jitter behind that bandwidth, tone fitted out (ps rms) | 0.88 to 0.98 / 1.28 to 1.45 / 0.64 to 0.72 | | model bench, fitted behavioural loop |
-| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate | 0.616 / 1.048 / 0.444 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
-| free-running phase noise at 1 MHz, an estimate (dBc/Hz) | -89.7 / -86.2 / -92.7 | | model bench, same estimate |
-| logic.failures and logic.cases | 1 of 83 (search_slip_ss_n26_high) | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
+| frequency drift 60 ns after the 255 to 256 carry (LSB) | 0.040 / -0.031 / -0.002 | under 0.1 | dco bench, transistors |
+| largest single-code step of the fine bank (LSB) | 1.04 / 1.10 / 1.01 |  | dco bench, transistors |
+| DCO and bias power near 6.5 GHz (mW) | 1.29 / 0.81 / 2.05 |  | dco bench, transistors |
+| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 2.95 / 3.27 / 2.82 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
+| model.track_bw_mhz, tracking gear, worst of N = 20, 23, 26 | 9.22 / 7.87 / 10.40 | at most 25 | model bench, fitted behavioural loop |
+| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate | 0.618 / 1.100 / 0.444 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
+| band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 36.4, 1.00 / 17.7, 0.39 / 16.0, 0.11 | at most 64 LSB, 4 % | model bench, transistors |
+| logic.failures and logic.cases | 0 of 83 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
 | spine.ja_peak_regen, far-end pair on | 1.007 / 1.057 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors |
 | spine.ja_peak_plain, far-end pair off | 1.012 / 1.062 / 1.003 | printed beside it | spine bench, transistors |
 | spine.duty_min_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 47.19 / 47.49 / 47.11 | at least 47 | spine bench, transistors |
 | spine.duty_max_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 51.95 / 52.82 / 52.23 | at most 53 | spine bench, transistors |
-| spine path power at 6.5 GHz (mW) | 0.925 / 0.896 / 0.914 | | spine bench, transistors |
+| spine path power at 6.5 GHz (mW) | 0.925 / 0.896 / 0.914 |  | spine bench, transistors |
+| gate.min_pulse_pct, narrowest far-end pulse under gating and mode switching, 96 events at 16 phases, 6.5 GHz | 48.94 / 47.97 / 48.68 | at least 40 | gate bench, transistors |
 | loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the fitted model, hold run on transistors |
-| settling run from 10 ps: balance reached, lock asserted, cycles held, loss-of-lock events | cycle 25, 68, 253, 0 / 24, 68, 253, 0 / 24, 68, 253, 0 | held at least 128 | loop bench, fitted behavioural loop with the logic and ring noise |
-| loop.dj_pp_ps, limit cycle in tracking gear | 2.56 / not printed / 2.21 | at most 10 | loop bench, transistor hold run; ss holds two limit-cycle periods in 40 cycles (listed) |
+| loop.dj_pp_ps, limit cycle in tracking gear | 2.56 / - / 2.21 | at most 10 | loop bench, transistor hold run; ss holds two limit-cycle periods in 40 cycles (listed) |
 | loop.model_step_error_pct, 2-LSB step, correction after the open-loop ramp | 4.1 / 18.3 / 0.5 | at most 20 | loop bench, transistor step run against the fitted model started from the transistors' state at the step |
-| step correction over 27 cycles, transistors and model (ps) | 10.47 and 10.90 / 15.77 and 12.88 / 12.00 and 12.05 | | loop bench, transistors and fitted model |
-| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 2.73 / 2.22 / 3.48 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with 0.5 mW for the logic as an estimate |
-| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.018, 0.151, 49.79, 54.9 / 0.040, 0.438, 50.18, 75.7 / 0.015, 0.104, 49.35, 40.5 | | loop bench, transistor hold run |
-| CPU seconds a simulated ns, hold and step runs | 9.80 and 10.14 / 9.20 and 9.59 / 12.06 and 11.42 | | loop bench, wait4 of each run's own ngspice process |
+| step correction over 27 cycles, transistors and model (ps) | 10.47 and 10.90 / 15.77 and 12.88 / 12.00 and 12.05 |  | loop bench, transistors and fitted model |
+| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 2.85 / 2.34 / 3.60 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 0.6221 mW from the flow bench's record |
+| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.018, 0.151, 49.79, 54.9 / 0.040, 0.438, 50.18, 75.7 / 0.015, 0.104, 49.35, 40.5 |  | loop bench, transistor hold run |
+| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1577 and 0.04193, 0.62307 and 0.02545 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
+| logic cells, area (um2) and power at 250 MHz, typical (mW) | 3307, 387, 0.62207 |  | flow bench, OpenROAD flow on asap7 |
 
 The tuning curves (doc/figures/dco_tuning.png) are drawn by tools/plots.py
 from the tt run of the dco bench of the CI run of 4b8062d, whose curves
@@ -115,9 +120,12 @@ The test command is
 make test
 ```
 
-which runs the pytest suite and then `signoff run signoff/mamspineclock.toml`.
-`.ci/run` installs the packages first, builds the Verilog-A model and lints
-the RTL (`make build`), prints signoff/pending and calls `make test`.
+which runs the pytest suite and then `signoff run -j 9
+signoff/mamspineclock.toml`. `.ci/run` installs the packages first (the
+Python packages at the versions pinned in requirements.txt), builds the
+Verilog-A model and lints the RTL (`make build`), prints signoff/pending
+and calls `make test`. After those installs, `make` and `make test` are
+all that a fresh clone needs.
 
 `make` runs the transistor loop and the dco bench at the typical corner,
 redraws the plots in doc/figures and prints every figure, and only then
@@ -132,27 +140,39 @@ supply, temperature and passives (design notes Crossings), and
 wire load doubled and writes the table of the design notes Doubled wire
 loads from them and a whole run's figures, all outside CI.
 
-The whole `.ci/run` of commit 9da702c on a clean clone, with an empty HOME,
-took 61 minutes (3647 s) on the otherwise idle 8-core machine, within the
-75 minutes that the project allows itself. signoff starts eight bench jobs
-at once (the dco and model benches at the three corners and the loop bench
-at tt and ss), and the loop bench's fast corner started when the first of
-them ended, 16 minutes in, and took 45 minutes. The model bench now
-compiles its logic and DCO model once for all runs that share them, which
-brought that start forward from 23 minutes, but the fast corner's loop then
-shared the cores with the other benches and its transistor runs cost 12
-CPU seconds a simulated nanosecond, against about 9 when they run with
-fewer neighbours (design notes Loop bench, entry 8.20).
+CI time is over the 75 minutes that the project allows itself. The
+whole `.ci/run` of commit 9da702c took 61 minutes on the otherwise idle
+8-core machine, before the gate and flow benches and the four planted
+faults were added; the faults run after every other check, each in a copy
+of the project. Two whole runs were made of the last configurations.
+The first (commit 93fa2bb) started every job at once with the other
+benches at the lowest priority behind the loop bench. The loop bench's
+transistor runs then cost 13.3 to 15.4 CPU seconds a simulated nanosecond
+against 9.2 to 12 before, and the dco, model and flow benches passed their
+60-minute bounds waiting for cores, so that run was stopped after its
+benches. The second (commit cfdadc8) starts the dco, model and loop benches
+at every corner at once (nine jobs) at the normal priority. Its benches
+took 80 minutes (4788 s) and ended with every failure on the pending list,
+and the loop bench's corners took 73 to 80 minutes of wall time, with
+their transistor runs at 13.1 to 15.5 CPU seconds a simulated nanosecond.
+The four planted faults then ran after the benches, each in a copy of
+the project. The loop bench is about 312 of the 507 CPU minutes of the
+benches in that run, and its transistor runs are not cut further (design
+notes Loop bench, entries 8.14 and 8.23), so the run time is listed in
+signoff/pending.
 
-The CPU minutes of each bench and corner in that run are given below.
+The CPU minutes of each bench and corner in the run of commit cfdadc8 are
+given below.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 16.2 | 13.8 | 19.1 |
-| model | 18.9 | 17.2 | 21.6 |
-| spine | 8.9 | 8.6 | 7.9 |
-| loop | 72.2 | 68.7 | 83.1 |
-| logic (no corner) | 0.4 | | |
+| dco | 17.7 | 15.0 | 20.9 |
+| model | 17.4 | 15.8 | 19.3 |
+| spine | 13.0 | 12.9 | 12.9 |
+| gate | 8.6 | 8.4 | 8.6 |
+| loop | 102.8 | 98.2 | 111.1 |
+| logic (no corner) | 0.5 | | |
+| flow (no corner) | 24.2 | | |
 
 | tool | use |
 |---|---|
@@ -161,7 +181,8 @@ The CPU minutes of each bench and corner in that run are given below.
 | Icarus Verilog | the loop logic inside ngspice (d_cosim) and the reset test |
 | OpenVAF | the behavioural DCO of the model runs |
 | Verilator with g++ | RTL lint and the logic bench's closed-loop harness |
-| Python 3 with numpy and scipy | benches, tools and the measurement library |
+| Yosys with read_slang, OpenROAD-flow-scripts | the loop logic's flow on the asap7 platform (flow bench) |
+| Python 3 with numpy, scipy and matplotlib | benches, tools, plots and the measurement library (versions pinned in requirements.txt) |
 
 ## 4 Layout of the project
 
