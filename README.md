@@ -156,7 +156,8 @@ took 80 minutes (4788 s) and ended with every failure on the pending list,
 and the loop bench's corners took 73 to 80 minutes of wall time, with
 their transistor runs at 13.1 to 15.5 CPU seconds a simulated nanosecond.
 The four planted faults then ran after the benches, each in a copy of
-the project. The loop bench is about 312 of the 507 CPU minutes of the
+the project, and all four were caught in 1464 s. The whole `.ci/run` took
+105 minutes (6280 s), exited 0 and ended in SIGNOFF OPEN. The loop bench is about 312 of the 507 CPU minutes of the
 benches in that run, and its transistor runs are not cut further (design
 notes Loop bench, entries 8.14 and 8.23), so the run time is listed in
 signoff/pending.
