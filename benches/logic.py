@@ -38,11 +38,29 @@ FINE_RESIDUALS    = (160, -160, 250, -250)
 JUMP_CYCLE        = 900
 JUMP_BANDS        = 3
 
+# Disturbances after lock: frequency steps in fine LSB of the band in use,
+# a drift over the whole fine range, and FB counts injected in lock. A plus
+# step makes the DCO faster.
+AFTER_LOCK_CYCLE  = 1200
+STEP_LSB          = (0.5, 2, 5, 10, 20, 50, 100)
+STEP_DIVIDES      = (20, 23, 26)
+STEP_RUN_CYCLES   = 2800
+DRIFT_CYCLES      = 100000
+FINE_CODES        = 512
+SLIP_EVERY        = 100
+SLIP_COUNT        = 10
+SLIP_DROP_CYCLES  = 64
+FREQUENCY_PPM     = 100.0
+MOVE_RESIDUAL     = 2.0
+
 # Middle of each search window, in cycles from the start of the search, by
 # the band bit that the window decides. The slips tried are one count in the
 # 64-, 32- and 16-cycle windows of bits 1 to 3, then two counts.
 WINDOW_MIDDLE     = {3: 52, 2: 80, 1: 132}
 SLIPS             = ((1, 1), (2, 1), (3, 1), (1, 2), (2, 2), (3, 2))
+
+# registers read at the end of a run
+SLIP_COUNT_REGISTER, PULL_IN_REGISTER, MOVE_REGISTER = 9, 10, 11
 
 # register map, control and status bits, state codes
 CONTROL, DIVIDE, BAND, INTEGER, FRACTION, OFFSET, STATUS = range(7)
@@ -218,7 +236,7 @@ def run_harness(binary, runs):
         values = {}
         for item in fields[1:]:
             key, _, value = item.partition("=")
-            values[key] = value if key == "histogram" else float(value)
+            values[key] = value if key in ("histogram", "injected") else float(value)
         found[fields[0]] = values
     missing = [run.name for run in runs if run.name not in found]
     if missing:
@@ -309,6 +327,16 @@ def locked_right(result):
 def locked_in_time(result):
     return (locked_right(result) and 0 <= result["lock_us"] <= LOCK_LIMIT_US
             and result["cal_fail"] == 0)
+
+
+def false_lock(result):
+    """Lock asserted at the end while FB is off the reference by over FREQUENCY_PPM."""
+    return result["lock"] == 1 and abs(result["error_ppm"]) > FREQUENCY_PPM
+
+
+def locked_on_frequency(result):
+    return (result["lock"] == 1 and abs(result["error_ppm"]) <= FREQUENCY_PPM
+            and result["cal_fail"] == 0 and result["en_unlocked"] == 0)
 
 
 def status(result, bit):
@@ -609,11 +637,199 @@ def hold_cases(models):
     return cases
 
 
+# ---------------------------------------------------------------------------
+# Disturbances after lock
+# ---------------------------------------------------------------------------
+
+def lsb_ps(model, n):
+    """Period step of one fine LSB in the band nearest the target."""
+    return abs(model.bands[model.nearest_band(target_period(model, n))][1])
+
+
+def gear_after(result):
+    if result["mark_search"]:
+        return "search"
+    if result["mark_middle"]:
+        return "middle"
+    return "track"
+
+
+def back_in_lock_us(result):
+    """Time from the disturbance to the last return of lock, 0 if lock held."""
+    if result["mark_drops"] == 0:
+        return 0.0
+    if result["mark_relock"] < 0 or result["lock"] != 1:
+        return -1.0
+    return (result["mark_relock"] - AFTER_LOCK_CYCLE) * 4e-3
+
+
+def judge_step(results, runs):
+    result = results[0]
+    good = (result["mark_locked"] == 1 and locked_on_frequency(result)
+            and result["mark_fail"] == 0)
+    return bool(good), ("drops %d, gear %s, slips %d (register %d), pull-ins %d, band moves %d, "
+                        "back in lock %.3f us, %+.1f ppm"
+                        % (result["mark_drops"], gear_after(result), result["mark_slips"],
+                           result["slips_reg"], result["pull_ins"], result["band_moves"],
+                           back_in_lock_us(result), result["error_ppm"]))
+
+
+def step_cases(models):
+    """Frequency steps after lock, both signs, every corner and three N."""
+    cases = []
+    for key, model in models.items():
+        for n in STEP_DIVIDES:
+            for size in STEP_LSB:
+                for sign in (1, -1):
+                    label = "%s%g" % (side(sign), size)
+                    period = -sign * size * lsb_ps(model, n)
+                    run = Run("step_%s_n%d_%s" % (key, n, label), key,
+                              AFTER_LOCK_CYCLE + STEP_RUN_CYCLES, cold_writes(n),
+                              11000 + 100 * n + int(10 * size) + (sign > 0),
+                              extra=["jump=%d:%r" % (AFTER_LOCK_CYCLE + 1, period),
+                                     "mark=%d" % AFTER_LOCK_CYCLE])
+                    cases.append(Case("step_%s_n%d_%s" % (key, n, label), [run], judge_step))
+    return cases
+
+
+def judge_drift(results, runs):
+    result = results[0]
+    good = (result["mark_locked"] == 1 and locked_on_frequency(result)
+            and result["mark_drops"] == 0 and result["mark_search"] == 0
+            and result["band_moves"] >= 1)
+    return bool(good), ("band moves %d, drops %d, gear %s, slips %d, %+.1f ppm, band %d fine %d"
+                        % (result["band_moves"], result["mark_drops"], gear_after(result),
+                           result["mark_slips"], result["error_ppm"], result["band"],
+                           result["fine"]))
+
+
+def drift_cases(models):
+    """The DCO drifts over the whole fine range in DRIFT_CYCLES, held in lock."""
+    cases = []
+    for key, model in models.items():
+        for sign in (1, -1):
+            period = -sign * FINE_CODES * lsb_ps(model, 23)
+            run = Run("drift_%s_%s" % (key, side(sign)), key,
+                      AFTER_LOCK_CYCLE + DRIFT_CYCLES + 500, cold_writes(23), 12000 + sign,
+                      extra=["drift=%d:%d:%r" % (AFTER_LOCK_CYCLE, DRIFT_CYCLES, period),
+                             "mark=%d" % AFTER_LOCK_CYCLE])
+            cases.append(Case("drift_%s_%s" % (key, "faster" if sign > 0 else "slower"), [run],
+                              judge_drift))
+    return cases
+
+
+def injected(result):
+    """(cycle, locked, cycles to the lock drop) of each injected count."""
+    text = result["injected"]
+    if text == "none":
+        return []
+    return [tuple(int(value) for value in item.split(":")) for item in text.split(",")]
+
+
+def judge_injected(results, runs):
+    result = results[0]
+    record = injected(result)
+    locked = [(cycle, drop) for cycle, was_locked, drop in record if was_locked]
+    caught = [0 <= drop <= SLIP_DROP_CYCLES for _, drop in locked]
+    good = (len(record) == runs[0].tag["slips"] and locked and all(caught)
+            and locked_on_frequency(result))
+    return bool(good), ("%d of %d slips in lock, lock dropped after %s cycles, register %d, "
+                        "pull-ins %d, gear %s, back in lock %.3f us"
+                        % (len(locked), len(record),
+                           " ".join(str(drop) for _, drop in locked) or "-",
+                           result["slips_reg"], result["pull_ins"], gear_after(result),
+                           back_in_lock_us(result)))
+
+
+def injected_slip_cases(models):
+    """One FB count added in lock, and one every SLIP_EVERY cycles."""
+    cases = []
+    for key in models:
+        once = Run("inject_once_%s" % key, key, AFTER_LOCK_CYCLE + 2500, cold_writes(23), 13000,
+                   extra=["slip=%d:1" % (AFTER_LOCK_CYCLE + 1), "mark=%d" % AFTER_LOCK_CYCLE],
+                   tag={"slips": 1})
+        cases.append(Case("slip_once_%s" % key, [once], judge_injected))
+        every = ["slip=%d:1" % (AFTER_LOCK_CYCLE + 1 + SLIP_EVERY * k) for k in range(SLIP_COUNT)]
+        repeated = Run("inject_every_%s" % key, key,
+                       AFTER_LOCK_CYCLE + SLIP_EVERY * SLIP_COUNT + 3000, cold_writes(23), 13100,
+                       extra=every + ["mark=%d" % AFTER_LOCK_CYCLE], tag={"slips": SLIP_COUNT})
+        cases.append(Case("slip_every_%d_%s" % (SLIP_EVERY, key), [repeated], judge_injected))
+    return cases
+
+
+# ---------------------------------------------------------------------------
+# Band moves planned from the model's own curves
+# ---------------------------------------------------------------------------
+
+def table_moves():
+    """{band: (move_up, move_down)} from rtl/band_table.sv."""
+    text = (RTL / "band_table.sv").read_text()
+    found = re.findall(r"6'd(\d+):\s+begin .*?move_up = 9'd(\d+);\s+move_down = 9'd(\d+);", text)
+    moves = {int(band): (int(up), int(down)) for band, up, down in found}
+    if sorted(moves) != list(range(BANDS)):
+        raise BenchError("rtl/band_table.sv has no move columns for every band")
+    return moves
+
+
+def sequencer_parameter(name):
+    text = (RTL / "sequencer.sv").read_text()
+    found = re.search(r"parameter int\s+%s\s*=\s*(\d+)" % name, text)
+    if not found:
+        raise BenchError("no parameter %s in rtl/sequencer.sv" % name)
+    return int(found[1])
+
+
+def move_plan(model, moves, margin, hysteresis):
+    """Worst residual and clearance of the band moves at the bands in use.
+
+    The bands in use are those nearest the targets of N = 20 to 26 and one
+    either side. A move up leaves band b at the upper trigger and lands in
+    b + 1, a move down the reverse, each on the model's own curves.
+    """
+    high, low = FINE_CODES - margin, margin - 1
+    bands = set()
+    for n in DIVIDES:
+        nearest = model.nearest_band(target_period(model, n))
+        bands.update(band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < BANDS)
+    residual, clearance = 0.0, FINE_CODES
+    for band in sorted(bands):
+        a, b, _ = model.bands[band]
+        if band + 1 < BANDS:
+            a_up, b_up, _ = model.bands[band + 1]
+            landing = (a + b * high - a_up) / b_up
+            residual = max(residual, abs(high - moves[band][0] - landing))
+            clearance = min(clearance, FINE_CODES - 2 * margin - moves[band][0])
+        if band > 0:
+            a_down, b_down, _ = model.bands[band - 1]
+            landing = (a + b * low - a_down) / b_down
+            residual = max(residual, abs(low + moves[band][1] - landing))
+            clearance = min(clearance, FINE_CODES - 2 * margin - moves[band][1])
+    return sorted(bands), residual, clearance - hysteresis
+
+
+def move_plan_cases(models):
+    moves = table_moves()
+    margin = sequencer_parameter("MOVE_MARGIN")
+    hysteresis = sequencer_parameter("MOVE_HYSTERESIS")
+    cases = []
+    for key, model in models.items():
+        bands, residual, spare = move_plan(model, moves, margin, hysteresis)
+
+        def judge(results, runs, bands=bands, residual=residual, spare=spare):
+            return (residual < MOVE_RESIDUAL and spare >= 0,
+                    "bands %d to %d, worst residual %.2f fine codes, landing %d codes clear "
+                    "beyond the hysteresis" % (bands[0], bands[-1], residual, spare))
+
+        cases.append(Case("band_move_plan_%s" % key, [], judge))
+    return cases
+
+
 def all_cases(models):
     return (cold_cases(models) + residual_cases(models) + slip_cases(models)
             + fine_residual_cases(models) + far_band_cases(models) + shift_cases(models)
             + out_of_range_cases(models) + register_cases(models) + loss_of_lock_cases(models)
-            + hold_cases(models))
+            + hold_cases(models) + step_cases(models) + drift_cases(models)
+            + injected_slip_cases(models) + move_plan_cases(models))
 
 
 # ---------------------------------------------------------------------------
@@ -732,8 +948,12 @@ def main(argv=None):
         passed, figure = case.judge([results[run.name] for run in case.runs], case.runs)
         failures += not passed
         print("%-28s = %d   %s" % (case.name, passed, figure))
+    false_locks = [run.name for run in runs if false_lock(results[run.name])]
+    for name in false_locks:
+        print("# false lock: %s ends locked %+.1f ppm off" % (name, results[name]["error_ppm"]))
     print("cases = %d" % len(cases))
     print("failures = %d" % failures)
+    print("false_locks = %d" % len(false_locks))
     print("runs = %d" % len(runs))
     print("cpu_seconds_cases = %.2f" % cases_cpu)
     return 0

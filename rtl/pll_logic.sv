@@ -74,8 +74,13 @@ module pll_logic #(
     logic [3:0]  setting;
     logic [7:0]  counts_a_band;
     logic [15:0] status;
+    logic        pulling;
+    logic [7:0]  slips;
+    logic [7:0]  pull_ins;
+    logic [7:0]  band_moves;
 
-    assign status = {6'd0, timeout_used, rail_used, state, lol_seen, divide_error, cal_fail, lock};
+    assign status = {5'd0, pulling, timeout_used, rail_used, state, lol_seen, divide_error,
+                     cal_fail, lock};
 
     registers #(
         .CONTROL_RESET    (CONTROL_RESET),
@@ -91,6 +96,7 @@ module pll_logic #(
         .data              (reg_data),
         .status            (status),
         .table_entry       ({counts_a_band, setting}),
+        .events            ({band_moves, pull_ins, slips}),
         .read_data         (reg_read_data),
         .run               (run),
         .preset_start      (preset_start),
@@ -116,11 +122,15 @@ module pll_logic #(
     // to 1..15, so that the cell never drops out.
     logic [3:0]        table_setting;
     logic signed [5:0] offset_setting;
+    logic [8:0]        move_up_codes;
+    logic [8:0]        move_down_codes;
 
     band_table band_table (
         .band          (band),
         .setting       (table_setting),
-        .counts_a_band (counts_a_band)
+        .counts_a_band (counts_a_band),
+        .move_up       (move_up_codes),
+        .move_down     (move_down_codes)
     );
 
     // second read port for the band correction's walk
@@ -128,12 +138,16 @@ module pll_logic #(
     logic [7:0] walk_counts;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [3:0] walk_setting;
+    logic [8:0] walk_up;
+    logic [8:0] walk_down;
     /* verilator lint_on UNUSEDSIGNAL */
 
     band_table walk_table (
         .band          (walk_band),
         .setting       (walk_setting),
-        .counts_a_band (walk_counts)
+        .counts_a_band (walk_counts),
+        .move_up       (walk_up),
+        .move_down     (walk_down)
     );
 
     assign offset_setting = $signed({2'b00, table_setting})
@@ -176,6 +190,26 @@ module pll_logic #(
     );
 
     // -----------------------------------------------------------------------
+    // Slips since lock
+    // -----------------------------------------------------------------------
+    logic              arm_slip;
+    logic              slip;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [7:0] slip_difference;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    slip_detect slip_detect (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .watch       (lock),
+        .arm         (arm_slip),
+        .window_done (window_done),
+        .fb_count    (fb_count),
+        .slip        (slip),
+        .difference  (slip_difference)
+    );
+
+    // -----------------------------------------------------------------------
     // Sequencer
     // -----------------------------------------------------------------------
     logic        filter_enable;
@@ -210,6 +244,11 @@ module pll_logic #(
         .walk_counts       (walk_counts),
         .rail_high         (rail_high),
         .rail_low          (rail_low),
+        .integrator        (integrator),
+        .cell_on           (cell_on),
+        .move_up_codes     (move_up_codes),
+        .move_down_codes   (move_down_codes),
+        .slip              (slip),
         .shift             (shift),
         .window_done       (window_done),
         .count_ok          (count_ok),
@@ -228,6 +267,11 @@ module pll_logic #(
         .load_mean         (load_mean),
         .detect_clear      (detect_clear),
         .restart           (restart_pulse),
+        .arm_slip          (arm_slip),
+        .pulling           (pulling),
+        .slips             (slips),
+        .pull_ins          (pull_ins),
+        .band_moves        (band_moves),
         .lock              (lock),
         .cal_fail          (cal_fail),
         .lol_event         (lol_event),

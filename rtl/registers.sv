@@ -17,6 +17,7 @@ module registers #(
     input  logic [15:0] data,
     input  logic [15:0] status,
     input  logic [11:0] table_entry,
+    input  logic [23:0] events,
     output logic [15:0] read_data,
     output logic        run,
     output logic        preset_start,
@@ -47,6 +48,9 @@ module registers #(
     localparam logic [3:0] STATUS     = 4'd6;
     localparam logic [3:0] SETTING    = 4'd7;
     localparam logic [3:0] ENTRY      = 4'd8;
+    localparam logic [3:0] SLIPS      = 4'd9;
+    localparam logic [3:0] PULL_INS   = 4'd10;
+    localparam logic [3:0] MOVES      = 4'd11;
 
     logic [7:0] control;
     logic [4:0] divide;
@@ -113,6 +117,9 @@ module registers #(
             STATUS:   read_data = status;
             SETTING:  read_data = {12'd0, setting_offset};
             ENTRY:    read_data = {4'd0, table_entry};
+            SLIPS:    read_data = {8'd0, events[7:0]};
+            PULL_INS: read_data = {8'd0, events[15:8]};
+            MOVES:    read_data = {8'd0, events[23:16]};
             default:  read_data = 16'd0;
         endcase
     end

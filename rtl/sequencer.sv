@@ -5,8 +5,12 @@
 
 module sequencer #(
     parameter logic [5:0] BAND_RESET = 6'd32,
-    parameter int         TIMEOUT    = 512,
-    parameter int         END_MARGIN = 2
+    parameter int         TIMEOUT         = 512,
+    parameter int         END_MARGIN      = 2,
+    parameter int         PULL_TIMEOUT    = 768,
+    parameter int         HELD_CYCLES     = 256,
+    parameter int         MOVE_MARGIN     = 64,
+    parameter int         MOVE_HYSTERESIS = 32
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -23,6 +27,11 @@ module sequencer #(
     input  logic [7:0]  walk_counts,
     input  logic        rail_high,
     input  logic        rail_low,
+    input  logic [16:0] integrator,
+    input  logic        cell_on,
+    input  logic [8:0]  move_up_codes,
+    input  logic [8:0]  move_down_codes,
+    input  logic        slip,
     input  logic        shift,
     input  logic        window_done,
     input  logic        count_ok,
@@ -41,6 +50,11 @@ module sequencer #(
     output logic        load_mean,
     output logic        detect_clear,
     output logic        restart,
+    output logic        arm_slip,
+    output logic        pulling,
+    output logic [7:0]  slips,
+    output logic [7:0]  pull_ins,
+    output logic [7:0]  band_moves,
     output logic        lock,
     output logic        cal_fail,
     output logic        lol_event,
@@ -144,7 +158,53 @@ module sequencer #(
 
     assign railed    = recovery_armed && (rail_high || rail_low) && run_length >= 8'd32 && timer >= 10'd2;
     assign timed_out = recovery_armed && timer == 10'(TIMEOUT - 1);
-    assign lost      = (window_done && count_off) || run_over || rail_high || rail_low;
+    assign lost      = (window_done && count_off) || run_over || rail_high || rail_low || slip;
+
+    // -----------------------------------------------------------------------
+    // Pull-in after a loss of lock
+    // -----------------------------------------------------------------------
+    // A loss of lock first pulls in from the present band in the middle
+    // gear, without a divider restart, so that the FB count survives. A
+    // pull-in fails when it times out, when its 64-cycle count is off by two
+    // or more, or when the lock it reaches is lost within HELD_CYCLES. The
+    // second failure, or a railed fine code, starts a band search.
+    logic       pull_failed;
+    logic       fresh;
+    logic       pull_lost;
+
+    assign pull_lost = (timer >= 10'(PULL_TIMEOUT - 1)) || (window_done && count_off);
+
+    // -----------------------------------------------------------------------
+    // Band move near a rail of the fine code
+    // -----------------------------------------------------------------------
+    // A fine code within MOVE_MARGIN of a rail moves the band by one, and the
+    // integrator by that band step in fine codes from the table. The move is
+    // armed again only once the code lies MOVE_HYSTERESIS inside both
+    // trigger levels. The filter takes its load a cycle after the sequencer
+    // raises it, so the band follows a cycle late too and both reach the DCO
+    // on the same REF edge.
+    localparam logic [8:0] HIGH_LEVEL   = 9'(512 - MOVE_MARGIN);
+    localparam logic [8:0] LOW_LEVEL    = 9'(MOVE_MARGIN);
+    localparam logic [8:0] INSIDE_HIGH  = 9'(511 - MOVE_MARGIN - MOVE_HYSTERESIS);
+    localparam logic [8:0] INSIDE_LOW   = 9'(MOVE_MARGIN + MOVE_HYSTERESIS);
+
+    logic        move_armed;
+    logic        move_pending;
+    logic        pending_up;
+    logic [8:0]  code_now;
+    logic        move_enabled;
+    logic        move_up;
+    logic        move_down;
+    logic [17:0] moved_up;
+    logic [17:0] moved_down;
+
+    assign code_now     = integrator[16:8];
+    assign move_enabled = move_armed && !move_pending && ((state == TRACK) || (state == LOCKED)
+                                         || (state == MIDDLE && pulling));
+    assign move_up      = move_enabled && code_now >= HIGH_LEVEL && band != 6'd63;
+    assign move_down    = move_enabled && code_now < LOW_LEVEL && band != 6'd0;
+    assign moved_up     = {1'b0, integrator} - {1'b0, move_up_codes, 8'd0};
+    assign moved_down   = {1'b0, integrator} + {1'b0, move_down_codes, 8'd0};
 
     // -----------------------------------------------------------------------
     // Outputs by state
@@ -184,16 +244,43 @@ module sequencer #(
             restart         <= 1'b0;
             lol_event       <= 1'b0;
             lol_seen        <= 1'b0;
+            arm_slip        <= 1'b0;
+            pulling         <= 1'b0;
+            pull_failed     <= 1'b0;
+            fresh           <= 1'b0;
+            move_armed      <= 1'b1;
+            move_pending    <= 1'b0;
+            pending_up      <= 1'b0;
+            slips           <= 8'd0;
+            pull_ins        <= 8'd0;
+            band_moves      <= 8'd0;
         end else begin
             filter_load  <= 1'b0;
             load_mean    <= 1'b0;
             detect_clear <= 1'b0;
             restart      <= 1'b0;
             lol_event    <= 1'b0;
+            arm_slip     <= 1'b0;
             timer        <= timer + 10'd1;
+            move_pending <= 1'b0;
+            if (code_now >= INSIDE_LOW && code_now <= INSIDE_HIGH)
+                move_armed <= 1'b1;
+            if (move_pending)
+                band <= pending_up ? band + 6'd1 : band - 6'd1;
 
             if (reload) begin
                 state <= IDLE;
+            end else if (move_up || move_down) begin
+                // band move, in any gear that allows it
+                move_pending    <= 1'b1;
+                pending_up      <= move_up;
+                filter_load     <= 1'b1;
+                load_integrator <= move_up ? (moved_up[17] ? 17'd0 : moved_up[16:0])
+                                           : (moved_down[17] ? 17'h1ffff : moved_down[16:0]);
+                load_cell       <= cell_on;
+                move_armed      <= 1'b0;
+                if (band_moves != 8'd255)
+                    band_moves <= band_moves + 8'd1;
             end else begin
                 case (state)
 
@@ -213,6 +300,12 @@ module sequencer #(
                         timer           <= 10'd0;
                         rail_used       <= 1'b0;
                         timeout_used    <= 1'b0;
+                        pulling         <= 1'b0;
+                        pull_failed     <= 1'b0;
+                        fresh           <= 1'b0;
+                        slips           <= 8'd0;
+                        pull_ins        <= 8'd0;
+                        band_moves      <= 8'd0;
                         filter_load     <= 1'b1;
                         load_integrator <= preset_start ? preset_integrator : MID_SCALE;
                         load_cell       <= preset_start ? preset_cell : 1'b0;
@@ -238,6 +331,9 @@ module sequencer #(
                         settling        <= 1'b1;
                         keep_integrator <= 1'b0;
                         recovery_armed  <= 1'b1;
+                        pulling         <= 1'b0;
+                        pull_failed     <= 1'b0;
+                        fresh           <= 1'b0;
                         if (timer == 10'd15) begin
                             timer <= 10'd0;
                             state <= SEARCH;
@@ -304,8 +400,35 @@ module sequencer #(
                         state <= ACQUIRE;
                     end
 
+                    // Pull-in from the present band
+                    ACQUIRE, MIDDLE, TRACK: if (pulling) begin
+                        if (rail_high || rail_low || (pull_lost && pull_failed)) begin
+                            rail_used    <= 1'b0;
+                            timeout_used <= 1'b0;
+                            timer        <= 10'd15;
+                            state        <= SETTLE;
+                        end else if (pull_lost) begin
+                            pull_failed  <= 1'b1;
+                            timer        <= 10'd0;
+                            detect_clear <= 1'b1;
+                            state        <= MIDDLE;
+                            if (pull_ins != 8'd255)
+                                pull_ins <= pull_ins + 8'd1;
+                        end else if (state != TRACK) begin
+                            if (shift) begin
+                                load_mean    <= 1'b1;
+                                detect_clear <= 1'b1;
+                                state        <= TRACK;
+                            end
+                        end else if (window_done && count_ok && run_ok) begin
+                            fresh    <= 1'b1;
+                            timer    <= 10'd0;
+                            arm_slip <= 1'b1;
+                            state    <= LOCKED;
+                        end
+
                     // Acquisition, middle and tracking gears
-                    ACQUIRE, MIDDLE, TRACK: begin
+                    end else begin
                         if (railed) begin
                             if (rail_used || (rail_high && band == 6'd63)
                                           || (rail_low && band == 6'd0)) begin
@@ -331,24 +454,41 @@ module sequencer #(
                                 state        <= (state == ACQUIRE) ? MIDDLE : TRACK;
                             end
                         end else if (window_done && count_ok && run_ok) begin
-                            state <= LOCKED;
+                            timer    <= 10'd0;
+                            arm_slip <= 1'b1;
+                            state    <= LOCKED;
                         end
                     end
 
-                    // Locked, loss of lock armed
+                    // Locked, loss of lock armed. A lock held for HELD_CYCLES
+                    // clears the record of failed pull-ins.
                     LOCKED: begin
+                        if (timer == 10'(HELD_CYCLES - 1)) begin
+                            fresh       <= 1'b0;
+                            pull_failed <= 1'b0;
+                        end
                         if (lost) begin
                             lol_event <= 1'b1;
                             lol_seen  <= 1'b1;
+                            if (slip && slips != 8'd255)
+                                slips <= slips + 8'd1;
                             if (hold_restart) begin
                                 detect_clear   <= 1'b1;
                                 recovery_armed <= 1'b0;
                                 state          <= TRACK;
-                            end else begin
+                            end else if (rail_high || rail_low || (fresh && pull_failed)) begin
                                 rail_used    <= 1'b0;
                                 timeout_used <= 1'b0;
                                 timer        <= 10'd15;
                                 state        <= SETTLE;
+                            end else begin
+                                pulling      <= 1'b1;
+                                pull_failed  <= fresh;
+                                timer        <= 10'd0;
+                                detect_clear <= 1'b1;
+                                state        <= MIDDLE;
+                                if (pull_ins != 8'd255)
+                                    pull_ins <= pull_ins + 8'd1;
                             end
                         end
                     end

@@ -100,3 +100,107 @@ def test_bench_fails_without_parameter_files(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr(logic, "reset_test", lambda folder: 0)
     assert logic.main(["--cases", str(tmp_path / "empty")]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Disturbances after lock
+# ---------------------------------------------------------------------------
+
+def result(**items):
+    base = {"lock": 1, "error_ppm": 0.0, "cal_fail": 0, "en_unlocked": 0, "mark_drops": 0,
+            "mark_relock": -1, "mark_search": 0, "mark_middle": 0, "injected": "none",
+            "slips_reg": 0, "pull_ins": 0}
+    base.update(items)
+    return base
+
+
+@pytest.mark.parametrize("items, expected", [
+    ({"error_ppm": 150.0}, True), ({"error_ppm": -150.0}, True), ({"error_ppm": 99.0}, False),
+    ({"error_ppm": -99.0}, False), ({"error_ppm": 150.0, "lock": 0}, False),
+])
+def test_false_lock_on_either_side(items, expected):
+    assert logic.false_lock(result(**items)) is expected
+    assert logic.locked_on_frequency(result(**items)) is (items.get("lock", 1) == 1 and not expected)
+
+
+def test_back_in_lock_and_gear():
+    assert logic.back_in_lock_us(result()) == 0.0
+    # relock 250 cycles after the disturbance at cycle AFTER_LOCK_CYCLE
+    relocked = result(mark_drops=1, mark_relock=logic.AFTER_LOCK_CYCLE + 250)
+    assert logic.back_in_lock_us(relocked) == pytest.approx(1.0)
+    assert logic.back_in_lock_us(result(mark_drops=1, lock=0, mark_relock=1500)) == -1.0
+    assert logic.gear_after(result()) == "track"
+    assert logic.gear_after(result(mark_middle=1)) == "middle"
+    assert logic.gear_after(result(mark_middle=1, mark_search=1)) == "search"
+
+
+def injected_run(count):
+    return logic.Run("inject", "tt", 100, [], 1, tag={"slips": count})
+
+
+@pytest.mark.parametrize("text, count, passed", [
+    ("1201:1:19", 1, True),
+    ("1201:1:64", 1, True),
+    ("1201:1:65", 1, False),
+    ("1201:1:-1", 1, False),
+    ("1201:0:-1", 1, False),
+    ("1201:1:30,1301:0:-1,1401:1:64", 3, True),
+    ("1201:1:64,1301:1:65", 2, False),
+    ("1201:1:65,1301:1:64", 2, False),
+    ("1201:1:30", 2, False),
+])
+def test_injected_slips_must_drop_lock_in_time(text, count, passed):
+    good, _ = logic.judge_injected([result(injected=text)], [injected_run(count)])
+    assert good is passed
+    assert len(logic.injected(result(injected=text))) == text.count(",") + 1
+
+
+def test_injected_slips_with_a_false_lock_fail():
+    good, _ = logic.judge_injected([result(injected="1201:1:19", error_ppm=500.0)],
+                                   [injected_run(1)])
+    assert not good
+
+
+def plan_model(tmp_path):
+    return logic.read_model(write(tmp_path, HEADER + band_lines()))
+
+
+def test_move_plan_known_answer(tmp_path):
+    # bands 2 ps apart at 0.01 ps a code are 200 codes apart either way
+    model = plan_model(tmp_path)
+    moves = {band: (200, 200) for band in range(64)}
+    bands, residual, spare = logic.move_plan(model, moves, 64, 32)
+    assert residual == pytest.approx(0.0, abs=1e-9)
+    assert spare == 512 - 2 * 64 - 200 - 32
+    # N = 20 to 26 is 200 to 153.8 ps: bands 0 to 23, one either side
+    assert bands[0] == 0 and bands[-1] == 24
+
+
+@pytest.mark.parametrize("changed, expected", [
+    ({23: (203, 200)}, 3.0), ({23: (200, 197)}, 3.0), ({23: (201, 200), 5: (200, 196)}, 4.0),
+    ({5: (200, 196), 23: (201, 200)}, 4.0), ({40: (150, 150)}, 0.0),
+])
+def test_move_plan_takes_the_worst_residual(tmp_path, changed, expected):
+    model = plan_model(tmp_path)
+    moves = {band: (200, 200) for band in range(64)}
+    moves.update(changed)
+    _, residual, _ = logic.move_plan(model, moves, 64, 32)
+    assert residual == pytest.approx(expected, abs=1e-9)
+
+
+def test_move_plan_spare_goes_negative_for_a_long_move(tmp_path):
+    moves = {band: (360, 200) for band in range(64)}
+    _, _, spare = logic.move_plan(plan_model(tmp_path), moves, 64, 32)
+    assert spare == 512 - 128 - 360 - 32 < 0
+
+
+def test_table_moves_need_every_band(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "RTL", tmp_path)
+    (tmp_path / "band_table.sv").write_text(
+        "            6'd0:  begin setting = 4'd9;  counts_a_band = 8'd64;  move_up = 9'd96;  "
+        "move_down = 9'd0; end\n")
+    with pytest.raises(logic.BenchError, match="move columns"):
+        logic.table_moves()
+    monkeypatch.undo()
+    moves = logic.table_moves()
+    assert sorted(moves) == list(range(64))

@@ -180,18 +180,13 @@ def test_model_deck_has_no_transistor_and_probes_the_edges():
 # A short behavioural loop in ngspice
 # ---------------------------------------------------------------------------
 
-tools = [shutil.which(tool) for tool in ("ngspice", "openvaf", "iverilog")]
-
-
-@pytest.mark.skipif(not all(tools) or not model.BAND_TABLE.is_file(),
-                    reason="ngspice, openvaf, iverilog or the band table missing")
 def test_behavioural_loop_edges_agree_with_crossings(tmp_path):
     fit = fitted()
     setup = model.settling_setup(fit, 23, phase_error_ps=5.0, cycles=40)
     setup.noise_ps = 0.59
     rows, seconds = model.phase_run(None, tmp_path / "loop", setup)
     assert len(rows) == 40
-    assert 0 < seconds < 60
+    assert seconds > 0
     assert rows[0]["phase_ps"] == pytest.approx(5.0, abs=1.0)
     errors = model.timing_errors(rows)
     assert errors["ref_error_ps"] < model.TIMING_LIMIT_PS

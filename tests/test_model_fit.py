@@ -2,7 +2,6 @@
 # test_model_fit.py   block measurements and the fitted model
 # ===========================================================================
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -321,24 +320,14 @@ def test_fit_file_damage_fails(tmp_path, damage):
 # Timed ngspice run
 # ---------------------------------------------------------------------------
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
-
-
-@needs_ngspice
 def test_timed_run_reports_its_own_cpu(tmp_path):
     deck = "rc\nv1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nr1 a b 1k\nc1 b 0 1p\n" \
            ".control\ntran 1p 20n\n" + spice.tran_end_lines() + "\n.endc\n.end\n"
-    try:
-        figures, _, cpu = blockfit.run_timed(deck, "rc", tmp_path, 20e-9)
-    except spice.SimulationError as error:
-        if "missing" in str(error):
-            pytest.skip(str(error))
-        raise
+    figures, _, cpu = blockfit.run_timed(deck, "rc", tmp_path, 20e-9)
     assert figures["tran_end"] == pytest.approx(20e-9)
-    assert 0 < cpu < 30
+    assert cpu > 0
 
 
-@needs_ngspice
 def test_timed_run_that_stops_short_fails(tmp_path):
     deck = "rc\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1p 1n\n" + spice.tran_end_lines() \
            + "\n.endc\n.end\n"

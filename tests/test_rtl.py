@@ -2,7 +2,6 @@
 # test_rtl.py   loop logic lint and deck generator checks
 # ===========================================================================
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import replace
@@ -24,7 +23,6 @@ SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 # RTL lint
 # ---------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator missing")
 def test_lint_clean():
     result = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-DECLFILENAME",
                              "--top-module", "pll_logic"] + SOURCES,

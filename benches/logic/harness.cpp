@@ -48,6 +48,7 @@ struct Write { long cycle; int address; int data; };
 struct StateWrite { int state; int address; int data; };
 struct Slip { long cycle; int counts; };
 struct Jump { long cycle; double period_ps; };
+struct Drift { long cycle; long cycles; double period_ps; };
 
 struct Case {
     std::string name, model;
@@ -55,11 +56,12 @@ struct Case {
     double ref_offset_ps = 0, dco_phase = 0, scale = 1, offset_ps = 0;
     bool noise = false, histogram = false, trace = false;
     unsigned long seed = 1;
-    long record_from = 0;
+    long record_from = 0, mark = -1;
     std::vector<Write> writes;
     std::vector<StateWrite> state_writes;
     std::vector<Slip> slips, search_slips;
     std::vector<Jump> jumps;
+    std::vector<Drift> drifts;
 };
 
 static std::vector<std::string> split(const std::string &text, char separator) {
@@ -93,6 +95,7 @@ static bool parse_case(const std::string &line, Case &spec) {
             else if (key == "trace") spec.trace = std::stol(value) != 0;
             else if (key == "seed") spec.seed = std::stoul(value);
             else if (key == "record_from") spec.record_from = std::stol(value);
+            else if (key == "mark") spec.mark = std::stol(value);
             else if (key == "write" && parts.size() == 3)
                 spec.writes.push_back({std::stol(parts[0]), std::stoi(parts[1]), std::stoi(parts[2])});
             else if (key == "on_state" && parts.size() == 3)
@@ -104,6 +107,8 @@ static bool parse_case(const std::string &line, Case &spec) {
                 spec.search_slips.push_back({std::stol(parts[0]), std::stoi(parts[1])});
             else if (key == "jump" && parts.size() == 2)
                 spec.jumps.push_back({std::stol(parts[0]), std::stod(parts[1])});
+            else if (key == "drift" && parts.size() == 3 && std::stol(parts[1]) > 0)
+                spec.drifts.push_back({std::stol(parts[0]), std::stol(parts[1]), std::stod(parts[2])});
             else
                 return false;
         }
@@ -163,6 +168,15 @@ class Loop {
     bool last_lock = false;
     int status_word = 0, divide_word = 0, entry_word = 0, regen = 0;
     std::vector<long> histogram = std::vector<long>(257, 0);
+
+    // After the mark: lock drops, gears and states entered, last relock
+    long mark_drops = 0, mark_first_drop = -1, mark_relock = -1, mark_slips = 0;
+    int mark_locked = 0, mark_middle = 0, mark_search = 0, mark_fail = 0;
+    int slips_reg = 0, pull_ins_reg = 0, moves_reg = 0;
+
+    // FB arrivals for the final frequency, and the record of injected slips
+    std::vector<double> arrivals;
+    std::vector<long> slip_cycles, slip_locked, slip_drop;
 
     double period_of(int b, int f, int p) const {
         return spec.scale * (model.a[b] + model.b[b] * f - model.unit[b] * p) + offset;
@@ -227,6 +241,11 @@ void Loop::rising_edge() {
             offset += jump.period_ps;
             period = period_of(band, fine, prop);
         }
+    for (const Drift &drift : spec.drifts)
+        if (cycle + 1 > drift.cycle && cycle + 1 <= drift.cycle + drift.cycles) {
+            offset += drift.period_ps / drift.cycles;
+            period = period_of(band, fine, prop);
+        }
 
     // register writes taken by this edge
     logic->reg_write = 0;
@@ -289,11 +308,14 @@ void Loop::arrive() {
         late = (int)(detector_draw() & 1);
     pending_decision = late;
     when[DECIDE] = now + model.decision_ps;
+    arrivals.push_back(now);
     // A phase step of a quarter period between two FB edges in lock is a
     // cycle slip, the sign of a lock at the wrong frequency.
     if (logic->lock) {
-        if (locked_phase < NEVER && std::fabs(phase_ps - locked_phase) > model.ref_ps / 4)
+        if (locked_phase < NEVER && std::fabs(phase_ps - locked_phase) > model.ref_ps / 4) {
             cycle_slips++;
+            mark_slips += spec.mark >= 0 && cycle > spec.mark;
+        }
         locked_phase = phase_ps;
         if (cycle > lock_cycle + 64)
             worst_phase = std::max(worst_phase, std::fabs(phase_ps));
@@ -318,6 +340,11 @@ void Loop::aim_slip() {
 
 void Loop::slip() {
     Slip &item = slips[next_slip];
+    if (slip_cycles.empty() || slip_cycles.back() != item.cycle) {
+        slip_cycles.push_back(item.cycle);
+        slip_locked.push_back(logic->lock);
+        slip_drop.push_back(-1);
+    }
     if (item.counts < 0) {
         dropped += -item.counts;
     } else if (logic->fb) {
@@ -361,8 +388,23 @@ void Loop::observe() {
         track_cycle = cycle;
     if (lock && lock_cycle < 0)
         lock_cycle = cycle;
-    if (!lock && last_lock)
+    if (!lock && last_lock) {
         lock_drops++;
+        for (size_t k = 0; k < slip_cycles.size(); k++)
+            if (slip_drop[k] < 0 && slip_locked[k])
+                slip_drop[k] = cycle - slip_cycles[k];
+    }
+    if (spec.mark >= 0 && cycle == spec.mark)
+        mark_locked = lock;
+    if (spec.mark >= 0 && cycle > spec.mark) {
+        if (!lock && last_lock && ++mark_drops == 1)
+            mark_first_drop = cycle;
+        if (lock && !last_lock)
+            mark_relock = cycle;
+        mark_middle |= state == MIDDLE;
+        mark_search |= state == SEARCH;
+        mark_fail |= (int)logic->cal_fail;
+    }
     if (lock && !last_lock && lol_events > 0 && relock_cycle < 0)
         relock_cycle = cycle;
     last_lock = lock;
@@ -462,6 +504,9 @@ void Loop::run() {
     }
 
     status_word = read_register(6);
+    slips_reg = read_register(9);
+    pull_ins_reg = read_register(10);
+    moves_reg = read_register(11);
     divide_word = read_register(1);
     entry_word = read_register(8);
     regen = logic->regen_req;
@@ -507,6 +552,31 @@ std::string Loop::report() const {
     item("divide", divide_word);
     item("entry", entry_word);
     item("period_ps", period);
+    item("slips_reg", slips_reg);
+    item("pull_ins", pull_ins_reg);
+    item("band_moves", moves_reg);
+    item("mark_locked", mark_locked);
+    item("mark_drops", mark_drops);
+    item("mark_first_drop", mark_first_drop);
+    item("mark_relock", mark_relock);
+    item("mark_slips", mark_slips);
+    item("mark_middle", mark_middle);
+    item("mark_search", mark_search);
+    item("mark_fail", mark_fail);
+
+    // mean FB frequency over the last 256 cycles against the reference, ppm
+    const size_t span = 256;
+    double error_ppm = 1e6;
+    if (arrivals.size() > span) {
+        double spacing = (arrivals.back() - arrivals[arrivals.size() - 1 - span]) / span;
+        error_ppm = (model.ref_ps / spacing - 1) * 1e6;
+    }
+    item("error_ppm", error_ppm);
+    out << " injected=";
+    if (slip_cycles.empty())
+        out << "none";
+    for (size_t k = 0; k < slip_cycles.size(); k++)
+        out << (k ? "," : "") << slip_cycles[k] << ':' << slip_locked[k] << ':' << slip_drop[k];
     if (spec.histogram) {
         out << " histogram=";
         bool first = true;

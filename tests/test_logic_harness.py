@@ -1,0 +1,70 @@
+# ===========================================================================
+# test_logic_harness.py   measurements of the logic bench's harness
+# ===========================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+RELOAD_ONLY = 1 << 6
+
+
+@pytest.fixture(scope="module")
+def harness(tmp_path_factory):
+    return logic.build_harness(tmp_path_factory.mktemp("harness"))
+
+
+def parameters(folder, scale):
+    """Every band at 4000/24 ps x scale at fine 256, so FB runs at 250 MHz / scale."""
+    period = 4000.0 / 24 * scale
+    slope = -0.01
+    values = [4000, 45, -2.5, 30, 0.5, 0.0]
+    for _ in range(64):
+        values += [period - 256 * slope, slope, 0.004]
+    path = folder / ("parameters_%g.txt" % scale)
+    path.write_text(" ".join(repr(float(value)) for value in values) + "\n")
+    return str(path)
+
+
+def idle_run(name, model, **options):
+    # A reload with the run bit clear leaves the codes at mid-scale and the
+    # divider free-running at N = 24.
+    return logic.Run(name, model, 600, [(1, logic.CONTROL, RELOAD_ONLY)], 1, noise=False,
+                     **options)
+
+
+@pytest.mark.parametrize("scale", [1.0002, 0.9998, 1.0005])
+def test_frequency_error_known_answer(harness, tmp_path, scale):
+    run = idle_run("idle", parameters(tmp_path, scale))
+    found = logic.run_harness(harness, [run])["idle"]
+    assert found["lock"] == 0
+    assert found["error_ppm"] == pytest.approx((1 / scale - 1) * 1e6, abs=0.5)
+
+
+def test_frequency_error_follows_a_jump(harness, tmp_path):
+    # a 1 ps longer period at cycle 100, 24 ps on FB, is -5988 ppm
+    run = idle_run("jump", parameters(tmp_path, 1.0), extra=["jump=100:1.0"])
+    found = logic.run_harness(harness, [run])["jump"]
+    assert found["error_ppm"] == pytest.approx((4000 / 4024 - 1) * 1e6, abs=0.5)
+
+
+def test_drift_adds_up_to_its_total(harness, tmp_path):
+    run = idle_run("drift", parameters(tmp_path, 1.0), extra=["drift=10:200:0.5"])
+    found = logic.run_harness(harness, [run])["drift"]
+    assert found["period_ps"] == pytest.approx(4000 / 24 + 0.5, abs=1e-3)
+
+
+def test_injected_counts_are_recorded(harness, tmp_path):
+    run = idle_run("inject", parameters(tmp_path, 1.0), extra=["slip=300:1", "slip=400:-1"])
+    found = logic.run_harness(harness, [run])["inject"]
+    assert logic.injected(found) == [(300, 0, -1), (400, 0, -1)]
+
+
+def test_garbled_case_fails(harness):
+    with pytest.raises(logic.BenchError, match="harness failed"):
+        logic.run_harness(harness, [logic.Run("bad", "x", 10, [], 1, extra=["drift=1:0:1"])])
