@@ -22,7 +22,10 @@ reference. It contains the digital loop filter with gear shifting, the
 start-up sequencer with binary band search, lock and loss-of-lock
 detection, the requests to the gate and mode switch, and a small register
 block. A part with no presets starts, calibrates and locks by itself after
-reset. Digital codes cross from the logic to the analog blocks through
+reset. After lock it counts FB against REF edges to see cycle slips, pulls
+in from the present band after a loss of lock, and moves the band by one
+when the fine code nears a rail, so that a frequency step or a slow drift
+is followed without a new band search. Digital codes cross from the logic to the analog blocks through
 transistor code drivers.
 
 The design is pre-layout on the ASAP7 predictive models. Every analog block
@@ -204,7 +207,7 @@ edge. The reset values of registers 0 to 4 are parameters of ``pll_logic``.
      - 0
    * - 6
      - 0 lock, 1 cal_fail, 2 N rejected, 3 loss of lock seen, 7:4 state,
-       8 rail step taken, 9 timeout retry taken
+       8 rail step taken, 9 timeout retry taken, 10 pull-in under way
      - status, read only
      -
    * - 7
@@ -215,10 +218,23 @@ edge. The reset values of registers 0 to 4 are parameters of ``pll_logic``.
      - 3:0 setting in use, 11:4 counts a band (4 fraction bits)
      - band table entry of the present band, read only
      -
+   * - 9
+     - 7:0
+     - cycle slips that dropped lock, read only, saturating
+     - 0
+   * - 10
+     - 7:0
+     - pull-ins started, read only, saturating
+     - 0
+   * - 11
+     - 7:0
+     - band moves, read only, saturating
+     - 0
 
 A write of N outside 20 to 26 leaves N unchanged and sets status bit 2,
 which a legal write clears. The bank setting of register 7 is clamped to 1
-to 15 after the offset is added.
+to 15 after the offset is added. Registers 9 to 11 count from reset or a
+reload, across pull-ins and band searches.
 
 The state codes on ``state`` and in status bits 7:4 are given below.
 
@@ -262,8 +278,23 @@ tracking gear at once, and with bits 2 and 7 it goes from IDLE straight to
 LOCKED, so that lock and the gate request are asserted from the first REF
 edge. cal_fail is set, lock held low, the gate closed and every code held
 when calibration cannot succeed. Only reset or the reload strobe leaves
-FAIL. The sequence and its timing are described in the design notes Loop
-logic, sections 2 to 5.
+FAIL.
+
+In lock the logic drops lock on any of the following: a cycle slip, which
+is an FB count that differs from the REF cycles since lock by 2, or by 1 at
+the end of a 64-cycle window; a 64-cycle FB count off by 2 or more; a run
+of more than 128 equal decisions; or the integrator at a clamp. A clamp
+starts the band search. Every other loss starts a pull-in in the middle
+gear from the present band, without a divider restart, which returns to
+tracking and to lock by the normal rules. A pull-in fails when it has not
+locked within 768 cycles, when one of its 64-cycle counts is off by 2 or
+more, or when its lock is lost within 256 cycles. The second failure in a
+row starts the band search. When the fine code comes within 64 codes of a
+rail the band moves by one and the fine code by that band's step from the
+band table, in lock and without a divider restart. With control bit 3 set,
+a loss of lock only returns to tracking with the band held. The sequence
+and its timing are described in the design notes Loop logic, sections 2
+to 5.
 
 4 Operating conditions
 ======================
@@ -701,9 +732,11 @@ listed below.
    * - logic
      - self-checking bench of the loop logic closed around the model's
        equations with each corner's fitted parameters, a case where
-       calibration cannot succeed among them, and a reset test in Icarus
+       calibration cannot succeed among them, frequency steps, a slow drift
+       and injected slips after lock, and a reset test in Icarus
      - none, judged at tt
-     - ``failures``, ``cases``, ``reset_unknown_outputs``
+     - ``failures``, ``cases``, ``reset_unknown_outputs``, and
+       ``false_locks`` (runs that end locked more than 100 ppm off)
    * - flow
      - the loop logic through the kit's stock OpenROAD flow, timed at its
        slow and fast corners with a 5 % derate

@@ -310,3 +310,191 @@ its severity, what was done and the test or run that covers it.
      - The open fine and bank units hang on a hold rail at 0.35 vdd.
      - dco bench drift after the 255 to 256 carry (0.023 LSB at tt) and the
        fine bank's largest step (1.06 LSB at tt) (exists).
+
+4 Review after the specification stands
+=======================================
+
+The whole run that first met every row at the three corners but the slow
+corner's limit cycle was read against the specification: the netlists,
+benches, logs and documents, with the logic bench run on perturbed copies
+of its own model files and with frequency steps after lock. A further
+reader then worked the changes that followed through a cycle-level model
+of the loop filter and lock detector. The table gives each case, its
+severity, what has been done and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - M1
+     - A frequency step after lock of 2 to 5 mV of supply (13.6 fine LSB a
+       mV) leaves the loop slipping a cycle every 50 to 150 reference
+       cycles with lock asserted and the gate open, 0.4 to 1.6 % off. The
+       64-cycle count of 64 ±1 passes any error under 3 %, and the runs
+       stay under the loss-of-lock run.
+     - high
+     - A slip count of FB against REF edges since lock drops lock at a
+       difference of 2, or 1 at a window end. A loss of lock pulls in
+       from the present band in the middle gear, and a fine code near a
+       rail moves the band by one with the fine code offset by the band's
+       step (design notes Loop logic, section 4).
+     - logic-bench cases step_CORNER_nN of 0.5 to 100 fine LSB of both
+       signs at every corner and N = 20, 23, 26, drift_CORNER over the
+       whole fine range, slip_once and slip_every_100 at every corner, and
+       logic.false_locks over every run (exists).
+   * - M2
+     - A supply step of 0.2 to 1 mV after lock needs a run over 128, so lock
+       drops and the part searches its band again for about 2.5 us with the
+       spine gated off.
+     - high
+     - A run over the loss-of-lock run now starts a pull-in from the
+       present band, which locks again 1.0 to 2.1 us after steps of 2 to 10
+       LSB with no search. The regulated ring rail that cuts the step by
+       30 dB is not built yet.
+     - the step cases of M1, which print lock drops, the gear used and the
+       time back in lock (exists); the regulator (to come, listed as
+       rail_startup and supply_drift_after_lock).
+   * - M3
+     - The detector's threshold moves by -0.92 to -1.14 ps with its last
+       decision against a proportional step of 0.45 ps, because the SR
+       latch hangs on the regeneration nodes.
+     - high
+     - Matched buffers between the regeneration nodes and the SR latch,
+       with the shift under 0.1 ps. Not built yet.
+     - the detector bench's history shift at every corner and the hold
+       run's limit-cycle period (to come, listed as detector_history).
+   * - M4
+     - One fine LSB moves the edge 0.59 to 0.98 ps a cycle at tt and ss,
+       more than the proportional step, and the integral step is 1/13 of
+       it, so the limit cycle runs at 17 to 20 cycles and the 40-cycle hold
+       cannot show three periods at ss.
+     - high
+     - A 10-bit fine bank with half the LSB and ki/kp of 1/32 to 1/64.
+       Not built yet.
+     - loop.dj_pp_ps with its period at every corner (to come, listed as
+       dj_limit_cycle at ss).
+   * - M5
+     - model.track_bw_mhz is met only under its 1.5 ps tones. At the loop's
+       own jitter the linearised loop gives 31.2 MHz at tt and 42.9 MHz at
+       ff.
+     - high
+     - A tone of at most half the quiet jitter and a proportional setting
+       table by band. Not built yet.
+     - model.track_bw_mhz at the loop's own jitter (to come, listed as
+       tracking_bandwidth_own_jitter).
+   * - M6
+     - The loop bench's settling run makes every block behavioural and
+       takes the slow corner's ring noise at every corner.
+     - high
+     - The settling run keeps the transistor reference buffer and detector
+       with each corner's own noise. Not built yet.
+     - loop.locked with the noise it used (to come, listed as
+       settling_run_detector).
+   * - M7
+     - The 2-LSB frequency step is a slew that the model and transistors
+       follow with the same codes in every cycle, so a wrong detector delay
+       or latency changes no figure.
+     - high
+     - A reference phase step of about 2 ps, compared on the cycle where
+       the phase crosses balance again and on the integrator's excursion.
+       Not built yet.
+     - loop.model_step_error_pct from a phase step and a scratch run with
+       the model's detector delay doubled (to come, listed as
+       model_phase_step).
+   * - M8
+     - The random-jitter estimate leaves out the supply, the reference and
+       the divider, and its figure of merit lies within 1.3 dB of the
+       thermal limit of a ring.
+     - medium
+     - Every source left out named beside rj_rms_ps, the supply, reference
+       and divider added, and a transient cross-check of the ring's noise.
+       Not built yet.
+     - the model bench's budget table (to come, listed as
+       jitter_budget_divider and jitter_sources_left_out).
+   * - M9
+     - The far-end duty is met by fixed skews with 0.1 to 0.2 points of
+       margin, and 20 other seeds miss a limit at every corner.
+     - high
+     - The DCO's output row on the ring's rail, a level-shifting split and
+       matched splitter and receivers. Not built yet.
+     - duty over 40 seeds at every corner, crossing and doubled load (to
+       come, listed as crossing_duty and duty_margin).
+   * - M10
+     - The far-end pair changes jitter amplification by 0.005 and makes it
+       worse than the plain chain with doubled wire loads.
+     - high
+     - A pair sized from a sweep, and a mid-line repeater as a study. Not
+       built yet.
+     - spine.ja_peak_regen below spine.ja_peak_plain everywhere (to come,
+       listed as wire_load_margins and farend_pair_strength).
+   * - M11
+     - The model fits the proportional bank as a line from codes 0 and 15,
+       so a bank fault that keeps full scale moves no model row.
+     - medium
+     - Fit the bank from its four single-bit weights. Not built yet.
+     - the model bench's bit weights (to come, listed as
+       model_bank_weights).
+   * - M12
+     - Tests skip on a missing tool or a failed run, and two tests bound a
+       run in seconds.
+     - medium
+     - A missing tool or a failed run now fails the test, and the two
+       bounds are a positive CPU time.
+     - the pytest suite, with no skip (exists).
+   * - M13
+     - The README, datasheet, review table and notes name figures from
+       three different runs and scratch folders.
+     - medium
+     - Every figure from the last whole run, named by its commit. Done
+       only for the figures that changed since, not yet for all.
+     - the datasheet's tables naming one commit (to come, listed as
+       records_one_run).
+   * - M14
+     - The whole run takes 105 minutes, and its loop runs say little.
+     - high
+     - The loop bench of architecture section 9.4. Not built yet.
+     - the README's wall time with each run's CPU (to come, listed as
+       ci_run_time).
+   * - M15
+     - An 8 ps phase step cannot be worked off in a 24-cycle run.
+     - high
+     - A 2 ps step at cycle 4, which crosses balance 6 to 16 cycles later.
+     - the phase-step run (to come with M7).
+   * - M16
+     - A 24-cycle hold run cannot show three limit-cycle periods.
+     - high
+     - A hold run of about 36 cycles from the model's steady limit-cycle
+       state.
+     - loop.dj_pp_ps with its period and number of periods (to come with
+       M4 and M14).
+   * - M17
+     - A band move triggered a band from the rail lands in the other trigger
+       zone and moves straight back, because the fine range is only 2.0 to
+       2.7 bands at 6.5 GHz.
+     - high
+     - Triggers 64 codes from each rail, a hysteresis of 32 codes, up and
+       down steps of each band in the band table taken at the trigger, and
+       a generator that refuses a table whose move lands inside the
+       hysteresis or leaves a residual of 2 codes or more at a band in use.
+     - the band table generator's checks; logic-bench cases
+       band_move_plan_CORNER on the model's own curves and drift_CORNER,
+       held in lock with band moves and no search (exists).
+   * - M18
+     - One edge step for every corner cannot hold the bandwidth under 25
+       MHz at the loop's own jitter.
+     - high
+     - A setting table that targets a step per band. Not built yet.
+     - model.track_bw_mhz at the loop's own jitter and the dco bench's
+       check of each band's step (to come with M5).
+   * - M19
+     - A DCO output row on the ring's rail would cross levels into a vdd
+       splitter and cost 1.5 to 4 points of duty.
+     - medium
+     - Split on the ring's rail and lift with a cross-coupled level
+       shifter. Not built yet.
+     - duty at every corner and crossing (to come with M9).

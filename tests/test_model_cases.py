@@ -74,3 +74,60 @@ def test_missing_fit_and_odd_corner_fail(tmp_path):
     folder, _ = fit_folder(tmp_path, corner="sf_0p70v_25c")
     with pytest.raises(model_cases.CaseError):
         model_cases.write_case(folder, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Curves from the dco bench
+# ---------------------------------------------------------------------------
+
+HEADER = "band,f_mid_hz,fine_lsb_hz,band_step_hz,unit_hz,unit_edge_ps,in_use"
+
+
+def dco_folder(tmp_path, corner="ss_0p665v_125c", change=None):
+    """Band b at 5 GHz + b x 50 MHz, 1 MHz a fine code, 0.1 MHz a bank unit."""
+    folder = tmp_path / "dco" / corner
+    folder.mkdir(parents=True)
+    lines = [HEADER]
+    for band in range(64):
+        fields = [str(band), "%.9e" % (5e9 + 50e6 * band), "1.0e6", "5.0e7", "1.0e5", "0.08", "1"]
+        if change and band in change:
+            fields = change[band](fields)
+        lines.append(",".join(fields))
+    (folder / "band_table.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_dco_curves_known_answer(tmp_path):
+    folder, fit = fit_folder(tmp_path)
+    path = model_cases.write_case(folder, tmp_path, dco_folder(tmp_path))
+    text = path.read_text()
+    assert "dco bench measured in" in text and "band_table.csv sha256" in text
+    items, bands = model_cases.read_case(path)
+    # band 20 at 6 GHz: 166.667 ps at code 256, 1 MHz a code is 0.02778 ps
+    a, b, unit = bands[20]
+    assert a + b * 256 == pytest.approx(1e12 / 6e9, rel=1e-7)
+    assert b == pytest.approx(-1e12 * 1e6 / 6e9 ** 2, rel=1e-6)
+    assert unit == pytest.approx(b * -0.1, rel=1e-6)
+    # the timing stays the model bench's
+    assert items["divider_ps"] == pytest.approx(31.2)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({9: lambda fields: fields[:3]}, "garbled"),
+    ({9: lambda fields: fields[:2] + ["-1.0e6"] + fields[3:]}, "positive"),
+    ({9: lambda fields: ["8"] + fields[1:]}, "repeated"),
+])
+def test_damaged_dco_table_fails(tmp_path, change, message):
+    folder, _ = fit_folder(tmp_path)
+    with pytest.raises(model_cases.CaseError, match=message):
+        model_cases.write_case(folder, tmp_path, dco_folder(tmp_path, change=change))
+
+
+def test_dco_run_of_another_corner_or_none_fails(tmp_path):
+    folder, _ = fit_folder(tmp_path)
+    with pytest.raises(model_cases.CaseError, match="not of corner"):
+        model_cases.write_case(folder, tmp_path, dco_folder(tmp_path, corner="tt_0p70v_25c"))
+    empty = tmp_path / "empty" / "ss_0p665v_125c"
+    empty.mkdir(parents=True)
+    with pytest.raises(model_cases.CaseError, match="no such file"):
+        model_cases.write_case(folder, tmp_path, empty)

@@ -3,6 +3,8 @@
 # model_cases.py   model case files from model-bench run folders
 # ===========================================================================
 import argparse
+import csv
+import hashlib
 import math
 import sys
 from pathlib import Path
@@ -15,6 +17,8 @@ import blockfit  # noqa: E402
 OUTPUT = ROOT / "tests" / "cases"
 REF_PS = 4000
 SCALARS = ("corner", "ref_ps", "divider_ps", "balance_ps", "decision_ps", "window_ps", "noise_ps")
+MID_CODE = 256
+DCO_COLUMNS = ("band", "f_mid_hz", "fine_lsb_hz", "band_step_hz", "unit_hz", "unit_edge_ps", "in_use")
 
 
 class CaseError(ValueError):
@@ -22,12 +26,56 @@ class CaseError(ValueError):
 
 
 # ---------------------------------------------------------------------------
+# DCO curves of the dco bench
+# ---------------------------------------------------------------------------
+
+def dco_curves(folder):
+    """{band: (a, b, unit)} in seconds from a dco bench run's band_table.csv.
+
+    Each band's period is a line in the fine code through its middle
+    frequency at code 256 with the slope of its fine LSB, and the bank unit
+    is its frequency step as a period step, as in f = 1/(a + b code).
+    """
+    path = Path(folder) / "band_table.csv"
+    if not path.is_file():
+        raise CaseError("%s: no such file" % path)
+    curves = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        if tuple(name.strip() for name in next(reader, [])) != DCO_COLUMNS:
+            raise CaseError("%s: not a dco band table" % path)
+        for number, fields in enumerate(reader, 2):
+            try:
+                band, f_mid, lsb, unit = (int(fields[0]), float(fields[1]), float(fields[2]),
+                                          float(fields[4]))
+            except (ValueError, IndexError):
+                raise CaseError("%s line %d: garbled row" % (path, number)) from None
+            if not (0 <= band < blockfit.BANDS) or band in curves:
+                raise CaseError("%s line %d: band %d out of range or repeated" % (path, number, band))
+            if not all(math.isfinite(value) and value > 0 for value in (f_mid, lsb, unit)):
+                raise CaseError("%s line %d: frequency, LSB and unit must be positive" % (path, number))
+            slope = -lsb / f_mid ** 2
+            curves[band] = (1 / f_mid - slope * MID_CODE, slope, unit / f_mid ** 2)
+    missing = [band for band in range(blockfit.BANDS) if band not in curves]
+    if missing:
+        raise CaseError("%s: bands missing: %s" % (path, " ".join(map(str, missing[:6]))))
+    return curves, hashlib.sha256(path.read_bytes()).hexdigest()[:12]
+
+
+def shown(folder):
+    folder = Path(folder).resolve()
+    return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+
+
+# ---------------------------------------------------------------------------
 # Writing
 # ---------------------------------------------------------------------------
 
-def case_text(fit, source):
+def case_text(fit, source, dco=None):
     """Case file text. The run is named by the folder that the bench wrote
-    into, which a copy of the folder keeps in model_fit.csv."""
+    into, which a copy of the folder keeps in model_fit.csv. With dco, a
+    dco bench run folder, the curves of every band are that run's measured
+    ones in place of the model bench's band rule."""
     run = fit.run
     folder = Path(run.get("folder", source))
     if folder.is_absolute() and folder.is_relative_to(ROOT):
@@ -36,7 +84,7 @@ def case_text(fit, source):
              "# %s" % folder,
              "# (corner %s, commit %s, finished %s)." % (fit.corner, run.get("commit", "unknown"),
                                                          run.get("finished", "unknown")),
-             "# Do not edit; rerun the model bench and the tool instead.",
+             "# Do not edit; rerun the model and dco benches and the tool instead.",
              "# The DCO period at band b, fine code c and bank code s is",
              "# a_ps + b_ps * c - unit_ps * s.",
              "corner      %s" % fit.corner,
@@ -47,9 +95,14 @@ def case_text(fit, source):
              "window_ps   %.4f" % (fit.window * 1e12),
              "noise_ps    %.4f" % (fit.noise * 1e12),
              "#    band  a_ps          b_ps          unit_ps"]
+    curves = {band: (fit.a[band], fit.b[band], fit.unit[band]) for band in range(blockfit.BANDS)}
+    if dco is not None:
+        curves, digest = dco_curves(dco)
+        lines[6:6] = ["# The curves of all 64 bands are those that the dco bench measured in",
+                      "# %s (band_table.csv sha256 %s)." % (shown(dco), digest)]
     for band in range(blockfit.BANDS):
-        lines.append("band  %2d    %-12.6f  %-12.8f  %.8f"
-                     % (band, fit.a[band] * 1e12, fit.b[band] * 1e12, fit.unit[band] * 1e12))
+        a, b, unit = curves[band]
+        lines.append("band  %2d    %-12.6f  %-12.8f  %.8f" % (band, a * 1e12, b * 1e12, unit * 1e12))
     return "\n".join(lines) + "\n"
 
 
@@ -60,14 +113,16 @@ def case_name(corner):
     return "model_%s.txt" % process
 
 
-def write_case(folder, output=OUTPUT):
+def write_case(folder, output=OUTPUT, dco=None):
     folder = Path(folder)
     try:
         fit = blockfit.ModelFit.read_csv(folder / "model_fit.csv")
     except blockfit.CheckError as error:
         raise CaseError(str(error)) from None
+    if dco is not None and Path(dco).name != fit.corner:
+        raise CaseError("dco run %s is not of corner %s" % (dco, fit.corner))
     path = Path(output) / case_name(fit.corner)
-    path.write_text(case_text(fit, folder))
+    path.write_text(case_text(fit, folder, dco))
     return path
 
 
@@ -128,11 +183,17 @@ def read_case(path):
 def main():
     parser = argparse.ArgumentParser(description="write tests/cases/model_*.txt from model-bench runs")
     parser.add_argument("folders", nargs="+", help="model bench run folders holding model_fit.csv")
+    parser.add_argument("--dco", nargs="+", required=True,
+                        help="dco bench run folders holding band_table.csv, named by corner")
     parser.add_argument("--out", default=str(OUTPUT))
     args = parser.parse_args()
+    dco = {Path(folder).name: folder for folder in args.dco}
     try:
         for folder in args.folders:
-            path = write_case(folder, args.out)
+            corner = Path(folder).name
+            if corner not in dco:
+                raise CaseError("no dco bench run of corner %s" % corner)
+            path = write_case(folder, args.out, dco[corner])
             read_case(path)
             print("wrote %s" % path)
     except CaseError as error:

@@ -5,7 +5,11 @@ The loop logic is synthesisable SystemVerilog in ``rtl/``, one module a file,
 clocked by the buffered 250 MHz reference. It searches the band, acquires
 and tracks the DCO with a bang-bang loop filter in three gears, detects lock
 and loss of lock, and raises the gate and mode requests. A part with no
-presets starts, calibrates and locks by itself after reset.
+presets starts, calibrates and locks by itself after reset. After lock it
+counts FB against REF edges to see cycle slips, pulls in from the present
+band after a loss of lock, and moves the band by one when the fine code
+nears a rail, so that a frequency step or a slow drift is followed without
+a new band search.
 
 1 Design
 --------
@@ -25,15 +29,18 @@ The modules are listed below.
      - 8-bit Gray FB counter in the FB domain, two-flop synchroniser
    * - ``lock_detect``
      - run of equal decisions, 64-cycle FB count window
+   * - ``slip_detect``
+     - FB against REF edge count since lock
    * - ``sequencer``
-     - start-up, band search and correction, gears, lock, rails, timeout,
-       cal_fail
+     - start-up, band search and correction, gears, lock, pull-in, band
+       moves, rails, timeout, cal_fail, event counts
    * - ``loop_filter``
      - integrator with clamp, proportional path, sigma-delta, fine code, cell
    * - ``gear_shift``
      - gear-shift test and mean of the applied code
    * - ``band_table``
-     - bank setting and counts a band of each band, generated
+     - bank setting, counts a band and band-move steps of each band,
+       generated
 
 The detector output is registered on the falling REF edge, half a period
 after the comparison, and the codes change on the next rising edge. A
@@ -225,11 +232,76 @@ tracking and after a held loss of lock, so the band never moves there.
 
 Lock is declared at the end of a 64-cycle window in tracking gear whose FB
 count is 64 ±1 and in which no run of equal decisions exceeds 48. Loss of
-lock is armed only in lock, and is any of: a 64-cycle count off by 2 or
-more, a run of more than 128 equal decisions, or the integrator at a clamp.
-It restarts the sequence at the band search, or, with control bit 3 set,
-drops lock and returns to tracking with the band held. Status bit 3 records
-that it happened.
+lock is armed only in lock, and is any of: a cycle slip (section 4.1), a
+64-cycle count off by 2 or more, a run of more than 128 equal decisions, or
+the integrator at a clamp. A clamp restarts the sequence at the band
+search, and every other loss starts a pull-in (section 4.2). With control
+bit 3 set, any loss drops lock and returns to tracking with the band held.
+Status bit 3 records that a loss happened.
+
+4.1 Cycle slips
+~~~~~~~~~~~~~~~
+
+A 64-cycle count of 64 ±1 passes any frequency error under 3 %, and a loop
+that slips a cycle every 50 to 150 reference cycles keeps its runs of equal
+decisions short, so neither test sees it. ``slip_detect`` therefore keeps
+the difference between the FB count and the REF cycles since lock. The FB
+count is read through its synchroniser, whose first stage samples on the
+falling REF edge, 2 ns from a locked FB edge, so the difference moves only
+when the phase passes half a reference period. A difference of 2 drops
+lock at once, and a difference of 1 that is still there at the end of a
+64-cycle window is a settled slip and drops lock too. The count is armed
+on the REF edge after lock is declared, or, in a run preset into lock, at
+the first window end, after the divider's first edges. Neither a pull-in
+nor a band move restarts the divider, so the count survives both.
+
+4.2 Pull-in
+~~~~~~~~~~~
+
+A loss of lock that is not a clamp raises the loop to the middle gear from
+the present band and integrator, with no divider restart. The pull-in then
+follows the normal rules: a quiet span hands over to tracking with the
+integrator loaded with the span's mean, and a 64-cycle window with a good
+count and no long run declares lock. A pull-in fails when it has not
+locked 768 cycles after it began, when a 64-cycle window of it counts off
+by 2 or more, or when the lock it reached is lost within 256 cycles. The
+first failure starts a second pull-in, and the second failure starts the
+band search. A lock held for 256 cycles clears the record of failures.
+
+A slipping bang-bang loop still pulls in, because the cell slows the phase
+while it opposes the error and speeds it while it helps, so the loop spends
+more time with the cell opposing the error. The decisions then lean by
+about kp/Δ toward the correction, where Δ is the frequency error as an edge
+move a cycle, and the middle gear's integrator pulls in at about
+ki kp/Δ a cycle. Steps of up to about 50 fine LSB pull in this way
+(section 8), and larger ones go to the band search after two failures.
+
+4.3 Band moves
+~~~~~~~~~~~~~~
+
+When the integer part of the integrator reaches 448 (64 codes, an eighth of
+the range, from the upper rail) the band moves up by one, and the
+integrator moves down by the band's up step in fine codes from the band
+table. At 63 and below the band moves down, and the integrator moves up by
+the band's down step. Both columns are taken at the trigger level, so the
+move lands the DCO on the same period. The move is then disarmed until the
+code lies 32 codes (the hysteresis) inside both trigger levels. A move is
+allowed in tracking gear, in lock, and in the middle gear of a pull-in. It
+does not drop lock or restart the divider.
+
+The loop filter takes the sequencer's load a cycle after the sequencer
+raises it, so the band changes a cycle after the trigger too, and both
+codes reach the DCO on the same REF edge (section 9.9).
+
+The fine range is only 2.0 to 2.7 bands at 6.5 GHz, so a move can land in
+the other trigger zone and move straight back. The band table's generator
+therefore refuses a table in which a move at a band in use lands less than
+the hysteresis from the other trigger, that is a move longer than 512 - 2 x
+64 - 32 = 352 codes, or in which a corner's own step lies 2 codes or more
+from the column (section 6). The logic bench checks the same at each
+corner on the model's own curves (section 8). A residual of 2 codes is
+taken up by the cell and the tracking integrator in about 40 cycles, inside
+the lock run of 48.
 
 Both run limits were set from the run lengths of the noisy model, first
 with the plan's -85 dBc/Hz at 1 MHz (0.59 ps rms a reference cycle) and
@@ -285,6 +357,11 @@ corner, and 48 refuses at most 0.03 % of lock windows. A slipping loop
 cannot pass the lock window, because the gear-shift test hands over only a
 loop whose frequency is within the middle gear's hold.
 
+The slip count must never read 2 in lock from noise. It moves only when the
+phase passes half a reference period, 2 ns, against a loop jitter of a few
+picoseconds, and the noisy_hold cases (10\ :sup:`5` locked cycles at every
+corner and N with each corner's noise) show no slip and no loss of lock.
+
 5 Failure flags and requests
 ----------------------------
 
@@ -307,19 +384,34 @@ For each band it picks the setting from 4 to 15 whose edge step
 where the band is in use, and the counts a band in a 128-cycle window
 (128 × band_step_hz / f_mid_hz, the mean over those corners) with 4
 fraction bits. A band that no corner uses takes the values of all three.
-The generator fails on a missing file, a missing band, a garbled row, or
-a unit_edge_ps that disagrees with unit_hz and f_mid_hz.
+
+The two move columns give the fine codes of a band move. Each band's period
+is taken as a line in the fine code through its middle frequency, with the
+slope of its fine LSB (the DCO's tuning curve f = 1/(a + b code)). The up
+step of band b is the code change that keeps the period when band b at
+code 448 moves to band b + 1, and the down step of band b + 1 the change
+when band b + 1 at code 63 moves to band b. Each is the mean over the
+corners that use either band, rounded to a whole code. The generator fails
+when a corner's own step lies 2 codes or more from the column, or when a
+move lands less than the hysteresis from the other trigger, at any band in
+use (section 4.3).
+
+The generator fails on a missing file, a missing band, a garbled row, a
+unit_edge_ps that disagrees with unit_hz and f_mid_hz, or a move that
+misses one of the two checks.
 
 The table in the tree was generated from the band tables of the dco bench
-runs at the three corners on the final DCO netlist (``signoff sim`` of the
-dco bench, run folders build/signoff/mamspineclock.sim.dco/spec/dco/CORNER,
+runs at the three corners of commit 54e58a5 (``signoff sim`` of the dco
+bench, run folders build/signoff/mamspineclock.sim.dco/spec/dco/CORNER,
 whose paths and hashes the file's header gives). With it the chosen edge
-step spans 0.422 to 0.481 ps at tt (12 bands in use), 0.439 to 0.489 ps at
-ss (8 bands) and 0.432 to 0.468 ps at ff (20 bands), and the worst
-deviation from 0.45 ps over the bands in use is 8.7 % (band 62, setting 5,
+step spans 0.419 to 0.478 ps at tt (12 bands in use), 0.433 to 0.488 ps at
+ss (8 bands) and 0.432 to 0.469 ps at ff (20 bands), and the worst
+deviation from 0.45 ps over the bands in use is 8.6 % (band 62, setting 5,
 ss). The counts a band run from 0.9 to 3.0 at ff and up to 7.6 at ss,
 unevenly from band to band, because the band bank's bits are not exact
-binary multiples.
+binary multiples. The moves at the bands in use run from 99 to 231 codes
+at ff, 140 to 204 at tt and 189 to 247 at ss, and the worst residual of a corner's own step
+against the column is 0.50 codes (band 48), which is rounding.
 
 The table is a ROM, not a register file. A writable table of 64 entries of
 12 bits would take 768 flip-flops, more than twice the 292 of the whole
@@ -372,7 +464,7 @@ moment reset is asserted.
      - 0
    * - 6
      - 0 lock, 1 cal_fail, 2 N rejected, 3 loss of lock seen, 7:4 state,
-       8 rail step taken, 9 timeout retry taken
+       8 rail step taken, 9 timeout retry taken, 10 pull-in under way
      - status, read only
      -
    * - 7
@@ -383,6 +475,21 @@ moment reset is asserted.
      - 3:0 setting in use, 11:4 counts a band (4 fraction bits)
      - band table entry of the present band, read only
      -
+   * - 9
+     - 7:0
+     - cycle slips that dropped lock, read only, saturating
+     - 0
+   * - 10
+     - 7:0
+     - pull-ins started, read only, saturating
+     - 0
+   * - 11
+     - 7:0
+     - band moves, read only, saturating
+     - 0
+
+Registers 9 to 11 count from the start of a run, reset or reload, across
+pull-ins and band searches.
 
 The state codes on ``state`` and in status bits 7:4 are given below.
 
@@ -698,3 +805,27 @@ of each group of cases that runs the band search is given below, before
 Every cold start stays inside the 4.0 us of the specification. The cases
 that need a timeout retry were already past 4 us and stay accepted as in
 section 9.5.
+
+9.9 Band moves dropped lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found by the drift cases, which lost lock at every band move (two drops in
+each of the six runs). The sequencer changed the band on the edge that
+raised the filter's load, and the filter took the load a cycle later, so
+for one reference cycle the DCO ran on the new band with the old fine code,
+a whole band off. That put a phase step of about 100 ps into the loop,
+which the tracking gear worked off in a run of over 128 decisions. The band
+now changes a cycle after the trigger, on the same edge as the fine code,
+and the drift cases hold lock through every move.
+
+9.10 First pull-in timed out before lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a pull-in limit of 512 cycles, steps of 20 fine LSB at tt and ss
+reached tracking gear about 470 cycles after the loss and timed out in
+the lock window, so every such step took a second pull-in and came back in
+lock 3.1 us after the step. The limit is now 768 cycles. Those steps lock
+on the first pull-in, 2.6 to 3.0 us after the step, and steps of 50 LSB
+pull in without a search at most corners and N. A step of 100 LSB that
+goes on to the band search now takes up to 2 x 768 cycles more before it,
+and comes back in lock up to 9.1 us after the step in place of 7.0 us.

@@ -10,6 +10,15 @@ predictive models at 0.70 V ±5 % from -40 to 125 C. Every analog block is a
 hand-written SPICE subcircuit, and the loop logic is synthesisable
 SystemVerilog that ngspice co-simulates through d_cosim.
 
+After lock the logic counts FB against REF edges. A cycle slip, a run of
+more than 128 equal decisions or a 64-cycle count off by two drops lock and
+starts a pull-in in the middle gear from the present band, without a
+divider restart, and only a railed fine code or a second failed pull-in
+starts a new band search. A fine code within 64 codes of a rail moves the
+band by one, with the fine code offset by that band's step from the band
+table, so a slow drift is followed in lock. Registers 9 to 11 count the
+slips, pull-ins and band moves (datasheet section 3).
+
 The datasheet (doc/datasheet.rst) gives the ports, registers, operating
 conditions and every row of the specification with its margin, worst
 corner and the kind of run that made it. Section 2 below keeps the main
