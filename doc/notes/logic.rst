@@ -558,15 +558,25 @@ The parameters come from the model case files ``model_tt.txt``,
 ``--cases`` or the variable ``LOGIC_MODEL_CASES`` names another folder.
 The bench exits non-zero when a file is missing or garbled, or when the
 build, a run or the reset test cannot run. It prints one line a case with
-its result (1 or 0) and key figure, then ``cases``, ``failures`` and
-``reset_unknown_outputs``.
+its result (1 or 0) and key figure, then ``cases``, ``failures``,
+``false_locks`` and ``reset_unknown_outputs``. A false lock is a run that
+ends with lock asserted while the mean FB frequency over its last 256
+cycles is more than 100 ppm off the reference. Every case that checks lock
+also fails on a false lock.
 
 The model case files of ``tests/cases/`` are written by
-``tools/model_cases.py`` from the model bench runs at the three corners
-(run folders build/runs/model_CORNER, final DCO netlist). The results
-below come from the logic bench run
-``signoff sim signoff/mamspineclock.toml logic --out /tmp/mamspine/s7/logic/attempt2``
-with those files and the band table of section 6.
+``tools/model_cases.py`` from the model bench and dco bench runs at the
+three corners of commit 819bb82 (``signoff sim`` of both benches, run
+folders build/signoff/mamspineclock.sim.model/spec/model/CORNER and
+build/signoff/mamspineclock.sim.dco/spec/dco/CORNER). The timing and the
+ring noise are the model bench's, and the DCO curves and bank unit of all
+64 bands are those that the dco bench measured. The model bench measures
+18 bands and places the others by a rule, which put bands in use up to 37
+fine LSB away from the dco bench's measurement, and band moves on those
+curves left residuals of 27 to 38 codes, so every drift case dropped lock
+at its moves. The results below come from the logic bench of commit
+7fbb58d (``python3 benches/logic.py``) with those files and the band table
+of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -579,27 +589,27 @@ with those files and the band table of section 6.
      - 4 start phases each
      - cold start at every corner and N from 20 to 26, lock within 4 us,
        held to the end at the right frequency
-     - all pass, latest lock 2.77 us at tt, 2.90 us at ss, 3.03 us at ff
+     - all pass, latest lock 2.84 us at tt, 2.90 us at ss, 2.71 us at ff
    * - residual_CORNER_nN (21)
      - 5 each
      - target 0, ±0.25 and ±0.45 of a band step from a band centre
-     - all pass, latest lock 2.77 us at tt, 3.03 us at ss, 2.77 us at ff,
+     - all pass, latest lock 3.03 us at tt, 2.97 us at ss, 2.77 us at ff,
        fine residual up to 113 LSB
    * - search_slip (4)
      - up to 35 each
      - last search window one band off each way at ss N = 26 and ff N = 20
        (a count slip in the bit 1, 2 or 3 window where needed), corrected
-     - all pass, latest lock 3.03 us (section 9.8)
+     - all pass, latest lock 2.97 us (section 9.8)
    * - fine_residual (12)
      - N = 20, 23, 26
      - preset ±160 and ±250 fine LSB from the right code into acquisition
-     - all pass with no false lock; tt and ss ±250 and ss -160 lock only
-       after timeout retries, at 4.58 to 4.65 us
+     - all pass with no false lock; tt and ss ±250 lock only after timeout
+       retries, at 4.52 to 4.84 us
    * - far_band_tt (2)
      - 1 each
      - preset band 6 away into acquisition
      - pass, no gear shift before the timeout, lock after the search retry
-       at 4.58 us
+       at 4.52 us
    * - shift_residual (6)
      - 1 each
      - fine offset of ±10 LSB written as acquisition hands over
@@ -620,15 +630,81 @@ with those files and the band table of section 6.
    * - loss_of_lock (4)
      - 1 each
      - DCO three bands faster after lock, and once with the restart held
-     - pass, loss of lock after 16 to 65 cycles, relock 2.57 to 2.82 us after
-       the jump; held: band kept, lock low
+     - pass, loss of lock after 11 to 42 cycles, two failed pull-ins and a
+       band search, relock 3.14 to 3.26 us after the jump; held: band kept,
+       lock low
    * - noisy_hold (3)
      - N = 20 to 26
      - noisy cold start and 10\ :sup:`5` locked cycles at each corner
-     - all pass, no loss of lock, longest run 50
+     - all pass, no slip and no loss of lock, longest run 50
+   * - step_CORNER_nN_SIGNSIZE (126)
+     - 1 each
+     - a step of the DCO period of 0.5, 2, 5, 10, 20, 50 or 100 fine LSB of
+       the band in use, of both signs, 1200 cycles after a cold start, at
+       every corner and N = 20, 23 and 26, run for 2800 cycles after it
+     - all pass, every run ends locked within 4.6 ppm (table below)
+   * - drift_CORNER (6)
+     - 1 each
+     - the DCO period drifts by the whole fine range (512 LSB) in
+       10\ :sup:`5` cycles after lock, faster and slower, at N = 23
+     - all pass, held in lock with 2 or 3 band moves, no slip, no search
+   * - slip_once_CORNER, slip_every_100_CORNER (6)
+     - 1 each
+     - one FB count added in lock, and one every 100 cycles for ten counts
+     - all pass, every count added in lock dropped lock within 3 to 63
+       cycles; one count relocks by a pull-in in 0.54 to 0.67 us, ten
+       counts end in a band search and relock 4.2 to 4.3 us after the first
+   * - band_move_plan_CORNER (3)
+     - none
+     - the table's moves on the model's own curves at the bands nearest N =
+       20 to 26 and one either side
+     - all pass, worst residual 0.50 codes, landing at least 105 codes
+       clear of the other trigger beyond the hysteresis
 
-All 83 cases passed. The bench took 23.0 CPU seconds to build (two jobs)
-and 3.4 CPU seconds for the 410 runs.
+The frequency steps after lock give the figures below, over the three
+corners, three N and both signs of each size. "Back in lock" is counted
+from the step to the last rise of lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step (fine LSB)
+     - lock dropped
+     - gear used
+     - back in lock (us)
+   * - 0.5
+     - 0 of 18
+     - tracking
+     -
+   * - 2
+     - 9 of 18
+     - tracking 9, middle 9
+     - 1.04 to 1.17
+   * - 5
+     - 18 of 18
+     - middle
+     - 1.08 to 1.50
+   * - 10
+     - 18 of 18
+     - middle
+     - 1.36 to 2.14
+   * - 20
+     - 18 of 18
+     - middle
+     - 1.82 to 3.42
+   * - 50
+     - 18 of 18
+     - middle
+     - 2.66 to 4.90
+   * - 100
+     - 18 of 18
+     - middle 6, band search 12
+     - 3.24 to 8.99
+
+Steps of 2 LSB and more need a run over 128 at today's tracking integral
+step, so they drop lock and pull in. No step ends in a false lock, and
+logic.false_locks is 0 over all 548 runs. All 224 cases passed. The bench
+took 10.3 CPU seconds to build and 2.2 CPU seconds for the 548 runs.
 
 The reset test (``benches/logic/reset_tb.sv``) runs in Icarus with three
 instances: the default cold start, a preset start, and a preset into
@@ -638,11 +714,13 @@ FB and the detector toggle, and prints ``reset_unknown_outputs`` (0, in
 0.11 CPU seconds). ``python3 benches/logic.py --reset`` runs it alone and
 exits non-zero on any unknown output.
 
-Synthesis with Yosys (``read_slang`` and ``synth``, generic cells, not the
-kit's flow, run folder /tmp/mamspine/s7/logic/yosys) gave 301 flip-flops,
-of which 8 are in the FB domain and 10 on the falling REF edge, and 2376
-other cells. The first half of the last search window's count takes 8 of
-the flip-flops.
+The logic's flow on the asap7 platform (``python3 benches/flow.py
+--record`` of commit 819bb82) placed 3988 cells in 457 um2 with no routing
+violation, a setup and hold slack of 0.169 and 0.036 ns at the slow corner
+and 0.642 and 0.025 ns at the fast corner, and 0.759 mW at 250 MHz. The
+slip count, the pull-in and the band moves with their event counts and
+the two move columns of the band table added 681 cells and 0.137 mW to
+the flow's figures before them (3307 cells, 0.622 mW).
 
 9 Design failures
 -----------------
@@ -824,8 +902,8 @@ and the drift cases hold lock through every move.
 With a pull-in limit of 512 cycles, steps of 20 fine LSB at tt and ss
 reached tracking gear about 470 cycles after the loss and timed out in
 the lock window, so every such step took a second pull-in and came back in
-lock 3.1 us after the step. The limit is now 768 cycles. Those steps lock
-on the first pull-in, 2.6 to 3.0 us after the step, and steps of 50 LSB
-pull in without a search at most corners and N. A step of 100 LSB that
-goes on to the band search now takes up to 2 x 768 cycles more before it,
-and comes back in lock up to 9.1 us after the step in place of 7.0 us.
+lock 3.1 us after the step. The limit is now 768 cycles. Those steps now
+lock on the first pull-in, and every step of 50 LSB pulls in without a
+search. A step of 100 LSB that still goes on to the band search waits up
+to 2 x 768 cycles before it, and comes back in lock up to 9.0 us after the
+step, against 7.0 us with the shorter limit.

@@ -67,26 +67,23 @@ and with data inputs toggling 0.1 a cycle.
 normal run fails when its fresh power differs from the recorded one by more
 than 10 %.
 
-The figures of the run in /tmp/mamspine/s7/flow/record1 are given below.
-Its flow ran with the settings above, and its corner reports were made
-again by the report script after the fix of section 5.2, on the same
-layout.
+The figures of the bench's run that wrote the present record (``python3
+benches/flow.py --record`` of commit 819bb82, with the slip count, pull-in
+and band moves in the logic) are given below.
 
 | figure | value | limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | 0.158 | at least 0 |
-| hold_slack_slow_ns | 0.042 | at least 0 |
-| setup_slack_fast_ns | 0.623 | at least 0 |
+| setup_slack_slow_ns | 0.169 | at least 0 |
+| hold_slack_slow_ns | 0.036 | at least 0 |
+| setup_slack_fast_ns | 0.642 | at least 0 |
 | hold_slack_fast_ns | 0.025 | at least 0 |
-| cell_count | 3307 (301 registers, 306 tie cells) | |
-| area_um2 | 387 | |
-| power_mw | 0.622 | |
+| cell_count | 3988 | |
+| area_um2 | 457 | |
+| power_mw | 0.759 | |
 
-The worst setup path at the slow corner runs from the detector decision,
-registered on the falling clk edge, into the mean of the gear shift, half a
-period later. The 0.622 mW replaces the 0.5 mW that the architecture,
-section 5, estimates for the logic.
+The 0.759 mW stands in the loop's power in place of the
+0.5 mW that the architecture, section 5, estimates for the logic.
 
 ## 4 Planted fault
 
