@@ -593,7 +593,7 @@ over one DCO period (96 events), with each request driven through 1 kOhm
 with a 20 ps edge, and it measures every high and low pulse at both
 receivers from interpolated crossings. A pulse under 25 % of the period
 or a lost edge counts as 0 %. The figures of the whole CI run of commit
-cfdadc8 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+9a3a5e8 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
 below.
 
 .. list-table::
@@ -641,10 +641,10 @@ Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
 250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
 flow/logic_power.txt, and the loop bench adds it to the power of the
 analog blocks. The figures of the flow bench in the whole CI run of commit
-cfdadc8 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
-given below. They equal those of the bench's run record1 (Layout flow of
-the loop logic, section 3), and the run took 915 s of wall time and 1452
-CPU s.
+9a3a5e8 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+given below. They equal those of the run that wrote the power record
+(Layout flow of the loop logic, section 3), and the run took 432 s of wall
+time and 726 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -652,17 +652,17 @@ CPU s.
    * - figure
      - value
    * - cells, of which flip-flops
-     - 3307, 301
+     - 3988, 341
    * - area
-     - 387 um2
+     - 457 um2
    * - routing violations
      - 0
    * - worst setup and hold slack, slow corner
-     - 0.158 ns, 0.042 ns
+     - 0.169 ns, 0.036 ns
    * - worst setup and hold slack, fast corner
-     - 0.623 ns, 0.025 ns
+     - 0.642 ns, 0.025 ns
    * - power at 250 MHz, typical corner
-     - 0.622 mW
+     - 0.759 mW
 
 10 Verification
 ===============
@@ -783,3 +783,10 @@ the design. The faults and the rows that catch them are given below.
        constraints' times are in ps, the unit of the kit's Liberty, so the
        Gray counter is timed at 3.077 ps
      - ``flow_setup_slow`` (flow bench)
+
+In the whole CI run of commit 9a3a5e8 every fault was caught, in 571 s of
+wall time after the benches. The DCO fault gave a lock time of 4.004 us,
+the length of the cold-start run, at every corner, the gate fault a
+narrowest far-end pulse of 0 % (a runt or lost edge) at tt and ff and
+37.08 % at ss, the logic fault 41 failed cases of 224, and the flow fault a setup
+slack of -0.625 ns at the slow corner.

@@ -50,7 +50,7 @@ figures in a short table of its own.
 
 ## 2 Results
 
-The table below holds the figures of the whole `.ci/run` of commit cfdadc8
+The table below holds the figures of the whole `.ci/run` of commit 9a3a5e8
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
 Its benches met every row but dj_limit_cycle at ss, which is on the
 pending list, and section 3 gives the verdict and time of the whole run.
@@ -90,7 +90,8 @@ loop by the model bench (design notes Random-jitter estimate).
 | model.track_bw_mhz, tracking gear, worst of N = 20, 23, 26 | 9.22 / 7.87 / 10.40 | at most 25 | model bench, fitted behavioural loop |
 | model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate | 0.618 / 1.100 / 0.444 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
 | band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 36.4, 1.00 / 17.7, 0.39 / 16.0, 0.11 | at most 64 LSB, 4 % | model bench, transistors |
-| logic.failures and logic.cases | 0 of 83 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
+| logic.failures and logic.cases | 0 of 224 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
+| logic.false_locks, runs that end locked over 100 ppm off | 0 of 548 runs |  | logic bench, with frequency steps of 0.5 to 100 fine LSB, a drift of the whole fine range and injected slips after lock |
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
 | spine.ja_peak_regen, far-end pair on | 1.007 / 1.057 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors |
 | spine.ja_peak_plain, far-end pair off | 1.012 / 1.062 / 1.003 | printed beside it | spine bench, transistors |
@@ -102,10 +103,10 @@ loop by the model bench (design notes Random-jitter estimate).
 | loop.dj_pp_ps, limit cycle in tracking gear | 2.56 / - / 2.21 | at most 10 | loop bench, transistor hold run; ss holds two limit-cycle periods in 40 cycles (listed) |
 | loop.model_step_error_pct, 2-LSB step, correction after the open-loop ramp | 4.1 / 18.3 / 0.5 | at most 20 | loop bench, transistor step run against the fitted model started from the transistors' state at the step |
 | step correction over 27 cycles, transistors and model (ps) | 10.47 and 10.90 / 15.77 and 12.88 / 12.00 and 12.05 |  | loop bench, transistors and fitted model |
-| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 2.85 / 2.34 / 3.60 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 0.6221 mW from the flow bench's record |
+| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 2.99 / 2.48 / 3.74 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 0.7587 mW from the flow bench's record |
 | far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.018, 0.151, 49.79, 54.9 / 0.040, 0.438, 50.18, 75.7 / 0.015, 0.104, 49.35, 40.5 |  | loop bench, transistor hold run |
-| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1577 and 0.04193, 0.62307 and 0.02545 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
-| logic cells, area (um2) and power at 250 MHz, typical (mW) | 3307, 387, 0.62207 |  | flow bench, OpenROAD flow on asap7 |
+| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1686 and 0.03614, 0.64242 and 0.02539 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
+| logic cells, area (um2) and power at 250 MHz, typical (mW) | 3988, 457, 0.7587 |  | flow bench, OpenROAD flow on asap7 |
 
 The tuning curves (doc/figures/dco_tuning.png) are drawn by tools/plots.py
 from the tt run of the dco bench of the CI run of 4b8062d, whose curves
@@ -149,40 +150,34 @@ supply, temperature and passives (design notes Crossings), and
 wire load doubled and writes the table of the design notes Doubled wire
 loads from them and a whole run's figures, all outside CI.
 
-CI time is over the 75 minutes that the project allows itself. The
-whole `.ci/run` of commit 9da702c took 61 minutes on the otherwise idle
-8-core machine, before the gate and flow benches and the four planted
-faults were added; the faults run after every other check, each in a copy
-of the project. Two whole runs were made of the last configurations.
-The first (commit 93fa2bb) started every job at once with the other
-benches at the lowest priority behind the loop bench. The loop bench's
-transistor runs then cost 13.3 to 15.4 CPU seconds a simulated nanosecond
-against 9.2 to 12 before, and the dco, model and flow benches passed their
-60-minute bounds waiting for cores, so that run was stopped after its
-benches. The second (commit cfdadc8) starts the dco, model and loop benches
-at every corner at once (nine jobs) at the normal priority. Its benches
-took 80 minutes (4788 s) and ended with every failure on the pending list,
-and the loop bench's corners took 73 to 80 minutes of wall time, with
-their transistor runs at 13.1 to 15.5 CPU seconds a simulated nanosecond.
-The four planted faults then ran after the benches, each in a copy of
-the project, and all four were caught in 1464 s. The whole `.ci/run` took
-105 minutes (6280 s), exited 0 and ended in SIGNOFF OPEN. The loop bench is about 312 of the 507 CPU minutes of the
-benches in that run, and its transistor runs are not cut further (design
-notes Loop bench, entries 8.14 and 8.23), so the run time is listed in
-signoff/pending.
+CI time is sized for the slower of the 8-core machines that the project
+has run on, on which the whole run is over the 75 minutes that the project
+allows itself. The whole `.ci/run` of commit 9a3a5e8 on a clean clone
+with an empty HOME took 37 minutes (2214 s) on the otherwise idle 8-core
+machine, whose transistor loop deck ran at 4.7 to 5.8 CPU seconds a
+simulated nanosecond. Its benches took 1626 s with nine jobs at once, the
+four planted faults 571 s after them, and it exited 0 with SIGNOFF OPEN.
+The same configuration (commit cfdadc8) took 105 minutes (6280 s) on a
+machine whose deck ran at 13.1 to 15.5 CPU seconds a simulated
+nanosecond, where its benches took 80 minutes and the loop bench's corners
+73 to 80 minutes of wall time. The loop bench's transistor runs (6 + 40 +
+40 + 6 + 6 reference cycles a corner) are most of the CPU, and they are
+not cut further until the loop bench of the design notes Loop bench is
+rebuilt, so the run time stays listed in signoff/pending.
 
-The CPU minutes of each bench and corner in the run of commit cfdadc8 are
-given below.
+The CPU minutes of each bench and corner in the run of commit 9a3a5e8 are
+given below, with the deck at 4.7 to 5.8 CPU seconds a simulated
+nanosecond.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 17.7 | 15.0 | 20.9 |
-| model | 17.4 | 15.8 | 19.3 |
-| spine | 13.0 | 12.9 | 12.9 |
-| gate | 8.6 | 8.4 | 8.6 |
-| loop | 102.8 | 98.2 | 111.1 |
-| logic (no corner) | 0.5 | | |
-| flow (no corner) | 24.2 | | |
+| dco | 6.7 | 5.6 | 7.6 |
+| model | 6.6 | 6.0 | 7.1 |
+| spine | 4.8 | 4.7 | 4.8 |
+| gate | 3.1 | 3.1 | 3.4 |
+| loop | 38.1 | 36.1 | 41.1 |
+| logic (no corner) | 0.3 | | |
+| flow (no corner) | 12.1 | | |
 
 | tool | use |
 |---|---|
