@@ -454,8 +454,8 @@ The tuning curves of the 64 bands are shown below.
 
    DCO tuning curves of the 64 bands against the fine code, transistor DCO
    at tt_0p70v_25c, proportional bank off. The grey band is 5.0 to 6.5 GHz.
-   Drawn by tools/plots.py from the tt run of the dco bench in the CI run
-   of commit 4b8062d.
+   Drawn by tools/plots.py from the dco bench at tt in the whole CI run of
+   commit 9a3a5e8.
 
 The lock transient is shown below.
 
@@ -466,7 +466,8 @@ The lock transient is shown below.
    transistor hold run with lock preset and the spine switching, and the
    lower panel the settling run on the fitted model DCO and divider with
    ring noise on, with the cycle at which the logic asserts lock. Drawn by
-   tools/plots.py from the loop bench at tt in /tmp/mamspine/s5/loop/tt1.
+   tools/plots.py from the loop bench at tt in the whole CI run of commit
+   9a3a5e8.
 
 The phase noise by source is shown below.
 
@@ -476,7 +477,7 @@ The phase noise by source is shown below.
    Phase noise by source at 6.0 GHz (N = 24) at ss_0p665v_125c, free-running
    (upper) and in closed loop (lower), an estimate from the ring's impulse
    sensitivity and ``.noise`` of each block. Drawn by tools/plots.py from
-   the model bench at ss in /tmp/mamspine/s5/jitter/model_ss.
+   the model bench at ss in the whole CI run of commit 9a3a5e8.
 
 The jitter amplification of both spine modes against the clock is shown
 below.

@@ -108,13 +108,11 @@ loop by the model bench (design notes Random-jitter estimate).
 | flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1686 and 0.03614, 0.64242 and 0.02539 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
 | logic cells, area (um2) and power at 250 MHz, typical (mW) | 3988, 457, 0.7587 |  | flow bench, OpenROAD flow on asap7 |
 
-The tuning curves (doc/figures/dco_tuning.png) are drawn by tools/plots.py
-from the tt run of the dco bench of the CI run of 4b8062d, whose curves
-match those above within 0.2 %. The lock transient with the spine switching
-(doc/figures/lock_transient.png) is drawn from the loop bench at tt in
-/tmp/mamspine/s5/loop/tt1, and the phase noise by source
-(doc/figures/phase_noise.png) from the model bench at ss in
-/tmp/mamspine/s5/jitter/model_ss; each figure names its run. The doubled
+The tuning curves (doc/figures/dco_tuning.png), the lock transient with
+the spine switching (doc/figures/lock_transient.png) and the phase noise
+by source (doc/figures/phase_noise.png) are drawn by tools/plots.py from
+the dco bench at tt, the loop bench at tt and the model bench at ss of the
+whole CI run of commit 9a3a5e8, and each figure names its run. The doubled
 wire-load study is in the design notes Doubled wire loads.
 
 ## 3 Building and testing
