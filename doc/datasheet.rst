@@ -487,10 +487,9 @@ below.
 
    Peak jitter amplification of eight sinusoidal tones against the clock,
    far-end pair on and off, at the three corners (transistors). Drawn by
-   tools/spine_modes.py from the spine bench of the whole run of commit
-   9da702c (/tmp/mamspine/ci3/build/signoff/mamspineclock/spec/spine/CORNER)
-   and the nominal decks of both modes that it runs
-   (/tmp/mamspine/s7/modes/CORNER).
+   tools/spine_modes.py from the spine bench of the whole CI run of commit
+   9a3a5e8 and the nominal decks of both modes that it runs
+   (``make spine-modes``).
 
 8 Spine modes
 =============
@@ -501,8 +500,8 @@ is off and the spine is the plain tapered chain. The bit is set after
 reset (CONTROL_RESET), so the spine starts in the regenerating mode. The spine bench measures the jitter amplification of
 both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
 prints the largest gain of each run. The figures below come from the spine
-bench of the whole CI run of commit 9da702c, read from the command logs in
-/tmp/mamspine/ci3/build/signoff/mamspineclock/spec/spine/CORNER.
+bench of the whole CI run of commit 9a3a5e8, read from the command logs in
+its run folders build/signoff/mamspineclock/spec/spine/CORNER.
 
 The jitter amplification of both modes is given below (ps/ps).
 
@@ -571,9 +570,9 @@ power are not in these logs. Both modes' duty cycle, narrowest pulse,
 swing and power from nominal decks without mismatch are given in the
 design notes Spine, section 12.
 
-The two modes compare as follows in those nominal decks (tools/spine_modes.py,
-run folders /tmp/mamspine/s7/modes/CORNER). The far-end pair holds the
-far-end swing up where the line is slowest, by 23 to 37 mV at
+The two modes compare as follows in those nominal decks (``make
+spine-modes`` on the whole CI run of commit 9a3a5e8). The far-end pair
+holds the far-end swing up where the line is slowest, by 23 to 37 mV at
 ss_0p665v_125c, and changes it by 1 mV or less at ff_0p735v_m40c. It costs
 0.011 to 0.032 mW of spine supply power, 1.6 to 3.7 %. The receivers' duty
 cycles of the two modes differ by 0.20 % at most, and the narrowest

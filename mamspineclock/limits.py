@@ -157,11 +157,14 @@ def settings_text(settings):
     return " ".join("%s=%g" % item for item in sorted(settings.items())) or "none"
 
 
-def read_values(path, corners, rows, settings=None, not_a_number=NOT_A_NUMBER):
+def read_values(path, corners, rows, settings=None, not_a_number=NOT_A_NUMBER,
+                unjudged=False):
     """{(row, corner): value} of a values.csv run with exactly the settings given.
 
     Every line must name a row of the limits at a corner that judges it,
-    with a finite value in the row's unit.
+    with a finite value in the row's unit. With unjudged, a line of a row
+    at a corner that does not judge it is left out, as signoff sim writes
+    for every row of a bench run at a corner given to it.
     """
     path = Path(path)
     if not path.is_file():
@@ -190,6 +193,8 @@ def read_values(path, corners, rows, settings=None, not_a_number=NOT_A_NUMBER):
             raise InputError("%s line %d: run at '%s', expected settings %s"
                              % (path, number, where, settings_text(settings)))
         if not row.applies(corner):
+            if unjudged:
+                continue
             raise InputError("%s line %d: row %s is not judged at %s" % (path, number, name, corner))
 
         try:

@@ -159,6 +159,18 @@ def test_garbled_values_fail(tmp_path, limits, line, message):
         read_values(path, *limits)
 
 
+def test_unjudged_rows_left_out_only_when_asked(tmp_path, limits):
+    corners, rows = limits
+    path = write(tmp_path, "values.csv", HEADER + "power,%s,20,mW,schematic\n"
+                 "f_low,%s,4.5,GHz,schematic\n" % (SS, SS))
+    assert read_values(path, corners, rows, unjudged=True) == {("f_low", SS): 4.5}
+    with pytest.raises(InputError, match="row power is not judged at %s" % SS):
+        read_values(path, corners, rows)
+    garbled = write(tmp_path, "garbled.csv", HEADER + "power,%s,20,MHz,schematic\n" % TT)
+    with pytest.raises(InputError, match="unit 'MHz'"):
+        read_values(garbled, corners, rows, unjudged=True)
+
+
 def test_repeated_value_and_bad_header_fail(tmp_path, limits):
     line = "f_low,%s,4.6,GHz,schematic\n" % SS
     with pytest.raises(InputError, match="line 3: row f_low at %s given twice" % SS):

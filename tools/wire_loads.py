@@ -84,10 +84,10 @@ def read_setup(config=CONFIG):
 # Values
 # ---------------------------------------------------------------------------
 
-def read_values(path, setup, settings):
+def read_values(path, setup, settings, unjudged=False):
     # The study's shorter message for a value that is not a number is kept, since its tests match on it.
     return limits.read_values(path, setup.corners, setup.rows, settings,
-                              not_a_number="'{text}' is not a number")
+                              not_a_number="'{text}' is not a number", unjudged=unjudged)
 
 
 def changed_blocks(folder, root=ROOT):
@@ -156,7 +156,9 @@ def read_runs(root, runs, setup):
     doubled, empty = {}, []
     for bench, corner in runs:
         path = run_folder(root, bench, corner) / "spec" / "values.csv"
-        values = read_values(path, setup, {"wire": WIRE})
+        # A doubled run at one corner also prints rows that the limits judge
+        # elsewhere only (the loop bench's lock_typical and power at ss).
+        values = read_values(path, setup, {"wire": WIRE}, unjudged=True)
         stray = sorted({(name, where) for name, where in values
                         if where != corner or name not in bench_rows(setup, bench)})
         if stray:

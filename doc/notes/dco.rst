@@ -296,8 +296,8 @@ takes the curves at codes 0 and 511 and the bank at 5.0 and 6.5 GHz
 Each point of the tuning curves was a run of its own from the operating
 point, read over cycles 3 to 5 of the start, and the ring had not settled
 by then. The table below compares those readings with the mean period of
-cycles 15 to 40 of 40-cycle runs (scratch runs at tt, folder
-/tmp/mamspine/s5/cpu/exp4). The error at code 511 was of the other sign
+cycles 15 to 40 of 40-cycle runs (scratch runs of the dco bench's decks
+at tt, made for commit 1bd5fbe). The error at code 511 was of the other sign
 and about four times that at code 0, so the fine LSB of band 40 read
 0.8 % low and f_high read 0.16 % low.
 
@@ -348,8 +348,8 @@ third of that. The drift deck at 5.0 GHz sets the bench's wall time, and
 the bench runs two decks at once.
 
 The CPU of each part before and after is given below, with the figures of
-the same runs (signoff sim of the dco bench, run folders
-/tmp/mamspine/s5/cpu/runs/dco_CORNER against the CI run of 4b8062d). The
+the same runs (signoff sim of the dco bench at each corner, made for
+commit 1bd5fbe, against the CI run of 4b8062d). The
 bench prints the CPU of every ngspice process from its own wait4.
 
 .. list-table:: dco bench CPU (s) and figures, CI run of 4b8062d and this bench
@@ -441,7 +441,7 @@ The bench stays above 15 CPU minutes a corner. The drift deck alone took
 978 s at ff, and the 150 ns hold after the carry is about 750 of its 1050
 cycles. The hold needs reltol 3e-5. At 1e-4 the 25-cycle windows of the
 same hold wandered by up to 97 kHz at tt, and the drift read -46 +- 11 kHz
-(scratch run at tt, band 40, folder /tmp/mamspine/s5/cpu/exp3) against
+(scratch run at tt, band 40, made for commit 1bd5fbe) against
 16 +- 8 kHz at 3e-5 in the CI run. The 15 minutes can only be met with the
 drift measured outside this bench or over a shorter hold.
 

@@ -53,7 +53,9 @@ than 2 cycles between two gate events, or when the achieved request
 phases leave a gap wider than 1.5 phase steps.
 
 The results at the three corners are given in the following table (gate
-bench, transistors, run folders /tmp/mamspine/s7/gate/tt5, ss2 and ff2).
+bench, transistors, signoff sim at each corner, made for commit 27546a7).
+The pulse figures equal those of the whole CI run of commit 9a3a5e8, whose
+machine ran the decks about 2.3 times faster.
 
 ==============================================  ================  ================  ================
 figure                                          tt_0p70v_25c      ss_0p665v_125c    ff_0p735v_m40c
@@ -84,15 +86,14 @@ for the last rx_n low pulse before parking. Each event deck stayed under
 
 The first version fitted the period of a probe run from 0.3 to 3.4 ns and
 placed every request from there. In its tt_0p70v_25c run
-(/tmp/mamspine/s7/gate/dev0) the probe gave 154.16 ps and the event run
+(a development run made for commit 27546a7) the probe gave 154.16 ps and the event run
 154.43 ps, so over 576 cycles the requests drifted by up to half a cycle
 off their phases. The ring's period creeps up by about 0.3 % over the first
 4 ns while the bias settles. The probe now runs to 4.5 ns, requests inside
 it are placed on its own edges, and later ones use the period of its last
 nanosecond. With the decks sweeping from opposite ends, the widest gap in
-the sweep was 1.10 phase steps at tt_0p70v_25c (/tmp/mamspine/s7/gate/tt4)
-against 1.42 with the phases dealt out in turn
-(/tmp/mamspine/s7/gate/tt2).
+the sweep was 1.10 phase steps at tt_0p70v_25c against 1.42 with the
+phases dealt out in turn (gate bench runs made for commit 27546a7).
 
 3 Both clocks over the CPU budget
 =================================
@@ -106,7 +107,7 @@ from a gated burst. Only 6.5 GHz is kept, because there the synchroniser
 and the NAND pair have the shortest half period to settle in. The duty
 rows of the spine bench cover both clocks. The requests were brought to 4
 cycles apart. The latency from a request to the far end's change was then
-0.92 to 2.37 cycles at tt_0p70v_25c (/tmp/mamspine/s7/gate/tt5), which
+0.92 to 2.37 cycles at tt_0p70v_25c (gate bench), which
 leaves the far end steady for at least 2.5 cycles between two gate events.
 
 4 Latency of the complement read at the wrong level
@@ -115,7 +116,7 @@ leaves the far end steady for at least 2.5 cycles between two gate events.
 The first bench read the far end's latency at the falling edges of both
 receivers. rx_n parks high, so its last falling edge before parking is one
 cycle early, and the bench stopped on a far end steady for only 1.55
-cycles (/tmp/mamspine/s7/gate/tt2). The latency now looks for the edge
+cycles (gate bench run made for commit 27546a7). The latency now looks for the edge
 into and out of each output's own parked level.
 
 5 First event during the bias settling
@@ -124,7 +125,7 @@ into and out of each output's own parked level.
 With the first request at 0.7 ns the narrowest pulse at ss_0p665v_125c
 was the first rx_n low pulse after the first enable of each deck, 47.22 %
 against 48.2 to 48.6 % for the same pulse of later enables
-(/tmp/mamspine/s7/gate/ss1). The ring's duty was then 50.5 % against
+(gate bench at ss, made for commit 27546a7). The ring's duty was then 50.5 % against
 51.2 % once settled. The requests now start at 2.5 ns, where the ring's
 period and duty are within 0.1 % of their settled values.
 
@@ -135,7 +136,7 @@ The planted fault gate_enable_latch_phase swaps the clock pins of Xen3,
 which makes it transparent while inp is high, like Xen2. The enable then
 reaches the NAND pair a few latch delays after a rising inp edge, while
 the true output is high. The gate bench was run on a patched copy of the
-repository at tt_0p70v_25c (/tmp/mamspine/s7/gate/fault_tt). The first
+repository at tt_0p70v_25c (made for commit 27546a7). The first
 far-end pulse after each of the 32 enables was a runt at both receivers
 (64 runts), the last pulse before parking was 25.7 to 30.7 % of the
 period, and gate.min_pulse_pct was 0 against at least 40. The run took

@@ -205,8 +205,8 @@ and closed, from 10 kHz to 125 MHz.
 ---------
 
 The estimate was run by the model bench at the three corners, each on its
-own block fits, in the run folders /tmp/mamspine/s5/jitter/model_tt,
-model_ss and model_ff (``signoff sim signoff/mamspineclock.toml model``,
+own block fits, in runs made for commit 1bd5fbe
+(``signoff sim signoff/mamspineclock.toml model``,
 subfolder spec/model/CORNER). The figures by corner are given below. The
 loop figures of the last rows come from the same runs, whose noisy loop
 runs took the white frequency noise of the row ``noise_ps``.
@@ -339,9 +339,10 @@ stays well inside 5 ps even at the narrower bandwidth.
 
 Figure ``doc/figures/phase_noise.png`` shows the phase noise by source,
 free-running and closed, from ``phase_noise.csv`` of the ss_0p665v_125c run
-(model_ss), drawn by ``python3 tools/plots.py --noise
-/tmp/mamspine/s5/jitter/model_ss/spec/model/ss_0p665v_125c --label
-ss_0p665v_125c --out doc/figures``.
+(the ss run), drawn by ``python3 tools/plots.py --noise
+build/signoff/mamspineclock/spec/model/ss_0p665v_125c --out doc/figures``
+from the whole CI run of commit 9a3a5e8, whose model bench gives the same
+estimate.
 
 The loop bench's settling run, which does not run the estimate, takes
 ``blockfit.NOISE_RMS`` = 0.518 ps, the figure of the slow corner's run.
@@ -355,8 +356,8 @@ checked with them (the notes Loop logic, section 4).
 
 The kicks were checked once for linearity by the model bench's jitter scope
 (``MODEL_SCOPE=jitter``, which runs the estimate alone on a saved fit and
-repeats the kick run at twice the charge) at tt_0p70v_25c, run folder
-/tmp/mamspine/s5/jitter/dev4, on the fit of build/runs/model_tt_0p70v_25c.
+repeats the kick run at twice the charge) at tt_0p70v_25c, a scratch run
+made for commit 1bd5fbe on the model bench's tt fit.
 That run took one kick every 6 cycles, with 3 edges before and after and 4
 kicks on the code driver, and otherwise the settings of section 1. The
 change of each node's rms sensitivity between the two kick sizes is given
@@ -396,8 +397,8 @@ below.
 Every node is linear within 3 % except the code driver's gate, whose
 sensitivity is below the kick measurement's resolution (its fit residual is
 2.4 times its rms) and whose share of the jitter is under 0.01 %. At 1 fC,
-vbp had read 15 % more a coulomb at 2 fC (run folder
-/tmp/mamspine/s5/jitter/dev1, reltol 1e-5), so its kick is 0.25 fC.
+vbp had read 15 % more a coulomb at 2 fC (scratch run made for commit
+1bd5fbe, reltol 1e-5), so its kick is 0.25 fC.
 
 The fit of a ring node to two harmonics from 7 kicks depends on where the
 kicks fall. Between runs with different kick phases the rms sensitivity of

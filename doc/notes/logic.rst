@@ -99,7 +99,7 @@ restart, en_req, regen_req, lock and cal_fail out.
 
 After reset, or a reload strobe, the sequencer runs the steps below. The
 cycles are reference cycles of the logic bench's run cold_tt_n26 with start
-phase 2 (section 8, run folder /tmp/mamspine/s7/logic/attempt2), counted
+phase 2 (logic bench made for commit d03cfcb, section 9.8, attempt 2), counted
 from the release of reset, which includes three cycles of register writes.
 
 .. list-table::
@@ -313,7 +313,7 @@ files of section 8: a cold start at each corner and N from 20 to 26,
 followed by 10\ :sup:`6` locked cycles with the run lengths recorded. The
 tail of the run-length distribution is exponential, and a fit to the runs
 of 20 and more extrapolates it. The worst N of each corner is given below
-(run folder /tmp/mamspine/s5/jitter/stats_after).
+(``python3 benches/logic.py --statistics``, made for commit 1bd5fbe).
 
 .. list-table::
    :header-rows: 1
@@ -346,8 +346,8 @@ of 20 and more extrapolates it. The worst N of each corner is given below
 At ff the statistics stopped at N = 20, because fewer than three run lengths
 of 20 and more occurred five times or more in 10\ :sup:`6` cycles, so no
 tail could be fitted there and that check did not run. The logic bench's
-noisy_hold_ff held 100340 cycles with no loss of lock and a longest run of 24
-(run folder /tmp/mamspine/s7/logic/attempt2).
+noisy_hold_ff held 100356 cycles with no loss of lock and a longest run of 28
+(logic bench of commit 7fbb58d, section 8).
 With less noise the proportional cell holds the phase closer, and the runs
 are shorter than with the plan's figure, whose worst corner gave 4.5e-6
 expected trips of the limit of 128 in 10\ :sup:`5` cycles and refused
@@ -799,8 +799,8 @@ band 63, and the correction landed on band 62 instead of 61. The model
 gives a count error of 11.6 at band 63, and the walk needs 11.2 for the
 second band, while the 128-cycle count read whole counts, so the target
 lay within one count of the rounding point between the two bands. The part
-still locked, on band 62, at 2.77 us (logic bench, run folder
-/tmp/mamspine/s7/logic/base, 82 of 83 cases passed).
+still locked, on band 62, at 2.77 us (logic bench before the change, made
+for commit d03cfcb, 82 of 83 cases passed).
 
 The fix was made in two attempts, both in the band search of the
 sequencer, and both are listed below.
@@ -811,17 +811,17 @@ sequencer, and both are listed below.
    * - attempt
      - change
      - cases
-     - run folder
+     - run
    * - attempt 1
      - last search window 256 cycles, counted in two halves of 128, with the
        remainder in the table's unit; decision of bit 0 left to the walk
      - 83 of 83 pass, but the out_of_range low cases hold band 1 in cal_fail
        instead of band 0
-     - /tmp/mamspine/s7/logic/attempt1
+     - logic bench made for commit d03cfcb
    * - attempt 2
      - as attempt 1, with the decision of bit 0 taken from the 256-cycle count
      - 83 of 83 pass, out_of_range cases hold band 0 and 63 as before
-     - /tmp/mamspine/s7/logic/attempt2
+     - logic bench of commit d03cfcb
 
 Attempt 1 doubles the resolution of the count that the walk uses. At band
 63 the error of 23.3 counts in 256 cycles reads 23 or 24 against a
@@ -833,15 +833,15 @@ accepts but which changes the held codes. Attempt 2 restores that decision
 and is kept.
 
 The same 2-count slip was also run with 40 other seeds and start phases at
-each of the five residuals, through the harness of each run folder
-(results in /tmp/mamspine/s7/logic/probe). Before the change the slip moved
+each of the five residuals, through the harness of each attempt
+(runs made for commit d03cfcb). Before the change the slip moved
 the last window up in 40 runs, and 29 of them corrected to another band
 than the unforced run. With attempt 2 it moved the last window up in 80
 runs, and none did.
 
 The search takes 128 cycles more, 424 instead of 296. The worst lock time
 of each group of cases that runs the band search is given below, before
-(run folder /tmp/mamspine/s7/logic/base) and after (attempt 2).
+(logic bench made for commit d03cfcb) and after (attempt 2).
 
 .. list-table::
    :header-rows: 1

@@ -327,8 +327,8 @@ DCO period by the cell and the fine code, and the code-line edges at each
 REF edge.
 
 The bench was run once with the spine switching, ``signoff sim
-signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, run folder
-``/tmp/mamspine/s5/loop/tt1/spec/loop/tt_0p70v_25c``, with the blocks and
+signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, made for commit
+1bd5fbe, with the blocks and
 fit of the working tree at the time (preset band 49, integrator 69805,
 calibrated to 70792). Its figures are listed below. ss and ff have not been
 run with the spine switching. The lock transient
@@ -456,8 +456,8 @@ the DCO's prop3 to prop0 pins to ground in the transistor deck that
 into their bridges and code lines. The behavioural DCO of the model runs
 and the dco bench deck of the fit keep the working bank, so the fit and the
 model are those of a clean run. The bench was run in the copy with
-``signoff sim signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, run
-folder ``/tmp/mamspine/deadcell/run``. Its figures are compared below with
+``signoff sim signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, made
+for commit 56155cb. Its figures are compared below with
 the clean run at the same corner (``build/runs/loop_tt_0p70v_25c``).
 
 .. list-table::
@@ -624,8 +624,8 @@ The cost of the switching spine was measured on slices of the tt hold deck
 of the CI run of commit 4b8062d (its run folder
 ``build/signoff/mamspineclock/spec/loop/tt_0p70v_25c/hold``), with the
 logic of bit 7 compiled in and the run cut to 8 cycles (36 ns). Each slice
-ran in its own ngspice process, three at a time beside other benches, run
-folders ``/tmp/mamspine/s5/loop/dev/NAME``. The slices are compared below.
+ran in its own ngspice process, three at a time beside other benches,
+made for commit 1bd5fbe. The slices are compared below by NAME.
 
 .. list-table::
    :header-rows: 1
@@ -1245,8 +1245,9 @@ of each run of rows at one printed time for the loop deck's waveforms
 (``read_wrdata(..., merge_repeats=True)``), and a time that goes back
 still fails. Read again with that reader, the run's far-end file gives
 1049 rising and 1050 falling far-end edges against 1066 DCO edges. The
-doubled run itself was not repeated, so the wire-load table has no loop
-figure at ss.
+doubled run at ss was repeated on commit 9a3a5e8 and completed. It
+locked, but its step run was not in lock at the step, so it printed no
+agreement (design notes Doubled wire loads).
 
 8.22 Model agreement at tt moved with the start phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1254,7 +1255,7 @@ figure at ss.
 The whole CI run of commit 633d5af gave loop.model_step_error_pct =
 26.44 % at tt_0p70v_25c against at most 20 % (5.95 % at ss and 0.51 % at
 ff), where the loop bench at tt a few hours earlier, before the splitter
-and receiver were skewed for duty (/tmp/mamspine/s5/loop/tt1), gave
+and receiver were skewed for duty (made for commit 1bd5fbe), gave
 15.64 %. The transistor step runs of the two agree within 0.03 ps in every
 cycle up to cycle 24, and their corrections are 10.47 and 10.44 ps. The
 model's correction moved from 12.08 to 13.24 ps. The model step run starts
@@ -1292,12 +1293,12 @@ commit 9da702c, the first with the scan, printed the same three figures.
 The whole CI run was over its time, and the transistor runs are most of
 it, so a 2 ps cap on the time step of the transistor runs was tried. Frozen
 six-cycle runs of the calibrate decks of the CI run of 9da702c, rerun with
-only the cap changed (folders /tmp/mamspine/s7/cal2_CORNER), took 200 and
+only the cap changed (made for commit 93fa2bb), took 200 and
 205 CPU s at ss and tt against 265 and 280 s. Their FB offset grew by a
 constant 1.53 ps a cycle more at ss and 1.49 ps more at tt (a frequency
 error of about 380 ppm), and after that offset was taken off, the creep of
 the first cycles matched the 1 ps runs within 0.05 ps. The whole loop
-bench at ss with the 2 ps cap (folder /tmp/mamspine/s7/val2ps/ss) then
+bench at ss with the 2 ps cap (made for commit 93fa2bb) then
 took 1198 and 1182 CPU s for the hold and step runs against 1509 and 1573
 s, but the hold run settled only at cycle 18 against cycle 5, held one
 limit-cycle period, and the step run made one decision from cycle 3 to the

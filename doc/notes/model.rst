@@ -424,8 +424,8 @@ The block measurements have since been cut as listed below (section 9.9).
 
 The table below gives the CPU seconds of the block measurements before
 and after, the latter from MODEL_SCOPE=blocks runs of the model bench on
-the shared machine (signoff sim, run folders
-/tmp/mamspine/s5/cpu/runs/model_CORNER).
+the shared machine (signoff sim at each corner, made for commit
+1bd5fbe).
 
 .. list-table:: Block measurements, CPU seconds
    :header-rows: 1
@@ -613,16 +613,15 @@ over cycles 15 to 40 of a 40-cycle run, and code 0 read 0.024 ps shorter
 (DCO and bias design notes, section 15).
 The curves now run as one transient a band, and codes 256 and 511 are read
 after a code change, within 0.02 ps of the settled period. Code 0 is read
-from the start as before. In the MODEL_SCOPE=blocks run at tt (run folder
-/tmp/mamspine/s5/cpu/runs/model_tt) the fitted a of every band moved by at
+from the start as before. In the MODEL_SCOPE=blocks run at tt (made for
+commit 1bd5fbe) the fitted a of every band moved by at
 most 0.020 ps (0.012 ps rms) from the case file of the CI run, b by at most
 0.99 % (0.46 % rms), the fine LSB of bands 40 to 49 by 0.36 to 0.73 %, and
 the bank unit over the fine slope from 0.10306 to 0.10279, against a
 resolution of 2 to 5 % a band. The divider, detector and reference buffer
-figures did not move in any printed digit. At ff (run folder
-/tmp/mamspine/s5/cpu/runs/model_ff) a moved by at most 0.011 ps, b by at
+figures did not move in any printed digit. At ff a moved by at most 0.011 ps, b by at
 most 0.61 %, and the unit over the fine slope from 0.09731 to 0.09803. At
-ss (run folder /tmp/mamspine/s5/cpu/runs/model_ss) a moved by at most
+ss a moved by at most
 0.036 ps, b by at most 2.3 % (0.94 % rms), and the unit over the fine
 slope from 0.10738 to 0.10572, against a resolution of 17 to 19 % a band.
 
@@ -632,7 +631,7 @@ needs its start-up, two cycles of each of three codes and a settling cycle
 after each change.
 
 The loop runs of section 3 on that fit (run outside signoff with two
-workers, folder /tmp/mamspine/s5/cpu/runs/loops_tt) gave the figures
+workers, made for commit 1bd5fbe) gave the figures
 below. The bandwidth at N = 23 moved by 8 %, inside the 12 % by which two
 noise seeds of one tone differed (section 9.7), and the worst lock time
 moved by 16 reference cycles with the same worst N and phase. The loop
@@ -665,8 +664,8 @@ runs were not repeated at ss or ff.
 
 A planted fault reruns the model bench at all three corners after the rest
 of CI, so the bench was cut from the 1136, 1032 and 1296 CPU s of the whole
-CI run of 9da702c at tt, ss and ff (run folders
-/tmp/mamspine/ci3/build/signoff/mamspineclock/spec/model/CORNER). Two thirds
+CI run of 9da702c at tt, ss and ff (its run folders
+build/signoff/mamspineclock/spec/model/CORNER). Two thirds
 of the block measurements were the 64 tuning-curve runs. The cuts change no
 limit or definition of ``lock_time_us``, ``track_bw_mhz`` or ``rj_rms_ps``,
 and every limit is still a count of runs, codes or cycles.
@@ -785,8 +784,8 @@ defaults.
 ~~~~~~~~~~~~~~~~~~~~~
 
 The following table compares the whole CI run of 9da702c with the model
-bench as it now stands, run by signoff one corner at a time (run folders
-/tmp/mamspine/s7/model/tt1, ss1 and ff1). The two runs differ in their logic,
+bench as it now stands, run by signoff one corner at a time (made for
+commit 0336071). The two runs differ in their logic,
 because the band search took a 256-cycle last window after 9da702c, which
 starts tracking about 128 reference cycles later. Other long runs shared the
 eight cores during the new runs, and the same deck cost up to 70 % more CPU
@@ -914,15 +913,14 @@ used.
 ~~~~~~~~~~~~~~~~~~
 
 The planted fault wires the gates of the bank's bit-3 and bit-2 switches
-to the hold rail, so that 12 of the 15 units never switch. At tt (run
-folder /tmp/mamspine/s7/model/fault2_tt, in a patched copy of the
-repository) the bank's unit ratio read 0.0195 against 0.1027, one cold
+to the hold rail, so that 12 of the 15 units never switch. At tt (in a
+patched copy of the repository, made for commit 0336071) the bank's unit ratio read 0.0195 against 0.1027, one cold
 start (N = 21, 240 deg) ended out of lock in band 40 instead of 42, and
 ``lock_time_us`` read 4.004 against the 4.0 us limit. The other 20 cold
 starts locked by 2.89 us. ``track_bw_mhz`` read 4.06 and ``rj_rms_ps``
 3.06, both inside their limits. The fault was not run at ss or ff.
 
-A first fault wired the bit-3 gate alone (run folder
-/tmp/mamspine/s7/model/fault_tt). Its unit ratio read 0.0471, and the
+A first fault wired the bit-3 gate alone (made for commit 0336071). Its
+unit ratio read 0.0471, and the
 loop still locked by 3.65 us, with a bandwidth of 6.02 MHz and a random
 jitter of 0.93 ps, so no row failed and the fault was widened to two bits.

@@ -172,8 +172,7 @@ at the band nearest 6.5 GHz and gives one device at a time a delvtrand of
 +10 mV, with no offset anywhere else. Each run is 1.912 ns long, and the
 duty cycle is the mean over the whole cycles after 800 ps (six at
 6.49 GHz). The run was made at tt_0p70v_25c on band 49 (6.491 GHz) before
-any circuit change, in /tmp/mamspine/s5/duty/budget_tt, which holds
-budget.csv. Its 112 runs (one without offsets and 111 devices) took 10.2
+any circuit change, for commit 1bd5fbe, and wrote budget.csv. Its 112 runs (one without offsets and 111 devices) took 10.2
 to 14.8 CPU seconds each and 1403 CPU seconds in all. The 5.0 GHz half
 of the study was not run.
 
@@ -277,7 +276,7 @@ differential, because the far-end pair shares only part of each edge
 between the lines.
 
 The 20 seeds of the spine bench at the same corner, before any change
-(/tmp/mamspine/s5/duty/base_tt), spread by a standard deviation of
+(made for commit 1bd5fbe), spread by a standard deviation of
 0.86 % at rx_p and 0.79 % at rx_n at 6.5 GHz, and 0.74 % and 0.67 % at
 5.0 GHz, below the 1.30 % that the budget gives for an unbounded set of
 draws. The sum of each seed's offsets weighted by the table predicts its
@@ -288,8 +287,7 @@ systematic part (rx_p 1.08 % high and rx_n 1.70 % low) was added to a
 random part of up to 2.1 % at tt.
 
 The same one-device runs on the nine ring and output-row devices at
-ss_0p665v_125c (scratch runs in /tmp/mamspine/s5/duty/tune/dcobud/ss,
-bands 56 and 61) gave 0.24 to 0.64 % each (0.05 to 0.07 % for the
+ss_0p665v_125c (scratch runs made for commit 1bd5fbe, bands 56 and 61) gave 0.24 to 0.64 % each (0.05 to 0.07 % for the
 header), and about 15 % more at the line than at the DCO output at 6.5
 GHz, because the slower stages at ss stretch a duty error on its way.
 Weighted by the 20 seeds, the DCO's share alone moves rx_p between -1.03
@@ -302,8 +300,8 @@ about 0.6 % of 50 % there.
 
 The ring and the output row of the DCO cannot be changed, so the fix was
 taken downstream on the part that does not depend on the seed. Without
-offsets (scratch runs in /tmp/mamspine/s5/duty/tune/base and the budget
-run above) the DCO output was high for 50.8 to 51.7 % of the period at
+offsets (scratch runs made for commit 1bd5fbe and the budget run
+above) the DCO output was high for 50.8 to 51.7 % of the period at
 the three corners, and the line differential reached the far end at 48.2
 to 48.7 %. The receivers added their own part, which follows the corner:
 the sum of the two receiver duty cycles was 99.4 % at tt_0p70v_25c and
@@ -316,7 +314,7 @@ which ends the high time of the true output and the low time of the
 complement earlier. In the receiver the pmos went from 16 to 15 fins,
 which shortens the receiver's high time most at ss_0p665v_125c. The
 sizes were chosen from scratch runs without offsets at the three corners
-and both bands (/tmp/mamspine/s5/duty/tune, variants A to I). A stronger
+and both bands (variants A to I, made for commit 1bd5fbe). A stronger
 skew (Nmp2 also at 3 fins and Nmn4 at 3) put the line at 51.7 % at
 ss_0p665v_125c and 6.5 GHz, and a far-end pair of 24 fins moved the
 nominal duty cycles by less than 0.2 %.
@@ -326,16 +324,16 @@ every corner. Its figures are given below, with those of the CI run of
 commit 4b8062d before the change.
 
 ==============  ==============  ==============  ==============  ========  ========  ===========================
-corner          duty, before    duty, after     line, after     JA regen  JA plain  run folder
+corner          duty, before    duty, after     line, after     JA regen  JA plain  run
 ==============  ==============  ==============  ==============  ========  ========  ===========================
-tt_0p70v_25c    46.06 to 53.19  47.19 to 51.95  47.70 to 50.85  1.007     1.012     /tmp/mamspine/s5/duty/a1_tt
-ss_0p665v_125c  46.11 to 55.15  47.49 to 52.82  47.78 to 52.27  1.057     1.062     /tmp/mamspine/s5/duty/a1_ss
-ff_0p735v_m40c  46.04 to 53.16  47.11 to 52.23  47.50 to 49.96  1.004     1.003     /tmp/mamspine/s5/duty/a1_ff
+tt_0p70v_25c    46.06 to 53.19  47.19 to 51.95  47.70 to 50.85  1.007     1.012     spine bench, 1bd5fbe
+ss_0p665v_125c  46.11 to 55.15  47.49 to 52.82  47.78 to 52.27  1.057     1.062     spine bench, 1bd5fbe
+ff_0p735v_m40c  46.04 to 53.16  47.11 to 52.23  47.50 to 49.96  1.004     1.003     spine bench, 1bd5fbe
 ==============  ==============  ==============  ==============  ========  ========  ===========================
 
 The spine power at 6.5 GHz was 0.925, 0.896 and 0.914 mW at tt, ss and
 ff, against 0.925 mW at tt before, and each bench took 705, 675 and 729
-CPU seconds against 729 at tt before (/tmp/mamspine/s5/duty/base_tt).
+CPU seconds against 729 at tt before.
 The bench's edge checks passed at every corner (one fall between each
 pair of rises at both receivers, and the expected number of edges in
 every jitter window), so the far-end pulses are clean. The margins are small:
@@ -346,8 +344,8 @@ against 0.85 % at tt, so that corner leaves almost no room for a
 systematic error.
 
 At the crossing of slow devices, 0.665 V, -40 C and passives at +20 %
-(ss_0p665v_125c with temp=-40, rscale and cscale at 1.2,
-/tmp/mamspine/s5/duty/a1_x_ss_m40c) the far-end duty spanned 46.10 to
+(ss_0p665v_125c with temp=-40, rscale and cscale at 1.2, made for commit
+1bd5fbe) the far-end duty spanned 46.10 to
 52.11 %, so the lower limit was missed by 0.90 %. There the splitter skew
 put the line differential at 51.1 % on average at 6.5 GHz, and the two
 receivers summed to 98.5 %, so both corrections pushed rx_p low
@@ -355,8 +353,8 @@ together. JA was 1.035 with the pair on and 1.043 with it off, and the
 spine power 0.887 mW.
 
 At the crossing of fast devices, 0.665 V, 125 C and passives at -20 %
-(ff_0p735v_m40c with vdd=0.665, temp=125, rscale and cscale at 0.8,
-/tmp/mamspine/s5/duty/a1_x_ff_0p665v_125c) the far-end duty spanned 46.30
+(ff_0p735v_m40c with vdd=0.665, temp=125, rscale and cscale at 0.8, made
+for commit 1bd5fbe) the far-end duty spanned 46.30
 to 53.49 %, missing both limits by up to 0.70 %. The line differential
 averaged 48.3 % at 5.0 GHz and 48.8 % at 6.5 GHz, so there the splitter
 skew was too weak. JA was 1.001 with the pair on and 1.002 with it off,
@@ -399,8 +397,8 @@ The swing at x was about 0.0 to 0.62 V at tt_0p70v_25c. Rf with the
 capacitance on x gives a time constant of at least 0.24 ns. At
 tt_0p70v_25c the mean of x over each period reached 0.187 V in the second
 period of the 6.5 GHz duty deck, came within 5 mV of its final 0.325 V at
-771 ps and settled at 1.2 ns (scratch run without offsets, band 49,
-/tmp/mamspine/s5/duty2/tune/a2chk). The start-up was not measured at the
+771 ps and settled at 1.2 ns (scratch run without offsets, band 49, made
+for commit 4d2adfc). The start-up was not measured at the
 other corners. With the new stage the DCO ran 0.1 to 0.2 % slower at
 ss_0p665v_125c (5.068 and 6.451 GHz against 5.077 and 6.458 GHz in attempt
 1) and within 0.04 % of attempt 1 at tt_0p70v_25c, so the stage loads the
@@ -412,8 +410,8 @@ input.
 
 The stage was sized in scratch runs of the duty deck without offsets at
 the three corners and the two crossings of section 10, with bands taken
-from attempt 1's bench runs (folders under /tmp/mamspine/s5/duty2/tune,
-one for each variant). The variants and what they showed are given below.
+from attempt 1's bench runs (one run for each variant, made for commit
+4d2adfc). The variants and what they showed are given below.
 
 =======  ==========================================  ==============================================
 variant  input stage                                 result
@@ -448,14 +446,14 @@ point, which sits lower against vdd/2 at ss_0p665v_125c than at
 ff_0p735v_m40c.
 
 Scratch runs of 20 seeds at 6.5 GHz showed the random part. With the
-strongest correction (v8, /tmp/mamspine/s5/duty2/tune/v8s) the standard
+strongest correction (v8) the standard
 deviation of rx_p was 0.94 % at tt_0p70v_25c and 1.52 % at ss_0p665v_125c,
 against 0.85 % and 1.32 % in attempt 1's bench runs. A fit of each seed's
 line duty cycle to the offsets of Nip and Nin and to the DCO output's duty
 cycle gave 0.4 to 0.7 % for 10 mV on Nip or Nin, and the two devices alone
 spread the line by 0.61 % at tt_0p70v_25c and 0.91 % at ss_0p665v_125c,
 while the DCO's share fell to almost nothing. With half the correction
-(v10, /tmp/mamspine/s5/duty2/tune/v10s) rx_p spread by 1.37 % at
+(v10) rx_p spread by 1.37 % at
 ss_0p665v_125c.
 
 11.2 Results
@@ -465,11 +463,11 @@ The spine bench with 20 seeds at 5.0 and 6.5 GHz gave the figures below
 for v11. Attempt 1's figures from section 10 are given beside them.
 
 ==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
-corner          duty, attempt 1     duty, attempt 2     line            JA regen  JA plain  power mW  CPU s     run folder
+corner          duty, attempt 1     duty, attempt 2     line            JA regen  JA plain  power mW  CPU s     run
 ==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
-tt_0p70v_25c    47.19 to 51.95      46.70 to 52.14      50.02 to 52.81  1.001     1.004     0.935     695       /tmp/mamspine/s5/duty2/a2_tt
-ss_0p665v_125c  47.49 to 52.82      47.34 to 53.19      48.76 to 52.95  1.048     1.054     0.905     698       /tmp/mamspine/s5/duty2/a2_ss
-ff_0p735v_m40c  47.11 to 52.23      46.65 to 52.05      50.73 to 52.84  1.001     1.001     0.927     720       /tmp/mamspine/s5/duty2/a2_ff
+tt_0p70v_25c    47.19 to 51.95      46.70 to 52.14      50.02 to 52.81  1.001     1.004     0.935     695       spine bench, 4d2adfc
+ss_0p665v_125c  47.49 to 52.82      47.34 to 53.19      48.76 to 52.95  1.048     1.054     0.905     698       spine bench, 4d2adfc
+ff_0p735v_m40c  47.11 to 52.23      46.65 to 52.05      50.73 to 52.84  1.001     1.001     0.927     720       spine bench, 4d2adfc
 ==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
 
 Attempt 2 missed one row at each corner, by 0.30 % at tt_0p70v_25c (lower
@@ -504,8 +502,7 @@ and line spreads of v8).
 
 Attempt 2 was worse than attempt 1 at all three corners, so attempt 1's
 block files were restored unchanged and attempt 1 remains the design.
-Attempt 2's block files are kept with its runs in
-/tmp/mamspine/s5/duty2/a2blocks. The two crossings were run for attempt 2
+Attempt 2 was not adopted, and its block files were not committed. The two crossings were run for attempt 2
 only without offsets (the table in 11.1), not with the bench's 20 seeds,
 and they stay listed as missed.
 
@@ -518,7 +515,7 @@ synchroniser takes from regen_req, so the spine runs either regenerating
 compared at 5.0, 5.5, 6.0 and 6.5 GHz at the three corners.
 
 Jitter amplification is that of the spine bench in the whole CI run of
-commit 9da702c, in which eight sinusoidal tones of 0.5 ps are put on a
+commit 9a3a5e8 (equal to that of 9da702c), in which eight sinusoidal tones of 0.5 ps are put on a
 source behind the stand-in for the DCO output stage and the largest of the
 eight gains is printed. The other figures come from nominal decks without
 mismatch that ``make spine-modes`` builds from the spine bench's own duty
@@ -608,11 +605,14 @@ clocks without mismatch. The far-end duty cycle under mismatch was run
 with the pair on only (section 10), and the pulses at gating and mode
 changes are not part of these runs.
 
-The mode decks and band probes are in /tmp/mamspine/s7/modes/CORNER, and
-the jitter amplification is read from
-/tmp/mamspine/ci3/build/signoff/mamspineclock/spec/spine/CORNER/command.log.
-The figures are written with the command that made them to
-doc/notes/spine_modes.csv, and doc/figures/spine_modes.png plots the
-jitter amplification of both modes against the clock at the three
-corners. The 24 mode decks took 11.7 to 21.5 CPU seconds each, 393 in
-all, and the 18 band probes 4.6 to 7.0 CPU seconds each, 104 in all.
+The mode decks and band probes were run by ``make spine-modes`` in a clone
+of commit 9a3a5e8 beside its whole CI run, into build/spine_modes/CORNER,
+and the jitter amplification is read from that run's
+build/signoff/mamspineclock/spec/spine/CORNER/command.log. The figures are
+written with the command that made them to doc/notes/spine_modes.csv, and
+doc/figures/spine_modes.png plots the jitter amplification of both modes
+against the clock at the three corners. The figures equal those of the
+earlier run on the whole run of commit 9da702c. The 24 mode decks took
+5.5 to 12.5 CPU seconds each, 186 in all, and the 18 band probes 2.3 to
+4.7 CPU seconds each, 61 in all, on a machine whose transistor loop deck
+ran at 4.7 to 5.8 CPU seconds a simulated nanosecond.

@@ -144,7 +144,7 @@ and exited 0.
 `make dco-corners` runs the dco bench at the slow and fast corners,
 `make crossings` runs the block benches once at the four crossings of
 supply, temperature and passives (design notes Crossings), and
-`make wire-loads` reruns the dco, spine, model and loop benches with every
+`make wire-loads` reruns the dco, spine, gate, model and loop benches with every
 wire load doubled and writes the table of the design notes Doubled wire
 loads from them and a whole run's figures, all outside CI.
 
