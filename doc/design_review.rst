@@ -450,8 +450,10 @@ severity, what has been done and the test or run that covers it.
      - The README, datasheet, review table and notes name figures from
        three different runs and scratch folders.
      - medium
-     - Every figure from the last whole run, named by its commit. Done
-       only for the figures that changed since, not yet for all.
+     - Every figure from the last whole run, named by its commit. The
+       README, datasheet, performance table, plots, spine modes and
+       wire-load study now come from one whole run and no document names a
+       scratch folder, but the design notes keep earlier runs' figures.
      - the datasheet's tables naming one commit (to come, listed as
        records_one_run).
    * - M14
