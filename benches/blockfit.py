@@ -20,8 +20,8 @@ from mamspineclock import dcofit, measure, spice, waveform  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
 
 BANDS         = 64
-FINE_MIDDLE   = 256
-CURVE_CODES   = (0, 256, 511)
+FINE_MIDDLE   = dcofit.MID_CODE
+CURVE_CODES   = (0, dcofit.MID_CODE, dcofit.FINE_CODES - 1)
 CURVE_SETTLE  = 2
 CURVE_CYCLES  = 2
 STEP_SETTLE   = 1
@@ -551,13 +551,13 @@ def measure_curves(corner, bands=range(BANDS), codes=CURVE_CODES):
 
 # The low band bits' step grows with the ring's speed, because each open
 # unit still loads the ring through its 10 kOhm hold resistor, so plain
-# superposition of single bits misses by up to 323 LSB. Chunk ends are
+# superposition of single bits misses by up to 646 LSB. Chunk ends are
 # measured instead, and the inner bands of one chunk near 5.75 GHz.
 CHUNK_SIZE       = 8
 TOP_BAND         = BANDS - 1
 ANCHOR_TARGET    = 5.75e9
 CHECK_TARGETS    = (5.0e9, 6.5e9)
-RULE_LIMIT_LSB   = 64.0
+RULE_LIMIT_LSB   = 128.0
 RULE_LIMIT_PCT   = 4.0
 
 
@@ -729,8 +729,10 @@ def bank_targets_bands(fits, targets=BANK_TARGETS):
 # Fitted model
 # ---------------------------------------------------------------------------
 
+BANK_BITS   = 4
 FIT_SCALARS = ("divider_ps", "balance_ps", "decision_ps", "window_ps", "refbuf_ps",
-               "refbuf_duty_pct", "start_cycles", "noise_ps", "unit_ratio")
+               "refbuf_duty_pct", "start_cycles", "noise_ps", "unit_ratio") + tuple(
+    "bank_weight_%d" % bit for bit in range(BANK_BITS))
 
 
 @dataclass
@@ -738,7 +740,9 @@ class ModelFit:
     """Every figure that the behavioural loop takes from the block runs.
 
     Periods and delays are in seconds. The DCO period at band b, fine code
-    c and bank code s is a[b] + b[b] c - unit[b] s.
+    c and bank code s is a[b] + b[b] c - unit[b] w(s), where w(s) sums the
+    measured weights (in units) of the bits set in s. bank arguments below
+    are in units, so a cell toggling between 0 and s centres on w(s)/2.
     """
     corner: str
     a: list
@@ -753,6 +757,7 @@ class ModelFit:
     start_cycles: int
     noise: float = NOISE_RMS
     unit_ratio: float = 0.0
+    weights: list = field(default_factory=lambda: [float(1 << bit) for bit in range(BANK_BITS)])
     run: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -769,6 +774,15 @@ class ModelFit:
                 raise CheckError("%s is not a number" % name)
         if self.start_cycles < 1:
             raise CheckError("start count must be at least one cycle")
+        if len(self.weights) != BANK_BITS or not all(math.isfinite(w) and w >= 0 for w in self.weights):
+            raise CheckError("need %d finite, non-negative bank bit weights" % BANK_BITS)
+
+    def bank_units(self, code):
+        """Units of bank code code, from the weights of its bits."""
+        code = int(code)
+        if not 0 <= code < 1 << BANK_BITS:
+            raise CheckError("bank code %d out of range" % code)
+        return sum(weight for bit, weight in enumerate(self.weights) if code >> bit & 1)
 
     def period(self, band, fine, bank=0.0):
         return self.a[band] + self.b[band] * fine - self.unit[band] * bank
@@ -802,6 +816,7 @@ class ModelFit:
         values = []
         for prefix, table in (("a", self.a), ("b", self.b), ("u", self.unit)):
             values += ["%s_%02d=%.9e" % (prefix, band, value) for band, value in enumerate(table)]
+        values += ["w_%d=%.6f" % (bit, weight) for bit, weight in enumerate(self.weights)]
         values += ["%s=%s" % (key, value) for key, value in extra.items()]
         lines = [".model %s dco" % name]
         for start in range(0, len(values), 4):
@@ -815,7 +830,8 @@ class ModelFit:
                 "decision_ps": self.decision * 1e12, "window_ps": self.window * 1e12,
                 "refbuf_ps": self.refbuf * 1e12, "refbuf_duty_pct": self.refbuf_duty,
                 "start_cycles": self.start_cycles, "noise_ps": self.noise * 1e12,
-                "unit_ratio": self.unit_ratio}
+                "unit_ratio": self.unit_ratio,
+                **{"bank_weight_%d" % bit: weight for bit, weight in enumerate(self.weights)}}
 
     def write_csv(self, path):
         with open(path, "w", newline="") as handle:
@@ -890,7 +906,8 @@ class ModelFit:
                    decision=scalars["decision_ps"] * 1e-12, window=scalars["window_ps"] * 1e-12,
                    refbuf=scalars["refbuf_ps"] * 1e-12, refbuf_duty=scalars["refbuf_duty_pct"],
                    start_cycles=int(round(scalars["start_cycles"])),
-                   noise=scalars["noise_ps"] * 1e-12, unit_ratio=scalars["unit_ratio"], run=run)
+                   noise=scalars["noise_ps"] * 1e-12, unit_ratio=scalars["unit_ratio"],
+                   weights=[scalars["bank_weight_%d" % bit] for bit in range(BANK_BITS)], run=run)
 
 
 def band_tables(fits, ratio):

@@ -13,14 +13,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mamspineclock import dcofit, measure, spice, waveform
+from mamspineclock import dcofit, measure, rtl, spice, waveform
 
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
 
 BANDS           = 64
-FINE_CODES      = (0, 511)
+FINE_CODES      = (0, dcofit.FINE_CODES - 1)
 PROP_FINE       = dcofit.MID_CODE
 RANGE_HZ        = (5.0e9, 6.5e9)
 PRESET_HZ       = (5.0e9, 6.5e9)
@@ -45,14 +45,17 @@ CODE_EDGE       = 20e-12
 
 # Proportional bank and its table
 PROP_BITS       = 4
+FINE_BITS       = 10
 PROP_FULL       = (1 << PROP_BITS) - 1
-SETTINGS        = (4, 15)
-TARGET_EDGE_PS  = 0.45
+# Each band's cell step must lie within EDGE_WINDOW_PCT of the target that
+# the logic's table gives it, and kp/ki in edge terms within KP_OVER_KI.
+EDGE_WINDOW_PCT = 15
+KP_OVER_KI      = (32, 64)
 REF_HZ          = 250e6
 DIVIDES         = range(20, 27)
 
 # Code sequences run at these presets, one deck a band. The first holds
-# 60 ns after the 255 to 256 carry for the drift. At reltol 1e-4 the time
+# 60 ns after the 511 to 512 carry for the drift. At reltol 1e-4 the time
 # steps of a settled ring never repeat and 10 ns windows wander by up to
 # 180 kHz at ff; at 3e-5 they lock, for 1.4 times the CPU.
 PROBE_HZ        = (5.0e9, 6.5e9)
@@ -64,7 +67,8 @@ SEGMENT_CYCLES  = 12
 DRIFT_SPAN      = 60e-9
 DRIFT_CYCLES    = 25
 BANK_CODES      = (1, 2, 4, 8, PROP_FULL)
-CARRIES         = ((127, 128), (255, 256))
+CARRIES         = ((255, 256), (511, 512))
+FINE_BRACKETS   = (PROP_FINE + 1, PROP_FINE + 2)
 
 # Period of band b at fine code 0 is about TOP + STEP * (63 - b) at
 # typical. It only sets the time step and the stop time of the curves.
@@ -74,7 +78,7 @@ PROCESS_FACTOR = {"tt": 1.0, "ss": 1.65, "ff": 0.6}
 CORNER_CSCALE  = {"tt": 1.0, "ss": 1.2, "ff": 0.8}
 
 CODE_PINS = (["band%d" % bit for bit in range(5, -1, -1)]
-             + ["fine%d" % bit for bit in range(8, -1, -1)]
+             + ["fine%d" % bit for bit in range(FINE_BITS - 1, -1, -1)]
              + ["prop%d" % bit for bit in range(PROP_BITS - 1, -1, -1)])
 
 
@@ -86,7 +90,7 @@ def pin_levels(band, fine, prop):
     if not (0 <= band < BANDS and 0 <= fine < dcofit.FINE_CODES and 0 <= prop <= PROP_FULL):
         raise ValueError("code out of range: band %d fine %d prop %d" % (band, fine, prop))
     bits = [(band >> bit) & 1 for bit in range(5, -1, -1)]
-    bits += [(fine >> bit) & 1 for bit in range(8, -1, -1)]
+    bits += [(fine >> bit) & 1 for bit in range(FINE_BITS - 1, -1, -1)]
     bits += [(prop >> bit) & 1 for bit in range(PROP_BITS - 1, -1, -1)]
     return dict(zip(CODE_PINS, bits))
 
@@ -328,7 +332,8 @@ def sequence(drift):
 
     Every bank code sits between two runs at code 0, and each fine carry is
     taken from its lower code to the upper one. The drift band steps every
-    bank bit and both carries, and then holds the 255 to 256 carry. The
+    bank bit, the two lowest fine bits from mid-scale, each between two runs
+    at mid-scale, and both carries, and then holds the 511 to 512 carry. The
     other bands take the full-scale code and that carry only.
     """
     codes = BANK_CODES if drift else BANK_CODES[-1:]
@@ -336,6 +341,8 @@ def sequence(drift):
     segments = [(PROP_FINE, 0, 0)]
     for code in codes:
         segments += [(PROP_FINE, code, BANK_SETTLE), (PROP_FINE, 0, BANK_SETTLE)]
+    for fine in FINE_BRACKETS if drift else ():
+        segments += [(fine, 0, FINE_SETTLE), (PROP_FINE, 0, FINE_SETTLE)]
     for low, high in carries:
         segments += [(low, 0, FINE_SETTLE), (high, 0, FINE_SETTLE)]
     return segments
@@ -460,6 +467,25 @@ def bank_steps(segments):
     return steps
 
 
+def fine_bit_steps(segments, fit):
+    """Steps of the lowest fine bits from mid-scale, in LSB, with resolution.
+
+    Each bracketed code is measured against the mid-scale runs either side.
+    """
+    steps = {}
+    for index, ((fine, prop, _), found) in enumerate(segments):
+        if fine not in FINE_BRACKETS or prop:
+            continue
+        before, after = segments[index - 1], segments[index + 1] if index + 1 < len(segments) else None
+        if (index < 1 or after is None or before[0][:2] != (PROP_FINE, 0)
+                or after[0][:2] != (PROP_FINE, 0)):
+            raise spice.SimulationError("fine code %d is not between two runs at mid-scale" % fine)
+        step, resolution = dcofit.bracketed_step(before[1], after[1], found)
+        lsb = fit.lsb(found[1])
+        steps[fine - PROP_FINE] = (step / lsb, resolution / lsb)
+    return steps
+
+
 def carry_steps(segments, fit):
     """Single-code steps of the fine carries, in LSB, with resolution."""
     codes = {(fine, prop): found for (fine, prop, _), found in segments}
@@ -513,6 +539,7 @@ def main():
         lsb = fits[band].lsb(float(fits[band].frequency(PROP_FINE)))
         ratios[band] = (unit / lsb, unit_resolution / lsb, unit, unit_resolution)
         carries[band] = carry_steps(sequences[band], fits[band])
+    fine_bits = fine_bit_steps(sequences[probes[0]], fits[probes[0]])
     ratio = float(np.mean([value[0] for value in ratios.values()]))
     ratio_resolution = math.sqrt(sum(value[1] ** 2 for value in ratios.values())) / len(ratios)
     unit_hz = {band: ratio * fits[band].lsb(float(fits[band].frequency(PROP_FINE)))
@@ -557,6 +584,9 @@ def main():
             spice.report("fine_step_res_lsb_b%02d_c%03d" % (band, high), resolution)
             if largest is None or abs(step) > abs(largest[0]):
                 largest = (step, resolution)
+    for code, (step, resolution) in sorted(fine_bits.items()):
+        spice.report("fine_code%d_step_lsb_b%02d" % (code, probes[0]), step)
+        spice.report("fine_code%d_step_res_lsb_b%02d" % (code, probes[0]), resolution)
     spice.report("fine_step_max_lsb", largest[0])
     spice.report("fine_step_max_res_lsb", largest[1])
 
@@ -583,16 +613,21 @@ def main():
     spice.report("bank_unit_lsb_res", ratio_resolution)
     spice.report("bank_unit_lsb_spread_pct", dcofit.spread_pct([value[0] for value in ratios.values()]))
 
-    # proportional step of the chosen setting and its edge step at every N
-    rows = {row["band"]: row for row in table}
-    edges, settings = [], {}
-    spice.report("edge_step_target_ps", TARGET_EDGE_PS)
+    # proportional step of the logic's setting and its edge step at every N,
+    # against the band's own target in the logic's table
+    table_rows = {row["band"]: row for row in table}
+    targets = rtl.band_targets()
+    integral = rtl.tracking_integral()
+    bit_weights = [weights[probes[0]][bit][0] for bit in range(PROP_BITS)]
+    edges, errors, ratios, settings = [], [], [], {}
     for band in in_use:
-        row = rows[band]
-        settings[band] = dcofit.bank_setting(row["unit_edge_ps"], TARGET_EDGE_PS, *SETTINGS)
-        step = settings[band] * row["unit_hz"]
+        row = table_rows[band]
+        settings[band], target = targets[band]
+        units = sum(weight for bit, weight in enumerate(bit_weights) if settings[band] >> bit & 1)
+        step = units * row["unit_hz"]
         spice.report("bank_unit_mhz_b%02d" % band, row["unit_hz"] / 1e6)
         spice.report("bank_setting_b%02d" % band, settings[band])
+        spice.report("edge_step_target_ps_b%02d" % band, target)
         spice.report("prop_step_mhz_b%02d" % band, step / 1e6)
         spice.report("prop_step_res_mhz_b%02d" % band,
                      step * math.hypot(ratio_resolution / ratio,
@@ -600,22 +635,40 @@ def main():
         low, high = fits[band].span()
         for divide in DIVIDES:
             frequency = divide * REF_HZ
-            if low <= frequency <= high:
-                edge = dcofit.edge_step_ps(settings[band], row["unit_edge_ps"], row["f_mid_hz"], frequency)
-                spice.report("edge_step_ps_b%02d_n%d" % (band, divide), edge)
-                edges.append(edge)
+            if not low <= frequency <= high:
+                continue
+            edge = dcofit.edge_step_ps(units, row["unit_edge_ps"], row["f_mid_hz"], frequency)
+            fine_edge = dcofit.unit_edge_ps(fits[band].lsb(frequency), frequency, 1.0 / REF_HZ)
+            # The cell's half step is the proportional gain, as the integral
+            # path moves the code by its step each decision.
+            inverse = (edge / 2) / (integral * settings[band] * fine_edge)
+            spice.report("edge_step_ps_b%02d_n%d" % (band, divide), edge)
+            spice.report("fine_lsb_edge_ps_b%02d_n%d" % (band, divide), fine_edge)
+            spice.report("kp_over_ki_b%02d_n%d" % (band, divide), inverse)
+            edges.append(edge)
+            errors.append(100 * (edge / target - 1))
+            ratios.append((inverse, fine_edge / edge))
     if not edges:
         raise spice.SimulationError("no band in use reaches N = %d to %d" % (DIVIDES[0], DIVIDES[-1]))
-    steps = [settings[band] * rows[band]["unit_hz"] for band in in_use]
+    steps = [settings[band] * table_rows[band]["unit_hz"] for band in in_use]
+    spice.report("tracking_integral_lsb", integral)
     spice.report("prop_step_min_mhz", min(steps) / 1e6)
     spice.report("prop_step_max_mhz", max(steps) / 1e6)
     spice.report("bank_setting_min", min(settings.values()))
     spice.report("bank_setting_max", max(settings.values()))
     spice.report("edge_step_min_ps", min(edges))
     spice.report("edge_step_max_ps", max(edges))
-    spice.report("edge_step_spread_pct", dcofit.spread_pct(edges))
-    spice.report("edge_step_target_error_pct",
-                 100 * max(abs(edge / TARGET_EDGE_PS - 1) for edge in edges))
+    spice.report("edge_step_target_error_pct", max(errors, key=abs))
+    spice.report("kp_over_ki_min", min(item[0] for item in ratios))
+    spice.report("kp_over_ki_max", max(item[0] for item in ratios))
+    spice.report("fine_lsb_over_edge_step_max", max(item[1] for item in ratios))
+    if max(abs(error) for error in errors) > EDGE_WINDOW_PCT:
+        raise spice.SimulationError("a band in use is %.1f %% from its edge-step target, over %g %%"
+                                    % (max(errors, key=abs), EDGE_WINDOW_PCT))
+    if not KP_OVER_KI[0] <= min(item[0] for item in ratios) <= max(item[0] for item in ratios) <= KP_OVER_KI[1]:
+        raise spice.SimulationError("kp/ki of %.1f to %.1f, outside %g to %g"
+                                    % (min(item[0] for item in ratios), max(item[0] for item in ratios),
+                                       *KP_OVER_KI))
 
     # preset codes
     for target in PRESET_HZ:

@@ -34,7 +34,8 @@ HOLD_CYCLES       = 100000
 STATISTICS_CYCLES = 1000000
 START_PHASES      = ((0.0, 0.0), (1000.3, 0.25), (2000.7, 0.5), (3000.1, 0.75))
 RESIDUALS         = (0.0, 0.25, -0.25, 0.45, -0.45)
-FINE_RESIDUALS    = (160, -160, 250, -250)
+FINE_RESIDUALS    = (320, -320, 500, -500)
+SHIFT_OFFSET      = 20
 JUMP_CYCLE        = 900
 JUMP_BANDS        = 3
 
@@ -42,16 +43,17 @@ JUMP_BANDS        = 3
 # a drift over the whole fine range, and FB counts injected in lock. A plus
 # step makes the DCO faster.
 AFTER_LOCK_CYCLE  = 1200
-STEP_LSB          = (0.5, 2, 5, 10, 20, 50, 100)
+STEP_LSB          = (1, 4, 10, 20, 40, 100, 200)
 STEP_DIVIDES      = (20, 23, 26)
 STEP_RUN_CYCLES   = 2800
 DRIFT_CYCLES      = 100000
-FINE_CODES        = 512
+FINE_CODES        = 1024
+MID_CODE          = 512
 SLIP_EVERY        = 100
 SLIP_COUNT        = 10
 SLIP_DROP_CYCLES  = 64
 FREQUENCY_PPM     = 100.0
-MOVE_RESIDUAL     = 2.0
+MOVE_RESIDUAL     = 4.0
 
 # Middle of each search window, in cycles from the start of the search, by
 # the band bit that the window decides. The slips tried are one count in the
@@ -89,7 +91,7 @@ class Model:
     bands: list
     path: Path = None
 
-    def period(self, band, fine=256, prop=0):
+    def period(self, band, fine=MID_CODE, prop=0):
         a, b, unit = self.bands[band]
         return a + b * fine - unit * prop
 
@@ -101,7 +103,7 @@ class Model:
         return self.period(below + 1) - self.period(below)
 
     def shortest(self):
-        return min(self.period(band, 511, 15) for band in range(BANDS))
+        return min(self.period(band, FINE_CODES - 1, 15) for band in range(BANDS))
 
     def longest(self):
         return max(self.period(band, 0, 0) for band in range(BANDS))
@@ -379,7 +381,7 @@ def judge_residual(results, runs):
         good.append(locked_in_time(result) and abs(moved) <= 1)
         figures.append("%+.2f:%s%.2f" % (run.tag["fraction"], "" if good[-1] else "FAIL ",
                                          result["lock_us"]))
-    residual = max(abs(result["fine"] - 256) for result in results)
+    residual = max(abs(result["fine"] - MID_CODE) for result in results)
     slowest = max(result["lock_us"] for result in results)
     return all(good), ("lock %.3f us worst, fine residual %d LSB, by residual %s"
                        % (slowest, residual, " ".join(figures)))
@@ -466,8 +468,9 @@ def fine_residual_cases(models):
                 offset, band = residual_offset(model, n, 0.0)
                 a, b, _ = model.bands[band]
                 whole = int(round((target_period(model, n) - offset - a) / b)) + residual
+                whole = max(0, min(FINE_CODES - 1, whole))
                 runs.append(Run("fine_%s_%+d_n%d" % (key, residual, n), key, 2500,
-                                preset_writes(n, band, max(0, min(511, whole))), 4000 + n,
+                                preset_writes(n, band, whole), 4000 + n,
                                 ref_offset=1234.5, offset=offset))
             cases.append(Case("fine_residual_%s_%s%d" % (key, side(residual), abs(residual)), runs,
                               judge_fine_residual))
@@ -489,7 +492,8 @@ def far_band_cases(models):
     band = model.nearest_band(target_period(model, 23))
     cases = []
     for moved in (6, -6):
-        run = Run("far_%+d" % moved, "tt", 1800, preset_writes(23, band + moved, 256), 9500 + moved)
+        run = Run("far_%+d" % moved, "tt", 1800, preset_writes(23, band + moved, MID_CODE),
+                  9500 + moved)
         cases.append(Case("far_band_tt_%s6" % side(moved), [run],
                           partial(judge_far_band, band=band)))
     return cases
@@ -503,13 +507,14 @@ def judge_shift(results, runs):
 
 
 def shift_cases(models):
-    """A fine-code step of 10 LSB written as the acquisition gear hands over."""
+    """A fine-code step written as the acquisition gear hands over."""
     cases = []
     for key in models:
-        for step in (10, -10):
+        for step in (SHIFT_OFFSET, -SHIFT_OFFSET):
             run = Run("shift_%s_%+d" % (key, step), key, 1300, cold_writes(26), 9000 + step,
-                      extra=["on_state=%d:%d:%d" % (MIDDLE_STATE, OFFSET, step & 0x3ff)])
-            cases.append(Case("shift_residual_%s_%s10" % (key, side(step)), [run], judge_shift))
+                      extra=["on_state=%d:%d:%d" % (MIDDLE_STATE, OFFSET, step & 0x7ff)])
+            cases.append(Case("shift_residual_%s_%s%d" % (key, side(step), SHIFT_OFFSET), [run],
+                              judge_shift))
     return cases
 
 
@@ -764,7 +769,7 @@ def injected_slip_cases(models):
 def table_moves():
     """{band: (move_up, move_down)} from rtl/band_table.sv."""
     text = (RTL / "band_table.sv").read_text()
-    found = re.findall(r"6'd(\d+):\s+begin .*?move_up = 9'd(\d+);\s+move_down = 9'd(\d+);", text)
+    found = re.findall(r"6'd(\d+):\s+begin .*?move_up = 10'd(\d+);\s+move_down = 10'd(\d+);", text)
     moves = {int(band): (int(up), int(down)) for band, up, down in found}
     if sorted(moves) != list(range(BANDS)):
         raise BenchError("rtl/band_table.sv has no move columns for every band")

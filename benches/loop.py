@@ -89,7 +89,7 @@ def part_main(part):
     if part == "curves":
         fits, bank = model.band_curves(corner, cpu, N / loopdeck.REF_PERIOD)
         figures = {"curves": {str(band): [fit.a, fit.b] for band, fit in fits.items()},
-                   "unit_ratio": bank["ratio"],
+                   "unit_ratio": bank["ratio"], "bit_weights": bank["bit_weights"],
                    "bank": {str(band): [item["unit"], item["error"]]
                             for band, item in bank["bands"].items()}}
     elif part == "blocks":
@@ -133,6 +133,18 @@ def number(figures, key):
     return float(value)
 
 
+def bank_weights(curves):
+    """Bank bit weights (units) of the curves part."""
+    weights = curves.get("bit_weights") if isinstance(curves, dict) else None
+    if not isinstance(weights, list) or len(weights) != blockfit.BANK_BITS:
+        raise BenchError("the fit has no bank bit weights")
+    return [number({"weight": value}, "weight") for value in weights]
+
+
+def bank_units(weights, setting):
+    return sum(weight for bit, weight in enumerate(weights) if int(setting) >> bit & 1)
+
+
 def band_curves(curves):
     """{band: BandFit} and the bank unit ratio of the curves part."""
     table = curves.get("curves") if isinstance(curves, dict) else None
@@ -157,20 +169,23 @@ def preset_codes(curves, settings, target):
     place it.
     """
     fits, ratio = band_curves(curves)
+    weights = bank_weights(curves)
     middle = (dcofit.FINE_CODES - 1) / 2
     best = None
     for band, fit in sorted(fits.items()):
         unit = ratio * abs(fit.b)
-        code = (1 / target - fit.a + unit * settings[band] / 2) / fit.b
+        code = (1 / target - fit.a + unit * bank_units(weights, settings[band]) / 2) / fit.b
         if 0 <= code <= dcofit.FINE_CODES - 1 and (best is None or abs(code - middle) < abs(best[1] - middle)):
             best = (band, code)
     if best is None:
         raise BenchError("no fitted band reaches %.6g Hz" % target)
     band, code = best
     return {"band": band, "setting": settings[band], "code": code,
-            "integrator": min(0x1ffff, max(0, round(code * 256))),
+            "integrator": min(loopdeck.INTEGRATOR_TOP,
+                              max(0, round(code * (1 << loopdeck.FRACTION_BITS)))),
             "lsb_hz": abs(fits[band].b) * target ** 2,
-            "cell_lsb": settings[band] * ratio, "unit_s": ratio * abs(fits[band].b)}
+            "cell_lsb": bank_units(weights, settings[band]) * ratio,
+            "cell_units": bank_units(weights, settings[band]), "unit_s": ratio * abs(fits[band].b)}
 
 
 def assembled(corner, curves, blocks):
@@ -179,7 +194,7 @@ def assembled(corner, curves, blocks):
     for key in ("divider", "start_cycles", "balance", "decision", "window", "refbuf",
                 "refbuf_duty"):
         number(blocks, key)
-    return model.assemble(corner, fits, {"ratio": ratio},
+    return model.assemble(corner, fits, {"ratio": ratio, "bit_weights": bank_weights(curves)},
                           {"delay": blocks["divider"], "start_cycles": int(blocks["start_cycles"])},
                           blocks, {0: {"delay": blocks["refbuf"], "duty": blocks["refbuf_duty"]}})
 
@@ -192,7 +207,8 @@ def centred(fit, band, setting, integrator, target):
     fine slope and bank unit, which set the step response, stay as fitted.
     """
     a = list(fit.a)
-    a[band] = 1 / target - fit.b[band] * integrator / 256 + fit.unit[band] * setting / 2
+    a[band] = (1 / target - fit.b[band] * integrator / (1 << loopdeck.FRACTION_BITS)
+               + fit.unit[band] * fit.bank_units(setting) / 2)
     return replace(fit, a=a)
 
 
@@ -366,8 +382,8 @@ def model_frozen_drift(fit, band, setting, integrator):
     The held loop applies the integrator's whole part and no bank code, so
     the model runs slower than its centre by the fraction and half the cell.
     """
-    held = fit.period(band, integrator >> 8, 0)
-    centre = fit.period(band, integrator / 256, setting / 2)
+    held = fit.period(band, integrator >> loopdeck.FRACTION_BITS, 0)
+    centre = fit.period(band, integrator / (1 << loopdeck.FRACTION_BITS), fit.bank_units(setting) / 2)
     return N * (held - centre) * 1e12
 
 
@@ -436,6 +452,7 @@ def settle_figures(rows):
                    periods=limit_cycle_periods(decisions[start:stop]))
     if figures["periods"] < LIMIT_CYCLE_PERIODS:
         return figures, None
+    figures["period_cycles"], figures["period_longest"] = measure.limit_cycle_period(decisions[start:stop])
     figures["dj_pp_ps"] = measure.limit_cycle_pp(error, start, stop)
     return figures, (start, stop)
 
@@ -502,7 +519,7 @@ def offset_row(rows, offset=STEP_LSB):
     fine less the whole part reaching offset.
     """
     for index, row in enumerate(rows):
-        if int(row["fine"]) - (int(row["integrator"]) >> 8) >= offset:
+        if int(row["fine"]) - (int(row["integrator"]) >> loopdeck.FRACTION_BITS) >= offset:
             return index
     raise BenchError("the fine-code offset never reached the fine code")
 
@@ -629,7 +646,7 @@ def main():
         spice.report("preset_%s" % name, preset[name])
     spice.report("fine_lsb_mhz", preset["lsb_hz"] / 1e6)
     spice.report("cell_lsb", preset["cell_lsb"])
-    spice.report("cell_edge_ps", preset["setting"] * preset["unit_s"] * N * 1e12)
+    spice.report("cell_edge_ps", preset["cell_units"] * preset["unit_s"] * N * 1e12)
 
     # frozen pre-run, beside the block timing and the two model runs
     def model_part():
@@ -658,14 +675,24 @@ def main():
     hold = loopdeck.calibrated(replace(hold, fit=fit), drift, second)
     report_cpu("calibrate", cpu, calibration)
     spice.report("calibration_drift_ps", drift)
+
+    # A second frozen run at the corrected code takes out the error of the
+    # model's fine LSB in the first correction, which at ss left the hold
+    # run slewing over a fifth of an LSB for 30 cycles.
+    again = loopdeck.frozen_setup(hold, cycles=PRE_RUN_CYCLES)
+    rows, cpu = loop_runs(corner, {"calibrate_again": again})["calibrate_again"]
+    drift, second = loopdeck.frozen_drift(rows)
+    hold = loopdeck.calibrated(hold, drift, second)
+    report_cpu("calibrate_again", cpu, again)
+    spice.report("calibration_drift_again_ps", drift)
     spice.report("start_integrator", hold.integrator)
-    spice.report("calibration_lsb", (hold.integrator - preset["integrator"]) / 256)
+    spice.report("calibration_lsb", (hold.integrator - preset["integrator"]) / (1 << loopdeck.FRACTION_BITS))
 
     # hold and step runs, and the frozen runs that give the step's ramp
     # The two short ramp runs take turns beside the hold and step runs, so
     # that three ngspice processes run at once and the hold run still ends last.
     step = replace(hold, cycles=STEP_CYCLES,
-                   writes=[(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & 0x3ff)])
+                   writes=[(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & loopdeck.OFFSET_MASK)])
     jobs = {"hold": hold}
     if not SLICE:
         jobs.update(step=step, ramp_low=loopdeck.frozen_setup(hold, cycles=RAMP_CYCLES),
@@ -715,6 +742,8 @@ def main():
             spice.report("%s_hold" % name, held[name])
     if window is not None:
         spice.report("dj_pp_ps", held["dj_pp_ps"])
+        spice.report("limit_cycle_period", held["period_cycles"])
+        spice.report("limit_cycle_period_longest", held["period_longest"])
     else:
         print("# hold run: no limit-cycle window of %d periods after settling" % LIMIT_CYCLE_PERIODS)
     spice.report("locked", int(verdict["locked"] and held["count_ok"] and held["sign_ok"]))

@@ -28,7 +28,11 @@ REF_EDGE = 20e-12
 CALIBRATION_CYCLES = 6
 DRIFT_ROWS = 3
 OFFSET_ADDRESS = 5
-MID_SCALE = 1 << 16
+FRACTION_BITS = 12
+FINE_BITS = 10
+MID_SCALE = 1 << (FINE_BITS - 1 + FRACTION_BITS)
+INTEGRATOR_TOP = (1 << (FINE_BITS + FRACTION_BITS)) - 1
+OFFSET_MASK = (1 << (FINE_BITS + 1)) - 1
 BAND_MIDDLE = 32
 LOGIC_POWER_FILE = ROOT / "flow" / "logic_power.txt"
 DCO_START = 50e-12
@@ -44,7 +48,7 @@ FAREND_EDGES = "farend_edges.txt"
 LOOP_BLOCKS = ("refbuf", "dco", "divider", "bbpd", "spine")
 LOGIC_INPUTS = ["ref", "rst", "fb", "early", "late"]
 CODE_BUS = (["band%d" % i for i in range(5, -1, -1)]
-            + ["fine%d" % i for i in range(8, -1, -1)]
+            + ["fine%d" % i for i in range(FINE_BITS - 1, -1, -1)]
             + ["prop%d" % i for i in range(3, -1, -1)])
 DIVIDE_BUS = ["p%d" % i for i in range(3, -1, -1)]
 LOGIC_OUTPUTS = CODE_BUS + DIVIDE_BUS + ["restart", "en_req", "regen_req", "lock", "cal_fail"]
@@ -108,7 +112,7 @@ class LoopSetup:
                     self.band = self.fit.preset(self.n / REF_PERIOD, self.bank)[0]
                 if self.integrator is None:
                     code = self.fit.code(self.n / REF_PERIOD, self.band, self.bank)
-                    self.integrator = min(0x1ffff, max(0, round(code * 256)))
+                    self.integrator = min(INTEGRATOR_TOP, max(0, round(code * (1 << FRACTION_BITS))))
         if self.logic_delay is None:
             self.logic_delay = MODEL_LOGIC_DELAY if self.model else self.bridge_delay
         if self.tone is not None and len(self.tone) != 2:
@@ -161,7 +165,7 @@ def wrapper_text(setup):
 
 module loop_top (
     input  logic [4:0]  in_vector,
-    output logic [27:0] out_vector
+    output logic [28:0] out_vector
 );
 
     logic        clk, rst_n, fb, early, late;
@@ -170,13 +174,13 @@ module loop_top (
     logic [15:0] reg_data;
     logic [15:0] reg_read_data;
     logic [5:0]  band;
-    logic [8:0]  fine;
+    logic [9:0]  fine;
     logic [3:0]  prop;
     logic [3:0]  p;
     logic        restart, en_req, regen_req, lock, cal_fail;
     logic        decision, decision_valid, track, lol_event;
     logic [3:0]  state;
-    logic [16:0] integrator;
+    logic [21:0] integrator;
 
     assign {clk, rst_n, fb, early, late} = in_vector;
     assign out_vector = {band, fine, prop, p, restart, en_req, regen_req, lock, cal_fail};
@@ -185,7 +189,7 @@ module loop_top (
         .CONTROL_RESET    (8'd%(control)d),
         .DIVIDE_RESET     (5'd%(n)d),
         .BAND_RESET       (6'd%(band)d),
-        .INTEGRATOR_RESET (17'd%(integrator)d),
+        .INTEGRATOR_RESET (22'd%(integrator)d),
         .CELL_RESET       (1'b%(cell)d)
     ) logic_top (.*);
 
@@ -292,7 +296,7 @@ def first_fb_time(setup):
     phase at release) after DCO_START, plus the FB delay.
     """
     fit = setup.fit
-    period = fit.period(setup.band, setup.integrator >> 8, setup.bank)
+    period = fit.period(setup.band, setup.integrator >> FRACTION_BITS, setup.bank)
     return DCO_START + (fit.start_cycles - 0.5) * period + fb_delay(setup)
 
 
@@ -981,9 +985,9 @@ def frozen_setup(setup, offset_lsb=0, cycles=CALIBRATION_CYCLES):
     The fine code is then the integer part of the preset integrator, moved
     by offset_lsb, and the cell is off.
     """
-    integrator = setup.integrator + (offset_lsb << 8)
-    if not 0 <= integrator <= 0x1ffff:
-        raise ValueError("frozen code %d outside the fine bank" % (integrator >> 8))
+    integrator = setup.integrator + (offset_lsb << FRACTION_BITS)
+    if not 0 <= integrator <= INTEGRATOR_TOP:
+        raise ValueError("frozen code %d outside the fine bank" % (integrator >> FRACTION_BITS))
     return replace(setup, cycles=cycles, calibrate=False, frozen=True, cell=0,
                    writes=[], integrator=integrator)
 
@@ -1017,10 +1021,10 @@ def calibrated(setup, drift, second):
     whole code with the cell off, so its offset moves by that code change
     over those edges.
     """
-    code = (setup.integrator >> 8) + drift / lsb_edge_ps(setup) - setup.prop_step_lsb / 2
-    integrator = min(0x1ffff, max(0, round(code * 256)))
+    code = (setup.integrator >> FRACTION_BITS) + drift / lsb_edge_ps(setup) - setup.prop_step_lsb / 2
+    integrator = min(INTEGRATOR_TOP, max(0, round(code * (1 << FRACTION_BITS))))
     advance = 1 + (setup.fit.start_cycles / setup.n if setup.fit is not None else 0.0)
-    start = second - ((integrator >> 8) - (setup.integrator >> 8)) * lsb_edge_ps(setup) * advance
+    start = second - ((integrator >> FRACTION_BITS) - (setup.integrator >> FRACTION_BITS)) * lsb_edge_ps(setup) * advance
     shift = (start - setup.phase_error_ps - balance_ps(setup)) * 1e-12
     return replace(setup, calibrate=False, integrator=integrator,
                    ref_shift=setup.ref_shift + shift)

@@ -42,17 +42,29 @@ COLD_FIRST_EDGE = 1e-9
 
 # jitter transfer in tracking gear
 BANDWIDTH_N     = (20, 23, 26)
-TONES_HZ        = (1.5e6, 3e6, 5e6, 8e6, 13e6, 21e6, 35e6)
-FIRST_TONES     = (2, 3, 4)
-TONE_PS         = 1.5
+TONES_MHZ       = (4, 5, 6, 8, 10, 12, 15, 18, 22, 27, 33, 40, 48, 58)
+TONES_HZ        = tuple(mhz * 1e6 for mhz in TONES_MHZ)
 TRANSFER_SETTLE = 160
-TRANSFER_CYCLES = 1100
+# Each 1 us segment holds whole periods of every tone, since the tones
+# are whole MHz.
+SEGMENT_CYCLES  = 250
+QUIET_CYCLES    = TRANSFER_SETTLE + 12 * SEGMENT_CYCLES
+# A gain is read from TONE_RUNS runs of its own seeds rather than one long
+# run, since ngspice walks each PWL source from its start at every step
+# and the cost of a cycle grows with the run's length.
+TONE_CYCLES     = TRANSFER_SETTLE + 10 * SEGMENT_CYCLES
+TONE_RUNS       = 5
+TONE_BATCHES    = 2
+TONE_SHARE      = 0.5
+GAIN_ERROR      = 0.05
+NOISE_TAPS      = 64
+NOISE_SPAN_HZ   = (1e6, 100e6)
 
 # loop bench runs
 SETTLE_CYCLES   = 200
 STEP_CYCLES     = 60
 STEP_CYCLE      = 10
-STEP_LSB        = 2
+STEP_LSB        = 4
 
 # The logic's FB and REF event times must match the interpolated
 # crossings to this.
@@ -119,8 +131,9 @@ def run_stamp(corner):
 def bank_figures(corner, fits, bands):
     """Unit of the proportional bank at bands, as a ratio to the fine slope."""
     bits = len(blockfit.bank_pins())
-    # The dco bench steps each bit alone, so here the unit takes the whole bank.
-    settings = blockfit.bank_settings(bits, single_bits=False)
+    if bits != blockfit.BANK_BITS:
+        raise BenchError("the DCO has %d bank pins, the model %d" % (bits, blockfit.BANK_BITS))
+    settings = blockfit.bank_settings(bits)
     results = blockfit.measure_bank(corner, bands, settings)
     figures = {"bits": bits, "settings": settings, "bands": {}}
     for band in bands:
@@ -131,6 +144,12 @@ def bank_figures(corner, fits, bands):
                                   "ratio": unit / abs(fits[band].b)}
     ratios = [item["ratio"] for item in figures["bands"].values()]
     figures["ratio"] = float(np.mean(ratios))
+
+    # Each bit's own step, in units, so that a bit that is weak or never
+    # switches is modelled as the netlist has it.
+    figures["bit_weights"] = [float(np.mean([item["weights"][1 << bit][0] * (1 << bit)
+                                             for item in figures["bands"].values()]))
+                              for bit in range(bits)]
     return figures
 
 
@@ -150,6 +169,7 @@ def assemble(corner, fits, bank, divider, detector, refbuf):
                              decision=detector["decision"], window=detector["window"],
                              refbuf=buffer["delay"], refbuf_duty=buffer["duty"],
                              start_cycles=divider["start_cycles"], unit_ratio=bank["ratio"],
+                             weights=bank["bit_weights"],
                              run=run_stamp(corner))
 
 
@@ -158,7 +178,7 @@ def report_blocks(fits, bank, divider_runs, divider, detector, refbuf):
         fit = fits[band]
         spice.report("curve_a_ps_b%02d" % band, fit.a * 1e12)
         spice.report("curve_b_fs_b%02d" % band, fit.b * 1e15)
-        spice.report("fine_lsb_mhz_b%02d" % band, fit.lsb(float(fit.frequency(256))) / 1e6)
+        spice.report("fine_lsb_mhz_b%02d" % band, fit.lsb(float(fit.frequency(dcofit.MID_CODE))) / 1e6)
     spice.report("bank_bits", bank["bits"])
     for band, item in sorted(bank["bands"].items()):
         spice.report("bank_unit_fs_b%02d" % band, item["unit"] * 1e15)
@@ -167,6 +187,8 @@ def report_blocks(fits, bank, divider_runs, divider, detector, refbuf):
         for code, (weight, error) in sorted(item["weights"].items()):
             spice.report("bank_weight_b%02d_s%d" % (band, code), weight)
     spice.report("bank_unit_ratio", bank["ratio"])
+    for bit, weight in enumerate(bank["bit_weights"]):
+        spice.report("bank_bit%d_units" % bit, weight)
     for frequency, results in divider_runs:
         for item in results:
             spice.report("divider_ps_%dmhz_p%d" % (round(frequency / 1e6), item["program"]),
@@ -214,9 +236,9 @@ def tracking_setup(fit, n, settings, cycles, phase_error_ps=0.0, noise=True, see
     target = n / REF_PERIOD
     if band is None:
         band, _ = fit.preset(target)
-        bank = settings[band] / 2
+        bank = fit.bank_units(settings[band]) / 2
         band, _ = fit.preset(target, bank)
-    bank = settings[band] / 2
+    bank = fit.bank_units(settings[band]) / 2
     return loopdeck.LoopSetup(n=n, fit=fit, band=band, bank=bank, cell=0, preset_start=True,
                               track=True, hold_restart=True, cycles=cycles,
                               phase_error_ps=phase_error_ps,
@@ -296,25 +318,78 @@ def timing_errors(rows):
     return worst
 
 
-def transfer(ref, fb, tone_hz, settle=TRANSFER_SETTLE):
-    """Jitter transfer at the tone and the rms phase error at the detector.
+def detector_offsets(ref, fb, settle=TRANSFER_SETTLE, minimum=SEGMENT_CYCLES):
+    """REF edges and FB less REF offsets after settling.
 
-    REF edges from settle on are paired with the nearest FB edge. Every
-    pair must lie within a quarter period, otherwise the loop slipped.
-    Returns the gain, the rms error and the rms error with the tone's own
-    part taken out, which is the detector-input jitter of the loop.
+    REF edges are paired with the nearest FB edge, and every pair must lie
+    within a quarter period, otherwise the loop slipped.
     """
     ref, offsets = loopdeck.pair_edges(ref, fb, REF_PERIOD / 4)
     ref, offsets = ref[settle:], offsets[settle:]
-    if len(ref) < 64:
+    if len(ref) < minimum:
         raise BenchError("only %d REF edges after settling" % len(ref))
     if not np.all(np.isfinite(offsets)):
         raise BenchError("FB slipped away from REF in %d cycles" % np.sum(~np.isfinite(offsets)))
-    error = offsets - np.mean(offsets)
-    rms = float(np.sqrt(np.mean(error ** 2)))
-    residual = measure.tone_residual(ref, offsets, tone_hz)
-    quiet = float(np.sqrt(np.mean(residual ** 2)))
-    return measure.jitter_transfer(ref, ref + offsets, tone_hz), rms, quiet
+    return ref, offsets
+
+
+def noise_history(setup, count, settle=TRANSFER_SETTLE):
+    """Ring noise of the run from NOISE_TAPS - 1 cycles before the first
+    settled REF edge up to the last of count edges."""
+    values = loopdeck.noise_values(setup)
+    if settle < NOISE_TAPS - 1 or settle + count > len(values):
+        raise BenchError("no ring noise for REF edges %d to %d" % (settle, settle + count))
+    return values[settle - NOISE_TAPS + 1:settle + count]
+
+
+def run_record(folder, setup, vdd):
+    """REF edges, detector offsets and ring noise of a tracking run."""
+    ref, fb = loopdeck.model_crossings(folder, vdd)
+    source = loopdeck.reference_edges(setup)
+    if len(ref) == 0 or abs(ref[0] - source[0]) > 1e-12:
+        raise BenchError("%s: first REF crossing is not the source's first edge" % folder)
+    ref, offsets = detector_offsets(ref, fb)
+    return ref, offsets, noise_history(setup, len(ref))
+
+
+def noise_bandwidth(response, span=NOISE_SPAN_HZ):
+    """Half-power frequency of the jitter transfer read from the ring noise.
+
+    response holds the offsets (s) that a fractional frequency offset of one
+    cycle leaves over the following cycles. That offset moves the free ring's
+    edges by -REF_PERIOD for good, so the error transfer is the response
+    times (1 - 1/z) / -REF_PERIOD and the jitter transfer is one less it.
+    The first frequency of span below half power is returned, or None.
+    """
+    frequencies = np.geomspace(span[0], span[1], 400)
+    delay = np.exp(-2j * np.pi * frequencies * REF_PERIOD)
+    error = np.polyval(np.asarray(response)[::-1], delay) * (1 - delay) / -REF_PERIOD
+    below = np.nonzero(np.abs(1 - error) < HALF_POWER)[0]
+    return float(frequencies[below[0]]) if len(below) else None
+
+
+def quiet_figures(ref, offsets, noise):
+    """Rms detector-input jitter of a run without a tone, and the rough
+    crossing that its response to the ring noise gives."""
+    response = measure.noise_response(ref, offsets, noise, NOISE_TAPS)
+    return float(np.std(offsets)), noise_bandwidth(response)
+
+
+def tone_figures(ref, offsets, noise, tone_hz):
+    """Segment ratios of the jitter transfer at the tone, and the rms
+    detector-input jitter with the tone on.
+
+    The offsets' response to the run's ring noise is taken out before the
+    tone is read. The noise was drawn apart from the tone, so this leaves
+    the gain as it is and only narrows its scatter.
+    """
+    clean = measure.cancel_noise(ref, offsets, noise, NOISE_TAPS, tone_hz)
+    stimulus = measure.tie(ref)
+    try:
+        ratios = measure.segment_ratios(ref, stimulus, stimulus + clean, tone_hz, SEGMENT_CYCLES)
+    except ValueError as error:
+        raise BenchError("tone at %g MHz: %s" % (tone_hz / 1e6, error)) from None
+    return ratios, float(np.std(offsets))
 
 
 def bandwidth(frequencies, gains):
@@ -346,6 +421,23 @@ def bandwidth(frequencies, gains):
     share = (db[0] - target) / (db[0] - db[1])
     logs = np.log10(frequencies[k - 1:k + 1])
     return float(10 ** (logs[0] + share * (logs[1] - logs[0]))), peaking, False
+
+
+def bandwidth_error(frequencies, gains, errors):
+    """Standard error of bandwidth() from those of the gains, as a ratio.
+
+    Each gain is moved by its error in turn and the crossing's moves are
+    added in quadrature. None when the crossing lies beyond the tones.
+    """
+    width, _, bounded = bandwidth(frequencies, gains)
+    if bounded:
+        return None
+    total = 0.0
+    for k, error in enumerate(errors):
+        moved = list(gains)
+        moved[k] += error
+        total += (bandwidth(frequencies, moved)[0] / width - 1) ** 2
+    return math.sqrt(total)
 
 
 # ---------------------------------------------------------------------------
@@ -389,7 +481,7 @@ def settling_setup(fit, n, phase_error_ps=10.0, cycles=SETTLE_CYCLES, noise=Fals
 
 def step_setup(fit, n, cycles=STEP_CYCLES, noise=False, band=None):
     """Started in lock, with a fine-code offset of STEP_LSB at STEP_CYCLE."""
-    writes = [(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & 0x3ff)]
+    writes = [(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & loopdeck.OFFSET_MASK)]
     return tracking_setup(fit, n, logic_settings(), cycles, 0.0, noise, writes=writes,
                           band=band)
 
@@ -468,21 +560,30 @@ def loadtxt(path):
     return np.loadtxt(path)
 
 
-def tone_job(fit, settings, n, index):
-    return ("tone_n%d_t%d" % (n, index),
-            tracking_setup(fit, n, settings, TRANSFER_CYCLES, seed=600 + 10 * n + index,
-                           tone=(TONE_PS * 1e-12, TONES_HZ[index])))
-
-
-def loop_jobs(fit, settings):
+def cold_jobs(fit):
     jobs = []
     for n in DIVIDE_RANGE:
         for index, phase in enumerate(COLD_PHASES):
             jobs.append(("cold_n%d_p%d" % (n, index), cold_setup(fit, n, phase, 100 * n + index)))
-    for n in BANDWIDTH_N:
-        for index in FIRST_TONES:
-            jobs.append(tone_job(fit, settings, n, index))
     return jobs
+
+
+def quiet_job(fit, settings, n):
+    return "quiet_n%d" % n, tracking_setup(fit, n, settings, QUIET_CYCLES, seed=100 * n + 50)
+
+
+def tone_job(fit, settings, n, index, amplitude, run=0):
+    return ("tone_n%d_t%d_r%d" % (n, index, run),
+            tracking_setup(fit, n, settings, TONE_CYCLES,
+                           seed=10000 * (run + 1) + 100 * n + TONES_MHZ[index],
+                           tone=(amplitude, TONES_HZ[index])))
+
+
+def first_tone(estimate):
+    """Sweep tone nearest a rough crossing on a log scale, the top one without it."""
+    if estimate is None:
+        return len(TONES_HZ) - 1
+    return int(np.argmin(np.abs(np.log(np.array(TONES_HZ) / estimate))))
 
 
 def next_tones(gains, count=len(TONES_HZ)):
@@ -506,29 +607,109 @@ def next_tones(gains, count=len(TONES_HZ)):
     return extra
 
 
-def loop_figures(corner, fit, cpu):
-    """Cold starts and jitter transfer of the fitted behavioural loop."""
-    settings = logic_settings()
-    jobs = loop_jobs(fit, settings)
-    results = run_loops(corner, jobs, cpu)
+def next_runs(tones, n):
+    """Batches of tone runs to make next at one N, as (tone index, first run).
 
-    # widen each tone sweep until it holds the half-power crossing
-    tones = {n: {} for n in BANDWIDTH_N}
-    while True:
-        for n in BANDWIDTH_N:
-            for index in range(len(TONES_HZ)):
-                name = "tone_n%d_t%d" % (n, index)
-                if name in results and index not in tones[n]:
-                    ref, fb = loopdeck.model_crossings(corner.workdir / "loops" / name, corner.vdd)
-                    tones[n][index] = transfer(ref, fb, TONES_HZ[index])
-        extra = [tone_job(fit, settings, n, index) for n in BANDWIDTH_N
-                 for index in next_tones({k: item[0] for k, item in tones[n].items()})]
-        if not extra:
-            break
-        results.update(run_loops(corner, extra, cpu))
-        jobs += extra
+    tones holds the gain, its error and the rms of each run made, by tone
+    index. A gain read worse than GAIN_ERROR gets another batch of
+    TONE_RUNS seeds, and one still worse after TONE_BATCHES batches fails.
+    Once every gain is read the sweep widens as next_tones says.
+    """
+    repeats = []
+    for index, item in sorted(tones.items()):
+        if item["error"] <= GAIN_ERROR * item["gain"]:
+            continue
+        if len(item["rms"]) >= TONE_RUNS * TONE_BATCHES:
+            raise BenchError("gain at N = %d and %g MHz read to %.1f %% over %d runs, limit %g %%"
+                             % (n, TONES_HZ[index] / 1e6, 100 * item["error"] / item["gain"],
+                                len(item["rms"]), 100 * GAIN_ERROR))
+        repeats.append((index, len(item["rms"])))
+    if repeats:
+        return repeats
+    return [(index, 0) for index in next_tones({index: item["gain"] for index, item in tones.items()})]
 
-    # edge timing seen by the logic
+
+def jitter_transfer(corner, fit, settings, cpu, results=None):
+    """Quiet run and tone sweep in tracking gear at each N of BANDWIDTH_N.
+
+    results holds runs already made by name, and the tone runs are added
+    to it. Each N gets one quiet run, whose rms sets the tone amplitude
+    and whose noise response picks the first tone. A gain read
+    worse than GAIN_ERROR gets more runs as next_runs says. The sweep then
+    widens until it holds the half-power crossing.
+    """
+    results = {} if results is None else results
+    setups = dict(quiet_job(fit, settings, n) for n in BANDWIDTH_N)
+    missing = [(name, setup) for name, setup in setups.items() if name not in results]
+    if missing:
+        results.update(run_loops(corner, missing, cpu))
+
+    # quiet runs
+    folder = corner.workdir / "loops"
+    sweeps = {}
+    for n in BANDWIDTH_N:
+        name = "quiet_n%d" % n
+        setup = setups[name]
+        rms, guess = quiet_figures(*run_record(folder / name, setup, corner.vdd))
+        sweeps[n] = {"rms": rms, "guess": guess, "tones": {}, "band": setup.band,
+                     "amplitude": math.floor(TONE_SHARE * rms * 1e15) * 1e-15,
+                     "edge_ps": n * fit.unit[setup.band] * settings[setup.band] * 1e12}
+    pending = [(n, first_tone(sweeps[n]["guess"]), 0) for n in BANDWIDTH_N]
+
+    # tone runs, repeated or widened until every N holds its crossing
+    while pending:
+        jobs = [(n, index, tone_job(fit, settings, n, index, sweeps[n]["amplitude"], run))
+                for n, index, first in pending for run in range(first, first + TONE_RUNS)]
+        results.update(run_loops(corner, [job for _, _, job in jobs], cpu))
+        for n, index, (name, setup) in jobs:
+            ratios, rms = tone_figures(*run_record(folder / name, setup, corner.vdd),
+                                       TONES_HZ[index])
+            item = sweeps[n]["tones"].setdefault(index, {"ratios": [], "rms": []})
+            item["ratios"] = np.concatenate([item["ratios"], ratios])
+            item["rms"].append(rms)
+            item["gain"], item["error"] = measure.mean_gain(item["ratios"])
+        pending = [(n, index, first) for n in BANDWIDTH_N
+                   for index, first in next_runs(sweeps[n]["tones"], n)]
+    return sweeps, results
+
+
+def report_transfer(sweeps):
+    widths = {}
+    for n, sweep in sorted(sweeps.items()):
+        spice.report("detector_jitter_ps_n%d" % n, sweep["rms"] * 1e12)
+        spice.report("tone_ps_n%d" % n, sweep["amplitude"] * 1e12)
+        spice.report("band_n%d" % n, sweep["band"])
+        spice.report("edge_step_ps_n%d" % n, sweep["edge_ps"])
+        if sweep["guess"] is not None:
+            spice.report("noise_bw_mhz_n%d" % n, sweep["guess"] / 1e6)
+        run, gains, errors = [], [], []
+        for index, item in sorted(sweep["tones"].items()):
+            tag = "n%d_%dmhz" % (n, TONES_MHZ[index])
+            run.append(TONES_HZ[index])
+            gains.append(item["gain"])
+            errors.append(item["error"])
+            spice.report("transfer_db_%s" % tag, 20 * math.log10(item["gain"]))
+            spice.report("transfer_gain_%s" % tag, item["gain"])
+            spice.report("transfer_error_pct_%s" % tag, 100 * item["error"] / item["gain"])
+            spice.report("transfer_runs_%s" % tag, len(item["rms"]))
+            spice.report("detector_jitter_tone_ps_%s" % tag, float(np.mean(item["rms"])) * 1e12)
+        width, peaking, bounded = bandwidth(run, gains)
+        spread = bandwidth_error(run, gains, errors)
+        widths[n] = width
+        if bounded:
+            print("# N = %d: transfer above half power at every tone, so %g MHz is a lower bound"
+                  % (n, width / 1e6))
+        spice.report("track_bw_mhz_n%d" % n, width / 1e6)
+        if spread is not None:
+            spice.report("track_bw_error_pct_n%d" % n, 100 * spread)
+        spice.report("peaking_db_n%d" % n, peaking)
+    value, n = measure.worst(widths, "max")
+    spice.report("track_bw_worst_n", n)
+    spice.report("track_bw_mhz", value / 1e6)
+
+
+def check_timing(results):
+    """Largest edge-time errors of the logic over the runs, printed and checked."""
     worst = {"ref_error_ps": 0.0, "fb_error_ps": 0.0}
     for rows in results.values():
         for key, value in timing_errors(rows).items():
@@ -538,8 +719,23 @@ def loop_figures(corner, fit, cpu):
     if max(worst.values()) > TIMING_LIMIT_PS:
         raise BenchError("logic edge times miss the interpolated crossings by %.3g ps"
                          % max(worst.values()))
+
+
+def run_cpu(cpu, names):
+    return sum(seconds for name, seconds in cpu.runs if name in names)
+
+
+def loop_figures(corner, fit, cpu):
+    """Cold starts and jitter transfer of the fitted behavioural loop."""
+    settings = logic_settings()
+    jobs = cold_jobs(fit) + [quiet_job(fit, settings, n) for n in BANDWIDTH_N]
+    results = run_loops(corner, jobs, cpu)
+    sweeps, results = jitter_transfer(corner, fit, settings, cpu, results)
+
+    # edge timing seen by the logic
+    check_timing(results)
     realized = [np.std(loadtxt(corner.workdir / "loops" / name / "noise.txt")) * REF_PERIOD * 1e12
-                for name, _ in jobs]
+                for name in results]
     spice.report("noise_ps_drawn", float(np.mean(realized)))
 
     # lock time
@@ -569,32 +765,20 @@ def loop_figures(corner, fit, cpu):
     spice.report("lock_time_us", value * 1e6)
 
     # jitter transfer
-    widths = {}
-    for n in BANDWIDTH_N:
-        gains, rms, quiet, run = [], [], [], []
-        for index in sorted(tones[n]):
-            tone = TONES_HZ[index]
-            gain, error, residual = tones[n][index]
-            run.append(tone)
-            gains.append(gain)
-            rms.append(error)
-            quiet.append(residual)
-            spice.report("transfer_db_n%d_%smhz" % (n, ("%g" % (tone / 1e6)).replace(".", "p")),
-                         20 * math.log10(gain))
-        width, peaking, bounded = bandwidth(run, gains)
-        widths[n] = width
-        if bounded:
-            print("# N = %d: transfer above half power at every tone, so %g MHz is a lower bound"
-                  % (n, width / 1e6))
-        spice.report("detector_jitter_ps_n%d" % n, float(np.median(quiet)) * 1e12)
-        spice.report("detector_jitter_tone_ps_n%d" % n, max(rms) * 1e12)
-        spice.report("track_bw_mhz_n%d" % n, width / 1e6)
-        spice.report("peaking_db_n%d" % n, peaking)
-    spice.report("tone_ps", TONE_PS)
-    value, n = measure.worst(widths, "max")
-    spice.report("track_bw_worst_n", n)
-    spice.report("track_bw_mhz", value / 1e6)
-    spice.report("cpu_seconds_loops", sum(cpu.total(name) for name, _ in jobs))
+    report_transfer(sweeps)
+    spice.report("cpu_seconds_bandwidth",
+                 run_cpu(cpu, [name for name in results if not name.startswith("cold_")]))
+    spice.report("cpu_seconds_loops", run_cpu(cpu, results))
+
+
+def bandwidth_scope(corner, fit, cpu):
+    """Jitter transfer alone, on a fit of an earlier run."""
+    if not fit.noise > 0:
+        raise BenchError("MODEL_FIT holds no ring noise")
+    sweeps, results = jitter_transfer(corner, fit, logic_settings(), cpu)
+    check_timing(results)
+    report_transfer(sweeps)
+    spice.report("cpu_seconds_bandwidth", run_cpu(cpu, results))
 
 
 # ---------------------------------------------------------------------------
@@ -621,7 +805,7 @@ def block_scope(corner, cpu, scope):
         spice.report("bands_in_use", sum(dcofit.reaches(span, low, high) for span in spans))
         return
     if scope != "timing":
-        raise BenchError("MODEL_SCOPE=%s: use blocks or timing" % scope)
+        raise BenchError("MODEL_SCOPE=%s: use blocks, timing, jitter or bandwidth" % scope)
 
     divider_runs, divider, detector, refbuf = block_figures(corner, cpu)
     for frequency, results in divider_runs:
@@ -653,13 +837,17 @@ def main():
 
     # MODEL_SCOPE=blocks or timing stops before the loop runs. MODEL_SCOPE=jitter
     # runs the budget alone on the fit in MODEL_FIT, a model_fit.csv of an
-    # earlier run at the same corner, with the kick linearity check.
+    # earlier run at the same corner, with the kick linearity check, and
+    # MODEL_SCOPE=bandwidth the jitter transfer alone on such a fit.
     scope = os.environ.get("MODEL_SCOPE", "")
-    if scope == "jitter":
+    if scope in ("jitter", "bandwidth"):
         fit = blockfit.ModelFit.read_csv(os.environ.get("MODEL_FIT", ""))
         if fit.corner != corner.name:
             raise BenchError("MODEL_FIT is of corner %s, not %s" % (fit.corner, corner.name))
-        jitter_budget(corner, fit, cpu, linearity=True)
+        if scope == "jitter":
+            jitter_budget(corner, fit, cpu, linearity=True)
+        else:
+            bandwidth_scope(corner, fit, cpu)
     elif scope:
         block_scope(corner, cpu, scope)
     else:

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockfit  # noqa: E402
 import dco as dco_bench  # noqa: E402
-from mamspineclock import jitter, measure, spice, waveform  # noqa: E402
+from mamspineclock import dcofit, jitter, measure, rtl, spice, waveform  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -26,7 +26,6 @@ DIVIDE          = 24
 BAND_LOW        = 1e6
 BAND_HIGH       = 100e6
 LATENCY         = 1
-TRACK_INTEGRAL  = 1 / 256
 
 # kick transient
 SETTLE_CYCLES   = 15
@@ -377,8 +376,11 @@ def stage_jitter(corner, name, deck, edge_node, cpu):
 def refbuf_jitter(corner, cpu):
     """Reference buffer loaded by the detector's data input and a bridge."""
     probe = probe_cell(corner.netlist, "refbuf", ["refb"])
+    # The detector's clock is held high, as in lock when the REF edge comes.
+    # Held low, its output latch has a balanced solution besides its two
+    # states, and at ff and -40 C no operating point was found.
     cells = [probe, "Vdrv drv 0 {vdd}", "Xdut ref_in ref vdd 0 refb refbuf_probe",
-             "Xload ref ref early late drv 0 bbpd", "Xbridge ref drv 0 bridge"]
+             "Vclk clk 0 {vdd}", "Xload clk ref early late drv 0 bbpd", "Xbridge ref drv 0 bridge"]
     sources = ["Vref refedge 0 %s" % blockfit.pulse(2e-9, 0.3e-9, 20e-12),
                "Vsweep refsrc refedge dc 0 ac 1", "Rref refsrc ref_in {50*rscale}"]
     deck = stage_deck(corner, "noise_refbuf", cells, "Vsweep", "ref", sources, "ref_in")
@@ -394,7 +396,7 @@ def detector_jitter(corner, cpu):
     # The source resistor is silent, so that the buffer's noise, counted
     # on its own, is not counted here again.
     sources = ["Vref refedge 0 %s" % blockfit.pulse(2e-9, 0.3e-9, 20e-12),
-               "Vsweep refsrc refedge dc 0 ac 1", "Rref refsrc ref 50 noisy=0", "Vclk clk 0 dc 0"]
+               "Vsweep refsrc refedge dc 0 ac 1", "Rref refsrc ref 50 noisy=0", "Vclk clk 0 {vdd}"]
     deck = stage_deck(corner, "noise_detector", cells, "Vsweep", "db", sources, "ref")
     return stage_jitter(corner, "noise_detector", deck, "ref", cpu)
 
@@ -405,9 +407,10 @@ def detector_jitter(corner, cpu):
 
 def loop_gains(fit, band, setting, divide=DIVIDE):
     """Tracking gear in seconds of FB edge a decision: the cell toggles by
-    the band table's setting, the integral steps setting/256 of a fine LSB."""
-    proportional = divide * fit.unit[band] * setting / 2
-    integral = divide * abs(fit.b[band]) * setting * TRACK_INTEGRAL
+    the band table's setting, the integral steps the logic's tracking step
+    times the setting, in fine LSB."""
+    proportional = divide * fit.unit[band] * fit.bank_units(setting) / 2
+    integral = divide * abs(fit.b[band]) * setting * rtl.tracking_integral()
     return jitter.Loop(proportional, integral, LATENCY, 1 / blockfit.REF_PERIOD)
 
 
@@ -415,11 +418,11 @@ def operating_codes(fit, settings, target=CARRIER):
     """Band, fine code and cell code that give target with the cell centred."""
     band, _ = fit.preset(target)
     setting = settings[band]
-    band, code = fit.preset(target, setting / 2)
+    band, code = fit.preset(target, fit.bank_units(setting) / 2)
     setting = settings[band]
-    code = fit.code(target, band, setting / 2)
+    code = fit.code(target, band, fit.bank_units(setting) / 2)
     fine = int(round(code))
-    if not 0 <= fine < 512:
+    if not 0 <= fine < dcofit.FINE_CODES:
         raise NoiseError("fine code %.1f for %.4g Hz out of range" % (code, target))
     return band, fine, setting
 

@@ -38,7 +38,7 @@ RAMP_PS          = 20
 DUTY_STEP_PS     = 1.0
 DUTY_GHZ         = {"5p0": 5.0, "6p5": 6.5}
 DUTY_VECTORS     = ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)", "v(dco)"]
-FINE_MID         = 256
+FINE_MID         = 512
 PROBE_BANDS      = [32, 56]
 PROBE_ROUNDS     = 4
 PROBE_PS         = 2000
@@ -214,8 +214,8 @@ def device_paths(cells, instances, prefix=""):
 
 def dco_lines(band):
     """Bias, DCO with its codes on resistors, and the out and tap loads."""
-    pins = ["band%d" % bit for bit in range(5, -1, -1)] + ["fine%d" % bit for bit in range(8, -1, -1)]
-    levels = [(band >> bit) & 1 for bit in range(5, -1, -1)] + [(FINE_MID >> bit) & 1 for bit in range(8, -1, -1)]
+    pins = ["band%d" % bit for bit in range(5, -1, -1)] + ["fine%d" % bit for bit in range(9, -1, -1)]
+    levels = [(band >> bit) & 1 for bit in range(5, -1, -1)] + [(FINE_MID >> bit) & 1 for bit in range(9, -1, -1)]
     lines = ["Rbiasen  vsup  bias_en  %d" % REQUEST_OHM,
              "Xbias    bias_en  vbp  vsup  0  bias"]
     lines += ["Rcode_%s  %s  %s  %d" % (pin, "vsup" if level else "0", pin, REQUEST_OHM)

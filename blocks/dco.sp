@@ -1,7 +1,7 @@
 * ===========================================================================
 * dco.sp   three-stage ring DCO with band, fine and prop banks
 * ===========================================================================
-.subckt dco vbp band5 band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop3 prop2 prop1 prop0 out tap vdd vss
+.subckt dco vbp band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop3 prop2 prop1 prop0 out tap vdd vss
 
 * ---------------------------------------------------------------------------
 * Ring
@@ -121,21 +121,25 @@ Chold   vhold vss                    {0.5p*cscale} $ takes the gate kicks of a c
 * ---------------------------------------------------------------------------
 * Series units: the step is Cu^2/(Cu + Cp) less Cu/(M + 1), where M*Cu is
 * the decap on the switch's far node. Each local net is counted inside its
-* Cp or decap, so every bit keeps an exact binary weight.
+* Cp or decap, so bits 9 to 1 keep an exact binary weight. Bit 0 cannot
+* follow that form, because the local net alone is more than half of bit
+* 1's Cp, so its unit and decap were set by simulation to half of bit 1.
 
 * code drivers
-Nfp8    finen8 fine8 vdd vdd          pmos_lvt nfin=128 $ holds the switch gate still against the node ripple
-Nfn8    finen8 fine8 vss vss          nmos_lvt nfin=128 $ holds the switch gate still against the node ripple
-Nfp7    finen7 fine7 vdd vdd          pmos_lvt nfin=64 $ holds the switch gate still against the node ripple
-Nfn7    finen7 fine7 vss vss          nmos_lvt nfin=64 $ holds the switch gate still against the node ripple
-Nfp6    finen6 fine6 vdd vdd          pmos_lvt nfin=32 $ holds the switch gate still against the node ripple
-Nfn6    finen6 fine6 vss vss          nmos_lvt nfin=32 $ holds the switch gate still against the node ripple
-Nfp5    finen5 fine5 vdd vdd          pmos_lvt nfin=16 $ holds the switch gate still against the node ripple
-Nfn5    finen5 fine5 vss vss          nmos_lvt nfin=16 $ holds the switch gate still against the node ripple
-Nfp4    finen4 fine4 vdd vdd          pmos_lvt nfin=8 $ holds the switch gate still against the node ripple
-Nfn4    finen4 fine4 vss vss          nmos_lvt nfin=8 $ holds the switch gate still against the node ripple
-Nfp3    finen3 fine3 vdd vdd          pmos_lvt nfin=4 $ holds the switch gate still against the node ripple
-Nfn3    finen3 fine3 vss vss          nmos_lvt nfin=4 $ holds the switch gate still against the node ripple
+Nfp9    finen9 fine9 vdd vdd          pmos_lvt nfin=128 $ holds the switch gate still against the node ripple
+Nfn9    finen9 fine9 vss vss          nmos_lvt nfin=128 $ holds the switch gate still against the node ripple
+Nfp8    finen8 fine8 vdd vdd          pmos_lvt nfin=64 $ holds the switch gate still against the node ripple
+Nfn8    finen8 fine8 vss vss          nmos_lvt nfin=64 $ holds the switch gate still against the node ripple
+Nfp7    finen7 fine7 vdd vdd          pmos_lvt nfin=32 $ holds the switch gate still against the node ripple
+Nfn7    finen7 fine7 vss vss          nmos_lvt nfin=32 $ holds the switch gate still against the node ripple
+Nfp6    finen6 fine6 vdd vdd          pmos_lvt nfin=16 $ holds the switch gate still against the node ripple
+Nfn6    finen6 fine6 vss vss          nmos_lvt nfin=16 $ holds the switch gate still against the node ripple
+Nfp5    finen5 fine5 vdd vdd          pmos_lvt nfin=8 $ holds the switch gate still against the node ripple
+Nfn5    finen5 fine5 vss vss          nmos_lvt nfin=8 $ holds the switch gate still against the node ripple
+Nfp4    finen4 fine4 vdd vdd          pmos_lvt nfin=4 $ holds the switch gate still against the node ripple
+Nfn4    finen4 fine4 vss vss          nmos_lvt nfin=4 $ holds the switch gate still against the node ripple
+Nfp3    finen3 fine3 vdd vdd          pmos_lvt nfin=2 $ settles well inside a reference cycle
+Nfn3    finen3 fine3 vss vss          nmos_lvt nfin=2 $ settles well inside a reference cycle
 Nfp2    finen2 fine2 vdd vdd          pmos_lvt nfin=2 $ settles well inside a reference cycle
 Nfn2    finen2 fine2 vss vss          nmos_lvt nfin=2 $ settles well inside a reference cycle
 Nfp1    finen1 fine1 vdd vdd          pmos_lvt nfin=2 $ settles well inside a reference cycle
@@ -144,60 +148,65 @@ Nfp0    finen0 fine0 vdd vdd          pmos_lvt nfin=2 $ settles well inside a re
 Nfn0    finen0 fine0 vss vss          nmos_lvt nfin=2 $ settles well inside a reference cycle
 
 * units on ring3
-Cfu8    ring3 xf8                    {61.44f*cscale} $ 256 LSB of 0.096 fF, binary
-Cfp8    xf8 vss                      {40.81f*cscale} $ Cp of 40.96 fF with the local net
-Nsf8    xf8 finen8 sf8 vss           nmos_lvt nfin=256 $ one fin an LSB, binary with the unit
-Cfs8    sf8 vss                      {245.61f*cscale} $ M = 4, 245.76 fF with the local net
-Rfx8    xf8 vhold                    {3.90625k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs8    sf8 vhold                    {3.90625k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
-Cfu7    ring3 xf7                    {30.72f*cscale} $ 128 LSB of 0.096 fF, binary
-Cfp7    xf7 vss                      {20.33f*cscale} $ Cp of 20.48 fF with the local net
-Nsf7    xf7 finen7 sf7 vss           nmos_lvt nfin=128 $ one fin an LSB, binary with the unit
-Cfs7    sf7 vss                      {122.73f*cscale} $ M = 4, 122.88 fF with the local net
-Rfx7    xf7 vhold                    {7.8125k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs7    sf7 vhold                    {7.8125k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
-Cfu6    ring3 xf6                    {15.36f*cscale} $ 64 LSB of 0.096 fF, binary
-Cfp6    xf6 vss                      {10.09f*cscale} $ Cp of 10.24 fF with the local net
-Nsf6    xf6 finen6 sf6 vss           nmos_lvt nfin=64 $ one fin an LSB, binary with the unit
-Cfs6    sf6 vss                      {61.29f*cscale} $ M = 4, 61.44 fF with the local net
-Rfx6    xf6 vhold                    {15.625k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs6    sf6 vhold                    {15.625k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
-Cfu5    ring3 xf5                    {7.68f*cscale} $ 32 LSB of 0.096 fF, binary
-Cfp5    xf5 vss                      {4.97f*cscale} $ Cp of 5.12 fF with the local net
-Nsf5    xf5 finen5 sf5 vss           nmos_lvt nfin=32 $ one fin an LSB, binary with the unit
-Cfs5    sf5 vss                      {30.57f*cscale} $ M = 4, 30.72 fF with the local net
-Rfx5    xf5 vhold                    {31.25k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs5    sf5 vhold                    {31.25k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
-Cfu4    ring3 xf4                    {3.84f*cscale} $ 16 LSB of 0.096 fF, binary
-Cfp4    xf4 vss                      {2.41f*cscale} $ Cp of 2.56 fF with the local net
-Nsf4    xf4 finen4 sf4 vss           nmos_lvt nfin=16 $ one fin an LSB, binary with the unit
-Cfs4    sf4 vss                      {15.21f*cscale} $ M = 4, 15.36 fF with the local net
-Rfx4    xf4 vhold                    {62.5k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs4    sf4 vhold                    {62.5k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
-Cfu3    ring3 xf3                    {1.92f*cscale} $ 8 LSB of 0.096 fF, binary
-Cfp3    xf3 vss                      {1.13f*cscale} $ Cp of 1.28 fF with the local net
-Nsf3    xf3 finen3 sf3 vss           nmos_lvt nfin=8 $ one fin an LSB, binary with the unit
-Cfs3    sf3 vss                      {7.53f*cscale} $ M = 4, 7.68 fF with the local net
-Rfx3    xf3 vhold                    {125k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs3    sf3 vhold                    {125k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
-Cfu2    ring3 xf2                    {0.96f*cscale} $ 4 LSB of 0.096 fF, binary
-Cfp2    xf2 vss                      {0.49f*cscale} $ Cp of 0.64 fF with the local net
-Nsf2    xf2 finen2 sf2 vss           nmos_lvt nfin=4 $ one fin an LSB, binary with the unit
-Cfs2    sf2 vss                      {3.69f*cscale} $ M = 4, 3.84 fF with the local net
-Rfx2    xf2 vhold                    {250k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs2    sf2 vhold                    {250k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
-Cfu1    ring3 xf1                    {0.48f*cscale} $ 2 LSB of 0.096 fF, binary
-Cfp1    xf1 vss                      {0.17f*cscale} $ Cp of 0.32 fF with the local net
-Nsf1    xf1 finen1 sf1 vss           nmos_lvt nfin=2 $ one fin an LSB, binary with the unit
-Cfs1    sf1 vss                      {1.77f*cscale} $ M = 4, 1.92 fF with the local net
-Rfx1    xf1 vhold                    {500k*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs1    sf1 vhold                    {500k*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
-Cfu0    ring3 xf0                    {0.24f*cscale} $ 1 LSB of 0.096 fF, binary
-Cfp0    xf0 vss                      {0.01f*cscale} $ Cp of 0.16 fF with the local net
-Nsf0    xf0 finen0 sf0 vss           nmos_lvt nfin=1 $ one fin an LSB, binary with the unit
-Cfs0    sf0 vss                      {0.81f*cscale} $ M = 4, 0.96 fF with the local net
-Rfx0    xf0 vhold                    {1meg*rscale} $ 1 MOhm an LSB, 6x the reactance of Cp at 6 GHz
-Rfs0    sf0 vhold                    {1meg*rscale} $ 1 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu9    ring3 xf9                    {61.44f*cscale} $ 512 LSB of 0.048 fF, binary
+Cfp9    xf9 vss                      {40.81f*cscale} $ Cp of 40.96 fF with the local net
+Nsf9    xf9 finen9 sf9 vss           nmos_lvt nfin=256 $ one fin two LSB, binary with the unit
+Cfs9    sf9 vss                      {245.61f*cscale} $ M = 4, 245.76 fF with the local net
+Rfx9    xf9 vhold                    {3.90625k*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs9    sf9 vhold                    {3.90625k*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu8    ring3 xf8                    {30.72f*cscale} $ 256 LSB of 0.048 fF, binary
+Cfp8    xf8 vss                      {20.33f*cscale} $ Cp of 20.48 fF with the local net
+Nsf8    xf8 finen8 sf8 vss           nmos_lvt nfin=128 $ one fin two LSB, binary with the unit
+Cfs8    sf8 vss                      {122.73f*cscale} $ M = 4, 122.88 fF with the local net
+Rfx8    xf8 vhold                    {7.8125k*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs8    sf8 vhold                    {7.8125k*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu7    ring3 xf7                    {15.36f*cscale} $ 128 LSB of 0.048 fF, binary
+Cfp7    xf7 vss                      {10.09f*cscale} $ Cp of 10.24 fF with the local net
+Nsf7    xf7 finen7 sf7 vss           nmos_lvt nfin=64 $ one fin two LSB, binary with the unit
+Cfs7    sf7 vss                      {61.29f*cscale} $ M = 4, 61.44 fF with the local net
+Rfx7    xf7 vhold                    {15.625k*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs7    sf7 vhold                    {15.625k*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu6    ring3 xf6                    {7.68f*cscale} $ 64 LSB of 0.048 fF, binary
+Cfp6    xf6 vss                      {4.97f*cscale} $ Cp of 5.12 fF with the local net
+Nsf6    xf6 finen6 sf6 vss           nmos_lvt nfin=32 $ one fin two LSB, binary with the unit
+Cfs6    sf6 vss                      {30.57f*cscale} $ M = 4, 30.72 fF with the local net
+Rfx6    xf6 vhold                    {31.25k*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs6    sf6 vhold                    {31.25k*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu5    ring3 xf5                    {3.84f*cscale} $ 32 LSB of 0.048 fF, binary
+Cfp5    xf5 vss                      {2.41f*cscale} $ Cp of 2.56 fF with the local net
+Nsf5    xf5 finen5 sf5 vss           nmos_lvt nfin=16 $ one fin two LSB, binary with the unit
+Cfs5    sf5 vss                      {15.21f*cscale} $ M = 4, 15.36 fF with the local net
+Rfx5    xf5 vhold                    {62.5k*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs5    sf5 vhold                    {62.5k*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu4    ring3 xf4                    {1.92f*cscale} $ 16 LSB of 0.048 fF, binary
+Cfp4    xf4 vss                      {1.13f*cscale} $ Cp of 1.28 fF with the local net
+Nsf4    xf4 finen4 sf4 vss           nmos_lvt nfin=8 $ one fin two LSB, binary with the unit
+Cfs4    sf4 vss                      {7.53f*cscale} $ M = 4, 7.68 fF with the local net
+Rfx4    xf4 vhold                    {125k*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs4    sf4 vhold                    {125k*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu3    ring3 xf3                    {0.96f*cscale} $ 8 LSB of 0.048 fF, binary
+Cfp3    xf3 vss                      {0.49f*cscale} $ Cp of 0.64 fF with the local net
+Nsf3    xf3 finen3 sf3 vss           nmos_lvt nfin=4 $ one fin two LSB, binary with the unit
+Cfs3    sf3 vss                      {3.69f*cscale} $ M = 4, 3.84 fF with the local net
+Rfx3    xf3 vhold                    {250k*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs3    sf3 vhold                    {250k*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu2    ring3 xf2                    {0.48f*cscale} $ 4 LSB of 0.048 fF, binary
+Cfp2    xf2 vss                      {0.17f*cscale} $ Cp of 0.32 fF with the local net
+Nsf2    xf2 finen2 sf2 vss           nmos_lvt nfin=2 $ one fin two LSB, binary with the unit
+Cfs2    sf2 vss                      {1.77f*cscale} $ M = 4, 1.92 fF with the local net
+Rfx2    xf2 vhold                    {500k*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs2    sf2 vhold                    {500k*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu1    ring3 xf1                    {0.24f*cscale} $ 2 LSB of 0.048 fF, binary
+Cfp1    xf1 vss                      {0.01f*cscale} $ Cp of 0.16 fF with the local net
+Nsf1    xf1 finen1 sf1 vss           nmos_lvt nfin=1 $ one fin two LSB, binary with the unit
+Cfs1    sf1 vss                      {0.81f*cscale} $ M = 4, 0.96 fF with the local net
+Rfx1    xf1 vhold                    {1meg*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs1    sf1 vhold                    {1meg*rscale} $ 2 MOhm an LSB, 36x the reactance of the decap at 6 GHz
+Cfu0    ring3 xf0                    {0.13f*cscale} $ half LSB, the local net alone as Cp
+Nsf0    xf0 finen0 sf0 vss           nmos_lvt nfin=1 $ minimum switch, as bit 1
+Cfs0    sf0 vss                      {1.33f*cscale} $ 1.48 fF with the local net, step near its ceiling
+Rfx0    xf0 vhold                    {2meg*rscale} $ 2 MOhm an LSB, 6x the reactance of Cp at 6 GHz
+Rfs0    sf0 vhold                    {2meg*rscale} $ 2 MOhm an LSB, 70x the reactance of the decap at 6 GHz
 
 * ---------------------------------------------------------------------------
 * Proportional bank
@@ -281,6 +290,7 @@ Cxb3_3   xb3_3  vss {0.15f*wire*cscale}
 Cxb3_2   xb3_2  vss {0.15f*wire*cscale}
 Cxb3_1   xb3_1  vss {0.15f*wire*cscale}
 Cxb3_0   xb3_0  vss {0.15f*wire*cscale}
+Cfinen9  finen9 vss {0.15f*wire*cscale}
 Cfinen8  finen8 vss {0.15f*wire*cscale}
 Cfinen7  finen7 vss {0.15f*wire*cscale}
 Cfinen6  finen6 vss {0.15f*wire*cscale}
@@ -290,6 +300,7 @@ Cfinen3  finen3 vss {0.15f*wire*cscale}
 Cfinen2  finen2 vss {0.15f*wire*cscale}
 Cfinen1  finen1 vss {0.15f*wire*cscale}
 Cfinen0  finen0 vss {0.15f*wire*cscale}
+Cxf9     xf9    vss {0.15f*wire*cscale}
 Cxf8     xf8    vss {0.15f*wire*cscale}
 Cxf7     xf7    vss {0.15f*wire*cscale}
 Cxf6     xf6    vss {0.15f*wire*cscale}
@@ -299,6 +310,7 @@ Cxf3     xf3    vss {0.15f*wire*cscale}
 Cxf2     xf2    vss {0.15f*wire*cscale}
 Cxf1     xf1    vss {0.15f*wire*cscale}
 Cxf0     xf0    vss {0.15f*wire*cscale}
+Csf9     sf9    vss {0.15f*wire*cscale}
 Csf8     sf8    vss {0.15f*wire*cscale}
 Csf7     sf7    vss {0.15f*wire*cscale}
 Csf6     sf6    vss {0.15f*wire*cscale}

@@ -112,8 +112,8 @@ reach the ring through inverter code drivers inside the dco block.
    * - band5 to band0
      - 6
      - band bank, higher code faster
-   * - fine8 to fine0
-     - 9
+   * - fine9 to fine0
+     - 10
      - fine bank (integral path), higher code faster
    * - prop3 to prop0
      - 4
@@ -146,7 +146,7 @@ clocked by the buffered reference.
      - out, 16
      - register at reg_address, combinational
    * - band, fine, prop
-     - out, 6, 9, 4
+     - out, 6, 10, 4
      - DCO codes
    * - p, restart
      - out, 4, 1
@@ -158,8 +158,8 @@ clocked by the buffered reference.
      - out
      - locked, calibration failed
    * - decision, decision_valid, track, lol_event, state, integrator
-     - out, 1, 1, 1, 1, 4, 17
-     - observation for benches
+     - out, 1, 1, 1, 1, 4, 22
+     - observation for benches (integrator in 1/4096 fine LSB)
 
 A detector decision is registered on the falling REF edge and the codes
 change on the next rising edge, so a decision reaches the DCO one
@@ -194,16 +194,16 @@ edge. The reset values of registers 0 to 4 are parameters of ``pll_logic``.
      - preset band
      - BAND_RESET (32)
    * - 3
-     - 8:0
-     - preset integrator, whole LSB
-     - INTEGRATOR_RESET[16:8] (256)
-   * - 4
-     - 7:0 fraction, 8 cell
-     - preset integrator fraction and cell state
-     - INTEGRATOR_RESET[7:0], CELL_RESET (0, off)
-   * - 5
      - 9:0
-     - signed fine-code offset
+     - preset integrator, whole LSB
+     - INTEGRATOR_RESET[21:12] (512)
+   * - 4
+     - 11:0 fraction (1/4096 LSB), 12 cell
+     - preset integrator fraction and cell state
+     - INTEGRATOR_RESET[11:0], CELL_RESET (0, off)
+   * - 5
+     - 10:0
+     - signed fine-code offset, -1024 to 1023
      - 0
    * - 6
      - 0 lock, 1 cal_fail, 2 N rejected, 3 loss of lock seen, 7:4 state,
@@ -280,6 +280,15 @@ edge. cal_fail is set, lock held low, the gate closed and every code held
 when calibration cannot succeed. Only reset or the reload strobe leaves
 FAIL.
 
+In the tracking gear the proportional path is the cell alone, the bank at
+the band's setting S while the last decision was late. The setting table
+aims the cell's edge step at 0.29 ps a reference cycle at the bands that ff
+uses, 0.37 ps at those of tt and 0.47 ps at those of ss, which holds the
+tracking bandwidth at the loop's own jitter. The integral steps by
+11 S/4096 fine LSB a decision, so that ki/kp is 1/35 to 1/40 in edge terms,
+and by twice that from the 24th equal decision of a run until the decision
+turns, so that a drift or a frequency step is followed.
+
 In lock the logic drops lock on any of the following: a cycle slip, which
 is an FB count that differs from the REF cycles since lock by 2, or by 1 at
 the end of a 64-cycle window; a 64-cycle FB count off by 2 or more; a run
@@ -289,7 +298,7 @@ gear from the present band, without a divider restart, which returns to
 tracking and to lock by the normal rules. A pull-in fails when it has not
 locked within 768 cycles, when one of its 64-cycle counts is off by 2 or
 more, or when its lock is lost within 256 cycles. The second failure in a
-row starts the band search. When the fine code comes within 64 codes of a
+row starts the band search. When the fine code comes within 128 codes of a
 rail the band moves by one and the fine code by that band's step from the
 band table, in lock and without a divider restart. With control bit 3 set,
 a loss of lock only returns to tracking with the band held. The sequence

@@ -343,7 +343,7 @@ severity, what has been done and the test or run that covers it.
        from the present band in the middle gear, and a fine code near a
        rail moves the band by one with the fine code offset by the band's
        step (design notes Loop logic, section 4).
-     - logic-bench cases step_CORNER_nN of 0.5 to 100 fine LSB of both
+     - logic-bench cases step_CORNER_nN of 1 to 200 fine LSB of both
        signs at every corner and N = 20, 23, 26, drift_CORNER over the
        whole fine range, slip_once and slip_every_100 at every corner, and
        logic.false_locks over every run (exists).
@@ -364,29 +364,35 @@ severity, what has been done and the test or run that covers it.
        decision against a proportional step of 0.45 ps, because the SR
        latch hangs on the regeneration nodes.
      - high
-     - Matched buffers between the regeneration nodes and the SR latch,
-       with the shift under 0.1 ps. Not built yet.
-     - the detector bench's history shift at every corner and the hold
-       run's limit-cycle period (to come, listed as detector_history).
+     - Two matched inverters on each regeneration node drive the output
+       latch, so both nodes see the same load whatever the latch holds.
+       The shift is -0.07 to 0.00 ps at the corners and crossings (design
+       notes Divider, detector and reference buffer, entry 5).
+     - model.detector_history_ps at every corner (exists), and the hold
+       run's limit-cycle period (exists).
    * - M4
      - One fine LSB moves the edge 0.59 to 0.98 ps a cycle at tt and ss,
        more than the proportional step, and the integral step is 1/13 of
        it, so the limit cycle runs at 17 to 20 cycles and the 40-cycle hold
        cannot show three periods at ss.
      - high
-     - A 10-bit fine bank with half the LSB and ki/kp of 1/32 to 1/64.
-       Not built yet.
-     - loop.dj_pp_ps with its period at every corner (to come, listed as
-       dj_limit_cycle at ss).
+     - A 10-bit fine bank with half the LSB, and a tracking integral of
+       11 S/4096 LSB, ki/kp of 1/37 to 1/38 in edge terms, doubled from the
+       24th equal decision of a run (design notes DCO, section 17, and Loop
+       logic, section 3).
+     - the dco bench's fine LSB as an edge step and kp/ki at every band in
+       use and N, and loop.dj_pp_ps with loop.limit_cycle_period at every
+       corner (exists).
    * - M5
      - model.track_bw_mhz is met only under its 1.5 ps tones. At the loop's
        own jitter the linearised loop gives 31.2 MHz at tt and 42.9 MHz at
        ff.
      - high
-     - A tone of at most half the quiet jitter and a proportional setting
-       table by band. Not built yet.
-     - model.track_bw_mhz at the loop's own jitter (to come, listed as
-       tracking_bandwidth_own_jitter).
+     - Tones of half the quiet rms jitter, each gain read to 5 % over 50
+       segments, and a setting table with an edge-step target by band
+       (design notes Model, section 3).
+     - model.track_bw_mhz with the quiet jitter and the tone printed at
+       N = 20, 23 and 26 (exists).
    * - M6
      - The loop bench's settling run makes every block behavioural and
        takes the slow corner's ring noise at every corner.
@@ -436,9 +442,10 @@ severity, what has been done and the test or run that covers it.
      - The model fits the proportional bank as a line from codes 0 and 15,
        so a bank fault that keeps full scale moves no model row.
      - medium
-     - Fit the bank from its four single-bit weights. Not built yet.
-     - the model bench's bit weights (to come, listed as
-       model_bank_weights).
+     - The model bench measures each bank bit alone and the model sums
+       the weights of the bits set.
+     - model.bank_bit0_units to bank_bit3_units, and the planted bank
+       fault caught through them (exists).
    * - M12
      - Tests skip on a missing tool or a failed run, and two tests bound a
        run in seconds.
@@ -479,10 +486,10 @@ severity, what has been done and the test or run that covers it.
        zone and moves straight back, because the fine range is only 2.0 to
        2.7 bands at 6.5 GHz.
      - high
-     - Triggers 64 codes from each rail, a hysteresis of 32 codes, up and
+     - Triggers 128 codes from each rail, a hysteresis of 64 codes, up and
        down steps of each band in the band table taken at the trigger, and
        a generator that refuses a table whose move lands inside the
-       hysteresis or leaves a residual of 2 codes or more at a band in use.
+       hysteresis or leaves a residual of 4 codes or more at a band in use.
      - the band table generator's checks; logic-bench cases
        band_move_plan_CORNER on the model's own curves and drift_CORNER,
        held in lock with band moves and no search (exists).
@@ -490,9 +497,10 @@ severity, what has been done and the test or run that covers it.
      - One edge step for every corner cannot hold the bandwidth under 25
        MHz at the loop's own jitter.
      - high
-     - A setting table that targets a step per band. Not built yet.
+     - A setting table that aims the cell at 0.29, 0.37 and 0.47 ps at
+       the bands of ff, tt and ss.
      - model.track_bw_mhz at the loop's own jitter and the dco bench's
-       check of each band's step (to come with M5).
+       check of each band's step against its target within 15 % (exists).
    * - M19
      - A DCO output row on the ring's rail would cross levels into a vdd
        splitter and cost 1.5 to 4 points of duty.

@@ -6,8 +6,8 @@ import math
 
 import numpy as np
 
-FINE_CODES = 512
-MID_CODE   = 256
+FINE_CODES = 1024
+MID_CODE   = 512
 
 
 class FitError(ValueError):

@@ -193,6 +193,120 @@ def jitter_transfer(edges_in, edges_out, jitter_frequency, settle=0):
 
 
 # ---------------------------------------------------------------------------
+# Tone gain at a loop's own jitter
+# ---------------------------------------------------------------------------
+
+def _lag_columns(value, noise, taps):
+    """Columns noise[k - j] for j < taps beside each sample k of value.
+
+    noise holds the input at each sample of value, preceded by its taps - 1
+    earlier samples.
+    """
+    (value,) = _series(value, minimum=5)
+    (noise,) = _series(noise)
+    if taps < 1:
+        raise ValueError("need at least one tap")
+    count = len(value)
+    if len(noise) != count + taps - 1:
+        raise ValueError("noise holds %d samples, need %d for %d taps"
+                         % (len(noise), count + taps - 1, taps))
+    if count < 4 * (taps + 4):
+        raise ValueError("only %d samples for %d taps" % (count, taps))
+    return np.column_stack([noise[taps - 1 - j:taps - 1 - j + count] for j in range(taps)])
+
+
+def _noise_fit(time, value, noise, taps, frequency=None):
+    """Least-squares fit of value on the lagged noise input.
+
+    Offset and linear trend are fitted alongside, and the tone at frequency
+    too when one is given. Returns (lag columns, coefficients), the first
+    taps coefficients being those of the lags.
+    """
+    time, value = _series(time, value, minimum=5)
+    lags = _lag_columns(value, noise, taps)
+    if not np.any(lags):
+        raise ValueError("noise input is zero throughout")
+    columns = [lags, np.ones((len(value), 1)), (time - time.mean())[:, None]]
+    if frequency is not None:
+        omega = 2 * math.pi * frequency
+        columns.append(np.column_stack([np.cos(omega * time), np.sin(omega * time)]))
+    basis = np.hstack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, value, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("noise fit is rank deficient")
+    return lags, coefficients
+
+
+def noise_response(time, value, noise, taps):
+    """Impulse response of value to a known noise input, taps samples long."""
+    _, coefficients = _noise_fit(time, value, noise, taps)
+    return coefficients[:taps]
+
+
+def cancel_noise(time, value, noise, taps, frequency):
+    """value less its least-squares response to a known noise input.
+
+    The tone at frequency is fitted alongside, so it stays whole in the
+    result. The noise must be drawn apart from the tone, otherwise part of
+    the tone's response goes with it. A zero noise input leaves value as
+    it is.
+    """
+    if not np.any(_lag_columns(value, noise, taps)):
+        return np.array(value, dtype=float)
+    lags, coefficients = _noise_fit(time, value, noise, taps, frequency)
+    return np.asarray(value, dtype=float) - lags @ coefficients[:taps]
+
+
+def segment_ratios(time, stimulus, response, frequency, segment, minimum=8):
+    """Complex ratio of the response's tone to the stimulus's, segment by segment.
+
+    The record is cut into runs of segment samples, which must each hold a
+    whole number of tone periods, and the tone is fitted in each with its
+    own offset and linear trend. A partial last segment is dropped.
+    """
+    time, stimulus, response = _series(time, stimulus, response, minimum=5)
+    if frequency <= 0:
+        raise ValueError("tone frequency must be positive")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    periods = segment * float(np.median(np.diff(time))) * frequency
+    if segment < 5 or periods < 0.98 or abs(periods - round(periods)) > 0.02:
+        raise ValueError("a segment of %d samples holds %.3f tone periods, not a whole number"
+                         % (segment, periods))
+    count = len(time) // segment
+    if count < minimum:
+        raise ValueError("only %d segments of %d samples, need %d" % (count, segment, minimum))
+    ratios = []
+    for k in range(count):
+        part = slice(k * segment, (k + 1) * segment)
+        _, _, into = _tone_fit(time[part], stimulus[part], frequency)
+        _, _, out = _tone_fit(time[part], response[part], frequency)
+        into, out = complex(into[2], -into[3]), complex(out[2], -out[3])
+        if into == 0:
+            raise ValueError("no stimulus tone in segment %d" % k)
+        ratios.append(out / into)
+    return np.array(ratios)
+
+
+def mean_gain(ratios, minimum=8):
+    """Gain from segment ratios, with its standard error.
+
+    The gain is the magnitude of the mean ratio. Its error is the scatter
+    of the ratios along the mean's direction over the root of their count.
+    """
+    ratios = np.asarray(ratios, dtype=complex)
+    if ratios.ndim != 1 or len(ratios) < minimum:
+        raise ValueError("need at least %d segment ratios" % minimum)
+    if not np.all(np.isfinite(ratios)):
+        raise ValueError("segment ratio is not finite")
+    mean = ratios.mean()
+    if mean == 0:
+        raise ValueError("segment ratios average to zero")
+    along = np.real(ratios * np.conj(mean)) / abs(mean)
+    return abs(mean), float(np.std(along, ddof=1) / math.sqrt(len(ratios)))
+
+
+# ---------------------------------------------------------------------------
 # Loop behaviour
 # ---------------------------------------------------------------------------
 
@@ -211,6 +325,22 @@ def runs(decisions):
 def longest_run(decisions):
     """Length of the longest run of equal values, 0 for an empty sequence."""
     return max((length for _, _, length in runs(decisions)), default=0)
+
+
+def limit_cycle_period(decisions):
+    """Mean and longest limit-cycle period (cycles) of a decision series.
+
+    A period runs from one change to the high decision to the next, so two
+    such changes are needed. Values other than 0 and 1 are refused.
+    """
+    values = [int(value) for value in decisions]
+    if any(value not in (0, 1) for value in values):
+        raise ValueError("decisions must be 0 or 1")
+    rising = [index for index in range(1, len(values)) if values[index - 1] == 0 and values[index] == 1]
+    if len(rising) < 2:
+        raise ValueError("fewer than two rising decisions, no limit-cycle period")
+    gaps = np.diff(rising)
+    return float(np.mean(gaps)), int(np.max(gaps))
 
 
 def settle_index(error, band, hold=None):

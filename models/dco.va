@@ -5,19 +5,20 @@
 `include "disciplines.vams"
 
 module dco(vbp, band5, band4, band3, band2, band1, band0,
-           fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0,
+           fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0,
            prop3, prop2, prop1, prop0, out, tap, p3, p2, p1, p0, restart, fb, noise,
            vdd, vss);
     inout vbp, band5, band4, band3, band2, band1, band0;
-    inout fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+    inout fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
     inout prop3, prop2, prop1, prop0, out, tap, p3, p2, p1, p0, restart, fb, noise, vdd, vss;
     electrical vbp, band5, band4, band3, band2, band1, band0;
-    electrical fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+    electrical fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
     electrical prop3, prop2, prop1, prop0, out, tap, p3, p2, p1, p0, restart, fb, noise, vdd, vss;
     electrical phase, divided;
 
     // -----------------------------------------------------------------------
-    // Fit of each band: period = a + b * fine - u * bank (s)
+    // Fit of each band: period = a + b * fine - u * bank (s), bank the
+    // weighted sum of the bank bits
     // -----------------------------------------------------------------------
     parameter real a_00 = 200e-12;
     parameter real a_01 = 200e-12;
@@ -212,6 +213,12 @@ module dco(vbp, band5, band4, band3, band2, band1, band0,
     parameter real u_62 = 0.0   from [0:inf);
     parameter real u_63 = 0.0   from [0:inf);
 
+    // Bank bit weights in units, measured one bit at a time
+    parameter real w_0 = 1.0    from [0:inf);
+    parameter real w_1 = 2.0    from [0:inf);
+    parameter real w_2 = 4.0    from [0:inf);
+    parameter real w_3 = 8.0    from [0:inf);
+
     // -----------------------------------------------------------------------
     // Divider, start and edges
     // -----------------------------------------------------------------------
@@ -228,7 +235,8 @@ module dco(vbp, band5, band4, band3, band2, band1, band0,
     parameter real    r_out        = 200     from (0:inf);
 
     real supply, half, period, freq, ratio, delayed, fraction, width, until, bound, level, wave;
-    integer band, fine, bank;
+    real bank;
+    integer band, fine;
 
     analog function integer high;
         input v, threshold;
@@ -246,13 +254,13 @@ module dco(vbp, band5, band4, band3, band2, band1, band0,
         band = 32 * high(V(band5, vss), half) + 16 * high(V(band4, vss), half)
              +  8 * high(V(band3, vss), half) +  4 * high(V(band2, vss), half)
              +  2 * high(V(band1, vss), half) +      high(V(band0, vss), half);
-        fine = 256 * high(V(fine8, vss), half) + 128 * high(V(fine7, vss), half)
-             +  64 * high(V(fine6, vss), half) +  32 * high(V(fine5, vss), half)
-             +  16 * high(V(fine4, vss), half) +   8 * high(V(fine3, vss), half)
-             +   4 * high(V(fine2, vss), half) +   2 * high(V(fine1, vss), half)
-             +       high(V(fine0, vss), half);
-        bank = 8 * high(V(prop3, vss), half) + 4 * high(V(prop2, vss), half)
-             + 2 * high(V(prop1, vss), half) +     high(V(prop0, vss), half);
+        fine = 512 * high(V(fine9, vss), half) + 256 * high(V(fine8, vss), half)
+             + 128 * high(V(fine7, vss), half) +  64 * high(V(fine6, vss), half)
+             +  32 * high(V(fine5, vss), half) +  16 * high(V(fine4, vss), half)
+             +   8 * high(V(fine3, vss), half) +   4 * high(V(fine2, vss), half)
+             +   2 * high(V(fine1, vss), half) +       high(V(fine0, vss), half);
+        bank = w_3 * high(V(prop3, vss), half) + w_2 * high(V(prop2, vss), half)
+             + w_1 * high(V(prop1, vss), half) + w_0 * high(V(prop0, vss), half);
         ratio = 16 + 8 * high(V(p3, vss), half) + 4 * high(V(p2, vss), half)
                    + 2 * high(V(p1, vss), half) +     high(V(p0, vss), half);
 

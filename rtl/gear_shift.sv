@@ -11,11 +11,11 @@ module gear_shift #(
     input  logic               clear,
     input  logic               enable,
     input  logic               middle,
-    input  logic signed [18:0] applied,
+    input  logic signed [23:0] applied,
     input  logic [7:0]         run_length,
     input  logic [7:0]         fb_count,
     output logic               shift,
-    output logic [16:0]        mean
+    output logic [21:0]        mean
 );
 
     // -----------------------------------------------------------------------
@@ -29,7 +29,7 @@ module gear_shift #(
     // many counts. The mean is that of the applied code, proportional steps
     // included, over the whole span: the limit cycle's period of about six
     // cycles leaves a shorter mean several LSB off.
-    localparam logic [16:0] TOP = 17'h1ffff;
+    localparam logic [21:0] TOP = 22'h3fffff;
 
     logic [3:0]         block_cycle;
     logic [1:0]         span_blocks;
@@ -38,9 +38,9 @@ module gear_shift #(
     logic [7:0]         span_start;
     logic [7:0]         span_count;
     logic [7:0]         span_length;
-    logic signed [24:0] span_sum;
-    logic signed [24:0] span_total;
-    logic signed [24:0] span_mean;
+    logic signed [29:0] span_sum;
+    logic signed [29:0] span_total;
+    logic signed [29:0] span_mean;
     logic               block_done;
     logic               block_noisy;
     logic               count_ok;
@@ -48,7 +48,7 @@ module gear_shift #(
     assign last_block  = middle ? 2'd3 : 2'd1;
     assign span_length = middle ? 8'd64 : 8'd32;
     assign span_count  = fb_count - span_start;
-    assign span_total  = span_sum + 25'(applied);
+    assign span_total  = span_sum + 30'(applied);
     assign span_mean   = middle ? (span_total >>> 6) : (span_total >>> 5);
     assign block_done  = enable && block_cycle == 4'd15;
     assign block_noisy = noisy || run_length > 8'(QUIET_RUN);
@@ -60,15 +60,15 @@ module gear_shift #(
             span_blocks <= 2'd0;
             noisy       <= 1'b0;
             span_start  <= 8'd0;
-            span_sum    <= 25'sd0;
+            span_sum    <= 30'sd0;
             shift       <= 1'b0;
-            mean        <= 17'h10000;
+            mean        <= 22'h200000;
         end else if (clear) begin
             block_cycle <= 4'd0;
             span_blocks <= 2'd0;
             noisy       <= 1'b0;
             span_start  <= fb_count;
-            span_sum    <= 25'sd0;
+            span_sum    <= 30'sd0;
             shift       <= 1'b0;
         end else begin
             shift <= 1'b0;
@@ -82,18 +82,18 @@ module gear_shift #(
                 if (block_noisy || span_blocks == last_block) begin
                     span_blocks <= 2'd0;
                     span_start  <= fb_count;
-                    span_sum    <= 25'sd0;
+                    span_sum    <= 30'sd0;
                 end else begin
                     span_blocks <= span_blocks + 2'd1;
                 end
                 if (!block_noisy && span_blocks == last_block && count_ok) begin
                     shift <= 1'b1;
                     if (span_mean < 0)
-                        mean <= 17'd0;
-                    else if (span_mean > 25'(TOP))
+                        mean <= 22'd0;
+                    else if (span_mean > 30'(TOP))
                         mean <= TOP;
                     else
-                        mean <= span_mean[16:0];
+                        mean <= span_mean[21:0];
                 end
             end
         end

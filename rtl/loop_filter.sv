@@ -4,59 +4,67 @@
 `timescale 1ps/1fs
 
 module loop_filter #(
-    parameter logic [16:0] INTEGRATOR_RESET = 17'h10000,
+    parameter logic [21:0] INTEGRATOR_RESET = 22'h200000,
     parameter logic        CELL_RESET       = 1'b0,
-    parameter int          KP_ACQUIRE       = 6,
-    parameter int          KP_MIDDLE        = 1,
-    parameter int          KI_ACQUIRE       = 96,
-    parameter int          KI_MIDDLE        = 16,
-    parameter int          KI_TRACK         = 1
+    parameter int          KP_ACQUIRE       = 12,
+    parameter int          KP_MIDDLE        = 2,
+    parameter int          KI_ACQUIRE       = 3072,
+    parameter int          KI_MIDDLE        = 512,
+    parameter int          KI_TRACK         = 11,
+    parameter int          KI_BOOST         = 22
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
     input  logic [1:0]  gear,
     input  logic        decision,
+    input  logic        boost,
     input  logic [3:0]  setting,
     input  logic        load,
-    input  logic [16:0] load_integrator,
+    input  logic [21:0] load_integrator,
     input  logic        load_cell,
     input  logic        load_mean,
-    input  logic [16:0] mean,
-    input  logic [9:0]  fine_offset,
-    output logic [8:0]  fine,
+    input  logic [21:0] mean,
+    input  logic [10:0] fine_offset,
+    output logic [9:0]  fine,
     output logic        cell_on,
-    output logic [16:0] integrator,
+    output logic [21:0] integrator,
     output logic        rail_high,
     output logic        rail_low,
-    output logic signed [18:0] applied
+    output logic signed [23:0] applied
 );
 
     // -----------------------------------------------------------------------
     // Gains by gear
     // -----------------------------------------------------------------------
-    // Proportional gains are whole fine LSB and integral steps 1/256 LSB,
+    // Proportional gains are whole fine LSB and integral steps 1/4096 LSB,
     // each a multiple of the bank setting, so that their edge move in ps
-    // follows the cell's over bands and corners.
-    localparam logic [1:0] ACQUIRE = 2'd0;
-    localparam logic [1:0] MIDDLE  = 2'd1;
+    // follows the cell's over bands and corners. The tracking step of
+    // 11 S/4096 LSB against the cell's half step, S times half a bank unit
+    // of 0.19 to 0.21 LSB, puts ki/kp at 1/35 to 1/40 in edge terms.
+    // That step slews the code by only 0.013 to 0.021 LSB a cycle, so a
+    // long run of equal decisions in tracking (boost) takes twice the
+    // step until the decision turns. A locked loop's runs stay far shorter.
+    localparam int         FRACTION_BITS = 12;
+    localparam logic [1:0] ACQUIRE       = 2'd0;
+    localparam logic [1:0] MIDDLE        = 2'd1;
 
     logic [7:0]  kp;
-    logic [11:0] ki;
+    logic [15:0] ki;
 
     always_comb begin
         case (gear)
             ACQUIRE: begin
                 kp = 8'(KP_ACQUIRE) * 8'(setting);
-                ki = 12'(KI_ACQUIRE) * 12'(setting);
+                ki = 16'(KI_ACQUIRE) * 16'(setting);
             end
             MIDDLE: begin
                 kp = 8'(KP_MIDDLE) * 8'(setting);
-                ki = 12'(KI_MIDDLE) * 12'(setting);
+                ki = 16'(KI_MIDDLE) * 16'(setting);
             end
             default: begin
                 kp = 8'd0;
-                ki = 12'(KI_TRACK) * 12'(setting);
+                ki = boost ? 16'(KI_BOOST) * 16'(setting) : 16'(KI_TRACK) * 16'(setting);
             end
         endcase
     end
@@ -64,47 +72,49 @@ module loop_filter #(
     // -----------------------------------------------------------------------
     // Integral path
     // -----------------------------------------------------------------------
-    localparam logic [16:0] TOP = 17'h1ffff;
+    localparam logic [21:0] TOP = 22'h3fffff;
 
-    logic [17:0] raised;
-    logic [17:0] lowered;
-    logic [16:0] integrator_next;
+    logic [22:0] raised;
+    logic [22:0] lowered;
+    logic [21:0] integrator_next;
 
     always_comb begin
-        raised  = {1'b0, integrator} + 18'(ki);
-        lowered = {1'b0, integrator} - 18'(ki);
+        raised  = {1'b0, integrator} + 23'(ki);
+        lowered = {1'b0, integrator} - 23'(ki);
         if (decision)
-            integrator_next = raised[17] ? TOP : raised[16:0];
+            integrator_next = raised[22] ? TOP : raised[21:0];
         else
-            integrator_next = lowered[17] ? 17'd0 : lowered[16:0];
+            integrator_next = lowered[22] ? 22'd0 : lowered[21:0];
     end
 
     assign rail_high = (integrator == TOP);
-    assign rail_low  = (integrator == 17'd0);
+    assign rail_low  = (integrator == 22'd0);
 
     // -----------------------------------------------------------------------
     // Applied code, with the proportional path
     // -----------------------------------------------------------------------
-    logic signed [18:0] proportional;
+    logic signed [23:0] proportional;
 
-    assign proportional = decision ? $signed({3'b000, kp, 8'd0}) : -$signed({3'b000, kp, 8'd0});
+    assign proportional = decision ? $signed({4'b0000, kp, {FRACTION_BITS{1'b0}}})
+                                   : -$signed({4'b0000, kp, {FRACTION_BITS{1'b0}}});
     assign applied      = $signed({2'b00, integrator_next}) + proportional;
 
     // -----------------------------------------------------------------------
     // Sigma-delta on the fraction
     // -----------------------------------------------------------------------
-    logic [7:0] sigma;
-    logic [8:0] sigma_sum;
+    logic [FRACTION_BITS-1:0] sigma;
+    logic [FRACTION_BITS:0]   sigma_sum;
 
-    assign sigma_sum = {1'b0, sigma} + {1'b0, integrator_next[7:0]};
+    assign sigma_sum = {1'b0, sigma} + {1'b0, integrator_next[FRACTION_BITS-1:0]};
 
     // -----------------------------------------------------------------------
     // Fine code
     // -----------------------------------------------------------------------
-    logic signed [11:0] code;
+    logic signed [12:0] code;
 
-    assign code = $signed({applied[18], applied[18:8]}) + $signed({11'd0, sigma_sum[8]})
-                + $signed({{2{fine_offset[9]}}, fine_offset});
+    assign code = $signed({applied[23], applied[23:12]})
+                + $signed({12'd0, sigma_sum[FRACTION_BITS]})
+                + $signed({{2{fine_offset[10]}}, fine_offset});
 
     // -----------------------------------------------------------------------
     // State
@@ -112,24 +122,24 @@ module loop_filter #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrator <= INTEGRATOR_RESET;
-            sigma      <= 8'd0;
+            sigma      <= '0;
             cell_on    <= CELL_RESET;
-            fine       <= INTEGRATOR_RESET[16:8];
+            fine       <= INTEGRATOR_RESET[21:12];
         end else if (load || load_mean) begin
             integrator <= load ? load_integrator : mean;
-            sigma      <= 8'd0;
+            sigma      <= '0;
             cell_on    <= load ? load_cell : cell_on;
-            fine       <= load ? load_integrator[16:8] : mean[16:8];
+            fine       <= load ? load_integrator[21:12] : mean[21:12];
         end else if (enable) begin
             integrator <= integrator_next;
-            sigma      <= sigma_sum[7:0];
+            sigma      <= sigma_sum[FRACTION_BITS-1:0];
             cell_on    <= decision;
             if (code < 0)
-                fine <= 9'd0;
-            else if (code > 12'sd511)
-                fine <= 9'd511;
+                fine <= 10'd0;
+            else if (code > 13'sd1023)
+                fine <= 10'd1023;
             else
-                fine <= code[8:0];
+                fine <= code[9:0];
         end
     end
 

@@ -7,7 +7,7 @@ module pll_logic #(
     parameter logic [7:0]  CONTROL_RESET    = 8'b00110001,
     parameter logic [4:0]  DIVIDE_RESET     = 5'd24,
     parameter logic [5:0]  BAND_RESET       = 6'd32,
-    parameter logic [16:0] INTEGRATOR_RESET = 17'h10000,
+    parameter logic [21:0] INTEGRATOR_RESET = 22'h200000,
     parameter logic        CELL_RESET       = 1'b0
 ) (
     input  logic        clk,
@@ -20,7 +20,7 @@ module pll_logic #(
     input  logic [15:0] reg_data,
     output logic [15:0] reg_read_data,
     output logic [5:0]  band,
-    output logic [8:0]  fine,
+    output logic [9:0]  fine,
     output logic [3:0]  prop,
     output logic [3:0]  p,
     output logic        restart,
@@ -33,7 +33,7 @@ module pll_logic #(
     output logic        track,
     output logic        lol_event,
     output logic [3:0]  state,
-    output logic [16:0] integrator
+    output logic [21:0] integrator
 );
 
     // -----------------------------------------------------------------------
@@ -64,9 +64,9 @@ module pll_logic #(
     logic        reload;
     logic        divide_error;
     logic [5:0]  preset_band;
-    logic [16:0] preset_integrator;
+    logic [21:0] preset_integrator;
     logic        preset_cell;
-    logic [9:0]  fine_offset;
+    logic [10:0] fine_offset;
     logic [3:0]  setting_offset;
     logic        lol_seen;
     logic        rail_used;
@@ -122,8 +122,8 @@ module pll_logic #(
     // to 1..15, so that the cell never drops out.
     logic [3:0]        table_setting;
     logic signed [5:0] offset_setting;
-    logic [8:0]        move_up_codes;
-    logic [8:0]        move_down_codes;
+    logic [9:0]        move_up_codes;
+    logic [9:0]        move_down_codes;
 
     band_table band_table (
         .band          (band),
@@ -138,8 +138,8 @@ module pll_logic #(
     logic [7:0] walk_counts;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [3:0] walk_setting;
-    logic [8:0] walk_up;
-    logic [8:0] walk_down;
+    logic [9:0] walk_up;
+    logic [9:0] walk_down;
     /* verilator lint_on UNUSEDSIGNAL */
 
     band_table walk_table (
@@ -216,14 +216,14 @@ module pll_logic #(
     logic [1:0]  gear;
     logic        restart_pulse;
     logic        filter_load;
-    logic [16:0] load_integrator;
+    logic [21:0] load_integrator;
     logic        load_cell;
     logic        load_mean;
     logic        rail_high;
     logic        rail_low;
     logic        shift;
-    logic [16:0] mean;
-    logic signed [18:0] applied;
+    logic [21:0] mean;
+    logic signed [23:0] applied;
     logic        cell_on;
 
     sequencer #(
@@ -284,6 +284,8 @@ module pll_logic #(
     // -----------------------------------------------------------------------
     // Loop filter
     // -----------------------------------------------------------------------
+    localparam int BOOST_RUN = 24;
+
     loop_filter #(
         .INTEGRATOR_RESET (INTEGRATOR_RESET),
         .CELL_RESET       (CELL_RESET)
@@ -293,6 +295,7 @@ module pll_logic #(
         .enable          (filter_enable && decision_valid),
         .gear            (gear),
         .decision        (decision),
+        .boost           (run_length >= 8'(BOOST_RUN)),
         .setting         (setting),
         .load            (filter_load),
         .load_integrator (load_integrator),

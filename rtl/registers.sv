@@ -7,7 +7,7 @@ module registers #(
     parameter logic [7:0]  CONTROL_RESET    = 8'b00110001,
     parameter logic [4:0]  DIVIDE_RESET     = 5'd24,
     parameter logic [5:0]  BAND_RESET       = 6'd32,
-    parameter logic [16:0] INTEGRATOR_RESET = 17'h10000,
+    parameter logic [21:0] INTEGRATOR_RESET = 22'h200000,
     parameter logic        CELL_RESET       = 1'b0
 ) (
     input  logic        clk,
@@ -30,9 +30,9 @@ module registers #(
     output logic [3:0]  p,
     output logic        divide_error,
     output logic [5:0]  preset_band,
-    output logic [16:0] preset_integrator,
+    output logic [21:0] preset_integrator,
     output logic        preset_cell,
-    output logic [9:0]  fine_offset,
+    output logic [10:0] fine_offset,
     output logic [3:0]  setting_offset
 );
 
@@ -76,7 +76,7 @@ module registers #(
             preset_band       <= BAND_RESET;
             preset_integrator <= INTEGRATOR_RESET;
             preset_cell       <= CELL_RESET;
-            fine_offset       <= 10'd0;
+            fine_offset       <= 11'd0;
             setting_offset    <= 4'd0;
         end else begin
             reload <= write && address == CONTROL && data[6];
@@ -92,11 +92,11 @@ module registers #(
                             divide_error <= 1'b1;
                         end
                     end
-                    BAND:     preset_band             <= data[5:0];
-                    INTEGER:  preset_integrator[16:8] <= data[8:0];
-                    FRACTION: {preset_cell, preset_integrator[7:0]} <= data[8:0];
-                    OFFSET:   fine_offset             <= data[9:0];
-                    SETTING:  setting_offset          <= data[3:0];
+                    BAND:     preset_band              <= data[5:0];
+                    INTEGER:  preset_integrator[21:12] <= data[9:0];
+                    FRACTION: {preset_cell, preset_integrator[11:0]} <= data[12:0];
+                    OFFSET:   fine_offset              <= data[10:0];
+                    SETTING:  setting_offset           <= data[3:0];
                     default: ;
                 endcase
             end
@@ -111,9 +111,9 @@ module registers #(
             CONTROL:  read_data = {8'd0, control};
             DIVIDE:   read_data = {11'd0, divide};
             BAND:     read_data = {10'd0, preset_band};
-            INTEGER:  read_data = {7'd0, preset_integrator[16:8]};
-            FRACTION: read_data = {7'd0, preset_cell, preset_integrator[7:0]};
-            OFFSET:   read_data = {6'd0, fine_offset};
+            INTEGER:  read_data = {6'd0, preset_integrator[21:12]};
+            FRACTION: read_data = {3'd0, preset_cell, preset_integrator[11:0]};
+            OFFSET:   read_data = {5'd0, fine_offset};
             STATUS:   read_data = status;
             SETTING:  read_data = {12'd0, setting_offset};
             ENTRY:    read_data = {4'd0, table_entry};

@@ -9,8 +9,8 @@ module sequencer #(
     parameter int         END_MARGIN      = 2,
     parameter int         PULL_TIMEOUT    = 768,
     parameter int         HELD_CYCLES     = 256,
-    parameter int         MOVE_MARGIN     = 64,
-    parameter int         MOVE_HYSTERESIS = 32
+    parameter int         MOVE_MARGIN     = 128,
+    parameter int         MOVE_HYSTERESIS = 64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,16 +21,16 @@ module sequencer #(
     input  logic        hold_restart,
     input  logic        reload,
     input  logic [5:0]  preset_band,
-    input  logic [16:0] preset_integrator,
+    input  logic [21:0] preset_integrator,
     input  logic        preset_cell,
     input  logic [7:0]  fb_count,
     input  logic [7:0]  walk_counts,
     input  logic        rail_high,
     input  logic        rail_low,
-    input  logic [16:0] integrator,
+    input  logic [21:0] integrator,
     input  logic        cell_on,
-    input  logic [8:0]  move_up_codes,
-    input  logic [8:0]  move_down_codes,
+    input  logic [9:0]  move_up_codes,
+    input  logic [9:0]  move_down_codes,
     input  logic        slip,
     input  logic        shift,
     input  logic        window_done,
@@ -45,7 +45,7 @@ module sequencer #(
     output logic [1:0]  gear,
     output logic        track,
     output logic        filter_load,
-    output logic [16:0] load_integrator,
+    output logic [21:0] load_integrator,
     output logic        load_cell,
     output logic        load_mean,
     output logic        detect_clear,
@@ -79,7 +79,7 @@ module sequencer #(
     localparam logic [3:0] LOCKED  = 4'd9;
     localparam logic [3:0] FAIL    = 4'd10;
 
-    localparam logic [16:0] MID_SCALE  = 17'h10000;
+    localparam logic [21:0] MID_SCALE  = 22'h200000;
     localparam logic [5:0]  MID_BAND   = 6'd32;
     localparam logic [9:0]  LONG_COUNT = 10'd256;
 
@@ -183,28 +183,28 @@ module sequencer #(
     // trigger levels. The filter takes its load a cycle after the sequencer
     // raises it, so the band follows a cycle late too and both reach the DCO
     // on the same REF edge.
-    localparam logic [8:0] HIGH_LEVEL   = 9'(512 - MOVE_MARGIN);
-    localparam logic [8:0] LOW_LEVEL    = 9'(MOVE_MARGIN);
-    localparam logic [8:0] INSIDE_HIGH  = 9'(511 - MOVE_MARGIN - MOVE_HYSTERESIS);
-    localparam logic [8:0] INSIDE_LOW   = 9'(MOVE_MARGIN + MOVE_HYSTERESIS);
+    localparam logic [9:0] HIGH_LEVEL   = 10'(1024 - MOVE_MARGIN);
+    localparam logic [9:0] LOW_LEVEL    = 10'(MOVE_MARGIN);
+    localparam logic [9:0] INSIDE_HIGH  = 10'(1023 - MOVE_MARGIN - MOVE_HYSTERESIS);
+    localparam logic [9:0] INSIDE_LOW   = 10'(MOVE_MARGIN + MOVE_HYSTERESIS);
 
     logic        move_armed;
     logic        move_pending;
     logic        pending_up;
-    logic [8:0]  code_now;
+    logic [9:0]  code_now;
     logic        move_enabled;
     logic        move_up;
     logic        move_down;
-    logic [17:0] moved_up;
-    logic [17:0] moved_down;
+    logic [22:0] moved_up;
+    logic [22:0] moved_down;
 
-    assign code_now     = integrator[16:8];
+    assign code_now     = integrator[21:12];
     assign move_enabled = move_armed && !move_pending && ((state == TRACK) || (state == LOCKED)
                                          || (state == MIDDLE && pulling));
     assign move_up      = move_enabled && code_now >= HIGH_LEVEL && band != 6'd63;
     assign move_down    = move_enabled && code_now < LOW_LEVEL && band != 6'd0;
-    assign moved_up     = {1'b0, integrator} - {1'b0, move_up_codes, 8'd0};
-    assign moved_down   = {1'b0, integrator} + {1'b0, move_down_codes, 8'd0};
+    assign moved_up     = {1'b0, integrator} - {1'b0, move_up_codes, 12'd0};
+    assign moved_down   = {1'b0, integrator} + {1'b0, move_down_codes, 12'd0};
 
     // -----------------------------------------------------------------------
     // Outputs by state
@@ -275,8 +275,8 @@ module sequencer #(
                 move_pending    <= 1'b1;
                 pending_up      <= move_up;
                 filter_load     <= 1'b1;
-                load_integrator <= move_up ? (moved_up[17] ? 17'd0 : moved_up[16:0])
-                                           : (moved_down[17] ? 17'h1ffff : moved_down[16:0]);
+                load_integrator <= move_up ? (moved_up[22] ? 22'd0 : moved_up[21:0])
+                                           : (moved_down[22] ? 22'h3fffff : moved_down[21:0]);
                 load_cell       <= cell_on;
                 move_armed      <= 1'b0;
                 if (band_moves != 8'd255)

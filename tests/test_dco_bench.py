@@ -22,18 +22,20 @@ PERIOD = 200e-12
 def test_pins_follow_the_dco_port_order():
     assert dco.CODE_PINS[:6] == ["band5", "band4", "band3", "band2", "band1", "band0"]
     assert dco.CODE_PINS[-4:] == ["prop3", "prop2", "prop1", "prop0"]
-    assert len(dco.CODE_PINS) == 19
+    assert dco.CODE_PINS[6:16] == ["fine%d" % bit for bit in range(9, -1, -1)]
+    assert len(dco.CODE_PINS) == 20
 
 
 def test_bank_code_is_binary_with_prop3_on_top():
     levels = dco.pin_levels(40, 256, 8)
     assert [levels["prop%d" % bit] for bit in (3, 2, 1, 0)] == [1, 0, 0, 0]
-    levels = dco.pin_levels(40, 256, 5)
+    levels = dco.pin_levels(40, 513, 5)
     assert [levels["prop%d" % bit] for bit in (3, 2, 1, 0)] == [0, 1, 0, 1]
-    assert levels["fine8"] == 1 and levels["band5"] == 1 and levels["band3"] == 1
+    assert levels["fine9"] == 1 and levels["fine8"] == 0 and levels["fine0"] == 1
+    assert levels["band5"] == 1 and levels["band3"] == 1
 
 
-@pytest.mark.parametrize("code", [(64, 0, 0), (0, 512, 0), (0, 0, 16), (0, 0, -1)])
+@pytest.mark.parametrize("code", [(64, 0, 0), (0, 1024, 0), (0, -1, 0), (0, 0, 16), (0, 0, -1)])
 def test_codes_out_of_range_are_refused(code):
     with pytest.raises(ValueError):
         dco.pin_levels(*code)
@@ -118,9 +120,9 @@ def test_band_line_refuses_a_falling_or_garbled_curve(frequencies):
 def test_drift_sequence_brackets_the_bank_and_ends_on_the_carry():
     segments = dco.sequence(True)
     assert [prop for fine, prop, _ in segments[:11]] == [0, 1, 0, 2, 0, 4, 0, 8, 0, 15, 0]
-    assert [fine for fine, _, _ in segments[11:]] == [127, 128, 255, 256]
+    assert [fine for fine, _, _ in segments[11:]] == [513, 512, 514, 512, 255, 256, 511, 512]
     short = dco.sequence(False)
-    assert [(fine, prop) for fine, prop, _ in short] == [(256, 0), (256, 15), (256, 0), (255, 0), (256, 0)]
+    assert [(fine, prop) for fine, prop, _ in short] == [(512, 0), (512, 15), (512, 0), (511, 0), (512, 0)]
 
 
 def test_schedule_holds_the_drift_span_after_the_carry():
@@ -139,7 +141,7 @@ def sequence_results(unit, lsb, drift=0.0):
     found = []
     for number, (fine, prop, _) in enumerate(dco.sequence(True)):
         time = number * 4e-9
-        found.append((time, 5e9 + drift * time + (fine - 256) * lsb + prop * unit, 1e3))
+        found.append((time, 5e9 + drift * time + (fine - 512) * lsb + prop * unit, 1e3))
     return list(zip(dco.sequence(True), found))
 
 
@@ -155,10 +157,29 @@ def test_bank_steps_known_answer_under_drift():
 def test_carry_steps_in_lsb_keep_their_sign():
     fit = dcofit.BandFit(a=1 / 5e9, b=-0.75e6 / 25e18)
     steps = dco.carry_steps(sequence_results(76e3, 0.75e6), fit)
-    assert steps[(255, 256)][0] == pytest.approx(1.0, rel=0.01)
+    assert steps[(511, 512)][0] == pytest.approx(1.0, rel=0.01)
     flipped = [((fine, prop, settle), (time, 2 * 5e9 - frequency, error))
                for (fine, prop, settle), (time, frequency, error) in sequence_results(76e3, 0.75e6)]
-    assert dco.carry_steps(flipped, fit)[(255, 256)][0] == pytest.approx(-1.0, rel=0.01)
+    assert dco.carry_steps(flipped, fit)[(511, 512)][0] == pytest.approx(-1.0, rel=0.01)
+
+
+def test_fine_bit_steps_known_answer_under_drift():
+    fit = dcofit.BandFit(a=1 / 5e9, b=-0.75e6 / 25e18)
+    steps = dco.fine_bit_steps(sequence_results(76e3, 0.75e6, drift=2e12), fit)
+    assert sorted(steps) == [1, 2]
+    assert steps[1][0] == pytest.approx(1.0, rel=0.01)
+    assert steps[2][0] == pytest.approx(2.0, rel=0.01)
+    half = dco.fine_bit_steps(sequence_results(76e3, 0.375e6), fit)
+    assert half[1][0] == pytest.approx(0.5, rel=0.01)
+
+
+def test_fine_bit_steps_need_a_mid_scale_run_on_each_side():
+    fit = dcofit.BandFit(a=1 / 5e9, b=-0.75e6 / 25e18)
+    results = sequence_results(76e3, 0.75e6)
+    index = [segment[0] for segment, _ in results].index(dco.PROP_FINE + 1)
+    del results[index + 1]
+    with pytest.raises(dco.spice.SimulationError):
+        dco.fine_bit_steps(results, fit)
 
 
 def test_bank_steps_need_a_reference_on_each_side():

@@ -9,12 +9,12 @@ import pytest
 
 from mamspineclock import dcofit
 
-CODES = np.array([0, 128, 256, 384, 511])
+CODES = np.array([0, 256, 512, 768, 1023])
 
 # Band b: period 180 ps at code 0 minus 5 ps a band, 12 ps over the codes.
 PERIOD_ZERO = 180e-12
 PERIOD_BAND = 5e-12
-PERIOD_FINE = -12e-12 / 511
+PERIOD_FINE = -12e-12 / 1023
 
 
 def band_frequencies(band, codes=CODES):
@@ -49,7 +49,7 @@ def test_code_inverts_frequency():
 def test_span_is_low_then_high():
     low, high = dcofit.fit_band(CODES, band_frequencies(0)).span()
     assert low == pytest.approx(1 / PERIOD_ZERO, rel=1e-9)
-    assert high == pytest.approx(1 / (PERIOD_ZERO + 511 * PERIOD_FINE), rel=1e-9)
+    assert high == pytest.approx(1 / (PERIOD_ZERO + 1023 * PERIOD_FINE), rel=1e-9)
 
 
 def test_slope_error_from_frequency_errors():
@@ -132,21 +132,21 @@ def test_gap_in_bands_is_refused():
 
 def test_preset_picks_code_nearest_mid_scale():
     fits = fits_of(range(6))
-    target = float(fits[3].frequency(255.5))
+    target = float(fits[3].frequency(511.5))
     band, fine = dcofit.preset(fits, target)
     assert band == 3
-    assert fine in (255, 256)
+    assert fine in (511, 512)
     assert float(fits[band].frequency(fine)) == pytest.approx(target, rel=1e-4)
 
 
 def test_preset_lands_on_target_between_band_centres():
     fits = fits_of(range(6))
-    target = float(fits[2].frequency(480))
+    target = float(fits[2].frequency(960))
     band, fine = dcofit.preset(fits, target)
-    # band 3 is 5 ps faster, which is 213 codes lower
+    # band 3 is 5 ps faster, which is 426 codes lower
     assert band == 3
     assert fine == round(fits[3].code(target))
-    assert abs(fine - 255.5) < abs(480 - 255.5)
+    assert abs(fine - 511.5) < abs(960 - 511.5)
 
 
 def test_preset_out_of_range_is_refused():
@@ -255,8 +255,8 @@ def test_spread_is_worst_deviation_from_the_mean():
 
 def test_band_table_rows_and_file(tmp_path):
     fits = fits_of(range(4))
-    units = {band: 0.1 * fits[band].lsb(float(fits[band].frequency(256))) for band in range(4)}
-    middle = [float(fits[band].frequency(256)) for band in range(4)]
+    units = {band: 0.1 * fits[band].lsb(float(fits[band].frequency(512))) for band in range(4)}
+    middle = [float(fits[band].frequency(512)) for band in range(4)]
     rows = dcofit.band_table(fits, units, middle[1], middle[2], 4e-9)
     assert [row["band"] for row in rows] == [0, 1, 2, 3]
     assert rows[1]["band_step_hz"] == pytest.approx(middle[2] - middle[1])

@@ -20,12 +20,12 @@ def harness(tmp_path_factory):
 
 
 def parameters(folder, scale):
-    """Every band at 4000/24 ps x scale at fine 256, so FB runs at 250 MHz / scale."""
+    """Every band at 4000/24 ps x scale at fine 512, so FB runs at 250 MHz / scale."""
     period = 4000.0 / 24 * scale
-    slope = -0.01
+    slope = -0.005
     values = [4000, 45, -2.5, 30, 0.5, 0.0]
     for _ in range(64):
-        values += [period - 256 * slope, slope, 0.004]
+        values += [period - logic.MID_CODE * slope, slope, 0.004]
     path = folder / ("parameters_%g.txt" % scale)
     path.write_text(" ".join(repr(float(value)) for value in values) + "\n")
     return str(path)

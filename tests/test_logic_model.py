@@ -11,13 +11,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
 
-# Band b runs at 200 - 2 b ps at fine 256 and bank 0.
+# Band b runs at 200 - 2 b ps at fine 512 and bank 0.
 HEADER = ["# hand-written model case file", "corner      tt_0p70v_25c", "ref_ps      4000",
           "divider_ps  45", "balance_ps  -2.5", "decision_ps 30", "window_ps   0.5", "noise_ps    0.59"]
 
 
-def band_lines(count=64, slope=-0.01, unit=0.004):
-    return ["band %d %.4f %g %g" % (band, 200 - 2 * band - 256 * slope, slope, unit)
+def band_lines(count=64, slope=-0.005, unit=0.004):
+    return ["band %d %.4f %g %g" % (band, 200 - 2 * band - 512 * slope, slope, unit)
             for band in range(count)]
 
 
@@ -36,8 +36,8 @@ def test_reads_timing_and_period(tmp_path):
     assert model.timing["divider_ps"] == 45
     assert model.timing["balance_ps"] == -2.5
     assert model.timing["noise_ps"] == 0.59
-    # a + b c - unit s at band 10, fine 300, bank 4: 182.56 - 3.0 - 0.016
-    assert model.period(10, 300, 4) == pytest.approx(179.544, abs=1e-9)
+    # a + b c - unit s at band 10, fine 300, bank 4: 182.56 - 1.5 - 0.016
+    assert model.period(10, 300, 4) == pytest.approx(181.044, abs=1e-9)
     assert model.period(10) == pytest.approx(180.0, abs=1e-9)
 
 
@@ -46,7 +46,7 @@ def test_parameter_text_order(tmp_path):
     values = [float(value) for value in logic.parameter_text(model).split()]
     assert values[:6] == [4000, 45, -2.5, 30, 0.5, 0.59]
     assert len(values) == 6 + 3 * 64
-    assert values[6 + 3 * 5: 6 + 3 * 6] == pytest.approx([192.56, -0.01, 0.004])
+    assert values[6 + 3 * 5: 6 + 3 * 6] == pytest.approx([192.56, -0.005, 0.004])
 
 
 def test_residual_offset_side_and_size(tmp_path):
@@ -66,12 +66,12 @@ def test_residual_offset_side_and_size(tmp_path):
 @pytest.mark.parametrize("lines, message", [
     (HEADER[:3] + HEADER[4:] + band_lines(), "missing divider_ps"),
     (HEADER + band_lines(63), "bands missing: 63"),
-    (HEADER + band_lines() + ["band 5 190 -0.01 0.004"], "repeated"),
-    (HEADER + band_lines()[:10] + ["band 10 x -0.01 0.004"] + band_lines()[11:], "garbled"),
-    (HEADER + band_lines() + ["band 64 100 -0.01 0.004"], "out of range"),
+    (HEADER + band_lines() + ["band 5 190 -0.005 0.004"], "repeated"),
+    (HEADER + band_lines()[:10] + ["band 10 x -0.005 0.004"] + band_lines()[11:], "garbled"),
+    (HEADER + band_lines() + ["band 64 100 -0.005 0.004"], "out of range"),
     (HEADER + ["divider_ps 45 ps"] + band_lines(), "garbled or repeated"),
     (HEADER + ["margin_ps 3"] + band_lines(), "unknown item"),
-    (HEADER + band_lines(slope=0.01), "b_ps < 0"),
+    (HEADER + band_lines(slope=0.005), "b_ps < 0"),
     (HEADER + band_lines(unit=-0.004), "unit_ps > 0"),
     ([line.replace("4000", "-4000") for line in HEADER] + band_lines(), "ref_ps must be positive"),
 ])
@@ -166,39 +166,39 @@ def plan_model(tmp_path):
 
 
 def test_move_plan_known_answer(tmp_path):
-    # bands 2 ps apart at 0.01 ps a code are 200 codes apart either way
+    # bands 2 ps apart at 0.005 ps a code are 400 codes apart either way
     model = plan_model(tmp_path)
-    moves = {band: (200, 200) for band in range(64)}
-    bands, residual, spare = logic.move_plan(model, moves, 64, 32)
+    moves = {band: (400, 400) for band in range(64)}
+    bands, residual, spare = logic.move_plan(model, moves, 128, 64)
     assert residual == pytest.approx(0.0, abs=1e-9)
-    assert spare == 512 - 2 * 64 - 200 - 32
+    assert spare == 1024 - 2 * 128 - 400 - 64
     # N = 20 to 26 is 200 to 153.8 ps: bands 0 to 23, one either side
     assert bands[0] == 0 and bands[-1] == 24
 
 
 @pytest.mark.parametrize("changed, expected", [
-    ({23: (203, 200)}, 3.0), ({23: (200, 197)}, 3.0), ({23: (201, 200), 5: (200, 196)}, 4.0),
-    ({5: (200, 196), 23: (201, 200)}, 4.0), ({40: (150, 150)}, 0.0),
+    ({23: (403, 400)}, 3.0), ({23: (400, 397)}, 3.0), ({23: (401, 400), 5: (400, 396)}, 4.0),
+    ({5: (400, 396), 23: (401, 400)}, 4.0), ({40: (300, 300)}, 0.0),
 ])
 def test_move_plan_takes_the_worst_residual(tmp_path, changed, expected):
     model = plan_model(tmp_path)
-    moves = {band: (200, 200) for band in range(64)}
+    moves = {band: (400, 400) for band in range(64)}
     moves.update(changed)
-    _, residual, _ = logic.move_plan(model, moves, 64, 32)
+    _, residual, _ = logic.move_plan(model, moves, 128, 64)
     assert residual == pytest.approx(expected, abs=1e-9)
 
 
 def test_move_plan_spare_goes_negative_for_a_long_move(tmp_path):
-    moves = {band: (360, 200) for band in range(64)}
-    _, _, spare = logic.move_plan(plan_model(tmp_path), moves, 64, 32)
-    assert spare == 512 - 128 - 360 - 32 < 0
+    moves = {band: (720, 400) for band in range(64)}
+    _, _, spare = logic.move_plan(plan_model(tmp_path), moves, 128, 64)
+    assert spare == 1024 - 256 - 720 - 64 < 0
 
 
 def test_table_moves_need_every_band(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "RTL", tmp_path)
     (tmp_path / "band_table.sv").write_text(
-        "            6'd0:  begin setting = 4'd9;  counts_a_band = 8'd64;  move_up = 9'd96;  "
-        "move_down = 9'd0; end\n")
+        "            6'd0:  begin setting = 4'd9;  counts_a_band = 8'd64;  move_up = 10'd96;  "
+        "move_down = 10'd0; end\n")
     with pytest.raises(logic.BenchError, match="move columns"):
         logic.table_moves()
     monkeypatch.undo()

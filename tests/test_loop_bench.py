@@ -23,8 +23,8 @@ def rows_from(phases, decisions=None, lol=None, lock=None, fine=None, integrator
         late = decisions[index] if decisions is not None else int(phase > 0)
         rows.append({"cycle": index + 1, "phase_ps": phase, "late": late, "early": 1 - late,
                      "lol": 0 if lol is None else lol[index], "cal_fail": 0,
-                     "fine": 256 if fine is None else fine[index], "prop": 6 * late,
-                     "integrator": 65536 if integrator is None else integrator[index],
+                     "fine": 512 if fine is None else fine[index], "prop": 6 * late,
+                     "integrator": 512 * 4096 if integrator is None else integrator[index],
                      "state": 8, "lock": 0 if lock is None else lock[index]})
     return rows
 
@@ -131,6 +131,7 @@ def test_settled_trace_gives_the_true_limit_cycle():
     assert figures["dj_pp_ps"] == pytest.approx(1.2)
     assert 19 <= figures["settle_cycle"] <= 21
     assert figures["periods"] >= loop.LIMIT_CYCLE_PERIODS
+    assert figures["period_cycles"] == pytest.approx(4.0) and figures["period_longest"] == 4
 
 
 def test_limit_cycle_periods():
@@ -223,7 +224,7 @@ RAMP = -1.44
 
 
 def stepped(count, offset_at=12, cell=0.225, integral=0.017, ramp=RAMP):
-    """Run with a 2-LSB offset from row offset_at: ramp plus a known correction.
+    """Run with the step offset from row offset_at: ramp plus a known correction.
 
     The loop wins back cell ps a cycle and integral ps a cycle squared
     (halved), so that the correction after k cycles is
@@ -235,8 +236,8 @@ def stepped(count, offset_at=12, cell=0.225, integral=0.017, ramp=RAMP):
         won = cell * k + integral * k * (k + 1) / 2 if k > 0 else 0.0
         phases.append((ramp * k if k > 0 else 0.0) + won + 0.3 * (index % 2))
         whole = 270 + index // 40
-        integrator.append(whole * 256 + 64)
-        fine.append(whole + (index % 2) + (2 if index >= offset_at else 0))
+        integrator.append(whole * 4096 + 1024)
+        fine.append(whole + (index % 2) + (loop.STEP_LSB if index >= offset_at else 0))
     return rows_from(phases, fine=fine, integrator=integrator)
 
 
@@ -331,7 +332,7 @@ def test_ramp_from_the_frozen_runs():
 
 def test_model_ramp_from_the_fine_slope():
     fit = fitted(b=[-27.7e-15] * 64)
-    assert loop.model_ramp_per_cycle(fit, 40) == pytest.approx(-26 * 2 * 27.7e-3)
+    assert loop.model_ramp_per_cycle(fit, 40) == pytest.approx(-26 * loop.STEP_LSB * 27.7e-3)
 
 
 # ---------------------------------------------------------------------------
@@ -340,7 +341,7 @@ def test_model_ramp_from_the_fine_slope():
 
 def curves_part(bands=(46, 47), ratio=0.1):
     return {"curves": {str(band): [(300 - 3 * band) * 1e-12, -30e-15] for band in bands},
-            "unit_ratio": ratio, "bank": {}}
+            "unit_ratio": ratio, "bit_weights": [1.0, 2.0, 4.0, 8.0], "bank": {}}
 
 
 BLOCKS = {"divider": 26e-12, "start_cycles": 15, "balance": -2.5e-12, "decision": 18e-12,
@@ -353,18 +354,18 @@ def test_preset_codes_centre_the_cell():
     preset = loop.preset_codes(curves_part(), settings, target)
     code = (1 / target - (300 - 3 * preset["band"]) * 1e-12 + 3e-15 * 3) / -30e-15
     assert preset["code"] == pytest.approx(code)
-    assert preset["integrator"] == round(code * 256)
+    assert preset["integrator"] == round(code * 4096)
     assert preset["cell_lsb"] == pytest.approx(0.6)
     assert preset["lsb_hz"] == pytest.approx(30e-15 * target ** 2)
-    assert 0 <= code <= 511
+    assert 0 <= code <= 1023
 
 
 def test_preset_band_nearest_mid_scale_in_both_orders():
     target = 26 / 4e-9
     settings = {band: 6 for band in range(64)}
     codes = {band: (1 / target - (300 - 3 * band) * 1e-12 + 9e-15) / -30e-15 for band in range(64)}
-    inside = sorted((band for band in codes if 0 <= codes[band] <= 511),
-                    key=lambda band: abs(codes[band] - 255.5))
+    inside = sorted((band for band in codes if 0 <= codes[band] <= 1023),
+                    key=lambda band: abs(codes[band] - 511.5))
     best, other = inside[0], inside[1]
     assert loop.preset_codes(curves_part((best, other)), settings, target)["band"] == best
     assert loop.preset_codes(curves_part((other, best)), settings, target)["band"] == best
@@ -460,7 +461,7 @@ def test_scan_starts_on_a_grid_round_the_match():
 def test_step_state_at_the_offset_row():
     rows = stepped(30)
     rows[11]["late"], rows[12]["late"] = 1, 0
-    assert loop.step_state(rows) == (12, 270 * 256 + 64, (1, 0))
+    assert loop.step_state(rows) == (12, 270 * 4096 + 1024, (1, 0))
     with pytest.raises(loop.BenchError):
         loop.step_state(stepped(30, offset_at=0))
 
@@ -501,7 +502,7 @@ def test_matched_run_without_a_match_gives_no_agreement():
 
 def test_model_frozen_drift_counts_fraction_and_half_cell():
     fit = fitted()
-    drift = loop.model_frozen_drift(fit, 40, 6, 270 * 256 + 64)
+    drift = loop.model_frozen_drift(fit, 40, 6, 270 * 4096 + 1024)
     assert drift == pytest.approx(26 * (30e-15 * 0.25 + 3e-15 * 3) * 1e12)
 
 

@@ -197,8 +197,122 @@ def test_jitter_transfer_rejects_lost_edges():
 
 
 # ---------------------------------------------------------------------------
+# Tone gain at a loop's own jitter
+# ---------------------------------------------------------------------------
+
+T_REF = 4e-9
+TONE = 20e6
+SEGMENT = 250
+
+
+def tone_record(gain, count=8000, amplitude=0.4e-12, lag=0.6, noise=0.0, seed=7):
+    """Stimulus and response of a known gain, with white noise and a drift."""
+    time = 3e-9 + np.arange(count) * T_REF
+    stimulus = amplitude * np.sin(2 * math.pi * TONE * time)
+    response = gain * amplitude * np.sin(2 * math.pi * TONE * time - lag) + 2e-12 + 1e-6 * time
+    response += np.random.default_rng(seed).normal(0.0, noise, count)
+    return time, stimulus, response
+
+
+@pytest.mark.parametrize("gain", [0.4, 0.8, -0.6])
+def test_segment_ratios_of_a_known_gain(gain):
+    time, stimulus, response = tone_record(gain)
+    ratios = measure.segment_ratios(time, stimulus, response, TONE, SEGMENT)
+    assert len(ratios) == 32
+    assert np.mean(ratios) == pytest.approx(gain * np.exp(-0.6j), rel=1e-6)
+    value, error = measure.mean_gain(ratios)
+    assert value == pytest.approx(abs(gain), rel=1e-6)
+    assert error < 1e-6 * abs(gain)
+
+
+def test_gain_error_follows_white_noise():
+    sigma, amplitude, count = 0.8e-12, 0.4e-12, 8000
+    found = []
+    for seed in range(6):
+        time, stimulus, response = tone_record(0.5, count, amplitude, noise=sigma, seed=seed)
+        found.append(measure.mean_gain(measure.segment_ratios(time, stimulus, response,
+                                                              TONE, SEGMENT)))
+    gains, errors = np.array(found).T
+    expected = sigma / amplitude * math.sqrt(2 / count)
+    assert np.mean(errors) == pytest.approx(expected, rel=0.15)
+    assert np.all(np.abs(gains - 0.5) < 4 * expected)
+    assert np.std(gains) == pytest.approx(expected, rel=0.6)
+
+
+def test_doubled_gain_reads_double_through_the_noise():
+    readings = [measure.mean_gain(measure.segment_ratios(
+        *tone_record(gain, noise=0.3e-12, seed=2), TONE, SEGMENT))[0] for gain in (0.35, 0.7)]
+    assert readings[1] / readings[0] == pytest.approx(2.0, rel=0.05)
+
+
+def test_segment_ratios_refuse_bad_records():
+    time, stimulus, response = tone_record(0.5)
+    with pytest.raises(ValueError, match="segments"):
+        measure.segment_ratios(time[:1500], stimulus[:1500], response[:1500], TONE, SEGMENT)
+    with pytest.raises(ValueError, match="whole number"):
+        measure.segment_ratios(time, stimulus, response, 21.5e6, SEGMENT)
+    with pytest.raises(ValueError, match="lengths differ"):
+        measure.segment_ratios(time, stimulus[:-1], response, TONE, SEGMENT)
+    with pytest.raises(ValueError, match="no stimulus tone"):
+        measure.segment_ratios(time, 0 * stimulus, response, TONE, SEGMENT)
+    response[100] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.segment_ratios(time, stimulus, response, TONE, SEGMENT)
+    with pytest.raises(ValueError):
+        measure.mean_gain([0.5, 0.6, 0.4])
+
+
+def noise_record(response, count=6000, seed=4):
+    """Known noise and its filtered copy, with the noise's earlier samples ahead."""
+    taps = len(response)
+    noise = np.random.default_rng(seed).normal(0.0, 1e-3, count + taps - 1)
+    value = np.convolve(noise, response)[taps - 1:count + taps - 1]
+    return 3e-9 + np.arange(count) * T_REF, value, noise
+
+
+def test_noise_response_keeps_its_sign():
+    response = np.array([-4e-9, -2e-9, 1e-9, 0.0, 0.5e-9, 0.0, 0.0, 0.0])
+    time, value, noise = noise_record(response)
+    assert measure.noise_response(time, value, noise, 8) == pytest.approx(response, abs=1e-15)
+    assert measure.noise_response(time, -value, noise, 8) == pytest.approx(-response, abs=1e-15)
+
+
+def test_cancel_noise_leaves_the_tone_whole():
+    response = np.array([-4e-9, -2e-9, 1e-9, 0.5e-9])
+    time, value, noise = noise_record(response, count=8000)
+    tone = 0.3e-12 * np.sin(2 * math.pi * TONE * time - 0.2)
+    clean = measure.cancel_noise(time, value + tone, noise, 4, TONE)
+    assert np.std(value) > 5 * np.std(tone)
+    assert clean == pytest.approx(tone, abs=1e-18)
+
+
+def test_noise_fit_refuses_a_short_or_misaligned_noise():
+    time, value, noise = noise_record(np.array([1e-9, 0.5e-9]), count=400)
+    with pytest.raises(ValueError, match="need"):
+        measure.noise_response(time, value, noise[1:], 2)
+    with pytest.raises(ValueError, match="samples for"):
+        measure.noise_response(time, value, np.zeros(400 + 99), 100)
+
+
+# ---------------------------------------------------------------------------
 # Loop behaviour
 # ---------------------------------------------------------------------------
+
+def test_limit_cycle_period_known_answer():
+    # periods of 4, 6 and 4 cycles
+    decisions = [0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 0, 1, 1]
+    assert measure.limit_cycle_period(decisions) == (pytest.approx(14 / 3), 6)
+    assert measure.limit_cycle_period([1, 0] * 6) == (pytest.approx(2.0), 2)
+    # the longest period is found in either order
+    assert measure.limit_cycle_period([0, 1, 0, 0, 0, 0, 0, 1, 0, 1])[1] == 6
+    assert measure.limit_cycle_period([0, 1, 0, 1, 0, 0, 0, 0, 0, 1])[1] == 6
+
+
+@pytest.mark.parametrize("decisions", [[0, 1, 1, 1, 0, 0], [1, 1, 1], [], [0, 1, 2, 0, 1]])
+def test_limit_cycle_period_refuses_short_or_garbled_series(decisions):
+    with pytest.raises(ValueError):
+        measure.limit_cycle_period(decisions)
+
 
 def test_longest_run():
     assert measure.longest_run([1, 1, -1, -1, -1, 1, 1]) == 3

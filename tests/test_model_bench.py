@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+from mamspineclock import measure  # noqa: E402
 
 T_REF = 4e-9
 
@@ -114,32 +115,90 @@ def test_worst_lock_in_both_orders_and_unlocked_runs():
 # Jitter transfer and bandwidth
 # ---------------------------------------------------------------------------
 
-def tone_edges(gain, tone, count=900, amplitude=1e-12, lag=0.3, noise=0.0, seed=3):
+def loop_edges(gain, tone, count=10400, amplitude=0.4e-12, lag=0.3, sigma=0.0, ring=0.0,
+               pole=0.6, seed=3):
+    """REF and FB edges of a loop with a known tone gain.
+
+    The FB edges carry the ring's frequency noise through a first-order
+    loop of the given pole, and white noise of sigma beside it. The ring
+    noise is returned with its values lined up with the REF edges.
+    """
+    generator = np.random.default_rng(seed)
     ideal = 2e-9 + np.arange(count) * T_REF
     ref = ideal + amplitude * np.sin(2 * math.pi * tone * ideal)
     fb = ideal + gain * amplitude * np.sin(2 * math.pi * tone * ideal - lag) - 0.4e-12
-    if noise:
-        fb += np.random.default_rng(seed).normal(0.0, noise, count)
-    return ref, fb
+    fb += generator.normal(0.0, sigma, count)
+    noise = generator.normal(0.0, ring, count + 1)
+    error = 0.0
+    for k in range(count):
+        error = pole * error - T_REF * noise[k]
+        fb[k] += error
+    return ref, fb, noise
 
 
-def test_transfer_known_gain_and_detector_jitter():
-    ref, fb = tone_edges(0.5, 10e6, noise=0.3e-12)
-    gain, rms, quiet = model.transfer(ref, fb, 10e6)
-    assert gain == pytest.approx(0.5, rel=0.05)
-    expected = np.std((fb - ref)[model.TRANSFER_SETTLE:])
-    assert rms == pytest.approx(expected, rel=1e-6)
-    assert quiet == pytest.approx(0.3e-12, rel=0.1)
-    double, _, _ = model.transfer(*tone_edges(1.0, 10e6), 10e6)
-    half, _, _ = model.transfer(*tone_edges(0.5, 10e6), 10e6)
-    assert double / half == pytest.approx(2.0, rel=1e-3)
+def record(ref, fb, noise):
+    ref, offsets = model.detector_offsets(ref, fb)
+    start = model.TRANSFER_SETTLE - model.NOISE_TAPS + 1
+    return ref, offsets, noise[start:start + len(ref) + model.NOISE_TAPS - 1]
 
 
-def test_transfer_refuses_a_slip():
-    ref, fb = tone_edges(0.5, 10e6)
+def reading(gain, tone=22e6, **options):
+    return model.tone_figures(*record(*loop_edges(gain, tone, **options)), tone)
+
+
+def test_tone_gain_of_a_known_loop():
+    ratios, rms = reading(0.6, sigma=0.3e-12, ring=1e-4)
+    gain, error = measure.mean_gain(ratios)
+    assert abs(np.mean(ratios) - 0.6 * np.exp(-0.3j)) < 4 * error
+    assert error < 0.05 * gain
+    assert rms > 0.3e-12
+    inverted, _ = reading(-0.6, sigma=0.3e-12, ring=1e-4)
+    assert abs(np.mean(inverted) + 0.6 * np.exp(-0.3j)) < 4 * error
+    double, _ = measure.mean_gain(reading(1.2, sigma=0.3e-12, ring=1e-4)[0])
+    assert double / gain == pytest.approx(2.0, rel=0.1)
+
+
+def test_ring_noise_is_taken_out_of_the_gain():
+    _, plain = measure.mean_gain(reading(0.6, ring=0.0, sigma=0.2e-12)[0])
+    _, ringing = measure.mean_gain(reading(0.6, ring=3e-4, sigma=0.2e-12)[0])
+    assert ringing < 1.3 * plain
+
+
+def first_order_crossing(pole):
+    frequencies = np.geomspace(1e6, 100e6, 400)
+    delay = np.exp(-2j * np.pi * frequencies * T_REF)
+    jitter = (1 - pole) * delay / (1 - pole * delay)
+    return frequencies[np.nonzero(np.abs(jitter) < model.HALF_POWER)[0][0]]
+
+
+def test_noise_bandwidth_of_a_first_order_loop():
+    pole = 0.6
+    exact = -T_REF * pole ** np.arange(model.NOISE_TAPS)
+    crossing = first_order_crossing(pole)
+    assert model.noise_bandwidth(exact) == pytest.approx(crossing, rel=0.01)
+    assert model.noise_bandwidth(-exact) != pytest.approx(crossing, rel=0.2)
+    ref, fb, noise = loop_edges(1.0, 22e6, count=3200, amplitude=0.0, ring=3e-4, pole=pole)
+    rms, guess = model.quiet_figures(*record(ref, fb, noise))
+    assert guess == pytest.approx(crossing, rel=0.1)
+    assert rms == pytest.approx(T_REF * 3e-4 / math.sqrt(1 - pole ** 2), rel=0.1)
+
+
+def test_detector_offsets_refuse_a_slip_or_a_short_run():
+    ref, fb, _ = loop_edges(0.5, 10e6, count=1200)
     fb[500:] += 1.5e-9
     with pytest.raises(model.BenchError):
-        model.transfer(ref, fb, 10e6)
+        model.detector_offsets(ref, fb)
+    with pytest.raises(model.BenchError):
+        model.detector_offsets(ref[:300], fb[:300])
+
+
+def test_tone_figures_refuse_a_garbled_run():
+    ref, offsets, noise = record(*loop_edges(0.6, 22e6, count=1600))
+    with pytest.raises(model.BenchError):
+        model.tone_figures(ref, offsets, noise, 22e6)
+    ref, offsets, noise = record(*loop_edges(0.6, 22e6))
+    with pytest.raises(ValueError):
+        model.tone_figures(ref, offsets, noise[5:], 22e6)
 
 
 def first_order(frequencies, corner):
@@ -168,6 +227,21 @@ def test_bandwidth_reports_the_peaking():
 def test_bandwidth_beyond_the_tones_is_a_lower_bound():
     assert model.bandwidth([2e6, 5e6, 35e6], [1.0, 1.2, 1.5]) == pytest.approx(
         (35e6, 20 * math.log10(1.5), True))
+
+
+def test_bandwidth_error_of_the_crossing_pair():
+    tones = [15e6, 18e6, 22e6, 27e6]
+    gains = [0.9, 0.8, 0.6, 0.5]
+    width = model.bandwidth(tones, gains)[0]
+    assert 18e6 < width < 22e6
+    assert model.bandwidth_error(tones, gains, [0.0, 0.0, 0.0, 0.0]) == 0.0
+    assert model.bandwidth_error(tones, gains, [0.05, 0.0, 0.0, 0.05]) == 0.0
+    one = model.bandwidth_error(tones, gains, [0.0, 0.02, 0.0, 0.0])
+    both = model.bandwidth_error(tones, gains, [0.0, 0.02, 0.02, 0.0])
+    assert 0 < one < both < 2 * one
+    moved = model.bandwidth(tones, [0.9, 0.82, 0.6, 0.5])[0]
+    assert one == pytest.approx(moved / width - 1, rel=1e-9)
+    assert model.bandwidth_error([2e6, 5e6], [1.0, 0.9], [0.1, 0.1]) is None
 
 
 def test_bandwidth_that_cannot_be_read_fails():
@@ -224,7 +298,7 @@ def test_tone_sweep_widens_toward_the_crossing():
     assert model.next_tones({2: 0.6, 3: 0.5, 4: 0.3}) == [1]
     assert model.next_tones({2: 1.2, 3: 1.0, 4: 0.8}) == [5]
     assert model.next_tones({0: 0.6, 1: 0.5}) == []
-    assert model.next_tones({5: 0.9, 6: 0.8}) == []
+    assert model.next_tones({12: 0.9, 13: 0.8}) == []
 
 
 def test_tone_sweep_refuses_a_gap_or_no_gains():
@@ -233,4 +307,40 @@ def test_tone_sweep_refuses_a_gap_or_no_gains():
     with pytest.raises(model.BenchError):
         model.next_tones({})
     with pytest.raises(model.BenchError):
-        model.next_tones({6: 1.0, 7: 0.5})
+        model.next_tones({13: 1.0, 14: 0.5})
+
+
+def test_first_tone_is_the_nearest_to_the_rough_crossing():
+    assert model.TONES_MHZ[model.first_tone(20e6)] == 22
+    assert model.TONES_MHZ[model.first_tone(19.5e6)] == 18
+    assert model.first_tone(1e6) == 0
+    assert model.first_tone(200e6) == model.first_tone(None) == len(model.TONES_HZ) - 1
+
+
+def test_every_tone_fills_whole_segments():
+    for tone in model.TONES_HZ:
+        periods = model.SEGMENT_CYCLES * model.REF_PERIOD * tone
+        assert periods == pytest.approx(round(periods), abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Seeds and widening
+# ---------------------------------------------------------------------------
+
+def tone_item(gain, error_pct, runs=1):
+    return {"gain": gain, "error": gain * error_pct / 100, "rms": [0.8e-12] * runs}
+
+
+def test_noisy_gain_runs_again_before_the_sweep_widens():
+    runs = model.TONE_RUNS
+    tones = {6: tone_item(1.0, 3.0, runs), 7: tone_item(0.8, 6.0, runs)}
+    assert model.next_runs(tones, 23) == [(7, runs)]
+    tones[7] = tone_item(0.8, 4.0, 2 * runs)
+    assert model.next_runs(tones, 23) == [(8, 0)]
+
+
+def test_gain_still_noisy_after_every_batch_fails():
+    runs = model.TONE_RUNS * model.TONE_BATCHES
+    tones = {6: tone_item(1.0, 3.0), 7: tone_item(0.6, 5.5, runs)}
+    with pytest.raises(model.BenchError, match="5.5 %"):
+        model.next_runs(tones, 26)

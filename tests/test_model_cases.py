@@ -103,9 +103,9 @@ def test_dco_curves_known_answer(tmp_path):
     text = path.read_text()
     assert "dco bench measured in" in text and "band_table.csv sha256" in text
     items, bands = model_cases.read_case(path)
-    # band 20 at 6 GHz: 166.667 ps at code 256, 1 MHz a code is 0.02778 ps
+    # band 20 at 6 GHz: 166.667 ps at code 512, 1 MHz a code is 0.02778 ps
     a, b, unit = bands[20]
-    assert a + b * 256 == pytest.approx(1e12 / 6e9, rel=1e-7)
+    assert a + b * 512 == pytest.approx(1e12 / 6e9, rel=1e-7)
     assert b == pytest.approx(-1e12 * 1e6 / 6e9 ** 2, rel=1e-6)
     assert unit == pytest.approx(b * -0.1, rel=1e-6)
     # the timing stays the model bench's

@@ -33,7 +33,7 @@ def pwl_points(lines):
 def test_first_ref_edge_leads_fb_by_the_phase_error():
     fit = fitted()
     setup = loopdeck.LoopSetup(n=26, fit=fit, phase_error_ps=10.0, cycles=20)
-    period = fit.period(setup.band, setup.integrator >> 8, 0)
+    period = fit.period(setup.band, setup.integrator >> loopdeck.FRACTION_BITS, 0)
     fb = loopdeck.DCO_START + 14.5 * period
     edges = loopdeck.reference_edges(setup)
     assert edges[0] == pytest.approx(fb - 10e-12, abs=1e-18)
@@ -45,7 +45,7 @@ def test_first_ref_edge_leads_fb_by_the_phase_error():
 
 def test_cold_start_edges_follow_the_source_and_the_buffer():
     setup = loopdeck.LoopSetup(n=20, fit=fitted(), preset_start=False, ref_start=1e-9, cycles=10)
-    assert setup.band == 32 and setup.integrator == 1 << 16
+    assert setup.band == 32 and setup.integrator == 512 << loopdeck.FRACTION_BITS
     shift = 26e-12 + 2.5e-12
     assert loopdeck.reference_edges(setup)[0] == pytest.approx(1e-9 + 11e-12 - shift)
 

@@ -259,9 +259,9 @@ def test_period_code_and_preset():
     target = 1 / 250e-12
     band, code = fit.preset(target)
     assert fit.period(band, code) == pytest.approx(250e-12)
-    assert abs(code - 255.5) <= 50
+    assert abs(code - 511.5) <= 50
     assert fit.code(target, band, 4) - fit.code(target, band) == pytest.approx(-0.4)
-    assert fit.lsb(band) == pytest.approx(30e-15 * fit.frequency(band, 256) ** 2)
+    assert fit.lsb(band) == pytest.approx(30e-15 * fit.frequency(band, 512) ** 2)
     with pytest.raises(blockfit.CheckError):
         fit.preset(1 / 50e-12)
 
@@ -388,11 +388,11 @@ def test_band_rule_fits_and_its_error_at_check_bands():
 def test_band_rule_error_fails_the_bound_by_a_known_miss():
     truth = {code: rule_periods(code) for code in blockfit.CURVE_CODES}
     fits = blockfit.rule_fits(rule_results(truth), anchor=ANCHOR)
-    # band 37 measured 100 LSB slower at every code, band 50 exact
-    measured = {37: dcofit.BandFit(fits[37].a + 100 * 30e-15, fits[37].b),
+    # band 37 measured 200 LSB slower at every code, band 50 exact
+    measured = {37: dcofit.BandFit(fits[37].a + 200 * 30e-15, fits[37].b),
                 50: dcofit.BandFit(fits[50].a, fits[50].b)}
     lsb, band, pct, _ = blockfit.rule_error(fits, measured)
-    assert lsb == pytest.approx(100.0, rel=1e-6) and band == 37
+    assert lsb == pytest.approx(200.0, rel=1e-6) and band == 37
     assert lsb > blockfit.RULE_LIMIT_LSB
     measured[50] = dcofit.BandFit(fits[50].a, fits[50].b * 1.1)
     _, _, pct, band = blockfit.rule_error(fits, measured)
@@ -406,7 +406,7 @@ def test_band_rule_picks_the_worst_check_band_in_both_orders():
     far = dcofit.BandFit(250e-12 - 40 * 30e-15, -31.5e-15)
     for measured in ({10: near, 20: far}, {20: far, 10: near}):
         lsb, lsb_band, pct, pct_band = blockfit.rule_error(fits, measured)
-        assert lsb_band == 20 and lsb == pytest.approx((40 * 30 + 511 * 1.5) / 31.5, rel=1e-6)
+        assert lsb_band == 20 and lsb == pytest.approx((40 * 30 + 1023 * 1.5) / 31.5, rel=1e-6)
         assert pct_band == 20 and pct == pytest.approx(100 * (1 - 30 / 31.5), rel=1e-6)
 
 
@@ -432,7 +432,7 @@ def test_anchor_and_check_bands():
     assert blockfit.anchor_chunk(62) == 6
     with pytest.raises(blockfit.CheckError):
         blockfit.anchor_chunk(64)
-    fits = {band: dcofit.BandFit(400e-12 - 5e-12 * band, -30e-15) for band in range(blockfit.BANDS)}
+    fits = {band: dcofit.BandFit(400e-12 - 5e-12 * band, -15e-15) for band in range(blockfit.BANDS)}
     measured = set(blockfit.chunk_ends())
     checks = blockfit.check_bands(fits, measured, targets=(5.0e9, 6.5e9))
     # 5.0 GHz lies between bands 38 and 39, 6.5 GHz between 47 and 48 (measured)

@@ -31,6 +31,91 @@ def test_lint_clean():
 
 
 # ---------------------------------------------------------------------------
+# Fine code, integrator and preset registers
+# ---------------------------------------------------------------------------
+
+REGISTER_BENCH = """
+`timescale 1ps/1fs
+module register_tb;
+    logic        clk = 1'b0, rst_n = 1'b0, reg_write = 1'b0;
+    logic [3:0]  reg_address = 4'd6;
+    logic [15:0] reg_data = 16'd0, reg_read_data;
+    logic [5:0]  band;
+    logic [9:0]  fine;
+    logic [3:0]  prop, p, state;
+    logic [21:0] integrator;
+    logic        restart, en_req, regen_req, lock, cal_fail, decision, decision_valid, track;
+    logic        lol_event;
+
+    pll_logic #(.CONTROL_RESET (8'd0)) dut (
+        .clk (clk), .rst_n (rst_n), .fb (1'b0), .early (1'b0), .late (1'b0), .*
+    );
+
+    always #2000 clk = ~clk;
+
+    task automatic put(input logic [3:0] address, input logic [15:0] data);
+        @(negedge clk) begin reg_write = 1'b1; reg_address = address; reg_data = data; end
+        @(negedge clk) begin reg_write = 1'b0; reg_address = 4'd6; end
+    endtask
+
+    task automatic show(input string name);
+        $display("%s fine=%0d", name, fine);
+        $display("%s integrator=%0d", name, integrator);
+        $display("%s prop=%0d", name, prop);
+        for (int address = 3; address <= 5; address++) begin
+            reg_address = 4'(address);
+            #1 $display("%s read%0d=%0d", name, address, reg_read_data);
+        end
+        reg_address = 4'd6;
+    endtask
+
+    initial begin
+        #4500 rst_n = 1'b1;
+        show("reset");
+        put(4'd3, 16'hffff);
+        put(4'd4, 16'hffff);
+        put(4'd5, 16'hffff);
+        show("ones");
+        put(4'd3, 16'd700);
+        put(4'd4, 16'h1abc);
+        put(4'd5, 16'h0400);
+        put(4'd0, 16'h0007);
+        repeat (4) @(negedge clk);
+        show("preset");
+        $finish;
+    end
+endmodule
+"""
+
+
+def register_run(tmp_path):
+    bench = tmp_path / "register_tb.sv"
+    bench.write_text(REGISTER_BENCH)
+    binary = tmp_path / "register_tb"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "register_tb", str(bench)]
+                   + SOURCES, check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    found = {}
+    for name, key, value in re.findall(r"^(\w+) (\w+)=(\d+)$", result.stdout, re.M):
+        found["%s %s" % (name, key)] = int(value)
+    return found
+
+
+def test_codes_and_preset_registers(tmp_path):
+    found = register_run(tmp_path)
+    # mid-scale: fine 512, integrator 512.0 with 12 fraction bits
+    assert found["reset fine"] == 512 and found["reset integrator"] == 512 << 12
+    assert (found["reset read3"], found["reset read4"], found["reset read5"]) == (512, 0, 0)
+    # integer 10 bits, cell and fraction 13 bits, signed offset 11 bits
+    assert (found["ones read3"], found["ones read4"], found["ones read5"]) == (0x3ff, 0x1fff, 0x7ff)
+    assert (found["preset read3"], found["preset read4"], found["preset read5"]) == (700, 0x1abc,
+                                                                                      0x400)
+    # preset into tracking loads 700 + 0xabc / 4096 with the cell on
+    assert found["preset integrator"] == (700 << 12) + 0xabc
+    assert found["preset fine"] == 700 and found["preset prop"] > 0
+
+
+# ---------------------------------------------------------------------------
 # Deck generator
 # ---------------------------------------------------------------------------
 
@@ -47,8 +132,8 @@ def test_preset_from_the_fit():
     setup = loopdeck.LoopSetup(n=26, fit=fit, bank=5)
     band, code = fit.preset(26 / 4e-9, 5)
     assert setup.band == band
-    assert setup.integrator == round(code * 256)
-    assert fit.period(setup.band, setup.integrator / 256, 5) == pytest.approx(4e-9 / 26, rel=1e-6)
+    assert setup.integrator == round(code * 4096)
+    assert fit.period(setup.band, setup.integrator / 4096, 5) == pytest.approx(4e-9 / 26, rel=1e-6)
 
 
 def test_behavioural_dco_needs_the_fit():
@@ -59,23 +144,24 @@ def test_behavioural_dco_needs_the_fit():
 
 
 def test_wrapper_carries_presets():
-    setup = loopdeck.LoopSetup(n=22, band=12, integrator=70000, cell=1, fit=fitted(),
+    setup = loopdeck.LoopSetup(n=22, band=12, integrator=2240000, cell=1, fit=fitted(),
                                writes=[(10, 5, 2)])
     text = loopdeck.wrapper_text(setup)
     assert ".DIVIDE_RESET     (5'd22)" in text
     assert ".BAND_RESET       (6'd12)" in text
-    assert "17'd70000" in text
+    assert "22'd2240000" in text
     assert "10: begin reg_write <= 1'b1; reg_address <= 4'd5; reg_data <= 16'd2;" in text
 
 
 def test_wrapper_vectors_follow_the_interface():
     text = loopdeck.wrapper_text(loopdeck.LoopSetup(n=26, fit=fitted()))
     assert "input  logic [4:0]  in_vector" in text
-    assert "output logic [27:0] out_vector" in text
+    assert "output logic [28:0] out_vector" in text
     assert "assign {clk, rst_n, fb, early, late} = in_vector;" in text
     assert ("assign out_vector = {band, fine, prop, p, restart, en_req, regen_req, lock, cal_fail};"
             in text)
-    assert len(loopdeck.LOGIC_OUTPUTS) == 28
+    assert len(loopdeck.LOGIC_OUTPUTS) == 29
+    assert loopdeck.CODE_BUS[6:16] == ["fine%d" % bit for bit in range(9, -1, -1)]
     assert loopdeck.CODE_BUS[-4:] == ["prop3", "prop2", "prop1", "prop0"]
 
 
@@ -86,7 +172,7 @@ def test_deck_sets_every_digital_delay():
         line = next(line for line in deck.splitlines() if " %s " % model in line)
         assert "1e-9" not in line and ("delay" in line or "t_rise" in line)
     assert "clk_delay=1.8e-11" in deck
-    mixed = loopdeck.deck_text(loopdeck.LoopSetup(n=26, cycles=5, band=37, integrator=60000,
+    mixed = loopdeck.deck_text(loopdeck.LoopSetup(n=26, cycles=5, band=37, integrator=1920000,
                                                   transistor={"dco"}))
     assert "d_fdiv div_factor=26 high_cycles=4" in mixed
     assert re.search(r"d_cosim .*delay=2e-12", mixed)
@@ -151,7 +237,7 @@ def test_cycle_log_without_a_column_or_with_bad_flags_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 def transistor_setup(**changes):
-    values = dict(n=26, band=40, integrator=270 * 256 + 128, transistor=set(loopdeck.LOOP_BLOCKS),
+    values = dict(n=26, band=40, integrator=270 * 4096 + 2048, transistor=set(loopdeck.LOOP_BLOCKS),
                   fit=fitted(), lsb_hz=1.3e6, prop_step_lsb=0.6, phase_error_ps=0.0, cycles=40)
     values.update(changes)
     return loopdeck.LoopSetup(**values)
@@ -161,9 +247,9 @@ def test_frozen_setup_holds_the_loop():
     frozen = loopdeck.frozen_setup(transistor_setup(writes=[(10, 5, 2)]), 2)
     assert frozen.frozen and frozen.control_word() & 1 == 0
     assert frozen.cycles == loopdeck.CALIBRATION_CYCLES and frozen.writes == []
-    assert frozen.integrator == 272 * 256 + 128 and frozen.cell == 0
+    assert frozen.integrator == 272 * 4096 + 2048 and frozen.cell == 0
     with pytest.raises(ValueError):
-        loopdeck.frozen_setup(transistor_setup(integrator=510 * 256), 2)
+        loopdeck.frozen_setup(transistor_setup(integrator=1022 * 4096), 2)
 
 
 def test_frozen_drift_from_the_last_rows():
@@ -185,13 +271,13 @@ def test_calibration_centres_the_cell_and_starts_at_balance():
     advance = (1 + 15 / 26) * lsb_ps
     assert loopdeck.lsb_edge_ps(setup) == pytest.approx(lsb_ps)
     tuned = loopdeck.calibrated(setup, 2 * lsb_ps, -1.0)
-    assert tuned.integrator == round((270 + 2 - 0.3) * 256)
+    assert tuned.integrator == round((270 + 2 - 0.3) * 4096)
     assert tuned.ref_shift == pytest.approx((-1.0 - advance + 2.5) * 1e-12)
     slow = loopdeck.calibrated(setup, -lsb_ps, -1.0)
-    assert slow.integrator == round((270 - 1 - 0.3) * 256)
+    assert slow.integrator == round((270 - 1 - 0.3) * 4096)
     assert slow.ref_shift == pytest.approx((-1.0 + 2 * advance + 2.5) * 1e-12)
     shifted = loopdeck.calibrated(transistor_setup(phase_error_ps=10.0), 0.0, -1.0)
-    assert shifted.integrator == round((270 - 0.3) * 256)
+    assert shifted.integrator == round((270 - 0.3) * 4096)
     assert shifted.ref_shift == pytest.approx((-1.0 + advance - 10.0 + 2.5) * 1e-12)
 
 

@@ -17,7 +17,7 @@ import blockfit  # noqa: E402
 OUTPUT = ROOT / "tests" / "cases"
 REF_PS = 4000
 SCALARS = ("corner", "ref_ps", "divider_ps", "balance_ps", "decision_ps", "window_ps", "noise_ps")
-MID_CODE = 256
+MID_CODE = 512
 DCO_COLUMNS = ("band", "f_mid_hz", "fine_lsb_hz", "band_step_hz", "unit_hz", "unit_edge_ps", "in_use")
 
 
@@ -33,7 +33,7 @@ def dco_curves(folder):
     """{band: (a, b, unit)} in seconds from a dco bench run's band_table.csv.
 
     Each band's period is a line in the fine code through its middle
-    frequency at code 256 with the slope of its fine LSB, and the bank unit
+    frequency at code 512 with the slope of its fine LSB, and the bank unit
     is its frequency step as a period step, as in f = 1/(a + b code).
     """
     path = Path(folder) / "band_table.csv"

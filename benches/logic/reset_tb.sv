@@ -23,7 +23,7 @@ module reset_tb;
     // -----------------------------------------------------------------------
     logic [15:0] reg_read_data [PARTS];
     logic [5:0]  band [PARTS];
-    logic [8:0]  fine [PARTS];
+    logic [9:0]  fine [PARTS];
     logic [3:0]  prop [PARTS];
     logic [3:0]  p [PARTS];
     logic        restart [PARTS];
@@ -36,7 +36,7 @@ module reset_tb;
     logic        track [PARTS];
     logic        lol_event [PARTS];
     logic [3:0]  state [PARTS];
-    logic [16:0] integrator [PARTS];
+    logic [21:0] integrator [PARTS];
 
     pll_logic cold (
         .clk (clk), .rst_n (rst_n), .fb (fb), .early (early), .late (late),
@@ -52,7 +52,7 @@ module reset_tb;
         .CONTROL_RESET    (6'b111011),
         .DIVIDE_RESET     (5'd20),
         .BAND_RESET       (6'd12),
-        .INTEGRATOR_RESET (17'd70000),
+        .INTEGRATOR_RESET (22'd2240000),
         .CELL_RESET       (1'b0)
     ) preset (
         .clk (clk), .rst_n (rst_n), .fb (fb), .early (early), .late (late),
@@ -68,7 +68,7 @@ module reset_tb;
         .CONTROL_RESET    (6'b111111),
         .DIVIDE_RESET     (5'd26),
         .BAND_RESET       (6'd49),
-        .INTEGRATOR_RESET (17'd73882),
+        .INTEGRATOR_RESET (22'd2364224),
         .CELL_RESET       (1'b1)
     ) tracking (
         .clk (clk), .rst_n (rst_n), .fb (fb), .early (early), .late (late),

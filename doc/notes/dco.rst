@@ -459,3 +459,82 @@ read 0.023, -0.014 and -0.001 LSB at tt, ss and ff with resolutions of
 that the loop's hold can carry, so the shorter hold still resolves a drift
 that matters. The figures of the shorter hold are those of the README's
 results table.
+
+17 Fine bank of half the LSB and a step target per band
+--------------------------------------------------------
+
+One fine LSB moved the edge by 0.59 to 0.98 ps a reference cycle at tt and
+ss, more than the cell's proportional step, so the sigma-delta's dither was
+larger than the step it rode on and the tracking limit cycle ran at 17 to
+20 cycles. The fine bank now has 10 bits with half the LSB and the same
+range. Bits 9 to 1 are the former bits 8 to 0. The new bit 0 cannot take
+the series form at half scale, because the 0.15 fF local net of its switch
+node is more than the 0.08 fF that its Cp would be, so it has a 0.13 fF
+unit with the local net alone as Cp and 1.48 fF on the switch's far node,
+which puts its step near its ceiling of Cu^2/(Cu + Cp). In scratch runs of
+the DCO block at tt, band 45, fine code 512, bit 0 stepped 0.456 MHz
+against 0.478 MHz of mean LSB. The dco bench brackets codes 513 and 514
+between runs at mid-scale, and the table below gives them in LSB.
+
+A 0 to 1 carry read in the sequence run after the jump from mid-scale gave
+0.45 to 0.80 LSB, where the bracketed runs at code 0 in scratch decks gave
+0.92 to 0.95. The ring had not settled from the jump, so the bench reads
+the low bits bracketed at mid-scale instead.
+
+The bank setting of each band aims at an edge step of its own: 0.29 ps a
+reference cycle at the bands that ff uses, 0.37 ps at those of tt and 0.47
+ps at those of ss (tools/band_table.py, the smallest target of the corners
+that use a band). A single step for every corner cannot hold the tracking
+bandwidth, which falls roughly as the 1.5th power of the step. The dco
+bench reads each band's setting and target from rtl/band_table.sv and
+fails when a band in use is more than 15 % from its target at any N, or
+when kp/ki in edge terms lies outside 32 to 64, where kp is half the cell's
+step and ki the tracking integral's step of 11 S/4096 LSB.
+
+.. list-table:: Fine and proportional steps, dco bench on the working tree of commit 75ff034 with the 10-bit fine bank
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - bands in use
+     - 12 (39 to 50)
+     - 8 (55 to 62)
+     - 20 (7 to 26)
+   * - fine LSB over the bands in use (MHz)
+     - 0.367 to 0.619
+     - 0.511 to 0.810
+     - 0.224 to 0.384
+   * - codes 513 and 514 against 512 (LSB)
+     - 1.005, 2.025
+     - 0.958, 1.980
+     - 0.961, 2.004
+   * - fine LSB as an edge step (ps a reference cycle)
+     - 0.299 to 0.364
+     - 0.415 to 0.490
+     - 0.183 to 0.229
+   * - settings, target
+     - 5 to 6, 0.37 ps
+     - 5, 0.47 ps
+     - 6 to 8, 0.29 ps
+   * - cell's edge step over the bands and N (ps)
+     - 0.330 to 0.423
+     - 0.418 to 0.493
+     - 0.266 to 0.315
+   * - worst distance from the target (%)
+     - 14.2
+     - -11.2
+     - 8.5
+   * - fine LSB over the cell's edge step, largest
+     - 0.99
+     - 0.99
+     - 0.84
+   * - kp/ki in edge terms
+     - 37.6 to 37.8
+     - 37.5
+     - 36.7
+   * - bank bits 0 to 3 at the 5.0 GHz preset (units)
+     - 0.91, 1.96, 4.10, 8.03
+     - 0.91, 1.91, 4.00, 7.98
+     - 1.00, 2.00, 4.00, 8.00

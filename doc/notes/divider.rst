@@ -48,16 +48,49 @@ the clock edge, and the side that had begun to fall lost its input device.
 An always-on device between nl and nr now keeps a discharge path for both
 sides once the decision has started.
 
-5. Detector threshold depends on the last decision (open)
----------------------------------------------------------
+5. Detector threshold depended on the last decision
+---------------------------------------------------
 
-The threshold moves by about 1.0 ps depending on whether the previous
-decision was early or late, with 2 ns of precharge between the two edges
-(pd_hysteresis_ps = -0.99). Precharging nl and nr while clk is low was tried
-and left -0.89 ps, so those two devices were removed again. The remaining
-suspect is the state-dependent input load of the NAND latch on sl and sr,
-which buffering sl and sr would remove at the cost of four devices. The
-figure is printed by the block check and is not yet fixed.
+The threshold moved by -0.92 to -1.14 ps with the previous decision at every
+corner and crossing, against a loop proportional step of 0.3 to 0.5 ps. The
+NAND SR latch was driven directly from sl and sr. The stored state set
+which of its input devices conducted, so about two fins of gate charge were
+added to one regeneration node, and the next decision leaned toward
+repeating the last one. Precharging nl and nr while clk is low was tried
+first and left -0.89 ps, so those two devices were removed again.
+
+Each regeneration node now drives an inverter of the same size (3-fin pmos,
+1-fin nmos). Both inverter outputs are low through the precharge whatever
+the latch holds, so sl and sr see equal loads. A second inverter on each
+side (1-fin pmos, 4-fin nmos) drives the set inputs of the NAND latch,
+whose set devices were widened to 5 fins. The polarity is unchanged, and
+late is still asserted when d was high at the rising clk edge.
+
+Latch nmos stacks of one fin were also tried. The detector deck then
+stopped at its initial time point with fast devices at 0.735 V and -40 C,
+so the stacks were kept at two fins.
+
+The history shift is now below 0.1 ps at every corner and crossing. The
+figures in the following table were taken with the model bench
+(``MODEL_SCOPE=timing``) on the working tree of commit 75ff034, before and
+after the change. The history shift is ``detector_history_ps`` and the
+decision delay is ``decision_ps``.
+
+======================  ===========  ===========  ===========  ===========
+run                     shift        shift        decision     decision
+                        before (ps)  after (ps)   before (ps)  after (ps)
+======================  ===========  ===========  ===========  ===========
+tt_0p70v_25c            -0.994       -0.073       18.58        19.12
+ss_0p665v_125c          -1.053       -0.056       27.03        27.38
+ff_0p735v_m40c          -1.001       -0.065       13.41        13.79
+ss_0p665v_m40c_rc1p2    -0.916       -0.073       22.49        23.61
+ff_0p665v_125c_rc0p8    -1.143        0.000       17.55        17.67
+ss_0p665v_125c_rc0p8    -1.089       -0.046       23.34        23.84
+ff_0p735v_m40c_rc1p2    -0.923       -0.052       15.11        15.46
+======================  ===========  ===========  ===========  ===========
+
+The metastable window includes the history shift, so it fell from 0.96 to
+1.18 ps before the change to 0.01 to 0.10 ps after it.
 
 6. Divider bench aborted at ff_0p735v_m40c
 ------------------------------------------
@@ -71,3 +104,16 @@ loaded by a bbpd or by a 4-fin inverter, and with gear integration,
 ``rshunt``, ``gmin`` or the sparse solver alike. A maximum step of 1 ps
 instead of a fiftieth of the input period (3.1 ps) passes that point, so
 the block check caps the step at 1 ps.
+
+7. Single-inverter buffers with a NOR latch were slow
+-----------------------------------------------------
+
+The first buffered version put one inverter on each of sl and sr and
+replaced the NAND latch by a NOR latch. It removed the history shift
+(-0.07 ps) but the decision delay at tt_0p70v_25c rose from 18.6 ps to
+33.1 ps with 1-fin inverters and 2-fin NOR pull-ups, and was still 26.5 ps
+with 3-fin inverter pull-ups and 4-fin NOR pull-ups. The rising output came
+only after the other output had fallen, through a two-high pmos stack. A
+second inverter on each side now drives a NAND latch, so the rising output
+is set directly by one wide pmos. These runs used the detector block check
+of ``benches/blockfit.py`` alone at tt_0p70v_25c.

@@ -459,3 +459,18 @@ takes 50 steps a cycle, 44 kicks and one every 5 cycles with 2 edges on
 each side. Taken from the first run's own edges, 2 edges on each side
 changed no node's rms sensitivity by more than 2 %, the code driver's
 aside.
+
+5.7 Detector latch without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the matched buffers ahead of the detector's output latch, the
+reference buffer and detector stage decks found no operating point at
+ff_0p735v_m40c ("Transient op failed, timestep too small" after gmin and
+source stepping). Both decks held the detector's clock low (or tied it to
+the swept reference), and in precharge the latch has a balanced solution
+as well as its two stored states. A .nodeset of the outputs did not help.
+A shunt of 1 TΩ on every node cured the reference buffer deck but not the
+detector deck, and one of 1 GΩ the other way round. The detector's clock is
+now held high in both decks, as in lock when the REF edge arrives, and both
+decks solve with no shunt. In scratch runs of the two decks at ff the trip
+points moved by less than 0.01 mV between the clock held high and a shunt.

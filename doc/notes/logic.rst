@@ -51,10 +51,11 @@ gears, the proportional step is added to the fine code. Higher band, fine
 and bank codes all mean a faster DCO.
 
 The proportional bank code on ``prop`` is the bank setting of the present
-band while the cell is on and 0 while it is off. The fine code is the
-integer part of the integrator plus the carry of a first-order sigma-delta
-on its 8 fraction bits, plus the proportional step, plus the signed offset
-of register 5, clamped to 0 to 511.
+band while the cell is on and 0 while it is off. The fine code has 10 bits
+(0 to 1023, mid-scale 512). It is the integer part of the integrator plus
+the carry of a first-order sigma-delta on its 12 fraction bits, plus the
+proportional step, plus the signed offset of register 5, clamped to 0 to
+1023.
 
 The ports of ``pll_logic`` are given below. The co-simulation wrapper
 carries clk, rst_n, fb, early and late in, and band, fine, prop, p,
@@ -79,7 +80,7 @@ restart, en_req, regen_req, lock and cal_fail out.
      - out, 16
      - register at reg_address, combinational
    * - band, fine, prop
-     - out, 6, 9, 4
+     - out, 6, 10, 4
      - DCO codes
    * - p, restart
      - out, 4, 1
@@ -91,16 +92,16 @@ restart, en_req, regen_req, lock and cal_fail out.
      - out
      - locked, calibration failed
    * - decision, decision_valid, track, lol_event, state, integrator
-     - out, 1, 1, 1, 1, 4, 17
-     - observation for benches
+     - out, 1, 1, 1, 1, 4, 22
+     - observation for benches (integrator in 1/4096 fine LSB)
 
 2 Start-up and lock time
 ------------------------
 
 After reset, or a reload strobe, the sequencer runs the steps below. The
 cycles are reference cycles of the logic bench's run cold_tt_n26 with start
-phase 2 (logic bench made for commit d03cfcb, section 9.8, attempt 2), counted
-from the release of reset, which includes three cycles of register writes.
+phase 2 (the runs of section 8), counted from the release of reset, which
+includes three cycles of register writes.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +112,7 @@ from the release of reset, which includes three cycles of register writes.
      - cycles
    * - 1
      - SETTLE
-     - codes at mid-scale (band 32, fine 256, cell off) while the bias settles
+     - codes at mid-scale (band 32, fine 512, cell off) while the bias settles
      - 16
    * - 2
      - SEARCH
@@ -129,11 +130,11 @@ from the release of reset, which includes three cycles of register writes.
    * - 5
      - ACQUIRE
      - acquisition gear until a quiet span of 32 decisions (section 3)
-     - 34
+     - 50
    * - 6
      - MIDDLE
      - middle gear until a quiet span of 64 decisions
-     - 82
+     - 66
    * - 7
      - TRACK
      - tracking gear, 64-cycle lock windows until one passes (section 4)
@@ -144,7 +145,7 @@ from the release of reset, which includes three cycles of register writes.
      -
 
 Over the logic bench's cold starts, search residuals and search slips the
-latest lock was 3.03 us (section 8).
+latest lock was 3.67 us (section 8).
 
 The band correction uses the count C of the last search window, 256 cycles
 long, taken on the band m that the window measured. The error (C - 256) / 2,
@@ -171,12 +172,14 @@ a part that needs it locks after about 4.6 us.
 -----------------
 
 The gains scale with the bank setting S of the band in use. The setting is
-chosen for an edge step of about 0.45 ps a reference cycle, so S is
-inversely proportional to the unit's edge step, and a gain of k S fine LSB
-moves the edge by the same number of picoseconds a cycle at every band and
-corner. The gains are parameters of ``loop_filter`` and are given below.
-The edge moves in ps assume the planned bank unit of about 0.12 fine LSB,
-for which one fine LSB moves the edge by about 3.75 / S ps a cycle.
+chosen for an edge step of S bank units of 0.37 ps a reference cycle at tt,
+0.47 ps at ss and 0.29 ps at ff (section 6), so S is inversely
+proportional to the unit's edge step, and a gain of k S fine LSB moves the
+edge by the same number of picoseconds a cycle at every band of a corner.
+The gains are parameters of ``loop_filter`` and are given below. The bank
+unit is 0.19 to 0.21 fine LSB, so at tt one fine LSB moves the edge by
+about 1.85 / S ps a cycle. The edge moves in the table are those of tt and
+scale by 0.47/0.37 at ss and by 0.29/0.37 at ff.
 
 .. list-table::
    :header-rows: 1
@@ -187,24 +190,32 @@ for which one fine LSB moves the edge by about 3.75 / S ps a cycle.
      - at S = 6
      - edge move a cycle
    * - acquisition
-     - cell plus 6 S fine LSB
-     - 96 S / 256 LSB
-     - 36 LSB, 2.25 LSB
-     - 22.5 ps, 1.4 ps
+     - cell plus 12 S fine LSB
+     - 3072 S / 4096 LSB
+     - 72 LSB, 4.5 LSB
+     - 22.2 ps, 1.39 ps
    * - middle
-     - cell plus S fine LSB
-     - 16 S / 256 LSB
-     - 6 LSB, 0.38 LSB
-     - 3.75 ps, 0.23 ps
+     - cell plus 2 S fine LSB
+     - 512 S / 4096 LSB
+     - 12 LSB, 0.75 LSB
+     - 3.70 ps, 0.23 ps
    * - tracking
      - cell only (bank setting S)
-     - S / 256 LSB
-     - 0.72 LSB, 0.023 LSB
-     - 0.45 ps, 0.015 ps
+     - 11 S / 4096 LSB
+     - 1.2 LSB, 0.016 LSB
+     - 0.37 ps, 0.005 ps
 
-The tracking integral step follows the setting, so ki/kp stays near 1/31.
-The integrator has 9 integer and 8 fraction bits of fine LSB and is clamped
-at 0 and 511 + 255/256.
+In the tracking gear kp is the cell's half step, S times half a bank unit.
+The tracking integral step follows the setting, and against that half step
+it gives a ki/kp of 1/35 to 1/40 in edge terms. That step moves the code by
+only 0.013 to 0.021 LSB a cycle at the settings in use, so from the 24th
+equal decision of a run the step is doubled (KI_BOOST, 22 S/4096 LSB) until
+the decision turns. Runs that long are rare in lock, so the boost leaves
+the limit cycle and the jitter transfer alone and serves a drift or a
+frequency step (section 9.11).
+
+The integrator has 10 integer and 12 fraction bits of fine LSB and is
+clamped at 0 and 1023 + 4095/4096.
 
 A gear shifts when a span of quiet 16-decision blocks has passed, two
 blocks in acquisition and four in the middle gear. A block is quiet when
@@ -218,7 +229,7 @@ At the shift the integrator is loaded with the mean of the applied code
 over the span, proportional steps included. The acquisition limit cycle
 has a period of about 6 cycles, so a shorter mean, or one of the
 integrator alone, would leave several LSB of error (section 9.2). With a
-span of 64 decisions the middle gear hands over within about 0.3 LSB,
+span of 64 decisions the middle gear hands over within about 0.6 LSB,
 which the cell holds.
 
 A rail is counted when the integrator sits at a clamp through 32 equal
@@ -273,19 +284,19 @@ while it opposes the error and speeds it while it helps, so the loop spends
 more time with the cell opposing the error. The decisions then lean by
 about kp/Δ toward the correction, where Δ is the frequency error as an edge
 move a cycle, and the middle gear's integrator pulls in at about
-ki kp/Δ a cycle. Steps of up to about 50 fine LSB pull in this way
-(section 8), and larger ones go to the band search after two failures.
+ki kp/Δ a cycle. Steps of up to 100 fine LSB pull in this way (section 8),
+and steps of 200 LSB go to the band search after two failures.
 
 4.3 Band moves
 ~~~~~~~~~~~~~~
 
-When the integer part of the integrator reaches 448 (64 codes, an eighth of
-the range, from the upper rail) the band moves up by one, and the
+When the integer part of the integrator reaches 896 (128 codes, an eighth
+of the range, from the upper rail) the band moves up by one, and the
 integrator moves down by the band's up step in fine codes from the band
-table. At 63 and below the band moves down, and the integrator moves up by
+table. At 127 and below the band moves down, and the integrator moves up by
 the band's down step. Both columns are taken at the trigger level, so the
 move lands the DCO on the same period. The move is then disarmed until the
-code lies 32 codes (the hysteresis) inside both trigger levels. A move is
+code lies 64 codes (the hysteresis) inside both trigger levels. A move is
 allowed in tracking gear, in lock, and in the middle gear of a pull-in. It
 does not drop lock or restart the divider.
 
@@ -296,12 +307,15 @@ codes reach the DCO on the same REF edge (section 9.9).
 The fine range is only 2.0 to 2.7 bands at 6.5 GHz, so a move can land in
 the other trigger zone and move straight back. The band table's generator
 therefore refuses a table in which a move at a band in use lands less than
-the hysteresis from the other trigger, that is a move longer than 512 - 2 x
-64 - 32 = 352 codes, or in which a corner's own step lies 2 codes or more
-from the column (section 6). The logic bench checks the same at each
-corner on the model's own curves (section 8). A residual of 2 codes is
-taken up by the cell and the tracking integrator in about 40 cycles, inside
-the lock run of 48.
+the hysteresis from the other trigger, that is a move longer than 1024 -
+2 x 128 - 64 = 704 codes, or in which a corner's own step lies 4 codes or
+more from the column (section 6). The logic bench checks the same at each
+corner on the model's own curves (section 8). A residual smaller than the
+cell's half step, 0.5 to 0.8 codes at the settings in use, is held by the
+cell at once and taken up by the tracking integrator. The residuals of the
+present table are at most 0.49 codes. A residual of 4 codes, the
+generator's limit, would leave the tracking integrator a run of about 200
+decisions, past the loss-of-lock limit of 128.
 
 Both run limits were set from the run lengths of the noisy model, first
 with the plan's -85 dBc/Hz at 1 MHz (0.59 ps rms a reference cycle) and
@@ -313,7 +327,8 @@ files of section 8: a cold start at each corner and N from 20 to 26,
 followed by 10\ :sup:`6` locked cycles with the run lengths recorded. The
 tail of the run-length distribution is exponential, and a fit to the runs
 of 20 and more extrapolates it. The worst N of each corner is given below
-(``python3 benches/logic.py --statistics``, made for commit 1bd5fbe).
+(``python3 benches/logic.py --statistics`` with the case files of
+section 8).
 
 .. list-table::
    :header-rows: 1
@@ -325,37 +340,29 @@ of 20 and more extrapolates it. The worst N of each corner is given below
      - runs over 64 in 10\ :sup:`5` cycles
      - runs over 128 in 10\ :sup:`5` cycles
    * - tt_0p70v_25c
-     - 36 (N = 21)
-     - 1.96 to 2.52
-     - 4.1e-7 (N = 20)
-     - 1.1e-6 (N = 20)
-     - 1.1e-17 (N = 20)
+     - 60 (N = 24)
+     - 3.44 to 4.60
+     - 2.8e-4 (N = 24)
+     - 1.3e-2 (N = 24)
+     - 1.2e-8 (N = 24)
    * - ss_0p665v_125c
-     - 55 (N = 20)
-     - 3.30 to 4.00
-     - 2.2e-4 (N = 20)
-     - 6.3e-3 (N = 20)
-     - 7.2e-10 (N = 20)
+     - 86 (N = 22)
+     - 4.82 to 6.10
+     - 3.1e-3 (N = 20)
+     - 0.35 (N = 20)
+     - 9.8e-6 (N = 20)
    * - ff_0p735v_m40c
-     - not fitted
-     - not fitted
-     - not fitted
-     - not fitted
-     - not fitted
+     - 51 (N = 22)
+     - 2.81 to 4.30
+     - 6.6e-5 (N = 22)
+     - 2.5e-3 (N = 22)
+     - 8.7e-10 (N = 22)
 
-At ff the statistics stopped at N = 20, because fewer than three run lengths
-of 20 and more occurred five times or more in 10\ :sup:`6` cycles, so no
-tail could be fitted there and that check did not run. The logic bench's
-noisy_hold_ff held 100356 cycles with no loss of lock and a longest run of 28
-(logic bench of commit 7fbb58d, section 8).
-With less noise the proportional cell holds the phase closer, and the runs
-are shorter than with the plan's figure, whose worst corner gave 4.5e-6
-expected trips of the limit of 128 in 10\ :sup:`5` cycles and refused
-0.4 % of lock windows at 48. Both limits stay as they are. A limit of 128
-leaves 7.2e-10 expected trips in 10\ :sup:`5` locked cycles at the worst
-corner, and 48 refuses at most 0.03 % of lock windows. A slipping loop
-cannot pass the lock window, because the gear-shift test hands over only a
-loop whose frequency is within the middle gear's hold.
+Both limits are kept. A limit of 128 leaves 9.8e-6 expected trips in
+10\ :sup:`5` locked cycles at the worst corner (ss, N = 20), and 48 refuses
+at most 0.31 % of lock windows. A slipping loop cannot pass the lock
+window, because the gear-shift test hands over only a loop whose frequency
+is within the middle gear's hold.
 
 The slip count must never read 2 in lock from noise. It moves only when the
 phase passes half a reference period, 2 ns, against a loop jitter of a few
@@ -379,44 +386,67 @@ leaves N unchanged and sets status bit 2, which a legal write clears.
 
 ``rtl/band_table.sv`` is generated by ``python3 tools/band_table.py``,
 which reads the band_table.csv that the dco bench writes at each corner.
-For each band it picks the setting from 4 to 15 whose edge step
-(setting × unit_edge_ps) is nearest 0.45 ps in the worst of the corners
-where the band is in use, and the counts a band in a 128-cycle window
-(128 × band_step_hz / f_mid_hz, the mean over those corners) with 4
-fraction bits. A band that no corner uses takes the values of all three.
+Each corner has a target for the edge step of the cell, S bank units, a
+reference cycle. The targets are given below, and ``--target CORNER=PS``
+overrides one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - edge-step target (ps)
+   * - tt_0p70v_25c
+     - 0.37
+   * - ss_0p665v_125c
+     - 0.47
+   * - ff_0p735v_m40c
+     - 0.29
+
+A band in use at one or more corners takes the smallest target of those
+corners, and the generator picks the setting from 4 to 15 whose edge step
+(setting × unit_edge_ps) is nearest that target in the worst of those
+corners. A band in use at no corner takes the target of the nearest band
+in use (the lower one on a tie) and is weighed at all three corners. A
+band whose target asks for a setting outside 4 to 15 is reported in the
+generator's summary. Each band's line in the file ends with its target in
+the fixed form ``target 0.370 ps``. The counts a band in a 128-cycle window
+(128 × band_step_hz / f_mid_hz) are the mean over the same corners, with 4
+fraction bits.
 
 The two move columns give the fine codes of a band move. Each band's period
 is taken as a line in the fine code through its middle frequency, with the
 slope of its fine LSB (the DCO's tuning curve f = 1/(a + b code)). The up
 step of band b is the code change that keeps the period when band b at
-code 448 moves to band b + 1, and the down step of band b + 1 the change
-when band b + 1 at code 63 moves to band b. Each is the mean over the
-corners that use either band, rounded to a whole code. The generator fails
-when a corner's own step lies 2 codes or more from the column, or when a
-move lands less than the hysteresis from the other trigger, at any band in
-use (section 4.3).
+code 896 moves to band b + 1, and the down step of band b + 1 the change
+when band b + 1 at code 127 moves to band b. Each is the mean over the
+corners that use either band, rounded to a whole code, and fits the
+10-bit columns. The generator fails when a corner's own step lies 4 codes
+or more from the column, or when a move lands less than the hysteresis
+from the other trigger, at any band in use (section 4.3).
 
 The generator fails on a missing file, a missing band, a garbled row, a
-unit_edge_ps that disagrees with unit_hz and f_mid_hz, or a move that
-misses one of the two checks.
+unit_edge_ps that disagrees with unit_hz and f_mid_hz, no band in use at
+any corner, or a move that misses one of the two checks.
 
-The table in the tree was generated from the band tables of the dco bench
-runs at the three corners of commit 54e58a5 (``signoff sim`` of the dco
-bench, run folders build/signoff/mamspineclock.sim.dco/spec/dco/CORNER,
-whose paths and hashes the file's header gives). With it the chosen edge
-step spans 0.419 to 0.478 ps at tt (12 bands in use), 0.433 to 0.488 ps at
-ss (8 bands) and 0.432 to 0.469 ps at ff (20 bands), and the worst
-deviation from 0.45 ps over the bands in use is 8.6 % (band 62, setting 5,
-ss). The counts a band run from 0.9 to 3.0 at ff and up to 7.6 at ss,
-unevenly from band to band, because the band bank's bits are not exact
-binary multiples. The moves at the bands in use run from 99 to 231 codes
-at ff, 140 to 204 at tt and 189 to 247 at ss, and the worst residual of a corner's own step
-against the column is 0.50 codes (band 48), which is rounding.
+The table in the tree is provisional. It was generated from copies of the
+band tables of the dco bench runs at the three corners of commit 54e58a5
+in which fine_lsb_hz is halved to stand for the 10-bit fine bank, and the
+file's header gives their paths and hashes. With it the chosen edge step
+spans 0.341 to 0.402 ps at tt (12 bands in use, settings 5 and 6), 0.433
+to 0.488 ps at ss (8 bands, setting 5) and 0.270 to 0.309 ps at ff (20
+bands, settings 6 to 8), and the worst deviation from the target over the
+bands in use is 8.6 % (band 45, setting 6, tt). No target asks for a
+setting outside 4 to 15. The counts a band run from 0.9 to 3.0 at ff and up
+to 7.6 at ss, unevenly from band to band, because the band bank's bits are
+not exact binary multiples. The moves at the bands in use run from 198 to
+461 codes at ff, 280 to 408 at tt and 378 to 493 at ss, and the worst
+residual of a corner's own step against the column is 0.49 codes (band 21),
+which is rounding.
 
 The table is a ROM, not a register file. A writable table of 64 entries of
-12 bits would take 768 flip-flops, more than twice the 292 of the whole
-logic. The setting follows a ratio of capacitances, which moves alike for
-every band, so a correction after silicon would be common to all bands.
+32 bits would take 2048 flip-flops, more than five times the 372 of the
+whole logic. The setting follows a ratio of capacitances, which moves alike
+for every band, so a correction after silicon would be common to all bands.
 Register 7 adds a signed offset to every band's setting (the result is
 clamped to 1 to 15), and register 8 reads back the entry in use.
 
@@ -451,16 +481,16 @@ moment reset is asserted.
      - preset band
      - BAND_RESET (32)
    * - 3
-     - 8:0
-     - preset integrator, whole LSB
-     - INTEGRATOR_RESET[16:8] (256)
-   * - 4
-     - 7:0 fraction, 8 cell
-     - preset integrator fraction and cell state
-     - INTEGRATOR_RESET[7:0], CELL_RESET (0, off)
-   * - 5
      - 9:0
-     - signed fine-code offset
+     - preset integrator, whole LSB
+     - INTEGRATOR_RESET[21:12] (512)
+   * - 4
+     - 11:0 fraction (1/4096 LSB), 12 cell
+     - preset integrator fraction and cell state
+     - INTEGRATOR_RESET[11:0], CELL_RESET (0, off)
+   * - 5
+     - 10:0
+     - signed fine-code offset, -1024 to 1023 LSB
      - 0
    * - 6
      - 0 lock, 1 cal_fail, 2 N rejected, 3 loss of lock seen, 7:4 state,
@@ -570,13 +600,15 @@ three corners of commit 819bb82 (``signoff sim`` of both benches, run
 folders build/signoff/mamspineclock.sim.model/spec/model/CORNER and
 build/signoff/mamspineclock.sim.dco/spec/dco/CORNER). The timing and the
 ring noise are the model bench's, and the DCO curves and bank unit of all
-64 bands are those that the dco bench measured. The model bench measures
-18 bands and places the others by a rule, which put bands in use up to 37
-fine LSB away from the dco bench's measurement, and band moves on those
-curves left residuals of 27 to 38 codes, so every drift case dropped lock
-at its moves. The results below come from the logic bench of commit
-7fbb58d (``python3 benches/logic.py``) with those files and the band table
-of section 6.
+64 bands are those that the dco bench measured. Those runs were made with
+the 9-bit fine bank, so b_ps in them is the slope of its LSB.
+
+The results below are provisional. They come from the logic bench
+(``python3 benches/logic.py`` with ``LOGIC_MODEL_CASES`` naming the copies)
+on copies of those three files in which b_ps is halved for the 10-bit fine
+bank, with a_ps at code 0 and unit_ps kept, and with the provisional band
+table of section 6. They stand for the 10-bit bank until the model and dco
+benches have run on it.
 
 .. list-table::
    :header-rows: 1
@@ -589,31 +621,31 @@ of section 6.
      - 4 start phases each
      - cold start at every corner and N from 20 to 26, lock within 4 us,
        held to the end at the right frequency
-     - all pass, latest lock 2.84 us at tt, 2.90 us at ss, 2.71 us at ff
+     - all pass, latest lock 3.09 us at tt, 3.35 us at ss, 3.67 us at ff
    * - residual_CORNER_nN (21)
      - 5 each
      - target 0, ±0.25 and ±0.45 of a band step from a band centre
-     - all pass, latest lock 3.03 us at tt, 2.97 us at ss, 2.77 us at ff,
-       fine residual up to 113 LSB
+     - all pass, latest lock 3.28 us at tt, 3.41 us at ss, 3.10 us at ff,
+       fine residual up to 226 LSB
    * - search_slip (4)
      - up to 35 each
      - last search window one band off each way at ss N = 26 and ff N = 20
        (a count slip in the bit 1, 2 or 3 window where needed), corrected
-     - all pass, latest lock 2.97 us (section 9.8)
+     - all pass, latest lock 3.09 us (section 9.8)
    * - fine_residual (12)
      - N = 20, 23, 26
-     - preset ±160 and ±250 fine LSB from the right code into acquisition
-     - all pass with no false lock; tt and ss ±250 lock only after timeout
-       retries, at 4.52 to 4.84 us
+     - preset ±320 and ±500 fine LSB from the right code into acquisition
+     - all pass with no false lock; ±320 lock by 2.04 us, ±500 only after
+       timeout retries, at 4.52 to 4.97 us
    * - far_band_tt (2)
      - 1 each
      - preset band 6 away into acquisition
      - pass, no gear shift before the timeout, lock after the search retry
-       at 4.52 us
+       at 4.52 and 4.58 us
    * - shift_residual (6)
      - 1 each
-     - fine offset of ±10 LSB written as acquisition hands over
-     - all pass, lock by 2.77 us, no loss of lock
+     - fine offset of ±20 LSB written as acquisition hands over
+     - all pass, lock by 3.15 us, no loss of lock
    * - out_of_range (6)
      - 1 each
      - every DCO frequency scaled so that the target is 10 % outside the range
@@ -631,34 +663,35 @@ of section 6.
      - 1 each
      - DCO three bands faster after lock, and once with the restart held
      - pass, loss of lock after 11 to 42 cycles, two failed pull-ins and a
-       band search, relock 3.14 to 3.26 us after the jump; held: band kept,
+       band search, relock 3.29 to 3.59 us after the jump; held: band kept,
        lock low
    * - noisy_hold (3)
      - N = 20 to 26
      - noisy cold start and 10\ :sup:`5` locked cycles at each corner
-     - all pass, no slip and no loss of lock, longest run 50
+     - all pass, no slip and no loss of lock, longest run 59
    * - step_CORNER_nN_SIGNSIZE (126)
      - 1 each
-     - a step of the DCO period of 0.5, 2, 5, 10, 20, 50 or 100 fine LSB of
+     - a step of the DCO period of 1, 4, 10, 20, 40, 100 or 200 fine LSB of
        the band in use, of both signs, 1200 cycles after a cold start, at
        every corner and N = 20, 23 and 26, run for 2800 cycles after it
-     - all pass, every run ends locked within 4.6 ppm (table below)
+     - all pass, every run ends locked within 4.3 ppm (table below)
    * - drift_CORNER (6)
      - 1 each
-     - the DCO period drifts by the whole fine range (512 LSB) in
+     - the DCO period drifts by the whole fine range (1024 LSB) in
        10\ :sup:`5` cycles after lock, faster and slower, at N = 23
-     - all pass, held in lock with 2 or 3 band moves, no slip, no search
+     - ff passes, held in lock with 3 and 2 band moves, no slip, no search;
+       tt and ss fail, with 3 to 128 losses of lock (section 9.11)
    * - slip_once_CORNER, slip_every_100_CORNER (6)
      - 1 each
      - one FB count added in lock, and one every 100 cycles for ten counts
-     - all pass, every count added in lock dropped lock within 3 to 63
+     - all pass, every count added in lock dropped lock within 3 to 64
        cycles; one count relocks by a pull-in in 0.54 to 0.67 us, ten
-       counts end in a band search and relock 4.2 to 4.3 us after the first
+       counts end in a band search and relock 4.28 to 4.73 us after the first
    * - band_move_plan_CORNER (3)
      - none
      - the table's moves on the model's own curves at the bands nearest N =
        20 to 26 and one either side
-     - all pass, worst residual 0.50 codes, landing at least 105 codes
+     - all pass, worst residual 0.49 codes, landing at least 211 codes
        clear of the other trigger beyond the hysteresis
 
 The frequency steps after lock give the figures below, over the three
@@ -672,58 +705,62 @@ from the step to the last rise of lock.
      - lock dropped
      - gear used
      - back in lock (us)
-   * - 0.5
+   * - 1
      - 0 of 18
      - tracking
      -
-   * - 2
-     - 9 of 18
-     - tracking 9, middle 9
-     - 1.04 to 1.17
-   * - 5
+   * - 4
      - 18 of 18
      - middle
-     - 1.08 to 1.50
+     - 1.12 to 1.50
    * - 10
      - 18 of 18
      - middle
-     - 1.36 to 2.14
+     - 1.36 to 1.89
    * - 20
      - 18 of 18
      - middle
-     - 1.82 to 3.42
-   * - 50
+     - 1.76 to 2.21
+   * - 40
      - 18 of 18
      - middle
-     - 2.66 to 4.90
+     - 2.52 to 4.13
    * - 100
      - 18 of 18
-     - middle 6, band search 12
-     - 3.24 to 8.99
+     - middle
+     - 4.26 to 6.05
+   * - 200
+     - 18 of 18
+     - band search
+     - 3.62 to 9.43
 
-Steps of 2 LSB and more need a run over 128 at today's tracking integral
-step, so they drop lock and pull in. No step ends in a false lock, and
-logic.false_locks is 0 over all 548 runs. All 224 cases passed. The bench
-took 10.3 CPU seconds to build and 2.2 CPU seconds for the 548 runs.
+Steps of 4 LSB and more need a run over 128 at the tracking integral step,
+so they drop lock and pull in. No step ends in a false lock, and
+logic.false_locks is 0 over all 548 runs. Of the 224 cases, 220 passed and
+the four drift cases at tt and ss failed. The bench took 13.7 CPU
+seconds to build and 2.5 CPU seconds for the 548 runs.
 
 The reset test (``benches/logic/reset_tb.sv``) runs in Icarus with three
 instances: the default cold start, a preset start, and a preset into
 tracking with the cell on. It checks every output of each for unknown
 bits in reset, at release and after every edge of the next 48 cycles while
 FB and the detector toggle, and prints ``reset_unknown_outputs`` (0, in
-0.11 CPU seconds). ``python3 benches/logic.py --reset`` runs it alone and
-exits non-zero on any unknown output.
+0.12 CPU seconds). ``python3 benches/logic.py --reset`` runs it alone
+and exits non-zero on any unknown output.
 
 The logic's flow on the asap7 platform (``python3 benches/flow.py
---record`` of commit 819bb82) placed 3988 cells in 457 um2 with no routing
-violation, a setup and hold slack of 0.169 and 0.036 ns at the slow corner
-and 0.642 and 0.025 ns at the fast corner, and 0.759 mW at 250 MHz. The
-slip count, the pull-in and the band moves with their event counts and
-the two move columns of the band table added 681 cells and 0.137 mW to
-the flow's figures before them (3307 cells, 0.622 mW).
+--record``, flow/README.md) placed 4556 cells in 517 um2 with no routing
+violation, a setup and hold slack of 0.095 and 0.040 ns at the slow corner
+and 0.539 and 0.025 ns at the fast corner, and 1.113 mW at 250 MHz. The
+logic has 372 flip-flops. The 10-bit fine code, the 22-bit integrator and
+the wider gains, preset registers and move columns added 568 cells and
+0.354 mW to the flow of the 9-bit logic (3988 cells, 0.759 mW).
 
 9 Design failures
 -----------------
+
+Notes 9.1 to 9.10 were made with the 9-bit fine bank, and the codes and LSB
+in them are of that bank, twice the present LSB.
 
 9.1 Band correction ran away
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -907,3 +944,24 @@ lock on the first pull-in, and every step of 50 LSB pulls in without a
 search. A step of 100 LSB that still goes on to the band search waits up
 to 2 x 768 cycles before it, and comes back in lock up to 9.0 us after the
 step, against 7.0 us with the shorter limit.
+
+9.11 Drift outruns the tracking integral
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found by the drift cases, with the tracking integral step of 11 S/4096
+LSB alone. drift_tt_faster, drift_tt_slower, drift_ss_faster and
+drift_ss_slower lost lock 3, 35, 73 and 128 times. A drift of 1024 LSB in
+10\ :sup:`5` cycles asks the integrator for 0.0102 LSB a cycle, and it
+moves by at most 0.016 LSB a cycle at tt (S = 6) and 0.013 LSB at ss
+(S = 5). A noise excursion was then worked off by the small remainder of
+the step, in runs that reached the loss-of-lock limit of 128. A larger
+tracking step passed (KI_TRACK = 19 or more), but it puts ki/kp at 1/23 or
+above. The step now doubles from the 24th equal decision of a run until the
+decision turns. A boost of four times the step from the 32nd decision was
+tried first and lost lock after a 40 LSB step at tt, N = 20, and delayed
+lock in the noisy hold and residual cases, because the integrator overshot
+after each long run. Doubling from the 32nd decision passed on case files
+with the LSB halved by hand, but on the case files of the new DCO
+drift_tt_slower still lost lock once. From the 24th decision every case
+passes, as it does from the 16th, and with three times the step from the
+24th or the 32nd.

@@ -163,11 +163,17 @@ with its own seed.
        restart armed
      - 1000 reference cycles (4.0 us)
      - ``lock_time_us``
-   * - jitter transfer, N = 20, 23 and 26, tones of 5, 8 and 13 MHz at 1.5 ps
-       peak on REF, widened one tone at a time over 1.5, 3, 21 and 35 MHz
-       until the sweep holds the half-power crossing
+   * - quiet runs, N = 20, 23 and 26, no tone
      - preset codes in tracking gear, loss-of-lock restart held
-     - 1100 reference cycles, fitted after cycle 160
+     - 3160 reference cycles, read after cycle 160
+     - ``detector_jitter_ps_n*``
+   * - jitter transfer, N = 20, 23 and 26, one whole-MHz tone from 4 to
+       58 MHz at a time, its peak half the quiet rms of the same N, started
+       at the tone nearest a first estimate and widened one tone at a time
+       until the sweep holds the half-power crossing
+     - as the quiet runs
+     - five runs of 2660 cycles a tone, each with its own seed, read after
+       cycle 160 in segments of 250 cycles
      - ``track_bw_mhz``
 
 The lock time of a run is the REF edge at which lock rose for the last time
@@ -177,16 +183,31 @@ lock time, band, cal_fail, loss-of-lock events, the first cycle in tracking
 gear and the longest run of equal decisions there. ``lock_time_us`` is the
 worst run, printed with its N and phase.
 
-The jitter transfer at each tone is the ratio of the tone in the FB edge
-times to the tone in the REF edge times, both fitted with an offset and a
-trend. The bandwidth is the half-power crossing, interpolated in dB against
-log frequency, and the peaking is the largest gain over the tones run. A
-transfer above half power at every tone gives the highest tone as a lower
-bound, and one below half power at the lowest tone stops the bench. The
-detector-input jitter printed beside it is the rms phase at the detector
-with the tone's own part fitted out, the median over the tones
-(``detector_jitter_ps_n*``), and the largest rms with the tone in
-(``detector_jitter_tone_ps_n*``).
+The bandwidth is judged at the loop's own jitter. A bang-bang detector's
+gain falls as its input jitter grows, so a tone larger than that jitter
+would lower the bandwidth that it measures. The quiet run of each N gives
+the rms of the FB against REF offsets (``detector_jitter_ps_n*``), and every
+tone of that N has a peak of half of it (``tone_ps_n*``). The rms with the
+tone on is printed for each tone (``detector_jitter_tone_ps_n*_*mhz``).
+
+Each 250-cycle segment holds whole tone periods and gives one complex ratio
+of the tone in the FB edge times to the tone in the REF edge times. The
+offsets' response to the drawn ring noise is fitted together with the tone
+and taken out first, which halves the scatter and leaves the gain unbiased,
+since the noise is drawn apart from the tone. The gain is the magnitude of
+the mean ratio over the 50 segments of the five runs, and its standard
+error is the spread of the ratios along that mean over the square root of
+their count. A gain read worse than 5 % takes five more seeds, and one
+still worse after them stops the bench. The bandwidth is the half-power
+crossing, interpolated in dB against log frequency between the last tone
+above half power and the first below it (``track_bw_mhz_n*``), printed with
+its error from the two gains' errors (``track_bw_error_pct_n*``). A transfer
+above half power at every tone gives the highest tone as a lower bound, and
+one below half power at the lowest tone stops the bench.
+
+Long runs are avoided because ngspice reads a PWL source from its first
+point at every evaluation, so a 10160-cycle run cost 8.7 ms a cycle against
+6.3 ms for 2660 cycles.
 
 4 Agreement checks
 ------------------
@@ -702,7 +723,7 @@ The check bands are the bands nearest 5.0 and 6.5 GHz that the rule did
 not use. The bench prints the rule's worst period miss there in fine LSB of
 the measured band (``curve_rule_error_lsb``) and its worst slope miss
 (``curve_rule_slope_error_pct``), each with its band, and fails when the
-miss exceeds 64 LSB or 4 %.
+miss exceeds 128 LSB or 4 %.
 
 The rule was first checked against the 64 measured curves of the whole CI
 run of 9da702c, as the following table gives. A band is in use when its

@@ -91,7 +91,7 @@ loop by the model bench (design notes Random-jitter estimate).
 | model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate | 0.618 / 1.100 / 0.444 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
 | band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 36.4, 1.00 / 17.7, 0.39 / 16.0, 0.11 | at most 64 LSB, 4 % | model bench, transistors |
 | logic.failures and logic.cases | 0 of 224 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
-| logic.false_locks, runs that end locked over 100 ppm off | 0 of 548 runs |  | logic bench, with frequency steps of 0.5 to 100 fine LSB, a drift of the whole fine range and injected slips after lock |
+| logic.false_locks, runs that end locked over 100 ppm off | 0 of 548 runs |  | logic bench, with frequency steps of 1 to 200 fine LSB, a drift of the whole fine range and injected slips after lock |
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
 | spine.ja_peak_regen, far-end pair on | 1.007 / 1.057 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors |
 | spine.ja_peak_plain, far-end pair off | 1.012 / 1.062 / 1.003 | printed beside it | spine bench, transistors |

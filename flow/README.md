@@ -68,22 +68,24 @@ normal run fails when its fresh power differs from the recorded one by more
 than 10 %.
 
 The figures of the bench's run that wrote the present record (``python3
-benches/flow.py --record`` of commit 819bb82, with the slip count, pull-in
-and band moves in the logic) are given below.
+benches/flow.py --record``, with the 10-bit fine code and the 22-bit
+integrator in the logic, and `MAKEFLAGS=NUM_CORES=2` in place of the
+four threads of `config.mk`) are given below.
 
 | figure | value | limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | 0.169 | at least 0 |
-| hold_slack_slow_ns | 0.036 | at least 0 |
-| setup_slack_fast_ns | 0.642 | at least 0 |
+| setup_slack_slow_ns | 0.095 | at least 0 |
+| hold_slack_slow_ns | 0.040 | at least 0 |
+| setup_slack_fast_ns | 0.539 | at least 0 |
 | hold_slack_fast_ns | 0.025 | at least 0 |
-| cell_count | 3988 | |
-| area_um2 | 457 | |
-| power_mw | 0.759 | |
+| cell_count | 4556 | |
+| area_um2 | 517 | |
+| power_mw | 1.113 | |
 
-The 0.759 mW stands in the loop's power in place of the
-0.5 mW that the architecture, section 5, estimates for the logic.
+The 1.113 mW stands in the loop's power in place of the
+0.5 mW that the architecture, section 5, estimates for the logic. The run
+took 8.0 minutes of wall time and 762 CPU seconds.
 
 ## 4 Planted fault
 
