@@ -76,6 +76,7 @@ PERIOD_TOP     = 95e-12
 PERIOD_STEP    = 5.1e-12
 PROCESS_FACTOR = {"tt": 1.0, "ss": 1.65, "ff": 0.6}
 CORNER_CSCALE  = {"tt": 1.0, "ss": 1.2, "ff": 0.8}
+CORNER_CONDITIONS = {"tt": (0.70, 25.0), "ss": (0.665, 125.0), "ff": (0.735, -40.0)}
 
 CODE_PINS = (["band%d" % bit for bit in range(5, -1, -1)]
              + ["fine%d" % bit for bit in range(FINE_BITS - 1, -1, -1)]
@@ -101,6 +102,13 @@ def estimated_period(corner, band):
     # capacitors, so that its runs still hold their edges.
     process = corner.process.lower()
     factor = PROCESS_FACTOR.get(process, 1.8) * corner.cscale / CORNER_CSCALE.get(process, 1.0)
+
+    # A crossing at a lower supply or a higher temperature than its CI corner
+    # runs slower still (ff at 0.665 V and 125 C by about 1.4), and is given
+    # that much more time. A faster crossing keeps the CI corner's estimate.
+    supply, temperature = CORNER_CONDITIONS.get(process, (corner.vdd, corner.temp))
+    slower = (supply / corner.vdd) ** 1.5 * (1 + 0.0015 * (corner.temp - temperature))
+    factor *= max(1.0, slower)
     return (PERIOD_TOP + PERIOD_STEP * (BANDS - 1 - band)) * factor
 
 

@@ -518,8 +518,8 @@ def rule_curves(corner, cpu):
     lsb, lsb_band, pct, pct_band = blockfit.rule_error(fits, measured)
     spice.report("curve_runs", len(ends) + len(inner) + len(checks))
     spice.report("curve_rule_anchor_band", anchor * blockfit.CHUNK_SIZE)
-    for band in checks:
-        spice.report("curve_check_band", band)
+    for index, band in enumerate(checks):
+        spice.report("curve_check_band_%d" % index, band)
     spice.report("curve_rule_error_lsb", lsb)
     spice.report("curve_rule_error_lsb_band", lsb_band)
     spice.report("curve_rule_slope_error_pct", pct)
@@ -730,15 +730,12 @@ def loop_figures(corner, fit, cpu):
     settings = logic_settings()
     jobs = cold_jobs(fit) + [quiet_job(fit, settings, n) for n in BANDWIDTH_N]
     results = run_loops(corner, jobs, cpu)
-    sweeps, results = jitter_transfer(corner, fit, settings, cpu, results)
 
     # edge timing seen by the logic
     check_timing(results)
-    realized = [np.std(loadtxt(corner.workdir / "loops" / name / "noise.txt")) * REF_PERIOD * 1e12
-                for name in results]
-    spice.report("noise_ps_drawn", float(np.mean(realized)))
 
-    # lock time
+    # Lock time is printed before the jitter transfer, which a loop that
+    # barely tracks can fail to read to its error limit.
     locks = {}
     stop = (COLD_CYCLES + 1) * REF_PERIOD
     tracking = set(logic_states().values())
@@ -763,8 +760,14 @@ def loop_figures(corner, fit, cpu):
     spice.report("cold_runs_unlocked", sum(not item["locked"] for item in locks.values()))
     spice.report("track_run_longest", max(item["track_run"] for item in locks.values()))
     spice.report("lock_time_us", value * 1e6)
+    sys.stdout.flush()
 
     # jitter transfer
+    sweeps, results = jitter_transfer(corner, fit, settings, cpu, results)
+    check_timing(results)
+    realized = [np.std(loadtxt(corner.workdir / "loops" / name / "noise.txt")) * REF_PERIOD * 1e12
+                for name in results]
+    spice.report("noise_ps_drawn", float(np.mean(realized)))
     report_transfer(sweeps)
     spice.report("cpu_seconds_bandwidth",
                  run_cpu(cpu, [name for name in results if not name.startswith("cold_")]))

@@ -193,8 +193,10 @@ def test_bank_steps_need_a_reference_on_each_side():
 # Stop-time estimate
 # ---------------------------------------------------------------------------
 
-def corner_of(process, cscale):
-    return spice.Corner(name="check", process=process, vdd=0.7, temp=25.0, rscale=cscale,
+def corner_of(process, cscale, vdd=None, temp=None):
+    nominal = {"tt": (0.70, 25.0), "ss": (0.665, 125.0), "ff": (0.735, -40.0)}[process]
+    return spice.Corner(name="check", process=process, vdd=vdd or nominal[0],
+                        temp=nominal[1] if temp is None else temp, rscale=cscale,
                         cscale=cscale, header=Path("h"), netlist=Path("n"), workdir=Path("w"))
 
 
@@ -210,3 +212,12 @@ def test_estimated_period_follows_the_passives_at_a_crossing():
     assert slow == pytest.approx(dco.estimated_period(corner_of("ff", 0.8), 0) * 1.5)
     fast = dco.estimated_period(corner_of("ss", 0.8), 63)
     assert fast == pytest.approx(dco.PERIOD_TOP * 1.65 * 0.8 / 1.2)
+
+
+def test_estimated_period_grows_at_a_slower_supply_and_temperature():
+    top = dco.PERIOD_TOP + dco.PERIOD_STEP * (dco.BANDS - 1)
+    hot = dco.estimated_period(corner_of("ff", 0.8, vdd=0.665, temp=125.0), 0)
+    assert hot == pytest.approx(top * 0.6 * (0.735 / 0.665) ** 1.5 * (1 + 0.0015 * 165))
+    # a faster crossing keeps the CI corner's estimate
+    cold = dco.estimated_period(corner_of("ss", 1.2, temp=-40.0), 0)
+    assert cold == pytest.approx(top * 1.65)
