@@ -51,8 +51,8 @@ serve each block are given in the following table.
 ==============================  ===========  ==================================================
 block                           bench        measurement
 ==============================  ===========  ==================================================
-bias, dco                       model        tuning curve of all 64 bands at fine codes 0, 256
-                                             and 511, proportional bank unit, range figures
+bias, dco                       model        tuning curve of all 64 bands at fine codes 0, 512
+                                             and 1023, proportional bank unit, range figures
 tspc23 (divider)                model        delay from the DCO edge to FB, start count
 bbpd                            model        balance point, history span, decision delay,
                                              metastable window

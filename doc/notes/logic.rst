@@ -428,20 +428,19 @@ The generator fails on a missing file, a missing band, a garbled row, a
 unit_edge_ps that disagrees with unit_hz and f_mid_hz, no band in use at
 any corner, or a move that misses one of the two checks.
 
-The table in the tree is provisional. It was generated from copies of the
-band tables of the dco bench runs at the three corners of commit 54e58a5
-in which fine_lsb_hz is halved to stand for the 10-bit fine bank, and the
-file's header gives their paths and hashes. With it the chosen edge step
-spans 0.341 to 0.402 ps at tt (12 bands in use, settings 5 and 6), 0.433
-to 0.488 ps at ss (8 bands, setting 5) and 0.270 to 0.309 ps at ff (20
+The table in the tree was generated from the band tables of the dco bench
+runs at the three corners of the 10-bit fine bank (signoff sim of the dco
+bench on the tree of commit 75ff034 with the DCO of commit 6518e1d, whose
+whole run gave the same band tables), and the file's header gives their
+paths and hashes. With it the chosen edge step at the band centres spans
+0.341 to 0.402 ps at tt (12 bands in use, settings 5 and 6), 0.432 to
+0.487 ps at ss (8 bands, setting 5) and 0.271 to 0.310 ps at ff (20
 bands, settings 6 to 8), and the worst deviation from the target over the
-bands in use is 8.6 % (band 45, setting 6, tt). No target asks for a
+bands in use is 8.7 % (band 45, setting 6, tt). No target asks for a
 setting outside 4 to 15. The counts a band run from 0.9 to 3.0 at ff and up
 to 7.6 at ss, unevenly from band to band, because the band bank's bits are
-not exact binary multiples. The moves at the bands in use run from 198 to
-461 codes at ff, 280 to 408 at tt and 378 to 493 at ss, and the worst
-residual of a corner's own step against the column is 0.49 codes (band 21),
-which is rounding.
+not exact binary multiples. The worst residual of a corner's own move
+against the column is 0.50 codes (band 47), which is rounding.
 
 The table is a ROM, not a register file. A writable table of 64 entries of
 32 bits would take 2048 flip-flops, more than five times the 372 of the
@@ -596,19 +595,13 @@ also fails on a false lock.
 
 The model case files of ``tests/cases/`` are written by
 ``tools/model_cases.py`` from the model bench and dco bench runs at the
-three corners of commit 819bb82 (``signoff sim`` of both benches, run
-folders build/signoff/mamspineclock.sim.model/spec/model/CORNER and
+three corners with the 10-bit fine bank (model bench runs of the tree of
+commit 75ff034 with the changes of commit 6518e1d, dco bench run folders
 build/signoff/mamspineclock.sim.dco/spec/dco/CORNER). The timing and the
 ring noise are the model bench's, and the DCO curves and bank unit of all
-64 bands are those that the dco bench measured. Those runs were made with
-the 9-bit fine bank, so b_ps in them is the slope of its LSB.
-
-The results below are provisional. They come from the logic bench
-(``python3 benches/logic.py`` with ``LOGIC_MODEL_CASES`` naming the copies)
-on copies of those three files in which b_ps is halved for the 10-bit fine
-bank, with a_ps at code 0 and unit_ps kept, and with the provisional band
-table of section 6. They stand for the 10-bit bank until the model and dco
-benches have run on it.
+64 bands are those that the dco bench measured. The results below come
+from the logic bench of the whole run of commit 6f34ba7
+(build/signoff/mamspineclock/spec/logic).
 
 .. list-table::
    :header-rows: 1
@@ -621,31 +614,31 @@ benches have run on it.
      - 4 start phases each
      - cold start at every corner and N from 20 to 26, lock within 4 us,
        held to the end at the right frequency
-     - all pass, latest lock 3.09 us at tt, 3.35 us at ss, 3.67 us at ff
+     - all pass, latest lock 3.41 us at tt, 3.09 us at ss, 2.90 us at ff
    * - residual_CORNER_nN (21)
      - 5 each
      - target 0, ±0.25 and ±0.45 of a band step from a band centre
-     - all pass, latest lock 3.28 us at tt, 3.41 us at ss, 3.10 us at ff,
-       fine residual up to 226 LSB
+     - all pass, latest lock 3.35 us at tt, 3.48 us at ss, 3.09 us at ff,
+       fine residual up to 227 LSB
    * - search_slip (4)
      - up to 35 each
      - last search window one band off each way at ss N = 26 and ff N = 20
        (a count slip in the bit 1, 2 or 3 window where needed), corrected
-     - all pass, latest lock 3.09 us (section 9.8)
+     - all pass, latest lock 2.97 us (section 9.8)
    * - fine_residual (12)
      - N = 20, 23, 26
      - preset ±320 and ±500 fine LSB from the right code into acquisition
-     - all pass with no false lock; ±320 lock by 2.04 us, ±500 only after
-       timeout retries, at 4.52 to 4.97 us
+     - all pass with no false lock; ±320 lock by 1.98 us, ±500 only after
+       timeout retries, at 4.52 to 4.65 us
    * - far_band_tt (2)
      - 1 each
      - preset band 6 away into acquisition
      - pass, no gear shift before the timeout, lock after the search retry
-       at 4.52 and 4.58 us
+       at 4.58 and 4.78 us
    * - shift_residual (6)
      - 1 each
      - fine offset of ±20 LSB written as acquisition hands over
-     - all pass, lock by 3.15 us, no loss of lock
+     - all pass, lock by 2.77 us, no loss of lock
    * - out_of_range (6)
      - 1 each
      - every DCO frequency scaled so that the target is 10 % outside the range
@@ -662,31 +655,31 @@ benches have run on it.
    * - loss_of_lock (4)
      - 1 each
      - DCO three bands faster after lock, and once with the restart held
-     - pass, loss of lock after 11 to 42 cycles, two failed pull-ins and a
-       band search, relock 3.29 to 3.59 us after the jump; held: band kept,
+     - pass, loss of lock after 11 to 17 cycles, two failed pull-ins and a
+       band search, relock 3.16 to 3.59 us after the jump; held: band kept,
        lock low
    * - noisy_hold (3)
      - N = 20 to 26
      - noisy cold start and 10\ :sup:`5` locked cycles at each corner
-     - all pass, no slip and no loss of lock, longest run 59
+     - all pass, no slip and no loss of lock, longest run 63
    * - step_CORNER_nN_SIGNSIZE (126)
      - 1 each
      - a step of the DCO period of 1, 4, 10, 20, 40, 100 or 200 fine LSB of
        the band in use, of both signs, 1200 cycles after a cold start, at
        every corner and N = 20, 23 and 26, run for 2800 cycles after it
-     - all pass, every run ends locked within 4.3 ppm (table below)
+     - all pass, every run ends locked within 4.5 ppm (table below)
    * - drift_CORNER (6)
      - 1 each
      - the DCO period drifts by the whole fine range (1024 LSB) in
        10\ :sup:`5` cycles after lock, faster and slower, at N = 23
-     - ff passes, held in lock with 3 and 2 band moves, no slip, no search;
-       tt and ss fail, with 3 to 128 losses of lock (section 9.11)
+     - all pass, held in lock with 2 or 3 band moves, no slip, no search
+       (section 9.11)
    * - slip_once_CORNER, slip_every_100_CORNER (6)
      - 1 each
      - one FB count added in lock, and one every 100 cycles for ten counts
-     - all pass, every count added in lock dropped lock within 3 to 64
-       cycles; one count relocks by a pull-in in 0.54 to 0.67 us, ten
-       counts end in a band search and relock 4.28 to 4.73 us after the first
+     - all pass, every count added in lock dropped lock within 3 to 63
+       cycles; one count relocks by a pull-in in 0.61 to 0.67 us, ten
+       counts end in a band search and relock 4.34 to 4.61 us after the first
    * - band_move_plan_CORNER (3)
      - none
      - the table's moves on the model's own curves at the bands nearest N =
@@ -712,15 +705,15 @@ from the step to the last rise of lock.
    * - 4
      - 18 of 18
      - middle
-     - 1.12 to 1.50
+     - 1.12 to 1.56
    * - 10
      - 18 of 18
      - middle
-     - 1.36 to 1.89
+     - 1.36 to 1.82
    * - 20
      - 18 of 18
      - middle
-     - 1.76 to 2.21
+     - 1.69 to 2.21
    * - 40
      - 18 of 18
      - middle
@@ -728,17 +721,17 @@ from the step to the last rise of lock.
    * - 100
      - 18 of 18
      - middle
-     - 4.26 to 6.05
+     - 4.26 to 5.86
    * - 200
      - 18 of 18
      - band search
-     - 3.62 to 9.43
+     - 3.88 to 9.05
 
-Steps of 4 LSB and more need a run over 128 at the tracking integral step,
-so they drop lock and pull in. No step ends in a false lock, and
-logic.false_locks is 0 over all 548 runs. Of the 224 cases, 220 passed and
-the four drift cases at tt and ss failed. The bench took 13.7 CPU
-seconds to build and 2.5 CPU seconds for the 548 runs.
+Steps of 4 LSB and more need a run over 128 even with the doubled
+integral step, so they drop lock and pull in, as steps of 2 LSB of the
+9-bit bank did. No step ends in a false lock, and logic.false_locks is 0
+over all 548 runs. All 224 cases passed. The bench took 12.2 CPU seconds
+to build and 2.1 CPU seconds for the 548 runs.
 
 The reset test (``benches/logic/reset_tb.sv``) runs in Icarus with three
 instances: the default cold start, a preset start, and a preset into

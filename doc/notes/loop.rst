@@ -120,10 +120,10 @@ Each run has its own folder, named after it, in the bench's run folder.
      -
      -
      - model timing, detector balance
-   * - calibrate
-     - whole transistor deck, loop held (run bit low)
-     - preset codes
-     - 6
+   * - calibrate, calibrate_again
+     - whole transistor deck, loop held (run bit low), one after the other
+     - preset codes, then the codes that the first run gave
+     - 6 each
      - frequency error and start phase
    * - model_settle
      - behavioural loop
@@ -137,13 +137,13 @@ Each run has its own folder, named after it, in the bench's run folder.
      - 40
      - count, sign, limit cycle, power, far-end clock
    * - step
-     - as hold, fine-code offset of 2 written to register 5 at cycle 10
+     - as hold, fine-code offset of 4 written to register 5 at cycle 10
      - as hold
      - 40
      - step response
    * - ramp_low, ramp_high
      - whole transistor deck, loop held, one after the other
-     - calibrated whole code, and 2 codes above it
+     - calibrated whole code, and 4 codes above it
      - 6 each
      - open-loop ramp of the offset, start-up drift of the deck
    * - model_hold
@@ -1163,8 +1163,8 @@ counter through a 50 ps buffer, and the same deck ran to its 60th cycle.
 The transistor runs are not changed, because their detector balances a few
 picoseconds away from coincidence.
 
-8.17 The ring still crept at the end of the slow corner's pre-run (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+8.17 The ring still crept at the end of the slow corner's pre-run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the calibrate run at ss_0p665v_125c the FB offset moved by -10.90,
 -4.31, -2.79, -2.36 and -2.19 ps in its five cycle steps, still changing by
@@ -1182,12 +1182,10 @@ and no ``dj_pp_ps`` was printed (run folder
 carries the same frequency offsets, made 17 early and then 22 late
 decisions. The ring's start-up creep at ss is 8.7 ps in the first cycle,
 against 2.8 ps at tt and 0.1 ps at ff, and it shrinks to about a quarter
-each cycle. Open. A longer pre-run, or a drift with the creep's decay
-fitted out, would centre the cell, and a hold run that is judged from a
-later cycle would give the limit cycle room.
+each cycle. Closed by the second frozen run of entry 8.24.
 
-8.18 The fast corner's limit cycle was too slow for the hold run (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+8.18 The fast corner's limit cycle was too slow for the hold run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ff_0p735v_m40c the hold run's decisions came in runs of 7 to 9, a
 limit-cycle period of about 17 cycles, so the 40 cycles from its settle
@@ -1202,9 +1200,8 @@ a band of at least 0.6 ps, at about 0.2 ps a cycle, before a decision
 changed. The transistor detector's threshold moves by about 1 ps with its
 last decision (the notes Divider, detector and reference buffer: design
 failures, section 5), which the model's detector does not have, and that is
-the likely cause. Open. A hold run of about 60 cycles (half as much CPU
-again) would hold three such periods, and a detector without the history
-dependence would shorten them.
+the likely cause. Closed by the buffered detector, the finer fine bank
+and integral, and the second frozen run (entry 8.24).
 
 8.19 Lock never asserted in the transistor runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1305,3 +1302,22 @@ limit-cycle period, and the step run made one decision from cycle 3 to the
 offset, so it printed no model agreement. The d_cosim bridges delay their
 inputs by 2 ps, as long as one step under the new cap, which may let the
 logic take an edge a step late. The cap stays at 1 ps.
+
+8.24 The slow corner's hold run still slewing after the finer integral
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the detector's history shift under 0.1 ps, the 10-bit fine bank and
+the tracking integral of 11 S/4096 LSB, the hold runs at tt and ff settled
+by cycles 2 and 1 and showed limit-cycle periods of 7.2 and 6.4 cycles,
+but at ss the decisions came in runs of 5 to 8 late against 2 to 3 early
+while the integrator climbed by 16 steps in 30 cycles, and the period read
+9 cycles over three periods from cycle 8. The calibrate run's correction
+of 5.9 LSB was taken with the model's fine LSB, and an error of a few
+percent in it left about 0.14 LSB, which the finer integral works off in
+some 30 cycles. A second frozen run at the corrected codes now measures
+what is left and corrects it with the same rule, for one more
+six-cycle run (about 140 CPU s) a corner. The ss hold run then settled by
+cycle 16 with a period of 6 cycles, dj_pp_ps of 0.92 and
+model_step_error_pct of 10.7 (loop bench at ss on the tree of commit
+6518e1d).
+

@@ -50,7 +50,10 @@ the following table.
 
 The Verilog-A DCO reads its band, fine and bank codes from the logic's
 bridges and takes the period of the band in use from 192 parameters
-(``a_00`` to ``u_63``). Its phase node integrates the frequency, scaled by
+(``a_00`` to ``u_63``). The bank code counts as the sum of the measured
+weights of its set bits (``w_0`` to ``w_3``, in units), which the model
+bench measures one bit at a time at its three bank bands, so that a weak or
+dead bit is modelled as the netlist has it. Its phase node integrates the frequency, scaled by
 one plus the noise input. A second node holds the divided phase in FB
 cycles. It is held while ``restart`` is high, so that the first FB edge
 comes the divider's start count, less half a cycle (the mean DCO phase at
@@ -76,7 +79,7 @@ and its outputs change 10 ps after REF (ngspice traps met in this design,
 section 9).
 
 The wrapper has one input vector {clk, rst_n, fb, early, late} and one
-output vector of 28 bits, {band, fine, prop[3:0], p, restart, en_req,
+output vector of 29 bits, {band, fine, prop[3:0], p, restart, en_req,
 regen_req, lock, cal_fail}.
 
 1.3 Noise
@@ -527,9 +530,10 @@ The following are not done or not in the model, with their reasons.
 
 * The figures of section 5 come from the logic and the DCO as they stood at
   that run, and must be run again when either changes.
-* The detector model decides at zero offset. Its 1 ps history dependence
-  and the metastable window are measured, printed and written to the case
-  files, but they are not in the model.
+* The detector model decides at zero offset. Its history dependence
+  (-0.07 to 0.00 ps since the output latch is buffered) and its
+  metastable window are measured, printed and written to the case files,
+  but they are not in the model.
 * The cold-start sweep with targets at 0, ±0.25 and ±0.45 of a band step
   (mamspineclock design review record, R3) is run in the logic bench on the
   fitted curves (its residual cases), not in this bench, whose targets are

@@ -14,7 +14,7 @@ After lock the logic counts FB against REF edges. A cycle slip, a run of
 more than 128 equal decisions or a 64-cycle count off by two drops lock and
 starts a pull-in in the middle gear from the present band, without a
 divider restart, and only a railed fine code or a second failed pull-in
-starts a new band search. A fine code within 64 codes of a rail moves the
+starts a new band search. A fine code within 128 codes of a rail moves the
 band by one, with the fine code offset by that band's step from the band
 table, so a slow drift is followed in lock. Registers 9 to 11 count the
 slips, pull-ins and band moves (datasheet section 3).
@@ -64,11 +64,11 @@ The loop bench takes the specification's two-run form. Lock is judged in a
 320-cycle settling run of the behavioural loop fitted at the corner, with
 the logic co-simulated and ring noise on, by the logic's own lock output.
 Transistor runs of the whole deck start at the detector's balance from
-codes that a frozen six-cycle run has measured, with lock preset through
+codes that two frozen six-cycle runs have measured, with lock preset through
 a control bit, so that the gate opens and the spine switches from the
 first cycles. A 40-cycle hold run gives the count, the sign of the
 correction, the limit cycle, the power of PLL and spine, and the far-end
-clock's period jitter, duty and delay, and a step run with a 2-LSB
+clock's period jitter, duty and delay, and a step run with a 4-LSB
 fine-code offset at cycle 10 is compared with the same step on the model,
 after the open-loop ramp is taken off. Every analog block, the spine with
 its far-end pair, and the logic through d_cosim are in the transistor
