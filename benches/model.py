@@ -81,6 +81,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class GainError(BenchError):
+    """A tone's gain could not be read to its error limit."""
+
+
 # ---------------------------------------------------------------------------
 # The logic's bank setting of each band
 # ---------------------------------------------------------------------------
@@ -620,7 +624,7 @@ def next_runs(tones, n):
         if item["error"] <= GAIN_ERROR * item["gain"]:
             continue
         if len(item["rms"]) >= TONE_RUNS * TONE_BATCHES:
-            raise BenchError("gain at N = %d and %g MHz read to %.1f %% over %d runs, limit %g %%"
+            raise GainError("gain at N = %d and %g MHz read to %.1f %% over %d runs, limit %g %%"
                              % (n, TONES_HZ[index] / 1e6, 100 * item["error"] / item["gain"],
                                 len(item["rms"]), 100 * GAIN_ERROR))
         repeats.append((index, len(item["rms"])))
@@ -763,7 +767,14 @@ def loop_figures(corner, fit, cpu):
     sys.stdout.flush()
 
     # jitter transfer
-    sweeps, results = jitter_transfer(corner, fit, settings, cpu, results)
+    # A gain that cannot be read to its limit leaves the bandwidth unprinted,
+    # so that its row fails as not measured while the lock time still stands.
+    try:
+        sweeps, results = jitter_transfer(corner, fit, settings, cpu, results)
+    except GainError as error:
+        print("# no track_bw_mhz: %s" % error)
+        spice.report("cpu_seconds_loops", run_cpu(cpu, results))
+        return
     check_timing(results)
     realized = [np.std(loadtxt(corner.workdir / "loops" / name / "noise.txt")) * REF_PERIOD * 1e12
                 for name in results]

@@ -412,7 +412,7 @@ below.
        every block at its bias points, closed around the linearised loop
    * - model against transistors
      - the agreement of the fitted model with the transistor loop on the
-       correction after a 2-LSB fine-code step
+       correction after a 4-LSB fine-code step
    * - RTL
      - the logic bench and the reset test of the loop logic
    * - OpenROAD
@@ -602,7 +602,7 @@ over one DCO period (96 events), with each request driven through 1 kOhm
 with a 20 ps edge, and it measures every high and low pulse at both
 receivers from interpolated crossings. A pulse under 25 % of the period
 or a lost edge counts as 0 %. The figures of the whole CI run of commit
-9a3a5e8 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+95ed6c4 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
 below.
 
 .. list-table::
@@ -613,13 +613,13 @@ below.
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - narrowest far-end pulse (% of the period)
-     - 48.94
+     - 48.95
      - 47.97
      - 48.68
    * - narrowest and widest pulse (ps)
-     - 75.59, 78.59
-     - 74.62, 80.18
-     - 75.03, 79.02
+     - 75.61, 78.60
+     - 74.64, 80.20
+     - 75.04, 79.03
    * - runts and lost edges
      - 0
      - 0
@@ -650,28 +650,29 @@ Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
 250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
 flow/logic_power.txt, and the loop bench adds it to the power of the
 analog blocks. The figures of the flow bench in the whole CI run of commit
-9a3a5e8 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
-given below. They equal those of the run that wrote the power record
-(Layout flow of the loop logic, section 3), and the run took 432 s of wall
-time and 726 CPU s.
+95ed6c4 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+given below. The power record (1.113 mW, Layout flow of the loop logic,
+section 3) was written before the tracking integral's run-length boost was
+added, and the run's own power of 1.116 mW lies within the bench's 10 %
+of it. The run took 614 s of wall time and 998 CPU s.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
-   * - cells, of which flip-flops
-     - 3988, 341
+   * - cells
+     - 4441
    * - area
-     - 457 um2
+     - 509 um2
    * - routing violations
      - 0
    * - worst setup and hold slack, slow corner
-     - 0.169 ns, 0.036 ns
+     - 0.140 ns, 0.042 ns
    * - worst setup and hold slack, fast corner
-     - 0.642 ns, 0.025 ns
+     - 0.648 ns, 0.025 ns
    * - power at 250 MHz, typical corner
-     - 0.759 mW
+     - 1.116 mW
 
 10 Verification
 ===============

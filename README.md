@@ -50,10 +50,11 @@ figures in a short table of its own.
 
 ## 2 Results
 
-The table below holds the figures of the whole `.ci/run` of commit 9a3a5e8
+The table below holds the figures of the whole `.ci/run` of commit 6f34ba7
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
-Its benches met every row but dj_limit_cycle at ss, which is on the
-pending list, and section 3 gives the verdict and time of the whole run.
+Its benches met every row but the two duty rows at tt and ss and the model
+agreement at ff, which are on the pending list, and section 3 gives the
+verdict and time of the whole run.
 Each figure names the bench that made it and whether it comes from
 transistors, from the behavioural model fitted to the corner's own blocks
 or from the logic's flow, and the three values are those of tt_0p70v_25c,
@@ -81,32 +82,34 @@ loop by the model bench (design notes Random-jitter estimate).
 | dco.f_low_ghz, lowest band at its slowest code | 2.447 / 1.414 / 4.394 | at most 5.0 | dco bench, transistors |
 | dco.f_high_ghz, highest band at its fastest code | 12.42 / 7.694 / 20.21 | at least 6.5 | dco bench, transistors |
 | dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 61.75 / 54.19 / 55.79 | at least 10 | dco bench, transistors |
-| bank setting and its step over the bands in use (MHz) | 6 to 7, 0.52 to 0.75 / 5 to 5, 0.53 to 0.83 / 10 to 13, 0.54 to 0.76 |  | dco bench, transistors |
-| edge step of the bank setting, every band in use and N (ps a cycle) | 0.411 to 0.488 / 0.427 to 0.504 / 0.428 to 0.478 | within ±15 % of 0.45 | dco bench, transistors |
-| frequency drift 60 ns after the 255 to 256 carry (LSB) | 0.040 / -0.031 / -0.002 | under 0.1 | dco bench, transistors |
-| largest single-code step of the fine bank (LSB) | 1.04 / 1.10 / 1.01 |  | dco bench, transistors |
+| bank setting and its step over the bands in use (MHz) | 5 to 6, 0.44 to 0.62 / 5 to 5, 0.52 to 0.83 / 6 to 8, 0.35 to 0.50 |  | dco bench, transistors |
+| edge step of the bank setting, every band in use and N (ps a cycle) | 0.330 to 0.423 / 0.418 to 0.493 / 0.266 to 0.315 | within ±15 % of the band's target, 0.37 / 0.47 / 0.29 | dco bench, transistors |
+| fine LSB as an edge step, every band in use and N (ps a cycle); kp/ki in edge terms | 0.299 to 0.364, 37.6 to 37.8 / 0.415 to 0.490, 37.5 / 0.183 to 0.229, 36.7 | kp/ki 32 to 64 | dco bench, transistors |
+| frequency drift 60 ns after the 511 to 512 carry (LSB) | 0.073 / -0.016 / -0.003 | under 0.1 | dco bench, transistors |
+| largest single-code step of the fine bank (LSB) | 1.06 / 1.18 / 1.07 |  | dco bench, transistors |
 | DCO and bias power near 6.5 GHz (mW) | 1.29 / 0.81 / 2.05 |  | dco bench, transistors |
-| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 2.95 / 3.27 / 2.82 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
-| model.track_bw_mhz, tracking gear, worst of N = 20, 23, 26 | 9.22 / 7.87 / 10.40 | at most 25 | model bench, fitted behavioural loop |
-| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate | 0.618 / 1.100 / 0.444 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
-| band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 36.4, 1.00 / 17.7, 0.39 / 16.0, 0.11 | at most 64 LSB, 4 % | model bench, transistors |
+| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 3.46 / 3.59 / 3.66 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
+| model.track_bw_mhz, tracking gear at the loop's own jitter, worst of N = 20, 23, 26 | 17.39 / 10.43 / 16.25 | at most 25 | model bench, fitted behavioural loop, tones of half the quiet rms jitter (0.67 to 0.71 / 1.08 to 1.23 / 0.47 to 0.50 ps) |
+| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate | 0.611 / 1.008 / 0.411 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
+| band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 72.9, 0.99 / 35.6, 0.57 / 32.5, 0.24 | at most 128 LSB, 4 % | model bench, transistors |
+| detector's threshold shift with its last decision (ps) | -0.073 / -0.056 / -0.065 | under 0.1 | model bench, transistors |
 | logic.failures and logic.cases | 0 of 224 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
 | logic.false_locks, runs that end locked over 100 ppm off | 0 of 548 runs |  | logic bench, with frequency steps of 1 to 200 fine LSB, a drift of the whole fine range and injected slips after lock |
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
 | spine.ja_peak_regen, far-end pair on | 1.007 / 1.057 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors |
 | spine.ja_peak_plain, far-end pair off | 1.012 / 1.062 / 1.003 | printed beside it | spine bench, transistors |
-| spine.duty_min_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 47.19 / 47.49 / 47.11 | at least 47 | spine bench, transistors |
-| spine.duty_max_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 51.95 / 52.82 / 52.23 | at most 53 | spine bench, transistors |
+| spine.duty_min_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 46.91 / 46.79 / 47.33 | at least 47 (tt and ss listed) | spine bench, transistors |
+| spine.duty_max_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 52.84 / 54.33 / 52.66 | at most 53 (ss listed) | spine bench, transistors |
 | spine path power at 6.5 GHz (mW) | 0.925 / 0.896 / 0.914 |  | spine bench, transistors |
-| gate.min_pulse_pct, narrowest far-end pulse under gating and mode switching, 96 events at 16 phases, 6.5 GHz | 48.94 / 47.97 / 48.68 | at least 40 | gate bench, transistors |
+| gate.min_pulse_pct, narrowest far-end pulse under gating and mode switching, 96 events at 16 phases, 6.5 GHz | 48.95 / 47.97 / 48.68 | at least 40 | gate bench, transistors |
 | loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the fitted model, hold run on transistors |
-| loop.dj_pp_ps, limit cycle in tracking gear | 2.56 / - / 2.21 | at most 10 | loop bench, transistor hold run; ss holds two limit-cycle periods in 40 cycles (listed) |
-| loop.model_step_error_pct, 2-LSB step, correction after the open-loop ramp | 4.1 / 18.3 / 0.5 | at most 20 | loop bench, transistor step run against the fitted model started from the transistors' state at the step |
-| step correction over 27 cycles, transistors and model (ps) | 10.47 and 10.90 / 15.77 and 12.88 / 12.00 and 12.05 |  | loop bench, transistors and fitted model |
-| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 2.99 / 2.48 / 3.74 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 0.7587 mW from the flow bench's record |
-| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.018, 0.151, 49.79, 54.9 / 0.040, 0.438, 50.18, 75.7 / 0.015, 0.104, 49.35, 40.5 |  | loop bench, transistor hold run |
-| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1686 and 0.03614, 0.64242 and 0.02539 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
-| logic cells, area (um2) and power at 250 MHz, typical (mW) | 3988, 457, 0.7587 |  | flow bench, OpenROAD flow on asap7 |
+| loop.dj_pp_ps, limit cycle in tracking gear, and loop.limit_cycle_period (cycles) | 0.69, 6.7 / 0.92, 6.0 / 0.59, 5.5 | at most 10 ps | loop bench, transistor hold run, at least three periods |
+| loop.model_step_error_pct, 4-LSB step, correction after the open-loop ramp | 8.1 / 10.7 / - | at most 20 | loop bench, transistor step run against the fitted model started from the transistors' state at the step; at ff no model start reached that state (listed) |
+| step correction over 27 cycles, transistors and model (ps) | 6.93 and 7.48 / 12.28 and 10.96 / - |  | loop bench, transistors and fitted model |
+| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 3.34 / 2.84 / 4.09 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 1.113 mW from the flow bench's record |
+| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.014, 0.150, 49.79, 54.9 / 0.038, 0.439, 50.18, 75.7 / 0.010, 0.060, 49.35, 40.5 |  | loop bench, transistor hold run |
+| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1400 and 0.04185, 0.6476 and 0.02527 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
+| logic cells, area (um2) and power at 250 MHz, typical (mW) | 4441, 509, 1.116 |  | flow bench, OpenROAD flow on asap7 |
 
 The tuning curves (doc/figures/dco_tuning.png), the lock transient with
 the spine switching (doc/figures/lock_transient.png) and the phase noise
