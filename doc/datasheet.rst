@@ -464,7 +464,7 @@ The tuning curves of the 64 bands are shown below.
    DCO tuning curves of the 64 bands against the fine code, transistor DCO
    at tt_0p70v_25c, proportional bank off. The grey band is 5.0 to 6.5 GHz.
    Drawn by tools/plots.py from the dco bench at tt in the whole CI run of
-   commit 9a3a5e8.
+   commit f9f8e13.
 
 The lock transient is shown below.
 
@@ -476,7 +476,7 @@ The lock transient is shown below.
    lower panel the settling run on the fitted model DCO and divider with
    ring noise on, with the cycle at which the logic asserts lock. Drawn by
    tools/plots.py from the loop bench at tt in the whole CI run of commit
-   9a3a5e8.
+   f9f8e13.
 
 The phase noise by source is shown below.
 
@@ -486,7 +486,7 @@ The phase noise by source is shown below.
    Phase noise by source at 6.0 GHz (N = 24) at ss_0p665v_125c, free-running
    (upper) and in closed loop (lower), an estimate from the ring's impulse
    sensitivity and ``.noise`` of each block. Drawn by tools/plots.py from
-   the model bench at ss in the whole CI run of commit 9a3a5e8.
+   the model bench at ss in the whole CI run of commit f9f8e13.
 
 The jitter amplification of both spine modes against the clock is shown
 below.
@@ -509,7 +509,7 @@ is off and the spine is the plain tapered chain. The bit is set after
 reset (CONTROL_RESET), so the spine starts in the regenerating mode. The spine bench measures the jitter amplification of
 both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
 prints the largest gain of each run. The figures below come from the spine
-bench of the whole CI run of commit 9a3a5e8, read from the command logs in
+bench of the whole CI run of commit f9f8e13, read from the command logs in
 its run folders build/signoff/mamspineclock/spec/spine/CORNER.
 
 The jitter amplification of both modes is given below (ps/ps).
@@ -571,9 +571,10 @@ clock.
 
 The same logs hold the far-end duty cycle under mismatch and the spine
 path's power for the regenerating mode only. The duty cycle at the
-receivers over 20 mismatch seeds at 5.0 and 6.5 GHz spans 47.19 to
-51.95 % at tt_0p70v_25c, 47.49 to 52.82 % at ss_0p665v_125c and 47.11 to
-52.23 % at ff_0p735v_m40c. The spine path draws 0.9247, 0.8958 and
+receivers over 20 mismatch seeds at 5.0 and 6.5 GHz spans 46.91 to
+52.84 % at tt_0p70v_25c, 46.79 to 54.33 % at ss_0p665v_125c and 47.33 to
+52.66 % at ff_0p735v_m40c, which misses the duty rows at tt and ss (listed
+on the pending list). The spine path draws 0.9247, 0.8958 and
 0.9144 mW at 6.5 GHz at the three corners. The plain mode's duty cycle and
 power are not in these logs. Both modes' duty cycle, narrowest pulse,
 swing and power from nominal decks without mismatch are given in the
@@ -602,7 +603,7 @@ over one DCO period (96 events), with each request driven through 1 kOhm
 with a 20 ps edge, and it measures every high and low pulse at both
 receivers from interpolated crossings. A pulse under 25 % of the period
 or a lost edge counts as 0 %. The figures of the whole CI run of commit
-95ed6c4 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+f9f8e13 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
 below.
 
 .. list-table::
@@ -650,7 +651,7 @@ Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
 250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
 flow/logic_power.txt, and the loop bench adds it to the power of the
 analog blocks. The figures of the flow bench in the whole CI run of commit
-95ed6c4 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+f9f8e13 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
 given below. The power record (1.113 mW, Layout flow of the loop logic,
 section 3) was written before the tracking integral's run-length boost was
 added, and the run's own power of 1.116 mW lies within the bench's 10 %
@@ -794,9 +795,11 @@ the design. The faults and the rows that catch them are given below.
        Gray counter is timed at 3.077 ps
      - ``flow_setup_slow`` (flow bench)
 
-In the whole CI run of commit 9a3a5e8 every fault was caught, in 571 s of
+In the whole CI run of commit f9f8e13 every fault was caught, in 976 s of
 wall time after the benches. The DCO fault gave a lock time of 4.004 us,
-the length of the cold-start run, at every corner, the gate fault a
-narrowest far-end pulse of 0 % (a runt or lost edge) at tt and ff and
-37.08 % at ss, the logic fault 41 failed cases of 224, and the flow fault a setup
-slack of -0.625 ns at the slow corner.
+the length of the cold-start run, at every corner (the model sums the
+bank's measured bit weights, so the fault's dead upper bits are modelled
+as the netlist has them), the gate fault a narrowest far-end pulse of 0 %
+(a runt or lost edge) at tt and ff and 37.07 % at ss, the logic fault 51
+failed cases of 224, and the flow fault a setup slack of -0.621 ns at the
+slow corner.

@@ -69,38 +69,32 @@ corners only.
 3 Results
 =========
 
-Every figure is rounded to four digits. The CI corners' block figures
-come from the model bench runs ``build/runs/model_tt_0p70v_25c``,
-``build/runs/model_ss_0p665v_125c`` and ``build/runs/model_ff_0p735v_m40c``
-on the final DCO netlist (commit 44853f1). Those runs do not print the
-range figures, so these were worked out from the curves in each run's
-``model_fit.csv`` with the functions that the bench itself uses. The same
-procedure reproduces the four range figures that the bench printed at X1.
-The run of each crossing figure is given in section 4.
+Every figure is rounded to four digits. The crossing runs were made on the
+tree of commit 95ed6c4 (``make crossings`` as section 1 gives it, the four
+model runs again after the check-band names of the model bench were made
+distinct), and the CI corners' figures come from the whole CI run of
+commit f9f8e13, whose block netlists are the same: the range from its dco
+bench, the other block figures from its model bench and the spine figures
+from its spine bench (build/signoff/mamspineclock/spec/BENCH/CORNER).
 
 3.1 DCO and bias
 ----------------
 
-The range of the DCO is given in the following table. Only the least
-overlap comes closer to its limit at a crossing than at the CI corners
-(50.92 % at X3 against 53.03 % at ss), and it is still five times its
-limit.
+The range of the DCO is given in the following table. The least overlap
+comes closest to its limit at X3, where it is still five times its limit.
 
 ==================  =========  ======  ======  ======  ======  ======  ======  =======
 figure              limit      X1      X2      X3      X4      tt      ss      ff
 ==================  =========  ======  ======  ======  ======  ======  ======  =======
-f_low (GHz)         max 5.0    1.586   3.397   2.087   2.987   2.447   1.413   4.394
-f_high (GHz)        min 6.5    8.553   15.75   10.40   15.15   12.38   7.659   20.17
-least overlap (%)   min 10     60.29   53.97   50.92   65.97   61.48   53.03   55.72
-bands in use                   9       16      11      14      12      8       20
-bank unit (LSB)                0.1039  0.1011  0.1036  0.1030  0.1031  0.1074  0.09731
+f_low (GHz)         max 5.0    1.586   3.396   2.087   2.987   2.447   1.413   4.394
+f_high (GHz)        min 6.5    8.565   15.77   10.43   15.16   12.41   7.692   20.20
+least overlap (%)   min 10     56.61   57.53   51.55   66.10   61.75   54.22   55.82
+bands in use                   9       17      11      14      12      8       20
+bank unit (LSB)                0.2081  0.1994  0.2003  0.2064  0.2050  0.2111  0.1930
 ==================  =========  ======  ======  ======  ======  ======  ======  =======
 
-The first model bench run at X4 failed before its range figures
-(section 5.1). The figures of X4 come from the run made after the mend.
-
-At ss and 0.665 V the ring is faster at -40 C than at 125 C (8.553 against
-7.659 GHz at the top of the range), so the slow CI corner remains the
+At ss and 0.665 V the ring is faster at -40 C than at 125 C (8.565 against
+7.692 GHz at the top of the range), so the slow CI corner remains the
 slowest case for the range.
 
 3.2 Divider
@@ -119,16 +113,22 @@ start count          15      15      15      15      15      15      15
 3.3 Detector
 ------------
 
-The detector's figures are given in the following table.
+The detector's figures are given in the following table. The history
+shift, the move of the threshold with the last decision, stays under 0.1 ps
+at every crossing and corner.
 
-======================  =======  ======  ======  =======  ======  ======  ======
-figure                  X1       X2      X3      X4       tt      ss      ff
-======================  =======  ======  ======  =======  ======  ======  ======
-balance (ps)            -2.980   -2.383  -3.282  -2.104   -2.567  -4.012  -1.800
-history span (ps)       -0.9161  -1.143  -1.089  -0.9229  -0.994  -1.053  -1.001
-decision delay (ps)     22.49    17.55   23.34   15.11    18.58   27.03   13.41
-metastable window (ps)  1.009    1.175   1.111   0.9614   1.052   1.091   1.019
-======================  =======  ======  ======  =======  ======  ======  ======
+======================  =======  ========  =======  =======  =======  =======  =======
+figure                  X1       X2        X3       X4       tt       ss       ff
+======================  =======  ========  =======  =======  =======  =======  =======
+balance (ps)            -3.029   -2.526    -3.444   -2.136   -2.664   -4.173   -1.872
+history shift (ps)      -0.0729  -0.0002   -0.0459  -0.0525  -0.0725  -0.0559  -0.0651
+decision delay (ps)     23.61    17.67     23.84    15.46    19.12    27.38    13.79
+metastable window (ps)  0.1035   0.0102    0.0618   0.0666   0.0831   0.0689   0.0939
+======================  =======  ========  =======  =======  =======  =======  =======
+
+The metastable window is the history shift plus twice the distance from
+the threshold at which the decision takes twice its delay, so it shrank
+with the history shift from about 1 ps.
 
 3.4 Reference buffer
 --------------------
@@ -144,64 +144,49 @@ duty cycle (%)     50.03   50.03   50.03   50.03   50.03   50.04   50.03
 =================  ======  ======  ======  ======  ======  ======  ======
 
 The divider, detector and reference buffer are slowest at the slow CI
-corner, and X1 (cold) is faster than it in every delay. The detector's
-metastable window is widest at X2 (1.175 ps against 1.091 ps at ss).
+corner, and X1 (cold) is faster than it in every delay.
 
 3.5 Spine
 ---------
 
-The spine's figures are given in the following table. The CI corners'
-figures come from the spine bench of the whole CI run of commit 4b8062d
-(build/signoff/mamspineclock/spec/spine/CORNER).
+The spine's figures are given in the following table.
 
 =======================  ==========  ======  ======  ======  ======  ======  ======  ======
 figure                   limit       X1      X2      X3      X4      tt      ss      ff
 =======================  ==========  ======  ======  ======  ======  ======  ======  ======
-peak JA, pair on         max 1.15    1.035   1.003   1.005   1.015   1.006   1.056   1.004
-peak JA, pair off        max 1.15 *  1.042   1.004   1.008   1.024   1.012   1.061   1.003
-least duty cycle (%)     min 47      46.62   45.12   45.25   45.59   46.06   46.11   46.04
-greatest duty cycle (%)  max 53      52.49   54.69   55.46   52.70   53.19   55.15   53.16
-line duty, least (%)                 47.44   45.29   45.14   46.63   46.56   45.94   46.53
-line duty, greatest (%)              50.99   48.34   48.94   49.16   49.40   50.06   48.83
-bands of 5.0 / 6.5 GHz               53/59   25/38   46/54   31/42   40/49   56/61   8/25
-spine power (mW)                     0.888   0.7717  0.7014  1.209   0.9253  0.8977  0.9148
+peak JA, pair on         max 1.15    1.035   1.001   1.005   1.015   1.007   1.057   1.004
+peak JA, pair off        max 1.15 *  1.043   1.002   1.008   1.025   1.012   1.062   1.003
+least duty cycle (%)     min 47      45.75   46.69   46.75   46.19   46.91   46.79   47.33
+greatest duty cycle (%)  max 53      53.11   54.06   54.53   52.61   52.84   54.33   52.66
+line duty, least (%)                 48.81   46.73   46.85   47.78   47.90   48.01   47.68
+line duty, greatest (%)              53.57   51.04   52.01   51.33   51.85   53.48   50.89
+spine power (mW)                     0.887   0.7712  0.7008  1.208   0.9247  0.8958  0.9144
 =======================  ==========  ======  ======  ======  ======  ======  ======  ======
 
-The least duty cycle misses its limit at every crossing and every CI
-corner, and the greatest at X2, X3 and all three CI corners.
-
-The pair-off row is a stretch row (marked \*). The stretch target of
-1.0 for the peak JA with the pair on is missed at all four crossings, while
-its limit of 1.15 is met with a margin of at least 0.115. The duty rows are
-discussed in section 5.3.
+The least duty cycle misses its limit at every crossing and at tt and ss,
+and the greatest at X1, X2, X3 and ss. The pair-off row is a stretch row
+(marked \*). The stretch target of 1.0 for the peak JA with the pair on is
+missed at all four crossings, while its limit of 1.15 is met with a margin
+of at least 0.115. The duty rows are discussed in section 5.3.
 
 4 Runs
 ======
 
 The run that made each figure, and its CPU time from the cpu_seconds that
-the bench prints, is given in the following table. All runs use the block
-netlists of commit 44853f1, which holds the final DCO.
+the bench prints, is given in the following table.
 
 ========  ================  ===================================================  =========  =====================
 crossing  bench             run folder                                           CPU (min)  result
 ========  ================  ===================================================  =========  =====================
-X1        model, blocks     build/crossings/ss_0p665v_m40c_rc1p2/model           21.8       finished
-X1        spine             build/crossings/ss_0p665v_m40c_rc1p2/spine           12.3       least duty missed
-X2        model, blocks     build/crossings/ff_0p665v_125c_rc0p8/model           12.8       finished
-X2        spine             build/crossings/ff_0p665v_125c_rc0p8/spine           11.9       both duty rows missed
-X3        model, blocks     build/crossings/ss_0p665v_125c_rc0p8/model           17.5       finished
-X3        spine             build/crossings/ss_0p665v_125c_rc0p8/spine           12.2       both duty rows missed
-X4        model, blocks     build/crossings/ff_0p735v_m40c_rc1p2/model           26.6       finished, after the mend
-X4        spine             build/crossings/ff_0p735v_m40c_rc1p2/spine           13.3       least duty missed
+X1        model, blocks     build/crossings/ss_0p665v_m40c_rc1p2/model           4.4        finished
+X1        spine             build/crossings/ss_0p665v_m40c_rc1p2/spine           4.1        both duty rows missed
+X2        model, blocks     build/crossings/ff_0p665v_125c_rc0p8/model           3.9        finished
+X2        spine             build/crossings/ff_0p665v_125c_rc0p8/spine           4.3        both duty rows missed
+X3        model, blocks     build/crossings/ss_0p665v_125c_rc0p8/model           3.2        finished
+X3        spine             build/crossings/ss_0p665v_125c_rc0p8/spine           4.2        both duty rows missed
+X4        model, blocks     build/crossings/ff_0p735v_m40c_rc1p2/model           4.8        finished
+X4        spine             build/crossings/ff_0p735v_m40c_rc1p2/spine           4.4        least duty missed
 ========  ================  ===================================================  =========  =====================
-
-The crossings took 34.1 (X1), 24.6 (X2), 29.7 (X3) and 39.9 (X4) CPU
-minutes, without the failed first run at X4, which stopped before it
-printed its CPU time.
-The spine runs at X1 and X2 were made before the jitter decks started from
-a supply ramp (section 5.2), and those at X3 and X4 after it. At
-tt_0p70v_25c that change moved no figure at the four digits that the
-bench prints.
 
 5 Failures and missed rows
 ==========================
@@ -247,12 +232,15 @@ finished. The spine path design failures, section 8, give the details.
 5.3 Duty cycle
 --------------
 
-The duty rows (at least 47 %, at most 53 %) are open at the CI corners as
+The duty rows (at least 47 %, at most 53 %) are open at tt and ss as
 well, from the DCO output stage and the receivers' offsets (spine path
 design failures, section 5). The least duty cycle is missed at all four
-crossings and the greatest at X2 and X3.
+crossings and the greatest at X1, X2 and X3. The three devices added to the
+DCO's fine bank moved the mismatch draw of every device after them, so
+the seeds now give another sample than in the runs below.
 
-The share of the DCO was estimated from the same runs, by measuring the
+The share of the DCO was estimated from the spine runs at the crossings of
+commit 44853f1, by measuring the
 receiver outputs' mean duty cycle in the 5.0 and 6.5 GHz jitter runs with
 the pair on (a 50 % source through the stand-in inverter, no mismatch) and
 in the 40 duty runs (transistor DCO, 20 seeds at each frequency). The
@@ -277,3 +265,16 @@ which takes the outer seeds past 47 % on rx_n at every crossing and past
 53 % on rx_p at X2 and X3. The least duty cycle comes from rx_n and the
 greatest from rx_p at every crossing. No change was made to the circuit
 for these rows.
+
+5.4 Model bench at X2 with the 10-bit fine bank
+-----------------------------------------------
+
+The model bench stopped at X2 with "code 1 of the staircase: 2 edges before
+5.928e-10 s". The staircase of a curve run takes its change times from the
+dco bench's period estimate, which follows the process and the passives
+but not the supply or the temperature, and ff at 0.665 V and 125 C runs
+about 1.4 times slower than the fast CI corner. The estimate now grows with
+the supply and the temperature when a crossing is slower than its CI corner
+and is unchanged at the CI corners and at the faster crossings, and the
+rerun at X2 finished.
+

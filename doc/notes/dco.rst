@@ -491,7 +491,7 @@ fails when a band in use is more than 15 % from its target at any N, or
 when kp/ki in edge terms lies outside 32 to 64, where kp is half the cell's
 step and ki the tracking integral's step of 11 S/4096 LSB.
 
-.. list-table:: Fine and proportional steps, dco bench of the whole run of commit 6f34ba7
+.. list-table:: Fine and proportional steps, dco bench of the whole run of commit f9f8e13
    :header-rows: 1
 
    * - figure

@@ -600,7 +600,7 @@ commit 75ff034 with the changes of commit 6518e1d, dco bench run folders
 build/signoff/mamspineclock.sim.dco/spec/dco/CORNER). The timing and the
 ring noise are the model bench's, and the DCO curves and bank unit of all
 64 bands are those that the dco bench measured. The results below come
-from the logic bench of the whole run of commit 6f34ba7
+from the logic bench of the whole run of commit f9f8e13
 (build/signoff/mamspineclock/spec/logic).
 
 .. list-table::
@@ -730,7 +730,7 @@ from the step to the last rise of lock.
 Steps of 4 LSB and more need a run over 128 even with the doubled
 integral step, so they drop lock and pull in, as steps of 2 LSB of the
 9-bit bank did. No step ends in a false lock, and logic.false_locks is 0
-over all 548 runs. All 224 cases passed. The bench took 12.2 CPU seconds
+over all 548 runs. All 224 cases passed. The bench took 11.9 CPU seconds
 to build and 2.1 CPU seconds for the 548 runs.
 
 The reset test (``benches/logic/reset_tb.sv``) runs in Icarus with three

@@ -50,7 +50,7 @@ figures in a short table of its own.
 
 ## 2 Results
 
-The table below holds the figures of the whole `.ci/run` of commit 6f34ba7
+The table below holds the figures of the whole `.ci/run` of commit f9f8e13
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
 Its benches met every row but the two duty rows at tt and ss and the model
 agreement at ff, which are on the pending list, and section 3 gives the
@@ -115,7 +115,7 @@ The tuning curves (doc/figures/dco_tuning.png), the lock transient with
 the spine switching (doc/figures/lock_transient.png) and the phase noise
 by source (doc/figures/phase_noise.png) are drawn by tools/plots.py from
 the dco bench at tt, the loop bench at tt and the model bench at ss of the
-whole CI run of commit 9a3a5e8, and each figure names its run. The doubled
+whole CI run of commit f9f8e13, and each figure names its run. The doubled
 wire-load study is in the design notes Doubled wire loads.
 
 ## 3 Building and testing
@@ -153,32 +153,33 @@ loads from them and a whole run's figures, all outside CI.
 
 CI time is sized for the slower of the 8-core machines that the project
 has run on, on which the whole run is over the 75 minutes that the project
-allows itself. The whole `.ci/run` of commit 9a3a5e8 on a clean clone
-with an empty HOME took 37 minutes (2214 s) on the otherwise idle 8-core
-machine, whose transistor loop deck ran at 4.7 to 5.8 CPU seconds a
-simulated nanosecond. Its benches took 1626 s with nine jobs at once, the
-four planted faults 571 s after them, and it exited 0 with SIGNOFF OPEN.
-The same configuration (commit cfdadc8) took 105 minutes (6280 s) on a
-machine whose deck ran at 13.1 to 15.5 CPU seconds a simulated
-nanosecond, where its benches took 80 minutes and the loop bench's corners
-73 to 80 minutes of wall time. The loop bench's transistor runs (6 + 40 +
-40 + 6 + 6 reference cycles a corner) are most of the CPU, and they are
-not cut further until the loop bench of the design notes Loop bench is
-rebuilt, so the run time stays listed in signoff/pending.
+allows itself. The whole `.ci/run` of commit f9f8e13 on a clean clone
+with an empty HOME took 51 minutes (3043 s) on an 8-core machine whose
+transistor loop deck ran at 4.3 to 5.7 CPU seconds a simulated
+nanosecond, with scratch runs of the crossings and of one planted fault
+sharing its cores for the first 22 minutes. Its benches took 2048 s with
+nine jobs at once, the four planted faults 976 s after them, and it
+exited 0 with SIGNOFF OPEN. The configuration of commit cfdadc8 took 105
+minutes (6280 s) on a machine whose deck ran at 13.1 to 15.5 CPU seconds a
+simulated nanosecond, where its benches took 80 minutes and the loop
+bench's corners 73 to 80 minutes of wall time. The loop bench's transistor
+runs (6 + 6 + 40 + 40 + 6 + 6 reference cycles a corner) are most of the
+CPU, and they are not cut further until the loop bench of the design notes
+Loop bench is rebuilt, so the run time stays listed in signoff/pending.
 
-The CPU minutes of each bench and corner in the run of commit 9a3a5e8 are
-given below, with the deck at 4.7 to 5.8 CPU seconds a simulated
+The CPU minutes of each bench and corner in the run of commit f9f8e13 are
+given below, with the deck at 4.3 to 5.7 CPU seconds a simulated
 nanosecond.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 6.7 | 5.6 | 7.6 |
-| model | 6.6 | 6.0 | 7.1 |
-| spine | 4.8 | 4.7 | 4.8 |
-| gate | 3.1 | 3.1 | 3.4 |
-| loop | 38.1 | 36.1 | 41.1 |
-| logic (no corner) | 0.3 | | |
-| flow (no corner) | 12.1 | | |
+| dco | 7.3 | 6.1 | 8.5 |
+| model | 14.0 | 13.2 | 16.8 |
+| spine | 4.8 | 4.5 | 4.4 |
+| gate | 3.0 | 2.8 | 2.9 |
+| loop | 38.7 | 37.3 | 41.3 |
+| logic (no corner) | 0.2 | | |
+| flow (no corner) | 15.3 | | |
 
 | tool | use |
 |---|---|
