@@ -497,7 +497,7 @@ below.
    Peak jitter amplification of eight sinusoidal tones against the clock,
    far-end pair on and off, at the three corners (transistors). Drawn by
    tools/spine_modes.py from the spine bench of the whole CI run of commit
-   9a3a5e8 and the nominal decks of both modes that it runs
+   f9f8e13 and the nominal decks of both modes that it runs
    (``make spine-modes``).
 
 8 Spine modes
@@ -581,7 +581,7 @@ swing and power from nominal decks without mismatch are given in the
 design notes Spine, section 12.
 
 The two modes compare as follows in those nominal decks (``make
-spine-modes`` on the whole CI run of commit 9a3a5e8). The far-end pair
+spine-modes`` on the whole CI run of commit f9f8e13). The far-end pair
 holds the far-end swing up where the line is slowest, by 23 to 37 mV at
 ss_0p665v_125c, and changes it by 1 mV or less at ff_0p735v_m40c. It costs
 0.011 to 0.032 mW of spine supply power, 1.6 to 3.7 %. The receivers' duty

@@ -515,11 +515,11 @@ synchroniser takes from regen_req, so the spine runs either regenerating
 compared at 5.0, 5.5, 6.0 and 6.5 GHz at the three corners.
 
 Jitter amplification is that of the spine bench in the whole CI run of
-commit 9a3a5e8 (equal to that of 9da702c), in which eight sinusoidal tones of 0.5 ps are put on a
+commit f9f8e13 (equal to that of 9a3a5e8), in which eight sinusoidal tones of 0.5 ps are put on a
 source behind the stand-in for the DCO output stage and the largest of the
 eight gains is printed. The other figures come from nominal decks without
 mismatch that ``make spine-modes`` builds from the spine bench's own duty
-deck. These run the transistor DCO at fine code 256 in the band that the
+deck. These run the transistor DCO at fine code 512 in the band that the
 bench's probe finds nearest each clock, and give the spine path (splitter
 to receivers and taps) a supply of its own. regen_req is tied to the spine
 supply or to ground through 1 kOhm. The decks include the header and cells
@@ -606,13 +606,14 @@ with the pair on only (section 10), and the pulses at gating and mode
 changes are not part of these runs.
 
 The mode decks and band probes were run by ``make spine-modes`` in a clone
-of commit 9a3a5e8 beside its whole CI run, into build/spine_modes/CORNER,
+of commit f9f8e13 beside its whole CI run, into build/spine_modes/CORNER,
 and the jitter amplification is read from that run's
 build/signoff/mamspineclock/spec/spine/CORNER/command.log. The figures are
 written with the command that made them to doc/notes/spine_modes.csv, and
 doc/figures/spine_modes.png plots the jitter amplification of both modes
-against the clock at the three corners. The figures equal those of the
-earlier run on the whole run of commit 9da702c. The 24 mode decks took
-5.5 to 12.5 CPU seconds each, 186 in all, and the 18 band probes 2.3 to
-4.7 CPU seconds each, 61 in all, on a machine whose transistor loop deck
-ran at 4.7 to 5.8 CPU seconds a simulated nanosecond.
+against the clock at the three corners. The figures are those of the
+earlier run on the whole run of commit 9a3a5e8 to within 2 MHz of clock,
+0.5 mV of swing and 0.01 points of duty, with the 10-bit fine bank. The 24
+mode decks took 194 CPU seconds in all and the 18 band probes 63, on a
+machine whose transistor loop deck ran at 4.3 to 5.7 CPU seconds a
+simulated nanosecond.
