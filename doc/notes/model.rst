@@ -228,11 +228,10 @@ separation.
 ---------
 
 The figures below come from the whole CI run (``.ci/run``) of commit
-4b8062d on a clean clone, run folders
-``build/signoff/mamspineclock/spec/model/CORNER``, with the final DCO and
-the logic whose band correction walks band by band. The block figures are
-given first. Earlier runs on the same block netlists gave the same block
-figures to every printed digit.
+f9f8e13 on a clean clone, run folders
+``build/signoff/mamspineclock/spec/model/CORNER``, with the buffered
+detector, the 10-bit fine bank and the tracking integral of 11 S/4096 LSB.
+The block figures are given first.
 
 .. list-table::
    :header-rows: 1
@@ -242,29 +241,29 @@ figures to every printed digit.
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - fine LSB at band 0 and band 63 (MHz)
-     - 0.213, 2.699
-     - 0.124, 1.684
-     - 0.376, 4.157
+     - 0.106, 1.363
+     - 0.062, 0.863
+     - 0.188, 2.089
    * - bands of the bank runs
      - 40, 45, 49
      - 56, 59, 61
      - 8, 18, 25
    * - bank unit at those bands (fs of period)
-     - 3.07, 2.98, 2.83
-     - 4.45, 4.11, 3.87
-     - 1.74, 1.86, 1.66
+     - 3.09, 2.93, 2.86
+     - 4.38, 4.11, 3.91
+     - 1.72, 1.78, 1.72
    * - its resolution (fs)
-     - 0.08, 0.06, 0.13
-     - 0.74, 0.77, 0.83
-     - 0.04, 0.05, 0.05
+     - 0.07, 0.06, 0.12
+     - 0.74, 0.78, 0.83
+     - 0.04, 0.06, 0.06
    * - unit over fine slope, mean of the bands
-     - 0.1031
-     - 0.1074
-     - 0.0973
-   * - single-bit steps over their binary weight
-     - 0.96 to 1.18
-     - 0.95 to 1.12
-     - 0.76 to 1.08
+     - 0.2050
+     - 0.2111
+     - 0.1930
+   * - bank bits 0 to 3, mean of the bands (units)
+     - 1.03, 2.16, 4.05, 8.03
+     - 1.10, 2.10, 4.07, 7.96
+     - 0.70, 1.82, 4.05, 8.21
    * - divider delay (ps)
      - 25.92
      - 37.54
@@ -274,34 +273,32 @@ figures to every printed digit.
      - 15
      - 15
    * - balance point, FB minus REF (ps)
-     - -2.567
-     - -4.012
-     - -1.800
-   * - history span of the threshold (ps)
-     - -0.99
-     - -1.05
-     - -1.00
+     - -2.664
+     - -4.173
+     - -1.872
+   * - history shift of the threshold (ps)
+     - -0.073
+     - -0.056
+     - -0.065
    * - decision delay (ps)
-     - 18.58
-     - 27.03
-     - 13.41
+     - 19.12
+     - 27.38
+     - 13.79
    * - regeneration time constant (ps)
-     - 4.18
-     - 5.06
-     - 2.41
+     - 3.00
+     - 4.20
+     - 2.84
    * - metastable window (ps)
-     - 1.05
-     - 1.09
-     - 1.02
+     - 0.083
+     - 0.069
+     - 0.094
    * - reference buffer delay and duty, 20 ps edges
      - 10.93 ps, 50.03 %
      - 13.72 ps, 50.04 %
      - 8.86 ps, 50.03 %
 
-The divider delays of N = 20 at 5.0 GHz and N = 26 at 6.5 GHz agreed to
-0.06 ps at every corner. The smallest single-bit step at ff (0.76 of its
-weight, bit 0 at band 8) lies well outside its resolution, and it is
-printed and not corrected, because the model uses the fitted unit.
+The model sums the bit weights of the bank code, so the weak bit 0 at ff
+(0.70 units) is modelled as measured.
 
 The loop figures of the same runs follow. Lock times are the worst of the
 21 cold starts, bandwidths the worst of N = 20, 23 and 26.
@@ -314,13 +311,13 @@ The loop figures of the same runs follow. Lock times are the worst of the
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - ``lock_time_us``
-     - 2.438 (N = 25, 120 deg)
-     - 2.694 (N = 25, 120 deg)
-     - 2.316 (N = 21, 240 deg)
+     - 3.464 (N = 24, 240 deg)
+     - 3.590 (N = 24, 120 deg)
+     - 3.657 (N = 22, 0 deg)
    * - lock times of the 21 runs (us)
-     - 2.18 to 2.44
-     - 2.18 to 2.69
-     - 2.18 to 2.32
+     - 2.76 to 3.46
+     - 2.69 to 3.59
+     - 2.76 to 3.66
    * - bands at lock
      - 40 to 49
      - 56 to 61
@@ -330,41 +327,42 @@ The loop figures of the same runs follow. Lock times are the worst of the
      - none
      - none
    * - longest run of equal decisions in tracking gear
-     - 43
-     - 49
-     - 60
+     - 72
+     - 68
+     - 72
    * - ``track_bw_mhz``
-     - 8.16 (N = 23)
-     - 7.92 (N = 23)
-     - 7.12 (N = 23)
+     - 17.39 (N = 23)
+     - 10.43 (N = 26)
+     - 16.25 (N = 20)
    * - bandwidth at N = 20, 23, 26 (MHz)
-     - 4.37, 8.16, 6.71
-     - 4.73, 7.92, 7.07
-     - 5.66, 7.12, 6.82
-   * - peaking at N = 20, 23, 26 (dB)
-     - 0.0, 2.4, 2.2
-     - 0.6, 1.7, 2.1
-     - 1.8, 2.2, 1.9
-   * - detector-input jitter, tone fitted out (ps rms)
-     - 1.87, 1.86, 1.55
-     - 1.77, 1.75, 1.51
-     - 1.69, 1.84, 1.62
-   * - largest rms at the detector with the tone (ps)
-     - 2.35, 2.35, 2.94
-     - 2.34, 2.80, 2.63
-     - 2.24, 2.62, 2.86
+     - 13.75, 17.39, 12.07
+     - 8.05, 9.36, 10.43
+     - 16.25, 12.83, 11.87
+   * - its error from the two gains' errors (%)
+     - 3.2, 3.5, 6.1
+     - 3.6, 7.2, 3.0
+     - 2.6, 8.8, 5.3
+   * - quiet detector-input jitter at N = 20, 23, 26 (ps rms)
+     - 0.708, 0.688, 0.666
+     - 1.230, 1.155, 1.082
+     - 0.474, 0.500, 0.490
+   * - tone peak at N = 20, 23, 26 (ps)
+     - 0.353, 0.344, 0.333
+     - 0.614, 0.577, 0.541
+     - 0.236, 0.249, 0.245
    * - FB and REF event times against crossings (ps)
      - 0.025, 0.010
      - 0.025, 0.010
      - 0.025, 0.010
    * - drawn noise (ps rms a reference cycle)
-     - 0.587
-     - 0.587
-     - 0.587
+     - 0.345
+     - 0.528
+     - 0.242
 
-The tone is 1.5 ps peak. Two seeds of the same tone agreed to within 12 %
-in trial runs (section 9.7), so the gains scatter by about 1 dB from tone
-to tone, and the peaking figures carry that scatter.
+Each gain is read to 5 %, and the bandwidth's own error, which interpolates
+between two gains, reaches 8.8 % at ff, N = 23, where both gains lie near
+half power. The worst bandwidth of each corner is 8 to 15 MHz under the
+limit of 25 MHz.
 
 6 CPU time
 ----------
@@ -373,10 +371,12 @@ Every run of the loop and of the divider, detector and reference buffer
 reports the CPU time of its own ngspice process, from wait4. The DCO decks
 run through the dco bench's runner, which prints the CPU of each deck from
 its own wait4, and the phase is the child time of the bench process, with
-no other ngspice run of the bench alive. The CPU seconds of the runs of
-section 5 are given below. The whole CI run
-shared the eight cores, so the same runs vary by about 20 % between
-corners.
+no other ngspice run of the bench alive. In the whole CI run of commit
+f9f8e13 the bench took 837, 791 and 1011 CPU seconds at tt, ss and ff,
+394 to 501 of them for the jitter transfer at the loop's own
+jitter. The CPU seconds of the runs of the whole CI run of commit 4b8062d,
+before that measurement, are given below. That run shared the eight
+cores, so the same runs vary by about 20 % between corners.
 
 .. list-table::
    :header-rows: 1
