@@ -10,7 +10,7 @@ import subprocess
 import sys
 import threading
 import time
-from dataclasses import replace
+from dataclasses import fields, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blockfit  # noqa: E402
 import loopdeck  # noqa: E402
 import model  # noqa: E402
+import noise  # noqa: E402
 from mamspineclock import dcofit, farend, measure, spice  # noqa: E402
 
 N                   = 26
@@ -29,29 +30,27 @@ TRANSISTOR_RELTOL   = 1e-3
 XSPICE_TRTOL        = 7
 ALL_BLOCKS          = {"refbuf", "dco", "divider", "bbpd", "spine"}
 
-# settling run on the fitted model, ring noise on
+# settling run: transistor reference buffer and detector, behavioural DCO
+# and divider, with the corner's own ring-noise estimate
+SETTLE_BLOCKS       = {"refbuf", "bbpd"}
 SETTLE_CYCLES       = 320
 SETTLE_ERROR_PS     = 10.0
 SETTLE_NOISE_SEED   = 2601
 LOCK_HOLD_CYCLES    = 128
 
-# transistor runs, started at the detector's balance
+# transistor runs, started in lock from the model's steady limit cycle
 PRE_RUN_CYCLES      = 6
-RAMP_CYCLES         = 6
-HOLD_CYCLES         = 40
-STEP_CYCLES         = 40
-MODEL_STEP_CYCLES   = model.STEP_CYCLES
-STEP_CYCLE          = model.STEP_CYCLE
-STEP_LSB            = model.STEP_LSB
-PRE_STEP_SKIP       = 2
-
-# model step starts, scanned for the transistors' state at the step: a
-# 0.05 ps grid over +-4 ps around the start match, in runs that end a few
-# cycles after the offset arrives, three ngspice at a time
-SCAN_SPAN_PS        = 4.0
-SCAN_STEP_PS        = 0.05
-SCAN_CYCLES         = STEP_CYCLE + 6
-SCAN_CHAINS         = 3
+HOLD_CYCLES         = 36
+STEP_CYCLES         = 24
+# The reference phase step: REF edges from the fourth on (cycle 4) come
+# 2 ps later. The cell wins back about half its edge step a cycle, so the
+# loop crosses balance again 6 to 16 cycles later, inside the run.
+STEP_EDGE           = 3
+STEP_PS             = 2.0
+# model run from the calibrated codes whose limit cycle gives the start state
+LEAD_CYCLES         = 80
+# the hold and step runs are one deck until the step, so their offsets agree there
+BEFORE_STEP_PS      = 0.05
 
 # settle criterion and limit-cycle window
 LOCK_BAND_PS        = 0.5
@@ -59,9 +58,11 @@ TAIL_CYCLES         = 20
 WINDOW_MINIMUM      = 12
 LIMIT_CYCLE_PERIODS = 3
 
-# A correction under the phase resolution counts as that resolution, so
-# that a loop which does not correct at all gives a large finite error.
+# A correction under the phase resolution, or an excursion under a
+# hundredth of an LSB, counts as that floor, so that a loop which does not
+# correct at all gives a large finite error.
 CORRECTION_FLOOR_PS = 0.01
+EXCURSION_FLOOR_LSB = 0.01
 
 # A slice of the hold run keeps its cycle count from the environment, so
 # that the CPU cost of a corner can be measured outside CI.
@@ -99,6 +100,12 @@ def part_main(part):
                    "balance": detector["balance"], "decision": detector["decision"],
                    "window": detector["window"], "refbuf": buffer["delay"],
                    "refbuf_duty": buffer["duty"]}
+    elif part == "noise":
+        # The ring's white frequency noise of the corner's jitter estimate,
+        # on the fit that the bench wrote beside this part's folder
+        fit = blockfit.ModelFit.read_csv(corner.workdir.parent / "model_fit.csv")
+        result = noise.budget(corner, fit, model.logic_settings(), cpu)
+        figures = {"noise_ps": result.white_fm() * 1e12, "pn_free_1mhz_dbc": result.free_at(1e6)}
     else:
         raise BenchError("no fit part %s" % part)
     (corner.workdir / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
@@ -229,6 +236,18 @@ def transistor_setup(preset, cycles, fit=None, **extra):
                               reltol=TRANSISTOR_RELTOL, xspice_trtol=XSPICE_TRTOL, **extra)
 
 
+def settling_setup(fit, band, noise_ps):
+    """Settling run: the transistor reference buffer and detector, the DCO
+    and divider behavioural, started SETTLE_ERROR_PS from balance, with the
+    ring's white frequency noise of noise_ps a reference cycle."""
+    base = model.settling_setup(replace(fit, noise=noise_ps * 1e-12), N, SETTLE_ERROR_PS,
+                                SETTLE_CYCLES, noise=True, seed=SETTLE_NOISE_SEED, band=band)
+    items = {item.name: getattr(base, item.name) for item in fields(base)}
+    items.update(transistor=set(SETTLE_BLOCKS), max_step=None, logic_delay=None,
+                 reltol=TRANSISTOR_RELTOL, xspice_trtol=XSPICE_TRTOL)
+    return loopdeck.LoopSetup(**items)
+
+
 def concurrently(tasks):
     """Run {name: callable} in threads and return {name: result}."""
     results, errors = {}, {}
@@ -319,72 +338,18 @@ def phase_series(rows):
     return series
 
 
-def start_match(rows_transistor, centre_transistor, rows_model):
-    """Phase error that starts the model step run where the transistors start.
-
-    Both starts are taken from the centre of each loop's own limit cycle.
-    rows_model is a model run from phase error 0, and its first offset less
-    its centre is what that start gives.
-    """
-    model_start = phase_series(rows_model)[0] - settle_figures(rows_model)[0]["lock_centre_ps"]
-    return phase_series(rows_transistor)[0] - centre_transistor - model_start
-
-
-def step_state(rows):
-    """Where the offset arrives: the row, the integrator there, and the
-    decisions of that row and the one before, which set the cell in the
-    first two cycles of the step window."""
-    start = offset_row(rows)
-    if start < 1:
-        raise BenchError("the offset arrived in the first row, with no decision before it")
-    return start, int(rows[start]["integrator"]), tuple(int(row["late"])
-                                                        for row in rows[start - 1:start + 1])
-
-
-def scan_starts(centre, span=SCAN_SPAN_PS, step=SCAN_STEP_PS):
-    """Model starts on a grid of step over centre +- span (ps)."""
-    count = int(round(span / step))
-    return [centre + k * step for k in range(-count, count + 1)]
-
-
-def matched_run(scans, rows_transistor, centre_transistor, centre_model):
-    """Model step run whose state at the step is the transistors'.
-
-    scans is a list of (start ps, rows) of model step runs. The response
-    to the step depends on the loop's state when the offset arrives, so a
-    run matches when the offset reaches it in the same cycle, with the same
-    integrator and the same two decisions there. Of those, the one whose
-    phase at that row, from its own limit-cycle centre, lies nearest the
-    transistors' is taken, the lower start on a tie. Only rows up to the
-    offset decide; the window after it is never looked at. No match raises
-    StepError, so the agreement is not printed.
-    """
-    start, integrator, decisions = step_state(rows_transistor)
-    phase = phase_series(rows_transistor)[start] - centre_transistor
-    best = None
-    for begin, rows in scans:
-        row, held, made = step_state(rows)
-        if (int(rows[row]["cycle"]), held, made) != (int(rows_transistor[start]["cycle"]),
-                                                     integrator, decisions):
-            continue
-        distance = abs(phase_series(rows)[row] - centre_model - phase)
-        if best is None or (distance, begin) < best[:2]:
-            best = (distance, begin, rows)
-    if best is None:
-        raise StepError("no model start of the %d scanned reached the step with the transistors' "
-                        "integrator %d and decisions %s" % (len(scans), integrator, decisions))
-    return best[1], best[2], best[0]
-
-
-def model_frozen_drift(fit, band, setting, integrator):
+def model_frozen_drift(fit, band, setting, integrator, centre=None):
     """Drift a cycle (ps) of the model held at integrator with the cell off.
 
     The held loop applies the integrator's whole part and no bank code, so
-    the model runs slower than its centre by the fraction and half the cell.
+    the model runs slower than its centre (the integrator centre, by
+    default the held one, with half the cell) by the fraction and half the
+    cell.
     """
+    centre = integrator if centre is None else centre
     held = fit.period(band, integrator >> loopdeck.FRACTION_BITS, 0)
-    centre = fit.period(band, integrator / (1 << loopdeck.FRACTION_BITS), fit.bank_units(setting) / 2)
-    return N * (held - centre) * 1e12
+    middle = fit.period(band, centre / (1 << loopdeck.FRACTION_BITS), fit.bank_units(setting) / 2)
+    return N * (held - middle) * 1e12
 
 
 def model_offsets(rows_frozen, model_drift, count):
@@ -404,13 +369,13 @@ def model_offsets(rows_frozen, model_drift, count):
     return tuple([0.0] + [-value * 1e-12 / loopdeck.REF_PERIOD for value in excess[:count - 1]])
 
 
-def balance_cycle(rows):
+def balance_cycle(rows, balance_ps=0.0):
     """First cycle at which the phase reaches the balance from its start side.
 
     With ring noise on, the phase wanders by a few ps in lock, so this
     crossing stands for the settle cycle of the noisy settling run.
     """
-    error = phase_series(rows)
+    error = [value - balance_ps for value in phase_series(rows)]
     side = math.copysign(1.0, error[0])
     for row, value in zip(rows, error):
         if value * side <= 0:
@@ -508,92 +473,118 @@ def spine_run(folder, rows, setup):
 
 
 # ---------------------------------------------------------------------------
-# Response to the 2-LSB frequency step
+# Start from the model's limit cycle, and the reference phase step
 # ---------------------------------------------------------------------------
 
-def offset_row(rows, offset=STEP_LSB):
-    """First row whose fine code carries the register offset.
+def steady_state(rows):
+    """State of the model's steady limit cycle that both loops start from.
 
-    In tracking gear the fine code is the integrator's whole part, plus
-    the sigma-delta carry (0 or 1), plus the offset, so the offset shows as
-    fine less the whole part reaching offset.
+    It is taken at the last row of the limit-cycle window where the
+    decision turns from early to late: the integrator, sigma-delta and cell
+    after that row's REF edge, and that edge's offset from balance, which
+    gives the decision that the state goes on with.
     """
-    for index, row in enumerate(rows):
-        if int(row["fine"]) - (int(row["integrator"]) >> loopdeck.FRACTION_BITS) >= offset:
-            return index
-    raise BenchError("the fine-code offset never reached the fine code")
+    figures, window = settle_figures(rows)
+    if window is None:
+        raise BenchError("the model run from the calibrated codes shows no limit cycle of %d "
+                         "periods" % LIMIT_CYCLE_PERIODS)
+    start, stop = window
+    turns = [k for k in range(start + 1, stop)
+             if int(rows[k]["late"]) == 1 and int(rows[k - 1]["late"]) == 0]
+    if not turns:
+        raise BenchError("the model's limit cycle never turns from early to late")
+    row = rows[turns[-1]]
+    for key in ("integrator", "sigma", "prop"):
+        if key not in row:
+            raise BenchError("the model run logged no %s" % key)
+    return {"cycle": int(row["cycle"]), "integrator": int(row["integrator"]),
+            "sigma": int(row["sigma"]), "cell": int(int(row["prop"]) > 0),
+            "phase_ps": phase_series([row])[0], "lock_centre_ps": figures["lock_centre_ps"]}
 
 
-def ramp_per_cycle(low, high):
-    """Open-loop drift a cycle of the offset, from frozen runs at code c and c + offset."""
-    drift_low, _ = loopdeck.frozen_drift(low)
-    drift_high, _ = loopdeck.frozen_drift(high)
-    ramp = drift_high - drift_low
-    if not ramp < 0:
-        raise BenchError("a higher fine code did not make FB earlier (%.4f ps a cycle)" % ramp)
-    return ramp
+def restarted(setup, state):
+    """Setup preset to a limit-cycle state, its REF moved to the state's offset.
 
-
-def model_ramp_per_cycle(fit, band, offset=STEP_LSB):
-    """Open-loop drift a cycle of the offset on the behavioural DCO (ps)."""
-    return N * offset * fit.b[band] * 1e12
-
-
-def correction(rows, start, width, ramp):
-    """Phase the loop wins back over width cycles from row start.
-
-    The drift of the FB offset over the window less the open-loop drift of
-    the step (ramp a cycle, signed) is what the loop corrected. A loop that
-    does nothing gives zero, and a correction against the step is positive.
+    calibrated() placed the second FB edge phase_error_ps from balance at
+    the setup's whole code with the cell off. The preset state's whole code
+    and cell move that edge, over the divider's start count and one FB
+    period, as there, and its offset is the state's.
     """
-    error = phase_series(rows)
-    if width < 1 or start + width >= len(error):
-        raise BenchError("step window of %d cycles from row %d does not fit %d rows"
-                         % (width, start, len(error)))
-    drift = error[start + width] - error[start]
-    return {"drift_ps": drift, "open_loop_ps": ramp * width, "correction_ps": drift - ramp * width}
+    advance = 1 + setup.fit.start_cycles / setup.n
+    whole = (state["integrator"] >> loopdeck.FRACTION_BITS) - (setup.integrator >> loopdeck.FRACTION_BITS)
+    codes = whole + state["cell"] * setup.prop_step_lsb
+    moved = -codes * loopdeck.lsb_edge_ps(setup) * advance
+    shift = (moved - (state["phase_ps"] - setup.phase_error_ps)) * 1e-12
+    return replace(setup, integrator=state["integrator"], sigma=state["sigma"], cell=state["cell"],
+                   phase_error_ps=state["phase_ps"], ref_shift=setup.ref_shift + shift)
 
 
-def step_error_pct(model_correction, transistor_correction):
-    """Disagreement of the model's correction with the transistors', in percent."""
-    reference = max(abs(transistor_correction), CORRECTION_FLOOR_PS)
-    return abs(model_correction - transistor_correction) / reference * 100
+def preset_state(setup, state):
+    """Behavioural setup preset to a limit-cycle state: its reference follows the preset."""
+    return replace(setup, integrator=state["integrator"], sigma=state["sigma"], cell=state["cell"],
+                   phase_error_ps=state["phase_ps"])
 
 
-def toggles_before(rows, start, skip=PRE_STEP_SKIP):
-    """Decision changes between row skip and the row where the offset arrives."""
-    decisions = [int(row["late"]) for row in rows[skip:start]]
-    return sum(1 for a, b in zip(decisions, decisions[1:]) if a != b)
+def stepped_setup(setup, cycles=STEP_CYCLES):
+    return replace(setup, cycles=cycles, ref_step_ps=STEP_PS, ref_step_edge=STEP_EDGE)
 
 
-def step_figures(rows_model, rows_transistor, ramp_model, ramp_transistor):
-    """Corrections of both runs over the same window after the offset.
+def step_response(rows_hold, rows_step, step_ps=STEP_PS):
+    """One loop's response to the reference phase step: step run less hold run.
 
-    The window starts at the row whose code first carries the offset,
-    which must be the same cycle in both runs, and ends with the
-    transistor run. A loop whose decisions did not change before the
-    offset was still slewing, its cell already off, and its response
-    would say nothing about the cell, so both runs must have toggled.
+    The two runs are one deck until the step, so the offsets differ from
+    the step on by the step less what the loop has won back. The step row
+    is the first where they differ by half the step; the crossing row is
+    the first after it whose decision in the step run is the other one,
+    where the phase has crossed balance again. The correction is what the
+    loop won back from the step row to the crossing row, positive against
+    the step. The excursion is the integrator's largest departure from the
+    hold run's (fine LSB, signed), from the step row to the end.
     """
-    start = offset_row(rows_transistor)
-    if int(rows_model[offset_row(rows_model)]["cycle"]) != int(rows_transistor[start]["cycle"]):
-        raise BenchError("the offset reached the model and the transistors in different cycles")
-    for name, rows in (("transistor", rows_transistor), ("model", rows_model)):
-        if toggles_before(rows, start) == 0:
-            raise StepError("the %s run made one decision from cycle %d to the offset, "
-                            "so it was not in lock at the step" % (name, PRE_STEP_SKIP + 1))
-    width = len(rows_transistor) - 1 - start
-    model_part = correction(rows_model, start, width, ramp_model)
-    transistor_part = correction(rows_transistor, start, width, ramp_transistor)
-    return {"window_start": int(rows_transistor[start]["cycle"]),
-            "window_stop": int(rows_transistor[start + width]["cycle"]), "window_cycles": width,
-            "ramp_ps_model": -model_part["open_loop_ps"],
-            "ramp_ps": -transistor_part["open_loop_ps"],
-            "drift_ps_model": model_part["drift_ps"], "drift_ps": transistor_part["drift_ps"],
-            "correction_ps_model": model_part["correction_ps"],
-            "correction_ps": transistor_part["correction_ps"],
-            "error_pct": step_error_pct(model_part["correction_ps"],
-                                        transistor_part["correction_ps"])}
+    hold, step = phase_series(rows_hold), phase_series(rows_step)
+    count = min(len(hold), len(step))
+    if any(int(a["cycle"]) != int(b["cycle"]) for a, b in zip(rows_hold[:count], rows_step[:count])):
+        raise BenchError("the hold and step runs log different cycles")
+    delta = [step[k] - hold[k] for k in range(count)]
+    moved = [k for k in range(count) if abs(delta[k]) > step_ps / 2]
+    if not moved:
+        raise StepError("the step never moved the offset by half of %.3g ps" % step_ps)
+    start = moved[0]
+    if any(abs(value) > BEFORE_STEP_PS for value in delta[:start]):
+        raise BenchError("the hold and step runs differ by over %.3g ps before the step"
+                         % BEFORE_STEP_PS)
+    side = int(rows_step[start]["late"])
+    later = [k for k in range(start + 1, count) if int(rows_step[k]["late"]) != side]
+    if not later:
+        raise StepError("the step run did not cross balance again within its %d cycles" % count)
+    cross = later[0]
+    against = -math.copysign(1.0, delta[start])
+    shifts = [(int(rows_step[k]["integrator"]) - int(rows_hold[k]["integrator"]))
+              / (1 << loopdeck.FRACTION_BITS) for k in range(start, count)]
+    excursion = max(shifts, key=abs)
+    return {"step_cycle": int(rows_step[start]["cycle"]),
+            "crossing_cycle": int(rows_step[cross]["cycle"]), "cycles_to_cross": cross - start,
+            "step_ps": delta[start], "correction_ps": against * (delta[cross] - delta[start]),
+            "excursion_lsb": excursion}
+
+
+def error_pct(model_value, transistor_value, floor):
+    """Disagreement of a model figure with the transistors', in percent."""
+    return abs(model_value - transistor_value) / max(abs(transistor_value), floor) * 100
+
+
+def step_agreement(model, transistor):
+    """Errors of the model's step response against the transistors' (percent).
+
+    Both the correction up to the crossing and the integrator's excursion
+    are compared, and the agreement is the worse of the two.
+    """
+    if model["step_cycle"] != transistor["step_cycle"]:
+        raise BenchError("the step reached the model and the transistors in different cycles")
+    correction = error_pct(model["correction_ps"], transistor["correction_ps"], CORRECTION_FLOOR_PS)
+    excursion = error_pct(model["excursion_lsb"], transistor["excursion_lsb"], EXCURSION_FLOOR_LSB)
+    return {"correction_error_pct": correction, "excursion_error_pct": excursion,
+            "error_pct": max(correction, excursion)}
 
 
 # ---------------------------------------------------------------------------
@@ -648,29 +639,38 @@ def main():
     spice.report("cell_lsb", preset["cell_lsb"])
     spice.report("cell_edge_ps", preset["cell_units"] * preset["unit_s"] * N * 1e12)
 
-    # frozen pre-run, beside the block timing and the two model runs
-    def model_part():
-        blocks, cpu_blocks = run_part(corner, "blocks")
-        fit = assembled(corner, curves, blocks)
-        fit.write_csv(corner.workdir / "model_fit.csv")
-        jobs = {"model_settle": model.settling_setup(fit, N, SETTLE_ERROR_PS, SETTLE_CYCLES,
-                                                     noise=True, seed=SETTLE_NOISE_SEED,
-                                                     band=band)}
-        if jobs["model_settle"].integrator != preset["integrator"]:
-            raise BenchError("the model and the transistors start from different codes")
-        return fit, cpu_blocks, jobs, ({} if SLICE else loop_runs(corner, jobs))
-
+    # frozen pre-run beside the block timing
     calibration = loopdeck.frozen_setup(hold, cycles=PRE_RUN_CYCLES)
     first = concurrently({"calibrate": lambda: loop_runs(corner, {"calibrate": calibration}),
-                          "model": model_part})
+                          "blocks": lambda: run_part(corner, "blocks")})
     rows, cpu = first["calibrate"]["calibrate"]
-    fit, cpu_blocks, model_jobs, model_runs = first["model"]
-    report_cpu("fit", cpu_curves + cpu_blocks)
+    blocks, cpu_blocks = first["blocks"]
+    fit = assembled(corner, curves, blocks)
+    fit.write_csv(corner.workdir / "model_fit.csv")
     report_cpu("fit_curves", cpu_curves)
     report_cpu("fit_blocks", cpu_blocks)
     spice.report("balance_ps", fit.balance * 1e12)
     spice.report("divider_ps", fit.divider * 1e12)
     spice.report("decision_ps", fit.decision * 1e12)
+
+    # The ring-noise estimate and the settling run go on beside the rest.
+    def settling():
+        estimate, cpu_noise = run_part(corner, "noise")
+        setup = settling_setup(fit, band, number(estimate, "noise_ps"))
+        return estimate, cpu_noise, setup, loop_runs(corner, {"settle": setup})["settle"]
+
+    background, settle_errors = {}, []
+
+    def settle_work():
+        try:
+            background["result"] = settling()
+        except Exception as error:  # noqa: BLE001
+            settle_errors.append(error)
+
+    settle_thread = threading.Thread(target=settle_work)
+    if not SLICE:
+        settle_thread.start()
+
     drift, second = loopdeck.frozen_drift(rows)
     hold = loopdeck.calibrated(replace(hold, fit=fit), drift, second)
     report_cpu("calibrate", cpu, calibration)
@@ -680,54 +680,58 @@ def main():
     # model's fine LSB in the first correction, which at ss left the hold
     # run slewing over a fifth of an LSB for 30 cycles.
     again = loopdeck.frozen_setup(hold, cycles=PRE_RUN_CYCLES)
-    rows, cpu = loop_runs(corner, {"calibrate_again": again})["calibrate_again"]
-    drift, second = loopdeck.frozen_drift(rows)
+    rows_again, cpu = loop_runs(corner, {"calibrate_again": again})["calibrate_again"]
+    drift, second = loopdeck.frozen_drift(rows_again)
     hold = loopdeck.calibrated(hold, drift, second)
     report_cpu("calibrate_again", cpu, again)
     spice.report("calibration_drift_again_ps", drift)
     spice.report("start_integrator", hold.integrator)
     spice.report("calibration_lsb", (hold.integrator - preset["integrator"]) / (1 << loopdeck.FRACTION_BITS))
 
-    # hold and step runs, and the frozen runs that give the step's ramp
-    # The two short ramp runs take turns beside the hold and step runs, so
-    # that three ngspice processes run at once and the hold run still ends last.
-    step = replace(hold, cycles=STEP_CYCLES,
-                   writes=[(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & loopdeck.OFFSET_MASK)])
+    # The model, centred on the calibrated codes and given the deck's
+    # start-up creep from the second frozen run, runs into its steady limit
+    # cycle, and both loops start from a state of it.
+    same = centred(fit, band, preset["setting"], hold.integrator, target)
+    held_drift = model_frozen_drift(same, band, preset["setting"], again.integrator, hold.integrator)
+    offsets = model_offsets(rows_again, held_drift, LEAD_CYCLES + 2)
+    lead = replace(model.settling_setup(same, N, 0.0, LEAD_CYCLES, band=band),
+                   frequency_offsets=offsets)
+    if lead.integrator != hold.integrator:
+        raise BenchError("the model does not start from the calibrated codes")
+    rows_lead, cpu_lead = loop_runs(corner, {"model_lead": lead})["model_lead"]
+    write_cycles(corner.workdir / "loop_model_lead.csv", rows_lead)
+    report_cpu("model_lead", cpu_lead)
+    print("# model offsets from the frozen run, ps a cycle: %s"
+          % " ".join("%.3f" % (-value * loopdeck.REF_PERIOD * 1e12) for value in offsets[1:PRE_RUN_CYCLES]))
+    spice.report("centring_error_ps", -offsets[-1] * loopdeck.REF_PERIOD * 1e12)
+    state = steady_state(rows_lead)
+    for name in ("cycle", "integrator", "sigma", "cell", "phase_ps"):
+        spice.report("start_%s" % name, state[name])
+    hold = restarted(hold, state)
+
+    # hold and step runs side by side, the model's beside them
     jobs = {"hold": hold}
     if not SLICE:
-        jobs.update(step=step, ramp_low=loopdeck.frozen_setup(hold, cycles=RAMP_CYCLES),
-                    ramp_high=loopdeck.frozen_setup(hold, STEP_LSB, RAMP_CYCLES))
-    runs = loop_runs(corner, jobs, chains=[] if SLICE else [("ramp_low", "ramp_high")])
+        jobs.update(step=stepped_setup(hold),
+                    model_hold=replace(preset_state(lead, state), cycles=HOLD_CYCLES),
+                    model_step=stepped_setup(preset_state(lead, state)))
+    runs = loop_runs(corner, jobs, chains=[] if SLICE else [("step", "model_hold", "model_step")])
     rows_hold, cpu_hold = runs["hold"]
     write_cycles(corner.workdir / "loop_hold.csv", rows_hold)
     report_cpu("hold", cpu_hold, hold)
     if SLICE:
         return 0
-    for name in ("step", "ramp_low", "ramp_high"):
-        report_cpu(name, runs[name][1], jobs[name])
+    report_cpu("step", runs["step"][1], jobs["step"])
+    for name in ("model_hold", "model_step"):
+        report_cpu(name, runs[name][1])
+    rows_step = runs["step"][0]
+    write_cycles(corner.workdir / "loop_step.csv", rows_step)
+    write_cycles(corner.workdir / "loop_model_hold.csv", runs["model_hold"][0])
+    write_cycles(corner.workdir / "loop_model_step.csv", runs["model_step"][0])
+    spice.report("start_gap_ps", rows_hold[1]["phase_ps"] - loopdeck.balance_ps(hold) - state["phase_ps"])
+    spice.report("start_gap_ps_model", runs["model_hold"][0][1]["phase_ps"] - state["phase_ps"])
 
-    # settling run on the fitted model
-    settling = model_jobs["model_settle"]
-    rows_settle, cpu_settle = model_runs["model_settle"]
-    write_cycles(corner.workdir / "loop_settle.csv", rows_settle)
-    verdict = lock_verdict(rows_settle)
-    for cycle in verdict["lol_cycles"]:
-        print("# settling run: loss of lock at cycle %d" % cycle)
-    spice.report("noise_seed_model", SETTLE_NOISE_SEED)
-    spice.report("noise_ps_model", settling.noise_ps)
-    spice.report("start_error_ps_model", rows_settle[0]["phase_ps"])
-    spice.report("settle_cycle_model", balance_cycle(rows_settle) or len(rows_settle))
-    spice.report("lock_cycle_model", verdict["lock_cycle"] or 0)
-    spice.report("lock_held_cycles_model", verdict["held_cycles"])
-    spice.report("lol_events_model", verdict["lol_events"])
-    spice.report("lock_drops_model", verdict["lock_drops"])
-    spice.report("cal_fail_model", verdict["cal_fail"])
-    spice.report("longest_run_model", verdict["longest_run"])
-    spice.report("longest_run_locked_model", verdict["longest_run_locked"])
-    spice.report("locked_model", verdict["locked"])
-    report_cpu("model_settle", cpu_settle)
-
-    # transistor run started at balance
+    # transistor hold run
     held, window = hold_figures(rows_hold)
     spice.report("count_ok", held["count_ok"])
     spice.report("sign_ok", held["sign_ok"])
@@ -746,7 +750,10 @@ def main():
         spice.report("limit_cycle_period_longest", held["period_longest"])
     else:
         print("# hold run: no limit-cycle window of %d periods after settling" % LIMIT_CYCLE_PERIODS)
-    spice.report("locked", int(verdict["locked"] and held["count_ok"] and held["sign_ok"]))
+    lead_figures, lead_window = settle_figures(rows_lead)
+    if lead_window is not None:
+        spice.report("dj_pp_ps_model", lead_figures["dj_pp_ps"])
+        spice.report("limit_cycle_period_model", lead_figures["period_cycles"])
 
     # spine switching in the hold run, power and far-end clock
     spine = spine_run(corner.workdir / "hold", rows_hold, hold)
@@ -770,70 +777,48 @@ def main():
     spice.report("farend_duty_pct", spine["duty_pct"])
     spice.report("farend_delay_ps", spine["delay"] * 1e12)
 
-    # model hold and step runs from the transistors' codes, frequency and start
-    rows_step, _ = runs["step"]
-    same = centred(fit, band, preset["setting"], hold.integrator, target)
-    held_drift = model_frozen_drift(same, band, preset["setting"], hold.integrator)
-    offsets = model_offsets(runs["ramp_low"][0], held_drift, MODEL_STEP_CYCLES + 2)
-    model_hold = replace(model.settling_setup(same, N, 0.0, HOLD_CYCLES, band=band),
-                         frequency_offsets=offsets)
-    if model_hold.integrator != hold.integrator:
-        raise BenchError("the model does not start from the calibrated codes")
-    rows_model_hold, cpu_model_hold = loop_runs(corner, {"model_hold": model_hold})["model_hold"]
-    centre_model = settle_figures(rows_model_hold)[0]["lock_centre_ps"]
-    error = start_match(rows_step, held["lock_centre_ps"], rows_model_hold)
-    model_step = replace(model.step_setup(same, N, MODEL_STEP_CYCLES, band=band),
-                         frequency_offsets=offsets)
-    starts = scan_starts(error)
-    scan_jobs = {"model_scan/%03d" % k: replace(model_step, phase_error_ps=value,
-                                                 cycles=SCAN_CYCLES)
-                 for k, value in enumerate(starts)}
-    names = sorted(scan_jobs)
-    scanned = loop_runs(corner, scan_jobs, chains=[tuple(names[k::SCAN_CHAINS])
-                                                   for k in range(SCAN_CHAINS)])
-    report_cpu("model_scan", sum(cpu for _, cpu in scanned.values()))
-    spice.report("start_match_ps_model", error)
-    spice.report("scan_starts_model", len(starts))
-    print("# model offsets from the frozen run, ps a cycle: %s"
-          % " ".join("%.3f" % (-value * loopdeck.REF_PERIOD * 1e12) for value in offsets[1:RAMP_CYCLES]))
-    spice.report("centring_error_ps", -offsets[-1] * loopdeck.REF_PERIOD * 1e12)
-    spice.report("start_ps_step", rows_step[0]["phase_ps"] - held["lock_centre_ps"])
-    report_cpu("model_hold", cpu_model_hold)
-
-    # frequency step, model against transistors
-    write_cycles(corner.workdir / "loop_step.csv", rows_step)
+    # reference phase step, model against transistors
     spice.report("lol_events_step", sum(int(row["lol"]) for row in rows_step))
-    spice.report("longest_run_step", measure.longest_run([int(row["late"]) for row in rows_step]))
-    spice.report("centring_drift_ps", loopdeck.frozen_drift(runs["ramp_low"][0])[0])
-    spice.report("centring_drift_ps_model", held_drift)
-    ramp = ramp_per_cycle(runs["ramp_low"][0], runs["ramp_high"][0])
-    ramp_model = model_ramp_per_cycle(fit, band)
-    spice.report("ramp_ps_per_cycle", -ramp)
-    spice.report("ramp_ps_per_cycle_model", -ramp_model)
     try:
-        if toggles_before(rows_step, offset_row(rows_step)) == 0:
-            raise StepError("the transistor run made one decision from cycle %d to the offset, "
-                            "so it was not in lock at the step" % (PRE_STEP_SKIP + 1))
-        chosen, _, distance = matched_run(
-            [(scan_jobs[name].phase_error_ps, scanned[name][0]) for name in names],
-            rows_step, held["lock_centre_ps"], centre_model)
-        spice.report("start_error_ps_model_step", chosen)
-        spice.report("step_state_phase_gap_ps", distance)
-        # the chosen start again, whole, which must reach the same state
-        rows_model_step, cpu_model_step = loop_runs(corner, {"model_step": replace(
-            model_step, phase_error_ps=chosen)})["model_step"]
-        report_cpu("model_step", cpu_model_step)
-        matched_run([(chosen, rows_model_step)], rows_step, held["lock_centre_ps"], centre_model)
-        write_cycles(corner.workdir / "loop_model_step.csv", rows_model_step)
-        spice.report("start_ps_model_step", rows_model_step[0]["phase_ps"] - centre_model)
-        stepped = step_figures(rows_model_step, rows_step, ramp_model, ramp)
+        transistor = step_response(rows_hold, rows_step)
+        behavioural = step_response(runs["model_hold"][0], runs["model_step"][0])
+        for suffix, response in (("", transistor), ("_model", behavioural)):
+            for name in ("step_cycle", "crossing_cycle", "cycles_to_cross", "step_ps",
+                         "correction_ps", "excursion_lsb"):
+                spice.report("step_%s%s" % (name, suffix), response[name])
+        agreement = step_agreement(behavioural, transistor)
     except StepError as error:
         print("# no model_step_error_pct: %s" % error)
     else:
-        for name in ("window_start", "window_stop", "window_cycles", "ramp_ps", "ramp_ps_model",
-                     "drift_ps", "drift_ps_model", "correction_ps", "correction_ps_model"):
-            spice.report("step_%s" % name, stepped[name])
-        spice.report("model_step_error_pct", stepped["error_pct"])
+        spice.report("step_correction_error_pct", agreement["correction_error_pct"])
+        spice.report("step_excursion_error_pct", agreement["excursion_error_pct"])
+        spice.report("model_step_error_pct", agreement["error_pct"])
+
+    # settling run, with the noise it took
+    settle_thread.join()
+    if settle_errors:
+        raise BenchError("settling run: %s" % settle_errors[0])
+    estimate, cpu_noise, settling_run, (rows_settle, cpu_settle) = background["result"]
+    report_cpu("noise", cpu_noise)
+    spice.report("pn_free_1mhz_dbc", number(estimate, "pn_free_1mhz_dbc"))
+    write_cycles(corner.workdir / "loop_settle.csv", rows_settle)
+    verdict = lock_verdict(rows_settle)
+    for cycle in verdict["lol_cycles"]:
+        print("# settling run: loss of lock at cycle %d" % cycle)
+    spice.report("noise_seed_settle", SETTLE_NOISE_SEED)
+    spice.report("noise_ps_settle", settling_run.noise_ps)
+    spice.report("start_error_ps_settle", rows_settle[0]["phase_ps"] - fit.balance * 1e12)
+    spice.report("settle_cycle_settle", balance_cycle(rows_settle, fit.balance * 1e12) or len(rows_settle))
+    spice.report("lock_cycle_settle", verdict["lock_cycle"] or 0)
+    spice.report("lock_held_cycles_settle", verdict["held_cycles"])
+    spice.report("lol_events_settle", verdict["lol_events"])
+    spice.report("lock_drops_settle", verdict["lock_drops"])
+    spice.report("cal_fail_settle", verdict["cal_fail"])
+    spice.report("longest_run_settle", verdict["longest_run"])
+    spice.report("longest_run_locked_settle", verdict["longest_run_locked"])
+    spice.report("locked_settle", verdict["locked"])
+    report_cpu("settle", cpu_settle, settling_run)
+    spice.report("locked", int(verdict["locked"] and held["count_ok"] and held["sign_ok"]))
     spice.report("wall_minutes", (time.monotonic() - began) / 60)
     return 0
 
@@ -842,6 +827,6 @@ if __name__ == "__main__":
     try:
         sys.exit(part_main(sys.argv[2]) if sys.argv[1:2] == ["fit"] else main())
     except (spice.SimulationError, BenchError, dcofit.FitError, blockfit.CheckError,
-            model.BenchError, ValueError) as error:
+            model.BenchError, noise.NoiseError, ValueError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -53,7 +53,7 @@ CODE_BUS = (["band%d" % i for i in range(5, -1, -1)]
 DIVIDE_BUS = ["p%d" % i for i in range(3, -1, -1)]
 LOGIC_OUTPUTS = CODE_BUS + DIVIDE_BUS + ["restart", "en_req", "regen_req", "lock", "cal_fail"]
 CYCLE_COLUMNS = ("cycle", "ref_ns", "late", "early", "band", "fine", "prop", "integrator",
-                 "state", "lock", "cal_fail", "lol")
+                 "sigma", "state", "lock", "cal_fail", "lol")
 FLAG_COLUMNS = ("late", "early", "lock", "cal_fail", "lol")
 
 
@@ -67,6 +67,7 @@ class LoopSetup:
     band: int = None
     integrator: int = None
     cell: int = 0
+    sigma: int = 0
     preset_start: bool = True
     track: bool = True
     preset_lock: bool = False
@@ -95,6 +96,9 @@ class LoopSetup:
     tone: tuple = None
     logic_delay: float = None
     frequency_offsets: tuple = ()
+    # reference phase step: REF edges from ref_step_edge on come later by ref_step_ps
+    ref_step_ps: float = 0.0
+    ref_step_edge: int = 4
 
     def __post_init__(self):
         unknown = set(self.transistor) - set(LOOP_BLOCKS)
@@ -115,6 +119,8 @@ class LoopSetup:
                     self.integrator = min(INTEGRATOR_TOP, max(0, round(code * (1 << FRACTION_BITS))))
         if self.logic_delay is None:
             self.logic_delay = MODEL_LOGIC_DELAY if self.model else self.bridge_delay
+        if not 0 <= self.sigma < 1 << FRACTION_BITS:
+            raise ValueError("sigma-delta state %d outside %d bits" % (self.sigma, FRACTION_BITS))
         if self.tone is not None and len(self.tone) != 2:
             raise ValueError("tone is (amplitude, frequency)")
         if self.max_step is None:
@@ -122,6 +128,14 @@ class LoopSetup:
                 self.max_step = MODEL_MAX_STEP
             elif {"dco", "divider"} <= set(self.transistor):
                 self.max_step = 1e-12
+            elif not {"dco", "divider"} & set(self.transistor):
+                # The behavioural DCO places a time point beside each FB
+                # crossing itself, and the transistor detector and buffer
+                # set their own steps on their edges. Over 5 ps the deck
+                # stopped with a time step too small before the first edge;
+                # 0.5, 1, 2 and 5 ps gave the same phase steps to 0.001 ps
+                # in 8 cycles at tt.
+                self.max_step = 5e-12
             else:
                 # Behavioural edges reach the logic through adc_bridge at
                 # time points, so a behavioural DCO or divider keeps a finer step.
@@ -190,7 +204,8 @@ module loop_top (
         .DIVIDE_RESET     (5'd%(n)d),
         .BAND_RESET       (6'd%(band)d),
         .INTEGRATOR_RESET (22'd%(integrator)d),
-        .CELL_RESET       (1'b%(cell)d)
+        .CELL_RESET       (1'b%(cell)d),
+        .SIGMA_RESET      (12'd%(sigma)d)
     ) logic_top (.*);
 
     // Register writes by cycle
@@ -215,7 +230,7 @@ module loop_top (
         reg_address = 4'd0;
         reg_data    = 16'd0;
         log_file    = $fopen("loop_cycles.txt", "w");
-        $fwrite(log_file, "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator state lock cal_fail lol\\n");
+        $fwrite(log_file, "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator sigma state lock cal_fail lol\\n");
     end
 
     always @(posedge clk) ref_time = $realtime;
@@ -225,15 +240,16 @@ module loop_top (
     // decision registered on that edge.
     always @(negedge clk) if (cycle > 0) begin
         #1;
-        $fwrite(log_file, "%%0d %%.6f %%.4f %%.4f %%.4f %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d\\n",
+        $fwrite(log_file, "%%0d %%.6f %%.4f %%.4f %%.4f %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d\\n",
                 cycle, ref_time * 1e-3, ref_time, fb_time, fb_time - ref_time, late, early, band,
-                fine, prop, integrator, state, lock, cal_fail, lol_event);
+                fine, prop, integrator, logic_top.loop_filter.sigma, state, lock, cal_fail,
+                lol_event);
         $fflush(log_file);
     end
 
 endmodule
 """ % dict(control=setup.control_word(), n=setup.n, band=setup.band,
-           integrator=setup.integrator, cell=setup.cell, writes=write_cases)
+           integrator=setup.integrator, cell=setup.cell, sigma=setup.sigma, writes=write_cases)
 
 
 # Compiled logic and DCO by their inputs, so that runs that differ only in
@@ -327,11 +343,50 @@ def reference_edges(setup):
         start = setup.ref_start + setup.fit.refbuf - detector_shift(setup)
     else:
         start = first_fb_time(setup) - setup.phase_error_ps * 1e-12
-    ideal = start + setup.ref_shift + np.arange(setup.cycles + 2) * REF_PERIOD
+    ideal = start + setup.ref_shift + np.arange(setup.cycles + 2) * REF_PERIOD + step_shift(setup)
     if setup.tone is None:
         return ideal
     amplitude, frequency = setup.tone
     return ideal + amplitude * np.sin(2 * np.pi * frequency * ideal)
+
+
+def step_shift(setup, count=None):
+    """Delay (s) of each REF edge from the reference phase step."""
+    shift = np.zeros(setup.cycles + 2 if count is None else count)
+    if setup.ref_step_ps:
+        shift[setup.ref_step_edge:] = setup.ref_step_ps * 1e-12
+    return shift
+
+
+def source_starts(setup):
+    """Start of each rising edge of the transistor decks' reference source (s).
+
+    With the transistor DCO the first edge follows the DCO's start, as the
+    deck has always placed it. With the behavioural DCO and divider, the
+    first REF edge at the detector comes phase_error_ps before the first FB
+    edge less the detector's balance, one reference buffer delay after the
+    source's crossing.
+    """
+    s = setup
+    if "dco" in s.transistor:
+        first_edge = DCO_START + 0.25 / (s.n / REF_PERIOD)
+        delay = REF_PERIOD + first_edge + s.bridge_delay - 10e-12
+    else:
+        buffer = s.fit.refbuf if "refbuf" in s.transistor else 0.0
+        delay = first_fb_time(s) - s.fit.balance - buffer - REF_EDGE / 2
+    delay += s.ref_shift - s.phase_error_ps * 1e-12
+    if delay <= 0:
+        raise ValueError("first REF edge at %.3g s is too early" % delay)
+    return delay + np.arange(s.cycles + 2) * REF_PERIOD + step_shift(s)
+
+
+def source_lines(starts, vdd, name="vref", node="ref_src"):
+    """Reference source with 20 ps edges and a 1.98 ns top, one cycle an edge."""
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + REF_EDGE, vdd), (start + REF_PERIOD / 2, vdd),
+                   (start + REF_PERIOD / 2 + REF_EDGE, 0.0)]
+    return pwl_lines(name, node, points)
 
 
 def reference_source(edges, vdd, name="vref", node="ref_in"):
@@ -481,15 +536,14 @@ def deck_text(setup, corner=None, vdd=0.7):
         body += reference_source(edges, vdd)
         body += ["* frequency noise of the ring"] + noise_source(edges, noise_values(s))
     else:
-        target = s.n / REF_PERIOD
-        first_edge = DCO_START + 0.25 / target
-        ref_delay = (REF_PERIOD + first_edge + s.bridge_delay - 10e-12 - s.phase_error_ps * 1e-12
-                     + s.ref_shift)
-        body += ["* reference with real edges",
-                 "vref ref_src 0 pulse(0 {vdd} %.6gp 20p 20p 1.98n 4n)" % (ref_delay * 1e12),
-                 "rref ref_src ref_in 50"]
+        starts = source_starts(s)
+        body += ["* reference with real edges through 50 Ohm"] + source_lines(starts, vdd)
+        body.append("rref ref_src ref_in 50")
         if "dco" not in s.transistor:
-            body.append("vnoise noise 0 0")
+            # frequency noise of the ring, stepping as each REF edge reaches the detector
+            buffer = s.fit.refbuf if "refbuf" in s.transistor else 0.0
+            body += ["* frequency noise of the ring"]
+            body += noise_source(starts + REF_EDGE / 2 + buffer, noise_values(s))
     body.append("vrst rst 0 pwl(0 {vdd} 10p {vdd} 15p 0 30p 0 35p {vdd})")
     nets.produce("rst", "a")
 
@@ -675,7 +729,7 @@ def transistor_control(s, half):
     picosecond.
     """
     ref_probe = "ref" if "refbuf" in s.transistor else "ref_in"
-    if "divider" in s.transistor:
+    if "divider" in s.transistor or "dco" not in s.transistor:
         target = "v(fb) val=%g td=$&window rise=1" % half
     else:
         target = "v(tap) val=%g rise=$&fb_rise" % half
@@ -927,6 +981,9 @@ def simulate(folder, setup, corner=None):
     (folder / "supply_ma.txt").write_text("%.9g\n" % figures["supply_ma"])
     if setup.spine_switching:
         keep_farend(folder, figures, vdd)
+    # The deck measures the FB offset of the first cycles REF edges only; a
+    # line that the logic logs after the last of them has no offset.
+    rows = [row for row in rows if row["cycle"] <= setup.cycles]
     return transistor_phases(rows, read_edges(log)), build_seconds, cpu
 
 

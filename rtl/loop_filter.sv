@@ -6,6 +6,8 @@
 module loop_filter #(
     parameter logic [21:0] INTEGRATOR_RESET = 22'h200000,
     parameter logic        CELL_RESET       = 1'b0,
+    // sigma-delta state that a preset load starts from (0 in the product)
+    parameter logic [11:0] SIGMA_RESET      = 12'd0,
     parameter int          KP_ACQUIRE       = 12,
     parameter int          KP_MIDDLE        = 2,
     parameter int          KI_ACQUIRE       = 3072,
@@ -23,6 +25,7 @@ module loop_filter #(
     input  logic        load,
     input  logic [21:0] load_integrator,
     input  logic        load_cell,
+    input  logic        load_preset,
     input  logic        load_mean,
     input  logic [21:0] mean,
     input  logic [10:0] fine_offset,
@@ -122,12 +125,12 @@ module loop_filter #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrator <= INTEGRATOR_RESET;
-            sigma      <= '0;
+            sigma      <= SIGMA_RESET;
             cell_on    <= CELL_RESET;
             fine       <= INTEGRATOR_RESET[21:12];
         end else if (load || load_mean) begin
             integrator <= load ? load_integrator : mean;
-            sigma      <= '0;
+            sigma      <= (load && load_preset) ? SIGMA_RESET : '0;
             cell_on    <= load ? load_cell : cell_on;
             fine       <= load ? load_integrator[21:12] : mean[21:12];
         end else if (enable) begin

@@ -8,7 +8,9 @@ module pll_logic #(
     parameter logic [4:0]  DIVIDE_RESET     = 5'd24,
     parameter logic [5:0]  BAND_RESET       = 6'd32,
     parameter logic [21:0] INTEGRATOR_RESET = 22'h200000,
-    parameter logic        CELL_RESET       = 1'b0
+    parameter logic        CELL_RESET       = 1'b0,
+    // sigma-delta state of a preset start (0 in the product)
+    parameter logic [11:0] SIGMA_RESET      = 12'd0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -218,6 +220,7 @@ module pll_logic #(
     logic        filter_load;
     logic [21:0] load_integrator;
     logic        load_cell;
+    logic        load_preset;
     logic        load_mean;
     logic        rail_high;
     logic        rail_low;
@@ -264,6 +267,7 @@ module pll_logic #(
         .filter_load       (filter_load),
         .load_integrator   (load_integrator),
         .load_cell         (load_cell),
+        .load_preset       (load_preset),
         .load_mean         (load_mean),
         .detect_clear      (detect_clear),
         .restart           (restart_pulse),
@@ -288,7 +292,8 @@ module pll_logic #(
 
     loop_filter #(
         .INTEGRATOR_RESET (INTEGRATOR_RESET),
-        .CELL_RESET       (CELL_RESET)
+        .CELL_RESET       (CELL_RESET),
+        .SIGMA_RESET      (SIGMA_RESET)
     ) loop_filter (
         .clk             (clk),
         .rst_n           (rst_n),
@@ -300,6 +305,7 @@ module pll_logic #(
         .load            (filter_load),
         .load_integrator (load_integrator),
         .load_cell       (load_cell),
+        .load_preset     (load_preset),
         .load_mean       (load_mean),
         .mean            (mean),
         .fine_offset     (fine_offset),

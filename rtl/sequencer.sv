@@ -47,6 +47,7 @@ module sequencer #(
     output logic        filter_load,
     output logic [21:0] load_integrator,
     output logic        load_cell,
+    output logic        load_preset,
     output logic        load_mean,
     output logic        detect_clear,
     output logic        restart,
@@ -239,6 +240,7 @@ module sequencer #(
             filter_load     <= 1'b0;
             load_integrator <= MID_SCALE;
             load_cell       <= 1'b0;
+            load_preset     <= 1'b0;
             load_mean       <= 1'b0;
             detect_clear    <= 1'b1;
             restart         <= 1'b0;
@@ -278,6 +280,7 @@ module sequencer #(
                 load_integrator <= move_up ? (moved_up[22] ? 22'd0 : moved_up[21:0])
                                            : (moved_down[22] ? 22'h3fffff : moved_down[21:0]);
                 load_cell       <= cell_on;
+                load_preset     <= 1'b0;
                 move_armed      <= 1'b0;
                 if (band_moves != 8'd255)
                     band_moves <= band_moves + 8'd1;
@@ -309,6 +312,7 @@ module sequencer #(
                         filter_load     <= 1'b1;
                         load_integrator <= preset_start ? preset_integrator : MID_SCALE;
                         load_cell       <= preset_start ? preset_cell : 1'b0;
+                        load_preset     <= preset_start;
                         band            <= preset_start ? preset_band : MID_BAND;
                     end
 
@@ -326,6 +330,7 @@ module sequencer #(
                         filter_load     <= 1'b1;
                         load_integrator <= MID_SCALE;
                         load_cell       <= 1'b0;
+                        load_preset     <= 1'b0;
                         band            <= MID_BAND;
                         bit_index       <= 3'd5;
                         settling        <= 1'b1;
@@ -396,6 +401,7 @@ module sequencer #(
                             filter_load     <= 1'b1;
                             load_integrator <= MID_SCALE;
                             load_cell       <= 1'b0;
+                            load_preset     <= 1'b0;
                         end
                         state <= ACQUIRE;
                     end

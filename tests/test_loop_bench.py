@@ -217,122 +217,204 @@ def test_hold_with_one_decision_sign_has_no_verdict():
 
 
 # ---------------------------------------------------------------------------
-# Frequency step
+# Reference phase step
 # ---------------------------------------------------------------------------
 
-RAMP = -1.44
+KI = 88
+HOLD_INTEGRATOR = 270 * 4096 + 1024
 
 
-def stepped(count, offset_at=12, cell=0.225, integral=0.017, ramp=RAMP):
-    """Run with the step offset from row offset_at: ramp plus a known correction.
+def step_pair(count=24, at=3, cell=0.225, integral=0.017, size=2.0, ki=KI, level=0.2):
+    """Hold and step runs of one deck, the step run REF size ps later from row at.
 
-    The loop wins back cell ps a cycle and integral ps a cycle squared
-    (halved), so that the correction after k cycles is
-    cell k + integral k (k + 1) / 2.
+    The hold run sits level ps late of balance. After the step the loop
+    wins back cell ps a cycle and integral ps a cycle squared (halved), and
+    its integrator falls ki a cycle until the phase crosses balance and
+    rises after, so the response is known in closed form.
     """
-    phases, fine, integrator = [], [], []
+    hold = rows_from([level] * count, integrator=[HOLD_INTEGRATOR] * count)
+    phases, integrator, crossed = [], [], None
     for index in range(count):
-        k = index - offset_at
-        won = cell * k + integral * k * (k + 1) / 2 if k > 0 else 0.0
-        phases.append((ramp * k if k > 0 else 0.0) + won + 0.3 * (index % 2))
-        whole = 270 + index // 40
-        integrator.append(whole * 4096 + 1024)
-        fine.append(whole + (index % 2) + (loop.STEP_LSB if index >= offset_at else 0))
-    return rows_from(phases, fine=fine, integrator=integrator)
+        k = index - at
+        delta = -size + cell * k + integral * k * (k + 1) / 2 if k >= 0 else 0.0
+        phases.append(level + delta)
+        if k >= 0 and crossed is None and (level + delta) * (level - size) < 0:
+            crossed = k
+        down = k if crossed is None else 2 * crossed - k
+        integrator.append(HOLD_INTEGRATOR - ki * max(0, down) if k >= 0 else HOLD_INTEGRATOR)
+    return hold, rows_from(phases, integrator=integrator)
 
 
-def known_correction(width, cell=0.225, integral=0.017):
-    return cell * width + integral * width * (width + 1) / 2
+def test_step_response_of_a_known_loop():
+    response = loop.step_response(*step_pair())
+    # won back after 7 cycles: 0.225 * 7 + 0.017 * 28 = 2.051 ps, the first past 1.8
+    assert response["step_cycle"] == 4 and response["crossing_cycle"] == 11
+    assert response["cycles_to_cross"] == 7
+    assert response["step_ps"] == pytest.approx(-2.0)
+    assert response["correction_ps"] == pytest.approx(2.051)
+    assert response["excursion_lsb"] == pytest.approx(-7 * KI / 4096)
 
 
-def test_offset_row_from_the_fine_code():
-    assert loop.offset_row(stepped(30)) == 12
-    assert loop.offset_row(stepped(30, offset_at=5)) == 5
+def test_step_response_of_a_later_step_and_a_step_the_other_way():
+    response = loop.step_response(*step_pair(at=5))
+    assert response["step_cycle"] == 6 and response["cycles_to_cross"] == 7
+    hold, step = step_pair(size=-2.0, cell=-0.225, integral=-0.017, level=-0.2, ki=-KI)
+    for row in hold + step:
+        row["late"] = int(row["phase_ps"] > 0)
+    response = loop.step_response(hold, step)
+    assert response["step_ps"] == pytest.approx(2.0)
+    assert response["correction_ps"] == pytest.approx(2.051)
+    assert response["excursion_lsb"] == pytest.approx(7 * KI / 4096)
+
+
+def test_loop_that_never_crosses_back_gives_no_agreement():
+    with pytest.raises(loop.StepError):
+        loop.step_response(*step_pair(cell=0.0, integral=0.0))
+    with pytest.raises(loop.StepError):
+        loop.step_response(*step_pair(cell=-0.225, integral=-0.017))
+
+
+def test_runs_that_differ_before_the_step_or_have_no_step_fail():
+    hold, step = step_pair()
+    step[1]["phase_ps"] += 0.2
     with pytest.raises(loop.BenchError):
-        loop.offset_row(stepped(30, offset_at=40))
+        loop.step_response(hold, step)
+    with pytest.raises(loop.StepError):
+        loop.step_response(*step_pair(size=0.5, cell=0.0, integral=0.0))
+    hold, step = step_pair()
+    step[4]["phase_ps"] = math.nan
+    with pytest.raises(loop.BenchError):
+        loop.step_response(hold, step)
+    hold, step = step_pair()
+    step[2]["cycle"] = 40
+    with pytest.raises(loop.BenchError):
+        loop.step_response(hold, step)
 
 
-def test_correction_takes_the_ramp_off():
-    rows = stepped(30)
-    width = 29 - 12
-    part = loop.correction(rows, 12, width, RAMP)
-    assert part["open_loop_ps"] == pytest.approx(RAMP * width)
-    assert part["correction_ps"] == pytest.approx(known_correction(width) + 0.3 * (29 % 2), abs=1e-9)
+def test_error_catches_a_factor_of_two_and_a_swapped_sign():
+    assert loop.error_pct(8.0, 4.0, 0.01) == pytest.approx(100.0)
+    assert loop.error_pct(4.0, 8.0, 0.01) == pytest.approx(50.0)
+    assert loop.error_pct(8.0, -8.0, 0.01) == pytest.approx(200.0)
+    assert loop.error_pct(8.0, 7.0, 0.01) == pytest.approx(100 / 7)
+    assert loop.error_pct(0.5, 0.0, 0.01) == pytest.approx(5000.0)
 
 
-def test_dead_loop_corrects_nothing_and_fails():
-    dead = stepped(30, cell=0.0, integral=0.0)
-    figures = loop.step_figures(stepped(60), dead, RAMP, RAMP)
-    assert figures["correction_ps"] == pytest.approx(0.3, abs=1e-9)
-    assert figures["error_pct"] > 1000
+def test_agreement_of_equal_loops_and_of_a_halved_cell():
+    transistor = loop.step_response(*step_pair())
+    same = loop.step_agreement(loop.step_response(*step_pair()), transistor)
+    assert same["error_pct"] == pytest.approx(0.0, abs=1e-9)
+    halved = loop.step_response(*step_pair(cell=0.1125, integral=0.0085))
+    assert halved["cycles_to_cross"] == 12
+    agreement = loop.step_agreement(halved, transistor)
+    assert agreement["excursion_error_pct"] == pytest.approx((12 - 7) / 7 * 100)
+    assert agreement["error_pct"] > 20
 
 
-def test_total_drift_would_hide_a_dead_cell():
-    """A dead cell and integrator leave the total drift within 20 % of the
-    model's, while the correction itself disagrees completely."""
-    model_rows = stepped(60, cell=0.1, integral=0.008)
-    dead = stepped(30, cell=0.0, integral=0.0)
-    figures = loop.step_figures(model_rows, dead, RAMP, RAMP)
-    assert abs(figures["drift_ps_model"] - figures["drift_ps"]) / abs(figures["drift_ps"]) < 0.2
-    assert figures["error_pct"] > 20
-
-
-def test_dead_cell_with_live_integrator_fails():
-    figures = loop.step_figures(stepped(60), stepped(30, cell=0.0), RAMP, RAMP)
-    assert figures["error_pct"] > 20
-
-
-def test_step_window_and_agreement():
-    figures = loop.step_figures(stepped(60), stepped(30), RAMP, RAMP)
-    assert figures["window_start"] == 13 and figures["window_stop"] == 30
-    assert figures["window_cycles"] == 17
-    assert figures["ramp_ps"] == pytest.approx(-RAMP * 17)
-    assert figures["correction_ps"] == pytest.approx(figures["correction_ps_model"])
-    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
-
-
-def test_step_error_catches_a_factor_of_two_and_a_swapped_sign():
-    assert loop.step_error_pct(8.0, 4.0) == pytest.approx(100.0)
-    assert loop.step_error_pct(4.0, 8.0) == pytest.approx(50.0)
-    assert loop.step_error_pct(8.0, -8.0) == pytest.approx(200.0)
-    assert loop.step_error_pct(8.0, 7.0) == pytest.approx(100 / 7)
-    assert loop.step_error_pct(8.0, 0.0) == pytest.approx(8.0 / loop.CORRECTION_FLOOR_PS * 100)
-
-
-def test_step_ramp_error_moves_the_correction():
-    """A transistor ramp taken 10 % too steep reads as 2.4 ps more correction."""
-    figures = loop.step_figures(stepped(60), stepped(30), RAMP, RAMP * 1.1)
-    assert figures["correction_ps"] == pytest.approx(figures["correction_ps_model"] - RAMP * 0.1 * 17)
-    assert figures["error_pct"] > 20
+def test_agreement_takes_the_worse_figure_in_both_orders():
+    transistor = loop.step_response(*step_pair())
+    steep = loop.step_response(*step_pair(ki=2 * KI))
+    worse_excursion = loop.step_agreement(steep, transistor)
+    assert worse_excursion["excursion_error_pct"] == pytest.approx(100.0)
+    assert worse_excursion["correction_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert worse_excursion["error_pct"] == pytest.approx(100.0)
+    shifted = dict(transistor, correction_ps=transistor["correction_ps"] * 1.5)
+    worse_correction = loop.step_agreement(shifted, transistor)
+    assert worse_correction["correction_error_pct"] == pytest.approx(50.0)
+    assert worse_correction["error_pct"] == pytest.approx(50.0)
+    swapped = dict(transistor, excursion_lsb=-transistor["excursion_lsb"])
+    assert loop.step_agreement(swapped, transistor)["error_pct"] == pytest.approx(200.0)
 
 
 def test_step_in_different_cycles_fails():
     with pytest.raises(loop.BenchError):
-        loop.step_figures(stepped(60, offset_at=13), stepped(30), RAMP, RAMP)
+        loop.step_agreement(loop.step_response(*step_pair(at=4)),
+                            loop.step_response(*step_pair()))
 
 
-def test_short_model_run_fails():
+# ---------------------------------------------------------------------------
+# Start from the model's limit cycle
+# ---------------------------------------------------------------------------
+
+def limit_rows(count=80):
+    phases, decisions = bang_bang(count=count, start=3.0, balance=0.0)
+    rows = rows_from(phases, decisions, integrator=[HOLD_INTEGRATOR + 11 * k for k in range(count)])
+    for k, row in enumerate(rows):
+        row["sigma"] = (37 * k) % 4096
+    return rows
+
+
+def test_steady_state_at_the_last_turn_to_late():
+    rows = limit_rows()
+    state = loop.steady_state(rows)
+    turns = [k for k in range(1, len(rows)) if rows[k]["late"] == 1 and rows[k - 1]["late"] == 0]
+    k = turns[-1]
+    assert state["cycle"] == k + 1
+    assert state["integrator"] == HOLD_INTEGRATOR + 11 * k and state["sigma"] == (37 * k) % 4096
+    assert state["cell"] == 1 and state["phase_ps"] == pytest.approx(rows[k]["phase_ps"])
+
+
+def test_steady_state_needs_a_limit_cycle_and_the_sigma_column():
+    drifting = rows_from([3.0 - 0.1 * k for k in range(80)])
+    for row in drifting:
+        row["sigma"] = 0
     with pytest.raises(loop.BenchError):
-        loop.step_figures(stepped(25), stepped(30), RAMP, RAMP)
-
-
-def frozen(drift, count=6, start=-3.0):
-    return rows_from([start + drift * k for k in range(count)])
-
-
-def test_ramp_from_the_frozen_runs():
-    assert loop.ramp_per_cycle(frozen(0.22), frozen(-1.22)) == pytest.approx(-1.44)
+        loop.steady_state(drifting)
+    rows = limit_rows()
+    for row in rows:
+        del row["sigma"]
     with pytest.raises(loop.BenchError):
-        loop.ramp_per_cycle(frozen(-1.22), frozen(0.22))
-    broken = frozen(-1.22)
-    broken[3]["phase_ps"] = math.nan
-    with pytest.raises(loopdeck.SimulationError):
-        loop.ramp_per_cycle(frozen(0.22), broken)
+        loop.steady_state(rows)
 
 
-def test_model_ramp_from_the_fine_slope():
-    fit = fitted(b=[-27.7e-15] * 64)
-    assert loop.model_ramp_per_cycle(fit, 40) == pytest.approx(-26 * loop.STEP_LSB * 27.7e-3)
+def test_restart_moves_the_reference_by_the_code_the_cell_and_the_offset():
+    preset = loop.preset_codes(curves_part(), {band: 6 for band in range(64)}, 26 / 4e-9)
+    setup = replace(loop.transistor_setup(preset, 36, fit=fitted()), ref_shift=1e-12)
+    whole = setup.integrator >> 12
+    state = {"integrator": (whole + 1) << 12 | 99, "sigma": 1234, "cell": 1, "phase_ps": 0.4}
+    moved = loop.restarted(setup, state)
+    edge = loopdeck.lsb_edge_ps(setup) * (1 + setup.fit.start_cycles / 26)
+    assert moved.ref_shift == pytest.approx(1e-12 + (-(1 + 0.6) * edge - 0.4) * 1e-12)
+    assert (moved.integrator, moved.sigma, moved.cell) == ((whole + 1) << 12 | 99, 1234, 1)
+    assert moved.phase_error_ps == 0.4
+    later = loop.restarted(setup, dict(state, phase_ps=0.9))
+    assert later.ref_shift == pytest.approx(moved.ref_shift - 0.5e-12)
+    assert "SIGMA_RESET      (12'd1234)" in loopdeck.wrapper_text(moved)
+
+
+def test_step_setup_delays_the_reference_from_the_fourth_edge():
+    preset = loop.preset_codes(curves_part(), {band: 6 for band in range(64)}, 26 / 4e-9)
+    setup = loop.transistor_setup(preset, 36, fit=fitted())
+    step = loop.stepped_setup(setup)
+    assert step.cycles == loop.STEP_CYCLES
+    plain, moved = loopdeck.source_starts(setup), loopdeck.source_starts(step)
+    assert np.allclose(moved[:3], plain[:3])
+    assert np.allclose(moved[3:len(moved)] - plain[3:len(moved)], 2e-12)
+    model_setup = replace(loop.preset_state(loop.settling_setup(fitted(), 40, 0.3),
+                                            {"integrator": HOLD_INTEGRATOR, "sigma": 5, "cell": 0,
+                                             "phase_ps": -0.3}), transistor=set(), max_step=1e-9,
+                          logic_delay=10e-12, ref_shift=0.0)
+    edges = loopdeck.reference_edges(model_setup)
+    stepped_edges = loopdeck.reference_edges(loop.stepped_setup(model_setup, 30))
+    assert np.allclose(stepped_edges[:3], edges[:3])
+    assert np.allclose(stepped_edges[3:32] - edges[3:32], 2e-12)
+
+
+def test_settling_run_keeps_the_transistor_detector_and_the_noise():
+    setup = loop.settling_setup(fitted(), 40, 0.345)
+    assert setup.transistor == {"refbuf", "bbpd"} and not setup.model
+    assert setup.noise_ps == pytest.approx(0.345) and setup.noise_seed == loop.SETTLE_NOISE_SEED
+    assert setup.max_step == 5e-12 and setup.logic_delay == setup.bridge_delay
+    assert setup.cycles == loop.SETTLE_CYCLES and setup.phase_error_ps == loop.SETTLE_ERROR_PS
+    text = loopdeck.deck_text(setup)
+    assert "xbbpd" in text and "xrefbuf" in text and "dco_model" in text
+    assert "vnoise noise 0 pwl(" in text and "rref ref_src ref_in 50" in text
+
+
+def test_balance_cycle_from_the_detector_balance():
+    rows = rows_from([10.0 - k for k in range(20)])
+    assert loop.balance_cycle(rows) == 11
+    assert loop.balance_cycle(rows, balance_ps=-2.5) == 14
+    assert loop.balance_cycle(rows, balance_ps=-12.0) is None
 
 
 # ---------------------------------------------------------------------------
@@ -414,88 +496,6 @@ def test_transistor_setup_carries_the_cell_and_lsb():
     assert loopdeck.balance_ps(loop.transistor_setup(preset, 40)) == 0.0
 
 
-def test_model_start_matched_to_the_transistors():
-    phases, decisions = bang_bang(start=-1.0, balance=-2.6)
-    transistor = rows_from(phases, decisions)
-    centre = loop.settle_figures(transistor)[0]["lock_centre_ps"]
-    quiet, quiet_decisions = bang_bang(start=0.7, balance=0.0)
-    model_centre = loop.settle_figures(rows_from(quiet, quiet_decisions))[0]["lock_centre_ps"]
-    error = loop.start_match(transistor, centre, rows_from(quiet, quiet_decisions))
-    assert error == pytest.approx((-1.0 - centre) - (0.7 - model_centre))
-    early = loop.start_match(rows_from([p - 0.5 for p in phases], decisions), centre,
-                             rows_from(quiet, quiet_decisions))
-    assert early == pytest.approx(error - 0.5)
-
-
-def test_step_needs_a_loop_in_lock_before_the_offset():
-    slewing = stepped(30)
-    for row in slewing[:12]:
-        row["late"], row["early"] = 0, 1
-    with pytest.raises(loop.StepError):
-        loop.step_figures(stepped(60), slewing, RAMP, RAMP)
-    model_slewing = stepped(60)
-    for row in model_slewing[2:12]:
-        row["late"], row["early"] = 1, 0
-    with pytest.raises(loop.StepError):
-        loop.step_figures(model_slewing, stepped(30), RAMP, RAMP)
-    assert loop.toggles_before(stepped(30), 12) == 9
-
-
-def scanned(rows, integrator_shift=0, decisions=None, phase_shift=0.0):
-    """Copy of a step run with its state at the offset row changed."""
-    copy = [dict(row) for row in rows]
-    start = loop.offset_row(copy)
-    copy[start]["integrator"] += integrator_shift
-    if decisions is not None:
-        for row, late in zip(copy[start - 1:start + 1], decisions):
-            row["late"], row["early"] = late, 1 - late
-    copy[start]["phase_ps"] += phase_shift
-    return copy
-
-
-def test_scan_starts_on_a_grid_round_the_match():
-    assert loop.scan_starts(1.0, span=0.1, step=0.05) == pytest.approx([0.9, 0.95, 1.0, 1.05, 1.1])
-    assert len(loop.scan_starts(0.0)) == 161
-
-
-def test_step_state_at_the_offset_row():
-    rows = stepped(30)
-    rows[11]["late"], rows[12]["late"] = 1, 0
-    assert loop.step_state(rows) == (12, 270 * 4096 + 1024, (1, 0))
-    with pytest.raises(loop.BenchError):
-        loop.step_state(stepped(30, offset_at=0))
-
-
-def test_matched_run_takes_the_transistors_state():
-    transistor = stepped(30)
-    other_integrator = scanned(stepped(60), integrator_shift=6)
-    other_decisions = scanned(stepped(60), decisions=(1, 1))
-    near = scanned(stepped(60), phase_shift=0.1)
-    far = scanned(stepped(60), phase_shift=-0.4)
-    scans = [(0.0, other_integrator), (0.1, far), (0.2, other_decisions), (0.3, near)]
-    begin, rows, gap = loop.matched_run(scans, transistor, 0.0, 0.0)
-    assert (begin, gap) == (0.3, pytest.approx(0.1))
-    begin, _, gap = loop.matched_run(list(reversed(scans)), transistor, 0.0, 0.0)
-    assert (begin, gap) == (0.3, pytest.approx(0.1))
-    assert loop.matched_run(scans, transistor, 0.0, -0.5)[0] == 0.1
-
-
-def test_matched_run_centres_each_loop_and_ties_to_the_lower_start():
-    transistor = scanned(stepped(30), phase_shift=-2.0)
-    begin, _, gap = loop.matched_run([(0.5, stepped(60)), (0.4, stepped(60))], transistor,
-                                     -2.0, 0.0)
-    assert (begin, gap) == (0.4, pytest.approx(0.0, abs=1e-12))
-
-
-def test_matched_run_without_a_match_gives_no_agreement():
-    transistor = stepped(30)
-    with pytest.raises(loop.StepError):
-        loop.matched_run([(0.0, scanned(stepped(60), integrator_shift=-6)),
-                          (0.1, scanned(stepped(60), decisions=(0, 1)))], transistor, 0.0, 0.0)
-    with pytest.raises(loop.StepError):
-        loop.matched_run([(0.0, stepped(60, offset_at=13))], transistor, 0.0, 0.0)
-
-
 # ---------------------------------------------------------------------------
 # Model on the transistor deck's frequency
 # ---------------------------------------------------------------------------
@@ -504,6 +504,9 @@ def test_model_frozen_drift_counts_fraction_and_half_cell():
     fit = fitted()
     drift = loop.model_frozen_drift(fit, 40, 6, 270 * 4096 + 1024)
     assert drift == pytest.approx(26 * (30e-15 * 0.25 + 3e-15 * 3) * 1e12)
+    # held one code below the centre: a whole LSB more
+    lower = loop.model_frozen_drift(fit, 40, 6, 269 * 4096 + 1024, centre=270 * 4096 + 1024)
+    assert lower == pytest.approx(26 * (30e-15 * 1.25 + 3e-15 * 3) * 1e12)
 
 
 def test_model_offsets_carry_the_creep_and_the_centring():
@@ -598,7 +601,7 @@ def test_switching_deck_measures_after_the_gate_opens():
     assert "gate_open" not in closed and "wrdata" not in closed
 
 
-def test_ramp_runs_take_turns_beside_the_others(monkeypatch, tmp_path):
+def test_model_runs_take_turns_beside_the_step_run(monkeypatch, tmp_path):
     calls = []
 
     def simulate(folder, setup, corner):
@@ -610,8 +613,8 @@ def test_ramp_runs_take_turns_beside_the_others(monkeypatch, tmp_path):
     class Corner:
         workdir = tmp_path
 
-    runs = loop.loop_runs(Corner, {"hold": 1, "step": 2, "ramp_low": 3, "ramp_high": 4},
-                          chains=[("ramp_low", "ramp_high")])
-    assert set(runs) == {"hold", "step", "ramp_low", "ramp_high"}
-    assert calls.index("ramp_low") < calls.index("ramp_high")
+    runs = loop.loop_runs(Corner, {"hold": 1, "step": 2, "model_hold": 3, "model_step": 4},
+                          chains=[("step", "model_hold", "model_step")])
+    assert set(runs) == {"hold", "step", "model_hold", "model_step"}
+    assert calls.index("step") < calls.index("model_hold") < calls.index("model_step")
     assert all(len(value) == 2 for value in runs.values())

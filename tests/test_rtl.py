@@ -144,10 +144,13 @@ def test_behavioural_dco_needs_the_fit():
 
 
 def test_wrapper_carries_presets():
-    setup = loopdeck.LoopSetup(n=22, band=12, integrator=2240000, cell=1, fit=fitted(),
-                               writes=[(10, 5, 2)])
+    setup = loopdeck.LoopSetup(n=22, band=12, integrator=2240000, cell=1, sigma=3001,
+                               fit=fitted(), writes=[(10, 5, 2)])
     text = loopdeck.wrapper_text(setup)
     assert ".DIVIDE_RESET     (5'd22)" in text
+    assert ".SIGMA_RESET      (12'd3001)" in text and ".CELL_RESET       (1'b1)" in text
+    with pytest.raises(ValueError):
+        loopdeck.LoopSetup(n=22, band=12, integrator=2240000, sigma=4096, fit=fitted())
     assert ".BAND_RESET       (6'd12)" in text
     assert "22'd2240000" in text
     assert "10: begin reg_write <= 1'b1; reg_address <= 4'd5; reg_data <= 16'd2;" in text
@@ -198,11 +201,11 @@ def test_garbled_cycle_log_fails(tmp_path):
         loopdeck.read_cycles(tmp_path / "none.txt")
 
 
-HEADER = "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator state lock cal_fail lol\n"
+HEADER = "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator sigma state lock cal_fail lol\n"
 
 
 def cycle_line(cycle, late=1, lock=0):
-    return "%d %.6f 0 0 0 %d %d 40 270 6 69000 8 %d 0 0\n" % (cycle, 4.0 * cycle, late, 1 - late, lock)
+    return "%d %.6f 0 0 0 %d %d 40 270 6 69000 1234 8 %d 0 0\n" % (cycle, 4.0 * cycle, late, 1 - late, lock)
 
 
 def test_cycle_log_reads_back(tmp_path):
@@ -211,6 +214,7 @@ def test_cycle_log_reads_back(tmp_path):
     rows = loopdeck.read_cycles(log)
     assert [row["cycle"] for row in rows] == [1, 2]
     assert rows[1]["lock"] == 1 and rows[1]["late"] == 0 and rows[0]["fine"] == 270
+    assert rows[0]["sigma"] == 1234 and rows[0]["integrator"] == 69000
 
 
 def test_cycle_log_without_a_column_or_with_bad_flags_fails(tmp_path):
