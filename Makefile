@@ -6,7 +6,7 @@ TYPICAL := tt_0p70v_25c
 SIM     := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all build test pytest signoff loop dco-corners crossings wire-loads spine-modes clean
+.PHONY: all figures build test pytest signoff loop dco-corners crossings wire-loads spine-modes clean
 
 # ---------------------------------------------------------------------------
 # Main job: the transistor loop at typical and its plots
@@ -14,14 +14,25 @@ PYTHON  ?= python3
 
 # signoff sim exits non-zero while a row of the bench is open, so every step
 # runs and the first failing status is returned once the plots are drawn.
+# The plots go to build/figures; make figures copies them into doc/figures.
+FIGURES := build/figures
+NOISE   := $(SIM)/mamspineclock.sim.model/spec/model/ss_0p665v_125c
+
 all:
 	@status=0; \
 	signoff sim $(CONFIG) loop --corner $(TYPICAL) || status=$$?; \
 	signoff sim $(CONFIG) dco --corner $(TYPICAL) || [ $$status -ne 0 ] || status=$$?; \
+	noise=""; [ -f $(NOISE)/phase_noise.csv ] && noise="--noise $(NOISE)"; \
 	$(PYTHON) tools/plots.py --dco $(SIM)/mamspineclock.sim.dco/spec/dco/$(TYPICAL) \
-	    --loop $(SIM)/mamspineclock.sim.loop/spec/loop/$(TYPICAL) --out doc/figures \
+	    --loop $(SIM)/mamspineclock.sim.loop/spec/loop/$(TYPICAL) $$noise --out $(FIGURES) \
 	    || [ $$status -ne 0 ] || status=$$?; \
+	[ -f $(FIGURES)/spine_modes.png ] || \
+	    echo "spine_modes.png not drawn: make spine-modes draws it from a whole run"; \
 	exit $$status
+
+figures:
+	mkdir -p doc/figures
+	cp $(FIGURES)/*.png doc/figures/
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(TYPICAL)
@@ -127,4 +138,5 @@ MODES_OUT    := build/spine_modes
 MODES_COMMIT ?= $$(git rev-parse --short HEAD)
 
 spine-modes:
-	$(PYTHON) tools/spine_modes.py --run $(MODES_RUN) --commit $(MODES_COMMIT) --out $(MODES_OUT)
+	$(PYTHON) tools/spine_modes.py --run $(MODES_RUN) --commit $(MODES_COMMIT) --out $(MODES_OUT) \
+	    --figure $(FIGURES)/spine_modes.png

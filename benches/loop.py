@@ -685,7 +685,7 @@ def main():
     hold = loopdeck.calibrated(hold, drift, second)
     report_cpu("calibrate_again", cpu, again)
     spice.report("calibration_drift_again_ps", drift)
-    spice.report("start_integrator", hold.integrator)
+    spice.report("calibrated_integrator", hold.integrator)
     spice.report("calibration_lsb", (hold.integrator - preset["integrator"]) / (1 << loopdeck.FRACTION_BITS))
 
     # The model, centred on the calibrated codes and given the deck's
@@ -706,15 +706,23 @@ def main():
     spice.report("centring_error_ps", -offsets[-1] * loopdeck.REF_PERIOD * 1e12)
     state = steady_state(rows_lead)
     for name in ("cycle", "integrator", "sigma", "cell", "phase_ps"):
-        spice.report("start_%s" % name, state[name])
+        spice.report("state_%s" % name, state[name])
     hold = restarted(hold, state)
+
+    # The model's first cycle carries the deck's start-up creep, so a short
+    # run finds its offset at cycle 2, where the state's decision is made,
+    # and the start moves by that gap. The first REF edge moves the
+    # model's whole offset with it.
+    model_start = preset_state(lead, state)
+    rows_start, _ = loop_runs(corner, {"model_start": replace(model_start, cycles=4)})["model_start"]
+    model_start = replace(model_start, phase_error_ps=model_start.phase_error_ps
+                          - (phase_series(rows_start)[1] - state["phase_ps"]))
 
     # hold and step runs side by side, the model's beside them
     jobs = {"hold": hold}
     if not SLICE:
-        jobs.update(step=stepped_setup(hold),
-                    model_hold=replace(preset_state(lead, state), cycles=HOLD_CYCLES),
-                    model_step=stepped_setup(preset_state(lead, state)))
+        jobs.update(step=stepped_setup(hold), model_hold=replace(model_start, cycles=HOLD_CYCLES),
+                    model_step=stepped_setup(model_start))
     runs = loop_runs(corner, jobs, chains=[] if SLICE else [("step", "model_hold", "model_step")])
     rows_hold, cpu_hold = runs["hold"]
     write_cycles(corner.workdir / "loop_hold.csv", rows_hold)

@@ -71,8 +71,8 @@ def spine_figures(run):
 def lock(run, out, label):
     """Hold run with the spine switching above, the model's settling run below."""
     runs = [("loop_hold.csv", "hold", "transistor hold run, lock preset, spine switching"),
-            ("loop_settle.csv", "model_settle",
-             "settling run, fitted model DCO and divider, ring noise on")]
+            ("loop_settle.csv", "settle",
+             "settling run, transistor detector, fitted DCO and divider, ring noise on")]
     spine = spine_figures(run)
     figure, axes = plt.subplots(2, 1, figsize=(6, 5.6), dpi=110)
     for axis, (name, folder, title) in zip(axes, runs):
@@ -181,6 +181,12 @@ def main():
         lock(args.loop, args.out, args.label)
     if args.noise:
         phase_noise(args.noise, args.out, args.label)
+    for name, given, source in (("dco_tuning.png", args.dco, "a dco bench run (--dco)"),
+                                ("lock_transient.png", args.loop, "a loop bench run (--loop)"),
+                                ("phase_noise.png", args.noise,
+                                 "a model bench run at ss_0p665v_125c (--noise)")):
+        if not given:
+            print("%s not drawn: it needs %s" % (name, source))
 
 
 if __name__ == "__main__":

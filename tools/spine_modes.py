@@ -38,7 +38,7 @@ RECEIVERS     = ["rx_p", "rx_n"]
 WORKERS       = 2
 CONFIG        = ROOT / "signoff" / "mamspineclock.toml"
 CSV           = "doc/notes/spine_modes.csv"
-FIGURE        = "doc/figures/spine_modes.png"
+FIGURE        = "build/figures/spine_modes.png"
 COLUMNS       = ["corner", "mode", "target_ghz", "band", "fine", "clock_ghz", "ja",
                  "duty_rx_p_pct", "duty_rx_n_pct", "duty_line_pct", "swing_mv",
                  "high_min_pct", "high_min_at", "low_min_pct", "low_min_at", "power_mw", "cpu_s"]
