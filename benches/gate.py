@@ -5,14 +5,11 @@
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from mamspineclock import measure, spice, waveform  # noqa: E402
-import spine  # noqa: E402
+from mamspineclock import measure, spice, waveform
+from mamspineclock import spinebench as spine
 
 # ---------------------------------------------------------------------------
 # Settings

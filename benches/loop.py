@@ -13,14 +13,8 @@ import time
 from dataclasses import fields, replace
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import blockfit  # noqa: E402
-import loopdeck  # noqa: E402
-import model  # noqa: E402
-import noise  # noqa: E402
-from mamspineclock import dcofit, farend, measure, spice  # noqa: E402
+from mamspineclock import blockfit, dcofit, farend, loopdeck, measure, noise, spice
+from mamspineclock import modelbench as model
 
 N                   = 26
 TRANSISTOR_RELTOL   = 1e-3
@@ -120,7 +114,7 @@ def run_part(corner, part):
     """
     log = corner.workdir / ("%s.log" % part)
     with open(log, "w") as handle:
-        process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "fit", part],
+        process = subprocess.Popen([sys.executable, "-m", "benches.loop", "fit", part],
                                    cwd=spice.ROOT, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     if os.waitstatus_to_exitcode(status) != 0:

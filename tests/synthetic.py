@@ -1,12 +1,7 @@
 # ===========================================================================
 # synthetic.py   synthetic fitted model shared by the tests
 # ===========================================================================
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import blockfit  # noqa: E402
+from mamspineclock import blockfit
 
 
 def fitted(**changes):

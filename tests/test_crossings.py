@@ -1,15 +1,9 @@
 # ===========================================================================
 # test_crossings.py   crossing table from bench logs
 # ===========================================================================
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-
-import crossings  # noqa: E402
+from tools import crossings
 
 COLD = "ss_0p665v_m40c_rc1p2"
 HOT = "ff_0p665v_125c_rc0p8"

@@ -2,16 +2,14 @@
 # test_datasheet.py   performance table of the datasheet
 # ===========================================================================
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+from tools import datasheet
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
-sys.path.insert(0, str(ROOT / "tools"))
-
-import datasheet  # noqa: E402
 
 TT, SS, FF = "tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c"
 

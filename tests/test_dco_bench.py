@@ -1,16 +1,13 @@
 # ===========================================================================
 # test_dco_bench.py   code pins, sequences and steps of the dco bench
 # ===========================================================================
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import dco  # noqa: E402
-from mamspineclock import dcofit, spice  # noqa: E402
+from mamspineclock import dcobench as dco
+from mamspineclock import dcofit, spice
 
 PERIOD = 200e-12
 

@@ -2,18 +2,15 @@
 # test_flow.py   report parsers of the flow bench and the power reader
 # ===========================================================================
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+from benches import flow
+from mamspineclock import loopdeck
+from mamspineclock.spice import SimulationError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import flow  # noqa: E402
-import loopdeck  # noqa: E402
-from mamspineclock.spice import SimulationError  # noqa: E402
-
 CASES = ROOT / "tests" / "cases" / "flow"
 
 

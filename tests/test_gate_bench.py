@@ -2,15 +2,11 @@
 # test_gate_bench.py   far-end pulse widths of the gate bench
 # ===========================================================================
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import gate  # noqa: E402
+from benches import gate
 
 PERIOD = 200e-12
 LEVEL  = 0.35

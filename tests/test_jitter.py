@@ -2,16 +2,11 @@
 # test_jitter.py   jitter budget equations and kick measurement
 # ===========================================================================
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import noise  # noqa: E402
-from mamspineclock import jitter  # noqa: E402
+from mamspineclock import jitter, noise
 
 CARRIER = 6.0e9
 

@@ -2,15 +2,10 @@
 # test_logic_band_table.py   band table generator
 # ===========================================================================
 import re
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-
-import band_table  # noqa: E402
+from tools import band_table
 
 HEADER = "band,f_mid_hz,fine_lsb_hz,band_step_hz,unit_hz,unit_edge_ps,in_use"
 

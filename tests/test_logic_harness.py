@@ -1,15 +1,9 @@
 # ===========================================================================
 # test_logic_harness.py   measurements of the logic bench's harness
 # ===========================================================================
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import logic  # noqa: E402
+from benches import logic
 
 RELOAD_ONLY = 1 << 6
 

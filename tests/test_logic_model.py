@@ -1,15 +1,9 @@
 # ===========================================================================
 # test_logic_model.py   model case file reader of the logic bench
 # ===========================================================================
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import logic  # noqa: E402
+from benches import logic
 
 # Band b runs at 200 - 2 b ps at fine 512 and bank 0.
 HEADER = ["# hand-written model case file", "corner      tt_0p70v_25c", "ref_ps      4000",

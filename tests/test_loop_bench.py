@@ -2,19 +2,15 @@
 # test_loop_bench.py   lock verdict, limit cycle and step figures
 # ===========================================================================
 import math
-import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import loop  # noqa: E402
-import loopdeck  # noqa: E402
-from mamspineclock import farend  # noqa: E402
-from synthetic import fitted  # noqa: E402
+from benches import loop
+from mamspineclock import farend, loopdeck
+from synthetic import fitted
 
 
 def rows_from(phases, decisions=None, lol=None, lock=None, fine=None, integrator=None):

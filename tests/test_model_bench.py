@@ -2,17 +2,12 @@
 # test_model_bench.py   lock time, jitter transfer and bank table readers
 # ===========================================================================
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import model  # noqa: E402
-from mamspineclock import measure  # noqa: E402
+from mamspineclock import measure
+from mamspineclock import modelbench as model
 
 T_REF = 4e-9
 

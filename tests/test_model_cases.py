@@ -1,17 +1,10 @@
 # ===========================================================================
 # test_model_cases.py   model case files written and read back
 # ===========================================================================
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import blockfit  # noqa: E402
-import model_cases  # noqa: E402
+from mamspineclock import blockfit
+from tools import model_cases
 
 
 def fit_folder(tmp_path, corner="ss_0p665v_125c"):

@@ -4,18 +4,14 @@
 import math
 import shutil
 from dataclasses import replace
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import loopdeck  # noqa: E402
-import model  # noqa: E402
-from synthetic import fitted  # noqa: E402
+from mamspineclock import loopdeck
+from mamspineclock import modelbench as model
+from synthetic import fitted
 
 T_REF = loopdeck.REF_PERIOD
 

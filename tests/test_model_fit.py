@@ -2,17 +2,11 @@
 # test_model_fit.py   block measurements and the fitted model
 # ===========================================================================
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import blockfit  # noqa: E402
-from mamspineclock import dcofit, spice  # noqa: E402
+from mamspineclock import blockfit, dcofit, spice
 
 VDD = 0.7
 STEP = 0.2e-12

@@ -3,19 +3,15 @@
 # ===========================================================================
 import re
 import subprocess
-import sys
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from mamspineclock import blockfit, loopdeck
+from mamspineclock.spice import SimulationError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import blockfit  # noqa: E402
-import loopdeck  # noqa: E402
-from mamspineclock.spice import SimulationError  # noqa: E402
-
 SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 
 

@@ -2,14 +2,10 @@
 # test_spine_bench.py   stages and spread of the spine duty budget
 # ===========================================================================
 import math
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import spine  # noqa: E402
+from mamspineclock import spinebench as spine
 
 
 # ---------------------------------------------------------------------------

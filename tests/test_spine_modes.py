@@ -1,15 +1,10 @@
 # ===========================================================================
 # test_spine_modes.py   far-end figures of the two spine modes
 # ===========================================================================
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-
-import spine_modes  # noqa: E402
+from tools import spine_modes
 
 VDD = 0.7
 PERIOD = 160e-12

@@ -4,16 +4,14 @@
 import hashlib
 import json
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+from tools import wire_loads
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "tools"))
-
-import wire_loads  # noqa: E402
 
 TT, SS, FF = "tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c"
 DOUBLED = {("dco", TT): "wire_dco_tt.csv", ("dco", SS): "wire_dco_ss.csv",

@@ -10,9 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import blockfit  # noqa: E402
+from mamspineclock import blockfit  # noqa: E402
 
 OUTPUT = ROOT / "tests" / "cases"
 REF_PS = 4000

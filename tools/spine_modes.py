@@ -15,13 +15,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
 
-import crossings  # noqa: E402
-import spine  # noqa: E402
-import wire_loads  # noqa: E402
 from mamspineclock import measure, spice, waveform  # noqa: E402
+from mamspineclock import spinebench as spine  # noqa: E402
+from tools import crossings, wire_loads  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Settings

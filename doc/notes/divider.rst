@@ -4,7 +4,7 @@ Divider, detector and reference buffer: design failures
 Each entry gives what failed in simulation, the cause and the fix that is
 now in the netlist. The runs were made at tt_0p70v_25c with
 the block checks that now form part of the model bench's block
-measurements (``benches/blockfit.py``).
+measurements (``mamspineclock/blockfit.py``).
 
 1. Modulus pulse collapsed in the slow cells
 --------------------------------------------
@@ -116,4 +116,4 @@ with 3-fin inverter pull-ups and 4-fin NOR pull-ups. The rising output came
 only after the other output had fallen, through a two-high pmos stack. A
 second inverter on each side now drives a NAND latch, so the rising output
 is set directly by one wide pmos. These runs used the detector block check
-of ``benches/blockfit.py`` alone at tt_0p70v_25c.
+of ``mamspineclock/blockfit.py`` alone at tt_0p70v_25c.

@@ -6,11 +6,12 @@ transient, so the random jitter of the PLL is an estimate. It is built from
 the ring's impulse sensitivity, measured with small charge kicks in one
 transient of the transistor DCO, and from ``.noise`` of the same circuit
 held at bias points sampled over the cycle. The loop is then closed on the
-linearised bang-bang detector. The model bench (``benches/model.py``) runs
-the estimate at every corner after its block fits and before its loop runs
-(``benches/noise.py``, equations in ``mamspineclock/jitter.py``), and
-prints ``rj_rms_ps``, the closed-loop jitter at 6.0 GHz (N = 24) integrated
-from 1 to 100 MHz. Every figure in this note is an estimate.
+linearised bang-bang detector. The model bench
+(``mamspineclock/modelbench.py``) runs the estimate at every corner after
+its block fits and before its loop runs (``mamspineclock/noise.py``,
+equations in ``mamspineclock/jitter.py``), and prints ``rj_rms_ps``, the
+closed-loop jitter at 6.0 GHz (N = 24) integrated from 1 to 100 MHz. Every
+figure in this note is an estimate.
 
 1 Method
 --------

@@ -24,14 +24,14 @@ moment reset is asserted.
 2 Co-simulation
 ---------------
 
-``benches/loopdeck.py`` writes the deck and a wrapper, ``loop_top.sv``,
-into the run folder. The wrapper has one input vector {clk, rst_n, fb,
-early, late} and one output vector of 28 bits {band, fine, prop[3:0], p,
-restart, en_req, regen_req, lock, cal_fail}. It carries the run's presets
-as parameter values of ``pll_logic`` and its register writes as a table by
-cycle. The build is ``iverilog -g2012 -o loop_top -s loop_top loop_top.sv
-rtl/*.sv``, plus ``openvaf models/dco.va -o dco.osdi`` when the DCO is
-behavioural. Vectors map MSB first, so the node list ``[a b c]`` is
+``mamspineclock/loopdeck.py`` writes the deck and a wrapper,
+``loop_top.sv``, into the run folder. The wrapper has one input vector {clk,
+rst_n, fb, early, late} and one output vector of 28 bits {band, fine,
+prop[3:0], p, restart, en_req, regen_req, lock, cal_fail}. It carries the
+run's presets as parameter values of ``pll_logic`` and its register writes
+as a table by cycle. The build is ``iverilog -g2012 -o loop_top -s loop_top
+loop_top.sv rtl/*.sv``, plus ``openvaf models/dco.va -o dco.osdi`` when the
+DCO is behavioural. Vectors map MSB first, so the node list ``[a b c]`` is
 ``vector[2:0]``.
 
 The connections of the transistor deck are listed below.
@@ -447,18 +447,18 @@ bench says why.
 4.1 Dead proportional cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The agreement must fail when the proportional bank does not act, because
-a loop with a dead cell still has its integrator, and the ramp dominates
-the total drift (the design review record, S6). In a scratch copy of the
-project, a patch whose first lines mark it as a deliberate test bug ties
-the DCO's prop3 to prop0 pins to ground in the transistor deck that
-``benches/loopdeck.py`` writes. The logic still drives its prop outputs
-into their bridges and code lines. The behavioural DCO of the model runs
-and the dco bench deck of the fit keep the working bank, so the fit and the
-model are those of a clean run. The bench was run in the copy with
+The agreement must fail when the proportional bank does not act, because a
+loop with a dead cell still has its integrator, and the ramp dominates the
+total drift (the design review record, S6). In a scratch copy of the
+project, a patch whose first lines mark it as a deliberate test bug ties the
+DCO's prop3 to prop0 pins to ground in the transistor deck that
+``mamspineclock/loopdeck.py`` writes. The logic still drives its prop
+outputs into their bridges and code lines. The behavioural DCO of the model
+runs and the dco bench deck of the fit keep the working bank, so the fit and
+the model are those of a clean run. The bench was run in the copy with
 ``signoff sim signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, made
-for commit 56155cb. Its figures are compared below with
-the clean run at the same corner (``build/runs/loop_tt_0p70v_25c``).
+for commit 56155cb. Its figures are compared below with the clean run at the
+same corner (``build/runs/loop_tt_0p70v_25c``).
 
 .. list-table::
    :header-rows: 1

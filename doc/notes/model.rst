@@ -5,12 +5,12 @@ The behavioural loop is the whole PLL in ngspice with its DCO, divider and
 detector replaced by models, and with the loop logic of ``rtl/``
 co-simulated in Icarus through d_cosim, as in the transistor loop. Every
 parameter of the models is measured at the corner of the run, from the
-transistor blocks and through the corner's own header and netlist. The
-model bench (``benches/model.py``) makes these block measurements, writes
-them to ``model_fit.csv`` in its run folder, and runs the loop for the
-specification's lock time from cold start and its tracking bandwidth. The
-block measurements themselves are in ``benches/blockfit.py``, which the
-loop bench and the crossing runs can import.
+transistor blocks and through the corner's own header and netlist. The model
+bench (``mamspineclock/modelbench.py``) makes these block measurements,
+writes them to ``model_fit.csv`` in its run folder, and runs the loop for
+the specification's lock time from cold start and its tracking bandwidth.
+The block measurements themselves are in ``mamspineclock/blockfit.py``,
+which the loop bench and the crossing runs can import.
 
 1 Model
 -------
@@ -38,7 +38,7 @@ the following table.
      - balance point, decision delay
    * - logic
      - ``rtl/`` in Icarus through d_cosim, wrapper written by
-       ``benches/loopdeck.py``
+       ``mamspineclock/loopdeck.py``
      - none, the RTL as it stands
    * - ring noise
      - seeded frequency offset into the DCO, one value a reference cycle
@@ -98,8 +98,8 @@ FB interval carries one value whole. The rms of the drawn values is printed (``n
 --------------------
 
 The block measurements are listed below. The DCO runs use the dco bench's
-deck (``benches/dco.py``), and the others are the divider, detector and
-reference buffer checks that were run by hand before.
+deck (``mamspineclock/dcobench.py``), and the others are the divider,
+detector and reference buffer checks that were run by hand before.
 
 .. list-table::
    :header-rows: 1
@@ -906,14 +906,13 @@ against 173, and its free-running phase noise at 1 MHz read -85.93
 against -86.17 dBc/Hz. The old bench was not rerun on the present logic,
 so the share of each change in these moves was not measured.
 
-The CPU seconds of the two runs are not alike. The same kick transient
-cost 232 s against 143 s at tt and 314 s against 192 s at ff, so the new
-runs cost about 1.3 to 1.7 times the CI run's seconds for the same work.
-At the CI run's cost of each deck the bench comes to about 740 s at tt,
-against a goal of about 550 s. The rest is the 21 cold starts of 1000
-cycles (about 170 s), the jitter estimate of ``benches/noise.py`` (132 to
-207 s), which this bench does not set, and the bank at three bands (82 to
-129 s).
+The CPU seconds of the two runs are not alike. The same kick transient cost
+232 s against 143 s at tt and 314 s against 192 s at ff, so the new runs
+cost about 1.3 to 1.7 times the CI run's seconds for the same work. At the
+CI run's cost of each deck the bench comes to about 740 s at tt, against a
+goal of about 550 s. The rest is the 21 cold starts of 1000 cycles (about
+170 s), the jitter estimate of ``mamspineclock/noise.py`` (132 to 207 s),
+which this bench does not set, and the bank at three bands (82 to 129 s).
 
 10.4 Design failures
 ~~~~~~~~~~~~~~~~~~~~

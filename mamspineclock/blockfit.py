@@ -11,11 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import dco as dco_bench  # noqa: E402
-from mamspineclock import dcofit, measure, spice, waveform  # noqa: E402
+from mamspineclock import dcobench as dco_bench
+from mamspineclock import dcofit, measure, spice, waveform
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
 

@@ -4,18 +4,14 @@
 import csv
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import blockfit  # noqa: E402
-import dco as dco_bench  # noqa: E402
-from mamspineclock import dcofit, jitter, measure, rtl, spice, waveform  # noqa: E402
+from mamspineclock import blockfit
+from mamspineclock import dcobench as dco_bench
+from mamspineclock import dcofit, jitter, measure, rtl, spice, waveform
 
 # ---------------------------------------------------------------------------
 # Settings

@@ -4,7 +4,6 @@
 import math
 import shutil
 import subprocess
-import sys
 import threading
 import time
 from dataclasses import dataclass, field, replace
@@ -12,12 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import blockfit  # noqa: E402
-from mamspineclock import farend, measure, waveform  # noqa: E402
-from mamspineclock.spice import BLOCKS, ROOT, SimulationError  # noqa: E402
+from mamspineclock import blockfit, farend, measure, waveform
+from mamspineclock.spice import BLOCKS, ROOT, SimulationError
 
 RTL = ROOT / "rtl"
 MODELS = ROOT / "models"
