@@ -33,6 +33,11 @@ SETTLE_NOISE_SEED   = 2601
 LOCK_HOLD_CYCLES    = 128
 
 # transistor runs, started in lock from the model's steady limit cycle
+# The transistor DCO's frequency creeps for about three cycles after its
+# start (8.9, 2.0 and 0.5 ps a cycle at ss), which pushed the ss hold run
+# out of its limit cycle for eight cycles, so it runs two reference cycles
+# at its preset codes before the first REF edge.
+PRE_ROLL_CYCLES     = 2
 PRE_RUN_CYCLES      = 6
 HOLD_CYCLES         = 36
 STEP_CYCLES         = 24
@@ -46,16 +51,23 @@ LEAD_CYCLES         = 80
 # the hold and step runs are one deck until the step, so their offsets agree there
 BEFORE_STEP_PS      = 0.05
 
+# period added to the bands of the noise part that have no curve of their own
+OUT_OF_REACH        = 1e-9
+
 # settle criterion and limit-cycle window
 LOCK_BAND_PS        = 0.5
 TAIL_CYCLES         = 20
 WINDOW_MINIMUM      = 12
 LIMIT_CYCLE_PERIODS = 3
 
-# A correction under the phase resolution, or an excursion under a
-# hundredth of an LSB, counts as that floor, so that a loop which does not
-# correct at all gives a large finite error.
-CORRECTION_FLOOR_PS = 0.01
+# model starts scanned for the transistors' state at the step: a 0.05 ps
+# grid over +-1 ps round the model's own start, in runs that end at the step
+SCAN_SPAN_PS        = 1.0
+SCAN_STEP_PS        = 0.05
+SCAN_CHAINS         = 3
+
+# An excursion under a hundredth of an LSB counts as that floor, so that a
+# loop whose integrator does not move gives a large finite error.
 EXCURSION_FLOOR_LSB = 0.01
 
 # A slice of the hold run keeps its cycle count from the environment, so
@@ -96,8 +108,16 @@ def part_main(part):
                    "refbuf_duty": buffer["duty"]}
     elif part == "noise":
         # The ring's white frequency noise of the corner's jitter estimate,
-        # on the fit that the bench wrote beside this part's folder
+        # which runs at 6.0 GHz as in the model bench, on the block timing
+        # that the bench wrote beside this part's folder and the curves of
+        # the bands that serve 6.0 GHz. The other bands are moved out of
+        # reach, so that the estimate's band is one with a curve of its own.
         fit = blockfit.ModelFit.read_csv(corner.workdir.parent / "model_fit.csv")
+        fits, bank = model.band_curves(corner, cpu, noise.CARRIER)
+        a, b, unit = blockfit.band_tables(fits, bank["ratio"])
+        a = [value if band in fits else value + OUT_OF_REACH for band, value in enumerate(a)]
+        fit = replace(fit, a=a, b=b, unit=unit, unit_ratio=bank["ratio"],
+                      weights=list(bank["bit_weights"]))
         result = noise.budget(corner, fit, model.logic_settings(), cpu)
         figures = {"noise_ps": result.white_fm() * 1e12, "pn_free_1mhz_dbc": result.free_at(1e6)}
     else:
@@ -227,7 +247,8 @@ def transistor_setup(preset, cycles, fit=None, **extra):
                               track=True, preset_lock=True, hold_restart=True, cycles=cycles,
                               transistor=set(ALL_BLOCKS), fit=fit, lsb_hz=preset["lsb_hz"],
                               phase_error_ps=0.0, prop_step_lsb=preset["cell_lsb"],
-                              reltol=TRANSISTOR_RELTOL, xspice_trtol=XSPICE_TRTOL, **extra)
+                              reltol=TRANSISTOR_RELTOL, xspice_trtol=XSPICE_TRTOL,
+                              pre_roll=PRE_ROLL_CYCLES, **extra)
 
 
 def settling_setup(fit, band, noise_ps):
@@ -504,7 +525,7 @@ def restarted(setup, state):
     and cell move that edge, over the divider's start count and one FB
     period, as there, and its offset is the state's.
     """
-    advance = 1 + setup.fit.start_cycles / setup.n
+    advance = loopdeck.start_advance(setup)
     whole = (state["integrator"] >> loopdeck.FRACTION_BITS) - (setup.integrator >> loopdeck.FRACTION_BITS)
     codes = whole + state["cell"] * setup.prop_step_lsb
     moved = -codes * loopdeck.lsb_edge_ps(setup) * advance
@@ -570,15 +591,51 @@ def error_pct(model_value, transistor_value, floor):
 def step_agreement(model, transistor):
     """Errors of the model's step response against the transistors' (percent).
 
-    Both the correction up to the crossing and the integrator's excursion
-    are compared, and the agreement is the worse of the two.
+    The cycles from the step to the crossing, which the correction a cycle
+    sets, and the integrator's excursion are compared, and the agreement
+    is the worse of the two.
     """
     if model["step_cycle"] != transistor["step_cycle"]:
         raise BenchError("the step reached the model and the transistors in different cycles")
-    correction = error_pct(model["correction_ps"], transistor["correction_ps"], CORRECTION_FLOOR_PS)
+    crossing = error_pct(model["cycles_to_cross"], transistor["cycles_to_cross"], 1)
     excursion = error_pct(model["excursion_lsb"], transistor["excursion_lsb"], EXCURSION_FLOOR_LSB)
-    return {"correction_error_pct": correction, "excursion_error_pct": excursion,
-            "error_pct": max(correction, excursion)}
+    return {"crossing_error_pct": crossing, "excursion_error_pct": excursion,
+            "error_pct": max(crossing, excursion)}
+
+
+def scan_starts(centre, span=SCAN_SPAN_PS, step=SCAN_STEP_PS):
+    """Model starts on a grid of step over centre +- span (ps)."""
+    count = int(round(span / step))
+    return [centre + k * step for k in range(-count, count + 1)]
+
+
+def matched_start(scans, rows_transistor, balance_ps, edge=STEP_EDGE):
+    """Model start whose state before the step is the transistors'.
+
+    scans is a list of (start ps, rows) of model runs without the step. A
+    run matches when its decisions from cycle 2 to the step's cycle are
+    the transistors', so that its integrator, sigma-delta and cell there
+    are theirs. Of those, the one whose offset from balance in the step's
+    cycle lies nearest the transistors' is taken, the lower start on a tie.
+    No match raises StepError, so the agreement is not printed.
+    """
+    if len(rows_transistor) <= edge:
+        raise BenchError("the transistor run ends before the step")
+    wanted = [int(row["late"]) for row in rows_transistor[1:edge + 1]]
+    phase = phase_series(rows_transistor[edge:edge + 1])[0] - balance_ps
+    best = None
+    for begin, rows in scans:
+        if len(rows) <= edge:
+            raise BenchError("a scanned model run ends before the step")
+        if [int(row["late"]) for row in rows[1:edge + 1]] != wanted:
+            continue
+        distance = abs(phase_series(rows[edge:edge + 1])[0] - phase)
+        if best is None or (distance, begin) < best:
+            best = (distance, begin)
+    if best is None:
+        raise StepError("no model start of the %d scanned made the transistors' decisions %s "
+                        "before the step" % (len(scans), wanted))
+    return best[1], best[0]
 
 
 # ---------------------------------------------------------------------------
@@ -712,26 +769,31 @@ def main():
     model_start = replace(model_start, phase_error_ps=model_start.phase_error_ps
                           - (phase_series(rows_start)[1] - state["phase_ps"]))
 
-    # hold and step runs side by side, the model's beside them
+    # hold and step runs side by side
     jobs = {"hold": hold}
     if not SLICE:
-        jobs.update(step=stepped_setup(hold), model_hold=replace(model_start, cycles=HOLD_CYCLES),
-                    model_step=stepped_setup(model_start))
-    runs = loop_runs(corner, jobs, chains=[] if SLICE else [("step", "model_hold", "model_step")])
+        jobs["step"] = stepped_setup(hold)
+    runs = loop_runs(corner, jobs)
     rows_hold, cpu_hold = runs["hold"]
     write_cycles(corner.workdir / "loop_hold.csv", rows_hold)
     report_cpu("hold", cpu_hold, hold)
     if SLICE:
         return 0
     report_cpu("step", runs["step"][1], jobs["step"])
-    for name in ("model_hold", "model_step"):
-        report_cpu(name, runs[name][1])
     rows_step = runs["step"][0]
     write_cycles(corner.workdir / "loop_step.csv", rows_step)
-    write_cycles(corner.workdir / "loop_model_hold.csv", runs["model_hold"][0])
-    write_cycles(corner.workdir / "loop_model_step.csv", runs["model_step"][0])
     spice.report("start_gap_ps", rows_hold[1]["phase_ps"] - loopdeck.balance_ps(hold) - state["phase_ps"])
-    spice.report("start_gap_ps_model", runs["model_hold"][0][1]["phase_ps"] - state["phase_ps"])
+
+    # model starts round its own, scanned for the transistors' state at the step
+    starts = scan_starts(model_start.phase_error_ps)
+    scan_jobs = {"model_scan/%02d" % k: replace(model_start, phase_error_ps=value,
+                                                cycles=STEP_EDGE + 2)
+                 for k, value in enumerate(starts)}
+    names = sorted(scan_jobs)
+    scanned = loop_runs(corner, scan_jobs, chains=[tuple(names[k::SCAN_CHAINS])
+                                                   for k in range(SCAN_CHAINS)])
+    report_cpu("model_scan", sum(cpu for _, cpu in scanned.values()))
+    spice.report("scan_starts_model", len(starts))
 
     # transistor hold run
     held, window = hold_figures(rows_hold)
@@ -782,8 +844,20 @@ def main():
     # reference phase step, model against transistors
     spice.report("lol_events_step", sum(int(row["lol"]) for row in rows_step))
     try:
+        chosen, gap = matched_start([(scan_jobs[name].phase_error_ps, scanned[name][0])
+                                     for name in names], rows_hold, loopdeck.balance_ps(hold))
+        spice.report("start_ps_model", chosen)
+        spice.report("step_state_phase_gap_ps", gap)
+        matched = replace(model_start, phase_error_ps=chosen)
+        models = loop_runs(corner, {"model_hold": replace(matched, cycles=HOLD_CYCLES),
+                                    "model_step": stepped_setup(matched)})
+        for name in ("model_hold", "model_step"):
+            report_cpu(name, models[name][1])
+            write_cycles(corner.workdir / ("loop_%s.csv" % name), models[name][0])
+        # the chosen start again, whole, which must reach the same state
+        matched_start([(chosen, models["model_hold"][0])], rows_hold, loopdeck.balance_ps(hold))
         transistor = step_response(rows_hold, rows_step)
-        behavioural = step_response(runs["model_hold"][0], runs["model_step"][0])
+        behavioural = step_response(models["model_hold"][0], models["model_step"][0])
         for suffix, response in (("", transistor), ("_model", behavioural)):
             for name in ("step_cycle", "crossing_cycle", "cycles_to_cross", "step_ps",
                          "correction_ps", "excursion_lsb"):
@@ -792,7 +866,7 @@ def main():
     except StepError as error:
         print("# no model_step_error_pct: %s" % error)
     else:
-        spice.report("step_correction_error_pct", agreement["correction_error_pct"])
+        spice.report("step_crossing_error_pct", agreement["crossing_error_pct"])
         spice.report("step_excursion_error_pct", agreement["excursion_error_pct"])
         spice.report("model_step_error_pct", agreement["error_pct"])
 

@@ -94,6 +94,9 @@ class LoopSetup:
     # reference phase step: REF edges from ref_step_edge on come later by ref_step_ps
     ref_step_ps: float = 0.0
     ref_step_edge: int = 4
+    # reference cycles that the transistor DCO runs at its preset codes
+    # before the first REF edge
+    pre_roll: int = 0
 
     def __post_init__(self):
         unknown = set(self.transistor) - set(LOOP_BLOCKS)
@@ -114,6 +117,8 @@ class LoopSetup:
                     self.integrator = min(INTEGRATOR_TOP, max(0, round(code * (1 << FRACTION_BITS))))
         if self.logic_delay is None:
             self.logic_delay = MODEL_LOGIC_DELAY if self.model else self.bridge_delay
+        if self.pre_roll and "dco" not in self.transistor:
+            raise ValueError("only a transistor DCO runs before the first REF edge")
         if not 0 <= self.sigma < 1 << FRACTION_BITS:
             raise ValueError("sigma-delta state %d outside %d bits" % (self.sigma, FRACTION_BITS))
         if self.tone is not None and len(self.tone) != 2:
@@ -148,7 +153,7 @@ class LoopSetup:
 
     @property
     def stop_time(self):
-        return (self.cycles + 1) * REF_PERIOD
+        return (self.cycles + 1 + self.pre_roll) * REF_PERIOD
 
     def control_word(self):
         # Bit 6 is the reload strobe, never part of the reset word.
@@ -365,7 +370,7 @@ def source_starts(setup):
     s = setup
     if "dco" in s.transistor:
         first_edge = DCO_START + 0.25 / (s.n / REF_PERIOD)
-        delay = REF_PERIOD + first_edge + s.bridge_delay - 10e-12
+        delay = (1 + s.pre_roll) * REF_PERIOD + first_edge + s.bridge_delay - 10e-12
     else:
         buffer = s.fit.refbuf if "refbuf" in s.transistor else 0.0
         delay = first_fb_time(s) - s.fit.balance - buffer - REF_EDGE / 2
@@ -746,7 +751,8 @@ def transistor_control(s, half):
         "tran 1p %g 0 %g%s" % (s.stop_time, s.max_step, start),
         "let tran_end = time[length(time)-1]",
         "print tran_end",
-        "meas tran supply_current avg i(vdd) from=%g to=%g" % (2 * REF_PERIOD, s.stop_time),
+        "meas tran supply_current avg i(vdd) from=%g to=%g" % ((2 + s.pre_roll) * REF_PERIOD,
+                                                               s.stop_time),
         "let supply_ma = -supply_current * 1e3",
         "print supply_ma"] + switching_lines(s, ref_probe, half) + [
         "let k = 1",
@@ -1063,20 +1069,25 @@ def lsb_edge_ps(setup):
     return setup.lsb_hz / (setup.n / REF_PERIOD) * REF_PERIOD * 1e12
 
 
+def start_advance(setup):
+    """FB periods from the DCO's start to the second FB edge of a run."""
+    return 1 + setup.pre_roll + (setup.fit.start_cycles / setup.n if setup.fit is not None else 0.0)
+
+
 def calibrated(setup, drift, second):
     """Setup whose integrator centres the toggling cell on the target.
 
     drift and second come from the frozen run at the setup's integrator.
     The reference is shifted so that the second FB edge of the run lands
     phase_error_ps from the detector's balance. That edge follows the
-    divider's start count of DCO edges and one FB period, all at the new
-    whole code with the cell off, so its offset moves by that code change
-    over those edges.
+    divider's start count of DCO edges and the FB periods up to it, all at
+    the new whole code with the cell off, so its offset moves by that code
+    change over those edges.
     """
     code = (setup.integrator >> FRACTION_BITS) + drift / lsb_edge_ps(setup) - setup.prop_step_lsb / 2
     integrator = min(INTEGRATOR_TOP, max(0, round(code * (1 << FRACTION_BITS))))
-    advance = 1 + (setup.fit.start_cycles / setup.n if setup.fit is not None else 0.0)
-    start = second - ((integrator >> FRACTION_BITS) - (setup.integrator >> FRACTION_BITS)) * lsb_edge_ps(setup) * advance
+    whole = (integrator >> FRACTION_BITS) - (setup.integrator >> FRACTION_BITS)
+    start = second - whole * lsb_edge_ps(setup) * start_advance(setup)
     shift = (start - setup.phase_error_ps - balance_ps(setup)) * 1e-12
     return replace(setup, calibrate=False, integrator=integrator,
                    ref_shift=setup.ref_shift + shift)

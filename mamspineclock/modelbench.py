@@ -55,9 +55,6 @@ NOISE_SPAN_HZ   = (1e6, 100e6)
 
 # loop bench runs
 SETTLE_CYCLES   = 200
-STEP_CYCLES     = 60
-STEP_CYCLE      = 10
-STEP_LSB        = 4
 
 # The logic's FB and REF event times must match the interpolated
 # crossings to this.
@@ -473,13 +470,6 @@ def settling_setup(fit, n, phase_error_ps=10.0, cycles=SETTLE_CYCLES, noise=Fals
                    band=None):
     """Preset codes in tracking gear, started phase_error_ps from balance."""
     return tracking_setup(fit, n, logic_settings(), cycles, phase_error_ps, noise, seed,
-                          band=band)
-
-
-def step_setup(fit, n, cycles=STEP_CYCLES, noise=False, band=None):
-    """Started in lock, with a fine-code offset of STEP_LSB at STEP_CYCLE."""
-    writes = [(STEP_CYCLE, loopdeck.OFFSET_ADDRESS, STEP_LSB & loopdeck.OFFSET_MASK)]
-    return tracking_setup(fit, n, logic_settings(), cycles, 0.0, noise, writes=writes,
                           band=band)
 
 

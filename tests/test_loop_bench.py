@@ -302,6 +302,7 @@ def test_agreement_of_equal_loops_and_of_a_halved_cell():
     halved = loop.step_response(*step_pair(cell=0.1125, integral=0.0085))
     assert halved["cycles_to_cross"] == 12
     agreement = loop.step_agreement(halved, transistor)
+    assert agreement["crossing_error_pct"] == pytest.approx((12 - 7) / 7 * 100)
     assert agreement["excursion_error_pct"] == pytest.approx((12 - 7) / 7 * 100)
     assert agreement["error_pct"] > 20
 
@@ -311,14 +312,52 @@ def test_agreement_takes_the_worse_figure_in_both_orders():
     steep = loop.step_response(*step_pair(ki=2 * KI))
     worse_excursion = loop.step_agreement(steep, transistor)
     assert worse_excursion["excursion_error_pct"] == pytest.approx(100.0)
-    assert worse_excursion["correction_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert worse_excursion["crossing_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert worse_excursion["error_pct"] == pytest.approx(100.0)
-    shifted = dict(transistor, correction_ps=transistor["correction_ps"] * 1.5)
-    worse_correction = loop.step_agreement(shifted, transistor)
-    assert worse_correction["correction_error_pct"] == pytest.approx(50.0)
-    assert worse_correction["error_pct"] == pytest.approx(50.0)
+    later = dict(transistor, cycles_to_cross=10)
+    assert loop.step_agreement(later, transistor)["crossing_error_pct"] == pytest.approx(300 / 7)
+    assert loop.step_agreement(transistor, later)["crossing_error_pct"] == pytest.approx(30.0)
+    assert loop.step_agreement(later, transistor)["error_pct"] == pytest.approx(300 / 7)
     swapped = dict(transistor, excursion_lsb=-transistor["excursion_lsb"])
     assert loop.step_agreement(swapped, transistor)["error_pct"] == pytest.approx(200.0)
+
+
+def scan_rows(phases, decisions):
+    return rows_from(phases, decisions)
+
+
+def test_matched_start_takes_the_transistors_decisions_and_nearest_phase():
+    # transistor offsets at the detector pins, balance -2.5 ps: 0.25 ps at the step's cycle
+    transistor = scan_rows([-2.2, -2.6, -2.3, -2.25, -2.1], [1, 0, 1, 0, 1])
+    same = [0, 1, 0, 1]
+    scans = [(0.00, scan_rows([0.3, -0.1, 0.2, 0.5, 0.4], [1] + same)),
+             (0.05, scan_rows([0.3, -0.1, 0.2, 0.25, 0.4], [1] + [0, 1, 1, 1])),
+             (0.10, scan_rows([0.3, -0.1, 0.2, 0.125, 0.4], [0] + same)),
+             (0.15, scan_rows([0.3, -0.1, 0.2, 0.0, 0.4], [1] + same))]
+    chosen, gap = loop.matched_start(scans, transistor, -2.5)
+    assert chosen == 0.10 and gap == pytest.approx(0.125)
+    assert loop.matched_start(list(reversed(scans)), transistor, -2.5)[0] == 0.10
+    # equal gaps: the lower start
+    tied = [(0.30, scan_rows([0, 0, 0, 0.375, 0], [1] + same)),
+            (0.20, scan_rows([0, 0, 0, 0.125, 0], [1] + same))]
+    assert loop.matched_start(tied, transistor, -2.5)[0] == 0.20
+    # a balance read the wrong way round picks another start
+    assert loop.matched_start(scans, transistor, 2.5)[0] == 0.15
+
+
+def test_matched_start_without_a_match_or_too_short_fails():
+    transistor = scan_rows([-2.2, -2.6, -2.3, -2.4, -2.1], [1, 0, 1, 0, 1])
+    with pytest.raises(loop.StepError):
+        loop.matched_start([(0.0, scan_rows([0.0] * 5, [1, 1, 1, 1, 1]))], transistor, -2.5)
+    with pytest.raises(loop.BenchError):
+        loop.matched_start([(0.0, scan_rows([0.0] * 3, [1, 0, 1]))], transistor, -2.5)
+    with pytest.raises(loop.BenchError):
+        loop.matched_start([(0.0, scan_rows([0.0] * 5, [1, 0, 1, 0, 1]))], transistor[:3], -2.5)
+
+
+def test_scan_starts_on_a_grid_round_the_centre():
+    assert loop.scan_starts(1.0, span=0.1, step=0.05) == pytest.approx([0.9, 0.95, 1.0, 1.05, 1.1])
+    assert len(loop.scan_starts(0.0)) == 41
 
 
 def test_step_in_different_cycles_fails():
@@ -368,7 +407,9 @@ def test_restart_moves_the_reference_by_the_code_the_cell_and_the_offset():
     whole = setup.integrator >> 12
     state = {"integrator": (whole + 1) << 12 | 99, "sigma": 1234, "cell": 1, "phase_ps": 0.4}
     moved = loop.restarted(setup, state)
-    edge = loopdeck.lsb_edge_ps(setup) * (1 + setup.fit.start_cycles / 26)
+    edge = loopdeck.lsb_edge_ps(setup) * loopdeck.start_advance(setup)
+    # two cycles before the first REF edge, the start count and one FB period
+    assert loopdeck.start_advance(setup) == pytest.approx(3 + setup.fit.start_cycles / 26)
     assert moved.ref_shift == pytest.approx(1e-12 + (-(1 + 0.6) * edge - 0.4) * 1e-12)
     assert (moved.integrator, moved.sigma, moved.cell) == ((whole + 1) << 12 | 99, 1234, 1)
     assert moved.phase_error_ps == 0.4
@@ -383,6 +424,13 @@ def test_step_setup_delays_the_reference_from_the_fourth_edge():
     step = loop.stepped_setup(setup)
     assert step.cycles == loop.STEP_CYCLES
     plain, moved = loopdeck.source_starts(setup), loopdeck.source_starts(step)
+    # the transistor DCO runs two reference cycles before the first REF edge
+    unrolled = replace(setup, pre_roll=0)
+    assert plain[0] - loopdeck.source_starts(unrolled)[0] == pytest.approx(8e-9)
+    assert setup.stop_time - unrolled.stop_time == pytest.approx(8e-9)
+    with pytest.raises(ValueError):
+        loop.settling_setup(fitted(), 40, 0.3).__class__(**{**vars(loop.settling_setup(fitted(), 40, 0.3)),
+                                                           "pre_roll": 2})
     assert np.allclose(moved[:3], plain[:3])
     assert np.allclose(moved[3:len(moved)] - plain[3:len(moved)], 2e-12)
     model_setup = replace(loop.preset_state(loop.settling_setup(fitted(), 40, 0.3),
