@@ -429,8 +429,7 @@ def test_step_setup_delays_the_reference_from_the_fourth_edge():
     assert plain[0] - loopdeck.source_starts(unrolled)[0] == pytest.approx(8e-9)
     assert setup.stop_time - unrolled.stop_time == pytest.approx(8e-9)
     with pytest.raises(ValueError):
-        loop.settling_setup(fitted(), 40, 0.3).__class__(**{**vars(loop.settling_setup(fitted(), 40, 0.3)),
-                                                           "pre_roll": 2})
+        loopdeck.LoopSetup(n=26, fit=fitted(), transistor={"refbuf", "bbpd"}, pre_roll=2)
     assert np.allclose(moved[:3], plain[:3])
     assert np.allclose(moved[3:len(moved)] - plain[3:len(moved)], 2e-12)
     model_setup = replace(loop.preset_state(loop.settling_setup(fitted(), 40, 0.3),
