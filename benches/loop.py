@@ -353,6 +353,29 @@ def phase_series(rows):
     return series
 
 
+def deck_cell(drift_off, rows_on):
+    """Edge step of the cell a cycle (ps) from frozen runs with it off and on.
+
+    Both runs hold the same whole code, so the cell's step is the drift
+    with it off less the drift with it on, which makes FB earlier.
+    """
+    drift_on, _ = loopdeck.frozen_drift(rows_on)
+    cell = drift_off - drift_on
+    if not cell > 0:
+        raise BenchError("the cell held on did not make FB earlier (%.4f ps a cycle)" % cell)
+    return cell
+
+
+def with_cell(fit, band, setting, cell_ps):
+    """Fit whose cell at the band's setting moves the edge cell_ps a cycle."""
+    fitted = N * fit.unit[band] * fit.bank_units(setting) * 1e12
+    if not fitted > 0:
+        raise BenchError("the fit's cell at band %d is empty" % band)
+    unit = list(fit.unit)
+    unit[band] *= cell_ps / fitted
+    return replace(fit, unit=unit)
+
+
 def model_frozen_drift(fit, band, setting, integrator, centre=None):
     """Drift a cycle (ps) of the model held at integrator with the cell off.
 
@@ -729,20 +752,29 @@ def main():
 
     # A second frozen run at the corrected code takes out the error of the
     # model's fine LSB in the first correction, which at ss left the hold
-    # run slewing over a fifth of an LSB for 30 cycles.
+    # run slewing over a fifth of an LSB for 30 cycles. Beside it the same
+    # run with the cell held on measures the cell's edge step in the deck,
+    # which centres the cell and sets the model's (section Loop bench 3.2).
     again = loopdeck.frozen_setup(hold, cycles=PRE_RUN_CYCLES)
-    rows_again, cpu = loop_runs(corner, {"calibrate_again": again})["calibrate_again"]
+    held_on = replace(again, cell=1)
+    frozen = loop_runs(corner, {"calibrate_again": again, "calibrate_cell": held_on})
+    rows_again, cpu = frozen["calibrate_again"]
     drift, second = loopdeck.frozen_drift(rows_again)
-    hold = loopdeck.calibrated(hold, drift, second)
+    cell_ps = deck_cell(drift, frozen["calibrate_cell"][0])
+    hold = loopdeck.calibrated(replace(hold, prop_step_lsb=cell_ps / loopdeck.lsb_edge_ps(hold)),
+                               drift, second)
     report_cpu("calibrate_again", cpu, again)
+    report_cpu("calibrate_cell", frozen["calibrate_cell"][1], held_on)
     spice.report("calibration_drift_again_ps", drift)
+    spice.report("cell_edge_ps_deck", cell_ps)
     spice.report("calibrated_integrator", hold.integrator)
     spice.report("calibration_lsb", (hold.integrator - preset["integrator"]) / (1 << loopdeck.FRACTION_BITS))
 
     # The model, centred on the calibrated codes and given the deck's
     # start-up creep from the second frozen run, runs into its steady limit
     # cycle, and both loops start from a state of it.
-    same = centred(fit, band, preset["setting"], hold.integrator, target)
+    same = centred(with_cell(fit, band, preset["setting"], cell_ps), band, preset["setting"],
+                   hold.integrator, target)
     held_drift = model_frozen_drift(same, band, preset["setting"], again.integrator, hold.integrator)
     offsets = model_offsets(rows_again, held_drift, LEAD_CYCLES + 2)
     lead = replace(model.settling_setup(same, N, 0.0, LEAD_CYCLES, band=band),

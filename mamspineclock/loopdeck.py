@@ -131,11 +131,12 @@ class LoopSetup:
             elif not {"dco", "divider"} & set(self.transistor):
                 # The behavioural DCO places a time point beside each FB
                 # crossing itself, and the transistor detector and buffer
-                # set their own steps on their edges. Over 5 ps the deck
-                # stopped with a time step too small before the first edge;
-                # 0.5, 1, 2 and 5 ps gave the same phase steps to 0.001 ps
-                # in 8 cycles at tt.
-                self.max_step = 5e-12
+                # set their own steps on their edges. 0.5, 1, 2 and 5 ps
+                # gave the same phase steps to 0.001 ps in 8 cycles at tt,
+                # 20 ps stopped with a time step too small before the first
+                # edge, and 5 ps once stopped so at cycle 217 of a noisy
+                # settling run that 2 and 4 ps completed.
+                self.max_step = 2e-12
             else:
                 # Behavioural edges reach the logic through adc_bridge at
                 # time points, so a behavioural DCO or divider keeps a finer step.

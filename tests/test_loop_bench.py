@@ -446,7 +446,7 @@ def test_settling_run_keeps_the_transistor_detector_and_the_noise():
     setup = loop.settling_setup(fitted(), 40, 0.345)
     assert setup.transistor == {"refbuf", "bbpd"} and not setup.model
     assert setup.noise_ps == pytest.approx(0.345) and setup.noise_seed == loop.SETTLE_NOISE_SEED
-    assert setup.max_step == 5e-12 and setup.logic_delay == setup.bridge_delay
+    assert setup.max_step == 2e-12 and setup.logic_delay == setup.bridge_delay
     assert setup.cycles == loop.SETTLE_CYCLES and setup.phase_error_ps == loop.SETTLE_ERROR_PS
     text = loopdeck.deck_text(setup)
     assert "xbbpd" in text and "xrefbuf" in text and "dco_model" in text
@@ -542,6 +542,27 @@ def test_transistor_setup_carries_the_cell_and_lsb():
 # ---------------------------------------------------------------------------
 # Model on the transistor deck's frequency
 # ---------------------------------------------------------------------------
+
+def test_cell_from_the_frozen_runs_off_and_on():
+    off = 0.42
+    on = rows_from([-3.0 + (off - 0.34) * k for k in range(6)])
+    assert loop.deck_cell(off, on) == pytest.approx(0.34)
+    with pytest.raises(loop.BenchError):
+        loop.deck_cell(off, rows_from([-3.0 + (off + 0.1) * k for k in range(6)]))
+    broken = rows_from([-3.0 + 0.1 * k for k in range(6)])
+    broken[4]["phase_ps"] = math.nan
+    with pytest.raises(loopdeck.SimulationError):
+        loop.deck_cell(off, broken)
+
+
+def test_model_cell_scaled_to_the_deck():
+    fit = fitted()
+    cell = 26 * fit.unit[40] * fit.bank_units(6) * 1e12
+    scaled = loop.with_cell(fit, 40, 6, 0.9 * cell)
+    assert 26 * scaled.unit[40] * scaled.bank_units(6) * 1e12 == pytest.approx(0.9 * cell)
+    assert scaled.unit[41] == fit.unit[41] and scaled.b == fit.b
+    assert loop.with_cell(fit, 40, 6, 2 * cell).unit[40] == pytest.approx(2 * fit.unit[40])
+
 
 def test_model_frozen_drift_counts_fraction_and_half_cell():
     fit = fitted()
