@@ -13,6 +13,8 @@ import time
 from dataclasses import fields, replace
 from pathlib import Path
 
+import numpy as np
+
 from mamspineclock import blockfit, dcofit, farend, loopdeck, measure, noise, spice
 from mamspineclock import modelbench as model
 
@@ -407,6 +409,40 @@ def model_offsets(rows_frozen, model_drift, count):
     return tuple([0.0] + [-value * 1e-12 / loopdeck.REF_PERIOD for value in excess[:count - 1]])
 
 
+def hold_oscillator(rows, lsb_ps, start=0):
+    """Drift a cycle with the cell off and the cell's edge step (ps), in lock.
+
+    Each cycle's FB offset step is taken as e - C cell - L (fine - f0),
+    with the codes that the logic applied after that cycle's REF edge, f0
+    the first row's fine code and L the fitted fine LSB as an edge step,
+    and e and C are the least-squares fit over the rows from start on.
+    This is the transistor DCO as the loop drove it, toggling cell and
+    sigma-delta carries included.
+    """
+    error = phase_series(rows)[start:]
+    cells = [float(int(row["prop"]) > 0) for row in rows[start:]]
+    fines = [int(row["fine"]) - int(rows[start]["fine"]) for row in rows[start:]]
+    steps = [b - a + lsb_ps * fine for a, b, fine in zip(error, error[1:], fines)]
+    cells = cells[:len(steps)]
+    if len(steps) < 4 or min(cells) == max(cells):
+        raise BenchError("the hold run has too few cycles, or one cell state, to fit its DCO")
+    design = np.column_stack([np.ones(len(steps)), -np.array(cells)])
+    (drift, cell), *_ = np.linalg.lstsq(design, np.array(steps), rcond=None)
+    return float(drift), float(cell)
+
+
+def steady_offsets(offsets, steady_ps):
+    """Model offsets whose start-up creep stays and whose last value is steady_ps.
+
+    The offsets of model_offsets hold the frozen run's last excess on; the
+    hold run's own fit replaces it, so that the model's cell-off drift is
+    the transistors' in lock.
+    """
+    last = offsets[-1]
+    return tuple([offsets[0]] + [value - last - steady_ps * 1e-12 / loopdeck.REF_PERIOD
+                                 for value in offsets[1:]])
+
+
 def balance_cycle(rows, balance_ps=0.0):
     """First cycle at which the phase reaches the balance from its start side.
 
@@ -790,6 +826,7 @@ def main():
     state = steady_state(rows_lead)
     for name in ("cycle", "integrator", "sigma", "cell", "phase_ps"):
         spice.report("state_%s" % name, state[name])
+    centre = hold.integrator
     hold = restarted(hold, state)
 
     # The model's first cycle carries the deck's start-up creep, so a short
@@ -815,6 +852,20 @@ def main():
     rows_step = runs["step"][0]
     write_cycles(corner.workdir / "loop_step.csv", rows_step)
     spice.report("start_gap_ps", rows_hold[1]["phase_ps"] - loopdeck.balance_ps(hold) - state["phase_ps"])
+
+    # The model takes the DCO that the transistor loop drove in its hold
+    # run, the cell's step and the cell-off drift fitted over its cycles, so
+    # that the two loops differ in their loop alone.
+    drift_off, cell_hold = hold_oscillator(rows_hold, loopdeck.lsb_edge_ps(hold), start=1)
+    spice.report("hold_drift_cell_off_ps", drift_off)
+    spice.report("hold_cell_edge_ps", cell_hold)
+    driven = centred(with_cell(fit, band, preset["setting"], cell_hold), band, preset["setting"],
+                     centre, target)
+    fine = int(rows_hold[1]["fine"]) << loopdeck.FRACTION_BITS
+    steady = drift_off - model_frozen_drift(driven, band, preset["setting"], fine, centre)
+    spice.report("hold_centring_ps", steady)
+    model_start = replace(model_start, fit=driven,
+                          frequency_offsets=steady_offsets(model_start.frequency_offsets, steady))
 
     # model starts round its own, scanned for the transistors' state at the step
     starts = scan_starts(model_start.phase_error_ps)

@@ -555,6 +555,51 @@ def test_cell_from_the_frozen_runs_off_and_on():
         loop.deck_cell(off, broken)
 
 
+def driven_rows(drift=0.135, cell=0.34, lsb=0.36, count=36):
+    """Hold-run rows whose offset steps follow drift - cell * on - lsb * (fine - fine0)."""
+    cells = [(k * 5 + k // 3) % 2 for k in range(count)]
+    fines = [555 + ((k * 7) % 3 == 0) for k in range(count)]
+    phases = [-2.5]
+    for k in range(count - 1):
+        phases.append(phases[-1] + drift - cell * cells[k] - lsb * (fines[k] - fines[0]))
+    rows = rows_from(phases, fine=fines)
+    for row, on in zip(rows, cells):
+        row["prop"] = 6 * on
+    return rows
+
+
+def test_hold_oscillator_fits_the_driven_dco():
+    drift, cell = loop.hold_oscillator(driven_rows(), 0.36)
+    assert drift == pytest.approx(0.135) and cell == pytest.approx(0.34)
+    # from row 1, whose fine code is one below row 0's: the drift at that code
+    drift, cell = loop.hold_oscillator(driven_rows(drift=-0.2, cell=0.5), 0.36, start=1)
+    assert drift == pytest.approx(-0.2 + 0.36) and cell == pytest.approx(0.5)
+    # an LSB read twice as large leaves the carries in the fit
+    assert loop.hold_oscillator(driven_rows(), 0.72)[0] != pytest.approx(0.135, abs=0.01)
+
+
+def test_hold_oscillator_needs_both_cell_states_and_enough_cycles():
+    rows = driven_rows()
+    for row in rows:
+        row["prop"] = 0
+    with pytest.raises(loop.BenchError):
+        loop.hold_oscillator(rows, 0.36)
+    with pytest.raises(loop.BenchError):
+        loop.hold_oscillator(driven_rows(count=4), 0.36)
+    broken = driven_rows()
+    broken[7]["phase_ps"] = math.nan
+    with pytest.raises(loop.BenchError):
+        loop.hold_oscillator(broken, 0.36)
+
+
+def test_steady_offsets_keep_the_creep_and_replace_the_steady_drift():
+    offsets = (0.0, -3e-16, -1e-16, -0.5e-16, -0.5e-16)
+    steady = loop.steady_offsets(offsets, 0.02)
+    assert steady[0] == 0.0
+    assert steady[1:] == pytest.approx([value + 0.5e-16 - 0.02e-12 / 4e-9 for value in offsets[1:]])
+    assert loop.steady_offsets(offsets, 0.0)[-1] == pytest.approx(0.0)
+
+
 def test_model_cell_scaled_to_the_deck():
     fit = fitted()
     cell = 26 * fit.unit[40] * fit.bank_units(6) * 1e12
