@@ -1,5 +1,5 @@
 # ===========================================================================
-# loopdeck.py   closed-loop deck and co-simulation build
+# loopdeck.py   loop run files, logic build and read-back
 # ===========================================================================
 import math
 import shutil
@@ -11,11 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from mamspineclock import blockfit, farend, measure, waveform
+from mamspineclock import blockfit, farend, measure, spice, waveform
 from mamspineclock.spice import BLOCKS, ROOT, SimulationError
 
 RTL = ROOT / "rtl"
 MODELS = ROOT / "models"
+DECKS = ROOT / "benches" / "decks"
+WRAPPER = DECKS / "loop_top.sv"
+RUN_FILE = "loop_run.sp"
 KIT = blockfit.KIT
 
 REF_PERIOD = 4e-9
@@ -41,6 +44,9 @@ SNAP_WINDOW = 15e-12
 FAREND_WAVES = "farend.txt"
 FAREND_EDGES = "farend_edges.txt"
 LOOP_BLOCKS = ("refbuf", "dco", "divider", "bbpd", "spine")
+DECK_FILES = {frozenset(LOOP_BLOCKS): "loop_transistor.sp",
+              frozenset({"refbuf", "bbpd"}): "loop_settle.sp",
+              frozenset(): "loop_model.sp"}
 LOGIC_INPUTS = ["ref", "rst", "fb", "early", "late"]
 CODE_BUS = (["band%d" % i for i in range(5, -1, -1)]
             + ["fine%d" % i for i in range(FINE_BITS - 1, -1, -1)]
@@ -72,7 +78,6 @@ class LoopSetup:
     phase_error_ps: float = 10.0
     cycles: int = 100
     transistor: set = field(default_factory=set)
-    writes: list = field(default_factory=list)
     fit: object = None
     bank: float = 0.0
     max_step: float = None
@@ -102,6 +107,7 @@ class LoopSetup:
         unknown = set(self.transistor) - set(LOOP_BLOCKS)
         if unknown:
             raise ValueError("no such loop block: %s" % ", ".join(sorted(unknown)))
+        deck_name(self)
         if "dco" not in self.transistor and self.fit is None:
             raise ValueError("a behavioural DCO needs the fitted model")
         if self.band is None or self.integrator is None:
@@ -126,9 +132,9 @@ class LoopSetup:
         if self.max_step is None:
             if self.model:
                 self.max_step = MODEL_MAX_STEP
-            elif {"dco", "divider"} <= set(self.transistor):
+            elif "dco" in self.transistor:
                 self.max_step = 1e-12
-            elif not {"dco", "divider"} & set(self.transistor):
+            else:
                 # The behavioural DCO places a time point beside each FB
                 # crossing itself, and the transistor detector and buffer
                 # set their own steps on their edges. Over 5 ps the deck
@@ -136,10 +142,6 @@ class LoopSetup:
                 # 0.5, 1, 2 and 5 ps gave the same phase steps to 0.001 ps
                 # in 8 cycles at tt.
                 self.max_step = 5e-12
-            else:
-                # Behavioural edges reach the logic through adc_bridge at
-                # time points, so a behavioural DCO or divider keeps a finer step.
-                self.max_step = 0.5e-12
 
     @property
     def model(self):
@@ -163,108 +165,42 @@ class LoopSetup:
 
 
 # ---------------------------------------------------------------------------
-# Co-simulated wrapper
+# Co-simulated logic
 # ---------------------------------------------------------------------------
 
-def wrapper_text(setup):
-    writes = []
-    for cycle, address, data in setup.writes:
-        writes.append("            %d: begin reg_write <= 1'b1; reg_address <= 4'd%d; "
-                      "reg_data <= 16'd%d; end" % (cycle, address, data & 0xffff))
-    write_cases = "\n".join(writes)
-    return """// ===========================================================================
-// loop_top.sv   co-simulated logic with run presets
-// ===========================================================================
-`timescale 1ps/1fs
-
-module loop_top (
-    input  logic [4:0]  in_vector,
-    output logic [28:0] out_vector
-);
-
-    logic        clk, rst_n, fb, early, late;
-    logic        reg_write;
-    logic [3:0]  reg_address;
-    logic [15:0] reg_data;
-    logic [15:0] reg_read_data;
-    logic [5:0]  band;
-    logic [9:0]  fine;
-    logic [3:0]  prop;
-    logic [3:0]  p;
-    logic        restart, en_req, regen_req, lock, cal_fail;
-    logic        decision, decision_valid, track, lol_event;
-    logic [3:0]  state;
-    logic [21:0] integrator;
-
-    assign {clk, rst_n, fb, early, late} = in_vector;
-    assign out_vector = {band, fine, prop, p, restart, en_req, regen_req, lock, cal_fail};
-
-    pll_logic #(
-        .CONTROL_RESET    (8'd%(control)d),
-        .DIVIDE_RESET     (5'd%(n)d),
-        .BAND_RESET       (6'd%(band)d),
-        .INTEGRATOR_RESET (22'd%(integrator)d),
-        .CELL_RESET       (1'b%(cell)d),
-        .SIGMA_RESET      (12'd%(sigma)d)
-    ) logic_top (.*);
-
-    // Register writes by cycle
-    int cycle = 0;
-
-    always @(posedge clk) begin
-        cycle     <= cycle + 1;
-        reg_write <= 1'b0;
-        case (cycle)
-%(writes)s
-            default: ;
-        endcase
-    end
-
-    // Per-cycle log
-    real ref_time = 0.0;
-    real fb_time = 0.0;
-    int  log_file;
-
-    initial begin
-        reg_write   = 1'b0;
-        reg_address = 4'd0;
-        reg_data    = 16'd0;
-        log_file    = $fopen("loop_cycles.txt", "w");
-        $fwrite(log_file, "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator sigma state lock cal_fail lol\\n");
-    end
-
-    always @(posedge clk) ref_time = $realtime;
-    always @(posedge fb) fb_time = $realtime;
-
-    // The line is written 1 ps after the falling edge, so that it holds the
-    // decision registered on that edge.
-    always @(negedge clk) if (cycle > 0) begin
-        #1;
-        $fwrite(log_file, "%%0d %%.6f %%.4f %%.4f %%.4f %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d %%0d\\n",
-                cycle, ref_time * 1e-3, ref_time, fb_time, fb_time - ref_time, late, early, band,
-                fine, prop, integrator, logic_top.loop_filter.sigma, state, lock, cal_fail,
-                lol_event);
-        $fflush(log_file);
-    end
-
-endmodule
-""" % dict(control=setup.control_word(), n=setup.n, band=setup.band,
-           integrator=setup.integrator, cell=setup.cell, sigma=setup.sigma, writes=write_cases)
+def logic_parameters(setup):
+    """Reset values of the wrapper's parameters for the run: {name: value}."""
+    return {"CONTROL_RESET": setup.control_word(), "DIVIDE_RESET": setup.n,
+            "BAND_RESET": setup.band, "INTEGRATOR_RESET": setup.integrator,
+            "CELL_RESET": int(setup.cell), "SIGMA_RESET": setup.sigma}
 
 
 # Compiled logic and DCO by their inputs, so that runs that differ only in
-# their deck (a scan of start phases) compile once: {key: folder}
+# their parameter file (a scan of start phases) compile once: {key: folder}
 _BUILT = {}
 _BUILT_LOCK = threading.Lock()
 
 
-def build_key(setup, wrapper):
-    """What the compiled files depend on: the wrapper and each source as it stands."""
-    sources = sorted(RTL.glob("*.sv"))
+def logic_sources():
+    return [WRAPPER] + sorted(RTL.glob("*.sv"))
+
+
+def build_key(setup):
+    """What the compiled files depend on: the presets and each source as it stands."""
+    sources = logic_sources()
     if "dco" not in setup.transistor:
         sources.append(MODELS / "dco.va")
-    return (wrapper, "dco" in setup.transistor,
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise SimulationError("missing %s" % ", ".join(missing))
+    return (tuple(logic_parameters(setup).items()), "dco" in setup.transistor,
             tuple((str(path), path.stat().st_mtime_ns, path.stat().st_size) for path in sources))
+
+
+def logic_command(setup):
+    presets = ["-Ploop_top.%s=%d" % item for item in logic_parameters(setup).items()]
+    return (["iverilog", "-g2012", "-o", "loop_top", "-s", "loop_top"] + presets
+            + [str(path) for path in logic_sources()])
 
 
 def build(folder, setup):
@@ -274,10 +210,8 @@ def build(folder, setup):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    wrapper = wrapper_text(setup)
-    (folder / "loop_top.sv").write_text(wrapper)
     outputs = ["loop_top"] + ([] if "dco" in setup.transistor else ["dco.osdi"])
-    key = build_key(setup, wrapper)
+    key = build_key(setup)
     start = time.monotonic()
     with _BUILT_LOCK:
         earlier = _BUILT.get(key)
@@ -285,9 +219,7 @@ def build(folder, setup):
         for name in outputs:
             shutil.copy2(earlier / name, folder / name)
         return time.monotonic() - start
-    sources = sorted(str(path) for path in RTL.glob("*.sv"))
-    commands = [["iverilog", "-g2012", "-o", "loop_top", "-s", "loop_top", "loop_top.sv"]
-                + sources]
+    commands = [logic_command(setup)]
     if "dco" not in setup.transistor:
         commands.append(["openvaf", str(MODELS / "dco.va"), "-o", "dco.osdi"])
     for command in commands:
@@ -372,8 +304,7 @@ def source_starts(setup):
         first_edge = DCO_START + 0.25 / (s.n / REF_PERIOD)
         delay = (1 + s.pre_roll) * REF_PERIOD + first_edge + s.bridge_delay - 10e-12
     else:
-        buffer = s.fit.refbuf if "refbuf" in s.transistor else 0.0
-        delay = first_fb_time(s) - s.fit.balance - buffer - REF_EDGE / 2
+        delay = first_fb_time(s) - s.fit.balance - s.fit.refbuf - REF_EDGE / 2
     delay += s.ref_shift - s.phase_error_ps * 1e-12
     if delay <= 0:
         raise ValueError("first REF edge at %.3g s is too early" % delay)
@@ -450,47 +381,23 @@ def pwl_lines(name, node, points):
 
 
 # ---------------------------------------------------------------------------
-# Deck
+# Plain deck and run parameters
 # ---------------------------------------------------------------------------
 
-class Nets:
-    """Analog and digital views of each loop net, with bridges on demand."""
+def deck_name(setup):
+    """File name of the plain deck that holds the setup's blocks."""
+    name = DECK_FILES.get(frozenset(setup.transistor))
+    if name is None:
+        raise ValueError("no loop deck holds just %s as transistors"
+                         % ", ".join(sorted(setup.transistor)))
+    return name
 
-    def __init__(self, lines=True):
-        self.native = {}
-        self.loaded = set()
-        self.lines = []
-        self.made = set()
-        self.code_lines = lines
 
-    def produce(self, name, domain, load=False):
-        """load: a transistor block drives the net, so its bridge gets a gate load."""
-        self.native[name] = domain
-        if load:
-            self.loaded.add(name)
-
-    def want(self, name, domain):
-        native = self.native[name]
-        if native == domain:
-            return name if domain == "a" else name + "_d"
-        if (name, domain) not in self.made:
-            self.made.add((name, domain))
-            if domain == "d":
-                self.lines.append("abridge_%s [%s] [%s_d] bridge_in" % (name, name, name))
-                if name in self.loaded:
-                    self.lines += [
-                        "Nbridgep_%s %s_gate %s vdd vdd pmos_lvt nfin=1 $ logic bridge input" % (name, name, name),
-                        "Nbridgen_%s %s_gate %s 0   0   nmos_lvt nfin=1 $ matches Nbridgep" % (name, name, name),
-                        "cbridge_%s %s_gate 0 {0.15f*cscale}" % (name, name)]
-            elif self.code_lines:
-                # A bridge straight onto gates alone aborted with a time step
-                # too small, so it drives through 1 kOhm into 2 fF of line.
-                self.lines += ["abridge_%s [%s_d] [%s_source] bridge_out" % (name, name, name),
-                               "rline_%s %s_source %s 1k" % (name, name, name),
-                               "cline_%s %s 0 2f" % (name, name)]
-            else:
-                self.lines.append("abridge_%s [%s_d] [%s] bridge_out" % (name, name, name))
-        return name if domain == "a" else name + "_d"
+def deck_path(setup):
+    path = DECKS / deck_name(setup)
+    if not path.is_file():
+        raise SimulationError("missing loop deck %s" % path)
+    return path
 
 
 def header_lines(corner):
@@ -500,177 +407,76 @@ def header_lines(corner):
             ".param vdd=0.7 rscale=1 cscale=1 wire=1"]
 
 
-def block_includes(setup, corner):
-    """Upper levels always, leaf cells only for scratch runs."""
+def cell_includes(setup, corner):
+    """Leaf cells from blocks/ for scratch runs. A corner's netlist holds them."""
+    if corner is not None:
+        return []
     names = []
     if "refbuf" in setup.transistor:
         names.append("refbuf")
     if "dco" in setup.transistor:
         names += ["bias", "dco"]
     if "divider" in setup.transistor:
-        names += (["divider"] if corner is not None else ["tspc23", "divider"])
+        names.append("tspc23")
     if "bbpd" in setup.transistor:
         names.append("bbpd")
     if "spine" in setup.transistor:
         names += ["splitter", "gate", "spine_driver", "spine_line", "farend_pair", "farend_rx"]
-    leaves = {"refbuf", "bias", "dco", "tspc23", "bbpd", "splitter", "gate",
-              "spine_driver", "spine_line", "farend_pair", "farend_rx"}
-    if corner is not None:
-        names = [name for name in names if name not in leaves]
     missing = [name for name in names if not (BLOCKS / ("%s.sp" % name)).is_file()]
     if missing:
         raise SimulationError("missing blocks: %s" % ", ".join(missing))
     return [".include %s" % (BLOCKS / ("%s.sp" % name)) for name in names]
 
 
-def deck_text(setup, corner=None, vdd=0.7):
+def run_text(setup, corner=None, vdd=0.7):
+    """Text of loop_run.sp, which the plain deck includes from the run folder."""
     s = setup
-    nets = Nets(lines=not s.model)
-    half = vdd / 2
-    body = []
+    lines = ["* %s   parameters of one run of %s" % (RUN_FILE, deck_name(s))]
 
-    # Reference and reset
+    # Corner and cells
+    lines += header_lines(corner) + cell_includes(s, corner)
+    lines.append(".param bridge_delay=%g code_edge=%g logic_delay=%g"
+                 % (s.bridge_delay, s.code_edge, s.logic_delay))
+    if s.transistor:
+        lines.append(".options reltol=%g" % s.reltol)
+
+    # Stimulus
     if s.model:
         edges = reference_edges(s)
-        body += ["* reference at the detector pins, less the FB delay and the balance offset"]
-        body += reference_source(edges, vdd)
-        body += ["* frequency noise of the ring"] + noise_source(edges, noise_values(s))
+        lines.append("* reference at the detector pins, less the FB delay and the balance offset")
+        lines += reference_source(edges, vdd)
+        lines.append("* frequency noise of the ring")
+        lines += noise_source(edges, noise_values(s))
     else:
         starts = source_starts(s)
-        body += ["* reference with real edges through 50 Ohm"] + source_lines(starts, vdd)
-        body.append("rref ref_src ref_in 50")
+        lines.append("* reference with 20 ps edges, into 50 Ohm")
+        lines += source_lines(starts, vdd)
         if "dco" not in s.transistor:
-            # frequency noise of the ring, stepping as each REF edge reaches the detector
-            buffer = s.fit.refbuf if "refbuf" in s.transistor else 0.0
-            body += ["* frequency noise of the ring"]
-            body += noise_source(starts + REF_EDGE / 2 + buffer, noise_values(s))
-    body.append("vrst rst 0 pwl(0 {vdd} 10p {vdd} 15p 0 30p 0 35p {vdd})")
-    nets.produce("rst", "a")
+            lines.append("* frequency noise of the ring, stepping as each REF edge reaches the detector")
+            lines += noise_source(starts + REF_EDGE / 2 + s.fit.refbuf, noise_values(s))
 
-    # refbuf
-    if "refbuf" in s.transistor:
-        body.append("xrefbuf ref_in ref vdd 0 refbuf")
-        nets.produce("ref", "a", load=True)
-    else:
-        if not s.model:
-            body.append("cref ref_in 0 1f")
-        body.append("arefbuf [ref_in] [ref_d] bridge_in")
-        nets.produce("ref", "d")
-
-    # Codes, divide ratio and restart leave the logic as digital nets
-    for name in LOGIC_OUTPUTS:
-        nets.produce(name, "d")
-
-    # DCO
-    code_nodes = " ".join(nets.want(name, "a") for name in CODE_BUS)
-    if "dco" in s.transistor:
-        body += ["xbias vdd vbp vdd 0 bias",
-                 "xdco vbp %s out tap vdd 0 dco" % code_nodes,
-                 ".ic v(xdco.ring1)=0"]
-        body += [".ic v(xdco.%s)={%.6f*vdd}" % item for item in hold_rail_levels()]
-        if "divider" not in s.transistor:
-            body += ["Ndivp divck tap vdd vdd pmos_lvt nfin=6 $ divider clock gate, as in the dco bench",
-                     "Ndivn divck tap 0   0   nmos_lvt nfin=6 $ matches Ndivp",
-                     "cdivck divck 0 {0.15f*cscale}"]
-    else:
-        divided = " ".join(nets.want(name, "a") for name in DIVIDE_BUS + ["restart"])
-        fb_node = "fb_model" if "divider" in s.transistor else "fb"
-        edges_on = int("divider" in s.transistor or "spine" in s.transistor)
-        card = s.fit.model_card("dco_model", fb_delay="%.9e" % fb_delay(s),
-                                start_cycles="%.3f" % (s.fit.start_cycles - 0.5),
-                                t_start="%g" % DCO_START, edges=edges_on)
-        body += [card,
-                 "Ndco vbp %s out tap %s %s noise vdd 0 dco_model" % (code_nodes, divided, fb_node),
-                 "rbp vbp 0 1meg"]
-    nets.produce("tap", "a")
-    nets.produce("out", "a")
-
-    # Divider
-    if "divider" in s.transistor:
-        ratio = " ".join(nets.want("p%d" % i, "a") for i in range(3, -1, -1))
-        body.append("xdivider tap %s %s fb vdd 0 divider" % (ratio, nets.want("restart", "a")))
-        nets.produce("fb", "a", load=True)
-    elif "dco" in s.transistor:
-        body += ["adivider %s fb_d divider_model" % nets.want("tap", "d"),
-                 ".model divider_model d_fdiv div_factor=%d high_cycles=4 i_count=0 "
-                 "rise_delay=%g fall_delay=%g" % (s.n, s.bridge_delay, s.bridge_delay)]
-        nets.produce("fb", "d")
-    else:
-        nets.produce("fb", "a")
-
-    # Detector
-    if "bbpd" in s.transistor:
-        body.append("xbbpd %s %s early late vdd 0 bbpd"
-                    % (nets.want("fb", "a"), nets.want("ref", "a")))
-        nets.produce("early", "a", load=True)
-        nets.produce("late", "a", load=True)
-    else:
-        clk_delay = s.fit.decision if s.model else s.bridge_delay
-        body += ["abbpd %s %s null null late_d early_d detector_model"
-                 % (nets.want("ref", "d"), nets.want("fb", "d")),
-                 ".model detector_model d_dff clk_delay=%g set_delay=%g reset_delay=%g "
-                 "rise_delay=%g fall_delay=%g" % ((clk_delay,) + (s.bridge_delay,) * 4)]
-        nets.produce("early", "d")
-        nets.produce("late", "d")
-
-    # Spine path
-    if "spine" in s.transistor:
-        body += ["xsplitter out sp sn vdd 0 splitter",
-                 "xgate sp sn %s %s gp gn regen_en vdd 0 gate"
-                 % (nets.want("en_req", "a"), nets.want("regen_req", "a")),
-                 "xdriver gp gn np nn vdd 0 spine_driver",
-                 "xlinep np fp 0 spine_line",
-                 "xlinen nn fn 0 spine_line",
-                 "xpair fp fn regen_en vdd 0 farend_pair",
-                 "xrxp fp tapp vdd 0 farend_rx",
-                 "xrxn fn tapn vdd 0 farend_rx",
-                 "ctapp tapp 0 {4f*cscale}",
-                 "ctapn tapn 0 {4f*cscale}"]
-    elif "dco" in s.transistor:
-        body += ["Nsplp split out vdd vdd pmos_lvt nfin=4 $ splitter input, as in the dco bench",
-                 "Nspln split out 0   0   nmos_lvt nfin=4 $ matches Nsplp",
-                 "csplit split 0 {0.15f*cscale}"]
-    else:
-        body.append("cout out 0 {1f*cscale}")
-
-    # Logic
-    inputs = [nets.want(name, "d") for name in LOGIC_INPUTS]
-
-    # A behavioural divider and detector balance with FB and REF changing in
-    # the same instant, and the co-simulation then stalled at the logic's
-    # inputs. FB reaches the FB counter 50 ps later, which it does not mind.
-    if "divider" not in s.transistor and "bbpd" not in s.transistor:
-        body += ["afbcount fb_d fb_count_d fb_count_delay",
-                 ".model fb_count_delay d_buffer rise_delay=%g fall_delay=%g"
-                 % (FB_COUNT_DELAY, FB_COUNT_DELAY)]
-        inputs[LOGIC_INPUTS.index("fb")] = "fb_count_d"
-    inputs = " ".join(inputs)
-    outputs = " ".join(name + "_d" for name in LOGIC_OUTPUTS)
-    body += ["alogic [%s] [%s] logic_model" % (inputs, outputs),
-             '.model logic_model d_cosim simulation="ivlng" sim_args=["loop_top"] delay=%g'
-             % s.logic_delay]
-
-    bridges = [".model bridge_in adc_bridge in_low=%g in_high=%g rise_delay=%g fall_delay=%g"
-               % (half, half, s.bridge_delay, s.bridge_delay),
-               ".model bridge_out dac_bridge out_low=0 out_high=%g out_undef=%g "
-               "t_rise=%g t_fall=%g" % (vdd, half, s.code_edge, s.code_edge)]
-
+    # Fitted models
+    if "dco" not in s.transistor:
+        lines.append(s.fit.model_card("dco_model", fb_delay="%.9e" % fb_delay(s),
+                                      start_cycles="%.3f" % (s.fit.start_cycles - 0.5),
+                                      t_start="%g" % DCO_START, edges=0))
     if s.model:
-        control = [".control",
-                   "set num_threads=1",
-                   "set wr_singlescale",
-                   "set wr_vecnames",
-                   "option numdgt=12",
-                   "tran 10p %g 0 %g" % (s.stop_time, s.max_step),
-                   "wrdata waves.txt v(ref_in) v(fb)",
-                   "let tran_end = time[length(time)-1]",
-                   "print tran_end",
-                   ".endc"]
-    else:
-        control = transistor_control(s, half)
-    lines = (["mamspineclock closed loop"] + header_lines(corner)
-             + block_includes(s, corner)
-             + ["vdd vdd 0 {vdd}"] + body + nets.lines + bridges + control + [".end"])
+        lines.append(".model detector_model d_dff clk_delay=%g set_delay=%g reset_delay=%g "
+                     "rise_delay=%g fall_delay=%g" % ((s.fit.decision,) + (s.bridge_delay,) * 4))
+
+    # DCO start
+    if "dco" in s.transistor:
+        lines += [".ic v(xdco.%s)={%.6f*vdd}" % item for item in hold_rail_levels()]
+
+    # Control values
+    values = [("stop_time", "%g" % s.stop_time), ("max_step", "%g" % s.max_step)]
+    if s.transistor:
+        values += [("supply_from", "%g" % ((2 + s.pre_roll) * REF_PERIOD)),
+                   ("cycles", "%d" % s.cycles),
+                   ("xspice_trtol", "%g" % (s.xspice_trtol or 0))]
+    if "spine" in s.transistor:
+        values.append(("switching", "%d" % s.spine_switching))
+    lines += [".csparam %s=%s" % item for item in values]
     return "\n".join(lines) + "\n"
 
 
@@ -719,78 +525,6 @@ def hold_rail_levels(path=None):
                           - {supply, ground})
             return [(node, level)] + [(other, level) for other in tied]
     return []
-
-
-def transistor_control(s, half):
-    """Per-cycle FB offset from interpolated crossings in ngspice.
-
-    A trig-targ delay keeps its resolution late in the run, where an
-    absolute edge time printed with seven digits would be rounded to the
-    picosecond.
-    """
-    ref_probe = "ref" if "refbuf" in s.transistor else "ref_in"
-    if "divider" in s.transistor or "dco" not in s.transistor:
-        target = "v(fb) val=%g td=$&window rise=1" % half
-    else:
-        target = "v(tap) val=%g rise=$&fb_rise" % half
-    # The TSPC divider has no operating point. It starts from zero and is
-    # held in restart until the logic leaves reset.
-    start = " uic" if "divider" in s.transistor else ""
-
-    # The DCO bench and the detector swap both stopped with a time step too
-    # small at the default tolerances.
-    lines = []
-    if s.transistor:
-        lines.append(".options reltol=%g abstol=1e-10 chgtol=1e-16" % s.reltol)
-    # ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices unless
-    # xtrtol is set.
-    trtol = [] if s.xspice_trtol is None else ["set xtrtol=%g" % s.xspice_trtol]
-    return lines + [
-        ".control",
-        "set num_threads=1"] + trtol + [
-        "tran 1p %g 0 %g%s" % (s.stop_time, s.max_step, start),
-        "let tran_end = time[length(time)-1]",
-        "print tran_end",
-        "meas tran supply_current avg i(vdd) from=%g to=%g" % ((2 + s.pre_roll) * REF_PERIOD,
-                                                               s.stop_time),
-        "let supply_ma = -supply_current * 1e3",
-        "print supply_ma"] + switching_lines(s, ref_probe, half) + [
-        "let k = 1",
-        "while k <= %d" % s.cycles,
-        "  meas tran ref_edge when v(%s)=%g rise=$&k" % (ref_probe, half),
-        "  let window = ref_edge - %g" % (REF_PERIOD / 2),
-        "  let fb_rise = 1 + %d * k" % s.n,
-        "  meas tran fb_delay trig v(%s) val=%g rise=$&k targ %s" % (ref_probe, half, target),
-        "  let offset = fb_delay * 1e12",
-        '  echo "edges $&k $&ref_edge $&offset"',
-        "  let k = k + 1",
-        "end",
-        ".endc"]
-
-
-def switching_lines(s, ref_probe, half):
-    """Supply current over whole REF cycles after the gate opens, and the waves.
-
-    The window runs from the first REF edge after the true gate output
-    first rises to the last REF edge of the run. The far-end waves are read
-    back and removed by simulate.
-    """
-    if not s.spine_switching:
-        return []
-    return ["meas tran gate_open when v(gp)=%g rise=1" % half,
-            "meas tran on_start when v(%s)=%g rise=1 td=$&gate_open" % (ref_probe, half),
-            "meas tran on_stop when v(%s)=%g rise=last" % (ref_probe, half),
-            "meas tran switching_current avg i(vdd) from=$&on_start to=$&on_stop",
-            "let switching_ma = -switching_current * 1e3",
-            "print switching_ma",
-            "let switching_from_ns = on_start * 1e9",
-            "let switching_to_ns = on_stop * 1e9",
-            "print switching_from_ns",
-            "print switching_to_ns",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
-            "wrdata %s %s" % (FAREND_WAVES, " ".join(farend.VECTORS))]
 
 
 # ---------------------------------------------------------------------------
@@ -966,11 +700,13 @@ def simulate(folder, setup, corner=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    deck = deck_path(setup)
     build_seconds = build(folder, setup)
     vdd = corner.vdd if corner is not None else 0.7
-    deck = deck_text(setup, corner, vdd)
-    extra = "" if "dco" in setup.transistor else "osdi %s\n" % (folder / "dco.osdi")
-    figures, log, cpu = blockfit.run_timed(deck, "loop", folder, setup.stop_time, extra_init=extra)
+    (folder / RUN_FILE).write_text(run_text(setup, corner, vdd))
+    extra = "" if "dco" in setup.transistor else "osdi dco.osdi\n"
+    figures, log, cpu = spice.run_file_timed(deck, "loop", folder, setup.stop_time,
+                                             extra_init=extra)
     rows = read_cycles(folder / "loop_cycles.txt")
     if setup.model:
         rows, _ = model_phases(folder, rows, vdd, setup.bridge_delay)
@@ -1047,7 +783,7 @@ def frozen_setup(setup, offset_lsb=0, cycles=CALIBRATION_CYCLES):
     if not 0 <= integrator <= INTEGRATOR_TOP:
         raise ValueError("frozen code %d outside the fine bank" % (integrator >> FRACTION_BITS))
     return replace(setup, cycles=cycles, calibrate=False, frozen=True, cell=0,
-                   writes=[], integrator=integrator)
+                   integrator=integrator)
 
 
 def frozen_drift(rows, span=DRIFT_ROWS):
@@ -1112,18 +848,12 @@ def balance_ps(setup):
     """Offset at which the detector balances, as the deck measures it.
 
     The behavioural loop measures its offset from the balance point itself.
-    On a transistor DCO with the d_fdiv divider, FB passes one more bridge
-    than REF before the flip-flop, so a behavioural detector balances with
-    FB that much early. The transistor detector balances where its own
-    bench found it, which the fit carries.
+    The transistor detector balances where its own bench found it, which
+    the fit carries.
     """
-    if setup.model:
+    if setup.model or setup.fit is None:
         return 0.0
-    if "bbpd" in setup.transistor:
-        return setup.fit.balance * 1e12 if setup.fit is not None else 0.0
-    if "divider" in setup.transistor:
-        return 0.0
-    return -setup.bridge_delay * 1e12
+    return setup.fit.balance * 1e12
 
 
 def run(folder, setup, corner=None):

@@ -220,7 +220,7 @@ def cold_setup(fit, n, phase, seed):
 
 
 def tracking_setup(fit, n, settings, cycles, phase_error_ps=0.0, noise=True, seed=1,
-                   tone=None, writes=(), band=None):
+                   tone=None, band=None):
     """Preset codes in tracking gear, loss-of-lock restart held.
 
     The integrator is placed so that the cell, toggling between 0 and the
@@ -237,7 +237,7 @@ def tracking_setup(fit, n, settings, cycles, phase_error_ps=0.0, noise=True, see
                               track=True, hold_restart=True, cycles=cycles,
                               phase_error_ps=phase_error_ps,
                               noise_ps=fit.noise * 1e12 if noise else 0.0, noise_seed=seed,
-                              tone=tone, writes=list(writes))
+                              tone=tone)
 
 
 def run_loops(corner, jobs, cpu):

@@ -105,13 +105,24 @@ def write_spiceinit(folder):
 
 
 def run_deck_timed(deck, name, folder, stop_time=None, extra_init=""):
-    """Run one deck in batch mode: (figures, log text, CPU seconds).
+    """Write one deck into folder and run it: (figures, log text, CPU seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / ("%s.sp" % name)
+    path.write_text(deck)
+    return run_file_timed(path, name, folder, stop_time, extra_init)
+
+
+def run_file_timed(path, name, folder, stop_time=None, extra_init=""):
+    """Run one deck file in batch mode from folder: (figures, log text, CPU seconds).
 
     The deck's control block must echo 'tran_end = <last time>' when a
     stop time is given, because an aborted transient still exits 0. The CPU
     time is the rusage that wait4 returns for this ngspice process alone,
     so runs started from parallel threads do not count each other.
     """
+    path = Path(path)
+    deck = path.read_text()
     if ".control" in deck and ".meas" in deck.lower() and not QUIT.search(deck):
         raise SimulationError("%s: end the .control block with 'quit', because batch mode "
                               "runs the analysis a second time for .meas lines" % name)
@@ -121,11 +132,9 @@ def run_deck_timed(deck, name, folder, stop_time=None, extra_init=""):
     if extra_init:
         with open(folder / ".spiceinit", "a") as handle:
             handle.write(extra_init)
-    path = folder / ("%s.sp" % name)
-    path.write_text(deck)
     log = folder / ("%s.log" % name)
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
+        process = subprocess.Popen(["ngspice", "-b", str(path.resolve())], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)

@@ -415,7 +415,7 @@ def test_restart_moves_the_reference_by_the_code_the_cell_and_the_offset():
     assert moved.phase_error_ps == 0.4
     later = loop.restarted(setup, dict(state, phase_ps=0.9))
     assert later.ref_shift == pytest.approx(moved.ref_shift - 0.5e-12)
-    assert "SIGMA_RESET      (12'd1234)" in loopdeck.wrapper_text(moved)
+    assert loopdeck.logic_parameters(moved)["SIGMA_RESET"] == 1234
 
 
 def test_step_setup_delays_the_reference_from_the_fourth_edge():
@@ -442,15 +442,55 @@ def test_step_setup_delays_the_reference_from_the_fourth_edge():
     assert np.allclose(stepped_edges[3:32] - edges[3:32], 2e-12)
 
 
+def deck_lines(setup):
+    """Lines of the setup's plain deck, continuation lines joined."""
+    lines = []
+    for line in loopdeck.deck_path(setup).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instances(setup):
+    """First fields of the deck's device lines: {name: fields}."""
+    return {line.split()[0]: line.split() for line in deck_lines(setup)
+            if line[:1].isalpha() and not line.startswith(".")}
+
+
 def test_settling_run_keeps_the_transistor_detector_and_the_noise():
     setup = loop.settling_setup(fitted(), 40, 0.345)
     assert setup.transistor == {"refbuf", "bbpd"} and not setup.model
     assert setup.noise_ps == pytest.approx(0.345) and setup.noise_seed == loop.SETTLE_NOISE_SEED
     assert setup.max_step == 5e-12 and setup.logic_delay == setup.bridge_delay
     assert setup.cycles == loop.SETTLE_CYCLES and setup.phase_error_ps == loop.SETTLE_ERROR_PS
-    text = loopdeck.deck_text(setup)
-    assert "xbbpd" in text and "xrefbuf" in text and "dco_model" in text
-    assert "vnoise noise 0 pwl(" in text and "rref ref_src ref_in 50" in text
+    assert loopdeck.deck_name(setup) == "loop_settle.sp"
+    devices = instances(setup)
+    assert devices["xbbpd"][-1] == "bbpd" and devices["xrefbuf"][-1] == "refbuf"
+    assert devices["Ndco"][-1] == "dco_model"
+    assert devices["rref"][1:4] == ["ref_src", "ref_in", "50"]
+    text = loopdeck.run_text(setup)
+    assert "vnoise noise 0 pwl(" in text and "vref ref_src 0 pwl(" in text
+    assert ".model dco_model dco" in text and "detector_model" not in text
+
+
+def test_run_file_holds_the_stepped_reference_edges():
+    preset = loop.preset_codes(curves_part(), {band: 6 for band in range(64)}, 26 / 4e-9)
+    setup = loop.transistor_setup(preset, 8, fit=fitted())
+    step = loop.stepped_setup(replace(setup, cycles=8))
+    starts = loopdeck.source_starts(step)
+    lines = loopdeck.run_text(step).splitlines()
+    first = lines.index("vref ref_src 0 pwl(")
+    source = lines[first:lines.index("+ )", first) + 1]
+    numbers = " ".join(line.lstrip("+ ").rstrip(")") for line in source[1:]).split()
+    times = np.array([float(text[:-1]) * 1e-12 for text in numbers[0::2]])
+    rises = times[1::4]
+    assert len(rises) == len(starts) == step.cycles + 2
+    assert np.allclose(rises, starts, rtol=0, atol=2e-18)
+    plain = loopdeck.source_starts(replace(setup, cycles=step.cycles))
+    assert np.allclose(rises[loop.STEP_EDGE:] - plain[loop.STEP_EDGE:], 2e-12, rtol=0, atol=2e-18)
+    assert np.allclose(rises[:loop.STEP_EDGE], plain[:loop.STEP_EDGE], rtol=0, atol=2e-18)
 
 
 def test_balance_cycle_from_the_detector_balance():
@@ -636,12 +676,19 @@ def test_switching_power_and_its_window(tmp_path):
 def test_switching_deck_measures_after_the_gate_opens():
     preset = loop.preset_codes(curves_part(), {b: 6 for b in range(64)}, 26 / 4e-9)
     setup = loop.transistor_setup(preset, 40, fit=fitted())
-    text = "\n".join(loopdeck.transistor_control(setup, 0.35))
-    assert "meas tran gate_open when v(gp)=0.35 rise=1" in text
-    assert "from=$&on_start to=$&on_stop" in text
-    assert "wrdata farend.txt v(out) v(gp) v(fp) v(fn)" in text
-    closed = "\n".join(loopdeck.transistor_control(replace(setup, gate_allow=False), 0.35))
-    assert "gate_open" not in closed and "wrdata" not in closed
+    assert ".csparam switching=1" in loopdeck.run_text(setup)
+    closed = loopdeck.run_text(replace(setup, gate_allow=False))
+    assert ".csparam switching=0" in closed
+    assert ".csparam switching=0" in loopdeck.run_text(loopdeck.frozen_setup(setup))
+    lines = [line.strip() for line in deck_lines(setup)]
+    start = lines.index("if switching = 1")
+    block = lines[start:lines.index("end", start)]
+    assert "meas tran gate_open when v(gp)=$&threshold rise=1" in block
+    assert "meas tran switching_current avg i(vdd) from=$&on_start to=$&on_stop" in block
+    assert "wrdata %s %s" % (loopdeck.FAREND_WAVES, " ".join(farend.VECTORS)) in block
+    outside = lines[:start] + lines[start + len(block):]
+    assert not any("gate_open" in line or line.startswith("wrdata") for line in outside)
+    assert "switching" not in "".join(deck_lines(loop.settling_setup(fitted(), 40, 0.3)))
 
 
 def test_model_runs_take_turns_beside_the_step_run(monkeypatch, tmp_path):

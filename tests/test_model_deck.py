@@ -2,6 +2,7 @@
 # test_model_deck.py   behavioural loop deck, edges, noise and phases
 # ===========================================================================
 import math
+import re
 import shutil
 from dataclasses import replace
 from pathlib import Path
@@ -162,14 +163,42 @@ def test_nearest_picks_either_side():
 # ---------------------------------------------------------------------------
 
 def test_model_deck_has_no_transistor_and_probes_the_edges():
-    deck = loopdeck.deck_text(loopdeck.LoopSetup(n=23, fit=fitted(), cycles=10, noise_ps=0.59))
-    devices = [line for line in deck.splitlines() if line[:1] in "NnXx"]
+    setup = loopdeck.LoopSetup(n=23, fit=fitted(), cycles=10, noise_ps=0.59)
+    deck = loopdeck.deck_path(setup).read_text()
+    devices = [line for line in deck.splitlines() if line[:1] and line[0] in "NnXx"]
     assert [line.split()[0] for line in devices] == ["Ndco"]
     assert "wrdata waves.txt v(ref_in) v(fb)" in deck
-    assert "fb_delay=0.000000000e+00" in deck
-    assert "start_cycles=14.500" in deck
-    assert "rline" not in deck
-    assert "vnoise noise 0 pwl(" in deck
+    assert "rline" not in deck and "rref" not in deck
+    text = loopdeck.run_text(setup)
+    assert "fb_delay=0.000000000e+00" in text
+    assert "start_cycles=14.500" in text
+    assert "vnoise noise 0 pwl(" in text and "vref ref_in 0 pwl(" in text
+    assert ".options" not in text and ".include" in text
+
+
+def test_run_file_holds_what_the_deck_reads():
+    fit = fitted()
+    setups = [loopdeck.LoopSetup(n=26, fit=fit, cycles=4),
+              loopdeck.LoopSetup(n=26, fit=fit, cycles=4, transistor={"refbuf", "bbpd"}),
+              loopdeck.LoopSetup(n=26, fit=fit, cycles=4, band=37, integrator=1920000,
+                                 transistor=set(loopdeck.LOOP_BLOCKS), pre_roll=2)]
+    for setup in setups:
+        deck = loopdeck.deck_path(setup).read_text()
+        text = loopdeck.run_text(setup)
+        assert loopdeck.RUN_FILE in text.splitlines()[0]
+        assert ".include %s" % loopdeck.RUN_FILE in deck.splitlines()
+        assigned = set(re.findall(r"^\s*(?:let|meas tran) (\w+)", deck, re.M))
+        given = set(re.findall(r"^\.csparam (\w+)=", deck + text, re.M))
+        assert set(re.findall(r"\$&(\w+)", deck)) - assigned <= given
+        tested = re.findall(r"^\s*(?:if|while) (\w+) \S+ (\w+)", deck, re.M)
+        assert {name for pair in tested for name in pair if not name.isdigit()} - assigned <= given
+        parameters = set(re.findall(r"\b([a-z_]\w*)=", " ".join(
+            line for line in text.splitlines() if line.startswith(".param"))))
+        braced = set(re.findall(r"\b[a-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
+        assert braced <= parameters
+        for line in deck.splitlines():
+            if line.startswith(".include") and line.split()[1] != loopdeck.RUN_FILE:
+                assert (loopdeck.DECKS / line.split()[1]).is_file()
 
 
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ===========================================================================
-# test_rtl.py   loop logic lint and deck generator checks
+# test_rtl.py   loop logic lint, wrapper and loop deck checks
 # ===========================================================================
 import re
 import subprocess
@@ -112,7 +112,7 @@ def test_codes_and_preset_registers(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Deck generator
+# Wrapper and loop decks
 # ---------------------------------------------------------------------------
 
 def fitted():
@@ -139,21 +139,45 @@ def test_behavioural_dco_needs_the_fit():
         loopdeck.LoopSetup(n=26, transistor={"dco", "divider", "bbpd"})
 
 
-def test_wrapper_carries_presets():
+def test_logic_parameters_carry_presets():
     setup = loopdeck.LoopSetup(n=22, band=12, integrator=2240000, cell=1, sigma=3001,
-                               fit=fitted(), writes=[(10, 5, 2)])
-    text = loopdeck.wrapper_text(setup)
-    assert ".DIVIDE_RESET     (5'd22)" in text
-    assert ".SIGMA_RESET      (12'd3001)" in text and ".CELL_RESET       (1'b1)" in text
+                               fit=fitted())
+    parameters = loopdeck.logic_parameters(setup)
+    assert parameters == {"CONTROL_RESET": setup.control_word(), "DIVIDE_RESET": 22,
+                          "BAND_RESET": 12, "INTEGRATOR_RESET": 2240000, "CELL_RESET": 1,
+                          "SIGMA_RESET": 3001}
     with pytest.raises(ValueError):
         loopdeck.LoopSetup(n=22, band=12, integrator=2240000, sigma=4096, fit=fitted())
-    assert ".BAND_RESET       (6'd12)" in text
-    assert "22'd2240000" in text
-    assert "10: begin reg_write <= 1'b1; reg_address <= 4'd5; reg_data <= 16'd2;" in text
+    command = loopdeck.logic_command(setup)
+    assert "-Ploop_top.INTEGRATOR_RESET=2240000" in command
+    assert "-Ploop_top.CELL_RESET=1" in command
+    assert str(loopdeck.WRAPPER) in command
+
+
+PROBE = """
+module probe;
+    initial #1 $display("%0d %0d %0d %0d %0d %0d", loop_top.logic_top.CONTROL_RESET,
+                        loop_top.logic_top.DIVIDE_RESET, loop_top.logic_top.BAND_RESET,
+                        loop_top.logic_top.INTEGRATOR_RESET, loop_top.logic_top.CELL_RESET,
+                        loop_top.logic_top.SIGMA_RESET);
+endmodule
+"""
+
+
+def test_presets_reach_the_logic(tmp_path):
+    setup = loopdeck.LoopSetup(n=22, band=12, integrator=2240000, cell=1, sigma=3001,
+                               fit=fitted())
+    (tmp_path / "probe.sv").write_text(PROBE)
+    command = loopdeck.logic_command(setup) + ["-s", "probe", "probe.sv"]
+    subprocess.run(command, cwd=tmp_path, check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", "loop_top"], cwd=tmp_path, check=True,
+                            capture_output=True, text=True)
+    values = [int(value) for value in result.stdout.split()[:6]]
+    assert values == list(loopdeck.logic_parameters(setup).values())
 
 
 def test_wrapper_vectors_follow_the_interface():
-    text = loopdeck.wrapper_text(loopdeck.LoopSetup(n=26, fit=fitted()))
+    text = loopdeck.WRAPPER.read_text()
     assert "input  logic [4:0]  in_vector" in text
     assert "output logic [28:0] out_vector" in text
     assert "assign {clk, rst_n, fb, early, late} = in_vector;" in text
@@ -162,24 +186,79 @@ def test_wrapper_vectors_follow_the_interface():
     assert len(loopdeck.LOGIC_OUTPUTS) == 29
     assert loopdeck.CODE_BUS[6:16] == ["fine%d" % bit for bit in range(9, -1, -1)]
     assert loopdeck.CODE_BUS[-4:] == ["prop3", "prop2", "prop1", "prop0"]
+    for name in ("CONTROL_RESET", "DIVIDE_RESET", "BAND_RESET", "INTEGRATOR_RESET",
+                 "CELL_RESET", "SIGMA_RESET"):
+        assert re.search(r"parameter logic .*\b%s\b" % name, text)
+        assert re.search(r"\.%s\s+\(%s\)" % (name, name), text)
 
 
-def test_deck_sets_every_digital_delay():
-    deck = loopdeck.deck_text(loopdeck.LoopSetup(n=26, cycles=5, fit=fitted()))
-    assert re.search(r"d_cosim .*delay=1e-11", deck)
-    for model in ("adc_bridge", "dac_bridge", "d_dff", "d_buffer"):
-        line = next(line for line in deck.splitlines() if " %s " % model in line)
-        assert "1e-9" not in line and ("delay" in line or "t_rise" in line)
-    assert "clk_delay=1.8e-11" in deck
-    mixed = loopdeck.deck_text(loopdeck.LoopSetup(n=26, cycles=5, band=37, integrator=1920000,
-                                                  transistor={"dco"}))
-    assert "d_fdiv div_factor=26 high_cycles=4" in mixed
-    assert re.search(r"d_cosim .*delay=2e-12", mixed)
+def deck_lines(setup):
+    """Lines of the setup's plain deck, continuation lines joined."""
+    lines = []
+    for line in loopdeck.deck_path(setup).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+@pytest.mark.parametrize("blocks", [set(), {"refbuf", "bbpd"}, set(loopdeck.LOOP_BLOCKS)])
+def test_decks_wire_the_logic_vectors_in_order(blocks):
+    setup = loopdeck.LoopSetup(n=26, cycles=5, band=37, integrator=1920000, transistor=blocks,
+                               fit=fitted())
+    line = next(line for line in deck_lines(setup) if line.startswith("alogic"))
+    inputs, outputs = [group.split() for group in re.findall(r"\[([^]]*)\]", line)]
+    expected = [name + "_d" for name in loopdeck.LOGIC_INPUTS]
+    if setup.model:
+        expected[loopdeck.LOGIC_INPUTS.index("fb")] = "fb_count_d"
+    assert inputs == expected
+    assert outputs == [name + "_d" for name in loopdeck.LOGIC_OUTPUTS]
+    dco = next(line.split() for line in deck_lines(setup) if line[:4].lower() in ("ndco", "xdco"))
+    assert dco[2:22] == loopdeck.CODE_BUS
+
+
+def test_decks_set_every_digital_delay():
+    model = loopdeck.LoopSetup(n=26, cycles=5, fit=fitted())
+    transistor = loopdeck.LoopSetup(n=26, cycles=5, band=37, integrator=1920000,
+                                    transistor=set(loopdeck.LOOP_BLOCKS))
+    for setup in (model, transistor):
+        lines = deck_lines(setup)
+        for kind in ("adc_bridge", "dac_bridge", "d_cosim"):
+            line = next(line for line in lines if line.startswith(".model") and " %s " % kind in line)
+            assert "1e-9" not in line and ("delay" in line or "t_rise" in line)
+        assert any(re.search(r"d_cosim .*delay=\{logic_delay\}", line) for line in lines)
+    assert any(" d_buffer " in line and "rise_delay=50p" in line for line in deck_lines(model))
+    text = loopdeck.run_text(model)
+    assert ".param bridge_delay=2e-12 code_edge=1e-11 logic_delay=1e-11" in text
+    detector = next(line for line in text.splitlines() if " d_dff " in line)
+    assert "clk_delay=1.8e-11" in detector and "rise_delay=2e-12" in detector
+    assert "logic_delay=2e-12" in loopdeck.run_text(transistor)
 
 
 def test_unknown_block_rejected():
     with pytest.raises(ValueError):
         loopdeck.LoopSetup(transistor={"pump"}, fit=fitted())
+
+
+@pytest.mark.parametrize("blocks", [{"dco"}, {"refbuf", "dco", "divider", "bbpd"}, {"bbpd"}])
+def test_block_set_without_a_deck_refused(blocks):
+    with pytest.raises(ValueError, match=", ".join(sorted(blocks))):
+        loopdeck.LoopSetup(n=26, band=37, integrator=1920000, transistor=blocks, fit=fitted())
+    setup = loopdeck.LoopSetup(n=26, fit=fitted())
+    setup.transistor = set(blocks)
+    with pytest.raises(ValueError, match=", ".join(sorted(blocks))):
+        loopdeck.deck_name(setup)
+
+
+def test_missing_plain_deck_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(loopdeck, "DECKS", tmp_path / "decks")
+    setup = loopdeck.LoopSetup(n=26, cycles=5, fit=fitted())
+    with pytest.raises(SimulationError, match="loop_model.sp"):
+        loopdeck.deck_path(setup)
+    with pytest.raises(SimulationError):
+        loopdeck.simulate(tmp_path / "run", setup)
+    assert not (tmp_path / "run" / "loop_top").exists()
 
 
 def test_garbled_cycle_log_fails(tmp_path):
@@ -244,9 +323,9 @@ def transistor_setup(**changes):
 
 
 def test_frozen_setup_holds_the_loop():
-    frozen = loopdeck.frozen_setup(transistor_setup(writes=[(10, 5, 2)]), 2)
+    frozen = loopdeck.frozen_setup(transistor_setup(), 2)
     assert frozen.frozen and frozen.control_word() & 1 == 0
-    assert frozen.cycles == loopdeck.CALIBRATION_CYCLES and frozen.writes == []
+    assert frozen.cycles == loopdeck.CALIBRATION_CYCLES
     assert frozen.integrator == 272 * 4096 + 2048 and frozen.cell == 0
     with pytest.raises(ValueError):
         loopdeck.frozen_setup(transistor_setup(integrator=1022 * 4096), 2)
@@ -323,9 +402,10 @@ def test_hold_rail_levels_from_the_netlist(tmp_path):
 
 
 def test_transistor_deck_starts_the_hold_rail_at_its_level():
-    deck = loopdeck.deck_text(transistor_setup(cycles=3))
-    lines = [line for line in deck.splitlines() if line.startswith(".ic v(xdco.")]
-    assert ".ic v(xdco.ring1)=0" in lines
+    setup = transistor_setup(cycles=3)
+    assert ".ic v(xdco.ring1)=0" in deck_lines(setup)
+    lines = [line for line in loopdeck.run_text(setup).splitlines()
+             if line.startswith(".ic v(xdco.")]
     assert any(line.startswith(".ic v(xdco.vhold)={0.35") for line in lines)
 
 

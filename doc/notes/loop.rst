@@ -24,14 +24,71 @@ moment reset is asserted.
 2 Co-simulation
 ---------------
 
-``mamspineclock/loopdeck.py`` writes the deck and a wrapper,
-``loop_top.sv``, into the run folder. The wrapper has one input vector {clk,
+The loop runs on three plain ngspice decks in ``benches/decks``, one for
+each set of transistor blocks. A setup with any other set is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - transistor blocks
+     - used by
+   * - ``loop_transistor.sp``
+     - reference buffer, bias, DCO, divider, detector, spine
+     - hold and step runs, frozen calibrate runs
+   * - ``loop_settle.sp``
+     - reference buffer, detector
+     - settling run, DCO and divider behavioural
+   * - ``loop_model.sp``
+     - none
+     - behavioural loop of the loop and model benches
+
+Each deck holds its circuit, bridges, XSPICE models and control block, and
+includes ``loop_run.sp`` from the working directory, where ngspice looks
+first. ``mamspineclock/loopdeck.py`` writes that file into the run folder
+with what varies by run: the corner header and cells, reltol, the reference
+and noise sources, the fitted DCO and detector cards, the hold-rail start
+levels and the values below. A run is repeated by hand with ``ngspice -b
+benches/decks/loop_transistor.sp`` (as an absolute path) in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - kind
+     - meaning
+   * - ``bridge_delay``, ``code_edge``
+     - ``.param``
+     - bridge delay (2 ps) and code edge (10 ps)
+   * - ``logic_delay``
+     - ``.param``
+     - d_cosim delay, 10 ps in the behavioural loop and 2 ps otherwise
+   * - ``stop_time``, ``max_step``
+     - ``.csparam``
+     - end of the transient and its largest step
+   * - ``supply_from``
+     - ``.csparam``
+     - start of the supply-current average, two REF cycles after the
+       pre-roll
+   * - ``cycles``
+     - ``.csparam``
+     - REF edges whose FB offset is measured
+   * - ``xspice_trtol``
+     - ``.csparam``
+     - trtol of the XSPICE devices, 0 for ngspice's default
+   * - ``switching``
+     - ``.csparam``
+     - 1 when the spine switches (lock preset, gate allowed, loop running)
+
+The wrapper ``benches/decks/loop_top.sv`` has one input vector {clk,
 rst_n, fb, early, late} and one output vector of 28 bits {band, fine,
-prop[3:0], p, restart, en_req, regen_req, lock, cal_fail}. It carries the
-run's presets as parameter values of ``pll_logic`` and its register writes
-as a table by cycle. The build is ``iverilog -g2012 -o loop_top -s loop_top
-loop_top.sv rtl/*.sv``, plus ``openvaf models/dco.va -o dco.osdi`` when the
-DCO is behavioural. Vectors map MSB first, so the node list ``[a b c]`` is
+prop[3:0], p, restart, en_req, regen_req, lock, cal_fail}. The run's
+presets are its parameters, which pass to ``pll_logic``. The build is
+``iverilog -g2012 -o loop_top -s loop_top -Ploop_top.CONTROL_RESET=...
+benches/decks/loop_top.sv rtl/*.sv`` with one ``-P`` for each of
+CONTROL_RESET, DIVIDE_RESET, BAND_RESET, INTEGRATOR_RESET, CELL_RESET and
+SIGMA_RESET, plus ``openvaf models/dco.va -o dco.osdi`` when the DCO is
+behavioural. Vectors map MSB first, so the node list ``[a b c]`` is
 ``vector[2:0]``.
 
 The connections of the transistor deck are listed below.

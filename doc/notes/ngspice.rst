@@ -98,3 +98,15 @@ it a point, so a cluster of PWL corners and digital events costs 10 to 15
 points. The behavioural loop takes about 85 points a reference cycle.
 A maximum step of 1 ns instead of 200 ps cut the CPU time of a cold start
 by 19 %, with the same trajectory.
+
+12 Parameter values in the last bit
+-----------------------------------
+
+numparam writes every brace expression back into the line with 15
+digits, and ngspice then reads that text with its own number reader. A
+value given as ``{vdd/2}`` therefore differs in its last bit from the same
+value written as ``0.35``. When the loop decks moved their bridge levels
+and delays into parameters, the hold run's cycle log, FB offsets and supply
+figures stayed identical, but its far-end edges moved by up to 7e-20 s.
+The same deck with the values written out gave identical edges. Two decks
+that are compared bit for bit must write such values the same way.

@@ -198,8 +198,8 @@ nanosecond.
 | blocks/ | one SPICE subcircuit a block |
 | rtl/ | loop logic, one module a file |
 | models/ | behavioural DCO in Verilog-A |
-| benches/ | bench entry points (dco, spine, gate, model, logic, flow, loop), run by signoff as modules, and the logic bench's harness and reset testbench |
-| mamspineclock/ | measurement library, DCO fit, ngspice runner, block fits, closed-loop deck writer, jitter estimate, and the dco, spine and model benches |
+| benches/ | bench entry points (dco, spine, gate, model, logic, flow, loop), run by signoff as modules, the logic bench's harness and reset testbench, and in benches/decks the closed-loop ngspice decks and their co-simulation wrapper |
+| mamspineclock/ | measurement library, DCO fit, ngspice runner, block fits, closed-loop run files and logic build, jitter estimate, and the dco, spine and model benches |
 | sizing/ | gm/ID and inverter delay tables of the kit, and their generator |
 | flow/ | OpenROAD flow settings and constraints of the loop logic on the asap7 platform, and the logic power that the flow bench records |
 | tools/ | generators of the band table and the model case files, the crossing and wire-load tables, the datasheet's performance table, the plots |
