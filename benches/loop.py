@@ -864,6 +864,12 @@ def main():
     fine = int(rows_hold[1]["fine"]) << loopdeck.FRACTION_BITS
     steady = drift_off - model_frozen_drift(driven, band, preset["setting"], fine, centre)
     spice.report("hold_centring_ps", steady)
+    # exact codes of the comparison, for scratch runs on the run folder
+    (corner.workdir / "loop_state.json").write_text(json.dumps(
+        {"band": band, "setting": preset["setting"], "centre": centre,
+         "again": again.integrator, "cell_ps": cell_ps, "state": {
+             key: (float(value) if key.endswith("_ps") else int(value))
+             for key, value in state.items()}}, indent=1) + "\n")
     model_start = replace(model_start, fit=driven,
                           frequency_offsets=steady_offsets(model_start.frequency_offsets, steady))
 
