@@ -705,13 +705,11 @@ def simulate(folder, setup, corner=None):
     build_seconds = build(folder, setup)
     vdd = corner.vdd if corner is not None else 0.7
     (folder / RUN_FILE).write_text(run_text(setup, corner, vdd))
-    # The behavioural DCO's library is named by its absolute path: with
-    # "osdi dco.osdi" the model runs of the loop bench found no model dco,
-    # with no error from the osdi command, while the same folder run by hand
-    # loaded it.
-    extra = "" if "dco" in setup.transistor else "osdi %s\n" % (folder / "dco.osdi").resolve()
-    figures, log, cpu = spice.run_file_timed(deck, "loop", folder, setup.stop_time,
-                                             extra_init=extra)
+    # The decks with the behavioural DCO load dco.osdi from the run folder
+    # with pre_osdi. Loaded through .spiceinit, the model runs of the loop
+    # bench found no model dco, with no error from the osdi command, while
+    # the same folder run by hand loaded it.
+    figures, log, cpu = spice.run_file_timed(deck, "loop", folder, setup.stop_time)
     rows = read_cycles(folder / "loop_cycles.txt")
     if setup.model:
         rows, _ = model_phases(folder, rows, vdd, setup.bridge_delay)

@@ -95,6 +95,8 @@ abridge_rst      [rst]        [rst_d]    bridge_in
 * Transient and waves
 * ---------------------------------------------------------------------------
 .control
+* the behavioural DCO, compiled into the run folder
+pre_osdi dco.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

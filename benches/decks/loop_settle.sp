@@ -171,6 +171,8 @@ cbridge_late    late_gate   0      {0.15f*cscale}               $ matches cbridg
 * run where an absolute edge time printed with seven digits would be
 * rounded to the picosecond.
 .control
+* the behavioural DCO, compiled into the run folder
+pre_osdi dco.osdi
 set num_threads=1
 if xspice_trtol > 0
   set xtrtol=$&xspice_trtol
