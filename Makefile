@@ -138,5 +138,6 @@ MODES_OUT    := build/spine_modes
 MODES_COMMIT ?= $$(git rev-parse --short HEAD)
 
 spine-modes:
+	mkdir -p $(FIGURES)
 	$(PYTHON) tools/spine_modes.py --run $(MODES_RUN) --commit $(MODES_COMMIT) --out $(MODES_OUT) \
 	    --figure $(FIGURES)/spine_modes.png

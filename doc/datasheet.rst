@@ -412,7 +412,7 @@ below.
        every block at its bias points, closed around the linearised loop
    * - model against transistors
      - the agreement of the fitted model with the transistor loop on the
-       correction after a 4-LSB fine-code step
+       response to a 2 ps reference phase step
    * - RTL
      - the logic bench and the reset test of the loop logic
    * - OpenROAD
@@ -421,15 +421,29 @@ below.
 The random jitter is an estimate in every row and figure where it appears.
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the jitter of a noiseless run is never given as random
-jitter (design notes Random-jitter estimate). The deterministic jitter of
-the limit cycle (``dj_limit_cycle``) is the peak-to-peak FB offset of the
-loop bench's 40-cycle transistor hold run in tracking gear, taken from its
-settle cycle to its end over at least three periods of the limit cycle
-(design notes Loop bench, section 3.4). Lock (``lock_typical`` and
-``lock_corners``) is judged in the specification's two-run form, by the
-logic's own lock output in a settling run of the behavioural loop fitted at
-the corner, together with the count and the sign of the correction in the
-transistor hold run (design notes Loop bench, section 3.3).
+jitter (design notes Random-jitter estimate). The estimate (``rj_rms_ps``)
+carries the ring, its output stage, the reference buffer and the detector.
+It leaves out the supply, which is ideal in every run, the reference's own
+phase noise and the divider, so it is a lower bound for the PLL. The kit's
+ngspice model cards leave their noise section empty, so its flicker noise
+is the BSIM-CMG model's default (EF 1.0, EM 4.1e7 V/m, NOIA 6.25e39, NOIB
+3.125e24, NOIC 8.75e7), not a fitted figure of the process.
+
+The deterministic jitter of the limit cycle (``dj_limit_cycle``) is the
+peak-to-peak FB offset of the loop bench's 36-cycle transistor hold run in
+tracking gear, started in the fitted model's own limit-cycle state and
+taken from its settle cycle to its end over at least three periods of the
+limit cycle (design notes Loop bench, section 3.4). Lock (``lock_typical``
+and ``lock_corners``) is judged in the specification's two-run form, by
+the logic's own lock output in a settling run whose reference buffer and
+detector are the corner's transistors and whose DCO and divider are the
+models fitted at the corner, with the corner's own ring noise, together
+with the count and the sign of the correction in the transistor hold run
+(design notes Loop bench, section 3.3). The model agreement
+(``model_agreement``) compares the fitted model with the transistor loop
+on the response to a 2 ps reference phase step at cycle 4: the cycles
+until the phase crosses balance again and the integrator's excursion
+(design notes Loop bench, section 4).
 
 .. include:: datasheet_performance.rst
 
@@ -464,7 +478,7 @@ The tuning curves of the 64 bands are shown below.
    DCO tuning curves of the 64 bands against the fine code, transistor DCO
    at tt_0p70v_25c, proportional bank off. The grey band is 5.0 to 6.5 GHz.
    Drawn by tools/plots.py from the dco bench at tt in the whole CI run of
-   commit f9f8e13.
+   commit 30939ad.
 
 The lock transient is shown below.
 
@@ -473,10 +487,11 @@ The lock transient is shown below.
 
    FB offset from REF at N = 26 and tt_0p70v_25c. The upper panel is the
    transistor hold run with lock preset and the spine switching, and the
-   lower panel the settling run on the fitted model DCO and divider with
-   ring noise on, with the cycle at which the logic asserts lock. Drawn by
+   lower panel the settling run on the transistor reference buffer and
+   detector with the fitted DCO and divider and ring noise on, with the
+   cycle at which the logic asserts lock. Drawn by
    tools/plots.py from the loop bench at tt in the whole CI run of commit
-   f9f8e13.
+   30939ad.
 
 The phase noise by source is shown below.
 
@@ -486,7 +501,7 @@ The phase noise by source is shown below.
    Phase noise by source at 6.0 GHz (N = 24) at ss_0p665v_125c, free-running
    (upper) and in closed loop (lower), an estimate from the ring's impulse
    sensitivity and ``.noise`` of each block. Drawn by tools/plots.py from
-   the model bench at ss in the whole CI run of commit f9f8e13.
+   the model bench at ss in the whole CI run of commit 30939ad.
 
 The jitter amplification of both spine modes against the clock is shown
 below.
@@ -497,7 +512,7 @@ below.
    Peak jitter amplification of eight sinusoidal tones against the clock,
    far-end pair on and off, at the three corners (transistors). Drawn by
    tools/spine_modes.py from the spine bench of the whole CI run of commit
-   f9f8e13 and the nominal decks of both modes that it runs
+   30939ad and the nominal decks of both modes that it runs
    (``make spine-modes``).
 
 8 Spine modes
@@ -509,7 +524,7 @@ is off and the spine is the plain tapered chain. The bit is set after
 reset (CONTROL_RESET), so the spine starts in the regenerating mode. The spine bench measures the jitter amplification of
 both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
 prints the largest gain of each run. The figures below come from the spine
-bench of the whole CI run of commit f9f8e13, read from the command logs in
+bench of the whole CI run of commit 30939ad, read from the command logs in
 its run folders build/signoff/mamspineclock/spec/spine/CORNER.
 
 The jitter amplification of both modes is given below (ps/ps).
@@ -581,7 +596,7 @@ swing and power from nominal decks without mismatch are given in the
 design notes Spine, section 12.
 
 The two modes compare as follows in those nominal decks (``make
-spine-modes`` on the whole CI run of commit f9f8e13). The far-end pair
+spine-modes`` on the whole CI run of commit 30939ad). The far-end pair
 holds the far-end swing up where the line is slowest, by 23 to 37 mV at
 ss_0p665v_125c, and changes it by 1 mV or less at ff_0p735v_m40c. It costs
 0.011 to 0.032 mW of spine supply power, 1.6 to 3.7 %. The receivers' duty
@@ -603,7 +618,7 @@ over one DCO period (96 events), with each request driven through 1 kOhm
 with a 20 ps edge, and it measures every high and low pulse at both
 receivers from interpolated crossings. A pulse under 25 % of the period
 or a lost edge counts as 0 %. The figures of the whole CI run of commit
-f9f8e13 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+30939ad (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
 below.
 
 .. list-table::
@@ -651,11 +666,11 @@ Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
 250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
 flow/logic_power.txt, and the loop bench adds it to the power of the
 analog blocks. The figures of the flow bench in the whole CI run of commit
-f9f8e13 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+30939ad (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
 given below. The power record (1.113 mW, Layout flow of the loop logic,
 section 3) was written before the tracking integral's run-length boost was
-added, and the run's own power of 1.116 mW lies within the bench's 10 %
-of it. The run took 614 s of wall time and 998 CPU s.
+added, and the run's own power of 1.094 mW lies within the bench's 10 %
+of it. The run took 498 s of wall time and 802 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -663,17 +678,17 @@ of it. The run took 614 s of wall time and 998 CPU s.
    * - figure
      - value
    * - cells
-     - 4441
+     - 4468
    * - area
-     - 509 um2
+     - 510 um2
    * - routing violations
      - 0
    * - worst setup and hold slack, slow corner
-     - 0.140 ns, 0.042 ns
+     - 0.127 ns, 0.047 ns
    * - worst setup and hold slack, fast corner
-     - 0.648 ns, 0.025 ns
+     - 0.517 ns, 0.025 ns
    * - power at 250 MHz, typical corner
-     - 1.116 mW
+     - 1.094 mW
 
 10 Verification
 ===============
@@ -696,8 +711,8 @@ CORNER``.
 10.2 Benches
 ------------
 
-The benches are Python scripts that write plain ngspice decks, or run the
-logic's own tools, and print their figures as ``name = number``. They are
+The benches are Python scripts that run ngspice decks (the loop's are
+plain files in benches/decks), or run the logic's own tools, and print their figures as ``name = number``. They are
 listed below.
 
 .. list-table::
@@ -735,8 +750,9 @@ listed below.
      - tt, ss, ff
      - ``lock_time_us``, ``track_bw_mhz``, ``rj_rms_ps``
    * - loop
-     - settling run of the loop fitted at the corner with ring noise,
-       transistor hold and step runs of the whole loop with the spine
+     - settling run on the transistor reference buffer and detector with
+       the fitted DCO and divider and the corner's ring noise, transistor
+       hold and phase-step runs of the whole loop with the spine
        switching, and the same step on the model
      - tt, ss, ff
      - ``locked``, ``dj_pp_ps``, ``model_step_error_pct``, ``power_mw``
@@ -795,7 +811,7 @@ the design. The faults and the rows that catch them are given below.
        Gray counter is timed at 3.077 ps
      - ``flow_setup_slow`` (flow bench)
 
-In the whole CI run of commit f9f8e13 every fault was caught, in 976 s of
+In the whole CI run of commit 30939ad every fault was caught, in 904 s of
 wall time after the benches. The DCO fault gave a lock time of 4.004 us,
 the length of the cold-start run, at every corner (the model sums the
 bank's measured bit weights, so the fault's dead upper bits are modelled

@@ -398,20 +398,26 @@ severity, what has been done and the test or run that covers it.
        takes the slow corner's ring noise at every corner.
      - high
      - The settling run keeps the transistor reference buffer and detector
-       with each corner's own noise. Not built yet.
-     - loop.locked with the noise it used (to come, listed as
-       settling_run_detector).
+       with each corner's own noise (0.344, 0.522 and 0.243 ps a cycle in
+       the whole run of commit 30939ad).
+     - loop.locked with the noise it used, printed as noise_ps_settle
+       (exists).
    * - M7
      - The 2-LSB frequency step is a slew that the model and transistors
        follow with the same codes in every cycle, so a wrong detector delay
        or latency changes no figure.
      - high
-     - A reference phase step of about 2 ps, compared on the cycle where
-       the phase crosses balance again and on the integrator's excursion.
-       Not built yet.
-     - loop.model_step_error_pct from a phase step and a scratch run with
-       the model's detector delay doubled (to come, listed as
-       model_phase_step).
+     - A reference phase step of 2 ps at cycle 4, compared on the cycles
+       until the phase crosses balance again and on the integrator's
+       excursion, with the model on the DCO that the hold run drove. In the
+       whole run of commit 30939ad both loops cross in the same cycle at
+       every corner, and the agreement is 16.7, 25 and 0 % at tt, ss and ff.
+     - loop.model_step_error_pct from the phase step (exists; ss listed as
+       model_agreement). The scratch run with the model's detector delay
+       doubled does not fail it, because the logic reads the decision 2 ns
+       later, and a model with its cell doubled fails it at tt and ff
+       (listed as model_detector_delay, design notes Loop bench, section
+       4.1).
    * - M8
      - The random-jitter estimate leaves out the supply, the reference and
        the divider, and its figure of merit lies within 1.3 dB of the
@@ -419,7 +425,10 @@ severity, what has been done and the test or run that covers it.
      - medium
      - Every source left out named beside rj_rms_ps, the supply, reference
        and divider added, and a transient cross-check of the ring's noise.
-       Not built yet.
+       The README and the datasheet now name the supply, the reference's
+       own phase noise and the divider beside rj_rms_ps and say that the
+       kit's model cards carry no flicker parameters, so the BSIM-CMG
+       defaults apply; the sources are not added yet.
      - the model bench's budget table (to come, listed as
        jitter_budget_divider and jitter_sources_left_out).
    * - M9
@@ -458,29 +467,37 @@ severity, what has been done and the test or run that covers it.
        three different runs and scratch folders.
      - medium
      - Every figure from the last whole run, named by its commit. The
-       README, datasheet, performance table, plots, spine modes and
-       wire-load study now come from one whole run and no document names a
-       scratch folder, but the design notes keep earlier runs' figures.
+       README, datasheet, performance table, plots, spine modes and the
+       loop bench's notes now come from the whole run of commit 30939ad,
+       but the wire-load study is of commit 9a3a5e8 and the other benches'
+       notes keep earlier runs' figures.
      - the datasheet's tables naming one commit (to come, listed as
        records_one_run).
    * - M14
      - The whole run takes 105 minutes, and its loop runs say little.
      - high
-     - The loop bench of architecture section 9.4. Not built yet.
-     - the README's wall time with each run's CPU (to come, listed as
+     - The loop bench of architecture section 9.4: 78 transistor cycles a
+       corner against 104. The whole run of commit 30939ad took 47 minutes
+       with the deck at 4.7 to 5.5 CPU s a simulated ns, the loop bench 30
+       to 32 minutes a corner.
+     - the README's wall time with the deck speed and each run's CPU
+       (exists; the slower machine's 60 minutes is not shown, listed as
        ci_run_time).
    * - M15
      - An 8 ps phase step cannot be worked off in a 24-cycle run.
      - high
      - A 2 ps step at cycle 4, which crosses balance 6 to 16 cycles later.
-     - the phase-step run (to come with M7).
+     - the phase-step run, printing the crossing cycle and the excursion
+       of both loops (exists; 11 to 14 cycles from the step in the whole run
+       of commit 30939ad).
    * - M16
      - A 24-cycle hold run cannot show three limit-cycle periods.
      - high
      - A hold run of about 36 cycles from the model's steady limit-cycle
        state.
-     - loop.dj_pp_ps with its period and number of periods (to come with
-       M4 and M14).
+     - loop.dj_pp_ps with its period and number of periods: 1.28, 1.31 and
+       0.83 ps over 4, 6 and 6 periods in the whole run of commit 30939ad
+       (exists).
    * - M17
      - A band move triggered a band from the rail lands in the other trigger
        zone and moves straight back, because the fine range is only 2.0 to

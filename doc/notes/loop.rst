@@ -5,9 +5,10 @@ The closed loop is simulated at N = 26 (6.5 GHz) with every analog block as
 transistors and the loop logic of ``rtl/`` co-simulated in Icarus through
 d_cosim. The reference buffer, bias cell, DCO, TSPC divider, sense-amplifier
 detector and the spine with its far-end pair and receivers are the corner's
-netlists. Lock itself is judged on the behavioural loop fitted at the same
-corner, because a transistor run long enough for the logic's lock window
-costs hours of CPU (section 3). The loop bench (``benches/loop.py``, signoff
+netlists. Lock itself is judged in a settling run whose reference buffer
+and detector are transistors and whose DCO and divider are the models
+fitted at the same corner, because a transistor run long enough for the
+logic's lock window costs hours of CPU (section 3). The loop bench (``benches/loop.py``, signoff
 bench ``loop``) makes every run of one corner and prints its figures.
 
 1 Loop logic
@@ -88,7 +89,8 @@ presets are its parameters, which pass to ``pll_logic``. The build is
 benches/decks/loop_top.sv rtl/*.sv`` with one ``-P`` for each of
 CONTROL_RESET, DIVIDE_RESET, BAND_RESET, INTEGRATOR_RESET, CELL_RESET and
 SIGMA_RESET, plus ``openvaf models/dco.va -o dco.osdi`` when the DCO is
-behavioural. Vectors map MSB first, so the node list ``[a b c]`` is
+behavioural, which the settle and model decks load from the run folder
+with ``pre_osdi dco.osdi``. Vectors map MSB first, so the node list ``[a b c]`` is
 ``vector[2:0]``.
 
 The connections of the transistor deck are listed below.
@@ -99,8 +101,8 @@ The connections of the transistor deck are listed below.
    * - path
      - connection
    * - reference
-     - pulse source with 20 ps edges through 50 Ohm into the reference
-       buffer
+     - PWL source with 20 ps edges and a 1.98 ns top, one edge a reference
+       cycle, through 50 Ohm into the reference buffer
    * - logic outputs to the blocks
      - dac_bridge through 1 kOhm into 2 fF of line at each code, ratio,
        restart and request pin
@@ -113,13 +115,14 @@ The connections of the transistor deck are listed below.
      - reltol 1e-3, abstol 1e-10, chgtol 1e-16, time step at most 1 ps
    * - start
      - from zero with ``uic``, the ring's first node at 0 and the DCO's
-       hold rail and switch nodes at the rail's divider level
+       hold rail and switch nodes at the rail's divider level, two
+       reference cycles before the first REF edge
 
 The wrapper writes one line a reference cycle to ``loop_cycles.txt``, 1 ps
 after the falling REF edge, so that the line holds the decision registered
 on that edge. The bench reads the decision, the band, fine and bank codes,
 the integrator, the sequencer state, lock, loss of lock and cal_fail from
-it. A log that lacks one of these columns, holds a flag other than 0 or 1,
+it, with the sigma-delta accumulator. A log that lacks one of these columns, holds a flag other than 0 or 1,
 or skips or repeats a cycle is refused.
 
 In a transistor run the phase of each cycle is a trig-targ delay in
@@ -131,26 +134,24 @@ are placed so that the phase counts from the balance point itself (the
 notes Behavioural loop model, section 1.2).
 
 Every ngspice run reports the CPU time of its own process from wait4. The
-two parts of the fit run many decks from thread pools, so each part is run
-by the loop bench's script in a child process, and its CPU time is that
+three parts of the fit (curves, blocks and noise) run many decks from
+thread pools, so each part is run by the loop bench's script in a child
+process, and its CPU time is that
 child's wait4 usage, which counts its own ngspice runs and nothing else.
 
-3 Two-run form
---------------
+3 Runs
+------
 
 The logic declares lock at the end of its first passing 64-cycle window in
-tracking gear, which in the settling runs of section 6 was cycle 68 at
-every corner. A single run of the whole transistor deck from a 10 ps start
-to that point needs 68 reference cycles (276 ns of simulated time). At the
-13.7 to 16.2 CPU seconds a simulated nanosecond of the hold runs of
-section 5, that is 63 to 75 CPU minutes, over the specification's 30
-minutes a corner. A run that also holds lock for the bench's 128 cycles
-after it (196 cycles, 788 ns) needs three to three and a half CPU hours.
-The bench therefore takes the specification's two-run form. Lock is judged
-in a settling run on the behavioural DCO and divider fitted at the corner,
-and transistor runs of 40 cycles started in lock give the count, the sign
-of the correction, the limit cycle, the power and the step response. Each
-figure names its run.
+tracking gear, cycle 68 in the settling runs of section 6. A transistor
+run from a 10 ps start through lock and 128 held cycles needs about 200
+reference cycles, three CPU hours at 14 CPU seconds a simulated
+nanosecond. The bench therefore takes the specification's two-run form.
+Lock is judged in a settling run whose reference buffer and detector are
+transistors and whose DCO and divider are the behavioural models fitted at
+the corner. Two runs of the whole transistor loop, started in lock, give
+the count, the sign of the correction, the limit cycle, the power and the
+response to a reference phase step.
 
 3.1 Runs
 ~~~~~~~~
@@ -167,132 +168,108 @@ Each run has its own folder, named after it, in the bench's run folder.
      - cycles
      - gives
    * - curves
-     - dco bench deck, child process
+     - dco bench decks, child process
      - band search at fine 256 and bank 0, curves of the band found and
        the one below, bank at the chosen band
      -
      - preset codes, model DCO
    * - blocks
-     - divider, detector and reference buffer checks, child process
+     - divider, detector and reference buffer decks, child process
      -
      -
      - model timing, detector balance
-   * - calibrate, calibrate_again
-     - whole transistor deck, loop held (run bit low), one after the other
-     - preset codes, then the codes that the first run gave
-     - 6 each
-     - frequency error and start phase
-   * - model_settle
-     - behavioural loop
-     - preset codes in tracking gear, 10 ps from balance, ring noise of
-       0.518 ps rms a cycle, the slow corner's estimate (seed 2601)
+   * - calibrate
+     - ``loop_transistor.sp``, loop held (run bit low), beside blocks
+     - preset codes, cell off
+     - 6
+     - drift at the preset code
+   * - noise
+     - dco bench and noise decks, child process, beside the runs below
+     - curves of the bands that serve 6.0 GHz, then the model bench's
+       jitter estimate there
+     -
+     - the corner's ring noise a reference cycle
+   * - settle
+     - ``loop_settle.sp``, after noise, beside the runs below
+     - preset codes in tracking gear, 10 ps from balance, the corner's
+       ring noise (seed 2601)
      - 320
-     - lock verdict, settle cycle
+     - lock verdict
+   * - calibrate_again, calibrate_cell
+     - ``loop_transistor.sp``, loop held, side by side
+     - the code that calibrate gave, cell off and cell held on
+     - 6 each
+     - drift at that code, the cell's edge step in the deck
+   * - model_lead
+     - ``loop_model.sp``
+     - calibrated codes, the deck's start-up drift
+     - 80
+     - the model's steady limit-cycle state
    * - hold
-     - whole transistor deck, lock preset, spine switching
-     - calibrated codes, second FB edge at balance
-     - 40
+     - ``loop_transistor.sp``, lock preset, spine switching
+     - the state of model_lead
+     - 36
      - count, sign, limit cycle, power, far-end clock
    * - step
-     - as hold, fine-code offset of 4 written to register 5 at cycle 10
+     - as hold, beside it, REF 2 ps later from cycle 4 on
      - as hold
-     - 40
-     - step response
-   * - ramp_low, ramp_high
-     - whole transistor deck, loop held, one after the other
-     - calibrated whole code, and 4 codes above it
-     - 6 each
-     - open-loop ramp of the offset, start-up drift of the deck
-   * - model_hold
-     - behavioural loop on the transistor deck's frequency, no ring noise
-     - calibrated codes
-     - 40
-     - the model's own limit-cycle centre
-   * - model_step
-     - as model_hold, offset written at cycle 10
-     - calibrated codes, start matched to the step run
-     - 60
-     - step response of the model
+     - 24
+     - response to the phase step
+   * - model_scan
+     - ``loop_model.sp``, 41 runs in three chains
+     - the state of model_lead, start phases 0.05 ps apart over ±1 ps
+     - 5 each
+     - the model start with the transistors' state at the step
+   * - model_hold, model_step
+     - ``loop_model.sp``, DCO of the hold run
+     - the matched start
+     - 36, 24
+     - the model's response to the phase step
 
-The curves part runs first. The calibrate run goes beside the blocks part
-and the settling run that follows it. The hold and step runs go side by
-side with the two ramp runs, which take turns, so that three ngspice
-processes run at once. The two model runs come last. Loss-of-lock restart
-is held through control bit 3 in every loop run. The hold and step runs
-set control bit 7 (preset into lock), so lock and en_req are asserted from
-the first REF edge, the gate opens through its synchroniser and the spine
-switches (section 3.5). The frozen runs hold the loop in IDLE, where lock is
-low, so the gate stays closed and the spine is idle in them. Lock preset
-does not enter ``locked``, which is judged in the settling run alone.
+Loss-of-lock restart is held through control bit 3 in every loop run. The
+hold and step runs set control bit 7 (preset into lock), so lock and
+en_req are asserted from the first REF edge, the gate opens and the spine
+switches (section 3.5). The frozen runs hold the loop in IDLE, where lock
+is low and the gate stays closed. ``locked`` is judged in the settling run
+together with the count and sign of the hold run (section 3.3).
 
-3.2 Preset codes and the frozen pre-run
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The transistor DCO runs two reference cycles at its preset codes before
+the first REF edge of every transistor run. Its frequency creeps for
+about three cycles after the start, and without this pre-roll the ss hold
+run left its limit cycle for eight cycles (section 8.26).
+
+3.2 Codes, calibration and the start state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The preset band is the fitted band whose code for 6.5 GHz lies nearest
 mid-scale with the cell toggling between 0 and the band table's setting S
-of that band (a mean bank code of S/2). Only the two bands with curves of
-their own are candidates. The preset integrator is that code with its
-fraction, and the settling run starts from these codes. The presets of the
-three corners are given below, from the runs of section 6.
+of that band. Only the two bands with curves of their own are candidates.
 
-.. list-table::
-   :header-rows: 1
+A frozen run holds the loop, so the fine code is the whole part of the
+preset integrator and the cell is as preset. The drift d of its FB offset
+a cycle is taken over its last three cycles. The calibrate run at the
+preset code gives the first correction of the integrator, by d over the
+edge move of one fine LSB. At the corrected code two frozen runs go side
+by side, one with the cell off and one with it held on. The difference of
+their drifts is the cell's edge step C in the deck, and the integrator is
+moved by the cell-off drift over the LSB's edge move, less C/2 in LSB, so
+that the toggling cell centres on the target. The reference is then placed
+so that the second FB edge lands at the state's offset from the detector
+bench's balance point, allowing for the code change over the divider's
+start count and the FB periods up to that edge.
 
-   * - figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-   * - preset band, setting S
-     - 49, 6
-     - 61, 5
-     - 25, 10
-   * - preset code (fine LSB)
-     - 274.06
-     - 303.15
-     - 268.82
-   * - fine LSB at 6.5 GHz (MHz)
-     - 1.167
-     - 1.509
-     - 0.745
-   * - setting S in fine LSB
-     - 0.614
-     - 0.541
-     - 0.940
-   * - edge step of setting S (ps a cycle)
-     - 0.441
-     - 0.503
-     - 0.431
-   * - drift of the frozen pre-run (ps a cycle)
-     - 2.035
-     - -2.275
-     - 1.945
-   * - calibrated integrator, change from the preset (LSB)
-     - 70791, 2.46
-     - 76871, -2.87
-     - 69574, 2.96
-
-The frozen pre-run holds the loop, so the fine code is the whole part of
-the preset and the bank code is 0. The drift d of its FB offset a cycle is
-taken over its last three cycles, and the integrator is moved by d over the
-edge move of one LSB, less half the setting S in LSB, so that the toggling
-cell centres on the target. The reference is then shifted so that the
-second FB edge lands at the detector bench's balance point. That edge
-follows the divider's start count (15 DCO edges) and one FB period, all at
-the new whole code with the cell off, and the shift includes what that code
-change does to it.
-
-A transistor run starts from zero with ``uic``, because the TSPC divider
-has no operating point. The DCO's hold rail and the switch nodes that hang
-on it are started at the rail's divider level (0.35 vdd), which the deck
-takes from ``blocks/dco.sp``. The ring's frequency still creeps over the
-first cycles. Against the last cycle of the calibrate runs of section 6,
-the FB offset moved by 2.8 ps (tt), 8.7 ps (ss) and 0.1 ps (ff) more in
-the first cycle and by 0.45, 2.1 and 0.02 ps more in the second. At tt
-and ff the last three cycles agree within 0.1 ps, while at ss the offset
-still moved 0.6 and 0.17 ps more in the third and fourth (section 8.17).
-This is why the drift is taken over the last cycles and the start is
-placed by the second edge. The second FB edge of the hold runs landed 0.20
-(tt), 0.10 (ss) and 0.19 ps (ff) before the balance point.
+The model is centred on the calibrated codes, with its cell scaled to C,
+and carries the deck's start-up drift from the cell-off frozen run as a
+frequency offset a cycle. It runs 80 cycles from those codes
+(model_lead), and both loops start from its state at the last cycle of its
+limit-cycle window where the decision turns from early to late: the
+integrator with its fraction, the sigma-delta accumulator and the cell,
+preset through the logic's reset parameters (``INTEGRATOR_RESET``,
+``SIGMA_RESET``, ``CELL_RESET``), and the FB offset of that cycle at the
+second REF edge, whose decision the state goes on with. A short model run
+finds the model's own offset at that edge, and its start is moved by the
+difference. The bench prints the state (``state_*``) and the start gap of
+the transistor run (``start_gap_ps``).
 
 3.3 Lock
 ~~~~~~~~
@@ -309,23 +286,31 @@ placed by the second edge. The second FB edge of the hold runs landed 0.20
   late decision than over the second cycle after an early one, which
   allows for the logic's cycle of latency (``sign_ok``).
 
-The rule of lock is the logic's (the notes Loop logic, section 4). The
-bench reads lock and loss of lock from the cycle log and applies no
-threshold of its own to the phase. It prints the cycle of lock, every
-loss-of-lock event, the longest run of equal decisions (in the whole run
-and from lock on), and the settle cycle. The ring noise moves the phase by
-a few picoseconds in lock, so the settle cycle of the settling run is the
-first cycle at which the phase reaches the balance from its start side.
+The settling run's reference buffer and detector are the corner's
+transistors, driven by a PWL reference with 20 ps edges through 50 Ohm,
+and its DCO and divider are the Verilog-A model with the corner's fitted
+curves. The ring's white frequency noise steps at each REF edge as it
+reaches the detector, with the corner's own estimate: the noise part
+measures the curves of the bands that serve 6.0 GHz and runs the model
+bench's jitter estimate there, and its white frequency noise a reference
+cycle is printed beside ``locked`` as ``noise_ps_settle``. The phase of
+the settling run is the offset at the detector pins, and its settle cycle
+is the first cycle at which it reaches the detector's balance point from
+its start side. The rule of lock is the logic's (the notes Loop logic,
+section 4), and the bench applies no threshold of its own to the phase.
 
 3.4 Limit cycle
 ~~~~~~~~~~~~~~~
 
 ``dj_pp_ps`` is the peak-to-peak FB offset of the hold run from its settle
 cycle to its end. The run has settled from the first cycle after which the
-offset stays inside the envelope of the last 20 cycles, widened by half its
-own size (at least 0.5 ps). The window must hold at least 12 cycles and
-three periods of the limit cycle, two decision changes each, or no figure
-is printed.
+offset stays inside the envelope of the last 20 cycles, widened by half
+its own size (at least 0.5 ps). The window must hold at least 12 cycles
+and three periods of the limit cycle, two decision changes each, or no
+figure is printed. The bench prints the period (``limit_cycle_period``)
+and the number of periods (``periods_hold``). Because the hold run starts
+in the model's limit cycle, it settles within a few cycles, and the
+36-cycle run holds four to six periods at every corner (section 6).
 
 3.5 Spine in the hold run
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -336,7 +321,7 @@ opens within a few DCO cycles, and from then on the driver, both 500 um
 lines, the far-end pair and both receivers switch at 6.5 GHz. The lock
 detection keeps running, so a count window that fails, a run of more than
 128 equal decisions or a rail drops lock and closes the gate, as in any
-locked state. In 40 cycles no count window ends.
+locked state. In 36 cycles no count window ends.
 
 The deck measures in ngspice the time at which the true gate output
 first rises, and the mean supply current over whole REF cycles from the
@@ -383,219 +368,103 @@ deterministic jitter. It holds the loop's limit cycle, which moves the
 DCO period by the cell and the fine code, and the code-line edges at each
 REF edge.
 
-The bench was run once with the spine switching, ``signoff sim
-signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, made for commit
-1bd5fbe, with the blocks and
-fit of the working tree at the time (preset band 49, integrator 69805,
-calibrated to 70792). Its figures are listed below. ss and ff have not been
-run with the spine switching. The lock transient
-(doc/figures/lock_transient.png) is drawn from this run by
-``python3 tools/plots.py --loop RUN --label tt_0p70v_25c --out
-doc/figures``.
+4 Phase step and model agreement
+--------------------------------
+
+The step run is the hold deck with every REF edge from the fourth on
+(cycle 4) 2 ps later. The two runs are one deck until then, so their FB
+offsets agree to 0.05 ps before the step, or the bench fails, and from
+the step on the step run's offset less the hold run's is the loop's
+response: about -2 ps at the step, then won back by the cell, which is off
+while every decision is early, and by the integrator, which descends by
+the tracking step a cycle. The step row is the first where the two
+differ by half the step. The crossing row is the first after it whose
+decision in the step run is late again, where the phase has crossed the
+detector's balance. The bench prints, for the transistors and for the
+model (suffix ``_model``):
+
+* ``step_cycles_to_cross``, cycles from the step row to the crossing row;
+* ``step_correction_ps``, the phase won back up to the crossing;
+* ``step_excursion_lsb``, the integrator's largest departure from the hold
+  run's, in fine LSB, signed.
+
+``model_step_error_pct`` is the larger of the errors of the model's
+cycles to the crossing and of its excursion against the transistors',
+each ``100 * abs(model - transistors) / abs(transistors)``, with the
+transistors' excursion taken as at least 0.01 LSB. The two errors are
+printed as ``step_crossing_error_pct`` and ``step_excursion_error_pct``.
+The correction itself is printed but not compared, because both loops win
+back about the whole step by the crossing whatever their speed.
+
+The model is compared as a loop with the transistors' DCO. Its cell and
+its drift with the cell off are those that the transistor loop drove in
+the hold run: each cycle's offset step of the hold run is fitted, by least
+squares, as a drift less the cell's step when the cell was on, less the
+fitted fine LSB times the fine code's departure from the first row's
+(sigma-delta carries included), and the model's cell is scaled to that
+step and its frequency offset set to that drift (``hold_cell_edge_ps``,
+``hold_centring_ps``). The start-up drift of the first cycles stays as
+measured in the frozen run. What remains to differ is the loop: the
+detector, the logic's latency and the code path.
+
+The response depends on the loop's state when the step arrives. The bench
+therefore runs the model 41 times from start phases 0.05 ps apart over
+±1 ps round its own start, each up to the step's cycle, and takes the one
+whose decisions in cycles 2 to 4 are the transistors' (so that its
+integrator, sigma-delta and cell there are theirs) and whose offset from
+balance in cycle 4 lies nearest theirs (``step_state_phase_gap_ps``). If
+no start matches, the agreement is not printed and the bench says why.
+The chosen start is run again whole, which must reach the same state, and
+compared.
+
+4.1 Scratch runs against the agreement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparison was redone on the run folders of the whole CI run of
+commit 30939ad by a scratch script that repeats the bench's model steps
+(lead run, start, scan, hold and step) with one fitted figure scaled and
+compares them with the same transistor runs. With nothing scaled it gives
+the bench's figures at every corner. Its results are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - model
      - tt_0p70v_25c
-     - limit
-   * - ``locked`` (settling run, with count_ok and sign_ok of the hold run)
-     - 1
-     - at least 1
-   * - ``lock_cycles_hold``, ``lol_events_hold``
-     - 40, 0
-     -
-   * - ``gate_open_cycle``, ``gate_open_ns``
-     - 1, 2.620
-     -
-   * - ``farend_edges``, ``farend_dco_edges``
-     - 1049, 1048
-     -
-   * - ``power_analog_mw`` over ``power_window_ns`` of 156
-     - 2.230
-     -
-   * - ``power_mw`` (with 0.5 mW for the logic, an estimate)
-     - 2.730
-     - at most 36
-   * - ``farend_period_mean_ps``
-     - 153.846
-     -
-   * - ``farend_period_rms_ps``, ``farend_period_pp_ps`` (deterministic,
-       1044 periods)
-     - 0.0177, 0.149
-     -
-   * - ``farend_duty_pct``, no mismatch
-     - 48.35
-     -
-   * - ``farend_delay_ps``
-     - 55.71
-     -
-   * - ``dj_pp_ps``
-     - 2.088
-     - at most 10
-   * - ``model_step_error_pct`` (corrections 10.44 ps transistors, 12.08
-       ps model)
-     - 15.64
-     - at most 20
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - as fitted (the bench's figure)
+     - 16.7 %
+     - 25.0 %
+     - 0 %
+   * - detector decision delay doubled
+     - 16.7 %, same decisions
+     - 25.0 %, same decisions
+     - 0 %, same decisions
+   * - cell doubled (band's bank unit times 2)
+     - 50.0 % (15 cycles to the crossing against 13)
+     - 25.0 % (13 against 11)
+     - 28.6 % (15 against 14)
 
-The analog power rose from 1.317 mW with the spine idle (CI run of commit
-4b8062d) to 2.230 mW, close to the 0.925 mW of the spine path that the
-spine bench gives at tt. The far-end duty without mismatch, 48.35 %, lies
-inside the specification's 47 to 53 %, and the mismatch spread of the spine
-bench comes on top of it.
-
-4 Step response and model agreement
------------------------------------
-
-The step run writes a signed offset of 2 into register 5 at cycle 10, and
-the offset reaches the fine code at cycle 13, the first row whose fine
-code less the integrator's whole part is 2 or more. The response is
-measured from there to the end of the transistor run, 27 cycles, in both
-the model and the transistor run. From cycle 15 on, every decision of the
-six step runs of section 6 is early, so the cell stays off and the
-integrator descends by S/256 LSB a cycle. The loop wins back half the
-cell's edge step every cycle, plus the integrator's growing share, against
-an open-loop ramp of 25 ps (ff) to 52 ps (ss) over the window.
-
-The correction is the drift of the FB offset over the window less the
-open-loop drift of the offset over the same cycles. A correction against
-the step is positive, and a loop that does not correct has none. The
-transistors' open-loop drift a cycle is the difference of the drifts of
-the two frozen runs at the calibrated whole code and 2 codes above it. The
-model's is N times 2 times the fine slope of the band.
-``model_step_error_pct`` is ``100 * abs(c_model - c_transistor) /
-abs(c_transistor)``, with the transistors' correction taken as at least
-0.01 ps in magnitude, and the specification bounds it at 20 %. A total
-drift compared in the same way would hide a dead cell, because the ramp
-dominates it.
-
-The correction depends on the state of the loop at the step. In scratch
-runs of the model step at typical, on a fit made before the present band
-table (band 49, setting 5), integrator fractions of 0 to 230/256 moved the
-correction over 27 cycles between 5.5 and 7.4 ps, and starts 0.2 ps apart
-moved it by up to 10 %. The model step run therefore starts from the
-transistors' calibrated codes exactly, on a fit whose band offset a is
-moved so that these codes centre it. It carries, as a frequency offset of
-each cycle, what the frozen ramp_low run measured beyond the model's own
-drift at those codes, that is the deck's start-up creep and its centring
-error. The fine slope and the bank unit of the model, which set the
-response, stay as fitted.
-
-The response also depends on the loop's state when the offset arrives,
-that is the integrator and the two decisions before it, which set the
-cell in the first two cycles of the window. The bench therefore runs the
-model step 161 times, from starts 0.05 ps apart over 4 ps either side of
-the transistor run's start (both taken from the centre of each loop's own
-limit cycle, the model's from its model_hold run). Each of these runs
-ends six cycles after the offset is written. Of the runs that reach the
-offset row with the transistor run's integrator and decisions, the one
-whose phase there, from its own centre, lies nearest the transistors' is
-run again whole and compared. Only rows up to the offset row choose it.
-If no start matches, the agreement is not printed. The scan costs about
-33 CPU seconds a corner, because the logic and the DCO model are compiled
-once for all its runs.
-
-A loop that made one decision from cycle 3 to the step was still slewing,
-with its cell already off, and its response would say nothing about the
-cell. Both step runs must therefore change decision at least once in
-those cycles, otherwise ``model_step_error_pct`` is not printed and the
-bench says why.
-
-4.1 Dead proportional cell
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The agreement must fail when the proportional bank does not act, because a
-loop with a dead cell still has its integrator, and the ramp dominates the
-total drift (the design review record, S6). In a scratch copy of the
-project, a patch whose first lines mark it as a deliberate test bug ties the
-DCO's prop3 to prop0 pins to ground in the transistor deck that
-``mamspineclock/loopdeck.py`` writes. The logic still drives its prop
-outputs into their bridges and code lines. The behavioural DCO of the model
-runs and the dco bench deck of the fit keep the working bank, so the fit and
-the model are those of a clean run. The bench was run in the copy with
-``signoff sim signoff/mamspineclock.toml loop --corner tt_0p70v_25c``, made
-for commit 56155cb. Its figures are compared below with the clean run at the
-same corner (``build/runs/loop_tt_0p70v_25c``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - run
-     - bank tied low
-     - working bank
-   * - ``locked``
-     - model_settle, hold
-     - 0
-     - 1
-   * - lock asserted, held to the end of the run
-     - model_settle
-     - cycle 68, 253 cycles
-     - cycle 68, 253 cycles
-   * - ``count_ok``
-     - hold
-     - 1
-     - 1
-   * - ``sign_ok``, offset move after a late and after an early decision
-       (ps)
-     - hold
-     - 0, -0.04 and -0.14
-     - 1, -0.19 and +0.22
-   * - longest run, limit-cycle periods
-     - hold
-     - 29, 0
-     - 8, 3
-   * - ``dj_pp_ps``
-     - hold
-     - not printed
-     - 2.49
-   * - decision changes from cycle 3 to the offset
-     - step
-     - 0
-     - 2
-   * - ``model_step_error_pct``
-     - step, model_step
-     - not printed
-     - 15.55
-   * - correction, transistors and model, from the run folder without the
-       decision check (ps)
-     - step, model_step
-     - 6.01 and 8.62 (43.5 %)
-     - 10.33 and 11.93 (15.6 %)
-   * - ``power_mw``
-     - hold
-     - 1.817
-     - 1.817
-
-With the bank dead, the hold run made late decisions from cycle 1 to 29
-while the integrator alone turned the offset, and early ones from then on,
-so sign_ok, and with it ``locked``, is 0 and no limit-cycle window exists.
-The step run made only late decisions from cycle 1 to the offset. The
-bench then withholds the agreement (section 4), so model_agreement fails
-because no figure is printed, not because a figure exceeds 20 %.
-dj_limit_cycle is not measured either, and lock_typical and lock_corners
-are missed. The corrections of the table were computed from the run
-folder's step files and ramp runs with the bench's own functions and
-window, leaving out only the decision check, and the same computation on
-the three clean corner runs gives exactly the printed figures. With the
-bank dead the transistors correct 6.01 ps against the model's 8.62 ps, an
-error of 43.5 %.
-
-The patch is to become the planted circuit fault that moves a row of the
-model, with the fault bench, which is not built yet. As the bench stands,
-that fault would be caught by a missing agreement figure, a missing
-limit-cycle figure and ``locked`` = 0, not by an agreement figure over
-the limit.
+Doubling the detector's decision delay (19.1 to 38.2 ps at tt) changes no
+decision of the model, because the logic registers the decision on the
+falling REF edge 2 ns after it is made, so no delay of the detector under
+2 ns reaches the loop and the agreement cannot fail on it. This case of
+the design review (M7) stays open in signoff/pending as
+model_detector_delay. A model whose cell is doubled crosses balance
+later and moves its integrator less, and fails at tt and ff. At ss it
+gives the same 25 % as the fitted model, because the excursion there is
+eight tracking steps and one decision of difference moves it by two.
 
 5 CPU time
 ----------
 
 Each figure below is the wait4 usage of the run's own process
 (section 2), printed by the bench as ``cpu_seconds_RUN`` and, for the
-transistor runs, ``cpu_s_per_ns_RUN`` over the run's simulated time. The
-three corners ran at the same time as a scratch run of the same bench
-(section 4.1) and other benches, with about 16 busy processes on the eight
-cores for most of the hour, so the figures include that sharing.
+transistor runs, ``cpu_s_per_ns_RUN`` over the run's simulated time,
+pre-roll included. They come from the whole CI run of commit 30939ad, in
+which the three corners ran beside the other benches with nine jobs on
+eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -605,211 +474,73 @@ cores for most of the hour, so the figures include that sharing.
      - tt_0p70v_25c, s (s/ns)
      - ss_0p665v_125c, s (s/ns)
      - ff_0p735v_m40c, s (s/ns)
-   * - fit, curves part
-     -
-     - 107.8
-     - 100.1
-     - 115.5
-   * - fit, blocks part
-     -
-     - 258.1
-     - 262.2
-     - 258.8
-   * - calibrate
-     - 28 ns
-     - 396.5 (14.16)
-     - 388.2 (13.86)
-     - 458.4 (16.37)
-   * - model_settle
-     - 1284 ns
-     - 3.7
-     - 3.1
-     - 4.0
-   * - hold
-     - 164 ns
-     - 2361.0 (14.40)
-     - 2246.2 (13.70)
-     - 2663.2 (16.24)
-   * - step
-     - 164 ns
-     - 2345.4 (14.30)
-     - 2258.6 (13.77)
-     - 2674.2 (16.31)
-   * - ramp_low
-     - 28 ns
-     - 419.7 (14.99)
-     - 411.2 (14.68)
-     - 493.5 (17.62)
-   * - ramp_high
-     - 28 ns
-     - 419.9 (15.00)
-     - 407.7 (14.56)
-     - 491.3 (17.55)
-   * - model_hold
-     - 164 ns
-     - 0.6
-     - 0.4
-     - 0.5
-   * - model_step
-     - 244 ns
-     - 1.0
-     - 0.7
-     - 0.9
-   * - all runs
-     -
-     - 6313 (105 min)
-     - 6078 (101 min)
-     - 7160 (119 min)
-   * - wall time of the bench
-     -
-     - 70.5 min
-     - 68.6 min
-     - 76.9 min
-
-The hold and step runs, side by side with the two ramps, set the wall
-time. With a core for each run, the bench would take the curves part and
-the calibrate run (8 to 10 minutes) plus the hold or step run (37 to 45
-minutes). A behavioural run costs 10 to 12 ms of CPU a reference cycle,
-so the model runs are negligible. The whole transistor deck ran at 13.7 to
-17.6 s/ns at reltol 1e-3, against 13.4 s/ns for the earlier deck in
-section 8.14.
-
-5.1 Spine switching and the cost of a corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The cost of the switching spine was measured on slices of the tt hold deck
-of the CI run of commit 4b8062d (its run folder
-``build/signoff/mamspineclock/spec/loop/tt_0p70v_25c/hold``), with the
-logic of bit 7 compiled in and the run cut to 8 cycles (36 ns). Each slice
-ran in its own ngspice process, three at a time beside other benches,
-made for commit 1bd5fbe. The slices are compared below by NAME.
-
-.. list-table::
-   :header-rows: 1
-
-   * - slice (NAME)
-     - control word
-     - trtol
-     - CPU s
-     - s/ns
-     - FB offset at cycle 8 (ps)
-   * - gate closed (lockgateoff)
-     - 175
-     - 1
-     - 532.7
-     - 14.80
-     - -2.607
-   * - spine switching (lockon)
-     - 191
-     - 1
-     - 667.7
-     - 18.55
-     - -2.979
-   * - gate closed (gateoff_x7)
-     - 175
-     - 7
-     - 493.1
-     - 13.70
-     - -2.595
-   * - spine switching (lockon_x7)
-     - 191
-     - 7
-     - 531.4
-     - 14.76
-     - -2.589
-
-At trtol 1 the switching spine costs a quarter more CPU and moves the DCO
-away from the gate-closed deck, which the frozen runs calibrate. At trtol 7
-it costs 8 % more than the closed gate and the two decks agree (section
-8.20), so the transistor runs keep trtol at 7. A slice at reltol 1e-4 and a
-0.5 ps step, which would show which of the two switching runs lies nearer
-the exact answer, was stopped at its third cycle to stay within three
-ngspice processes and has not been made.
-
-Three other cuts were judged on the recorded runs of the same CI run, with
-no new simulation, and none is taken.
-
-* One frozen run that writes the offset at mid-run, in place of the two
-  ramp runs. The two ramp runs start alike, so the ring's start-up creep
-  cancels in their difference. In one run it does not. The recorded ss
-  calibrate run still moved by -2.79, -2.36 and -2.19 ps in its last three
-  cycle steps, so the creep changes by 0.2 to 0.4 ps a cycle there,
-  against a ramp of 1.93 ps a cycle that enters the correction 27 times.
-  In a frozen run the logic also reloads the preset integrator every
-  cycle, so the offset would have to be written to register 3.
-* A calibrate run of 5 cycles. Its drift moves from -2.275 to -2.575 ps a
-  cycle at ss (0.4 LSB), from 2.035 to 1.990 at tt and from 1.945 to 1.950
-  at ff, and the ss corner is already left slow (section 8.17).
-* A shorter step run. The recorded step runs, cut at 35, 32 and 30 cycles,
-  give model_step_error_pct of 22.6, 15.8 and 20.4 % at tt, 14.7, 14.8 and
-  14.9 % at ss and 4.4, 5.7 and 15.2 % at ff, against 15.5, 18.9 and 7.2 %
-  at 40 cycles. The figure moves with the phase of the limit cycle at the
-  end of the window, and two of the cuts miss at tt.
-
-The two ramp runs now take turns in one thread beside the hold and step
-runs, so three ngspice processes run at once rather than four. They still
-end long before the hold run, which sets the wall time with the calibrate
-run before it.
-
-The CPU of each run of the tt corner, before (CI run of commit 4b8062d,
-spine idle, trtol 1) and after (the run of section 3.5, spine switching in
-the hold and step runs, trtol 7), is listed below. The two runs shared the
-machine with different loads, so a difference of a few percent between
-them says little.
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - before, s (s/ns)
-     - after, s (s/ns)
    * - fit, curves and blocks parts
-     - 362.5
-     - 266.9
+     -
+     - 42.5, 90.3
+     - 34.4, 97.7
+     - 53.2, 101.9
    * - calibrate
-     - 340.3 (12.16)
-     - 391.3 (13.98)
+     - 36 ns
+     - 172.3 (4.79)
+     - 168.7 (4.69)
+     - 179.6 (4.99)
+   * - calibrate_again, calibrate_cell
+     - 36 ns each
+     - 179.5 (4.99), 178.2 (4.95)
+     - 169.1 (4.70), 170.8 (4.75)
+     - 188.2 (5.23), 189.6 (5.27)
+   * - noise part
+     -
+     - 146.9
+     - 120.8
+     - 180.7
+   * - settle
+     - 1284 ns
+     - 250.7 (0.195)
+     - 253.4 (0.197)
+     - 250.3 (0.195)
    * - hold
-     - 2272.4 (13.86)
-     - 2297.8 (14.01)
+     - 156 ns
+     - 796.0 (5.10)
+     - 763.7 (4.90)
+     - 852.6 (5.47)
    * - step
-     - 2258.3 (13.77)
-     - 2349.8 (14.33)
-   * - ramp_low, ramp_high
-     - 386.4 (13.80), 399.9 (14.28)
-     - 388.8 (13.88), 385.7 (13.78)
-   * - model runs
-     - 3.7
-     - 5.5
+     - 108 ns
+     - 547.9 (5.07)
+     - 521.0 (4.82)
+     - 593.6 (5.50)
+   * - model runs (lead, start, scan, hold, step)
+     -
+     - 2.5
+     - 2.2
+     - 2.1
    * - all runs
-     - 6023 (100 min)
-     - 6086 (101 min)
+     -
+     - 2407 (40 min)
+     - 2302 (38 min)
+     - 2592 (43 min)
    * - wall time of the bench
-     - 67.7 min
-     - 49.6 min
+     -
+     - 30.6 min
+     - 29.9 min
+     - 32.0 min
 
-The spine now switches in the hold and step runs at the CPU that the idle
-spine cost before, because trtol 7 takes back the quarter that the
-switching adds. The bench does not reach 75 CPU minutes a corner. The
-transistor runs cost about 14 s/ns, and the runs that remain (6 + 40 + 40
-+ 6 + 6 cycles, 412 ns) need about 96 minutes at that rate before the fit. None of the
-cuts above keeps the met rows, and a hold run under 40 cycles is not
-allowed, so the aim stays open.
+A corner simulates 78 transistor reference cycles (three frozen runs of
+6, the hold run of 36 and the step run of 24), plus two cycles of
+pre-roll a run, against 104 before the bench was rebuilt. The hold run
+sets the wall time, after the fit and two rounds of frozen runs. On a
+machine whose transistor deck runs at 14 CPU seconds a simulated
+nanosecond, the same runs take about 3 minutes of fit, 17 minutes of
+frozen runs and 36 minutes of hold run, about 57 minutes a corner, with
+a core for each run. The settling run and the noise part run beside them
+and end first.
 
 6 Results
 ---------
 
-The figures below come from ``signoff sim signoff/mamspineclock.toml loop
---corner NAME`` at the three corners, run folders
-``build/runs/loop_tt_0p70v_25c``, ``build/runs/loop_ss_0p665v_125c`` and
-``build/runs/loop_ff_0p735v_m40c``, with the bench of commit e9cb217 and
-the DCO of commit 44853f1. The logic was changed at e9cb217 while the first
-runs of each corner were under way, so the calibrate and settling runs
-compiled the logic before it and the later runs after it. The change is in
-the band correction that follows the search, which a preset start into
-tracking gear never reaches, and the frozen runs of the scratch run of
-section 4.1, made wholly with the earlier logic, gave the same edges as the
-clean run at typical to 1e-6 ps.
+The figures below come from the loop bench of the whole CI run of commit
+30939ad on a clean clone (run folders
+build/signoff/mamspineclock/spec/loop/CORNER).
 
 .. list-table::
    :header-rows: 1
@@ -819,226 +550,153 @@ clean run at typical to 1e-6 ps.
      - tt_0p70v_25c
      - ss_0p665v_125c
      - ff_0p735v_m40c
+   * - preset band, setting S, fine LSB at 6.5 GHz (MHz)
+     - curves
+     - 49, 5, 0.587
+     - 61, 5, 0.768
+     - 25, 6, 0.372
+   * - cell edge step: fitted, frozen with the cell held on, fitted over
+       the hold run (ps a cycle)
+     - curves, calibrate_cell, hold
+     - 0.375, 0.404, 0.371
+     - 0.538, 0.528, 0.497
+     - 0.275, 0.283, 0.272
+   * - calibrated integrator, change from the preset (LSB)
+     - calibrate, calibrate_again
+     - 7.72
+     - 6.15
+     - 4.97
+   * - ring noise of the settling run (ps a reference cycle), from L(1 MHz)
+       at 6.0 GHz (dBc/Hz)
+     - noise
+     - 0.344, -89.72
+     - 0.522, -86.10
+     - 0.243, -92.74
    * - ``locked`` (the specification's lock rows, at least 1)
-     - model_settle, hold
+     - settle, hold
      - 1
      - 1
      - 1
-   * - start, ps from balance
-     - model_settle
-     - 10.12
-     - 10.13
-     - 10.11
-   * - balance first reached (settle cycle)
-     - model_settle
-     - 23
-     - 23
-     - 24
+   * - start from balance (ps), balance first reached (cycle)
+     - settle
+     - 11.06, 36
+     - 11.29, 26
+     - 10.84, 45
    * - lock asserted, held to the end of the run
-     - model_settle
+     - settle
      - cycle 68, 253 cycles
      - cycle 68, 253 cycles
      - cycle 68, 253 cycles
    * - loss-of-lock events, lock drops, cal_fail
-     - model_settle
+     - settle
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
    * - longest run of equal decisions, whole run and from lock on
-     - model_settle
-     - 45, 45
-     - 32, 27
-     - 33, 33
-   * - ``count_ok``
+     - settle
+     - 37, 37
+     - 41, 41
+     - 52, 36
+   * - model state: cycle, sigma-delta, cell, offset (ps); start gap of the
+       hold run (ps)
+     - model_lead, hold
+     - 80, 1199, 0, 0.054; 0.058
+     - 78, 1984, 0, 0.038; 0.043
+     - 80, 30, 0, 0.180; 0.168
+   * - ``count_ok``, ``sign_ok`` (offset move after a late and an early
+       decision, ps)
      - hold
-     - 1
-     - 1
-     - 1
-   * - ``sign_ok``, offset move after a late and after an early decision
-       (ps)
+     - 1, 1 (-0.229, +0.173)
+     - 1, 1 (-0.226, +0.213)
+     - 1, 1 (-0.109, +0.091)
+   * - settle cycle, limit-cycle periods, period (cycles)
      - hold
-     - 1, -0.19 and +0.22
-     - 1, -0.16 and +0.37
-     - 1, -0.24 and +0.25
-   * - settle cycle, longest run
-     - hold
-     - 2, 8
-     - 2, 24
-     - 1, 9
-   * - limit-cycle periods from the settle cycle to cycle 40
-     - hold
-     - 3
-     - 1
-     - 2
-   * - ``dj_pp_ps`` (the specification's at most 10 ps)
-     - hold
-     - 2.49
-     - not printed (section 8.17)
-     - not printed (section 8.18)
-   * - open-loop ramp over cycles 13 to 40, transistors and model (ps)
-     - ramp_low, ramp_high, fit
-     - 40.69, 38.79
-     - 52.17, 50.13
-     - 25.69, 24.76
-   * - step start from the limit-cycle centre (ps)
-     - step
-     - 1.92
-     - 7.76
-     - -0.84
-   * - correction, transistors (ps)
-     - step
-     - 10.33
-     - 18.56
-     - 11.26
-   * - correction, model (ps)
-     - model_step
-     - 11.93
-     - 15.05
-     - 12.08
+     - 1, 4, 7.75
+     - 1, 6, 5.2
+     - 4, 6, 4.8
+   * - ``dj_pp_ps`` (the specification's at most 10 ps); the model's
+     - hold, model_lead
+     - 1.284; 1.002
+     - 1.306; 1.275
+     - 0.828; 0.776
+   * - cycles from the step to the crossing, transistors and model
+     - step, model_step
+     - 13, 13
+     - 11, 11
+     - 14, 14
+   * - integrator excursion, transistors and model (LSB)
+     - step, model_step
+     - -0.161, -0.134
+     - -0.107, -0.134
+     - -0.226, -0.226
+   * - phase won back by the crossing, transistors and model (ps)
+     - step, model_step
+     - 2.60, 1.85
+     - 2.46, 2.95
+     - 2.08, 2.09
    * - ``model_step_error_pct`` (the specification's at most 20 %)
      - step, model_step
-     - 15.55
-     - 18.89
-     - 7.24
-   * - ``power_mw``, analog part plus 0.5 mW logic estimate (the
-       specification's at most 36 mW at typical)
+     - 16.7
+     - 25.0
+     - 0
+   * - ``power_mw`` (analog with the spine switching, plus 1.113 mW logic;
+       at most 36 mW at typical)
      - hold
-     - 1.817 (1.317 + 0.5)
-     - 1.337 (0.837 + 0.5)
-     - 2.582 (2.082 + 0.5)
+     - 3.343 (2.230)
+     - 2.836 (1.723)
+     - 4.094 (2.981)
+   * - far-end period rms, peak-to-peak (ps, deterministic), duty (%),
+       delay (ps)
+     - hold
+     - 0.011, 0.038, 49.79, 54.9
+     - 0.012, 0.051, 50.18, 75.7
+     - 0.009, 0.057, 49.35, 40.5
 
-The lock rows, model_agreement and power are met wherever they apply.
-dj_limit_cycle is met at typical and is not measured at ss and ff, because
-the hold run there holds fewer than three limit-cycle periods after its
-settle cycle, and a row that prints no figure fails. Over the same
-windows the offset of those hold runs spanned 4.04 ps at ss and 2.18 ps at
-ff, which are not limit-cycle figures, since the ss run was still
-slewing. At typical the window held exactly three periods, so the margin
-of that figure is nil.
+The lock rows, dj_limit_cycle and power are met at every corner that
+judges them. The hold run starts in the model's limit cycle and holds four
+to six periods, and the limit cycle is 1.3 ps peak-to-peak at tt and ss,
+where the earlier 40-cycle run from the balance read 0.69 and 0.92 ps over
+the proportional cycle alone. Both loops cross balance again in the same
+cycle at every corner. model_agreement is met at tt and ff and missed at
+ss, where the model's integrator moves two tracking steps more than the
+transistors' over the run (10 against 8 steps of 55/4096 LSB), and stays
+open in signoff/pending. Three runs of the phase-step comparison are
+recorded: 26.7, 10 and 18.8 % with the model's cell as fitted (commit
+eb23ebc), 16.7, 18.2 and 21.4 % with the cell of the frozen run (commit
+2090eb8), and 16.7, 25 and 0 % with the DCO of the hold run (this run),
+section 8.29.
 
-The logic's lock is never asserted in the 40-cycle hold run, so en_req
-stays low, the gate stays closed and the spine does not switch. power_mw
-is therefore the PLL with the spine idle plus the logic's estimate, and the
-spine's own power from the spine bench is not in it. The case was open in
-the design review record (L1). The hold and step runs now preset lock and
-the spine switches in them (section 3.5).
+7 Decks still written by the benches
+------------------------------------
 
-At ss the agreement lies 1.1 points inside the limit, with the
-transistors correcting 3.5 ps more than the model. The ss deck was still
-slowing at the end of its ramp_low run (its drift beyond the model's rose
-from 0.04 to 0.19 ps a cycle over the last two cycles), and the model holds
-the last value on from there. A deck that keeps slowing adds to the
-transistors' correction, which fits the sign of the difference, but no run
-has separated the two.
-
-7 Earlier runs
---------------
-
-The runs of this section were made with earlier versions of the deck and
-the logic, which had a single proportional cell in place of the bank, and
-they are not repeated. The design failures of section 8 refer to them.
-
-7.1 First behavioural closed loop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The loop was closed at N = 26 on the Verilog-A DCO, a d_fdiv divider and a
-d_dff detector, started in tracking gear from band 37 and integrator
-60072 (234.66 LSB) with a 10 ps phase error, loss-of-lock restart held. The
-command was ``python3 behavioural.py 400`` in a scratch folder, which calls
-``loopdeck.run``. The results are given below.
+The loop's three decks are plain files (section 2). The benches below
+still write their decks from Python and are listed here until they are
+converted.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - value
-   * - phase error at start (cycle 4)
-     - 10.0 ps
-   * - first zero crossing
-     - cycle 49
-   * - largest overshoot
-     - -7.6 ps near cycle 90
-   * - settle cycle (inside the band of the last 30 cycles)
-     - 240
-   * - lock asserted
-     - cycle 260
-   * - limit cycle, last 30 cycles
-     - 0.83 ps peak-to-peak
-   * - longest run of equal decisions
-     - 83 in the transient, 4 after lock
-   * - loss-of-lock events
-     - none
-   * - CPU time
-     - 313 s for 1604 ns, 0.195 s/ns
-
-The mean offset in lock was -2.3 ps. The behavioural FB edge reached the
-detector 4 ps after the DCO crossing (adc_bridge and d_fdiv) and REF 2 ps
-after its crossing, so the detector balanced near -2 ps.
-
-The settling was slow because the tracking proportional path was one cell.
-At 6.5 GHz the cell moved the phase by about 0.09 ps a reference cycle
-either side of the centre, so a 10 ps error could not be removed by the
-proportional path in under about 110 cycles, and the integrator wound up
-while it slewed (section 8.12).
-
-7.2 Block swaps
-~~~~~~~~~~~~~~~
-
-Blocks were swapped from behavioural to transistors one at a time at
-tt_0p70v_25c, with the scratch header (7nm_TT.pm, 25 C, vdd 0.7 V). The time
-step was 0.5 ps while the DCO or the divider was behavioural, because their
-edges reach the logic through adc_bridge at time points. Every swap run
-started from a two-cycle calibration run, whose CPU time is included. The
-runs are compared below with behavioural runs from the same start.
-
-.. list-table::
-   :header-rows: 1
-
-   * - transistors
-     - run
-     - result
-     - CPU s/ns
-   * - none
-     - 400 cycles from 10 ps
-     - section 7.1
-     - 0.195
-   * - none
-     - 60 cycles from 2 ps
-     - late until cycle 32, then early, -2.7 ps at cycle 60
-     - 0.232
-   * - refbuf
-     - 300 cycles from 10 ps
-     - lock at cycle 260, settle cycle 250, limit cycle 0.83 ps pp, mean
-       -2.27 ps, longest run 83, no loss of lock
-     - 0.496
-   * - bbpd
-     - 60 cycles from 2 ps
-     - late until cycle 43, then early, -7.6 ps at cycle 60
-     - 1.39
-   * - divider
-     - 20 cycles from 2 ps
-     - divides by 26, trajectory within 0.05 ps of the behavioural run,
-       0.41 ps at cycle 20
-     - 7.26
+   * - bench
+     - module
+     - decks written from Python
    * - dco
-     - 20 cycles from 2 ps
-     - late throughout, phase falls to -0.3 ps at cycle 8, then rises
-       to 4.6 ps at cycle 20 (section 8.11)
-     - 5.82
-
-The refbuf run was made before fixes 8.7 to 8.9, without the bridge loads.
-The detector swap switched to early decisions about 3 ps lower than the
-behavioural detector. Its clock and data came from dac_bridge lines of
-1 kOhm, and the clock input carries more gate load than the data input, so
-part of that shift was the stand-in drive and not the detector. None of
-the swap runs was long enough to settle, because the tracking loop then
-needed about 240 cycles from these starts (section 7.1).
-
-The transistor DCO was measured open loop first (60 cycles each, reltol
-1e-4, 2 fF loads). Band 49 ran at 6.464 GHz at fine 256 and 6.500 GHz at
-fine 289, band 50 at 6.678 GHz at fine 256, and the fine LSB of band 50 was
-1.17 MHz. The DCO swap started from band 49 and integrator 73882 (288.6
-LSB).
+     - ``mamspineclock/dcobench.py``
+     - the staircase, bank and code-sequence decks of the transistor DCO
+   * - spine
+     - ``mamspineclock/spinebench.py``
+     - the jitter-transfer, probe and duty decks of the spine path
+   * - gate
+     - ``benches/gate.py``
+     - the gating and mode-switch deck
+   * - model, block fits
+     - ``mamspineclock/blockfit.py``
+     - the divider, detector (with mismatch) and reference-buffer decks
+   * - model, jitter estimate
+     - ``mamspineclock/noise.py``
+     - the charge-kick, ``.noise`` and stage decks
+   * - spine modes
+     - ``tools/spine_modes.py``
+     - the nominal decks of both spine modes
 
 8 Design failures
 -----------------
@@ -1279,7 +937,7 @@ changed, so a loss of lock still drops lock.
 
 ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices and says so
 in the log ("Reducing trtol to 1 for xspice 'A' devices"). With the spine
-switching, the slice of section 5.1 ran at 18.55 s/ns against 14.80 s/ns
+switching, an 8-cycle slice of the tt hold deck ran at 18.55 s/ns against 14.80 s/ns
 with the gate closed, and its FB offset drifted from the gate-closed run by
 about 0.05 ps a cycle. The transistor runs now set ``xtrtol=7`` in their
 control block, which keeps trtol at 7. The spine-on slice then ran at 14.76
@@ -1336,8 +994,8 @@ cycle of the window. At tt the rest is the model's fine slope, 4 % under
 the transistors' ramp. At ss the transistors lose 0.08 ps a cycle less
 than the model at the same code, because the ring still creeps after the
 six cycles of the frozen run whose drift the model carries (entry 8.17),
-which adds up to 2.1 ps over the window. The dead-cell case of section 4.1
-still gives no figure, because the transistor run makes one decision from
+which adds up to 2.1 ps over the window. A scratch run with the cell tied low
+still gave no figure, because the transistor run makes one decision from
 cycle 3 to the offset and is refused before the scan. The whole CI run of
 commit 9da702c, the first with the scan, printed the same three figures.
 
@@ -1378,3 +1036,63 @@ cycle 16 with a period of 6 cycles, dj_pp_ps of 0.92 and
 model_step_error_pct of 10.7 (loop bench at ss on the tree of commit
 6518e1d).
 
+8.25 The noise part found no band at 6.0 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first loop bench with the corner's own ring noise (commit 41e69f8)
+ran the model bench's jitter estimate on the loop bench's fit, whose only
+curves of their own are the two bands that serve 6.5 GHz, and stopped at
+every corner with "no band reaches 6e+09 Hz". The estimate runs at 6.0
+GHz. The noise part now measures the curves of the bands that serve
+6.0 GHz first, as the model bench's band search does, and moves the other
+bands out of reach, so that the estimate runs on a band with a curve of
+its own (0.344, 0.522 and 0.243 ps a cycle at tt, ss and ff, against 0.345,
+0.518 and 0.244 ps from the model bench).
+
+8.26 The ss hold run left its limit cycle to the DCO's start-up creep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same run the ss deck's FB offset crept by 8.9, 2.0 and 0.5 ps in
+the first three cycle steps of its frozen run. The hold run, started from
+the model's limit-cycle state, was pushed off it, settled only at cycle 8
+and held two limit-cycle periods, so no ``dj_pp_ps`` was printed, and the
+step run did not cross balance again within its 24 cycles. The
+transistor DCO now runs two reference cycles at its preset codes before
+the first REF edge. The creep in the frozen run fell to 0.70, 0.24 and
+0.09 ps (commit eb23ebc), and the ss hold run settled at cycle 1 with six
+periods.
+
+8.27 The model started 3 to 9 ps from the state at cycle 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model carries the deck's start-up drift as a frequency offset of its
+first cycles, so a model run preset to the state with its first FB edge at
+the state's offset reached cycle 2, where the state's decision is made,
+2.5 ps (tt) and 8.0 ps (ss) away from it (commit 41e69f8). A short model
+run now finds the offset at cycle 2, and the start is moved by the gap.
+
+8.28 The settling run stopped with a time step too small
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the transistor detector, the behavioural DCO and ring noise, and a
+largest step of 5 ps, the tt settling run stopped with a time step too
+small at 870 ns, 27 ps after a REF edge (commit eb23ebc). The same deck
+with 2 ps and with 4 ps ran to its end. The step is 2 ps.
+
+8.29 The model crossed balance 2 to 4 cycles before the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the model's cell as fitted and centred on the calibrated codes, the
+model crossed balance after the step in 11, 9 and 13 cycles against the
+transistors' 15, 10 and 16 at tt, ss and ff (26.7, 10 and 18.8 %, commit
+eb23ebc). The transistors' hold run moved the offset by -0.21 ps a cycle
+after a late decision and +0.13 ps after an early one at tt, so its cell
+was on 40 % of the time, where the model's is on half the time: the
+calibrated codes left the deck 0.035 ps a cycle fast, and after the step,
+with the cell off, it won back 0.13 ps a cycle against the model's 0.19.
+Scaling the model's cell to a frozen run with the cell held on (0.404 ps
+at tt against 0.375 fitted) left 16.7, 18.2 and 21.4 % (commit 2090eb8),
+because the cell held on is not the cell toggled by the loop. The model
+now takes the cell and the cell-off drift that the hold run itself drove
+(section 4). The whole CI run of commit 30939ad then gave 16.7, 25 and 0 %,
+with the crossing in the same cycle at every corner (section 6).

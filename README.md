@@ -50,10 +50,10 @@ figures in a short table of its own.
 
 ## 2 Results
 
-The table below holds the figures of the whole `.ci/run` of commit f9f8e13
+The table below holds the figures of the whole `.ci/run` of commit 30939ad
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
 Its benches met every row but the two duty rows at tt and ss and the model
-agreement at ff, which are on the pending list, and section 3 gives the
+agreement at ss, which are on the pending list, and section 3 gives the
 verdict and time of the whole run.
 Each figure names the bench that made it and whether it comes from
 transistors, from the behavioural model fitted to the corner's own blocks
@@ -61,21 +61,27 @@ or from the logic's flow, and the three values are those of tt_0p70v_25c,
 ss_0p665v_125c and ff_0p735v_m40c. Rows that are not met are listed in
 signoff/pending, which CI prints.
 
-The loop bench takes the specification's two-run form. Lock is judged in a
-320-cycle settling run of the behavioural loop fitted at the corner, with
-the logic co-simulated and ring noise on, by the logic's own lock output.
-Transistor runs of the whole deck start at the detector's balance from
-codes that two frozen six-cycle runs have measured, with lock preset through
-a control bit, so that the gate opens and the spine switches from the
-first cycles. A 40-cycle hold run gives the count, the sign of the
-correction, the limit cycle, the power of PLL and spine, and the far-end
-clock's period jitter, duty and delay, and a step run with a 4-LSB
-fine-code offset at cycle 10 is compared with the same step on the model,
-after the open-loop ramp is taken off. Every analog block, the spine with
-its far-end pair, and the logic through d_cosim are in the transistor
-runs. The random jitter is an estimate from the ring's impulse sensitivity
-and .noise of every block at its bias points, closed around the linearised
-loop by the model bench (design notes Random-jitter estimate).
+The loop bench takes the specification's two-run form. Lock is judged by
+the logic's own lock output in a 320-cycle settling run whose reference
+buffer and detector are transistors and whose DCO and divider are the
+models fitted at the corner, with the logic co-simulated and the corner's
+own ring-noise estimate. Transistor runs of the whole deck start from
+codes that three frozen six-cycle runs have measured (the last two side
+by side, with the cell off and held on), with lock preset through a
+control bit, so that the gate opens and the spine switches from the first
+cycles, and in the state of the fitted model's own limit cycle
+(integrator, sigma-delta and cell). A 36-cycle hold run gives the count,
+the sign of the correction, the limit cycle, the power of PLL and spine,
+and the far-end clock's period jitter, duty and delay. Beside it a
+24-cycle run with the reference 2 ps later from cycle 4 on is compared
+with the model started from the transistors' state at the step, on the
+cycles until the phase crosses balance again and on the integrator's
+excursion. Every analog block, the spine with its far-end pair, and the
+logic through d_cosim are in the transistor runs. The loop's decks are
+plain ngspice decks in benches/decks. The random jitter is an estimate
+from the ring's impulse sensitivity and .noise of every block at its bias
+points, closed around the linearised loop by the model bench (design
+notes Random-jitter estimate).
 
 | figure | value, tt / ss / ff | limit | bench and run |
 |---|---|---|---|
@@ -90,7 +96,7 @@ loop by the model bench (design notes Random-jitter estimate).
 | DCO and bias power near 6.5 GHz (mW) | 1.29 / 0.81 / 2.05 |  | dco bench, transistors |
 | model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 3.46 / 3.59 / 3.66 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
 | model.track_bw_mhz, tracking gear at the loop's own jitter, worst of N = 20, 23, 26 | 17.39 / 10.43 / 16.25 | at most 25 | model bench, fitted behavioural loop, tones of half the quiet rms jitter (0.67 to 0.71 / 1.08 to 1.23 / 0.47 to 0.50 ps) |
-| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate | 0.611 / 1.008 / 0.411 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
+| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate that leaves out the supply, the reference's own phase noise and the divider | 0.611 / 1.008 / 0.411 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
 | band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 72.9, 0.99 / 35.6, 0.57 / 32.5, 0.24 | at most 128 LSB, 4 % | model bench, transistors |
 | detector's threshold shift with its last decision (ps) | -0.073 / -0.056 / -0.065 | under 0.1 | model bench, transistors |
 | logic.failures and logic.cases | 0 of 224 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
@@ -102,20 +108,32 @@ loop by the model bench (design notes Random-jitter estimate).
 | spine.duty_max_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 52.84 / 54.33 / 52.66 | at most 53 (ss listed) | spine bench, transistors |
 | spine path power at 6.5 GHz (mW) | 0.925 / 0.896 / 0.914 |  | spine bench, transistors |
 | gate.min_pulse_pct, narrowest far-end pulse under gating and mode switching, 96 events at 16 phases, 6.5 GHz | 48.95 / 47.97 / 48.68 | at least 40 | gate bench, transistors |
-| loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the fitted model, hold run on transistors |
-| loop.dj_pp_ps, limit cycle in tracking gear, and loop.limit_cycle_period (cycles) | 0.69, 6.7 / 0.92, 6.0 / 0.59, 5.5 | at most 10 ps | loop bench, transistor hold run, at least three periods |
-| loop.model_step_error_pct, 4-LSB step, correction after the open-loop ramp | 8.1 / 10.7 / - | at most 20 | loop bench, transistor step run against the fitted model started from the transistors' state at the step; at ff no model start reached that state (listed) |
-| step correction over 27 cycles, transistors and model (ps) | 6.93 and 7.48 / 12.28 and 10.96 / - |  | loop bench, transistors and fitted model |
+| loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the transistor reference buffer and detector with the fitted DCO and divider and the corner's ring noise (0.344 / 0.522 / 0.243 ps a cycle), hold run on transistors |
+| loop.dj_pp_ps, limit cycle in tracking gear, loop.limit_cycle_period (cycles) and periods | 1.284, 7.75, 4 / 1.306, 5.2, 6 / 0.828, 4.8, 6 | at most 10 ps | loop bench, 36-cycle transistor hold run from the model's limit-cycle state |
+| loop.model_step_error_pct, 2 ps reference phase step at cycle 4, worse of the crossing and the integrator's excursion | 16.7 / 25.0 / 0 | at most 20 (ss listed) | loop bench, transistor step run against the fitted model on the hold run's DCO, started from the transistors' state at the step |
+| cycles to the crossing; integrator excursion (LSB), transistors and model | 13 and 13, -0.161 and -0.134 / 11 and 11, -0.107 and -0.134 / 14 and 14, -0.226 and -0.226 |  | loop bench, transistors and fitted model |
 | loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 3.34 / 2.84 / 4.09 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 1.113 mW from the flow bench's record |
-| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.014, 0.150, 49.79, 54.9 / 0.038, 0.439, 50.18, 75.7 / 0.010, 0.060, 49.35, 40.5 |  | loop bench, transistor hold run |
-| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1400 and 0.04185, 0.6476 and 0.02527 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
-| logic cells, area (um2) and power at 250 MHz, typical (mW) | 4441, 509, 1.116 |  | flow bench, OpenROAD flow on asap7 |
+| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.011, 0.038, 49.79, 54.9 / 0.012, 0.051, 50.18, 75.7 / 0.009, 0.057, 49.35, 40.5 |  | loop bench, transistor hold run |
+| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1269 and 0.04723, 0.5166 and 0.02540 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
+| logic cells, area (um2) and power at 250 MHz, typical (mW) | 4468, 510, 1.094 |  | flow bench, OpenROAD flow on asap7 |
+
+The random-jitter estimate carries the ring, its output stage, the
+reference buffer and the detector. It leaves out the supply, which is an
+ideal source in every run, the reference's own phase noise, since the
+250 MHz source is ideal, and the divider, whose operating point for
+.noise has not converged (pending jitter_budget_divider), so rj_rms_ps is
+a lower bound for the PLL. The kit's ngspice model cards
+($PDK_ROOT/asap7/models/ngspice/7nm_*.pm) leave their noise section empty,
+so the flicker noise in the estimate is the BSIM-CMG model's default (EF
+1.0, EM 4.1e7 V/m, NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, from
+$PDK_ROOT/asap7/bsimcmg/bsimcmg_parameters.include), not a fitted figure
+of the process.
 
 The tuning curves (doc/figures/dco_tuning.png), the lock transient with
 the spine switching (doc/figures/lock_transient.png) and the phase noise
 by source (doc/figures/phase_noise.png) are drawn by tools/plots.py from
 the dco bench at tt, the loop bench at tt and the model bench at ss of the
-whole CI run of commit f9f8e13, and each figure names its run. The doubled
+whole CI run of commit 30939ad, and each figure names its run. The doubled
 wire-load study is in the design notes Doubled wire loads.
 
 ## 3 Building and testing
@@ -139,11 +157,13 @@ and calls `make test`. After those installs, `make` and `make test` are
 all that a fresh clone needs.
 
 `make` runs the transistor loop and the dco bench at the typical corner,
-redraws the plots in doc/figures and prints every figure, and only then
-exits non-zero if a bench failed or a row that it prints was missed. On a
-fresh clone of commit 56155cb it took 55 minutes on the otherwise idle
-machine, met every row that the two benches print at tt, redrew both plots
-and exited 0.
+draws the plots into build/figures (and says which of the four it cannot
+draw, since the phase noise needs a model bench run at ss and the spine
+modes `make spine-modes`), prints every figure, and only then exits
+non-zero if a bench failed or a row that it prints was missed, so a clone
+stays clean. `make figures` copies the plots into doc/figures. `make` has
+not been run on this commit; the plots in doc/figures were drawn from the
+whole run of commit 30939ad by the same script.
 `make dco-corners` runs the dco bench at the slow and fast corners,
 `make crossings` runs the block benches once at the four crossings of
 supply, temperature and passives (design notes Crossings), and
@@ -152,34 +172,33 @@ wire load doubled and writes the table of the design notes Doubled wire
 loads from them and a whole run's figures, all outside CI.
 
 CI time is sized for the slower of the 8-core machines that the project
-has run on, on which the whole run is over the 75 minutes that the project
-allows itself. The whole `.ci/run` of commit f9f8e13 on a clean clone
-with an empty HOME took 51 minutes (3043 s) on an 8-core machine whose
-transistor loop deck ran at 4.3 to 5.7 CPU seconds a simulated
-nanosecond, with scratch runs of the crossings and of one planted fault
-sharing its cores for the first 22 minutes. Its benches took 2048 s with
-nine jobs at once, the four planted faults 976 s after them, and it
-exited 0 with SIGNOFF OPEN. The configuration of commit cfdadc8 took 105
-minutes (6280 s) on a machine whose deck ran at 13.1 to 15.5 CPU seconds a
-simulated nanosecond, where its benches took 80 minutes and the loop
-bench's corners 73 to 80 minutes of wall time. The loop bench's transistor
-runs (6 + 6 + 40 + 40 + 6 + 6 reference cycles a corner) are most of the
-CPU, and they are not cut further until the loop bench of the design notes
-Loop bench is rebuilt, so the run time stays listed in signoff/pending.
+has run on. The whole `.ci/run` of commit 30939ad on a clean clone with an
+empty HOME took 47 minutes (2836 s) on an 8-core machine whose transistor
+loop deck ran at 4.7 to 5.5 CPU seconds a simulated nanosecond, measured in
+each ngspice process, with scratch model runs sharing its cores for a few
+minutes. Its benches took 1920 s with nine jobs at once, the loop bench's
+corners 30 to 32 minutes of wall time, and the four planted faults 904 s
+after them, and it exited 0 with SIGNOFF OPEN. A corner of the loop bench
+simulates 78 transistor reference cycles (6 + 6 + 6 frozen, 36 hold and 24
+step, the last two side by side) against 104 before. On a machine whose
+deck runs at 14 CPU seconds a simulated nanosecond, as the configuration
+of commit cfdadc8 did when it took 105 minutes, the loop bench alone needs
+about 57 minutes a corner, so the whole run there is not shown under the
+60 minutes aimed at and stays listed in signoff/pending.
 
-The CPU minutes of each bench and corner in the run of commit f9f8e13 are
-given below, with the deck at 4.3 to 5.7 CPU seconds a simulated
+The CPU minutes of each bench and corner in the run of commit 30939ad are
+given below, with the deck at 4.7 to 5.5 CPU seconds a simulated
 nanosecond.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 7.3 | 6.1 | 8.5 |
-| model | 14.0 | 13.2 | 16.8 |
-| spine | 4.8 | 4.5 | 4.4 |
-| gate | 3.0 | 2.8 | 2.9 |
-| loop | 38.7 | 37.3 | 41.3 |
+| dco | 6.9 | 5.9 | 8.0 |
+| model | 12.4 | 10.9 | 14.5 |
+| spine | 4.4 | 4.4 | 4.7 |
+| gate | 3.2 | 3.1 | 3.3 |
+| loop | 40.1 | 38.4 | 43.2 |
 | logic (no corner) | 0.2 | | |
-| flow (no corner) | 15.3 | | |
+| flow (no corner) | 13.4 | | |
 
 | tool | use |
 |---|---|
