@@ -1,7 +1,7 @@
 # ===========================================================================
-# synthetic.py   synthetic fitted model shared by the tests
+# synthetic.py   synthetic fitted model and helpers shared by tests
 # ===========================================================================
-from mamspineclock import blockfit
+from mamspineclock import blockfit, loopdeck
 
 
 def fitted(**changes):
@@ -12,3 +12,14 @@ def fitted(**changes):
                   start_cycles=15)
     values.update(changes)
     return blockfit.ModelFit(**values)
+
+
+def deck_lines(setup):
+    """Lines of the setup's plain deck, continuation lines joined."""
+    lines = []
+    for line in loopdeck.deck_path(setup).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines

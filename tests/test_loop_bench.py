@@ -10,7 +10,7 @@ import pytest
 
 from benches import loop
 from mamspineclock import farend, loopdeck
-from synthetic import fitted
+from synthetic import deck_lines, fitted
 
 
 def rows_from(phases, decisions=None, lol=None, lock=None, fine=None, integrator=None):
@@ -440,17 +440,6 @@ def test_step_setup_delays_the_reference_from_the_fourth_edge():
     stepped_edges = loopdeck.reference_edges(loop.stepped_setup(model_setup, 30))
     assert np.allclose(stepped_edges[:3], edges[:3])
     assert np.allclose(stepped_edges[3:32] - edges[3:32], 2e-12)
-
-
-def deck_lines(setup):
-    """Lines of the setup's plain deck, continuation lines joined."""
-    lines = []
-    for line in loopdeck.deck_path(setup).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def instances(setup):

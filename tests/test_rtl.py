@@ -10,6 +10,7 @@ import pytest
 
 from mamspineclock import blockfit, loopdeck
 from mamspineclock.spice import SimulationError
+from synthetic import deck_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -190,17 +191,6 @@ def test_wrapper_vectors_follow_the_interface():
                  "CELL_RESET", "SIGMA_RESET"):
         assert re.search(r"parameter logic .*\b%s\b" % name, text)
         assert re.search(r"\.%s\s+\(%s\)" % (name, name), text)
-
-
-def deck_lines(setup):
-    """Lines of the setup's plain deck, continuation lines joined."""
-    lines = []
-    for line in loopdeck.deck_path(setup).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 @pytest.mark.parametrize("blocks", [set(), {"refbuf", "bbpd"}, set(loopdeck.LOOP_BLOCKS)])
