@@ -6,7 +6,7 @@ TYPICAL := tt_0p70v_25c
 SIM     := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all figures build test pytest signoff loop dco-corners crossings wire-loads spine-modes clean
+.PHONY: all figures build test pytest signoff loop dco-corners crossings wire-loads spine-modes repeater-study clean pair-sweep
 
 # ---------------------------------------------------------------------------
 # Main job: the transistor loop at typical and its plots
@@ -141,3 +141,47 @@ spine-modes:
 	mkdir -p $(FIGURES)
 	$(PYTHON) tools/spine_modes.py --run $(MODES_RUN) --commit $(MODES_COMMIT) --out $(MODES_OUT) \
 	    --figure $(FIGURES)/spine_modes.png
+
+# Far-end pair sizes against jitter amplification in both modes, at the
+# three corners with nominal and doubled wire loads. The study prints none
+# of the bench's rows, so signoff sim exits non-zero after every run, and
+# the table script decides the status from the CSVs (1 when one is missing
+# or garbled). The runs go one after another, each with three ngspice
+# processes.
+PAIR_SWEEP   := build/pair_sweep
+PAIR_CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+
+pair-sweep:
+	@for corner in $(PAIR_CORNERS); do \
+	    for wire in 1 2; do \
+	        folder=$(PAIR_SWEEP)/$${corner}_wire$$wire; \
+	        settings=""; [ $$wire -eq 1 ] || settings="--at wire=$$wire"; \
+	        echo "pair sweep: $$corner, wire=$$wire"; \
+	        rm -rf $$folder; mkdir -p $(PAIR_SWEEP); \
+	        SPINE_PAIR_SWEEP=1 signoff sim $(CONFIG) spine --corner $$corner $$settings \
+	            --out $$folder < /dev/null > $$folder.log 2>&1 || true; \
+	    done; \
+	done; \
+	mkdir -p $(FIGURES); \
+	$(PYTHON) tools/pair_sweep.py --root $(PAIR_SWEEP) --figure $(FIGURES)/far_end_pair_sweep.png
+
+# Spine with mid-line repeaters beside the single span, both at nominal and
+# doubled wire loads. signoff sim exits non-zero because the study prints
+# none of the bench's rows, so every run is made and the table script
+# decides the status. Each run folder is cleared first, so a killed run
+# leaves no old log for the table to read.
+REPEATER := build/repeater
+
+repeater-study:
+	@mkdir -p $(REPEATER); \
+	for corner in tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c; do \
+	    for wire in 1 2; do \
+	        folder=$(REPEATER)/$${corner}_wire$$wire; \
+	        settings=""; [ $$wire = 1 ] || settings="--at wire=$$wire"; \
+	        echo "repeater study: $$corner, wire=$$wire"; \
+	        rm -rf $$folder; \
+	        SPINE_REPEATER=1 signoff sim $(CONFIG) spine --corner $$corner $$settings --out $$folder \
+	            < /dev/null > $$folder.log 2>&1 || true; \
+	    done; \
+	done; \
+	$(PYTHON) tools/repeater_study.py --root $(REPEATER) --out $(REPEATER)/table.txt

@@ -138,7 +138,7 @@ def event_phases(requests, rises, period):
 
 def spine_lines():
     """The spine bench's splitter-to-receiver path with the enable freed."""
-    lines = spine.spine_lines("dco", "vsup").splitlines()
+    lines = spine.spine_lines("dco", "vring", "vsup").splitlines()
     kept = [line for line in lines if not line.startswith("Ren ")]
     if len(kept) != len(lines) - 1:
         raise BenchError("enable resistor not found in the spine bench's path")

@@ -1,7 +1,7 @@
 * ===========================================================================
 * dco.sp   three-stage ring DCO with band, fine and prop banks
 * ===========================================================================
-.subckt dco vbp band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop3 prop2 prop1 prop0 out tap vdd vss
+.subckt dco vbp band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop3 prop2 prop1 prop0 out tap vring vdd vss
 
 * ---------------------------------------------------------------------------
 * Ring
@@ -254,8 +254,11 @@ Rps0    sp0 vhold                    {1meg*rscale} $ 1 MOhm a unit, 43x the reac
 * ---------------------------------------------------------------------------
 * Outputs
 * ---------------------------------------------------------------------------
-Nop     out ring1 vdd vdd            pmos_lvt nfin=4 $ drives a 4-fin splitter input
-Non     out ring1 vss vss            nmos_lvt nfin=4 $ drives a 4-fin splitter input
+* The output row runs from the ring rail, so that its trip point sits at
+* the centre of the ring's swing at every corner. vring is a port because
+* the splitter's first stages run from it too.
+Nop     out ring1 vring vring        pmos_lvt nfin=6 $ 1.5x n puts the trip point at half the rail, 6 to 4 read 49.9 to 50.3 % over corners
+Non     out ring1 vss vss            nmos_lvt nfin=4 $ drives the splitter's 2-fin inverter and pass gate
 Ntp     tap ring2 vdd vdd            pmos_lvt nfin=4 $ drives a 6-fin divider clock gate
 Ntn     tap ring2 vss vss            nmos_lvt nfin=4 $ drives a 6-fin divider clock gate
 

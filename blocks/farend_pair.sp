@@ -12,10 +12,10 @@ Nmn1   enb    regen_en  vss   vss   nmos_lvt  nfin=1   $ static control, smalles
 * ---------------------------------------------------------------------------
 * Inverter driving linen
 * ---------------------------------------------------------------------------
-Nmp2   hdn    enb       vdd   vdd   pmos_lvt  nfin=16  $ header twice the inverter, small series drop
-Nmp3   linen  linep     hdn   vdd   pmos_lvt  nfin=8   $ a sixteenth of the driver, larger pairs gave no lower JA
-Nmn3   linen  linep     ftn   vss   nmos_lvt  nfin=8   $ matches Nmp3
-Nmn2   ftn    regen_en  vss   vss   nmos_lvt  nfin=16  $ footer twice the inverter, small series drop
+Nmp2   hdn    enb       vdd   vdd   pmos_lvt  nfin=16  $ twice the inverter, small series drop, swept at this ratio
+Nmp3   linen  linep     hdn   vdd   pmos_lvt  nfin=8   $ least JA rise with doubled wire loads, 32 and up latch at ss
+Nmn3   linen  linep     ftn   vss   nmos_lvt  nfin=8   $ equal to Nmp3, lvt n and p balance at equal fins
+Nmn2   ftn    regen_en  vss   vss   nmos_lvt  nfin=16  $ twice the inverter, small series drop, swept at this ratio
 
 * ---------------------------------------------------------------------------
 * Inverter driving linep

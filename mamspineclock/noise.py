@@ -113,16 +113,17 @@ def dco_lines(corner, title, levels, probed, extra=()):
     sources = {pin: "%g" % (corner.vdd * levels[pin]) for pin in dco_bench.CODE_PINS}
     lines = dco_bench.fixture(corner, title, sources, KICK_RELTOL)
     index = next(k for k, line in enumerate(lines) if line.startswith("Xdco"))
-    ports = " ".join("p_%s" % node for node in probed)
-    lines[index] = "Xdco   vbp %s out tap vdd 0 %s dco_probe" % (" ".join(dco_bench.CODE_PINS), ports)
+    ports = " ".join("p_%s" % node for node in probed if node != "vring")
+    lines[index] = "Xdco   vbp %s out tap vring vdd 0 %s dco_probe" % (" ".join(dco_bench.CODE_PINS), ports)
     lines = [".ic v(p_ring1)=0" if line.startswith(".ic ") else line for line in lines]
     start = lines.index(".control")
-    probe = probe_cell(corner.netlist, "dco", probed)
+    probe = probe_cell(corner.netlist, "dco", [node for node in probed if node != "vring"])
     return lines[:start] + [probe, ""] + list(extra) + lines[start:]
 
 
 def node_net(name):
-    return "vbp" if name == "vbp" else "p_%s" % name
+    """Top-level net of a probed node; vbp and vring are DCO ports already."""
+    return name if name in ("vbp", "vring") else "p_%s" % name
 
 
 # ---------------------------------------------------------------------------

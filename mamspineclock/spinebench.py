@@ -19,22 +19,23 @@ TONE_GRID        = 32
 TONE_PS          = 0.5                             # each tone, peak
 WINDOW_CYCLES    = 32
 WARM_CYCLES      = 6
-STEP_PS          = 1.0
+STEP_PS          = 0.5                             # resolves 0.001 of JA near unity at ff
 SOURCE_OHM       = 200
 EDGE_GAIN        = 4                               # tanh slope of the source
-STAGE_NFIN       = 4                               # DCO output stage stand-in
+STAGE_PFIN       = 6                               # DCO output row stand-in
+STAGE_NFIN       = 4
 TAP_FF           = 4
 REQUEST_OHM      = 1000
 POWER_GHZ        = 6.5
 
-SEEDS            = list(range(1, 21))
+SEEDS            = list(range(1, 41))
 SIGMA_VT         = 0.010
 DUTY_CYCLES      = 4
 DUTY_START_PS    = 800
 RAMP_PS          = 20
 DUTY_STEP_PS     = 1.0
 DUTY_GHZ         = {"5p0": 5.0, "6p5": 6.5}
-DUTY_VECTORS     = ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)", "v(dco)"]
+DUTY_VECTORS     = ["v(rx_p)", "v(rx_n)", "v(far_p)", "v(far_n)", "v(dco)", "v(vring)"]
 FINE_MID         = 512
 PROBE_BANDS      = [32, 56]
 PROBE_ROUNDS     = 4
@@ -52,10 +53,10 @@ class BenchError(RuntimeError):
 # Spine under test
 # ---------------------------------------------------------------------------
 
-def spine_lines(source, supply):
+def spine_lines(source, rail, supply):
     """Splitter to far-end receivers, gate enabled, requests on resistors."""
     return """
-Xspl     %(src)s  split_p  split_n  %(sup)s  0  splitter
+Xspl     %(src)s  %(rail)s  split_p  split_n  %(sup)s  0  splitter
 Xgate    split_p  split_n  en_req  regen_req  gate_p  gate_n  regen_en  %(sup)s  0  gate
 Xdrv     gate_p   gate_n   line_p  line_n  %(sup)s  0  spine_driver
 Xlinep   line_p   far_p    0  spine_line
@@ -66,7 +67,7 @@ Xrxn     far_n    rx_n     %(sup)s  0  farend_rx
 Ctapp    rx_p     0  {%(tap)gf*cscale}
 Ctapn    rx_n     0  {%(tap)gf*cscale}
 Ren      %(sup)s  en_req     %(req)d
-""" % {"src": source, "sup": supply, "tap": TAP_FF, "req": REQUEST_OHM}
+""" % {"src": source, "rail": rail, "sup": supply, "tap": TAP_FF, "req": REQUEST_OHM}
 
 
 def whole_ps(seconds):
@@ -76,6 +77,10 @@ def whole_ps(seconds):
 
 def supply_ramp(name, node):
     return "%-8s %s  0  pwl(0 0 %gp {vdd})\n" % (name, node, RAMP_PS)
+
+
+def rail_ramp(name, node):
+    return "%-8s %s  0  pwl(0 0 %gp {vrail})\n" % (name, node, RAMP_PS)
 
 
 def regen_line(regen, supply):
@@ -102,7 +107,14 @@ wrdata %s.txt %s
 # Jitter transfer
 # ---------------------------------------------------------------------------
 
-def jitter_deck(corner, clock_hz, regen, name):
+def jitter_deck(corner, clock_hz, regen, name, rail=None):
+    """Spine under sinusoidal phase modulation, from a stand-in DCO output row.
+
+    The stand-in row and the splitter's rail side run from sources at the
+    ring rail's level, which the DCO probes measure (ring_rail).
+    """
+    if rail is None:
+        rail = ring_rail(corner)
     period = 1.0 / clock_hz
     stop = whole_ps((WARM_CYCLES + WINDOW_CYCLES + 2) * period)
     omega = 2 * np.pi * clock_hz
@@ -117,22 +129,35 @@ def jitter_deck(corner, clock_hz, regen, name):
     # Newton reached NaN from there. The warm-up cycles cover the power-up.
     deck = """* spine jitter transfer at %(ghz).2f GHz, far-end pair %(mode)s
 %(inc)s
-%(supply)sBclk     clk   0  V = {vdd}/2*(1 + tanh(%(gain)g*sin(%(omega).10e*(time + %(phase)s))))
+.param vrail=%(rail).6g
+%(supply)sBclk     clk   0  V = {vrail}/2*(1 + tanh(%(gain)g*sin(%(omega).10e*(time + %(phase)s))))
 Rclk     clk   clk_r  %(ohm)d
-Nmp0     dco   clk_r  vsrc  vsrc  pmos_lvt  nfin=%(nfin)d
+Nmp0     dco   clk_r  vsrc  vsrc  pmos_lvt  nfin=%(pfin)d
 Nmn0     dco   clk_r  0     0     nmos_lvt  nfin=%(nfin)d
 Cdco     dco   0  {0.15f*cscale}
 %(spine)s%(regen)s
 .tran %(step)gp %(stop).6e 0 %(step)gp uic
 """ % {"ghz": clock_hz / 1e9, "mode": "on" if regen else "off", "inc": corner.includes(),
-       "supply": supply_ramp("Vsrc", "vsrc") + supply_ramp("Vspine", "vsp"),
+       "rail": rail,
+       "supply": (rail_ramp("Vsrc", "vsrc") + rail_ramp("Vsrail", "vsr")
+                  + supply_ramp("Vspine", "vsp")),
        "gain": EDGE_GAIN, "omega": omega, "phase": phase, "ohm": SOURCE_OHM,
-       "nfin": STAGE_NFIN, "spine": spine_lines("dco", "vsp"), "regen": regen_line(regen, "vsp"),
-       "step": STEP_PS, "stop": stop}
+       "pfin": STAGE_PFIN, "nfin": STAGE_NFIN, "spine": spine_lines("dco", "vsr", "vsp"),
+       "regen": regen_line(regen, "vsp"), "step": STEP_PS, "stop": stop}
     measures = ("meas tran spine_current avg i(vspine) from=%.6e to=%.6e\n"
-                "echo \"spine_current_a = $&spine_current\"" % window)
+                "echo \"spine_current_a = $&spine_current\"\n"
+                "meas tran rail_current avg i(vsrail) from=%.6e to=%.6e\n"
+                "echo \"rail_current_a = $&rail_current\"" % (window + window))
     deck += control(name, ["v(clk)", "v(rx_p)", "v(rx_n)"], after=measures)
     return deck, stop
+
+
+def spine_power(figures, vdd, rail):
+    """Spine path power (W) from its vdd and rail supply currents."""
+    for key in ("spine_current_a", "rail_current_a"):
+        if key not in figures:
+            raise BenchError("no %s in the jitter run" % key)
+    return -(figures["spine_current_a"] * vdd + figures["rail_current_a"] * rail)
 
 
 def edges_in_window(time, value, level, start, stop, cycles):
@@ -157,8 +182,11 @@ def jitter_result(corner, clock_hz, name):
     stop = start + WINDOW_CYCLES * period
     level = corner.vdd / 2
 
+    # The source swings to the ring rail, so it is read at its own midpoint.
     # the output window is shifted by about one spine delay
-    edges, rising = edges_in_window(data["time"], data["v(clk)"], level, start, stop, WINDOW_CYCLES)
+    warm = data["time"] >= start
+    source_level = 0.5 * (np.max(data["v(clk)"][warm]) + np.min(data["v(clk)"][warm]))
+    edges, rising = edges_in_window(data["time"], data["v(clk)"], source_level, start, stop, WINDOW_CYCLES)
     amplitude_in = measure.tone_amplitudes(edges, rising, tones, period)
     if np.any(amplitude_in < 0.5 * TONE_PS * 1e-12):
         raise BenchError("%s: source tones not found" % name)
@@ -219,7 +247,7 @@ def dco_lines(band):
               for pin, level in zip(pins, levels)]
     props = ["prop%d" % bit for bit in range(3, -1, -1)]
     lines += ["R%-7s 0  %s  %d" % (pin, pin, REQUEST_OHM) for pin in props]
-    lines += ["Xdco     vbp  %s  %s  dco  tap  vsup  0  dco" % ("  ".join(pins), "  ".join(props)),
+    lines += ["Xdco     vbp  %s  %s  dco  tap  vring  vsup  0  dco" % ("  ".join(pins), "  ".join(props)),
               "Ctap     tap  0  {0.15f*cscale}"]
     return "\n".join(lines) + "\n"
 
@@ -233,14 +261,14 @@ def probe_deck(corner, band, name):
     stop = PROBE_PS * 1e-12
     deck = """* DCO probe, band %d
 %s
-%s%sXspl     dco  split_p  split_n  vsup  0  splitter
+%s%sXspl     dco  vring  split_p  split_n  vsup  0  splitter
 .tran %gp %.6e uic
 """ % (band, corner.includes(), SUPPLY_RAMP, dco_lines(band), DUTY_STEP_PS, stop)
-    return deck + control(name, ["v(dco)"]), stop
+    return deck + control(name, ["v(dco)", "v(vring)"]), stop
 
 
-def probe_periods(corner, folder, bands, periods):
-    """Add the DCO period of each new band to periods."""
+def probe_periods(corner, folder, bands, periods, rails):
+    """Add the DCO period and the mean ring rail of each new band."""
     bands = sorted(set(bands) - set(periods))
     jobs = []
     for band in bands:
@@ -248,20 +276,24 @@ def probe_periods(corner, folder, bands, periods):
         jobs.append((deck, "probe_band%d" % band, folder / ("probe_band%d" % band), stop))
     spice.run_many(jobs, WORKERS)
     for band in bands:
-        data = waveform.read_wrdata(folder / ("probe_band%d" % band) / ("probe_band%d.txt" % band), ["v(dco)"])
+        data = waveform.read_wrdata(folder / ("probe_band%d" % band) / ("probe_band%d.txt" % band),
+                                    ["v(dco)", "v(vring)"])
         keep = data["time"] >= PROBE_SETTLE_PS * 1e-12
-        rises = measure.crossings(data["time"][keep], data["v(dco)"][keep], corner.vdd / 2, "rise")
+        rails[band] = float(np.mean(data["v(vring)"][keep]))
+        rises = measure.crossings(data["time"][keep], data["v(dco)"][keep], rails[band] / 2, "rise")
         periods[band] = 1.0 / measure.frequency(rises)
 
 
-def duty_bands(corner, folder):
+def duty_bands(corner, folder, rails=None):
     """Probed bands nearest the duty frequencies, found by secant steps.
 
     The ring period falls with the band code but not in a straight line,
     so each step interpolates between the two probed bands nearest in period.
+    rails, when given, gets the mean ring rail of every probed band.
     """
     periods = {}
-    probe_periods(corner, folder, PROBE_BANDS, periods)
+    rails = {} if rails is None else rails
+    probe_periods(corner, folder, PROBE_BANDS, periods, rails)
     targets = [1e-9 / ghz for ghz in DUTY_GHZ.values()]
     for _ in range(PROBE_ROUNDS):
         estimates = set()
@@ -273,9 +305,22 @@ def duty_bands(corner, folder):
             estimates.add(int(min(63, max(0, round(low + (target - periods[low]) / slope)))))
         if estimates <= set(periods):
             break
-        probe_periods(corner, folder, estimates, periods)
+        probe_periods(corner, folder, estimates, periods, rails)
     return {label: min(periods, key=lambda band: abs(periods[band] - 1e-9 / ghz))
             for label, ghz in DUTY_GHZ.items()}
+
+
+_RAILS = {}
+
+
+def ring_rail(corner):
+    """Mean ring rail at the band nearest 6.5 GHz, probed once a run folder."""
+    key = str(corner.workdir)
+    if key not in _RAILS:
+        rails = {}
+        bands = duty_bands(corner, corner.workdir, rails)
+        _RAILS[key] = rails[bands["6p5"]]
+    return _RAILS[key]
 
 
 def seed_offsets(seed, paths):
@@ -292,7 +337,7 @@ def duty_deck(corner, band, name, offsets, title):
 %(supply)s%(dco)s%(spine)s%(regen)s
 .tran %(step)gp %(stop).6e uic
 """ % {"band": band, "title": title, "inc": corner.includes(), "supply": SUPPLY_RAMP,
-       "dco": dco_lines(band), "spine": spine_lines("dco", "vsup"),
+       "dco": dco_lines(band), "spine": spine_lines("dco", "vring", "vsup"),
        "regen": regen_line(True, "vsup"), "step": DUTY_STEP_PS, "stop": stop}
     deck += control(name, DUTY_VECTORS, before=alters)
     return deck, stop
@@ -306,7 +351,7 @@ def duty_result(corner, name):
     signals = {"rx_p": (data["v(rx_p)"][keep], corner.vdd / 2),
                "rx_n": (data["v(rx_n)"][keep], corner.vdd / 2),
                "line": (data["v(far_p)"][keep] - data["v(far_n)"][keep], 0.0),
-               "dco": (data["v(dco)"][keep], corner.vdd / 2)}
+               "dco": (data["v(dco)"][keep], 0.5 * float(np.mean(data["v(vring)"][keep])))}
     duties = {}
     for label, (value, level) in signals.items():
         cycles = measure.duty_cycles(time, value, level)
@@ -431,6 +476,19 @@ def main():
         budget(corner, os.environ["SPINE_BUDGET"].split(","))
         return
 
+    # studies outside CI, started by make targets
+    if os.environ.get("SPINE_PAIR_SWEEP"):
+        from mamspineclock import pairsweep
+        return pairsweep.main(corner)
+    if os.environ.get("SPINE_REPEATER"):
+        from mamspineclock import repeater
+        return repeater.main(corner)
+
+    # DCO probes first, for the duty bands and the ring rail of the jitter runs
+    rails = {}
+    bands = duty_bands(corner, folder, rails)
+    rail = rails[bands["6p5"]]
+
     # jitter transfer and power
     # Each run gets its own folder, because run_deck rewrites .spiceinit
     # and a parallel ngspice can read it half written.
@@ -438,14 +496,13 @@ def main():
     for clock_ghz in CLOCK_GHZ:
         for regen in (True, False):
             name = "ja_%s_%s" % ("regen" if regen else "plain", ("%.1f" % clock_ghz).replace(".", "p"))
-            deck, stop = jitter_deck(corner, clock_ghz * 1e9, regen, name)
+            deck, stop = jitter_deck(corner, clock_ghz * 1e9, regen, name, rail)
             jobs.append((deck, name, folder / name, stop))
             keys.append((clock_ghz, regen, name))
 
     # duty over seeds
     cells = subcircuits(corner.netlist.read_text())
     paths = device_paths(cells, TOP)
-    bands = duty_bands(corner, folder)
     duty_names = {}
     for label, band in bands.items():
         for seed in SEEDS:
@@ -458,17 +515,18 @@ def main():
     figures = {job[1]: result[0] for job, result in zip(jobs, results)}
 
     peaks = {True: 0.0, False: 0.0}
+    gains = {}
     for clock_ghz, regen, name in keys:
         gain = float(np.max(jitter_result(corner, clock_ghz * 1e9, name)))
+        gains[(clock_ghz, regen)] = gain
         spice.report(name, gain, 4)
         peaks[regen] = max(peaks[regen], gain)
         if regen and clock_ghz == POWER_GHZ:
-            current = figures[name].get("spine_current_a")
-            if current is None:
-                raise BenchError("%s: no supply current" % name)
-            power_mw = -current * corner.vdd * 1e3
+            power_mw = spine_power(figures[name], corner.vdd, rail) * 1e3
     spice.report("ja_peak_regen", peaks[True], 4)
     spice.report("ja_peak_plain", peaks[False], 4)
+    spice.report("ja_regen_over_plain_max", max(gains[(clock, True)] - gains[(clock, False)]
+                                                for clock in CLOCK_GHZ), 4)
 
     receiver, line = [], []
     for label, names in duty_names.items():
@@ -486,8 +544,10 @@ def main():
     spice.report("duty_max_pct", max(receiver), 4)
     spice.report("duty_line_min_pct", min(line), 4)
     spice.report("duty_line_max_pct", max(line), 4)
+    spice.report("duty_seeds", len(SEEDS))
     print("mismatch seeds %s, %d devices each at %g mV sigma"
           % (" ".join(str(seed) for seed in SEEDS), len(paths), SIGMA_VT * 1e3))
+    spice.report("ring_rail_v", rail, 4)
     spice.report("spine_power_mw", power_mw, 4)
 
     times = os.times()

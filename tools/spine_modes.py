@@ -242,7 +242,7 @@ def mode_deck(corner, band, regen, target_ghz, name):
 .tran %(step)gp %(stop).6e uic
 """ % {"band": band, "mode": "on" if regen else "off", "inc": corner.includes(),
        "supply": spine.SUPPLY_RAMP + spine.supply_ramp("Vspine", "vsp"),
-       "dco": spine.dco_lines(band), "spine": spine.spine_lines("dco", "vsp"),
+       "dco": spine.dco_lines(band), "spine": spine.spine_lines("dco", "vring", "vsp"),
        "regen": spine.regen_line(regen, "vsp"), "step": spine.DUTY_STEP_PS, "stop": stop}
     return deck + spine.control(name, VECTORS), stop
 

@@ -31,7 +31,7 @@ xdco   vbp
 +      band5 band4 band3 band2 band1 band0
 +      fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +      prop3 prop2 prop1 prop0
-+      out tap vdd 0
++      out tap vring vdd 0
 +      dco
 .ic v(xdco.ring1)=0
 
@@ -44,7 +44,7 @@ xbbpd     fb   ref  early  late  vdd  0  bbpd
 * ---------------------------------------------------------------------------
 * Spine
 * ---------------------------------------------------------------------------
-xsplitter  out  sp    sn  vdd  0  splitter
+xsplitter  out  vring  sp    sn  vdd  0  splitter
 xgate      sp   sn    en_req  regen_req  gp  gn  regen_en  vdd  0  gate
 xdriver    gp   gn    np  nn  vdd  0  spine_driver
 xlinep     np   fp    0  spine_line
