@@ -10,9 +10,11 @@ digital PLL synthesises 5.0 to 6.5 GHz from a 250 MHz reference (N = 20 to
 26) with a three-stage ring DCO that runs directly at the output frequency.
 A sense-amplifier bang-bang detector compares the buffered reference with
 the divider output, and a digital loop filter that runs at the reference
-rate steers the DCO's band, fine and proportional banks. The DCO output is
-split into a complementary pair, gated glitch-free, and driven down a 500 um
-differential spine by tapered inverter chains. A back-to-back inverter pair
+rate steers the DCO's band, fine and proportional banks. The DCO output
+swings on the ring's own rail. It is split into a complementary pair on
+that rail and lifted to vdd by a cross-coupled level shifter, gated
+glitch-free, and driven down a 500 um differential spine by tapered
+inverter chains. A back-to-back inverter pair
 across the far ends of the two spine lines regenerates the edges. A
 register bit switches the pair, and with the pair off the spine runs as a
 plain tapered chain.
@@ -119,6 +121,10 @@ reach the ring through inverter code drivers inside the dco block.
      - 4
      - proportional bank, the bank setting of the present band while the
        proportional cell is on, 0 while it is off
+   * - vring
+     - 1
+     - the ring rail behind the header, which supplies the DCO's output
+       row and the splitter's rail side
 
 2.2 Logic ports
 ---------------
@@ -593,7 +599,7 @@ on the pending list). The spine path draws 0.9247, 0.8958 and
 0.9144 mW at 6.5 GHz at the three corners. The plain mode's duty cycle and
 power are not in these logs. Both modes' duty cycle, narrowest pulse,
 swing and power from nominal decks without mismatch are given in the
-design notes Spine, section 12.
+design notes Spine, section 7.
 
 The two modes compare as follows in those nominal decks (``make
 spine-modes`` on the whole CI run of commit 30939ad). The far-end pair
@@ -649,6 +655,115 @@ No event produced a runt or a lost edge. At tt_0p70v_25c and
 ff_0p735v_m40c the narrowest pulse follows a request that turns both off,
 and at ss_0p665v_125c it is the first low pulse at the complement receiver
 after an enable (Gate and mode switch design notes).
+
+8.2 Far-end duty cycle
+----------------------
+
+The DCO's output row runs from the ring rail, so it reads the ring at the
+centre of its swing. The splitter makes the true and complement clocks on
+that rail, with a latch that makes them switch together, and a
+cross-coupled level shifter lifts both to vdd. Every output edge of the
+shifter starts from a rising input, and an output latch as strong as the
+output inverters lets the earlier falling edge of either side set both
+outputs. The splitter and the receivers have matched sizes and no skew.
+Without mismatch the receivers run at 49.0 to 50.7 % at the three corners
+and 48.5 to 51.5 % at the four crossings (design notes Spine, section 1).
+
+The spine bench gives each of the path's 195 devices a threshold offset
+of 10 mV sigma, over 40 fixed seeds, at the bands nearest 5.0 and 6.5 GHz.
+The duty cycles of both receivers over all seeds and both clocks are given
+below, from the spine bench for commit ef66e89.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - receiver duty cycle (%)
+     - 46.72 to 52.75
+     - 46.42 to 54.75
+     - 46.72 to 52.70
+   * - line differential duty cycle (%)
+     - 47.06 to 52.54
+     - 46.96 to 54.34
+     - 47.09 to 51.60
+   * - one receiver at 6.5 GHz, standard deviation over the seeds (%)
+     - 1.35
+     - 1.97
+     - not run
+   * - ring and DCO output row, standard deviation from the duty budget (%)
+     - 1.09
+     - 1.45
+     - not run
+
+The rows of 47 to 53 % are missed at all three corners and stay on the
+pending list. The ring and the DCO's output row set the limit: their
+offsets alone move a receiver by up to 2.70 % at tt and 3.54 % at ss over
+these seeds, and every later stage carries that error to the far end.
+Closing the rows needs a change at the DCO (design notes Spine, section
+4).
+
+8.3 What the far-end pair buys
+------------------------------
+
+The far-end pair is 8 fins a device. Its size comes from a sweep of 0 to
+96 fins against the 128 and 148 fins of the driver's last stage, at the
+three corners with nominal and doubled wire loads (design notes Far-end
+pair sizing, run on the earlier splitter of commit 5a9cfb5, everything
+from the gate on as now). A larger pair lowers the jitter amplification
+of the regenerating mode further at nominal loads, but with doubled loads
+it raises it at tt and ss and from 32 fins at ss it holds the far end
+against the driver. What the pair changes between the two modes is given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - peak jitter amplification, on and off (ps/ps)
+     - 1.007, 1.011
+     - 1.056, 1.061
+     - 1.001, 1.001
+   * - largest on - off over the four clocks
+     - -0.0017
+     - -0.0053
+     - +0.0005
+   * - far-end 20-80 % rise time at 6.5 GHz, on and off (ps)
+     - 21.4, 22.7
+     - 30.4, 31.0
+     - 13.8, 14.9
+   * - peak jitter amplification with doubled loads, on and off
+     - 1.218, 1.188
+     - 1.312, 1.275
+     - 1.089, 1.092
+   * - rx_p duty change for 10 mV on its nmos, on and off (%)
+     - -0.350, -0.375
+     - -0.603, -0.644
+     - not run
+   * - receiver duty cycles of the two modes without mismatch
+     - within 0.20 %
+     - within 0.20 %
+     - not run
+
+The first two rows and the doubled loads come from the spine bench for
+commit ef66e89, the rest from the sweep. At ff the two modes agree within 0.0005, the resolution
+of the bench's 0.5 ps step there. The pair lowers the receivers' offset
+sensitivity by 6 to 7 % and costs 0.014 to 0.033 mW.
+
+With doubled wire loads no single-span driver reaches the 1.15 of the
+regenerating mode at ss. A second configuration with an inverting
+repeater chain at the middle of each line, the lines crossed there and a
+back-to-back pair at the repeater outputs, reaches 1.103 with the pairs
+on and 1.110 with them off at ss and doubled loads, and 1.003 and 1.001
+at tt and ss with nominal loads, for 0.29 to 0.37 mW more (design notes
+Spine with mid-line repeaters). It is a study run by ``make
+repeater-study``, and the specification's rows are judged on the
+single-span spine.
 
 9 Logic implementation
 ======================

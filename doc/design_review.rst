@@ -187,11 +187,11 @@ was run on the design since and what became of it.
        6.5 GHz. A budget by device (one device at a time offset by 10 mV)
        showed the ring and the DCO's output row as the largest random
        stages and a fixed error of the ring's output duty (50.8 to 51.7 %).
-       The splitter's output stages and the receiver are skewed against
-       that fixed part, which meets 47 to 53 % at the three corners with
-       thin margins (design notes Spine, sections 9 and 10). Two crossings
-       still miss, because a fixed skew does not follow the ring's error
-       over supply and temperature.
+       The splitter's output stages and the receiver were first skewed
+       against that fixed part, which met 47 to 53 % at the three corners
+       over 20 seeds with thin margins and missed two crossings. The skews
+       are replaced by the symmetric path of M9 and M19 (design notes
+       Spine, sections 1 and 5).
      - spine bench duty_min_pct and duty_max_pct at every corner (exists);
        the crossings are listed in signoff/pending (crossing_duty).
    * - S6
@@ -435,18 +435,29 @@ severity, what has been done and the test or run that covers it.
      - The far-end duty is met by fixed skews with 0.1 to 0.2 points of
        margin, and 20 other seeds miss a limit at every corner.
      - high
-     - The DCO's output row on the ring's rail, a level-shifting split and
-       matched splitter and receivers. Not built yet.
-     - duty over 40 seeds at every corner, crossing and doubled load (to
-       come, listed as crossing_duty and duty_margin).
+     - The DCO's output row on the ring's rail, a split on that rail, a
+       cross-coupled level shifter, and matched splitter and receivers,
+       built for commit ef66e89. The receivers sit within a point of 50 %
+       without mismatch at every corner, but over 40 seeds they reach
+       46.42 to 54.75 %, because the ring and the output row alone move
+       them by up to 2.70 % at tt and 3.54 % at ss (design notes Spine,
+       section 4).
+     - spine.duty_min_pct and duty_max_pct over 40 seeds at every corner
+       (exists, missed and listed as duty_low and duty_high); the
+       crossings and doubled loads (run outside CI, missed and listed as
+       crossing_duty and duty_margin).
    * - M10
      - The far-end pair changes jitter amplification by 0.005 and makes it
        worse than the plain chain with doubled wire loads.
      - high
-     - A pair sized from a sweep, and a mid-line repeater as a study. Not
-       built yet.
-     - spine.ja_peak_regen below spine.ja_peak_plain everywhere (to come,
-       listed as wire_load_margins and farend_pair_strength).
+     - A pair sized from a sweep of 0 to 96 fins at nominal and doubled
+       loads (8 fins kept, because larger pairs latch with doubled loads),
+       and a mid-line repeater as a study, which reaches 1.103 at ss with
+       doubled loads.
+     - spine.ja_regen_over_plain_max in the spine bench (exists: -0.0017,
+       -0.0053 and +0.0005 at tt, ss and ff for commit ef66e89), ``make
+       pair-sweep`` and ``make repeater-study`` (exist); doubled loads
+       listed as wire_load_margins and farend_pair_strength.
    * - M11
      - The model fits the proportional bank as a line from codes 0 and 15,
        so a bank fault that keeps full scale moves no model row.
@@ -523,5 +534,8 @@ severity, what has been done and the test or run that covers it.
        splitter and cost 1.5 to 4 points of duty.
      - medium
      - Split on the ring's rail and lift with a cross-coupled level
-       shifter. Not built yet.
-     - duty at every corner and crossing (to come with M9).
+       shifter, with a latch on each side so that every output edge is set
+       by a rising input. Built for commit ef66e89.
+     - the receivers' duty without mismatch, 49.0 to 50.7 % at the
+       corners and 48.5 to 51.5 % at the crossings in scratch runs of the
+       duty deck (design notes Spine, section 1); under mismatch as M9.

@@ -1,513 +1,226 @@
-============================
-Spine path design failures
-============================
+==========
+Spine path
+==========
 
-Each entry gives what failed, why, and what was changed. Unless another
-source is named, the figures come from scratch runs of the spine chain
-(splitter, gate, spine driver, two lines, far-end pair, receivers into
-4 fF) fed by a sinusoidally phase-modulated source through an inverter of
-the DCO output stage's size.
+The spine path takes the DCO's single-ended output to the far-end taps:
+splitter, gate and mode switch, spine driver, two 500 um lines, the
+far-end pair and the two receivers into 4 fF. This note gives the duty
+path as it is, its duty budget by stage, the far-end duty over the spine
+bench's 40 mismatch seeds, the limit that the DCO sets on it, the attempts
+at the duty rows, both spine modes and the design failures met on the
+way. The far-end pair's size comes from the sweep of the design notes
+Far-end pair sizing, and the mid-line repeater is the study of the design
+notes Spine with mid-line repeaters.
 
-1 Jitter amplification at the slow corner
-=========================================
-
-The first cut (driver chain of 6, 20 and 72 fins, receiver of 4 fins)
-gave a peak jitter amplification of 1.34 with the far-end pair on and 1.37
-with it off at ss_0p665v_125c and 6.5 GHz. At typical it gave 1.03 and
-1.04.
-
-The receiver drove its 4 fF at a fanout near 10 and swung only from 0.04
-to 0.62 V at 0.665 V, so every edge started from a level left by the one
-before. The 72-fin driver also stopped 20 to 50 mV short of the rails at
-the line's near end.
-
-The receiver was raised to 16 fins and the driver chain to 8, 32 and 128
-fins, which gave 1.062 (pair on) and 1.067 (pair off) in the same run.
-
-2 Mismatch seeds gave identical duty cycles
-===========================================
-
-Six seeds of the duty run returned the same duty cycle to four digits.
-The delvtrand alter commands had been written after ``run`` in the control
-block, so they reached the devices only after the transient. They now come
-before ``run``, and the bench fails when every seed gives the same duty
-cycle.
-
-3 Finished transient rejected as stopped early
-==============================================
-
-A jitter run that had finished was rejected with "transient stopped at
-1.10769e-08 of 1.10769e-08 s". The echoed ``tran_end`` has six significant
-digits, and a stop time of a whole number of clock periods needs more, so
-the echoed value fell short of the stop time by 2e-6 of it. Every stop
-time in the bench is now rounded up to a whole picosecond.
-
-4 Systematic duty error in the gate and the driver
-==================================================
-
-From a 50 % source the gate added 0.6 % to the differential duty cycle at
-all three corners. At ss_0p665v_125c and 6.5 GHz both lines also reached
-the receivers with their high time 1.3 % short, so the receiver outputs
-sat at 51.9 % and 50.7 %.
-
-In the gate the rising input edge passes the NAND pull-down stack on both
-outputs, and those stacks were faster than the single pull-up device that
-the falling edge passes. In the driver the pmos loses more drive than the
-nmos at the slow corner, so the lines rise slower than they fall.
-
-The NAND stacks were cut from 4 to 3 fins (true output) and from 8 to
-6 fins (complement), which leaves the gate's differential skew at -0.1 %.
-The driver pmos were raised to 36 and 148 fins against nmos of 32 and 128,
-which holds the sum of the two receiver duty cycles within 100 ± 0.7 % at
-all three corners.
-
-5 Far-end duty cycle under mismatch
-===================================
-
-With the transistor DCO and 20 seeds at 5.0 and 6.5 GHz the receiver
-outputs missed 47 to 53 % at every corner. The duty cycle of the line
-differential, which leaves out the receivers, is given beside them.
-
-==================  ====================  ==================
-corner              receiver outputs      line differential
-==================  ====================  ==================
-tt_0p70v_25c        46.62 to 53.33 %      47.15 to 50.76 %
-ss_0p665v_125c      46.68 to 54.96 %      46.84 to 51.76 %
-ff_0p735v_m40c      46.69 to 53.01 %      47.15 to 50.33 %
-==================  ====================  ==================
-
-At ss_0p665v_125c the two receiver duty cycles also add to 100.9 % (5.0 GHz)
-and 101.6 % (6.5 GHz) on average, so the driver's pmos margin is not yet
-enough at that corner.
-
-Runs with the offsets applied to one group of devices at a time (typical,
-6 seeds at 5.0 GHz and 10 seeds at 6.5 GHz) split the spread as follows.
-
-============================  ==========================  ==================
-devices with offsets          effect on duty cycle        standard deviation
-============================  ==========================  ==================
-bias and DCO                  DCO output, both lines      0.8 to 1.0 %
-splitter and gate             both lines                  0.2 %
-spine driver                  each line                   0.2 to 0.3 %
-receivers                     each receiver output        0.45 to 0.6 %
-far-end pair                  each receiver output        below 0.05 %
-============================  ==========================  ==================
-
-The DCO output also carries a systematic +1.4 % at every corner, because
-the ring's starved pull-up keeps its nodes high for less than half the
-period and the output inverter has equal fins. A copy of the DCO with the
-output inverter at 3 pmos and 4 nmos fins ran at 50.1 % (typical, band 40),
-49.5 % (ss, band 56) and 50.5 % (ff, band 8). With that copy the receiver
-outputs still spanned 46.37 to 53.38 % over the same 20 seeds at typical,
-because the random part alone reaches ±3.4 %.
-
-The receivers see the line's far-end slope of about 22 mV/ps, which a
-far-end pair of 24 or 48 fins raised only to 23 or 24 mV/ps, so their
-threshold offsets cannot be made smaller by sizing. No fix inside the
-spine path was found at the time. Section 9 splits the spread by
-device, and section 10 gives the fix that met the rows.
-
-6 Band probe with too few edges
-===============================
-
-The first ss_0p665v_125c run of the bench stopped with "need at least 2
-points, got 1". The band probe at code 24 ran near 1.4 GHz at that corner,
-so it left one rising edge in its window, and a straight line through two
-probes could not have found the bands anyway, because the period is far
-from linear in the code at the low end. The probes now start at codes 32
-and 56, run for 2 ns, and are followed by secant steps between the two
-nearest probed bands. At ss_0p665v_125c they settle on bands 56 and 62
-after four probes.
-
-7 Model not found in a parallel run
-===================================
-
-One jitter run at ss_0p665v_125c failed with "Unknown model type
-bsimcmg_va". All runs shared one folder, and run_deck rewrites .spiceinit
-there before each run, so an ngspice that started at that moment read an
-empty file and never loaded the OSDI library. Each run now has its own
-folder.
-
-8 Jitter run with no operating point at a crossing
-==================================================
-
-At the crossing of fast devices, 0.735 V, -40 C and passives at +20 %
-(ff_0p735v_m40c with rscale and cscale at 1.2), the 6.0 GHz jitter run with
-the far-end pair on stopped at its first time point with "Timestep too
-small; initial timepoint: trouble with node dco". Dynamic gmin stepping,
-true gmin stepping and source stepping had all failed before it, and the
-other seven jitter runs of that crossing needed gmin stepping. The jitter
-deck alone, run in one ngspice process, repeats the failure in 5 CPU
-seconds, and its operating point ends with every node but the source
-nodes at NaN.
-
-The jitter runs started from a DC operating point taken with the source
-at its value at t = 0, which is 0.385 V at 6.0 GHz and 0.735 V, close to
-the stand-in inverter's threshold. Every latch and cross-coupled pair of
-the splitter, the gate and the far-end pair is then near balance, and with
-the gain of fast devices at -40 C Newton's iteration ran into NaN. The
-circuit has a valid operating point there: the same deck converges at once
-with the source replaced by a constant of the same value, or with its
-expression written out to the same value, and with the source at either
-rail. A part on silicon never sits there, because its supply comes up from
-zero.
-
-The jitter decks now ramp both supplies from zero in 20 ps and start the
-transient with ``uic``, as the duty and probe decks already did, so no
-operating point is solved. The six warm-up cycles before the window cover
-the power-up. The failing deck then finished at the crossing with a peak
-gain of 1.010. At tt_0p70v_25c the 6.0 GHz and 6.5 GHz runs with the pair
-on gave peak gains of 1.0041 and 1.0065 against 1.0043 and 1.0064 before,
-and a spine power of 0.9253 mW at 6.5 GHz in both, which is the same to
-the four digits that the bench prints.
-
-9 Duty budget by device
-=======================
-
-The far-end duty cycle under mismatch was split by device in a study run
-of the spine bench that CI does not start. With ``SPINE_BUDGET=6p5`` set,
-the bench builds the duty deck of the seed runs (bias, transistor DCO,
-splitter, gate, driver, both lines, far-end pair on, receivers into 4 fF)
-at the band nearest 6.5 GHz and gives one device at a time a delvtrand of
-+10 mV, with no offset anywhere else. Each run is 1.912 ns long, and the
-duty cycle is the mean over the whole cycles after 800 ps (six at
-6.49 GHz). The run was made at tt_0p70v_25c on band 49 (6.491 GHz) before
-any circuit change, for commit 1bd5fbe, and wrote budget.csv. Its 112 runs (one without offsets and 111 devices) took 10.2
-to 14.8 CPU seconds each and 1403 CPU seconds in all. The 5.0 GHz half
-of the study was not run.
-
-Without offsets the DCO output was high for 51.20 % of the period, the
-line differential for 48.60 %, and the receiver outputs rx_p and rx_n
-for 51.08 % and 48.30 %.
-
-The duty change in percent for +10 mV is given below for the 55 devices
-that moved any of the four signals by 0.01 % or more. The other 56 (the
-bias, the divider tap stage of the DCO, the gate's enable and mode
-latches with their buffers, the far-end pair's enable devices, headers
-and footers, and the gate's Nmp2 and Nmp6) moved none by more than
-0.0015 %. The DCO's band, fine and proportional units were not run.
-
-==================  ============  ==========  ==========  ==========  ==========
-device              stage         DCO out     line        rx_p        rx_n
-==================  ============  ==========  ==========  ==========  ==========
-xdco.nhdr           ring          -0.035      +0.036      -0.026      +0.036
-xdco.nmp1           ring          -0.240      +0.250      -0.239      +0.250
-xdco.nmn1           ring          +0.352      -0.368      +0.379      -0.369
-xdco.nmp2           ring          -0.363      +0.367      -0.356      +0.366
-xdco.nmn2           ring          +0.392      -0.402      +0.412      -0.403
-xdco.nmp3           ring          +0.433      -0.443      +0.454      -0.443
-xdco.nmn3           ring          -0.349      +0.353      -0.343      +0.352
-xdco.nop            dco output    +0.404      -0.426      +0.425      -0.426
-xdco.non            dco output    -0.460      +0.486      -0.486      +0.486
-xspl.nmp1           splitter      +0.005      +0.093      -0.114      +0.072
-xspl.nmn1           splitter      -0.005      -0.077      +0.096      -0.056
-xspl.nmp2           splitter      -0.000      -0.057      +0.072      -0.042
-xspl.nmn2           splitter      +0.000      +0.061      -0.076      +0.047
-xspl.nmp3           splitter      +0.004      -0.013      +0.009      -0.017
-xspl.nmn3           splitter      +0.009      -0.010      +0.010      -0.011
-xspl.nmp4           splitter      +0.000      +0.082      -0.057      +0.106
-xspl.nmn4           splitter      -0.001      -0.091      +0.067      -0.115
-xspl.nmp5           splitter      -0.000      +0.013      -0.009      +0.017
-xspl.nmn5           splitter      +0.000      -0.013      +0.009      -0.018
-xspl.nmp6           splitter      -0.000      -0.011      +0.014      -0.007
-xspl.nmn6           splitter      +0.000      +0.012      -0.015      +0.008
-xgate.nmp1          gate          +0.000      +0.062      -0.088      +0.037
-xgate.nmn1          gate          +0.000      -0.047      +0.067      -0.027
-xgate.nmn2          gate          +0.000      -0.009      +0.013      -0.005
-xgate.nmp3          gate          +0.000      -0.072      +0.105      -0.037
-xgate.nmn3          gate          +0.000      +0.064      -0.092      +0.036
-xgate.nmp4          gate          +0.000      -0.064      +0.037      -0.091
-xgate.nmn4          gate          -0.000      +0.054      -0.028      +0.079
-xgate.nmp5          gate          -0.000      +0.067      -0.032      +0.100
-xgate.nmn5          gate          +0.000      -0.067      +0.037      -0.096
-xgate.nmn6          gate          +0.000      -0.009      +0.004      -0.014
-xgate.nmp7          gate          -0.000      +0.013      -0.006      +0.020
-xgate.nmn7          gate          +0.000      -0.013      +0.005      -0.020
-xgate.nmp8          gate          +0.000      -0.012      +0.019      -0.006
-xgate.nmn8          gate          -0.000      +0.012      -0.019      +0.006
-xdrv.nmp1           driver        +0.000      +0.078      -0.138      +0.019
-xdrv.nmn1           driver        +0.000      -0.069      +0.119      -0.017
-xdrv.nmp2           driver        +0.000      -0.092      +0.159      -0.023
-xdrv.nmn2           driver        +0.000      +0.086      -0.152      +0.021
-xdrv.nmp3           driver        +0.000      +0.089      -0.166      +0.022
-xdrv.nmn3           driver        +0.000      -0.085      +0.152      -0.021
-xdrv.nmp4           driver        +0.000      -0.085      +0.020      -0.152
-xdrv.nmn4           driver        -0.000      +0.071      -0.018      +0.124
-xdrv.nmp5           driver        -0.000      +0.091      -0.023      +0.160
-xdrv.nmn5           driver        +0.000      -0.086      +0.021      -0.153
-xdrv.nmp6           driver        +0.000      -0.088      +0.021      -0.166
-xdrv.nmn6           driver        -0.000      +0.084      -0.021      +0.153
-xpair.nmp3          pair          +0.000      -0.015      +0.004      -0.037
-xpair.nmn3          pair          +0.000      +0.018      -0.004      +0.046
-xpair.nmp5          pair          -0.000      +0.015      -0.038      +0.004
-xpair.nmn5          pair          +0.000      -0.018      +0.046      -0.004
-xrxp.nmp1           receiver      +0.000      +0.001      +0.332      +0.000
-xrxp.nmn1           receiver      +0.000      -0.001      -0.350      -0.000
-xrxn.nmp1           receiver      -0.000      -0.001      +0.000      +0.334
-xrxn.nmn1           receiver      -0.000      +0.001      -0.000      -0.350
-==================  ============  ==========  ==========  ==========  ==========
-
-The root-sum-square of each stage at 10 mV sigma is given below in
-percent of duty cycle.
-
-==============  ==========  ==========  ==========  ==========
-stage           DCO out     line        rx_p        rx_n
-==============  ==========  ==========  ==========  ==========
-ring            0.882       0.904       0.907       0.904
-DCO output      0.613       0.647       0.646       0.646
-splitter        0.012       0.194       0.204       0.195
-gate            0.000       0.179       0.193       0.199
-driver          0.000       0.291       0.367       0.376
-far-end pair    0.000       0.033       0.060       0.060
-receivers       0.000       0.003       0.483       0.484
-all             1.074       1.179       1.300       1.300
-==============  ==========  ==========  ==========  ==========
-
-The ring (header and the six ring devices) and the first row of the DCO
-output stage (Nop and Non, whose gates sit on ring1) are the dominant
-stages, 1.07 % of the 1.30 % at the receivers. Their sizes and their
-load on the ring are fixed by the band table and the model cases, so
-their share cannot be changed in this block. Each ring offset moves the
-ratio of the ring's pull-up and pull-down delays, and each output-row
-offset moves the threshold at which the slow ring1 edge is read, and both
-carry through every later stage unchanged at typical. The driver of one
-line moves that line's receiver by about twice as much as the line
-differential, because the far-end pair shares only part of each edge
-between the lines.
-
-The 20 seeds of the spine bench at the same corner, before any change
-(made for commit 1bd5fbe), spread by a standard deviation of
-0.86 % at rx_p and 0.79 % at rx_n at 6.5 GHz, and 0.74 % and 0.67 % at
-5.0 GHz, below the 1.30 % that the budget gives for an unbounded set of
-draws. The sum of each seed's offsets weighted by the table predicts its
-rx_p duty cycle at 6.5 GHz within 0.12 % for all 20 seeds (correlation
-0.999), so the budget is linear at 10 mV and these 20 seeds happen to
-spread less than the average draw. The rows were missed because the
-systematic part (rx_p 1.08 % high and rx_n 1.70 % low) was added to a
-random part of up to 2.1 % at tt.
-
-The same one-device runs on the nine ring and output-row devices at
-ss_0p665v_125c (scratch runs made for commit 1bd5fbe, bands 56 and 61) gave 0.24 to 0.64 % each (0.05 to 0.07 % for the
-header), and about 15 % more at the line than at the DCO output at 6.5
-GHz, because the slower stages at ss stretch a duty error on its way.
-Weighted by the 20 seeds, the DCO's share alone moves rx_p between -1.03
-and +2.36 % and rx_n between -2.37 and +0.97 % at 6.5 GHz. A far-end
-duty within 47 to 53 % at ss therefore needs the systematic part within
-about 0.6 % of 50 % there.
-
-10 Duty fix
+1 Duty path
 ===========
 
-The ring and the output row of the DCO cannot be changed, so the fix was
-taken downstream on the part that does not depend on the seed. Without
-offsets (scratch runs made for commit 1bd5fbe and the budget run
-above) the DCO output was high for 50.8 to 51.7 % of the period at
-the three corners, and the line differential reached the far end at 48.2
-to 48.7 %. The receivers added their own part, which follows the corner:
-the sum of the two receiver duty cycles was 99.4 % at tt_0p70v_25c and
-ff_0p735v_m40c and 101.3 % at ss_0p665v_125c and 6.5 GHz, where the line
-rises slower than it falls.
+The DCO's output row (Nop and Non in blocks/dco.sp) runs from the ring
+rail vring, which is a port of the dco block, so its trip point sits at
+the centre of the ring's swing at every corner. The pmos has 6 fins
+against 4 of the nmos, because an inverter of equal fins on the 0.59 to
+0.66 V rail trips below half the rail (the DCO output ran at 47.6 to
+49.0 % with 4 and 4 fins, and 49.9 to 50.3 % with 6 and 4, scratch runs
+without offsets at the three corners).
 
-Attempt 1 skewed the splitter's output stages and the receivers. In the
-splitter Nmn2 and Nmp4 went from 4 to 5 fins and Nmn4 from 4 to 3 fins,
-which ends the high time of the true output and the low time of the
-complement earlier. In the receiver the pmos went from 16 to 15 fins,
-which shortens the receiver's high time most at ss_0p665v_125c. The
-sizes were chosen from scratch runs without offsets at the three corners
-and both bands (variants A to I, made for commit 1bd5fbe). A stronger
-skew (Nmp2 also at 3 fins and Nmn4 at 3) put the line at 51.7 % at
-ss_0p665v_125c and 6.5 GHz, and a far-end pair of 24 fins moved the
-nominal duty cycles by less than 0.2 %.
+The splitter (blocks/splitter.sp) works in three steps, all with matched
+sizes and no skew.
 
-The spine bench with 20 seeds at 5.0 and 6.5 GHz then met 47 to 53 % at
-every corner. Its figures are given below, with those of the CI run of
-commit 4b8062d before the change.
+* On the ring rail, the true path is two inverters (2 and 4 fins) and the
+  complement path an always-on pass gate and one inverter of the same
+  sizes. A cross-coupled pair of half their drive between a and ab makes
+  the two switch together, so a delay difference between the paths moves
+  both edges alike and leaves the duty cycle alone.
+* A cross-coupled level shifter lifts a and ab to vdd. x falls when a
+  rises and rises after ab rises, so both edges of x start from a rising
+  input and the rail-side swing is read by the same kind of device on
+  every edge. Its nmos have 12 fins against 4 of the pmos.
+* x rises one pull-up later than y falls, so an inverter on x alone would
+  be high for too long. The output inverters (4 fins) carry a
+  cross-coupled pair as strong as themselves, so the early falling edge of
+  either side sets both outputs.
 
-==============  ==============  ==============  ==============  ========  ========  ===========================
-corner          duty, before    duty, after     line, after     JA regen  JA plain  run
-==============  ==============  ==============  ==============  ========  ========  ===========================
-tt_0p70v_25c    46.06 to 53.19  47.19 to 51.95  47.70 to 50.85  1.007     1.012     spine bench, 1bd5fbe
-ss_0p665v_125c  46.11 to 55.15  47.49 to 52.82  47.78 to 52.27  1.057     1.062     spine bench, 1bd5fbe
-ff_0p735v_m40c  46.04 to 53.16  47.11 to 52.23  47.50 to 49.96  1.004     1.003     spine bench, 1bd5fbe
-==============  ==============  ==============  ==============  ========  ========  ===========================
+The receivers (blocks/farend_rx.sp) are inverters of 16 and 16 fins. The
+spine driver keeps the 1.12 to 1.15 times wider pmos of section 8.4, which
+balances its rise and fall at ss. The far-end pair keeps 8 fins per
+inverter device (design notes Far-end pair sizing).
 
-The spine power at 6.5 GHz was 0.925, 0.896 and 0.914 mW at tt, ss and
-ff, against 0.925 mW at tt before, and each bench took 705, 675 and 729
-CPU seconds against 729 at tt before.
-The bench's edge checks passed at every corner (one fall between each
-pair of rises at both receivers, and the expected number of edges in
-every jitter window), so the far-end pulses are clean. The margins are small:
-0.18 % at ss_0p665v_125c (rx_n of seed 5 at 6.5 GHz, 52.82 %), 0.11 %
-at ff_0p735v_m40c and 0.19 % at tt_0p70v_25c (rx_n of seed 16 at
-5.0 GHz). The random part at ss_0p665v_125c is 1.32 % at rx_p and 6.5 GHz,
-against 0.85 % at tt, so that corner leaves almost no room for a
-systematic error.
+Without offsets, in scratch runs of the bench's duty deck at the bands of
+5.0 and 6.5 GHz, the receivers ran at 49.0 to 50.7 % at the three corners
+and at 48.5 to 51.5 % at the four crossings of the design notes
+Crossings (there with the corner's bands, so at 3.4 to 8.8 GHz). What is
+left follows the DCO, which runs at 49.3 to 51.2 % over the crossings
+because the ring's own duty cycle moves with them.
 
-At the crossing of slow devices, 0.665 V, -40 C and passives at +20 %
-(ss_0p665v_125c with temp=-40, rscale and cscale at 1.2, made for commit
-1bd5fbe) the far-end duty spanned 46.10 to
-52.11 %, so the lower limit was missed by 0.90 %. There the splitter skew
-put the line differential at 51.1 % on average at 6.5 GHz, and the two
-receivers summed to 98.5 %, so both corrections pushed rx_p low
-together. JA was 1.035 with the pair on and 1.043 with it off, and the
-spine power 0.887 mW.
+The spine bench (mamspineclock/spinebench.py) measures the duty cycle of
+both receivers over 40 fixed seeds at the bands nearest 5.0 and 6.5 GHz,
+each seed drawing a delvtrand of 10 mV sigma for every one of the path's
+195 devices, and prints the seed count (duty_seeds). Its jitter runs feed
+the splitter from a stand-in of the DCO output row on a source at the ring
+rail's level, which the bench's DCO probes measure at the 6.5 GHz band
+(ring_rail_v), and they run at a 0.5 ps step, which resolves 0.001 of
+jitter amplification near unity. The spine power counts the splitter's
+rail side.
 
-At the crossing of fast devices, 0.665 V, 125 C and passives at -20 %
-(ff_0p735v_m40c with vdd=0.665, temp=125, rscale and cscale at 0.8, made
-for commit 1bd5fbe) the far-end duty spanned 46.30
-to 53.49 %, missing both limits by up to 0.70 %. The line differential
-averaged 48.3 % at 5.0 GHz and 48.8 % at 6.5 GHz, so there the splitter
-skew was too weak. JA was 1.001 with the pair on and 1.002 with it off,
-and the spine power 0.771 mW.
+2 Duty budget by stage
+======================
 
-The two crossings show the limit of a fixed skew. The splitter's skew is
-a delay difference that grows with slow devices and cold, while the
-DCO's duty error follows the ring's pull-up starvation, and the two do
-not track across supply, temperature and process. Both crossings stay
-listed as missed.
+With ``SPINE_BUDGET=6p5`` the spine bench runs its duty deck once without
+offsets and once for each device with a delvtrand of +10 mV alone, and
+writes the change of each duty cycle to budget.csv. The DCO's band, fine
+and proportional units are left out. The standard deviation of each stage
+at 10 mV sigma, as the root-sum-square of its devices, is given below at
+rx_p and 6.5 GHz. The first column is the design before this path (run
+for commit 1bd5fbe), the second the first cut of this path in scratch runs
+of the same deck (level shifter at 4 and 2 fins, output latch at 3 fins),
+and the last two the study runs of the bench for commit ef66e89 (124 runs
+each, 645 and 638 CPU seconds).
 
-11 Self-biased splitter input (attempt 2)
-=========================================
+==============  ===========  ===========  ==============  ==============
+stage           before, tt   first cut,   ef66e89, tt     ef66e89, ss
+                (%)          tt (%)       (%)             (%)
+==============  ===========  ===========  ==============  ==============
+ring            0.907        0.885        0.887           1.182
+DCO output      0.646        0.633        0.635           0.834
+splitter        0.204        0.587        0.443           0.711
+gate            0.193        0.200        0.196           0.324
+driver          0.367        0.368        0.366           0.615
+far-end pair    0.060        0.059        0.059           0.089
+receivers       0.483        0.484        0.483           0.794
+all             1.300        1.393        1.340           1.929
+==============  ===========  ===========  ==============  ==============
 
-Attempt 2 put an AC-coupled, self-biased inverter in front of the
-splitter, so that the correction would follow the DCO's duty error over
-supply and temperature instead of adding a fixed skew. The DCO output is
-coupled through Cc onto node x, which drives a 4-fin inverter, and Rf
-feeds the splitter's true output back onto x. The coupling capacitor
-blocks the DC path, so the mean of the true output settles at the bias of
-x, which sits near the inverter's trip point. The two paths of the
-splitter were then driven from the inverter's output, and attempt 1's skew
-of the splitter's output stages was taken out (Nmn2, Nmp4 and Nmn4 back at
-4 fins), because the new stage removes the DCO error that it was sized
-against. The receivers kept their 15-fin pmos.
+The splitter's share is twice that of the earlier splitter, because the
+path now has four stages (two on the rail, the level shifter and the
+outputs) where it had two, and each of its devices moves the duty cycle
+by up to 0.16 % for 10 mV at tt. The level shifter's pmos were the largest single
+terms in the first cut (0.29 % each). With its nmos at 12 fins instead of
+4 they are 0.16 %. At ss every stage's share is 1.3 to 1.7 times that at
+tt, because the slower stages stretch a duty error on its way, and the
+ring and the DCO output row alone give 1.44 %.
 
-The parts of the input stage are listed below.
+The budget is linear at 10 mV. Each seed's offsets weighted by the
+table predict its rx_p and rx_n at 6.5 GHz within 0.11 % at tt and 0.16 %
+at ss for all 40 seeds (residual standard deviation 0.04 and 0.06 %).
 
-==========  ===============  ===========================================
-part        value            role
-==========  ===============  ===========================================
-Cc          6 fF             DCO output to x
-Cg          2 fF             x to ground, with Cc sets the swing at x
-Rf          30 kOhm          true output to x, sets the bias of x
-Rt          600 kOhm         x to ground, centres the duty cycle
-Nip, Nin    4 and 4 fins     inverter on x, drives both splitter paths
-==========  ===============  ===========================================
+3 Far-end duty over 40 seeds
+============================
 
-The swing at x was about 0.0 to 0.62 V at tt_0p70v_25c. Rf with the
-capacitance on x gives a time constant of at least 0.24 ns. At
-tt_0p70v_25c the mean of x over each period reached 0.187 V in the second
-period of the 6.5 GHz duty deck, came within 5 mV of its final 0.325 V at
-771 ps and settled at 1.2 ns (scratch run without offsets, band 49, made
-for commit 4d2adfc). The start-up was not measured at the
-other corners. With the new stage the DCO ran 0.1 to 0.2 % slower at
-ss_0p665v_125c (5.068 and 6.451 GHz against 5.077 and 6.458 GHz in attempt
-1) and within 0.04 % of attempt 1 at tt_0p70v_25c, so the stage loads the
-DCO output slightly more than the 2 + 2 fins of attempt 1's splitter
-input.
+The spine bench gave the figures below for commit ef66e89. Duty is the
+lowest and highest receiver duty cycle of the 40 seeds at both clocks,
+line the same for the line differential, JA the peak jitter amplification
+over 5.0 to 6.5 GHz with the pair on and off, and regen - plain the
+largest difference between the two modes at any of the four clocks.
 
-11.1 Sizing
------------
+==============  =============  =============  ===============  ==============  ========  ========
+corner          duty (%)       line (%)       JA on / off      regen - plain   power mW  CPU s
+==============  =============  =============  ===============  ==============  ========  ========
+tt_0p70v_25c    46.72 - 52.75  47.06 - 52.54  1.007 / 1.011    -0.0017         0.959     598
+ss_0p665v_125c  46.42 - 54.75  46.96 - 54.34  1.056 / 1.061    -0.0053         0.926     591
+ff_0p735v_m40c  46.72 - 52.70  47.09 - 51.60  1.001 / 1.001    +0.0005         0.956     596
+==============  =============  =============  ===============  ==============  ========  ========
 
-The stage was sized in scratch runs of the duty deck without offsets at
-the three corners and the two crossings of section 10, with bands taken
-from attempt 1's bench runs (one run for each variant, made for commit
-4d2adfc). The variants and what they showed are given below.
+The same bench at the four crossings of the design notes Crossings,
+each a corner with its temperature, supply or passives moved (``signoff
+sim`` with ``--at``, commit ef66e89), gave the figures below. The bench
+probes its own bands there, so the clocks are again near 5.0 and 6.5 GHz.
 
-=======  ==========================================  ==============================================
-variant  input stage                                 result
-=======  ==========================================  ==============================================
-v1       Cc 10 fF, Rf 100 kOhm to the stage output    line 50.2 to 51.9 %, a third of the DCO error
-                                                     removed or less, bias still moving at 1.9 ns
-v3, v5   Cc 3 fF, Cg 6 fF, Rf 100 kOhm                bias not settled in the deck, line 45.5 to
-                                                     47.4 % at ss_0p665v_125c
-v6       Cc 3 fF, Cg 6 fF, Rf 30 kOhm to outp         line 50.8 to 51.8 % with the window moved to
-                                                     2.5 ns, almost independent of the DCO
-v8, v9   v6 with Nip at 5 and 6 fins                  5 fins moved the line 1.4 % at ss and 0.7 % at ff
-v10      Cc 6 fF, Cg 2 fF, Rf 30 kOhm to outp         line 50.7 to 52.0 %, 0.6 of the DCO's spread left
-v11      v10 with Rt 600 kOhm, receivers at 15 fins   line 49.9 to 51.3 %, the design of the bench runs
-=======  ==========================================  ==============================================
+======================================  =============  =============  ===============  ========
+crossing                                duty (%)       line (%)       JA on / off      power mW
+======================================  =============  =============  ===============  ========
+ss, 0.665 V, -40 C, passives +20 %      45.39 - 53.91  47.72 - 54.28  1.035 / 1.042    0.916
+ff, 0.665 V, 125 C, passives -20 %      45.78 - 54.06  45.91 - 51.82  1.000 / 1.001    0.805
+ss, 0.665 V, 125 C, passives -20 %      45.94 - 54.32  45.88 - 52.80  1.005 / 1.007    0.729
+ff, 0.735 V, -40 C, passives +20 %      46.46 - 52.25  47.29 - 52.17  1.014 / 1.023    1.251
+======================================  =============  =============  ===============  ========
 
-The figures of v11 at 6.5 GHz are given below. At 5.0 GHz each differs
-from these by 0.4 % or less.
+Each run took 602 to 638 CPU seconds. The regenerating mode reads lower
+than the plain mode at every clock of every crossing, at the closest
+clock by 0.0006 to 0.0055.
 
-====================================  ==========  ==========  ==========  ==========
-corner or crossing                    DCO out     line        rx_p        rx_n
-====================================  ==========  ==========  ==========  ==========
-tt_0p70v_25c                          51.36       50.67       48.70       50.07
-ss_0p665v_125c                        50.98       49.87       50.33       49.98
-ff_0p735v_m40c                        51.74       51.18       48.31       50.67
-ss, 0.665 V, -40 C, passives +20 %    50.31       49.98       49.30       49.17
-ff, 0.665 V, 125 C, passives -20 %    52.42       51.29       48.42       50.98
-====================================  ==========  ==========  ==========  ==========
+With every wire load doubled (``--at wire=2``, commit ef66e89) the bench
+gave the figures below. The line's slower edges stretch every duty error
+on its way, most at ss_0p665v_125c, where the line differential alone
+spans 42.0 to 62.8 %.
 
-Over the five, the DCO output spans 2.1 % and the line 1.4 %, so the stage
-follows the DCO's error in part. What is left follows the inverter's trip
-point, which sits lower against vdd/2 at ss_0p665v_125c than at
-ff_0p735v_m40c.
+==============  =============  =============  ===============  ========
+corner          duty (%)       line (%)       JA on / off      power mW
+==============  =============  =============  ===============  ========
+tt_0p70v_25c    42.87 - 55.26  45.20 - 55.54  1.218 / 1.188    1.213
+ss_0p665v_125c  39.92 - 64.65  42.02 - 62.79  1.312 / 1.275    0.991
+ff_0p735v_m40c  44.69 - 52.63  46.61 - 52.32  1.089 / 1.092    1.421
+==============  =============  =============  ===============  ========
 
-Scratch runs of 20 seeds at 6.5 GHz showed the random part. With the
-strongest correction (v8) the standard
-deviation of rx_p was 0.94 % at tt_0p70v_25c and 1.52 % at ss_0p665v_125c,
-against 0.85 % and 1.32 % in attempt 1's bench runs. A fit of each seed's
-line duty cycle to the offsets of Nip and Nin and to the DCO output's duty
-cycle gave 0.4 to 0.7 % for 10 mV on Nip or Nin, and the two devices alone
-spread the line by 0.61 % at tt_0p70v_25c and 0.91 % at ss_0p665v_125c,
-while the DCO's share fell to almost nothing. With half the correction
-(v10) rx_p spread by 1.37 % at
-ss_0p665v_125c.
+4 Limit set by the DCO
+======================
 
-11.2 Results
-------------
+The ring and the DCO output row put a duty error on the DCO output that
+every later stage carries to the far end, and no stage after them can
+tell it from the clock. Their offsets are the largest terms of the budget
+(0.89 and 0.64 % at tt, 1.18 and 0.83 % at ss), and their sizes and their
+load on the ring are fixed by the band table and the model's case files.
 
-The spine bench with 20 seeds at 5.0 and 6.5 GHz gave the figures below
-for v11. Attempt 1's figures from section 10 are given beside them.
+Weighted by the budget, the ring and output row alone move the receivers
+of the bench's 40 seeds by -1.81 to +2.70 % at tt and by -3.51 to +3.54 %
+at ss, both worst for seed 22 (the ring alone: 2.29 and 2.99 %). A margin
+of a point (48 to 52 %) over 40 seeds is therefore out of reach at tt for
+any spine path, and at ss even the specification's 47 to 53 % is, unless
+the rest of the path happens to cancel the DCO's error for the seeds that
+set the extremes. Closing the rows needs a change at the DCO: a ring at
+twice the frequency with a divide-by-two, or the duty-cycle corrector of
+its own register bit, which the specification's rows are judged without.
 
-==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
-corner          duty, attempt 1     duty, attempt 2     line            JA regen  JA plain  power mW  CPU s     run
-==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
-tt_0p70v_25c    47.19 to 51.95      46.70 to 52.14      50.02 to 52.81  1.001     1.004     0.935     695       spine bench, 4d2adfc
-ss_0p665v_125c  47.49 to 52.82      47.34 to 53.19      48.76 to 52.95  1.048     1.054     0.905     698       spine bench, 4d2adfc
-ff_0p735v_m40c  47.11 to 52.23      46.65 to 52.05      50.73 to 52.84  1.001     1.001     0.927     720       spine bench, 4d2adfc
-==============  ==================  ==================  ==============  ========  ========  ========  ========  =============================
+5 Attempts at the duty rows
+===========================
 
-Attempt 2 missed one row at each corner, by 0.30 % at tt_0p70v_25c (lower
-limit), 0.19 % at ss_0p665v_125c (upper limit) and 0.35 % at
-ff_0p735v_m40c (lower limit), where attempt 1 met all six. The bench's
-edge checks passed at every corner, JA stayed at 1.054 or less, and the
-spine power rose by 0.010 to 0.013 mW at tt_0p70v_25c and ff_0p735v_m40c
-and by 0.009 mW at ss_0p665v_125c.
+Three designs were run against the duty rows. Attempt 1 skewed the
+splitter's output stages (one fin each on three devices) and the
+receivers' pmos (15 against 16 fins), sized from runs without offsets at
+the three corners. Attempt 2 put an AC-coupled, self-biased inverter in
+front of the splitter, whose own trip point moved the duty cycle as much
+as the DCO error it removed (0.4 to 0.7 % for 10 mV on either device),
+and was not adopted. Attempt 3 is the path of section 1. The figures of
+each are given below, with the seeds and the commit they were run for.
 
-The random part was no smaller than in attempt 1. At tt_0p70v_25c and 6.5
-GHz rx_p spread by 0.83 % (attempt 1: 0.85 %) and the line by 0.63 % (0.74
-%), and at ss_0p665v_125c rx_p spread by 1.38 % (1.32 %) and the line by
-0.95 % (1.09 %). The rows were missed on the centring instead. At
-tt_0p70v_25c rx_p averaged 48.2 % and rx_n 50.4 to 50.6 %, because the
-line sat at 51.0 % on average, 0.3 % above the run without offsets, and at
-ff_0p735v_m40c rx_p averaged 47.9 to 48.1 % with the line at 51.4 %.
+=======  ======================  ==============  ==============  ==============  =====================
+attempt  seeds                   tt (%)          ss (%)          ff (%)          run
+=======  ======================  ==============  ==============  ==============  =====================
+1        1 to 20                 47.19 - 51.95   47.49 - 52.82   47.11 - 52.23   spine bench, 1bd5fbe
+1        21 to 40                46.66 (low)     54.58 (high)    46.54 (low)     spine bench, seeds only
+2        1 to 20                 46.70 - 52.14   47.34 - 53.19   46.65 - 52.05   spine bench, 4d2adfc
+3        1 to 40                 46.72 - 52.75   46.42 - 54.75   46.72 - 52.70   spine bench, ef66e89
+=======  ======================  ==============  ==============  ==============  =====================
 
-11.3 Cause and outcome
-----------------------
+Over 40 seeds attempt 3 misses the lower limit by 0.28 % at tt and ff and
+both limits at ss, by 0.58 and 1.75 %. Attempt 1 misses by 0.34 % at tt,
+0.46 % at ff and 1.58 % at ss over the same 40 seeds. Attempt 3 holds
+without a fixed skew at every corner and crossing and centres the
+receivers within a point at the corners and 1.5 points at the
+crossings, but its four-stage splitter
+adds spread. The rows stay listed with the figures of attempt 3, whose
+spread section 4 shows is set by the DCO.
 
-A self-biased inverter holds the mean of the output that it feeds back at
-its own trip point, so the duty cycle follows the trip point as a fraction
-of the supply. At 10 mV sigma on every device, the trip point of its two
-devices moves the duty cycle about as much as the ring and the DCO output
-row whose error it removes. Its offset from vdd/2 also moves with process
-and temperature (without offsets the line sat 1.3 % lower at
-ss_0p665v_125c than at ff_0p735v_m40c), and a fixed centring has to split
-that difference. The stage therefore trades the DCO's error for its own
-and brings no margin at the far end, where the receivers' own spread adds
-to both (about 1 % at ss_0p665v_125c, from the difference between the rx_p
-and line spreads of v8).
+6 Jitter amplification and the far-end pair
+===========================================
 
-Attempt 2 was worse than attempt 1 at all three corners, so attempt 1's
-block files were restored unchanged and attempt 1 remains the design.
-Attempt 2 was not adopted, and its block files were not committed. The two crossings were run for attempt 2
-only without offsets (the table in 11.1), not with the bench's 20 seeds,
-and they stay listed as missed.
+With nominal loads the pair lowers the peak jitter amplification by
+0.004 at tt and 0.005 at ss, and at ff the two modes agree within 0.0005
+at every clock, which is the resolution of the 0.5 ps deck there. A
+larger pair widens the difference between the modes at tt and ss (0.025
+at 48 fins at ss), but
+with every wire load doubled the pair raises it at tt and ss at every size
+and holds the far end against the driver from 32 fins at ss, so the
+sweep's rule keeps 8 fins (design notes Far-end pair sizing). With
+doubled loads no single-span driver reaches 1.15 at ss. A repeater pair at
+the middle of each line does, at 1.103 with the pairs on and 1.110 with
+them off (design notes Spine with mid-line repeaters).
 
-12 Both modes across the range
-==============================
+7 Both modes across the range
+=============================
+
+The figures of this section are of the path before the duty path of
+section 1 (the whole run of commit f9f8e13), and ``make spine-modes``
+rewrites them from a whole run.
 
 The far-end pair is switched by regen_en, which the gate's mode
 synchroniser takes from regen_req, so the spine runs either regenerating
@@ -602,7 +315,7 @@ the line duty cycles by 0.03 % at most. The narrowest pulse in either mode
 is 48.09 % of the period (low pulse of rx_n at ss_0p665v_125c and 6.5 GHz,
 pair off), well above the 40 % of the specification. These are steady
 clocks without mismatch. The far-end duty cycle under mismatch was run
-with the pair on only (section 10), and the pulses at gating and mode
+with the pair on only (section 3), and the pulses at gating and mode
 changes are not part of these runs.
 
 The mode decks and band probes were run by ``make spine-modes`` in a clone
@@ -617,3 +330,151 @@ earlier run on the whole run of commit 9a3a5e8 to within 2 MHz of clock,
 mode decks took 194 CPU seconds in all and the 18 band probes 63, on a
 machine whose transistor loop deck ran at 4.3 to 5.7 CPU seconds a
 simulated nanosecond.
+
+8 Design failures
+=================
+
+Each entry gives what failed, why, and what was changed. Unless another
+source is named, the figures of 8.1 to 8.7 come from scratch runs of the
+spine chain fed by a sinusoidally phase-modulated source through an
+inverter of the DCO output stage's size, and those of 8.8 and 8.9 from
+scratch runs of the bench's duty deck without offsets at the bands of
+5.0 and 6.5 GHz.
+
+8.1 Jitter amplification at the slow corner
+-------------------------------------------
+
+The first cut (driver chain of 6, 20 and 72 fins, receiver of 4 fins)
+gave a peak jitter amplification of 1.34 with the far-end pair on and 1.37
+with it off at ss_0p665v_125c and 6.5 GHz. At typical it gave 1.03 and
+1.04.
+
+The receiver drove its 4 fF at a fanout near 10 and swung only from 0.04
+to 0.62 V at 0.665 V, so every edge started from a level left by the one
+before. The 72-fin driver also stopped 20 to 50 mV short of the rails at
+the line's near end.
+
+The receiver was raised to 16 fins and the driver chain to 8, 32 and 128
+fins, which gave 1.062 (pair on) and 1.067 (pair off) in the same run.
+
+8.2 Mismatch seeds gave identical duty cycles
+---------------------------------------------
+
+Six seeds of the duty run returned the same duty cycle to four digits.
+The delvtrand alter commands had been written after ``run`` in the control
+block, so they reached the devices only after the transient. They now come
+before ``run``, and the bench fails when every seed gives the same duty
+cycle.
+
+8.3 Finished transient rejected as stopped early
+------------------------------------------------
+
+A jitter run that had finished was rejected with "transient stopped at
+1.10769e-08 of 1.10769e-08 s". The echoed ``tran_end`` has six significant
+digits, and a stop time of a whole number of clock periods needs more, so
+the echoed value fell short of the stop time by 2e-6 of it. Every stop
+time in the bench is now rounded up to a whole picosecond.
+
+8.4 Systematic duty error in the gate and the driver
+----------------------------------------------------
+
+From a 50 % source the gate added 0.6 % to the differential duty cycle at
+all three corners. At ss_0p665v_125c and 6.5 GHz both lines also reached
+the receivers with their high time 1.3 % short, so the receiver outputs
+sat at 51.9 % and 50.7 %.
+
+In the gate the rising input edge passes the NAND pull-down stack on both
+outputs, and those stacks were faster than the single pull-up device that
+the falling edge passes. In the driver the pmos loses more drive than the
+nmos at the slow corner, so the lines rise slower than they fall.
+
+The NAND stacks were cut from 4 to 3 fins (true output) and from 8 to
+6 fins (complement), which leaves the gate's differential skew at -0.1 %.
+The driver pmos were raised to 36 and 148 fins against nmos of 32 and 128,
+which holds the sum of the two receiver duty cycles within 100 ± 0.7 % at
+all three corners.
+
+8.5 Band probe with too few edges
+---------------------------------
+
+The first ss_0p665v_125c run of the bench stopped with "need at least 2
+points, got 1". The band probe at code 24 ran near 1.4 GHz at that corner,
+so it left one rising edge in its window, and a straight line through two
+probes could not have found the bands anyway, because the period is far
+from linear in the code at the low end. The probes now start at codes 32
+and 56, run for 2 ns, and are followed by secant steps between the two
+nearest probed bands. At ss_0p665v_125c they settle on bands 56 and 62
+after four probes.
+
+8.6 Model not found in a parallel run
+-------------------------------------
+
+One jitter run at ss_0p665v_125c failed with "Unknown model type
+bsimcmg_va". All runs shared one folder, and run_deck rewrites .spiceinit
+there before each run, so an ngspice that started at that moment read an
+empty file and never loaded the OSDI library. Each run now has its own
+folder.
+
+8.7 Jitter run with no operating point at a crossing
+----------------------------------------------------
+
+At the crossing of fast devices, 0.735 V, -40 C and passives at +20 %
+(ff_0p735v_m40c with rscale and cscale at 1.2), the 6.0 GHz jitter run with
+the far-end pair on stopped at its first time point with "Timestep too
+small; initial timepoint: trouble with node dco". Dynamic gmin stepping,
+true gmin stepping and source stepping had all failed before it, and the
+other seven jitter runs of that crossing needed gmin stepping. The jitter
+deck alone, run in one ngspice process, repeats the failure in 5 CPU
+seconds, and its operating point ends with every node but the source
+nodes at NaN.
+
+The jitter runs started from a DC operating point taken with the source
+at its value at t = 0, which is 0.385 V at 6.0 GHz and 0.735 V, close to
+the stand-in inverter's threshold. Every latch and cross-coupled pair of
+the splitter, the gate and the far-end pair is then near balance, and with
+the gain of fast devices at -40 C Newton's iteration ran into NaN. The
+circuit has a valid operating point there: the same deck converges at once
+with the source replaced by a constant of the same value, or with its
+expression written out to the same value, and with the source at either
+rail. A part on silicon never sits there, because its supply comes up from
+zero.
+
+The jitter decks now ramp both supplies from zero in 20 ps and start the
+transient with ``uic``, as the duty and probe decks already did, so no
+operating point is solved. The six warm-up cycles before the window cover
+the power-up. The failing deck then finished at the crossing with a peak
+gain of 1.010. At tt_0p70v_25c the 6.0 GHz and 6.5 GHz runs with the pair
+on gave peak gains of 1.0041 and 1.0065 against 1.0043 and 1.0064 before,
+and a spine power of 0.9253 mW at 6.5 GHz in both, which is the same to
+the four digits that the bench prints.
+
+8.8 Level shifter outputs high for too long
+-------------------------------------------
+
+In the first cut of the level shifter (nmos 4 fins, pmos 2) with an output
+latch of 1 fin, the splitter's true output ran at 50.3 to 50.9 % and the
+complement at 52.6 to 57.6 % over the three corners, while the DCO sat at
+47.6 to 49.0 % (scratch runs of the duty deck without offsets). x rises
+only after y has fallen and the pmos has pulled it up, so both x and y
+were low for 4 to 8 % longer than the rail-side clocks, and each output
+inverter stretched its high time by that much.
+
+The output latch went to 4 fins, as strong as the output inverters, so
+that the early falling edge of x or y sets both outputs. The two outputs
+then add to 99.0 to 99.8 % at every corner.
+
+8.9 Rail-side paths read apart
+------------------------------
+
+With the pass-gate path and the two-inverter path on the rail joined only
+by a 1-fin pair (rail inverters of 3 and 2 fins), the complement ab was
+high for 51.5 % and the true clock a for 49.9 % at ss_0p665v_125c and
+6.5 GHz, and the line differential reached 52.8 % there (scratch runs
+without offsets). The level shifter reads the
+rising edge of a for one edge of x and the rising edge of ab for the
+other, so the delay difference between the two paths went straight into
+the duty cycle, and a pass gate matches an inverter at one corner only.
+
+The rail latch went to 2 fins, half the inverters that drive a and ab, so
+the two switch together. a and ab then add to 100.2 to 100.5 % at every
+corner and the line differential sits at 49.3 to 50.2 %.
