@@ -845,14 +845,16 @@ listed below.
      - tt, ss, ff
      - ``f_low_ghz``, ``f_high_ghz``, ``overlap_min_pct``
    * - spine
-     - jitter transfer at 5.0, 5.5, 6.0 and 6.5 GHz in both modes, with
-       eight sinusoidal tones on a source behind a stand-in for the DCO
-       output stage, through the splitter, gate, driver, lines, pair and
-       receivers, and the duty cycle from the transistor DCO to the
-       receivers over 20 mismatch seeds at 5.0 and 6.5 GHz
+     - jitter transfer at 5.0, 5.5, 6.0 and 6.5 GHz in both modes at a
+       0.5 ps step, with eight sinusoidal tones on a source behind a
+       stand-in for the DCO output row on the measured ring rail, through
+       the splitter, gate, driver, lines, pair and receivers, and the duty
+       cycle from the transistor DCO to the receivers over 40 mismatch
+       seeds at 5.0 and 6.5 GHz
      - tt, ss, ff
      - ``ja_peak_regen``, ``ja_peak_plain``, ``duty_min_pct``,
-       ``duty_max_pct``
+       ``duty_max_pct``, and ``ja_regen_over_plain_max`` and
+       ``duty_seeds`` printed
    * - gate
      - transistor DCO and spine at 6.5 GHz, gate and mode requests toggled
        at 16 phases of the DCO clock

@@ -78,37 +78,9 @@ def jitter_deck(corner, clock_hz, regen, name, spine, rail):
     """Tone deck of the spine bench, with either spine behind the source."""
     if spine == "single":
         return bench.jitter_deck(corner, clock_hz, regen, name, rail)
-
-    period = 1.0 / clock_hz
-    stop = bench.whole_ps((bench.WARM_CYCLES + bench.WINDOW_CYCLES + 2) * period)
-    omega = 2 * np.pi * clock_hz
-    phase = " + ".join("%.6e*sin(%.10e*time + %.3f)"
-                       % (bench.TONE_PS * 1e-12, omega * bin_ / bench.TONE_GRID, 0.7 * index)
-                       for index, bin_ in enumerate(bench.TONE_BINS))
-    window = (bench.WARM_CYCLES * period, (bench.WARM_CYCLES + bench.WINDOW_CYCLES) * period)
-    deck = """* spine jitter transfer at %(ghz).2f GHz, far-end pair %(mode)s
-%(inc)s
-.param vrail=%(rail).6g
-%(supply)sBclk     clk   0  V = {vrail}/2*(1 + tanh(%(gain)g*sin(%(omega).10e*(time + %(phase)s))))
-Rclk     clk   clk_r  %(ohm)d
-Nmp0     dco   clk_r  vsrc  vsrc  pmos_lvt  nfin=%(pfin)d
-Nmn0     dco   clk_r  0     0     nmos_lvt  nfin=%(nfin)d
-Cdco     dco   0  {0.15f*cscale}
-%(spine)s%(regen)s
-.tran %(step)gp %(stop).6e 0 %(step)gp uic
-""" % {"ghz": clock_hz / 1e9, "mode": "on" if regen else "off", "inc": includes(corner, spine),
-       "rail": rail,
-       "supply": (bench.rail_ramp("Vsrc", "vsrc") + bench.rail_ramp("Vsrail", "vsr")
-                  + bench.supply_ramp("Vspine", "vsp")),
-       "gain": bench.EDGE_GAIN, "omega": omega, "phase": phase, "ohm": bench.SOURCE_OHM,
-       "pfin": bench.STAGE_PFIN, "nfin": bench.STAGE_NFIN, "spine": spine_path(spine, "dco", "vsr", "vsp"),
-       "regen": bench.regen_line(regen, "vsp"), "step": bench.STEP_PS, "stop": stop}
-    measures = ("meas tran spine_current avg i(vspine) from=%.6e to=%.6e\n"
-                "echo \"spine_current_a = $&spine_current\"\n"
-                "meas tran rail_current avg i(vsrail) from=%.6e to=%.6e\n"
-                "echo \"rail_current_a = $&rail_current\"" % (window + window))
-    deck += bench.control(name, ["v(clk)", "v(rx_p)", "v(rx_n)"], after=measures)
-    return deck, stop
+    return bench.jitter_deck(corner, clock_hz, regen, name, rail,
+                             path=spine_path(spine, "dco", "vsr", "vsp"),
+                             includes=includes(corner, spine))
 
 
 def duty_deck(corner, band, regen, name, spine):

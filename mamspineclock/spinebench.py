@@ -107,14 +107,19 @@ wrdata %s.txt %s
 # Jitter transfer
 # ---------------------------------------------------------------------------
 
-def jitter_deck(corner, clock_hz, regen, name, rail=None):
+def jitter_deck(corner, clock_hz, regen, name, rail=None, path=None, includes=None):
     """Spine under sinusoidal phase modulation, from a stand-in DCO output row.
 
     The stand-in row and the splitter's rail side run from sources at the
-    ring rail's level, which the DCO probes measure (ring_rail).
+    ring rail's level, which the DCO probes measure (ring_rail). path and
+    includes put another spine, from the splitter on, behind the source.
     """
     if rail is None:
         rail = ring_rail(corner)
+    if path is None:
+        path = spine_lines("dco", "vsr", "vsp")
+    if includes is None:
+        includes = corner.includes()
     period = 1.0 / clock_hz
     stop = whole_ps((WARM_CYCLES + WINDOW_CYCLES + 2) * period)
     omega = 2 * np.pi * clock_hz
@@ -137,12 +142,12 @@ Nmn0     dco   clk_r  0     0     nmos_lvt  nfin=%(nfin)d
 Cdco     dco   0  {0.15f*cscale}
 %(spine)s%(regen)s
 .tran %(step)gp %(stop).6e 0 %(step)gp uic
-""" % {"ghz": clock_hz / 1e9, "mode": "on" if regen else "off", "inc": corner.includes(),
+""" % {"ghz": clock_hz / 1e9, "mode": "on" if regen else "off", "inc": includes,
        "rail": rail,
        "supply": (rail_ramp("Vsrc", "vsrc") + rail_ramp("Vsrail", "vsr")
                   + supply_ramp("Vspine", "vsp")),
        "gain": EDGE_GAIN, "omega": omega, "phase": phase, "ohm": SOURCE_OHM,
-       "pfin": STAGE_PFIN, "nfin": STAGE_NFIN, "spine": spine_lines("dco", "vsr", "vsp"),
+       "pfin": STAGE_PFIN, "nfin": STAGE_NFIN, "spine": path,
        "regen": regen_line(regen, "vsp"), "step": STEP_PS, "stop": stop}
     measures = ("meas tran spine_current avg i(vspine) from=%.6e to=%.6e\n"
                 "echo \"spine_current_a = $&spine_current\"\n"

@@ -5,7 +5,10 @@ digital PLL synthesises 5.0 to 6.5 GHz from a 250 MHz reference (N = 20 to 26)
 with a three-stage ring DCO, and a 500 um differential spine carries the clock
 across the PHY. A back-to-back inverter pair across the far ends of the two
 spine lines regenerates the edges, and a register bit turns it off so that the
-spine runs as a plain tapered chain. The design is pre-layout on the ASAP7
+spine runs as a plain tapered chain. The DCO's output swings on the ring's
+own rail, and the splitter makes the complementary pair on that rail and
+lifts it to vdd through a cross-coupled level shifter, so that the duty
+cycle is set without fixed skews. The design is pre-layout on the ASAP7
 predictive models at 0.70 V ±5 % from -40 to 125 C. Every analog block is a
 hand-written SPICE subcircuit, and the loop logic is synthesisable
 SystemVerilog that ngspice co-simulates through d_cosim.
@@ -169,7 +172,11 @@ whole run of commit 30939ad by the same script.
 supply, temperature and passives (design notes Crossings), and
 `make wire-loads` reruns the dco, spine, gate, model and loop benches with every
 wire load doubled and writes the table of the design notes Doubled wire
-loads from them and a whole run's figures, all outside CI.
+loads from them and a whole run's figures, `make pair-sweep` sweeps the
+far-end pair's size at nominal and doubled loads (design notes Far-end
+pair sizing) and `make repeater-study` runs the spine with mid-line
+repeaters beside the single span (design notes Spine with mid-line
+repeaters), all outside CI.
 
 CI time is sized for the slower of the 8-core machines that the project
 has run on. The whole `.ci/run` of commit 30939ad on a clean clone with an
