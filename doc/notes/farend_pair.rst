@@ -255,7 +255,10 @@ folders. The CSVs record a hash of the cells outside the pair, which is
 the same (655e21a48b) in all six. The first two CSVs (tt_0p70v_25c and
 ss_0p665v_125c, nominal) were written before the far-end column existed,
 and it was added afterwards from their saved waveforms with the same
-toggle check (all runs toggled).
+toggle check (all runs toggled). Those cells hold the earlier splitter
+on vdd and the DCO output row on vdd. From the gate on, the path is that
+of commit ef66e89, whose spine bench gives the pair's figures on the
+present splitter (design notes Spine, section 3).
 
 The CPU time of the runs, each measured by wait4 on its own ngspice
 process, is given below.

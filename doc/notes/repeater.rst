@@ -99,7 +99,10 @@ tree. Those include the spine blocks (the DCO output row on the ring rail,
 the splitter with its rail-side split and level shifter, receivers at 16
 and 16 fins and new comments in the far-end pair), the spine bench and the
 two blocks of this note. All six runs used the same cells, which was
-checked on the cells.spice of each run folder.
+checked on the cells.spice of each run folder, and those cells are the
+ones committed as ef66e89. The tone decks ran at the bench's earlier
+1 ps step, which resolves about 0.002 of JA near unity, where the bench
+now runs at 0.5 ps.
 
 4 Results
 =========
