@@ -718,6 +718,34 @@ def unit_step(settings, frequencies, errors):
     return unit, error, weight
 
 
+ZERO_SIGMAS = 3
+
+
+def bank_bit_weight(samples, bit):
+    """Weight of one bank bit in units, and its standard error, over bands.
+
+    samples holds the (weight, error) that unit_step gives for the bit's
+    own code at each band. A bit whose switch never closes reads zero
+    within its error, and can read a little below it, so a mean below zero
+    by less than ZERO_SIGMAS errors is taken as zero. A mean further below
+    zero is a faulty measurement.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[1] != 2 or not len(samples):
+        raise CheckError("need (weight, error) pairs for bit %d" % bit)
+    if not np.all(np.isfinite(samples)) or np.any(samples[:, 1] < 0):
+        raise CheckError("bit %d weights must be finite with non-negative errors" % bit)
+    scale = float(1 << bit)
+    weight = scale * float(np.mean(samples[:, 0]))
+    error = scale * float(np.sqrt(np.sum(samples[:, 1] ** 2))) / len(samples)
+    if weight < 0:
+        if weight < -ZERO_SIGMAS * error:
+            raise CheckError("bit %d steps the DCO slower, %.3g units against an error of %.3g"
+                             % (bit, weight, error))
+        weight = 0.0
+    return weight, error
+
+
 def bank_targets_bands(fits, targets=BANK_TARGETS):
     return sorted({dcofit.preset(fits, target)[0] for target in targets})
 

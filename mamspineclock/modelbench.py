@@ -141,9 +141,11 @@ def bank_figures(corner, fits, bands):
 
     # Each bit's own step, in units, so that a bit that is weak or never
     # switches is modelled as the netlist has it.
-    figures["bit_weights"] = [float(np.mean([item["weights"][1 << bit][0] * (1 << bit)
-                                             for item in figures["bands"].values()]))
-                              for bit in range(bits)]
+    measured = [blockfit.bank_bit_weight([item["weights"][1 << bit]
+                                          for item in figures["bands"].values()], bit)
+                for bit in range(bits)]
+    figures["bit_weights"] = [weight for weight, _ in measured]
+    figures["bit_errors"] = [error for _, error in measured]
     return figures
 
 
@@ -181,8 +183,9 @@ def report_blocks(fits, bank, divider_runs, divider, detector, refbuf):
         for code, (weight, error) in sorted(item["weights"].items()):
             spice.report("bank_weight_b%02d_s%d" % (band, code), weight)
     spice.report("bank_unit_ratio", bank["ratio"])
-    for bit, weight in enumerate(bank["bit_weights"]):
+    for bit, (weight, error) in enumerate(zip(bank["bit_weights"], bank["bit_errors"])):
         spice.report("bank_bit%d_units" % bit, weight)
+        spice.report("bank_bit%d_error_units" % bit, error)
     for frequency, results in divider_runs:
         for item in results:
             spice.report("divider_ps_%dmhz_p%d" % (round(frequency / 1e6), item["program"]),

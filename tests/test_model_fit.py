@@ -201,6 +201,27 @@ def test_unit_step_known_answer():
     assert all(weight == pytest.approx(1.0, rel=1e-6) for weight, _ in weights.values())
 
 
+def test_bank_bit_weight_known_answer_and_scale():
+    weight, error = blockfit.bank_bit_weight([(1.0, 0.1), (1.2, 0.1)], 3)
+    assert weight == pytest.approx(8.8)
+    assert error == pytest.approx(8 * 0.1 * 2 ** 0.5 / 2)
+    weight, _ = blockfit.bank_bit_weight([(1.2, 0.1), (1.0, 0.1)], 0)
+    assert weight == pytest.approx(1.1)
+
+
+def test_bank_bit_weight_reads_a_dead_bit_as_zero_and_refuses_a_negative_one():
+    weight, error = blockfit.bank_bit_weight([(0.0, 0.22), (-0.13, 0.18), (0.0, 0.53)], 3)
+    assert weight == 0.0 and error > 0
+    with pytest.raises(blockfit.CheckError):
+        blockfit.bank_bit_weight([(-0.5, 0.01), (-0.4, 0.01)], 2)
+
+
+def test_bank_bit_weight_refuses_garbled_input():
+    for samples in ([], [(float("nan"), 0.1)], [(1.0, -0.1)], [(1.0,)]):
+        with pytest.raises(blockfit.CheckError):
+            blockfit.bank_bit_weight(samples, 1)
+
+
 def test_unit_step_catches_a_double_bit():
     settings = blockfit.bank_settings(4)
     frequencies = bank_frequencies(settings, weights={4: 2.0})

@@ -88,35 +88,36 @@ notes Random-jitter estimate).
 
 | figure | value, tt / ss / ff | limit | bench and run |
 |---|---|---|---|
-| dco.f_low_ghz, lowest band at its slowest code | 2.447 / 1.414 / 4.394 | at most 5.0 | dco bench, transistors |
-| dco.f_high_ghz, highest band at its fastest code | 12.42 / 7.694 / 20.21 | at least 6.5 | dco bench, transistors |
-| dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 61.75 / 54.19 / 55.79 | at least 10 | dco bench, transistors |
-| bank setting and its step over the bands in use (MHz) | 5 to 6, 0.44 to 0.62 / 5 to 5, 0.52 to 0.83 / 6 to 8, 0.35 to 0.50 |  | dco bench, transistors |
-| edge step of the bank setting, every band in use and N (ps a cycle) | 0.330 to 0.423 / 0.418 to 0.493 / 0.266 to 0.315 | within ±15 % of the band's target, 0.37 / 0.47 / 0.29 | dco bench, transistors |
-| fine LSB as an edge step, every band in use and N (ps a cycle); kp/ki in edge terms | 0.299 to 0.364, 37.6 to 37.8 / 0.415 to 0.490, 37.5 / 0.183 to 0.229, 36.7 | kp/ki 32 to 64 | dco bench, transistors |
-| frequency drift 60 ns after the 511 to 512 carry (LSB) | 0.073 / -0.016 / -0.003 | under 0.1 | dco bench, transistors |
-| largest single-code step of the fine bank (LSB) | 1.06 / 1.18 / 1.07 |  | dco bench, transistors |
+| dco.f_low_ghz, lowest band at its slowest code | 2.446 / 1.413 / 4.392 | at most 5.0 | dco bench, transistors |
+| dco.f_high_ghz, highest band at its fastest code | 12.40 / 7.683 / 20.17 | at least 6.5 | dco bench, transistors |
+| dco.overlap_min_pct, bands that reach 5.0 to 6.5 GHz | 61.73 / 54.21 / 55.74 | at least 10 | dco bench, transistors |
+| bank setting and its step over the bands in use (MHz) | 5 to 6, 0.44 to 0.63 / 5 to 5, 0.52 to 0.83 / 6 to 8, 0.35 to 0.49 |  | dco bench, transistors |
+| edge step of the bank setting, every band in use and N (ps a cycle) | 0.329 to 0.413 / 0.407 to 0.465 / 0.265 to 0.314 | within ±15 % of the band's target, 0.37 / 0.47 / 0.29 | dco bench, transistors |
+| fine LSB as an edge step, every band in use and N (ps a cycle); kp/ki in edge terms | 0.299 to 0.364, 37.0 to 37.4 / 0.415 to 0.474, 36.5 / 0.183 to 0.229, 36.6 to 36.7 | kp/ki 32 to 64 | dco bench, transistors |
+| frequency drift 60 ns after the 511 to 512 carry (LSB) | 0.023 / -0.031 / -0.003 | under 0.1 | dco bench, transistors |
+| largest single-code step of the fine bank (LSB) | 1.04 / 1.17 / 1.07 |  | dco bench, transistors |
 | DCO and bias power near 6.5 GHz (mW) | 1.29 / 0.81 / 2.05 |  | dco bench, transistors |
-| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 3.46 / 3.59 / 3.66 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
-| model.track_bw_mhz, tracking gear at the loop's own jitter, worst of N = 20, 23, 26 | 17.39 / 10.43 / 16.25 | at most 25 | model bench, fitted behavioural loop, tones of half the quiet rms jitter (0.67 to 0.71 / 1.08 to 1.23 / 0.47 to 0.50 ps) |
-| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate that leaves out the supply, the reference's own phase noise and the divider | 0.611 / 1.008 / 0.411 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
-| band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 72.9, 0.99 / 35.6, 0.57 / 32.5, 0.24 | at most 128 LSB, 4 % | model bench, transistors |
+| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 3.02 / 3.59 / 3.46 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
+| model.track_bw_mhz, tracking gear at the loop's own jitter, worst of N = 20, 23, 26 | 15.71 / 8.12 / 15.57 | at most 25 | model bench, fitted behavioural loop, tones of half the quiet rms jitter (0.68 to 0.73 / 1.16 to 1.33 / 0.47 to 0.51 ps) |
+| model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate that leaves out the supply, the reference's own phase noise and the divider | 0.617 / 1.097 / 0.407 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
+| band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 73.2, 1.00 / 35.1, 0.50 / 32.0, 0.09 | at most 128 LSB, 4 % | model bench, transistors |
 | detector's threshold shift with its last decision (ps) | -0.073 / -0.056 / -0.065 | under 0.1 | model bench, transistors |
 | logic.failures and logic.cases | 0 of 224 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
 | logic.false_locks, runs that end locked over 100 ppm off | 0 of 548 runs |  | logic bench, with frequency steps of 1 to 200 fine LSB, a drift of the whole fine range and injected slips after lock |
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
-| spine.ja_peak_regen, far-end pair on | 1.007 / 1.057 / 1.004 | at most 1.15 (stretch 1.0) | spine bench, transistors |
-| spine.ja_peak_plain, far-end pair off | 1.012 / 1.062 / 1.003 | printed beside it | spine bench, transistors |
-| spine.duty_min_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 46.91 / 46.79 / 47.33 | at least 47 (tt and ss listed) | spine bench, transistors |
-| spine.duty_max_pct, 20 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 52.84 / 54.33 / 52.66 | at most 53 (ss listed) | spine bench, transistors |
-| spine path power at 6.5 GHz (mW) | 0.925 / 0.896 / 0.914 |  | spine bench, transistors |
-| gate.min_pulse_pct, narrowest far-end pulse under gating and mode switching, 96 events at 16 phases, 6.5 GHz | 48.95 / 47.97 / 48.68 | at least 40 | gate bench, transistors |
-| loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the transistor reference buffer and detector with the fitted DCO and divider and the corner's ring noise (0.344 / 0.522 / 0.243 ps a cycle), hold run on transistors |
-| loop.dj_pp_ps, limit cycle in tracking gear, loop.limit_cycle_period (cycles) and periods | 1.284, 7.75, 4 / 1.306, 5.2, 6 / 0.828, 4.8, 6 | at most 10 ps | loop bench, 36-cycle transistor hold run from the model's limit-cycle state |
-| loop.model_step_error_pct, 2 ps reference phase step at cycle 4, worse of the crossing and the integrator's excursion | 16.7 / 25.0 / 0 | at most 20 (ss listed) | loop bench, transistor step run against the fitted model on the hold run's DCO, started from the transistors' state at the step |
-| cycles to the crossing; integrator excursion (LSB), transistors and model | 13 and 13, -0.161 and -0.134 / 11 and 11, -0.107 and -0.134 / 14 and 14, -0.226 and -0.226 |  | loop bench, transistors and fitted model |
-| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 3.34 / 2.84 / 4.09 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 1.113 mW from the flow bench's record |
-| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.011, 0.038, 49.79, 54.9 / 0.012, 0.051, 50.18, 75.7 / 0.009, 0.057, 49.35, 40.5 |  | loop bench, transistor hold run |
+| spine.ja_peak_regen, far-end pair on | 1.007 / 1.056 / 1.001 | at most 1.15 (stretch 1.0) | spine bench, transistors |
+| spine.ja_peak_plain, far-end pair off | 1.011 / 1.061 / 1.001 | printed beside it | spine bench, transistors |
+| largest JA of the pair on less off at any of the four clocks | -0.0017 / -0.0053 / +0.0005 | at or below 0 | spine bench, transistors, 0.5 ps step |
+| spine.duty_min_pct, 40 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 46.72 / 46.42 / 46.72 | at least 47 (listed) | spine bench, transistors |
+| spine.duty_max_pct, 40 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 52.75 / 54.75 / 52.70 | at most 53 (ss listed) | spine bench, transistors |
+| spine path power at 6.5 GHz (mW) | 0.959 / 0.926 / 0.956 |  | spine bench, transistors |
+| gate.min_pulse_pct, narrowest far-end pulse under gating and mode switching, 96 events at 16 phases, 6.5 GHz | 48.88 / 48.56 / 48.79 | at least 40 | gate bench, transistors |
+| loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the transistor reference buffer and detector with the fitted DCO and divider and the corner's ring noise (0.345 / 0.530 / 0.245 ps a cycle), hold run on transistors |
+| loop.dj_pp_ps, limit cycle in tracking gear, loop.limit_cycle_period (cycles) and periods | 0.975, 7.75, 5 / 0.904, 7.33, 3 / 0.709, 6.6, 5 | at most 10 ps | loop bench, 36-cycle transistor hold run from the model's limit-cycle state |
+| loop.model_step_error_pct, 2 ps reference phase step at cycle 4, worse of the crossing and the integrator's excursion | 0 / 25.0 / 7.1 | at most 20 (ss listed) | loop bench, transistor step run against the fitted model on the hold run's DCO, started from the transistors' state at the step |
+| cycles to the crossing; integrator excursion (LSB), transistors and model | 12 and 12, -0.134 and -0.134 / 8 and 8, -0.107 and -0.134 / 14 and 13, -0.226 and -0.226 |  | loop bench, transistors and fitted model |
+| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 3.37 / 2.86 / 4.13 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 1.113 mW from the flow bench's record |
+| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.012, 0.059, 49.55, 73.4 / 0.012, 0.048, 49.52, 100.9 / 0.020, 0.131, 49.37, 54.9 |  | loop bench, transistor hold run |
 | flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1269 and 0.04723, 0.5166 and 0.02540 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
 | logic cells, area (um2) and power at 250 MHz, typical (mW) | 4468, 510, 1.094 |  | flow bench, OpenROAD flow on asap7 |
 
