@@ -484,7 +484,7 @@ The tuning curves of the 64 bands are shown below.
    DCO tuning curves of the 64 bands against the fine code, transistor DCO
    at tt_0p70v_25c, proportional bank off. The grey band is 5.0 to 6.5 GHz.
    Drawn by tools/plots.py from the dco bench at tt in the whole CI run of
-   commit 30939ad.
+   commit 9b5cf90.
 
 The lock transient is shown below.
 
@@ -497,7 +497,7 @@ The lock transient is shown below.
    detector with the fitted DCO and divider and ring noise on, with the
    cycle at which the logic asserts lock. Drawn by
    tools/plots.py from the loop bench at tt in the whole CI run of commit
-   30939ad.
+   9b5cf90.
 
 The phase noise by source is shown below.
 
@@ -507,7 +507,7 @@ The phase noise by source is shown below.
    Phase noise by source at 6.0 GHz (N = 24) at ss_0p665v_125c, free-running
    (upper) and in closed loop (lower), an estimate from the ring's impulse
    sensitivity and ``.noise`` of each block. Drawn by tools/plots.py from
-   the model bench at ss in the whole CI run of commit 30939ad.
+   the model bench at ss in the whole CI run of commit 9b5cf90.
 
 The jitter amplification of both spine modes against the clock is shown
 below.
@@ -529,9 +529,10 @@ pair is on and the spine regenerates its edges, and with it clear the pair
 is off and the spine is the plain tapered chain. The bit is set after
 reset (CONTROL_RESET), so the spine starts in the regenerating mode. The spine bench measures the jitter amplification of
 both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
-prints the largest gain of each run. The figures below come from the spine
-bench of the whole CI run of commit 30939ad, read from the command logs in
-its run folders build/signoff/mamspineclock/spec/spine/CORNER.
+prints the largest gain of each run, at a 0.5 ps step. The figures below
+come from the spine bench of the whole CI run of commit 9b5cf90, read from
+the command logs in its run folders
+build/signoff/mamspineclock/spec/spine/CORNER.
 
 The jitter amplification of both modes is given below (ps/ps).
 
@@ -548,61 +549,59 @@ The jitter amplification of both modes is given below (ps/ps).
      - regenerating
      - 1.001
      - 1.002
-     - 1.003
+     - 1.004
      - 1.007
    * - tt_0p70v_25c
      - plain
      - 1.003
-     - 1.007
-     - 1.009
-     - 1.012
+     - 1.004
+     - 1.008
+     - 1.011
    * - ss_0p665v_125c
      - regenerating
      - 1.019
      - 1.029
-     - 1.042
-     - 1.057
+     - 1.041
+     - 1.056
    * - ss_0p665v_125c
      - plain
-     - 1.023
+     - 1.025
      - 1.035
-     - 1.049
-     - 1.062
+     - 1.047
+     - 1.061
    * - ff_0p735v_m40c
      - regenerating
      - 1.001
-     - 1.002
-     - 1.003
-     - 1.004
+     - 1.001
+     - 1.000
+     - 1.000
    * - ff_0p735v_m40c
      - plain
      - 1.001
+     - 1.000
+     - 1.000
      - 1.001
-     - 1.003
-     - 1.002
 
 At tt_0p70v_25c and ss_0p665v_125c the far-end pair lowers the jitter
-amplification by 0.002 to 0.007 at every clock. At ff_0p735v_m40c the two
-modes agree within 0.002, and the plain mode reads lower at 5.5 and
-6.5 GHz. Both modes rise with the clock and peak at ss_0p665v_125c and
-6.5 GHz, 1.057 in the regenerating mode and 1.062 in the plain mode, both
-under 1.15, the limit of the regenerating mode and of the plain mode's
-stretch row. Neither mode meets the stretch limit of 1.0 at any corner or
-clock.
+amplification by 0.002 to 0.006 at every clock. At ff_0p735v_m40c the two
+modes agree within 0.0005, the resolution of the step there, and the
+regenerating mode reads higher at 5.5 GHz by that much. Both modes rise
+with the clock and peak at ss_0p665v_125c and 6.5 GHz, 1.056 in the
+regenerating mode and 1.061 in the plain mode, both under 1.15, the limit
+of the regenerating mode and of the plain mode's stretch row. Neither mode
+meets the stretch limit of 1.0 at ss_0p665v_125c or tt_0p70v_25c.
 
 The same logs hold the far-end duty cycle under mismatch and the spine
-path's power for the regenerating mode only. The duty cycle at the
-receivers over 20 mismatch seeds at 5.0 and 6.5 GHz spans 46.91 to
-52.84 % at tt_0p70v_25c, 46.79 to 54.33 % at ss_0p665v_125c and 47.33 to
-52.66 % at ff_0p735v_m40c, which misses the duty rows at tt and ss (listed
-on the pending list). The spine path draws 0.9247, 0.8958 and
-0.9144 mW at 6.5 GHz at the three corners. The plain mode's duty cycle and
-power are not in these logs. Both modes' duty cycle, narrowest pulse,
-swing and power from nominal decks without mismatch are given in the
-design notes Spine, section 7.
+path's power for the regenerating mode only (section 8.2). The spine path
+draws 0.959, 0.926 and 0.956 mW at 6.5 GHz at the three corners, its rail
+side included. The plain mode's duty cycle and power are not in these
+logs. Both modes' duty cycle, narrowest pulse, swing and power from
+nominal decks without mismatch are given in the design notes Spine,
+section 7, for the path before the present splitter.
 
-The two modes compare as follows in those nominal decks (``make
-spine-modes`` on the whole CI run of commit 30939ad). The far-end pair
+The two modes compared as follows in those nominal decks (``make
+spine-modes`` on the whole CI run of commit 30939ad, before the present
+splitter). The far-end pair
 holds the far-end swing up where the line is slowest, by 23 to 37 mV at
 ss_0p665v_125c, and changes it by 1 mV or less at ff_0p735v_m40c. It costs
 0.011 to 0.032 mW of spine supply power, 1.6 to 3.7 %. The receivers' duty
@@ -624,7 +623,7 @@ over one DCO period (96 events), with each request driven through 1 kOhm
 with a 20 ps edge, and it measures every high and low pulse at both
 receivers from interpolated crossings. A pulse under 25 % of the period
 or a lost edge counts as 0 %. The figures of the whole CI run of commit
-30939ad (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+9b5cf90 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
 below.
 
 .. list-table::
@@ -635,13 +634,13 @@ below.
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - narrowest far-end pulse (% of the period)
-     - 48.95
-     - 47.97
-     - 48.68
+     - 48.88
+     - 48.56
+     - 48.79
    * - narrowest and widest pulse (ps)
-     - 75.61, 78.60
-     - 74.64, 80.20
-     - 75.04, 79.03
+     - 75.67, 78.97
+     - 75.81, 80.00
+     - 75.33, 79.01
    * - runts and lost edges
      - 0
      - 0
@@ -649,7 +648,7 @@ below.
    * - pulses measured
      - 960
      - 960
-     - 968
+     - 960
 
 No event produced a runt or a lost edge. At tt_0p70v_25c and
 ff_0p735v_m40c the narrowest pulse follows a request that turns both off,
@@ -781,11 +780,11 @@ Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
 250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
 flow/logic_power.txt, and the loop bench adds it to the power of the
 analog blocks. The figures of the flow bench in the whole CI run of commit
-30939ad (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+9b5cf90 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
 given below. The power record (1.113 mW, Layout flow of the loop logic,
 section 3) was written before the tracking integral's run-length boost was
 added, and the run's own power of 1.094 mW lies within the bench's 10 %
-of it. The run took 498 s of wall time and 802 CPU s.
+of it. The run took 526 s of wall time and 757 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -928,11 +927,11 @@ the design. The faults and the rows that catch them are given below.
        Gray counter is timed at 3.077 ps
      - ``flow_setup_slow`` (flow bench)
 
-In the whole CI run of commit 30939ad every fault was caught, in 904 s of
+In the whole CI run of commit f132a27 every fault was caught, in 1089 s of
 wall time after the benches. The DCO fault gave a lock time of 4.004 us,
 the length of the cold-start run, at every corner (the model sums the
-bank's measured bit weights, so the fault's dead upper bits are modelled
-as the netlist has them), the gate fault a narrowest far-end pulse of 0 %
-(a runt or lost edge) at tt and ff and 37.07 % at ss, the logic fault 51
+bank's measured bit weights, and a bit that reads zero within its error
+is modelled as dead, as the netlist has it), the gate fault a narrowest
+far-end pulse of 0 % (a runt or lost edge) at tt and ff and 36.31 % at ss, the logic fault 51
 failed cases of 224, and the flow fault a setup slack of -0.621 ns at the
 slow corner.

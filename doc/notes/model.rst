@@ -948,3 +948,12 @@ A first fault wired the bit-3 gate alone (made for commit 0336071). Its
 unit ratio read 0.0471, and the
 loop still locked by 3.65 us, with a bandwidth of 6.02 MHz and a random
 jitter of 0.93 ps, so no row failed and the fault was widened to two bits.
+
+With the DCO output row on the ring rail (commit 9b5cf90) the fault's
+bit 3 read -0.135 ± 0.179 of its weight at band 45 at tt, within its
+error of zero, and the model refused the negative weight, so the model
+bench stopped at every corner and the fault no longer moved lock_time
+from pass to fail. A bit weight below zero by less than three of its
+standard errors is now read as zero (blockfit.bank_bit_weight), and one
+further below still stops the bench. In a patched copy of commit f132a27
+the fault then gave ``lock_time_us`` of 4.004 at all three corners.

@@ -53,11 +53,15 @@ figures in a short table of its own.
 
 ## 2 Results
 
-The table below holds the figures of the whole `.ci/run` of commit 30939ad
+The table below holds the figures of the whole `.ci/run` of commit 9b5cf90
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
-Its benches met every row but the two duty rows at tt and ss and the model
+Its benches met every row but the far-end duty (the lower limit at every
+corner and the upper one at ss, over 40 mismatch seeds) and the model
 agreement at ss, which are on the pending list, and section 3 gives the
-verdict and time of the whole run.
+verdict and time of the whole run. The far-end duty is limited by the
+DCO itself: the ring and its output row alone move a receiver by up to
+2.70 % at tt and 3.54 % at ss over those seeds (design notes Spine,
+section 4).
 Each figure names the bench that made it and whether it comes from
 transistors, from the behavioural model fitted to the corner's own blocks
 or from the logic's flow, and the three values are those of tt_0p70v_25c,
@@ -137,7 +141,7 @@ The tuning curves (doc/figures/dco_tuning.png), the lock transient with
 the spine switching (doc/figures/lock_transient.png) and the phase noise
 by source (doc/figures/phase_noise.png) are drawn by tools/plots.py from
 the dco bench at tt, the loop bench at tt and the model bench at ss of the
-whole CI run of commit 30939ad, and each figure names its run. The doubled
+whole CI run of commit 9b5cf90, and each figure names its run folder. The doubled
 wire-load study is in the design notes Doubled wire loads.
 
 ## 3 Building and testing
@@ -166,8 +170,9 @@ draw, since the phase noise needs a model bench run at ss and the spine
 modes `make spine-modes`), prints every figure, and only then exits
 non-zero if a bench failed or a row that it prints was missed, so a clone
 stays clean. `make figures` copies the plots into doc/figures. `make` has
-not been run on this commit; the plots in doc/figures were drawn from the
-whole run of commit 30939ad by the same script.
+not been run on this commit; the tuning, lock and phase-noise plots in
+doc/figures were drawn from the whole run of commit 9b5cf90 by the same
+script, and the spine-modes plot is of the run of commit 30939ad.
 `make dco-corners` runs the dco bench at the slow and fast corners,
 `make crossings` runs the block benches once at the four crossings of
 supply, temperature and passives (design notes Crossings), and
@@ -180,33 +185,36 @@ repeaters beside the single span (design notes Spine with mid-line
 repeaters), all outside CI.
 
 CI time is sized for the slower of the 8-core machines that the project
-has run on. The whole `.ci/run` of commit 30939ad on a clean clone with an
-empty HOME took 47 minutes (2836 s) on an 8-core machine whose transistor
-loop deck ran at 4.7 to 5.5 CPU seconds a simulated nanosecond, measured in
-each ngspice process, with scratch model runs sharing its cores for a few
-minutes. Its benches took 1920 s with nine jobs at once, the loop bench's
-corners 30 to 32 minutes of wall time, and the four planted faults 904 s
-after them, and it exited 0 with SIGNOFF OPEN. A corner of the loop bench
-simulates 78 transistor reference cycles (6 + 6 + 6 frozen, 36 hold and 24
-step, the last two side by side) against 104 before. On a machine whose
-deck runs at 14 CPU seconds a simulated nanosecond, as the configuration
-of commit cfdadc8 did when it took 105 minutes, the loop bench alone needs
-about 57 minutes a corner, so the whole run there is not shown under the
-60 minutes aimed at and stays listed in signoff/pending.
+has run on. The whole `.ci/run` of commit f132a27 on a clean clone with an
+empty HOME took 59 minutes (3533 s) on an 8-core machine whose transistor
+loop deck ran at 5.5 to 6.6 CPU seconds a simulated nanosecond, measured in
+each ngspice process, and it exited 0 with SIGNOFF OPEN and 716 tests
+passed. Its benches took 2428 s with nine jobs at once, the loop bench's
+corners (the longest chain) 37 to 41 minutes of wall time each, and the
+four planted faults 1089 s after them, all four caught. The benches used
+270 CPU minutes, against about 217 in the run of commit 30939ad, mostly
+because the spine bench now runs 40 seeds and a 0.5 ps jitter step. Its
+figures are those of the run of commit 9b5cf90 in section 2, which differs
+from f132a27 only in the model bench's reading of a bank bit that never
+switches and in documents. A corner of the loop bench simulates 78
+transistor reference cycles (6 + 6 + 6 frozen, 36 hold and 24 step, the
+last two side by side). The 45 minutes aimed at on an idle 8-core machine
+and the 200 CPU minutes of a whole run are not reached and stay listed in
+signoff/pending (ci_run_time).
 
-The CPU minutes of each bench and corner in the run of commit 30939ad are
-given below, with the deck at 4.7 to 5.5 CPU seconds a simulated
+The CPU minutes of each bench and corner in the run of commit f132a27 are
+given below, with the deck at 5.5 to 6.6 CPU seconds a simulated
 nanosecond.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 6.9 | 5.9 | 8.0 |
-| model | 12.4 | 10.9 | 14.5 |
-| spine | 4.4 | 4.4 | 4.7 |
-| gate | 3.2 | 3.1 | 3.3 |
-| loop | 40.1 | 38.4 | 43.2 |
-| logic (no corner) | 0.2 | | |
-| flow (no corner) | 13.4 | | |
+| dco | 7.4 | 6.2 | 8.5 |
+| model | 13.7 | 14.0 | 17.1 |
+| spine | 11.1 | 10.9 | 11.7 |
+| gate | 4.1 | 3.9 | 4.1 |
+| loop | 47.2 | 44.2 | 50.7 |
+| logic (no corner) | 0.3 | | |
+| flow (no corner) | 15.0 | | |
 
 | tool | use |
 |---|---|
