@@ -518,7 +518,7 @@ below.
    Peak jitter amplification of eight sinusoidal tones against the clock,
    far-end pair on and off, at the three corners (transistors). Drawn by
    tools/spine_modes.py from the spine bench of the whole CI run of commit
-   30939ad and the nominal decks of both modes that it runs
+   f132a27 and the nominal decks of both modes that it runs
    (``make spine-modes``).
 
 8 Spine modes
@@ -597,16 +597,15 @@ draws 0.959, 0.926 and 0.956 mW at 6.5 GHz at the three corners, its rail
 side included. The plain mode's duty cycle and power are not in these
 logs. Both modes' duty cycle, narrowest pulse, swing and power from
 nominal decks without mismatch are given in the design notes Spine,
-section 7, for the path before the present splitter.
+section 7.
 
-The two modes compared as follows in those nominal decks (``make
-spine-modes`` on the whole CI run of commit 30939ad, before the present
-splitter). The far-end pair
-holds the far-end swing up where the line is slowest, by 23 to 37 mV at
+The two modes compare as follows in those nominal decks (``make
+spine-modes`` on the whole CI run of commit f132a27). The far-end pair
+holds the far-end swing up where the line is slowest, by 23 to 36 mV at
 ss_0p665v_125c, and changes it by 1 mV or less at ff_0p735v_m40c. It costs
-0.011 to 0.032 mW of spine supply power, 1.6 to 3.7 %. The receivers' duty
-cycles of the two modes differ by 0.20 % at most, and the narrowest
-far-end pulse of either mode is 48.1 % of the period. The plain mode is
+0.011 to 0.032 mW of spine supply power, 1.5 to 3.6 %. The receivers' duty
+cycles of the two modes differ by 0.11 % at most, and the narrowest
+far-end pulse of either mode is 48.8 % of the period. The plain mode is
 therefore a usable fallback that gives up a little jitter amplification
 and, at the slow corner, some far-end swing.
 

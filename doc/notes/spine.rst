@@ -218,9 +218,8 @@ them off (design notes Spine with mid-line repeaters).
 7 Both modes across the range
 =============================
 
-The figures of this section are of the path before the duty path of
-section 1 (the whole run of commit f9f8e13), and ``make spine-modes``
-rewrites them from a whole run.
+The figures of this section come from the whole run of commit f132a27,
+with the duty path of section 1.
 
 The far-end pair is switched by regen_en, which the gate's mode
 synchroniser takes from regen_req, so the spine runs either regenerating
@@ -228,9 +227,9 @@ synchroniser takes from regen_req, so the spine runs either regenerating
 compared at 5.0, 5.5, 6.0 and 6.5 GHz at the three corners.
 
 Jitter amplification is that of the spine bench in the whole CI run of
-commit f9f8e13 (equal to that of 9a3a5e8), in which eight sinusoidal tones of 0.5 ps are put on a
-source behind the stand-in for the DCO output stage and the largest of the
-eight gains is printed. The other figures come from nominal decks without
+commit f132a27, in which eight sinusoidal tones of 0.5 ps are put on a
+source behind the stand-in for the DCO output row, at a 0.5 ps step, and
+the largest of the eight gains is printed. The other figures come from nominal decks without
 mismatch that ``make spine-modes`` builds from the spine bench's own duty
 deck. These run the transistor DCO at fine code 512 in the band that the
 bench's probe finds nearest each clock, and give the spine path (splitter
@@ -254,7 +253,8 @@ swing          peak-to-peak of far_p - far_n
 high min       narrowest high pulse of rx_p and rx_n at vdd/2, in percent
                of the output's own period
 low min        narrowest low pulse, in the same way
-power          mean power delivered by the spine path's supply
+power          mean power delivered by the spine path's vdd supply (the
+               splitter's rail side runs from the DCO's ring rail)
 =============  ==============================================================
 
 The figures of both modes at each corner and clock are given below. The
@@ -265,71 +265,61 @@ rx_p in the mode deck.
 corner          clock  band  measured  pair  JA     rx_p duty  rx_n duty  line duty  swing  high min  low min  power
                 GHz          GHz             ps/ps  %          %          %          mV     %         %        mW
 ==============  =====  ====  ========  ====  =====  =========  =========  =========  =====  ========  =======  =====
-tt_0p70v_25c    5.0    40    5.048     on    1.001  50.18      49.20      49.51      1409   49.17     49.80    0.723
-tt_0p70v_25c    5.0    40    5.048     off   1.003  50.19      49.17      49.49      1404   49.14     49.80    0.710
-tt_0p70v_25c    5.5    43    5.444     on    1.002  50.17      49.17      49.51      1407   49.14     49.82    0.779
-tt_0p70v_25c    5.5    43    5.444     off   1.007  50.18      49.14      49.48      1400   49.11     49.80    0.764
-tt_0p70v_25c    6.0    46    5.962     on    1.003  49.98      49.30      49.66      1402   49.27     50.00    0.851
-tt_0p70v_25c    6.0    46    5.962     off   1.009  50.00      49.27      49.64      1391   49.23     49.98    0.833
-tt_0p70v_25c    6.5    49    6.488     on    1.007  49.61      49.62      50.00      1396   49.46     50.21    0.923
-tt_0p70v_25c    6.5    49    6.488     off   1.012  49.63      49.59      49.98      1379   49.47     50.24    0.902
-ss_0p665v_125c  5.0    56    5.071     on    1.019  50.24      50.20      49.98      1294   49.90     49.27    0.730
-ss_0p665v_125c  5.0    56    5.071     off   1.023  50.38      50.29      49.95      1271   50.04     49.33    0.710
-ss_0p665v_125c  5.5    58    5.560     on    1.029  50.10      50.48      50.19      1271   49.73     49.12    0.791
-ss_0p665v_125c  5.5    58    5.560     off   1.035  50.26      50.60      50.17      1243   49.89     48.84    0.766
-ss_0p665v_125c  6.0    60    6.130     on    1.042  49.79      51.01      50.62      1240   49.45     48.64    0.857
-ss_0p665v_125c  6.0    60    6.130     off   1.049  49.97      51.15      50.60      1206   49.63     48.34    0.828
-ss_0p665v_125c  6.5    61    6.453     on    1.057  49.71      51.22      50.76      1220   49.36     48.41    0.892
-ss_0p665v_125c  6.5    61    6.453     off   1.062  49.91      51.38      50.74      1183   49.55     48.09    0.860
-ff_0p735v_m40c  5.0    8     4.992     on    1.001  50.61      48.82      49.10      1488   48.82     49.38    0.702
-ff_0p735v_m40c  5.0    8     4.992     off   1.001  50.60      48.79      49.09      1489   48.78     49.39    0.692
-ff_0p735v_m40c  5.5    15    5.500     on    1.002  50.62      48.76      49.07      1488   48.75     49.38    0.774
-ff_0p735v_m40c  5.5    15    5.500     off   1.001  50.60      48.72      49.06      1489   48.72     49.39    0.762
-ff_0p735v_m40c  6.0    20    5.977     on    1.003  50.38      48.95      49.28      1488   48.94     49.62    0.841
-ff_0p735v_m40c  6.0    20    5.977     off   1.003  50.36      48.91      49.27      1488   48.90     49.63    0.828
-ff_0p735v_m40c  6.5    25    6.489     on    1.004  50.27      49.00      49.36      1488   48.99     49.73    0.913
-ff_0p735v_m40c  6.5    25    6.489     off   1.002  50.25      48.95      49.35      1487   48.95     49.74    0.898
+tt_0p70v_25c    5.0    40    5.038     on    1.001  50.29      49.20      49.45      1410   49.19     49.70    0.740
+tt_0p70v_25c    5.0    40    5.038     off   1.003  50.22      49.12      49.44      1405   49.10     49.77    0.727
+tt_0p70v_25c    5.5    43    5.433     on    1.002  50.27      49.18      49.45      1407   49.17     49.72    0.797
+tt_0p70v_25c    5.5    43    5.433     off   1.004  50.20      49.09      49.44      1400   49.09     49.79    0.782
+tt_0p70v_25c    6.0    46    5.948     on    1.004  50.17      49.25      49.54      1403   49.23     49.82    0.871
+tt_0p70v_25c    6.0    46    5.948     off   1.008  50.10      49.15      49.53      1391   49.13     49.90    0.853
+tt_0p70v_25c    6.5    49    6.471     on    1.007  49.96      49.43      49.73      1396   49.41     50.03    0.945
+tt_0p70v_25c    6.5    49    6.471     off   1.011  49.87      49.32      49.72      1380   49.30     50.11    0.923
+ss_0p665v_125c  5.0    56    5.055     on    1.019  50.63      50.03      49.69      1294   49.99     49.35    0.743
+ss_0p665v_125c  5.0    56    5.055     off   1.025  50.66      50.05      49.68      1272   50.01     49.32    0.723
+ss_0p665v_125c  5.5    58    5.542     on    1.029  50.60      50.20      49.79      1272   50.15     49.32    0.806
+ss_0p665v_125c  5.5    58    5.542     off   1.035  50.64      50.22      49.79      1244   50.18     49.29    0.781
+ss_0p665v_125c  6.0    60    6.111     on    1.041  50.46      50.55      50.05      1242   50.09     48.89    0.874
+ss_0p665v_125c  6.0    60    6.111     off   1.047  50.51      50.59      50.05      1208   50.13     48.84    0.844
+ss_0p665v_125c  6.5    61    6.431     on    1.056  50.50      50.62      50.05      1221   50.23     48.94    0.910
+ss_0p665v_125c  6.5    61    6.431     off   1.061  50.55      50.67      50.05      1185   50.27     48.88    0.878
+ff_0p735v_m40c  5.0    8     4.985     on    1.001  50.46      49.03      49.28      1488   49.02     49.52    0.724
+ff_0p735v_m40c  5.0    8     4.986     off   1.001  50.39      48.95      49.28      1489   48.93     49.59    0.713
+ff_0p735v_m40c  5.5    15    5.492     on    1.001  50.45      48.99      49.27      1488   48.98     49.54    0.797
+ff_0p735v_m40c  5.5    15    5.492     off   1.000  50.37      48.90      49.27      1489   48.89     49.62    0.785
+ff_0p735v_m40c  6.0    20    5.968     on    1.000  50.34      49.05      49.35      1488   49.04     49.65    0.866
+ff_0p735v_m40c  6.0    20    5.968     off   1.000  50.26      48.95      49.35      1488   48.94     49.73    0.853
+ff_0p735v_m40c  6.5    25    6.478     on    1.000  50.28      49.06      49.39      1488   49.05     49.70    0.940
+ff_0p735v_m40c  6.5    25    6.478     off   1.001  50.19      48.95      49.38      1487   48.94     49.80    0.926
 ==============  =====  ====  ========  ====  =====  =========  =========  =========  =====  ========  =======  =====
 
-Jitter amplification is 0.002 to 0.007 lower with the pair on than with it
-off at tt_0p70v_25c and ss_0p665v_125c. At ff_0p735v_m40c the two modes
-agree within 0.002, which is close to the 0.001 that the bench prints,
-and the pair off reads lower at 5.5 and 6.5 GHz. Both modes rise with the
-clock and peak at ss_0p665v_125c and 6.5 GHz, at 1.057 with the pair on and
-1.062 with it off, under the specification's 1.15 in both modes. Neither
-mode meets the stretch limit of 1.0 at any corner or clock.
+Jitter amplification is 0.002 to 0.004 lower with the pair on than with it
+off at tt_0p70v_25c and 0.005 to 0.006 lower at ss_0p665v_125c, at every
+clock. At ff_0p735v_m40c the two modes agree within 0.001, the last digit
+that the bench prints. Both modes rise with the clock and peak at
+ss_0p665v_125c and 6.5 GHz, at 1.056 with the pair on and 1.061 with it
+off, under the specification's 1.15 in both modes. Neither mode meets the
+stretch limit of 1.0 at tt_0p70v_25c or ss_0p665v_125c.
 
-The pair keeps the far-end swing up where the line is slowest. At
-ss_0p665v_125c the differential swing is 23 to 37 mV larger with the pair
-on (1220 mV against 1183 mV at 6.5 GHz, 92 % and 89 % of twice the
-supply), at tt_0p70v_25c 5 to 16 mV larger, and at ff_0p735v_m40c the
-modes agree within 1 mV. At ff_0p735v_m40c the line ends pass each rail by
-about 5 mV in both modes, so the swing is 1488 mV against a supply of
-0.735 V. The cause of that overshoot was not examined.
+The pair keeps the far-end swing up where the line is slowest: at
+ss_0p665v_125c the differential swing is 23 to 36 mV larger with the pair
+on, at tt_0p70v_25c 5 to 16 mV larger, and at ff_0p735v_m40c the modes
+agree within 1 mV. The pair costs 0.011 to 0.032 mW of the spine supply
+(1.5 to 3.6 %). The receiver duty cycles of the two modes differ by
+0.11 % at most and the line duty cycles by 0.01 % at most. The narrowest
+pulse in either mode is 48.84 % of the period, well above the 40 % of the
+specification. These are steady clocks without mismatch. The far-end duty
+cycle under mismatch is run with the pair on only (section 3), and the
+pulses at gating and mode changes are not part of these runs.
 
-The pair costs 0.011 to 0.032 mW of the spine supply (1.6 to 3.7 %), most
-at ss_0p665v_125c and 6.5 GHz (0.892 mW against 0.860 mW). Duty cycle and
-pulse width hardly depend on the mode. The receiver duty cycles of the two
-modes differ by 0.20 % at most (rx_p at ss_0p665v_125c and 6.5 GHz) and
-the line duty cycles by 0.03 % at most. The narrowest pulse in either mode
-is 48.09 % of the period (low pulse of rx_n at ss_0p665v_125c and 6.5 GHz,
-pair off), well above the 40 % of the specification. These are steady
-clocks without mismatch. The far-end duty cycle under mismatch was run
-with the pair on only (section 3), and the pulses at gating and mode
-changes are not part of these runs.
-
-The mode decks and band probes were run by ``make spine-modes`` in a clone
-of commit f9f8e13 beside its whole CI run, into build/spine_modes/CORNER,
-and the jitter amplification is read from that run's
-build/signoff/mamspineclock/spec/spine/CORNER/command.log. The figures are
-written with the command that made them to doc/notes/spine_modes.csv, and
-doc/figures/spine_modes.png plots the jitter amplification of both modes
-against the clock at the three corners. The figures are those of the
-earlier run on the whole run of commit 9a3a5e8 to within 2 MHz of clock,
-0.5 mV of swing and 0.01 points of duty, with the 10-bit fine bank. The 24
-mode decks took 194 CPU seconds in all and the 18 band probes 63, on a
-machine whose transistor loop deck ran at 4.3 to 5.7 CPU seconds a
-simulated nanosecond.
+The mode decks and band probes were run by tools/spine_modes.py (the
+script of ``make spine-modes``) in a clone of commit f132a27 beside its
+whole CI run, into build/spine_modes/CORNER, and the jitter amplification
+is read from that run's build/signoff/mamspineclock/spec/spine/CORNER/
+command.log. The figures are written with the command that made them to
+doc/notes/spine_modes.csv, and doc/figures/spine_modes.png plots the
+jitter amplification of both modes against the clock at the three
+corners. The 24 mode decks took 221 CPU seconds in all and the 18 band
+probes 65, on a machine whose transistor loop deck ran at 5.5 to 6.6 CPU
+seconds a simulated nanosecond.
 
 8 Design failures
 =================

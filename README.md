@@ -172,7 +172,8 @@ non-zero if a bench failed or a row that it prints was missed, so a clone
 stays clean. `make figures` copies the plots into doc/figures. `make` has
 not been run on this commit; the tuning, lock and phase-noise plots in
 doc/figures were drawn from the whole run of commit 9b5cf90 by the same
-script, and the spine-modes plot is of the run of commit 30939ad.
+script, and the spine-modes plot from the run of commit f132a27 by
+tools/spine_modes.py.
 `make dco-corners` runs the dco bench at the slow and fast corners,
 `make crossings` runs the block benches once at the four crossings of
 supply, temperature and passives (design notes Crossings), and
