@@ -43,10 +43,17 @@ JUMP_BANDS        = 3
 # a drift over the whole fine range, and FB counts injected in lock. A plus
 # step makes the DCO faster.
 AFTER_LOCK_CYCLE  = 1200
-STEP_LSB          = (1, 4, 10, 20, 40, 100, 200)
+STEP_LSB          = (1, 4, 10, 20, 40)
+STEP_SLIP_LSB     = (100, 200)
 STEP_DIVIDES      = (20, 23, 26)
 STEP_RUN_CYCLES   = 2800
+RETURN_CYCLES     = 500
 DRIFT_CYCLES      = 100000
+GAINS             = (0.9, 1.0, 1.1)
+CROSS_PAST        = 100
+CROSS_BELOW       = 64
+CROSS_SLOWER      = 4
+NOISE_SCALES      = (1.0, 2.0)
 FINE_CODES        = 1024
 MID_CODE          = 512
 SLIP_EVERY        = 100
@@ -63,6 +70,7 @@ SLIPS             = ((1, 1), (2, 1), (3, 1), (1, 2), (2, 2), (3, 2))
 
 # registers read at the end of a run
 SLIP_COUNT_REGISTER, PULL_IN_REGISTER, MOVE_REGISTER = 9, 10, 11
+RAISE_REGISTER, LONGEST_REGISTER, STEP_UP_REGISTER, STEP_DOWN_REGISTER = 12, 13, 14, 15
 
 # register map, control and status bits, state codes
 CONTROL, DIVIDE, BAND, INTEGER, FRACTION, OFFSET, STATUS = range(7)
@@ -238,7 +246,7 @@ def run_harness(binary, runs):
         values = {}
         for item in fields[1:]:
             key, _, value = item.partition("=")
-            values[key] = value if key in ("histogram", "injected") else float(value)
+            values[key] = value if key in ("histogram", "injected", "moves") else float(value)
         found[fields[0]] = values
     missing = [run.name for run in runs if run.name not in found]
     if missing:
@@ -625,20 +633,29 @@ def judge_hold(results, runs, noise_ps):
     good = [locked_right(result) and result["locked_cycles"] >= HOLD_CYCLES
             and result["lock_drops"] == 0 for result in results]
     longest = max(range(len(results)), key=lambda index: results[index]["longest_locked"])
-    return all(good), ("held %d cycles at least, lol %d, longest run %d at N = %d, noise %.2f ps"
+    raises = sum(result["raises_locked"] for result in results)
+    locked = sum(result["locked_cycles"] for result in results)
+    return all(good), ("held %d cycles at least, lol %d, longest run %d at N = %d, "
+                       "raises %d (%.2f a 1e5 locked cycles), noise %.2f ps"
                        % (min(result["locked_cycles"] for result in results),
                           sum(result["lol_events"] for result in results),
-                          results[longest]["longest_locked"], runs[longest].tag["n"], noise_ps))
+                          results[longest]["longest_locked"], runs[longest].tag["n"], raises,
+                          1e5 * raises / locked, noise_ps))
 
 
 def hold_cases(models):
+    """Locked holds with the ring noise at its estimate, every N, and doubled at three N."""
     cases = []
     for key, model in models.items():
-        runs = [Run("hold_%s_n%d" % (key, n), key, 1000 + HOLD_CYCLES, cold_writes(n), 8000 + n,
-                    tag={"n": n})
-                for n in DIVIDES]
-        cases.append(Case("noisy_hold_%s" % key, runs,
-                          partial(judge_hold, noise_ps=model.timing["noise_ps"])))
+        for scale in NOISE_SCALES:
+            divides = DIVIDES if scale == 1 else STEP_DIVIDES
+            label = "" if scale == 1 else "_x%g" % scale
+            runs = [Run("hold_%s%s_n%d" % (key, label, n), key, 1000 + HOLD_CYCLES, cold_writes(n),
+                        8000 + n + int(100 * scale), extra=["noise_scale=%r" % scale],
+                        tag={"n": n})
+                    for n in divides]
+            cases.append(Case("noisy_hold_%s%s" % (key, label), runs,
+                              partial(judge_hold, noise_ps=scale * model.timing["noise_ps"])))
     return cases
 
 
@@ -668,13 +685,37 @@ def back_in_lock_us(result):
     return (result["mark_relock"] - AFTER_LOCK_CYCLE) * 4e-3
 
 
-def judge_step(results, runs):
+def return_text(result):
+    if result["mark_return"] < 0:
+        return "still raised"
+    return "back in tracking at cycle %d (%.3f us)" % (result["mark_return"],
+                                                      result["mark_return"] * 4e-3)
+
+
+def judge_step_held(results, runs):
+    """Worked off in lock: no slip, gate open throughout, back in tracking within 2 us."""
     result = results[0]
     good = (result["mark_locked"] == 1 and locked_on_frequency(result)
-            and result["mark_fail"] == 0)
-    return bool(good), ("drops %d, gear %s, slips %d (register %d), pull-ins %d, band moves %d, "
-                        "back in lock %.3f us, %+.1f ppm"
-                        % (result["mark_drops"], gear_after(result), result["mark_slips"],
+            and result["mark_drops"] == 0 and result["mark_slips"] == 0
+            and result["slips_reg"] == 0 and result["mark_gate_shut"] == 0
+            and result["mark_fail"] == 0 and 0 <= result["mark_return"] <= RETURN_CYCLES)
+    return bool(good), ("peak phase %.0f ps, raises %d, %s, drops %d, slips %d, gate shut %d "
+                        "cycles, %+.1f ppm"
+                        % (result["mark_peak_phase_ps"], result["mark_raises"], return_text(result),
+                           result["mark_drops"], result["mark_slips"], result["mark_gate_shut"],
+                           result["error_ppm"]))
+
+
+def judge_step(results, runs):
+    """May slip; a slip must drop lock, and the loop ends locked on frequency."""
+    result = results[0]
+    good = (result["mark_locked"] == 1 and locked_on_frequency(result)
+            and result["mark_fail"] == 0
+            and (result["mark_slips"] == 0 or result["mark_drops"] >= 1))
+    return bool(good), ("peak phase %.0f ps, raises %d, drops %d, gear %s, slips %d (register %d), "
+                        "pull-ins %d, band moves %d, back in lock %.3f us, %+.1f ppm"
+                        % (result["mark_peak_phase_ps"], result["mark_raises"],
+                           result["mark_drops"], gear_after(result), result["mark_slips"],
                            result["slips_reg"], result["pull_ins"], result["band_moves"],
                            back_in_lock_us(result), result["error_ppm"]))
 
@@ -684,7 +725,7 @@ def step_cases(models):
     cases = []
     for key, model in models.items():
         for n in STEP_DIVIDES:
-            for size in STEP_LSB:
+            for size in STEP_LSB + STEP_SLIP_LSB:
                 for sign in (1, -1):
                     label = "%s%g" % (side(sign), size)
                     period = -sign * size * lsb_ps(model, n)
@@ -693,33 +734,113 @@ def step_cases(models):
                               11000 + 100 * n + int(10 * size) + (sign > 0),
                               extra=["jump=%d:%r" % (AFTER_LOCK_CYCLE + 1, period),
                                      "mark=%d" % AFTER_LOCK_CYCLE])
-                    cases.append(Case("step_%s_n%d_%s" % (key, n, label), [run], judge_step))
+                    judge = judge_step_held if size in STEP_LSB else judge_step
+                    cases.append(Case("step_%s_n%d_%s" % (key, n, label), [run], judge))
     return cases
+
+
+def moves(result):
+    """(cycle, landing error in fine codes) of each band move in the tracking gears."""
+    text = result["moves"]
+    if text == "none":
+        return []
+    found = []
+    for item in text.split(","):
+        cycle, residual = item.split(":")
+        found.append((int(cycle), float(residual)))
+    return found
 
 
 def judge_drift(results, runs):
     result = results[0]
+    landed = [residual for _, residual in moves(result)]
     good = (result["mark_locked"] == 1 and locked_on_frequency(result)
             and result["mark_drops"] == 0 and result["mark_search"] == 0
+            and result["mark_slips"] == 0 and result["mark_gate_shut"] == 0
             and result["band_moves"] >= 1)
-    return bool(good), ("band moves %d, drops %d, gear %s, slips %d, %+.1f ppm, band %d fine %d"
-                        % (result["band_moves"], result["mark_drops"], gear_after(result),
-                           result["mark_slips"], result["error_ppm"], result["band"],
-                           result["fine"]))
+    return bool(good), ("band moves %d landing %s codes, peak phase %.0f ps, raises %d, drops %d, "
+                        "gear %s, slips %d, %+.1f ppm, band %d fine %d"
+                        % (result["band_moves"], " ".join("%+.1f" % value for value in landed)
+                           or "-", result["mark_peak_phase_ps"], result["mark_raises"],
+                           result["mark_drops"], gear_after(result), result["mark_slips"],
+                           result["error_ppm"], result["band"], result["fine"]))
 
 
 def drift_cases(models):
-    """The DCO drifts over the whole fine range in DRIFT_CYCLES, held in lock."""
+    """The DCO drifts over the whole fine range in DRIFT_CYCLES, held in lock.
+
+    The bank's gain is scaled against the band table, so that each move
+    lands off by the table's error.
+    """
     cases = []
     for key, model in models.items():
-        for sign in (1, -1):
-            period = -sign * FINE_CODES * lsb_ps(model, 23)
-            run = Run("drift_%s_%s" % (key, side(sign)), key,
-                      AFTER_LOCK_CYCLE + DRIFT_CYCLES + 500, cold_writes(23), 12000 + sign,
-                      extra=["drift=%d:%d:%r" % (AFTER_LOCK_CYCLE, DRIFT_CYCLES, period),
-                             "mark=%d" % AFTER_LOCK_CYCLE])
-            cases.append(Case("drift_%s_%s" % (key, "faster" if sign > 0 else "slower"), [run],
-                              judge_drift))
+        for gain in GAINS:
+            for sign in (1, -1):
+                period = -sign * FINE_CODES * gain * lsb_ps(model, 23)
+                name = "drift_%s_x%g_%s" % (key, gain, "faster" if sign > 0 else "slower")
+                run = Run(name, key, AFTER_LOCK_CYCLE + DRIFT_CYCLES + 500, cold_writes(23),
+                          12000 + sign + int(100 * gain),
+                          extra=["drift=%d:%d:%r" % (AFTER_LOCK_CYCLE, DRIFT_CYCLES, period),
+                                 "mark=%d" % AFTER_LOCK_CYCLE, "gain=%r" % gain])
+                cases.append(Case(name, [run], judge_drift))
+    return cases
+
+
+def judge_cross(results, runs):
+    result = results[0]
+    landed = moves(result)
+    good = (len(landed) == 2 and result["mark_locked"] == 1 and locked_on_frequency(result)
+            and result["mark_drops"] == 0 and result["mark_search"] == 0
+            and result["mark_gate_shut"] == 0 and abs(landed[-1][1]) <= MOVE_RESIDUAL)
+    return bool(good), ("%d moves landing %s codes (the second within %g), learned %s, "
+                        "raises %d, drops %d, gear %s, %+.1f ppm"
+                        % (len(landed), " ".join("%+.1f" % value for _, value in landed) or "-",
+                           MOVE_RESIDUAL, learned_text(result), result["mark_raises"],
+                           result["mark_drops"], gear_after(result), result["error_ppm"]))
+
+
+def learned_text(result):
+    """Learned corrections of the band pairs above and below the last band."""
+    words = []
+    for name, key in (("up", "step_up_reg"), ("down", "step_down_reg")):
+        value = int(result[key])
+        if value & 0x8000:
+            correction = value & 0x1ff
+            words.append("%s %+d" % (name, correction - 512 if correction & 0x100 else correction))
+        else:
+            words.append("%s none" % name)
+    return ", ".join(words)
+
+
+def cross_cases(models):
+    """A drift up across one band move and back down across the same pair.
+
+    The loop locks at the centre of a band, drifts CROSS_PAST codes past
+    the upper trigger, and then back to CROSS_BELOW codes under the lower
+    trigger of the band above, so that the second move uses the step that
+    the first one learned.
+    """
+    moves_table = table_moves()
+    margin = sequencer_parameter("MOVE_MARGIN")
+    cases = []
+    for key, model in models.items():
+        n = 23
+        offset, band = residual_offset(model, n, 0.0)
+        for gain in GAINS:
+            step = moves_table[band][0] / gain
+            up = FINE_CODES - margin - MID_CODE + CROSS_PAST
+            down = MID_CODE + up - step - margin + CROSS_BELOW
+            lsb = gain * abs(model.bands[band][1])
+            up_cycles = int(CROSS_SLOWER * DRIFT_CYCLES * up / FINE_CODES)
+            down_cycles = int(CROSS_SLOWER * DRIFT_CYCLES * down / FINE_CODES)
+            name = "cross_twice_%s_x%g" % (key, gain)
+            run = Run(name, key, AFTER_LOCK_CYCLE + up_cycles + down_cycles + 2000,
+                      cold_writes(n), 12500 + int(100 * gain), offset=offset,
+                      extra=["drift=%d:%d:%r" % (AFTER_LOCK_CYCLE, up_cycles, up * lsb),
+                             "drift=%d:%d:%r" % (AFTER_LOCK_CYCLE + up_cycles, down_cycles,
+                                                 -down * lsb),
+                             "mark=%d" % AFTER_LOCK_CYCLE, "gain=%r" % gain])
+            cases.append(Case(name, [run], judge_cross))
     return cases
 
 
@@ -834,18 +955,18 @@ def all_cases(models):
             + fine_residual_cases(models) + far_band_cases(models) + shift_cases(models)
             + out_of_range_cases(models) + register_cases(models) + loss_of_lock_cases(models)
             + hold_cases(models) + step_cases(models) + drift_cases(models)
-            + injected_slip_cases(models) + move_plan_cases(models))
+            + cross_cases(models) + injected_slip_cases(models) + move_plan_cases(models))
 
 
 # ---------------------------------------------------------------------------
 # Run-length statistics of the noisy locked loop
 # ---------------------------------------------------------------------------
 
-def rtl_parameter(name):
-    text = (RTL / "lock_detect.sv").read_text()
+def rtl_parameter(name, source="lock_detect.sv"):
+    text = (RTL / source).read_text()
     found = re.search(r"parameter int %s\s*=\s*(\d+)" % name, text)
     if not found:
-        raise BenchError("no parameter %s in rtl/lock_detect.sv" % name)
+        raise BenchError("no parameter %s in rtl/%s" % (name, source))
     return int(found[1])
 
 
@@ -858,18 +979,20 @@ def histogram(text):
     return counts
 
 
-def statistics(binary, models, parameters):
+def statistics(binary, models, parameters, noise_scale=1.0):
     runs = [Run("runs_%s_n%d" % (key, n), parameters[key], 1000 + STATISTICS_CYCLES, cold_writes(n),
-                100 + n, extra=["histogram=1", "record_from=1000"])
+                100 + n, extra=["histogram=1", "record_from=1000", "noise_scale=%r" % noise_scale])
             for key in models for n in DIVIDES]
     results = run_harness(binary, runs)
-    lock_run, loss_run = rtl_parameter("LOCK_RUN"), rtl_parameter("LOSS_RUN")
-    print("# run limits of rtl/lock_detect.sv: lock %d, loss of lock %d" % (lock_run, loss_run))
+    lock_run, raise_run = rtl_parameter("LOCK_RUN"), rtl_parameter("RAISE_RUN", "gear_raise.sv")
+    print("# run limits: lock %d (rtl/lock_detect.sv), raise %d (rtl/gear_raise.sv)"
+          % (lock_run, raise_run))
+    print("# ring noise at %g times each corner's estimate" % noise_scale)
     print("# runs over a limit, in a 64-cycle lock window or 1e5 locked cycles: counted (>16),")
     print("# or extrapolated from an exponential fit to the tail of runs of 20 and more")
     print("%-8s %8s %7s %4s %6s %5s %5s %7s %8s %9s %9s %9s"
           % ("run", "cycles", "runs", "max", ">=30", ">=40", ">=50", "e-fold", ">16/win", "lock/win",
-             ">64/1e5", "loss/1e5"))
+             ">48/1e5", "raise/1e5"))
     for run in runs:
         counts = histogram(results[run.name]["histogram"])
         if not counts:
@@ -894,7 +1017,7 @@ def statistics(binary, models, parameters):
         print("%-8s %8d %7d %4d %6d %5d %5d %7.2f %8.3f %9.2e %9.2e %9.2e"
               % (run.name[5:], cycles, sum(counts.values()), max(counts), at_least(30),
                  at_least(40), at_least(50), -1 / slope, 64 * at_least(17) / cycles,
-                 64 * over(lock_run), 1e5 * over(64), 1e5 * over(loss_run)))
+                 64 * over(lock_run), 1e5 * over(48), 1e5 * over(raise_run)))
 
 
 # ---------------------------------------------------------------------------
@@ -909,6 +1032,8 @@ def main(argv=None):
     parser.add_argument("--statistics", action="store_true",
                         help="run lengths over %d locked cycles at each corner and N"
                              % STATISTICS_CYCLES)
+    parser.add_argument("--noise-scale", type=float, default=1.0,
+                        help="ring noise of the statistics runs against each corner's estimate")
     parser.add_argument("--reset", action="store_true", help="the reset test alone")
     args = parser.parse_args(argv)
 
@@ -934,7 +1059,7 @@ def main(argv=None):
         binary = build_harness(folder)
         print("cpu_seconds_build = %.2f" % (child_cpu() - start))
         if args.statistics:
-            statistics(binary, models, parameters)
+            statistics(binary, models, parameters, args.noise_scale)
             return 0
 
         cases = all_cases(models)

@@ -337,7 +337,8 @@ def lock_verdict(rows, hold=LOCK_HOLD_CYCLES):
                "cal_fail": max(int(row["cal_fail"]) for row in rows),
                "held_cycles": len(locks) - rises[-1] if rises and locks[-1] else 0,
                "longest_run": measure.longest_run(decisions),
-               "longest_run_locked": measure.longest_run(decisions[rises[0]:]) if rises else 0}
+               "longest_run_locked": measure.longest_run(decisions[rises[0]:]) if rises else 0,
+               "raises": measure.rises(row["raised"] for row in rows)}
     figures["locked"] = int(len(rises) == 1 and not drops and not events
                             and not figures["cal_fail"] and figures["held_cycles"] >= hold)
     return figures
@@ -515,6 +516,7 @@ def hold_figures(rows):
     figures.update(count_ok=int(max(abs(step) for step in steps) < period_ps / 2),
                    max_offset_ps=max(abs(e) for e in error), sign_ok=0,
                    lol_events=sum(int(row["lol"]) for row in rows),
+                   raises=measure.rises(row["raised"] for row in rows),
                    cal_fail=max(int(row["cal_fail"]) for row in rows))
     if after_late and after_early:
         figures.update(step_after_late_ps=sum(after_late) / len(after_late),
@@ -891,7 +893,8 @@ def main():
     for name in ("step_after_late_ps", "step_after_early_ps"):
         if name in held:
             spice.report(name, held[name])
-    for name in ("max_offset_ps", "lock_centre_ps", "longest_run", "lol_events", "cal_fail"):
+    for name in ("max_offset_ps", "lock_centre_ps", "longest_run", "lol_events", "cal_fail",
+                 "raises"):
         spice.report("%s_hold" % name, held[name])
     spice.report("settle_cycle_hold", held["settle_cycle"] or len(rows_hold))
     for name in ("window_start", "window_stop", "longest_run_window", "periods"):
@@ -932,6 +935,7 @@ def main():
 
     # reference phase step, model against transistors
     spice.report("lol_events_step", sum(int(row["lol"]) for row in rows_step))
+    spice.report("raises_step", measure.rises(row["raised"] for row in rows_step))
     try:
         chosen, gap = matched_start([(scan_jobs[name].phase_error_ps, scanned[name][0])
                                      for name in names], rows_hold, loopdeck.balance_ps(hold))
@@ -981,6 +985,7 @@ def main():
     spice.report("cal_fail_settle", verdict["cal_fail"])
     spice.report("longest_run_settle", verdict["longest_run"])
     spice.report("longest_run_locked_settle", verdict["longest_run_locked"])
+    spice.report("raises_settle", verdict["raises"])
     spice.report("locked_settle", verdict["locked"])
     report_cpu("settle", cpu_settle, settling_run)
     spice.report("locked", int(verdict["locked"] and held["count_ok"] and held["sign_ok"]))

@@ -54,8 +54,8 @@ CODE_BUS = (["band%d" % i for i in range(5, -1, -1)]
 DIVIDE_BUS = ["p%d" % i for i in range(3, -1, -1)]
 LOGIC_OUTPUTS = CODE_BUS + DIVIDE_BUS + ["restart", "en_req", "regen_req", "lock", "cal_fail"]
 CYCLE_COLUMNS = ("cycle", "ref_ns", "late", "early", "band", "fine", "prop", "integrator",
-                 "sigma", "state", "lock", "cal_fail", "lol")
-FLAG_COLUMNS = ("late", "early", "lock", "cal_fail", "lol")
+                 "sigma", "state", "lock", "cal_fail", "lol", "raised")
+FLAG_COLUMNS = ("late", "early", "lock", "cal_fail", "lol", "raised")
 
 
 # ---------------------------------------------------------------------------

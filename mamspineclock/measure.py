@@ -327,6 +327,19 @@ def longest_run(decisions):
     return max((length for _, _, length in runs(decisions)), default=0)
 
 
+def rises(flags):
+    """Number of 0-to-1 changes of a flag series; a value other than 0 or 1 is refused.
+
+    A series that starts at 1 counts that start as a rise, since the flag
+    was raised before the first sample.
+    """
+    values = list(flags)
+    if any(isinstance(value, str) or value not in (0, 1) for value in values):
+        raise ValueError("flags must be 0 or 1")
+    return sum(1 for index, value in enumerate(values)
+               if value == 1 and (index == 0 or values[index - 1] == 0))
+
+
 def limit_cycle_period(decisions):
     """Mean and longest limit-cycle period (cycles) of a decision series.
 

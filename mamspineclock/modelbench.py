@@ -31,6 +31,7 @@ COLD_PHASES     = (0.0, 1 / 3, 2 / 3)
 # A run that ends out of lock counts as its length, 4.004 us, which is
 # already over the 4.0 us limit.
 COLD_CYCLES     = 1000
+LOCK_LIMIT      = 4e-6     # lock-time row, printed as a margin beside the figure
 COLD_FIRST_EDGE = 1e-9
 
 # jitter transfer in tracking gear
@@ -272,7 +273,8 @@ def lock_result(rows, tracking=()):
     result = {"cal_fail": max(int(row["cal_fail"]) for row in rows),
               "lol_events": sum(int(row["lol"]) for row in rows),
               "band": int(rows[-1]["band"]), "locked": locks[-1] == 1, "lock_time": None,
-              "track_cycle": None, "track_run": 0}
+              "track_cycle": None, "track_run": 0,
+              "raises": measure.rises(row["raised"] for row in rows)}
     if result["locked"]:
         first = len(locks) - 1
         while first > 0 and locks[first - 1] == 1:
@@ -735,10 +737,10 @@ def loop_figures(corner, fit, cpu):
             item = lock_result(results[name], tracking)
             locks[(n, index)] = item
             print("# %s: %s, band %d, cal_fail %d, loss of lock %d, tracking from cycle %s, "
-                  "longest run there %d"
+                  "longest run there %d, raises %d"
                   % (name, "lock at %.3f us" % (item["lock_time"] * 1e6) if item["locked"]
                      else "no lock", item["band"], item["cal_fail"], item["lol_events"],
-                     item["track_cycle"], item["track_run"]))
+                     item["track_cycle"], item["track_run"], item["raises"]))
             spice.report("lock_us_n%d_p%d" % (n, index),
                          (item["lock_time"] if item["locked"] else stop) * 1e6)
             spice.report("band_n%d_p%d" % (n, index), item["band"])
@@ -749,7 +751,9 @@ def loop_figures(corner, fit, cpu):
     spice.report("lock_worst_phase_deg", COLD_PHASES[index] * 360)
     spice.report("cold_runs_unlocked", sum(not item["locked"] for item in locks.values()))
     spice.report("track_run_longest", max(item["track_run"] for item in locks.values()))
+    spice.report("cold_raises", sum(item["raises"] for item in locks.values()))
     spice.report("lock_time_us", value * 1e6)
+    spice.report("lock_time_margin_pct", 100 * (1 - value / LOCK_LIMIT))
     sys.stdout.flush()
 
     # jitter transfer

@@ -4,8 +4,7 @@
 `timescale 1ps/1fs
 
 module lock_detect #(
-    parameter int LOCK_RUN = 48,
-    parameter int LOSS_RUN = 128
+    parameter int LOCK_RUN = 48
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,7 +16,6 @@ module lock_detect #(
     output logic       count_ok,
     output logic       count_off,
     output logic       run_ok,
-    output logic       run_over,
     output logic [7:0] run_length
 );
 
@@ -40,8 +38,6 @@ module lock_detect #(
                 run_length <= run_length + 8'd1;
         end
     end
-
-    assign run_over = (run_length > 8'(LOSS_RUN));
 
     // -----------------------------------------------------------------------
     // 64-cycle window

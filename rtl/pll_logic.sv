@@ -34,6 +34,7 @@ module pll_logic #(
     output logic        decision_valid,
     output logic        track,
     output logic        lol_event,
+    output logic        raised,
     output logic [3:0]  state,
     output logic [21:0] integrator
 );
@@ -80,6 +81,12 @@ module pll_logic #(
     logic [7:0]  slips;
     logic [7:0]  pull_ins;
     logic [7:0]  band_moves;
+    logic [7:0]  raises;
+    logic [7:0]  longest;
+    logic signed [8:0] correction_up;
+    logic signed [8:0] correction_down;
+    logic        known_up;
+    logic        known_down;
 
     assign status = {5'd0, pulling, timeout_used, rail_used, state, lol_seen, divide_error,
                      cal_fail, lock};
@@ -99,6 +106,8 @@ module pll_logic #(
         .status            (status),
         .table_entry       ({counts_a_band, setting}),
         .events            ({band_moves, pull_ins, slips}),
+        .records           ({known_down, 6'd0, correction_down, known_up, 6'd0, correction_up,
+                             longest, raises}),
         .read_data         (reg_read_data),
         .run               (run),
         .preset_start      (preset_start),
@@ -124,6 +133,8 @@ module pll_logic #(
     // to 1..15, so that the cell never drops out.
     logic [3:0]        table_setting;
     logic signed [5:0] offset_setting;
+    logic [9:0]        table_up;
+    logic [9:0]        table_down;
     logic [9:0]        move_up_codes;
     logic [9:0]        move_down_codes;
 
@@ -131,9 +142,20 @@ module pll_logic #(
         .band          (band),
         .setting       (table_setting),
         .counts_a_band (counts_a_band),
-        .move_up       (move_up_codes),
-        .move_down     (move_down_codes)
+        .move_up       (table_up),
+        .move_down     (table_down)
     );
+
+    // table steps with the corrections learned in lock
+    logic signed [11:0] learned_up;
+    logic signed [11:0] learned_down;
+
+    assign learned_up      = $signed({2'b00, table_up}) + 12'(correction_up);
+    assign learned_down    = $signed({2'b00, table_down}) + 12'(correction_down);
+    assign move_up_codes   = (learned_up < 12'sd0) ? 10'd0
+                           : (learned_up > 12'sd1023) ? 10'd1023 : learned_up[9:0];
+    assign move_down_codes = (learned_down < 12'sd0) ? 10'd0
+                           : (learned_down > 12'sd1023) ? 10'd1023 : learned_down[9:0];
 
     // second read port for the band correction's walk
     logic [5:0] walk_band;
@@ -166,7 +188,6 @@ module pll_logic #(
     logic       count_ok;
     logic       count_off;
     logic       run_ok;
-    logic       run_over;
     logic [7:0] run_length;
 
     fb_counter fb_counter (
@@ -187,7 +208,6 @@ module pll_logic #(
         .count_ok       (count_ok),
         .count_off      (count_off),
         .run_ok         (run_ok),
-        .run_over       (run_over),
         .run_length     (run_length)
     );
 
@@ -228,6 +248,8 @@ module pll_logic #(
     logic [21:0] mean;
     logic signed [23:0] applied;
     logic        cell_on;
+    logic        moving;
+    logic        moving_up;
 
     sequencer #(
         .BAND_RESET (BAND_RESET)
@@ -257,8 +279,8 @@ module pll_logic #(
         .count_ok          (count_ok),
         .count_off         (count_off),
         .run_ok            (run_ok),
-        .run_over          (run_over),
         .run_length        (run_length),
+        .raised            (raised),
         .band              (band),
         .walk_band         (walk_band),
         .filter_enable     (filter_enable),
@@ -276,6 +298,8 @@ module pll_logic #(
         .slips             (slips),
         .pull_ins          (pull_ins),
         .band_moves        (band_moves),
+        .moving            (moving),
+        .moving_up         (moving_up),
         .lock              (lock),
         .cal_fail          (cal_fail),
         .lol_event         (lol_event),
@@ -283,6 +307,68 @@ module pll_logic #(
         .rail_used         (rail_used),
         .timeout_used      (timeout_used),
         .state             (state)
+    );
+
+    // -----------------------------------------------------------------------
+    // Raised gear and learned band steps
+    // -----------------------------------------------------------------------
+    // A run of equal decisions in lock, or a band move, raises the gear to
+    // the middle gear's steps with lock held. The sequencer's loads of the
+    // filter win over the raised gear's.
+    logic        raise_load;
+    logic [21:0] raise_value;
+    logic        lock_before;
+    logic        any_load;
+    logic [21:0] any_value;
+    logic [1:0]  gear_used;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lock_before <= 1'b0;
+        else
+            lock_before <= lock;
+    end
+
+    gear_raise gear_raise (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .tracking       (track),
+        .locked         (lock),
+        .lock_entry     (lock && !lock_before),
+        .move           (moving),
+        .decision_valid (decision_valid && filter_enable),
+        .decision       (decision),
+        .run_length     (run_length),
+        .outside_load   (filter_load),
+        .outside_value  (load_integrator),
+        .integrator     (integrator),
+        .applied        (applied),
+        .raised         (raised),
+        .load           (raise_load),
+        .load_value     (raise_value),
+        .raises         (raises),
+        .longest        (longest)
+    );
+
+    assign any_load  = filter_load || (raise_load && track);
+    assign any_value = filter_load ? load_integrator : raise_value;
+    assign gear_used = (raised && track) ? 2'd1 : gear;
+
+    step_learn step_learn (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .tracking        (track),
+        .raised          (raised),
+        .filter_load     (any_load || load_mean),
+        .move            (moving),
+        .move_up         (moving_up),
+        .band            (band),
+        .table_codes     (moving_up ? table_up : table_down),
+        .integrator      (integrator[21:6]),
+        .correction_up   (correction_up),
+        .correction_down (correction_down),
+        .known_up        (known_up),
+        .known_down      (known_down)
     );
 
     // -----------------------------------------------------------------------
@@ -298,14 +384,14 @@ module pll_logic #(
         .clk             (clk),
         .rst_n           (rst_n),
         .enable          (filter_enable && decision_valid),
-        .gear            (gear),
+        .gear            (gear_used),
         .decision        (decision),
         .boost           (run_length >= 8'(BOOST_RUN)),
         .setting         (setting),
-        .load            (filter_load),
-        .load_integrator (load_integrator),
-        .load_cell       (load_cell),
-        .load_preset     (load_preset),
+        .load            (any_load),
+        .load_integrator (any_value),
+        .load_cell       (filter_load ? load_cell : cell_on),
+        .load_preset     (filter_load && load_preset),
         .load_mean       (load_mean),
         .mean            (mean),
         .fine_offset     (fine_offset),

@@ -18,6 +18,7 @@ module registers #(
     input  logic [15:0] status,
     input  logic [11:0] table_entry,
     input  logic [23:0] events,
+    input  logic [47:0] records,
     output logic [15:0] read_data,
     output logic        run,
     output logic        preset_start,
@@ -51,6 +52,10 @@ module registers #(
     localparam logic [3:0] SLIPS      = 4'd9;
     localparam logic [3:0] PULL_INS   = 4'd10;
     localparam logic [3:0] MOVES      = 4'd11;
+    localparam logic [3:0] RAISES     = 4'd12;
+    localparam logic [3:0] LONGEST    = 4'd13;
+    localparam logic [3:0] STEP_UP    = 4'd14;
+    localparam logic [3:0] STEP_DOWN  = 4'd15;
 
     logic [7:0] control;
     logic [4:0] divide;
@@ -120,6 +125,10 @@ module registers #(
             SLIPS:    read_data = {8'd0, events[7:0]};
             PULL_INS: read_data = {8'd0, events[15:8]};
             MOVES:    read_data = {8'd0, events[23:16]};
+            RAISES:   read_data = {8'd0, records[7:0]};
+            LONGEST:  read_data = {8'd0, records[15:8]};
+            STEP_UP:  read_data = records[31:16];
+            STEP_DOWN:read_data = records[47:32];
             default:  read_data = 16'd0;
         endcase
     end

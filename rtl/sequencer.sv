@@ -37,8 +37,8 @@ module sequencer #(
     input  logic        count_ok,
     input  logic        count_off,
     input  logic        run_ok,
-    input  logic        run_over,
     input  logic [7:0]  run_length,
+    input  logic        raised,
     output logic [5:0]  band,
     output logic [5:0]  walk_band,
     output logic        filter_enable,
@@ -56,6 +56,8 @@ module sequencer #(
     output logic [7:0]  slips,
     output logic [7:0]  pull_ins,
     output logic [7:0]  band_moves,
+    output logic        moving,
+    output logic        moving_up,
     output logic        lock,
     output logic        cal_fail,
     output logic        lol_event,
@@ -152,14 +154,17 @@ module sequencer #(
     // The load and clear from RESTART land at the end of the first
     // acquisition cycle, so the rail is ignored until the second. Rail steps
     // and the timeout are disarmed in a preset tracking run and after a held
-    // loss of lock, so that the band never moves there.
+    // loss of lock, so that the band never moves there. A run of equal
+    // decisions in lock is a slew, not a wrong frequency, so it raises the
+    // gear (gear_raise) and never drops lock. Lock drops on a slip, a 64-cycle
+    // count off by two or a railed integrator.
     logic railed;
     logic timed_out;
     logic lost;
 
     assign railed    = recovery_armed && (rail_high || rail_low) && run_length >= 8'd32 && timer >= 10'd2;
     assign timed_out = recovery_armed && timer == 10'(TIMEOUT - 1);
-    assign lost      = (window_done && count_off) || run_over || rail_high || rail_low || slip;
+    assign lost      = (window_done && count_off) || rail_high || rail_low || slip;
 
     // -----------------------------------------------------------------------
     // Pull-in after a loss of lock
@@ -215,6 +220,8 @@ module sequencer #(
     assign gear          = (state == ACQUIRE) ? 2'd0 : (state == MIDDLE) ? 2'd1 : 2'd2;
     assign track         = (state == TRACK) || (state == LOCKED);
     assign lock          = (state == LOCKED);
+    assign moving        = move_pending;
+    assign moving_up     = pending_up;
     assign cal_fail      = (state == FAIL);
 
     // -----------------------------------------------------------------------
@@ -426,7 +433,7 @@ module sequencer #(
                                 detect_clear <= 1'b1;
                                 state        <= TRACK;
                             end
-                        end else if (window_done && count_ok && run_ok) begin
+                        end else if (window_done && count_ok && run_ok && !raised) begin
                             fresh    <= 1'b1;
                             timer    <= 10'd0;
                             arm_slip <= 1'b1;
@@ -459,7 +466,7 @@ module sequencer #(
                                 detect_clear <= 1'b1;
                                 state        <= (state == ACQUIRE) ? MIDDLE : TRACK;
                             end
-                        end else if (window_done && count_ok && run_ok) begin
+                        end else if (window_done && count_ok && run_ok && !raised) begin
                             timer    <= 10'd0;
                             arm_slip <= 1'b1;
                             state    <= LOCKED;

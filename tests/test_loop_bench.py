@@ -13,7 +13,8 @@ from mamspineclock import farend, loopdeck
 from synthetic import deck_lines, fitted
 
 
-def rows_from(phases, decisions=None, lol=None, lock=None, fine=None, integrator=None):
+def rows_from(phases, decisions=None, lol=None, lock=None, fine=None, integrator=None,
+              raised=None):
     rows = []
     for index, phase in enumerate(phases):
         late = decisions[index] if decisions is not None else int(phase > 0)
@@ -21,7 +22,8 @@ def rows_from(phases, decisions=None, lol=None, lock=None, fine=None, integrator
                      "lol": 0 if lol is None else lol[index], "cal_fail": 0,
                      "fine": 512 if fine is None else fine[index], "prop": 6 * late,
                      "integrator": 512 * 4096 if integrator is None else integrator[index],
-                     "state": 8, "lock": 0 if lock is None else lock[index]})
+                     "state": 8, "lock": 0 if lock is None else lock[index],
+                     "raised": 0 if raised is None else raised[index]})
     return rows
 
 

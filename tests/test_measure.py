@@ -314,6 +314,19 @@ def test_limit_cycle_period_refuses_short_or_garbled_series(decisions):
         measure.limit_cycle_period(decisions)
 
 
+def test_rises_counts_each_raise_once():
+    assert measure.rises([0, 1, 1, 0, 0, 1, 0, 1, 1]) == 3
+    assert measure.rises([1, 1, 0, 1]) == 2
+    assert measure.rises([0, 0, 0]) == 0
+    assert measure.rises([]) == 0
+
+
+@pytest.mark.parametrize("flags", [[0, 2, 0], [0, 1, -1], ["x"], [0.5]])
+def test_rises_refuses_a_value_that_is_no_flag(flags):
+    with pytest.raises(ValueError):
+        measure.rises(flags)
+
+
 def test_longest_run():
     assert measure.longest_run([1, 1, -1, -1, -1, 1, 1]) == 3
     assert measure.longest_run([0, 1, 1, 1, 1]) == 4

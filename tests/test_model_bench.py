@@ -51,10 +51,11 @@ def test_logic_settings_refuse_a_damaged_table(tmp_path, damage):
 # Lock time
 # ---------------------------------------------------------------------------
 
-def cold_rows(locks, lol=None, cal_fail=0, states=None, late=None):
+def cold_rows(locks, lol=None, cal_fail=0, states=None, late=None, raised=None):
     return [{"cycle": k + 1, "ref_ns": 2.0 + 4.0 * k, "lock": lock, "band": 37,
              "cal_fail": cal_fail, "lol": 0 if lol is None else lol[k],
-             "state": 9 if states is None else states[k], "late": k % 2 if late is None else late[k]}
+             "state": 9 if states is None else states[k], "late": k % 2 if late is None else late[k],
+             "raised": 0 if raised is None else raised[k]}
             for k, lock in enumerate(locks)]
 
 
@@ -67,6 +68,13 @@ def test_lock_time_is_the_last_rise_that_holds():
     assert result["lock_cycle"] == 651
     assert result["lock_time"] == pytest.approx((2.0 + 4.0 * 650) * 1e-9)
     assert result["lol_events"] == 1
+
+
+def test_raises_of_a_cold_start_are_counted():
+    raised = [0] * 700 + [1] * 40 + [0] * 100 + [1] * 10 + [0] * 200
+    result = model.lock_result(cold_rows([0] * 500 + [1] * 550, raised=raised))
+    assert result["raises"] == 2
+    assert model.lock_result(cold_rows([0] * 500 + [1] * 550))["raises"] == 0
 
 
 def test_tracking_start_and_longest_run_there():

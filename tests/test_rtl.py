@@ -42,7 +42,7 @@ module register_tb;
     logic [3:0]  prop, p, state;
     logic [21:0] integrator;
     logic        restart, en_req, regen_req, lock, cal_fail, decision, decision_valid, track;
-    logic        lol_event;
+    logic        lol_event, raised;
 
     pll_logic #(.CONTROL_RESET (8'd0)) dut (
         .clk (clk), .rst_n (rst_n), .fb (1'b0), .early (1'b0), .late (1'b0), .*
@@ -266,11 +266,11 @@ def test_garbled_cycle_log_fails(tmp_path):
         loopdeck.read_cycles(tmp_path / "none.txt")
 
 
-HEADER = "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator sigma state lock cal_fail lol\n"
+HEADER = "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator sigma state lock cal_fail lol raised\n"
 
 
 def cycle_line(cycle, late=1, lock=0):
-    return "%d %.6f 0 0 0 %d %d 40 270 6 69000 1234 8 %d 0 0\n" % (cycle, 4.0 * cycle, late, 1 - late, lock)
+    return "%d %.6f 0 0 0 %d %d 40 270 6 69000 1234 8 %d 0 0 0\n" % (cycle, 4.0 * cycle, late, 1 - late, lock)
 
 
 def test_cycle_log_reads_back(tmp_path):

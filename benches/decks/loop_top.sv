@@ -25,7 +25,7 @@ module loop_top #(
     logic [3:0]  prop;
     logic [3:0]  p;
     logic        restart, en_req, regen_req, lock, cal_fail;
-    logic        decision, decision_valid, track, lol_event;
+    logic        decision, decision_valid, track, lol_event, raised;
     logic [3:0]  state;
     logic [21:0] integrator;
 
@@ -54,7 +54,7 @@ module loop_top #(
 
     initial begin
         log_file = $fopen("loop_cycles.txt", "w");
-        $fwrite(log_file, "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator sigma state lock cal_fail lol\n");
+        $fwrite(log_file, "cycle ref_ns ref_ps fb_ps offset_ps late early band fine prop integrator sigma state lock cal_fail lol raised\n");
     end
 
     always @(posedge clk) cycle <= cycle + 1;
@@ -65,10 +65,10 @@ module loop_top #(
     // decision registered on that edge.
     always @(negedge clk) if (cycle > 0) begin
         #1;
-        $fwrite(log_file, "%0d %.6f %.4f %.4f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+        $fwrite(log_file, "%0d %.6f %.4f %.4f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
                 cycle, ref_time * 1e-3, ref_time, fb_time, fb_time - ref_time, late, early, band,
                 fine, prop, integrator, logic_top.loop_filter.sigma, state, lock, cal_fail,
-                lol_event);
+                lol_event, raised);
         $fflush(log_file);
     end
 

@@ -53,7 +53,7 @@ struct Drift { long cycle; long cycles; double period_ps; };
 struct Case {
     std::string name, model;
     long cycles = 1500;
-    double ref_offset_ps = 0, dco_phase = 0, scale = 1, offset_ps = 0;
+    double ref_offset_ps = 0, dco_phase = 0, scale = 1, offset_ps = 0, noise_scale = 1, gain = 1;
     bool noise = false, histogram = false, trace = false;
     unsigned long seed = 1;
     long record_from = 0, mark = -1;
@@ -90,6 +90,8 @@ static bool parse_case(const std::string &line, Case &spec) {
             else if (key == "dco_phase") spec.dco_phase = std::stod(value);
             else if (key == "scale") spec.scale = std::stod(value);
             else if (key == "offset") spec.offset_ps = std::stod(value);
+            else if (key == "noise_scale") spec.noise_scale = std::stod(value);
+            else if (key == "gain") spec.gain = std::stod(value);
             else if (key == "noise") spec.noise = std::stol(value) != 0;
             else if (key == "histogram") spec.histogram = std::stol(value) != 0;
             else if (key == "trace") spec.trace = std::stol(value) != 0;
@@ -173,13 +175,32 @@ class Loop {
     long mark_drops = 0, mark_first_drop = -1, mark_relock = -1, mark_slips = 0;
     int mark_locked = 0, mark_middle = 0, mark_search = 0, mark_fail = 0;
     int slips_reg = 0, pull_ins_reg = 0, moves_reg = 0;
+    int raises_reg = 0, longest_reg = 0, step_up_reg = 0, step_down_reg = 0;
+
+    // Raised gear and band moves: raises after the mark and in lock, the
+    // last return to the tracking gear, the peak phase and the cycles with
+    // the gate shut after the mark, and the landing error of each move
+    long mark_raises = 0, mark_return = 0, mark_gate_shut = 0, raises_locked = 0;
+    double mark_peak_phase = 0;
+    bool last_raised = false;
+    std::vector<long> move_cycles;
+    std::vector<double> move_residuals;
 
     // FB arrivals for the final frequency, and the record of injected slips
     std::vector<double> arrivals;
     std::vector<long> slip_cycles, slip_locked, slip_drop;
 
-    double period_of(int b, int f, int p) const {
-        return spec.scale * (model.a[b] + model.b[b] * f - model.unit[b] * p) + offset;
+    // The gain scales the bank about the middle of the fine range, so that
+    // a band's centre stays and its step in fine codes moves by 1/gain.
+    double period_of(int b, double f, int p) const {
+        if (spec.gain == 1)
+            return spec.scale * (model.a[b] + model.b[b] * f - model.unit[b] * p) + offset;
+        return spec.scale * (model.a[b] + model.b[b] * 512
+                             + spec.gain * (model.b[b] * (f - 512) - model.unit[b] * p)) + offset;
+    }
+    double landing(int b, double period_ps) const {
+        double at_zero = period_of(b, 0, 0), at_one = period_of(b, 1, 0);
+        return (period_ps - at_zero) / (at_one - at_zero);
     }
     void advance_dco() {
         dco_phase += (now - dco_time) / period;
@@ -235,7 +256,7 @@ void Loop::rising_edge() {
     // white frequency noise, a random step of the DCO's timing each cycle
     advance_dco();
     if (spec.noise)
-        dco_phase -= model.noise_ps * gaussian(noise_draw) / period;
+        dco_phase -= spec.noise_scale * model.noise_ps * gaussian(noise_draw) / period;
     for (const Jump &jump : spec.jumps)
         if (jump.cycle == cycle + 1) {
             offset += jump.period_ps;
@@ -263,16 +284,24 @@ void Loop::rising_edge() {
             write.state = -1;
         }
 
+    int old_band = logic->band;
+    double old_code = logic->integrator / 4096.0;
     logic->clk = 1;
     eval();
     logic->reg_write = 0;
     logic->reg_address = 6;
     eval();
     cycle++;
+    if ((int)logic->band != old_band && logic->track && old_band >= 0) {
+        double target = landing(logic->band, period_of(old_band, old_code, 0));
+        move_cycles.push_back(cycle);
+        move_residuals.push_back(logic->integrator / 4096.0 - target);
+    }
     observe();
     if (spec.trace)
-        std::fprintf(stderr, "%ld %d %d %d %d %d %d %.2f\n", cycle, (int)logic->state, band, fine,
-                     prop, (int)logic->integrator, (int)logic->decision, phase_ps);
+        std::fprintf(stderr, "%ld %d %d %d %d %d %d %.2f %d\n", cycle, (int)logic->state, band,
+                     fine, prop, (int)logic->integrator, (int)logic->decision, phase_ps,
+                     (int)logic->raised);
 }
 
 void Loop::falling_edge() {
@@ -319,6 +348,8 @@ void Loop::arrive() {
         locked_phase = phase_ps;
         if (cycle > lock_cycle + 64)
             worst_phase = std::max(worst_phase, std::fabs(phase_ps));
+        if (spec.mark >= 0 && cycle > spec.mark)
+            mark_peak_phase = std::max(mark_peak_phase, std::fabs(phase_ps));
     } else {
         locked_phase = NEVER;
     }
@@ -405,6 +436,17 @@ void Loop::observe() {
         mark_search |= state == SEARCH;
         mark_fail |= (int)logic->cal_fail;
     }
+    bool raised = logic->raised;
+    if (raised && !last_raised) {
+        raises_locked += lock;
+        mark_raises += spec.mark >= 0 && cycle > spec.mark;
+    }
+    if (spec.mark >= 0 && cycle > spec.mark) {
+        if (!raised && last_raised)
+            mark_return = cycle - spec.mark;
+        mark_gate_shut += !logic->en_req;
+    }
+    last_raised = raised;
     if (lock && !last_lock && lol_events > 0 && relock_cycle < 0)
         relock_cycle = cycle;
     last_lock = lock;
@@ -507,6 +549,12 @@ void Loop::run() {
     slips_reg = read_register(9);
     pull_ins_reg = read_register(10);
     moves_reg = read_register(11);
+    raises_reg = read_register(12);
+    longest_reg = read_register(13);
+    step_up_reg = read_register(14);
+    step_down_reg = read_register(15);
+    if (last_raised)
+        mark_return = -1;
     divide_word = read_register(1);
     entry_word = read_register(8);
     regen = logic->regen_req;
@@ -563,6 +611,16 @@ std::string Loop::report() const {
     item("mark_middle", mark_middle);
     item("mark_search", mark_search);
     item("mark_fail", mark_fail);
+    item("mark_raises", mark_raises);
+    item("mark_return", mark_return);
+    item("mark_gate_shut", mark_gate_shut);
+    item("mark_peak_phase_ps", mark_peak_phase);
+    item("raised", logic->raised);
+    item("raises_locked", raises_locked);
+    item("raises_reg", raises_reg);
+    item("longest_reg", longest_reg);
+    item("step_up_reg", step_up_reg);
+    item("step_down_reg", step_down_reg);
 
     // mean FB frequency over the last 256 cycles against the reference, ppm
     const size_t span = 256;
@@ -577,6 +635,11 @@ std::string Loop::report() const {
         out << "none";
     for (size_t k = 0; k < slip_cycles.size(); k++)
         out << (k ? "," : "") << slip_cycles[k] << ':' << slip_locked[k] << ':' << slip_drop[k];
+    out << " moves=";
+    if (move_cycles.empty())
+        out << "none";
+    for (size_t k = 0; k < move_cycles.size(); k++)
+        out << (k ? "," : "") << move_cycles[k] << ':' << move_residuals[k];
     if (spec.histogram) {
         out << " histogram=";
         bool first = true;
