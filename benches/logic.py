@@ -746,8 +746,13 @@ def moves(result):
         return []
     found = []
     for item in text.split(","):
-        cycle, residual = item.split(":")
-        found.append((int(cycle), float(residual)))
+        parts = item.split(":")
+        if len(parts) != 2:
+            raise BenchError("garbled band move %r" % item)
+        try:
+            found.append((int(parts[0]), float(parts[1])))
+        except ValueError:
+            raise BenchError("garbled band move %r" % item) from None
     return found
 
 

@@ -236,11 +236,31 @@ edge. The reset values of registers 0 to 4 are parameters of ``pll_logic``.
      - 7:0
      - band moves, read only, saturating
      - 0
+   * - 12
+     - 7:0
+     - raises of the gear since lock, read only, saturating
+     - 0
+   * - 13
+     - 7:0
+     - longest run of equal decisions since lock, read only
+     - 0
+   * - 14
+     - 8:0 signed correction (fine codes), 15 known
+     - learned correction of the band pair above the present band, read
+       only
+     - 0
+   * - 15
+     - 8:0 signed correction (fine codes), 15 known
+     - learned correction of the band pair below the present band, read
+       only
+     - 0
 
 A write of N outside 20 to 26 leaves N unchanged and sets status bit 2,
 which a legal write clears. The bank setting of register 7 is clamped to 1
 to 15 after the offset is added. Registers 9 to 11 count from reset or a
-reload, across pull-ins and band searches.
+reload, across pull-ins and band searches. Registers 12 and 13 restart at
+each rise of lock, and the learned corrections of registers 14 and 15 are
+lost at reset only.
 
 The state codes on ``state`` and in status bits 7:4 are given below.
 
@@ -297,19 +317,28 @@ turns, so that a drift or a frequency step is followed.
 
 In lock the logic drops lock on any of the following: a cycle slip, which
 is an FB count that differs from the REF cycles since lock by 2, or by 1 at
-the end of a 64-cycle window; a 64-cycle FB count off by 2 or more; a run
-of more than 128 equal decisions; or the integrator at a clamp. A clamp
-starts the band search. Every other loss starts a pull-in in the middle
-gear from the present band, without a divider restart, which returns to
-tracking and to lock by the normal rules. A pull-in fails when it has not
-locked within 768 cycles, when one of its 64-cycle counts is off by 2 or
-more, or when its lock is lost within 256 cycles. The second failure in a
-row starts the band search. When the fine code comes within 128 codes of a
-rail the band moves by one and the fine code by that band's step from the
-band table, in lock and without a divider restart. With control bit 3 set,
-a loss of lock only returns to tracking with the band held. The sequence
-and its timing are described in the design notes Loop logic, sections 2
-to 5.
+the end of a 64-cycle window; a 64-cycle FB count off by 2 or more; or the
+integrator at a clamp. A run of equal decisions never drops lock. A run of
+72 in lock raises the loop to the middle gear's steps with lock held and
+the gate open. At the first decision change after the run the integrator
+is loaded with the midpoint of its ramp, and after 64 decisions with no
+run over 6 the loop returns to the tracking gear with the integrator at
+the mean of the applied code. Frequency steps of up to ±40 fine LSB
+(0.33 %) are worked off in this way in lock at every corner and N, with a
+peak phase of at most 1.68 ns and back in the tracking gear within
+1.25 us. A clamp starts the band search. Every other loss starts a pull-in
+in the middle gear from the present band, without a divider restart, which
+returns to tracking and to lock by the normal rules. A pull-in fails when
+it has not locked within 768 cycles, when one of its 64-cycle counts is off
+by 2 or more, or when its lock is lost within 256 cycles. The second
+failure in a row starts the band search. When the fine code comes within
+128 codes of a rail the band moves by one and the fine code by that band's
+step, in lock, in the raised gear and without a divider restart. The step
+is the band table's, corrected by the step that an earlier move between
+the same two bands measured in quiet tracking, for up to four band pairs.
+With control bit 3 set, a loss of lock only returns to tracking with the
+band held. The sequence and its timing are described in the design notes
+Loop logic, sections 2 to 5.
 
 4 Operating conditions
 ======================

@@ -539,3 +539,122 @@ severity, what has been done and the test or run that covers it.
      - the receivers' duty without mismatch, 49.0 to 50.7 % at the
        corners and 48.5 to 51.5 % at the crossings in scratch runs of the
        duty deck (design notes Spine, section 1); under mismatch as M9.
+
+5 Review after the tracking core
+================================
+
+The whole run of the landed tracking core met every row but the far-end
+duty at tt and ss and the model comparison at ss. The logic bench's own
+frequency steps after lock, perturbed copies of the model files and supply
+steps after lock showed three faults of the lock rules, and the loop notes
+one of the model comparison. A further reader then went through the fixes
+with a cycle-level model of the tracking loop and found five more. The
+table gives each case, its severity, what has been done and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - N1
+     - A frequency step of 4 to 100 fine LSB after lock (330 ppm to 0.8 %)
+       drops lock and gates the clock for 1.1 to 5.9 us, because the
+       tracking integral needs a run over the loss-of-lock run of 128.
+     - high
+     - Runs raise the gear in lock, and only a slip, a count off by two or
+       a clamp drops lock (design notes Loop logic, section 4.4).
+     - logic-bench cases step_CORNER_nN_SIGNSIZE of ±1 to ±40 LSB at
+       every corner and N = 20, 23, 26: held in lock with the gate open,
+       peak phase, raises and return printed (exists; all 90 pass, peak
+       1.68 ns, back in tracking within 1.25 us).
+   * - N2
+     - A band's step in fine codes differs by up to 39 % between corners,
+       and with the bank's gain 20 % off the table every band move of the
+       drift cases drops lock.
+     - high
+     - A band move raises the gear at once and learns its step for that
+       band pair (design notes Loop logic, sections 4.3 and 4.5).
+     - drift_CORNER_xGAIN_SIGN at the bank's gain ×0.9, ×1.0 and ×1.1,
+       every move held in lock (exists; all 18 pass, moves landing up to
+       51 codes off).
+   * - N3
+     - Twice the ring noise gives a run of 130 in a hold at ss and three
+       losses of lock in 10\ :sup:`5` cycles.
+     - medium
+     - Runs no longer drop lock; the raise rate is printed.
+     - noisy_hold_CORNER_x2 at N = 20, 23, 26: no loss of lock (exists;
+       48.5 raises in 10\ :sup:`5` locked cycles at ss).
+   * - N4
+     - The 2 ps phase step of the model comparison is 1.5 times the limit
+       cycle, and its figures count whole cycles and whole integrator
+       steps, so the comparison cannot resolve its 20 % limit.
+     - high
+     - A step of three to four times each corner's limit cycle and
+       continuous figures read to 2 %.
+     - loop.model_step_error_pct from the interpolated crossing, the
+       integrated phase and the integrator's excursion, and a scratch
+       model with its cell doubled failing it (to come, listed as
+       model_agreement).
+   * - N5
+     - Up to 22 ngspice processes share 8 cores while the loop's frozen
+       calibrate runs, the start of its critical path, are under way.
+     - medium
+     - The loop's transistor runs start first, and no more simulations run
+       than there are cores.
+     - the README's wall time, deck speed and CPU minutes of each bench
+       (to come, listed as ci_run_time).
+   * - N6
+     - No raise level works off ±50 LSB at ss and keeps noise from raising
+       the gear: the peak phase grows about 22 ps a cycle of the level and
+       slips from 64 at N = 26.
+     - high
+     - Steps of up to ±40 LSB, with the raise at 72, above the longest
+       noise run of 10\ :sup:`5` cycles (64 at ss) and below the slip.
+     - the ±40 LSB steps at ss with their peak phase (1.68 ns at N = 26)
+       and the noisy holds with the raise rate (exists; 0 raises at the
+       noise estimate).
+   * - N7
+     - The middle gear rings after a long slew: the integrator overshoots
+       by its whole excursion and the phase stays outside ±20 ps for
+       1.9 us.
+     - medium
+     - The integrator is loaded with the midpoint of its ramp at the first
+       decision change (design notes Loop logic, section 9.13).
+     - the step cases' return to tracking within 2 us and their raises
+       (exists; one raise each, 1.25 us at worst).
+   * - N8
+     - Moves of the ±15 % drift cases slip at ss, and a move fired partway
+       up a raised-gear ramp learns a step 16 to 24 codes wrong.
+     - high
+     - Drift cases at ×0.9 and ×1.1; a move raises the gear at once; a
+       step is learned only from a move made in tracking with no raise in
+       the 256 cycles before it, from two-block means on each side.
+     - the drift cases, and cross_twice_CORNER_xGAIN, whose move back
+       lands within 4 codes (exists; within 2.1 codes).
+   * - N9
+     - A fixed 6 ps phase step overruns the 36-cycle run at ff and passes
+       the integral boost at run 24.
+     - medium
+     - A step of three to four times each corner's limit cycle, and the
+       bench fails when the step run's longest run reaches the boost.
+     - the step run printing its step, longest run and crossing cycle at
+       every corner (to come, listed as model_agreement).
+   * - N10
+     - Thirty minutes is below the benches' own CPU figures.
+     - medium
+     - A target of 45 minutes on an idle 8-core machine, with the faults
+       beside the benches.
+     - the README's wall time and each bench's CPU minutes (to come,
+       listed as ci_run_time).
+   * - N11
+     - The whole run needs 285 CPU minutes, over two hours on 2 cores.
+     - high
+     - The whole run, faults included, cut to 200 CPU minutes where the
+       figures lose nothing.
+     - the README's CPU minutes of the whole run and of each bench (to
+       come, listed as ci_run_time).

@@ -59,18 +59,18 @@ module gear_raise #(
     // integrator's mean alone is off by the share of the middle gear's
     // proportional step that uneven decisions leave, about a fine LSB, which
     // the tracking gear slews off only through another raise.
-    localparam logic signed [31:0] TOP = 32'sh3fffff;
+    localparam logic signed [29:0] TOP = 30'sh3fffff;
 
     logic [6:0]         quiet_cycles;
-    logic signed [31:0] quiet_sum;
-    logic signed [31:0] quiet_total;
-    logic signed [31:0] quiet_mean;
+    logic signed [29:0] quiet_sum;
+    logic signed [29:0] quiet_total;
+    logic signed [29:0] quiet_mean;
     logic               quiet;
     logic               return_now;
     logic [21:0]        return_value;
 
     assign quiet        = run_length <= 8'(QUIET_RUN);
-    assign quiet_total  = quiet_sum + 32'(applied);
+    assign quiet_total  = quiet_sum + 30'(applied);
     assign quiet_mean   = quiet_total >>> $clog2(RETURN_CYCLES);
     assign return_value = (quiet_mean < 0) ? 22'd0 : (quiet_mean > TOP) ? TOP[21:0]
                                                    : quiet_mean[21:0];
@@ -86,7 +86,7 @@ module gear_raise #(
             ramp_start    <= 22'h200000;
             raised        <= 1'b0;
             quiet_cycles  <= 7'd0;
-            quiet_sum     <= 32'sd0;
+            quiet_sum     <= 30'sd0;
             raises        <= 8'd0;
             longest       <= 8'd0;
         end else begin
@@ -113,7 +113,7 @@ module gear_raise #(
 
             if (!raised || outside_load || midpoint_load || (decision_valid && !quiet)) begin
                 quiet_cycles <= 7'd0;
-                quiet_sum    <= 32'sd0;
+                quiet_sum    <= 30'sd0;
             end else if (decision_valid) begin
                 quiet_cycles <= quiet_cycles + 7'd1;
                 quiet_sum    <= quiet_total;

@@ -364,7 +364,7 @@ module pll_logic #(
         .move_up         (moving_up),
         .band            (band),
         .table_codes     (moving_up ? table_up : table_down),
-        .integrator      (integrator[21:6]),
+        .integrator      (integrator[21:8]),
         .correction_up   (correction_up),
         .correction_down (correction_down),
         .known_up        (known_up),

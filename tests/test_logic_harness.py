@@ -13,14 +13,14 @@ def harness(tmp_path_factory):
     return logic.build_harness(tmp_path_factory.mktemp("harness"))
 
 
-def parameters(folder, scale):
+def parameters(folder, scale, noise_ps=0.0):
     """Every band at 4000/24 ps x scale at fine 512, so FB runs at 250 MHz / scale."""
     period = 4000.0 / 24 * scale
     slope = -0.005
-    values = [4000, 45, -2.5, 30, 0.5, 0.0]
+    values = [4000, 45, -2.5, 30, 0.5, noise_ps]
     for _ in range(64):
         values += [period - logic.MID_CODE * slope, slope, 0.004]
-    path = folder / ("parameters_%g.txt" % scale)
+    path = folder / ("parameters_%g_%g.txt" % (scale, noise_ps))
     path.write_text(" ".join(repr(float(value)) for value in values) + "\n")
     return str(path)
 
@@ -57,6 +57,27 @@ def test_injected_counts_are_recorded(harness, tmp_path):
     run = idle_run("inject", parameters(tmp_path, 1.0), extra=["slip=300:1", "slip=400:-1"])
     found = logic.run_harness(harness, [run])["inject"]
     assert logic.injected(found) == [(300, 0, -1), (400, 0, -1)]
+
+
+def test_after_the_mark_an_idle_loop_never_raises_or_opens_the_gate(harness, tmp_path):
+    run = idle_run("idle_mark", parameters(tmp_path, 1.0), extra=["mark=100"])
+    found = logic.run_harness(harness, [run])["idle_mark"]
+    assert found["mark_gate_shut"] == 500
+    assert found["mark_raises"] == 0 and found["mark_return"] == 0
+    assert found["raises_locked"] == 0 and found["raised"] == 0
+    assert logic.moves(found) == []
+
+
+def test_noise_scale_doubles_the_wander(harness, tmp_path):
+    # With one seed the free-running phase walk is the same draw, so the
+    # frequency error over the last 256 cycles doubles with the noise.
+    model = parameters(tmp_path, 1.0, noise_ps=0.5)
+    runs = [logic.Run(name, model, 600, [(1, logic.CONTROL, RELOAD_ONLY)], 5, noise=True,
+                      extra=["noise_scale=%g" % scale])
+            for name, scale in (("once", 1), ("twice", 2))]
+    found = logic.run_harness(harness, runs)
+    assert abs(found["once"]["error_ppm"]) > 1
+    assert found["twice"]["error_ppm"] == pytest.approx(2 * found["once"]["error_ppm"], rel=0.02)
 
 
 def test_garbled_case_fails(harness):

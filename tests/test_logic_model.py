@@ -128,6 +128,74 @@ def test_back_in_lock_and_gear():
     assert logic.gear_after(result(mark_middle=1, mark_search=1)) == "search"
 
 
+def held(**items):
+    base = result(mark_locked=1, mark_slips=0, mark_gate_shut=0, mark_fail=0, mark_return=300,
+                  mark_raises=1, mark_peak_phase_ps=900.0, band_moves=0)
+    base.update(items)
+    return base
+
+
+@pytest.mark.parametrize("items, passed", [
+    ({}, True),
+    ({"mark_return": logic.RETURN_CYCLES}, True),
+    ({"mark_return": logic.RETURN_CYCLES + 1}, False),
+    ({"mark_return": -1}, False),
+    ({"mark_gate_shut": 1}, False),
+    ({"mark_slips": 1}, False),
+    ({"slips_reg": 1}, False),
+    ({"mark_drops": 1, "mark_relock": 1500}, False),
+    ({"mark_return": 0, "mark_raises": 0}, True),
+])
+def test_step_held_in_lock(items, passed):
+    good, figure = logic.judge_step_held([held(**items)], [])
+    assert good is passed
+    assert "peak phase 900 ps" in figure
+
+
+def test_large_step_may_slip_only_with_a_drop():
+    assert logic.judge_step([held(mark_slips=1, mark_drops=1, mark_relock=1900)], [])[0]
+    assert not logic.judge_step([held(mark_slips=1)], [])[0]
+    assert not logic.judge_step([held(mark_slips=1, mark_drops=1, error_ppm=300.0)], [])[0]
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("none", []),
+    ("151456:44.2319", [(151456, 44.2319)]),
+    ("100:-1.5,250:3", [(100, -1.5), (250, 3.0)]),
+])
+def test_moves_read_back(text, expected):
+    assert logic.moves(result(moves=text)) == expected
+
+
+@pytest.mark.parametrize("text", ["100", "100:x", "100:1.5,", "a:1"])
+def test_garbled_moves_fail(text):
+    with pytest.raises(logic.BenchError):
+        logic.moves(result(moves=text))
+
+
+@pytest.mark.parametrize("text, passed", [
+    ("1500:44.2,90000:0.7", True),
+    ("1500:44.2,90000:-4.0", True),
+    ("1500:44.2,90000:4.1", False),
+    ("1500:44.2,90000:-4.1", False),
+    ("1500:0.2", False),
+    ("1500:0.2,90000:0.1,95000:0.1", False),
+])
+def test_second_move_must_land_within_the_limit(text, passed):
+    items = held(moves=text, step_up_reg=0x8000 | 43, step_down_reg=0)
+    assert logic.judge_cross([items], [])[0] is passed
+
+
+@pytest.mark.parametrize("up, down, text", [
+    (0x8000 | 43, 0, "up +43, down none"),
+    (0x8000 | (-35 & 0x1ff), 0x8000, "up -35, down +0"),
+    (0, 0x8000 | 255, "up none, down +255"),
+    (0x8000 | (-255 & 0x1ff), 0, "up -255, down none"),
+])
+def test_learned_corrections_decode(up, down, text):
+    assert logic.learned_text(result(step_up_reg=up, step_down_reg=down)) == text
+
+
 def injected_run(count):
     return logic.Run("inject", "tt", 100, [], 1, tag={"slips": count})
 

@@ -5,11 +5,14 @@ The loop logic is synthesisable SystemVerilog in ``rtl/``, one module a file,
 clocked by the buffered 250 MHz reference. It searches the band, acquires
 and tracks the DCO with a bang-bang loop filter in three gears, detects lock
 and loss of lock, and raises the gate and mode requests. A part with no
-presets starts, calibrates and locks by itself after reset. After lock it
-counts FB against REF edges to see cycle slips, pulls in from the present
-band after a loss of lock, and moves the band by one when the fine code
-nears a rail, so that a frequency step or a slow drift is followed without
-a new band search.
+presets starts, calibrates and locks by itself after reset. In lock a long
+run of equal decisions raises the loop to the middle gear's steps with
+lock held and the gate open, so that a frequency step of up to 40 fine LSB
+is slewed off in lock. The logic counts FB against REF edges to see cycle
+slips, pulls in from the present band after a loss of lock, and moves the
+band by one when the fine code nears a rail, with a step that each move
+made in quiet tracking measures for the next move between the same bands.
+A frequency step or a drift is thus followed without a new band search.
 
 1 Design
 --------
@@ -38,6 +41,11 @@ The modules are listed below.
      - integrator with clamp, proportional path, sigma-delta, fine code, cell
    * - ``gear_shift``
      - gear-shift test and mean of the applied code
+   * - ``gear_raise``
+     - raised gear in tracking, midpoint and return loads, raises and
+       longest run since lock
+   * - ``step_learn``
+     - band-move steps measured in lock, four band pairs
    * - ``band_table``
      - bank setting, counts a band and band-move steps of each band,
        generated
@@ -91,8 +99,9 @@ restart, en_req, regen_req, lock and cal_fail out.
    * - lock, cal_fail
      - out
      - locked, calibration failed
-   * - decision, decision_valid, track, lol_event, state, integrator
-     - out, 1, 1, 1, 1, 4, 22
+   * - decision, decision_valid, track, lol_event, raised, state,
+       integrator
+     - out, 1, 1, 1, 1, 1, 4, 22
      - observation for benches (integrator in 1/4096 fine LSB)
 
 2 Start-up and lock time
@@ -204,6 +213,11 @@ scale by 0.47/0.37 at ss and by 0.29/0.37 at ff.
      - 11 S / 4096 LSB
      - 1.2 LSB, 0.016 LSB
      - 0.37 ps, 0.005 ps
+   * - tracking, raised
+     - as the middle gear
+     - as the middle gear
+     - 12 LSB, 0.75 LSB
+     - 3.70 ps, 0.23 ps
 
 In the tracking gear kp is the cell's half step, S times half a bank unit.
 The tracking integral step follows the setting, and against that half step
@@ -242,13 +256,17 @@ tracking and after a held loss of lock, so the band never moves there.
 -----------------------
 
 Lock is declared at the end of a 64-cycle window in tracking gear whose FB
-count is 64 ±1 and in which no run of equal decisions exceeds 48. Loss of
-lock is armed only in lock, and is any of: a cycle slip (section 4.1), a
-64-cycle count off by 2 or more, a run of more than 128 equal decisions, or
-the integrator at a clamp. A clamp restarts the sequence at the band
-search, and every other loss starts a pull-in (section 4.2). With control
-bit 3 set, any loss drops lock and returns to tracking with the band held.
-Status bit 3 records that a loss happened.
+count is 64 ±1, in which no run of equal decisions exceeds 48, and which
+ends with the gear not raised. Loss of lock is armed only in lock, and is
+any of: a cycle slip (section 4.1), a 64-cycle count off by 2 or more, or
+the integrator at a clamp. Each of them shows a wrong frequency. A run of
+equal decisions does not: the detector's range is half a reference period
+(2 ns), and a frequency step of 40 fine LSB needs about 100 cycles of pure
+slew to reach it, so a long run raises the gear instead (section 4.4). A
+clamp restarts the sequence at the band search, and every other loss
+starts a pull-in (section 4.2). With control bit 3 set, any loss drops
+lock and returns to tracking with the band held. Status bit 3 records that
+a loss happened.
 
 4.1 Cycle slips
 ~~~~~~~~~~~~~~~
@@ -292,13 +310,14 @@ and steps of 200 LSB go to the band search after two failures.
 
 When the integer part of the integrator reaches 896 (128 codes, an eighth
 of the range, from the upper rail) the band moves up by one, and the
-integrator moves down by the band's up step in fine codes from the band
-table. At 127 and below the band moves down, and the integrator moves up by
-the band's down step. Both columns are taken at the trigger level, so the
-move lands the DCO on the same period. The move is then disarmed until the
-code lies 64 codes (the hysteresis) inside both trigger levels. A move is
-allowed in tracking gear, in lock, and in the middle gear of a pull-in. It
-does not drop lock or restart the divider.
+integrator moves down by the band's up step in fine codes. At 127 and
+below the band moves down, and the integrator moves up by the band's down
+step. The step is the band table's column, taken at the trigger level,
+plus the correction learned for that band pair (section 4.5). The move is
+then disarmed until the code lies 64 codes (the hysteresis) inside both
+trigger levels. A move is allowed in tracking gear, in lock, and in the
+middle gear of a pull-in. It does not drop lock or restart the divider. In
+tracking gear it raises the gear at once (section 4.4).
 
 The loop filter takes the sequencer's load a cycle after the sequencer
 raises it, so the band changes a cycle after the trigger too, and both
@@ -310,59 +329,134 @@ therefore refuses a table in which a move at a band in use lands less than
 the hysteresis from the other trigger, that is a move longer than 1024 -
 2 x 128 - 64 = 704 codes, or in which a corner's own step lies 4 codes or
 more from the column (section 6). The logic bench checks the same at each
-corner on the model's own curves (section 8). A residual smaller than the
-cell's half step, 0.5 to 0.8 codes at the settings in use, is held by the
-cell at once and taken up by the tracking integrator. The residuals of the
-present table are at most 0.49 codes. A residual of 4 codes, the
-generator's limit, would leave the tracking integrator a run of about 200
-decisions, past the loss-of-lock limit of 128.
+corner on the model's own curves (section 8). The residuals of the present
+table on the model's curves are at most 0.49 codes. On a part the same
+band's step differs by 5 to 10 % between the corners where it is in use,
+and the bank's gain may sit off the table, so a move lands up to tens of
+codes off. The raised gear holds such a residual in lock: with the bank's
+gain 10 % off the table the moves of the logic bench's drift cases land
+20 to 51 codes off and all hold lock.
 
-Both run limits were set from the run lengths of the noisy model, first
-with the plan's -85 dBc/Hz at 1 MHz (0.59 ps rms a reference cycle) and
-now with the random-jitter estimate of each corner (the notes Random-jitter
-estimate). The DCO carries white frequency noise of 0.345, 0.518 and 0.244 ps rms a
-reference cycle at tt, ss and ff, drawn from fixed seeds. The statistics
-were made by ``python3 benches/logic.py --statistics`` with the model case
-files of section 8: a cold start at each corner and N from 20 to 26,
-followed by 10\ :sup:`6` locked cycles with the run lengths recorded. The
-tail of the run-length distribution is exponential, and a fit to the runs
-of 20 and more extrapolates it. The worst N of each corner is given below
-(``python3 benches/logic.py --statistics`` with the case files of
-section 8).
+4.4 Raised gear
+~~~~~~~~~~~~~~~
+
+A run of 72 equal decisions in lock (RAISE_RUN) raises the gear: the loop
+filter takes the middle gear's proportional and integral steps while lock
+stays asserted and the gate stays open. The band move of section 4.3
+raises it at once. The doubled integral step from the 24th equal decision
+stays below the raise and serves runs between 24 and 72.
+
+At the first decision change after a run of 8 or more in the raised gear,
+the integrator is loaded with the midpoint of its ramp over that run, from
+where the run began (or where a raise or a load put it) to where it turned.
+A frequency step slewed off by a linear ramp crosses balance again when
+the integrator has gone twice the step, so the midpoint is the step. An
+integrator left where the ramp turned overshoots by about its whole
+excursion and rings for about 2 us (section 9.13).
+
+The gear returns to tracking after 64 consecutive decisions with no run
+over 6. The integrator is then loaded with the mean of the applied code
+over those decisions, proportional steps included, as at the gear shifts
+of section 3. The integrator's mean alone leaves up to a fine LSB, which
+the tracking gear can slew off only through a run past the raise (section
+9.14).
+
+Each raise puts the middle gear's limit cycle, 12 to 22 ps pp, on the
+clock until the return. The raise level is set from the run-length
+statistics below: it lies above the longest run of the noisy locked loop
+in 10\ :sup:`5` cycles at every corner and N (64 at ss) with margin, and
+low enough that a step of 40 fine LSB is worked off with its peak phase
+at 1.68 ns at ss, N = 26, against the 2 ns at which the slip count moves.
+A raise at 64 raised the gear in noise, and one at 80 reached 1.82 ns
+(section 9.15). Register 12 counts the raises since lock and register 13
+holds the longest run since lock.
+
+4.5 Learned band steps
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each band move made in the tracking gear after at least 256 cycles with no
+raise and no load of the filter measures its own step. The integrator is averaged over 64-cycle
+blocks that ran whole in the tracking gear with no load of the filter. The
+side before the move is the mean of the last two such blocks, and the side
+after is the mean of the first two after the last return from the raised
+gear that the move started. The side before is carried forward to the
+side after by the slope of the four blocks before the move, so that a
+drift does not enter the step. The step less the table's column, rounded
+to whole codes and clamped to ±255, is kept as that band pair's
+correction and added to both columns of the pair at later moves. A move
+fired partway up a raised-gear ramp would learn a step 16 to 24 codes
+wrong, which the quiet window before the move excludes. A second move, a
+loss of tracking, or 31 blocks without two clean ones after the return
+abandon the measurement.
+
+Four band pairs are kept, replaced in turn, and the corrections are lost
+at reset only: a reload keeps them, since they belong to the DCO. Registers
+14 and 15 read the corrections of the pairs above and below the present
+band. Because one correction serves both directions, a move back lands
+off by the difference between the part's and the table's up and down
+columns, up to 2.1 codes in the logic bench at ss.
+
+4.6 Run limits
+~~~~~~~~~~~~~~
+
+The lock run of 48 and the raise run of 72 are set from the run lengths
+of the noisy model. The DCO carries white frequency noise of the
+random-jitter estimate of each corner (the notes Random-jitter estimate),
+0.345, 0.518 and 0.244 ps rms a reference cycle at tt, ss and ff, drawn
+from fixed seeds. ``python3 benches/logic.py --statistics`` runs a cold
+start at each corner and N from 20 to 26, followed by 10\ :sup:`6` locked
+cycles with the run lengths recorded, and ``--noise-scale 2`` does the same
+at twice the noise. The tail of the run-length distribution is
+exponential, and a fit to the runs of 20 and more extrapolates it. The
+worst N of each corner is given below (both commands with the case files
+of section 8 and the present RTL).
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - corner, noise
      - longest run in 10\ :sup:`6` cycles
      - tail e-folding (runs)
      - run over 48 in a lock window
-     - runs over 64 in 10\ :sup:`5` cycles
-     - runs over 128 in 10\ :sup:`5` cycles
-   * - tt_0p70v_25c
+     - runs past 72 in 10\ :sup:`5` cycles
+   * - tt_0p70v_25c, estimate
      - 60 (N = 24)
-     - 3.44 to 4.60
-     - 2.8e-4 (N = 24)
-     - 1.3e-2 (N = 24)
-     - 1.2e-8 (N = 24)
-   * - ss_0p665v_125c
-     - 86 (N = 22)
-     - 4.82 to 6.10
+     - 3.22 to 4.19
+     - 2.5e-4 (N = 24)
+     - 1.3e-3 (N = 24)
+   * - ss_0p665v_125c, estimate
+     - 71 (N = 24)
+     - 4.52 to 5.63
      - 3.1e-3 (N = 20)
-     - 0.35 (N = 20)
-     - 9.8e-6 (N = 20)
-   * - ff_0p735v_m40c
-     - 51 (N = 22)
-     - 2.81 to 4.30
-     - 6.6e-5 (N = 22)
-     - 2.5e-3 (N = 22)
-     - 8.7e-10 (N = 22)
+     - 6.8e-2 (N = 20)
+   * - ff_0p735v_m40c, estimate
+     - 46 (N = 22)
+     - 2.74 to 3.41
+     - 2.4e-5 (N = 22)
+     - 3.4e-5 (N = 22)
+   * - tt_0p70v_25c, twice
+     - 78
+     - 9.55 to 11.53
+     - 9.1e-2 (N = 24)
+     - 17.5 (N = 24)
+   * - ss_0p665v_125c, twice
+     - 80 (N = 22)
+     - 12.33 to 14.15
+     - 0.15 (N = 20)
+     - 43.8 (N = 21)
+   * - ff_0p735v_m40c, twice
+     - 78 (N = 22)
+     - 7.69 to 9.98
+     - 5.6e-2 (N = 26)
+     - 7.9 (N = 26)
 
-Both limits are kept. A limit of 128 leaves 9.8e-6 expected trips in
-10\ :sup:`5` locked cycles at the worst corner (ss, N = 20), and 48 refuses
-at most 0.31 % of lock windows. A slipping loop cannot pass the lock
-window, because the gear-shift test hands over only a loop whose frequency
-is within the middle gear's hold.
+With the estimated noise the raise is expected 0.07 times in
+10\ :sup:`5` locked cycles at the worst corner (ss, N = 20), once in about
+6 ms, and 48 refuses at most 0.31 % of lock windows. At twice the noise
+the loop raises about 44 times in 10\ :sup:`5` cycles at ss and holds lock
+throughout (section 8). A slipping loop cannot pass the lock window,
+because the gear-shift test hands over only a loop whose frequency is
+within the middle gear's hold.
 
 The slip count must never read 2 in lock from noise. It moves only when the
 phase passes half a reference period, 2 ns, against a loop jitter of a few
@@ -516,9 +610,28 @@ moment reset is asserted.
      - 7:0
      - band moves, read only, saturating
      - 0
+   * - 12
+     - 7:0
+     - raises of the gear since lock, read only, saturating
+     - 0
+   * - 13
+     - 7:0
+     - longest run of equal decisions since lock, read only
+     - 0
+   * - 14
+     - 8:0 signed correction (fine codes), 15 known
+     - learned correction of the band pair above the present band, read
+       only
+     - 0
+   * - 15
+     - 8:0 signed correction (fine codes), 15 known
+     - learned correction of the band pair below the present band, read
+       only
+     - 0
 
 Registers 9 to 11 count from the start of a run, reset or reload, across
-pull-ins and band searches.
+pull-ins and band searches. Registers 12 and 13 restart at each rise of
+lock. The corrections of registers 14 and 15 are lost at reset only.
 
 The state codes on ``state`` and in status bits 7:4 are given below.
 
@@ -600,8 +713,9 @@ commit 75ff034 with the changes of commit 6518e1d, dco bench run folders
 build/signoff/mamspineclock.sim.dco/spec/dco/CORNER). The timing and the
 ring noise are the model bench's, and the DCO curves and bank unit of all
 64 bands are those that the dco bench measured. The results below come
-from the logic bench of the whole run of commit f9f8e13
-(build/signoff/mamspineclock/spec/logic).
+from the logic bench at commit 05dc6c8 (``python3 -m benches.logic``, with
+``--statistics`` for section 4.6). The cases that the raised gear does not
+reach give the same figures as the whole run of commit f9f8e13.
 
 .. list-table::
    :header-rows: 1
@@ -658,22 +772,42 @@ from the logic bench of the whole run of commit f9f8e13
      - pass, loss of lock after 11 to 17 cycles, two failed pull-ins and a
        band search, relock 3.16 to 3.59 us after the jump; held: band kept,
        lock low
-   * - noisy_hold (3)
-     - N = 20 to 26
-     - noisy cold start and 10\ :sup:`5` locked cycles at each corner
-     - all pass, no slip and no loss of lock, longest run 63
-   * - step_CORNER_nN_SIGNSIZE (126)
+   * - noisy_hold_CORNER (3), noisy_hold_CORNER_x2 (3)
+     - N = 20 to 26, and N = 20, 23, 26 at twice the noise
+     - noisy cold start and 10\ :sup:`5` locked cycles at each corner, with
+       the noise estimate and with twice it
+     - all pass, no slip and no loss of lock; longest run 64 and no raise
+       at the estimate; longest run 79 and 7.3, 14.3 and 48.5 raises in
+       10\ :sup:`5` locked cycles at ff, tt and ss at twice the noise
+   * - step_CORNER_nN_SIGNSIZE, 1 to 40 LSB (90)
      - 1 each
-     - a step of the DCO period of 1, 4, 10, 20, 40, 100 or 200 fine LSB of
-       the band in use, of both signs, 1200 cycles after a cold start, at
-       every corner and N = 20, 23 and 26, run for 2800 cycles after it
+     - a step of the DCO period of 1, 4, 10, 20 or 40 fine LSB of the band
+       in use, of both signs, 1200 cycles after a cold start, at every
+       corner and N = 20, 23 and 26, run for 2800 cycles after it; no
+       slip, no loss of lock, gate open throughout, back in the tracking
+       gear within 2 us
+     - all pass (table below)
+   * - step_CORNER_nN_SIGNSIZE, 100 and 200 LSB (36)
+     - 1 each
+     - as above; a step may slip, and a slip must drop lock, pull in and
+       end locked within 100 ppm
      - all pass, every run ends locked within 4.5 ppm (table below)
-   * - drift_CORNER (6)
+   * - drift_CORNER_xGAIN_SIGN (18)
      - 1 each
      - the DCO period drifts by the whole fine range (1024 LSB) in
-       10\ :sup:`5` cycles after lock, faster and slower, at N = 23
-     - all pass, held in lock with 2 or 3 band moves, no slip, no search
-       (section 9.11)
+       10\ :sup:`5` cycles after lock, faster and slower, at N = 23, with
+       the bank's gain (fine and proportional) at 0.9, 1.0 and 1.1 times
+       the table's
+     - all pass, held in lock with 2 or 3 band moves landing up to 51
+       codes off, gate open, no slip, no search; 2 to 160 raises (see
+       below)
+   * - cross_twice_CORNER_xGAIN (9)
+     - 1 each
+     - from the centre of a band at N = 23, a drift at a quarter of that
+       rate across one band move and back across the same pair, the bank's
+       gain at 0.9, 1.0 and 1.1 times the table's
+     - all pass, the second move lands within 2.1 codes (first within 51),
+       2 to 5 raises, held in lock
    * - slip_once_CORNER, slip_every_100_CORNER (6)
      - 1 each
      - one FB count added in lock, and one every 100 cycles for ten counts
@@ -688,50 +822,69 @@ from the logic bench of the whole run of commit f9f8e13
        clear of the other trigger beyond the hysteresis
 
 The frequency steps after lock give the figures below, over the three
-corners, three N and both signs of each size. "Back in lock" is counted
-from the step to the last rise of lock.
+corners, three N and both signs of each size. The peak phase is the
+largest FB offset from REF after the step. "Back in tracking" is counted
+from the step to the last return from the raised gear, and "back in lock"
+to the last rise of lock.
 
 .. list-table::
    :header-rows: 1
 
    * - step (fine LSB)
      - lock dropped
-     - gear used
-     - back in lock (us)
+     - raises
+     - peak phase (ps)
+     - back in tracking or lock (us)
    * - 1
      - 0 of 18
-     - tracking
+     - 0
+     - 2 to 9
      -
    * - 4
-     - 18 of 18
-     - middle
-     - 1.12 to 1.56
+     - 0 of 18
+     - 1
+     - 29 to 112
+     - 0.58 to 0.66 (tracking)
    * - 10
-     - 18 of 18
-     - middle
-     - 1.36 to 1.82
+     - 0 of 18
+     - 1
+     - 110 to 313
+     - 0.69 to 0.78 (tracking)
    * - 20
-     - 18 of 18
-     - middle
-     - 1.69 to 2.21
+     - 0 of 18
+     - 1
+     - 242 to 656
+     - 0.80 to 0.94 (tracking)
    * - 40
-     - 18 of 18
-     - middle
-     - 2.52 to 4.13
+     - 0 of 18
+     - 1
+     - 567 to 1677
+     - 1.01 to 1.25 (tracking)
    * - 100
-     - 18 of 18
-     - middle
-     - 4.26 to 5.86
+     - 16 of 18 (slip)
+     - 0 or 1
+     - 1926 to 1999
+     - 4.26 to 5.86 (lock)
    * - 200
-     - 18 of 18
-     - band search
-     - 3.88 to 9.05
+     - 18 of 18 (slip)
+     - 0
+     - 1975 to 2000
+     - 3.88 to 9.05 (lock)
 
-Steps of 4 LSB and more need a run over 128 even with the doubled
-integral step, so they drop lock and pull in, as steps of 2 LSB of the
-9-bit bank did. No step ends in a false lock, and logic.false_locks is 0
-over all 548 runs. All 224 cases passed. The bench took 11.9 CPU seconds
-to build and 2.1 CPU seconds for the 548 runs.
+Steps of up to 40 LSB are slewed off in lock with the gate open. The
+largest peak phase, 1.68 ns at ss, N = 26, leaves 16 % to the 2 ns at
+which the slip count moves. A step of 100 LSB holds lock at ff, N = 20
+(peak 1.79 ns), and slips everywhere else.
+
+The drift cases ask the integrator for 0.0102 LSB a cycle, against a
+tracking step of 0.013 to 0.021 LSB a cycle and twice that in a boosted
+run. At ss the runs of that drift reach 72 and raise the gear 51 to 160
+times in the 10\ :sup:`5` cycles, at tt 3 to 60 times and at ff 2 to 5
+times, and lock holds throughout. At a quarter of the rate (the
+cross_twice cases) only the band moves raise the gear, and every move
+learns its step. No step or drift ends in a false lock, and
+logic.false_locks is 0 over all 578 runs. All 248 cases passed. The bench
+took 14.2 CPU seconds to build and 8.3 CPU seconds for the 578 runs.
 
 The reset test (``benches/logic/reset_tb.sv``) runs in Icarus with three
 instances: the default cold start, a preset start, and a preset into
@@ -958,3 +1111,60 @@ with the LSB halved by hand, but on the case files of the new DCO
 drift_tt_slower still lost lock once. From the 24th decision every case
 passes, as it does from the 16th, and with three times the step from the
 24th or the 32nd.
+
+9.12 A frequency step of 4 fine LSB dropped lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every step of 4 to 100 LSB after lock, at every corner and N, dropped lock
+and came back through a pull-in 1.1 to 5.9 us later with the gate closed,
+because a run of more than 128 equal decisions dropped lock and the
+tracking integral needs such a run to absorb even 4 LSB. On the ring's
+header that is a supply step of about 0.1 mV. Runs no longer drop lock:
+a run of 72 raises the gear in lock (section 4.4), and loss of lock is left
+to the slip count, the 64-cycle count and the clamps, which see a wrong
+frequency. Every step of up to 40 LSB now holds lock with the gate open.
+
+9.13 Raised gear rang after a long slew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the integrator left where the raised gear's ramp turned (and the
+raise at 64 decisions), the loop overshot by about the ramp's excursion
+and raised the gear up to three more times. Fourteen of the 90 steps of up
+to 40 LSB came back in the tracking gear only 2.0 to 2.9 us after the
+step, against 2 us. Loading the
+midpoint of the ramp at the first decision change brings every step back
+within 1.25 us with a single raise.
+
+9.14 Return on the integrator's mean raised the gear again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first raised gear returned after 32 quiet decisions with the
+integrator at its own mean over them. Uneven decisions leave part of the
+middle gear's proportional step of 2 S LSB out of that mean, and after a
+band move the code returned about 0.7 LSB off. The tracking integral needs
+a run past the raise level for that, so the gear raised again 64 to 105
+cycles later, and the move's measurement was abandoned: the cross_twice
+cases learned at 3 of 9. The return now loads the mean of the applied
+code over 64 quiet decisions, as the gear shifts do, and a raise during a
+move's settling no longer abandons its measurement.
+
+9.15 A raise at 64 decisions raised the gear in noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's raise level of 64 lay under the longest noise run of the
+statistics at ss, 67 in 10\ :sup:`6` locked cycles at N = 20 and 24, and
+the noisy hold at ss raised once. At 80 the peak phase of a 40 LSB step at
+ss, N = 26, reached 1.82 ns against the 2 ns of a slip. The level is 72,
+which gives 1.68 ns and an expected 0.07 raises in 10\ :sup:`5` cycles at
+ss, N = 20.
+
+9.16 A learned step was two codes off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first measurement took one block mean on each side of the move and the
+slope of the two blocks before it. The block means carry about 0.15 codes
+of limit cycle each, so the slope was off by up to 0.3 codes a block, and
+carried over the five blocks of the settling it put the step 2 codes off
+where the table was right within 0.2. Each side is now the mean of two
+blocks and the slope is taken over four, which leaves the second move of
+every cross_twice case within 2.1 codes.

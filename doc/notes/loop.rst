@@ -341,6 +341,10 @@ figures. The figures printed from the hold run are listed below.
      - meaning
    * - ``lock_cycles_hold``
      - cycles of the hold run with lock asserted
+   * - ``raises_hold``, ``raises_step``, ``raises_settle``
+     - raises of the logic's gear (the notes Loop logic, section 4.4) in
+       the hold, step and settling runs; 0 in each at tt in a run of the
+       bench at commit 05dc6c8
    * - ``gate_open_cycle``, ``gate_open_ns``
      - REF cycle and time at which the true gate output first rises
    * - ``farend_edges``, ``farend_dco_edges``

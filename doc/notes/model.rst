@@ -183,8 +183,12 @@ The lock time of a run is the REF edge at which lock rose for the last time
 and then held to the end of the run. A run that ends out of lock counts as
 its length, 4.004 us, which is over the 4.0 us limit. Each run prints its
 lock time, band, cal_fail, loss-of-lock events, the first cycle in tracking
-gear and the longest run of equal decisions there. ``lock_time_us`` is the
-worst run, printed with its N and phase.
+gear, the longest run of equal decisions there and the raises of the
+logic's gear (the notes Loop logic, section 4.4). ``lock_time_us`` is the
+worst run, printed with its N and phase, and with its margin to the 4 us
+limit as ``lock_time_margin_pct``. ``cold_raises`` is the raises over all
+cold starts. The raised gear acts in lock only, apart from a band move
+before lock, so it leaves the cold-start lock time as it was.
 
 The bandwidth is judged at the loop's own jitter. A bang-bang detector's
 gain falls as its input jitter grows, so a tone larger than that jitter
