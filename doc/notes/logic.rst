@@ -713,9 +713,10 @@ commit 75ff034 with the changes of commit 6518e1d, dco bench run folders
 build/signoff/mamspineclock.sim.dco/spec/dco/CORNER). The timing and the
 ring noise are the model bench's, and the DCO curves and bank unit of all
 64 bands are those that the dco bench measured. The results below come
-from the logic bench at commit 05dc6c8 (``python3 -m benches.logic``, with
-``--statistics`` for section 4.6). The cases that the raised gear does not
-reach give the same figures as the whole run of commit f9f8e13.
+from the logic bench at commits 05dc6c8 and e46d4b8, which print the same
+figures (``python3 -m benches.logic``; the statistics of section 4.6 with
+``--statistics`` at 05dc6c8). The cases that the raised gear does not reach
+give the same figures as the whole run of commit f9f8e13.
 
 .. list-table::
    :header-rows: 1
