@@ -513,7 +513,7 @@ The tuning curves of the 64 bands are shown below.
    DCO tuning curves of the 64 bands against the fine code, transistor DCO
    at tt_0p70v_25c, proportional bank off. The grey band is 5.0 to 6.5 GHz.
    Drawn by tools/plots.py from the dco bench at tt in the whole CI run of
-   commit 9b5cf90.
+   commit 0e1fdfe.
 
 The lock transient is shown below.
 
@@ -526,7 +526,7 @@ The lock transient is shown below.
    detector with the fitted DCO and divider and ring noise on, with the
    cycle at which the logic asserts lock. Drawn by
    tools/plots.py from the loop bench at tt in the whole CI run of commit
-   9b5cf90.
+   0e1fdfe.
 
 The phase noise by source is shown below.
 
@@ -536,7 +536,7 @@ The phase noise by source is shown below.
    Phase noise by source at 6.0 GHz (N = 24) at ss_0p665v_125c, free-running
    (upper) and in closed loop (lower), an estimate from the ring's impulse
    sensitivity and ``.noise`` of each block. Drawn by tools/plots.py from
-   the model bench at ss in the whole CI run of commit 9b5cf90.
+   the model bench at ss in the whole CI run of commit 0e1fdfe.
 
 The jitter amplification of both spine modes against the clock is shown
 below.
@@ -559,7 +559,7 @@ is off and the spine is the plain tapered chain. The bit is set after
 reset (CONTROL_RESET), so the spine starts in the regenerating mode. The spine bench measures the jitter amplification of
 both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
 prints the largest gain of each run, at a 0.5 ps step. The figures below
-come from the spine bench of the whole CI run of commit 9b5cf90, read from
+come from the spine bench of the whole CI run of commit 0e1fdfe, read from
 the command logs in its run folders
 build/signoff/mamspineclock/spec/spine/CORNER.
 
@@ -651,7 +651,7 @@ over one DCO period (96 events), with each request driven through 1 kOhm
 with a 20 ps edge, and it measures every high and low pulse at both
 receivers from interpolated crossings. A pulse under 25 % of the period
 or a lost edge counts as 0 %. The figures of the whole CI run of commit
-9b5cf90 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+0e1fdfe (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
 below.
 
 .. list-table::
@@ -808,11 +808,12 @@ Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
 250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
 flow/logic_power.txt, and the loop bench adds it to the power of the
 analog blocks. The figures of the flow bench in the whole CI run of commit
-9b5cf90 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
-given below. The power record (1.113 mW, Layout flow of the loop logic,
-section 3) was written before the tracking integral's run-length boost was
-added, and the run's own power of 1.094 mW lies within the bench's 10 %
-of it. The run took 526 s of wall time and 757 CPU s.
+0e1fdfe (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+given below. The power record (1.744 mW) was written by the bench's
+``--record`` run for the same logic, and the run's own power equals it. The
+run took 962 s of wall time and 1537 CPU s, against 526 s and 757 CPU s
+for the logic before the raised gear and the learned band steps, which
+added 70 % to its cells.
 
 .. list-table::
    :header-rows: 1
@@ -820,17 +821,17 @@ of it. The run took 526 s of wall time and 757 CPU s.
    * - figure
      - value
    * - cells
-     - 4468
+     - 7606
    * - area
-     - 510 um2
+     - 886 um2
    * - routing violations
      - 0
    * - worst setup and hold slack, slow corner
-     - 0.127 ns, 0.047 ns
+     - 0.034 ns, 0.042 ns
    * - worst setup and hold slack, fast corner
-     - 0.517 ns, 0.025 ns
+     - 0.524 ns, 0.025 ns
    * - power at 250 MHz, typical corner
-     - 1.094 mW
+     - 1.744 mW
 
 10 Verification
 ===============
@@ -903,8 +904,10 @@ listed below.
    * - logic
      - self-checking bench of the loop logic closed around the model's
        equations with each corner's fitted parameters, a case where
-       calibration cannot succeed among them, frequency steps, a slow drift
-       and injected slips after lock, and a reset test in Icarus
+       calibration cannot succeed among them, frequency steps held in lock
+       or pulled in, drifts at three gains of the bank, a drift across one
+       band pair and back, holds at twice the ring noise and injected slips
+       after lock, and a reset test in Icarus
      - none, judged at tt
      - ``failures``, ``cases``, ``reset_unknown_outputs``, and
        ``false_locks`` (runs that end locked more than 100 ppm off)
@@ -955,11 +958,11 @@ the design. The faults and the rows that catch them are given below.
        Gray counter is timed at 3.077 ps
      - ``flow_setup_slow`` (flow bench)
 
-In the whole CI run of commit f132a27 every fault was caught, in 1089 s of
+In the whole CI run of commit 0e1fdfe every fault was caught, in 1016 s of
 wall time after the benches. The DCO fault gave a lock time of 4.004 us,
 the length of the cold-start run, at every corner (the model sums the
 bank's measured bit weights, and a bit that reads zero within its error
 is modelled as dead, as the netlist has it), the gate fault a narrowest
-far-end pulse of 0 % (a runt or lost edge) at tt and ff and 36.31 % at ss, the logic fault 51
-failed cases of 224, and the flow fault a setup slack of -0.621 ns at the
-slow corner.
+far-end pulse of 0 % (a runt or lost edge) at tt and ff and 36.31 % at ss,
+the logic fault 53 failed cases of 248, and the flow fault a setup slack of
+-0.634 ns at the slow corner.

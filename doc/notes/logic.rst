@@ -895,13 +895,17 @@ FB and the detector toggle, and prints ``reset_unknown_outputs`` (0, in
 0.12 CPU seconds). ``python3 benches/logic.py --reset`` runs it alone
 and exits non-zero on any unknown output.
 
-The logic's flow on the asap7 platform (``python3 benches/flow.py
---record``, flow/README.md) placed 4556 cells in 517 um2 with no routing
-violation, a setup and hold slack of 0.095 and 0.040 ns at the slow corner
-and 0.539 and 0.025 ns at the fast corner, and 1.113 mW at 250 MHz. The
-logic has 372 flip-flops. The 10-bit fine code, the 22-bit integrator and
-the wider gains, preset registers and move columns added 568 cells and
-0.354 mW to the flow of the 9-bit logic (3988 cells, 0.759 mW).
+The logic's flow on the asap7 platform (flow bench of the whole CI run of
+commit 0e1fdfe, flow/README.md) placed 7606 cells in 886 um2 with no
+routing violation, a setup and hold slack of 0.034 and 0.042 ns at the
+slow corner and 0.524 and 0.025 ns at the fast corner, and 1.744 mW at
+250 MHz, which ``python3 benches/flow.py --record`` wrote into
+flow/logic_power.txt. The logic has 663 flip-flops. The raised gear and the
+learned band steps added 291 flip-flops, about 3100 cells and 0.63 mW to
+the 372 flip-flops, 4468 cells and 1.11 mW before them. Their first form,
+with eight band pairs, 1/64 LSB means and a multiplier for the carried
+slope, took 8610 cells and 1.836 mW. The detailed route takes 1034 CPU
+seconds of the flow's 1537.
 
 9 Design failures
 -----------------

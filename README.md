@@ -13,14 +13,21 @@ predictive models at 0.70 V ±5 % from -40 to 125 C. Every analog block is a
 hand-written SPICE subcircuit, and the loop logic is synthesisable
 SystemVerilog that ngspice co-simulates through d_cosim.
 
-After lock the logic counts FB against REF edges. A cycle slip, a run of
-more than 128 equal decisions or a 64-cycle count off by two drops lock and
-starts a pull-in in the middle gear from the present band, without a
-divider restart, and only a railed fine code or a second failed pull-in
-starts a new band search. A fine code within 128 codes of a rail moves the
-band by one, with the fine code offset by that band's step from the band
-table, so a slow drift is followed in lock. Registers 9 to 11 count the
-slips, pull-ins and band moves (datasheet section 3).
+After lock the logic counts FB against REF edges. A cycle slip or a
+64-cycle count off by two drops lock and starts a pull-in in the middle
+gear from the present band, without a divider restart, and only a railed
+fine code or a second failed pull-in starts a new band search. A run of 72
+equal decisions in lock does not drop lock: it raises the loop to the
+middle gear's steps with the gate open, loads the integrator with the
+midpoint of its ramp when the decision turns, and returns to the tracking
+gear after 64 alternating decisions, so that frequency steps of up to
+±40 fine LSB (0.33 %) are worked off in lock. A fine code within 128 codes
+of a rail moves the band by one in the raised gear, with the fine code
+offset by that band's step from the band table corrected by the step that
+an earlier move between the same bands measured, so a drift is followed in
+lock. Registers 9 to 15 count the slips, pull-ins, band moves and raises
+and give the longest run since lock and the learned steps (datasheet
+section 3).
 
 The datasheet (doc/datasheet.rst) gives the ports, registers, operating
 conditions and every row of the specification with its margin, worst
@@ -53,7 +60,7 @@ figures in a short table of its own.
 
 ## 2 Results
 
-The table below holds the figures of the whole `.ci/run` of commit 9b5cf90
+The table below holds the figures of the whole `.ci/run` of commit 0e1fdfe
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
 Its benches met every row but the far-end duty (the lower limit at every
 corner and the upper one at ss, over 40 mismatch seeds) and the model
@@ -101,13 +108,15 @@ notes Random-jitter estimate).
 | frequency drift 60 ns after the 511 to 512 carry (LSB) | 0.023 / -0.031 / -0.003 | under 0.1 | dco bench, transistors |
 | largest single-code step of the fine bank (LSB) | 1.04 / 1.17 / 1.07 |  | dco bench, transistors |
 | DCO and bias power near 6.5 GHz (mW) | 1.29 / 0.81 / 2.05 |  | dco bench, transistors |
-| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases | 3.02 / 3.59 / 3.46 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
+| model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases; margin to the limit (%) | 3.02, 24.6 / 3.59, 10.2 / 3.46, 13.5 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
+| raises of the logic's gear: cold starts; loop hold, step and settling runs | 0; 0, 0, 0 at every corner |  | model and loop benches |
 | model.track_bw_mhz, tracking gear at the loop's own jitter, worst of N = 20, 23, 26 | 15.71 / 8.12 / 15.57 | at most 25 | model bench, fitted behavioural loop, tones of half the quiet rms jitter (0.68 to 0.73 / 1.16 to 1.33 / 0.47 to 0.51 ps) |
 | model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate that leaves out the supply, the reference's own phase noise and the divider | 0.617 / 1.097 / 0.407 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
 | band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 73.2, 1.00 / 35.1, 0.50 / 32.0, 0.09 | at most 128 LSB, 4 % | model bench, transistors |
 | detector's threshold shift with its last decision (ps) | -0.073 / -0.056 / -0.065 | under 0.1 | model bench, transistors |
-| logic.failures and logic.cases | 0 of 224 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
-| logic.false_locks, runs that end locked over 100 ppm off | 0 of 548 runs |  | logic bench, with frequency steps of 1 to 200 fine LSB, a drift of the whole fine range and injected slips after lock |
+| logic.failures and logic.cases | 0 of 248 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
+| logic.false_locks, runs that end locked over 100 ppm off | 0 of 578 runs |  | logic bench, with frequency steps of 1 to 200 fine LSB, drifts of the whole fine range at three gains of the bank, a drift across one band pair and back, holds at twice the ring noise and injected slips after lock |
+| frequency steps of ±1 to ±40 fine LSB after lock, every corner and N = 20, 23, 26: held in lock with the gate open, worst peak phase, return to tracking | 90 of 90, 1.68 ns, 1.25 us | no slip, back within 2 us | logic bench |
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
 | spine.ja_peak_regen, far-end pair on | 1.007 / 1.056 / 1.001 | at most 1.15 (stretch 1.0) | spine bench, transistors |
 | spine.ja_peak_plain, far-end pair off | 1.011 / 1.061 / 1.001 | printed beside it | spine bench, transistors |
@@ -120,10 +129,10 @@ notes Random-jitter estimate).
 | loop.dj_pp_ps, limit cycle in tracking gear, loop.limit_cycle_period (cycles) and periods | 0.975, 7.75, 5 / 0.904, 7.33, 3 / 0.709, 6.6, 5 | at most 10 ps | loop bench, 36-cycle transistor hold run from the model's limit-cycle state |
 | loop.model_step_error_pct, 2 ps reference phase step at cycle 4, worse of the crossing and the integrator's excursion | 0 / 25.0 / 7.1 | at most 20 (ss listed) | loop bench, transistor step run against the fitted model on the hold run's DCO, started from the transistors' state at the step |
 | cycles to the crossing; integrator excursion (LSB), transistors and model | 12 and 12, -0.134 and -0.134 / 8 and 8, -0.107 and -0.134 / 14 and 13, -0.226 and -0.226 |  | loop bench, transistors and fitted model |
-| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 3.37 / 2.86 / 4.13 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 1.113 mW from the flow bench's record |
+| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 4.00 / 3.49 / 4.76 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 1.744 mW from the flow bench's record |
 | far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.012, 0.059, 49.55, 73.4 / 0.012, 0.048, 49.52, 100.9 / 0.020, 0.131, 49.37, 54.9 |  | loop bench, transistor hold run |
-| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.1269 and 0.04723, 0.5166 and 0.02540 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
-| logic cells, area (um2) and power at 250 MHz, typical (mW) | 4468, 510, 1.094 |  | flow bench, OpenROAD flow on asap7 |
+| flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.03408 and 0.04211, 0.5243 and 0.02521 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
+| logic cells, area (um2) and power at 250 MHz, typical (mW) | 7606, 886, 1.744 |  | flow bench, OpenROAD flow on asap7 |
 
 The random-jitter estimate carries the ring, its output stage, the
 reference buffer and the detector. It leaves out the supply, which is an
@@ -141,7 +150,7 @@ The tuning curves (doc/figures/dco_tuning.png), the lock transient with
 the spine switching (doc/figures/lock_transient.png) and the phase noise
 by source (doc/figures/phase_noise.png) are drawn by tools/plots.py from
 the dco bench at tt, the loop bench at tt and the model bench at ss of the
-whole CI run of commit 9b5cf90, and each figure names its run folder. The doubled
+whole CI run of commit 0e1fdfe, and each figure names its run folder. The doubled
 wire-load study is in the design notes Doubled wire loads.
 
 ## 3 Building and testing
@@ -171,7 +180,7 @@ modes `make spine-modes`), prints every figure, and only then exits
 non-zero if a bench failed or a row that it prints was missed, so a clone
 stays clean. `make figures` copies the plots into doc/figures. `make` has
 not been run on this commit; the tuning, lock and phase-noise plots in
-doc/figures were drawn from the whole run of commit 9b5cf90 by the same
+doc/figures were drawn from the whole run of commit 0e1fdfe by the same
 script, and the spine-modes plot from the run of commit f132a27 by
 tools/spine_modes.py.
 `make dco-corners` runs the dco bench at the slow and fast corners,
@@ -186,36 +195,36 @@ repeaters beside the single span (design notes Spine with mid-line
 repeaters), all outside CI.
 
 CI time is sized for the slower of the 8-core machines that the project
-has run on. The whole `.ci/run` of commit f132a27 on a clean clone with an
-empty HOME took 59 minutes (3533 s) on an 8-core machine whose transistor
-loop deck ran at 5.5 to 6.6 CPU seconds a simulated nanosecond, measured in
-each ngspice process, and it exited 0 with SIGNOFF OPEN and 716 tests
-passed. Its benches took 2428 s with nine jobs at once, the loop bench's
-corners (the longest chain) 37 to 41 minutes of wall time each, and the
-four planted faults 1089 s after them, all four caught. The benches used
-270 CPU minutes, against about 217 in the run of commit 30939ad, mostly
-because the spine bench now runs 40 seeds and a 0.5 ps jitter step. Its
-figures are those of the run of commit 9b5cf90 in section 2, which differs
-from f132a27 only in the model bench's reading of a bank bit that never
-switches and in documents. A corner of the loop bench simulates 78
-transistor reference cycles (6 + 6 + 6 frozen, 36 hold and 24 step, the
-last two side by side). The 45 minutes aimed at on an idle 8-core machine
-and the 200 CPU minutes of a whole run are not reached and stay listed in
-signoff/pending (ci_run_time).
+has run on. The whole `.ci/run` of commit 0e1fdfe on a clean clone with an
+empty HOME took 67 minutes (3998 s) and 431 CPU minutes (405 of user time
+and 25 of system time) on an 8-core machine whose transistor loop deck ran
+at 6.4 to 8.7 CPU seconds a simulated nanosecond, measured in each ngspice
+process, and it exited 0 with SIGNOFF OPEN and 751 tests passed. Its
+benches took 2962 s with nine jobs at once, the loop bench's corners (the
+longest chain) 46 to 50 minutes of wall time each, and the four planted
+faults 1016 s after them, all four caught. The benches used 340 CPU
+minutes, against 270 in the run of commit f132a27: the deck ran slower
+(5.5 to 6.6 CPU seconds a nanosecond then), and the flow bench doubled to
+26 CPU minutes with the raised gear and the learned steps in the logic.
+A corner of the loop bench simulates 78 transistor reference cycles
+(6 + 6 + 6 frozen, 36 hold and 24 step, the last two side by side). The
+45 minutes aimed at on an idle 8-core machine and the 200 CPU minutes of a
+whole run are not reached and stay listed in signoff/pending
+(ci_run_time).
 
-The CPU minutes of each bench and corner in the run of commit f132a27 are
-given below, with the deck at 5.5 to 6.6 CPU seconds a simulated
+The CPU minutes of each bench and corner in the run of commit 0e1fdfe are
+given below, with the deck at 6.4 to 8.7 CPU seconds a simulated
 nanosecond.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 7.4 | 6.2 | 8.5 |
-| model | 13.7 | 14.0 | 17.1 |
-| spine | 11.1 | 10.9 | 11.7 |
-| gate | 4.1 | 3.9 | 4.1 |
-| loop | 47.2 | 44.2 | 50.7 |
-| logic (no corner) | 0.3 | | |
-| flow (no corner) | 15.0 | | |
+| dco | 9.4 | 7.7 | 10.5 |
+| model | 17.4 | 17.8 | 21.2 |
+| spine | 14.4 | 14.4 | 15.0 |
+| gate | 4.7 | 4.6 | 5.6 |
+| loop | 56.6 | 54.1 | 60.5 |
+| logic (no corner) | 0.4 | | |
+| flow (no corner) | 25.6 | | |
 
 | tool | use |
 |---|---|
