@@ -6,6 +6,7 @@ import csv
 import json
 import math
 import os
+import pickle
 import subprocess
 import sys
 import threading
@@ -15,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mamspineclock import blockfit, dcofit, farend, loopdeck, measure, noise, spice
+from mamspineclock import blockfit, dcofit, farend, loopdeck, measure, noise, rtl, spice
 from mamspineclock import modelbench as model
 
 N                   = 26
@@ -29,7 +30,8 @@ ALL_BLOCKS          = {"refbuf", "dco", "divider", "bbpd", "spine"}
 # settling run: transistor reference buffer and detector, behavioural DCO
 # and divider, with the corner's own ring-noise estimate
 SETTLE_BLOCKS       = {"refbuf", "bbpd"}
-SETTLE_CYCLES       = 320
+# lock at cycle 68, or 132 after one failed window, and 128 held cycles
+SETTLE_CYCLES       = 260
 SETTLE_ERROR_PS     = 10.0
 SETTLE_NOISE_SEED   = 2601
 LOCK_HOLD_CYCLES    = 128
@@ -42,14 +44,17 @@ LOCK_HOLD_CYCLES    = 128
 PRE_ROLL_CYCLES     = 2
 PRE_RUN_CYCLES      = 6
 HOLD_CYCLES         = 36
-STEP_CYCLES         = 24
 # The reference phase step: REF edges from the fourth on (cycle 4) come
-# 2 ps later. The cell wins back about half its edge step a cycle, so the
-# loop crosses balance again 6 to 16 cycles later, inside the run.
+# later by STEP_TIMES the peak-to-peak of the model's limit cycle at the
+# corner, so that the response is the tracking gear's and not the limit
+# cycle's. Four times gave runs of 19 to 25 equal decisions in a
+# cycle-level model, against the integral boost at 24.
 STEP_EDGE           = 3
-STEP_PS             = 2.0
+STEP_CYCLE          = STEP_EDGE + 1
+STEP_TIMES          = 3.0
+STEP_CYCLES         = HOLD_CYCLES
 # model run from the calibrated codes whose limit cycle gives the start state
-LEAD_CYCLES         = 80
+LEAD_CYCLES         = 120
 # the hold and step runs are one deck until the step, so their offsets agree there
 BEFORE_STEP_PS      = 0.05
 
@@ -68,8 +73,10 @@ SCAN_SPAN_PS        = 1.0
 SCAN_STEP_PS        = 0.05
 SCAN_CHAINS         = 3
 
-# An excursion under a hundredth of an LSB counts as that floor, so that a
-# loop whose integrator does not move gives a large finite error.
+# Figures under these floors count as the floor, so that a loop that
+# barely moves gives a large finite error.
+CROSSING_FLOOR      = 1.0
+INTEGRATED_FLOOR_PS = 0.1
 EXCURSION_FLOOR_LSB = 0.01
 
 # A slice of the hold run keeps its cycle count from the environment, so
@@ -128,7 +135,7 @@ def part_main(part):
     return 0
 
 
-def run_part(corner, part):
+def run_part(corner, part, first=True):
     """Figures and CPU seconds of one fit part, run by this script in a child.
 
     The part runs many ngspice decks from a thread pool, and the child's
@@ -137,7 +144,8 @@ def run_part(corner, part):
     log = corner.workdir / ("%s.log" % part)
     with open(log, "w") as handle:
         process = subprocess.Popen([sys.executable, "-m", "benches.loop", "fit", part],
-                                   cwd=spice.ROOT, stdout=handle, stderr=subprocess.STDOUT)
+                                   cwd=spice.ROOT, stdout=handle, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, MAMSPINECLOCK_FIRST=str(int(first))))
         _, status, usage = os.wait4(process.pid, 0)
     if os.waitstatus_to_exitcode(status) != 0:
         raise BenchError("the %s part of the fit failed, see %s" % (part, log))
@@ -285,15 +293,17 @@ def concurrently(tasks):
     return results
 
 
-def loop_runs(corner, jobs, chains=()):
+def loop_runs(corner, jobs, chains=(), first=True):
     """Run {name: setup}, each in its own folder: {name: (rows, CPU s)}.
 
     The runs named in one chain go one after another in one thread, and the
     rest side by side. Each CPU figure is the wait4 usage of that run's own
-    ngspice process.
+    ngspice process. The runs of the bench's chain ask for a core before
+    other benches' runs (spice.core_slot); the settling run does not.
     """
     def run(name):
-        return loopdeck.simulate(corner.workdir / name, jobs[name], corner)[::2]
+        with spice.first_runs(first):
+            return loopdeck.simulate(corner.workdir / name, jobs[name], corner)[::2]
 
     chained = {name for chain in chains for name in chain}
     tasks = {name: (lambda name=name: {name: run(name)}) for name in jobs if name not in chained}
@@ -356,17 +366,19 @@ def phase_series(rows):
     return series
 
 
-def deck_cell(drift_off, rows_on):
-    """Edge step of the cell a cycle (ps) from frozen runs with it off and on.
+def cell_on_calibrated(setup, rows_on, cell_ps):
+    """Setup centred from a frozen run at its code with the cell held on.
 
-    Both runs hold the same whole code, so the cell's step is the drift
-    with it off less the drift with it on, which makes FB earlier.
+    With the cell on, the drift a cycle is the cell-off drift less the
+    cell's edge step cell_ps, and the second FB edge is earlier by that
+    step over the FB periods up to it, so both are taken back to the cell
+    off before loopdeck.calibrated centres the toggling cell. Returns the
+    setup and the cell-on drift.
     """
-    drift_on, _ = loopdeck.frozen_drift(rows_on)
-    cell = drift_off - drift_on
-    if not cell > 0:
-        raise BenchError("the cell held on did not make FB earlier (%.4f ps a cycle)" % cell)
-    return cell
+    drift_on, second_on = loopdeck.frozen_drift(rows_on)
+    setup = replace(setup, prop_step_lsb=cell_ps / loopdeck.lsb_edge_ps(setup))
+    return (loopdeck.calibrated(setup, drift_on + cell_ps,
+                                second_on + cell_ps * loopdeck.start_advance(setup)), drift_on)
 
 
 def with_cell(fit, band, setting, cell_ps):
@@ -601,47 +613,103 @@ def preset_state(setup, state):
                    phase_error_ps=state["phase_ps"])
 
 
-def stepped_setup(setup, cycles=STEP_CYCLES):
-    return replace(setup, cycles=cycles, ref_step_ps=STEP_PS, ref_step_edge=STEP_EDGE)
+def stepped_setup(setup, step_ps, cycles=STEP_CYCLES):
+    return replace(setup, cycles=cycles, ref_step_ps=step_ps, ref_step_edge=STEP_EDGE)
 
 
-def step_response(rows_hold, rows_step, step_ps=STEP_PS):
-    """One loop's response to the reference phase step: step run less hold run.
+def step_size(pp_ps):
+    """Reference phase step (ps) for a limit cycle of pp_ps peak-to-peak."""
+    if not pp_ps > 0 or not math.isfinite(pp_ps):
+        raise BenchError("no limit-cycle peak-to-peak to size the step from (%r)" % (pp_ps,))
+    return STEP_TIMES * pp_ps
 
-    The two runs are one deck until the step, so the offsets differ from
-    the step on by the step less what the loop has won back. The step row
-    is the first where they differ by half the step; the crossing row is
-    the first after it whose decision in the step run is the other one,
-    where the phase has crossed balance again. The correction is what the
-    loop won back from the step row to the crossing row, positive against
-    the step. The excursion is the integrator's largest departure from the
-    hold run's (fine LSB, signed), from the step row to the end.
+
+def run_limits():
+    """Runs of equal decisions at which the logic boosts the integral and raises the gear."""
+    try:
+        boost = rtl.integer_parameter(rtl.read(rtl.PLL_LOGIC), "BOOST_RUN", rtl.PLL_LOGIC)
+        raised = rtl.integer_parameter(rtl.read(rtl.GEAR_RAISE), "RAISE_RUN", rtl.GEAR_RAISE)
+    except rtl.LogicError as error:
+        raise BenchError(str(error)) from None
+    return boost, raised
+
+
+def same_before_step(rows_hold, rows_step, step_ps, cycle=STEP_CYCLE):
+    """The hold and step runs are one deck up to the step: check it.
+
+    Their offsets agree to BEFORE_STEP_PS before the step's cycle, and the
+    step run is later there by at least half the step.
     """
     hold, step = phase_series(rows_hold), phase_series(rows_step)
     count = min(len(hold), len(step))
-    if any(int(a["cycle"]) != int(b["cycle"]) for a, b in zip(rows_hold[:count], rows_step[:count])):
+    cycles = [int(row["cycle"]) for row in rows_hold[:count]]
+    if cycles != [int(row["cycle"]) for row in rows_step[:count]]:
         raise BenchError("the hold and step runs log different cycles")
-    delta = [step[k] - hold[k] for k in range(count)]
-    moved = [k for k in range(count) if abs(delta[k]) > step_ps / 2]
-    if not moved:
-        raise StepError("the step never moved the offset by half of %.3g ps" % step_ps)
-    start = moved[0]
-    if any(abs(value) > BEFORE_STEP_PS for value in delta[:start]):
+    if cycle not in cycles:
+        raise BenchError("the runs hold no cycle %d" % cycle)
+    index = cycles.index(cycle)
+    if any(abs(b - a) > BEFORE_STEP_PS for a, b in zip(hold[:index], step[:index])):
         raise BenchError("the hold and step runs differ by over %.3g ps before the step"
                          % BEFORE_STEP_PS)
-    side = int(rows_step[start]["late"])
-    later = [k for k in range(start + 1, count) if int(rows_step[k]["late"]) != side]
-    if not later:
-        raise StepError("the step run did not cross balance again within its %d cycles" % count)
-    cross = later[0]
-    against = -math.copysign(1.0, delta[start])
-    shifts = [(int(rows_step[k]["integrator"]) - int(rows_hold[k]["integrator"]))
-              / (1 << loopdeck.FRACTION_BITS) for k in range(start, count)]
-    excursion = max(shifts, key=abs)
-    return {"step_cycle": int(rows_step[start]["cycle"]),
-            "crossing_cycle": int(rows_step[cross]["cycle"]), "cycles_to_cross": cross - start,
-            "step_ps": delta[start], "correction_ps": against * (delta[cross] - delta[start]),
-            "excursion_lsb": excursion}
+    if not hold[index] - step[index] > step_ps / 2:
+        raise BenchError("the step run's offset in cycle %d is not %.3g ps behind the hold run's"
+                         % (cycle, step_ps))
+    return step[index] - hold[index]
+
+
+def decision_balance(rows):
+    """The transistor detector's balance in the loop, from the runs' own decisions.
+
+    The detector bench's balance point was 0.24 ps off the offset at which
+    the loop's decisions turned at ss, which moved the crossing of the
+    step run by a cycle, so the crossing is read against the decisions'
+    own threshold: (balance ps, gap ps between the two kinds).
+    """
+    try:
+        return measure.decision_threshold(phase_series(rows), [int(row["late"]) for row in rows])
+    except ValueError as error:
+        raise BenchError("detector balance from the decisions: %s" % error) from None
+
+
+def step_figures(rows, balance_ps=0.0, cycle=STEP_CYCLE):
+    """One loop's response to the reference phase step, from its step run alone.
+
+    From the step's cycle on, the FB offset from the detector's balance is
+    read at every cycle: the interpolated cycle at which it first crosses
+    balance again, the offset summed from the step to that crossing (ps
+    cycles), and the integrator's largest departure from its value before
+    the step (fine LSB, signed). The longest run of equal decisions and
+    the raises of the gear are counted over the whole run.
+    """
+    phases = phase_series(rows)
+    cycles = [int(row["cycle"]) for row in rows]
+    if cycles != list(range(cycles[0], cycles[0] + len(cycles))) or cycle not in cycles:
+        raise BenchError("the step run's cycles do not run through cycle %d" % cycle)
+    for key in ("integrator", "late", "raised"):
+        if any(key not in row for row in rows):
+            raise BenchError("the step run logged no %s" % key)
+    start = cycles.index(cycle)
+    try:
+        crossing = measure.balance_crossing(phases, start, balance_ps)
+        integrated = measure.integrated_phase(phases, start, crossing, balance_ps)
+        excursion = measure.excursion([int(row["integrator"]) for row in rows], start,
+                                      1 / (1 << loopdeck.FRACTION_BITS))
+    except ValueError as error:
+        raise StepError("step run: %s" % error) from None
+    return {"step_cycle": cycle, "crossing_cycle": cycles[0] + crossing,
+            "cycles_to_cross": crossing - start, "integrated_ps_cycles": integrated,
+            "excursion_lsb": excursion, "offset_at_step_ps": phases[start] - balance_ps,
+            "longest_run": measure.longest_run(int(row["late"]) for row in rows),
+            "raises": measure.rises(int(row["raised"]) for row in rows)}
+
+
+def tracking_response(figures, name, limits=None):
+    """Refuse a step run whose response left the tracking gear."""
+    boost, raised = limits or run_limits()
+    if figures["raises"] or figures["longest_run"] >= min(boost, raised):
+        raise BenchError("the %s step run reached a run of %d equal decisions and %d raises, "
+                         "so the integral boost at %d or the raised gear worked the step"
+                         % (name, figures["longest_run"], figures["raises"], boost))
 
 
 def error_pct(model_value, transistor_value, floor):
@@ -652,16 +720,21 @@ def error_pct(model_value, transistor_value, floor):
 def step_agreement(model, transistor):
     """Errors of the model's step response against the transistors' (percent).
 
-    The cycles from the step to the crossing, which the correction a cycle
-    sets, and the integrator's excursion are compared, and the agreement
-    is the worse of the two.
+    The cycles from the step to the crossing, the offset summed up to it
+    and the integrator's excursion are compared, and the agreement is the
+    worst of the three.
     """
     if model["step_cycle"] != transistor["step_cycle"]:
         raise BenchError("the step reached the model and the transistors in different cycles")
-    crossing = error_pct(model["cycles_to_cross"], transistor["cycles_to_cross"], 1)
-    excursion = error_pct(model["excursion_lsb"], transistor["excursion_lsb"], EXCURSION_FLOOR_LSB)
-    return {"crossing_error_pct": crossing, "excursion_error_pct": excursion,
-            "error_pct": max(crossing, excursion)}
+    errors = {"crossing_error_pct": error_pct(model["cycles_to_cross"],
+                                              transistor["cycles_to_cross"], CROSSING_FLOOR),
+              "integrated_error_pct": error_pct(model["integrated_ps_cycles"],
+                                                transistor["integrated_ps_cycles"],
+                                                INTEGRATED_FLOOR_PS),
+              "excursion_error_pct": error_pct(model["excursion_lsb"], transistor["excursion_lsb"],
+                                               EXCURSION_FLOOR_LSB)}
+    errors["error_pct"] = max(errors.values())
+    return errors
 
 
 def scan_starts(centre, span=SCAN_SPAN_PS, step=SCAN_STEP_PS):
@@ -697,6 +770,65 @@ def matched_start(scans, rows_transistor, balance_ps, edge=STEP_EDGE):
         raise StepError("no model start of the %d scanned made the transistors' decisions %s "
                         "before the step" % (len(scans), wanted))
     return best[1], best[0]
+
+
+def model_comparison(corner, model_start, rows_hold, rows_step, balance_ps, step_ps):
+    """The model's step run from the transistors' state at the step.
+
+    The model runs from start phases round its own up to the step's cycle,
+    the start that makes the transistors' decisions there is taken, and it
+    runs the step whole, which must reach the same decisions.
+    """
+    starts = scan_starts(model_start.phase_error_ps)
+    scan_jobs = {"model_scan/%02d" % k: replace(model_start, phase_error_ps=value,
+                                                cycles=STEP_EDGE + 2)
+                 for k, value in enumerate(starts)}
+    names = sorted(scan_jobs)
+    scanned = loop_runs(corner, scan_jobs, chains=[tuple(names[k::SCAN_CHAINS])
+                                                   for k in range(SCAN_CHAINS)])
+    chosen, gap = matched_start([(scan_jobs[name].phase_error_ps, scanned[name][0])
+                                 for name in names], rows_hold, balance_ps)
+    matched = replace(model_start, phase_error_ps=chosen)
+    rows, cpu = loop_runs(corner, {"model_step": stepped_setup(matched, step_ps)})["model_step"]
+    matched_start([(chosen, rows)], rows_step, balance_ps)
+    return {"rows": rows, "start_ps": chosen, "gap_ps": gap, "scans": len(starts),
+            "scan_cpu": sum(seconds for _, seconds in scanned.values()), "step_cpu": cpu}
+
+
+def report_step(suffix, figures):
+    for name in ("step_cycle", "crossing_cycle", "cycles_to_cross", "integrated_ps_cycles",
+                 "excursion_lsb", "offset_at_step_ps", "longest_run", "raises"):
+        spice.report("step_%s%s" % (name, suffix), figures[name])
+
+
+def scratch_main(arguments):
+    """Model comparison again on a bench folder, with the model's cell scaled."""
+    import argparse
+    parser = argparse.ArgumentParser(prog="benches.loop scratch")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--cell-scale", type=float, default=1.0)
+    options = parser.parse_args(arguments)
+    path = options.folder / "loop_comparison.pickle"
+    if not path.is_file():
+        raise BenchError("no comparison saved in %s" % options.folder)
+    with open(path, "rb") as handle:
+        saved = pickle.load(handle)
+    corner = replace(saved["corner"],
+                     workdir=options.folder / ("scratch_cell_x%g" % options.cell_scale))
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    start = saved["model_start"]
+    start = replace(start, fit=with_cell(start.fit, saved["band"], saved["setting"],
+                                         saved["cell_ps"] * options.cell_scale))
+    balance, _ = decision_balance(saved["rows_hold"] + saved["rows_step"])
+    transistor = step_figures(saved["rows_step"], balance)
+    compared = model_comparison(corner, start, saved["rows_hold"], saved["rows_step"], balance,
+                                saved["step_ps"])
+    behavioural = step_figures(compared["rows"])
+    report_step("", transistor)
+    report_step("_model", behavioural)
+    for name, value in step_agreement(behavioural, transistor).items():
+        spice.report("step_%s" % name if name != "error_pct" else "model_step_error_pct", value)
+    return 0
 
 
 # ---------------------------------------------------------------------------
@@ -767,9 +899,9 @@ def main():
 
     # The ring-noise estimate and the settling run go on beside the rest.
     def settling():
-        estimate, cpu_noise = run_part(corner, "noise")
+        estimate, cpu_noise = run_part(corner, "noise", first=False)
         setup = settling_setup(fit, band, number(estimate, "noise_ps"))
-        return estimate, cpu_noise, setup, loop_runs(corner, {"settle": setup})["settle"]
+        return estimate, cpu_noise, setup, loop_runs(corner, {"settle": setup}, first=False)["settle"]
 
     background, settle_errors = {}, []
 
@@ -788,33 +920,28 @@ def main():
     report_cpu("calibrate", cpu, calibration)
     spice.report("calibration_drift_ps", drift)
 
-    # A second frozen run at the corrected code takes out the error of the
-    # model's fine LSB in the first correction, which at ss left the hold
-    # run slewing over a fifth of an LSB for 30 cycles. Beside it the same
-    # run with the cell held on measures the cell's edge step in the deck,
-    # which centres the cell and sets the model's (section Loop bench 3.2).
-    again = loopdeck.frozen_setup(hold, cycles=PRE_RUN_CYCLES)
-    held_on = replace(again, cell=1)
-    frozen = loop_runs(corner, {"calibrate_again": again, "calibrate_cell": held_on})
-    rows_again, cpu = frozen["calibrate_again"]
-    drift, second = loopdeck.frozen_drift(rows_again)
-    cell_ps = deck_cell(drift, frozen["calibrate_cell"][0])
-    hold = loopdeck.calibrated(replace(hold, prop_step_lsb=cell_ps / loopdeck.lsb_edge_ps(hold)),
-                               drift, second)
-    report_cpu("calibrate_again", cpu, again)
-    report_cpu("calibrate_cell", frozen["calibrate_cell"][1], held_on)
-    spice.report("calibration_drift_again_ps", drift)
-    spice.report("cell_edge_ps_deck", cell_ps)
+    # A second frozen run at the corrected code, with the cell held on,
+    # takes out the error of the fitted fine LSB in the first correction,
+    # which left up to 0.6 LSB at tt. Near the centre the cell-on drift
+    # is about minus half the cell, so the fitted cell sets the centre to
+    # a few hundredths of an LSB. The hold run then measures the cell as
+    # the loop drives it, for the model (section Loop bench 3.2).
+    cell_ps = preset["cell_units"] * preset["unit_s"] * N * 1e12
+    held_on = replace(loopdeck.frozen_setup(hold, cycles=PRE_RUN_CYCLES), cell=1)
+    rows_on, cpu = loop_runs(corner, {"calibrate_cell": held_on})["calibrate_cell"]
+    hold, drift_on = cell_on_calibrated(hold, rows_on, cell_ps)
+    report_cpu("calibrate_cell", cpu, held_on)
+    spice.report("calibration_drift_cell_on_ps", drift_on)
     spice.report("calibrated_integrator", hold.integrator)
     spice.report("calibration_lsb", (hold.integrator - preset["integrator"]) / (1 << loopdeck.FRACTION_BITS))
 
     # The model, centred on the calibrated codes and given the deck's
-    # start-up creep from the second frozen run, runs into its steady limit
-    # cycle, and both loops start from a state of it.
-    same = centred(with_cell(fit, band, preset["setting"], cell_ps), band, preset["setting"],
-                   hold.integrator, target)
-    held_drift = model_frozen_drift(same, band, preset["setting"], again.integrator, hold.integrator)
-    offsets = model_offsets(rows_again, held_drift, LEAD_CYCLES + 2)
+    # start-up creep from the cell-on frozen run, runs into its steady
+    # limit cycle, and both loops start from a state of it.
+    same = centred(fit, band, preset["setting"], hold.integrator, target)
+    held_drift = (model_frozen_drift(same, band, preset["setting"], held_on.integrator, hold.integrator)
+                  - cell_ps)
+    offsets = model_offsets(rows_on, held_drift, LEAD_CYCLES + 2)
     lead = replace(model.settling_setup(same, N, 0.0, LEAD_CYCLES, band=band),
                    frequency_offsets=offsets)
     if lead.integrator != hold.integrator:
@@ -828,6 +955,14 @@ def main():
     state = steady_state(rows_lead)
     for name in ("cycle", "integrator", "sigma", "cell", "phase_ps"):
         spice.report("state_%s" % name, state[name])
+    lead_figures, lead_window = settle_figures(rows_lead)
+    if lead_window is None:
+        raise BenchError("the model run from the calibrated codes shows no limit cycle")
+    spice.report("dj_pp_ps_model", lead_figures["dj_pp_ps"])
+    spice.report("limit_cycle_period_model", lead_figures["period_cycles"])
+    step_ps = step_size(lead_figures["dj_pp_ps"])
+    spice.report("step_times", STEP_TIMES)
+    spice.report("step_ps", step_ps)
     centre = hold.integrator
     hold = restarted(hold, state)
 
@@ -843,7 +978,7 @@ def main():
     # hold and step runs side by side
     jobs = {"hold": hold}
     if not SLICE:
-        jobs["step"] = stepped_setup(hold)
+        jobs["step"] = stepped_setup(hold, step_ps)
     runs = loop_runs(corner, jobs)
     rows_hold, cpu_hold = runs["hold"]
     write_cycles(corner.workdir / "loop_hold.csv", rows_hold)
@@ -866,25 +1001,16 @@ def main():
     fine = int(rows_hold[1]["fine"]) << loopdeck.FRACTION_BITS
     steady = drift_off - model_frozen_drift(driven, band, preset["setting"], fine, centre)
     spice.report("hold_centring_ps", steady)
-    # exact codes of the comparison, for scratch runs on the run folder
-    (corner.workdir / "loop_state.json").write_text(json.dumps(
-        {"band": band, "setting": preset["setting"], "centre": centre,
-         "again": again.integrator, "cell_ps": cell_ps, "state": {
-             key: (float(value) if key.endswith("_ps") else int(value))
-             for key, value in state.items()}}, indent=1) + "\n")
     model_start = replace(model_start, fit=driven,
                           frequency_offsets=steady_offsets(model_start.frequency_offsets, steady))
-
-    # model starts round its own, scanned for the transistors' state at the step
-    starts = scan_starts(model_start.phase_error_ps)
-    scan_jobs = {"model_scan/%02d" % k: replace(model_start, phase_error_ps=value,
-                                                cycles=STEP_EDGE + 2)
-                 for k, value in enumerate(starts)}
-    names = sorted(scan_jobs)
-    scanned = loop_runs(corner, scan_jobs, chains=[tuple(names[k::SCAN_CHAINS])
-                                                   for k in range(SCAN_CHAINS)])
-    report_cpu("model_scan", sum(cpu for _, cpu in scanned.values()))
-    spice.report("scan_starts_model", len(starts))
+    balance, gap = decision_balance(rows_hold + rows_step)
+    spice.report("balance_ps_decisions", balance)
+    spice.report("balance_gap_ps", gap)
+    # exact setups of the comparison, for scratch runs on the run folder
+    with open(corner.workdir / "loop_comparison.pickle", "wb") as handle:
+        pickle.dump({"corner": corner, "model_start": model_start, "rows_hold": rows_hold,
+                     "rows_step": rows_step, "balance_ps": balance, "step_ps": step_ps,
+                     "band": band, "setting": preset["setting"], "cell_ps": cell_hold}, handle)
 
     # transistor hold run
     held, window = hold_figures(rows_hold)
@@ -906,10 +1032,6 @@ def main():
         spice.report("limit_cycle_period_longest", held["period_longest"])
     else:
         print("# hold run: no limit-cycle window of %d periods after settling" % LIMIT_CYCLE_PERIODS)
-    lead_figures, lead_window = settle_figures(rows_lead)
-    if lead_window is not None:
-        spice.report("dj_pp_ps_model", lead_figures["dj_pp_ps"])
-        spice.report("limit_cycle_period_model", lead_figures["period_cycles"])
 
     # spine switching in the hold run, power and far-end clock
     spine = spine_run(corner.workdir / "hold", rows_hold, hold)
@@ -936,31 +1058,27 @@ def main():
     # reference phase step, model against transistors
     spice.report("lol_events_step", sum(int(row["lol"]) for row in rows_step))
     spice.report("raises_step", measure.rises(row["raised"] for row in rows_step))
+    spice.report("step_ps_deck", -same_before_step(rows_hold, rows_step, step_ps))
     try:
-        chosen, gap = matched_start([(scan_jobs[name].phase_error_ps, scanned[name][0])
-                                     for name in names], rows_hold, loopdeck.balance_ps(hold))
-        spice.report("start_ps_model", chosen)
-        spice.report("step_state_phase_gap_ps", gap)
-        matched = replace(model_start, phase_error_ps=chosen)
-        models = loop_runs(corner, {"model_hold": replace(matched, cycles=HOLD_CYCLES),
-                                    "model_step": stepped_setup(matched)})
-        for name in ("model_hold", "model_step"):
-            report_cpu(name, models[name][1])
-            write_cycles(corner.workdir / ("loop_%s.csv" % name), models[name][0])
-        # the chosen start again, whole, which must reach the same state
-        matched_start([(chosen, models["model_hold"][0])], rows_hold, loopdeck.balance_ps(hold))
-        transistor = step_response(rows_hold, rows_step)
-        behavioural = step_response(models["model_hold"][0], models["model_step"][0])
-        for suffix, response in (("", transistor), ("_model", behavioural)):
-            for name in ("step_cycle", "crossing_cycle", "cycles_to_cross", "step_ps",
-                         "correction_ps", "excursion_lsb"):
-                spice.report("step_%s%s" % (name, suffix), response[name])
+        transistor = step_figures(rows_step, balance)
+        report_step("", transistor)
+        tracking_response(transistor, "transistor")
+        compared = model_comparison(corner, model_start, rows_hold, rows_step, balance, step_ps)
+        report_cpu("model_scan", compared["scan_cpu"])
+        report_cpu("model_step", compared["step_cpu"])
+        spice.report("scan_starts_model", compared["scans"])
+        spice.report("start_ps_model", compared["start_ps"])
+        spice.report("step_state_phase_gap_ps", compared["gap_ps"])
+        write_cycles(corner.workdir / "loop_model_step.csv", compared["rows"])
+        behavioural = step_figures(compared["rows"])
+        report_step("_model", behavioural)
+        tracking_response(behavioural, "model")
         agreement = step_agreement(behavioural, transistor)
     except StepError as error:
         print("# no model_step_error_pct: %s" % error)
     else:
-        spice.report("step_crossing_error_pct", agreement["crossing_error_pct"])
-        spice.report("step_excursion_error_pct", agreement["excursion_error_pct"])
+        for name in ("crossing_error_pct", "integrated_error_pct", "excursion_error_pct"):
+            spice.report("step_%s" % name, agreement[name])
         spice.report("model_step_error_pct", agreement["error_pct"])
 
     # settling run, with the noise it took
@@ -995,7 +1113,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(part_main(sys.argv[2]) if sys.argv[1:2] == ["fit"] else main())
+        if sys.argv[1:2] == ["fit"]:
+            sys.exit(part_main(sys.argv[2]))
+        sys.exit(scratch_main(sys.argv[2:]) if sys.argv[1:2] == ["scratch"] else main())
     except (spice.SimulationError, BenchError, dcofit.FitError, blockfit.CheckError,
             model.BenchError, noise.NoiseError, ValueError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)

@@ -420,6 +420,81 @@ def limit_cycle_pp(series, start=0, stop=None):
 
 
 # ---------------------------------------------------------------------------
+# Response to a reference phase step
+# ---------------------------------------------------------------------------
+
+def decision_threshold(values, decisions):
+    """Offset at which a detector's decision turns, read from its own decisions.
+
+    values are offsets and decisions 1 (late) or 0 (early) for each; late
+    comes with the larger offset. The threshold is the midpoint between the
+    largest offset decided early and the smallest decided late, returned
+    with that gap. Decisions that overlap, or all of one kind, are refused.
+    """
+    (offsets,) = _series(values, minimum=2)
+    decisions = list(decisions)
+    if len(decisions) != len(offsets) or any(value not in (0, 1) for value in decisions):
+        raise ValueError("need a decision of 0 or 1 for each offset")
+    early = [value for value, decision in zip(offsets, decisions) if decision == 0]
+    late = [value for value, decision in zip(offsets, decisions) if decision == 1]
+    if not early or not late:
+        raise ValueError("the decisions are all of one kind")
+    gap = min(late) - max(early)
+    if gap <= 0:
+        raise ValueError("early decisions reach %.4g, above the lowest late one, %.4g"
+                         % (max(early), min(late)))
+    return (min(late) + max(early)) / 2, gap
+
+
+def balance_crossing(phases, start, balance=0.0):
+    """Cycle, interpolated, at which the phase first crosses balance after start.
+
+    phases holds the offset of each cycle (ps). The side is that of the
+    start cycle, which must lie off balance. The crossing is placed by
+    linear interpolation between the last cycle on the start side and the
+    first on or past balance, and counted from index 0 of phases.
+    """
+    (values,) = _series(phases, minimum=2)
+    if not 0 <= start < len(values) - 1:
+        raise ValueError("start %s outside %d cycles" % (start, len(values)))
+    error = values - balance
+    if error[start] == 0:
+        raise ValueError("the start cycle sits on balance")
+    side = math.copysign(1.0, error[start])
+    for index in range(start + 1, len(values)):
+        if error[index] * side <= 0:
+            before, after = error[index - 1], error[index]
+            return index - 1 + before / (before - after)
+    raise ValueError("the phase does not cross balance within %d cycles" % len(values))
+
+
+def integrated_phase(phases, start, crossing, balance=0.0):
+    """Phase from balance summed over cycles from start to crossing (ps cycles).
+
+    The trapezoid rule runs over whole cycles up to the last one before the
+    crossing, and the part cycle to the crossing, where the phase is on
+    balance, adds a triangle.
+    """
+    (values,) = _series(phases, minimum=2)
+    error = values - balance
+    if not 0 <= start <= crossing <= len(values) - 1:
+        raise ValueError("crossing %s before start %s or past %d cycles"
+                         % (crossing, start, len(values)))
+    last = int(math.floor(crossing))
+    total = float(np.sum((error[start:last] + error[start + 1:last + 1]) / 2))
+    return total + error[last] * (crossing - last) / 2
+
+
+def excursion(codes, start, scale=1.0):
+    """Largest departure of codes from the one before start, signed, times scale."""
+    (values,) = _series(codes, minimum=2)
+    if not 1 <= start < len(values):
+        raise ValueError("start %s leaves no code before it in %d" % (start, len(values)))
+    moves = values[start:] - values[start - 1]
+    return float(moves[int(np.argmax(np.abs(moves)))]) * scale
+
+
+# ---------------------------------------------------------------------------
 # Worst case
 # ---------------------------------------------------------------------------
 

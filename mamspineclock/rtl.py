@@ -7,6 +7,8 @@ from pathlib import Path
 ROOT         = Path(__file__).resolve().parent.parent
 LOOP_FILTER  = ROOT / "rtl" / "loop_filter.sv"
 BAND_TABLE   = ROOT / "rtl" / "band_table.sv"
+PLL_LOGIC    = ROOT / "rtl" / "pll_logic.sv"
+GEAR_RAISE   = ROOT / "rtl" / "gear_raise.sv"
 BANDS        = 64
 
 PARAMETER    = r"(?:parameter|localparam)\s+int\s+%s\s*=\s*(\d+)\s*[,;)]"

@@ -243,50 +243,101 @@ def step_pair(count=24, at=3, cell=0.225, integral=0.017, size=2.0, ki=KI, level
     return hold, rows_from(phases, integrator=integrator)
 
 
-def test_step_response_of_a_known_loop():
-    response = loop.step_response(*step_pair())
-    # won back after 7 cycles: 0.225 * 7 + 0.017 * 28 = 2.051 ps, the first past 1.8
-    assert response["step_cycle"] == 4 and response["crossing_cycle"] == 11
-    assert response["cycles_to_cross"] == 7
-    assert response["step_ps"] == pytest.approx(-2.0)
-    assert response["correction_ps"] == pytest.approx(2.051)
-    assert response["excursion_lsb"] == pytest.approx(-7 * KI / 4096)
+def crossing_of(level=0.2, size=2.0, cell=0.225, integral=0.017):
+    """Cycles after the step at which step_pair's phase is on balance, exactly."""
+    a, b, c = integral / 2, cell + integral / 2, level - size
+    return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
 
 
-def test_step_response_of_a_later_step_and_a_step_the_other_way():
-    response = loop.step_response(*step_pair(at=5))
-    assert response["step_cycle"] == 6 and response["cycles_to_cross"] == 7
-    hold, step = step_pair(size=-2.0, cell=-0.225, integral=-0.017, level=-0.2, ki=-KI)
-    for row in hold + step:
-        row["late"] = int(row["phase_ps"] > 0)
-    response = loop.step_response(hold, step)
-    assert response["step_ps"] == pytest.approx(2.0)
-    assert response["correction_ps"] == pytest.approx(2.051)
-    assert response["excursion_lsb"] == pytest.approx(7 * KI / 4096)
+def test_step_figures_of_a_known_loop():
+    figures = loop.step_figures(step_pair(count=36)[1])
+    exact = crossing_of()
+    assert figures["step_cycle"] == 4
+    assert figures["cycles_to_cross"] == pytest.approx(exact, rel=0.02)
+    assert figures["crossing_cycle"] == pytest.approx(4 + figures["cycles_to_cross"])
+    # the phase integrated from the step to the crossing, in closed form
+    area = ((0.2 - 2.0) * exact + (0.225 + 0.0085) * exact ** 2 / 2 + 0.0085 * exact ** 3 / 3)
+    assert figures["integrated_ps_cycles"] == pytest.approx(area, rel=0.02)
+    assert figures["excursion_lsb"] == pytest.approx(-7 * KI / 4096)
+    assert figures["offset_at_step_ps"] == pytest.approx(-1.8)
+
+
+def test_step_figures_read_from_the_balance_and_the_other_way():
+    hold, step = step_pair(count=36)
+    for row in step:
+        row["phase_ps"] += 0.7
+    figures = loop.step_figures(step, balance_ps=0.7)
+    assert figures["cycles_to_cross"] == pytest.approx(crossing_of(), rel=0.02)
+    hold, step = step_pair(count=36, size=-2.0, cell=-0.225, integral=-0.017, level=-0.2, ki=-KI)
+    figures = loop.step_figures(step)
+    assert figures["cycles_to_cross"] == pytest.approx(crossing_of(), rel=0.02)
+    assert figures["integrated_ps_cycles"] > 0 and figures["excursion_lsb"] > 0
+
+
+def test_step_figures_catch_a_halved_cell_and_a_doubled_step():
+    base = loop.step_figures(step_pair(count=36)[1])
+    halved = loop.step_figures(step_pair(count=36, cell=0.1125, integral=0.0085)[1])
+    assert halved["cycles_to_cross"] > 1.4 * base["cycles_to_cross"]
+    doubled = loop.step_figures(step_pair(count=36, size=4.0)[1])
+    assert abs(doubled["integrated_ps_cycles"]) > 2.5 * abs(base["integrated_ps_cycles"])
 
 
 def test_loop_that_never_crosses_back_gives_no_agreement():
     with pytest.raises(loop.StepError):
-        loop.step_response(*step_pair(cell=0.0, integral=0.0))
+        loop.step_figures(step_pair(cell=0.0, integral=0.0)[1])
     with pytest.raises(loop.StepError):
-        loop.step_response(*step_pair(cell=-0.225, integral=-0.017))
+        loop.step_figures(step_pair(cell=-0.225, integral=-0.017)[1])
 
 
-def test_runs_that_differ_before_the_step_or_have_no_step_fail():
+def test_garbled_step_runs_fail():
     hold, step = step_pair()
-    step[1]["phase_ps"] += 0.2
+    step[6]["phase_ps"] = math.nan
     with pytest.raises(loop.BenchError):
-        loop.step_response(hold, step)
-    with pytest.raises(loop.StepError):
-        loop.step_response(*step_pair(size=0.5, cell=0.0, integral=0.0))
-    hold, step = step_pair()
-    step[4]["phase_ps"] = math.nan
-    with pytest.raises(loop.BenchError):
-        loop.step_response(hold, step)
+        loop.step_figures(step)
     hold, step = step_pair()
     step[2]["cycle"] = 40
     with pytest.raises(loop.BenchError):
-        loop.step_response(hold, step)
+        loop.step_figures(step)
+    hold, step = step_pair()
+    del step[5]["integrator"]
+    with pytest.raises(loop.BenchError):
+        loop.step_figures(step)
+    with pytest.raises(loop.BenchError):
+        loop.step_figures(step_pair(count=3)[1])
+
+
+def test_hold_and_step_runs_are_one_deck_before_the_step():
+    hold, step = step_pair()
+    assert loop.same_before_step(hold, step, 2.0) == pytest.approx(-2.0)
+    step[1]["phase_ps"] += 0.2
+    with pytest.raises(loop.BenchError):
+        loop.same_before_step(hold, step, 2.0)
+    with pytest.raises(loop.BenchError):
+        loop.same_before_step(*step_pair(size=0.5), 2.0)
+    with pytest.raises(loop.BenchError):
+        loop.same_before_step(*step_pair(at=5), 2.0)
+    hold, step = step_pair()
+    step[2]["cycle"] = 40
+    with pytest.raises(loop.BenchError):
+        loop.same_before_step(hold, step, 2.0)
+
+
+def test_step_size_from_the_limit_cycle():
+    assert loop.step_size(1.1) == pytest.approx(loop.STEP_TIMES * 1.1)
+    assert 3 <= loop.STEP_TIMES <= 4
+    for bad in (0.0, -1.0, math.nan):
+        with pytest.raises(loop.BenchError):
+            loop.step_size(bad)
+
+
+def test_step_run_must_stay_in_the_tracking_gear():
+    figures = loop.step_figures(step_pair(count=36)[1])
+    loop.tracking_response(dict(figures, longest_run=23), "test", (24, 72))
+    with pytest.raises(loop.BenchError):
+        loop.tracking_response(dict(figures, longest_run=24), "test", (24, 72))
+    with pytest.raises(loop.BenchError):
+        loop.tracking_response(dict(figures, longest_run=5, raises=1), "test", (24, 72))
+    assert loop.run_limits() == (24, 72)
 
 
 def test_error_catches_a_factor_of_two_and_a_swapped_sign():
@@ -298,30 +349,36 @@ def test_error_catches_a_factor_of_two_and_a_swapped_sign():
 
 
 def test_agreement_of_equal_loops_and_of_a_halved_cell():
-    transistor = loop.step_response(*step_pair())
-    same = loop.step_agreement(loop.step_response(*step_pair()), transistor)
+    transistor = loop.step_figures(step_pair(count=36)[1])
+    same = loop.step_agreement(loop.step_figures(step_pair(count=36)[1]), transistor)
     assert same["error_pct"] == pytest.approx(0.0, abs=1e-9)
-    halved = loop.step_response(*step_pair(cell=0.1125, integral=0.0085))
-    assert halved["cycles_to_cross"] == 12
+    halved = loop.step_figures(step_pair(count=36, cell=0.1125, integral=0.0085)[1])
     agreement = loop.step_agreement(halved, transistor)
-    assert agreement["crossing_error_pct"] == pytest.approx((12 - 7) / 7 * 100)
-    assert agreement["excursion_error_pct"] == pytest.approx((12 - 7) / 7 * 100)
-    assert agreement["error_pct"] > 20
+    assert agreement["crossing_error_pct"] > 40
+    assert agreement["integrated_error_pct"] > 40
+    assert agreement["error_pct"] == max(agreement["crossing_error_pct"],
+                                         agreement["integrated_error_pct"],
+                                         agreement["excursion_error_pct"])
 
 
-def test_agreement_takes_the_worse_figure_in_both_orders():
-    transistor = loop.step_response(*step_pair())
-    steep = loop.step_response(*step_pair(ki=2 * KI))
+def test_agreement_takes_the_worst_figure_in_both_orders():
+    transistor = loop.step_figures(step_pair(count=36)[1])
+    steep = loop.step_figures(step_pair(count=36, ki=2 * KI)[1])
     worse_excursion = loop.step_agreement(steep, transistor)
     assert worse_excursion["excursion_error_pct"] == pytest.approx(100.0)
     assert worse_excursion["crossing_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert worse_excursion["error_pct"] == pytest.approx(100.0)
-    later = dict(transistor, cycles_to_cross=10)
-    assert loop.step_agreement(later, transistor)["crossing_error_pct"] == pytest.approx(300 / 7)
-    assert loop.step_agreement(transistor, later)["crossing_error_pct"] == pytest.approx(30.0)
-    assert loop.step_agreement(later, transistor)["error_pct"] == pytest.approx(300 / 7)
+    later = dict(transistor, cycles_to_cross=transistor["cycles_to_cross"] * 1.3)
+    assert loop.step_agreement(later, transistor)["crossing_error_pct"] == pytest.approx(30.0)
+    assert loop.step_agreement(transistor, later)["crossing_error_pct"] == pytest.approx(100 * 0.3 / 1.3)
+    larger = dict(transistor, integrated_ps_cycles=transistor["integrated_ps_cycles"] * 1.5)
+    assert loop.step_agreement(larger, transistor)["error_pct"] == pytest.approx(50.0)
+    assert loop.step_agreement(transistor, larger)["error_pct"] == pytest.approx(100 / 3)
     swapped = dict(transistor, excursion_lsb=-transistor["excursion_lsb"])
     assert loop.step_agreement(swapped, transistor)["error_pct"] == pytest.approx(200.0)
+    moved = dict(transistor, step_cycle=5)
+    with pytest.raises(loop.BenchError):
+        loop.step_agreement(moved, transistor)
 
 
 def scan_rows(phases, decisions):
@@ -360,12 +417,6 @@ def test_matched_start_without_a_match_or_too_short_fails():
 def test_scan_starts_on_a_grid_round_the_centre():
     assert loop.scan_starts(1.0, span=0.1, step=0.05) == pytest.approx([0.9, 0.95, 1.0, 1.05, 1.1])
     assert len(loop.scan_starts(0.0)) == 41
-
-
-def test_step_in_different_cycles_fails():
-    with pytest.raises(loop.BenchError):
-        loop.step_agreement(loop.step_response(*step_pair(at=4)),
-                            loop.step_response(*step_pair()))
 
 
 # ---------------------------------------------------------------------------
@@ -423,8 +474,8 @@ def test_restart_moves_the_reference_by_the_code_the_cell_and_the_offset():
 def test_step_setup_delays_the_reference_from_the_fourth_edge():
     preset = loop.preset_codes(curves_part(), {band: 6 for band in range(64)}, 26 / 4e-9)
     setup = loop.transistor_setup(preset, 36, fit=fitted())
-    step = loop.stepped_setup(setup)
-    assert step.cycles == loop.STEP_CYCLES
+    step = loop.stepped_setup(setup, 2.0)
+    assert step.cycles == loop.STEP_CYCLES == loop.HOLD_CYCLES
     plain, moved = loopdeck.source_starts(setup), loopdeck.source_starts(step)
     # the transistor DCO runs two reference cycles before the first REF edge
     unrolled = replace(setup, pre_roll=0)
@@ -439,7 +490,7 @@ def test_step_setup_delays_the_reference_from_the_fourth_edge():
                                              "phase_ps": -0.3}), transistor=set(), max_step=1e-9,
                           logic_delay=10e-12, ref_shift=0.0)
     edges = loopdeck.reference_edges(model_setup)
-    stepped_edges = loopdeck.reference_edges(loop.stepped_setup(model_setup, 30))
+    stepped_edges = loopdeck.reference_edges(loop.stepped_setup(model_setup, 2.0, 30))
     assert np.allclose(stepped_edges[:3], edges[:3])
     assert np.allclose(stepped_edges[3:32] - edges[3:32], 2e-12)
 
@@ -469,7 +520,7 @@ def test_settling_run_keeps_the_transistor_detector_and_the_noise():
 def test_run_file_holds_the_stepped_reference_edges():
     preset = loop.preset_codes(curves_part(), {band: 6 for band in range(64)}, 26 / 4e-9)
     setup = loop.transistor_setup(preset, 8, fit=fitted())
-    step = loop.stepped_setup(replace(setup, cycles=8))
+    step = loop.stepped_setup(replace(setup, cycles=8), 2.0, 8)
     starts = loopdeck.source_starts(step)
     lines = loopdeck.run_text(step).splitlines()
     first = lines.index("vref ref_src 0 pwl(")
@@ -574,16 +625,29 @@ def test_transistor_setup_carries_the_cell_and_lsb():
 # Model on the transistor deck's frequency
 # ---------------------------------------------------------------------------
 
-def test_cell_from_the_frozen_runs_off_and_on():
-    off = 0.42
-    on = rows_from([-3.0 + (off - 0.34) * k for k in range(6)])
-    assert loop.deck_cell(off, on) == pytest.approx(0.34)
-    with pytest.raises(loop.BenchError):
-        loop.deck_cell(off, rows_from([-3.0 + (off + 0.1) * k for k in range(6)]))
-    broken = rows_from([-3.0 + 0.1 * k for k in range(6)])
-    broken[4]["phase_ps"] = math.nan
+def test_cell_on_frozen_run_centres_as_the_cell_off_one():
+    preset = loop.preset_codes(curves_part(), {band: 6 for band in range(64)}, 26 / 4e-9)
+    setup = loop.transistor_setup(preset, 36, fit=fitted())
+    cell = 0.34
+    advance = loopdeck.start_advance(setup)
+    off = rows_from([-3.0 + 0.42 * k for k in range(7)])
+    # the cell moves every FB edge up to the second by cell a period
+    on = rows_from([-3.0 + 0.42 * k - cell * (advance + k - 1) for k in range(7)])
+    centred, drift_on = loop.cell_on_calibrated(setup, on, cell)
+    assert drift_on == pytest.approx(0.42 - cell)
+    lsb = cell / loopdeck.lsb_edge_ps(setup)
+    expected = loopdeck.calibrated(replace(setup, prop_step_lsb=lsb),
+                                   *loopdeck.frozen_drift(off))
+    assert centred.integrator == expected.integrator
+    assert centred.ref_shift == pytest.approx(expected.ref_shift, abs=1e-18)
+    assert centred.prop_step_lsb == pytest.approx(lsb)
+    # a larger cell-on drift means a slower DCO: the code goes up, not down
+    faster, _ = loop.cell_on_calibrated(setup, rows_from([-3.0 + 0.6 * k for k in range(7)]), cell)
+    assert faster.integrator > centred.integrator
+    broken = rows_from([-3.0 + 0.1 * k for k in range(7)])
+    broken[5]["phase_ps"] = math.nan
     with pytest.raises(loopdeck.SimulationError):
-        loop.deck_cell(off, broken)
+        loop.cell_on_calibrated(setup, broken, cell)
 
 
 def driven_rows(drift=0.135, cell=0.34, lsb=0.36, count=36):

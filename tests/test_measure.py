@@ -451,3 +451,110 @@ def test_tone_amplitudes_rejects_a_degenerate_fit():
     edges, rising = _modulated_edges(period, [1 / 32 / period], [1e-12], 64)
     with pytest.raises(ValueError):
         measure.tone_amplitudes(edges, rising, [1 / 32 / period, 1 / 32 / period], period)
+
+
+# ---------------------------------------------------------------------------
+# Phase-step readers
+# ---------------------------------------------------------------------------
+
+STEP_RAMP = [0.3, -4.3, -3.8, -3.3, -2.8, -2.3, -1.8, -1.3, -0.8, -0.3, 0.2, 0.7]
+
+
+def test_balance_crossing_is_interpolated():
+    # -4.3 + 0.5 k from index 1 reaches 0 at k = 8.6, index 9.6
+    assert measure.balance_crossing(STEP_RAMP, 1) == pytest.approx(9.6, rel=1e-9)
+
+
+def test_balance_crossing_follows_the_balance_and_the_side():
+    shifted = [value + 1.0 for value in STEP_RAMP]
+    assert measure.balance_crossing(shifted, 1, balance=1.0) == pytest.approx(9.6, rel=1e-9)
+    mirrored = [-value for value in STEP_RAMP]
+    assert measure.balance_crossing(mirrored, 1) == pytest.approx(9.6, rel=1e-9)
+    # A balance 0.5 ps lower is met a cycle earlier, not later.
+    assert measure.balance_crossing(STEP_RAMP, 1, balance=-0.5) == pytest.approx(8.6, rel=1e-9)
+
+
+def test_balance_crossing_of_a_slow_decay():
+    # exp(-k / 10) - 0.5 crosses at k = 10 ln 2; linear reads within 0.2 %
+    phases = [math.exp(-k / 10) - 0.5 for k in range(30)]
+    assert measure.balance_crossing(phases, 0) == pytest.approx(10 * math.log(2), rel=2e-3)
+
+
+def test_balance_crossing_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.balance_crossing([-1.0, -0.5, -0.2], 0)
+    with pytest.raises(ValueError):
+        measure.balance_crossing([-1.0, float("nan"), 0.5], 0)
+    with pytest.raises(ValueError):
+        measure.balance_crossing([-1.0, "x", 0.5], 0)
+    with pytest.raises(ValueError):
+        measure.balance_crossing([], 0)
+    with pytest.raises(ValueError):
+        measure.balance_crossing([0.0, 1.0, -1.0], 0)
+
+
+def test_integrated_phase_of_a_ramp_is_its_triangle():
+    crossing = measure.balance_crossing(STEP_RAMP, 1)
+    # -4.3 ps falling to 0 over 8.6 cycles
+    assert measure.integrated_phase(STEP_RAMP, 1, crossing) == pytest.approx(-4.3 * 8.6 / 2,
+                                                                             rel=1e-9)
+    mirrored = [-value for value in STEP_RAMP]
+    assert measure.integrated_phase(mirrored, 1, crossing) == pytest.approx(4.3 * 8.6 / 2,
+                                                                            rel=1e-9)
+
+
+def test_integrated_phase_of_a_decay():
+    phases = [math.exp(-k / 10) - 0.5 for k in range(30)]
+    crossing = measure.balance_crossing(phases, 0)
+    exact = 10 * (1 - 0.5) - 0.5 * 10 * math.log(2)
+    assert measure.integrated_phase(phases, 0, crossing) == pytest.approx(exact, rel=0.02)
+
+
+def test_integrated_phase_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.integrated_phase(STEP_RAMP, 5, 3.0)
+    with pytest.raises(ValueError):
+        measure.integrated_phase(STEP_RAMP, 1, 12.5)
+    with pytest.raises(ValueError):
+        measure.integrated_phase([1.0, float("nan"), -1.0], 0, 1.5)
+
+
+def test_excursion_is_signed_and_picks_the_larger_move():
+    assert measure.excursion([10, 10, 13, 4, 9], 2) == -6
+    assert measure.excursion([10, 10, 4, 13, 9], 2) == -6
+    assert measure.excursion([10, 10, 16, 7, 9], 2) == 6
+    assert measure.excursion([0, 0, 2048, 4096], 2, scale=1 / 4096) == pytest.approx(1.0)
+
+
+def test_excursion_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.excursion([1, 2, 3], 0)
+    with pytest.raises(ValueError):
+        measure.excursion([1, float("nan"), 3], 1)
+    with pytest.raises(ValueError):
+        measure.excursion([], 1)
+
+
+def test_decision_threshold_between_the_two_kinds():
+    values = [-4.48, -4.37, -4.45, -4.29, -5.07, -3.81]
+    decisions = [0, 1, 0, 1, 0, 1]
+    threshold, gap = measure.decision_threshold(values, decisions)
+    assert threshold == pytest.approx(-4.41) and gap == pytest.approx(0.08)
+    reordered = measure.decision_threshold(values[::-1], decisions[::-1])
+    assert reordered == pytest.approx((threshold, gap))
+
+
+def test_decision_threshold_refuses_overlap_swap_and_garble():
+    with pytest.raises(ValueError):
+        measure.decision_threshold([-4.48, -4.50, -4.3], [0, 1, 1])
+    # late with the smaller offset is a swapped sign
+    with pytest.raises(ValueError):
+        measure.decision_threshold([-4.48, -4.37], [1, 0])
+    with pytest.raises(ValueError):
+        measure.decision_threshold([-4.48, -4.37], [0, 0])
+    with pytest.raises(ValueError):
+        measure.decision_threshold([-4.48, -4.37], [0, 2])
+    with pytest.raises(ValueError):
+        measure.decision_threshold([-4.48, float("nan")], [0, 1])
+    with pytest.raises(ValueError):
+        measure.decision_threshold([-4.48, -4.37], [0])

@@ -193,13 +193,13 @@ Each run has its own folder, named after it, in the bench's run folder.
      - ``loop_settle.sp``, after noise, beside the runs below
      - preset codes in tracking gear, 10 ps from balance, the corner's
        ring noise (seed 2601)
-     - 320
+     - 260
      - lock verdict
-   * - calibrate_again, calibrate_cell
-     - ``loop_transistor.sp``, loop held, side by side
-     - the code that calibrate gave, cell off and cell held on
-     - 6 each
-     - drift at that code, the cell's edge step in the deck
+   * - calibrate_cell
+     - ``loop_transistor.sp``, loop held
+     - the code that calibrate gave, cell held on
+     - 6
+     - drift at that code, which centres the cell
    * - model_lead
      - ``loop_model.sp``
      - calibrated codes, the deck's start-up drift
@@ -211,19 +211,20 @@ Each run has its own folder, named after it, in the bench's run folder.
      - 36
      - count, sign, limit cycle, power, far-end clock
    * - step
-     - as hold, beside it, REF 2 ps later from cycle 4 on
+     - as hold, beside it, REF later from cycle 4 on by three times the
+       model's limit-cycle peak-to-peak
      - as hold
-     - 24
+     - 36
      - response to the phase step
    * - model_scan
      - ``loop_model.sp``, 41 runs in three chains
      - the state of model_lead, start phases 0.05 ps apart over ±1 ps
      - 5 each
      - the model start with the transistors' state at the step
-   * - model_hold, model_step
+   * - model_step
      - ``loop_model.sp``, DCO of the hold run
      - the matched start
-     - 36, 24
+     - 36
      - the model's response to the phase step
 
 Loss-of-lock restart is held through control bit 3 in every loop run. The
@@ -249,17 +250,23 @@ A frozen run holds the loop, so the fine code is the whole part of the
 preset integrator and the cell is as preset. The drift d of its FB offset
 a cycle is taken over its last three cycles. The calibrate run at the
 preset code gives the first correction of the integrator, by d over the
-edge move of one fine LSB. At the corrected code two frozen runs go side
-by side, one with the cell off and one with it held on. The difference of
-their drifts is the cell's edge step C in the deck, and the integrator is
-moved by the cell-off drift over the LSB's edge move, less C/2 in LSB, so
-that the toggling cell centres on the target. The reference is then placed
+edge move of one fine LSB, which leaves the error of the fitted LSB over
+the 24 to 26 LSB of the correction, up to 0.6 LSB. At the corrected code
+a second frozen run holds the cell on. Its drift is the cell-off drift
+less the cell's edge step C, and its second FB edge is earlier by C over
+each FB period up to it, so both are taken back to the cell off with the
+fitted C and the integrator is moved by the cell-off drift over the LSB's
+edge move, less C/2 in LSB, so that the toggling cell centres on the
+target. Near the centre the cell-on drift is small, so the LSB's error
+no longer counts, and the fitted C, within 8 % of the deck's at every
+corner, places the centre to a few hundredths of an LSB. The deck's own
+C is fitted over the hold run (section 4). The reference is then placed
 so that the second FB edge lands at the state's offset from the detector
 bench's balance point, allowing for the code change over the divider's
 start count and the FB periods up to that edge.
 
-The model is centred on the calibrated codes, with its cell scaled to C,
-and carries the deck's start-up drift from the cell-off frozen run as a
+The model is centred on the calibrated codes, with its fitted cell, and
+carries the deck's start-up drift from the cell-on frozen run as a
 frequency offset a cycle. It runs 80 cycles from those codes
 (model_lead), and both loops start from its state at the last cycle of its
 limit-cycle window where the decision turns from early to late: the
@@ -375,30 +382,50 @@ REF edge.
 4 Phase step and model agreement
 --------------------------------
 
-The step run is the hold deck with every REF edge from the fourth on
-(cycle 4) 2 ps later. The two runs are one deck until then, so their FB
-offsets agree to 0.05 ps before the step, or the bench fails, and from
-the step on the step run's offset less the hold run's is the loop's
-response: about -2 ps at the step, then won back by the cell, which is off
-while every decision is early, and by the integrator, which descends by
-the tracking step a cycle. The step row is the first where the two
-differ by half the step. The crossing row is the first after it whose
-decision in the step run is late again, where the phase has crossed the
-detector's balance. The bench prints, for the transistors and for the
-model (suffix ``_model``):
+A bang-bang loop's response to a phase step no larger than its own limit
+cycle is mostly the limit cycle, so the step is sized at each corner from
+the peak-to-peak of the model's limit cycle in its lead run
+(``dj_pp_ps_model``): three times it (``step_times``, ``step_ps``), 2.3 to
+3.3 ps at the three corners. The step run is the hold deck, 36 cycles
+like the hold run beside it, with every REF edge from the fourth on
+(cycle 4) later by the step. The two runs are one deck until then, so
+their FB offsets agree to 0.05 ps before cycle 4 and differ there by at
+least half the step, or the bench fails (``step_ps_deck`` is the
+difference in cycle 4). The response is worked off by the cell, which is
+off while every decision is early, and by the integrator, which moves by
+the tracking step a cycle. Four times the limit cycle gave runs of 19 to
+25 equal decisions in a cycle-level model, against the integral boost
+from a run of 24 (``BOOST_RUN`` in ``rtl/pll_logic.sv``), so the bench
+fails when a step run, transistors' or model's, reaches a run of 24 or
+raises the gear, and the response compared is the tracking gear's.
 
-* ``step_cycles_to_cross``, cycles from the step row to the crossing row;
-* ``step_correction_ps``, the phase won back up to the crossing;
-* ``step_excursion_lsb``, the integrator's largest departure from the hold
-  run's, in fine LSB, signed.
+Each loop's response is read from its own step run, from cycle 4 on, as
+the FB offset from its detector's balance (the detector bench's balance
+point for the transistors, zero for the model). Three figures are printed
+for the transistors and for the model (suffix ``_model``), each varying
+continuously with the loop:
 
-``model_step_error_pct`` is the larger of the errors of the model's
-cycles to the crossing and of its excursion against the transistors',
-each ``100 * abs(model - transistors) / abs(transistors)``, with the
-transistors' excursion taken as at least 0.01 LSB. The two errors are
-printed as ``step_crossing_error_pct`` and ``step_excursion_error_pct``.
-The correction itself is printed but not compared, because both loops win
-back about the whole step by the crossing whatever their speed.
+* ``step_cycles_to_cross``, the cycles from the step to the first
+  crossing of balance, interpolated linearly between the two cycles on
+  either side of it (``step_crossing_cycle`` is the same as a cycle
+  number);
+* ``step_integrated_ps_cycles``, the offset from balance summed by the
+  trapezoid rule from the step to that crossing, with the part cycle to
+  the crossing as a triangle;
+* ``step_excursion_lsb``, the integrator's largest departure from its
+  value in cycle 3, signed, in fine LSB (a tracking step is 55/4096 LSB at
+  the preset bands' setting of 5).
+
+Each reader is tested on signals with known answers: a ramp, whose
+crossing and area are exact, and a sampled exponential, read within 0.2
+and 2 % (tests/test_measure.py and tests/test_loop_bench.py).
+``model_step_error_pct`` is the worst of the three errors
+``100 * abs(model - transistors) / abs(transistors)``, printed as
+``step_crossing_error_pct``, ``step_integrated_error_pct`` and
+``step_excursion_error_pct``, with the transistors' figures taken as at
+least 1 cycle, 0.1 ps cycles and 0.01 LSB. The bench also prints the
+offset from balance in cycle 4 and the longest run and raises of each
+step run.
 
 The model is compared as a loop with the transistors' DCO. Its cell and
 its drift with the cell off are those that the transistor loop drove in
@@ -414,12 +441,14 @@ detector, the logic's latency and the code path.
 The response depends on the loop's state when the step arrives. The bench
 therefore runs the model 41 times from start phases 0.05 ps apart over
 ±1 ps round its own start, each up to the step's cycle, and takes the one
-whose decisions in cycles 2 to 4 are the transistors' (so that its
-integrator, sigma-delta and cell there are theirs) and whose offset from
-balance in cycle 4 lies nearest theirs (``step_state_phase_gap_ps``). If
-no start matches, the agreement is not printed and the bench says why.
-The chosen start is run again whole, which must reach the same state, and
-compared.
+whose decisions in cycles 2 to 4 are the hold run's (so that its
+integrator, sigma-delta and cell there are the transistors') and whose
+offset from balance in cycle 4 lies nearest theirs
+(``step_state_phase_gap_ps``). If no start matches, the agreement is not
+printed and the bench says why. The model's step run from the chosen
+start must make the transistors' step-run decisions up to cycle 4. The
+bench keeps the setups of the comparison in ``loop_comparison.pickle`` of
+its run folder for the scratch runs below.
 
 4.1 Scratch runs against the agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
