@@ -6,7 +6,7 @@ TYPICAL := tt_0p70v_25c
 SIM     := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all figures build test pytest signoff loop dco-corners crossings wire-loads spine-modes repeater-study clean pair-sweep
+.PHONY: all figures build test pytest signoff loop dco-corners crossings wire-loads spine-modes repeater-study clean pair-sweep flow-synth-check
 
 # ---------------------------------------------------------------------------
 # Main job: the transistor loop at typical and its plots
@@ -57,10 +57,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Nine jobs start the dco, model and loop benches at every corner at once,
-# so that the loop bench's three corners, the longest jobs, begin at the
-# start (signoff/mamspineclock.toml).
-JOBS := 9
+# The flow's synthesis, buffered and sized as at placement, timed at the
+# slow corner against flow/pll_logic.sdc without a layout. It fails on a
+# negative setup slack, which a clock period in the wrong unit gives.
+flow-synth-check:
+	$(PYTHON) benches/flow.py --synth-check --work build/flow_synth
+
+# Every bench and corner starts at once (17 jobs). The benches share the
+# machine's cores through mamspineclock/spice.py, which runs no more
+# ngspice processes than there are cores and gives the loop bench's chain
+# of transistor runs the first free core, so the longest chain starts
+# first and never waits behind short runs.
+JOBS := 17
 
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)

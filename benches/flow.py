@@ -23,6 +23,7 @@ FLOW = ROOT / "flow"
 CONFIG          = FLOW / "config.mk"
 SDC             = FLOW / "pll_logic.sdc"
 REPORT_SCRIPT   = FLOW / "report_corner.tcl"
+SYNTH_SCRIPT    = FLOW / "synth_timing.tcl"
 POWER_FILE      = FLOW / "logic_power.txt"
 POWER_TOLERANCE = 0.10
 TIMING_CORNERS  = ("slow", "fast")
@@ -202,6 +203,25 @@ def run_flow(work):
     return folder
 
 
+def run_synth_timing(work):
+    # Stale reports would stand in for a failed run, so they go first.
+    for name in FLOW_FOLDERS + ("synth",):
+        shutil.rmtree(work / name, ignore_errors=True)
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    make(work, str(results / "1_2_yosys.v"), work / "synth.log")
+    folder = work / "synth"
+    folder.mkdir()
+    os.environ.update(FLOW_REPORT_DIR=str(folder), FLOW_REPORT_SDC=str(SDC))
+    make(work, "run", work / "synth_timing.log", RUN_SCRIPT=str(SYNTH_SCRIPT),
+         RUN_LOG_NAME_STEM="synth_timing")
+    return folder
+
+
+def synth_slack_ns(folder):
+    unit = time_unit_ns(folder / "synth_units.rpt")
+    return worst_slack(folder / "synth_setup.rpt") * unit
+
+
 def figures(work, folder):
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     values = {"route_violations": route_violations(logs / "5_2_route.log")}
@@ -223,14 +243,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="OpenROAD flow of the loop logic.")
     parser.add_argument("--record", action="store_true",
                         help="write the typical power into %s" % POWER_FILE.relative_to(ROOT))
+    parser.add_argument("--synth-check", action="store_true",
+                        help="synthesize only and fail on negative slow-corner setup slack")
     parser.add_argument("--work", type=Path, default=None,
-                        help="work folder (default: $SIGNOFF_DIR, else a folder in /tmp)")
+                        help="work folder (default: $SIGNOFF_DIR for the flow, "
+                             "else a folder in /tmp)")
     args = parser.parse_args(argv)
 
-    work = args.work or Path(os.environ.get("SIGNOFF_DIR")
-                             or Path(tempfile.gettempdir()) / "mamspineclock-flow")
+    # The synthesis check clears its folder, so it never takes the flow's.
+    if args.synth_check:
+        work = args.work or Path(tempfile.gettempdir()) / "mamspineclock-flow-synth"
+    else:
+        work = args.work or Path(os.environ.get("SIGNOFF_DIR")
+                                 or Path(tempfile.gettempdir()) / "mamspineclock-flow")
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
+    if args.synth_check:
+        return synth_check(work)
     try:
         start, wall = child_cpu(), time.monotonic()
         folder = run_flow(work)
@@ -258,6 +287,24 @@ def main(argv=None):
     print("power_recorded_mw = %.6g" % recorded)
     print("wall_seconds = %.1f" % wall)
     print("cpu_seconds = %.1f" % cpu)
+    return 0
+
+
+def synth_check(work):
+    try:
+        start = child_cpu()
+        slack = synth_slack_ns(run_synth_timing(work))
+        cpu = child_cpu() - start
+    except FlowError as error:
+        print("flow synthesis check cannot run: %s" % error, file=sys.stderr)
+        return 1
+    print("# work folder %s" % work)
+    print("synth_setup_slack_slow_ns = %.6g" % slack)
+    print("cpu_seconds = %.1f" % cpu)
+    if slack < 0:
+        print("flow synthesis check failed: setup slack of the synthesized logic is "
+              "negative (%.3f ns at the slow corner)" % slack)
+        return 1
     return 0
 
 

@@ -1,11 +1,15 @@
 # ===========================================================================
 # spice.py   ngspice runs for the benches
 # ===========================================================================
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -77,6 +81,102 @@ class Corner:
 
 
 # ---------------------------------------------------------------------------
+# Cores shared by every bench
+# ---------------------------------------------------------------------------
+
+# signoff starts benches and corners as jobs, and each bench starts its own
+# workers, so the benches of a whole run hand out the machine's cores
+# between them: an ngspice run holds one slot file, locked with flock,
+# from start to end. The lock goes with the process, so a killed bench
+# frees its slots. A run that asks first (the loop bench's transistor
+# chain) leaves a marker while it waits, and the others wait while any
+# live marker stands, so that the longest chain is never queued behind
+# short runs.
+SLOT_FOLDER = Path(os.environ.get("MAMSPINECLOCK_SLOTS",
+                                  Path(tempfile.gettempdir()) / "mamspineclock-slots"))
+SLOT_POLL = {True: 0.02, False: 0.2}
+_FIRST = threading.local()
+
+
+def slot_count():
+    return len(os.sched_getaffinity(0))
+
+
+def asks_first():
+    """Whether this thread's runs go before the others' (env or first_runs())."""
+    return getattr(_FIRST, "on", os.environ.get("MAMSPINECLOCK_FIRST") == "1")
+
+
+@contextlib.contextmanager
+def first_runs(on=True):
+    """Runs started by this thread inside the block ask for a core first."""
+    before = getattr(_FIRST, "on", None)
+    _FIRST.on = on
+    try:
+        yield
+    finally:
+        if before is None:
+            del _FIRST.on
+        else:
+            _FIRST.on = before
+
+
+def _waiting_first(folder):
+    for marker in folder.glob("first.*"):
+        try:
+            pid = int(marker.name.split(".")[1])
+            os.kill(pid, 0)
+        except (ValueError, IndexError):
+            continue
+        except ProcessLookupError:
+            marker.unlink(missing_ok=True)
+            continue
+        except PermissionError:
+            pass
+        return True
+    return False
+
+
+def _try_slots(folder, count):
+    for index in range(count):
+        handle = open(folder / ("slot.%02d" % index), "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextlib.contextmanager
+def core_slot(first=None, folder=None, count=None):
+    """Hold one of the machine's cores for the duration of the block."""
+    first = asks_first() if first is None else first
+    folder = Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = count or slot_count()
+    marker = None
+    if first:
+        marker = folder / ("first.%d.%d" % (os.getpid(), threading.get_ident()))
+        marker.touch()
+    try:
+        while True:
+            if first or not _waiting_first(folder):
+                handle = _try_slots(folder, count)
+                if handle is not None:
+                    break
+            time.sleep(SLOT_POLL[first])
+    finally:
+        if marker is not None:
+            marker.unlink(missing_ok=True)
+    try:
+        yield
+    finally:
+        handle.close()
+
+
+# ---------------------------------------------------------------------------
 # One ngspice run
 # ---------------------------------------------------------------------------
 
@@ -133,7 +233,7 @@ def run_file_timed(path, name, folder, stop_time=None, extra_init=""):
         with open(folder / ".spiceinit", "a") as handle:
             handle.write(extra_init)
     log = folder / ("%s.log" % name)
-    with open(log, "w") as handle:
+    with core_slot(), open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(path.resolve())], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

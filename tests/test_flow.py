@@ -131,3 +131,54 @@ def test_bench_prints_nothing_on_a_missing_report(tmp_path, monkeypatch, capsys)
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "slow_hold.rpt" in captured.err
+
+
+# ---------------------------------------------------------------------------
+# Synthesis check
+# ---------------------------------------------------------------------------
+
+def synth_folder(tmp_path, setup, units="units_ps.rpt"):
+    folder = tmp_path / "synth"
+    folder.mkdir()
+    if setup:
+        shutil.copy(CASES / setup, folder / "synth_setup.rpt")
+    if units:
+        shutil.copy(CASES / units, folder / "synth_units.rpt")
+    return folder
+
+
+@pytest.mark.parametrize("name, slack", [("synth_setup_clean.rpt", 0.03397),
+                                         ("synth_setup_fb_in_ns.rpt", -0.66037),
+                                         ("setup_two_groups_swapped.rpt", 2.80883)])
+def test_synth_slack_in_ns(tmp_path, name, slack):
+    assert flow.synth_slack_ns(synth_folder(tmp_path, name)) == pytest.approx(slack, abs=1e-6)
+
+
+@pytest.mark.parametrize("setup, units", [("setup_garbled.rpt", "units_ps.rpt"),
+                                          ("setup_no_paths.rpt", "units_ps.rpt"),
+                                          (None, "units_ps.rpt"),
+                                          ("synth_setup_clean.rpt", "units_garbled.rpt"),
+                                          ("synth_setup_clean.rpt", None)])
+def test_bad_synth_report_fails(tmp_path, setup, units):
+    with pytest.raises(flow.FlowError):
+        flow.synth_slack_ns(synth_folder(tmp_path, setup, units))
+
+
+@pytest.mark.parametrize("name, status", [("synth_setup_clean.rpt", 0),
+                                          ("synth_setup_fb_in_ns.rpt", 1)])
+def test_synth_check_verdict(tmp_path, monkeypatch, capsys, name, status):
+    folder = synth_folder(tmp_path, name)
+    monkeypatch.setattr(flow, "run_synth_timing", lambda work: folder)
+    assert flow.main(["--synth-check", "--work", str(tmp_path)]) == status
+    output = capsys.readouterr().out
+    assert "synth_setup_slack_slow_ns = " in output
+    assert ("setup slack of the synthesized logic is negative" in output) == (status == 1)
+
+
+def test_synth_check_fails_on_a_missing_report(tmp_path, monkeypatch, capsys):
+    folder = synth_folder(tmp_path, None)
+    monkeypatch.setattr(flow, "run_synth_timing", lambda work: folder)
+    assert flow.main(["--synth-check", "--work", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "synth_setup.rpt" in captured.err

@@ -896,16 +896,23 @@ FB and the detector toggle, and prints ``reset_unknown_outputs`` (0, in
 and exits non-zero on any unknown output.
 
 The logic's flow on the asap7 platform (flow bench of the whole CI run of
-commit 0e1fdfe, flow/README.md) placed 7606 cells in 886 um2 with no
-routing violation, a setup and hold slack of 0.034 and 0.042 ns at the
-slow corner and 0.524 and 0.025 ns at the fast corner, and 1.744 mW at
-250 MHz, which ``python3 benches/flow.py --record`` wrote into
-flow/logic_power.txt. The logic has 663 flip-flops. The raised gear and the
-learned band steps added 291 flip-flops, about 3100 cells and 0.63 mW to
+commit 0e1fdfe, described in Layout flow of the loop logic) placed 7606
+cells in 886 um2 with no routing violation, a setup and hold slack of 0.034
+and 0.042 ns at the slow corner and 0.524 and 0.025 ns at the fast corner,
+and 1.744 mW at 250 MHz, which ``python3 benches/flow.py --record`` wrote
+into flow/logic_power.txt. The logic has 663 flip-flops. The raised gear and
+the learned band steps added 291 flip-flops, about 3100 cells and 0.63 mW to
 the 372 flip-flops, 4468 cells and 1.11 mW before them. Their first form,
 with eight band pairs, 1/64 LSB means and a multiplier for the carried
-slope, took 8610 cells and 1.836 mW. The detailed route takes 1034 CPU
-seconds of the flow's 1537.
+slope, took 8610 cells and 1.836 mW. That run took 1537 CPU seconds on four
+threads. The flow now runs on one thread, and the flow bench at
+tt_0p70v_25c on the working tree of commit e03c8c2 gave the same figures in
+1015 CPU seconds, 836 of them in detailed routing.
+``make flow-synth-check`` times the synthesized netlist alone at the slow
+corner against the flow's constraints, with the ports buffered and the
+netlist repaired as at placement, and fails on a negative setup slack. On
+the same tree it gave 0.034 ns in 15 CPU seconds, and with the fb period
+written in ns it gave -0.660 ns.
 
 9 Design failures
 -----------------

@@ -22,7 +22,10 @@ The settings that differ from the platform's defaults are listed below
 | cell padding, global and detailed placement | 1 site each side | fewer pin-access violations in the first routing pass |
 | MAX_ROUTING_LAYER | M5 | global routing put nothing on M6 and M7 |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 20 ps | |
-| NUM_CORES | 4 | detailed routing takes most of the run and shares it among threads |
+| SKIP_LAST_GASP | 1 | |
+| NUM_CORES | 1 | more threads cost more CPU for the same layout (5.3) |
+| SKIP_REPORT_METRICS | 1 | the bench reads only its own reports |
+| PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | no IR-drop analysis in the final report |
 
 ## 2 Constraints
 
@@ -67,34 +70,65 @@ and with data inputs toggling 0.1 a cycle.
 normal run fails when its fresh power differs from the recorded one by more
 than 10 %.
 
-The figures of the bench's run that wrote the present record (``python3
-benches/flow.py --record``, with the 10-bit fine code and the 22-bit
-integrator in the logic, and `MAKEFLAGS=NUM_CORES=2` in place of the
-four threads of `config.mk`) are given below.
+The run below was made with `signoff sim` at tt_0p70v_25c on the working
+tree of commit e03c8c2, with one thread. Its figures equal those of the
+flow bench in the whole CI run of commit 0e1fdfe, made on four threads, to
+the last digit printed. The typical power is the 1.744 mW that
+`python3 benches/flow.py --record` wrote at commit 0e1fdfe.
 
 | figure | value | limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | 0.095 | at least 0 |
-| hold_slack_slow_ns | 0.040 | at least 0 |
-| setup_slack_fast_ns | 0.539 | at least 0 |
-| hold_slack_fast_ns | 0.025 | at least 0 |
-| cell_count | 4556 | |
-| area_um2 | 517 | |
-| power_mw | 1.113 | |
+| setup_slack_slow_ns | 0.03408 | at least 0 |
+| hold_slack_slow_ns | 0.04211 | at least 0 |
+| setup_slack_fast_ns | 0.5243 | at least 0 |
+| hold_slack_fast_ns | 0.02521 | at least 0 |
+| cell_count | 7606 | |
+| area_um2 | 886 | |
+| power_mw | 1.744 | within 10 % of the record |
 
-The 1.113 mW stands in the loop's power in place of the
-0.5 mW that the architecture, section 5, estimates for the logic. The run
-took 8.0 minutes of wall time and 762 CPU seconds.
+The CPU time of each part of the flow in both runs is given below, from the
+flow's own log of each step and, for the corner reports, from the rest of
+the bench's `cpu_seconds`.
 
-## 4 Planted fault
+| part | steps | CPU s, four threads (0e1fdfe, CI) | CPU s, one thread (e03c8c2) |
+|---|---|---|---|
+| synthesis | 1_1 to 1_synth | 20 | 13 |
+| floorplan | 2_1 to 2_4 | 32 | 16 |
+| placement | 3_1 to 3_5 | 222 | 43 |
+| clock tree | 4_1 | 37 | 15 |
+| global route | 5_1 | 105 | 45 |
+| detailed route | 5_2 | 1034 | 836 |
+| fill and final report | 5_3, 6_1, 6_report | 43 | 18 |
+| corner reports | three OpenSTA runs | 44 | 29 |
+| whole bench | | 1537 | 1015 |
 
-The fault `tests/faults/flow_fb_period_in_ns.patch` writes the fb period in
-ns (3.077) where the SDC is in ps. It is caught by the row flow_setup_slow.
-Applied in a copy of the repository and run with signoff sim in
-/tmp/mamspine/s7/flow/fault1, it gave setup slacks of -0.626 ns slow and
--0.334 ns fast, with 0 route violations and hold slacks of 0.041 ns and
-0.025 ns. That run took 20.5 minutes of wall time and 1469 CPU seconds.
+The one-thread run took 16.9 minutes of wall time.
+
+## 4 Synthesis check
+
+`make flow-synth-check` runs only the flow's synthesis and times the
+netlist in OpenROAD at the slow corner (SS Liberty) against `pll_logic.sdc`
+with ideal clocks and no wire load. Yosys leaves rst_n and the falling-edge
+decision flop driving hundreds of pins unbuffered, so the ports are
+buffered and the netlist is repaired for slew and setup, with the flow's
+20 ps margin, as the flow does at placement. The check prints
+`synth_setup_slack_slow_ns`, the worst setup slack over all path groups,
+and fails when it is negative or when a report is missing or garbled. The
+work folder is `build/flow_synth`, cleared at every run.
+
+The planted fault `tests/faults/flow_fb_period_in_ns.patch` writes the fb
+period in ns (3.077) where the SDC is in ps. The check's results on the
+working tree of commit e03c8c2 and on a copy with the patch applied are
+given below.
+
+| tree | synth_setup_slack_slow_ns | worst group | CPU s |
+|---|---|---|---|
+| clean | 0.03397 | clk | 14.8 |
+| fb period in ns | -0.6604 | fb | 18.1 |
+
+The whole flow catches the same fault in its row flow_setup_slow, at the
+cost of a full layout run.
 
 ## 5 Design failures
 
@@ -111,27 +145,30 @@ a full flow run. The units, the design area and the cell usage are now
 captured with `sta::with_output_to_variable` and written by the report
 script.
 
-### 5.3 Detailed routing sets the run time
+### 5.3 Threads cost CPU without shortening the run
 
-The bench takes longer than the 10 minutes that CI allows it on two cores,
-and the detailed router takes most of that. Its first two passes reroute
-every net and take over 3 minutes each on two threads, whatever the
-violation count. The runs that were tried are listed below. Each stopped
-run was ended after its first passes.
+In the whole CI run of commit 0e1fdfe the flow ran on four threads and took
+1537 CPU seconds on a loaded machine. Every parallel step spent far more
+CPU than the same step on one thread (section 3): global placement took 111
+CPU seconds against 21, for the same placement. The flow now runs on one
+thread and gives the same figures in 1015 CPU seconds.
 
-| run | settings | first passes (min:s, violations left) | bench |
-|---|---|---|---|
-| try1 | 40 %, no padding, routing to M7 | 2:57 (836), 3:33 (66) | stopped |
-| try2 | 30 %, density 0.45, padding 2 and 1 | 3:44 (723) | stopped |
-| try3 | 40 %, padding 1 and 1, area mapping | 3:24 (482), 3:27 (44) | stopped |
-| record1 | as try3, routing to M5 | 3:17 (584), 3:25 (60), 0 after three more | 14 min 32 s wall, 1393 CPU s |
-| sim1 | as record1, under signoff sim | 4:07 (584), 5:15 (60), 0 after three more | ended at 20 minutes in the final report |
+### 5.4 Detailed routing sets the run time
 
-The flow steps before routing take 4.6 minutes in record1, about 9 s of
-each for reading the two corners' Liberty. The sim1 run met a loaded
-machine (load average above 6 on 8 cores) and got 0.9 to 1.5 cores. The
-10-minute wall time is not met. The flow now runs detailed routing on four
-threads (NUM_CORES). In the whole run of commit 93fa2bb the bench ran at
-the lowest priority behind the loop bench's transistor runs, reached
-detailed routing only after 53 minutes and passed its 60-minute bound
-there, so it now keeps the normal priority.
+Detailed routing takes 836 of the 1015 CPU seconds of the one-thread run
+(section 3). Its passes are given below.
+
+| pass | CPU s | violations left |
+|---|---|---|
+| 0, first routing | 281 | 1395 |
+| 1, rip-up and reroute | 318 | 183 |
+| 2, rip-up and reroute | 141 | 125 |
+| 3, repair | 60 | 3 |
+| 4, guides | 2 | 0 |
+
+The violations after the first pass are spread over the whole die, most of
+them M2 end-of-line keep-outs and spacing at cell pins, so the second pass
+reroutes nearly every region. Two one-thread reruns of the first pass from
+the placement of the CI run of commit 0e1fdfe, one with placement density
+0.45 and one with detailed-placement padding of 2 sites, left 1290 and 1404
+violations and were not kept.
