@@ -18,7 +18,8 @@ TONE_BINS        = [1, 3, 5, 7, 9, 11, 13, 15]     # whole periods in the window
 TONE_GRID        = 32
 TONE_PS          = 0.5                             # each tone, peak
 WINDOW_CYCLES    = 32
-WARM_CYCLES      = 6
+WARM_CYCLES      = 4                               # power-up settled to 0.0002 of JA
+TAIL_PS          = 10                              # past the cycle that the output window lags
 STEP_PS          = 0.5                             # resolves 0.001 of JA near unity at ff
 SOURCE_OHM       = 200
 EDGE_GAIN        = 4                               # tanh slope of the source
@@ -68,6 +69,25 @@ Ctapp    rx_p     0  {%(tap)gf*cscale}
 Ctapn    rx_n     0  {%(tap)gf*cscale}
 Ren      %(sup)s  en_req     %(req)d
 """ % {"src": source, "rail": rail, "sup": supply, "tap": TAP_FF, "req": REQUEST_OHM}
+
+
+def run_timed(jobs):
+    """Run (deck, name, folder, stop) jobs, WORKERS at a time: [(figures, log, CPU s)]."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(spice.run_deck_timed, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def deck_speed(stops, seconds):
+    """CPU seconds a simulated nanosecond over a group of runs."""
+    stops = np.asarray(stops, dtype=float)
+    seconds = np.asarray(seconds, dtype=float)
+    if stops.shape != seconds.shape or not len(stops):
+        raise BenchError("%d stop times for %d CPU times" % (len(stops), len(seconds)))
+    if not (np.all(np.isfinite(stops)) and np.all(np.isfinite(seconds))) \
+            or np.any(stops <= 0) or np.any(seconds < 0):
+        raise BenchError("stop or CPU time is not a positive number")
+    return float(np.sum(seconds) / (np.sum(stops) * 1e9))
 
 
 def whole_ps(seconds):
@@ -121,7 +141,7 @@ def jitter_deck(corner, clock_hz, regen, name, rail=None, path=None, includes=No
     if includes is None:
         includes = corner.includes()
     period = 1.0 / clock_hz
-    stop = whole_ps((WARM_CYCLES + WINDOW_CYCLES + 2) * period)
+    stop = whole_ps((WARM_CYCLES + WINDOW_CYCLES + 1) * period + TAIL_PS * 1e-12)
     omega = 2 * np.pi * clock_hz
     phase = " + ".join("%.6e*sin(%.10e*time + %.3f)"
                        % (TONE_PS * 1e-12, omega * bin_ / TONE_GRID, 0.7 * index)
@@ -199,6 +219,12 @@ def jitter_result(corner, clock_hz, name):
     for vector in ("v(rx_p)", "v(rx_n)"):
         delay = measure.crossings(data["time"], data[vector], level, "rise")
         delay = delay[delay >= start][0] - start
+
+        # An edge past the last sample would drop out of the window unseen,
+        # since the edge count may be one off.
+        if data["time"][-1] < stop + delay + STEP_PS * 1e-12:
+            raise BenchError("%s ends at %.6g s, before its %s window closes at %.6g s"
+                             % (name, data["time"][-1], vector, stop + delay))
         edges, rising = edges_in_window(data["time"], data[vector], level, start + delay,
                                         stop + delay, WINDOW_CYCLES)
         gains.append(measure.tone_amplitudes(edges, rising, tones, period) / amplitude_in)
@@ -431,8 +457,7 @@ def budget(corner, labels):
                                    "%s at %+g mV" % (path, BUDGET_OFFSET * 1e3) if path else "no offset")
             jobs.append((deck, name, folder / name, stop))
             keys.append((label, path))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        cpu = [future.result()[2] for future in [pool.submit(spice.run_deck_timed, *job) for job in jobs]]
+    cpu = [result[2] for result in run_timed(jobs)]
 
     rows, nominal = [], {}
     for (label, path), job, seconds in zip(keys, jobs, cpu):
@@ -490,9 +515,15 @@ def main():
         return repeater.main(corner)
 
     # DCO probes first, for the duty bands and the ring rail of the jitter runs
+    # The probes keep no rusage of their own, so their CPU is the children's
+    # sum over this step, which nothing else runs in.
+    before = os.times()
     rails = {}
     bands = duty_bands(corner, folder, rails)
     rail = rails[bands["6p5"]]
+    after = os.times()
+    probe_cpu = (after.children_user + after.children_system
+                 - before.children_user - before.children_system)
 
     # jitter transfer and power
     # Each run gets its own folder, because run_deck rewrites .spiceinit
@@ -516,8 +547,10 @@ def main():
             jobs.append((deck, name, folder / name, stop))
             duty_names.setdefault(label, []).append(name)
 
-    results = spice.run_many(jobs, WORKERS)
+    results = run_timed(jobs)
     figures = {job[1]: result[0] for job, result in zip(jobs, results)}
+    groups = {"jitter": (jobs[:len(keys)], results[:len(keys)]),
+              "duty": (jobs[len(keys):], results[len(keys):])}
 
     peaks = {True: 0.0, False: 0.0}
     gains = {}
@@ -555,6 +588,13 @@ def main():
     spice.report("ring_rail_v", rail, 4)
     spice.report("spine_power_mw", power_mw, 4)
 
+    # CPU by group
+    spice.report("cpu_seconds_probes", probe_cpu, 4)
+    for group, (group_jobs, group_results) in groups.items():
+        stops = [job[3] for job in group_jobs]
+        seconds = [result[2] for result in group_results]
+        spice.report("cpu_seconds_%s" % group, sum(seconds), 4)
+        spice.report("cpu_s_per_ns_%s" % group, deck_speed(stops, seconds), 3)
     times = os.times()
     spice.report("cpu_seconds", times.children_user + times.children_system, 4)
 

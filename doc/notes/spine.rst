@@ -60,7 +60,7 @@ the splitter from a stand-in of the DCO output row on a source at the ring
 rail's level, which the bench's DCO probes measure at the 6.5 GHz band
 (ring_rail_v), and they run at a 0.5 ps step, which resolves 0.001 of
 jitter amplification near unity. The spine power counts the splitter's
-rail side.
+rail side. The bench's runs and their CPU time are given in section 9.
 
 2 Duty budget by stage
 ======================
@@ -431,8 +431,8 @@ zero.
 
 The jitter decks now ramp both supplies from zero in 20 ps and start the
 transient with ``uic``, as the duty and probe decks already did, so no
-operating point is solved. The six warm-up cycles before the window cover
-the power-up. The failing deck then finished at the crossing with a peak
+operating point is solved. The warm-up cycles before the window (six
+then, four now, section 9) cover the power-up. The failing deck then finished at the crossing with a peak
 gain of 1.010. At tt_0p70v_25c the 6.0 GHz and 6.5 GHz runs with the pair
 on gave peak gains of 1.0041 and 1.0065 against 1.0043 and 1.0064 before,
 and a spine power of 0.9253 mW at 6.5 GHz in both, which is the same to
@@ -468,3 +468,98 @@ the duty cycle, and a pass gate matches an inverter at one corner only.
 The rail latch went to 2 fins, half the inverters that drive a and ab, so
 the two switch together. a and ab then add to 100.2 to 100.5 % at every
 corner and the line differential sits at 49.3 to 50.2 %.
+
+9 Bench runs and CPU time
+=========================
+
+At each corner the spine bench runs three groups of ngspice decks, two
+at a time (WORKERS), each in its own folder and on one thread.
+
+* The DCO probes run the DCO and the splitter for 2 ns at a 1 ps step,
+  first at band codes 32 and 56 and then at the secant estimates, until
+  the bands nearest 5.0 and 6.5 GHz have been probed. This takes four
+  probes at tt_0p70v_25c and ff_0p735v_m40c and three at
+  ss_0p665v_125c.
+* The eight jitter runs (four clocks, both modes) run at a 0.5 ps step
+  over four warm-up cycles, the 32-cycle window and one more cycle and
+  10 ps. The receivers' window is the source's, moved to the first
+  receiver edge after its start, so it lags by up to a cycle. A run whose
+  last sample does not reach the end of that window fails.
+* The 80 duty runs (40 seeds at two clocks) run to 1.912 ns at a 1 ps
+  step and read every whole cycle after 800 ps.
+
+The bench prints the CPU time of each group (cpu_seconds_probes,
+cpu_seconds_jitter, cpu_seconds_duty) and the deck speed of the jitter
+and duty runs (cpu_s_per_ns_jitter, cpu_s_per_ns_duty), each taken from
+the ngspice processes' own rusage. The groups are given below for the
+runs at two corners on the working tree of commit e03c8c2, which took
+552.9 CPU seconds at tt_0p70v_25c and 490.3 at ss_0p665v_125c in all.
+
+==============  ======  ============  ==============  ==============
+group           runs    simulated     tt_0p70v_25c    ss_0p665v_125c
+                        (ns)          CPU s (s/ns)    CPU s (s/ns)
+==============  ======  ============  ==============  ==============
+DCO probes      4 / 3   8.0 / 6.0     13.6            7.6
+jitter          8       52.06         152.0 (2.92)    134.9 (2.59)
+duty            80      152.96        387.3 (2.53)    347.7 (2.27)
+==============  ======  ============  ==============  ==============
+
+The machine was shared with other runs, so the deck speed of the same
+deck varies from run to run. The whole run of commit 0e1fdfe, whose duty
+and probe runs are bit for bit those above, took 864 CPU seconds at
+tt_0p70v_25c.
+
+9.1 Jitter runs
+---------------
+
+The jitter runs had six warm-up cycles and two cycles after the window,
+56.19 ns in all. Four warm-up cycles and one cycle with 10 ps after the
+window cut this to 52.06 ns, 7 % less. A shorter run repeats the samples
+of the longer one up to its stop time, so the cut was first read from the
+waveforms of the whole run of commit 0e1fdfe at all three corners. The
+jitter amplification at any clock and mode moved by at most 0.00016 at
+tt_0p70v_25c, 0.00008 at ss_0p665v_125c and 0.00023 at ff_0p735v_m40c,
+below the 0.001 that the 0.5 ps step resolves. Two warm-up cycles are
+too few, as they raise the figures at ss_0p665v_125c by up to 0.036.
+
+The printed figures that changed between the whole run of commit 0e1fdfe
+and the runs on the working tree of commit e03c8c2 are given below.
+Every other figure, the duty and power figures included, is the same to
+the digits printed, and the 80 duty waveforms and the probe waveforms are
+identical bit for bit.
+
+========================  ==============  ==========  ==========
+figure                    corner          0e1fdfe     e03c8c2
+========================  ==============  ==========  ==========
+ja_plain_6p0              tt_0p70v_25c    1.008       1.007
+ja_regen_over_plain_max   tt_0p70v_25c    -0.001729   -0.001684
+ja_regen_over_plain_max   ss_0p665v_125c  -0.005303   -0.005326
+========================  ==============  ==========  ==========
+
+ja_plain_6p0 at tt_0p70v_25c went from 1.00753 to 1.00737, across the
+rounding of its last digit. The spine power moved by 0.004 % at
+tt_0p70v_25c and 0.002 % at ss_0p665v_125c.
+
+9.2 Duty runs
+-------------
+
+The duty runs take about 70 % of the bench's CPU time and keep their
+length and step, because the open duty rows move with either. Between
+800 ps and 1.9 ns a receiver's duty cycle still changes from one cycle
+to the next, by a median of 0.022 % at tt_0p70v_25c, 0.065 % at
+ss_0p665v_125c and 0.007 % at ff_0p735v_m40c, so every cycle read
+counts. Over the 80 duty runs of
+the whole run of commit 0e1fdfe, reading only the first four whole
+cycles after 800 ps would move a seed's duty cycle by up to 0.034 % at
+tt_0p70v_25c, 0.094 % at ss_0p665v_125c and 0.017 % at ff_0p735v_m40c.
+At each corner some run has its last read rising edge within 1 ps of the
+stop time, so no shorter common stop time reads the same cycles.
+
+The simulator settings are no tighter than the 0.01 % read needs. In
+scratch runs of the duty deck of seed 1 at 5.0 GHz and tt_0p70v_25c, a
+largest step of 1.5 ps moved rx_p by 0.014 % and one of 2 ps by 0.037 %,
+and vntol at 0.1 mV moved it by 0.022 %. reltol at 2e-3 moved it by
+0.0001 % but saved only 1.3 % of the Newton iterations. Device
+evaluation takes 92 % of a duty run's CPU time, at 3.0 Newton
+iterations a time point, and neither the KLU solver nor saving only the
+written vectors shortened the run.
