@@ -538,3 +538,145 @@ step and ki the tracking integral's step of 11 S/4096 LSB.
      - 0.91, 1.96, 4.10, 8.03
      - 0.91, 1.91, 4.00, 7.98
      - 1.00, 2.00, 4.00, 8.00
+
+18 CPU of the bench
+-------------------
+
+The bench took 9.4, 7.7 and 10.5 CPU minutes at tt, ss and ff in the whole
+run of commit 0e1fdfe. Its parts are given in the table below, each the
+CPU of its ngspice processes from their own wait4.
+
+.. list-table:: dco bench CPU (s), whole run of commit 0e1fdfe
+   :header-rows: 1
+
+   * - part
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - tuning curves, 64 decks
+     - 247
+     - 215
+     - 264
+   * - sequence at the 5.0 GHz preset, with the drift hold
+     - 267 (band 40)
+     - 206 (band 56)
+     - 305 (band 8)
+   * - sequence at the 6.5 GHz preset
+     - 51 (band 49)
+     - 42 (band 61)
+     - 62 (band 25)
+   * - bench
+     - 565
+     - 463
+     - 631
+
+The CPU follows the number of time points. In that run at tt the curve
+deck of band 40 held 1365 points over 12 cycles (1.35 CPU s a simulated
+ns) and the drift deck 105144 points over 666 cycles (2.0 CPU s a
+simulated ns). Of the drift deck's cycles, 70 are the start, 150 the bank
+brackets, 80 the low fine bits, 60 the carries and 302 the 60 ns hold.
+In a scratch run at tt made for commit e03c8c2 the same curve deck spent
+88 % of its 2.49 CPU s loading the device models, and the KLU solver ran
+it in 2.39 s.
+
+No part could be shortened without moving its figures by more than their
+read error. The runs below are scratch runs at tt of decks built by the
+bench, made for commit e03c8c2, and differ from the bench's own decks
+only in the setting named.
+
+The ring has not settled at the end of the 70-cycle start. In the whole
+run of commit 0e1fdfe the frequency of 12-cycle windows still moved
+between the windows that begin at cycles 40 and 52, as the table below
+shows. A shorter start would put the first bank bracket on a ring that
+moves by up to 1.4 bank units at ss, which the brackets cancel only where
+the drift is a straight line.
+
+.. list-table:: Move of the 12-cycle frequency from cycle 40 to cycle 52 of the start, whole run of commit 0e1fdfe
+   :header-rows: 1
+
+   * - corner
+     - 5.0 GHz preset (kHz)
+     - 6.5 GHz preset (kHz)
+     - bank unit at the two presets (kHz)
+   * - tt_0p70v_25c
+     - 12 (band 40)
+     - 55 (band 49)
+     - 76, 119
+   * - ss_0p665v_125c
+     - 82 (band 56)
+     - 224 (band 61)
+     - 111, 155
+   * - ff_0p735v_m40c
+     - 3 (band 8)
+     - 18 (band 25)
+     - 45, 74
+
+The read error of the sequence figures is set by the time grid rather
+than by the printed resolution. It was measured by placing the segments
+of the drift deck at a period 1e-5 longer and 1e-5 shorter, which moves
+each code change by at most 0.7 ps and changes nothing in the circuit.
+A looser tolerance saves few points and moves the drift and the low fine
+bits well outside that spread, as the table below shows (band 40).
+
+.. list-table:: Drift deck figures at tt against tolerance and a 1e-5 shift of the segment period
+   :header-rows: 1
+
+   * - figure
+     - reltol 3e-5 (bench)
+     - 3e-5, period +1e-5
+     - 3e-5, period -1e-5
+     - 4e-5
+     - 5e-5
+   * - bank bits 0 to 3 (units)
+     - 1.05, 1.98, 3.91, 7.89
+     - 1.06, 1.92, 3.88, 7.85
+     - 1.25, 2.14, 3.68, 7.92
+     - 0.89, 1.95, 3.97, 8.00
+     - 0.86, 1.87, 4.12, 7.95
+   * - bank unit over fine LSB
+     - 0.2013
+     - 0.2026
+     - 0.2033
+     - 0.2014
+     - 0.2001
+   * - carries 255 to 256 and 511 to 512 (LSB)
+     - 0.852, 1.038
+     - 0.903, 1.087
+     - 0.882, 1.028
+     - 0.893, 1.071
+     - 0.925, 1.028
+   * - codes 513 and 514 against 512 (LSB)
+     - 0.928, 1.903
+     - 0.903, 1.911
+     - 0.955, 1.902
+     - 0.979, 1.988
+     - 0.988, 1.978
+   * - drift 60 ns after the 511 to 512 carry (LSB)
+     - 0.023 +- 0.013
+     - 0.006 +- 0.013
+     - 0.024 +- 0.013
+     - -0.059 +- 0.029
+     - 0.072 +- 0.018
+   * - time points
+     - 105144
+     - 105141
+     - 105135
+     - 96150
+     - 89449
+
+At 3e-5 the bank bits scatter by up to 0.23 units and the carries by 0.06
+LSB with the shift alone, several times their printed resolution. The
+drift stays within 0.018 LSB, and code 514 within 0.01 LSB. At 4e-5 and
+5e-5 the drift read -0.059 and 0.072 LSB and code 514 about 0.08 LSB
+higher, for 9 and 15 % fewer points.
+
+The curves keep reltol 1e-4. At 2e-4 the curve deck of band 40 took 1026
+points and 1.92 CPU s against 1365 and 2.49 s, but code 0 read 1.3e-4 and
+code 1023 1.5e-4 lower in frequency, against standard errors of 3e-5 and
+7e-5. The curve decks hold code 0 for 7.2 estimated periods and code
+1023 for 4.4. In the whole run of commit 0e1fdfe the reads needed at most
+5.87 (ss, band 3) and 3.78 (ff, band 63). A change placed earlier moves
+the code 1023 read with the time grid, and through the fitted period
+every sequence figure, as above. The hold of code 1023 is what a code at
+the estimated period needs at its worst phase (four cycles and the 20 ps
+code edge), so both holds were kept.

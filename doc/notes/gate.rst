@@ -53,33 +53,36 @@ than 2 cycles between two gate events, or when the achieved request
 phases leave a gap wider than 1.5 phase steps.
 
 The results at the three corners are given in the following table (gate
-bench, transistors, signoff sim at each corner, made for commit 27546a7).
-The pulse figures equal those of the whole CI run of commit 9a3a5e8, whose
-machine ran the decks about 2.3 times faster.
+bench, transistors, whole run of commit 0e1fdfe).
 
 ==============================================  ================  ================  ================
 figure                                          tt_0p70v_25c      ss_0p665v_125c    ff_0p735v_m40c
 ==============================================  ================  ================  ================
-band, DCO period in the run (ps)                49, 154.44        61, 155.56        25, 154.14
-gate.min_pulse_pct                              48.94             47.97             48.68
-narrowest and widest pulse (ps)                 75.59, 78.59      74.62, 80.18      75.03, 79.02
-narrowest at (phase, event, output)             8, both off,      0, enable on,     6, both off,
+band, DCO period in the run (ps)                49, 154.83        61, 156.11        25, 154.41
+gate.min_pulse_pct                              48.88             48.56             48.79
+narrowest and widest pulse (ps)                 75.67, 78.97      75.81, 80.00      75.34, 79.01
+narrowest at (phase, event, output)             4, both off,      0, enable on,     8, both off,
                                                 rx_n high         rx_n low          rx_n high
 runts, lost edges                               0, 0              0, 0              0, 0
-pulses counted, events                          960, 96           960, 96           968, 96
-request to far-end change (cycles)              0.92 to 2.37      1.08 to 2.56      0.87 to 2.24
-widest gap in the phase sweep (steps)           1.10              1.21              1.02
-CPU seconds, each event deck                    196.6, 192.6      168.0, 165.8      217.4, 219.6
-CPU seconds, corner with the probes             435.9             375.2             482.2
+pulses counted, events                          960, 96           960, 96           960, 96
+request to far-end change (cycles)              0.96 to 2.41      1.12 to 2.57      0.82 to 2.25
+widest gap in the phase sweep (steps)           1.09              1.21              1.02
+CPU seconds, each event deck                    126.2, 128.6      126.9, 122.9      149.1, 153.4
+CPU seconds a simulated ns, event decks         3.87, 3.95        3.88, 3.75        4.60, 4.73
+CPU seconds, corner with the probes             284.0             277.9             337.2
 ==============================================  ================  ================  ================
 
 No runt, lost edge or missing parked state was found at any corner. At
 tt_0p70v_25c and ff_0p735v_m40c the narrowest pulse is an rx_n high pulse
 that follows a both-off request, before the far end parks. At
-ss_0p665v_125c the first rx_n low pulse after an enable is the narrowest,
-47.97 to 48.63 % of the period over the enables, against 49.19 to 49.69 %
-for the last rx_n low pulse before parking. Each event deck stayed under
-220 CPU seconds and each corner under 490.
+ss_0p665v_125c it is an rx_n low pulse after an enable, and the rx_n low
+pulses that follow the enables span 48.56 to 49.73 % of the period.
+
+The event decks run at a fixed 1 ps step, and nearly all of their CPU goes
+into the device models (91 % in a scratch run at tt made for commit
+e03c8c2). Their cost therefore follows the simulated time, which the 16
+phases, six events and 4 cycles between events set. Section 7 gives the
+reason the step is not coarser.
 
 2 Requests drifted off their phases
 ===================================
@@ -136,8 +139,39 @@ The planted fault gate_enable_latch_phase swaps the clock pins of Xen3,
 which makes it transparent while inp is high, like Xen2. The enable then
 reaches the NAND pair a few latch delays after a rising inp edge, while
 the true output is high. The gate bench was run on a patched copy of the
-repository at tt_0p70v_25c (made for commit 27546a7). The first
-far-end pulse after each of the 32 enables was a runt at both receivers
-(64 runts), the last pulse before parking was 25.7 to 30.7 % of the
-period, and gate.min_pulse_pct was 0 against at least 40. The run took
-440.9 CPU seconds.
+working tree of commit e03c8c2 at tt_0p70v_25c. The first far-end pulse
+after each of the 32 enables was a runt at both receivers (64 runts), the
+64 last pulses before parking were 25.1 to 27.2 % of the period, and
+gate.min_pulse_pct was 0 against at least 40. The run took 182.1 CPU
+seconds.
+
+7 Coarser time step loses the pulse read
+========================================
+
+A 2 ps step would halve the bench's CPU, but it reads the pulses about
+seven times less accurately. The first 9 ns of the events_1 deck at
+tt_0p70v_25c were run at several steps, and every far-end pulse share was
+compared with a run at 0.5 ps, as the table below gives (scratch runs made
+for commit e03c8c2). The tolerance does not limit the step. With trtol 1
+or reltol 2e-4 the 2 ps run took the same time points.
+
+=========  ===========  ===========  ====================  ===================
+step (ps)  CPU seconds  time points  DCO period shift (%)  share error, rms
+                                                           and largest (pp)
+=========  ===========  ===========  ====================  ===================
+0.5        40.1         18080        reference             reference
+1.0        21.6         9079         +0.008                0.007, 0.016
+1.5        17.9         6077         +0.024                0.020, 0.047
+2.0        12.4         4582         +0.045                0.051, 0.105
+3.0        10.5         3085         +0.107                0.134, 0.277
+=========  ===========  ===========  ====================  ===================
+
+Read from the 0.5 ps run at one point in four, the shares moved by at most
+0.017 pp, so most of the error at 2 ps is the integration and not the
+interpolation of the crossings. The whole bench at 2 ps (tt_0p70v_25c,
+signoff sim on the working tree of commit e03c8c2) took 105.4 CPU seconds
+against 187.5 at 1 ps on the same machine, with the event decks at 1.36 to
+1.39 CPU seconds a simulated ns against 2.49 to 2.60. gate.min_pulse_pct
+read 48.84 against 48.88, and the narrowest pulse moved from phase 4 to
+phase 3. That move is more than twice the largest error of a 1 ps read, so
+the bench keeps the 1 ps step.
