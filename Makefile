@@ -6,7 +6,7 @@ TYPICAL := tt_0p70v_25c
 SIM     := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all figures build test pytest signoff loop dco-corners crossings wire-loads spine-modes repeater-study clean pair-sweep flow-synth-check
+.PHONY: all figures build test pytest signoff loop dco-corners crossings wire-loads spine-modes repeater-study clean pair-sweep flow-synth-check dco-bank-check
 
 # ---------------------------------------------------------------------------
 # Main job: the transistor loop at typical and its plots
@@ -62,6 +62,11 @@ pytest:
 # negative setup slack, which a clock period in the wrong unit gives.
 flow-synth-check:
 	$(PYTHON) benches/flow.py --synth-check --work build/flow_synth
+
+# The proportional bank's full scale against its two lower bits, in one
+# DCO run at the typical corner. It fails when an upper bit is dead.
+dco-bank-check:
+	$(PYTHON) -m benches.bank_check --work build/bank_check
 
 # Every bench and corner starts at once (17 jobs). The benches share the
 # machine's cores through mamspineclock/spice.py, which runs no more
