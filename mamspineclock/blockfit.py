@@ -24,6 +24,7 @@ CURVE_CYCLES  = 2
 STEP_SETTLE   = 1
 BANK_SETTLE   = 2
 BANK_CYCLES   = 16
+BANK_TAIL     = 1.5
 BANK_TARGETS  = (5.0e9, 5.75e9, 6.5e9)
 BANDS_PER_DECK = 4
 WORKERS       = 3
@@ -671,10 +672,68 @@ def bank_settings(bits, single_bits=True):
     return settings
 
 
-def measure_bank(corner, bands, settings, fine=FINE_MIDDLE):
+def bank_stop(corner, band, period=None):
+    """Stop time of one bank run, from its band's fitted period if known.
+
+    The dco bench's stop allows for a rough period estimate, which runs 6 to
+    12 % long, and adds a fifth on top, so a quarter of each run went unread.
+    The ring's first edge comes about two thirds of a period after the
+    start, and the last edge read lands near 18.7 periods.
+    """
+    cycles = BANK_SETTLE + BANK_CYCLES
+    if period is None:
+        period = dco_bench.estimated_period(corner, band) * dco_bench.TIME_MARGIN
+        return float("%.4g" % ((cycles + 1) * period))
+    if not period > 0:
+        raise CheckError("band %d: fitted period %s is not positive" % (band, period))
+    return float("%.4g" % ((cycles + BANK_TAIL) * period))
+
+
+def bank_deck(corner, title, runs, periods):
+    """One deck of bank runs, each a transient of its own from the operating point.
+
+    The dco bench's deck with each stop from bank_stop. The time step stays
+    the dco bench's, so that a run's waveform is the same up to its stop.
+    """
+    vdd = corner.vdd
+    lines = dco_bench.fixture(corner, title, {pin: "0" for pin in dco_bench.CODE_PINS})
+    stops = []
+    for index, (band, fine, prop) in enumerate(runs):
+        step = dco_bench.estimated_period(corner, band) / dco_bench.STEPS_PER_CYCLE
+        stop = bank_stop(corner, band, periods.get(band))
+        levels = dco_bench.pin_levels(band, fine, prop)
+        lines += ["alter V%s dc = %g" % (pin, vdd * levels[pin]) for pin in dco_bench.CODE_PINS]
+        lines += ["tran %.4g %.6g 0 %.4g" % (step, stop, step),
+                  "let ivdd = -i(Vdd)",
+                  "wrdata %s v(out) ivdd" % dco_bench.run_file(band, fine, prop),
+                  "let tran_last = time[length(time)-1]",
+                  "echo \"tran_end_%d = $&tran_last\"" % index]
+        if index == len(runs) - 1:
+            lines.append("echo \"tran_end = $&tran_last\"")
+        lines.append("destroy all")
+        stops.append(stop)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), stops
+
+
+def measure_bank(corner, bands, settings, fine=FINE_MIDDLE, periods=None):
+    """Frequency, its error and power of each (band, fine, setting) run.
+
+    periods holds the fitted period of a band at fine, where known.
+    """
+    periods = periods or {}
     runs = [(band, fine, setting) for band in bands for setting in settings]
-    groups = dco_bench.grouped(runs, 2 * BANDS_PER_DECK)
-    dco_bench.simulate(corner, "model_bank", groups, BANK_SETTLE + BANK_CYCLES)
+    jobs, stops = [], []
+    for number, group in enumerate(dco_bench.grouped(runs, 2 * BANDS_PER_DECK)):
+        name = "model_bank_%02d" % number
+        text, stop = bank_deck(corner, "dco bench model_bank %d" % number, group, periods)
+        jobs.append((text, name, corner.workdir, stop[-1]))
+        stops.append(stop)
+    for (figures, _), stop, (_, name, _, _) in zip(dco_bench.run_decks(jobs), stops, jobs):
+        for index, wanted in enumerate(stop):
+            end = figures.get("tran_end_%d" % index)
+            if end is None or end < wanted * (1 - 1e-6):
+                raise spice.SimulationError("%s run %d stopped at %s of %g s" % (name, index, end, wanted))
     return {run: dco_bench.measure_run(corner, run, BANK_SETTLE, BANK_CYCLES) for run in runs}
 
 

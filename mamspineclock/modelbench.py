@@ -43,12 +43,22 @@ TRANSFER_SETTLE = 160
 # are whole MHz.
 SEGMENT_CYCLES  = 250
 QUIET_CYCLES    = TRANSFER_SETTLE + 12 * SEGMENT_CYCLES
-# A gain is read from TONE_RUNS runs of its own seeds rather than one long
-# run, since ngspice walks each PWL source from its start at every step
-# and the cost of a cycle grows with the run's length.
+# A gain is read from runs of its own seeds rather than one long run,
+# since ngspice walks each PWL source from its start at every step and the
+# cost of a cycle grows with the run's length. Runs are added in seed order
+# until the gain is read to GAIN_ERROR. The first batch holds two runs,
+# because the scatter of one run's 10 segments is itself uncertain by a
+# quarter and would stop a gain early on a low draw.
 TONE_CYCLES     = TRANSFER_SETTLE + 10 * SEGMENT_CYCLES
-TONE_RUNS       = 5
-TONE_BATCHES    = 2
+TONE_FIRST_RUNS = 2
+TONE_MORE_RUNS  = 1
+TONE_MOST_RUNS  = 10
+# A gain whose error, taken down by the root of the run count to
+# TONE_MOST_RUNS runs, is still over this many times GAIN_ERROR fails at
+# once. A tracking loop reads its gains to 2 to 6 % from two runs, which
+# scales to under 3 %, while a loop that barely tracks read 9 to 67 % after
+# all ten runs.
+TONE_HOPELESS   = 1.5
 TONE_SHARE      = 0.5
 GAIN_ERROR      = 0.05
 NOISE_TAPS      = 64
@@ -129,7 +139,8 @@ def bank_figures(corner, fits, bands):
     if bits != blockfit.BANK_BITS:
         raise BenchError("the DCO has %d bank pins, the model %d" % (bits, blockfit.BANK_BITS))
     settings = blockfit.bank_settings(bits)
-    results = blockfit.measure_bank(corner, bands, settings)
+    periods = {band: 1 / float(fits[band].frequency(blockfit.FINE_MIDDLE)) for band in bands}
+    results = blockfit.measure_bank(corner, bands, settings, periods=periods)
     figures = {"bits": bits, "settings": settings, "bands": {}}
     for band in bands:
         runs = [(band, blockfit.FINE_MIDDLE, setting) for setting in settings]
@@ -600,25 +611,32 @@ def next_tones(gains, count=len(TONES_HZ)):
 
 
 def next_runs(tones, n):
-    """Batches of tone runs to make next at one N, as (tone index, first run).
+    """Tone runs to make next at one N, as (tone index, first run, count).
 
     tones holds the gain, its error and the rms of each run made, by tone
-    index. A gain read worse than GAIN_ERROR gets another batch of
-    TONE_RUNS seeds, and one still worse after TONE_BATCHES batches fails.
-    Once every gain is read the sweep widens as next_tones says.
+    index. A gain read worse than GAIN_ERROR gets the next TONE_MORE_RUNS
+    seeds, and one still worse after TONE_MOST_RUNS runs fails, as does one
+    that TONE_MOST_RUNS runs would leave over TONE_HOPELESS times the limit.
+    Once every gain is read the sweep widens as next_tones says, each new
+    tone starting with TONE_FIRST_RUNS runs.
     """
     repeats = []
     for index, item in sorted(tones.items()):
         if item["error"] <= GAIN_ERROR * item["gain"]:
             continue
-        if len(item["rms"]) >= TONE_RUNS * TONE_BATCHES:
-            raise GainError("gain at N = %d and %g MHz read to %.1f %% over %d runs, limit %g %%"
-                             % (n, TONES_HZ[index] / 1e6, 100 * item["error"] / item["gain"],
-                                len(item["rms"]), 100 * GAIN_ERROR))
-        repeats.append((index, len(item["rms"])))
+        made = len(item["rms"])
+        ratio = item["error"] / item["gain"]
+        hopeless = ratio * math.sqrt(made / TONE_MOST_RUNS) > TONE_HOPELESS * GAIN_ERROR
+        if made >= TONE_MOST_RUNS or hopeless:
+            raise GainError("gain at N = %d and %g MHz read to %.1f %% over %d runs, limit %g %%%s"
+                             % (n, TONES_HZ[index] / 1e6, 100 * ratio, made, 100 * GAIN_ERROR,
+                                ", out of reach of %d runs" % TONE_MOST_RUNS
+                                if made < TONE_MOST_RUNS else ""))
+        repeats.append((index, made, min(TONE_MORE_RUNS, TONE_MOST_RUNS - made)))
     if repeats:
         return repeats
-    return [(index, 0) for index in next_tones({index: item["gain"] for index, item in tones.items()})]
+    gains = {index: item["gain"] for index, item in tones.items()}
+    return [(index, 0, TONE_FIRST_RUNS) for index in next_tones(gains)]
 
 
 def jitter_transfer(corner, fit, settings, cpu, results=None):
@@ -646,12 +664,12 @@ def jitter_transfer(corner, fit, settings, cpu, results=None):
         sweeps[n] = {"rms": rms, "guess": guess, "tones": {}, "band": setup.band,
                      "amplitude": math.floor(TONE_SHARE * rms * 1e15) * 1e-15,
                      "edge_ps": n * fit.unit[setup.band] * settings[setup.band] * 1e12}
-    pending = [(n, first_tone(sweeps[n]["guess"]), 0) for n in BANDWIDTH_N]
+    pending = [(n, first_tone(sweeps[n]["guess"]), 0, TONE_FIRST_RUNS) for n in BANDWIDTH_N]
 
-    # tone runs, repeated or widened until every N holds its crossing
+    # tone runs, added or widened until every N holds its crossing
     while pending:
         jobs = [(n, index, tone_job(fit, settings, n, index, sweeps[n]["amplitude"], run))
-                for n, index, first in pending for run in range(first, first + TONE_RUNS)]
+                for n, index, first, count in pending for run in range(first, first + count)]
         results.update(run_loops(corner, [job for _, _, job in jobs], cpu))
         for n, index, (name, setup) in jobs:
             ratios, rms = tone_figures(*run_record(folder / name, setup, corner.vdd),
@@ -660,8 +678,7 @@ def jitter_transfer(corner, fit, settings, cpu, results=None):
             item["ratios"] = np.concatenate([item["ratios"], ratios])
             item["rms"].append(rms)
             item["gain"], item["error"] = measure.mean_gain(item["ratios"])
-        pending = [(n, index, first) for n in BANDWIDTH_N
-                   for index, first in next_runs(sweeps[n]["tones"], n)]
+        pending = [(n, *batch) for n in BANDWIDTH_N for batch in next_runs(sweeps[n]["tones"], n)]
     return sweeps, results
 
 

@@ -8,6 +8,7 @@ import pytest
 
 from mamspineclock import measure
 from mamspineclock import modelbench as model
+from synthetic import fitted
 
 T_REF = 4e-9
 
@@ -334,16 +335,113 @@ def tone_item(gain, error_pct, runs=1):
     return {"gain": gain, "error": gain * error_pct / 100, "rms": [0.8e-12] * runs}
 
 
-def test_noisy_gain_runs_again_before_the_sweep_widens():
-    runs = model.TONE_RUNS
-    tones = {6: tone_item(1.0, 3.0, runs), 7: tone_item(0.8, 6.0, runs)}
-    assert model.next_runs(tones, 23) == [(7, runs)]
-    tones[7] = tone_item(0.8, 4.0, 2 * runs)
-    assert model.next_runs(tones, 23) == [(8, 0)]
+def test_new_tone_starts_with_the_first_batch():
+    tones = {6: tone_item(1.0, 3.0, 2), 7: tone_item(0.9, 4.9, 3)}
+    assert model.next_runs(tones, 23) == [(8, 0, model.TONE_FIRST_RUNS)]
+    tones = {6: tone_item(0.6, 3.0, 2), 7: tone_item(0.5, 4.9, 3)}
+    assert model.next_runs(tones, 23) == [(5, 0, model.TONE_FIRST_RUNS)]
 
 
-def test_gain_still_noisy_after_every_batch_fails():
-    runs = model.TONE_RUNS * model.TONE_BATCHES
-    tones = {6: tone_item(1.0, 3.0), 7: tone_item(0.6, 5.5, runs)}
-    with pytest.raises(model.BenchError, match="5.5 %"):
+def test_gain_read_to_its_limit_stops_its_runs():
+    tones = {6: tone_item(1.0, 5.0, 2), 7: tone_item(0.6, 4.0, 2)}
+    assert model.next_runs(tones, 23) == []
+    tones = {6: tone_item(1.0, 4.0, 2), 7: tone_item(0.6, 5.0, 4)}
+    assert model.next_runs(tones, 23) == []
+
+
+def test_noisy_gain_takes_the_next_seed_before_the_sweep_widens():
+    tones = {6: tone_item(1.0, 3.0, 2), 7: tone_item(0.8, 5.2, 2)}
+    assert model.next_runs(tones, 23) == [(7, 2, model.TONE_MORE_RUNS)]
+    tones = {6: tone_item(1.0, 5.2, 3), 7: tone_item(0.8, 3.0, 2)}
+    assert model.next_runs(tones, 23) == [(6, 3, model.TONE_MORE_RUNS)]
+    tones[7] = tone_item(0.8, 6.0, 9)
+    assert model.next_runs(tones, 23) == [(6, 3, model.TONE_MORE_RUNS), (7, 9, 1)]
+
+
+@pytest.mark.parametrize("noisy", [6, 7])
+def test_gain_still_noisy_after_the_most_runs_fails(noisy):
+    tones = {6: tone_item(1.0, 3.0, 2), 7: tone_item(0.6, 3.0, 2)}
+    tones[noisy] = tone_item(tones[noisy]["gain"], 5.5, model.TONE_MOST_RUNS)
+    with pytest.raises(model.GainError, match="5.5 %% over %d runs" % model.TONE_MOST_RUNS):
         model.next_runs(tones, 26)
+
+
+@pytest.mark.parametrize("noisy", [6, 7])
+def test_gain_out_of_reach_of_the_most_runs_fails_early(noisy):
+    # 20 % over 2 runs scales to 8.9 % over 10, 16 % to 7.2 %
+    tones = {6: tone_item(1.0, 3.0, 2), 7: tone_item(0.6, 3.0, 2)}
+    tones[noisy] = tone_item(tones[noisy]["gain"], 20.0, 2)
+    with pytest.raises(model.GainError, match="20.0 % over 2 runs.*out of reach"):
+        model.next_runs(tones, 26)
+    tones[noisy] = tone_item(tones[noisy]["gain"], 16.0, 2)
+    assert model.next_runs(tones, 26) == [(noisy, 2, model.TONE_MORE_RUNS)]
+
+
+def test_tone_runs_keep_the_rule_and_the_most_runs():
+    assert model.GAIN_ERROR == 0.05
+    assert model.TONE_FIRST_RUNS == 2 and model.TONE_MOST_RUNS == 10
+    settings = {band: 8 for band in range(64)}
+    jobs = [model.tone_job(fitted(), settings, 23, 7, 0.3e-12, run) for run in range(3)]
+    assert [name for name, _ in jobs] == ["tone_n23_t7_r0", "tone_n23_t7_r1", "tone_n23_t7_r2"]
+    assert [setup.noise_seed for _, setup in jobs] == [12318, 22318, 32318]
+
+
+# ---------------------------------------------------------------------------
+# Tone runs of one sweep, with the loop runs stood in for
+# ---------------------------------------------------------------------------
+
+# scatter of the segment ratios about the gain, by tone in MHz
+SCATTER = {10: 0.2, 12: 0.25, 15: 0.2}
+
+
+def fake_transfer(monkeypatch, tmp_path, scatter):
+    """Stand-ins for the loop runs: a first-order transfer of 12.5 MHz read
+    with the given scatter, the runs made kept in order."""
+    made = []
+
+    def run_loops(corner, jobs, cpu):
+        made.extend(name for name, _ in jobs)
+        return {name: [] for name, _ in jobs}
+
+    def tone_figures(name, setup, noise, tone_hz):
+        gain = 1 / math.sqrt(1 + (tone_hz / 12.5e6) ** 2)
+        signs = np.resize([1.0, -1.0], model.SEGMENT_CYCLES // 25)
+        return gain * (1 + scatter[round(tone_hz / 1e6)] * signs), 0.8e-12
+
+    monkeypatch.setattr(model, "run_loops", run_loops)
+    monkeypatch.setattr(model, "run_record", lambda folder, setup, vdd: (folder.name, setup, None))
+    monkeypatch.setattr(model, "quiet_figures", lambda name, setup, noise: (0.7e-12, 12.5e6))
+    monkeypatch.setattr(model, "tone_figures", tone_figures)
+    corner = type("Corner", (), {"workdir": tmp_path, "vdd": 0.7})()
+    settings = {band: 8 for band in range(64)}
+    return made, lambda: model.jitter_transfer(corner, fitted(), settings, None)
+
+
+def test_tone_runs_stop_when_each_gain_is_read(monkeypatch, tmp_path):
+    made, transfer = fake_transfer(monkeypatch, tmp_path, SCATTER)
+    sweeps, _ = transfer()
+    tones = [name for name in made if name.startswith("tone_n23_")]
+    # 12 MHz first, at 0.72 above half power, then 15 MHz below it
+    assert tones == ["tone_n23_t5_r0", "tone_n23_t5_r1", "tone_n23_t5_r2",
+                     "tone_n23_t6_r0", "tone_n23_t6_r1"]
+    read = sweeps[23]["tones"]
+    assert sorted(read) == [5, 6]
+    assert [len(read[index]["rms"]) for index in (5, 6)] == [3, 2]
+    for item in read.values():
+        assert item["error"] <= model.GAIN_ERROR * item["gain"]
+
+
+def test_tone_runs_fail_at_the_most_runs(monkeypatch, tmp_path):
+    made, transfer = fake_transfer(monkeypatch, tmp_path, {**SCATTER, 12: 0.7})
+    with pytest.raises(model.GainError, match="12 MHz"):
+        transfer()
+    assert "tone_n23_t5_r%d" % (model.TONE_MOST_RUNS - 1) in made
+    assert "tone_n23_t5_r%d" % model.TONE_MOST_RUNS not in made
+
+
+def test_tone_runs_out_of_reach_stop_after_the_first_batch(monkeypatch, tmp_path):
+    made, transfer = fake_transfer(monkeypatch, tmp_path, {**SCATTER, 12: 2.0})
+    with pytest.raises(model.GainError, match="12 MHz.*out of reach"):
+        transfer()
+    assert [name for name in made if name.startswith("tone_n23_t5")] == \
+        ["tone_n23_t5_r0", "tone_n23_t5_r1"]

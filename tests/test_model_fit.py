@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from mamspineclock import blockfit, dcofit, spice
+from mamspineclock import dcobench as dco_bench
 
 VDD = 0.7
 STEP = 0.2e-12
@@ -239,6 +240,42 @@ def test_unit_step_refuses_a_slower_bank_and_missing_zero():
         blockfit.unit_step(settings[1:], bank_frequencies(settings[1:]), [1e3] * 5)
     with pytest.raises(blockfit.CheckError):
         blockfit.unit_step(settings, bank_frequencies(settings)[:-1], [1e3] * 5)
+
+
+def bank_corner(tmp_path):
+    return spice.Corner(name="tt_test", process="tt", vdd=VDD, temp=25.0, rscale=1.0, cscale=1.0,
+                        header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                        workdir=tmp_path)
+
+
+def test_bank_run_stops_from_the_fitted_period(tmp_path):
+    corner = bank_corner(tmp_path)
+    cycles = blockfit.BANK_SETTLE + blockfit.BANK_CYCLES
+    assert blockfit.bank_stop(corner, 40, 200e-12) == pytest.approx(19.5 * 200e-12)
+    rough = (cycles + 1) * dco_bench.estimated_period(corner, 40) * dco_bench.TIME_MARGIN
+    assert blockfit.bank_stop(corner, 40) == pytest.approx(rough, rel=1e-3)
+    assert blockfit.bank_stop(corner, 40, 300e-12) > blockfit.bank_stop(corner, 40, 200e-12)
+    # the last edge read, two thirds of a period after a whole number of them
+    assert blockfit.bank_stop(corner, 40, 200e-12) > (cycles + 0.7) * 200e-12
+    with pytest.raises(blockfit.CheckError):
+        blockfit.bank_stop(corner, 40, -200e-12)
+
+
+def test_bank_deck_keeps_the_dco_bench_step(tmp_path):
+    corner = bank_corner(tmp_path)
+    runs = [(40, 512, 0), (40, 512, 8), (45, 512, 15)]
+    text, stops = blockfit.bank_deck(corner, "bank", runs, {40: 200e-12})
+    trans = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(trans) == 3
+    for (band, _, _), fields, stop in zip(runs, trans, stops):
+        step = dco_bench.estimated_period(corner, band) / dco_bench.STEPS_PER_CYCLE
+        assert float(fields[1]) == pytest.approx(step, rel=1e-3)
+        assert float(fields[4]) == pytest.approx(step, rel=1e-3)
+        assert float(fields[2]) == pytest.approx(stop, rel=1e-5)
+    assert stops[0] == stops[1] == pytest.approx(19.5 * 200e-12)
+    assert stops[2] == blockfit.bank_stop(corner, 45)
+    assert "alter Vprop3 dc = %g" % VDD in text and "echo \"tran_end_2 = $&tran_last\"" in text
+    assert text.count("wrdata b40_f512_p08.dat") == 1 and text.count("tran_end =") == 1
 
 
 # ---------------------------------------------------------------------------

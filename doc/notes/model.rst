@@ -109,15 +109,18 @@ detector and reference buffer checks that were run by hand before.
      - method
    * - tuning curve of each band
      - one transient a band at bank 0 for 18 of the 64 bands (section 10.1),
-       the fine code stepping from 0 to 256 and 511, code 0 read over 2
+       the fine code stepping from 0 to 512 and 1023, code 0 read over 2
        cycles after 2 of start-up and each later code over 2 cycles after 1
        of settling
      - period of the other bands from the band rule of section 10.1, then
        f = 1/(a + b·code) by least squares on the period
-   * - bank unit
-     - bank codes 0 and 15 at fine 256, 16 cycles after 2, at the bands that
-       serve 5.0, 5.75 and 6.5 GHz
-     - period step of code 15 against code 0, over 15
+   * - bank unit and bit weights
+     - bank codes 0, 1, 2, 4, 8 and 15 at fine 512, one transient each from
+       the operating point, read over 16 cycles after 2 at the bands that
+       serve 5.0, 5.75 and 6.5 GHz, each run stopped 19.5 fitted periods
+       after its start
+     - period steps against code 0, fitted as units times the code by
+       weighted least squares, and each bit's own step in units
    * - divider delay and start count
      - N = 20 at 5.0 GHz and N = 26 at 6.5 GHz, one FB period after restart
        (two in the loop bench), the run ending 3 clock periods after the
@@ -175,8 +178,9 @@ with its own seed.
        at the tone nearest a first estimate and widened one tone at a time
        until the sweep holds the half-power crossing
      - as the quiet runs
-     - five runs of 2660 cycles a tone, each with its own seed, read after
-       cycle 160 in segments of 250 cycles
+     - two to ten runs of 2660 cycles a tone, each with its own seed,
+       added until the gain is read to 5 %, read after cycle 160 in
+       segments of 250 cycles
      - ``track_bw_mhz``
 
 The lock time of a run is the REF edge at which lock rose for the last time
@@ -202,15 +206,22 @@ of the tone in the FB edge times to the tone in the REF edge times. The
 offsets' response to the drawn ring noise is fitted together with the tone
 and taken out first, which halves the scatter and leaves the gain unbiased,
 since the noise is drawn apart from the tone. The gain is the magnitude of
-the mean ratio over the 50 segments of the five runs, and its standard
-error is the spread of the ratios along that mean over the square root of
-their count. A gain read worse than 5 % takes five more seeds, and one
-still worse after them stops the bench. The bandwidth is the half-power
-crossing, interpolated in dB against log frequency between the last tone
-above half power and the first below it (``track_bw_mhz_n*``), printed with
-its error from the two gains' errors (``track_bw_error_pct_n*``). A transfer
-above half power at every tone gives the highest tone as a lower bound, and
-one below half power at the lowest tone stops the bench.
+the mean ratio over the segments of the runs made, and its standard error
+is the spread of the ratios along that mean over the square root of their
+count. Each tone starts with two runs (20 segments). While its gain is read
+worse than 5 %, the next seed is added one run at a time. Run r of tone f
+(in MHz) at N takes seed 10000 (r + 1) + 100 N + f, so the runs and their
+order are fixed. The first batch holds two runs because the scatter of one
+run's 10 segments is itself uncertain by about a quarter, and a low draw
+would stop a gain early. A gain still worse than 5 % after ten runs leaves
+``track_bw_mhz`` unprinted, so its row fails while the lock time stands.
+The sweep widens only once every gain of its N is read. The bandwidth is
+the half-power crossing, interpolated in dB against log frequency between
+the last tone above half power and the first below it
+(``track_bw_mhz_n*``), printed with its error from the two gains' errors
+(``track_bw_error_pct_n*``). A transfer above half power at every tone
+gives the highest tone as a lower bound, and one below half power at the
+lowest tone stops the bench.
 
 Long runs are avoided because ngspice reads a PWL source from its first
 point at every evaluation, so a 10160-cycle run cost 8.7 ms a cycle against
