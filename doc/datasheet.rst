@@ -447,7 +447,7 @@ below.
        every block at its bias points, closed around the linearised loop
    * - model against transistors
      - the agreement of the fitted model with the transistor loop on the
-       response to a 2 ps reference phase step
+       response to a reference phase step of three times the limit cycle
    * - RTL
      - the logic bench and the reset test of the loop logic
    * - OpenROAD
@@ -476,9 +476,13 @@ models fitted at the corner, with the corner's own ring noise, together
 with the count and the sign of the correction in the transistor hold run
 (design notes Loop bench, section 3.3). The model agreement
 (``model_agreement``) compares the fitted model with the transistor loop
-on the response to a 2 ps reference phase step at cycle 4: the cycles
-until the phase crosses balance again and the integrator's excursion
-(design notes Loop bench, section 4).
+on the response to a reference phase step at cycle 4 of three times the
+model's limit-cycle peak-to-peak at the corner, in a 36-cycle run that
+stays in the tracking gear. It takes the worst error of three figures read
+at every cycle: the interpolated cycle at which the phase crosses the
+detector's balance again, the phase summed from the step to that
+crossing, and the integrator's excursion in fractions of an LSB (design
+notes Loop bench, section 4).
 
 .. include:: datasheet_performance.rst
 
@@ -924,7 +928,10 @@ listed below.
 
 Each planted fault is a patch that is applied to a copy of the project,
 and whose first lines say that it is a deliberate test bug. None is part of
-the design. The faults and the rows that catch them are given below.
+the design. The faults and the rows or checks that catch them are given
+below. Two are caught by a short check of the project's own in place of a
+whole bench, which signoff runs once on a clean copy, where it must pass,
+and once with the fault.
 
 .. list-table::
    :header-rows: 1
@@ -939,7 +946,8 @@ the design. The faults and the rows that catch them are given below.
      - the gates of the bit-3 and bit-2 switches of the proportional bank
        are wired to the hold rail, so 12 of the bank's 15 units never
        switch and the bank steps 3 units at full scale
-     - ``lock_time`` (model bench)
+     - ``make dco-bank-check``: the bank's full-scale step over that of
+       its two lower bits in one DCO run at typical, 3.5 to 6.5
    * - clock-gate latch on the wrong phase
      - blocks/gate.sp
      - the third latch of the enable synchroniser has its clock pins
@@ -956,7 +964,8 @@ the design. The faults and the rows that catch them are given below.
      - the FB clock's period is written in ns (3.077), while the
        constraints' times are in ps, the unit of the kit's Liberty, so the
        Gray counter is timed at 3.077 ps
-     - ``flow_setup_slow`` (flow bench)
+     - ``make flow-synth-check``: setup slack of the flow's synthesized
+       netlist at the slow corner, at least 0
 
 In the whole CI run of commit 0e1fdfe every fault was caught, in 1016 s of
 wall time after the benches. The DCO fault gave a lock time of 4.004 us,

@@ -31,7 +31,7 @@ PRE_EDGES       = 2
 SKIP_EDGES      = 2
 POST_EDGES      = 2
 STEPS_PER_CYCLE = 50
-KICK_RELTOL     = 3e-5
+KICK_RELTOL     = 1e-5
 LINEAR_LIMIT    = 0.05
 
 # .noise at the bias points

@@ -453,11 +453,12 @@ its run folder for the scratch runs below.
 4.1 Scratch runs against the agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparison was redone on the run folders of the whole CI run of
-commit 30939ad by a scratch script that repeats the bench's model steps
-(lead run, start, scan, hold and step) with one fitted figure scaled and
-compares them with the same transistor runs. With nothing scaled it gives
-the bench's figures at every corner. Its results are listed below.
+``python3 -m benches.loop scratch FOLDER --cell-scale K`` repeats the
+bench's model comparison on a bench run folder from the setups it kept
+(start scan, matched start and model step run) with the model's cell
+scaled by K, and prints the same figures. With K = 1 it gives the bench's
+figures. The results below were run on the loop bench folders of the
+whole CI run named in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -467,27 +468,29 @@ the bench's figures at every corner. Its results are listed below.
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - as fitted (the bench's figure)
-     - 16.7 %
-     - 25.0 %
-     - 0 %
-   * - detector decision delay doubled
-     - 16.7 %, same decisions
-     - 25.0 %, same decisions
-     - 0 %, same decisions
-   * - cell doubled (band's bank unit times 2)
-     - 50.0 % (15 cycles to the crossing against 13)
-     - 25.0 % (13 against 11)
-     - 28.6 % (15 against 14)
+     - 1.96 %
+     - 8.33 %
+     - 3.14 %
+   * - cell doubled: crossing, summed phase, excursion against the
+       transistors'
+     - 15.14, -25.07, -0.255 against 13.46, -20.10, -0.175
+     - 14.89, -33.97, -0.255 against 12.72, -25.66, -0.161
+     - 13.44, -16.46, -0.274 against 12.42, -12.28, -0.193
+   * - cell doubled: errors (%), ``model_step_error_pct``
+     - 12.4, 24.8, 46.2; 46.2 %
+     - 17.0, 32.4, 58.3; 58.3 %
+     - 8.2, 34.0, 41.7; 41.7 %
 
-Doubling the detector's decision delay (19.1 to 38.2 ps at tt) changes no
-decision of the model, because the logic registers the decision on the
-falling REF edge 2 ns after it is made, so no delay of the detector under
-2 ns reaches the loop and the agreement cannot fail on it. This case of
-the design review (M7) stays open in signoff/pending as
-model_detector_delay. A model whose cell is doubled crosses balance
-later and moves its integrator less, and fails at tt and ff. At ss it
-gives the same 25 % as the fitted model, because the excursion there is
-eight tracking steps and one decision of difference moves it by two.
+A model whose cell is doubled wins back more of the step while the cell
+toggles and moves its integrator further before the crossing, and fails
+the comparison at every corner. The review's other scratch case, a
+doubled detector decision delay (19.1 to 38.2 ps at tt), changed no
+decision of the model in the scratch runs of commit 30939ad, because the
+logic registers the decision on the falling REF edge 2 ns after it is
+made. No detector delay under 2 ns reaches the loop, so that case cannot
+fail any comparison of the loop's response and is not a test of the
+model. The model's timing that does reach the loop is the cell and the
+code path, which the doubled cell exercises.
 
 5 CPU time
 ----------
@@ -495,9 +498,11 @@ eight tracking steps and one decision of difference moves it by two.
 Each figure below is the wait4 usage of the run's own process
 (section 2), printed by the bench as ``cpu_seconds_RUN`` and, for the
 transistor runs, ``cpu_s_per_ns_RUN`` over the run's simulated time,
-pre-roll included. They come from the whole CI run of commit 30939ad, in
-which the three corners ran beside the other benches with nine jobs on
-eight cores.
+pre-roll included. They come from the whole CI run of commit 06a1e9f, in
+which every bench and corner started at once and the benches' ngspice
+runs shared the 8 cores through ``mamspineclock/spice.py``, never more
+than eight at once, with the loop bench's chain (fit parts, frozen runs,
+hold and step runs) first to each free core.
 
 .. list-table::
    :header-rows: 1
@@ -509,70 +514,70 @@ eight cores.
      - ff_0p735v_m40c, s (s/ns)
    * - fit, curves and blocks parts
      -
-     - 42.5, 90.3
-     - 34.4, 97.7
-     - 53.2, 101.9
+     - 52.5, 92.4
+     - 42.1, 112.3
+     - 63.1, 97.2
    * - calibrate
      - 36 ns
-     - 172.3 (4.79)
-     - 168.7 (4.69)
-     - 179.6 (4.99)
-   * - calibrate_again, calibrate_cell
-     - 36 ns each
-     - 179.5 (4.99), 178.2 (4.95)
-     - 169.1 (4.70), 170.8 (4.75)
-     - 188.2 (5.23), 189.6 (5.27)
+     - 172.7 (4.80)
+     - 171.1 (4.75)
+     - 179.0 (4.97)
+   * - calibrate_cell
+     - 36 ns
+     - 173.1 (4.81)
+     - 164.0 (4.56)
+     - 185.7 (5.16)
    * - noise part
      -
-     - 146.9
-     - 120.8
-     - 180.7
+     - 119.1
+     - 114.0
+     - 139.1
    * - settle
-     - 1284 ns
-     - 250.7 (0.195)
-     - 253.4 (0.197)
-     - 250.3 (0.195)
+     - 1044 ns
+     - 207.3 (0.199)
+     - 202.9 (0.194)
+     - 207.4 (0.199)
    * - hold
      - 156 ns
-     - 796.0 (5.10)
-     - 763.7 (4.90)
-     - 852.6 (5.47)
+     - 859.2 (5.51)
+     - 824.1 (5.28)
+     - 938.1 (6.01)
    * - step
-     - 108 ns
-     - 547.9 (5.07)
-     - 521.0 (4.82)
-     - 593.6 (5.50)
-   * - model runs (lead, start, scan, hold, step)
+     - 156 ns
+     - 859.6 (5.51)
+     - 812.7 (5.21)
+     - 942.6 (6.04)
+   * - model runs (lead, start, scan, step)
      -
-     - 2.5
-     - 2.2
-     - 2.1
+     - 3.2
+     - 2.7
+     - 2.6
    * - all runs
      -
-     - 2407 (40 min)
-     - 2302 (38 min)
-     - 2592 (43 min)
+     - 2539 (42 min)
+     - 2446 (41 min)
+     - 2755 (46 min)
    * - wall time of the bench
      -
-     - 30.6 min
-     - 29.9 min
-     - 32.0 min
+     - 28.8 min
+     - 29.8 min
+     - 28.9 min
 
-A corner simulates 78 transistor reference cycles (three frozen runs of
-6, the hold run of 36 and the step run of 24), plus two cycles of
-pre-roll a run, against 104 before the bench was rebuilt. The hold run
-sets the wall time, after the fit and two rounds of frozen runs. On a
-machine whose transistor deck runs at 14 CPU seconds a simulated
-nanosecond, the same runs take about 3 minutes of fit, 17 minutes of
-frozen runs and 36 minutes of hold run, about 57 minutes a corner, with
-a core for each run. The settling run and the noise part run beside them
-and end first.
+A corner simulates 84 transistor reference cycles (two frozen runs of 6,
+the hold and step runs of 36 each), plus two cycles of pre-roll a run.
+The chain of one corner is the fit, two frozen runs one after the other
+and the hold run, about 24 minutes at these deck speeds; the step run
+goes beside the hold run, and the noise part and the settling run beside
+the chain, each taking a core only when the chain leaves one free. The
+hold and step runs are 68 % of the bench's CPU. On a machine whose deck
+runs at 14 CPU seconds a simulated nanosecond the chain takes about
+55 minutes.
 
 6 Results
 ---------
 
 The figures below come from the loop bench of the whole CI run of commit
-30939ad on a clean clone (run folders
+06a1e9f on a clean clone (run folders
 build/signoff/mamspineclock/spec/loop/CORNER).
 
 .. list-table::
@@ -585,26 +590,26 @@ build/signoff/mamspineclock/spec/loop/CORNER).
      - ff_0p735v_m40c
    * - preset band, setting S, fine LSB at 6.5 GHz (MHz)
      - curves
-     - 49, 5, 0.587
-     - 61, 5, 0.768
+     - 49, 5, 0.588
+     - 61, 5, 0.767
      - 25, 6, 0.372
-   * - cell edge step: fitted, frozen with the cell held on, fitted over
-       the hold run (ps a cycle)
-     - curves, calibrate_cell, hold
-     - 0.375, 0.404, 0.371
-     - 0.538, 0.528, 0.497
-     - 0.275, 0.283, 0.272
-   * - calibrated integrator, change from the preset (LSB)
-     - calibrate, calibrate_again
-     - 7.72
-     - 6.15
-     - 4.97
+   * - cell edge step: fitted, fitted over the hold run (ps a cycle)
+     - curves, hold
+     - 0.364, 0.376
+     - 0.523, 0.500
+     - 0.268, 0.283
+   * - calibrated integrator, change from the preset (LSB); cell-on
+       drift at the first corrected code (ps a cycle)
+     - calibrate, calibrate_cell
+     - 26.00; 0.042
+     - 24.43; -0.452
+     - 24.70; -0.120
    * - ring noise of the settling run (ps a reference cycle), from L(1 MHz)
        at 6.0 GHz (dBc/Hz)
      - noise
-     - 0.344, -89.72
-     - 0.522, -86.10
-     - 0.243, -92.74
+     - 0.349, -89.59
+     - 0.537, -85.86
+     - 0.243, -92.75
    * - ``locked`` (the specification's lock rows, at least 1)
      - settle, hold
      - 1
@@ -612,92 +617,114 @@ build/signoff/mamspineclock/spec/loop/CORNER).
      - 1
    * - start from balance (ps), balance first reached (cycle)
      - settle
-     - 11.06, 36
-     - 11.29, 26
+     - 11.05, 36
+     - 11.28, 26
      - 10.84, 45
    * - lock asserted, held to the end of the run
      - settle
-     - cycle 68, 253 cycles
-     - cycle 68, 253 cycles
-     - cycle 68, 253 cycles
-   * - loss-of-lock events, lock drops, cal_fail
+     - cycle 68, 193 cycles
+     - cycle 68, 193 cycles
+     - cycle 68, 193 cycles
+   * - loss-of-lock events, lock drops, cal_fail, raises
      - settle
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
    * - longest run of equal decisions, whole run and from lock on
      - settle
-     - 37, 37
-     - 41, 41
-     - 52, 36
+     - 34, 25
+     - 34, 34
+     - 52, 29
    * - model state: cycle, sigma-delta, cell, offset (ps); start gap of the
        hold run (ps)
      - model_lead, hold
-     - 80, 1199, 0, 0.054; 0.058
-     - 78, 1984, 0, 0.038; 0.043
-     - 80, 30, 0, 0.180; 0.168
+     - 117, 2401, 0, 0.285; 0.298
+     - 118, 856, 0, 0.458; 0.398
+     - 118, 104, 0, -0.017; -0.046
    * - ``count_ok``, ``sign_ok`` (offset move after a late and an early
        decision, ps)
      - hold
-     - 1, 1 (-0.229, +0.173)
-     - 1, 1 (-0.226, +0.213)
-     - 1, 1 (-0.109, +0.091)
+     - 1, 1 (-0.182, +0.189)
+     - 1, 1 (-0.231, +0.249)
+     - 1, 1 (-0.163, +0.171)
    * - settle cycle, limit-cycle periods, period (cycles)
      - hold
-     - 1, 4, 7.75
-     - 1, 6, 5.2
-     - 4, 6, 4.8
+     - 6, 4, 7.33
+     - 5, 3, 8.5
+     - 1, 5, 7.25
    * - ``dj_pp_ps`` (the specification's at most 10 ps); the model's
      - hold, model_lead
-     - 1.284; 1.002
-     - 1.306; 1.275
-     - 0.828; 0.776
+     - 0.948; 1.124
+     - 1.652; 1.508
+     - 0.696; 0.692
+   * - detector balance: from the detector bench, from the decisions
+       (gap) (ps)
+     - blocks, hold and step
+     - -2.664, -2.742 (0.004)
+     - -4.173, -4.384 (0.016)
+     - -1.872, -1.900 (0.033)
+   * - phase step (ps), offset from balance at the step, transistors and
+       model (ps)
+     - model_lead, step, model_step
+     - 3.371; -2.580, -2.605
+     - 4.524; -3.123, -3.176
+     - 2.077; -1.725, -1.794
+   * - longest run of equal decisions in the step runs, transistors and
+       model (the integral boost at 24); raises
+     - step, model_step
+     - 14, 14; 0
+     - 13, 14; 0
+     - 13, 13; 0
    * - cycles from the step to the crossing, transistors and model
      - step, model_step
-     - 13, 13
-     - 11, 11
-     - 14, 14
-   * - integrator excursion, transistors and model (LSB)
+     - 13.46, 13.30
+     - 12.72, 13.47
+     - 12.42, 12.25
+   * - phase summed from the step to the crossing, transistors and model
+       (ps cycles)
      - step, model_step
-     - -0.161, -0.134
-     - -0.107, -0.134
-     - -0.226, -0.226
-   * - phase won back by the crossing, transistors and model (ps)
+     - -20.10, -19.70
+     - -25.66, -26.88
+     - -12.28, -12.67
+   * - integrator excursion, transistors and model (LSB; tracking steps)
      - step, model_step
-     - 2.60, 1.85
-     - 2.46, 2.95
-     - 2.08, 2.09
+     - -0.1746, -0.1746 (13, 13)
+     - -0.1611, -0.1746 (12, 13)
+     - -0.1934, -0.1934 (12, 12)
+   * - errors of the crossing, the summed phase and the excursion (%)
+     - step, model_step
+     - 1.18, 1.96, 0
+     - 5.93, 4.75, 8.33
+     - 1.36, 3.14, 0
    * - ``model_step_error_pct`` (the specification's at most 20 %)
      - step, model_step
-     - 16.7
-     - 25.0
-     - 0
-   * - ``power_mw`` (analog with the spine switching, plus 1.113 mW logic;
+     - 1.96
+     - 8.33
+     - 3.14
+   * - ``power_mw`` (analog with the spine switching, plus 1.744 mW logic;
        at most 36 mW at typical)
      - hold
-     - 3.343 (2.230)
-     - 2.836 (1.723)
-     - 4.094 (2.981)
+     - 4.005 (2.261)
+     - 3.492 (1.748)
+     - 4.763 (3.019)
    * - far-end period rms, peak-to-peak (ps, deterministic), duty (%),
        delay (ps)
      - hold
-     - 0.011, 0.038, 49.79, 54.9
-     - 0.012, 0.051, 50.18, 75.7
-     - 0.009, 0.057, 49.35, 40.5
+     - 0.013, 0.060, 49.55, 73.4
+     - 0.013, 0.045, 49.52, 100.9
+     - 0.021, 0.137, 49.37, 54.9
 
-The lock rows, dj_limit_cycle and power are met at every corner that
-judges them. The hold run starts in the model's limit cycle and holds four
-to six periods, and the limit cycle is 1.3 ps peak-to-peak at tt and ss,
-where the earlier 40-cycle run from the balance read 0.69 and 0.92 ps over
-the proportional cycle alone. Both loops cross balance again in the same
-cycle at every corner. model_agreement is met at tt and ff and missed at
-ss, where the model's integrator moves two tracking steps more than the
-transistors' over the run (10 against 8 steps of 55/4096 LSB), and stays
-open in signoff/pending. Three runs of the phase-step comparison are
-recorded: 26.7, 10 and 18.8 % with the model's cell as fitted (commit
-eb23ebc), 16.7, 18.2 and 21.4 % with the cell of the frozen run (commit
-2090eb8), and 16.7, 25 and 0 % with the DCO of the hold run (this run),
-section 8.29.
+Every row that the loop bench judges is met at every corner, the model
+agreement among them. The crossing and the summed phase vary continuously
+with the loop and are read to well under their 2 % test bound; the
+excursion moves in tracking steps (55/4096 LSB at setting 5, 66/4096 at
+6), 6 to 8 % of the figure, and sets the worst error at ss, where the
+transistors' integrator turned one step earlier. With the detector
+bench's balance in place of the decisions' own, the ss crossing read 3.4
+cycles late against the model's (26.8 %, a run of the bench at ss on the
+working tree of commit e03c8c2), section 8.31. The review's earlier step
+of 2 ps read 16.7, 25 and 0 % in the whole run of commit 30939ad on
+whole cycles and whole integrator steps.
 
 7 Decks still written by the benches
 ------------------------------------
@@ -1129,3 +1156,29 @@ because the cell held on is not the cell toggled by the loop. The model
 now takes the cell and the cell-off drift that the hold run itself drove
 (section 4). The whole CI run of commit 30939ad then gave 16.7, 25 and 0 %,
 with the crossing in the same cycle at every corner (section 6).
+
+8.30 The model's lead run held two limit-cycle periods at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the model's cell as fitted in place of the frozen run's, the lead
+run at tt (a run of the bench on the working tree of commit e03c8c2)
+settled only at cycle 58 of 80, because two sigma-delta carries moved its
+offset by 0.5 ps and widened the settle envelope, and its window held two
+periods, so the bench stopped before the hold run. The lead run now
+takes 120 cycles of the behavioural model, 0.4 CPU seconds.
+
+8.31 The detector bench's balance was 0.21 ps off the loop's at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Read against the balance point of the detector bench (-4.17 ps at ss),
+the transistors' step run crossed balance 12.7 cycles after the step
+against the model's 9.3 (26.8 %, a run of the bench at ss on the working
+tree of commit e03c8c2), although their offsets moved by the same steps
+each cycle. The decisions of the hold run turned between -4.45 and
+-4.37 ps, so the transistors had crossed their own balance four cycles
+earlier, and the matched start had placed the model 0.21 ps off. The
+bench now reads the transistors' balance from the hold and step runs'
+own decisions, as the midpoint between the largest offset decided early
+and the smallest decided late (``balance_ps_decisions``, with that gap
+as ``balance_gap_ps``), and fails when the two kinds overlap. A scratch
+run on the same folder then gave 3.5 %.

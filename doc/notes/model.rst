@@ -215,6 +215,10 @@ order are fixed. The first batch holds two runs because the scatter of one
 run's 10 segments is itself uncertain by about a quarter, and a low draw
 would stop a gain early. A gain still worse than 5 % after ten runs leaves
 ``track_bw_mhz`` unprinted, so its row fails while the lock time stands.
+So does a gain whose error, scaled by the square root of the run count to
+ten runs, would still exceed 7.5 %. A tracking loop reads its gains to 2
+to 6 % from two runs (under 3 % scaled to ten), while a loop that barely
+tracks read them to 9 to 67 % after all ten.
 The sweep widens only once every gain of its N is read. The bandwidth is
 the half-power crossing, interpolated in dB against log frequency between
 the last tone above half power and the first below it
@@ -386,138 +390,70 @@ Every run of the loop and of the divider, detector and reference buffer
 reports the CPU time of its own ngspice process, from wait4. The DCO decks
 run through the dco bench's runner, which prints the CPU of each deck from
 its own wait4, and the phase is the child time of the bench process, with
-no other ngspice run of the bench alive. In the whole CI run of commit
-f9f8e13 the bench took 837, 791 and 1011 CPU seconds at tt, ss and ff,
-394 to 501 of them for the jitter transfer at the loop's own
-jitter. The CPU seconds of the runs of the whole CI run of commit 4b8062d,
-before that measurement, are given below. That run shared the eight
-cores, so the same runs vary by about 20 % between corners.
+no other ngspice run of the bench alive. A behavioural loop run costs 4 to
+6 ms of CPU a reference cycle, at about 70 time points a cycle.
 
-.. list-table::
+The CPU seconds by part at ff_0p735v_m40c are given below, from two
+signoff sim runs on the same shared machine: one of commit e03c8c2, before
+the cuts of section 10.6, and one on the working tree of commit 06a1e9f
+with the kick transient at reltol 1e-5 (the bench as it stands). The same
+unchanged decks differ by up to 15 % between the two runs.
+
+.. list-table:: CPU seconds at ff_0p735v_m40c, before and after the cuts of section 10.6
    :header-rows: 1
 
    * - part
      - runs
-     - tt
-     - ss
-     - ff
+     - commit e03c8c2
+     - now
    * - tuning curves
-     - 192 runs in 16 decks
-     - 692
-     - 632
-     - 783
+     - 18
+     - 73
+     - 80
    * - bank
-     - 18 runs in 3 decks
-     - 184
-     - 142
-     - 250
+     - 18 in 3 decks
+     - 108
+     - 83
    * - divider
      - 2
-     - 180
-     - 163
-     - 181
+     - 30
+     - 33
    * - detector
      - 34
-     - 55
-     - 70
-     - 69
+     - 39
+     - 45
    * - reference buffer
      - 2
+     - 5
+     - 6
+   * - kick transient
+     - 1
+     - 98
+     - 99
+   * - bias points and stages of the jitter estimate
+     - 3
      - 10
-     - 10
-     - 11
+     - 9
    * - cold starts
-     - 21 of 1100 cycles
-     - 250
-     - 225
-     - 254
-   * - jitter transfer
-     - 21 of 1100 cycles
-     - 224
-     - 220
-     - 197
-   * - whole bench
+     - 21 of 1000 cycles
+     - 97
+     - 87
+   * - quiet runs
+     - 3 of 3160 cycles
+     - 48
+     - 38
+   * - tone runs
+     - 40 before, 16 now, of 2660 cycles
+     - 477
+     - 169
+   * - whole bench (``cpu_seconds``)
      -
-     - 1596 (26.6 min)
-     - 1462 (24.4 min)
-     - 1744 (29.1 min)
+     - 986 (16.4 min)
+     - 650 (10.8 min)
 
-A behavioural run costs about 12 ms of CPU a reference cycle (about 85
-time points a cycle), against 0.8 s a cycle (0.195 s a simulated ns) for the
-first behavioural loop, which stepped at the DCO rate. The counts were set
-from these costs to keep the bench near 25 CPU minutes a corner on three
-workers, which took 11 to 13 minutes of wall time when the bench ran
-alone. The loop bench's own fit of two bands and the block timing took 362
-to 374 CPU seconds a corner (notes Loop bench, section 5).
-
-The block measurements have since been cut as listed below (section 9.9).
-
-* The tuning curves run as one transient a band, the fine code stepping
-  from 0 to 256 and 511, in place of a run from the operating point for
-  each code. 14.8 estimated periods a band are simulated in place of 18.
-* The bank runs take codes 0 and 15 alone, 6 runs in place of 18. The
-  dco bench still steps each bit alone at reltol 3e-5.
-* The divider runs end 3 clock periods after the second counted FB period,
-  in place of 1.5 FB periods after it. The printed divider figures did not
-  move in any digit.
-
-The table below gives the CPU seconds of the block measurements before
-and after, the latter from MODEL_SCOPE=blocks runs of the model bench on
-the shared machine (signoff sim at each corner, made for commit
-1bd5fbe).
-
-.. list-table:: Block measurements, CPU seconds
-   :header-rows: 1
-
-   * - part
-     - tt, CI run of 4b8062d
-     - tt, now
-     - ff, CI run of 4b8062d
-     - ff, now
-     - ss, CI run of 4b8062d
-     - ss, now
-   * - tuning curves
-     - 692 (192 runs)
-     - 532 (64 runs)
-     - 783
-     - 600 (64 runs, 5.8 to 12.7 each)
-     - 632
-     - 503 (64 runs, 4.8 to 10.4 each)
-   * - bank
-     - 184 (18 runs)
-     - 68 (6 runs)
-     - 250
-     - 98 (6 runs)
-     - 142
-     - 57 (6 runs)
-   * - divider
-     - 180
-     - 124 (60 and 64)
-     - 181
-     - 131 (63 and 68)
-     - 164
-     - 136 (67 and 70)
-   * - detector
-     - 55
-     - 69
-     - 69
-     - 70
-     - 69
-     - 84
-   * - reference buffer
-     - 10
-     - 10
-     - 11
-     - 11
-     - 10
-     - 12
-   * - block measurements
-     - 1122 (18.7 min)
-     - 804 (13.4 min)
-     - 1294 (21.6 min)
-     - 910 (15.2 min)
-     - 1017 (16.9 min)
-     - 792 (13.2 min)
+In the whole CI run of commit 0e1fdfe, with every bench sharing the cores,
+the bench took 1046, 1066 and 1273 CPU seconds at tt, ss and ff, of which
+437, 506 and 578 for 30, 35 and 40 tone runs.
 
 7 Case files and the loop bench
 -------------------------------
@@ -702,8 +638,8 @@ runs were not repeated at ss or ff.
 10 Shorter model bench
 ----------------------
 
-A planted fault reruns the model bench at all three corners after the rest
-of CI, so the bench was cut from the 1136, 1032 and 1296 CPU s of the whole
+The model bench is one of the longest benches of a whole run, and it was
+cut from the 1136, 1032 and 1296 CPU s of the whole
 CI run of 9da702c at tt, ss and ff (its run folders
 build/signoff/mamspineclock/spec/model/CORNER). Two thirds
 of the block measurements were the 64 tuning-curve runs. The cuts change no
@@ -816,9 +752,10 @@ The proportional bank is still measured at the bands of 5.0, 5.75 and
 of the three at ff in the CI run (0.1043 against 0.0980), three times its
 resolution, so one band is not enough.
 
-The loop bench keeps its own path. ``band_curves`` and ``block_figures``
-are unchanged, and ``measure_curves`` and the divider runs keep their
-defaults.
+The loop bench keeps its own path. ``block_figures`` is unchanged, and
+``measure_curves`` and the divider runs keep their defaults. The bank runs
+of ``band_curves`` stop at 19.5 fitted periods as the bench's own (section
+10.6).
 
 10.3 Cost and figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -951,6 +888,12 @@ used.
 10.5 Planted fault
 ~~~~~~~~~~~~~~~~~~
 
+The bank fault is now caught in CI by the bank check (``make
+dco-bank-check``), one DCO run at typical of 40 CPU seconds that reads
+the bank's full scale over its two lower bits (4.99, and 1.01 with the
+fault, on the working tree of commit 32dca70). The model bench catches it
+too, through the lock time, as below, but no longer reruns for it.
+
 The planted fault wires the gates of the bank's bit-3 and bit-2 switches
 to the hold rail, so that 12 of the 15 units never switch. At tt (in a
 patched copy of the repository, made for commit 0336071) the bank's unit ratio read 0.0195 against 0.1027, one cold
@@ -972,3 +915,85 @@ from pass to fail. A bit weight below zero by less than three of its
 standard errors is now read as zero (blockfit.bank_bit_weight), and one
 further below still stops the bench. In a patched copy of commit f132a27
 the fault then gave ``lock_time_us`` of 4.004 at all three corners.
+
+With the tone rule of section 10.6, in a patched copy on the working tree
+of commit e03c8c2, the fault gave ``lock_time_us`` of 4.004 at tt, with 8
+of the 21 cold starts out of lock and bits 2 and 3 read as zero (unit
+ratio 0.031). Its first tone gain at N = 20 read to 51 % over two runs,
+out of reach of ten, so ``track_bw_mhz`` was left unprinted after 6 tone
+runs in place of 30, and the bench took 483 CPU seconds. The first run of
+that copy, before the rule for gains out of reach, spent 30 tone runs
+reading gains to 40 to 67 % and took 740 CPU seconds.
+
+10.6 Tone runs read to their limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Five runs a tone read every gain of the CI run of commit 0e1fdfe to 2.2 to
+4.1 %, inside the 5 % rule, and the tone runs were about half of the
+bench's CPU. Each tone now takes runs in its fixed seed order only until
+its gain is read to 5 %, with at most ten as before (section 3). On the
+same seeds the first two to four runs reach 5 %.
+
+The bank runs took the dco bench's stop, 19 periods of its rough period
+estimate and a fifth on top. The estimate runs 6 to 12 % long, and at ff
+the last edge read came at 73 % of each run. A run now stops 19.5 fitted
+periods of its band after its start, with the dco bench's time step, so
+its waveform up to the stop is unchanged. At tt, ss and ff every printed
+figure of the tuning curves, bank, divider, detector and reference buffer
+matched the CI run of 0e1fdfe in every digit.
+
+The model bench's figures at ff before and after these cuts are given
+below, from the two runs of section 6. The block fit and the ring noise
+did not change, so the tone runs made now are the first runs of the same
+seeds.
+
+.. list-table:: Model bench figures at ff_0p735v_m40c before and after section 10.6
+   :header-rows: 1
+
+   * - figure
+     - commit e03c8c2
+     - now
+   * - ``lock_time_us``
+     - 3.460 (N = 26, 240 deg)
+     - 3.460 (N = 26, 240 deg)
+   * - ``track_bw_mhz``
+     - 15.58 (N = 20)
+     - 14.96 (N = 20)
+   * - bandwidth at N = 20, 23, 26 (MHz)
+     - 15.58, 13.81, 11.63
+     - 14.96, 14.57, 12.61
+   * - its error from the two gains' errors (%)
+     - 2.9, 5.2, 6.5
+     - 0.3, 3.0, 13.7
+   * - tones at N = 20, 23, 26 (MHz)
+     - 15 and 18; 12 and 15; 10, 12, 15 and 18
+     - 12 and 15; 12 and 15; 12, 15 and 18
+   * - tone runs
+     - 40
+     - 16
+   * - ``rj_rms_ps``
+     - 0.4072
+     - 0.4072
+
+The bandwidths moved by -4.0, +5.5 and +8.4 %, each by the read error of
+its gains. At N = 20 the 15 MHz gain read 0.705 ± 4.0 % from two runs
+against 0.722 ± 2.4 % from five, just below half power, so the sweep took
+12 MHz in place of 18 MHz. At N = 23 the 12 MHz gain read 0.799 ± 3.9 %
+from three runs against 0.758 ± 3.0 %. At N = 26 the 12 MHz gain read
+0.718 ± 3.5 % from three runs against 0.691 ± 3.3 %, just above half
+power, so the crossing lies between 12 and 15 MHz instead of 10 and
+12 MHz. Its two gains (0.718 and 0.671) lie close to half power, which
+makes the interpolated crossing uncertain by 13.7 %.
+
+The quiet runs were left at 3160 cycles. Over the first 1660 cycles their
+rms read 3 to 8 % uncertain (from the scatter of the 250-cycle segments)
+against 3 to 6 % over all of them, and moved by up to 12 % in the CI run
+of 0e1fdfe (1.42 against 1.26 ps at ss, N = 23), which would move the
+tone peak with it.
+
+The kick transient of the jitter estimate was tried at reltol 3e-5 in
+place of 1e-5 (signoff sim on the working trees of commit e03c8c2 at tt
+and ff and of commit 32dca70 at ss). It took 22 to 25 % less CPU at ff, and the sensitivities of
+two kick sizes agreed within 0.5 to 3.3 % as at 1e-5, but ``rj_rms_ps``
+moved by -0.6, +2.4 and -0.3 % at tt, ss and ff and the ring noise of the
+loop runs by up to 1.5 %, so the kick transient stays at 1e-5.

@@ -76,21 +76,23 @@ ss_0p665v_125c and ff_0p735v_m40c. Rows that are not met are listed in
 signoff/pending, which CI prints.
 
 The loop bench takes the specification's two-run form. Lock is judged by
-the logic's own lock output in a 320-cycle settling run whose reference
+the logic's own lock output in a 260-cycle settling run whose reference
 buffer and detector are transistors and whose DCO and divider are the
 models fitted at the corner, with the logic co-simulated and the corner's
 own ring-noise estimate. Transistor runs of the whole deck start from
-codes that three frozen six-cycle runs have measured (the last two side
-by side, with the cell off and held on), with lock preset through a
+codes that two frozen six-cycle runs have measured (the second at the
+corrected code with the cell held on), with lock preset through a
 control bit, so that the gate opens and the spine switches from the first
 cycles, and in the state of the fitted model's own limit cycle
 (integrator, sigma-delta and cell). A 36-cycle hold run gives the count,
 the sign of the correction, the limit cycle, the power of PLL and spine,
 and the far-end clock's period jitter, duty and delay. Beside it a
-24-cycle run with the reference 2 ps later from cycle 4 on is compared
-with the model started from the transistors' state at the step, on the
-cycles until the phase crosses balance again and on the integrator's
-excursion. Every analog block, the spine with its far-end pair, and the
+36-cycle run with the reference later from cycle 4 on by three times the
+model's limit-cycle peak-to-peak (2.1 to 3.4 ps) is compared with the
+model started from the transistors' state at the step, on three figures
+read at every cycle: the interpolated cycle at which the phase crosses
+the detector's balance again, the phase summed from the step to that
+crossing, and the integrator's excursion in fractions of an LSB. Every analog block, the spine with its far-end pair, and the
 logic through d_cosim are in the transistor runs. The loop's decks are
 plain ngspice decks in benches/decks. The random jitter is an estimate
 from the ring's impulse sensitivity and .noise of every block at its bias
