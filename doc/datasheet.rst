@@ -517,7 +517,7 @@ The tuning curves of the 64 bands are shown below.
    DCO tuning curves of the 64 bands against the fine code, transistor DCO
    at tt_0p70v_25c, proportional bank off. The grey band is 5.0 to 6.5 GHz.
    Drawn by tools/plots.py from the dco bench at tt in the whole CI run of
-   commit 0e1fdfe.
+   commit a6e5080.
 
 The lock transient is shown below.
 
@@ -530,7 +530,7 @@ The lock transient is shown below.
    detector with the fitted DCO and divider and ring noise on, with the
    cycle at which the logic asserts lock. Drawn by
    tools/plots.py from the loop bench at tt in the whole CI run of commit
-   0e1fdfe.
+   a6e5080.
 
 The phase noise by source is shown below.
 
@@ -540,7 +540,7 @@ The phase noise by source is shown below.
    Phase noise by source at 6.0 GHz (N = 24) at ss_0p665v_125c, free-running
    (upper) and in closed loop (lower), an estimate from the ring's impulse
    sensitivity and ``.noise`` of each block. Drawn by tools/plots.py from
-   the model bench at ss in the whole CI run of commit 0e1fdfe.
+   the model bench at ss in the whole CI run of commit a6e5080.
 
 The jitter amplification of both spine modes against the clock is shown
 below.
@@ -563,7 +563,7 @@ is off and the spine is the plain tapered chain. The bit is set after
 reset (CONTROL_RESET), so the spine starts in the regenerating mode. The spine bench measures the jitter amplification of
 both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
 prints the largest gain of each run, at a 0.5 ps step. The figures below
-come from the spine bench of the whole CI run of commit 0e1fdfe, read from
+come from the spine bench of the whole CI run of commit a6e5080, read from
 the command logs in its run folders
 build/signoff/mamspineclock/spec/spine/CORNER.
 
@@ -588,7 +588,7 @@ The jitter amplification of both modes is given below (ps/ps).
      - plain
      - 1.003
      - 1.004
-     - 1.008
+     - 1.007
      - 1.011
    * - ss_0p665v_125c
      - regenerating
@@ -655,7 +655,7 @@ over one DCO period (96 events), with each request driven through 1 kOhm
 with a 20 ps edge, and it measures every high and low pulse at both
 receivers from interpolated crossings. A pulse under 25 % of the period
 or a lost edge counts as 0 %. The figures of the whole CI run of commit
-0e1fdfe (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+a6e5080 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
 below.
 
 .. list-table::
@@ -812,12 +812,12 @@ Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
 250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
 flow/logic_power.txt, and the loop bench adds it to the power of the
 analog blocks. The figures of the flow bench in the whole CI run of commit
-0e1fdfe (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+a6e5080 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
 given below. The power record (1.744 mW) was written by the bench's
 ``--record`` run for the same logic, and the run's own power equals it. The
-run took 962 s of wall time and 1537 CPU s, against 526 s and 757 CPU s
-for the logic before the raised gear and the learned band steps, which
-added 70 % to its cells.
+flow runs on one thread, and the run took 1146 s of wall time and 1028 CPU
+s, against 962 s and 1537 CPU s on four threads in the whole run of commit
+0e1fdfe, with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -967,11 +967,13 @@ and once with the fault.
      - ``make flow-synth-check``: setup slack of the flow's synthesized
        netlist at the slow corner, at least 0
 
-In the whole CI run of commit 0e1fdfe every fault was caught, in 1016 s of
-wall time after the benches. The DCO fault gave a lock time of 4.004 us,
-the length of the cold-start run, at every corner (the model sums the
-bank's measured bit weights, and a bit that reads zero within its error
-is modelled as dead, as the netlist has it), the gate fault a narrowest
-far-end pulse of 0 % (a runt or lost edge) at tt and ff and 36.31 % at ss,
-the logic fault 53 failed cases of 248, and the flow fault a setup slack of
--0.634 ns at the slow corner.
+In the whole CI run of commit a6e5080 every fault was caught, in 100 s of
+wall time after the benches. The bank check read the bank's full scale as
+4.99 times its two lower bits on the clean copy and 1.01 with the DCO
+fault (40 CPU s a run), the gate fault gave a narrowest far-end pulse of
+0 % (a runt or lost edge) at tt and ff and 36.31 % at ss, the logic fault
+53 failed cases of 248, and the flow synthesis check a setup slack of
+0.034 ns on the clean copy and -0.660 ns with the flow fault (15 CPU s a
+run). The model bench catches the DCO fault too, with a lock time of
+4.004 us, the length of the cold-start run (whole run of commit 0e1fdfe,
+at every corner).

@@ -407,17 +407,16 @@ severity, what has been done and the test or run that covers it.
        follow with the same codes in every cycle, so a wrong detector delay
        or latency changes no figure.
      - high
-     - A reference phase step of 2 ps at cycle 4, compared on the cycles
-       until the phase crosses balance again and on the integrator's
-       excursion, with the model on the DCO that the hold run drove. In the
-       whole run of commit 30939ad both loops cross in the same cycle at
-       every corner, and the agreement is 16.7, 25 and 0 % at tt, ss and ff.
-     - loop.model_step_error_pct from the phase step (exists; ss listed as
-       model_agreement). The scratch run with the model's detector delay
-       doubled does not fail it, because the logic reads the decision 2 ns
-       later, and a model with its cell doubled fails it at tt and ff
-       (listed as model_detector_delay, design notes Loop bench, section
-       4.1).
+     - A reference phase step of three times the limit cycle at cycle 4,
+       compared on the interpolated crossing, the summed phase and the
+       integrator's excursion, with the model on the DCO that the hold run
+       drove (N4).
+     - loop.model_step_error_pct from the phase step (exists; 1.96, 8.33
+       and 3.14 % at tt, ss and ff in the whole run of commit a6e5080). A
+       model with its cell doubled fails it at every corner (41.7 to
+       58.3 %). A doubled detector delay cannot fail any comparison of the
+       loop's response, because the logic reads the decision 2 ns later
+       (design notes Loop bench, section 4.1).
    * - M8
      - The random-jitter estimate leaves out the supply, the reference and
        the divider, and its figure of merit lies within 1.3 dB of the
@@ -598,8 +597,8 @@ run that covers it.
        continuous figures read to 2 %.
      - loop.model_step_error_pct from the interpolated crossing, the
        integrated phase and the integrator's excursion, and a scratch
-       model with its cell doubled failing it (to come, listed as
-       model_agreement).
+       model with its cell doubled failing it (exists; 1.96, 8.33 and
+       3.14 % against 46.2, 58.3 and 41.7 % with the cell doubled).
    * - N5
      - Up to 22 ngspice processes share 8 cores while the loop's frozen
        calibrate runs, the start of its critical path, are under way.
@@ -607,7 +606,8 @@ run that covers it.
      - The loop's transistor runs start first, and no more simulations run
        than there are cores.
      - the README's wall time, deck speed and CPU minutes of each bench
-       (to come, listed as ci_run_time).
+       (exists; at most eight ngspice runs at once through
+       mamspineclock/spice.py, the loop's chain first).
    * - N6
      - No raise level works off ±50 LSB at ss and keeps noise from raising
        the gear: the peak phase grows about 22 ps a cycle of the level and
@@ -643,18 +643,19 @@ run that covers it.
      - A step of three to four times each corner's limit cycle, and the
        bench fails when the step run's longest run reaches the boost.
      - the step run printing its step, longest run and crossing cycle at
-       every corner (to come, listed as model_agreement).
+       every corner (exists; steps of 2.1 to 4.5 ps, runs of 13 and 14).
    * - N10
      - Thirty minutes is below the benches' own CPU figures.
      - medium
      - A target of 45 minutes on an idle 8-core machine, with the faults
        beside the benches.
-     - the README's wall time and each bench's CPU minutes (to come,
-       listed as ci_run_time).
+     - the README's wall time and each bench's CPU minutes (exists; the
+       whole run of commit a6e5080 in 31 minutes).
    * - N11
      - The whole run needs 285 CPU minutes, over two hours on 2 cores.
      - high
      - The whole run, faults included, cut to 200 CPU minutes where the
        figures lose nothing.
-     - the README's CPU minutes of the whole run and of each bench (to
-       come, listed as ci_run_time).
+     - the README's CPU minutes of the whole run and of each bench
+       (232 CPU minutes in the whole run of commit a6e5080, listed as
+       ci_run_time).

@@ -498,7 +498,7 @@ code path, which the doubled cell exercises.
 Each figure below is the wait4 usage of the run's own process
 (section 2), printed by the bench as ``cpu_seconds_RUN`` and, for the
 transistor runs, ``cpu_s_per_ns_RUN`` over the run's simulated time,
-pre-roll included. They come from the whole CI run of commit 06a1e9f, in
+pre-roll included. They come from the whole CI run of commit a6e5080, in
 which every bench and corner started at once and the benches' ngspice
 runs shared the 8 cores through ``mamspineclock/spice.py``, never more
 than eight at once, with the loop bench's chain (fit parts, frozen runs,
@@ -514,70 +514,71 @@ hold and step runs) first to each free core.
      - ff_0p735v_m40c, s (s/ns)
    * - fit, curves and blocks parts
      -
-     - 52.5, 92.4
-     - 42.1, 112.3
-     - 63.1, 97.2
+     - 38.8, 81.2
+     - 29.5, 89.8
+     - 45.0, 91.2
    * - calibrate
      - 36 ns
-     - 172.7 (4.80)
-     - 171.1 (4.75)
-     - 179.0 (4.97)
+     - 164.1 (4.56)
+     - 158.7 (4.41)
+     - 174.0 (4.83)
    * - calibrate_cell
      - 36 ns
-     - 173.1 (4.81)
-     - 164.0 (4.56)
-     - 185.7 (5.16)
+     - 162.9 (4.52)
+     - 157.6 (4.38)
+     - 176.3 (4.90)
    * - noise part
      -
-     - 119.1
-     - 114.0
-     - 139.1
+     - 129.2
+     - 112.7
+     - 156.9
    * - settle
      - 1044 ns
-     - 207.3 (0.199)
-     - 202.9 (0.194)
-     - 207.4 (0.199)
+     - 195.5 (0.187)
+     - 193.6 (0.185)
+     - 193.4 (0.185)
    * - hold
      - 156 ns
-     - 859.2 (5.51)
-     - 824.1 (5.28)
-     - 938.1 (6.01)
+     - 759.4 (4.87)
+     - 729.2 (4.67)
+     - 817.3 (5.24)
    * - step
      - 156 ns
-     - 859.6 (5.51)
-     - 812.7 (5.21)
-     - 942.6 (6.04)
+     - 772.5 (4.95)
+     - 727.0 (4.66)
+     - 827.4 (5.30)
    * - model runs (lead, start, scan, step)
      -
-     - 3.2
-     - 2.7
+     - 2.5
+     - 2.2
      - 2.6
    * - all runs
      -
-     - 2539 (42 min)
-     - 2446 (41 min)
-     - 2755 (46 min)
+     - 2306 (38 min)
+     - 2200 (37 min)
+     - 2484 (41 min)
    * - wall time of the bench
      -
-     - 28.8 min
-     - 29.8 min
-     - 28.9 min
+     - 28.4 min
+     - 25.9 min
+     - 29.6 min
 
 A corner simulates 84 transistor reference cycles (two frozen runs of 6,
 the hold and step runs of 36 each), plus two cycles of pre-roll a run.
 The chain of one corner is the fit, two frozen runs one after the other
-and the hold run, about 24 minutes at these deck speeds; the step run
-goes beside the hold run, and the noise part and the settling run beside
-the chain, each taking a core only when the chain leaves one free. The
-hold and step runs are 68 % of the bench's CPU. On a machine whose deck
-runs at 14 CPU seconds a simulated nanosecond the chain takes about
-55 minutes.
+and the hold run, about 19 minutes of CPU at these deck speeds and 26 to
+30 minutes of wall time in the whole run, where every run shared the
+cores; the step run goes beside the hold run, and the noise part and the
+settling run beside the chain, each taking a core only when the chain
+leaves one free. The hold and step runs are 66 % of the bench's CPU. On a
+machine whose deck runs at 14 CPU seconds a simulated nanosecond the
+chain takes about 55 minutes.
 
 6 Results
 ---------
 
 The figures below come from the loop bench of the whole CI run of commit
-06a1e9f on a clean clone (run folders
+a6e5080 on a clean clone (run folders
 build/signoff/mamspineclock/spec/loop/CORNER).
 
 .. list-table::
@@ -607,9 +608,9 @@ build/signoff/mamspineclock/spec/loop/CORNER).
    * - ring noise of the settling run (ps a reference cycle), from L(1 MHz)
        at 6.0 GHz (dBc/Hz)
      - noise
-     - 0.349, -89.59
-     - 0.537, -85.86
-     - 0.243, -92.75
+     - 0.345, -89.71
+     - 0.530, -85.97
+     - 0.245, -92.67
    * - ``locked`` (the specification's lock rows, at least 1)
      - settle, hold
      - 1
@@ -632,8 +633,8 @@ build/signoff/mamspineclock/spec/loop/CORNER).
      - 0, 0, 0, 0
    * - longest run of equal decisions, whole run and from lock on
      - settle
-     - 34, 25
      - 34, 34
+     - 33, 33
      - 52, 29
    * - model state: cycle, sigma-delta, cell, offset (ps); start gap of the
        hold run (ps)

@@ -60,11 +60,11 @@ figures in a short table of its own.
 
 ## 2 Results
 
-The table below holds the figures of the whole `.ci/run` of commit 0e1fdfe
+The table below holds the figures of the whole `.ci/run` of commit a6e5080
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
 Its benches met every row but the far-end duty (the lower limit at every
-corner and the upper one at ss, over 40 mismatch seeds) and the model
-agreement at ss, which are on the pending list, and section 3 gives the
+corner and the upper one at ss, over 40 mismatch seeds), which is on the
+pending list, and section 3 gives the
 verdict and time of the whole run. The far-end duty is limited by the
 DCO itself: the ring and its output row alone move a receiver by up to
 2.70 % at tt and 3.54 % at ss over those seeds (design notes Spine,
@@ -112,7 +112,7 @@ notes Random-jitter estimate).
 | DCO and bias power near 6.5 GHz (mW) | 1.29 / 0.81 / 2.05 |  | dco bench, transistors |
 | model.lock_time_us, cold start with band search, worst of N = 20 to 26 and 3 start phases; margin to the limit (%) | 3.02, 24.6 / 3.59, 10.2 / 3.46, 13.5 | at most 4.0 | model bench, fitted behavioural loop with the logic and the estimate's ring noise |
 | raises of the logic's gear: cold starts; loop hold, step and settling runs | 0; 0, 0, 0 at every corner |  | model and loop benches |
-| model.track_bw_mhz, tracking gear at the loop's own jitter, worst of N = 20, 23, 26 | 15.71 / 8.12 / 15.57 | at most 25 | model bench, fitted behavioural loop, tones of half the quiet rms jitter (0.68 to 0.73 / 1.16 to 1.33 / 0.47 to 0.51 ps) |
+| model.track_bw_mhz, tracking gear at the loop's own jitter, worst of N = 20, 23, 26 | 15.66 / 7.81 / 14.96 | at most 25 | model bench, fitted behavioural loop, tones of half the quiet rms jitter (0.68 to 0.73 / 1.16 to 1.33 / 0.47 to 0.51 ps) |
 | model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate that leaves out the supply, the reference's own phase noise and the divider | 0.617 / 1.097 / 0.407 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
 | band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 73.2, 1.00 / 35.1, 0.50 / 32.0, 0.09 | at most 128 LSB, 4 % | model bench, transistors |
 | detector's threshold shift with its last decision (ps) | -0.073 / -0.056 / -0.065 | under 0.1 | model bench, transistors |
@@ -122,17 +122,17 @@ notes Random-jitter estimate).
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
 | spine.ja_peak_regen, far-end pair on | 1.007 / 1.056 / 1.001 | at most 1.15 (stretch 1.0) | spine bench, transistors |
 | spine.ja_peak_plain, far-end pair off | 1.011 / 1.061 / 1.001 | printed beside it | spine bench, transistors |
-| largest JA of the pair on less off at any of the four clocks | -0.0017 / -0.0053 / +0.0005 | at or below 0 | spine bench, transistors, 0.5 ps step |
+| largest JA of the pair on less off at any of the four clocks | -0.0017 / -0.0053 / +0.0002 | at or below 0 | spine bench, transistors, 0.5 ps step |
 | spine.duty_min_pct, 40 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 46.72 / 46.42 / 46.72 | at least 47 (listed) | spine bench, transistors |
 | spine.duty_max_pct, 40 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 52.75 / 54.75 / 52.70 | at most 53 (ss listed) | spine bench, transistors |
 | spine path power at 6.5 GHz (mW) | 0.959 / 0.926 / 0.956 |  | spine bench, transistors |
 | gate.min_pulse_pct, narrowest far-end pulse under gating and mode switching, 96 events at 16 phases, 6.5 GHz | 48.88 / 48.56 / 48.79 | at least 40 | gate bench, transistors |
 | loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the transistor reference buffer and detector with the fitted DCO and divider and the corner's ring noise (0.345 / 0.530 / 0.245 ps a cycle), hold run on transistors |
-| loop.dj_pp_ps, limit cycle in tracking gear, loop.limit_cycle_period (cycles) and periods | 0.975, 7.75, 5 / 0.904, 7.33, 3 / 0.709, 6.6, 5 | at most 10 ps | loop bench, 36-cycle transistor hold run from the model's limit-cycle state |
-| loop.model_step_error_pct, 2 ps reference phase step at cycle 4, worse of the crossing and the integrator's excursion | 0 / 25.0 / 7.1 | at most 20 (ss listed) | loop bench, transistor step run against the fitted model on the hold run's DCO, started from the transistors' state at the step |
-| cycles to the crossing; integrator excursion (LSB), transistors and model | 12 and 12, -0.134 and -0.134 / 8 and 8, -0.107 and -0.134 / 14 and 13, -0.226 and -0.226 |  | loop bench, transistors and fitted model |
+| loop.dj_pp_ps, limit cycle in tracking gear, loop.limit_cycle_period (cycles) and periods | 0.948, 7.33, 4 / 1.652, 8.5, 3 / 0.696, 7.25, 5 | at most 10 ps | loop bench, 36-cycle transistor hold run from the model's limit-cycle state |
+| loop.model_step_error_pct, reference phase step at cycle 4 of three times the model's limit-cycle pp (3.37 / 4.52 / 2.08 ps), worst of the crossing, the summed phase and the excursion | 1.96 / 8.33 / 3.14 | at most 20 | loop bench, 36-cycle transistor step run against the fitted model on the hold run's DCO, started from the transistors' state at the step |
+| cycles from the step to the crossing; phase summed to it (ps cycles); integrator excursion (LSB), transistors and model | 13.46 and 13.30, -20.10 and -19.70, -0.175 and -0.175 / 12.72 and 13.47, -25.66 and -26.88, -0.161 and -0.175 / 12.42 and 12.25, -12.28 and -12.67, -0.193 and -0.193 |  | loop bench, transistors and fitted model; longest run of equal decisions 13 to 14 against the integral boost at 24 |
 | loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 4.00 / 3.49 / 4.76 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 1.744 mW from the flow bench's record |
-| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.012, 0.059, 49.55, 73.4 / 0.012, 0.048, 49.52, 100.9 / 0.020, 0.131, 49.37, 54.9 |  | loop bench, transistor hold run |
+| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.013, 0.060, 49.55, 73.4 / 0.013, 0.045, 49.52, 100.9 / 0.021, 0.137, 49.37, 54.9 |  | loop bench, transistor hold run |
 | flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.03408 and 0.04211, 0.5243 and 0.02521 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
 | logic cells, area (um2) and power at 250 MHz, typical (mW) | 7606, 886, 1.744 |  | flow bench, OpenROAD flow on asap7 |
 
@@ -152,7 +152,7 @@ The tuning curves (doc/figures/dco_tuning.png), the lock transient with
 the spine switching (doc/figures/lock_transient.png) and the phase noise
 by source (doc/figures/phase_noise.png) are drawn by tools/plots.py from
 the dco bench at tt, the loop bench at tt and the model bench at ss of the
-whole CI run of commit 0e1fdfe, and each figure names its run folder. The doubled
+whole CI run of commit a6e5080, and each figure names its run folder. The doubled
 wire-load study is in the design notes Doubled wire loads.
 
 ## 3 Building and testing
@@ -182,7 +182,7 @@ modes `make spine-modes`), prints every figure, and only then exits
 non-zero if a bench failed or a row that it prints was missed, so a clone
 stays clean. `make figures` copies the plots into doc/figures. `make` has
 not been run on this commit; the tuning, lock and phase-noise plots in
-doc/figures were drawn from the whole run of commit 0e1fdfe by the same
+doc/figures were drawn from the whole run of commit a6e5080 by the same
 script, and the spine-modes plot from the run of commit f132a27 by
 tools/spine_modes.py.
 `make dco-corners` runs the dco bench at the slow and fast corners,
@@ -196,37 +196,44 @@ pair sizing) and `make repeater-study` runs the spine with mid-line
 repeaters beside the single span (design notes Spine with mid-line
 repeaters), all outside CI.
 
-CI time is sized for the slower of the 8-core machines that the project
-has run on. The whole `.ci/run` of commit 0e1fdfe on a clean clone with an
-empty HOME took 67 minutes (3998 s) and 431 CPU minutes (405 of user time
-and 25 of system time) on an 8-core machine whose transistor loop deck ran
-at 6.4 to 8.7 CPU seconds a simulated nanosecond, measured in each ngspice
-process, and it exited 0 with SIGNOFF OPEN and 751 tests passed. Its
-benches took 2962 s with nine jobs at once, the loop bench's corners (the
-longest chain) 46 to 50 minutes of wall time each, and the four planted
-faults 1016 s after them, all four caught. The benches used 340 CPU
-minutes, against 270 in the run of commit f132a27: the deck ran slower
-(5.5 to 6.6 CPU seconds a nanosecond then), and the flow bench doubled to
-26 CPU minutes with the raised gear and the learned steps in the logic.
-A corner of the loop bench simulates 78 transistor reference cycles
-(6 + 6 + 6 frozen, 36 hold and 24 step, the last two side by side). The
-45 minutes aimed at on an idle 8-core machine and the 200 CPU minutes of a
-whole run are not reached and stay listed in signoff/pending
-(ci_run_time).
+The benches share the machine's cores: every ngspice run, of any bench,
+holds one of as many slot files as there are cores (mamspineclock/spice.py),
+so no more simulations run at once than there are cores, and the loop
+bench's chain of transistor runs takes each free core before the others.
+`make test` starts every bench and corner at once (17 jobs). The planted
+faults run after the benches, two of them through short checks of their
+own (`make dco-bank-check`, `make flow-synth-check`) in place of a whole
+bench.
 
-The CPU minutes of each bench and corner in the run of commit 0e1fdfe are
-given below, with the deck at 6.4 to 8.7 CPU seconds a simulated
+The whole `.ci/run` of commit a6e5080 on a clean clone with an empty HOME
+took 31 minutes (1889 s) and 232 CPU minutes (223 of user time and 8 of
+system time) on an 8-core machine whose transistor loop deck ran at 4.4 to
+5.3 CPU seconds a simulated nanosecond, measured in each ngspice process,
+and it exited 0 with SIGNOFF OPEN and 808 tests passed. Its benches took
+1774 s, the four planted faults 100 s after them, all four caught. The
+longest chain was the loop bench's at each corner, 26 to 30 minutes of
+wall time: its fit, two frozen six-cycle runs one after the other, and
+the 36-cycle hold run with the 36-cycle step run beside it. The benches
+used 218 CPU minutes by their own count, against 340 in the run of commit
+0e1fdfe, in which up to 22 ngspice processes shared the 8 cores and the
+deck ran at 6.4 to 8.7 CPU seconds a nanosecond. The 45 minutes aimed at
+on an idle 8-core machine are met; the 200 CPU minutes of a whole run are
+not, and stay listed in signoff/pending (ci_run_time). The hold and step
+runs of the loop bench are two thirds of its CPU.
+
+The CPU minutes of each bench and corner in the run of commit a6e5080 are
+given below, with the deck at 4.4 to 5.3 CPU seconds a simulated
 nanosecond.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 9.4 | 7.7 | 10.5 |
-| model | 17.4 | 17.8 | 21.2 |
-| spine | 14.4 | 14.4 | 15.0 |
-| gate | 4.7 | 4.6 | 5.6 |
-| loop | 56.6 | 54.1 | 60.5 |
-| logic (no corner) | 0.4 | | |
-| flow (no corner) | 25.6 | | |
+| dco | 6.6 | 5.3 | 7.6 |
+| model | 9.2 | 10.3 | 10.5 |
+| spine | 8.8 | 8.4 | 8.7 |
+| gate | 2.9 | 2.9 | 3.1 |
+| loop | 38.4 | 36.7 | 41.4 |
+| logic (no corner) | not printed by the bench | | |
+| flow (no corner) | 17.1 | | |
 
 | tool | use |
 |---|---|
