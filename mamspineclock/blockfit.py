@@ -695,25 +695,8 @@ def bank_deck(corner, title, runs, periods):
     The dco bench's deck with each stop from bank_stop. The time step stays
     the dco bench's, so that a run's waveform is the same up to its stop.
     """
-    vdd = corner.vdd
-    lines = dco_bench.fixture(corner, title, {pin: "0" for pin in dco_bench.CODE_PINS})
-    stops = []
-    for index, (band, fine, prop) in enumerate(runs):
-        step = dco_bench.estimated_period(corner, band) / dco_bench.STEPS_PER_CYCLE
-        stop = bank_stop(corner, band, periods.get(band))
-        levels = dco_bench.pin_levels(band, fine, prop)
-        lines += ["alter V%s dc = %g" % (pin, vdd * levels[pin]) for pin in dco_bench.CODE_PINS]
-        lines += ["tran %.4g %.6g 0 %.4g" % (step, stop, step),
-                  "let ivdd = -i(Vdd)",
-                  "wrdata %s v(out) ivdd" % dco_bench.run_file(band, fine, prop),
-                  "let tran_last = time[length(time)-1]",
-                  "echo \"tran_end_%d = $&tran_last\"" % index]
-        if index == len(runs) - 1:
-            lines.append("echo \"tran_end = $&tran_last\"")
-        lines.append("destroy all")
-        stops.append(stop)
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), stops
+    return dco_bench.deck(corner, title, runs, BANK_SETTLE + BANK_CYCLES,
+                          lambda band: bank_stop(corner, band, periods.get(band)))
 
 
 def measure_bank(corner, bands, settings, fine=FINE_MIDDLE, periods=None):

@@ -157,8 +157,11 @@ def fixture(corner, title, sources, reltol=RELTOL):
     return lines
 
 
-def deck(corner, title, runs, cycles):
-    """One deck that runs each (band, fine, prop) in turn by altering sources."""
+def deck(corner, title, runs, cycles, stop_of=None):
+    """One deck that runs each (band, fine, prop) in turn by altering sources.
+
+    stop_of(band) gives a run's stop time in place of the one for cycles.
+    """
     vdd = corner.vdd
     lines = fixture(corner, title, {pin: "0" for pin in CODE_PINS})
     stops = []
@@ -167,6 +170,8 @@ def deck(corner, title, runs, cycles):
         step = period / STEPS_PER_CYCLE
         # ngspice echoes six digits, so the stop time is kept to four
         stop = float("%.4g" % ((cycles + 1) * period * TIME_MARGIN))
+        if stop_of is not None:
+            stop = stop_of(band)
         levels = pin_levels(band, fine, prop)
         lines += ["alter V%s dc = %g" % (pin, vdd * levels[pin]) for pin in CODE_PINS]
         lines += ["tran %.4g %.6g 0 %.4g" % (step, stop, step),
