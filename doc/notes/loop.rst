@@ -1161,11 +1161,10 @@ with the crossing in the same cycle at every corner (section 6).
 8.30 The model's lead run held two limit-cycle periods at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the model's cell as fitted in place of the frozen run's, the lead
-run at tt (a run of the bench on the working tree of commit e03c8c2)
+With the model's cell as fitted, the model_lead run at tt (a run of the bench on the working tree of commit e03c8c2)
 settled only at cycle 58 of 80, because two sigma-delta carries moved its
 offset by 0.5 ps and widened the settle envelope, and its window held two
-periods, so the bench stopped before the hold run. The lead run now
+periods, so the bench stopped before the hold run. Fix: the model_lead run
 takes 120 cycles of the behavioural model, 0.4 CPU seconds.
 
 8.31 The detector bench's balance was 0.21 ps off the loop's at ss
@@ -1177,9 +1176,9 @@ against the model's 9.3 (26.8 %, a run of the bench at ss on the working
 tree of commit e03c8c2), although their offsets moved by the same steps
 each cycle. The decisions of the hold run turned between -4.45 and
 -4.37 ps, so the transistors had crossed their own balance four cycles
-earlier, and the matched start had placed the model 0.21 ps off. The
-bench now reads the transistors' balance from the hold and step runs'
+earlier, and the matched start had placed the model 0.21 ps off. Fix:
+the bench reads the transistors' balance from the hold and step runs'
 own decisions, as the midpoint between the largest offset decided early
 and the smallest decided late (``balance_ps_decisions``, with that gap
 as ``balance_gap_ps``), and fails when the two kinds overlap. A scratch
-run on the same folder then gave 3.5 %.
+run on the same folder with that balance gave 3.5 %.

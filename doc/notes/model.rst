@@ -888,11 +888,11 @@ used.
 10.5 Planted fault
 ~~~~~~~~~~~~~~~~~~
 
-The bank fault is now caught in CI by the bank check (``make
+The bank fault is caught in CI by the bank check (``make
 dco-bank-check``), one DCO run at typical of 40 CPU seconds that reads
 the bank's full scale over its two lower bits (4.99, and 1.01 with the
 fault, on the working tree of commit 32dca70). The model bench catches it
-too, through the lock time, as below, but no longer reruns for it.
+too, through the lock time, as below, but is not rerun for it.
 
 The planted fault wires the gates of the bank's bit-3 and bit-2 switches
 to the hold rail, so that 12 of the 15 units never switch. At tt (in a
