@@ -49,7 +49,9 @@ STEP_DIVIDES      = (20, 23, 26)
 STEP_RUN_CYCLES   = 2800
 RETURN_CYCLES     = 500
 DRIFT_CYCLES      = 100000
+DRIFT_SETTLE      = 4000
 GAINS             = (0.9, 1.0, 1.1)
+WIDE_GAINS        = (0.8, 1.25)
 CROSS_PAST        = 100
 CROSS_BELOW       = 64
 CROSS_SLOWER      = 4
@@ -202,6 +204,12 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def bench_cpu():
+    """User and system time of the bench and of every child it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu()
+
+
 def run_tool(command, what, **options):
     try:
         result = subprocess.run(command, capture_output=True, text=True, **options)
@@ -306,6 +314,7 @@ class Case:
     name: str
     runs: list
     judge: object
+    miss: object = None
 
 
 def cold_writes(n, control=COLD):
@@ -756,38 +765,90 @@ def moves(result):
     return found
 
 
+def checked(result, names):
+    """The named figures of one result, each present and a finite number."""
+    values = {}
+    for name in names:
+        value = result.get(name)
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value)):
+            raise BenchError("%s missing or garbled in a result (%r)" % (name, value))
+        values[name] = value
+    return values
+
+
+DRIFT_FIGURES = ("cycles", "lock", "error_ppm", "cal_fail", "en_unlocked", "mark_locked",
+                 "mark_drops", "mark_search", "mark_middle", "mark_slips", "mark_gate_shut",
+                 "mark_raises", "mark_peak_phase_ps", "band_moves", "band", "fine", "settled",
+                 "settle_cycles", "end_lock", "end_raised", "end_error_ppm")
+
+
+def settled_text(figures):
+    """Settling past the run's own cycles, and the state where those ended."""
+    if figures["settle_cycles"] == 0 and figures["settled"] == 1:
+        return "settled"
+    return ("%s after %d more cycles (at cycle %d %s%s, %+.1f ppm)"
+            % ("settled" if figures["settled"] == 1 else "unsettled", figures["settle_cycles"],
+               figures["cycles"] - figures["settle_cycles"],
+               "locked" if figures["end_lock"] == 1 else "unlocked",
+               " and raised" if figures["end_raised"] == 1 else "", figures["end_error_ppm"]))
+
+
 def judge_drift(results, runs):
+    """Held in lock through every band move, and settled on frequency at the end."""
     result = results[0]
+    figures = checked(result, DRIFT_FIGURES)
     landed = [residual for _, residual in moves(result)]
-    good = (result["mark_locked"] == 1 and locked_on_frequency(result)
-            and result["mark_drops"] == 0 and result["mark_search"] == 0
-            and result["mark_slips"] == 0 and result["mark_gate_shut"] == 0
-            and result["band_moves"] >= 1)
+    good = (figures["mark_locked"] == 1 and locked_on_frequency(figures)
+            and figures["mark_drops"] == 0 and figures["mark_search"] == 0
+            and figures["mark_slips"] == 0 and figures["mark_gate_shut"] == 0
+            and figures["band_moves"] >= 1 and figures["settled"] == 1)
     return bool(good), ("band moves %d landing %s codes, peak phase %.0f ps, raises %d, drops %d, "
-                        "gear %s, slips %d, %+.1f ppm, band %d fine %d"
-                        % (result["band_moves"], " ".join("%+.1f" % value for value in landed)
-                           or "-", result["mark_peak_phase_ps"], result["mark_raises"],
-                           result["mark_drops"], gear_after(result), result["mark_slips"],
-                           result["error_ppm"], result["band"], result["fine"]))
+                        "gear %s, slips %d, %s, %+.1f ppm, band %d fine %d"
+                        % (figures["band_moves"], " ".join("%+.1f" % value for value in landed)
+                           or "-", figures["mark_peak_phase_ps"], figures["mark_raises"],
+                           figures["mark_drops"], gear_after(figures), figures["mark_slips"],
+                           settled_text(figures), figures["error_ppm"], figures["band"],
+                           figures["fine"]))
+
+
+def drift_miss(results, runs):
+    """Why a drift at a gain beyond the table's ±10 % missed, in a line."""
+    figures = checked(results[0], DRIFT_FIGURES)
+    landed = [abs(residual) for _, residual in moves(results[0])]
+    recovery = {"search": "back through a band search", "middle": "back through a pull-in",
+                "track": "no pull-in"}
+    return ("gain x%g, band moves landing up to %.0f codes off, slips %d, drops of lock %d, "
+            "%s, ends %s, %s, %+.1f ppm"
+            % (runs[0].tag["gain"], max(landed, default=0.0), figures["mark_slips"],
+               figures["mark_drops"], recovery[gear_after(figures)],
+               "locked" if figures["lock"] == 1 else "unlocked", settled_text(figures),
+               figures["error_ppm"]))
 
 
 def drift_cases(models):
     """The DCO drifts over the whole fine range in DRIFT_CYCLES, held in lock.
 
     The bank's gain is scaled against the band table, so that each move
-    lands off by the table's error.
+    lands off by the table's error. The runs go on after the drift until
+    lock has been held in the tracking gear over the span of the frequency
+    figure, so that a raise under way at their end finishes first. A miss
+    at a wide gain is listed, not failed, unless it ends in a false lock.
     """
     cases = []
     for key, model in models.items():
-        for gain in GAINS:
+        for gain in GAINS + WIDE_GAINS:
             for sign in (1, -1):
                 period = -sign * FINE_CODES * gain * lsb_ps(model, 23)
                 name = "drift_%s_x%g_%s" % (key, gain, "faster" if sign > 0 else "slower")
                 run = Run(name, key, AFTER_LOCK_CYCLE + DRIFT_CYCLES + 500, cold_writes(23),
-                          12000 + sign + int(100 * gain),
+                          12000 + sign + int(round(100 * gain)),
                           extra=["drift=%d:%d:%r" % (AFTER_LOCK_CYCLE, DRIFT_CYCLES, period),
-                                 "mark=%d" % AFTER_LOCK_CYCLE, "gain=%r" % gain])
-                cases.append(Case(name, [run], judge_drift))
+                                 "mark=%d" % AFTER_LOCK_CYCLE, "gain=%r" % gain,
+                                 "settle=%d" % DRIFT_SETTLE],
+                          tag={"gain": gain})
+                cases.append(Case(name, [run], judge_drift,
+                                  miss=drift_miss if gain in WIDE_GAINS else None))
     return cases
 
 
@@ -1029,6 +1090,26 @@ def statistics(binary, models, parameters, noise_scale=1.0):
 # Main
 # ---------------------------------------------------------------------------
 
+def judge_cases(cases, results):
+    """Prints each case; returns the failures and the listed misses with their reasons.
+
+    A case that carries a miss reason is listed when it fails, apart from the
+    failures, unless one of its runs ends in a false lock.
+    """
+    failures, misses = 0, []
+    for case in cases:
+        case_results = [results[run.name] for run in case.runs]
+        passed, figure = case.judge(case_results, case.runs)
+        print("%-28s = %d   %s" % (case.name, passed, figure))
+        if passed:
+            continue
+        if case.miss and not any(false_lock(result) for result in case_results):
+            misses.append((case.name, case.miss(case_results, case.runs)))
+        else:
+            failures += 1
+    return failures, misses
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop logic bench and reset test.")
     parser.add_argument("--cases", type=Path, default=None,
@@ -1051,6 +1132,7 @@ def main(argv=None):
         print("reset_unknown_outputs = %d" % unknown)
         print("cpu_seconds_reset = %.2f" % (child_cpu() - start))
         if args.reset:
+            print("cpu_seconds = %.2f" % bench_cpu())
             return 1 if unknown else 0
 
         models = load_models(cases_folder)
@@ -1065,6 +1147,7 @@ def main(argv=None):
         print("cpu_seconds_build = %.2f" % (child_cpu() - start))
         if args.statistics:
             statistics(binary, models, parameters, args.noise_scale)
+            print("cpu_seconds = %.2f" % bench_cpu())
             return 0
 
         cases = all_cases(models)
@@ -1078,19 +1161,23 @@ def main(argv=None):
         print("logic bench cannot run: %s" % error, file=sys.stderr)
         return 1
 
-    failures = 0
-    for case in cases:
-        passed, figure = case.judge([results[run.name] for run in case.runs], case.runs)
-        failures += not passed
-        print("%-28s = %d   %s" % (case.name, passed, figure))
+    try:
+        failures, misses = judge_cases(cases, results)
+    except BenchError as error:
+        print("logic bench cannot judge its results: %s" % error, file=sys.stderr)
+        return 1
     false_locks = [run.name for run in runs if false_lock(results[run.name])]
     for name in false_locks:
         print("# false lock: %s ends locked %+.1f ppm off" % (name, results[name]["error_ppm"]))
+    for name, reason in misses:
+        print("# listed miss: %s, %s" % (name, reason))
     print("cases = %d" % len(cases))
     print("failures = %d" % failures)
+    print("drift_misses = %d" % len(misses))
     print("false_locks = %d" % len(false_locks))
     print("runs = %d" % len(runs))
     print("cpu_seconds_cases = %.2f" % cases_cpu)
+    print("cpu_seconds = %.2f" % bench_cpu())
     return 0
 
 

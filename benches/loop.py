@@ -43,20 +43,28 @@ LOCK_HOLD_CYCLES    = 128
 # at its preset codes before the first REF edge.
 PRE_ROLL_CYCLES     = 2
 PRE_RUN_CYCLES      = 6
+# One transistor run holds the limit cycle for HOLD_CYCLES and then takes
+# the reference phase step: REF edges from cycle STEP_CYCLE on come later
+# by STEP_TIMES the peak-to-peak of the model's limit cycle at the corner,
+# so that the response is the tracking gear's and not the limit cycle's.
+# Four times gave runs of 19 to 25 equal decisions in a cycle-level model,
+# against the integral boost at 24. The transistors crossed balance again
+# 12.4 to 13.5 cycles after a step at cycle 4 at the three corners and
+# 15.8 after the step at cycle 37 at tt, so the run ends 19 cycles after
+# it.
 HOLD_CYCLES         = 36
-# The reference phase step: REF edges from the fourth on (cycle 4) come
-# later by STEP_TIMES the peak-to-peak of the model's limit cycle at the
-# corner, so that the response is the tracking gear's and not the limit
-# cycle's. Four times gave runs of 19 to 25 equal decisions in a
-# cycle-level model, against the integral boost at 24.
-STEP_EDGE           = 3
+STEP_EDGE           = HOLD_CYCLES
 STEP_CYCLE          = STEP_EDGE + 1
 STEP_TIMES          = 3.0
-STEP_CYCLES         = HOLD_CYCLES
+RUN_CYCLES          = 56
+# The model starts from the transistors' state three cycles before the
+# step, and its own step comes at its fourth REF edge.
+MODEL_STEP_EDGE     = 3
+MODEL_STEP_CYCLE    = MODEL_STEP_EDGE + 1
+STATE_CYCLE         = STEP_CYCLE - MODEL_STEP_EDGE + 1
+MODEL_STEP_CYCLES   = 36
 # model run from the calibrated codes whose limit cycle gives the start state
 LEAD_CYCLES         = 120
-# the hold and step runs are one deck until the step, so their offsets agree there
-BEFORE_STEP_PS      = 0.05
 
 # period added to the bands of the noise part that have no curve of their own
 OUT_OF_REACH        = 1e-9
@@ -549,11 +557,21 @@ def gate_open_cycle(rows, opened):
     return max(before)
 
 
-def spine_run(folder, rows, setup):
-    """Far-end clock and switching check of a run with the spine on."""
+def hold_stop(setup, cycles=HOLD_CYCLES):
+    """End (s) of the part of a run that a run of cycles REF edges would hold."""
+    return replace(setup, cycles=cycles).stop_time
+
+
+def edges_before(edges, stop):
+    """Far-end edges of each kind before stop (s)."""
+    return {name: values[values < stop] for name, values in edges.items()}
+
+
+def spine_run(folder, rows, setup, stop):
+    """Far-end clock and switching check of a run with the spine on, up to stop (s)."""
     try:
-        edges = farend.read_edges(Path(folder) / loopdeck.FAREND_EDGES)
-        figures = farend.spine_figures(edges, setup.stop_time, loopdeck.REF_PERIOD / setup.n)
+        edges = edges_before(farend.read_edges(Path(folder) / loopdeck.FAREND_EDGES), stop)
+        figures = farend.spine_figures(edges, stop, loopdeck.REF_PERIOD / setup.n)
     except farend.FarEndError as error:
         raise BenchError("%s: %s" % (folder, error)) from None
     figures["gate_open_cycle"] = gate_open_cycle(rows, figures["gate_open"])
@@ -613,8 +631,46 @@ def preset_state(setup, state):
                    phase_error_ps=state["phase_ps"])
 
 
-def stepped_setup(setup, step_ps, cycles=STEP_CYCLES):
-    return replace(setup, cycles=cycles, ref_step_ps=step_ps, ref_step_edge=STEP_EDGE)
+def transistor_state(rows, balance_ps, cycle=STATE_CYCLE):
+    """State of a transistor run after the REF edge of the given cycle.
+
+    The integrator, sigma-delta and cell that the logic logged in that
+    cycle, and the edge's offset from the detector's balance, so that the
+    model preset to it goes on as the transistors did.
+    """
+    found = [row for row in rows if int(row["cycle"]) == cycle]
+    if len(found) != 1:
+        raise BenchError("the transistor run logged no single cycle %d" % cycle)
+    row = found[0]
+    for key in ("integrator", "sigma", "prop"):
+        if key not in row:
+            raise BenchError("the transistor run logged no %s" % key)
+    return {"cycle": cycle, "integrator": int(row["integrator"]), "sigma": int(row["sigma"]),
+            "cell": int(int(row["prop"]) > 0), "phase_ps": phase_series([row])[0] - balance_ps}
+
+
+def stepped_setup(setup, step_ps, cycles=RUN_CYCLES, edge=STEP_EDGE):
+    """Setup whose REF edges from index edge on come step_ps later.
+
+    The transistor run holds the spine's power window to the hold part, so
+    that power is read where the hold run read it.
+    """
+    stepped = replace(setup, cycles=cycles, ref_step_ps=step_ps, ref_step_edge=edge)
+    if not setup.model:
+        stepped = replace(stepped, switching_edges=edge)
+    return stepped
+
+
+def steady_model(setup, steady_ps):
+    """Model setup whose frequency offset is the transistors' steady drift.
+
+    The model starts from a state in the middle of the transistor run, past
+    the deck's start-up creep, so every cycle carries the drift that the
+    hold part's fit gave (offset 0 stands before the first REF edge, whose
+    FB edge the start scan places).
+    """
+    value = -steady_ps * 1e-12 / loopdeck.REF_PERIOD
+    return replace(setup, frequency_offsets=tuple([0.0] + [value] * (setup.cycles + 1)))
 
 
 def step_size(pp_ps):
@@ -634,27 +690,24 @@ def run_limits():
     return boost, raised
 
 
-def same_before_step(rows_hold, rows_step, step_ps, cycle=STEP_CYCLE):
-    """The hold and step runs are one deck up to the step: check it.
+def step_in_deck(rows, step_ps, cycle=STEP_CYCLE):
+    """Fall (ps) of the FB offset into the step's cycle, which the step must give.
 
-    Their offsets agree to BEFORE_STEP_PS before the step's cycle, and the
-    step run is later there by at least half the step.
+    The limit cycle moves the offset by a cell step and the integrator's
+    drift a cycle, well under half a step of three times its peak-to-peak,
+    so a fall of less than half the step means that the REF edges did not
+    move.
     """
-    hold, step = phase_series(rows_hold), phase_series(rows_step)
-    count = min(len(hold), len(step))
-    cycles = [int(row["cycle"]) for row in rows_hold[:count]]
-    if cycles != [int(row["cycle"]) for row in rows_step[:count]]:
-        raise BenchError("the hold and step runs log different cycles")
-    if cycle not in cycles:
-        raise BenchError("the runs hold no cycle %d" % cycle)
+    phases = phase_series(rows)
+    cycles = [int(row["cycle"]) for row in rows]
+    if cycle not in cycles or cycles.index(cycle) == 0:
+        raise BenchError("the run holds no cycle %d after another" % cycle)
     index = cycles.index(cycle)
-    if any(abs(b - a) > BEFORE_STEP_PS for a, b in zip(hold[:index], step[:index])):
-        raise BenchError("the hold and step runs differ by over %.3g ps before the step"
-                         % BEFORE_STEP_PS)
-    if not hold[index] - step[index] > step_ps / 2:
-        raise BenchError("the step run's offset in cycle %d is not %.3g ps behind the hold run's"
-                         % (cycle, step_ps))
-    return step[index] - hold[index]
+    fall = phases[index - 1] - phases[index]
+    if not fall > step_ps / 2:
+        raise BenchError("the offset falls %.3g ps into cycle %d, not half the %.3g ps step"
+                         % (fall, cycle, step_ps))
+    return fall
 
 
 def decision_balance(rows):
@@ -724,8 +777,6 @@ def step_agreement(model, transistor):
     and the integrator's excursion are compared, and the agreement is the
     worst of the three.
     """
-    if model["step_cycle"] != transistor["step_cycle"]:
-        raise BenchError("the step reached the model and the transistors in different cycles")
     errors = {"crossing_error_pct": error_pct(model["cycles_to_cross"],
                                               transistor["cycles_to_cross"], CROSSING_FLOOR),
               "integrated_error_pct": error_pct(model["integrated_ps_cycles"],
@@ -743,15 +794,28 @@ def scan_starts(centre, span=SCAN_SPAN_PS, step=SCAN_STEP_PS):
     return [centre + k * step for k in range(-count, count + 1)]
 
 
-def matched_start(scans, rows_transistor, balance_ps, edge=STEP_EDGE):
+def before_state(rows, cycle=STATE_CYCLE):
+    """Rows of a transistor run from the cycle before the model's start state.
+
+    They line up with the model's own rows: the model's second row goes on
+    from the state, as the transistors' row of that cycle does.
+    """
+    cycles = [int(row["cycle"]) for row in rows]
+    if cycle - 1 not in cycles:
+        raise BenchError("the transistor run holds no cycle %d" % (cycle - 1))
+    return rows[cycles.index(cycle - 1):]
+
+
+def matched_start(scans, rows_transistor, balance_ps, edge=MODEL_STEP_EDGE):
     """Model start whose state before the step is the transistors'.
 
-    scans is a list of (start ps, rows) of model runs without the step. A
-    run matches when its decisions from cycle 2 to the step's cycle are
-    the transistors', so that its integrator, sigma-delta and cell there
-    are theirs. Of those, the one whose offset from balance in the step's
-    cycle lies nearest the transistors' is taken, the lower start on a tie.
-    No match raises StepError, so the agreement is not printed.
+    scans is a list of (start ps, rows) of model runs that take the step,
+    and rows_transistor the transistors' rows lined up with them
+    (before_state). A run matches when its decisions from its second row
+    to the step's are the transistors', so that its integrator, sigma-delta
+    and cell there are theirs. Of those, the one whose offset from balance in the
+    step's row lies nearest the transistors' is taken, the lower start on a
+    tie. No match raises StepError, so the agreement is not printed.
     """
     if len(rows_transistor) <= edge:
         raise BenchError("the transistor run ends before the step")
@@ -772,26 +836,29 @@ def matched_start(scans, rows_transistor, balance_ps, edge=STEP_EDGE):
     return best[1], best[0]
 
 
-def model_comparison(corner, model_start, rows_hold, rows_step, balance_ps, step_ps):
-    """The model's step run from the transistors' state at the step.
+def model_comparison(corner, model_start, rows, balance_ps, step_ps):
+    """The model's step run from the transistors' state before the step.
 
-    The model runs from start phases round its own up to the step's cycle,
-    the start that makes the transistors' decisions there is taken, and it
-    runs the step whole, which must reach the same decisions.
+    The model runs from start phases round the transistors' offset in the
+    state's cycle through the step's, the start that makes the transistors'
+    decisions there is taken, and it runs the step whole, which must reach
+    the same decisions.
     """
+    lined = before_state(rows)
     starts = scan_starts(model_start.phase_error_ps)
-    scan_jobs = {"model_scan/%02d" % k: replace(model_start, phase_error_ps=value,
-                                                cycles=STEP_EDGE + 2)
+    scan_jobs = {"model_scan/%02d" % k: stepped_setup(replace(model_start, phase_error_ps=value),
+                                                      step_ps, MODEL_STEP_EDGE + 2, MODEL_STEP_EDGE)
                  for k, value in enumerate(starts)}
     names = sorted(scan_jobs)
     scanned = loop_runs(corner, scan_jobs, chains=[tuple(names[k::SCAN_CHAINS])
                                                    for k in range(SCAN_CHAINS)])
     chosen, gap = matched_start([(scan_jobs[name].phase_error_ps, scanned[name][0])
-                                 for name in names], rows_hold, balance_ps)
+                                 for name in names], lined, balance_ps)
     matched = replace(model_start, phase_error_ps=chosen)
-    rows, cpu = loop_runs(corner, {"model_step": stepped_setup(matched, step_ps)})["model_step"]
-    matched_start([(chosen, rows)], rows_step, balance_ps)
-    return {"rows": rows, "start_ps": chosen, "gap_ps": gap, "scans": len(starts),
+    stepped = stepped_setup(matched, step_ps, MODEL_STEP_CYCLES, MODEL_STEP_EDGE)
+    rows_model, cpu = loop_runs(corner, {"model_step": stepped})["model_step"]
+    matched_start([(chosen, rows_model)], lined, balance_ps)
+    return {"rows": rows_model, "start_ps": chosen, "gap_ps": gap, "scans": len(starts),
             "scan_cpu": sum(seconds for _, seconds in scanned.values()), "step_cpu": cpu}
 
 
@@ -819,11 +886,10 @@ def scratch_main(arguments):
     start = saved["model_start"]
     start = replace(start, fit=with_cell(start.fit, saved["band"], saved["setting"],
                                          saved["cell_ps"] * options.cell_scale))
-    balance, _ = decision_balance(saved["rows_hold"] + saved["rows_step"])
-    transistor = step_figures(saved["rows_step"], balance)
-    compared = model_comparison(corner, start, saved["rows_hold"], saved["rows_step"], balance,
-                                saved["step_ps"])
-    behavioural = step_figures(compared["rows"])
+    balance, _ = decision_balance(saved["rows"])
+    transistor = step_figures(saved["rows"], balance)
+    compared = model_comparison(corner, start, saved["rows"], balance, saved["step_ps"])
+    behavioural = step_figures(compared["rows"], cycle=MODEL_STEP_CYCLE)
     report_step("", transistor)
     report_step("_model", behavioural)
     for name, value in step_agreement(behavioural, transistor).items():
@@ -966,33 +1032,23 @@ def main():
     centre = hold.integrator
     hold = restarted(hold, state)
 
-    # The model's first cycle carries the deck's start-up creep, so a short
-    # run finds its offset at cycle 2, where the state's decision is made,
-    # and the start moves by that gap. The first REF edge moves the
-    # model's whole offset with it.
-    model_start = preset_state(lead, state)
-    rows_start, _ = loop_runs(corner, {"model_start": replace(model_start, cycles=4)})["model_start"]
-    model_start = replace(model_start, phase_error_ps=model_start.phase_error_ps
-                          - (phase_series(rows_start)[1] - state["phase_ps"]))
-
-    # hold and step runs side by side
-    jobs = {"hold": hold}
-    if not SLICE:
-        jobs["step"] = stepped_setup(hold, step_ps)
-    runs = loop_runs(corner, jobs)
-    rows_hold, cpu_hold = runs["hold"]
-    write_cycles(corner.workdir / "loop_hold.csv", rows_hold)
-    report_cpu("hold", cpu_hold, hold)
+    # one transistor run: the limit cycle, then the reference phase step
     if SLICE:
+        rows, cpu = loop_runs(corner, {"hold": hold})["hold"]
+        report_cpu("hold", cpu, hold)
         return 0
-    report_cpu("step", runs["step"][1], jobs["step"])
-    rows_step = runs["step"][0]
-    write_cycles(corner.workdir / "loop_step.csv", rows_step)
-    spice.report("start_gap_ps", rows_hold[1]["phase_ps"] - loopdeck.balance_ps(hold) - state["phase_ps"])
+    run = stepped_setup(hold, step_ps)
+    rows, cpu = loop_runs(corner, {"hold_step": run})["hold_step"]
+    report_cpu("hold_step", cpu, run)
+    rows_hold = [row for row in rows if int(row["cycle"]) <= HOLD_CYCLES]
+    write_cycles(corner.workdir / "loop_hold_step.csv", rows)
+    spice.report("hold_cycles", HOLD_CYCLES)
+    spice.report("run_cycles", RUN_CYCLES)
+    spice.report("start_gap_ps", rows[1]["phase_ps"] - loopdeck.balance_ps(hold) - state["phase_ps"])
 
-    # The model takes the DCO that the transistor loop drove in its hold
-    # run, the cell's step and the cell-off drift fitted over its cycles, so
-    # that the two loops differ in their loop alone.
+    # The model takes the DCO that the transistor loop drove before the
+    # step, the cell's step and the cell-off drift fitted over those
+    # cycles, so that the two loops differ in their loop alone.
     drift_off, cell_hold = hold_oscillator(rows_hold, loopdeck.lsb_edge_ps(hold), start=1)
     spice.report("hold_drift_cell_off_ps", drift_off)
     spice.report("hold_cell_edge_ps", cell_hold)
@@ -1001,18 +1057,29 @@ def main():
     fine = int(rows_hold[1]["fine"]) << loopdeck.FRACTION_BITS
     steady = drift_off - model_frozen_drift(driven, band, preset["setting"], fine, centre)
     spice.report("hold_centring_ps", steady)
-    model_start = replace(model_start, fit=driven,
-                          frequency_offsets=steady_offsets(model_start.frequency_offsets, steady))
-    balance, gap = decision_balance(rows_hold + rows_step)
+    balance, gap = decision_balance(rows)
     spice.report("balance_ps_decisions", balance)
     spice.report("balance_gap_ps", gap)
+
+    # The model starts from the transistors' state three cycles before the
+    # step. Its first cycle runs from a start phase of its own, so a short
+    # run finds its offset in its second row, the state's, and the start
+    # moves by that gap before the scan.
+    state_before = transistor_state(rows, balance)
+    for name in ("integrator", "sigma", "cell", "phase_ps"):
+        spice.report("step_state_%s" % name, state_before[name])
+    model_start = steady_model(preset_state(replace(lead, fit=driven, cycles=MODEL_STEP_CYCLES),
+                                            state_before), steady)
+    rows_start, _ = loop_runs(corner, {"model_start": replace(model_start, cycles=4)})["model_start"]
+    model_start = replace(model_start, phase_error_ps=model_start.phase_error_ps
+                          - (phase_series(rows_start)[1] - state_before["phase_ps"]))
     # exact setups of the comparison, for scratch runs on the run folder
     with open(corner.workdir / "loop_comparison.pickle", "wb") as handle:
-        pickle.dump({"corner": corner, "model_start": model_start, "rows_hold": rows_hold,
-                     "rows_step": rows_step, "balance_ps": balance, "step_ps": step_ps,
-                     "band": band, "setting": preset["setting"], "cell_ps": cell_hold}, handle)
+        pickle.dump({"corner": corner, "model_start": model_start, "rows": rows,
+                     "balance_ps": balance, "step_ps": step_ps, "band": band,
+                     "setting": preset["setting"], "cell_ps": cell_hold}, handle)
 
-    # transistor hold run
+    # limit cycle before the step
     held, window = hold_figures(rows_hold)
     spice.report("count_ok", held["count_ok"])
     spice.report("sign_ok", held["sign_ok"])
@@ -1031,17 +1098,19 @@ def main():
         spice.report("limit_cycle_period", held["period_cycles"])
         spice.report("limit_cycle_period_longest", held["period_longest"])
     else:
-        print("# hold run: no limit-cycle window of %d periods after settling" % LIMIT_CYCLE_PERIODS)
+        print("# hold part: no limit-cycle window of %d periods after settling" % LIMIT_CYCLE_PERIODS)
 
-    # spine switching in the hold run, power and far-end clock
-    spine = spine_run(corner.workdir / "hold", rows_hold, hold)
+    # spine switching before the step, power and far-end clock
+    spine = spine_run(corner.workdir / "hold_step", rows_hold, run, hold_stop(run))
     write_spine(corner.workdir / "loop_hold_spine.csv", spine)
     spice.report("lock_cycles_hold", sum(int(row["lock"]) for row in rows_hold))
     spice.report("gate_open_cycle", spine["gate_open_cycle"])
     spice.report("gate_open_ns", spine["gate_open"] * 1e9)
     spice.report("farend_edges", spine["far_edges"])
     spice.report("farend_dco_edges", spine["dco_edges"])
-    power, start, stop = loopdeck.switching_power(corner.workdir / "hold", corner.vdd)
+    power, start, stop = loopdeck.switching_power(corner.workdir / "hold_step", corner.vdd)
+    if not stop < hold_stop(run):
+        raise BenchError("the power window ends at %.4g s, after the hold part" % stop)
     spice.report("power_window_ns", (stop - start) * 1e9)
     spice.report("power_analog_mw", power * 1e3)
     # The logic's share is the flow's power at 250 MHz, recorded by the flow bench.
@@ -1056,21 +1125,22 @@ def main():
     spice.report("farend_delay_ps", spine["delay"] * 1e12)
 
     # reference phase step, model against transistors
-    spice.report("lol_events_step", sum(int(row["lol"]) for row in rows_step))
-    spice.report("raises_step", measure.rises(row["raised"] for row in rows_step))
-    spice.report("step_ps_deck", -same_before_step(rows_hold, rows_step, step_ps))
+    after = [row for row in rows if int(row["cycle"]) >= STEP_CYCLE]
+    spice.report("lol_events_step", sum(int(row["lol"]) for row in after))
+    spice.report("raises_step", measure.rises(row["raised"] for row in rows))
+    spice.report("step_ps_deck", step_in_deck(rows, step_ps))
     try:
-        transistor = step_figures(rows_step, balance)
+        transistor = step_figures(rows, balance)
         report_step("", transistor)
         tracking_response(transistor, "transistor")
-        compared = model_comparison(corner, model_start, rows_hold, rows_step, balance, step_ps)
+        compared = model_comparison(corner, model_start, rows, balance, step_ps)
         report_cpu("model_scan", compared["scan_cpu"])
         report_cpu("model_step", compared["step_cpu"])
         spice.report("scan_starts_model", compared["scans"])
         spice.report("start_ps_model", compared["start_ps"])
         spice.report("step_state_phase_gap_ps", compared["gap_ps"])
         write_cycles(corner.workdir / "loop_model_step.csv", compared["rows"])
-        behavioural = step_figures(compared["rows"])
+        behavioural = step_figures(compared["rows"], cycle=MODEL_STEP_CYCLE)
         report_step("_model", behavioural)
         tracking_response(behavioural, "model")
         agreement = step_agreement(behavioural, transistor)

@@ -60,3 +60,8 @@ export NUM_CORES           = 1
 export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES   =
 export GND_NETS_VOLTAGES   =
+
+# Filler and decap cells have no Liberty entry and no signal net, so they
+# move no slack, power, area or cell count, and no GDS is made. An empty
+# list makes the flow skip their placement.
+export FILL_CELLS          =

@@ -102,6 +102,8 @@ class LoopSetup:
     # reference cycles that the transistor DCO runs at its preset codes
     # before the first REF edge
     pre_roll: int = 0
+    # REF edge that ends the switching-power window, 0 for the run's last
+    switching_edges: int = 0
 
     def __post_init__(self):
         unknown = set(self.transistor) - set(LOOP_BLOCKS)
@@ -477,6 +479,7 @@ def run_text(setup, corner=None, vdd=0.7):
                    ("xspice_trtol", "%g" % (s.xspice_trtol or 0))]
     if "spine" in s.transistor:
         values.append(("switching", "%d" % s.spine_switching))
+        values.append(("switching_edges", "%d" % s.switching_edges))
     lines += [".csparam %s=%s" % item for item in values]
     return "\n".join(lines) + "\n"
 

@@ -2,6 +2,7 @@
 # test_flow.py   report parsers of the flow bench and the power reader
 # ===========================================================================
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -182,3 +183,59 @@ def test_synth_check_fails_on_a_missing_report(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "synth_setup.rpt" in captured.err
+
+
+# ---------------------------------------------------------------------------
+# Flow environment
+# ---------------------------------------------------------------------------
+
+def run_make(tmp_path, monkeypatch, tunables):
+    flow_home = tmp_path / "flow"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    if tunables is None:
+        monkeypatch.delenv("GLIBC_TUNABLES", raising=False)
+    else:
+        monkeypatch.setenv("GLIBC_TUNABLES", tunables)
+    seen = {}
+
+    def fake_run(command, stdout, stderr, env):
+        seen.update(command=command, env=env)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(flow.subprocess, "run", fake_run)
+    flow.make(tmp_path, "target", tmp_path / "make.log", RUN_SCRIPT="report.tcl")
+    return seen
+
+
+@pytest.mark.parametrize("tunables, expected", [
+    (None, "glibc.malloc.hugetlb=1"),
+    ("glibc.malloc.arena_max=2", "glibc.malloc.arena_max=2:glibc.malloc.hugetlb=1"),
+    ("glibc.malloc.hugetlb=1", "glibc.malloc.hugetlb=1")])
+def test_make_runs_the_flow_with_huge_pages(tmp_path, monkeypatch, tunables, expected):
+    seen = run_make(tmp_path, monkeypatch, tunables)
+    assert seen["env"]["GLIBC_TUNABLES"] == expected
+    assert seen["env"]["FLOW_HOME"] == str(tmp_path / "flow")
+    assert seen["command"][-2:] == ["target", "RUN_SCRIPT=report.tcl"]
+
+
+def test_make_fails_without_the_flow(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(flow.FlowError):
+        flow.make(tmp_path, "target", tmp_path / "make.log")
+
+
+def test_failed_make_raises_with_the_log_tail(tmp_path, monkeypatch):
+    flow_home = tmp_path / "flow"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+
+    def fake_run(command, stdout, stderr, env):
+        stdout.write("step failed\n")
+        return subprocess.CompletedProcess(command, 2)
+
+    monkeypatch.setattr(flow.subprocess, "run", fake_run)
+    with pytest.raises(flow.FlowError, match="step failed"):
+        flow.make(tmp_path, "target", tmp_path / "make.log")

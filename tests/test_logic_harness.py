@@ -83,3 +83,56 @@ def test_noise_scale_doubles_the_wander(harness, tmp_path):
 def test_garbled_case_fails(harness):
     with pytest.raises(logic.BenchError, match="harness failed"):
         logic.run_harness(harness, [logic.Run("bad", "x", 10, [], 1, extra=["drift=1:0:1"])])
+
+
+# ---------------------------------------------------------------------------
+# Settling past the run's own cycles
+# ---------------------------------------------------------------------------
+
+QUIET_SPAN = 256 + 64
+
+
+def cold_run(name, model, cycles, settle=None):
+    extra = [] if settle is None else ["settle=%d" % settle]
+    return logic.Run(name, model, cycles, logic.cold_writes(24), 3, noise=False, extra=extra)
+
+
+def test_settling_run_ends_once_lock_is_quiet(harness, tmp_path):
+    # The loop locks near cycle 630, so at cycle 700 the 256-cycle frequency
+    # span still covers the acquisition, and the settling run goes on until
+    # lock has been held for the quiet span.
+    model = parameters(tmp_path, 1.0)
+    found = logic.run_harness(harness, [cold_run("plain", model, 700),
+                                        cold_run("settle", model, 700, 2000)])
+    plain, settled = found["plain"], found["settle"]
+    assert 0 < plain["lock_cycle"] < 700
+    assert plain["cycles"] == 700 and plain["settle_cycles"] == 0 and plain["settled"] == 0
+    assert plain["error_ppm"] < -1000
+    assert settled["lock_cycle"] == plain["lock_cycle"]
+    assert settled["cycles"] == settled["lock_cycle"] + QUIET_SPAN - 1
+    assert settled["settle_cycles"] == settled["cycles"] - 700
+    assert settled["settled"] == 1 and settled["quiet_cycles"] == QUIET_SPAN
+    assert settled["end_lock"] == 1 and settled["end_raised"] == 0
+    assert settled["end_error_ppm"] == pytest.approx(plain["error_ppm"], abs=0.01)
+    assert abs(settled["error_ppm"]) < 5
+
+
+def test_a_quiet_run_needs_no_settling(harness, tmp_path):
+    found = logic.run_harness(harness, [cold_run("quiet", parameters(tmp_path, 1.0), 1400, 2000)])
+    quiet = found["quiet"]
+    assert quiet["cycles"] == 1400 and quiet["settle_cycles"] == 0 and quiet["settled"] == 1
+    assert quiet["end_error_ppm"] == quiet["error_ppm"]
+
+
+def test_settling_stops_at_its_limit(harness, tmp_path):
+    model = parameters(tmp_path, 1.0)
+    found = logic.run_harness(harness, [cold_run("short", model, 700, 50),
+                                        idle_run("idle_settle", model, extra=["settle=150"])])
+    assert found["short"]["cycles"] == 750 and found["short"]["settled"] == 0
+    assert found["idle_settle"]["cycles"] == 750 and found["idle_settle"]["settled"] == 0
+    assert found["idle_settle"]["end_lock"] == 0
+
+
+def test_negative_settling_fails(harness, tmp_path):
+    with pytest.raises(logic.BenchError, match="not a case"):
+        logic.run_harness(harness, [cold_run("bad", parameters(tmp_path, 1.0), 10, -1)])

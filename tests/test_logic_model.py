@@ -1,6 +1,8 @@
 # ===========================================================================
 # test_logic_model.py   model case file reader of the logic bench
 # ===========================================================================
+import math
+
 import pytest
 
 from benches import logic
@@ -266,3 +268,140 @@ def test_table_moves_need_every_band(tmp_path, monkeypatch):
     monkeypatch.undo()
     moves = logic.table_moves()
     assert sorted(moves) == list(range(64))
+
+
+# ---------------------------------------------------------------------------
+# Drift cases at every gain of the bank
+# ---------------------------------------------------------------------------
+
+def drift_item(run):
+    cycle, cycles, period = next(item for item in run.extra if item.startswith("drift=")).split(
+        "=")[1].split(":")
+    return int(cycle), int(cycles), float(period)
+
+
+def test_drift_cases_at_every_gain(tmp_path):
+    model = plan_model(tmp_path)
+    cases = logic.drift_cases({"tt": model, "ss": model, "ff": model})
+    gains = logic.GAINS + logic.WIDE_GAINS
+    assert {0.8, 1.25} <= set(logic.WIDE_GAINS) and {0.9, 1.0, 1.1} <= set(logic.GAINS)
+    assert len(cases) == 3 * len(gains) * 2
+    by_name = {case.name: case for case in cases}
+    for key in ("tt", "ss", "ff"):
+        seeds = [case.runs[0].seed for case in cases if case.name.startswith("drift_%s_" % key)]
+        assert len(set(seeds)) == len(seeds) == len(gains) * 2
+        for gain in gains:
+            for direction, sign in (("faster", 1), ("slower", -1)):
+                case = by_name["drift_%s_x%g_%s" % (key, gain, direction)]
+                run = case.runs[0]
+                # 1024 codes of 0.005 ps, scaled by the gain; faster is shorter
+                cycle, cycles, period = drift_item(run)
+                assert (cycle, cycles) == (logic.AFTER_LOCK_CYCLE, logic.DRIFT_CYCLES)
+                assert period == pytest.approx(-sign * 1024 * 0.005 * gain)
+                assert "gain=%r" % gain in run.extra
+                assert "settle=%d" % logic.DRIFT_SETTLE in run.extra
+                assert run.tag["gain"] == gain
+                assert case.miss is (logic.drift_miss if gain in logic.WIDE_GAINS else None)
+    assert drift_item(by_name["drift_ss_x1.25_faster"].runs[0])[2] == pytest.approx(-6.4)
+    assert drift_item(by_name["drift_ss_x0.8_slower"].runs[0])[2] == pytest.approx(4.096)
+
+
+def drift_result(**items):
+    base = held(mark_raises=3, moves="30000:-91.1,74000:56.3", band_moves=2, band=15, fine=582,
+                cycles=101700, settled=1, settle_cycles=0, end_lock=1, end_raised=0,
+                end_error_ppm=0.0)
+    base.update(items)
+    return base
+
+
+def drift_run(gain=0.8):
+    return logic.Run("drift", "ss", 100, [], 1, tag={"gain": gain})
+
+
+@pytest.mark.parametrize("items, passed", [
+    ({}, True),
+    ({"cycles": 101811, "settle_cycles": 111, "end_raised": 1, "end_error_ppm": 290.0}, True),
+    ({"settled": 0, "settle_cycles": 4000}, False),
+    ({"mark_drops": 1, "mark_slips": 1, "mark_middle": 1}, False),
+    ({"mark_search": 1}, False),
+    ({"error_ppm": 101.0}, False),
+    ({"error_ppm": -101.0}, False),
+    ({"band_moves": 0, "moves": "none"}, False),
+    ({"mark_gate_shut": 1}, False),
+])
+def test_drift_held_and_settled(items, passed):
+    good, figure = logic.judge_drift([drift_result(**items)], [drift_run()])
+    assert good is passed
+    assert "peak phase 900 ps" in figure
+
+
+def test_drift_names_the_state_where_its_own_cycles_ended():
+    _, figure = logic.judge_drift([drift_result()], [drift_run()])
+    assert "landing -91.1 +56.3 codes" in figure and ", settled, +0.0 ppm" in figure
+    late = drift_result(cycles=101811, settle_cycles=111, end_raised=1, end_error_ppm=290.0)
+    _, figure = logic.judge_drift([late], [drift_run()])
+    assert "settled after 111 more cycles (at cycle 101700 locked and raised, +290.0 ppm)" in figure
+    never = drift_result(cycles=105700, settled=0, settle_cycles=4000, end_lock=0,
+                         end_error_ppm=-5.0)
+    _, figure = logic.judge_drift([never], [drift_run()])
+    assert "unsettled after 4000 more cycles (at cycle 101700 unlocked, -5.0 ppm)" in figure
+
+
+@pytest.mark.parametrize("items", [
+    {"settled": None}, {"settle_cycles": "x"}, {"error_ppm": math.nan}, {"mark_drops": math.inf},
+    {"cycles": "101700"},
+    {"end_error_ppm": True}, {"moves": "30000:x"},
+])
+def test_drift_refuses_a_garbled_result(items):
+    garbled = drift_result(**items)
+    if items.get("settled", 0) is None:
+        del garbled["settled"]
+    with pytest.raises(logic.BenchError):
+        logic.judge_drift([garbled], [drift_run()])
+    with pytest.raises(logic.BenchError):
+        logic.drift_miss([garbled], [drift_run()])
+
+
+def test_drift_miss_gives_its_reason():
+    missed = drift_result(mark_slips=2, mark_drops=2, mark_middle=1,
+                          moves="30000:-112.4,60000:80.2")
+    reason = logic.drift_miss([missed], [drift_run(1.25)])
+    assert reason == ("gain x1.25, band moves landing up to 112 codes off, slips 2, drops of "
+                      "lock 2, back through a pull-in, ends locked, settled, +0.0 ppm")
+    reason = logic.drift_miss([drift_result(mark_search=1, mark_middle=1, lock=0,
+                                            moves="30000:80.2,60000:-112.6")], [drift_run()])
+    assert reason.startswith("gain x0.8, band moves landing up to 113 codes off")
+    assert "back through a band search, ends unlocked" in reason
+
+
+def outcome_case(name, passed, miss=None):
+    run = logic.Run(name, "tt", 10, [], 1)
+    return logic.Case(name, [run], lambda results, runs: (passed, "figure"), miss=miss)
+
+
+def test_listed_misses_are_counted_apart(capsys):
+    def reason(results, runs):
+        return "reason of %s" % runs[0].name
+
+    cases = [outcome_case("held", True, reason), outcome_case("listed", False, reason),
+             outcome_case("failed", False), outcome_case("false_lock", False, reason)]
+    results = {"held": result(), "listed": result(), "failed": result(),
+               "false_lock": result(error_ppm=150.0)}
+    failures, misses = logic.judge_cases(cases, results)
+    assert failures == 2
+    assert misses == [("listed", "reason of listed")]
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[1].startswith("listed") and printed[1].split()[2] == "0"
+    assert len(printed) == 4
+
+
+def test_bench_cpu_adds_the_bench_and_its_children(monkeypatch):
+    class Usage:
+        def __init__(self, user, system):
+            self.ru_utime, self.ru_stime = user, system
+
+    usages = {logic.resource.RUSAGE_SELF: Usage(1.5, 0.25),
+              logic.resource.RUSAGE_CHILDREN: Usage(12.0, 2.0)}
+    monkeypatch.setattr(logic.resource, "getrusage", lambda who: usages[who])
+    assert logic.bench_cpu() == pytest.approx(15.75)
+    assert logic.child_cpu() == pytest.approx(14.0)

@@ -250,7 +250,7 @@ def crossing_of(level=0.2, size=2.0, cell=0.225, integral=0.017):
 
 
 def test_step_figures_of_a_known_loop():
-    figures = loop.step_figures(step_pair(count=36)[1])
+    figures = loop.step_figures(step_pair(count=36)[1], cycle=4)
     exact = crossing_of()
     assert figures["step_cycle"] == 4
     assert figures["cycles_to_cross"] == pytest.approx(exact, rel=0.02)
@@ -266,60 +266,81 @@ def test_step_figures_read_from_the_balance_and_the_other_way():
     hold, step = step_pair(count=36)
     for row in step:
         row["phase_ps"] += 0.7
-    figures = loop.step_figures(step, balance_ps=0.7)
+    figures = loop.step_figures(step, balance_ps=0.7, cycle=4)
     assert figures["cycles_to_cross"] == pytest.approx(crossing_of(), rel=0.02)
     hold, step = step_pair(count=36, size=-2.0, cell=-0.225, integral=-0.017, level=-0.2, ki=-KI)
-    figures = loop.step_figures(step)
+    figures = loop.step_figures(step, cycle=4)
     assert figures["cycles_to_cross"] == pytest.approx(crossing_of(), rel=0.02)
     assert figures["integrated_ps_cycles"] > 0 and figures["excursion_lsb"] > 0
 
 
 def test_step_figures_catch_a_halved_cell_and_a_doubled_step():
-    base = loop.step_figures(step_pair(count=36)[1])
-    halved = loop.step_figures(step_pair(count=36, cell=0.1125, integral=0.0085)[1])
+    base = loop.step_figures(step_pair(count=36)[1], cycle=4)
+    halved = loop.step_figures(step_pair(count=36, cell=0.1125, integral=0.0085)[1], cycle=4)
     assert halved["cycles_to_cross"] > 1.4 * base["cycles_to_cross"]
-    doubled = loop.step_figures(step_pair(count=36, size=4.0)[1])
+    doubled = loop.step_figures(step_pair(count=36, size=4.0)[1], cycle=4)
     assert abs(doubled["integrated_ps_cycles"]) > 2.5 * abs(base["integrated_ps_cycles"])
 
 
 def test_loop_that_never_crosses_back_gives_no_agreement():
     with pytest.raises(loop.StepError):
-        loop.step_figures(step_pair(cell=0.0, integral=0.0)[1])
+        loop.step_figures(step_pair(cell=0.0, integral=0.0)[1], cycle=4)
     with pytest.raises(loop.StepError):
-        loop.step_figures(step_pair(cell=-0.225, integral=-0.017)[1])
+        loop.step_figures(step_pair(cell=-0.225, integral=-0.017)[1], cycle=4)
 
 
 def test_garbled_step_runs_fail():
     hold, step = step_pair()
     step[6]["phase_ps"] = math.nan
     with pytest.raises(loop.BenchError):
-        loop.step_figures(step)
+        loop.step_figures(step, cycle=4)
     hold, step = step_pair()
     step[2]["cycle"] = 40
     with pytest.raises(loop.BenchError):
-        loop.step_figures(step)
+        loop.step_figures(step, cycle=4)
     hold, step = step_pair()
     del step[5]["integrator"]
     with pytest.raises(loop.BenchError):
-        loop.step_figures(step)
+        loop.step_figures(step, cycle=4)
     with pytest.raises(loop.BenchError):
-        loop.step_figures(step_pair(count=3)[1])
+        loop.step_figures(step_pair(count=3)[1], cycle=4)
 
 
-def test_hold_and_step_runs_are_one_deck_before_the_step():
-    hold, step = step_pair()
-    assert loop.same_before_step(hold, step, 2.0) == pytest.approx(-2.0)
-    step[1]["phase_ps"] += 0.2
+def test_step_in_the_deck_is_the_fall_into_its_cycle():
+    step = step_pair()[1]
+    assert loop.step_in_deck(step, 2.0, cycle=4) == pytest.approx(2.0)
+    # a REF that never moved, a step read in the wrong cycle, a step of the wrong sign
     with pytest.raises(loop.BenchError):
-        loop.same_before_step(hold, step, 2.0)
+        loop.step_in_deck(step_pair(size=0.5)[1], 2.0, cycle=4)
     with pytest.raises(loop.BenchError):
-        loop.same_before_step(*step_pair(size=0.5), 2.0)
+        loop.step_in_deck(step_pair(at=5)[1], 2.0, cycle=4)
     with pytest.raises(loop.BenchError):
-        loop.same_before_step(*step_pair(at=5), 2.0)
-    hold, step = step_pair()
-    step[2]["cycle"] = 40
+        loop.step_in_deck(step_pair(size=-2.0)[1], 2.0, cycle=4)
     with pytest.raises(loop.BenchError):
-        loop.same_before_step(hold, step, 2.0)
+        loop.step_in_deck(step, 2.0, cycle=1)
+    step[3]["phase_ps"] = math.nan
+    with pytest.raises(loop.BenchError):
+        loop.step_in_deck(step, 2.0, cycle=4)
+
+
+def test_transistor_state_before_the_step():
+    rows = limit_rows(60)
+    state = loop.transistor_state(rows, -2.5)
+    row = rows[loop.STATE_CYCLE - 1]
+    assert state["cycle"] == loop.STATE_CYCLE == 35
+    assert state["integrator"] == HOLD_INTEGRATOR + 11 * (loop.STATE_CYCLE - 1)
+    assert state["sigma"] == row["sigma"] and state["cell"] == int(row["late"])
+    assert state["phase_ps"] == pytest.approx(row["phase_ps"] + 2.5)
+    lined = loop.before_state(rows)
+    assert lined[1] is row and lined[loop.MODEL_STEP_EDGE]["cycle"] == loop.STEP_CYCLE
+    with pytest.raises(loop.BenchError):
+        loop.transistor_state(rows[:30], -2.5)
+    with pytest.raises(loop.BenchError):
+        loop.before_state(rows[:30])
+    for row in rows:
+        del row["sigma"]
+    with pytest.raises(loop.BenchError):
+        loop.transistor_state(rows, -2.5)
 
 
 def test_step_size_from_the_limit_cycle():
@@ -331,7 +352,7 @@ def test_step_size_from_the_limit_cycle():
 
 
 def test_step_run_must_stay_in_the_tracking_gear():
-    figures = loop.step_figures(step_pair(count=36)[1])
+    figures = loop.step_figures(step_pair(count=36)[1], cycle=4)
     loop.tracking_response(dict(figures, longest_run=23), "test", (24, 72))
     with pytest.raises(loop.BenchError):
         loop.tracking_response(dict(figures, longest_run=24), "test", (24, 72))
@@ -349,10 +370,10 @@ def test_error_catches_a_factor_of_two_and_a_swapped_sign():
 
 
 def test_agreement_of_equal_loops_and_of_a_halved_cell():
-    transistor = loop.step_figures(step_pair(count=36)[1])
-    same = loop.step_agreement(loop.step_figures(step_pair(count=36)[1]), transistor)
+    transistor = loop.step_figures(step_pair(count=36)[1], cycle=4)
+    same = loop.step_agreement(loop.step_figures(step_pair(count=36)[1], cycle=4), transistor)
     assert same["error_pct"] == pytest.approx(0.0, abs=1e-9)
-    halved = loop.step_figures(step_pair(count=36, cell=0.1125, integral=0.0085)[1])
+    halved = loop.step_figures(step_pair(count=36, cell=0.1125, integral=0.0085)[1], cycle=4)
     agreement = loop.step_agreement(halved, transistor)
     assert agreement["crossing_error_pct"] > 40
     assert agreement["integrated_error_pct"] > 40
@@ -362,8 +383,8 @@ def test_agreement_of_equal_loops_and_of_a_halved_cell():
 
 
 def test_agreement_takes_the_worst_figure_in_both_orders():
-    transistor = loop.step_figures(step_pair(count=36)[1])
-    steep = loop.step_figures(step_pair(count=36, ki=2 * KI)[1])
+    transistor = loop.step_figures(step_pair(count=36)[1], cycle=4)
+    steep = loop.step_figures(step_pair(count=36, ki=2 * KI)[1], cycle=4)
     worse_excursion = loop.step_agreement(steep, transistor)
     assert worse_excursion["excursion_error_pct"] == pytest.approx(100.0)
     assert worse_excursion["crossing_error_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -376,9 +397,9 @@ def test_agreement_takes_the_worst_figure_in_both_orders():
     assert loop.step_agreement(transistor, larger)["error_pct"] == pytest.approx(100 / 3)
     swapped = dict(transistor, excursion_lsb=-transistor["excursion_lsb"])
     assert loop.step_agreement(swapped, transistor)["error_pct"] == pytest.approx(200.0)
-    moved = dict(transistor, step_cycle=5)
-    with pytest.raises(loop.BenchError):
-        loop.step_agreement(moved, transistor)
+    # the model's step comes at its own fourth edge, the transistors' at cycle 37
+    moved = dict(transistor, step_cycle=37, crossing_cycle=transistor["crossing_cycle"] + 33)
+    assert loop.step_agreement(moved, transistor)["error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def scan_rows(phases, decisions):
@@ -471,11 +492,24 @@ def test_restart_moves_the_reference_by_the_code_the_cell_and_the_offset():
     assert loopdeck.logic_parameters(moved)["SIGMA_RESET"] == 1234
 
 
-def test_step_setup_delays_the_reference_from_the_fourth_edge():
+def test_step_setup_delays_the_reference_after_the_hold_part():
     preset = loop.preset_codes(curves_part(), {band: 6 for band in range(64)}, 26 / 4e-9)
     setup = loop.transistor_setup(preset, 36, fit=fitted())
     step = loop.stepped_setup(setup, 2.0)
-    assert step.cycles == loop.STEP_CYCLES == loop.HOLD_CYCLES
+    assert step.cycles == loop.RUN_CYCLES and loop.STEP_CYCLE == loop.HOLD_CYCLES + 1 == 37
+    # the power window ends at the hold part's last REF edge
+    assert step.switching_edges == loop.HOLD_CYCLES
+    assert ".csparam switching_edges=36" in loopdeck.run_text(step)
+    assert ".csparam switching_edges=0" in loopdeck.run_text(setup)
+    assert loop.hold_stop(step) == pytest.approx(setup.stop_time)
+    assert step.stop_time - setup.stop_time == pytest.approx((loop.RUN_CYCLES - 36) * 4e-9)
+    moved = loopdeck.source_starts(step)
+    plain = loopdeck.source_starts(replace(setup, cycles=loop.RUN_CYCLES))
+    assert np.allclose(moved[:36], plain[:36])
+    assert np.allclose(moved[36:] - plain[36:], 2e-12)
+    # the model's own step comes at its fourth edge
+    setup = replace(setup, cycles=36)
+    step = loop.stepped_setup(setup, 2.0, 36, loop.MODEL_STEP_EDGE)
     plain, moved = loopdeck.source_starts(setup), loopdeck.source_starts(step)
     # the transistor DCO runs two reference cycles before the first REF edge
     unrolled = replace(setup, pre_roll=0)
@@ -490,7 +524,9 @@ def test_step_setup_delays_the_reference_from_the_fourth_edge():
                                              "phase_ps": -0.3}), transistor=set(), max_step=1e-9,
                           logic_delay=10e-12, ref_shift=0.0)
     edges = loopdeck.reference_edges(model_setup)
-    stepped_edges = loopdeck.reference_edges(loop.stepped_setup(model_setup, 2.0, 30))
+    stepped = loop.stepped_setup(model_setup, 2.0, 30, loop.MODEL_STEP_EDGE)
+    assert stepped.switching_edges == 0
+    stepped_edges = loopdeck.reference_edges(stepped)
     assert np.allclose(stepped_edges[:3], edges[:3])
     assert np.allclose(stepped_edges[3:32] - edges[3:32], 2e-12)
 
@@ -761,27 +797,37 @@ def test_spine_run_reads_the_far_end(tmp_path):
     setup = loop.transistor_setup(loop.preset_codes(curves_part(), {b: 6 for b in range(64)},
                                                     26 / 4e-9), 40)
     farend.write_edges(tmp_path / loopdeck.FAREND_EDGES, spine_edges())
-    figures = loop.spine_run(tmp_path, timed_rows(), setup)
+    figures = loop.spine_run(tmp_path, timed_rows(), setup, 164e-9)
     assert figures["gate_open_cycle"] == 1
     assert figures["delay"] == pytest.approx(70e-12, abs=1e-15)
     assert figures["duty_pct"] == pytest.approx(48.0, abs=1e-6)
     assert figures["period_mean"] == pytest.approx(4e-9 / 26, rel=1e-9)
     assert figures["far_edges"] >= figures["dco_edges"] > 1000
+    # read up to the end of the hold part only: a far end that dies after it is not seen
+    edges = spine_edges(stop=240e-9)
+    edges["far_rise"] = edges["far_rise"][edges["far_rise"] < 170e-9]
+    edges["far_fall"] = edges["far_fall"][edges["far_fall"] < 170e-9]
+    farend.write_edges(tmp_path / loopdeck.FAREND_EDGES, edges)
+    held = loop.spine_run(tmp_path, timed_rows(), setup, 164e-9)
+    assert held["dco_edges"] == figures["dco_edges"]
+    assert held["period_rms"] == pytest.approx(figures["period_rms"], abs=1e-18)
+    with pytest.raises(loop.BenchError):
+        loop.spine_run(tmp_path, timed_rows(), setup, 240e-9)
 
 
 def test_spine_run_fails_on_a_dead_far_end_or_no_file(tmp_path):
     setup = loop.transistor_setup(loop.preset_codes(curves_part(), {b: 6 for b in range(64)},
                                                     26 / 4e-9), 40)
     with pytest.raises(loop.BenchError):
-        loop.spine_run(tmp_path, timed_rows(), setup)
+        loop.spine_run(tmp_path, timed_rows(), setup, 164e-9)
     farend.write_edges(tmp_path / loopdeck.FAREND_EDGES, spine_edges(dead=True))
     with pytest.raises(loop.BenchError):
-        loop.spine_run(tmp_path, timed_rows(), setup)
+        loop.spine_run(tmp_path, timed_rows(), setup, 164e-9)
     closed = spine_edges()
     closed["gate"] = np.array([])
     farend.write_edges(tmp_path / loopdeck.FAREND_EDGES, closed)
     with pytest.raises(loop.BenchError):
-        loop.spine_run(tmp_path, timed_rows(), setup)
+        loop.spine_run(tmp_path, timed_rows(), setup, 164e-9)
 
 
 def test_switching_power_and_its_window(tmp_path):
@@ -803,9 +849,11 @@ def test_switching_deck_measures_after_the_gate_opens():
     assert ".csparam switching=0" in loopdeck.run_text(loopdeck.frozen_setup(setup))
     lines = [line.strip() for line in deck_lines(setup)]
     start = lines.index("if switching = 1")
-    block = lines[start:lines.index("end", start)]
+    inner = lines.index("end", lines.index("if switching_edges > 0", start))
+    block = lines[start:lines.index("end", inner + 1)]
     assert "meas tran gate_open when v(gp)=$&threshold rise=1" in block
     assert "meas tran switching_current avg i(vdd) from=$&on_start to=$&on_stop" in block
+    assert "meas tran on_stop when v(ref)=$&threshold rise=$&switching_edges" in block
     assert "wrdata %s %s" % (loopdeck.FAREND_WAVES, " ".join(farend.VECTORS)) in block
     outside = lines[:start] + lines[start + len(block):]
     assert not any("gate_open" in line or line.startswith("wrdata") for line in outside)

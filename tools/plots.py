@@ -70,7 +70,8 @@ def spine_figures(run):
 
 def lock(run, out, label):
     """Hold run with the spine switching above, the model's settling run below."""
-    runs = [("loop_hold.csv", "hold", "transistor hold run, lock preset, spine switching"),
+    runs = [("loop_hold_step.csv", "hold_step",
+             "transistor run, lock preset, spine switching, reference phase step"),
             ("loop_settle.csv", "settle",
              "settling run, transistor detector, fitted DCO and divider, ring noise on")]
     spine = spine_figures(run)
@@ -86,7 +87,7 @@ def lock(run, out, label):
         axis.fill_between(cycle, low, high, where=[bool(value) for value in locked], step="mid",
                           color="tab:green", alpha=0.12, lw=0, label="lock asserted")
         axis.set_ylim(low, high)
-        if folder == "hold":
+        if folder == "hold_step":
             opened = int(spine["gate_open_cycle"])
             axis.axvline(opened, color="tab:red", lw=1.0, ls="--",
                          label="gate opens, cycle %d" % opened)

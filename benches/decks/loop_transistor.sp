@@ -195,8 +195,9 @@ cbridge_late    late_gate   0      {0.15f*cscale}               $ matches cbridg
 * operating point. The logic holds it in restart until reset is released.
 *
 * With the spine switching, the supply current is also taken over whole
-* REF cycles from the first REF edge after the true gate output rises, and
-* the far-end waves are written for the bench to reduce to edges.
+* REF cycles from the first REF edge after the true gate output rises to
+* REF edge switching_edges (the last when 0), and the far-end waves are
+* written for the bench to reduce to edges.
 .control
 set num_threads=1
 if xspice_trtol > 0
@@ -211,7 +212,11 @@ print supply_ma
 if switching = 1
   meas tran gate_open when v(gp)=$&threshold rise=1
   meas tran on_start when v(ref)=$&threshold rise=1 td=$&gate_open
-  meas tran on_stop when v(ref)=$&threshold rise=last
+  if switching_edges > 0
+    meas tran on_stop when v(ref)=$&threshold rise=$&switching_edges
+  else
+    meas tran on_stop when v(ref)=$&threshold rise=last
+  end
   meas tran switching_current avg i(vdd) from=$&on_start to=$&on_stop
   let switching_ma = -switching_current * 1e3
   print switching_ma

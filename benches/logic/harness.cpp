@@ -52,7 +52,7 @@ struct Drift { long cycle; long cycles; double period_ps; };
 
 struct Case {
     std::string name, model;
-    long cycles = 1500;
+    long cycles = 1500, settle = 0;
     double ref_offset_ps = 0, dco_phase = 0, scale = 1, offset_ps = 0, noise_scale = 1, gain = 1;
     bool noise = false, histogram = false, trace = false;
     unsigned long seed = 1;
@@ -86,6 +86,7 @@ static bool parse_case(const std::string &line, Case &spec) {
             if (key == "name") spec.name = value;
             else if (key == "model") spec.model = value;
             else if (key == "cycles") spec.cycles = std::stol(value);
+            else if (key == "settle") spec.settle = std::stol(value);
             else if (key == "ref_offset") spec.ref_offset_ps = std::stod(value);
             else if (key == "dco_phase") spec.dco_phase = std::stod(value);
             else if (key == "scale") spec.scale = std::stod(value);
@@ -117,7 +118,7 @@ static bool parse_case(const std::string &line, Case &spec) {
     } catch (const std::exception &) {
         return false;
     }
-    return !spec.name.empty() && !spec.model.empty() && spec.cycles > 0;
+    return !spec.name.empty() && !spec.model.empty() && spec.cycles > 0 && spec.settle >= 0;
 }
 
 // ---------------------------------------------------------------------------
@@ -135,6 +136,8 @@ class Loop {
 
   private:
     static constexpr double NEVER = 1e300;
+    static constexpr size_t FREQUENCY_SPAN = 256;
+    static constexpr long QUIET_SPAN = FREQUENCY_SPAN + 64;
     enum State { SEARCH = 3, CORRECT = 4, RESTART = 5, MIDDLE = 7, TRACK = 8 };
     enum Event { RISE, FALL, COUNT, ARRIVE, FB_LOW, DECIDE, SLIP, SLIP_LOW, EVENTS };
 
@@ -164,7 +167,7 @@ class Loop {
     long middle_cycle = -1, track_cycle = -1;
     long lol_events = 0, first_lol = -1, lock_drops = 0, en_unlocked = 0, en_cycles = 0;
     long locked_cycles = 0, cycle_slips = 0, moved_after_fail = 0;
-    long run_length = 0, longest_locked = 0, longest_track = 0;
+    long run_length = 0, longest_locked = 0, longest_track = 0, quiet_cycles = 0;
     int last_decision = -1, measured_band = -1, search_band = -1, corrected_band = -1;
     int fail_band = -1, fail_fine = -1, fail_prop = -1;
     bool last_lock = false;
@@ -186,8 +189,11 @@ class Loop {
     std::vector<long> move_cycles;
     std::vector<double> move_residuals;
 
-    // FB arrivals for the final frequency, and the record of injected slips
+    // FB arrivals for the final frequency, the state at the end of the run's
+    // own cycles before any settling, and the record of injected slips
     std::vector<double> arrivals;
+    double end_error_ppm = 0;
+    int end_lock = 0, end_raised = 0;
     std::vector<long> slip_cycles, slip_locked, slip_drop;
 
     // The gain scales the bank about the middle of the fine range, so that
@@ -201,6 +207,15 @@ class Loop {
     double landing(int b, double period_ps) const {
         double at_zero = period_of(b, 0, 0), at_one = period_of(b, 1, 0);
         return (period_ps - at_zero) / (at_one - at_zero);
+    }
+    // mean FB frequency over the last FREQUENCY_SPAN cycles against the
+    // reference, ppm
+    double frequency_error() const {
+        if (arrivals.size() <= FREQUENCY_SPAN)
+            return 1e6;
+        double spacing = (arrivals.back() - arrivals[arrivals.size() - 1 - FREQUENCY_SPAN])
+                         / FREQUENCY_SPAN;
+        return (model.ref_ps / spacing - 1) * 1e6;
     }
     void advance_dco() {
         dco_phase += (now - dco_time) / period;
@@ -447,6 +462,12 @@ void Loop::observe() {
         mark_gate_shut += !logic->en_req;
     }
     last_raised = raised;
+    quiet_cycles = lock && !raised ? quiet_cycles + 1 : 0;
+    if (cycle == spec.cycles) {
+        end_error_ppm = frequency_error();
+        end_lock = lock;
+        end_raised = raised;
+    }
     if (lock && !last_lock && lol_events > 0 && relock_cycle < 0)
         relock_cycle = cycle;
     last_lock = lock;
@@ -501,7 +522,11 @@ void Loop::run() {
     when[FALL] = when[RISE] + model.ref_ps / 2;
     aim_slip();
 
-    while (cycle < spec.cycles) {
+    // A settling run goes on past its cycles, at most settle more, until lock
+    // has been held in the tracking gear over the span of the frequency
+    // figure, so that a raise under way at the end finishes first.
+    while (cycle < spec.cycles
+           || (cycle < spec.cycles + spec.settle && quiet_cycles < QUIET_SPAN)) {
         when[COUNT] = count_edge();
         int next = 0;
         for (int event = 1; event < EVENTS; event++)
@@ -565,6 +590,9 @@ std::string Loop::report() const {
     auto item = [&](const char *name, double value) { out << ' ' << name << '=' << value; };
     out << spec.name;
     item("cycles", cycle);
+    item("settle_cycles", cycle - spec.cycles);
+    item("quiet_cycles", quiet_cycles);
+    item("settled", quiet_cycles >= QUIET_SPAN);
     item("lock_cycle", lock_cycle);
     item("lock_us", lock_cycle < 0 ? -1.0
          : (spec.ref_offset_ps + model.ref_ps * lock_cycle - release) * 1e-6);
@@ -622,14 +650,10 @@ std::string Loop::report() const {
     item("step_up_reg", step_up_reg);
     item("step_down_reg", step_down_reg);
 
-    // mean FB frequency over the last 256 cycles against the reference, ppm
-    const size_t span = 256;
-    double error_ppm = 1e6;
-    if (arrivals.size() > span) {
-        double spacing = (arrivals.back() - arrivals[arrivals.size() - 1 - span]) / span;
-        error_ppm = (model.ref_ps / spacing - 1) * 1e6;
-    }
-    item("error_ppm", error_ppm);
+    item("error_ppm", frequency_error());
+    item("end_error_ppm", end_error_ppm);
+    item("end_lock", end_lock);
+    item("end_raised", end_raised);
     out << " injected=";
     if (slip_cycles.empty())
         out << "none";

@@ -36,7 +36,7 @@ each set of transistor blocks. A setup with any other set is refused.
      - used by
    * - ``loop_transistor.sp``
      - reference buffer, bias, DCO, divider, detector, spine
-     - hold and step runs, frozen calibrate runs
+     - hold-and-step run, frozen calibrate runs
    * - ``loop_settle.sp``
      - reference buffer, detector
      - settling run, DCO and divider behavioural
@@ -80,6 +80,10 @@ benches/decks/loop_transistor.sp`` (as an absolute path) in its run folder.
    * - ``switching``
      - ``.csparam``
      - 1 when the spine switches (lock preset, gate allowed, loop running)
+   * - ``switching_edges``
+     - ``.csparam``
+     - REF edge that ends the supply-current window with the spine
+       switching, 0 for the last edge of the run
 
 The wrapper ``benches/decks/loop_top.sv`` has one input vector {clk,
 rst_n, fb, early, late} and one output vector of 28 bits {band, fine,
@@ -149,9 +153,10 @@ reference cycles, three CPU hours at 14 CPU seconds a simulated
 nanosecond. The bench therefore takes the specification's two-run form.
 Lock is judged in a settling run whose reference buffer and detector are
 transistors and whose DCO and divider are the behavioural models fitted at
-the corner. Two runs of the whole transistor loop, started in lock, give
+the corner. One run of the whole transistor loop, started in lock, gives
 the count, the sign of the correction, the limit cycle, the power and the
-response to a reference phase step.
+far-end clock over its first 36 cycles, and then the response to a
+reference phase step.
 
 3.1 Runs
 ~~~~~~~~
@@ -205,34 +210,37 @@ Each run has its own folder, named after it, in the bench's run folder.
      - calibrated codes, the deck's start-up drift
      - 80
      - the model's steady limit-cycle state
-   * - hold
-     - ``loop_transistor.sp``, lock preset, spine switching
+   * - hold_step
+     - ``loop_transistor.sp``, lock preset, spine switching, REF later
+       from cycle 37 on by three times the model's limit-cycle
+       peak-to-peak
      - the state of model_lead
-     - 36
-     - count, sign, limit cycle, power, far-end clock
-   * - step
-     - as hold, beside it, REF later from cycle 4 on by three times the
-       model's limit-cycle peak-to-peak
-     - as hold
-     - 36
-     - response to the phase step
+     - 56
+     - count, sign, limit cycle, power and far-end clock over cycles 1 to
+       36, then the response to the phase step
+   * - model_start
+     - ``loop_model.sp``, DCO of the hold part
+     - the transistors' state in cycle 35
+     - 4
+     - the model's own offset in its state row
    * - model_scan
-     - ``loop_model.sp``, 41 runs in three chains
-     - the state of model_lead, start phases 0.05 ps apart over ±1 ps
+     - ``loop_model.sp``, 41 runs in three chains, with the step
+     - the transistors' state in cycle 35, start phases 0.05 ps apart
+       over ±1 ps round the transistors' offset there
      - 5 each
-     - the model start with the transistors' state at the step
+     - the model start with the transistors' decisions up to the step
    * - model_step
-     - ``loop_model.sp``, DCO of the hold run
+     - ``loop_model.sp``, DCO of the hold part
      - the matched start
      - 36
      - the model's response to the phase step
 
 Loss-of-lock restart is held through control bit 3 in every loop run. The
-hold and step runs set control bit 7 (preset into lock), so lock and
+hold-and-step run sets control bit 7 (preset into lock), so lock and
 en_req are asserted from the first REF edge, the gate opens and the spine
 switches (section 3.5). The frozen runs hold the loop in IDLE, where lock
 is low and the gate stays closed. ``locked`` is judged in the settling run
-together with the count and sign of the hold run (section 3.3).
+together with the count and sign of the hold part (section 3.3).
 
 The transistor DCO runs two reference cycles at its preset codes before
 the first REF edge of every transistor run. Its frequency creeps for
@@ -287,9 +295,9 @@ the transistor run (``start_gap_ps``).
   asserted to the end of the run, for at least 128 cycles (two of the
   logic's 64-cycle count windows), with no loss-of-lock event and no
   cal_fail in the whole run.
-* In the hold run every REF cycle has its FB edge, and the offset never
+* In the hold part every REF cycle has its FB edge, and the offset never
   moves by half a DCO period from one cycle to the next (``count_ok``).
-* In the hold run the offset moves less over the second cycle after a
+* In the hold part the offset moves less over the second cycle after a
   late decision than over the second cycle after an early one, which
   allows for the logic's cycle of latency (``sign_ok``).
 
@@ -309,17 +317,18 @@ section 4), and the bench applies no threshold of its own to the phase.
 3.4 Limit cycle
 ~~~~~~~~~~~~~~~
 
-``dj_pp_ps`` is the peak-to-peak FB offset of the hold run from its settle
-cycle to its end. The run has settled from the first cycle after which the
+The hold part is the first 36 cycles of the hold-and-step run, before the
+reference phase step. ``dj_pp_ps`` is the peak-to-peak FB offset of the
+hold part from its settle cycle to cycle 36. The part has settled from the first cycle after which the
 offset stays inside the envelope of the last 20 cycles, widened by half
 its own size (at least 0.5 ps). The window must hold at least 12 cycles
 and three periods of the limit cycle, two decision changes each, or no
 figure is printed. The bench prints the period (``limit_cycle_period``)
-and the number of periods (``periods_hold``). Because the hold run starts
-in the model's limit cycle, it settles within a few cycles, and the
-36-cycle run holds four to six periods at every corner (section 6).
+and the number of periods (``periods_hold``). Because the run starts in
+the model's limit cycle, it settles within a few cycles, and the 36
+cycles hold three to five periods at every corner (section 6).
 
-3.5 Spine in the hold run
+3.5 Spine in the hold part
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With lock preset, lock and en_req are high from the first REF edge. The
@@ -328,18 +337,22 @@ opens within a few DCO cycles, and from then on the driver, both 500 um
 lines, the far-end pair and both receivers switch at 6.5 GHz. The lock
 detection keeps running, so a count window that fails, a run of more than
 128 equal decisions or a rail drops lock and closes the gate, as in any
-locked state. In 36 cycles no count window ends.
+locked state. In 56 cycles no count window ends.
 
 The deck measures in ngspice the time at which the true gate output
 first rises, and the mean supply current over whole REF cycles from the
-first REF edge after it to the last REF edge of the run. It writes the DCO
+first REF edge after it to the REF edge of cycle 36 (``switching_edges``),
+the last before the step. It writes the DCO
 output, the true gate output and both far-end lines with wrdata, and
 ``mamspineclock/farend.py`` reduces them to interpolated edges in
 ``farend_edges.txt`` of the run folder, after which the waves are removed.
 The spine driver inverts, so the far-end differential (fp less fn) rises
 on the DCO's falling edge, and the delay is taken from that edge. The
 first four far-end edges after the gate opens are left out of the clock
-figures. The figures printed from the hold run are listed below.
+figures, and only edges before the end of cycle 36's reference period
+(156 ns, where a 36-cycle run would stop) are read, so that the figures are
+those of the limit cycle alone. The figures printed from the hold part are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -347,11 +360,10 @@ figures. The figures printed from the hold run are listed below.
    * - figure
      - meaning
    * - ``lock_cycles_hold``
-     - cycles of the hold run with lock asserted
+     - cycles of the hold part with lock asserted
    * - ``raises_hold``, ``raises_step``, ``raises_settle``
      - raises of the logic's gear (the notes Loop logic, section 4.4) in
-       the hold, step and settling runs; 0 in each at tt in a run of the
-       bench at commit 05dc6c8
+       the hold part, the whole hold-and-step run and the settling run
    * - ``gate_open_cycle``, ``gate_open_ns``
      - REF cycle and time at which the true gate output first rises
    * - ``farend_edges``, ``farend_dco_edges``
@@ -385,23 +397,24 @@ REF edge.
 A bang-bang loop's response to a phase step no larger than its own limit
 cycle is mostly the limit cycle, so the step is sized at each corner from
 the peak-to-peak of the model's limit cycle in its lead run
-(``dj_pp_ps_model``): three times it (``step_times``, ``step_ps``), 2.3 to
-3.3 ps at the three corners. The step run is the hold deck, 36 cycles
-like the hold run beside it, with every REF edge from the fourth on
-(cycle 4) later by the step. The two runs are one deck until then, so
-their FB offsets agree to 0.05 ps before cycle 4 and differ there by at
-least half the step, or the bench fails (``step_ps_deck`` is the
-difference in cycle 4). The response is worked off by the cell, which is
-off while every decision is early, and by the integrator, which moves by
-the tracking step a cycle. Four times the limit cycle gave runs of 19 to
-25 equal decisions in a cycle-level model, against the integral boost
-from a run of 24 (``BOOST_RUN`` in ``rtl/pll_logic.sv``), so the bench
-fails when a step run, transistors' or model's, reaches a run of 24 or
-raises the gear, and the response compared is the tracking gear's.
+(``dj_pp_ps_model``): three times it (``step_times``, ``step_ps``), 2.1 to
+4.5 ps at the three corners. The step comes in the same transistor run as
+the hold part: every REF edge from cycle 37 on is later by the step, and
+the run goes on to cycle 56. The bench fails unless the FB offset falls
+by at least half the step into cycle 37 (``step_ps_deck`` is that fall).
+The response is worked off by the cell, which is off while every decision
+is early, and by the integrator, which moves by the tracking step a
+cycle. Four times the limit cycle gave runs of 19 to 25 equal decisions
+in a cycle-level model, against the integral boost from a run of 24
+(``BOOST_RUN`` in ``rtl/pll_logic.sv``), so the bench fails when the
+transistors' or the model's run reaches a run of 24 or raises the gear,
+and the response compared is the tracking gear's.
 
-Each loop's response is read from its own step run, from cycle 4 on, as
-the FB offset from its detector's balance (the detector bench's balance
-point for the transistors, zero for the model). Three figures are printed
+Each loop's response is read from its own run, from the step's cycle on
+(cycle 37 of the transistor run, cycle 4 of the model's), as the FB
+offset from its detector's balance (for the transistors the threshold of
+their own decisions over the whole run, section 8.31; zero for the
+model). Three figures are printed
 for the transistors and for the model (suffix ``_model``), each varying
 continuously with the loop:
 
@@ -413,7 +426,7 @@ continuously with the loop:
   trapezoid rule from the step to that crossing, with the part cycle to
   the crossing as a triangle;
 * ``step_excursion_lsb``, the integrator's largest departure from its
-  value in cycle 3, signed, in fine LSB (a tracking step is 55/4096 LSB at
+  value in the cycle before the step, signed, in fine LSB (a tracking step is 55/4096 LSB at
   the preset bands' setting of 5).
 
 Each reader is tested on signals with known answers: a ramp, whose
@@ -424,29 +437,34 @@ and 2 % (tests/test_measure.py and tests/test_loop_bench.py).
 ``step_crossing_error_pct``, ``step_integrated_error_pct`` and
 ``step_excursion_error_pct``, with the transistors' figures taken as at
 least 1 cycle, 0.1 ps cycles and 0.01 LSB. The bench also prints the
-offset from balance in cycle 4 and the longest run and raises of each
-step run.
+offset from balance in the step's cycle and the longest run and raises of
+each loop's run.
 
 The model is compared as a loop with the transistors' DCO. Its cell and
 its drift with the cell off are those that the transistor loop drove in
-the hold run: each cycle's offset step of the hold run is fitted, by least
+the hold part: each cycle's offset step of the hold part is fitted, by least
 squares, as a drift less the cell's step when the cell was on, less the
 fitted fine LSB times the fine code's departure from the first row's
 (sigma-delta carries included), and the model's cell is scaled to that
 step and its frequency offset set to that drift (``hold_cell_edge_ps``,
-``hold_centring_ps``). The start-up drift of the first cycles stays as
-measured in the frozen run. What remains to differ is the loop: the
-detector, the logic's latency and the code path.
+``hold_centring_ps``). The model starts well past the deck's start-up
+creep, so that drift holds from its first REF edge on. What remains to
+differ is the loop: the detector, the logic's latency and the code path.
 
-The response depends on the loop's state when the step arrives. The bench
-therefore runs the model 41 times from start phases 0.05 ps apart over
-±1 ps round its own start, each up to the step's cycle, and takes the one
-whose decisions in cycles 2 to 4 are the hold run's (so that its
-integrator, sigma-delta and cell there are the transistors') and whose
-offset from balance in cycle 4 lies nearest theirs
-(``step_state_phase_gap_ps``). If no start matches, the agreement is not
-printed and the bench says why. The model's step run from the chosen
-start must make the transistors' step-run decisions up to cycle 4. The
+The response depends on the loop's state when the step arrives, so the
+model starts from the transistors' state three cycles before the step:
+the integrator, sigma-delta and cell that the logic logged in cycle 35,
+preset through the logic's reset parameters, and that cycle's offset from
+balance (``step_state_*``). A four-cycle model run finds the model's own
+offset in the row that goes on from the state, and the start moves by the
+gap. The bench then runs the model 41 times, with the step, from start
+phases 0.05 ps apart over ±1 ps round that start, each up to the step's
+cycle, and takes the one whose decisions in its rows 2 to 4 are the
+transistors' in cycles 35 to 37 (so that its integrator, sigma-delta and
+cell there are theirs) and whose offset from balance in the step's cycle
+lies nearest theirs (``step_state_phase_gap_ps``). If no start matches,
+the agreement is not printed and the bench says why. The model's step run
+of 36 cycles from the chosen start must make the same decisions. The
 bench keeps the setups of the comparison in ``loop_comparison.pickle`` of
 its run folder for the scratch runs below.
 
