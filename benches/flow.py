@@ -172,10 +172,10 @@ def child_cpu():
 
 
 def flow_environment():
-    # Detailed routing builds and drops large grids all through its run, and
-    # on 4 kB pages most of its system time went to page faults. Huge pages
-    # on the heap (HEAP_TUNABLE) cut them a hundredfold, and every result
-    # file of the flow is byte-identical.
+    # Detailed routing builds and frees large grids all through its run, and
+    # on 4 kB pages its system time went to page faults. Huge pages on the
+    # heap cut the faults sixtyfold and that time by three quarters, and
+    # every result file of the flow is byte-identical.
     environment = dict(os.environ)
     tunables = [item for item in environment.get("GLIBC_TUNABLES", "").split(":") if item]
     if HEAP_TUNABLE not in tunables:

@@ -1200,3 +1200,24 @@ own decisions, as the midpoint between the largest offset decided early
 and the smallest decided late (``balance_ps_decisions``, with that gap
 as ``balance_gap_ps``), and fails when the two kinds overlap. A scratch
 run on the same folder with that balance gave 3.5 %.
+
+8.32 The model's scan matched a run without the step against one with it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first run of the bench with the hold and the step in one run (tt,
+on the working tree of commit b01bffb), no model start of the 41 scanned
+made the transistors' decisions 1, 1, 0 in cycles 35 to 37. The scans
+ran without the step and the transistors' cycle 37 already held it, so
+the step's own decision could never match. Fix: the scan runs take the
+step too. The same run folder then gave 1.73 % with the scratch command
+(``--cell-scale 1``), and 33.3 % with the model's cell doubled.
+
+8.33 The crossing of a step at cycle 37 came 15.8 cycles after it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the step at cycle 4 the transistors crossed balance again 12.4 to
+13.5 cycles after it. At cycle 37 the step met another phase of the limit
+cycle, and at tt the crossing came 15.8 cycles after it, at cycle 52.8 of
+a 53-cycle run (the run above). Runs of the bench at ss and ff on the
+working tree of commit 6bf5226 crossed 14.8 and 14.7 cycles after the
+step. The run now ends at cycle 56, 19 cycles after the step.

@@ -26,6 +26,11 @@ The settings that differ from the platform's defaults are listed below
 | NUM_CORES | 1 | more threads cost more CPU for the same layout (5.3) |
 | SKIP_REPORT_METRICS | 1 | the bench reads only its own reports |
 | PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | no IR-drop analysis in the final report |
+| FILL_CELLS | empty | filler and decap cells move no figure (5.5) |
+
+The bench runs every step with `glibc.malloc.hugetlb=1` added to
+GLIBC_TUNABLES, so that the heap of detailed routing is kept on huge pages
+(5.5).
 
 ## 2 Constraints
 
@@ -70,11 +75,14 @@ and with data inputs toggling 0.1 a cycle.
 normal run fails when its fresh power differs from the recorded one by more
 than 10 %.
 
-The run below was made with `signoff sim` at tt_0p70v_25c on the working
-tree of commit e03c8c2, with one thread. Its figures equal those of the
-flow bench in the whole CI run of commit 0e1fdfe, made on four threads, to
-the last digit printed. The typical power is the 1.744 mW that
-`python3 benches/flow.py --record` wrote at commit 0e1fdfe.
+The run below was made with `python3 benches/flow.py` on the working tree
+of commit b01bffb, with one thread and the settings of section 1. Its
+figures equal, to the last digit printed, those of the same bench with the
+settings of commit b01bffb (filler cells placed, 4 kB heap pages), those of
+a one-thread run on the working tree of commit e03c8c2 and those of the
+whole CI run of commit 0e1fdfe, made on four threads. The typical power is
+the 1.744 mW that `python3 benches/flow.py --record` wrote at commit
+0e1fdfe.
 
 | figure | value | limit |
 |---|---|---|
@@ -87,23 +95,31 @@ the last digit printed. The typical power is the 1.744 mW that
 | area_um2 | 886 | |
 | power_mw | 1.744 | within 10 % of the record |
 
-The CPU time of each part of the flow in both runs is given below, from the
-flow's own log of each step and, for the corner reports, from the rest of
-the bench's `cpu_seconds`.
+The CPU time (user and system) of each step in both runs on the working
+tree of commit b01bffb is given below, from the flow's own log of each
+step. The rest of the bench's `cpu_seconds` is taken by the three corner
+reports (4.7, 4.3 and 7.8 s in a separate run on the same layout) and by
+make. Both runs shared the machine with other jobs, which moves the user
+time of detailed routing by up to 15 % between runs, so the saving is
+read from the system time and from the filler step.
 
-| part | steps | CPU s, four threads (0e1fdfe, CI) | CPU s, one thread (e03c8c2) |
+| part | steps | CPU s, settings of b01bffb | CPU s, settings of section 1 |
 |---|---|---|---|
-| synthesis | 1_1 to 1_synth | 20 | 13 |
-| floorplan | 2_1 to 2_4 | 32 | 16 |
-| placement | 3_1 to 3_5 | 222 | 43 |
-| clock tree | 4_1 | 37 | 15 |
-| global route | 5_1 | 105 | 45 |
-| detailed route | 5_2 | 1034 | 836 |
-| fill and final report | 5_3, 6_1, 6_report | 43 | 18 |
-| corner reports | three OpenSTA runs | 44 | 29 |
-| whole bench | | 1537 | 1015 |
+| synthesis | 1_1 to 1_synth | 16.4 | 13.9 |
+| floorplan | 2_1 to 2_4 | 17.6 | 16.4 |
+| placement | 3_1 to 3_5 | 40.2 | 50.3 |
+| clock tree | 4_1 | 17.0 | 17.0 |
+| global route | 5_1 | 43.9 | 44.8 |
+| detailed route, user | 5_2 | 991.1 | 944.1 |
+| detailed route, system | 5_2 | 53.0 | 13.4 |
+| filler cells | 5_3 | 4.4 | 0.3 |
+| density fill (a copy) | 6_1 | 4.2 | 5.3 |
+| final report and SPEF | 6_report | 11.8 | 13.5 |
+| corner reports and make | | 32.1 | 35.2 |
+| whole bench | | 1231.6 | 1154.0 |
 
-The one-thread run took 16.9 minutes of wall time.
+The runs took 20.6 and 19.2 minutes of wall time. No GDS is merged in
+either.
 
 ## 4 Synthesis check
 
@@ -149,14 +165,16 @@ script.
 
 In the whole CI run of commit 0e1fdfe the flow ran on four threads and took
 1537 CPU seconds on a loaded machine. Every parallel step spent far more
-CPU than the same step on one thread (section 3): global placement took 111
-CPU seconds against 21, for the same placement. The flow now runs on one
-thread and gives the same figures in 1015 CPU seconds.
+CPU than the same step on one thread of a run on the working tree of commit
+e03c8c2: global placement took 111 CPU seconds against 21, for the same
+placement. The flow now runs on one thread and gave the same figures in
+1015 CPU seconds.
 
 ### 5.4 Detailed routing sets the run time
 
-Detailed routing takes 836 of the 1015 CPU seconds of the one-thread run
-(section 3). Its passes are given below.
+Detailed routing took 836 of the 1015 CPU seconds of the one-thread run on
+the working tree of commit e03c8c2, and 957 of 1154 in the run of section 3.
+The passes of the first run are given below.
 
 | pass | CPU s | violations left |
 |---|---|---|
@@ -172,3 +190,21 @@ reroutes nearly every region. Two one-thread reruns of the first pass from
 the placement of the CI run of commit 0e1fdfe, one with placement density
 0.45 and one with detailed-placement padding of 2 sites, left 1290 and 1404
 violations and were not kept.
+
+### 5.5 Filler cells and heap pages cost CPU for no figure
+
+In the run with the settings of commit b01bffb, detailed routing took 53 s
+of system time, with 20 million minor page faults over the bench. Its
+routing grids are built and freed all through the run on 4 kB pages. With
+`glibc.malloc.hugetlb=1` the bench took 1.2 million faults and detailed
+routing 13 s of system time. The user time is unchanged: two runs of the
+first two routing passes from the same global route, one after the other,
+took 632.4 and 633.0 user seconds and 36.4 and 10.6 system seconds, without
+and with the setting. Every result file from synthesis to `5_2_route.odb`
+has the same SHA-1 in both settings.
+
+Filler placement took 4.4 CPU seconds and put 13416 filler and decap cells
+into the layout. None of them has a Liberty entry or a signal net, so with
+FILL_CELLS empty every timing, area and power report of the bench is
+byte-identical, and report_cell_usage loses only its fill-cell row, which
+the cell count leaves out. The SPEF loses only the fillers' names.
