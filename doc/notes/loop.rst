@@ -1219,5 +1219,5 @@ With the step at cycle 4 the transistors crossed balance again 12.4 to
 13.5 cycles after it. At cycle 37 the step met another phase of the limit
 cycle, and at tt the crossing came 15.8 cycles after it, at cycle 52.8 of
 a 53-cycle run (the run above). Runs of the bench at ss and ff on the
-working tree of commit 6bf5226 crossed 14.8 and 14.7 cycles after the
+working tree of commit b01bffb crossed 14.8 and 14.7 cycles after the
 step. The run now ends at cycle 56, 19 cycles after the step.
