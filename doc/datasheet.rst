@@ -465,20 +465,22 @@ is the BSIM-CMG model's default (EF 1.0, EM 4.1e7 V/m, NOIA 6.25e39, NOIB
 3.125e24, NOIC 8.75e7), not a fitted figure of the process.
 
 The deterministic jitter of the limit cycle (``dj_limit_cycle``) is the
-peak-to-peak FB offset of the loop bench's 36-cycle transistor hold run in
-tracking gear, started in the fitted model's own limit-cycle state and
-taken from its settle cycle to its end over at least three periods of the
-limit cycle (design notes Loop bench, section 3.4). Lock (``lock_typical``
+peak-to-peak FB offset in the first 36 cycles of the loop bench's
+transistor run in tracking gear, started in the fitted model's own
+limit-cycle state and taken from its settle cycle to cycle 36 over at
+least three periods of the limit cycle (design notes Loop bench, section
+3.4). Lock (``lock_typical``
 and ``lock_corners``) is judged in the specification's two-run form, by
 the logic's own lock output in a settling run whose reference buffer and
 detector are the corner's transistors and whose DCO and divider are the
 models fitted at the corner, with the corner's own ring noise, together
-with the count and the sign of the correction in the transistor hold run
-(design notes Loop bench, section 3.3). The model agreement
-(``model_agreement``) compares the fitted model with the transistor loop
-on the response to a reference phase step at cycle 4 of three times the
-model's limit-cycle peak-to-peak at the corner, in a 36-cycle run that
-stays in the tracking gear. It takes the worst error of three figures read
+with the count and the sign of the correction in those 36 cycles (design
+notes Loop bench, section 3.3). The model agreement (``model_agreement``)
+compares the fitted model with the transistor loop on the response to a
+reference phase step of three times the model's limit-cycle peak-to-peak
+at the corner, which the same transistor run takes at cycle 37 and
+follows to cycle 56 in the tracking gear, with the model started from the
+transistors' state three cycles before the step. It takes the worst error of three figures read
 at every cycle: the interpolated cycle at which the phase crosses the
 detector's balance again, the phase summed from the step to that
 crossing, and the integrator's excursion in fractions of an LSB (design
@@ -517,7 +519,7 @@ The tuning curves of the 64 bands are shown below.
    DCO tuning curves of the 64 bands against the fine code, transistor DCO
    at tt_0p70v_25c, proportional bank off. The grey band is 5.0 to 6.5 GHz.
    Drawn by tools/plots.py from the dco bench at tt in the whole CI run of
-   commit a6e5080.
+   commit afd5f03.
 
 The lock transient is shown below.
 
@@ -525,12 +527,13 @@ The lock transient is shown below.
    :width: 90 %
 
    FB offset from REF at N = 26 and tt_0p70v_25c. The upper panel is the
-   transistor hold run with lock preset and the spine switching, and the
+   transistor run with lock preset and the spine switching, whose
+   reference comes later by the phase step from cycle 37 on, and the
    lower panel the settling run on the transistor reference buffer and
    detector with the fitted DCO and divider and ring noise on, with the
    cycle at which the logic asserts lock. Drawn by
    tools/plots.py from the loop bench at tt in the whole CI run of commit
-   a6e5080.
+   afd5f03.
 
 The phase noise by source is shown below.
 
@@ -540,7 +543,7 @@ The phase noise by source is shown below.
    Phase noise by source at 6.0 GHz (N = 24) at ss_0p665v_125c, free-running
    (upper) and in closed loop (lower), an estimate from the ring's impulse
    sensitivity and ``.noise`` of each block. Drawn by tools/plots.py from
-   the model bench at ss in the whole CI run of commit a6e5080.
+   the model bench at ss in the whole CI run of commit afd5f03.
 
 The jitter amplification of both spine modes against the clock is shown
 below.
@@ -563,7 +566,7 @@ is off and the spine is the plain tapered chain. The bit is set after
 reset (CONTROL_RESET), so the spine starts in the regenerating mode. The spine bench measures the jitter amplification of
 both modes at 5.0, 5.5, 6.0 and 6.5 GHz with eight sinusoidal tones and
 prints the largest gain of each run, at a 0.5 ps step. The figures below
-come from the spine bench of the whole CI run of commit a6e5080, read from
+come from the spine bench of the whole CI run of commit afd5f03, read from
 the command logs in its run folders
 build/signoff/mamspineclock/spec/spine/CORNER.
 
@@ -655,7 +658,7 @@ over one DCO period (96 events), with each request driven through 1 kOhm
 with a 20 ps edge, and it measures every high and low pulse at both
 receivers from interpolated crossings. A pulse under 25 % of the period
 or a lost edge counts as 0 %. The figures of the whole CI run of commit
-a6e5080 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
+afd5f03 (folders build/signoff/mamspineclock/spec/gate/CORNER) are given
 below.
 
 .. list-table::
@@ -812,12 +815,14 @@ Liberty corner at a time. The logic's power at 250 MHz, with REF and FB at
 250 MHz and the data inputs toggling 0.1 a cycle, is recorded in
 flow/logic_power.txt, and the loop bench adds it to the power of the
 analog blocks. The figures of the flow bench in the whole CI run of commit
-a6e5080 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
+afd5f03 (folder build/signoff/mamspineclock/spec/flow/tt_0p70v_25c) are
 given below. The power record (1.744 mW) was written by the bench's
 ``--record`` run for the same logic, and the run's own power equals it. The
-flow runs on one thread, and the run took 1146 s of wall time and 1028 CPU
-s, against 962 s and 1537 CPU s on four threads in the whole run of commit
-0e1fdfe, with the same figures.
+flow runs on one thread, with the heap of its tools on huge pages and no
+filler cells placed, and the run took 1172 s of wall time and 1082 CPU s,
+against 1146 s and 1028 CPU s with fillers and 4 kB pages in the whole
+run of commit a6e5080 on a machine whose deck ran 10 to 15 % faster, with
+the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -901,20 +906,23 @@ listed below.
    * - loop
      - settling run on the transistor reference buffer and detector with
        the fitted DCO and divider and the corner's ring noise, transistor
-       hold and phase-step runs of the whole loop with the spine
-       switching, and the same step on the model
+       run of the whole loop with the spine switching, its limit cycle
+       followed by a reference phase step, and the same step on the model
+       from the transistors' state
      - tt, ss, ff
      - ``locked``, ``dj_pp_ps``, ``model_step_error_pct``, ``power_mw``
    * - logic
      - self-checking bench of the loop logic closed around the model's
        equations with each corner's fitted parameters, a case where
        calibration cannot succeed among them, frequency steps held in lock
-       or pulled in, drifts at three gains of the bank, a drift across one
+       or pulled in, drifts at five gains of the bank, a drift across one
        band pair and back, holds at twice the ring noise and injected slips
        after lock, and a reset test in Icarus
      - none, judged at tt
-     - ``failures``, ``cases``, ``reset_unknown_outputs``, and
-       ``false_locks`` (runs that end locked more than 100 ppm off)
+     - ``failures``, ``cases``, ``reset_unknown_outputs``, and the
+       project's own rows ``drift_misses`` (drift cases at the bank's gain
+       ×0.8 and ×1.25 that lose lock) and ``false_locks`` (runs that end
+       locked more than 100 ppm off)
    * - flow
      - the loop logic through the kit's stock OpenROAD flow, timed at its
        slow and fast corners with a 5 % derate
@@ -929,9 +937,12 @@ listed below.
 Each planted fault is a patch that is applied to a copy of the project,
 and whose first lines say that it is a deliberate test bug. None is part of
 the design. The faults and the rows or checks that catch them are given
-below. Two are caught by a short check of the project's own in place of a
-whole bench, which signoff runs once on a clean copy, where it must pass,
-and once with the fault.
+below. Each runs a command in the copy, which must pass on a clean copy
+and fail with the fault, except the logic fault, which reruns its row.
+The DCO and gate faults run their bench through ``signoff sim`` at the one
+corner where the row moves most, and the command's text to find is the
+bench's line for the missed row. The flow fault runs a short check of the
+project's own in place of the whole flow.
 
 .. list-table::
    :header-rows: 1
@@ -946,14 +957,15 @@ and once with the fault.
      - the gates of the bit-3 and bit-2 switches of the proportional bank
        are wired to the hold rail, so 12 of the bank's 15 units never
        switch and the bank steps 3 units at full scale
-     - ``make dco-bank-check``: the bank's full-scale step over that of
-       its two lower bits in one DCO run at typical, 3.5 to 6.5
+     - ``lock_time`` (model bench at tt); the bank check ``make
+       dco-bank-check`` reads the bank's full-scale step over that of its
+       two lower bits in one DCO run at typical, 3.5 to 6.5, outside CI
    * - clock-gate latch on the wrong phase
      - blocks/gate.sp
      - the third latch of the enable synchroniser has its clock pins
        swapped, so it is transparent while the true input clock is high,
        and the first and last pulses of a gated burst are cut short
-     - ``min_pulse`` (gate bench)
+     - ``min_pulse`` (gate bench at tt)
    * - count-error scale in the band search's last window
      - rtl/sequencer.sv
      - the 256-cycle last window's count error is scaled as for a 128-cycle
@@ -967,13 +979,16 @@ and once with the fault.
      - ``make flow-synth-check``: setup slack of the flow's synthesized
        netlist at the slow corner, at least 0
 
-In the whole CI run of commit a6e5080 every fault was caught, in 100 s of
-wall time after the benches. The bank check read the bank's full scale as
-4.99 times its two lower bits on the clean copy and 1.01 with the DCO
-fault (40 CPU s a run), the gate fault gave a narrowest far-end pulse of
-0 % (a runt or lost edge) at tt and ff and 36.31 % at ss, the logic fault
-53 failed cases of 248, and the flow synthesis check a setup slack of
-0.034 ns on the clean copy and -0.660 ns with the flow fault (15 CPU s a
-run). The model bench catches the DCO fault too, with a lock time of
-4.004 us, the length of the cold-start run (whole run of commit 0e1fdfe,
-at every corner).
+In the whole CI run of commit afd5f03 every fault was caught, in 722 s of
+wall time after the benches. The model bench at tt read a lock time of
+3.016 us on the clean copy and 4.004 us, the length of the cold-start
+run, with the DCO fault, which gives 4.004 us at every corner (3.02, 3.59
+and 3.46 us clean), so tt is where the row moves most. The gate bench at
+tt read a narrowest far-end pulse of 48.88 % on the clean copy and 0 %
+(64 runts) with the gate fault, the logic fault 53 failed cases of 260
+(2 of them false locks), and
+the flow synthesis check a setup slack of 0.034 ns on the clean copy and
+-0.660 ns with the flow fault (18 CPU s a run). The bank check (``make
+dco-bank-check``) reads the DCO fault too, 4.99 times the two lower bits'
+step on the clean copy and 1.01 with the fault (40 CPU s a run, working
+tree of commit 32dca70).

@@ -659,3 +659,106 @@ run that covers it.
      - the README's CPU minutes of the whole run and of each bench
        (232 CPU minutes in the whole run of commit a6e5080, listed as
        ci_run_time).
+
+6 Review after the lock that rides out steps
+============================================
+
+The whole run of commit b01bffb met 21 of 23 rows at three corners in 31.6
+minutes and 238 CPU minutes on 8 cores, with four faults caught. The
+far-end duty, the planted faults and the run's CPU time showed the cases
+below, and a further reader of the fixes found P3 to P6. The table gives
+each case, its severity, the fix and the test or run that covers it.
+"Exists" marks a test or run in the project now, "to come" one that is
+still listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Over the spine bench's 40 seeds the far-end duty reaches 46.42 to
+       54.75 % at ss. The ring and the DCO output row alone move a
+       receiver by up to ±3.5 % at ss (sigma 1.44 % of the path's
+       1.93 %), and no later stage can tell that error from the clock.
+     - high
+     - The ring runs at twice the output frequency, and a divide-by-two
+       that toggles on its rising edges alone is the splitter, with the
+       slave latch's outputs as the true and complement clocks.
+     - spine.duty_min_pct and duty_max_pct at every corner over 40 seeds,
+       with the duty budget by stage and the divide-by-two's own term (to
+       come; duty_low and duty_high are listed).
+   * - P2
+     - The bank fault fails a DCO check of its own and the gate fault a
+       transistor row, so no circuit fault moves a row of the model.
+     - high
+     - The bank fault's command is the model bench at tt through signoff
+       sim, and its text is the bench's missed lock_time row.
+     - the fault dco_prop_upper_bits_gate in every whole run (exists;
+       lock_time_us 3.02 us clean and 4.004 us with the fault at tt).
+   * - P3
+     - The whole run took 238 CPU minutes, and pinned to 2 cores 127
+       minutes, past the 120 in which a run lands, with the model bench
+       at tt timed out behind the loop chain.
+     - high
+     - The model-row fault at one corner, one transistor run for the
+       limit cycle and the step, a scratch deck of the doubled ring timed
+       before the ring is committed, and further cuts named with their
+       figures (design notes Loop bench, section 5).
+     - the README's CPU minutes of the whole run, of each bench and
+       corner and of the faults (exists; 262 CPU minutes and 48 minutes of wall time in the whole run of
+       commit afd5f03, over both, listed as ci_run_time).
+   * - P4
+     - A 46-cycle run of the limit cycle and the step leaves 2.3 to 2.6
+       limit-cycle periods before a step at cycle 31 at ss.
+     - medium
+     - One run of 56 cycles with the step at cycle 37, after the 36
+       cycles that the hold run held.
+     - dj_pp_ps, the period and the number of periods from the hold part
+       of that run at every corner (exists; 0.948, 1.652 and 0.696 ps with
+       4, 3 and 5 periods in the whole run of commit afd5f03).
+   * - P5
+     - The worst of 40 seeds lies about 2.45 sigma out, so a duty sigma of
+       0.9 % gives 47.8 to 52.2 % and a point of margin only about one
+       time in eight.
+     - medium
+     - A sigma of 0.9 % at ss for the specification's rows and 0.65 % for
+       the margin, every stage's term printed.
+     - the duty budget by stage at ss, and duty_margin on the pending
+       list until it holds (to come).
+   * - P6
+     - With every wire load doubled the line's RC at ss is 144 ps against
+       a 77 ps half period, and even a zero-ohm driver gives a jitter
+       amplification of about 1.20.
+     - medium
+     - The doubled-load figures are reported as moved margins, and the
+       mid-line repeater becomes a mode once the specification stands.
+     - the doubled-load table of the design notes from one whole run (to
+       come; wire_load_margins is listed).
+   * - P7
+     - With the bank's gain scaled against the band table past about
+       ±20 %, drift cases' band moves land 80 to 185 codes off and slip,
+       and one drift at a scale of about 1.4 at tt ended locked 289 ppm
+       off.
+     - medium
+     - Lock stays asserted through a raise, since the logic's counts since
+       lock show no lost cycle, and a drift run is judged once lock has
+       been held in tracking, not raised, for 320 cycles (design notes
+       Loop logic, sections 4.4 and 9.17).
+     - drift_CORNER_xGAIN_SIGN at the bank's gain ×0.8 and ×1.25 besides
+       ×0.9 to ×1.1, and logic.false_locks over them (exists;
+       0 false locks over 590 runs; the four ss cases at ×0.8 and ×1.25
+       lose lock and are listed as logic_drift_wide).
+   * - P8
+     - The logic's worst setup path at the slow corner, from the decision
+       register on the falling REF edge into the gear shift's mean in half
+       a cycle, has 0.034 ns of slack with the 5 % derate.
+     - low
+     - None while it is met; a change that lengthens the path moves the
+       mean's update a cycle later.
+     - flow.setup_slack_slow_ns in every whole run (exists; 0.034 ns in
+       the whole run of commit afd5f03).

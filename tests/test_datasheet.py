@@ -26,11 +26,13 @@ def make_run(folder, values):
     return folder / "run"
 
 
-def generate(folder, values="values_first.csv", limits="limits.toml", pending="pending"):
+def generate(folder, values="values_first.csv", limits="limits.toml", pending="pending",
+             config="config.toml"):
     run = make_run(folder, values)
     out = folder / "performance.rst"
     status = datasheet.main(["--run", str(run), "--commit", "0123abc", "--limits", str(CASES / limits),
-                             "--pending", str(CASES / pending), "--out", str(out)])
+                             "--config", str(CASES / config), "--pending", str(CASES / pending),
+                             "--out", str(out)])
     return status, out.read_text() if out.is_file() else None
 
 
@@ -174,3 +176,32 @@ def test_bad_commit_fails(tmp_path, capsys):
                              "--pending", str(CASES / "pending"), "--out", str(tmp_path / "out.rst")])
     assert status != 0
     assert "commit 'HEAD'" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Rows of the project's own
+# ---------------------------------------------------------------------------
+
+def test_own_row_is_given_and_marked(tmp_path):
+    run = make_run(tmp_path, "values_first.csv")
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write("drift_wide,tt_0p70v_25c,4,,schematic\n")
+    out = tmp_path / "performance.rst"
+    status = datasheet.main(["--run", str(run), "--commit", "0123abc",
+                             "--limits", str(CASES / "limits.toml"),
+                             "--config", str(CASES / "config.toml"),
+                             "--pending", str(CASES / "pending"), "--out", str(out)])
+    assert status == 0
+    cells = table_rows(out.read_text())["drift_wide"]
+    assert "a row of the project's own" in " ".join(cells)
+    assert "Missed." in " ".join(cells) and "4" in cells
+
+
+def test_own_row_that_repeats_a_limit_fails(tmp_path):
+    status, text = generate(tmp_path, config="config_twice.toml")
+    assert status == 1 and text is None
+
+
+def test_missing_config_fails(tmp_path):
+    status, text = generate(tmp_path, config="none.toml")
+    assert status == 1 and text is None

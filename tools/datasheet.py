@@ -6,15 +6,17 @@ import argparse
 import fnmatch
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mamspineclock.limits import InputError, Row, read_limits, read_values  # noqa: E402
+from mamspineclock.limits import (InputError, Row, check_names, read_limits,  # noqa: E402
+                                  read_toml, read_values, spec_rows)
 
 LIMITS = ROOT / "signoff" / "mamspineclock.limits.toml"
+CONFIG = ROOT / "signoff" / "mamspineclock.toml"
 PENDING = ROOT / "signoff" / "pending"
 OUTPUT = ROOT / "doc" / "datasheet_performance.rst"
 VALUES = Path("spec") / "values.csv"
@@ -209,8 +211,8 @@ def list_table(header, table, widths):
 
 def command_text(args):
     words = ["python3", "tools/datasheet.py", "--run", str(args.run), "--commit", args.commit]
-    for option, value, default in (("--limits", args.limits, LIMITS), ("--pending", args.pending, PENDING),
-                                   ("--out", args.out, OUTPUT)):
+    for option, value, default in (("--limits", args.limits, LIMITS), ("--config", args.config, CONFIG),
+                                   ("--pending", args.pending, PENDING), ("--out", args.out, OUTPUT)):
         if Path(value).resolve() != default:
             words += [option, str(value)]
     return " ".join(words)
@@ -225,13 +227,14 @@ def render(results, rows, args):
 
     text += paragraph("The figures below are those of the whole sign-off run of commit %s, read "
                       "from %s. Each bench's own output is in %s, and the limits are the "
-                      "specification's." % (args.commit, run / VALUES, run / "spec" / "BENCH" / "CORNER"))
+                      "specification's, but for the rows that the project adds of its own, "
+                      "which say so." % (args.commit, run / VALUES, run / "spec" / "BENCH" / "CORNER"))
     text += [""]
     met = sum(1 for result in results
               if result.measured and not result.missing and result.row.margin(result.worst) >= 0)
-    text += paragraph("Every row of the specification is given in the following table. Of its %d "
-                      "rows, %d are met at every corner that judges them in this run."
-                      % (len(results), met))
+    text += paragraph("Every row of the specification and of the project's own is given in the "
+                      "following table. Of its %d rows, %d are met at every corner that judges "
+                      "them in this run." % (len(results), met))
     text += [""]
     header = ["parameter", "limit", "worst figure", "margin", "worst corner", "run", "note"]
     text += list_table(header, [cells(result, rows) for result in results], (22, 9, 9, 12, 12, 14, 22))
@@ -253,10 +256,19 @@ def paragraph(text, width=79):
 # Command
 # ---------------------------------------------------------------------------
 
+def own_rows(path, corners):
+    """The project's own [[spec]] rows, which its configuration adds to the limits."""
+    rows = spec_rows(path, read_toml(path).get("spec", []), corners)
+    return [replace(row, about=(row.about or row.name) + ", a row of the project's own")
+            for row in rows]
+
+
 def build(args):
     if not COMMIT.match(args.commit):
         raise InputError("commit '%s' is not 7 to 40 lower-case hex digits" % args.commit)
     corners, rows = read_limits(args.limits)
+    rows += own_rows(args.config, corners)
+    check_names(args.config, rows)
     values = read_values(Path(args.run) / VALUES, corners, rows)
     pending = read_pending(args.pending)
     results = collect(corners, rows, values, pending)
@@ -268,6 +280,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="signoff run folder, holding spec/values.csv")
     parser.add_argument("--commit", required=True, help="commit of that run")
     parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--config", default=CONFIG, help="configuration holding the project's own rows")
     parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--out", default=OUTPUT)
     args = parser.parse_args(argv)

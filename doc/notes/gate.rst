@@ -143,7 +143,11 @@ working tree of commit e03c8c2 at tt_0p70v_25c. The first far-end pulse
 after each of the 32 enables was a runt at both receivers (64 runts), the
 64 last pulses before parking were 25.1 to 27.2 % of the period, and
 gate.min_pulse_pct was 0 against at least 40. The run took 182.1 CPU
-seconds.
+seconds. In CI the fault runs the gate bench at tt alone, through
+``signoff sim`` in the patched copy, once clean and once with the fault:
+in the whole CI run of commit afd5f03 the clean copy read 48.88 % and the
+patched copy 0 %, with 64 runts among 1088 pulses. The gate bench at tt
+took 232.5 CPU seconds in that run.
 
 7 Coarser time step loses the pulse read
 ========================================

@@ -744,6 +744,8 @@ give the same figures as the whole run of commit f9f8e13. The drift cases
 and the totals come from the logic bench on the working tree of commit
 b01bffb (``signoff sim signoff/mamspineclock.toml logic``), whose other
 cases printed the same lines as the logic bench made for commit b01bffb.
+The whole CI run of commit afd5f03 gave the same totals: 260 cases, 0
+failures, 4 listed misses, 0 false locks, in 18.6 CPU seconds.
 
 .. list-table::
    :header-rows: 1

@@ -486,22 +486,24 @@ whole CI run named in section 6.
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - as fitted (the bench's figure)
-     - 1.96 %
-     - 8.33 %
-     - 3.14 %
+     - 1.73 %
+     - 9.36 %
+     - 10.59 %
    * - cell doubled: crossing, summed phase, excursion against the
        transistors'
-     - 15.14, -25.07, -0.255 against 13.46, -20.10, -0.175
-     - 14.89, -33.97, -0.255 against 12.72, -25.66, -0.161
-     - 13.44, -16.46, -0.274 against 12.42, -12.28, -0.193
+     - 17.48, -34.39, -0.269 against 15.84, -28.46, -0.201
+     - 15.44, -38.05, -0.282 against 14.82, -34.65, -0.215
+     - 14.76, -18.60, -0.338 against 14.65, -17.21, -0.258
    * - cell doubled: errors (%), ``model_step_error_pct``
-     - 12.4, 24.8, 46.2; 46.2 %
-     - 17.0, 32.4, 58.3; 58.3 %
-     - 8.2, 34.0, 41.7; 41.7 %
+     - 10.4, 20.8, 33.3; 33.3 %
+     - 4.2, 9.8, 31.3; 31.3 %
+     - 0.7, 8.1, 31.3; 31.3 %
 
-A model whose cell is doubled wins back more of the step while the cell
-toggles and moves its integrator further before the crossing, and fails
-the comparison at every corner. The review's other scratch case, a
+A model whose cell is doubled moves its integrator further before the
+crossing, by five or six tracking steps more, and fails the comparison at
+every corner through the excursion. At ss and ff its crossing and summed
+phase stay within 10 % of the transistors', so there the excursion is
+the one of the three figures that separates a doubled cell. The review's other scratch case, a
 doubled detector decision delay (19.1 to 38.2 ps at tt), changed no
 decision of the model in the scratch runs of commit 30939ad, because the
 logic registers the decision on the falling REF edge 2 ns after it is
@@ -516,11 +518,11 @@ code path, which the doubled cell exercises.
 Each figure below is the wait4 usage of the run's own process
 (section 2), printed by the bench as ``cpu_seconds_RUN`` and, for the
 transistor runs, ``cpu_s_per_ns_RUN`` over the run's simulated time,
-pre-roll included. They come from the whole CI run of commit a6e5080, in
+pre-roll included. They come from the whole CI run of commit afd5f03, in
 which every bench and corner started at once and the benches' ngspice
 runs shared the 8 cores through ``mamspineclock/spice.py``, never more
 than eight at once, with the loop bench's chain (fit parts, frozen runs,
-hold and step runs) first to each free core.
+hold-and-step run) first to each free core.
 
 .. list-table::
    :header-rows: 1
@@ -532,72 +534,164 @@ hold and step runs) first to each free core.
      - ff_0p735v_m40c, s (s/ns)
    * - fit, curves and blocks parts
      -
-     - 38.8, 81.2
-     - 29.5, 89.8
-     - 45.0, 91.2
+     - 38.9, 94.4
+     - 28.3, 103.7
+     - 45.7, 105.0
    * - calibrate
      - 36 ns
-     - 164.1 (4.56)
-     - 158.7 (4.41)
-     - 174.0 (4.83)
+     - 192.6 (5.35)
+     - 185.1 (5.14)
+     - 201.1 (5.59)
    * - calibrate_cell
      - 36 ns
-     - 162.9 (4.52)
-     - 157.6 (4.38)
-     - 176.3 (4.90)
+     - 177.0 (4.92)
+     - 171.4 (4.76)
+     - 192.3 (5.34)
    * - noise part
      -
-     - 129.2
-     - 112.7
-     - 156.9
+     - 179.3
+     - 133.4
+     - 192.1
    * - settle
      - 1044 ns
-     - 195.5 (0.187)
-     - 193.6 (0.185)
-     - 193.4 (0.185)
-   * - hold
-     - 156 ns
-     - 759.4 (4.87)
-     - 729.2 (4.67)
-     - 817.3 (5.24)
-   * - step
-     - 156 ns
-     - 772.5 (4.95)
-     - 727.0 (4.66)
-     - 827.4 (5.30)
+     - 234.0 (0.224)
+     - 214.2 (0.205)
+     - 221.7 (0.212)
+   * - hold_step
+     - 236 ns
+     - 1357.3 (5.75)
+     - 1255.3 (5.32)
+     - 1473.8 (6.24)
    * - model runs (lead, start, scan, step)
      -
-     - 2.5
-     - 2.2
-     - 2.6
+     - 3.1
+     - 3.3
+     - 3.7
    * - all runs
      -
-     - 2306 (38 min)
-     - 2200 (37 min)
-     - 2484 (41 min)
+     - 2276 (37.9 min)
+     - 2094 (34.9 min)
+     - 2436 (40.6 min)
    * - wall time of the bench
      -
-     - 28.4 min
-     - 25.9 min
-     - 29.6 min
+     - 33.4 min
+     - 31.4 min
+     - 35.9 min
 
-A corner simulates 84 transistor reference cycles (two frozen runs of 6,
-the hold and step runs of 36 each), plus two cycles of pre-roll a run.
-The chain of one corner is the fit, two frozen runs one after the other
-and the hold run, about 19 minutes of CPU at these deck speeds and 26 to
-30 minutes of wall time in the whole run, where every run shared the
-cores; the step run goes beside the hold run, and the noise part and the
-settling run beside the chain, each taking a core only when the chain
-leaves one free. The hold and step runs are 66 % of the bench's CPU. On a
+A corner simulates 68 transistor reference cycles (two frozen runs of 6
+and the hold-and-step run of 56), plus two cycles of pre-roll and one
+closing cycle a run, against 84 and the same pre-roll in the hold and
+step runs of 36 cycles each. At the deck speeds of this run the one run
+of 59 reference periods costs about 1.51 times the hold run alone and
+0.76 times the hold and step runs, so it saves about 7 CPU minutes a
+corner. It also lengthens the chain: the chain of one corner is the fit,
+two frozen runs one after the other and the hold-and-step run, about 31
+CPU minutes at these deck speeds and 31 to 36 minutes of wall time in the
+whole run, where every run shared the cores; the noise part and the
+settling run go beside the chain, each taking a core only when the chain
+leaves one free. The hold-and-step run is 60 % of the bench's CPU. On a
 machine whose deck runs at 14 CPU seconds a simulated nanosecond the
-chain takes about 55 minutes.
+chain takes about 75 minutes.
+
+The same deck runs at different speeds from run to run on this machine:
+the frozen calibrate decks took 4.38 to 4.90 CPU s a simulated ns in the
+whole run of commit a6e5080 and 4.76 to 5.59 in the run above, and a
+frozen deck of a run of the bench at tt for commit b01bffb took 5.47
+rerun alone on the idle machine, so the CPU figures of two runs compare
+only with their deck speeds beside them.
+
+5.1 Cuts of the deck's settings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The simulator settings of the transistor deck were tried on reruns by
+hand of the frozen and hold runs of a run of the bench at tt (made for
+commit b01bffb). The figures below are taken against the unchanged deck,
+whose reruns reproduced the bench's cycle logs, supply currents and
+far-end edges byte for byte. The hold run accepts 157,121 time points in
+156 ns, almost all at the 1 ps step bound, with 3.2 Newton iterations a
+point, and device evaluation takes 89 % of its CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - CPU of the hold run against the unchanged deck
+     - effect on the figures
+   * - largest step 1.5 ps
+     - 0.76
+     - the frozen run's drift moves 0.64 ps a cycle, the hold run's
+       offset by up to 14.6 ps, and the loop loses its limit cycle
+   * - largest step 2 ps
+     - 0.63
+     - drift moves 1.49 ps a cycle, offsets by up to 44.9 ps
+   * - reltol 2e-3
+     - 0.92 (0.969 of the Newton iterations)
+     - offsets off by 0.05 ps at cycle 12, where a decision flips and the
+       limit cycle changes
+   * - XSPICE trtol 8
+     - 0.97 (0.988)
+     - decision flipped at cycle 12, as above
+   * - vntol 1e-5
+     - 0.96 (0.975)
+     - decision flipped at cycle 28, one limit-cycle period fewer
+   * - KLU solver, and ``.save`` of the seven vectors read
+     - about 0.99 (matrix solve 12 % faster, 5 % of the run)
+     - offsets moved by at most 1.3e-5 ps, no decision flipped
+   * - heap on huge pages (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``)
+     - 0.99 on the frozen run
+     - none
+
+No setting saves more than the spread of the same deck between reruns
+without moving a figure, so the deck keeps its settings. A 1 ps step
+already puts the frozen run's drift about 0.5 ps a cycle from the
+small-step limit, so the deck's frequency is a property of its step, and
+the frozen runs calibrate the deck at the same step as the runs that use
+them.
+
+5.2 Deck with the ring at twice the clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of the transistor deck, made for commit b01bffb and not
+kept as a block, ran the ring with every capacitor on its nodes and bank
+nets at 0.4 of the block's (bank switches at 0.4 of their fins, hold
+resistors at 2.5 times) into a static master-slave divide-by-two of two
+transmission-gate latches on vdd, whose outputs fed the splitter and the
+divider. At tt, band 44 and fine code 678, the ring ran at 12.999 GHz and
+the divide-by-two's output at 6.4995 GHz. Both decks ran 20 reference
+cycles and the 2-cycle pre-roll (92 ns) with lock preset and the spine
+switching, each in its own process, two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - transistors
+     - CPU s
+     - CPU s a simulated ns
+   * - today's ring at 6.5 GHz
+     - 361
+     - 496.8
+     - 5.40
+   * - ring at 13.0 GHz with the divide-by-two
+     - 383
+     - 553.4
+     - 6.02
+
+The scratch deck cost 1.11 times today's (1.10 in a second pair of runs
+on a more loaded machine). Both accepted about 92,600 time points, equal
+to 0.05 %, because the 1 ps step bound sets their number, so the cost
+grows with the devices evaluated a point and not with the ring's faster
+edges.
 
 6 Results
 ---------
 
 The figures below come from the loop bench of the whole CI run of commit
-a6e5080 on a clean clone (run folders
-build/signoff/mamspineclock/spec/loop/CORNER).
+afd5f03 on a clean clone (run folders
+build/signoff/mamspineclock/spec/loop/CORNER). The figures of the hold
+part are those of the 36-cycle hold run of the whole run of commit
+a6e5080 to every digit printed (the same deck up to cycle 36), and the
+model comparison is read on a step at cycle 37 in place of cycle 4.
 
 .. list-table::
    :header-rows: 1
@@ -612,8 +706,8 @@ build/signoff/mamspineclock/spec/loop/CORNER).
      - 49, 5, 0.588
      - 61, 5, 0.767
      - 25, 6, 0.372
-   * - cell edge step: fitted, fitted over the hold run (ps a cycle)
-     - curves, hold
+   * - cell edge step: fitted, fitted over the hold part (ps a cycle)
+     - curves, hold_step
      - 0.364, 0.376
      - 0.523, 0.500
      - 0.268, 0.283
@@ -630,7 +724,7 @@ build/signoff/mamspineclock/spec/loop/CORNER).
      - 0.530, -85.97
      - 0.245, -92.67
    * - ``locked`` (the specification's lock rows, at least 1)
-     - settle, hold
+     - settle, hold_step
      - 1
      - 1
      - 1
@@ -655,95 +749,110 @@ build/signoff/mamspineclock/spec/loop/CORNER).
      - 33, 33
      - 52, 29
    * - model state: cycle, sigma-delta, cell, offset (ps); start gap of the
-       hold run (ps)
-     - model_lead, hold
+       transistor run (ps)
+     - model_lead, hold_step
      - 117, 2401, 0, 0.285; 0.298
      - 118, 856, 0, 0.458; 0.398
      - 118, 104, 0, -0.017; -0.046
    * - ``count_ok``, ``sign_ok`` (offset move after a late and an early
        decision, ps)
-     - hold
+     - hold part
      - 1, 1 (-0.182, +0.189)
      - 1, 1 (-0.231, +0.249)
      - 1, 1 (-0.163, +0.171)
    * - settle cycle, limit-cycle periods, period (cycles)
-     - hold
+     - hold part
      - 6, 4, 7.33
      - 5, 3, 8.5
      - 1, 5, 7.25
    * - ``dj_pp_ps`` (the specification's at most 10 ps); the model's
-     - hold, model_lead
+     - hold part, model_lead
      - 0.948; 1.124
      - 1.652; 1.508
      - 0.696; 0.692
    * - detector balance: from the detector bench, from the decisions
        (gap) (ps)
-     - blocks, hold and step
-     - -2.664, -2.742 (0.004)
-     - -4.173, -4.384 (0.016)
-     - -1.872, -1.900 (0.033)
-   * - phase step (ps), offset from balance at the step, transistors and
-       model (ps)
-     - model_lead, step, model_step
-     - 3.371; -2.580, -2.605
-     - 4.524; -3.123, -3.176
-     - 2.077; -1.725, -1.794
-   * - longest run of equal decisions in the step runs, transistors and
-       model (the integral boost at 24); raises
-     - step, model_step
-     - 14, 14; 0
-     - 13, 14; 0
-     - 13, 13; 0
+     - blocks, hold_step
+     - -2.664, -2.759 (0.039)
+     - -4.173, -4.391 (0.049)
+     - -1.872, -1.905 (0.031)
+   * - phase step (ps), its fall into cycle 37 in the deck (ps)
+     - model_lead, hold_step
+     - 3.371, 3.276
+     - 4.524, 4.320
+     - 2.077, 2.119
+   * - transistors' state in cycle 35: sigma-delta, cell, offset from
+       balance (ps); the model's offset gap in the step's cycle (ps)
+     - hold_step, model_scan
+     - 1290, 0, 0.361; 0.003
+     - 3192, 0, -0.586; 0.116
+     - 220, 1, 0.110; 0.051
+   * - offset from balance at the step, transistors and model (ps)
+     - hold_step, model_step
+     - -2.852, -2.855
+     - -4.389, -4.504
+     - -2.342, -2.291
+   * - longest run of equal decisions, transistors and model (the integral
+       boost at 24); raises
+     - hold_step, model_step
+     - 16, 16; 0
+     - 18, 19; 0
+     - 16, 15; 0
    * - cycles from the step to the crossing, transistors and model
-     - step, model_step
-     - 13.46, 13.30
-     - 12.72, 13.47
-     - 12.42, 12.25
+     - hold_step, model_step
+     - 15.84, 15.65
+     - 14.82, 15.42
+     - 14.65, 13.42
    * - phase summed from the step to the crossing, transistors and model
        (ps cycles)
-     - step, model_step
-     - -20.10, -19.70
-     - -25.66, -26.88
-     - -12.28, -12.67
+     - hold_step, model_step
+     - -28.46, -27.96
+     - -34.65, -37.90
+     - -17.21, -15.39
    * - integrator excursion, transistors and model (LSB; tracking steps)
-     - step, model_step
-     - -0.1746, -0.1746 (13, 13)
-     - -0.1611, -0.1746 (12, 13)
-     - -0.1934, -0.1934 (12, 12)
+     - hold_step, model_step
+     - -0.2014, -0.2014 (15, 15)
+     - -0.2148, -0.2283 (16, 17)
+     - -0.2578, -0.2417 (16, 15)
    * - errors of the crossing, the summed phase and the excursion (%)
-     - step, model_step
-     - 1.18, 1.96, 0
-     - 5.93, 4.75, 8.33
-     - 1.36, 3.14, 0
-   * - ``model_step_error_pct`` (the specification's at most 20 %)
-     - step, model_step
-     - 1.96
-     - 8.33
-     - 3.14
+     - hold_step, model_step
+     - 1.20, 1.73, 0
+     - 4.07, 9.36, 6.25
+     - 8.41, 10.59, 6.25
+   * - ``model_step_error_pct`` (the specification's at most 20 %); in
+       the whole run of commit a6e5080, step at cycle 4
+     - hold_step, model_step
+     - 1.73; 1.96
+     - 9.36; 8.33
+     - 10.59; 3.14
    * - ``power_mw`` (analog with the spine switching, plus 1.744 mW logic;
        at most 36 mW at typical)
-     - hold
+     - hold part
      - 4.005 (2.261)
      - 3.492 (1.748)
      - 4.763 (3.019)
    * - far-end period rms, peak-to-peak (ps, deterministic), duty (%),
        delay (ps)
-     - hold
+     - hold part
      - 0.013, 0.060, 49.55, 73.4
      - 0.013, 0.045, 49.52, 100.9
-     - 0.021, 0.137, 49.37, 54.9
+     - 0.021, 0.135, 49.37, 54.9
 
 Every row that the loop bench judges is met at every corner, the model
 agreement among them. The crossing and the summed phase vary continuously
 with the loop and are read to well under their 2 % test bound; the
 excursion moves in tracking steps (55/4096 LSB at setting 5, 66/4096 at
-6), 6 to 8 % of the figure, and sets the worst error at ss, where the
-transistors' integrator turned one step earlier. With the detector
-bench's balance in place of the decisions' own, the ss crossing read 3.4
-cycles late against the model's (26.8 %, a run of the bench at ss on the
-working tree of commit e03c8c2), section 8.31. The review's earlier step
-of 2 ps read 16.7, 25 and 0 % in the whole run of commit 30939ad on
-whole cycles and whole integrator steps.
+6), 6 to 7 % of the figure. The step at cycle 37 meets the limit cycle
+in another state than the step at cycle 4 did, one to three cycles later
+to cross, with runs of 16 to 18 against 13 and 14, and the model's
+agreement there is another case of the same comparison: it moved from
+3.14 to 10.59 % at ff, beyond the read of the figure, with the model
+crossing 1.2 cycles before the transistors, and from 8.33 to 9.36 % at ss
+and 1.96 to 1.73 % at tt. With the detector bench's balance in place of
+the decisions' own, the ss crossing read 3.4 cycles late against the
+model's (26.8 %, a run of the bench at ss on the working tree of commit
+e03c8c2), section 8.31. A scratch model with its cell doubled fails the
+comparison (section 4.1).
 
 7 Decks still written by the benches
 ------------------------------------

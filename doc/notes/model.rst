@@ -888,11 +888,19 @@ used.
 10.5 Planted fault
 ~~~~~~~~~~~~~~~~~~
 
-The bank fault is caught in CI by the bank check (``make
-dco-bank-check``), one DCO run at typical of 40 CPU seconds that reads
-the bank's full scale over its two lower bits (4.99, and 1.01 with the
-fault, on the working tree of commit 32dca70). The model bench catches it
-too, through the lock time, as below, but is not rerun for it.
+The bank fault is caught in CI by this bench at tt, through ``signoff
+sim`` in the patched copy, whose missed row is the lock time. tt is the
+corner where the row moves most, from 3.02 us (3.59 at ss and 3.46 at
+ff) to 4.004 us, the length of the cold-start run, which it reaches at
+every corner. In the whole CI run of commit afd5f03 the clean copy read
+3.016 us and the patched copy 4.004 us, with ``track_bw_mhz`` left
+unprinted (its first tone gain out of reach, as below) and ``rj_rms_ps``
+3.19 ps against 0.62 clean. A run of the bench with the fault at tt, made
+for commit b01bffb, took 606 CPU seconds against 609 for the clean bench
+at tt in that whole run. The bank check (``make dco-bank-check``), one DCO
+run at typical of 40 CPU seconds that reads the bank's full scale over
+its two lower bits (4.99, and 1.01 with the fault, on the working tree of
+commit 32dca70), stays outside CI.
 
 The planted fault wires the gates of the bank's bit-3 and bit-2 switches
 to the hold rail, so that 12 of the 15 units never switch. At tt (in a

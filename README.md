@@ -60,12 +60,14 @@ figures in a short table of its own.
 
 ## 2 Results
 
-The table below holds the figures of the whole `.ci/run` of commit a6e5080
+The table below holds the figures of the whole `.ci/run` of commit afd5f03
 on a clean clone, run folders build/signoff/mamspineclock/spec/BENCH/CORNER.
-Its benches met every row but the far-end duty (the lower limit at every
-corner and the upper one at ss, over 40 mismatch seeds), which is on the
-pending list, and section 3 gives the
-verdict and time of the whole run. The far-end duty is limited by the
+Its benches met every row of the specification but the far-end duty (the
+lower limit at every corner and the upper one at ss, over 40 mismatch
+seeds), and of the project's own rows all but the four drift cases of the
+logic bench at ss with the bank's gain at ×0.8 and ×1.25, all of which are
+on the pending list, and section 3 gives the verdict and time of the
+whole run. The far-end duty is limited by the
 DCO itself: the ring and its output row alone move a receiver by up to
 2.70 % at tt and 3.54 % at ss over those seeds (design notes Spine,
 section 4).
@@ -84,13 +86,14 @@ codes that two frozen six-cycle runs have measured (the second at the
 corrected code with the cell held on), with lock preset through a
 control bit, so that the gate opens and the spine switches from the first
 cycles, and in the state of the fitted model's own limit cycle
-(integrator, sigma-delta and cell). A 36-cycle hold run gives the count,
-the sign of the correction, the limit cycle, the power of PLL and spine,
-and the far-end clock's period jitter, duty and delay. Beside it a
-36-cycle run with the reference later from cycle 4 on by three times the
-model's limit-cycle peak-to-peak (2.1 to 3.4 ps) is compared with the
-model started from the transistors' state at the step, on three figures
-read at every cycle: the interpolated cycle at which the phase crosses
+(integrator, sigma-delta and cell). One 56-cycle transistor run holds
+the limit cycle for 36 cycles, which give the count, the sign of the
+correction, the limit cycle, the power of PLL and spine, and the far-end
+clock's period jitter, duty and delay. From cycle 37 on its reference
+comes later by three times the model's limit-cycle peak-to-peak (2.1 to
+4.5 ps), and its response is compared with the model started from the
+transistors' state three cycles before the step, on three figures read
+at every cycle: the interpolated cycle at which the phase crosses
 the detector's balance again, the phase summed from the step to that
 crossing, and the integrator's excursion in fractions of an LSB. Every analog block, the spine with its far-end pair, and the
 logic through d_cosim are in the transistor runs. The loop's decks are
@@ -116,8 +119,9 @@ notes Random-jitter estimate).
 | model.rj_rms_ps, random jitter at 6.0 GHz, 1 to 100 MHz, an estimate that leaves out the supply, the reference's own phase noise and the divider | 0.617 / 1.097 / 0.407 | at most 5 (stretch 4) | model bench, impulse sensitivity and .noise of the transistor blocks, linearised loop |
 | band rule of the model's curves, worst error at its two check bands (fine LSB, slope %) | 73.2, 1.00 / 35.1, 0.50 / 32.0, 0.09 | at most 128 LSB, 4 % | model bench, transistors |
 | detector's threshold shift with its last decision (ps) | -0.073 / -0.056 / -0.065 | under 0.1 | model bench, transistors |
-| logic.failures and logic.cases | 0 of 248 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
-| logic.false_locks, runs that end locked over 100 ppm off | 0 of 578 runs |  | logic bench, with frequency steps of 1 to 200 fine LSB, drifts of the whole fine range at three gains of the bank, a drift across one band pair and back, holds at twice the ring noise and injected slips after lock |
+| logic.failures and logic.cases | 0 of 260 | 0 failures, at least 6 cases | logic bench, model case files of the three corners |
+| logic.drift_misses, drift cases at the bank's gain ×0.8 and ×1.25 that lose lock | 4 (the four at ss, listed) | 0 (project's row) | logic bench; moves land 83 to 115 codes off at ss, slip, and are pulled in again to end locked within 1.5 ppm; tt and ff hold lock with moves up to 108 codes off |
+| logic.false_locks, runs that end locked over 100 ppm off | 0 of 590 runs | 0 (project's row) | logic bench, with frequency steps of 1 to 200 fine LSB, drifts of the whole fine range at five gains of the bank, a drift across one band pair and back, holds at twice the ring noise and injected slips after lock |
 | frequency steps of ±1 to ±40 fine LSB after lock, every corner and N = 20, 23, 26: held in lock with the gate open, worst peak phase, return to tracking | 90 of 90, 1.68 ns, 1.25 us | no slip, back within 2 us | logic bench |
 | logic.reset_unknown_outputs | 0 | 0 | logic bench, Icarus reset test |
 | spine.ja_peak_regen, far-end pair on | 1.007 / 1.056 / 1.001 | at most 1.15 (stretch 1.0) | spine bench, transistors |
@@ -127,12 +131,12 @@ notes Random-jitter estimate).
 | spine.duty_max_pct, 40 mismatch seeds at 5.0 and 6.5 GHz, DCO to receivers | 52.75 / 54.75 / 52.70 | at most 53 (ss listed) | spine bench, transistors |
 | spine path power at 6.5 GHz (mW) | 0.959 / 0.926 / 0.956 |  | spine bench, transistors |
 | gate.min_pulse_pct, narrowest far-end pulse under gating and mode switching, 96 events at 16 phases, 6.5 GHz | 48.88 / 48.56 / 48.79 | at least 40 | gate bench, transistors |
-| loop.locked: the logic's own lock in the settling run, count and sign in the hold run | 1 / 1 / 1 | at least 1 | loop bench, settling run on the transistor reference buffer and detector with the fitted DCO and divider and the corner's ring noise (0.345 / 0.530 / 0.245 ps a cycle), hold run on transistors |
-| loop.dj_pp_ps, limit cycle in tracking gear, loop.limit_cycle_period (cycles) and periods | 0.948, 7.33, 4 / 1.652, 8.5, 3 / 0.696, 7.25, 5 | at most 10 ps | loop bench, 36-cycle transistor hold run from the model's limit-cycle state |
-| loop.model_step_error_pct, reference phase step at cycle 4 of three times the model's limit-cycle pp (3.37 / 4.52 / 2.08 ps), worst of the crossing, the summed phase and the excursion | 1.96 / 8.33 / 3.14 | at most 20 | loop bench, 36-cycle transistor step run against the fitted model on the hold run's DCO, started from the transistors' state at the step |
-| cycles from the step to the crossing; phase summed to it (ps cycles); integrator excursion (LSB), transistors and model | 13.46 and 13.30, -20.10 and -19.70, -0.175 and -0.175 / 12.72 and 13.47, -25.66 and -26.88, -0.161 and -0.175 / 12.42 and 12.25, -12.28 and -12.67, -0.193 and -0.193 |  | loop bench, transistors and fitted model; longest run of equal decisions 13 to 14 against the integral boost at 24 |
-| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 4.00 / 3.49 / 4.76 | at most 36 at tt | loop bench, transistor hold run after the gate opens, with the logic's 1.744 mW from the flow bench's record |
-| far-end clock in the hold run, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.013, 0.060, 49.55, 73.4 / 0.013, 0.045, 49.52, 100.9 / 0.021, 0.137, 49.37, 54.9 |  | loop bench, transistor hold run |
+| loop.locked: the logic's own lock in the settling run, count and sign in the transistor run's first 36 cycles | 1 / 1 / 1 | at least 1 | loop bench, settling run on the transistor reference buffer and detector with the fitted DCO and divider and the corner's ring noise (0.345 / 0.530 / 0.245 ps a cycle), transistor run |
+| loop.dj_pp_ps, limit cycle in tracking gear, loop.limit_cycle_period (cycles) and periods | 0.948, 7.33, 4 / 1.652, 8.5, 3 / 0.696, 7.25, 5 | at most 10 ps | loop bench, first 36 cycles of the transistor run from the model's limit-cycle state |
+| loop.model_step_error_pct, reference phase step at cycle 37 of three times the model's limit-cycle pp (3.37 / 4.52 / 2.08 ps), worst of the crossing, the summed phase and the excursion | 1.73 / 9.36 / 10.59 | at most 20 | loop bench, the transistor run to cycle 56 against the fitted model on the DCO of its first 36 cycles, started from the transistors' state in cycle 35; 1.96 / 8.33 / 3.14 in the whole run of commit a6e5080 with the step at cycle 4 of a run of its own |
+| cycles from the step to the crossing; phase summed to it (ps cycles); integrator excursion (LSB), transistors and model | 15.84 and 15.65, -28.46 and -27.96, -0.201 and -0.201 / 14.82 and 15.42, -34.65 and -37.90, -0.215 and -0.228 / 14.65 and 13.42, -17.21 and -15.39, -0.258 and -0.242 |  | loop bench, transistors and fitted model; longest run of equal decisions 15 to 19 against the integral boost at 24 |
+| loop.power_mw, PLL and spine at 6.5 GHz with the spine switching | 4.00 / 3.49 / 4.76 | at most 36 at tt | loop bench, transistor run from the gate's opening to cycle 36, with the logic's 1.744 mW from the flow bench's record |
+| far-end clock in the transistor run to cycle 36, no mismatch: period rms and peak-to-peak (deterministic, ps), duty (%), delay from the DCO edge (ps) | 0.013, 0.060, 49.55, 73.4 / 0.013, 0.045, 49.52, 100.9 / 0.021, 0.135, 49.37, 54.9 |  | loop bench, transistor run |
 | flow.route_violations; setup and hold slack, slow and fast corner (ns) | 0; 0.03408 and 0.04211, 0.5243 and 0.02521 | 0; at least 0 | flow bench, OpenROAD flow on asap7 |
 | logic cells, area (um2) and power at 250 MHz, typical (mW) | 7606, 886, 1.744 |  | flow bench, OpenROAD flow on asap7 |
 
@@ -152,7 +156,7 @@ The tuning curves (doc/figures/dco_tuning.png), the lock transient with
 the spine switching (doc/figures/lock_transient.png) and the phase noise
 by source (doc/figures/phase_noise.png) are drawn by tools/plots.py from
 the dco bench at tt, the loop bench at tt and the model bench at ss of the
-whole CI run of commit a6e5080, and each figure names its run folder. The doubled
+whole CI run of commit afd5f03, and each figure names its run folder. The doubled
 wire-load study is in the design notes Doubled wire loads.
 
 ## 3 Building and testing
@@ -168,7 +172,7 @@ The test command is
 make test
 ```
 
-which runs the pytest suite and then `signoff run -j 9
+which runs the pytest suite and then `signoff run -j 17
 signoff/mamspineclock.toml`. `.ci/run` installs the packages first (the
 Python packages at the versions pinned in requirements.txt), builds the
 Verilog-A model and lints the RTL (`make build`), prints signoff/pending
@@ -182,7 +186,7 @@ modes `make spine-modes`), prints every figure, and only then exits
 non-zero if a bench failed or a row that it prints was missed, so a clone
 stays clean. `make figures` copies the plots into doc/figures. `make` has
 not been run on this commit; the tuning, lock and phase-noise plots in
-doc/figures were drawn from the whole run of commit a6e5080 by the same
+doc/figures were drawn from the whole run of commit afd5f03 by the same
 script, and the spine-modes plot from the run of commit f132a27 by
 tools/spine_modes.py.
 `make dco-corners` runs the dco bench at the slow and fast corners,
@@ -201,39 +205,58 @@ holds one of as many slot files as there are cores (mamspineclock/spice.py),
 so no more simulations run at once than there are cores, and the loop
 bench's chain of transistor runs takes each free core before the others.
 `make test` starts every bench and corner at once (17 jobs). The planted
-faults run after the benches, two of them through short checks of their
-own (`make dco-bank-check`, `make flow-synth-check`) in place of a whole
-bench.
+faults run after the benches. The DCO and gate faults run the model bench
+and the gate bench at tt through `signoff sim`, the flow fault a short
+synthesis check (`make flow-synth-check`), each once on a clean copy and
+once with the fault, and the logic fault reruns the logic bench.
 
-The whole `.ci/run` of commit a6e5080 on a clean clone with an empty HOME
-took 31 minutes (1889 s) and 232 CPU minutes (223 of user time and 8 of
-system time) on an 8-core machine whose transistor loop deck ran at 4.4 to
-5.3 CPU seconds a simulated nanosecond, measured in each ngspice process,
-and it exited 0 with SIGNOFF OPEN and 808 tests passed. Its benches took
-1774 s, the four planted faults 100 s after them, all four caught. The
-longest chain was the loop bench's at each corner, 26 to 30 minutes of
+The whole `.ci/run` of commit afd5f03 on a clean clone with an empty HOME
+took 48 minutes (2893 s) and 262 CPU minutes (251 of user time and 12 of
+system time) on an 8-core machine whose transistor loop deck ran at 4.8 to
+6.2 CPU seconds a simulated nanosecond, measured in each ngspice process,
+and it exited 0 with SIGNOFF OPEN and 839 tests passed. Its benches took
+2154 s, the four planted faults 722 s after them, all four caught. The
+longest chain was the loop bench's at each corner, 31 to 36 minutes of
 wall time: its fit, two frozen six-cycle runs one after the other, and
-the 36-cycle hold run with the 36-cycle step run beside it. The benches
-used 218 CPU minutes by their own count, against 340 in the run of commit
-0e1fdfe, in which up to 22 ngspice processes shared the 8 cores and the
-deck ran at 6.4 to 8.7 CPU seconds a nanosecond. The 45 minutes aimed at
-on an idle 8-core machine are met; the 200 CPU minutes of a whole run are
-not, and stay listed in signoff/pending (ci_run_time). The hold and step
-runs of the loop bench are two thirds of its CPU.
+the 56-cycle run of the limit cycle and the phase step. The model fault
+runs the model bench twice, clean and patched, one after the other, about
+12 minutes of wall time after the benches. Neither the 45 minutes aimed at
+on an idle 8-core machine nor the 200 CPU minutes of a whole run are met,
+and both stay listed in signoff/pending (ci_run_time). The same frozen
+decks ran at 4.4 to 4.9 CPU seconds a nanosecond in the whole run of
+commit a6e5080 (232 CPU minutes, 31 minutes), against 4.8 to 5.6 in this
+run and 5.5 for one of them rerun alone on the idle machine, so the
+machine ran about 10 to 15 % slower than for that run. The one run of the limit cycle and the step saves about 7
+CPU minutes a corner against the hold and step runs (design notes Loop
+bench, section 5), and the flow bench's heap on huge pages and its
+skipped filler placement about 1; the model-row fault adds about 19, and
+the gate fault at one corner saves about 3.
 
-The CPU minutes of each bench and corner in the run of commit a6e5080 are
-given below, with the deck at 4.4 to 5.3 CPU seconds a simulated
-nanosecond.
+The CPU minutes of each bench and corner, and of each fault, in the run of
+commit afd5f03 are given below, with the deck at 4.8 to 6.2 CPU seconds a
+simulated nanosecond. The benches print their own CPU. The run does not
+print the faults' CPU, so each fault is given as twice its bench at tt in
+the same run (a clean copy and a patched one; a patched model bench at
+tt took 10.1 CPU minutes in a run of its own for commit b01bffb, against
+10.1 for the clean bench here), and the rest of the run's 262 minutes, about
+5, is signoff, the installs, the build and the pytest suite.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 6.6 | 5.3 | 7.6 |
-| model | 9.2 | 10.3 | 10.5 |
-| spine | 8.8 | 8.4 | 8.7 |
-| gate | 2.9 | 2.9 | 3.1 |
-| loop | 38.4 | 36.7 | 41.4 |
-| logic (no corner) | not printed by the bench | | |
-| flow (no corner) | 17.1 | | |
+| dco | 7.4 | 6.1 | 8.7 |
+| model | 10.1 | 11.4 | 11.9 |
+| spine | 10.0 | 9.4 | 10.5 |
+| gate | 3.9 | 3.5 | 3.6 |
+| loop | 37.9 | 34.9 | 40.6 |
+| logic (no corner) | 0.3 | | |
+| flow (no corner) | 18.0 | | |
+
+| fault | runs | CPU minutes |
+|---|---|---|
+| dco_prop_upper_bits_gate | model bench at tt, clean and patched | about 20.3 |
+| gate_enable_latch_phase | gate bench at tt, clean and patched | about 7.8 |
+| logic_long_count_scale | logic bench, patched | 0.3 |
+| flow_fb_period_in_ns | `make flow-synth-check`, clean and patched | 0.6 |
 
 | tool | use |
 |---|---|
