@@ -222,7 +222,13 @@ the 56-cycle run of the limit cycle and the phase step. The model fault
 runs the model bench twice, clean and patched, one after the other, about
 12 minutes of wall time after the benches. Neither the 45 minutes aimed at
 on an idle 8-core machine nor the 200 CPU minutes of a whole run are met,
-and both stay listed in signoff/pending (ci_run_time). The same frozen
+and both stay listed in signoff/pending (ci_run_time). At 262 CPU minutes
+a 2-core machine needs at least 131 minutes for the whole run, past the
+120 in which a run lands, so the run does not land on a 2-core machine
+(the run of commit b01bffb, 238 CPU minutes, took 127 minutes pinned to 2
+cores and a bench passed its own 120-minute time-out behind the loop
+chain). The best whole run so far is that of commit a6e5080, 232 CPU
+minutes. The same frozen
 decks ran at 4.4 to 4.9 CPU seconds a nanosecond in the whole run of
 commit a6e5080 (232 CPU minutes, 31 minutes), against 4.8 to 5.6 in this
 run and 5.5 for one of them rerun alone on the idle machine, so the
