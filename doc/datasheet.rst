@@ -27,8 +27,10 @@ block. A part with no presets starts, calibrates and locks by itself after
 reset. After lock it counts FB against REF edges to see cycle slips, pulls
 in from the present band after a loss of lock, and moves the band by one
 when the fine code nears a rail, so that a frequency step or a slow drift
-is followed without a new band search. Digital codes cross from the logic to the analog blocks through
-transistor code drivers.
+is followed without a new band search. A slow drift is one no faster than
+the tracking gear follows, about 0.10 mV a microsecond of supply at typical
+(section 4, supply row). Digital codes cross from the logic to the analog
+blocks through transistor code drivers.
 
 The design is pre-layout on the ASAP7 predictive models. Every analog block
 is a hand-written SPICE subcircuit, and every figure of this datasheet
@@ -352,7 +354,13 @@ The operating conditions of the specification are given below.
    * - condition
      - value
    * - supply
-     - 0.70 V ±5 % (0.665 to 0.735 V)
+     - 0.70 V ±5 % (0.665 to 0.735 V), static and noiseless in every figure
+       of this datasheet. Lock is held through a supply drift only as slow
+       as the tracking gear follows: 0.0102 fine LSB a reference cycle in
+       the logic bench's drift cases, about 0.10 mV a microsecond of supply
+       at typical (70 mV in 0.7 ms). A faster supply move, such as tens of
+       mV within microseconds, drops lock and closes the gate until the
+       loop pulls in again.
    * - temperature
      - -40 to 125 C
    * - reference
@@ -373,6 +381,26 @@ The operating conditions of the specification are given below.
      - 20 distributed RC segments a line, 0.5 ohm/um and 0.2 fF/um
    * - mismatch
      - threshold offset of 10 mV sigma a device
+
+Every bench holds vdd at a fixed, ideal value, so no figure of this
+datasheet includes supply noise or a supply that moves while the loop runs.
+The ring follows the supply through its header. At typical, band 47 at
+mid-scale moved by 933 MHz over 0.665 to 0.735 V, 13.3 MHz a mV (scratch
+transients of the dco bench deck made for commit 30a3cd9, design notes Ring
+supply drift and a regulated ring rail), and a fine LSB of that band is about 0.53 MHz (the dco
+bench's curves at typical in the model case file of the run of commit
+75ff034). The logic bench's drift cases move the required fine code by
+1024 LSB in 10\ :sup:`5` reference cycles, 0.0102 LSB a cycle or 2.55 LSB a
+microsecond, and hold lock at every corner with the bank's gain at 0.9 to
+1.1 times the band table's (design notes Loop logic, section 8). At typical
+that is 1.36 MHz a microsecond, or about 0.10 mV a microsecond of supply.
+The tracking integral moves the code by at most 0.016 fine LSB a cycle at
+typical, 0.032 in a boosted run (about 0.32 mV a microsecond); a faster
+drift is followed only through repeated raises of the gear, and no bench
+drifts faster than the drift cases. A faster supply move, such as tens of mV
+within microseconds, drops lock; the gate request (en_req) falls with lock,
+so the far-end clock stops until the loop pulls in again. No bench moves
+the supply yet (pending list, supply_drift_after_lock).
 
 The benches run at the three sign-off corners of the locked limits, which
 are given below. The passives scale multiplies every resistor

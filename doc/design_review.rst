@@ -156,8 +156,10 @@ was run on the design since and what became of it.
        by about 9.5 %, more than half the fine bank, which rails the fine
        code and restarts the search.
      - high
-     - Held: at typical, band 47 moved by 933 MHz (about 950 fine LSB) over
-       the supply range. A regulated ring rail cut this to 32 MHz in a
+     - Held: at typical, band 47 moved by 933 MHz (about 1,750 fine LSB of
+       0.53 MHz) over the supply range. Lock holds through a drift of about
+       0.10 mV a microsecond (datasheet section 4); a faster supply move
+       drops lock. A regulated ring rail cut this to 32 MHz in a
        scratch study but is not adopted because of its noise. Still open.
      - model case that drifts after lock (to come).
    * - S3

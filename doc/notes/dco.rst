@@ -51,9 +51,13 @@ between the two codes at the looser tolerance. The bench uses 1e-4.
 5 Supply drift exceeds the fine bank (open)
 -------------------------------------------
 
-With the header fully on, band 46 at fine code 256 ran at 5.423 GHz at
-0.665 V and 6.328 GHz at 0.735 V, a change of 15 % or about 900 fine LSB
-against the 256 LSB on either side of mid-scale. A saturated header with its
+With the header fully on, band 46 at mid-scale of the fine bank ran at
+5.423 GHz at 0.665 V and 6.328 GHz at 0.735 V, a change of 905 MHz or 15 %.
+At the present fine LSB of band 46 at typical, about 0.51 MHz at mid-scale
+(the dco bench's curves in the model case file of the run of commit
+75ff034), that is about 1,800 fine LSB against the 512 LSB on either side of
+mid-scale. The run was made for commit 2d6b38a, whose DCO had a 9-bit fine
+bank of twice the present LSB. A saturated header with its
 gate held at a fixed voltage below vdd (an ideal source, scratch run only)
 cut the change to 3 %, but at a Vsg of 0.32 V the ring ran at 2.4 GHz. No bias
 cell that holds the header's gate voltage below vdd over the process and

@@ -5,13 +5,24 @@ Ring supply drift and a regulated ring rail
 -------------
 
 The ring runs under a PMOS header that the bias cell turns fully on, so its
-speed follows the supply. At typical, band 47 at fine code 256 moved from
-5.595 to 6.527 GHz over 0.665 to 0.735 V (933 MHz, about 950 fine LSB) and
-by 710 MHz over -40 to 125 C. The fine bank spans 256 LSB either side of
-mid-scale, so a part that locks at one end of the supply range and drifts
+speed follows the supply. At typical, band 47 at mid-scale of the fine bank
+moved from 5.595 to 6.527 GHz over 0.665 to 0.735 V (933 MHz, 13.3 MHz a
+mV) and by 710 MHz over -40 to 125 C. A fine LSB of band 47 at typical is
+about 0.53 MHz at mid-scale (the dco bench's curves in the model case file
+of the run of commit 75ff034), so the supply range moves the ring by about
+1,750 fine LSB, against the 512 LSB (about 270 MHz) on either side of
+mid-scale. A part that locks at one end of the supply range and drifts
 slowly to the other rails its fine code, and loss of lock restarts the band
-search. The figures are from scratch transients of the bench deck (band 47,
-12 counted cycles), not from a signoff run.
+search. The figures in MHz are from scratch transients of the dco bench deck
+made for commit 30a3cd9 (band 47, 12 counted cycles), not from a signoff
+run; that DCO had a 9-bit fine bank of twice the present LSB.
+
+Lock is held through a supply drift only as slow as the tracking gear
+follows. The logic bench's drift cases ask for 0.0102 fine LSB a reference
+cycle, 2.55 LSB a microsecond, which at band 47 and typical is 1.36 MHz a
+microsecond, or about 0.10 mV a microsecond of supply. A faster supply move
+drops lock, and with lock low the gate request falls and the far-end clock
+stops until the loop pulls in again.
 
 2 Candidate fix, not yet adopted
 --------------------------------
@@ -25,7 +36,8 @@ header grows from 192 to 384 fins for dropout at ss and 0.665 V, and the
 fixed ring loads drop from 40 to 25 fF a node to keep 6.5 GHz in the top
 band at ss on the 0.55 V rail.
 
-The study's figures, band 51 at fine code 256, are given below.
+The study's figures, band 51 at mid-scale of that 9-bit fine bank, are
+given below.
 
 ==========================  =============  ===============
 condition                   header only    regulated rail

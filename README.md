@@ -25,9 +25,11 @@ gear after 64 alternating decisions, so that frequency steps of up to
 of a rail moves the band by one in the raised gear, with the fine code
 offset by that band's step from the band table corrected by the step that
 an earlier move between the same bands measured, so a drift is followed in
-lock. Registers 9 to 15 count the slips, pull-ins, band moves and raises
-and give the longest run since lock and the learned steps (datasheet
-section 3).
+lock if it is no faster than the tracking gear follows, about 0.10 mV a
+microsecond of supply at typical; a faster supply move drops lock and closes
+the gate until the loop pulls in again (datasheet section 4, supply row).
+Registers 9 to 15 count the slips, pull-ins, band moves and raises and give
+the longest run since lock and the learned steps (datasheet section 3).
 
 The datasheet (doc/datasheet.rst) gives the ports, registers, operating
 conditions and every row of the specification with its margin, worst
